@@ -1,0 +1,47 @@
+# kintrak: make targets of the specification (The request, "make targets").
+#   make netlists               xschem netlists of the nine leaf cells, under build/netlists
+#   make loop [CORNER=ss]       the whole transistor loop at 800 MHz (signoff's loop bench)
+#   make bench BLOCK=ring [MISMATCH=1] [CORNER=tt]   one block bench
+#   make check                  the README's test command: netlists, signoff run, the pending list
+SHELL := /bin/bash
+CORNER ?= tt
+BLOCK ?= ring
+MISMATCH ?= 0
+CONFIG := signoff/kintrak.toml
+CELLS := pfd cp lf bias dcell d2s tspc divn th
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+SAMPLES := $(if $(filter 1,$(MISMATCH)),--samples 30,)
+
+.PHONY: netlists loop bench check model layout datasheet clean
+.DELETE_ON_ERROR:
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder, so make it first.
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p build/netlists $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists -N $*.spice -l build/netlists/$*.xschem.log $< || { cat build/netlists/$*.xschem.log >&2; exit 1; }
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@" >&2; exit 1; }
+
+loop: netlists
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
+
+bench: netlists
+	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(SAMPLES) --out build/signoff/bench-$(BLOCK)-$(CORNER)
+
+check: netlists
+	signoff run $(CONFIG); status=$$?; \
+	echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; exit $$status
+
+model:
+	@echo "make model: the sampled loop model (model/) is not built yet; see signoff/pending" >&2; exit 1
+
+layout:
+	@echo "make layout: no block is drawn yet (layout/); see signoff/pending" >&2; exit 1
+
+datasheet:
+	@echo "make datasheet: the datasheet generator is not built yet; see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

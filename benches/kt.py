@@ -1,0 +1,160 @@
+"""Shared plumbing of kintrak's command benches: write a deck around this corner's header and
+netlist, run ngspice on one thread, read its binary raw file, find edges, print figures.
+
+Every bench that signoff runs includes $SIGNOFF_HEADER (models, temperature, vdd) and
+$SIGNOFF_NETLIST (the leaf cells as simulated) in each deck it writes, and works in $SIGNOFF_DIR.
+A simulation that fails raises SimError, and the bench exits non-zero.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+
+
+# Lines of an ngspice log that make its results worthless (a failed .meas is handled by the bench).
+FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                    r"[Tt]imestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|could not find a valid modelname")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimError(f"${name} is not set: run this bench through signoff (make bench BLOCK=...)")
+    return value
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def vdd():
+    return float(env("SIGNOFF_VDD"))
+
+
+def workdir():
+    return Path(env("SIGNOFF_DIR"))
+
+
+def header_lines(levels=()):
+    """The lines that every deck starts with: models and corner, the leaf cells, the levels above."""
+    lines = [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
+             f".include {SPICE / 'design.spice'}"]
+    lines += [f".include {SPICE / level}" for level in levels]
+    return lines
+
+
+def run(name, body, levels=(), control="", raw_vectors=None, timeout_steps=None):
+    """Write NAME.sp in the run folder and run it in batch mode on one thread.
+
+    body holds circuit lines; control the lines of the .control block (after 'set num_threads=1').
+    With raw_vectors, the block ends with 'write NAME.raw' of those vectors and the raw file is read
+    back. Returns (log text, raw dict or None)."""
+    folder = workdir()
+    deck = folder / f"{name}.sp"
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    lines = [f"* kintrak bench deck {name} ({corner()})", *header_lines(levels), body,
+             ".control", "set num_threads=1", control]
+    if raw_vectors:
+        lines += ["set filetype=binary", f"write {raw} {' '.join(raw_vectors)}"]
+    lines += ["quit", ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    log = folder / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=open(log, "w"),
+                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if FAILED.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:3]}; see {log}")
+    data = None
+    if raw_vectors:
+        if not raw.exists():
+            raise SimError(f"ngspice wrote no {raw}; see {log}")
+        data = read_raw(raw)
+    return text, data
+
+
+def read_raw(path):
+    """ngspice binary raw file (real data) as a dict of numpy arrays, keyed by lower-case names."""
+    blob = Path(path).read_bytes()
+    head_end = blob.index(b"Binary:\n") + len(b"Binary:\n")
+    header = blob[:head_end].decode(errors="replace").splitlines()
+    nvars = npoints = None
+    names = []
+    complex_data = False
+    for index, line in enumerate(header):
+        if line.startswith("No. Variables:"):
+            nvars = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npoints = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            complex_data = True
+        elif line.startswith("Variables:"):
+            for entry in header[index + 1:index + 1 + nvars]:
+                names.append(entry.split()[1].lower())
+    if nvars is None or npoints is None or len(names) != nvars:
+        raise SimError(f"{path}: unreadable raw header")
+    dtype = np.complex128 if complex_data else np.float64
+    data = np.frombuffer(blob, dtype=dtype, offset=head_end, count=nvars * npoints)
+    if data.size != nvars * npoints:
+        raise SimError(f"{path}: raw file is cut short ({data.size} of {nvars * npoints} values)")
+    data = data.reshape(npoints, nvars)
+    return {name: data[:, column].copy() for column, name in enumerate(names)}
+
+
+def measures(text):
+    """'name = value' lines of ngspice's meas and print output, as floats; failed measures are absent."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", text):
+        found[name.lower()] = float(value)
+    return found
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level in the given direction, by linear interpolation."""
+    above = v > level
+    if rising:
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def diff_crossings(t, vp, vn, rising=True):
+    return crossings(t, vp - vn, 0.0, rising)
+
+
+def figure(name, value, digits=6):
+    """Print one figure for signoff. A value that is not finite is not printed: the row then reads
+    'no value', which is a failure, never a pass."""
+    if value is None or not math.isfinite(value):
+        print(f"# {name}: no value", flush=True)
+        return
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def note(text):
+    print(f"# {text}", flush=True)
+
+
+def main(function):
+    """Run a bench's main function; a failed simulation exits non-zero with its reason."""
+    try:
+        function()
+    except SimError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,9 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {placeholder: pins only, until the block's first-cut design replaces it} 0 -80 0 0 0.3 0.3 {}
+C {iopin.sym} 0 0 0 0 {name=p1 lab=VCTRL}
+C {iopin.sym} 0 20 0 0 {name=p2 lab=VDD}
