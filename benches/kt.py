@@ -56,7 +56,7 @@ def header_lines(levels=()):
     return lines
 
 
-def run(name, body, levels=(), control="", raw_vectors=None, timeout_steps=None):
+def run(name, body, levels=(), control="", raw_vectors=None):
     """Write NAME.sp in the run folder and run it in batch mode on one thread.
 
     body holds circuit lines; control the lines of the .control block (after 'set num_threads=1').
@@ -113,6 +113,25 @@ def read_raw(path):
         raise SimError(f"{path}: raw file is cut short ({data.size} of {nvars * npoints} values)")
     data = data.reshape(npoints, nvars)
     return {name: data[:, column].copy() for column, name in enumerate(names)}
+
+
+def raw_last_row(path):
+    """The last time point of every vector of a binary raw file, read without loading the whole file."""
+    with open(path, "rb") as handle:
+        head = b""
+        while b"Binary:\n" not in head:
+            chunk = handle.read(65536)
+            if not chunk:
+                raise SimError(f"{path}: no binary section")
+            head += chunk
+        head_end = head.index(b"Binary:\n") + len(b"Binary:\n")
+        header = head[:head_end].decode(errors="replace").splitlines()
+    nvars = next(int(line.split(":")[1]) for line in header if line.startswith("No. Variables:"))
+    npoints = next(int(line.split(":")[1]) for line in header if line.startswith("No. Points:"))
+    start = next(index for index, line in enumerate(header) if line.startswith("Variables:")) + 1
+    names = [entry.split()[1].lower() for entry in header[start:start + nvars]]
+    data = np.memmap(path, dtype=np.float64, mode="r", offset=head_end, shape=(npoints, nvars))
+    return {name: float(data[-1, column]) for column, name in enumerate(names)}
 
 
 def measures(text):

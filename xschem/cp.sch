@@ -4,15 +4,446 @@ K {}
 V {}
 S {}
 E {}
-T {placeholder: pins only, until the block's first-cut design replaces it} 0 -80 0 0 0.3 0.3 {}
-C {iopin.sym} 0 0 0 0 {name=p1 lab=UP}
-C {iopin.sym} 0 20 0 0 {name=p2 lab=UPB}
-C {iopin.sym} 0 40 0 0 {name=p3 lab=DN}
-C {iopin.sym} 0 60 0 0 {name=p4 lab=DNB}
-C {iopin.sym} 0 80 0 0 {name=p5 lab=PRESET}
-C {iopin.sym} 0 100 0 0 {name=p6 lab=VPRE}
-C {iopin.sym} 0 120 0 0 {name=p7 lab=ICP1}
-C {iopin.sym} 0 140 0 0 {name=p8 lab=ICP0}
-C {iopin.sym} 0 160 0 0 {name=p9 lab=VCTRL}
-C {iopin.sym} 0 180 0 0 {name=p10 lab=VDD}
-C {iopin.sym} 0 200 0 0 {name=p11 lab=VSS}
+C {ipin.sym} -1400 -600 0 0 {name=p1 lab=UP}
+C {ipin.sym} -1400 -560 0 0 {name=p2 lab=UPB}
+C {ipin.sym} -1400 -520 0 0 {name=p3 lab=DN}
+C {ipin.sym} -1400 -480 0 0 {name=p4 lab=DNB}
+C {ipin.sym} -1400 -440 0 0 {name=p5 lab=PRESET}
+C {iopin.sym} -1400 -400 0 0 {name=p6 lab=VPRE}
+C {ipin.sym} -1400 -360 0 0 {name=p7 lab=ICP1}
+C {ipin.sym} -1400 -320 0 0 {name=p8 lab=ICP0}
+C {iopin.sym} -1400 -280 0 0 {name=p9 lab=VCTRL}
+C {iopin.sym} -1400 -240 0 0 {name=p10 lab=VDD}
+C {iopin.sym} -1400 -200 0 0 {name=p11 lab=VSS}
+T {Reference (current-mode bandgap): I = Vbe/R1 + VT ln(8)/R0 = 5 uA a leg, flat in temperature;} -1100 -720 0 0 0.25 0.25 {}
+T {res_high_po like the filter's R, so Icp*R and the clamp thresholds I*Rth carry no resistor corner.} -1100 -695 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -500 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1080 -470 0 0 {name=l1 lab=PA}
+C {lab_pin.sym} -1120 -500 0 0 {name=l2 lab=VSS}
+C {lab_pin.sym} -1080 -530 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} -1080 -500 0 0 {name=l4 lab=VDD}
+T {always-on source switch: every PMOS mirror leg has one, so each leg sees the unit's drop} -1060 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1100 -320 0 0 {name=M2 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -1080 -290 0 0 {name=l5 lab=NA}
+C {lab_pin.sym} -1120 -320 0 0 {name=l6 lab=VGP}
+C {lab_pin.sym} -1080 -350 0 0 {name=l7 lab=PA}
+C {lab_pin.sym} -1080 -320 0 0 {name=l8 lab=VDD}
+T {W4/L2: 5 uA leg at Vov ~0.2 V; L=2 for output resistance and matching} -1060 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} -1100 -140 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} -1080 -110 0 0 {name=l9 lab=VSS}
+C {lab_pin.sym} -1120 -140 0 0 {name=l10 lab=VSS}
+C {lab_pin.sym} -1080 -170 0 0 {name=l11 lab=NA}
+T {substrate PNP 3.4x3.4, 1x} -1060 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -1100 40 0 0 {name=R1 W=0.35 L=255.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -1100 10 0 0 {name=l12 lab=NA}
+C {lab_pin.sym} -1100 70 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} -1120 40 0 0 {name=l14 lab=VSS}
+T {R1 = 1.1 x R3: with the PNPs off (start-up) NA sits above NB, so the amplifier raises the current until they conduct} -1060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -840 -500 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -820 -470 0 0 {name=l15 lab=PB}
+C {lab_pin.sym} -860 -500 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} -820 -530 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} -820 -500 0 0 {name=l18 lab=VDD}
+T {always-on source switch} -800 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -840 -320 0 0 {name=M4 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -820 -290 0 0 {name=l19 lab=NB}
+C {lab_pin.sym} -860 -320 0 0 {name=l20 lab=VGP}
+C {lab_pin.sym} -820 -350 0 0 {name=l21 lab=PB}
+C {lab_pin.sym} -820 -320 0 0 {name=l22 lab=VDD}
+T {as M2} -800 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -840 -140 0 0 {name=R2 W=0.35 L=23.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -840 -170 0 0 {name=l23 lab=NB}
+C {lab_pin.sym} -840 -110 0 0 {name=l24 lab=NE2}
+C {lab_pin.sym} -860 -140 0 0 {name=l25 lab=VSS}
+T {R0: dVbe/R0, the PTAT part} -800 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} -840 40 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
+C {lab_pin.sym} -820 70 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} -860 40 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} -820 10 0 0 {name=l28 lab=NE2}
+T {8 x Q1: dVbe = VT ln 8} -800 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -840 220 0 0 {name=R3 W=0.35 L=232 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -840 190 0 0 {name=l29 lab=NB}
+C {lab_pin.sym} -840 250 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} -860 220 0 0 {name=l31 lab=VSS}
+T {as R1} -800 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -580 -500 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -560 -470 0 0 {name=l32 lab=PC}
+C {lab_pin.sym} -600 -500 0 0 {name=l33 lab=VSS}
+C {lab_pin.sym} -560 -530 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} -560 -500 0 0 {name=l35 lab=VDD}
+T {always-on source switch} -540 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -580 -320 0 0 {name=M6 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -560 -290 0 0 {name=l36 lab=VGP}
+C {lab_pin.sym} -600 -320 0 0 {name=l37 lab=VGP}
+C {lab_pin.sym} -560 -350 0 0 {name=l38 lab=PC}
+C {lab_pin.sym} -560 -320 0 0 {name=l39 lab=VDD}
+T {mirror master diode; fed by M7, driven by the amplifier} -540 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -580 -140 0 0 {name=M7 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -560 -170 0 0 {name=l40 lab=VGP}
+C {lab_pin.sym} -600 -140 0 0 {name=l41 lab=VOA}
+C {lab_pin.sym} -560 -110 0 0 {name=l42 lab=VSS}
+C {lab_pin.sym} -560 -140 0 0 {name=l43 lab=VSS}
+T {W2/L1: the amplifier sets the leg current through this gate} -540 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -580 40 0 0 {name=M8 W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -560 10 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} -600 40 0 0 {name=l45 lab=VOA}
+C {lab_pin.sym} -560 70 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} -560 40 0 0 {name=l47 lab=VSS}
+T {MOS capacitor ~0.4 pF on VOA: dominant pole of the reference loop} -540 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 -500 0 0 {name=M9 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -300 -470 0 0 {name=l48 lab=TA}
+C {lab_pin.sym} -340 -500 0 0 {name=l49 lab=VGP}
+C {lab_pin.sym} -300 -530 0 0 {name=l50 lab=VDD}
+C {lab_pin.sym} -300 -500 0 0 {name=l51 lab=VDD}
+T {amplifier tail, a 5 uA mirror leg} -280 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 -320 0 0 {name=M10 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -300 -290 0 0 {name=l52 lab=XA}
+C {lab_pin.sym} -340 -320 0 0 {name=l53 lab=NA}
+C {lab_pin.sym} -300 -350 0 0 {name=l54 lab=TA}
+C {lab_pin.sym} -300 -320 0 0 {name=l55 lab=VDD}
+T {lvt pair: input ~0.45-0.8 V (Vbe)} -280 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 -320 0 0 {name=M11 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -40 -290 0 0 {name=l56 lab=VOA}
+C {lab_pin.sym} -80 -320 0 0 {name=l57 lab=NB}
+C {lab_pin.sym} -40 -350 0 0 {name=l58 lab=TA}
+C {lab_pin.sym} -40 -320 0 0 {name=l59 lab=VDD}
+T {lvt pair, output side} -20 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -320 -140 0 0 {name=M12 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -300 -170 0 0 {name=l60 lab=XA}
+C {lab_pin.sym} -340 -140 0 0 {name=l61 lab=XA}
+C {lab_pin.sym} -300 -110 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} -300 -140 0 0 {name=l63 lab=VSS}
+T {mirror load W1/L2} -280 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 -140 0 0 {name=M13 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -40 -170 0 0 {name=l64 lab=VOA}
+C {lab_pin.sym} -80 -140 0 0 {name=l65 lab=XA}
+C {lab_pin.sym} -40 -110 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} -40 -140 0 0 {name=l67 lab=VSS}
+T {mirror load} -20 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=M14 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -470 0 0 {name=l68 lab=SU}
+C {lab_pin.sym} 180 -500 0 0 {name=l69 lab=VSS}
+C {lab_pin.sym} 220 -530 0 0 {name=l70 lab=VDD}
+C {lab_pin.sym} 220 -500 0 0 {name=l71 lab=VDD}
+T {start-up pull-up, ~1 uA (L=20 fails the ss model check)} 240 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -320 0 0 {name=M15 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -350 0 0 {name=l72 lab=SU}
+C {lab_pin.sym} 180 -320 0 0 {name=l73 lab=VBN}
+C {lab_pin.sym} 220 -290 0 0 {name=l74 lab=VSS}
+C {lab_pin.sym} 220 -320 0 0 {name=l75 lab=VSS}
+T {W4/L0.5: a mirror of ~10x the leg: from a fraction of a uA it holds SU low} 240 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 0 {name=M16 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -170 0 0 {name=l76 lab=VGP}
+C {lab_pin.sym} 180 -140 0 0 {name=l77 lab=SU}
+C {lab_pin.sym} 220 -110 0 0 {name=l78 lab=VSS}
+C {lab_pin.sym} 220 -140 0 0 {name=l79 lab=VSS}
+T {start-up kick: pulls VGP low while no current flows} 240 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -500 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 -470 0 0 {name=l80 lab=PD}
+C {lab_pin.sym} 440 -500 0 0 {name=l81 lab=VSS}
+C {lab_pin.sym} 480 -530 0 0 {name=l82 lab=VDD}
+C {lab_pin.sym} 480 -500 0 0 {name=l83 lab=VDD}
+T {always-on source switch} 500 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -320 0 0 {name=M18 W=3.96 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 480 -290 0 0 {name=l84 lab=VBN}
+C {lab_pin.sym} 440 -320 0 0 {name=l85 lab=VGP}
+C {lab_pin.sym} 480 -350 0 0 {name=l86 lab=PD}
+C {lab_pin.sym} 480 -320 0 0 {name=l87 lab=VDD}
+T {5 uA into the NMOS diode} 500 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -140 0 0 {name=M19 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 -170 0 0 {name=l88 lab=VBN}
+C {lab_pin.sym} 440 -140 0 0 {name=l89 lab=VBN}
+C {lab_pin.sym} 480 -110 0 0 {name=l90 lab=ND}
+C {lab_pin.sym} 480 -140 0 0 {name=l91 lab=VSS}
+T {NMOS mirror diode W2/L2, 5 uA} 500 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 40 0 0 {name=M20 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 10 0 0 {name=l92 lab=ND}
+C {lab_pin.sym} 440 40 0 0 {name=l93 lab=VDD}
+C {lab_pin.sym} 480 70 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 480 40 0 0 {name=l95 lab=VSS}
+T {always-on, matches the units' enable switch} 500 -10 0 0 0.2 0.2 {}
+T {Code: ICP1:ICP0 = 00 01 10 11 -> 1 2 3 4 units of 10 uA (0.5x..2x of 20 uA); PRESET turns every unit off.} -1100 420 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} -1100 580 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -1140 580 0 0 {name=l96 lab=PRESET}
+C {lab_pin.sym} -1060 580 0 0 {name=l97 lab=PB}
+C {sky130_stdcells/inv_1.sym} -840 580 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -880 580 0 0 {name=l98 lab=ICP0}
+C {lab_pin.sym} -800 580 0 0 {name=l99 lab=I0B}
+C {sky130_stdcells/inv_1.sym} -580 580 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -620 580 0 0 {name=l100 lab=ICP1}
+C {lab_pin.sym} -540 580 0 0 {name=l101 lab=I1B}
+C {sky130_stdcells/nor2_1.sym} -320 580 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -380 560 0 0 {name=l102 lab=I0B}
+C {lab_pin.sym} -380 600 0 0 {name=l103 lab=PRESET}
+C {lab_pin.sym} -260 580 0 0 {name=l104 lab=E0}
+T {E0 = ICP0 and not PRESET} -280 530 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} -60 580 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -120 560 0 0 {name=l105 lab=I1B}
+C {lab_pin.sym} -120 600 0 0 {name=l106 lab=PRESET}
+C {lab_pin.sym} 0 580 0 0 {name=l107 lab=E1}
+T {E1 = ICP1 and not PRESET} -20 530 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 200 580 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 160 580 0 0 {name=l108 lab=E0}
+C {lab_pin.sym} 240 580 0 0 {name=l109 lab=E0B}
+C {sky130_stdcells/inv_1.sym} 460 580 0 0 {name=x7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 420 580 0 0 {name=l110 lab=E1}
+C {lab_pin.sym} 500 580 0 0 {name=l111 lab=E1B}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -500 0 0 {name=M21 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 -470 0 0 {name=l112 lab=PSB}
+C {lab_pin.sym} 960 -500 0 0 {name=l113 lab=PRESET}
+C {lab_pin.sym} 1000 -530 0 0 {name=l114 lab=VDD}
+C {lab_pin.sym} 1000 -500 0 0 {name=l115 lab=VDD}
+T {enable B: 2 x 5 uA legs} 1020 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -320 0 0 {name=M22 W=4 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1000 -290 0 0 {name=l116 lab=PS}
+C {lab_pin.sym} 960 -320 0 0 {name=l117 lab=VGP}
+C {lab_pin.sym} 1000 -350 0 0 {name=l118 lab=PSB}
+C {lab_pin.sym} 1000 -320 0 0 {name=l119 lab=VDD}
+T {source unit, mirror of M6} 1020 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=M23 W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 10 0 0 {name=l120 lab=NS}
+C {lab_pin.sym} 960 40 0 0 {name=l121 lab=VBN}
+C {lab_pin.sym} 1000 70 0 0 {name=l122 lab=NSB}
+C {lab_pin.sym} 1000 40 0 0 {name=l123 lab=VSS}
+T {sink unit, mirror of M19} 1020 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 220 0 0 {name=M24 W=2 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 190 0 0 {name=l124 lab=NSB}
+C {lab_pin.sym} 960 220 0 0 {name=l125 lab=PB}
+C {lab_pin.sym} 1000 250 0 0 {name=l126 lab=VSS}
+C {lab_pin.sym} 1000 220 0 0 {name=l127 lab=VSS}
+T {enable B} 1020 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -500 0 0 {name=M25 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 -470 0 0 {name=l128 lab=PS0}
+C {lab_pin.sym} 1220 -500 0 0 {name=l129 lab=E0B}
+C {lab_pin.sym} 1260 -530 0 0 {name=l130 lab=VDD}
+C {lab_pin.sym} 1260 -500 0 0 {name=l131 lab=VDD}
+T {enable 0: 2 x 5 uA legs} 1280 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -320 0 0 {name=M26 W=4 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1260 -290 0 0 {name=l132 lab=PS}
+C {lab_pin.sym} 1220 -320 0 0 {name=l133 lab=VGP}
+C {lab_pin.sym} 1260 -350 0 0 {name=l134 lab=PS0}
+C {lab_pin.sym} 1260 -320 0 0 {name=l135 lab=VDD}
+T {source unit, mirror of M6} 1280 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 40 0 0 {name=M27 W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 10 0 0 {name=l136 lab=NS}
+C {lab_pin.sym} 1220 40 0 0 {name=l137 lab=VBN}
+C {lab_pin.sym} 1260 70 0 0 {name=l138 lab=NS0}
+C {lab_pin.sym} 1260 40 0 0 {name=l139 lab=VSS}
+T {sink unit, mirror of M19} 1280 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 220 0 0 {name=M28 W=2 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 190 0 0 {name=l140 lab=NS0}
+C {lab_pin.sym} 1220 220 0 0 {name=l141 lab=E0}
+C {lab_pin.sym} 1260 250 0 0 {name=l142 lab=VSS}
+C {lab_pin.sym} 1260 220 0 0 {name=l143 lab=VSS}
+T {enable 0} 1280 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -500 0 0 {name=M29 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -470 0 0 {name=l144 lab=PS1}
+C {lab_pin.sym} 1480 -500 0 0 {name=l145 lab=E1B}
+C {lab_pin.sym} 1520 -530 0 0 {name=l146 lab=VDD}
+C {lab_pin.sym} 1520 -500 0 0 {name=l147 lab=VDD}
+T {enable 1: 4 x 5 uA legs} 1540 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -320 0 0 {name=M30 W=4 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 -290 0 0 {name=l148 lab=PS}
+C {lab_pin.sym} 1480 -320 0 0 {name=l149 lab=VGP}
+C {lab_pin.sym} 1520 -350 0 0 {name=l150 lab=PS1}
+C {lab_pin.sym} 1520 -320 0 0 {name=l151 lab=VDD}
+T {source unit, mirror of M6} 1540 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 40 0 0 {name=M31 W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 10 0 0 {name=l152 lab=NS}
+C {lab_pin.sym} 1480 40 0 0 {name=l153 lab=VBN}
+C {lab_pin.sym} 1520 70 0 0 {name=l154 lab=NS1}
+C {lab_pin.sym} 1520 40 0 0 {name=l155 lab=VSS}
+T {sink unit, mirror of M19} 1540 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 220 0 0 {name=M32 W=2 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 190 0 0 {name=l156 lab=NS1}
+C {lab_pin.sym} 1480 220 0 0 {name=l157 lab=E1}
+C {lab_pin.sym} 1520 250 0 0 {name=l158 lab=VSS}
+C {lab_pin.sym} 1520 220 0 0 {name=l159 lab=VSS}
+T {enable 1} 1540 170 0 0 0.2 0.2 {}
+T {Steering: UP sinks from VCTRL (lowers it, speeds the ring); DN sources into VCTRL from VDD.} 1100 -720 0 0 0.25 0.25 {}
+T {The off half of each pair carries the unit current into VDUM, held at VCTRL by the unity-gain OTA.} 1100 -695 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 -320 0 0 {name=M40 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2040 -290 0 0 {name=l160 lab=VCTRL}
+C {lab_pin.sym} 2000 -320 0 0 {name=l161 lab=DNB}
+C {lab_pin.sym} 2040 -350 0 0 {name=l162 lab=PS}
+C {lab_pin.sym} 2040 -320 0 0 {name=l163 lab=VDD}
+T {lvt W2/L0.35 DN switch: on with its source at VCTRL 0.7 V (ss)} 2060 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 -320 0 0 {name=M41 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2300 -290 0 0 {name=l164 lab=VDUM}
+C {lab_pin.sym} 2260 -320 0 0 {name=l165 lab=DN}
+C {lab_pin.sym} 2300 -350 0 0 {name=l166 lab=PS}
+C {lab_pin.sym} 2300 -320 0 0 {name=l167 lab=VDD}
+T {its dummy twin} 2320 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 40 0 0 {name=M42 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 10 0 0 {name=l168 lab=VCTRL}
+C {lab_pin.sym} 2000 40 0 0 {name=l169 lab=UP}
+C {lab_pin.sym} 2040 70 0 0 {name=l170 lab=NS}
+C {lab_pin.sym} 2040 40 0 0 {name=l171 lab=VSS}
+T {W1/L0.15 UP switch} 2060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 40 0 0 {name=M43 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2300 10 0 0 {name=l172 lab=VDUM}
+C {lab_pin.sym} 2260 40 0 0 {name=l173 lab=UPB}
+C {lab_pin.sym} 2300 70 0 0 {name=l174 lab=NS}
+C {lab_pin.sym} 2300 40 0 0 {name=l175 lab=VSS}
+T {its dummy twin} 2320 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 40 0 0 {name=M44 W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2560 10 0 0 {name=l176 lab=DX}
+C {lab_pin.sym} 2520 40 0 0 {name=l177 lab=VCTRL}
+C {lab_pin.sym} 2560 70 0 0 {name=l178 lab=TD}
+C {lab_pin.sym} 2560 40 0 0 {name=l179 lab=VSS}
+T {lvt pair: works to VCTRL 0.69 V at ss} 2580 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 40 0 0 {name=M45 W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 10 0 0 {name=l180 lab=VDUM}
+C {lab_pin.sym} 2780 40 0 0 {name=l181 lab=VDUM}
+C {lab_pin.sym} 2820 70 0 0 {name=l182 lab=TD}
+C {lab_pin.sym} 2820 40 0 0 {name=l183 lab=VSS}
+T {output side, unity feedback} 2840 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 -320 0 0 {name=M46 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2560 -290 0 0 {name=l184 lab=DX}
+C {lab_pin.sym} 2520 -320 0 0 {name=l185 lab=DX}
+C {lab_pin.sym} 2560 -350 0 0 {name=l186 lab=VDD}
+C {lab_pin.sym} 2560 -320 0 0 {name=l187 lab=VDD}
+T {lvt mirror load: keeps the pair saturated at VCTRL 1.3 V} 2580 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -320 0 0 {name=M47 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -290 0 0 {name=l188 lab=VDUM}
+C {lab_pin.sym} 2780 -320 0 0 {name=l189 lab=DX}
+C {lab_pin.sym} 2820 -350 0 0 {name=l190 lab=VDD}
+C {lab_pin.sym} 2820 -320 0 0 {name=l191 lab=VDD}
+T {mirror load} 2840 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 220 0 0 {name=M48 W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2560 190 0 0 {name=l192 lab=TD}
+C {lab_pin.sym} 2520 220 0 0 {name=l193 lab=VBN}
+C {lab_pin.sym} 2560 250 0 0 {name=l194 lab=VSS}
+C {lab_pin.sym} 2560 220 0 0 {name=l195 lab=VSS}
+T {tail 20 uA: VDUM - VCTRL = (up - down)/gm, so gm is kept high} 2580 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 220 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 190 0 0 {name=l196 lab=VDD}
+C {lab_pin.sym} 2800 250 0 0 {name=l197 lab=VDUM}
+T {~0.45 pF MIM on VDUM to VDD: takes the short pulses' charge} 2840 170 0 0 0.2 0.2 {}
+T {Window clamps (review R2): thresholds VDD - I*Rth at vctrl_hi = vdd-0.6 and vctrl_lo = vdd-1.0.} 1100 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 3060 -500 0 0 {name=R4 W=0.35 L=117.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3060 -530 0 0 {name=l198 lab=VDD}
+C {lab_pin.sym} 3060 -470 0 0 {name=l199 lab=THI}
+C {lab_pin.sym} 3040 -500 0 0 {name=l200 lab=VSS}
+T {0.6 V at the leg current} 3100 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3060 -320 0 0 {name=R5 W=0.35 L=88.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3060 -350 0 0 {name=l201 lab=THI}
+C {lab_pin.sym} 3060 -290 0 0 {name=l202 lab=TLO}
+C {lab_pin.sym} 3040 -320 0 0 {name=l203 lab=VSS}
+T {0.4 V more} 3100 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 40 0 0 {name=M49 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3080 10 0 0 {name=l204 lab=TLO}
+C {lab_pin.sym} 3040 40 0 0 {name=l205 lab=VBN}
+C {lab_pin.sym} 3080 70 0 0 {name=l206 lab=NT}
+C {lab_pin.sym} 3080 40 0 0 {name=l207 lab=VSS}
+T {5 uA sink} 3100 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 220 0 0 {name=M50 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3080 190 0 0 {name=l208 lab=NT}
+C {lab_pin.sym} 3040 220 0 0 {name=l209 lab=VDD}
+C {lab_pin.sym} 3080 250 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 3080 220 0 0 {name=l211 lab=VSS}
+T {always-on switch, as the units} 3100 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3320 40 0 0 {name=M51 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3340 10 0 0 {name=l212 lab=XL}
+C {lab_pin.sym} 3300 40 0 0 {name=l213 lab=VCTRL}
+C {lab_pin.sym} 3340 70 0 0 {name=l214 lab=TL}
+C {lab_pin.sym} 3340 40 0 0 {name=l215 lab=VSS}
+T {low clamp OTA: + input VCTRL} 3360 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3580 40 0 0 {name=M52 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3600 10 0 0 {name=l216 lab=CLO}
+C {lab_pin.sym} 3560 40 0 0 {name=l217 lab=TLO}
+C {lab_pin.sym} 3600 70 0 0 {name=l218 lab=TL}
+C {lab_pin.sym} 3600 40 0 0 {name=l219 lab=VSS}
+T {- input TLO} 3620 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 -320 0 0 {name=M53 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3340 -290 0 0 {name=l220 lab=XL}
+C {lab_pin.sym} 3300 -320 0 0 {name=l221 lab=XL}
+C {lab_pin.sym} 3340 -350 0 0 {name=l222 lab=VDD}
+C {lab_pin.sym} 3340 -320 0 0 {name=l223 lab=VDD}
+T {mirror load} 3360 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -320 0 0 {name=M54 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3600 -290 0 0 {name=l224 lab=CLO}
+C {lab_pin.sym} 3560 -320 0 0 {name=l225 lab=XL}
+C {lab_pin.sym} 3600 -350 0 0 {name=l226 lab=VDD}
+C {lab_pin.sym} 3600 -320 0 0 {name=l227 lab=VDD}
+T {mirror load} 3620 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 220 0 0 {name=M55 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3340 190 0 0 {name=l228 lab=TL}
+C {lab_pin.sym} 3300 220 0 0 {name=l229 lab=VBN}
+C {lab_pin.sym} 3340 250 0 0 {name=l230 lab=VSS}
+C {lab_pin.sym} 3340 220 0 0 {name=l231 lab=VSS}
+T {tail 5 uA} 3360 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3840 -320 0 0 {name=M56 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3860 -290 0 0 {name=l232 lab=VCTRL}
+C {lab_pin.sym} 3820 -320 0 0 {name=l233 lab=CLO}
+C {lab_pin.sym} 3860 -350 0 0 {name=l234 lab=VDD}
+C {lab_pin.sym} 3860 -320 0 0 {name=l235 lab=VDD}
+T {clamp source (|Vth| ~1 V: off with CLO at VDD inside the window)} 3880 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3840 40 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3840 10 0 0 {name=l236 lab=VDD}
+C {lab_pin.sym} 3840 70 0 0 {name=l237 lab=CLO}
+T {compensation of the clamp loop} 3880 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4100 40 0 0 {name=M57 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4120 10 0 0 {name=l238 lab=XH}
+C {lab_pin.sym} 4080 40 0 0 {name=l239 lab=THI}
+C {lab_pin.sym} 4120 70 0 0 {name=l240 lab=TH}
+C {lab_pin.sym} 4120 40 0 0 {name=l241 lab=VSS}
+T {high clamp OTA: + input THI} 4140 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4360 40 0 0 {name=M58 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4380 10 0 0 {name=l242 lab=CHA}
+C {lab_pin.sym} 4340 40 0 0 {name=l243 lab=VCTRL}
+C {lab_pin.sym} 4380 70 0 0 {name=l244 lab=TH}
+C {lab_pin.sym} 4380 40 0 0 {name=l245 lab=VSS}
+T {- input VCTRL} 4400 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 -320 0 0 {name=M59 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4120 -290 0 0 {name=l246 lab=XH}
+C {lab_pin.sym} 4080 -320 0 0 {name=l247 lab=XH}
+C {lab_pin.sym} 4120 -350 0 0 {name=l248 lab=VDD}
+C {lab_pin.sym} 4120 -320 0 0 {name=l249 lab=VDD}
+T {mirror load} 4140 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4360 -320 0 0 {name=M60 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4380 -290 0 0 {name=l250 lab=CHA}
+C {lab_pin.sym} 4340 -320 0 0 {name=l251 lab=XH}
+C {lab_pin.sym} 4380 -350 0 0 {name=l252 lab=VDD}
+C {lab_pin.sym} 4380 -320 0 0 {name=l253 lab=VDD}
+T {mirror load} 4400 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 220 0 0 {name=M61 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4120 190 0 0 {name=l254 lab=TH}
+C {lab_pin.sym} 4080 220 0 0 {name=l255 lab=VBN}
+C {lab_pin.sym} 4120 250 0 0 {name=l256 lab=VSS}
+C {lab_pin.sym} 4120 220 0 0 {name=l257 lab=VSS}
+T {tail 5 uA} 4140 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4620 -320 0 0 {name=M62 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4640 -290 0 0 {name=l258 lab=CHI}
+C {lab_pin.sym} 4600 -320 0 0 {name=l259 lab=CHA}
+C {lab_pin.sym} 4640 -350 0 0 {name=l260 lab=VDD}
+C {lab_pin.sym} 4640 -320 0 0 {name=l261 lab=VDD}
+T {second stage: on only when CHA falls (VCTRL above THI)} 4660 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4620 220 0 0 {name=M63 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4640 190 0 0 {name=l262 lab=CHI}
+C {lab_pin.sym} 4600 220 0 0 {name=l263 lab=VBN}
+C {lab_pin.sym} 4640 250 0 0 {name=l264 lab=VSS}
+C {lab_pin.sym} 4640 220 0 0 {name=l265 lab=VSS}
+T {5 uA pull-down: CHI at VSS while the clamp is off} 4660 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4880 40 0 0 {name=M64 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4900 10 0 0 {name=l266 lab=VCTRL}
+C {lab_pin.sym} 4860 40 0 0 {name=l267 lab=CHI}
+C {lab_pin.sym} 4900 70 0 0 {name=l268 lab=VSS}
+C {lab_pin.sym} 4900 40 0 0 {name=l269 lab=VSS}
+T {clamp sink} 4920 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4880 220 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4880 190 0 0 {name=l270 lab=CHI}
+C {lab_pin.sym} 4880 250 0 0 {name=l271 lab=VSS}
+T {compensation of the clamp loop} 4920 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5140 40 0 0 {name=M65 W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5160 10 0 0 {name=l272 lab=VCTRL}
+C {lab_pin.sym} 5120 40 0 0 {name=l273 lab=PRESET}
+C {lab_pin.sym} 5160 70 0 0 {name=l274 lab=VPRE}
+C {lab_pin.sym} 5160 40 0 0 {name=l275 lab=VSS}
+T {preset transmission gate, strong} 5180 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5140 -320 0 0 {name=M66 W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5160 -290 0 0 {name=l276 lab=VCTRL}
+C {lab_pin.sym} 5120 -320 0 0 {name=l277 lab=PB}
+C {lab_pin.sym} 5160 -350 0 0 {name=l278 lab=VPRE}
+C {lab_pin.sym} 5160 -320 0 0 {name=l279 lab=VDD}
+T {its pfet} 5180 -370 0 0 0.2 0.2 {}

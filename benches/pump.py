@@ -1,0 +1,295 @@
+"""kintrak pump bench: detector (pfd), charge pump (cp) and filter (lf), with the ring's gain measured
+in the same run (benches/ringsim.py).
+
+    python3 benches/pump.py          (signoff's bench `pump`; make bench BLOCK=pump CORNER=ss)
+
+Figures (specification, "The check: rows, benches and figures"):
+  window_error_pct      worst |I(Vctrl) / I(mid-window) - 1| x 100 of the up and the down current, Vctrl
+                        held by a source and swept over [vctrl_lo, vctrl_hi] (spice/design.spice), code 01
+  icp_up_ua, icp_dn_ua  those currents at mid-window; updn_mismatch_pct = |up - dn| / mean x 100
+  small_gain_error_pct  |(Q(+5 ps) - Q(-5 ps)) / 10 ps  /  ((Q(+100 ps) - Q(-100 ps)) / 200 ps) - 1| x 100,
+                        Q = charge a reference cycle into VCTRL (held at the locked control voltage),
+                        detector and pump together, REF and FB at 100 MHz, FB delayed by the phase error
+  reset_delay_ps        the UP/DN overlap pulse at zero phase error
+  pherr_late, pherr_lead, pherr_locked
+                        PHERR as the logic reads it (just before REF's rising edge), cycles 4 to 6 after
+                        the condition starts: FB 3 ns late, 3 ns early, and within 20 ps (both signs)
+  spur_dbc              the pump into the real filter at lock (FB at the static phase offset where the
+                        cycle's net charge is zero, so the pump's real mismatch and reset pulse stand),
+                        the 100 MHz component A of Vctrl, through the ring's measured Kvco as narrowband
+                        FM: 20 log10(|Kvco| A / (2 f_ref))
+  power_pfd_cp_mw       mean supply power of pfd and cp in that locked run
+Every figure comes from an ngspice run made here, at this corner; a failed run exits non-zero.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+import kt  # noqa: E402
+import ringsim  # noqa: E402
+
+F_REF = 100e6
+T_REF = 1 / F_REF
+F_CK = 800e6
+EDGE = 30e-12                    # REF and FB rise and fall time
+T0 = 5e-9                        # first REF rising edge; EN rises at 1 ns and clears the flops first
+CODE = (0, 1)                    # ICP1, ICP0: 1x, 20 uA (the loop's code)
+# Charge runs: phase errors in ps (FB later than REF is positive) for the gain; 3 ns and 20 ps for PHERR.
+GAIN_ERRORS = (-100, -5, 0, 5, 100)
+PHERR_ERRORS = {"late": 3000, "lead": -3000, "locked+": 20, "locked-": -20}
+CHARGE_CYCLES = 6                # the last two are integrated
+CHARGE_TMAX = 1e-12              # 10,000 steps a reference cycle: 5 ps of phase error is 0.1 fC
+PHERR_TMAX = 5e-12
+SPUR_CYCLES = 24                 # the last 12 are analysed
+SPUR_TMAX = 4e-12
+
+
+def cp_line(name, up, upb, dn, dnb, preset, vpre, icp1, icp0, vctrl, vdd="vdd"):
+    return f"X{name} {up} {upb} {dn} {dnb} {preset} {vpre} {icp1} {icp0} {vctrl} {vdd} 0 cp"
+
+
+def level(value):
+    return f"{{{value}*vdd}}"
+
+
+# ---------------------------------------------------------------- pump current over the window
+def window_currents(lo, hi):
+    """DC: up and down currents against Vctrl, from lo - 0.1 V to hi + 0.1 V (clamps shown outside),
+    for every code at mid-window. Returns (v, i_up, i_dn, codes) with currents in A, positive."""
+    mid = 0.5 * (lo + hi)
+    lines = ["VDD vdd 0 {vdd}", f"VC vc 0 {mid:.6f}", f"VPRE vpre 0 {mid:.6f}", "VHI hi 0 {vdd}", "VLO lo 0 0"]
+    # up held: UP=1 DN=0; down held: UP=0 DN=1; each on its own zero-volt meter from the swept node
+    for tag, (up, dn) in {"u": (1, 0), "d": (0, 1)}.items():
+        for code in range(4):
+            i1, i0 = code >> 1, code & 1
+            node = f"vc{tag}{code}"
+            lines.append(f"VM{tag}{code} vc {node} 0")
+            lines.append(cp_line(f"{tag}{code}", "hi" if up else "lo", "lo" if up else "hi", "hi" if dn else "lo",
+                                 "lo" if dn else "hi", "lo", "vpre", "hi" if i1 else "lo", "hi" if i0 else "lo", node))
+    vectors = [f"i(vm{tag}{code})" for tag in "ud" for code in range(4)]
+    control = f"dc VC {lo - 0.1:.6f} {hi + 0.1:.6f} 0.002"
+    _, data = kt.run("pump_window", "\n".join(lines), control=control, raw_vectors=["v(vc)", *vectors])
+    v = data["v(vc)"]
+    # the meter's current flows from the swept node into the pump: up (a sink) positive, down negative
+    up = {code: data[f"i(vmu{code})"] for code in range(4)}
+    dn = {code: -data[f"i(vmd{code})"] for code in range(4)}
+    codes = {code: (float(np.interp(mid, v, up[code])), float(np.interp(mid, v, dn[code]))) for code in range(4)}
+    loop_code = CODE[0] * 2 + CODE[1]
+    return v, up[loop_code], dn[loop_code], codes
+
+
+def window_error(v, i, lo, hi):
+    mid = 0.5 * (lo + hi)
+    inside = (v >= lo - 1e-9) & (v <= hi + 1e-9)
+    i_mid = np.interp(mid, v, i)
+    return float(np.max(np.abs(i[inside] / i_mid - 1)) * 100)
+
+
+# ---------------------------------------------------------------- detector and pump, cycle charge
+def fb_source(delay):
+    half = T_REF / 2
+    return f"VFB fb 0 pulse(0 {{vdd}} {T0 + delay:.6e} {EDGE} {EDGE} {half - EDGE:.6e} {T_REF:.6e})"
+
+
+def pfd_cp_body(vctrl_line, delay, extra=""):
+    half = T_REF / 2
+    return "\n".join([
+        "VDD vdd 0 {vdd}",
+        f"VREF ref 0 pulse(0 {{vdd}} {T0:.6e} {EDGE} {EDGE} {half - EDGE:.6e} {T_REF:.6e})",
+        fb_source(delay),
+        "VEN en 0 pulse(0 {vdd} 1n 20p 20p 1 2)",
+        "VLO lo 0 0",
+        f"VI1 icp1 0 {level(CODE[0])}",
+        f"VI0 icp0 0 {level(CODE[1])}",
+        "XPFD ref fb en up upb dn dnb pherr vdd 0 pfd",
+        cp_line("CP", "up", "upb", "dn", "dnb", "lo", "vpre", "icp1", "icp0", "vctrl"),
+        vctrl_line,
+        ".option method=trap reltol=1e-4 abstol=1e-14 vntol=1e-7",
+        extra,
+    ])
+
+
+def charge_runs(vlock):
+    """One ngspice session: a transient for each phase error (the FB source's delay altered between
+    runs). Returns {error_ps: raw dict}."""
+    errors = list(GAIN_ERRORS) + list(PHERR_ERRORS.values())
+    tstop = T0 + CHARGE_CYCLES * T_REF
+    folder = kt.workdir()
+    vectors = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "v(pherr)", "i(vc)"]
+    control = ["set filetype=binary", f"save {' '.join(vectors)}"]
+    raws = {}
+    half = T_REF / 2
+    for err in errors:
+        # the gain runs resolve 0.1 fC; the PHERR runs only need the logic levels
+        tmax = CHARGE_TMAX if err in GAIN_ERRORS else PHERR_TMAX
+        raw = folder / f"pump_charge_{'m' if err < 0 else 'p'}{abs(err)}.raw"
+        raw.unlink(missing_ok=True)
+        raws[err] = raw
+        control += [
+            f"alter @vfb[pulse] = [ 0 {kt.vdd():.4f} {T0 + err * 1e-12:.6e} {EDGE} {EDGE} {half - EDGE:.6e} {T_REF:.6e} ]",
+            f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}",
+            f"write {raw} {' '.join(vectors)}",
+            "destroy all",
+        ]
+    body = pfd_cp_body(f"VC vctrl 0 {vlock:.6f}\nVPRE vpre 0 {vlock:.6f}", 0.0)
+    kt.run("pump_charge", body, control="\n".join(control))
+    out = {}
+    for err, raw in raws.items():
+        if not raw.exists():
+            raise kt.SimError(f"ngspice wrote no {raw}")
+        out[err] = kt.read_raw(raw)
+    return out
+
+
+def cycle_charge(data, cycles=2):
+    """Mean charge a reference cycle into VCTRL over the last `cycles` cycles (C; positive raises
+    VCTRL). The source VC's current i(vc) flows from VCTRL into the source, so the charge pushed
+    into the node by the pump is the integral of i(vc)."""
+    t = data["time"]
+    i = data["i(vc)"]
+    t1 = T0 + CHARGE_CYCLES * T_REF - 0.5 * T_REF     # windows centred between edges
+    t0 = t1 - cycles * T_REF
+    sel = (t >= t0) & (t <= t1)
+    q = np.trapezoid(i[sel], t[sel])
+    return float(q / cycles)
+
+
+def overlap_ps(data):
+    """UP/DN overlap (both high, at VDD/2) in the last cycle of the zero-error run."""
+    t = data["time"]
+    half = kt.vdd() / 2
+    t_from = T0 + (CHARGE_CYCLES - 1) * T_REF - 1e-9
+    up_r = [x for x in kt.crossings(t, data["v(up)"], half, True) if x > t_from]
+    up_f = [x for x in kt.crossings(t, data["v(up)"], half, False) if x > t_from]
+    dn_r = [x for x in kt.crossings(t, data["v(dn)"], half, True) if x > t_from]
+    dn_f = [x for x in kt.crossings(t, data["v(dn)"], half, False) if x > t_from]
+    if not (up_r and up_f and dn_r and dn_f):
+        return math.nan
+    return (min(up_f[0], dn_f[0]) - max(up_r[0], dn_r[0])) * 1e12
+
+
+def pherr_reads(data):
+    """PHERR just before REF's rising edges of cycles 4 to 6 after the condition starts."""
+    t = data["time"]
+    reads = []
+    for k in (4, 5, 6):
+        tk = T0 + k * T_REF - 0.1e-9
+        if tk > t[-1]:
+            raise kt.SimError("charge run too short for the PHERR reads")
+        reads.append(float(np.interp(tk, t, data["v(pherr)"])) > kt.vdd() / 2)
+    return reads
+
+
+# ---------------------------------------------------------------- the locked pump into the filter
+def filter_inner_nodes():
+    """Nodes inside lf (between R and C1), named from the netlist being simulated, for .ic."""
+    text = open(kt.env("SIGNOFF_NETLIST")).read().lower()
+    start = text.find(".subckt lf ")
+    end = text.find(".ends", start)
+    if start < 0 or end < 0:
+        raise kt.SimError("no .subckt lf in the netlist")
+    header, *body = text[start:end].splitlines()
+    ports = set(header.split()[2:])
+    nets = set()
+    for line in body:
+        words = line.split()
+        if words and words[0][0] in "xrc":
+            nets.update(words[1:3])
+    return sorted(nets - ports - {"0", "vss"})
+
+
+def spur_run(vlock, offset):
+    """pfd + cp + lf at lock: FB at the static offset (s), VCTRL and the filter's inner node start at
+    vlock. The filter's VDD is its own source so the pump's supply current is the detector's and
+    pump's alone."""
+    tstop = T0 + SPUR_CYCLES * T_REF
+    inner = filter_inner_nodes()
+    ics = " ".join([f"v(vctrl)={vlock:.6f}"] + [f"v(xlf.{n})={vlock:.6f}" for n in inner])
+    body = pfd_cp_body("\n".join([f"VDDF vddf 0 {{vdd}}", "XLF vctrl vddf lf", f"VPRE vpre 0 {vlock:.6f}",
+                                  f".ic {ics}"]), offset)
+    control = f"tran {SPUR_TMAX:.3e} {tstop:.6e} 0 {SPUR_TMAX:.3e}"
+    _, data = kt.run("pump_spur", body, control=control, raw_vectors=["v(vctrl)", "i(vdd)", "v(up)", "v(dn)"])
+    return data
+
+
+def ripple_component(t, v, f, t0, t1, n=8192):
+    """Amplitude of the f component of v over [t0, t1] (an integer number of periods), after the
+    straight-line trend is removed (the residual drift of an open-loop run)."""
+    tu = np.linspace(t0, t1, n, endpoint=False)
+    vu = np.interp(tu, t, v)
+    a, b = np.polyfit(tu - t0, vu, 1)
+    vu = vu - (a * (tu - t0) + b)
+    return float(2 * abs(np.mean(vu * np.exp(-2j * np.pi * f * tu))))
+
+
+# ---------------------------------------------------------------- main
+def main():
+    failed = []
+    lo, hi = ringsim.window()
+    kt.note(f"control window {lo:.4f} .. {hi:.4f} V (spice/design.spice at vdd = {kt.vdd():.3f} V)")
+
+    v, i_up, i_dn, codes = window_currents(lo, hi)
+    err_up = window_error(v, i_up, lo, hi)
+    err_dn = window_error(v, i_dn, lo, hi)
+    up_mid, dn_mid = codes[CODE[0] * 2 + CODE[1]]
+    kt.figure("window_error_pct", max(err_up, err_dn))
+    kt.note(f"window error: up {err_up:.2f} %, down {err_dn:.2f} %")
+    kt.figure("icp_up_ua", up_mid * 1e6)
+    kt.figure("icp_dn_ua", dn_mid * 1e6)
+    kt.figure("updn_mismatch_pct", abs(up_mid - dn_mid) / (0.5 * (up_mid + dn_mid)) * 100)
+    for code, (u, d) in codes.items():
+        kt.note(f"code {code:02b}: up {u * 1e6:.2f} uA, down {d * 1e6:.2f} uA")
+    for label, vv in (("lo - 40 mV", lo - 0.04), ("hi + 40 mV", hi + 0.04)):
+        kt.note(f"clamp at {label}: up-held {np.interp(vv, v, i_up) * 1e6:.1f} uA, "
+                f"down-held {np.interp(vv, v, i_dn) * 1e6:.1f} uA (pump alone {up_mid * 1e6:.1f} / {dn_mid * 1e6:.1f})")
+
+    try:
+        band, vlock, kvco = ringsim.lock_point(f_hz=F_CK)
+        kt.note(f"ring at {F_CK / 1e6:.0f} MHz: band {band}, Vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
+    except kt.SimError as error:
+        failed.append(f"ring lock point: {error}")
+        band, vlock, kvco = None, 0.5 * (lo + hi), math.nan
+        kt.note(f"no ring lock point ({error}); detector runs at mid-window, no spur")
+
+    runs = charge_runs(vlock)
+    q = {err: cycle_charge(runs[err]) for err in GAIN_ERRORS}
+    g5 = (q[5] - q[-5]) / 10e-12
+    g100 = (q[100] - q[-100]) / 200e-12
+    for err in GAIN_ERRORS:
+        kt.note(f"phase error {err:+d} ps: {q[err] * 1e15:+.4f} fC a cycle into VCTRL")
+    kt.figure("small_gain_error_pct", abs(g5 / g100 - 1) * 100)
+    kt.note(f"gain {g5 * 1e-12 * 1e15:.4f} fC/ps at +-5 ps, {g100 * 1e-12 * 1e15:.4f} fC/ps at +-100 ps "
+            f"(Icp {abs(g100) * 1e6:.2f} uA)")
+    kt.figure("reset_delay_ps", overlap_ps(runs[0]))
+    reads = {name: pherr_reads(runs[err]) for name, err in PHERR_ERRORS.items()}
+    kt.figure("pherr_late", 1 if all(reads["late"]) else 0)
+    kt.figure("pherr_lead", 1 if all(reads["lead"]) else 0)
+    kt.figure("pherr_locked", 1 if any(reads["locked+"] + reads["locked-"]) else 0)
+
+    # static phase offset at which the cycle's net charge is zero (straight line through -5, 0, +5 ps)
+    offset = -q[0] / g5
+    kt.note(f"static phase offset at lock {offset * 1e12:+.2f} ps")
+    data = spur_run(vlock, offset)
+    t = data["time"]
+    t1 = T0 + SPUR_CYCLES * T_REF - 0.5 * T_REF
+    t0 = t1 - 12 * T_REF
+    sel = (t >= t0) & (t <= t1)
+    power = -np.trapezoid(data["i(vdd)"][sel], t[sel]) / (t1 - t0) * kt.vdd()
+    kt.figure("power_pfd_cp_mw", power * 1e3)
+    amp = ripple_component(t, data["v(vctrl)"], F_REF, t0, t1)
+    drift = np.polyfit(t[sel], data["v(vctrl)"][sel], 1)[0]
+    kt.note(f"Vctrl at lock: 100 MHz ripple {amp * 1e6:.3f} uV, residual drift {drift * 1e-6 * 1e3:+.4f} mV/us")
+    if math.isfinite(kvco):
+        kt.figure("spur_dbc", 20 * math.log10(abs(kvco) * amp / (2 * F_REF)))
+        kt.figure("kvco_ghz_per_v", kvco / 1e9)
+        kt.figure("vctrl_lock_v", vlock)
+    if failed:
+        raise kt.SimError("; ".join(failed))
+
+
+if __name__ == "__main__":
+    kt.main(main)

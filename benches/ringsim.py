@@ -1,0 +1,262 @@
+"""Measuring functions of kintrak's master ring (spice/ring.spice with xschem/bias.sch in place).
+
+Imported by the ring bench (benches/ring.py), the pump bench (the ring's gain at the locked point)
+and the loop bench (the 800 MHz control voltage and band). Every call runs ngspice through kt in the
+caller's own run folder ($SIGNOFF_DIR), with this corner's header and netlist: nothing is cached and
+no result is shared between benches.
+
+The test circuit: VCTRL from a source through the real bias cell (PSEL low), the ring, and its taps
+loaded by two real d2s cells (CK's and the divider feed's), as at the top level. The ring, the bias
+cell and the two d2s cells each draw from VDD through their own 0 V source (VAR, VAB, VAD), so their
+currents are measured apart. A current kick starts the ring from its bias point.
+
+Temperatures other than the corner's are set by a .temp line placed after the header: ngspice takes
+the last .temp line (an .option temp after the header does not override it; checked with ngspice-45).
+
+Public functions:
+  window()                        control window [vctrl_lo, vctrl_hi] in V at this corner's supply
+  tuning(bands, vctrls, temp)     frequencies in Hz, array [band][vctrl] (NaN: no oscillation)
+  lock_point(f_hz, temp)          (band, vctrl, kvco_hz_per_v) by the band search's rule
+  sweep / point                   the same transients with any saved vectors
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+import kt
+
+LEVELS = ["ring.spice"]
+BANDS = (0, 1, 2, 3)
+MIN_STEPS = 50            # every measured cycle has at least this many time steps (checked)
+DEBUG = bool(os.environ.get("RINGSIM_DEBUG"))
+_count = [0]
+
+
+def _unique(name):
+    _count[0] += 1
+    return f"{name}{_count[0]}"
+
+
+def _value(text, name):
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().lower() == name:
+            return float(parts[1].split()[0])
+    raise kt.SimError(f"ngspice printed no {name}")
+
+
+def window():
+    """The control window [vctrl_lo, vctrl_hi] in volts at this corner's supply, evaluated by ngspice
+    from spice/design.spice (the same parameters the pump bench reads)."""
+    body = "V1 n1 0 {vctrl_lo}\nV2 n2 0 {vctrl_hi}\nR1 n1 0 1k\nR2 n2 0 1k"
+    text, _ = kt.run(_unique("window"), body, control="op\nprint v(n1) v(n2)")
+    return _value(text, "v(n1)"), _value(text, "v(n2)")
+
+
+def circuit(temp=None, vdd_src="{vdd}", vctrl=1.0, band=0, psel=0, vctrl_src=None, extra=""):
+    """Circuit lines of the ring test: supply, control, bias, ring, two d2s loads, start kick.
+    vctrl_src replaces the control source line (e.g. a filter-held control node)."""
+    lines = []
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    vdd = kt.vdd()
+    lines += [
+        f"VDD vdd 0 {vdd_src}",
+        "VAR vdd vddr 0",
+        "VAB vdd vddb 0",
+        "VAD vdd vddd 0",
+        "VSS vss 0 0",
+        vctrl_src or f"VC vctrl 0 {vctrl}",
+        f"VB0 b0 0 {(band % 2) * vdd}",
+        f"VB1 b1 0 {(band // 2) * vdd}",
+        f"VPS psel 0 {psel * vdd}",
+        "XB vctrl psel vbn vbp vpre vddb vss bias",
+        "XR vbn vbp b0 b1 tapp tapn vddr vss ring",
+        "XCK tapp tapn ck vddd vss d2s",
+        "XFD tapp tapn fdck vddd vss d2s",
+        # a 0.3 ns, 100 uA current kick into one tap starts the ring from its balanced bias point
+        "IKICK vss tapp PULSE(0 100u 0.1n 20p 20p 0.3n)",
+        ".option method=trap",
+        extra,
+    ]
+    return "\n".join(lines)
+
+
+def frequency(t, vp, vn, settle_frac=0.4, min_periods=8, check_steps=True, status=False, t_from=None,
+              t_to=None):
+    """Mean frequency of the differential waveform after the start-up: rising zero crossings after
+    settle_frac of the run (or in [t_from, t_to]), at least min_periods periods whose two halves agree
+    within 1 % (settled amplitude and period). NaN when the ring does not oscillate or has not
+    settled; with status=True returns (f, 'ok' | 'stopped' | 'unsettled')."""
+    t = np.asarray(t)
+    v = np.asarray(vp) - np.asarray(vn)
+    start = t[-1] * settle_frac if t_from is None else t_from
+    stop = t[-1] if t_to is None else t_to
+    late = (t >= start) & (t <= stop)
+    result = (math.nan, "stopped")
+    if np.ptp(v[late]) >= 0.1:
+        edges = kt.crossings(t, v, 0.0, rising=True)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        periods = np.diff(edges)
+        half = len(periods) // 2
+        if len(periods) < min_periods or abs(periods[:half].mean() / periods[half:].mean() - 1) > 0.01:
+            result = (math.nan, "unsettled")
+        else:
+            steps = np.searchsorted(t, edges[-1]) - np.searchsorted(t, edges[0])
+            if check_steps and steps / len(periods) < MIN_STEPS:
+                raise kt.SimError(f"only {steps / len(periods):.0f} time steps a cycle (need {MIN_STEPS})")
+            result = (1.0 / periods.mean(), "ok")
+    return result if status else result[0]
+
+
+def settled_span(t, vp, vn, settle_frac=0.4):
+    """(first, last) rising differential crossing after settle_frac of the run: a whole number of
+    periods, for averages of currents and levels."""
+    edges = kt.crossings(np.asarray(t), np.asarray(vp) - np.asarray(vn), 0.0, rising=True)
+    edges = edges[edges >= t[-1] * settle_frac]
+    return edges[0], edges[-1]
+
+
+def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"), vdd_src="{vdd}",
+          extra="", name="pt"):
+    """One transient of the ring at (band, vctrl): returns (frequency in Hz or NaN, raw dict).
+
+    The time step is at most 1/(60 f_hi) and the run lasts 5 ns plus 14 periods of f_lo, with f_hi and
+    f_lo bracketing f_guess; a result outside the bracket is run again with the bracket moved to it,
+    and an unsettled one with a longer run, so every measured cycle has at least 50 steps and at least
+    8 settled periods are averaged."""
+    f_hi, f_lo = 1.15 * f_guess, f_guess / 1.4
+    stretch = 1.0
+    for _ in range(6):
+        tmax = 1.0 / (60 * f_hi)
+        tstop = (5e-9 + 14.0 / f_lo) * stretch
+        tag = _unique(name)
+        body = circuit(temp=temp, vdd_src=vdd_src, vctrl=vctrl, band=band, extra=extra)
+        _, data = kt.run(tag, body, levels=LEVELS, control=f"tran {tmax / 4:.4e} {tstop:.4e} 0 {tmax:.4e}",
+                         raw_vectors=["time", *vectors])
+        (kt.workdir() / f"{tag}.raw").unlink(missing_ok=True)
+        f, why = frequency(data["time"], data["v(tapp)"], data["v(tapn)"], check_steps=False, status=True)
+        if DEBUG:
+            print(f"point b{band} v{vctrl:.3f} T{temp} guess {f_lo / 1e6:.0f}..{f_hi / 1e6:.0f} MHz "
+                  f"{tstop * 1e9:.0f} ns -> {f / 1e6:.1f} {why}", file=sys.stderr)
+        if why == "stopped":
+            return math.nan, data
+        if why == "unsettled":
+            stretch *= 2
+            continue
+        if f > f_hi or f < f_lo:
+            f_hi, f_lo = 1.1 * f, f / 1.3
+            continue
+        return frequency(data["time"], data["v(tapp)"], data["v(tapn)"]), data
+    raise kt.SimError(f"ring frequency at band {band}, vctrl {vctrl:.3f} V did not settle into a bracket")
+
+
+def sweep(points, temp=None, name="sw", vectors=("v(tapp)", "v(tapn)"), vdd_src="{vdd}", extra=""):
+    """[(frequency, raw dict)] over points = [(band, vctrl), ...]; each band is run from its fastest
+    point (lowest vctrl) to its slowest, each guess taken from the points before it."""
+    results = {}
+    order = sorted(range(len(points)), key=lambda i: (points[i][0], points[i][1]))
+    done = []
+    for i in order:
+        band, vctrl = points[i]
+        same = [(v, f) for (b, v, f) in done if b == band and math.isfinite(f)]
+        below = [(v, f) for (b, v, f) in done if b == band - 1 and math.isfinite(f)]
+        if len(same) >= 2 and same[-1][0] != same[-2][0]:
+            (v1, f1), (v2, f2) = same[-2], same[-1]
+            guess = min(max(f2 + (f2 - f1) / (v2 - v1) * (vctrl - v2), 0.5 * f2), f2)
+        elif same:
+            guess = same[-1][1] * 0.8
+        elif below:
+            guess = 1.3 * min(below, key=lambda p: abs(p[0] - vctrl))[1]
+        else:
+            guess = 600e6
+        f, data = point(band, vctrl, temp=temp, f_guess=max(guess, 80e6), vectors=vectors,
+                        vdd_src=vdd_src, extra=extra, name=name)
+        done.append((band, vctrl, f))
+        results[i] = (f, data)
+    return [results[i] for i in range(len(points))]
+
+
+def tuning(bands, vctrls, temp=None):
+    """Frequencies in Hz, array [band][vctrl], of the ring with bias and d2s loads in place at this
+    corner's process and supply (temp: another temperature in C, else the corner's). NaN marks a
+    ring that does not oscillate at that point."""
+    points = [(band, float(v)) for band in bands for v in vctrls]
+    f = [fr for fr, _ in sweep(points, temp=temp, name="tuning")]
+    return np.array(f).reshape(len(bands), len(vctrls))
+
+
+def crossing_voltage(vctrls, freqs, f_target):
+    """Control voltage at which a tuning curve passes f_target (linear interpolation between the
+    two points that bracket it), or NaN when the curve does not reach it or has a gap."""
+    v = np.asarray(vctrls, float)
+    f = np.asarray(freqs, float)
+    for i in range(len(v) - 1):
+        f0, f1 = f[i], f[i + 1]
+        if math.isfinite(f0) and math.isfinite(f1) and (f0 - f_target) * (f1 - f_target) <= 0 and f0 != f1:
+            return v[i] + (f_target - f0) * (v[i + 1] - v[i]) / (f1 - f0)
+    return math.nan
+
+
+def pick_band(curves, vctrls, f_hz, lo, hi):
+    """The band search's rule: the band whose f_hz control voltage is nearest mid-window.
+    Returns (band, control voltage), or (None, NaN) when no band reaches f_hz inside the window."""
+    mid = 0.5 * (lo + hi)
+    best = (None, math.nan)
+    for band, curve in enumerate(curves):
+        v = crossing_voltage(vctrls, curve, f_hz)
+        if math.isfinite(v) and lo <= v <= hi and (best[0] is None or abs(v - mid) < abs(best[1] - mid)):
+            best = (band, v)
+    return best
+
+
+def slope(band, vctrl, temp=None, dv=0.01):
+    """df/dVctrl in Hz/V (signed) in one band at one control voltage, from vctrl +- dv."""
+    f = tuning([band], [vctrl - dv, vctrl + dv], temp=temp)[0]
+    return (f[1] - f[0]) / (2 * dv)
+
+
+def lock_point(f_hz=800e6, temp=None, n=9):
+    """(band, vctrl, kvco_hz_per_v) by the band search's rule at this corner (or at temp): tuning
+    curves of all bands over the control window (n points), the band whose f_hz control voltage lies
+    nearest mid-window, and the slope df/dVctrl there (signed: negative, f falls as Vctrl rises)
+    from a second run at vctrl +- 10 mV in that band."""
+    lo, hi = window()
+    v = np.linspace(lo, hi, n)
+    curves = tuning(BANDS, v, temp=temp)
+    band, vlock = pick_band(curves, v, f_hz, lo, hi)
+    if band is None:
+        raise kt.SimError(f"no band reaches {f_hz / 1e6:.0f} MHz inside the control window")
+    vlock = refine(band, vlock, f_hz, temp=temp)
+    return band, float(vlock), float(slope(band, vlock, temp=temp))
+
+
+def refine(band, vguess, f_hz, temp=None, dv=0.02):
+    """The control voltage for f_hz in one band, by a secant step from two points around vguess."""
+    f = tuning([band], [vguess - dv, vguess + dv], temp=temp)[0]
+    if not np.all(np.isfinite(f)) or f[0] == f[1]:
+        return vguess
+    return (vguess - dv) + (f_hz - f[0]) * (2 * dv) / (f[1] - f[0])
+
+
+def crossing(band, f_hz, lo, hi, temp=None, tol=0.002):
+    """Control voltage for f_hz in one band (secant search from the window's quarter points, at most
+    five runs), or NaN when the band's curve does not reach f_hz within 20 % of the window beyond
+    its edges or the ring stops on the way."""
+    width = hi - lo
+    v0, v1 = lo + 0.25 * width, hi - 0.25 * width
+    f0, f1 = tuning([band], [v0, v1], temp=temp)[0]
+    for _ in range(3):
+        if not (math.isfinite(f0) and math.isfinite(f1)) or f0 == f1:
+            return math.nan
+        v2 = v1 + (f_hz - f1) * (v1 - v0) / (f1 - f0)
+        if not lo - 0.2 * width <= v2 <= hi + 0.2 * width:
+            return math.nan
+        if abs(v2 - v1) < tol:
+            return v2
+        f2 = tuning([band], [v2], temp=temp)[0][0]
+        v0, f0, v1, f1 = v1, f1, v2, f2
+    return v1 if math.isfinite(f1) and abs(f1 / f_hz - 1) < 0.005 else math.nan
