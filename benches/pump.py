@@ -41,9 +41,10 @@ CODE = (0, 1)                    # ICP1, ICP0: 1x, 20 uA (the loop's code)
 # Charge runs: phase errors in ps (FB later than REF is positive) for the gain; 3 ns and 20 ps for PHERR.
 GAIN_ERRORS = (-100, -5, 0, 5, 100)
 PHERR_ERRORS = {"late": 3000, "lead": -3000, "locked+": 20, "locked-": -20}
-CHARGE_CYCLES = 6                # the last two are integrated
+CHARGE_CYCLES = 3                # gain runs: the last one is integrated (the third pulse; settled from the second on)
+PHERR_CYCLES = 7                 # PHERR runs: read before the REF edges of cycles 4 to 6
 CHARGE_TMAX = 1e-12              # 10,000 steps a reference cycle: 5 ps of phase error is 0.1 fC
-PHERR_TMAX = 5e-12
+PHERR_TMAX = 10e-12
 SPUR_CYCLES = 24                 # the last 12 are analysed
 SPUR_TMAX = 4e-12
 
@@ -58,28 +59,48 @@ def level(value):
 
 # ---------------------------------------------------------------- pump current over the window
 def window_currents(lo, hi):
-    """DC: up and down currents against Vctrl, from lo - 0.1 V to hi + 0.1 V (clamps shown outside),
-    for every code at mid-window. Returns (v, i_up, i_dn, codes) with currents in A, positive."""
+    """DC: up and down currents against Vctrl from lo - 0.06 V to hi + 0.06 V (the clamps show outside
+    the window), code 01; then every code at mid-window. Returns (v, i_up, i_dn, codes), currents in A,
+    positive."""
     mid = 0.5 * (lo + hi)
-    lines = ["VDD vdd 0 {vdd}", f"VC vc 0 {mid:.6f}", f"VPRE vpre 0 {mid:.6f}", "VHI hi 0 {vdd}", "VLO lo 0 0"]
-    # up held: UP=1 DN=0; down held: UP=0 DN=1; each on its own zero-volt meter from the swept node
-    for tag, (up, dn) in {"u": (1, 0), "d": (0, 1)}.items():
-        for code in range(4):
-            i1, i0 = code >> 1, code & 1
-            node = f"vc{tag}{code}"
-            lines.append(f"VM{tag}{code} vc {node} 0")
-            lines.append(cp_line(f"{tag}{code}", "hi" if up else "lo", "lo" if up else "hi", "hi" if dn else "lo",
-                                 "lo" if dn else "hi", "lo", "vpre", "hi" if i1 else "lo", "hi" if i0 else "lo", node))
-    vectors = [f"i(vm{tag}{code})" for tag in "ud" for code in range(4)]
-    control = f"dc VC {lo - 0.1:.6f} {hi + 0.1:.6f} 0.002"
+    common = ["VDD vdd 0 {vdd}", f"VC vc 0 {mid:.6f}", f"VPRE vpre 0 {mid:.6f}", "VHI hi 0 {vdd}", "VLO lo 0 0"]
+
+    def pump(tag, up, code):
+        # up held: UP=1 DN=0; down held: UP=0 DN=1; each on its own zero-volt meter from the swept node
+        i1, i0 = code >> 1, code & 1
+        node = f"vc{tag}{code}"
+        return [f"VM{tag}{code} vc {node} 0",
+                cp_line(f"{tag}{code}", "hi" if up else "lo", "lo" if up else "hi", "lo" if up else "hi",
+                        "hi" if up else "lo", "lo", "vpre", "hi" if i1 else "lo", "hi" if i0 else "lo", node)]
+
+    loop_code = CODE[0] * 2 + CODE[1]
+    lines = common + pump("u", True, loop_code) + pump("d", False, loop_code)
+    vectors = [f"i(vmu{loop_code})", f"i(vmd{loop_code})"]
+    control = f"dc VC {lo - 0.06:.6f} {hi + 0.06:.6f} 0.002"
     _, data = kt.run("pump_window", "\n".join(lines), control=control, raw_vectors=["v(vc)", *vectors])
     v = data["v(vc)"]
     # the meter's current flows from the swept node into the pump: up (a sink) positive, down negative
-    up = {code: data[f"i(vmu{code})"] for code in range(4)}
-    dn = {code: -data[f"i(vmd{code})"] for code in range(4)}
-    codes = {code: (float(np.interp(mid, v, up[code])), float(np.interp(mid, v, dn[code]))) for code in range(4)}
-    loop_code = CODE[0] * 2 + CODE[1]
-    return v, up[loop_code], dn[loop_code], codes
+    i_up = data[f"i(vmu{loop_code})"]
+    i_dn = -data[f"i(vmd{loop_code})"]
+    lines = common[:]
+    for code in range(4):
+        lines += pump("u", True, code) + pump("d", False, code)
+    text, _ = kt.run("pump_codes", "\n".join(lines),
+                     control="op\n" + "\n".join(f"print i(vmu{c}) i(vmd{c})" for c in range(4)))
+    codes = {}
+    for code in range(4):
+        up = _printed(text, f"i(vmu{code})")
+        dn = -_printed(text, f"i(vmd{code})")
+        codes[code] = (up, dn)
+    return v, i_up, i_dn, codes
+
+
+def _printed(text, name):
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().lower() == name:
+            return float(parts[1].split()[0])
+    raise kt.SimError(f"ngspice printed no {name}")
 
 
 def window_error(v, i, lo, hi):
@@ -99,16 +120,17 @@ def pfd_cp_body(vctrl_line, delay, extra=""):
     half = T_REF / 2
     return "\n".join([
         "VDD vdd 0 {vdd}",
+        "VDDD vddd 0 {vdd}",
         f"VREF ref 0 pulse(0 {{vdd}} {T0:.6e} {EDGE} {EDGE} {half - EDGE:.6e} {T_REF:.6e})",
         fb_source(delay),
         "VEN en 0 pulse(0 {vdd} 1n 20p 20p 1 2)",
         "VLO lo 0 0",
         f"VI1 icp1 0 {level(CODE[0])}",
         f"VI0 icp0 0 {level(CODE[1])}",
-        "XPFD ref fb en up upb dn dnb pherr vdd 0 pfd",
+        "XPFD ref fb en up upb dn dnb pherr vddd 0 pfd",
         cp_line("CP", "up", "upb", "dn", "dnb", "lo", "vpre", "icp1", "icp0", "vctrl"),
         vctrl_line,
-        ".option method=trap reltol=1e-4 abstol=1e-14 vntol=1e-7",
+        ".option method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6",
         extra,
     ])
 
@@ -117,7 +139,6 @@ def charge_runs(vlock):
     """One ngspice session: a transient for each phase error (the FB source's delay altered between
     runs). Returns {error_ps: raw dict}."""
     errors = list(GAIN_ERRORS) + list(PHERR_ERRORS.values())
-    tstop = T0 + CHARGE_CYCLES * T_REF
     folder = kt.workdir()
     vectors = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "v(pherr)", "i(vc)"]
     control = ["set filetype=binary", f"save {' '.join(vectors)}"]
@@ -126,6 +147,7 @@ def charge_runs(vlock):
     for err in errors:
         # the gain runs resolve 0.1 fC; the PHERR runs only need the logic levels
         tmax = CHARGE_TMAX if err in GAIN_ERRORS else PHERR_TMAX
+        tstop = T0 + (CHARGE_CYCLES if err in GAIN_ERRORS else PHERR_CYCLES) * T_REF
         raw = folder / f"pump_charge_{'m' if err < 0 else 'p'}{abs(err)}.raw"
         raw.unlink(missing_ok=True)
         raws[err] = raw
@@ -145,7 +167,7 @@ def charge_runs(vlock):
     return out
 
 
-def cycle_charge(data, cycles=2):
+def cycle_charge(data, cycles=1):
     """Mean charge a reference cycle into VCTRL over the last `cycles` cycles (C; positive raises
     VCTRL). The source VC's current i(vc) flows from VCTRL into the source, so the charge pushed
     into the node by the pump is the integral of i(vc)."""
@@ -204,15 +226,15 @@ def filter_inner_nodes():
 
 def spur_run(vlock, offset):
     """pfd + cp + lf at lock: FB at the static offset (s), VCTRL and the filter's inner node start at
-    vlock. The filter's VDD is its own source so the pump's supply current is the detector's and
-    pump's alone."""
+    vlock. The filter's VDD is its own source (VDDF), so VDD carries the pump's supply current alone
+    and VDDD the detector's."""
     tstop = T0 + SPUR_CYCLES * T_REF
     inner = filter_inner_nodes()
     ics = " ".join([f"v(vctrl)={vlock:.6f}"] + [f"v(xlf.{n})={vlock:.6f}" for n in inner])
     body = pfd_cp_body("\n".join([f"VDDF vddf 0 {{vdd}}", "XLF vctrl vddf lf", f"VPRE vpre 0 {vlock:.6f}",
                                   f".ic {ics}"]), offset)
     control = f"tran {SPUR_TMAX:.3e} {tstop:.6e} 0 {SPUR_TMAX:.3e}"
-    _, data = kt.run("pump_spur", body, control=control, raw_vectors=["v(vctrl)", "i(vdd)", "v(up)", "v(dn)"])
+    _, data = kt.run("pump_spur", body, control=control, raw_vectors=["v(vctrl)", "i(vdd)", "i(vddd)", "v(up)", "v(dn)"])
     return data
 
 
@@ -278,8 +300,10 @@ def main():
     t1 = T0 + SPUR_CYCLES * T_REF - 0.5 * T_REF
     t0 = t1 - 12 * T_REF
     sel = (t >= t0) & (t <= t1)
-    power = -np.trapezoid(data["i(vdd)"][sel], t[sel]) / (t1 - t0) * kt.vdd()
-    kt.figure("power_pfd_cp_mw", power * 1e3)
+    p_cp = -np.trapezoid(data["i(vdd)"][sel], t[sel]) / (t1 - t0) * kt.vdd()
+    p_pfd = -np.trapezoid(data["i(vddd)"][sel], t[sel]) / (t1 - t0) * kt.vdd()
+    kt.figure("power_pfd_cp_mw", (p_cp + p_pfd) * 1e3)
+    kt.note(f"power: pfd {p_pfd * 1e3:.4f} mW, cp {p_cp * 1e3:.4f} mW")
     amp = ripple_component(t, data["v(vctrl)"], F_REF, t0, t1)
     drift = np.polyfit(t[sel], data["v(vctrl)"][sel], 1)[0]
     kt.note(f"Vctrl at lock: 100 MHz ripple {amp * 1e6:.3f} uV, residual drift {drift * 1e-6 * 1e3:+.4f} mV/us")

@@ -24,7 +24,7 @@ import kt
 import ringsim
 
 F_LOCK = 800e6
-N_POINTS = 9                 # control-window grid of the tuning curves
+N_POINTS = 7                 # control-window grid of the tuning curves (odd: mid-window is a point)
 STAGE = "xr.x2"              # the stage whose levels and tail are read (loaded like every stage)
 TAILS = {0: ["t0"], 1: ["t0", "t1"], 2: ["t0", "t2"], 3: ["t0", "t1", "t2"]}
 SLICE_ON = {0: [0], 1: [0, 1], 2: [0, 2], 3: [0, 1, 2]}
@@ -61,23 +61,37 @@ def gain_ratio(curves, v):
     return worst
 
 
-def drift_margin(lo, hi):
+def drift_margin(lo, hi, curves, v):
     """Least distance, inside the nearer window edge, of the 800 MHz control voltage after the
     temperature moves from one end of -40..105 C to the other in the band chosen at the first (the
     band search's rule: 800 MHz voltage nearest mid-window), as % of the window width (negative:
-    outside). NaN when no band is chosen or the voltage is not found near the window."""
+    outside). NaN when no band is chosen or the voltage is not found near the window.
+
+    Each band's 800 MHz voltage at -40 and 105 C is found by a secant search seeded from the band's
+    curve at the corner (curves over grid v). A band whose corner curve, extended linearly, reaches
+    800 MHz more than half a window width outside the window is not searched: over -40..105 C the
+    800 MHz voltage of a band moves by about a quarter of the window (ring bench at tt, ss, ff)."""
     width = hi - lo
     temps = (-40, 105)
+    seeds = []
+    for band, curve in enumerate(curves):
+        guess = math.nan
+        if np.all(np.isfinite(curve)):
+            fit = np.polyfit(v, curve, 1)
+            guess = (F_LOCK - fit[1]) / fit[0] if fit[0] != 0 else math.nan
+        seeds.append(guess if math.isfinite(guess) and lo - 0.5 * width <= guess <= hi + 0.5 * width else math.nan)
     where = {}
     for temp in temps:
         # the corner's own temperature runs without an extra .temp line
         run_temp = None if temp == kt_temp() else temp
-        where[temp] = [ringsim.crossing(band, F_LOCK, lo, hi, temp=run_temp) for band in ringsim.BANDS]
+        where[temp] = [ringsim.crossing(band, F_LOCK, lo, hi, temp=run_temp,
+                                        guess=min(max(seed, lo), hi)) if math.isfinite(seed) else math.nan
+                       for band, seed in enumerate(seeds)]
         kt.note(f"drift: 800 MHz at {temp} C in bands 0-3: " + " ".join(f"{x:.3f}" for x in where[temp]) + " V")
     mid = 0.5 * (lo + hi)
     margins = []
     for first, second in (temps, temps[::-1]):
-        inside = [(abs(v - mid), band) for band, v in enumerate(where[first]) if math.isfinite(v) and lo <= v <= hi]
+        inside = [(abs(x - mid), band) for band, x in enumerate(where[first]) if math.isfinite(x) and lo <= x <= hi]
         if not inside:
             kt.note(f"drift: no band reaches 800 MHz inside the window at {first} C")
             return math.nan
@@ -94,72 +108,56 @@ def kt_temp():
     return float(kt.env("SIGNOFF_TEMP"))
 
 
-def supply_sensitivity(band, vctrl, step=0.01):
+def supply_sensitivity(band, vctrl, f0, step=0.01):
     """(df/f)/(dVDD/VDD) for a +1 % VDD step, with the control node held by the loop filter (lf) and
     bias attached: VCTRL is set at the operating point through 1 GOhm (30 ms against the filter, so
-    the filter holds it during the run), then VDD steps by 1 % in 100 ps. Frequency before the step
-    (the 12 periods before it) and after it (from 10 ns after the step to the end)."""
+    the filter holds it through the run), then VDD steps by 1 % in 100 ps. f0: the frequency there,
+    from the tuning curve, sets the time step and spans. Frequency over the 12
+    periods before the step (after T_SETTLE) and over 12 periods from 15 ns after it (the bias loop's
+    recovery); both spans must be settled (ringsim.frequency)."""
     vdd = kt.vdd()
-    f0 = ringsim.tuning([band], [vctrl])[0][0]
     if not math.isfinite(f0):
         return math.nan
     period = 1.0 / f0
-    t_step = 8e-9 + 24 * period
-    t_end = t_step + 10e-9 + 20 * period
-    tmax = period / 80
-    control_src = (f"VC vset 0 {vctrl}\nRSET vset vctrl 1G\nXLF vctrl vdd lf")
+    t_step = ringsim.T_SETTLE + 14 * period
+    t_end = t_step + 15e-9 + 14 * period
+    tmax = period / 70
+    control_src = f"VC vset 0 {vctrl}\nRSET vset vctrl 1G\nXLF vctrl vdd lf"
     vdd_src = f"PWL(0 {vdd} {t_step} {vdd} {t_step + 100e-12} {vdd * (1 + step)})"
     body = ringsim.circuit(vctrl=vctrl, band=band, vctrl_src=control_src, vdd_src=vdd_src)
     name = ringsim._unique(f"ksup_b{band}_")
     _, d = kt.run(name, body, levels=ringsim.LEVELS, control=f"tran {tmax / 4:.4e} {t_end:.4e} 0 {tmax:.4e}",
-                  raw_vectors=["time", "v(tapp)", "v(tapn)", "v(vctrl)"])
+                  raw_vectors=["time", "v(tapp)", "v(tapn)"])
+    (kt.workdir() / f"{name}.raw").unlink(missing_ok=True)
     t = d["time"]
-    f_before = ringsim.frequency(t, d["v(tapp)"], d["v(tapn)"], t_from=t_step - 12 * period, t_to=t_step,
-                                 min_periods=8)
-    f_after = ringsim.frequency(t, d["v(tapp)"], d["v(tapn)"], t_from=t_step + 10e-9, t_to=t_end,
-                                min_periods=8)
+    f_before = ringsim.frequency(t, d["v(tapp)"], d["v(tapn)"], t_from=t_step - 12.5 * period, t_to=t_step)
+    f_after = ringsim.frequency(t, d["v(tapp)"], d["v(tapn)"], t_from=t_step + 15e-9, t_to=t_end)
     return (f_after / f_before - 1) / step
 
 
-def levels_at_fast_end(lo):
-    """Output low level and least tail VDS - VDSAT (over the band's on slices and the settled cycles)
-    of one ring stage per band at the fast end of the window."""
-    out = {}
-    for band in ringsim.BANDS:
-        vectors = ("v(tapp)", "v(tapn)", "v(xr.o2p)", "v(xr.o2n)", *tail_vectors(band))
-        f, d = ringsim.point(band, lo, vectors=vectors, name=f"fast_b{band}_")
-        if not math.isfinite(f):
-            out[band] = (math.nan, math.nan)
-            continue
-        t = d["time"]
-        a, b = ringsim.settled_span(t, d["v(tapp)"], d["v(tapn)"])
-        w = (t >= a) & (t <= b)
-        low = min(d["v(xr.o2p)"][w].min(), d["v(xr.o2n)"][w].min())
-        margin = math.inf
-        for k in SLICE_ON[band]:
-            vds = d[f"v({STAGE}.cs{k})"][w]
-            key = f"@m.{STAGE}.xmt{k}.msky130_fd_pr__nfet_01v8[vdsat]"
-            vdsat = d[key if key in d else f"v({key})"][w]
-            margin = min(margin, float(np.min(vds - vdsat)))
-        out[band] = (low, margin)
-    return out
-
-
-def power_at(band, vctrl):
-    """Mean ring and bias power (mW) over whole settled periods at one operating point."""
-    f, d = ringsim.point(band, vctrl, vectors=("v(tapp)", "v(tapn)", "i(var)", "i(vab)"), name="power")
-    if not math.isfinite(f):
-        return math.nan, math.nan
-    t = d["time"]
-    a, b = ringsim.settled_span(t, d["v(tapp)"], d["v(tapn)"])
+def stage_levels(data, band):
+    """Output low level of one ring stage and least tail VDS - VDSAT over the band's on slices, over
+    the settled cycles of one point's run."""
+    t = data["time"]
+    a, b = ringsim.settled_span(data)
     w = (t >= a) & (t <= b)
-    vdd = kt.vdd()
+    low = min(data["v(xr.o2p)"][w].min(), data["v(xr.o2n)"][w].min())
+    margin = math.inf
+    for k in SLICE_ON[band]:
+        key = f"@m.{STAGE}.xmt{k}.msky130_fd_pr__nfet_01v8[vdsat]"
+        vdsat = data[key if key in data else f"v({key})"][w]
+        margin = min(margin, float(np.min(data[f"v({STAGE}.cs{k})"][w] - vdsat)))
+    return float(low), margin
 
-    def mean(i):
-        ii, tt = i[w], t[w]
-        return float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)) / (tt[-1] - tt[0]))
-    # the 0 V sources VAR, VAB carry the ring's and the bias cell's supply current from VDD (+) to them
-    return mean(d["i(var)"]) * vdd * 1e3, mean(d["i(vab)"]) * vdd * 1e3
+
+def mean_power(data, source):
+    """Mean power (mW) drawn from VDD through one 0 V source over whole settled periods."""
+    t = data["time"]
+    a, b = ringsim.settled_span(data)
+    w = (t >= a) & (t <= b)
+    i, tt = data[f"i({source})"][w], t[w]
+    # VAR and VAB carry the ring's and the bias cell's supply current from VDD (+) into the block
+    return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(tt)) / (tt[-1] - tt[0])) * kt.vdd() * 1e3
 
 
 def presets(lo, hi):
@@ -177,11 +175,16 @@ def main():
     lo, hi = ringsim.window()
     kt.note(f"corner {kt.corner()}: control window {lo:.3f} .. {hi:.3f} V")
     v = np.linspace(lo, hi, N_POINTS)
-    curves = ringsim.tuning(ringsim.BANDS, v)
+    vectors = ["v(tapp)", "v(tapn)", "v(xr.o2p)", "v(xr.o2n)"]
+    for k in range(3):
+        vectors += [f"v({STAGE}.cs{k})", f"@m.{STAGE}.xmt{k}.msky130_fd_pr__nfet_01v8[vdsat]"]
+    points = [(band, float(x)) for band in ringsim.BANDS for x in v]
+    runs = ringsim.sweep(points, name="tuning", vectors=vectors)
+    curves = np.array([f for f, _ in runs]).reshape(len(ringsim.BANDS), N_POINTS)
     for band, curve in enumerate(curves):
         kt.note(f"band {band}: " + " ".join(f"{x / 1e6:.1f}" for x in curve) + " MHz at "
                 + " ".join(f"{x:.3f}" for x in v) + " V")
-    finite = np.all(np.isfinite(curves))
+    finite = bool(np.all(np.isfinite(curves)))
     kt.figure("f_low_mhz", np.min(curves[0]) / 1e6 if finite else math.nan)
     kt.figure("f_high_mhz", np.max(curves[-1]) / 1e6 if finite else math.nan)
     kt.figure("overlap_pct", overlap_pct(curves) if finite else math.nan)
@@ -189,19 +192,28 @@ def main():
     mid = N_POINTS // 2
     for band, curve in enumerate(curves):
         kt.figure(f"kvco_b{band}", (curve[mid + 1] - curve[mid - 1]) / (v[mid + 1] - v[mid - 1]) / 1e6)
+    # the fast end of the window is each band's first grid point
+    for band in ringsim.BANDS:
+        f, data = runs[band * N_POINTS]
+        low, margin = stage_levels(data, band) if math.isfinite(f) else (math.nan, math.nan)
+        kt.figure(f"low_level_b{band}", low)
+        kt.figure(f"tail_margin_b{band}", margin)
 
     band, vguess = ringsim.pick_band(curves, v, F_LOCK, lo, hi)
     if band is None:
         kt.note("no band reaches 800 MHz inside the control window")
     else:
         vlock = ringsim.refine(band, vguess, F_LOCK)
-        kvco = ringsim.slope(band, vlock)
+        dv = 0.01
+        pair = ringsim.sweep([(band, vlock - dv), (band, vlock + dv)], name="lock",
+                             vectors=("v(tapp)", "v(tapn)", "i(var)", "i(vab)"))
+        kvco = (pair[1][0] - pair[0][0]) / (2 * dv)
         kt.figure("band_800", band)
         kt.figure("vctrl_800", vlock)
         kt.figure("kvco_800_mhz_per_v", kvco / 1e6)
-        p_ring, p_bias = power_at(band, vlock)
-        kt.figure("power_ring_mw", p_ring)
-        kt.figure("power_bias_mw", p_bias)
+        # power at 800 MHz: the mean of the two runs 10 mV either side of the lock point
+        kt.figure("power_ring_mw", 0.5 * sum(mean_power(d, "var") for _, d in pair))
+        kt.figure("power_bias_mw", 0.5 * sum(mean_power(d, "vab") for _, d in pair))
 
     vpre_lo, vpre_hi = presets(lo, hi)
     kt.figure("vpre_lo", vpre_lo)
@@ -209,17 +221,13 @@ def main():
     kt.figure("vpre_lo_pct", (vpre_lo - lo) / (hi - lo) * 100)
     kt.figure("vpre_hi_pct", (vpre_hi - lo) / (hi - lo) * 100)
 
-    for b, (low, margin) in levels_at_fast_end(lo).items():
-        kt.figure(f"low_level_b{b}", low)
-        kt.figure(f"tail_margin_b{b}", margin)
-
     ks = []
     for b in ringsim.BANDS:
-        ks.append(supply_sensitivity(b, 0.5 * (lo + hi)))
+        ks.append(supply_sensitivity(b, v[mid], curves[b][mid]))
         kt.figure(f"ksupply_b{b}", ks[-1])
     kt.figure("ksupply_max", max(abs(k) for k in ks) if all(math.isfinite(k) for k in ks) else math.nan)
 
-    kt.figure("drift_margin_pct", drift_margin(lo, hi))
+    kt.figure("drift_margin_pct", drift_margin(lo, hi, curves, v))
 
 
 if __name__ == "__main__":

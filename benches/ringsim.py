@@ -17,7 +17,12 @@ Public functions:
   window()                        control window [vctrl_lo, vctrl_hi] in V at this corner's supply
   tuning(bands, vctrls, temp)     frequencies in Hz, array [band][vctrl] (NaN: no oscillation)
   lock_point(f_hz, temp)          (band, vctrl, kvco_hz_per_v) by the band search's rule
+  crossing(band, f_hz, lo, hi)    control voltage for f_hz in one band (secant search)
   sweep / point                   the same transients with any saved vectors
+
+Each point is one ngspice run (about 2-5 s): the time step follows the expected frequency, so a
+slow point does not pay a fast point's step; the periods are measured after T_SETTLE, when the ring
+has started and the bias loop has recovered from its start.
 """
 
 import math
@@ -31,6 +36,8 @@ import kt
 LEVELS = ["ring.spice"]
 BANDS = (0, 1, 2, 3)
 MIN_STEPS = 50            # every measured cycle has at least this many time steps (checked)
+T_SETTLE = 22e-9          # the bias loop settles within about 15 ns of the ring's start (tt, band 3)
+SETTLED = 0.003           # the two halves of the measured periods agree within 0.3 %
 DEBUG = bool(os.environ.get("RINGSIM_DEBUG"))
 _count = [0]
 
@@ -89,7 +96,7 @@ def frequency(t, vp, vn, settle_frac=0.4, min_periods=8, check_steps=True, statu
               t_to=None):
     """Mean frequency of the differential waveform after the start-up: rising zero crossings after
     settle_frac of the run (or in [t_from, t_to]), at least min_periods periods whose two halves agree
-    within 1 % (settled amplitude and period). NaN when the ring does not oscillate or has not
+    within SETTLED (settled amplitude, period and bias). NaN when the ring does not oscillate or has not
     settled; with status=True returns (f, 'ok' | 'stopped' | 'unsettled')."""
     t = np.asarray(t)
     v = np.asarray(vp) - np.asarray(vn)
@@ -102,7 +109,7 @@ def frequency(t, vp, vn, settle_frac=0.4, min_periods=8, check_steps=True, statu
         edges = edges[(edges >= start) & (edges <= stop)]
         periods = np.diff(edges)
         half = len(periods) // 2
-        if len(periods) < min_periods or abs(periods[:half].mean() / periods[half:].mean() - 1) > 0.01:
+        if len(periods) < min_periods or abs(periods[:half].mean() / periods[half:].mean() - 1) > SETTLED:
             result = (math.nan, "unsettled")
         else:
             steps = np.searchsorted(t, edges[-1]) - np.searchsorted(t, edges[0])
@@ -112,11 +119,12 @@ def frequency(t, vp, vn, settle_frac=0.4, min_periods=8, check_steps=True, statu
     return result if status else result[0]
 
 
-def settled_span(t, vp, vn, settle_frac=0.4):
-    """(first, last) rising differential crossing after settle_frac of the run: a whole number of
-    periods, for averages of currents and levels."""
-    edges = kt.crossings(np.asarray(t), np.asarray(vp) - np.asarray(vn), 0.0, rising=True)
-    edges = edges[edges >= t[-1] * settle_frac]
+def settled_span(data):
+    """(first, last) rising differential crossing of the taps in the settled part of a point's run
+    (from data['t_from']): a whole number of periods, for averages of currents and levels."""
+    t = data["time"]
+    edges = kt.crossings(t, data["v(tapp)"] - data["v(tapn)"], 0.0, rising=True)
+    edges = edges[edges >= data["t_from"]]
     return edges[0], edges[-1]
 
 
@@ -124,21 +132,25 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
           extra="", name="pt"):
     """One transient of the ring at (band, vctrl): returns (frequency in Hz or NaN, raw dict).
 
-    The time step is at most 1/(60 f_hi) and the run lasts 5 ns plus 14 periods of f_lo, with f_hi and
-    f_lo bracketing f_guess; a result outside the bracket is run again with the bracket moved to it,
-    and an unsettled one with a longer run, so every measured cycle has at least 50 steps and at least
-    8 settled periods are averaged."""
+    The time step is at most 1/(60 f_hi), with f_hi and f_lo bracketing f_guess; the periods are
+    measured after T_SETTLE (the ring's start and the bias loop's recovery from it) over 10 periods of
+    f_lo. A result outside the bracket is run again with the bracket moved to it, and an unsettled one
+    with a longer run, so every measured cycle has at least 50 steps and at least 8 settled periods
+    are averaged. data['t_from'] is the start of the measured span."""
     f_hi, f_lo = 1.15 * f_guess, f_guess / 1.4
     stretch = 1.0
     for _ in range(6):
         tmax = 1.0 / (60 * f_hi)
-        tstop = (5e-9 + 14.0 / f_lo) * stretch
+        t_from = T_SETTLE * stretch
+        tstop = t_from + 10.0 / f_lo * stretch
         tag = _unique(name)
         body = circuit(temp=temp, vdd_src=vdd_src, vctrl=vctrl, band=band, extra=extra)
         _, data = kt.run(tag, body, levels=LEVELS, control=f"tran {tmax / 4:.4e} {tstop:.4e} 0 {tmax:.4e}",
                          raw_vectors=["time", *vectors])
         (kt.workdir() / f"{tag}.raw").unlink(missing_ok=True)
-        f, why = frequency(data["time"], data["v(tapp)"], data["v(tapn)"], check_steps=False, status=True)
+        data["t_from"] = t_from
+        f, why = frequency(data["time"], data["v(tapp)"], data["v(tapn)"], check_steps=False, status=True,
+                           t_from=t_from)
         if DEBUG:
             print(f"point b{band} v{vctrl:.3f} T{temp} guess {f_lo / 1e6:.0f}..{f_hi / 1e6:.0f} MHz "
                   f"{tstop * 1e9:.0f} ns -> {f / 1e6:.1f} {why}", file=sys.stderr)
@@ -150,7 +162,7 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
         if f > f_hi or f < f_lo:
             f_hi, f_lo = 1.1 * f, f / 1.3
             continue
-        return frequency(data["time"], data["v(tapp)"], data["v(tapn)"]), data
+        return frequency(data["time"], data["v(tapp)"], data["v(tapn)"], t_from=t_from), data
     raise kt.SimError(f"ring frequency at band {band}, vctrl {vctrl:.3f} V did not settle into a bracket")
 
 
@@ -222,8 +234,8 @@ def slope(band, vctrl, temp=None, dv=0.01):
 def lock_point(f_hz=800e6, temp=None, n=9):
     """(band, vctrl, kvco_hz_per_v) by the band search's rule at this corner (or at temp): tuning
     curves of all bands over the control window (n points), the band whose f_hz control voltage lies
-    nearest mid-window, and the slope df/dVctrl there (signed: negative, f falls as Vctrl rises)
-    from a second run at vctrl +- 10 mV in that band."""
+    nearest mid-window, refined by a secant step (refine), and the slope df/dVctrl there (signed:
+    negative, f falls as Vctrl rises) from runs at vctrl +- 10 mV in that band."""
     lo, hi = window()
     v = np.linspace(lo, hi, n)
     curves = tuning(BANDS, v, temp=temp)
@@ -242,12 +254,15 @@ def refine(band, vguess, f_hz, temp=None, dv=0.02):
     return (vguess - dv) + (f_hz - f[0]) * (2 * dv) / (f[1] - f[0])
 
 
-def crossing(band, f_hz, lo, hi, temp=None, tol=0.002):
-    """Control voltage for f_hz in one band (secant search from the window's quarter points, at most
-    five runs), or NaN when the band's curve does not reach f_hz within 20 % of the window beyond
-    its edges or the ring stops on the way."""
+def crossing(band, f_hz, lo, hi, temp=None, tol=0.002, guess=None):
+    """Control voltage for f_hz in one band (secant search from guess +- 30 mV, or from the window's
+    quarter points, at most five runs), or NaN when the band's curve does not reach f_hz within 20 %
+    of the window beyond its edges or the ring stops on the way."""
     width = hi - lo
-    v0, v1 = lo + 0.25 * width, hi - 0.25 * width
+    if guess is None:
+        v0, v1 = lo + 0.25 * width, hi - 0.25 * width
+    else:
+        v0, v1 = guess - 0.03, guess + 0.03
     f0, f1 = tuning([band], [v0, v1], temp=temp)[0]
     for _ in range(3):
         if not (math.isfinite(f0) and math.isfinite(f1)) or f0 == f1:

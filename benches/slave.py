@@ -14,7 +14,8 @@ Figures, from the measurement run's settled part (after four REF cycles of hold)
   power_slave_mw  mean VDD power of the slave level (bias2 and its cells; not the two output d2s)
   d2s_duty_pct    CK high time / period of the d2s on the master's taps (800 MHz, 15 fF load)
   d2s_power_mw    mean VDD power of that d2s
-Also printed: master_mhz, vctrl_v, band, trim_runs; in nominal runs (no mismatch seed) also
+Also printed: master_mhz, vctrl_v, band, trim_runs; bias2_vbp_mv and bias2_vbn_mv (VBP2 - VBP and
+VBN2 - VBN, the slave bias's errors against the master's, mean over the settled part); in nominal runs (no mismatch seed) also
 delay_pct_dqs800 and pin_shift_pct_dqs800, the same with DQS toggling at the CK rate.
 """
 
@@ -44,7 +45,8 @@ def main():
     kt.figure("vctrl_v", vc)
     kt.figure("band", band)
     kt.figure("trim_runs", runs)
-    for name in ("delay_pct", "pin_shift_pct", "th_pedestal_mv", "power_slave_mw", "d2s_duty_pct", "d2s_power_mw"):
+    for name in ("delay_pct", "pin_shift_pct", "th_pedestal_mv", "bias2_vbp_mv", "bias2_vbn_mv", "power_slave_mw",
+                 "d2s_duty_pct", "d2s_power_mw"):
         kt.figure(name, figures[name])
     if not os.environ.get("SIGNOFF_SEED"):
         # nominal runs only: the same measurement with DQS toggling at the CK rate, as a DDR strobe does
@@ -57,7 +59,7 @@ def measure(band, vc, vbp, vdd, f_dqs):
     """The measurement run at the trimmed point, DQS at f_dqs: the figures as a dict."""
     data = ss.run("measure", band, vc, ss.FINAL_NS, dqs_on=1, vh0=vbp, f_dqs=f_dqs, vectors=(
         "v(tapp)", "v(tapn)", "v(vbp)", "v(vhold)", "v(xth.trk)", "v(refp)", "v(refn)", "v(outp)", "v(outn)",
-        "v(dqs90)", "v(dqsref)", "v(ck)", "i(vdds)", "i(vddc)"))
+        "v(dqs90)", "v(dqsref)", "v(ck)", "i(vdds)", "i(vddc)", "v(vbn)", "v(xsl.vbn2)", "v(xsl.vbp2)"))
     t = data["time"]
     after = ss.SETTLE_NS * 1e-9
     edges = kt.diff_crossings(t, data["v(tapp)"], data["v(tapn)"], True)
@@ -70,21 +72,23 @@ def measure(band, vc, vbp, vdd, f_dqs):
     shifts = ss.pin_shift(t, data["v(dqs90)"], data["v(dqsref)"], vdd / 2, after)
     if len(delays) < 20 or len(shifts) < 20:
         raise kt.SimError(f"too few slave edges in the settled part ({len(delays)} delays, {len(shifts)} pin edges)")
-    half = len(delays) // 2
+    rising = ss.slave_delays(t, data["v(refp)"], data["v(refn)"], data["v(outp)"], data["v(outn)"], after, (True,))
     holds = ss.hold_error(t, data["v(vhold)"], data["v(vbp)"], data["v(xth.trk)"], vdd / 2, after)
     if len(holds) < 3:
         raise kt.SimError("too few settled holds in the measurement run")
     # whole DQS periods for the slave's power, whole CK periods for the d2s
     dqs_stop = after + np.floor((t[-1] - after) * f_dqs) / f_dqs
     kt.note(f"DQS {f_dqs / 1e6:.0f} MHz: master {1e-6 / period:.2f} MHz (T/4 {quarter * 1e12:.1f} ps); slave delay "
-            f"{np.mean(delays) * 1e12:.2f} ps over {len(delays)} edges (first half {np.mean(delays[:half]) * 1e12:.2f}, "
-            f"second {np.mean(delays[half:]) * 1e12:.2f}); VHOLD - VBP by hold {', '.join(f'{h * 1e3:.3f}' for h in holds)} mV")
+            f"{np.mean(delays) * 1e12:.2f} ps over {len(delays)} edges (rising {np.mean(rising) * 1e12:.2f}); VHOLD - VBP by hold {', '.join(f'{h * 1e3:.3f}' for h in holds)} mV")
     return {
         "master_mhz": 1e-6 / period,
         "delay_pct": float(np.mean(delays)) / quarter * 100,
         "pin_shift_pct": float(np.mean(shifts)) / quarter * 100,
         # the last settled hold: tracking removes about 30 % of the start-up error each REF cycle
         "th_pedestal_mv": float(holds[-1]) * 1e3,
+        # bias2's errors against the master's bias, for the mismatch budget (mean over the settled part)
+        "bias2_vbp_mv": float(np.mean((data["v(xsl.vbp2)"] - data["v(vbp)"])[t > after])) * 1e3,
+        "bias2_vbn_mv": float(np.mean((data["v(xsl.vbn2)"] - data["v(vbn)"])[t > after])) * 1e3,
         "power_slave_mw": ss.mean_power(t, data["i(vdds)"], vdd, after, dqs_stop) * 1e3,
         "d2s_duty_pct": ss.duty(t, data["v(ck)"], vdd / 2, after),
         "d2s_power_mw": ss.mean_power(t, data["i(vddc)"], vdd, edges[0], edges[-1]) * 1e3,

@@ -25,15 +25,15 @@ F_TARGET = 800e6          # the master ring's trim target
 F_REF = 100e6             # th's REF
 F_DQS = 400e6             # the slave's DQS pair
 TMAX = 10e-12             # 125 time steps a CK cycle (at least 50 for frequency)
-BAND_NS = 24              # band choice runs: the last 10 ns measured, roughly (the bias settles in 40 ns)
-TRIM_NS = 50              # trim runs: the bias settles, then 20 ns (16 CK periods) measured
+TRIM_NS = 50              # band and trim runs: the bias settles (about 30 ns), then 20 ns (16 CK periods) measured
 TRIM_SETTLE_NS = 30
 GAIN_GUESS = 2.5          # |df/dVctrl| / f of the ring, 1/V, for the band choice and the first trim step
 TRIM_TOL = 5e-4           # |f / 800 MHz - 1| that ends the trim search
 TRIM_STEPS = 8            # most trim runs
 EN_NS = 25                # th tracks from here on (the master's bias settles in about 25 ns)
-FINAL_NS = 110            # measurement run
-SETTLE_NS = 50            # edges, holds and power are taken after this (two REF cycles of tracking)
+FINAL_NS = 150            # measurement run
+SETTLE_NS = 100           # edges, holds and power are taken after this: the master's bias settles slowly
+                          # (0.4 % of frequency from 50 to 150 ns) and VHOLD follows it within 0.3 mV
 C_LOAD = "15f"            # d2s output load (CK, DQS90, DQSREF, divider feed)
 
 _count = [0]
@@ -97,18 +97,6 @@ def master_frequency(data, settle_ns=TRIM_SETTLE_NS):
     return ringsim.frequency(t, data["v(tapp)"], data["v(tapn)"], settle_frac=settle_ns * 1e-9 / t[-1])
 
 
-def rough_frequency(data, last_ns=10):
-    """Mean ring frequency over the last ns of a short run, before the bias has settled (band choice
-    only); NaN when the ring does not swing."""
-    t = data["time"]
-    edges = kt.diff_crossings(t, data["v(tapp)"], data["v(tapn)"], True)
-    edges = edges[edges > t[-1] - last_ns * 1e-9]
-    late = t > t[-1] - last_ns * 1e-9
-    if len(edges) < 4 or np.ptp(data["v(tapp)"][late] - data["v(tapn)"][late]) < 0.1:
-        return math.nan
-    return 1.0 / float(np.mean(np.diff(edges)))
-
-
 def pick_band(lo, hi):
     """The band search's rule: the band whose 800 MHz control voltage lies nearest mid-window. Each
     band runs once at mid-window; its 800 MHz voltage is estimated with a gain of -2.5/V x f (a
@@ -117,7 +105,7 @@ def pick_band(lo, hi):
     mid = 0.5 * (lo + hi)
     estimate, at_mid = {}, {}
     for band in ringsim.BANDS:
-        f = rough_frequency(run(f"band{band}_", band, mid, BAND_NS))
+        f = master_frequency(run(f"band{band}_", band, mid, TRIM_NS))
         at_mid[band] = f
         estimate[band] = mid + (f - F_TARGET) / (GAIN_GUESS * F_TARGET) if math.isfinite(f) else math.nan
     inside = [b for b, v in estimate.items() if math.isfinite(v) and lo <= v <= hi]
@@ -159,11 +147,11 @@ def diff_edges(t, vp, vn, after):
     return rise[rise > after], fall[fall > after]
 
 
-def slave_delays(t, inp, inn, outp, outn, after):
+def slave_delays(t, inp, inn, outp, outn, after, directions=(True, False)):
     """Delays from each differential crossing at the first measured cell's input to the next crossing
     of the same direction at the second cell's output (T/4 < T/2 of DQS, so it is the same edge)."""
     delays = []
-    for rising in (True, False):
+    for rising in directions:
         a = kt.diff_crossings(t, inp, inn, rising)
         b = kt.diff_crossings(t, outp, outn, rising)
         a = a[(a > after) & (a < b[-1] if len(b) else False)]

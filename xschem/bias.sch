@@ -27,10 +27,10 @@ C {lab_pin.sym} 20 -240 0 0 {name=l8 lab=VDD}
 T {MRD: W/L 0.5/0.35 x1: dcell load finger, diode half} 40 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -240 0 0 {name=MRB W=0.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 0 {name=l9 lab=RT}
-C {lab_pin.sym} 280 -240 0 0 {name=l10 lab=VBP}
+C {lab_pin.sym} 280 -240 0 0 {name=l10 lab=VCTRL}
 C {lab_pin.sym} 320 -210 0 0 {name=l11 lab=REP}
 C {lab_pin.sym} 320 -240 0 0 {name=l12 lab=VDD}
-T {MRB: W/L 0.5/0.35 x1: dcell load finger, VBP half, gate on VBP as in the ring} 340 -250 0 0 0.2 0.2 {}
+T {MRB: W/L 0.5/0.35 x1: dcell load finger, VBP half, its gate on VCTRL (Maneatis): with it on VBP the buffer's path fed back positively and halved the loop gain (settling 20 ns, not 6)} 340 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 150 -100 0 0 {name=MRP W=0.7 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 -130 0 0 {name=l13 lab=REP}
 C {lab_pin.sym} 130 -100 0 0 {name=l14 lab=VDD}
@@ -71,19 +71,19 @@ C {lab_pin.sym} 1030 40 0 0 {name=l38 lab=VBN}
 C {lab_pin.sym} 1070 70 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1070 40 0 0 {name=l40 lab=VSS}
 T {amplifier: pfet_01v8_lvt input pair (the input common mode is VCTRL, 0.5 to 1.3 V over the corners), nfet mirror; output VBN} 1800 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1950 -360 0 0 {name=MAT W=2 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1950 -360 0 0 {name=MAT W=2 L=1 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1970 -390 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1930 -360 0 0 {name=l42 lab=PB}
 C {lab_pin.sym} 1970 -330 0 0 {name=l43 lab=AT}
 C {lab_pin.sym} 1970 -360 0 0 {name=l44 lab=VDD}
-T {MAT: W/L 2/1 x4: amplifier tail, 2 x the reference current (20 uA); L 1 for output resistance} 1990 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -240 0 0 {name=MA1 W=5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MAT: W/L 2/1 x12: amplifier tail, 6 x the reference current (about 85 uA): with 28 uA (and MRB on VBP) the replica loop took about 20 ns to recover from the ring's start, now about 15 ns; L 1 for output resistance} 1990 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -240 0 0 {name=MA1 W=10 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -270 0 0 {name=l45 lab=AT}
 C {lab_pin.sym} 1780 -240 0 0 {name=l46 lab=REP}
 C {lab_pin.sym} 1820 -210 0 0 {name=l47 lab=AX}
 C {lab_pin.sym} 1820 -240 0 0 {name=l48 lab=VDD}
-T {MA1: W/L 5/4 x1: input pair: 20 um^2 of gate each (design review R10: offset sets the slave mismatch); lvt for headroom at the top of the window} 1840 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -240 0 0 {name=MA2 W=5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MA1: W/L 10/2 x1: input pair: W/L 10/2 = 20 um^2 of gate each (design review R10: offset sets the slave mismatch); lvt and W/L 5 for a low VSG, so the tail keeps its VDS at the top of the window (VCTRL up to 1.14 V at ff)} 1840 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -240 0 0 {name=MA2 W=10 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -270 0 0 {name=l49 lab=AT}
 C {lab_pin.sym} 2080 -240 0 0 {name=l50 lab=VCTRL}
 C {lab_pin.sym} 2120 -210 0 0 {name=l51 lab=VBN}
@@ -104,19 +104,19 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -330 0 0 {name=R1 L=110 model=res_hig
 C {lab_pin.sym} 2700 -360 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 2700 -300 0 0 {name=l62 lab=NREF}
 C {lab_pin.sym} 2680 -330 0 0 {name=l63 lab=VSS}
-T {R1: L 110 (res_high_po_0p35): about 110 kOhm of res_high_po (325 Ohm/sq) for about 10 uA} 2740 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2850 -200 0 0 {name=MN0 W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {R1: L 110 (res_high_po_0p35): about 100 kOhm of res_high_po (325 Ohm/sq): about 14 uA at tt} 2740 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2850 -200 0 0 {name=MN0 W=2 L=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2870 -230 0 0 {name=l64 lab=NREF}
 C {lab_pin.sym} 2830 -200 0 0 {name=l65 lab=NREF}
 C {lab_pin.sym} 2870 -170 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 2870 -200 0 0 {name=l67 lab=VSS}
-T {MN0: W/L 2/2 x4: reference diode, L 2 for matching to its mirrors} 2890 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2850 -60 0 0 {name=MN1 W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {MN0: W/L 2/2 x3: reference diode, L 2 for matching to its mirrors} 2890 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2850 -60 0 0 {name=MN1 W=2 L=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2870 -90 0 0 {name=l68 lab=PB}
 C {lab_pin.sym} 2830 -60 0 0 {name=l69 lab=NREF}
 C {lab_pin.sym} 2870 -30 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} 2870 -60 0 0 {name=l71 lab=VSS}
-T {MN1: W/L 2/2 x4: feeds the amplifier's pfet bias diode with the reference current} 2890 -70 0 0 0.2 0.2 {}
+T {MN1: W/L 2/2 x3: feeds the amplifier's pfet bias diode with the reference current} 2890 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3150 -360 0 0 {name=MPB W=2 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3170 -390 0 0 {name=l72 lab=VDD}
 C {lab_pin.sym} 3130 -360 0 0 {name=l73 lab=PB}
@@ -142,17 +142,17 @@ C {lab_pin.sym} 3880 -240 0 0 {name=l85 lab=PA}
 C {lab_pin.sym} 3920 -210 0 0 {name=l86 lab=PA}
 C {lab_pin.sym} 3920 -240 0 0 {name=l87 lab=VDD}
 T {MPE: W/L 0.5/0.35 x1: dcell load finger, diode (symmetric load at VBP = its drain)} 3940 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3750 -100 0 0 {name=R2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3750 -100 0 0 {name=R2 L=6.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3750 -130 0 0 {name=l88 lab=PA}
 C {lab_pin.sym} 3750 -70 0 0 {name=l89 lab=PB}
 C {lab_pin.sym} 3730 -100 0 0 {name=l90 lab=VSS}
-T {R2: L 20 (res_high_po_0p35): sets the step between the two levels, I_pre x R2} 3790 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3750 40 0 0 {name=MN2 W=2 L=2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
+T {R2: L 6.2 (res_high_po_0p35): sets the step between the two levels, I_pre x R2 (about 0.17 V): I_pre = (VDD - VGS)/R1 x 5/3, so the step goes as R2/R1 and the resistor corner cancels} 3790 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3750 40 0 0 {name=MN2 W=2 L=2 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3770 10 0 0 {name=l91 lab=PB}
 C {lab_pin.sym} 3730 40 0 0 {name=l92 lab=NREF}
 C {lab_pin.sym} 3770 70 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 3770 40 0 0 {name=l94 lab=VSS}
-T {MN2: W/L 2/2 x10: preset current, a fixed multiple of the reference} 3790 30 0 0 0.2 0.2 {}
+T {MN2: W/L 2/2 x5: preset current, 5/3 of the reference (about 24 uA): puts PA near 65 % of the control window (ring bench vpre_hi_pct)} 3790 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 -200 0 0 {name=MS1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4120 -230 0 0 {name=l95 lab=VPRE}
 C {lab_pin.sym} 4080 -200 0 0 {name=l96 lab=PSEL}

@@ -149,301 +149,351 @@ C {lab_pin.sym} 480 -290 0 0 {name=l84 lab=VBN}
 C {lab_pin.sym} 440 -320 0 0 {name=l85 lab=VGP}
 C {lab_pin.sym} 480 -350 0 0 {name=l86 lab=PD}
 C {lab_pin.sym} 480 -320 0 0 {name=l87 lab=VDD}
-T {5 uA into the NMOS diode} 500 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -140 0 0 {name=M19 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W3.96: 5 uA into the NMOS diode; 1 % under M2 so up and down match at mid-window} 500 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -140 0 0 {name=M19 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -170 0 0 {name=l88 lab=VBN}
 C {lab_pin.sym} 440 -140 0 0 {name=l89 lab=VBN}
 C {lab_pin.sym} 480 -110 0 0 {name=l90 lab=ND}
 C {lab_pin.sym} 480 -140 0 0 {name=l91 lab=VSS}
-T {NMOS mirror diode W2/L2, 5 uA} 500 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 40 0 0 {name=M20 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NMOS mirror diode W4/L2, 5 uA, Vov ~0.15 V: sinks work down to VCTRL 0.45 V} 500 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 40 0 0 {name=M20 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 10 0 0 {name=l92 lab=ND}
 C {lab_pin.sym} 440 40 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 480 70 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 480 40 0 0 {name=l95 lab=VSS}
 T {always-on, matches the units' enable switch} 500 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -140 0 0 {name=M21 W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 -170 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 700 -140 0 0 {name=l97 lab=VBN}
+C {lab_pin.sym} 740 -110 0 0 {name=l98 lab=VSS}
+C {lab_pin.sym} 740 -140 0 0 {name=l99 lab=VSS}
+T {MOS capacitor ~0.35 pF: holds VBN against the sinks' drain kicks} 760 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -500 0 0 {name=M22 W=10 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 -470 0 0 {name=l100 lab=VDD}
+C {lab_pin.sym} 700 -500 0 0 {name=l101 lab=VGP}
+C {lab_pin.sym} 740 -530 0 0 {name=l102 lab=VDD}
+C {lab_pin.sym} 740 -500 0 0 {name=l103 lab=VDD}
+T {MOS capacitor: holds VGP against the sources' drain kicks} 760 -550 0 0 0.2 0.2 {}
 T {Code: ICP1:ICP0 = 00 01 10 11 -> 1 2 3 4 units of 10 uA (0.5x..2x of 20 uA); PRESET turns every unit off.} -1100 420 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} -1100 580 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -1140 580 0 0 {name=l96 lab=PRESET}
-C {lab_pin.sym} -1060 580 0 0 {name=l97 lab=PB}
+C {lab_pin.sym} -1140 580 0 0 {name=l104 lab=PRESET}
+C {lab_pin.sym} -1060 580 0 0 {name=l105 lab=PB}
 C {sky130_stdcells/inv_1.sym} -840 580 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -880 580 0 0 {name=l98 lab=ICP0}
-C {lab_pin.sym} -800 580 0 0 {name=l99 lab=I0B}
+C {lab_pin.sym} -880 580 0 0 {name=l106 lab=ICP0}
+C {lab_pin.sym} -800 580 0 0 {name=l107 lab=I0B}
 C {sky130_stdcells/inv_1.sym} -580 580 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -620 580 0 0 {name=l100 lab=ICP1}
-C {lab_pin.sym} -540 580 0 0 {name=l101 lab=I1B}
+C {lab_pin.sym} -620 580 0 0 {name=l108 lab=ICP1}
+C {lab_pin.sym} -540 580 0 0 {name=l109 lab=I1B}
 C {sky130_stdcells/nor2_1.sym} -320 580 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -380 560 0 0 {name=l102 lab=I0B}
-C {lab_pin.sym} -380 600 0 0 {name=l103 lab=PRESET}
-C {lab_pin.sym} -260 580 0 0 {name=l104 lab=E0}
+C {lab_pin.sym} -380 560 0 0 {name=l110 lab=I0B}
+C {lab_pin.sym} -380 600 0 0 {name=l111 lab=PRESET}
+C {lab_pin.sym} -260 580 0 0 {name=l112 lab=E0}
 T {E0 = ICP0 and not PRESET} -280 530 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} -60 580 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -120 560 0 0 {name=l105 lab=I1B}
-C {lab_pin.sym} -120 600 0 0 {name=l106 lab=PRESET}
-C {lab_pin.sym} 0 580 0 0 {name=l107 lab=E1}
+C {lab_pin.sym} -120 560 0 0 {name=l113 lab=I1B}
+C {lab_pin.sym} -120 600 0 0 {name=l114 lab=PRESET}
+C {lab_pin.sym} 0 580 0 0 {name=l115 lab=E1}
 T {E1 = ICP1 and not PRESET} -20 530 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 200 580 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 160 580 0 0 {name=l108 lab=E0}
-C {lab_pin.sym} 240 580 0 0 {name=l109 lab=E0B}
+C {lab_pin.sym} 160 580 0 0 {name=l116 lab=E0}
+C {lab_pin.sym} 240 580 0 0 {name=l117 lab=E0B}
 C {sky130_stdcells/inv_1.sym} 460 580 0 0 {name=x7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 420 580 0 0 {name=l110 lab=E1}
-C {lab_pin.sym} 500 580 0 0 {name=l111 lab=E1B}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -500 0 0 {name=M21 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1000 -470 0 0 {name=l112 lab=PSB}
-C {lab_pin.sym} 960 -500 0 0 {name=l113 lab=PRESET}
-C {lab_pin.sym} 1000 -530 0 0 {name=l114 lab=VDD}
-C {lab_pin.sym} 1000 -500 0 0 {name=l115 lab=VDD}
+C {lab_pin.sym} 420 580 0 0 {name=l118 lab=E1}
+C {lab_pin.sym} 500 580 0 0 {name=l119 lab=E1B}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -500 0 0 {name=M23 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 -470 0 0 {name=l120 lab=PSB}
+C {lab_pin.sym} 960 -500 0 0 {name=l121 lab=PRESET}
+C {lab_pin.sym} 1000 -530 0 0 {name=l122 lab=VDD}
+C {lab_pin.sym} 1000 -500 0 0 {name=l123 lab=VDD}
 T {enable B: 2 x 5 uA legs} 1020 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -320 0 0 {name=M22 W=4 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1000 -290 0 0 {name=l116 lab=PS}
-C {lab_pin.sym} 960 -320 0 0 {name=l117 lab=VGP}
-C {lab_pin.sym} 1000 -350 0 0 {name=l118 lab=PSB}
-C {lab_pin.sym} 1000 -320 0 0 {name=l119 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -320 0 0 {name=M24 W=4 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1000 -290 0 0 {name=l124 lab=PS}
+C {lab_pin.sym} 960 -320 0 0 {name=l125 lab=VGP}
+C {lab_pin.sym} 1000 -350 0 0 {name=l126 lab=PSB}
+C {lab_pin.sym} 1000 -320 0 0 {name=l127 lab=VDD}
 T {source unit, mirror of M6} 1020 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=M23 W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1000 10 0 0 {name=l120 lab=NS}
-C {lab_pin.sym} 960 40 0 0 {name=l121 lab=VBN}
-C {lab_pin.sym} 1000 70 0 0 {name=l122 lab=NSB}
-C {lab_pin.sym} 1000 40 0 0 {name=l123 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=M25 W=4 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 10 0 0 {name=l128 lab=NS}
+C {lab_pin.sym} 960 40 0 0 {name=l129 lab=VBN}
+C {lab_pin.sym} 1000 70 0 0 {name=l130 lab=NSB}
+C {lab_pin.sym} 1000 40 0 0 {name=l131 lab=VSS}
 T {sink unit, mirror of M19} 1020 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 220 0 0 {name=M24 W=2 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1000 190 0 0 {name=l124 lab=NSB}
-C {lab_pin.sym} 960 220 0 0 {name=l125 lab=PB}
-C {lab_pin.sym} 1000 250 0 0 {name=l126 lab=VSS}
-C {lab_pin.sym} 1000 220 0 0 {name=l127 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 980 220 0 0 {name=M26 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 190 0 0 {name=l132 lab=NSB}
+C {lab_pin.sym} 960 220 0 0 {name=l133 lab=PB}
+C {lab_pin.sym} 1000 250 0 0 {name=l134 lab=VSS}
+C {lab_pin.sym} 1000 220 0 0 {name=l135 lab=VSS}
 T {enable B} 1020 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -500 0 0 {name=M25 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 -470 0 0 {name=l128 lab=PS0}
-C {lab_pin.sym} 1220 -500 0 0 {name=l129 lab=E0B}
-C {lab_pin.sym} 1260 -530 0 0 {name=l130 lab=VDD}
-C {lab_pin.sym} 1260 -500 0 0 {name=l131 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -500 0 0 {name=M27 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 -470 0 0 {name=l136 lab=PS0}
+C {lab_pin.sym} 1220 -500 0 0 {name=l137 lab=E0B}
+C {lab_pin.sym} 1260 -530 0 0 {name=l138 lab=VDD}
+C {lab_pin.sym} 1260 -500 0 0 {name=l139 lab=VDD}
 T {enable 0: 2 x 5 uA legs} 1280 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -320 0 0 {name=M26 W=4 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1260 -290 0 0 {name=l132 lab=PS}
-C {lab_pin.sym} 1220 -320 0 0 {name=l133 lab=VGP}
-C {lab_pin.sym} 1260 -350 0 0 {name=l134 lab=PS0}
-C {lab_pin.sym} 1260 -320 0 0 {name=l135 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -320 0 0 {name=M28 W=4 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1260 -290 0 0 {name=l140 lab=PS}
+C {lab_pin.sym} 1220 -320 0 0 {name=l141 lab=VGP}
+C {lab_pin.sym} 1260 -350 0 0 {name=l142 lab=PS0}
+C {lab_pin.sym} 1260 -320 0 0 {name=l143 lab=VDD}
 T {source unit, mirror of M6} 1280 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 40 0 0 {name=M27 W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 10 0 0 {name=l136 lab=NS}
-C {lab_pin.sym} 1220 40 0 0 {name=l137 lab=VBN}
-C {lab_pin.sym} 1260 70 0 0 {name=l138 lab=NS0}
-C {lab_pin.sym} 1260 40 0 0 {name=l139 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 40 0 0 {name=M29 W=4 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 10 0 0 {name=l144 lab=NS}
+C {lab_pin.sym} 1220 40 0 0 {name=l145 lab=VBN}
+C {lab_pin.sym} 1260 70 0 0 {name=l146 lab=NS0}
+C {lab_pin.sym} 1260 40 0 0 {name=l147 lab=VSS}
 T {sink unit, mirror of M19} 1280 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 220 0 0 {name=M28 W=2 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 190 0 0 {name=l140 lab=NS0}
-C {lab_pin.sym} 1220 220 0 0 {name=l141 lab=E0}
-C {lab_pin.sym} 1260 250 0 0 {name=l142 lab=VSS}
-C {lab_pin.sym} 1260 220 0 0 {name=l143 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 220 0 0 {name=M30 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 190 0 0 {name=l148 lab=NS0}
+C {lab_pin.sym} 1220 220 0 0 {name=l149 lab=E0}
+C {lab_pin.sym} 1260 250 0 0 {name=l150 lab=VSS}
+C {lab_pin.sym} 1260 220 0 0 {name=l151 lab=VSS}
 T {enable 0} 1280 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -500 0 0 {name=M29 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -470 0 0 {name=l144 lab=PS1}
-C {lab_pin.sym} 1480 -500 0 0 {name=l145 lab=E1B}
-C {lab_pin.sym} 1520 -530 0 0 {name=l146 lab=VDD}
-C {lab_pin.sym} 1520 -500 0 0 {name=l147 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -500 0 0 {name=M31 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -470 0 0 {name=l152 lab=PS1}
+C {lab_pin.sym} 1480 -500 0 0 {name=l153 lab=E1B}
+C {lab_pin.sym} 1520 -530 0 0 {name=l154 lab=VDD}
+C {lab_pin.sym} 1520 -500 0 0 {name=l155 lab=VDD}
 T {enable 1: 4 x 5 uA legs} 1540 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -320 0 0 {name=M30 W=4 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 -290 0 0 {name=l148 lab=PS}
-C {lab_pin.sym} 1480 -320 0 0 {name=l149 lab=VGP}
-C {lab_pin.sym} 1520 -350 0 0 {name=l150 lab=PS1}
-C {lab_pin.sym} 1520 -320 0 0 {name=l151 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -320 0 0 {name=M32 W=4 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 -290 0 0 {name=l156 lab=PS}
+C {lab_pin.sym} 1480 -320 0 0 {name=l157 lab=VGP}
+C {lab_pin.sym} 1520 -350 0 0 {name=l158 lab=PS1}
+C {lab_pin.sym} 1520 -320 0 0 {name=l159 lab=VDD}
 T {source unit, mirror of M6} 1540 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 40 0 0 {name=M31 W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 10 0 0 {name=l152 lab=NS}
-C {lab_pin.sym} 1480 40 0 0 {name=l153 lab=VBN}
-C {lab_pin.sym} 1520 70 0 0 {name=l154 lab=NS1}
-C {lab_pin.sym} 1520 40 0 0 {name=l155 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 40 0 0 {name=M33 W=4 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 10 0 0 {name=l160 lab=NS}
+C {lab_pin.sym} 1480 40 0 0 {name=l161 lab=VBN}
+C {lab_pin.sym} 1520 70 0 0 {name=l162 lab=NS1}
+C {lab_pin.sym} 1520 40 0 0 {name=l163 lab=VSS}
 T {sink unit, mirror of M19} 1540 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 220 0 0 {name=M32 W=2 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 190 0 0 {name=l156 lab=NS1}
-C {lab_pin.sym} 1480 220 0 0 {name=l157 lab=E1}
-C {lab_pin.sym} 1520 250 0 0 {name=l158 lab=VSS}
-C {lab_pin.sym} 1520 220 0 0 {name=l159 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 220 0 0 {name=M34 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 190 0 0 {name=l164 lab=NS1}
+C {lab_pin.sym} 1480 220 0 0 {name=l165 lab=E1}
+C {lab_pin.sym} 1520 250 0 0 {name=l166 lab=VSS}
+C {lab_pin.sym} 1520 220 0 0 {name=l167 lab=VSS}
 T {enable 1} 1540 170 0 0 0.2 0.2 {}
 T {Steering: UP sinks from VCTRL (lowers it, speeds the ring); DN sources into VCTRL from VDD.} 1100 -720 0 0 0.25 0.25 {}
 T {The off half of each pair carries the unit current into VDUM, held at VCTRL by the unity-gain OTA.} 1100 -695 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 -320 0 0 {name=M40 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2040 -290 0 0 {name=l160 lab=VCTRL}
-C {lab_pin.sym} 2000 -320 0 0 {name=l161 lab=DNB}
-C {lab_pin.sym} 2040 -350 0 0 {name=l162 lab=PS}
-C {lab_pin.sym} 2040 -320 0 0 {name=l163 lab=VDD}
-T {lvt W2/L0.35 DN switch: on with its source at VCTRL 0.7 V (ss)} 2060 -370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2040 -290 0 0 {name=l168 lab=VCTRL}
+C {lab_pin.sym} 2000 -320 0 0 {name=l169 lab=DNB}
+C {lab_pin.sym} 2040 -350 0 0 {name=l170 lab=PS}
+C {lab_pin.sym} 2040 -320 0 0 {name=l171 lab=VDD}
+T {lvt W2/L0.35 DN switch (lvt: min L 0.35)} 2060 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 -320 0 0 {name=M41 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2300 -290 0 0 {name=l164 lab=VDUM}
-C {lab_pin.sym} 2260 -320 0 0 {name=l165 lab=DN}
-C {lab_pin.sym} 2300 -350 0 0 {name=l166 lab=PS}
-C {lab_pin.sym} 2300 -320 0 0 {name=l167 lab=VDD}
+C {lab_pin.sym} 2300 -290 0 0 {name=l172 lab=VDUM}
+C {lab_pin.sym} 2260 -320 0 0 {name=l173 lab=DN}
+C {lab_pin.sym} 2300 -350 0 0 {name=l174 lab=PS}
+C {lab_pin.sym} 2300 -320 0 0 {name=l175 lab=VDD}
 T {its dummy twin} 2320 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 40 0 0 {name=M42 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2040 10 0 0 {name=l168 lab=VCTRL}
-C {lab_pin.sym} 2000 40 0 0 {name=l169 lab=UP}
-C {lab_pin.sym} 2040 70 0 0 {name=l170 lab=NS}
-C {lab_pin.sym} 2040 40 0 0 {name=l171 lab=VSS}
-T {W1/L0.15 UP switch} 2060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 40 0 0 {name=M43 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2300 10 0 0 {name=l172 lab=VDUM}
-C {lab_pin.sym} 2260 40 0 0 {name=l173 lab=UPB}
-C {lab_pin.sym} 2300 70 0 0 {name=l174 lab=NS}
-C {lab_pin.sym} 2300 40 0 0 {name=l175 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 40 0 0 {name=M42 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 10 0 0 {name=l176 lab=VCTRL}
+C {lab_pin.sym} 2000 40 0 0 {name=l177 lab=UP}
+C {lab_pin.sym} 2040 70 0 0 {name=l178 lab=NS}
+C {lab_pin.sym} 2040 40 0 0 {name=l179 lab=VSS}
+T {W2/L0.15 UP switch: ~0.1 V at 20 uA} 2060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 40 0 0 {name=M43 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2300 10 0 0 {name=l180 lab=VDUM}
+C {lab_pin.sym} 2260 40 0 0 {name=l181 lab=UPB}
+C {lab_pin.sym} 2300 70 0 0 {name=l182 lab=NS}
+C {lab_pin.sym} 2300 40 0 0 {name=l183 lab=VSS}
 T {its dummy twin} 2320 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 40 0 0 {name=M44 W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2560 10 0 0 {name=l176 lab=DX}
-C {lab_pin.sym} 2520 40 0 0 {name=l177 lab=VCTRL}
-C {lab_pin.sym} 2560 70 0 0 {name=l178 lab=TD}
-C {lab_pin.sym} 2560 40 0 0 {name=l179 lab=VSS}
-T {lvt pair: works to VCTRL 0.69 V at ss} 2580 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 40 0 0 {name=M45 W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2820 10 0 0 {name=l180 lab=VDUM}
-C {lab_pin.sym} 2780 40 0 0 {name=l181 lab=VDUM}
-C {lab_pin.sym} 2820 70 0 0 {name=l182 lab=TD}
-C {lab_pin.sym} 2820 40 0 0 {name=l183 lab=VSS}
-T {output side, unity feedback} 2840 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 -320 0 0 {name=M46 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2560 -290 0 0 {name=l184 lab=DX}
-C {lab_pin.sym} 2520 -320 0 0 {name=l185 lab=DX}
-C {lab_pin.sym} 2560 -350 0 0 {name=l186 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 -320 0 0 {name=M44 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2560 -290 0 0 {name=l184 lab=XD}
+C {lab_pin.sym} 2520 -320 0 0 {name=l185 lab=VCTRL}
+C {lab_pin.sym} 2560 -350 0 0 {name=l186 lab=TD}
 C {lab_pin.sym} 2560 -320 0 0 {name=l187 lab=VDD}
-T {lvt mirror load: keeps the pair saturated at VCTRL 1.3 V} 2580 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -320 0 0 {name=M47 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {+ input (diode side) VCTRL; W8/L1 lvt in weak inversion: high gm} 2580 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -320 0 0 {name=M45 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 -290 0 0 {name=l188 lab=VDUM}
-C {lab_pin.sym} 2780 -320 0 0 {name=l189 lab=DX}
-C {lab_pin.sym} 2820 -350 0 0 {name=l190 lab=VDD}
+C {lab_pin.sym} 2780 -320 0 0 {name=l189 lab=VDUM}
+C {lab_pin.sym} 2820 -350 0 0 {name=l190 lab=TD}
 C {lab_pin.sym} 2820 -320 0 0 {name=l191 lab=VDD}
-T {mirror load} 2840 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 220 0 0 {name=M48 W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2560 190 0 0 {name=l192 lab=TD}
-C {lab_pin.sym} 2520 220 0 0 {name=l193 lab=VBN}
-C {lab_pin.sym} 2560 250 0 0 {name=l194 lab=VSS}
-C {lab_pin.sym} 2560 220 0 0 {name=l195 lab=VSS}
-T {tail 20 uA: VDUM - VCTRL = (up - down)/gm, so gm is kept high} 2580 170 0 0 0.2 0.2 {}
+T {- input: VDUM, unity feedback} 2840 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 40 0 0 {name=M46 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2560 10 0 0 {name=l192 lab=XD}
+C {lab_pin.sym} 2520 40 0 0 {name=l193 lab=XD}
+C {lab_pin.sym} 2560 70 0 0 {name=l194 lab=VSS}
+C {lab_pin.sym} 2560 40 0 0 {name=l195 lab=VSS}
+T {mirror load} 2580 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 40 0 0 {name=M47 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 10 0 0 {name=l196 lab=VDUM}
+C {lab_pin.sym} 2780 40 0 0 {name=l197 lab=XD}
+C {lab_pin.sym} 2820 70 0 0 {name=l198 lab=VSS}
+C {lab_pin.sym} 2820 40 0 0 {name=l199 lab=VSS}
+T {mirror load} 2840 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 -500 0 0 {name=M48 W=4 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2560 -470 0 0 {name=l200 lab=TD}
+C {lab_pin.sym} 2520 -500 0 0 {name=l201 lab=VGP}
+C {lab_pin.sym} 2560 -530 0 0 {name=l202 lab=VDD}
+C {lab_pin.sym} 2560 -500 0 0 {name=l203 lab=VDD}
+T {tail 20 uA: VDUM - VCTRL = (up - down)/gm, so gm is kept high} 2580 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 220 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2800 190 0 0 {name=l196 lab=VDD}
-C {lab_pin.sym} 2800 250 0 0 {name=l197 lab=VDUM}
+C {lab_pin.sym} 2800 190 0 0 {name=l204 lab=VDD}
+C {lab_pin.sym} 2800 250 0 0 {name=l205 lab=VDUM}
 T {~0.45 pF MIM on VDUM to VDD: takes the short pulses' charge} 2840 170 0 0 0.2 0.2 {}
-T {Window clamps (review R2): thresholds VDD - I*Rth at vctrl_hi = vdd-0.6 and vctrl_lo = vdd-1.0.} 1100 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 3060 -500 0 0 {name=R4 W=0.35 L=117.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3060 -530 0 0 {name=l198 lab=VDD}
-C {lab_pin.sym} 3060 -470 0 0 {name=l199 lab=THI}
-C {lab_pin.sym} 3040 -500 0 0 {name=l200 lab=VSS}
-T {0.6 V at the leg current} 3100 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3060 -320 0 0 {name=R5 W=0.35 L=88.7 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3060 -350 0 0 {name=l201 lab=THI}
-C {lab_pin.sym} 3060 -290 0 0 {name=l202 lab=TLO}
-C {lab_pin.sym} 3040 -320 0 0 {name=l203 lab=VSS}
-T {0.4 V more} 3100 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3060 40 0 0 {name=M49 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3080 10 0 0 {name=l204 lab=TLO}
-C {lab_pin.sym} 3040 40 0 0 {name=l205 lab=VBN}
-C {lab_pin.sym} 3080 70 0 0 {name=l206 lab=NT}
-C {lab_pin.sym} 3080 40 0 0 {name=l207 lab=VSS}
+T {Window clamps (review R2): thresholds VDD - I*Rth, 13-19 mV outside vctrl_hi = vdd-0.75 and 19-30 mV outside vctrl_lo = vdd-1.25} 1100 300 0 0 0.25 0.25 {}
+T {(spice/design.spice; tt, ss, ff). I is the reference's, so I*Rth holds over the resistor corner and temperature. Each clamp is an OTA driving one device:} 1100 325 0 0 0.25 0.25 {}
+T {it draws < 1 uA inside the window and > 80 uA 40 mV past its threshold; at code 11 it holds VCTRL within ~30 mV of the edge.} 1100 350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 3060 -500 0 0 {name=R4 W=0.35 L=152.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3060 -530 0 0 {name=l206 lab=VDD}
+C {lab_pin.sym} 3060 -470 0 0 {name=l207 lab=THI}
+C {lab_pin.sym} 3040 -500 0 0 {name=l208 lab=VSS}
+T {0.74 V at the 5 uA leg current} 3100 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3060 -320 0 0 {name=R5 W=0.35 L=111.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3060 -350 0 0 {name=l209 lab=THI}
+C {lab_pin.sym} 3060 -290 0 0 {name=l210 lab=TLO}
+C {lab_pin.sym} 3040 -320 0 0 {name=l211 lab=VSS}
+T {0.54 V more} 3100 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 40 0 0 {name=M49 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3080 10 0 0 {name=l212 lab=TLO}
+C {lab_pin.sym} 3040 40 0 0 {name=l213 lab=VBN}
+C {lab_pin.sym} 3080 70 0 0 {name=l214 lab=NT}
+C {lab_pin.sym} 3080 40 0 0 {name=l215 lab=VSS}
 T {5 uA sink} 3100 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3060 220 0 0 {name=M50 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3080 190 0 0 {name=l208 lab=NT}
-C {lab_pin.sym} 3040 220 0 0 {name=l209 lab=VDD}
-C {lab_pin.sym} 3080 250 0 0 {name=l210 lab=VSS}
-C {lab_pin.sym} 3080 220 0 0 {name=l211 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 220 0 0 {name=M50 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3080 190 0 0 {name=l216 lab=NT}
+C {lab_pin.sym} 3040 220 0 0 {name=l217 lab=VDD}
+C {lab_pin.sym} 3080 250 0 0 {name=l218 lab=VSS}
+C {lab_pin.sym} 3080 220 0 0 {name=l219 lab=VSS}
 T {always-on switch, as the units} 3100 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3320 40 0 0 {name=M51 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3340 10 0 0 {name=l212 lab=XL}
-C {lab_pin.sym} 3300 40 0 0 {name=l213 lab=VCTRL}
-C {lab_pin.sym} 3340 70 0 0 {name=l214 lab=TL}
-C {lab_pin.sym} 3340 40 0 0 {name=l215 lab=VSS}
-T {low clamp OTA: + input VCTRL} 3360 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3580 40 0 0 {name=M52 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3600 10 0 0 {name=l216 lab=CLO}
-C {lab_pin.sym} 3560 40 0 0 {name=l217 lab=TLO}
-C {lab_pin.sym} 3600 70 0 0 {name=l218 lab=TL}
-C {lab_pin.sym} 3600 40 0 0 {name=l219 lab=VSS}
-T {- input TLO} 3620 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 -320 0 0 {name=M53 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3340 -290 0 0 {name=l220 lab=XL}
-C {lab_pin.sym} 3300 -320 0 0 {name=l221 lab=XL}
-C {lab_pin.sym} 3340 -350 0 0 {name=l222 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 -320 0 0 {name=M51 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3340 -290 0 0 {name=l220 lab=VSS}
+C {lab_pin.sym} 3300 -320 0 0 {name=l221 lab=VCTRL}
+C {lab_pin.sym} 3340 -350 0 0 {name=l222 lab=G1}
 C {lab_pin.sym} 3340 -320 0 0 {name=l223 lab=VDD}
-T {mirror load} 3360 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -320 0 0 {name=M54 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3600 -290 0 0 {name=l224 lab=CLO}
-C {lab_pin.sym} 3560 -320 0 0 {name=l225 lab=XL}
-C {lab_pin.sym} 3600 -350 0 0 {name=l226 lab=VDD}
+T {follower: VCTRL + Vsg into the OTA (a gate on VCTRL)} 3360 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -320 0 0 {name=M52 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3600 -290 0 0 {name=l224 lab=VSS}
+C {lab_pin.sym} 3560 -320 0 0 {name=l225 lab=TLO}
+C {lab_pin.sym} 3600 -350 0 0 {name=l226 lab=G2}
 C {lab_pin.sym} 3600 -320 0 0 {name=l227 lab=VDD}
-T {mirror load} 3620 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3320 220 0 0 {name=M55 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3340 190 0 0 {name=l228 lab=TL}
-C {lab_pin.sym} 3300 220 0 0 {name=l229 lab=VBN}
-C {lab_pin.sym} 3340 250 0 0 {name=l230 lab=VSS}
-C {lab_pin.sym} 3340 220 0 0 {name=l231 lab=VSS}
+T {follower: TLO + Vsg, matched to M51} 3620 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 -500 0 0 {name=M53 W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3340 -470 0 0 {name=l228 lab=G1}
+C {lab_pin.sym} 3300 -500 0 0 {name=l229 lab=VGP}
+C {lab_pin.sym} 3340 -530 0 0 {name=l230 lab=VDD}
+C {lab_pin.sym} 3340 -500 0 0 {name=l231 lab=VDD}
+T {follower bias ~2.5 uA} 3360 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -500 0 0 {name=M54 W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3600 -470 0 0 {name=l232 lab=G2}
+C {lab_pin.sym} 3560 -500 0 0 {name=l233 lab=VGP}
+C {lab_pin.sym} 3600 -530 0 0 {name=l234 lab=VDD}
+C {lab_pin.sym} 3600 -500 0 0 {name=l235 lab=VDD}
+T {follower bias ~2.5 uA} 3620 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3320 40 0 0 {name=M55 W=4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3340 10 0 0 {name=l236 lab=XL}
+C {lab_pin.sym} 3300 40 0 0 {name=l237 lab=G1}
+C {lab_pin.sym} 3340 70 0 0 {name=l238 lab=TL}
+C {lab_pin.sym} 3340 40 0 0 {name=l239 lab=VSS}
+T {+ input (diode side): G1} 3360 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3580 40 0 0 {name=M56 W=4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3600 10 0 0 {name=l240 lab=CLO}
+C {lab_pin.sym} 3560 40 0 0 {name=l241 lab=G2}
+C {lab_pin.sym} 3600 70 0 0 {name=l242 lab=TL}
+C {lab_pin.sym} 3600 40 0 0 {name=l243 lab=VSS}
+T {- input: G2} 3620 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 -500 0 0 {name=M57 W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3860 -470 0 0 {name=l244 lab=XL}
+C {lab_pin.sym} 3820 -500 0 0 {name=l245 lab=XL}
+C {lab_pin.sym} 3860 -530 0 0 {name=l246 lab=VDD}
+C {lab_pin.sym} 3860 -500 0 0 {name=l247 lab=VDD}
+T {mirror load} 3880 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 -500 0 0 {name=M58 W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4120 -470 0 0 {name=l248 lab=CLO}
+C {lab_pin.sym} 4080 -500 0 0 {name=l249 lab=XL}
+C {lab_pin.sym} 4120 -530 0 0 {name=l250 lab=VDD}
+C {lab_pin.sym} 4120 -500 0 0 {name=l251 lab=VDD}
+T {mirror load: CLO at VDD while VCTRL > TLO} 4140 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 220 0 0 {name=M59 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3340 190 0 0 {name=l252 lab=TL}
+C {lab_pin.sym} 3300 220 0 0 {name=l253 lab=VBN}
+C {lab_pin.sym} 3340 250 0 0 {name=l254 lab=VSS}
+C {lab_pin.sym} 3340 220 0 0 {name=l255 lab=VSS}
 T {tail 5 uA} 3360 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3840 -320 0 0 {name=M56 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3860 -290 0 0 {name=l232 lab=VCTRL}
-C {lab_pin.sym} 3820 -320 0 0 {name=l233 lab=CLO}
-C {lab_pin.sym} 3860 -350 0 0 {name=l234 lab=VDD}
-C {lab_pin.sym} 3860 -320 0 0 {name=l235 lab=VDD}
-T {clamp source (|Vth| ~1 V: off with CLO at VDD inside the window)} 3880 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 -320 0 0 {name=M60 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3860 -290 0 0 {name=l256 lab=VCTRL}
+C {lab_pin.sym} 3820 -320 0 0 {name=l257 lab=CLO}
+C {lab_pin.sym} 3860 -350 0 0 {name=l258 lab=VDD}
+C {lab_pin.sym} 3860 -320 0 0 {name=l259 lab=VDD}
+T {clamp source, lvt: CLO only falls to ~0.5 V; off (pA) with CLO at VDD inside the window} 3880 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3840 40 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3840 10 0 0 {name=l236 lab=VDD}
-C {lab_pin.sym} 3840 70 0 0 {name=l237 lab=CLO}
-T {compensation of the clamp loop} 3880 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4100 40 0 0 {name=M57 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4120 10 0 0 {name=l238 lab=XH}
-C {lab_pin.sym} 4080 40 0 0 {name=l239 lab=THI}
-C {lab_pin.sym} 4120 70 0 0 {name=l240 lab=TH}
-C {lab_pin.sym} 4120 40 0 0 {name=l241 lab=VSS}
-T {high clamp OTA: + input THI} 4140 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4360 40 0 0 {name=M58 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4380 10 0 0 {name=l242 lab=CHA}
-C {lab_pin.sym} 4340 40 0 0 {name=l243 lab=VCTRL}
-C {lab_pin.sym} 4380 70 0 0 {name=l244 lab=TH}
-C {lab_pin.sym} 4380 40 0 0 {name=l245 lab=VSS}
-T {- input VCTRL} 4400 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 -320 0 0 {name=M59 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4120 -290 0 0 {name=l246 lab=XH}
-C {lab_pin.sym} 4080 -320 0 0 {name=l247 lab=XH}
-C {lab_pin.sym} 4120 -350 0 0 {name=l248 lab=VDD}
-C {lab_pin.sym} 4120 -320 0 0 {name=l249 lab=VDD}
-T {mirror load} 4140 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4360 -320 0 0 {name=M60 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4380 -290 0 0 {name=l250 lab=CHA}
-C {lab_pin.sym} 4340 -320 0 0 {name=l251 lab=XH}
-C {lab_pin.sym} 4380 -350 0 0 {name=l252 lab=VDD}
-C {lab_pin.sym} 4380 -320 0 0 {name=l253 lab=VDD}
-T {mirror load} 4400 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 220 0 0 {name=M61 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4120 190 0 0 {name=l254 lab=TH}
-C {lab_pin.sym} 4080 220 0 0 {name=l255 lab=VBN}
-C {lab_pin.sym} 4120 250 0 0 {name=l256 lab=VSS}
-C {lab_pin.sym} 4120 220 0 0 {name=l257 lab=VSS}
-T {tail 5 uA} 4140 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4620 -320 0 0 {name=M62 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4640 -290 0 0 {name=l258 lab=CHI}
-C {lab_pin.sym} 4600 -320 0 0 {name=l259 lab=CHA}
-C {lab_pin.sym} 4640 -350 0 0 {name=l260 lab=VDD}
-C {lab_pin.sym} 4640 -320 0 0 {name=l261 lab=VDD}
-T {second stage: on only when CHA falls (VCTRL above THI)} 4660 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4620 220 0 0 {name=M63 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4640 190 0 0 {name=l262 lab=CHI}
-C {lab_pin.sym} 4600 220 0 0 {name=l263 lab=VBN}
-C {lab_pin.sym} 4640 250 0 0 {name=l264 lab=VSS}
-C {lab_pin.sym} 4640 220 0 0 {name=l265 lab=VSS}
-T {5 uA pull-down: CHI at VSS while the clamp is off} 4660 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4880 40 0 0 {name=M64 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4900 10 0 0 {name=l266 lab=VCTRL}
-C {lab_pin.sym} 4860 40 0 0 {name=l267 lab=CHI}
-C {lab_pin.sym} 4900 70 0 0 {name=l268 lab=VSS}
-C {lab_pin.sym} 4900 40 0 0 {name=l269 lab=VSS}
-T {clamp sink} 4920 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4880 220 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4880 190 0 0 {name=l270 lab=CHI}
-C {lab_pin.sym} 4880 250 0 0 {name=l271 lab=VSS}
-T {compensation of the clamp loop} 4920 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5140 40 0 0 {name=M65 W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5160 10 0 0 {name=l272 lab=VCTRL}
-C {lab_pin.sym} 5120 40 0 0 {name=l273 lab=PRESET}
-C {lab_pin.sym} 5160 70 0 0 {name=l274 lab=VPRE}
-C {lab_pin.sym} 5160 40 0 0 {name=l275 lab=VSS}
-T {preset transmission gate, strong} 5180 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5140 -320 0 0 {name=M66 W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5160 -290 0 0 {name=l276 lab=VCTRL}
-C {lab_pin.sym} 5120 -320 0 0 {name=l277 lab=PB}
-C {lab_pin.sym} 5160 -350 0 0 {name=l278 lab=VPRE}
-C {lab_pin.sym} 5160 -320 0 0 {name=l279 lab=VDD}
-T {its pfet} 5180 -370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3840 10 0 0 {name=l260 lab=VDD}
+C {lab_pin.sym} 3840 70 0 0 {name=l261 lab=CLO}
+T {compensation of the clamp loop (one high-impedance node)} 3880 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 -140 0 0 {name=M61 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4120 -170 0 0 {name=l262 lab=VDD}
+C {lab_pin.sym} 4080 -140 0 0 {name=l263 lab=VCTRL}
+C {lab_pin.sym} 4120 -110 0 0 {name=l264 lab=F1}
+C {lab_pin.sym} 4120 -140 0 0 {name=l265 lab=VSS}
+T {follower: VCTRL - Vgs into the OTA (a gate on VCTRL)} 4140 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4360 -140 0 0 {name=M62 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4380 -170 0 0 {name=l266 lab=VDD}
+C {lab_pin.sym} 4340 -140 0 0 {name=l267 lab=THI}
+C {lab_pin.sym} 4380 -110 0 0 {name=l268 lab=F2}
+C {lab_pin.sym} 4380 -140 0 0 {name=l269 lab=VSS}
+T {follower: THI - Vgs, matched to M61} 4400 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 220 0 0 {name=M63 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4120 190 0 0 {name=l270 lab=F1}
+C {lab_pin.sym} 4080 220 0 0 {name=l271 lab=VBN}
+C {lab_pin.sym} 4120 250 0 0 {name=l272 lab=VSS}
+C {lab_pin.sym} 4120 220 0 0 {name=l273 lab=VSS}
+T {follower bias ~2.5 uA} 4140 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4360 220 0 0 {name=M64 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4380 190 0 0 {name=l274 lab=F2}
+C {lab_pin.sym} 4340 220 0 0 {name=l275 lab=VBN}
+C {lab_pin.sym} 4380 250 0 0 {name=l276 lab=VSS}
+C {lab_pin.sym} 4380 220 0 0 {name=l277 lab=VSS}
+T {follower bias ~2.5 uA} 4400 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4360 -500 0 0 {name=M65 W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4380 -470 0 0 {name=l278 lab=TH}
+C {lab_pin.sym} 4340 -500 0 0 {name=l279 lab=VGP}
+C {lab_pin.sym} 4380 -530 0 0 {name=l280 lab=VDD}
+C {lab_pin.sym} 4380 -500 0 0 {name=l281 lab=VDD}
+T {OTA tail ~2.5 uA} 4400 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4620 -320 0 0 {name=M66 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4640 -290 0 0 {name=l282 lab=XH}
+C {lab_pin.sym} 4600 -320 0 0 {name=l283 lab=F1}
+C {lab_pin.sym} 4640 -350 0 0 {name=l284 lab=TH}
+C {lab_pin.sym} 4640 -320 0 0 {name=l285 lab=VDD}
+T {+ input (diode side): F1} 4660 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4880 -320 0 0 {name=M67 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4900 -290 0 0 {name=l286 lab=CHI}
+C {lab_pin.sym} 4860 -320 0 0 {name=l287 lab=F2}
+C {lab_pin.sym} 4900 -350 0 0 {name=l288 lab=TH}
+C {lab_pin.sym} 4900 -320 0 0 {name=l289 lab=VDD}
+T {- input: F2} 4920 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4620 40 0 0 {name=M68 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4640 10 0 0 {name=l290 lab=XH}
+C {lab_pin.sym} 4600 40 0 0 {name=l291 lab=XH}
+C {lab_pin.sym} 4640 70 0 0 {name=l292 lab=VSS}
+C {lab_pin.sym} 4640 40 0 0 {name=l293 lab=VSS}
+T {mirror load} 4660 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4880 40 0 0 {name=M69 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4900 10 0 0 {name=l294 lab=CHI}
+C {lab_pin.sym} 4860 40 0 0 {name=l295 lab=XH}
+C {lab_pin.sym} 4900 70 0 0 {name=l296 lab=VSS}
+C {lab_pin.sym} 4900 40 0 0 {name=l297 lab=VSS}
+T {mirror load: CHI at VSS while VCTRL < THI} 4920 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5140 40 0 0 {name=M70 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5160 10 0 0 {name=l298 lab=VCTRL}
+C {lab_pin.sym} 5120 40 0 0 {name=l299 lab=CHI}
+C {lab_pin.sym} 5160 70 0 0 {name=l300 lab=VSS}
+C {lab_pin.sym} 5160 40 0 0 {name=l301 lab=VSS}
+T {clamp sink W4: CHI only rises to ~0.85 V; off with CHI at VSS inside the window} 5180 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5140 220 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5140 190 0 0 {name=l302 lab=CHI}
+C {lab_pin.sym} 5140 250 0 0 {name=l303 lab=VSS}
+T {compensation of the clamp loop (one high-impedance node)} 5180 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 40 0 0 {name=M71 W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 10 0 0 {name=l304 lab=VCTRL}
+C {lab_pin.sym} 5380 40 0 0 {name=l305 lab=PRESET}
+C {lab_pin.sym} 5420 70 0 0 {name=l306 lab=VPRE}
+C {lab_pin.sym} 5420 40 0 0 {name=l307 lab=VSS}
+T {preset transmission gate, strong (~1 kOhm)} 5440 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -320 0 0 {name=M72 W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5420 -290 0 0 {name=l308 lab=VCTRL}
+C {lab_pin.sym} 5380 -320 0 0 {name=l309 lab=PB}
+C {lab_pin.sym} 5420 -350 0 0 {name=l310 lab=VPRE}
+C {lab_pin.sym} 5420 -320 0 0 {name=l311 lab=VDD}
+T {its pfet} 5440 -370 0 0 0.2 0.2 {}

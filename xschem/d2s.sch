@@ -6,6 +6,7 @@ S {}
 E {}
 T {d2s: differential ring swing (VDD down to about Vctrl) to rail-to-rail CMOS; self-biased, no bias port} -400 -400 0 0 0.3 0.3 {}
 T {INPUT DEVICES (for the ring's dummy loads): each input, INP and INN, drives two nfet_01v8 gates of W=1 L=0.15 nf=1 (one in amp A, one in amp B); the two devices' sources sit on a tail node near Vin - 0.7 V and their drains near 0.8-1.8 V} -400 -360 0 0 0.2 0.2 {}
+T {Measured on a sine input of 0.5 and 0.8 V swing below VDD at 800 MHz, 15 fF load: duty 49.7-50.4 %, delay 204-338 ps, delay supply sensitivity -128 to -228 ps/V (ss worst; by the ripple's slope about 1.3 ps of CK period jitter under 36 mV pk-pk at 20 MHz), 0.30-0.49 mW (tt 0.36-0.39)} -400 -300 0 0 0.2 0.2 {}
 T {Two mirror-load comparators of opposite polarity (YA follows INP, YB follows INN), inverters with a cross-coupled pair that forces ZA and ZB to switch together (duty 50 %), output inverter and its matched twin} -400 -330 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=INN}
@@ -16,7 +17,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=50 model=res_high_po 
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VB}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-T {W=0.35 L=50 (about 46 kOhm): sets the bias from (VDD - Vgs)/R, about 24 uA at tt; a resistor, not a diode stack, because its current moves only 1.6 % a 1 % VDD step (delay supply sensitivity)} 70 -60 0 0 0.2 0.2 {}
+T {W=0.35 L=50 (about 46 kOhm): sets the bias from (VDD - Vgs)/R, about 24 uA at tt; a resistor, not a pfet-nfet diode stack: the stack's current followed VDD so steeply that the delay's supply sensitivity was -290 to -620 ps/V} 70 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M0 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l4 lab=VB}
 C {lab_pin.sym} 400 0 0 0 {name=l5 lab=VB}
@@ -112,7 +113,7 @@ C {lab_pin.sym} 1700 550 0 0 {name=l64 lab=ZB}
 C {lab_pin.sym} 1660 520 0 0 {name=l65 lab=ZA}
 C {lab_pin.sym} 1700 490 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 1700 520 0 0 {name=l67 lab=VDD}
-T {cross-coupled pair 1.68/0.84, near the drivers' strength: ZA and ZB cross together, so the slow mirror edge of one comparator and the fast edge of the other average out (duty 50 +- 0.3 % over corners)} 1750 460 0 0 0.2 0.2 {}
+T {cross-coupled pair 1.68/0.84, near the drivers' strength: ZA and ZB cross together, so the slow mirror edge of one comparator and the fast edge of the other average out (with a 0.42/0.42 pair the duty was up to 53 %)} 1750 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 520 0 0 {name=M9A W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 490 0 0 {name=l68 lab=ZB}
 C {lab_pin.sym} 2080 520 0 0 {name=l69 lab=ZA}
@@ -136,7 +137,7 @@ C {lab_pin.sym} 860 810 0 0 {name=l80 lab=OUT}
 C {lab_pin.sym} 820 780 0 0 {name=l81 lab=ZA}
 C {lab_pin.sym} 860 750 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 860 780 0 0 {name=l83 lab=VDD}
-T {output inverter W=2/1.3: drives about 15 fF in 50 ps; n widened from 1 to 1.3 to centre the duty (49.8-50.2 %)} 910 720 0 0 0.2 0.2 {}
+T {output inverter W=2/1.3: drives about 15 fF; n widened from 1 to 1.3 moved the duty from 50.1-51.2 % to 49.7-50.4 %} 910 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 780 0 0 {name=M11 W=1.3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 750 0 0 {name=l84 lab=OUT}
 C {lab_pin.sym} 1240 780 0 0 {name=l85 lab=ZA}

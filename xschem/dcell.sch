@@ -21,7 +21,7 @@ C {lab_pin.sym} 95 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 55 -300 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 95 -270 0 0 {name=l3 lab=TN0}
 C {lab_pin.sym} 95 -300 0 0 {name=l4 lab=VDD}
-T {MHN0: W/L 2/0.15 x4: load header switch, one a side (a shared one would join OUTP and OUTN through an off slice's VBP loads): on (gate low) when the slice is on; Lmin, sized for a small drop at the fast end of the window; its replica finger in bias matches it} 115 -310 0 0 0.2 0.2 {}
+T {MHN0: W/L 2/0.15 x4: load header switch, one a side (a shared one joined OUTP and OUTN through an off slice's VBP loads and stopped band 0): on (gate low) when the slice is on; Lmin, W 2 a finger (W 4 cost ring power, see M1S0); its replica finger in bias carries the same drop, so the low level stays at Vctrl} 115 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 525 -300 0 0 {name=MHP0 W=2 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 545 -330 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 505 -300 0 0 {name=l6 lab=VSS}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 -210 0 0 {name=l9 lab=TN0}
 C {lab_pin.sym} -20 -180 0 0 {name=l10 lab=OUTN}
 C {lab_pin.sym} 20 -150 0 0 {name=l11 lab=OUTN}
 C {lab_pin.sym} 20 -180 0 0 {name=l12 lab=VDD}
-T {MLDN0: W/L 0.5/0.35 x4: symmetric load, diode half: lvt because |Vtp| of pfet_01v8 at L 0.3-0.5 is near 1 V and leaves no swing at 1.71 V; L 0.5 (1.4 x Lmin of lvt) for flicker where the speed allows} 40 -190 0 0 0.2 0.2 {}
+T {MLDN0: W/L 0.5/0.35 x4: symmetric load, diode half: lvt because |Vtp| of pfet_01v8 at L 0.3-0.5 is near 1 V and leaves no swing at 1.71 V; L 0.35 = Lmin of lvt: at L 0.5 the load gates made the ring 3.2 mW at 800 MHz (budget 2.4), so speed does not allow the longer L; W 0.5 sets the unit current (about 110 uA at 800 MHz, tt)} 40 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -180 0 0 {name=MLBN0 W=0.5 L=0.35 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 170 -210 0 0 {name=l13 lab=TN0}
 C {lab_pin.sym} 130 -180 0 0 {name=l14 lab=VBP}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 170 -30 0 0 {name=l25 lab=OUTN}
 C {lab_pin.sym} 130 0 0 0 {name=l26 lab=INP}
 C {lab_pin.sym} 170 30 0 0 {name=l27 lab=CS0}
 C {lab_pin.sym} 170 0 0 0 {name=l28 lab=VSS}
-T {M1S0: W/L 0.7/0.3 x4: input pair: L 0.3 = 2 x Lmin (flicker); one finger per load finger, small enough that its gate is not the main load of the previous stage, wide enough to switch the full tail current with the swing VDD - Vctrl} 190 -10 0 0 0.2 0.2 {}
+T {M1S0: W/L 0.7/0.3 x4: input pair: L 0.3 = 2 x Lmin (flicker); W 0.7: its gate is part of the previous stage's load (pair W 1 with header W 4 took 2.89 mW at 800 MHz, tt; W 0.7 with header W 2 take 2.52 mW), and it still switches the full tail current with the swing VDD - Vctrl and leaves the tail saturated at the fast end (ring bench tail_margin)} 190 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=M2S0 W=0.7 L=0.3 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 -30 0 0 {name=l29 lab=OUTP}
 C {lab_pin.sym} 430 0 0 0 {name=l30 lab=INN}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 320 120 0 0 {name=l33 lab=CS0}
 C {lab_pin.sym} 280 150 0 0 {name=l34 lab=VBN}
 C {lab_pin.sym} 320 180 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 320 150 0 0 {name=l36 lab=VSS}
-T {MT0: W/L 6/0.5 x4: tail: L 0.5 for output resistance (supply rejection) with a VDSAT near 0.15 V so it stays saturated at the fast end of the window; 3 um a finger} 340 140 0 0 0.2 0.2 {}
+T {MT0: W/L 6/0.5 x4: tail: L 0.5 for output resistance (supply rejection); W 6 a finger gives a VDSAT near 0.18 V, so it stays saturated at the fast end of the window at 1.71 V (ring bench tail_margin)} 340 140 0 0 0.2 0.2 {}
 T {slice 1: B0 slice} 900 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 975 -300 0 0 {name=MHN1 W=2 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 995 -330 0 0 {name=l37 lab=VDD}

@@ -6,6 +6,7 @@ S {}
 E {}
 T {th: track/hold of the master's buffered load bias VBP (never the filter node, review R6)} -400 -400 0 0 0.3 0.3 {}
 T {Tracks while REF, REF delayed by the kit delay chain (>= 1.5 ns at ff) and EN are all high: from about 2 ns after REF rises to REF's fall; holds otherwise} -400 -360 0 0 0.2 0.2 {}
+T {Measured alone (VBP from 1 kOhm and 50 fF, 0.7-1.3 V): hold error below 0.65 mV at every corner; track from 2.0 (ff), 2.75 (tt), 2.2 (ss) ns after REF rises to 60-90 ps after it falls; 33-39 uW} -400 -300 0 0 0.2 0.2 {}
 T {Hold cap 1 pF MIM to VDD, so VDD - VHOLD holds under supply ripple as VDD - VBP does; transmission gate with half-size dummies switched after the main devices} -400 -330 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=VBP}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=REF}
@@ -58,7 +59,7 @@ C {lab_pin.sym} 2120 230 0 0 {name=l25 lab=VHOLD}
 C {lab_pin.sym} 2080 260 0 0 {name=l26 lab=TRK}
 C {lab_pin.sym} 2120 290 0 0 {name=l27 lab=VBP}
 C {lab_pin.sym} 2120 260 0 0 {name=l28 lab=VSS}
-T {W/L=2/0.15 switch: with M2 at most 6 kOhm over 0.6-1.4 V at every corner (tau 6 ns with 1 pF, 30-40 % of an error a 2.2-2.8 ns window); W=4 halved the error time but doubled the kick into VBP} 2170 200 0 0 0.2 0.2 {}
+T {W/L=2/0.15 switch: with M2 at most 6 kOhm over 0.6-1.4 V at every corner (tau 6 ns with 1 pF, 30-40 % of an error a 2.2-2.8 ns window); W=4 halves tau but raises the switching kick into VBP by about half} 2170 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=M2 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l29 lab=VHOLD}
 C {lab_pin.sym} -20 520 0 0 {name=l30 lab=TRKB}

@@ -25,3 +25,37 @@ that made them.
 - **The divider's input load read near zero.** Taken from the clock source's mean power, it came out
   almost nothing: an ideal ramp source takes back on the fall what it gives on the rise. Fix: the
   charge drawn on the rising edge, divided by VDD.
+
+## VCO core (xschem/dcell.sch, xschem/bias.sch, spice/ring.spice, benches/ring.py)
+
+- **No swing from pfet_01v8 loads.** At L 0.3 the regular pfet's |Vt| is near 1 V (3 µA at Vsg 1 V
+  for W 1), which leaves no swing at 1.71 V. Fix: pfet_01v8_lvt loads.
+- **Band 0 latched at ss.** One load header per slice joined OUTP and OUTN through an off slice's
+  VBP-biased loads; at the window's fast end band 0 latched. Fix: one header per side, and VBP switched
+  per slice (transmission gate and pull-up).
+- **Off slices slowed the on ones.** The off slices' load nodes loaded the outputs through their VBP
+  loads (band 0's low level 0.11 V above Vctrl). Fix: the same per-slice switching of VBP.
+- **Ring power 3.24 mW at 800 MHz** with loads at L 0.5. Fix: L 0.35 (the lvt minimum), W 0.5.
+- **Wire loads too light.** 15 fF a net left the ring at 0.80–0.84 of its bare speed, where an
+  extracted ring runs at 0.45–0.8. Fix: 30 fF (0.63 of bare speed at tt, 800 MHz).
+- **The bias loop took 20 ns to recover from the ring's start.** The replica's VBP-biased load fed
+  back positively, the amplifier had 28 µA, and its W 5 / L 4 pair starved its tail. Fix: the replica
+  load's gate on VCTRL, an 85 µA amplifier, a W 10 / L 2 pair: recovers in about 15 ns.
+- **The bench read frequency before the bias had recovered** (up to 4 % error). Fix: periods measured
+  after 22 ns, and the two halves of the record must agree within 0.3 %.
+- **A temperature set after the header was ignored.** ngspice-45 keeps the header's `.temp` over a
+  later `.option temp`; a later `.temp` line does override it. The drift runs use that.
+- **Preset levels outside the window.** The preset sink went into triode with R2 = 20 µm (levels at
+  −9 % and 75 % of the window). Fix: R2 6.2 µm, preset current 5/3 of the reference.
+- **Kvco below the plan.** Kvco/f at the lock point is 1.3–1.5 /V (1.05–1.22 GHz/V at 800 MHz),
+  against the plan's 2–3 /V; four attempts traded it against ring power (1.77 /V at 3.24 mW, 1.90 /V
+  at 2.17 mW but only 0.80 of bare speed, 1.57 /V at 2.89 mW, 1.52 /V at 2.52 mW kept). The filter is
+  sized for the measured gain (design review R1).
+- **The ring rejected a supply step but not the 20 MHz ripple.** In the first transistor loop at tt
+  (band 2, locked), 36 mV pk-pk at 20 MHz on VDD swung the CK period by ±10.7 ps: a supply
+  sensitivity of 0.86 against the budget's 0.3, and FB wandered ±68 ps about REF, peaking at
+  −101.6 ps, so the lock condition was never met. VDD − VCTRL moved 2.2 mV pk-pk (the filter held
+  it) but VDD − VBP moved 15.4 mV pk-pk: the VBP buffer does not follow VDD at 20 MHz. The ring
+  bench had measured 0.18–0.25 from the settled response to a 1 % step, which hides it. Fix: the ring
+  bench measures at 20 MHz with the filter floating; the bias cell is changed until that figure meets
+  the budget (see below).
