@@ -6,8 +6,9 @@
 It measures this corner's ring first (band and control voltage for 800 MHz, by the band search's
 rule), starts the loop near lock there (design review R9: the band and N stand in for the logic's
 registers until the logic exists; VCTRL and the filter's C1 start at the measured 800 MHz control
-voltage, the ring gets a kick), runs one transient at 200 time steps a CK cycle, and prints the
-specification's figures over the settled window (specification, "The check: rows, benches and
+voltage, the ring gets a kick), settles for 2 us at 50 time steps a CK cycle, restarts from every
+circuit node's value at the end of that run for the window at 200 time steps a CK cycle, and prints
+the specification's figures over the settled window (specification, "The check: rows, benches and
 figures"). The next issue adds the loop model and the phase-step comparison to this script.
 """
 
@@ -234,8 +235,9 @@ def measure_loop(coarse, fine):
     span = tw[-1] - tw[0]
     total = 0.0
     for name, blocks in SUPPLIES.items():
-        # A supply's ammeter carries its current from vdd into the block: power = v(vdd) * i.
-        power = np.trapezoid(data["v(vdd)"][window] * -data[f"i(v{name})"][window], tw) / span
+        # Each block group's ammeter V<name> runs from vdd to the group's supply pin; ngspice counts its
+        # current positive from the + node through the source, so power = v(vdd) * i.
+        power = np.trapezoid(data["v(vdd)"][window] * data[f"i(v{name})"][window], tw) / span
         total += power
         kt.figure(f"power_{name}_mw", power * 1e3)
     kt.figure("power_mw", total * 1e3)

@@ -45,6 +45,9 @@ CHARGE_CYCLES = 3                # gain runs: the last one is integrated (the th
 PHERR_CYCLES = 7                 # PHERR runs: read before the REF edges of cycles 4 to 6
 CHARGE_TMAX = 1e-12              # 10,000 steps a reference cycle: 5 ps of phase error is 0.1 fC
 PHERR_TMAX = 10e-12
+RAMP_START = 1e-6                # window ramps: 1 us at mid-window, then 0.31 V in 1 ms (quasi-static)
+RAMP_TIME = 1e-3
+RAMP_STEP = 0.5e-6
 SPUR_CYCLES = 24                 # the last 12 are analysed
 SPUR_TMAX = 4e-12
 
@@ -59,32 +62,43 @@ def level(value):
 
 # ---------------------------------------------------------------- pump current over the window
 def window_currents(lo, hi):
-    """DC: up and down currents against Vctrl from lo - 0.06 V to hi + 0.06 V (the clamps show outside
-    the window), code 01; then every code at mid-window. Returns (v, i_up, i_dn, codes), currents in A,
-    positive."""
+    """Up and down currents against Vctrl from lo - 0.06 V to hi + 0.06 V (the clamps show outside
+    the window), code 01; then every code at mid-window (DC operating point). Returns (v, i_up, i_dn, codes),
+    currents in A, positive."""
     mid = 0.5 * (lo + hi)
     common = ["VDD vdd 0 {vdd}", f"VC vc 0 {mid:.6f}", f"VPRE vpre 0 {mid:.6f}", "VHI hi 0 {vdd}", "VLO lo 0 0"]
 
-    def pump(tag, up, code):
-        # up held: UP=1 DN=0; down held: UP=0 DN=1; each on its own zero-volt meter from the swept node
+    def pump(name, source, up, code):
+        # up held: UP=1 DN=0; down held: UP=0 DN=1; each on its own zero-volt meter VM<name> from the
+        # source node
         i1, i0 = code >> 1, code & 1
-        node = f"vc{tag}{code}"
-        return [f"VM{tag}{code} vc {node} 0",
-                cp_line(f"{tag}{code}", "hi" if up else "lo", "lo" if up else "hi", "lo" if up else "hi",
-                        "hi" if up else "lo", "lo", "vpre", "hi" if i1 else "lo", "hi" if i0 else "lo", node)]
+        return [f"VM{name} {source} vc{name} 0",
+                cp_line(name, "hi" if up else "lo", "lo" if up else "hi", "lo" if up else "hi",
+                        "hi" if up else "lo", "lo", "vpre", "hi" if i1 else "lo", "hi" if i0 else "lo", f"vc{name}")]
 
+    # Quasi-static ramps (a DC sweep needs gmin stepping at every point under signoff's ngspice
+    # settings): from mid-window up to hi + 60 mV and down to lo - 60 mV at 0.31 mV/us, after 1 us at
+    # mid-window; each ramp starts inside the window, so no clamp is recovering where it is read.
+    # At this rate the clamps' lag is gone (ss: 6.05 % and 4.72 %, against 6.05 % and 4.73 % from a DC
+    # sweep; a 10 us ramp read 5.36 %); capacitive current on VCTRL's gates is pA.
     loop_code = CODE[0] * 2 + CODE[1]
-    lines = common + pump("u", True, loop_code) + pump("d", False, loop_code)
-    vectors = [f"i(vmu{loop_code})", f"i(vmd{loop_code})"]
-    control = f"dc VC {lo - 0.06:.6f} {hi + 0.06:.6f} 0.002"
-    _, data = kt.run("pump_window", "\n".join(lines), control=control, raw_vectors=["v(vc)", *vectors])
-    v = data["v(vc)"]
+    lines = common[:]
+    for half, end in (("a", hi + 0.06), ("b", lo - 0.06)):
+        lines.append(f"VC{half} vc{half} 0 pwl(0 {mid:.6f} {RAMP_START:.3e} {mid:.6f} {RAMP_START + RAMP_TIME:.3e} {end:.6f})")
+        lines += pump(f"u{half}", f"vc{half}", True, loop_code) + pump(f"d{half}", f"vc{half}", False, loop_code)
+    vectors = ["v(vca)", "v(vcb)", "i(vmua)", "i(vmda)", "i(vmub)", "i(vmdb)"]
+    control = f"tran {RAMP_STEP:.3e} {RAMP_START + RAMP_TIME:.3e} 0 {RAMP_STEP:.3e}"
+    _, data = kt.run("pump_window", "\n".join(lines), control=control, raw_vectors=["time", *vectors])
+    keep = data["time"] >= RAMP_START
     # the meter's current flows from the swept node into the pump: up (a sink) positive, down negative
-    i_up = data[f"i(vmu{loop_code})"]
-    i_dn = -data[f"i(vmd{loop_code})"]
+    v = np.concatenate([data["v(vcb)"][keep][::-1], data["v(vca)"][keep]])
+    i_up = np.concatenate([data["i(vmub)"][keep][::-1], data["i(vmua)"][keep]])
+    i_dn = -np.concatenate([data["i(vmdb)"][keep][::-1], data["i(vmda)"][keep]])
+    order = np.argsort(v, kind="stable")
+    v, i_up, i_dn = v[order], i_up[order], i_dn[order]
     lines = common[:]
     for code in range(4):
-        lines += pump("u", True, code) + pump("d", False, code)
+        lines += pump(f"u{code}", "vc", True, code) + pump(f"d{code}", "vc", False, code)
     text, _ = kt.run("pump_codes", "\n".join(lines),
                      control="op\n" + "\n".join(f"print i(vmu{c}) i(vmd{c})" for c in range(4)))
     codes = {}
@@ -104,10 +118,12 @@ def _printed(text, name):
 
 
 def window_error(v, i, lo, hi):
+    """Worst |I / I(mid) - 1| x 100 over the points inside [lo, hi] and at the two edges themselves."""
     mid = 0.5 * (lo + hi)
-    inside = (v >= lo - 1e-9) & (v <= hi + 1e-9)
+    inside = (v >= lo) & (v <= hi)
+    i_in = np.concatenate([i[inside], np.interp([lo, hi], v, i)])
     i_mid = np.interp(mid, v, i)
-    return float(np.max(np.abs(i[inside] / i_mid - 1)) * 100)
+    return float(np.max(np.abs(i_in / i_mid - 1)) * 100)
 
 
 # ---------------------------------------------------------------- detector and pump, cycle charge

@@ -108,31 +108,79 @@ def kt_temp():
     return float(kt.env("SIGNOFF_TEMP"))
 
 
-def supply_sensitivity(band, vctrl, f0, step=0.01):
-    """(df/f)/(dVDD/VDD) for a +1 % VDD step, with the control node held by the loop filter (lf) and
-    bias attached: VCTRL is set at the operating point through 1 GOhm (30 ms against the filter, so
-    the filter holds it through the run), then VDD steps by 1 % in 100 ps. f0: the frequency there,
-    from the tuning curve, sets the time step and spans. Frequency over the 12
-    periods before the step (after T_SETTLE) and over 12 periods from 15 ns after it (the bias loop's
-    recovery); both spans must be settled (ringsim.frequency)."""
+RIPPLE = 0.018                # V amplitude on VDD: the jitter row's 36 mV pk-pk sine (specification)
+F_RIPPLE = 20e6               # Hz, the jitter row's ripple frequency
+T_RIPPLE_FROM = 50e-9         # fit from here: the ring's start and the bias loop's recovery (T_SETTLE) are over
+N_RIPPLE = 4                  # ripple periods fitted
+STEPS_RIPPLE = 200            # time steps a ring cycle (architecture, jitter budget)
+
+
+def ripple_point(band, vctrl, f0):
+    """The ring's supply sensitivity as the jitter sees it: VDD = vdd + 18 mV sin(2 pi 20 MHz t), VCTRL
+    floating on the real filter (lf: VCTRL and its inner node NC1 start at vctrl by .ic; its capacitors
+    to VDD then hold VDD - VCTRL), bias in place, the taps loaded by the two real d2s. A sine at 20 MHz
+    (with a mean and a linear drift) is fitted by least squares to the tap periods over N_RIPPLE ripple
+    periods from T_RIPPLE_FROM, each period placed at its middle. Returns a dict:
+      ksupply   (period amplitude / mean period) / (RIPPLE / vdd)
+      phase     degrees by which the period's sine leads VDD's (about 0: the period grows with VDD)
+      f_mhz     mean frequency over the fit
+      drift     change of the mean period over the fit by the linear term, as a fraction
+      vbp_mv, vbn_mv, vctrl_mv, vbn_vss_mv
+                pk-pk of VDD - VBP, VDD - VBN, VDD - VCTRL and VBN - VSS over the fit, each averaged over
+                every ring cycle first (the ring's own kick at its rate is left out), in mV
+      ck_ksupply the same sine fit to CK's periods (d2s output, rising edges at vdd/2): ring and d2s
+    f0 (the frequency at vctrl from the tuning curve) sets the time step: 1/(STEPS_RIPPLE f0) at most;
+    the measured cycles are checked to have had at least STEPS_RIPPLE steps on average."""
     vdd = kt.vdd()
-    if not math.isfinite(f0):
-        return math.nan
-    period = 1.0 / f0
-    t_step = ringsim.T_SETTLE + 14 * period
-    t_end = t_step + 15e-9 + 14 * period
-    tmax = period / 70
-    control_src = f"VC vset 0 {vctrl}\nRSET vset vctrl 1G\nXLF vctrl vdd lf"
-    vdd_src = f"PWL(0 {vdd} {t_step} {vdd} {t_step + 100e-12} {vdd * (1 + step)})"
+    t_end = T_RIPPLE_FROM + N_RIPPLE / F_RIPPLE
+    tmax = 1.0 / (STEPS_RIPPLE * 1.1 * f0)
+    control_src = f"XLF vctrl vdd lf\n.ic v(vctrl)={vctrl:.6f} v(xlf.nc1)={vctrl:.6f}"
+    vdd_src = f"SIN({vdd} {RIPPLE} {F_RIPPLE:.6g})"
     body = ringsim.circuit(vctrl=vctrl, band=band, vctrl_src=control_src, vdd_src=vdd_src)
-    name = ringsim._unique(f"ksup_b{band}_")
+    name = ringsim._unique(f"ripple_b{band}_")
     _, d = kt.run(name, body, levels=ringsim.LEVELS, control=f"tran {tmax / 4:.4e} {t_end:.4e} 0 {tmax:.4e}",
-                  raw_vectors=["time", "v(tapp)", "v(tapn)"])
+                  raw_vectors=["time", "v(tapp)", "v(tapn)", "v(ck)", "v(vdd)", "v(vbp)", "v(vbn)", "v(vctrl)"])
     (kt.workdir() / f"{name}.raw").unlink(missing_ok=True)
     t = d["time"]
-    f_before = ringsim.frequency(t, d["v(tapp)"], d["v(tapn)"], t_from=t_step - 12.5 * period, t_to=t_step)
-    f_after = ringsim.frequency(t, d["v(tapp)"], d["v(tapn)"], t_from=t_step + 15e-9, t_to=t_end)
-    return (f_after / f_before - 1) / step
+    out = {}
+    edges = kt.crossings(t, d["v(tapp)"] - d["v(tapn)"], 0.0, rising=True)
+    edges = edges[(edges >= T_RIPPLE_FROM) & (edges <= t_end)]
+    if len(edges) < 8 * N_RIPPLE:
+        raise kt.SimError(f"ripple run, band {band}: the ring stopped ({len(edges)} edges in the fit)")
+    steps = np.searchsorted(t, edges[-1]) - np.searchsorted(t, edges[0])
+    if steps / (len(edges) - 1) < STEPS_RIPPLE:
+        raise kt.SimError(f"ripple run, band {band}: {steps / (len(edges) - 1):.0f} steps a cycle "
+                          f"(need {STEPS_RIPPLE})")
+    amp, mean, phase, drift = sine_fit(edges)
+    out.update(ksupply=amp / mean / (RIPPLE / vdd), phase=phase, f_mhz=1e-6 / mean, drift=drift)
+    ck = kt.crossings(t, d["v(ck)"], 0.5 * vdd, rising=True)
+    ck = ck[(ck >= T_RIPPLE_FROM) & (ck <= t_end)]
+    amp_ck, mean_ck, _, _ = sine_fit(ck)
+    out["ck_ksupply"] = amp_ck / mean_ck / (RIPPLE / vdd)
+    for key, wave in (("vbp_mv", d["v(vdd)"] - d["v(vbp)"]), ("vbn_mv", d["v(vdd)"] - d["v(vbn)"]),
+                      ("vctrl_mv", d["v(vdd)"] - d["v(vctrl)"]), ("vbn_vss_mv", d["v(vbn)"])):
+        out[key] = np.ptp(cycle_means(t, wave, edges)) * 1e3
+    return out
+
+
+def sine_fit(edges):
+    """Least-squares fit of mean + drift + sine at F_RIPPLE to the periods between edges, each period
+    at its middle: (amplitude s, mean period s, phase of the sine in degrees against sin(w t), drift as
+    the linear term's change over the span / mean)."""
+    period = np.diff(edges)
+    mid = 0.5 * (edges[1:] + edges[:-1])
+    w = 2 * math.pi * F_RIPPLE
+    x = mid - mid.mean()
+    basis = np.column_stack([np.ones_like(mid), x, np.sin(w * mid), np.cos(w * mid)])
+    (mean, slope, a, b), *_ = np.linalg.lstsq(basis, period, rcond=None)
+    return math.hypot(a, b), mean, math.degrees(math.atan2(b, a)), slope * np.ptp(mid) / mean
+
+
+def cycle_means(t, wave, edges):
+    """Mean of wave over each ring cycle between consecutive edges (trapezoids on the time points)."""
+    cum = np.concatenate([[0.0], np.cumsum(0.5 * (wave[1:] + wave[:-1]) * np.diff(t))])
+    at = np.interp(edges, t, cum)
+    return np.diff(at) / np.diff(edges)
 
 
 def stage_levels(data, band):
@@ -221,11 +269,31 @@ def main():
     kt.figure("vpre_lo_pct", (vpre_lo - lo) / (hi - lo) * 100)
     kt.figure("vpre_hi_pct", (vpre_hi - lo) / (hi - lo) * 100)
 
+    # supply sensitivity at each band's 800 MHz control voltage (mid-window where the band does not
+    # reach 800 MHz inside the window), as the jitter row sees it (ripple_point)
     ks = []
     for b in ringsim.BANDS:
-        ks.append(supply_sensitivity(b, v[mid], curves[b][mid]))
-        kt.figure(f"ksupply_b{b}", ks[-1])
-    kt.figure("ksupply_max", max(abs(k) for k in ks) if all(math.isfinite(k) for k in ks) else math.nan)
+        vb = ringsim.crossing_voltage(v, curves[b], F_LOCK)
+        if not (math.isfinite(vb) and lo <= vb <= hi):
+            vb = v[mid]
+        f0 = np.interp(vb, v, curves[b]) if np.all(np.isfinite(curves[b])) else math.nan
+        if not math.isfinite(f0):
+            kt.note(f"band {b}: no tuning curve, so no supply run")
+            ks.append(math.nan)
+            kt.figure(f"ksupply_b{b}", math.nan)
+            continue
+        r = ripple_point(b, vb, f0)
+        kt.note(f"ripple band {b} at {vb:.3f} V: {r['f_mhz']:.1f} MHz, period sine {r['phase']:+.0f} deg from "
+                f"VDD's, drift {r['drift'] * 100:+.3f} %; pk-pk VDD-VCTRL {r['vctrl_mv']:.2f} mV, "
+                f"VBN-VSS {r['vbn_vss_mv']:.2f} mV; CK (with d2s) {r['ck_ksupply']:.3f}")
+        if abs(r["drift"]) > ringsim.SETTLED:
+            kt.note(f"band {b}: the mean period drifted {r['drift'] * 100:.2f} % over the fit: not settled")
+            r["ksupply"] = math.nan
+        ks.append(r["ksupply"])
+        kt.figure(f"ksupply_b{b}", r["ksupply"])
+        kt.figure(f"ripple_vbp_mv_b{b}", r["vbp_mv"])
+        kt.figure(f"ripple_vbn_mv_b{b}", r["vbn_mv"])
+    kt.figure("ksupply_max", max(ks) if all(math.isfinite(k) for k in ks) else math.nan)
 
     kt.figure("drift_margin_pct", drift_margin(lo, hi, curves, v))
 

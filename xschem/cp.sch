@@ -15,8 +15,8 @@ C {ipin.sym} -1400 -320 0 0 {name=p8 lab=ICP0}
 C {iopin.sym} -1400 -280 0 0 {name=p9 lab=VCTRL}
 C {iopin.sym} -1400 -240 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -1400 -200 0 0 {name=p11 lab=VSS}
-T {Reference (current-mode bandgap): I = Vbe/R1 + VT ln(8)/R0 = 5 uA a leg, flat in temperature;} -1100 -720 0 0 0.25 0.25 {}
-T {res_high_po like the filter's R, so Icp*R and the clamp thresholds I*Rth carry no resistor corner.} -1100 -695 0 0 0.25 0.25 {}
+T {Reference (current-mode bandgap): I = Vbe/R1 + VT ln(8)/R0 = 5 uA a leg; R1/R0 ~ 10 cancels Vbe's tempco;} -1100 -720 0 0 0.25 0.25 {}
+T {res_high_po like the filter's R, so Icp*R and the clamp thresholds I*Rth carry no resistor corner (Icp*R within 2 % over tt, ss, ff).} -1100 -695 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1100 -500 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1080 -470 0 0 {name=l1 lab=PA}
 C {lab_pin.sym} -1120 -500 0 0 {name=l2 lab=VSS}
@@ -334,7 +334,7 @@ C {lab_pin.sym} 2800 250 0 0 {name=l205 lab=VDUM}
 T {~0.45 pF MIM on VDUM to VDD: takes the short pulses' charge} 2840 170 0 0 0.2 0.2 {}
 T {Window clamps (review R2): thresholds VDD - I*Rth, 13-19 mV outside vctrl_hi = vdd-0.75 and 19-30 mV outside vctrl_lo = vdd-1.25} 1100 300 0 0 0.25 0.25 {}
 T {(spice/design.spice; tt, ss, ff). I is the reference's, so I*Rth holds over the resistor corner and temperature. Each clamp is an OTA driving one device:} 1100 325 0 0 0.25 0.25 {}
-T {it draws < 1 uA inside the window and > 80 uA 40 mV past its threshold; at code 11 it holds VCTRL within ~30 mV of the edge.} 1100 350 0 0 0.25 0.25 {}
+T {it draws <= 1 uA inside the window (ss, low edge) and 50-220 uA 40 mV past the edge; at code 11 (tt) it holds VCTRL within 30 mV of the edge.} 1100 350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3060 -500 0 0 {name=R4 W=0.35 L=152.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3060 -530 0 0 {name=l206 lab=VDD}
 C {lab_pin.sym} 3060 -470 0 0 {name=l207 lab=THI}

@@ -7,11 +7,14 @@ E {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VCTRL}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=VDD}
 T {lf: second-order loop filter, R + C1 in series and C2 in parallel, both to VDD (VDD - VCTRL holds under supply ripple).} -400 -600 0 0 0.2 0.2 {}
-T {Sized from the ring's measured gain (design review R1), open loop L(s) = Icp Kvco Z(s) exp(-s T/2) / (N s), T/2 = 5 ns sampling delay,} -400 -580 0 0 0.2 0.2 {}
-T {Z = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))), N = 8, Icp = 20 uA (code 01; Icp*R holds over the R corner):} -400 -560 0 0 0.2 0.2 {}
-T {R = 8.5 kOhm, C1 = 40 pF, C2 = 2.2 pF (>= 2 pF, R12): zero 0.47 MHz, pole 8.9 MHz.} -400 -540 0 0 0.2 0.2 {}
-T {Kvco at 800 MHz (benches/ringsim.py lock_point): tt -1.22 GHz/V -> 3.66 MHz, 53.9 deg; ss -1.18 GHz/V (C +11.5 %) -> 3.51 MHz, 53.3 deg;} -400 -520 0 0 0.2 0.2 {}
-T {ff: see the pump bench's kvco_ghz_per_v. Plan values (Kvco 2 GHz/V: R 5.4 kOhm, C1 28 pF) gave 47.7 deg at 1.2 GHz/V with R = 10 kOhm.} -400 -500 0 0 0.2 0.2 {}
+T {Sized from the ring's measured gain (design review R1): open loop L(s) = Icp Kvco Z(s) exp(-s T/2) / (N s), T/2 = 5 ns sampling delay,} -400 -580 0 0 0.2 0.2 {}
+T {Z = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))), N = 8, code 01. R = 8.5 kOhm, C1 = 40.1 pF, C2 = 2.33 pF (tt values;} -400 -560 0 0 0.2 0.2 {}
+T {C2 stays >= 2 pF at the low cap corner, review R12): zero 0.47 MHz, pole 8.5 MHz. Kvco at 800 MHz from benches/ringsim.py lock_point,} -400 -540 0 0 0.2 0.2 {}
+T {Icp from the pump bench, R and C at each corner's res/cap models (Icp*R holds: the pump's reference resistors are res_high_po too):} -400 -520 0 0 0.2 0.2 {}
+T {tt: Icp 19.65 uA, R 8.50 k, C1 40.1 p, C2 2.33 p, Kvco -1.216 GHz/V -> unity gain 3.55 MHz, phase margin 53.4 deg} -400 -500 0 0 0.2 0.2 {}
+T {ss: Icp 16.91 uA, R 9.66 k, C1 44.9 p, C2 2.62 p, Kvco -1.180 GHz/V -> 3.27 MHz, 51.5 deg} -400 -480 0 0 0.2 0.2 {}
+T {ff: Icp 22.86 uA, R 7.34 k, C1 35.2 p, C2 2.05 p, Kvco -1.052 GHz/V -> 3.24 MHz, 57.2 deg} -400 -460 0 0 0.2 0.2 {}
+T {The plan's sizes (R 5.4 k, C1 28 p, C2 2.2 p, for 2 GHz/V) give 2.5 MHz at the measured 1.2 GHz/V.} -400 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=R1 W=0.69 L=16.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=VCTRL}
 C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=NC1}
@@ -21,7 +24,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 20 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=
 C {lab_pin.sym} 0 -10 0 0 {name=l4 lab=NC1}
 C {lab_pin.sym} 0 50 0 0 {name=l5 lab=VDD}
 T {C1: 20 MIM units of 31.5 um square, ~2 fF/um2; to VDD so VDD-VCTRL holds under supply ripple} 40 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -40 0 0 {name=C2 model=cap_mim_m3_1 W=33.0 L=33.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -40 0 0 {name=C2 model=cap_mim_m3_1 W=34.0 L=34.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -70 0 0 {name=l6 lab=VCTRL}
 C {lab_pin.sym} 300 -10 0 0 {name=l7 lab=VDD}
-T {C2: one MIM unit, 33.0 um square; >= 2 pF (review R12)} 340 -90 0 0 0.2 0.2 {}
+T {C2: one MIM unit, 34.0 um square; >= 2 pF (review R12)} 340 -90 0 0 0.2 0.2 {}
