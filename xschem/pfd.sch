@@ -127,45 +127,54 @@ C {lab_pin.sym} 1080 220 0 0 {name=l66 lab=DQ}
 C {lab_pin.sym} 1120 250 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1120 220 0 0 {name=l68 lab=VSS}
 T {as M10} 1140 170 0 0 0.2 0.2 {}
-T {PHERR: x12 samples UP about 0.4 ns of phase error after REF (delay = flop clock-to-Q + reset pulse + ~0.4 ns,} 0 330 0 0 0.2 0.2 {}
-T {two clkdlybuf4s50 cells, ~0.8 ns at tt): a late FB is flagged. x13 samples DN the same time after FB (a} 0 350 0 0 0.2 0.2 {}
-T {leading FB); x14 retimes that flag to the delayed REF, and the OR flags either. Read on the REF clock.} 0 370 0 0 0.2 0.2 {}
+T {PHERR (review R3): x12 samples UP at REFD = REF + ~1.0 ns at tt (two clkdlybuf4s50 and one clkdlybuf4s25). UP is still} 0 330 0 0 0.2 0.2 {}
+T {high then when FB lags REF by more than 0.30-0.35 ns at tt (a scan: 300 ps not flagged, 350 ps flagged; the flop's clock-to-Q and the reset pulse come first). x13 samples DN} 0 350 0 0 0.2 0.2 {}
+T {as long after FB, so FB leading by more than 0.30-0.35 ns (tt) is flagged too; x14 retimes that flag to REFD and the OR flags either.} 0 370 0 0 0.2 0.2 {}
+T {PHERR changes ~1.3 ns after REF and holds for the cycle: the logic reads it on the REF clock.} 0 390 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 450 0 0 {name=x10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 450 0 0 {name=l69 lab=REF}
 C {lab_pin.sym} 40 450 0 0 {name=l70 lab=REFH}
-T {clkdlybuf4s50_1: ~0.4 ns at tt} 40 400 0 0 0.2 0.2 {}
+T {clkdlybuf4s50_1: ~0.4 ns at tt (no hvt L0.5 dlygate: its pfet fails the ss model check)} 40 400 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 200 450 0 0 {name=x11 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 160 450 0 0 {name=l71 lab=REFH}
-C {lab_pin.sym} 240 450 0 0 {name=l72 lab=REFD}
-T {second half of the REF sampling delay} 240 400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 240 450 0 0 {name=l72 lab=REFH2}
+T {~0.4 ns more} 240 400 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s25_1.sym} 400 450 0 0 {name=x18 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 360 450 0 0 {name=l73 lab=REFH2}
+C {lab_pin.sym} 440 450 0 0 {name=l74 lab=REFD}
+T {clkdlybuf4s25_1: ~0.19 ns more; REFD = REF + ~1.0 ns at tt} 440 400 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 600 0 0 {name=x15 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 600 0 0 {name=l73 lab=FB}
-C {lab_pin.sym} 40 600 0 0 {name=l74 lab=FBH}
+C {lab_pin.sym} -40 600 0 0 {name=l75 lab=FB}
+C {lab_pin.sym} 40 600 0 0 {name=l76 lab=FBH}
 T {as x10, for FB} 40 550 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 200 600 0 0 {name=x16 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 160 600 0 0 {name=l75 lab=FBH}
-C {lab_pin.sym} 240 600 0 0 {name=l76 lab=FBD}
+C {lab_pin.sym} 160 600 0 0 {name=l77 lab=FBH}
+C {lab_pin.sym} 240 600 0 0 {name=l78 lab=FBH2}
 T {as x11, for FB} 240 550 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfrtp_1.sym} 500 450 0 0 {name=x12 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 410 430 0 0 {name=l77 lab=REFD}
-C {lab_pin.sym} 410 450 0 0 {name=l78 lab=QU}
-C {lab_pin.sym} 410 470 0 0 {name=l79 lab=VDD}
-C {lab_pin.sym} 590 430 0 0 {name=l80 lab=LATE}
-T {dfrtp_1: UP still high at REFD = FB late by more than ~0.4 ns} 540 400 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfrtp_1.sym} 500 600 0 0 {name=x13 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 410 580 0 0 {name=l81 lab=FBD}
-C {lab_pin.sym} 410 600 0 0 {name=l82 lab=QD}
-C {lab_pin.sym} 410 620 0 0 {name=l83 lab=VDD}
-C {lab_pin.sym} 590 580 0 0 {name=l84 lab=LEADF}
-T {dfrtp_1: DN still high at FBD = FB early by more than ~0.4 ns} 540 550 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfrtp_1.sym} 800 600 0 0 {name=x14 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 710 580 0 0 {name=l85 lab=REFD}
-C {lab_pin.sym} 710 600 0 0 {name=l86 lab=LEADF}
-C {lab_pin.sym} 710 620 0 0 {name=l87 lab=VDD}
-C {lab_pin.sym} 890 580 0 0 {name=l88 lab=LEAD}
-T {dfrtp_1: retimes the lead flag to REFD, in step with LATE} 840 550 0 0 0.2 0.2 {}
-C {sky130_stdcells/or2_1.sym} 1100 520 0 0 {name=x17 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1040 500 0 0 {name=l89 lab=LATE}
-C {lab_pin.sym} 1040 540 0 0 {name=l90 lab=LEAD}
-C {lab_pin.sym} 1160 520 0 0 {name=l91 lab=PHERR}
-T {or2_1: PHERR = late or lead} 1140 470 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s25_1.sym} 400 600 0 0 {name=x19 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 360 600 0 0 {name=l79 lab=FBH2}
+C {lab_pin.sym} 440 600 0 0 {name=l80 lab=FBD}
+T {as x18, for FB} 440 550 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 700 450 0 0 {name=x12 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 610 430 0 0 {name=l81 lab=REFD}
+C {lab_pin.sym} 610 450 0 0 {name=l82 lab=QU}
+C {lab_pin.sym} 610 470 0 0 {name=l83 lab=VDD}
+C {lab_pin.sym} 790 430 0 0 {name=l84 lab=LATE}
+T {dfrtp_1: UP still high at REFD = FB late by more than ~0.33 ns (tt)} 740 400 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 700 600 0 0 {name=x13 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 610 580 0 0 {name=l85 lab=FBD}
+C {lab_pin.sym} 610 600 0 0 {name=l86 lab=QD}
+C {lab_pin.sym} 610 620 0 0 {name=l87 lab=VDD}
+C {lab_pin.sym} 790 580 0 0 {name=l88 lab=LEADF}
+T {dfrtp_1: DN still high at FBD = FB early by more than ~0.33 ns (tt)} 740 550 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 1000 600 0 0 {name=x14 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 910 580 0 0 {name=l89 lab=REFD}
+C {lab_pin.sym} 910 600 0 0 {name=l90 lab=LEADF}
+C {lab_pin.sym} 910 620 0 0 {name=l91 lab=VDD}
+C {lab_pin.sym} 1090 580 0 0 {name=l92 lab=LEAD}
+T {dfrtp_1: retimes the lead flag to REFD, in step with LATE} 1040 550 0 0 0.2 0.2 {}
+C {sky130_stdcells/or2_1.sym} 1300 520 0 0 {name=x17 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1240 500 0 0 {name=l93 lab=LATE}
+C {lab_pin.sym} 1240 540 0 0 {name=l94 lab=LEAD}
+C {lab_pin.sym} 1360 520 0 0 {name=l95 lab=PHERR}
+T {or2_1: PHERR = late or lead} 1340 470 0 0 0.2 0.2 {}

@@ -59,3 +59,30 @@ that made them.
   bench had measured 0.18–0.25 from the settled response to a 1 % step, which hides it. Fix: the ring
   bench measures at 20 MHz with the filter floating; the bias cell is changed until that figure meets
   the budget (see below).
+
+## Detector, pump and filter (xschem/pfd.sch, xschem/cp.sch, xschem/lf.sch, benches/pump.py)
+
+- **A kit delay cell stopped ngspice at ss.** dlygate4sd3_1 failed a fatal BSIM check on its
+  pfet_01v8_hvt W 0.42 / L 0.5 device. Fix: the PHERR delays use clkdlybuf4s50 and s25 cells.
+- **A long start-up pull-up failed the ss model check.** pfet_01v8 W 0.42 / L 20 gave a negative
+  Pclm. Fix: L = 8.
+- **The pump's mirrors starved.** The regular pfet_01v8 has |Vth| near 1 V at L ≥ 0.5 in these
+  models. Fix: pfet_01v8_lvt for every analog PMOS.
+- **The current reference sat at 0.9 µA with its PNPs off.** Both legs were purely resistive, so the
+  amplifier saw no error. Fix: R1 = 1.1 × R3, and a start-up released through a mirror.
+- **Static phase offset of −65 ps.** DN/DNB switched slower than UP/UPB, and both NMOS switches were
+  briefly off together. Fix: skewed make-before-break output drivers (−22 ps).
+- **The dummy amplifier's offset added to it.** Its offset, the up–down current difference over its
+  transconductance, moved the lock point. Fix: a 20 µA pfet-lvt input stage and the NMOS feed sized to
+  match at mid-window: −3.5 to +5.9 ps at the lock point (pump bench, tt, ss, ff).
+- **The high clamp oscillated** at 340 mV pk-pk on the filter as a two-stage amplifier. Fix: one stage
+  with level-shifted inputs and a compensation capacitor.
+- **Input stages lost headroom when the window moved to VDD − 1.25 V** (0.46 V at ss). Fix: pfet-lvt
+  input for the dummy amplifier, pfet followers for the low clamp.
+- **The low clamp turned on inside the window at ss** with an lvt source device (95 % window error).
+  Fix: threshold moved outward, amplifier L = 2: 6.05 %.
+- **Timestep too small** at a REF edge with 2 ps steps in the charge runs. Fix: 1 ps steps.
+- **The filter was sized for a gain the ring does not have.** The plan's R, C1, C2 give 2.5 MHz at
+  the measured 1.2 GHz/V. Fix: R 8.5 kΩ, C1 40.1 pF, C2 2.33 pF: 3.55 MHz and 53.4° at tt,
+  3.27 MHz and 51.5° at ss, 3.24 MHz and 57.2° at ff (open-loop calculation in xschem/lf.sch, with
+  each corner's measured Kvco and Icp).
