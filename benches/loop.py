@@ -178,29 +178,37 @@ def measure_loop(coarse, fine):
                 + " ".join(f"{e * 1e12:.0f}" for e in errors[::50]))
     end = t[-1]
     start = None if lock_start is None else max(lock_start, T_SETTLE + GUARD)
+    prefix = ""
     if start is None or end - start < WINDOW * 0.999:
-        kt.note("the loop did not settle: no settled window of 1 us inside the run, so no lock figure is printed")
+        # No settled window: no row can be judged. The same figures over the window run, named
+        # unsettled_*, are printed for the record only; no row reads them.
+        kt.note("the loop did not settle: no settled window of 1 us inside the run, so the rows get no figure")
         kt.note(f"VCTRL from {coarse['v(xtop.vctrl)'][0]:.3f} V to {fine['v(xtop.vctrl)'][-1]:.3f} V")
-        return
+        start, prefix = T_SETTLE + GUARD, "unsettled_"
+    else:
+        kt.note(f"lock condition met at {lock_start * 1e6 - SETTLE_AFTER * 1e6:.3f} us; settled window {start * 1e6:.3f} .. {end * 1e6:.3f} us")
+
+    def figure(name, value):
+        kt.figure(prefix + name, value)
+
     inside = (t_ref >= start) & (t_ref <= end)
-    kt.note(f"lock condition met at {lock_start * 1e6 - SETTLE_AFTER * 1e6:.3f} us; settled window {start * 1e6:.3f} .. {end * 1e6:.3f} us")
-    kt.figure("phase_error_ps", np.max(np.abs(errors[inside])) * 1e12)
+    figure("phase_error_ps", np.max(np.abs(errors[inside])) * 1e12)
 
     ck_rise = kt.crossings(t, data["v(ck)"], half, rising=True)
     ck_fall = kt.crossings(t, data["v(ck)"], half, rising=False)
     rise = ck_rise[(ck_rise >= start) & (ck_rise <= end)]
     periods = np.diff(rise)
     t_mean = (rise[-1] - rise[0]) / (rise.size - 1)
-    kt.figure("freq_error_ppm", abs(1 / t_mean / F_CK - 1) * 1e6)
-    kt.figure("period_jitter_ps", (periods.max() - periods.min()) * 1e12)
+    figure("freq_error_ppm", abs(1 / t_mean / F_CK - 1) * 1e6)
+    figure("period_jitter_ps", (periods.max() - periods.min()) * 1e12)
     highs = []
     for r0, r1 in zip(rise[:-1], rise[1:]):
         falls = ck_fall[(ck_fall > r0) & (ck_fall < r1)]
         if falls.size == 1:
             highs.append((falls[0] - r0) / (r1 - r0))
     if highs:
-        kt.figure("ck_duty_min_pct", min(highs) * 100)
-        kt.figure("ck_duty_max_pct", max(highs) * 100)
+        figure("ck_duty_min_pct", min(highs) * 100)
+        figure("ck_duty_max_pct", max(highs) * 100)
 
     # Slave delay: from the differential crossing at the first measured cell's input to that at the
     # second's output, every edge (both directions) of the window.
@@ -215,7 +223,7 @@ def measure_loop(coarse, fine):
                 delays.append(after[0] - t0)
     if delays:
         delays = np.array(delays)
-        kt.figure("slave_error_pct", np.max(np.abs(delays - quarter)) / quarter * 100)
+        figure("slave_error_pct", np.max(np.abs(delays - quarter)) / quarter * 100)
         kt.note(f"slave delay {delays.mean() * 1e12:.1f} ps mean, T/4 = {quarter * 1e12:.1f} ps, {delays.size} edges")
     # The quarter-period shift at the pins: DQS90 against the matched reference path's DQSREF.
     shifts = []
@@ -228,7 +236,7 @@ def measure_loop(coarse, fine):
                 shifts.append(after[0] - t0)
     if shifts:
         shifts = np.array(shifts)
-        kt.figure("dqs_shift_error_pct", np.max(np.abs(shifts - quarter)) / quarter * 100)
+        figure("dqs_shift_error_pct", np.max(np.abs(shifts - quarter)) / quarter * 100)
 
     window = (t >= start) & (t <= end)
     tw = t[window]
@@ -239,11 +247,11 @@ def measure_loop(coarse, fine):
         # current positive from the + node through the source, so power = v(vdd) * i.
         power = np.trapezoid(data["v(vdd)"][window] * data[f"i(v{name})"][window], tw) / span
         total += power
-        kt.figure(f"power_{name}_mw", power * 1e3)
-    kt.figure("power_mw", total * 1e3)
+        figure(f"power_{name}_mw", power * 1e3)
+    figure("power_mw", total * 1e3)
     pedestal = (data["v(xtop.vhold)"] - data["v(xtop.vbp)"])[window]
-    kt.figure("vhold_pedestal_mv", np.mean(pedestal) * 1e3)
-    kt.figure("vhold_pedestal_worst_mv", np.max(np.abs(pedestal)) * 1e3)
+    figure("vhold_pedestal_mv", abs(np.mean(pedestal)) * 1e3)
+    figure("vhold_pedestal_worst_mv", np.max(np.abs(pedestal)) * 1e3)
 
 
 def main():
