@@ -163,6 +163,19 @@ def settled_window(t_ref, t_fb):
     return errors, None
 
 
+def edge_delays(from_edges, to_edges, start, end):
+    """Delay from each edge of from_edges(rising) inside [start, end - T_CK] to the next edge of the
+    same direction of to_edges(rising), both directions."""
+    delays = []
+    for rising in (True, False):
+        t_from, t_to = from_edges(rising), to_edges(rising)
+        for t0 in t_from[(t_from >= start) & (t_from <= end - T_CK)]:
+            after = t_to[t_to > t0]
+            if after.size:
+                delays.append(after[0] - t0)
+    return np.array(delays)
+
+
 def measure_loop(coarse, fine):
     """Figures over the settled window. coarse is the settling run (50 steps a cycle, from 0); fine the
     run restarted from its end (200 steps a cycle), whose times are shifted here by T_SETTLE."""
@@ -213,29 +226,16 @@ def measure_loop(coarse, fine):
     # Slave delay: from the differential crossing at the first measured cell's input to that at the
     # second's output, every edge (both directions) of the window.
     quarter = t_mean / 4
-    delays = []
-    for rising in (True, False):
-        t_in = kt.diff_crossings(t, data[f"v({SLAVE_IN[0]})"], data[f"v({SLAVE_IN[1]})"], rising)
-        t_out = kt.diff_crossings(t, data[f"v({SLAVE_OUT[0]})"], data[f"v({SLAVE_OUT[1]})"], rising)
-        for t0 in t_in[(t_in >= start) & (t_in <= end - T_CK)]:
-            after = t_out[t_out > t0]
-            if after.size:
-                delays.append(after[0] - t0)
-    if delays:
-        delays = np.array(delays)
+    delays = edge_delays(lambda rising: kt.diff_crossings(t, data[f"v({SLAVE_IN[0]})"], data[f"v({SLAVE_IN[1]})"], rising),
+                         lambda rising: kt.diff_crossings(t, data[f"v({SLAVE_OUT[0]})"], data[f"v({SLAVE_OUT[1]})"], rising),
+                         start, end)
+    if delays.size:
         figure("slave_error_pct", np.max(np.abs(delays - quarter)) / quarter * 100)
         kt.note(f"slave delay {delays.mean() * 1e12:.1f} ps mean, T/4 = {quarter * 1e12:.1f} ps, {delays.size} edges")
     # The quarter-period shift at the pins: DQS90 against the matched reference path's DQSREF.
-    shifts = []
-    for rising in (True, False):
-        t_ref_pin = kt.crossings(t, data["v(dqsref)"], half, rising)
-        t_out_pin = kt.crossings(t, data["v(dqs90)"], half, rising)
-        for t0 in t_ref_pin[(t_ref_pin >= start) & (t_ref_pin <= end - T_CK)]:
-            after = t_out_pin[t_out_pin > t0]
-            if after.size:
-                shifts.append(after[0] - t0)
-    if shifts:
-        shifts = np.array(shifts)
+    shifts = edge_delays(lambda rising: kt.crossings(t, data["v(dqsref)"], half, rising),
+                         lambda rising: kt.crossings(t, data["v(dqs90)"], half, rising), start, end)
+    if shifts.size:
         figure("dqs_shift_error_pct", np.max(np.abs(shifts - quarter)) / quarter * 100)
 
     window = (t >= start) & (t <= end)
