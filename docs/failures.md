@@ -86,3 +86,37 @@ that made them.
   the measured 1.2 GHz/V. Fix: R 8.5 kΩ, C1 40.1 pF, C2 2.33 pF: 3.55 MHz and 53.4° at tt,
   3.27 MHz and 51.5° at ss, 3.24 MHz and 57.2° at ff (open-loop calculation in xschem/lf.sch, with
   each corner's measured Kvco and Icp).
+
+## Slave side (xschem/d2s.sch, xschem/th.sch, spice/slave.spice, benches/slave.py)
+
+- **d2s gave no output edges.** A pfet+nfet diode-stack bias gave 1–4 µA tails; sized up, its current
+  then tracked VDD (−290 to −620 ps/V of delay). Fix: a res_high_po bias (−128 to −228 ps/V).
+- **d2s output stuck near its tail node.** The 0.84/0.3 pfet mirror needs 1.34 V of Vsg (pfet |Vt|
+  near 1 V). Fix: mirror 2/0.15.
+- **d2s duty up to 53 %.** A weak 0.42/0.42 cross-coupled pair and a weak output pull-down. Fix: pair
+  1.68/0.84, output nfet 1.3: 49.7–50.4 % (slave bench, tt, ss, ff).
+- **"could not find a valid modelname".** nfet W 0.25 is below the model's range. Fix: W ≥ 0.42.
+- **th showed an 18–25 mV "pedestal".** It was VBP's switching kick through the bench's 1 kΩ source,
+  not hold error. Fix: measured from 0.5 ns after the switch opens; switch W 4/8 → 2/4 cut the kick by
+  about 30 %.
+- **Slave 5.5 % of T/4 fast.** An unbiased dummy next cell lacks an active cell's gate and Miller
+  capacitance. Fix: the dummy is a whole dcell on VBN2.
+- **Slave 10–13 % fast at ss and ff.** Its stage wires were 15 fF while the ring's moved to 30 fF.
+  Fix: 30 fF, and the ring's d2s dummy used by name (ring_d2s_dummy).
+- **Slave mismatch spread 6.6 % between two samples.** bias2's buffered VBP2 missed the master's VBP
+  by up to 37 mV under mismatch (σ 13 mV). Fix: the slave's load gates take VHOLD directly; bias2
+  makes only VBN2: σ 0.88 % over 30 samples (slave bench, tt).
+- **The bench chose band 1 at 0.56 V.** Picking by frequency at mid-window ignores the bands'
+  different gains. Fix: pick by the estimated 800 MHz control voltage.
+- **The bench found no band.** 24 ns runs ended before the bias loop settled (30–40 ns). Fix: 50 ns
+  runs, with an 80 ns retry.
+- **VHOLD took hundreds of ns to acquire from 0 V.** Fix (bench): `.ic` to the trimmed VBP, and EN
+  held low until 25 ns.
+- **Open: the slave reads 6–9 % of T/4 long with a 400 MHz DQS.** Between 400 MHz edges the slave
+  cells' outputs settle to full swing, which a ring stage never does; with DQS at the CK rate
+  (800 MHz, as a DDR strobe toggles) the slave bench reads 100.4–100.6 %. The loop bench of this
+  issue drives DQS at 400 MHz (a stimulus error of the loop bench), so its slave_delay row fails; fix
+  in the next issue: DQS at the CK rate in the loop bench. The first edge after an idle strobe still
+  carries the extra delay, which the datasheet must state (the DDR preamble covers it).
+- **Open: slave power 2.8–3.1 mW against its 2.0 mW budget.** Four live dcells (conv, two measured,
+  the dummy next cell) at about 0.7 mW and bias2.
