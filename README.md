@@ -30,7 +30,43 @@ REF 100M -->| pfd |------>| cp |----->| lf: R, C1, C2   |------>| bias       |--
 
 ## Results
 
-RESULTS_TABLE
+First cut, issue 2 (whole loop on first-cut transistors). Figures at tt / ss / ff. Run A: the
+clean-clone `.ci/run` of commit 63fd861 on 2026-12-22 (its bench records under
+build/signoff/kintrak/spec/); run B: `signoff sim signoff/kintrak.toml divider|slave --corner C` of
+the same cells on 2026-12-21 (divider; slave, 30 samples at tt for the mismatch row).
+
+| row | limit | tt | ss | ff | run | state |
+|---|---|---|---|---|---|---|
+| lock (loop.phase_error_ps) | ≤ 100 ps | no window | no window | — | A | unmet: see below |
+| lock_typical (project) | ≤ 100 ps, tt | no window | | | A | unmet: see below |
+| band_low (ring.f_low_mhz) | ≤ 400 MHz | 177 | 145 | 230 | A | met |
+| band_high (ring.f_high_mhz) | ≥ 800 MHz | 1383 | 1072 | 1783 | A | met |
+| band_overlap (ring.overlap_pct) | ≥ 10 % | 26.9 | 22.4 | 24.3 | A | met |
+| band_gain (ring.gain_ratio) | ≤ 4 | 1.16 | 1.29 | 1.20 | A | met |
+| drift (ring.drift_margin_pct) | ≥ 5 % | 38.3 | 29.0 | 33.4 | A | met |
+| pump_window (pump.window_error_pct) | ≤ 10 % | 2.11 | 6.05 | 1.85 | A | met |
+| pfd_linearity (pump.small_gain_error_pct) | ≤ 20 % | 5.87 | 3.03 | 9.07 | A | met |
+| spur (pump.spur_dbc, stretch) | ≤ −35 dBc | −79.6 | −76.9 | −82.7 | A | met |
+| pherr_late / pherr_lead / pherr_locked (project) | 1 / 1 / 0 | 1/1/0 | 1/1/0 | 1/1/0 | A | met |
+| slave_mismatch (slave.delay_pct σ, 30 samples, tt) | ≤ 2.5 % | 0.88 | | | B | met |
+| divider_ratio / midcount / startup (project) | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | B | met |
+| divider_fmax (project) | ≥ 1.5 GHz | ≥ 3 | ≥ 3 | ≥ 3 | B | met |
+| behavioural_lock (project) | ≤ 100 ps | 1.39 | | | `signoff sim … behavioural`, 2026-12-21 | met |
+| ring supply sensitivity at 20 MHz (ring.ksupply_max, budget) | ≤ 0.3 | 0.76 | 0.69 | 0.81 | A | over budget |
+| slave_delay, period_jitter, dqs_shift, th_pedestal, power, lock_frequency | spec | no window | no window | — | A | unmet: see below |
+| random_jitter, bandwidth, lock_time, model_agreement | spec | | | | | model not built |
+| flow_* | spec | | | | | flow not built |
+
+The transistor loop locks at tt (VCTRL 0.796 V, CK at 800 MHz in the settling run of run A), but the
+36 mV pk-pk 20 MHz ripple swings FB about REF by −93 to +19 ps, so the specification's lock
+condition (32 cycles within 100 ps) is met only at 1.54 µs and its 1 µs settled window would start
+after the run's end; at ss the swing still peaks at −110 ps at 2 µs. Cause: the ring's supply
+sensitivity at 20 MHz (0.86 in the loop, against the budget's 0.3), and the slave reads 6–9 % of T/4
+long with the loop bench's 400 MHz DQS; both are on `signoff/pending` with their figures.
+
+What stands unmet, and what of the specification is not built yet, is on `signoff/pending`, which CI
+prints after the verdict. The design's failures so far, with cause and fix, are in docs/failures.md;
+the review findings and their tests are in docs/review.md.
 
 ## Set up and run
 
