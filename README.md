@@ -30,10 +30,9 @@ REF 100M -->| pfd |------>| cp |----->| lf: R, C1, C2   |------>| bias       |--
 
 ## Results
 
-First cut, issue 2 (whole loop on first-cut transistors). Figures at tt / ss / ff. Run A: the
-clean-clone `.ci/run` of commit 63fd861 on 2026-12-22 (its bench records under
-build/signoff/kintrak/spec/); run B: `signoff sim signoff/kintrak.toml divider|slave --corner C` of
-the same cells on 2026-12-21 (divider; slave, 30 samples at tt for the mismatch row).
+First cut, issue 2 (whole loop on first-cut transistors). Figures at tt / ss / ff, all from run A:
+the clean-clone `.ci/run` of commit 63fd861 on 2026-12-22 (its bench records under
+build/signoff/kintrak/spec/).
 
 | row | limit | tt | ss | ff | run | state |
 |---|---|---|---|---|---|---|
@@ -48,10 +47,10 @@ the same cells on 2026-12-21 (divider; slave, 30 samples at tt for the mismatch 
 | pfd_linearity (pump.small_gain_error_pct) | ≤ 20 % | 5.87 | 3.03 | 9.07 | A | met |
 | spur (pump.spur_dbc, stretch) | ≤ −35 dBc | −79.6 | −76.9 | −82.7 | A | met |
 | pherr_late / pherr_lead / pherr_locked (project) | 1 / 1 / 0 | 1/1/0 | 1/1/0 | 1/1/0 | A | met |
-| slave_mismatch (slave.delay_pct σ, 30 samples, tt) | ≤ 2.5 % | 0.88 | | | B | met |
-| divider_ratio / midcount / startup (project) | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | B | met |
-| divider_fmax (project) | ≥ 1.5 GHz | ≥ 3 | ≥ 3 | ≥ 3 | B | met |
-| behavioural_lock (project) | ≤ 100 ps | 1.39 | | | `signoff sim … behavioural`, 2026-12-21 | met |
+| slave_mismatch (slave.delay_pct σ, 30 samples, tt) | ≤ 2.5 % | 0.88 | | | A | met |
+| divider_ratio / midcount / startup (project) | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | A | met |
+| divider_fmax (project) | ≥ 1.5 GHz | ≥ 3 | ≥ 3 | ≥ 3 | A | met |
+| behavioural_lock (project) | ≤ 100 ps | 1.39 | | | A | met |
 | ring supply sensitivity at 20 MHz (ring.ksupply_max, budget) | ≤ 0.3 | 0.76 | 0.69 | 0.81 | A | over budget |
 | slave_delay, period_jitter, dqs_shift, th_pedestal, power, lock_frequency | spec | no window | no window | — | A | unmet: see below |
 | random_jitter, bandwidth, lock_time, model_agreement | spec | | | | | model not built |
