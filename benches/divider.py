@@ -24,6 +24,7 @@ ngspice run made here, at this corner, with trap integration.
 import numpy as np
 
 import kt
+import measure
 
 EDGE = 30e-12          # 0-100 % edge of the input clock and of NSEL changes
 FB_LOAD = "10f"        # pfd FB input (a kit flip-flop clock pin) and its wire
@@ -88,7 +89,7 @@ def in_periods(times, period):
 
 def fb_edges(data):
     half = kt.vdd() / 2
-    return kt.crossings(data["time"], data["v(fb)"], half, True), kt.crossings(data["time"], data["v(fb)"], half, False)
+    return measure.crossings(data["time"], data["v(fb)"], half, True), measure.crossings(data["time"], data["v(fb)"], half, False)
 
 
 def divides(data, period, n, skip=2, need=6):
@@ -181,8 +182,8 @@ def timing_and_power():
     half = kt.vdd() / 2
     rises, falls = fb_edges(data)
     rises = rises[3:]
-    ck = kt.crossings(t, data["v(ckin)"], half, True)
-    ckp = kt.crossings(t, data["v(xdut.ckp)"], half, True)
+    ck = measure.crossings(t, data["v(ckin)"], half, True)
+    ckp = measure.crossings(t, data["v(xdut.ckp)"], half, True)
     if len(rises) < 7:
         raise kt.SimError(f"delay run: only {len(rises)} settled FB rising edges")
     delays = []

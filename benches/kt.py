@@ -142,21 +142,6 @@ def measures(text):
     return found
 
 
-def crossings(t, v, level, rising=True):
-    """Times at which v crosses level in the given direction, by linear interpolation."""
-    above = v > level
-    if rising:
-        idx = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        idx = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def diff_crossings(t, vp, vn, rising=True):
-    return crossings(t, vp - vn, 0.0, rising)
-
-
 def figure(name, value, digits=6):
     """Print one figure for signoff. A value that is not finite is not printed: the row then reads
     'no value', which is a failure, never a pass."""

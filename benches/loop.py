@@ -21,6 +21,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
 import kt  # noqa: E402
+import measure  # noqa: E402
 import ringsim  # noqa: E402
 
 F_REF = 100e6
@@ -147,35 +148,6 @@ def transient(name, body, steps_per_cycle, t_stop, state_nodes=()):
     return data, last, steps, tran
 
 
-def settled_window(t_ref, t_fb):
-    """Phase error at each REF edge, and the settled window's start (None if the loop never settles)."""
-    errors = []
-    for t in t_ref:
-        near = t_fb[np.abs(t_fb - t) < 0.5 / F_REF]
-        errors.append(near[np.argmin(np.abs(near - t))] - t if near.size else np.inf)
-    errors = np.array(errors)
-    good = np.abs(errors) <= LOCK_PS
-    run = 0
-    for index, ok in enumerate(good):
-        run = run + 1 if ok else 0
-        if run == LOCK_CYCLES:
-            return errors, t_ref[index] + SETTLE_AFTER
-    return errors, None
-
-
-def edge_delays(from_edges, to_edges, start, end):
-    """Delay from each edge of from_edges(rising) inside [start, end - T_CK] to the next edge of the
-    same direction of to_edges(rising), both directions."""
-    delays = []
-    for rising in (True, False):
-        t_from, t_to = from_edges(rising), to_edges(rising)
-        for t0 in t_from[(t_from >= start) & (t_from <= end - T_CK)]:
-            after = t_to[t_to > t0]
-            if after.size:
-                delays.append(after[0] - t0)
-    return np.array(delays)
-
-
 def measure_loop(coarse, fine):
     """Figures over the settled window. coarse is the settling run (50 steps a cycle, from 0); fine the
     run restarted from its end (200 steps a cycle), whose times are shifted here by T_SETTLE."""
@@ -183,9 +155,9 @@ def measure_loop(coarse, fine):
     half = vdd / 2
     data = fine
     t = fine["time"] + T_SETTLE
-    t_ref = np.concatenate([kt.crossings(coarse["time"], coarse["v(ref)"], half), kt.crossings(t, fine["v(ref)"], half)])
-    t_fb = np.concatenate([kt.crossings(coarse["time"], coarse["v(fb)"], half), kt.crossings(t, fine["v(fb)"], half)])
-    errors, lock_start = settled_window(t_ref, t_fb)
+    t_ref = np.concatenate([measure.crossings(coarse["time"], coarse["v(ref)"], half), measure.crossings(t, fine["v(ref)"], half)])
+    t_fb = np.concatenate([measure.crossings(coarse["time"], coarse["v(fb)"], half), measure.crossings(t, fine["v(fb)"], half)])
+    errors, lock_start = measure.settled_window(t_ref, t_fb, 1 / F_REF, LOCK_PS, LOCK_CYCLES, SETTLE_AFTER)
     if t_fb.size:
         kt.note(f"first FB edge at {t_fb[0] * 1e9:.2f} ns; {t_fb.size} FB edges; phase errors (ps) at 0.5 us steps: "
                 + " ".join(f"{e * 1e12:.0f}" for e in errors[::50]))
@@ -207,51 +179,43 @@ def measure_loop(coarse, fine):
     inside = (t_ref >= start) & (t_ref <= end)
     figure("phase_error_ps", np.max(np.abs(errors[inside])) * 1e12)
 
-    ck_rise = kt.crossings(t, data["v(ck)"], half, rising=True)
-    ck_fall = kt.crossings(t, data["v(ck)"], half, rising=False)
+    ck_rise = measure.crossings(t, data["v(ck)"], half, rising=True)
+    ck_fall = measure.crossings(t, data["v(ck)"], half, rising=False)
     rise = ck_rise[(ck_rise >= start) & (ck_rise <= end)]
-    periods = np.diff(rise)
-    t_mean = (rise[-1] - rise[0]) / (rise.size - 1)
+    t_mean = 1 / measure.mean_frequency(rise)
     figure("freq_error_ppm", abs(1 / t_mean / F_CK - 1) * 1e6)
-    figure("period_jitter_ps", (periods.max() - periods.min()) * 1e12)
-    highs = []
-    for r0, r1 in zip(rise[:-1], rise[1:]):
-        falls = ck_fall[(ck_fall > r0) & (ck_fall < r1)]
-        if falls.size == 1:
-            highs.append((falls[0] - r0) / (r1 - r0))
-    if highs:
-        figure("ck_duty_min_pct", min(highs) * 100)
-        figure("ck_duty_max_pct", max(highs) * 100)
+    figure("period_jitter_ps", measure.period_jitter(rise) * 1e12)
+    duty_min, duty_max = measure.duty_range(rise, ck_fall)
+    figure("ck_duty_min_pct", duty_min * 100)
+    figure("ck_duty_max_pct", duty_max * 100)
 
-    # Slave delay: from the differential crossing at the first measured cell's input to that at the
-    # second's output, every edge (both directions) of the window.
+    # slave delay, every edge of both directions
     quarter = t_mean / 4
-    delays = edge_delays(lambda rising: kt.diff_crossings(t, data[f"v({SLAVE_IN[0]})"], data[f"v({SLAVE_IN[1]})"], rising),
-                         lambda rising: kt.diff_crossings(t, data[f"v({SLAVE_OUT[0]})"], data[f"v({SLAVE_OUT[1]})"], rising),
-                         start, end)
+    delays = np.concatenate([
+        measure.edge_delays(measure.diff_crossings(t, data[f"v({SLAVE_IN[0]})"], data[f"v({SLAVE_IN[1]})"], rising),
+                            measure.diff_crossings(t, data[f"v({SLAVE_OUT[0]})"], data[f"v({SLAVE_OUT[1]})"], rising),
+                            start, end - T_CK)
+        for rising in (True, False)])
     if delays.size:
         figure("slave_error_pct", np.max(np.abs(delays - quarter)) / quarter * 100)
         kt.note(f"slave delay {delays.mean() * 1e12:.1f} ps mean, T/4 = {quarter * 1e12:.1f} ps, {delays.size} edges")
-    # The quarter-period shift at the pins: DQS90 against the matched reference path's DQSREF.
-    shifts = edge_delays(lambda rising: kt.crossings(t, data["v(dqsref)"], half, rising),
-                         lambda rising: kt.crossings(t, data["v(dqs90)"], half, rising), start, end)
+    shifts = np.concatenate([
+        measure.edge_delays(measure.crossings(t, data["v(dqsref)"], half, rising),
+                            measure.crossings(t, data["v(dqs90)"], half, rising), start, end - T_CK)
+        for rising in (True, False)])
     if shifts.size:
         figure("dqs_shift_error_pct", np.max(np.abs(shifts - quarter)) / quarter * 100)
 
-    window = (t >= start) & (t <= end)
-    tw = t[window]
-    span = tw[-1] - tw[0]
     total = 0.0
-    for name, blocks in SUPPLIES.items():
-        # Each block group's ammeter V<name> runs from vdd to the group's supply pin; ngspice counts its
-        # current positive from the + node through the source, so power = v(vdd) * i.
-        power = np.trapezoid(data["v(vdd)"][window] * data[f"i(v{name})"][window], tw) / span
+    for name in SUPPLIES:
+        # V<name> runs from vdd to the group's pin, so its current is positive into the block
+        power = measure.mean_power(t, data["v(vdd)"], data[f"i(v{name})"], start, end)
         total += power
         figure(f"power_{name}_mw", power * 1e3)
     figure("power_mw", total * 1e3)
-    pedestal = (data["v(xtop.vhold)"] - data["v(xtop.vbp)"])[window]
-    figure("vhold_pedestal_mv", abs(np.mean(pedestal)) * 1e3)
-    figure("vhold_pedestal_worst_mv", np.max(np.abs(pedestal)) * 1e3)
+    mean_offset, worst = measure.pedestal(t, data["v(xtop.vhold)"], data["v(xtop.vbp)"], start, end)
+    figure("vhold_pedestal_mv", mean_offset * 1e3)
+    figure("vhold_pedestal_worst_mv", worst * 1e3)
 
 
 def main():

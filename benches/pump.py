@@ -30,6 +30,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
 import kt  # noqa: E402
+import measure  # noqa: E402
 import ringsim  # noqa: E402
 
 F_REF = 100e6
@@ -201,10 +202,10 @@ def overlap_ps(data):
     t = data["time"]
     half = kt.vdd() / 2
     t_from = T0 + (CHARGE_CYCLES - 1) * T_REF - 1e-9
-    up_r = [x for x in kt.crossings(t, data["v(up)"], half, True) if x > t_from]
-    up_f = [x for x in kt.crossings(t, data["v(up)"], half, False) if x > t_from]
-    dn_r = [x for x in kt.crossings(t, data["v(dn)"], half, True) if x > t_from]
-    dn_f = [x for x in kt.crossings(t, data["v(dn)"], half, False) if x > t_from]
+    up_r = [x for x in measure.crossings(t, data["v(up)"], half, True) if x > t_from]
+    up_f = [x for x in measure.crossings(t, data["v(up)"], half, False) if x > t_from]
+    dn_r = [x for x in measure.crossings(t, data["v(dn)"], half, True) if x > t_from]
+    dn_f = [x for x in measure.crossings(t, data["v(dn)"], half, False) if x > t_from]
     if not (up_r and up_f and dn_r and dn_f):
         return math.nan
     return (min(up_f[0], dn_f[0]) - max(up_r[0], dn_r[0])) * 1e12

@@ -21,6 +21,7 @@ import math
 import numpy as np
 
 import kt
+import measure
 import ringsim
 
 F_LOCK = 800e6
@@ -35,30 +36,6 @@ def tail_vectors(band):
     for k in SLICE_ON[band]:
         out += [f"v({STAGE}.cs{k})", f"@m.{STAGE}.xmt{k}.msky130_fd_pr__nfet_01v8[vdsat]"]
     return out
-
-
-def overlap_pct(curves):
-    """Least over adjacent bands k, k+1 of (f_max,k - f_min,k+1) / narrower band's range x 100."""
-    worst = math.inf
-    for k in range(len(curves) - 1):
-        a, b = curves[k], curves[k + 1]
-        narrower = min(np.max(a) - np.min(a), np.max(b) - np.min(b))
-        worst = min(worst, (np.max(a) - np.min(b)) / narrower * 100)
-    return worst
-
-
-def gain_ratio(curves, v):
-    """Largest over the bands of greatest / least |df/dVctrl| within the band; NaN when a band does
-    not oscillate somewhere in the window or its slope changes sign (a fold)."""
-    worst = 0.0
-    for curve in curves:
-        if not np.all(np.isfinite(curve)):
-            return math.nan
-        s = np.diff(curve) / np.diff(v)
-        if not (np.all(s < 0) or np.all(s > 0)):
-            return math.nan
-        worst = max(worst, np.max(np.abs(s)) / np.min(np.abs(s)))
-    return worst
 
 
 def drift_margin(lo, hi, curves, v):
@@ -143,7 +120,7 @@ def ripple_point(band, vctrl, f0):
     (kt.workdir() / f"{name}.raw").unlink(missing_ok=True)
     t = d["time"]
     out = {}
-    edges = kt.crossings(t, d["v(tapp)"] - d["v(tapn)"], 0.0, rising=True)
+    edges = measure.crossings(t, d["v(tapp)"] - d["v(tapn)"], 0.0, rising=True)
     edges = edges[(edges >= T_RIPPLE_FROM) & (edges <= t_end)]
     if len(edges) < 8 * N_RIPPLE:
         raise kt.SimError(f"ripple run, band {band}: the ring stopped ({len(edges)} edges in the fit)")
@@ -151,36 +128,16 @@ def ripple_point(band, vctrl, f0):
     if steps / (len(edges) - 1) < STEPS_RIPPLE:
         raise kt.SimError(f"ripple run, band {band}: {steps / (len(edges) - 1):.0f} steps a cycle "
                           f"(need {STEPS_RIPPLE})")
-    amp, mean, phase, drift = sine_fit(edges)
+    amp, mean, phase, drift = measure.sine_fit(edges, F_RIPPLE)
     out.update(ksupply=amp / mean / (RIPPLE / vdd), phase=phase, f_mhz=1e-6 / mean, drift=drift)
-    ck = kt.crossings(t, d["v(ck)"], 0.5 * vdd, rising=True)
+    ck = measure.crossings(t, d["v(ck)"], 0.5 * vdd, rising=True)
     ck = ck[(ck >= T_RIPPLE_FROM) & (ck <= t_end)]
-    amp_ck, mean_ck, _, _ = sine_fit(ck)
+    amp_ck, mean_ck, _, _ = measure.sine_fit(ck, F_RIPPLE)
     out["ck_ksupply"] = amp_ck / mean_ck / (RIPPLE / vdd)
     for key, wave in (("vbp_mv", d["v(vdd)"] - d["v(vbp)"]), ("vbn_mv", d["v(vdd)"] - d["v(vbn)"]),
                       ("vctrl_mv", d["v(vdd)"] - d["v(vctrl)"]), ("vbn_vss_mv", d["v(vbn)"])):
-        out[key] = np.ptp(cycle_means(t, wave, edges)) * 1e3
+        out[key] = np.ptp(measure.cycle_means(t, wave, edges)) * 1e3
     return out
-
-
-def sine_fit(edges):
-    """Least-squares fit of mean + drift + sine at F_RIPPLE to the periods between edges, each period
-    at its middle: (amplitude s, mean period s, phase of the sine in degrees against sin(w t), drift as
-    the linear term's change over the span / mean)."""
-    period = np.diff(edges)
-    mid = 0.5 * (edges[1:] + edges[:-1])
-    w = 2 * math.pi * F_RIPPLE
-    x = mid - mid.mean()
-    basis = np.column_stack([np.ones_like(mid), x, np.sin(w * mid), np.cos(w * mid)])
-    (mean, slope, a, b), *_ = np.linalg.lstsq(basis, period, rcond=None)
-    return math.hypot(a, b), mean, math.degrees(math.atan2(b, a)), slope * np.ptp(mid) / mean
-
-
-def cycle_means(t, wave, edges):
-    """Mean of wave over each ring cycle between consecutive edges (trapezoids on the time points)."""
-    cum = np.concatenate([[0.0], np.cumsum(0.5 * (wave[1:] + wave[:-1]) * np.diff(t))])
-    at = np.interp(edges, t, cum)
-    return np.diff(at) / np.diff(edges)
 
 
 def stage_levels(data, band):
@@ -235,11 +192,11 @@ def main():
     finite = bool(np.all(np.isfinite(curves)))
     kt.figure("f_low_mhz", np.min(curves[0]) / 1e6 if finite else math.nan)
     kt.figure("f_high_mhz", np.max(curves[-1]) / 1e6 if finite else math.nan)
-    kt.figure("overlap_pct", overlap_pct(curves) if finite else math.nan)
-    kt.figure("gain_ratio", gain_ratio(curves, v))
+    kt.figure("overlap_pct", measure.overlap_pct(curves) if finite else math.nan)
+    kt.figure("gain_ratio", measure.gain_ratio(curves, v))
     mid = N_POINTS // 2
     for band, curve in enumerate(curves):
-        kt.figure(f"kvco_b{band}", (curve[mid + 1] - curve[mid - 1]) / (v[mid + 1] - v[mid - 1]) / 1e6)
+        kt.figure(f"kvco_b{band}", measure.mid_slope(v, curve) / 1e6)
     # the fast end of the window is each band's first grid point
     for band in ringsim.BANDS:
         f, data = runs[band * N_POINTS]
@@ -247,7 +204,7 @@ def main():
         kt.figure(f"low_level_b{band}", low)
         kt.figure(f"tail_margin_b{band}", margin)
 
-    band, vguess = ringsim.pick_band(curves, v, F_LOCK, lo, hi)
+    band, vguess = measure.pick_band(curves, v, F_LOCK, lo, hi)
     if band is None:
         kt.note("no band reaches 800 MHz inside the control window")
     else:
@@ -273,7 +230,7 @@ def main():
     # reach 800 MHz inside the window), as the jitter row sees it (ripple_point)
     ks = []
     for b in ringsim.BANDS:
-        vb = ringsim.crossing_voltage(v, curves[b], F_LOCK)
+        vb = measure.crossing_voltage(v, curves[b], F_LOCK)
         if not (math.isfinite(vb) and lo <= vb <= hi):
             vb = v[mid]
         f0 = np.interp(vb, v, curves[b]) if np.all(np.isfinite(curves[b])) else math.nan

@@ -32,6 +32,7 @@ import sys
 import numpy as np
 
 import kt
+import measure
 
 LEVELS = ["ring.spice"]
 BANDS = (0, 1, 2, 3)
@@ -105,7 +106,7 @@ def frequency(t, vp, vn, settle_frac=0.4, min_periods=8, check_steps=True, statu
     late = (t >= start) & (t <= stop)
     result = (math.nan, "stopped")
     if np.ptp(v[late]) >= 0.1:
-        edges = kt.crossings(t, v, 0.0, rising=True)
+        edges = measure.crossings(t, v, 0.0, rising=True)
         edges = edges[(edges >= start) & (edges <= stop)]
         periods = np.diff(edges)
         half = len(periods) // 2
@@ -123,7 +124,7 @@ def settled_span(data):
     """(first, last) rising differential crossing of the taps in the settled part of a point's run
     (from data['t_from']): a whole number of periods, for averages of currents and levels."""
     t = data["time"]
-    edges = kt.crossings(t, data["v(tapp)"] - data["v(tapn)"], 0.0, rising=True)
+    edges = measure.crossings(t, data["v(tapp)"] - data["v(tapn)"], 0.0, rising=True)
     edges = edges[edges >= data["t_from"]]
     return edges[0], edges[-1]
 
@@ -201,30 +202,6 @@ def tuning(bands, vctrls, temp=None):
     return np.array(f).reshape(len(bands), len(vctrls))
 
 
-def crossing_voltage(vctrls, freqs, f_target):
-    """Control voltage at which a tuning curve passes f_target (linear interpolation between the
-    two points that bracket it), or NaN when the curve does not reach it or has a gap."""
-    v = np.asarray(vctrls, float)
-    f = np.asarray(freqs, float)
-    for i in range(len(v) - 1):
-        f0, f1 = f[i], f[i + 1]
-        if math.isfinite(f0) and math.isfinite(f1) and (f0 - f_target) * (f1 - f_target) <= 0 and f0 != f1:
-            return v[i] + (f_target - f0) * (v[i + 1] - v[i]) / (f1 - f0)
-    return math.nan
-
-
-def pick_band(curves, vctrls, f_hz, lo, hi):
-    """The band search's rule: the band whose f_hz control voltage is nearest mid-window.
-    Returns (band, control voltage), or (None, NaN) when no band reaches f_hz inside the window."""
-    mid = 0.5 * (lo + hi)
-    best = (None, math.nan)
-    for band, curve in enumerate(curves):
-        v = crossing_voltage(vctrls, curve, f_hz)
-        if math.isfinite(v) and lo <= v <= hi and (best[0] is None or abs(v - mid) < abs(best[1] - mid)):
-            best = (band, v)
-    return best
-
-
 def slope(band, vctrl, temp=None, dv=0.01):
     """df/dVctrl in Hz/V (signed) in one band at one control voltage, from vctrl +- dv."""
     f = tuning([band], [vctrl - dv, vctrl + dv], temp=temp)[0]
@@ -239,7 +216,7 @@ def lock_point(f_hz=800e6, temp=None, n=9):
     lo, hi = window()
     v = np.linspace(lo, hi, n)
     curves = tuning(BANDS, v, temp=temp)
-    band, vlock = pick_band(curves, v, f_hz, lo, hi)
+    band, vlock = measure.pick_band(curves, v, f_hz, lo, hi)
     if band is None:
         raise kt.SimError(f"no band reaches {f_hz / 1e6:.0f} MHz inside the control window")
     vlock = refine(band, vlock, f_hz, temp=temp)

@@ -27,6 +27,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kt  # noqa: E402
+import measure  # noqa: E402
 import ringsim  # noqa: E402
 import slavesim as ss  # noqa: E402
 
@@ -62,7 +63,7 @@ def measure(band, vc, vbp, vdd, f_dqs):
         "v(dqs90)", "v(dqsref)", "v(ck)", "i(vdds)", "i(vddc)", "v(vbn)", "v(xsl.vbn2)", "v(xsl.vbp2)"))
     t = data["time"]
     after = ss.SETTLE_NS * 1e-9
-    edges = kt.diff_crossings(t, data["v(tapp)"], data["v(tapn)"], True)
+    edges = measure.diff_crossings(t, data["v(tapp)"], data["v(tapn)"], True)
     edges = edges[edges > after]
     if len(edges) < 20:
         raise kt.SimError("the master ring stopped in the measurement run")

@@ -18,6 +18,7 @@ import math
 import numpy as np
 
 import kt
+import measure
 import ringsim
 
 LEVELS = ["ring.spice", "slave.spice"]
@@ -142,8 +143,8 @@ def trim(band, lo, hi, start):
 
 def diff_edges(t, vp, vn, after):
     """Both-direction differential crossings after a time: (rising, falling)."""
-    rise = kt.diff_crossings(t, vp, vn, True)
-    fall = kt.diff_crossings(t, vp, vn, False)
+    rise = measure.diff_crossings(t, vp, vn, True)
+    fall = measure.diff_crossings(t, vp, vn, False)
     return rise[rise > after], fall[fall > after]
 
 
@@ -152,8 +153,8 @@ def slave_delays(t, inp, inn, outp, outn, after, directions=(True, False)):
     of the same direction at the second cell's output (T/4 < T/2 of DQS, so it is the same edge)."""
     delays = []
     for rising in directions:
-        a = kt.diff_crossings(t, inp, inn, rising)
-        b = kt.diff_crossings(t, outp, outn, rising)
+        a = measure.diff_crossings(t, inp, inn, rising)
+        b = measure.diff_crossings(t, outp, outn, rising)
         a = a[(a > after) & (a < b[-1] if len(b) else False)]
         delays += [b[b > x][0] - x for x in a]
     return np.array(delays)
@@ -163,8 +164,8 @@ def pin_shift(t, dqs90, dqsref, level, after):
     """(DQS90 - DQSREF) at level crossings, both directions, each DQSREF edge to the next DQS90 edge."""
     shifts = []
     for rising in (True, False):
-        a = kt.crossings(t, dqsref, level, rising)
-        b = kt.crossings(t, dqs90, level, rising)
+        a = measure.crossings(t, dqsref, level, rising)
+        b = measure.crossings(t, dqs90, level, rising)
         a = a[(a > after) & (a < b[-1] if len(b) else False)]
         shifts += [b[b > x][0] - x for x in a]
     return np.array(shifts)
@@ -172,9 +173,9 @@ def pin_shift(t, dqs90, dqsref, level, after):
 
 def duty(t, v, level, after):
     """Mean high time / period of a CMOS waveform, over whole periods after a time, in %."""
-    rise = kt.crossings(t, v, level, True)
+    rise = measure.crossings(t, v, level, True)
     rise = rise[rise > after]
-    fall = kt.crossings(t, v, level, False)
+    fall = measure.crossings(t, v, level, False)
     highs = [fall[fall > r][0] - r for r in rise[:-1] if np.any(fall > r)]
     if len(highs) < 4:
         return math.nan
@@ -190,8 +191,8 @@ def mean_power(t, current, volts, start, stop):
 def hold_error(t, vhold, vbp, trk, level, after):
     """VHOLD - VBP over each settled hold, from 0.5 ns after the switch opens to 0.1 ns before it
     closes again (past VBP's switching kick); returns the mean of each hold, in V."""
-    opens = kt.crossings(t, trk, level, False)
-    closes = kt.crossings(t, trk, level, True)
+    opens = measure.crossings(t, trk, level, False)
+    closes = measure.crossings(t, trk, level, True)
     errors = []
     for a in opens[opens > after]:
         later = closes[closes > a]

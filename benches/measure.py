@@ -1,0 +1,241 @@
+"""Waveform measurements shared by kintrak's benches."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _waveform(t, *waves):
+    t = np.asarray(t, float)
+    if t.ndim != 1 or t.size < 2:
+        raise MeasureError("a waveform needs at least two time points")
+    if not np.all(np.isfinite(t)) or np.any(np.diff(t) < 0):
+        raise MeasureError("time points must be finite and in order")
+    out = [t]
+    for wave in waves:
+        wave = np.asarray(wave, float)
+        if wave.shape != t.shape:
+            raise MeasureError(f"a waveform of {wave.size} points against {t.size} time points")
+        if not np.all(np.isfinite(wave)):
+            raise MeasureError("a waveform holds a value that is not finite")
+        out.append(wave)
+    return out
+
+
+def _edges(edges, least=2):
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size < least:
+        raise MeasureError(f"need at least {least} edges, got {edges.size}")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must be finite and strictly increasing")
+    return edges
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level in the given direction, by linear interpolation."""
+    t, v = _waveform(t, v)
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def diff_crossings(t, vp, vn, rising=True):
+    """Zero crossings of the differential pair vp - vn."""
+    t, vp, vn = _waveform(t, vp, vn)
+    return crossings(t, vp - vn, 0.0, rising)
+
+
+# Loop figures
+
+def phase_errors(t_ref, t_fb, period):
+    """FB edge time less REF edge time at each REF edge, taking the FB edge nearest to it within half a
+    reference period (infinite where there is none). FB late reads positive."""
+    t_ref = _edges(t_ref, 1)
+    t_fb = np.asarray(t_fb, float)
+    errors = np.full(t_ref.size, np.inf)
+    for index, edge in enumerate(t_ref):
+        near = t_fb[np.abs(t_fb - edge) < 0.5 * period]
+        if near.size:
+            errors[index] = near[np.argmin(np.abs(near - edge))] - edge
+    return errors
+
+
+def lock_time(t_ref, errors, bound, cycles):
+    """Time of the REF edge that completes the first run of `cycles` REF edges with |error| <= bound,
+    or None when the loop never gets there."""
+    run = 0
+    for edge, error in zip(t_ref, errors):
+        run = run + 1 if abs(error) <= bound else 0
+        if run == cycles:
+            return float(edge)
+    return None
+
+
+def settled_window(t_ref, t_fb, period, bound=100e-12, cycles=32, after=1e-6):
+    """Phase error at each REF edge and the settled window's start: `after` past the lock condition
+    (|error| <= bound for `cycles` REF cycles running). The start is None when the condition is never met."""
+    errors = phase_errors(t_ref, t_fb, period)
+    locked = lock_time(t_ref, errors, bound, cycles)
+    return errors, None if locked is None else locked + after
+
+
+def edge_delays(t_from, t_to, start, end):
+    """Delay from each edge of t_from inside [start, end] to the first edge of t_to after it; edges
+    whose follower lies past the last edge of t_to are left out."""
+    t_from = np.asarray(t_from, float)
+    t_to = _edges(t_to, 1)
+    chosen = t_from[(t_from >= start) & (t_from <= end)]
+    index = np.searchsorted(t_to, chosen, side="right")
+    keep = index < t_to.size
+    return t_to[index[keep]] - chosen[keep]
+
+
+def periods(rise):
+    return np.diff(_edges(rise, 2))
+
+
+def period_jitter(rise):
+    """Peak-to-peak period jitter: greatest less least period between consecutive rising edges."""
+    span = periods(rise)
+    return float(span.max() - span.min())
+
+
+def mean_frequency(rise):
+    rise = _edges(rise, 2)
+    return (rise.size - 1) / (rise[-1] - rise[0])
+
+
+def duty_range(rise, fall):
+    """Least and greatest high time / period over every period (rise to next rise) that holds exactly
+    one falling edge."""
+    rise = _edges(rise, 2)
+    fall = np.asarray(fall, float)
+    highs = []
+    for first, second in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > first) & (fall < second)]
+        if inside.size == 1:
+            highs.append((inside[0] - first) / (second - first))
+    if not highs:
+        raise MeasureError("no period with exactly one falling edge")
+    return min(highs), max(highs)
+
+
+def mean_power(t, v, i, start, end):
+    """Mean of v * i over [start, end] by trapezoids on the time points inside it."""
+    t, v, i = _waveform(t, v, i)
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two time points inside the averaging span")
+    ts = t[inside]
+    return float(np.trapezoid(v[inside] * i[inside], ts) / (ts[-1] - ts[0]))
+
+
+def pedestal(t, vhold, vbias, start, end):
+    """Held bias against the bias it samples over [start, end]: (|time mean of vhold - vbias|, worst |difference|)."""
+    t, vhold, vbias = _waveform(t, vhold, vbias)
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two time points inside the averaging span")
+    ts = t[inside]
+    difference = (vhold - vbias)[inside]
+    mean = np.trapezoid(difference, ts) / (ts[-1] - ts[0])
+    return float(abs(mean)), float(np.max(np.abs(difference)))
+
+
+# Ring figures
+
+def sine_fit(edges, frequency):
+    """Least-squares fit of mean + linear drift + a sine at `frequency` to the periods between
+    consecutive edges, each period placed at its middle. Returns (amplitude, mean period, phase of the
+    sine in degrees against sin(2 pi f t), drift of the mean over the span as a fraction)."""
+    edges = _edges(edges, 6)
+    period = np.diff(edges)
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    omega = 2 * math.pi * frequency
+    x = middle - middle.mean()
+    basis = np.column_stack([np.ones_like(middle), x, np.sin(omega * middle), np.cos(omega * middle)])
+    (mean, slope, a, b), *_ = np.linalg.lstsq(basis, period, rcond=None)
+    return math.hypot(a, b), mean, math.degrees(math.atan2(b, a)), slope * np.ptp(middle) / mean
+
+
+def cycle_means(t, wave, edges):
+    """Mean of wave over each cycle between consecutive edges (trapezoids on the time points)."""
+    t, wave = _waveform(t, wave)
+    edges = _edges(edges, 2)
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (wave[1:] + wave[:-1]) * np.diff(t))])
+    at = np.interp(edges, t, area)
+    return np.diff(at) / np.diff(edges)
+
+
+def crossing_voltage(vctrls, freqs, target):
+    """Control voltage at which a tuning curve passes target (linear interpolation between the two
+    points that bracket it), or NaN when the curve does not reach it or has a gap."""
+    v = np.asarray(vctrls, float)
+    f = np.asarray(freqs, float)
+    if v.shape != f.shape:
+        raise MeasureError("a tuning curve needs one frequency per control voltage")
+    for index in range(len(v) - 1):
+        f0, f1 = f[index], f[index + 1]
+        if math.isfinite(f0) and math.isfinite(f1) and (f0 - target) * (f1 - target) <= 0 and f0 != f1:
+            return v[index] + (target - f0) * (v[index + 1] - v[index]) / (f1 - f0)
+    return math.nan
+
+
+def pick_band(curves, vctrls, target, low, high):
+    """The band search's rule: the band whose target control voltage lies nearest mid-window.
+    Returns (band, control voltage), or (None, NaN) when no band reaches target inside the window."""
+    middle = 0.5 * (low + high)
+    best = (None, math.nan)
+    for band, curve in enumerate(curves):
+        v = crossing_voltage(vctrls, curve, target)
+        if math.isfinite(v) and low <= v <= high and (best[0] is None or abs(v - middle) < abs(best[1] - middle)):
+            best = (band, v)
+    return best
+
+
+def mid_slope(vctrls, freqs):
+    """df/dVctrl at the middle point of an odd grid, from its two neighbours (signed)."""
+    v = np.asarray(vctrls, float)
+    f = np.asarray(freqs, float)
+    if v.shape != f.shape or v.size < 3 or v.size % 2 == 0:
+        raise MeasureError("the slope needs an odd grid of at least three points")
+    middle = v.size // 2
+    return (f[middle + 1] - f[middle - 1]) / (v[middle + 1] - v[middle - 1])
+
+
+def overlap_pct(curves):
+    """Least over adjacent bands k, k+1 of (f_max,k - f_min,k+1) / the narrower band's range x 100."""
+    curves = [np.asarray(curve, float) for curve in curves]
+    if len(curves) < 2:
+        raise MeasureError("overlap needs at least two bands")
+    worst = math.inf
+    for lower, upper in zip(curves[:-1], curves[1:]):
+        narrower = min(np.ptp(lower), np.ptp(upper))
+        worst = min(worst, (np.max(lower) - np.min(upper)) / narrower * 100)
+    return worst
+
+
+def gain_ratio(curves, vctrls):
+    """Largest over the bands of greatest / least |df/dVctrl| within the band; NaN when a band does
+    not oscillate somewhere in the window or its slope changes sign (a fold)."""
+    v = np.asarray(vctrls, float)
+    worst = 0.0
+    for curve in curves:
+        curve = np.asarray(curve, float)
+        if curve.shape != v.shape:
+            raise MeasureError("a tuning curve needs one frequency per control voltage")
+        if not np.all(np.isfinite(curve)):
+            return math.nan
+        slope = np.diff(curve) / np.diff(v)
+        if not (np.all(slope < 0) or np.all(slope > 0)):
+            return math.nan
+        worst = max(worst, np.max(np.abs(slope)) / np.min(np.abs(slope)))
+    return worst
