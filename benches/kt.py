@@ -19,7 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
 
 
-# Lines of an ngspice log that make its results worthless (a failed .meas is handled by the bench).
+# Lines of an ngspice log that make its results worthless. A failed meas prints "Error: measure ...",
+# so it fails the run too, because its vector keeps an old value.
 FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"[Tt]imestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                     r"Unable to open input file|^Too (few|many) parameters for subcircuit|could not find a valid modelname")
@@ -87,30 +88,43 @@ def run(name, body, levels=(), control="", raw_vectors=None):
     return text, data
 
 
-def read_raw(path):
-    """ngspice binary raw file (real data) as a dict of numpy arrays, keyed by lower-case names."""
-    blob = Path(path).read_bytes()
-    head_end = blob.index(b"Binary:\n") + len(b"Binary:\n")
-    header = blob[:head_end].decode(errors="replace").splitlines()
+def _raw_header(path, head):
+    """Names, point count and complex flag from the bytes of a raw file up to its binary section."""
+    if b"Binary:\n" not in head:
+        raise SimError(f"{path}: not a binary raw file")
+    header = head[:head.index(b"Binary:\n")].decode(errors="replace").splitlines()
     nvars = npoints = None
     names = []
     complex_data = False
-    for index, line in enumerate(header):
-        if line.startswith("No. Variables:"):
-            nvars = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            npoints = int(line.split(":")[1])
-        elif line.startswith("Flags:") and "complex" in line:
-            complex_data = True
-        elif line.startswith("Variables:"):
-            for entry in header[index + 1:index + 1 + nvars]:
-                names.append(entry.split()[1].lower())
-    if nvars is None or npoints is None or len(names) != nvars:
+    try:
+        for index, line in enumerate(header):
+            if line.startswith("No. Variables:"):
+                nvars = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                npoints = int(line.split(":")[1])
+            elif line.startswith("Flags:") and "complex" in line:
+                complex_data = True
+            elif line.startswith("Variables:") and nvars is not None:
+                for entry in header[index + 1:index + 1 + nvars]:
+                    names.append(entry.split()[1].lower())
+    except (ValueError, IndexError) as error:
+        raise SimError(f"{path}: unreadable raw header ({error})") from error
+    if nvars is None or npoints is None or nvars < 1 or npoints < 1 or len(names) != nvars:
         raise SimError(f"{path}: unreadable raw header")
+    return names, npoints, complex_data
+
+
+def read_raw(path):
+    """ngspice binary raw file (real data) as a dict of numpy arrays, keyed by lower-case names."""
+    blob = Path(path).read_bytes()
+    names, npoints, complex_data = _raw_header(path, blob)
+    nvars = len(names)
+    head_end = blob.index(b"Binary:\n") + len(b"Binary:\n")
     dtype = np.complex128 if complex_data else np.float64
+    values = (len(blob) - head_end) // np.dtype(dtype).itemsize
+    if values < nvars * npoints:
+        raise SimError(f"{path}: raw file is cut short ({values} of {nvars * npoints} values)")
     data = np.frombuffer(blob, dtype=dtype, offset=head_end, count=nvars * npoints)
-    if data.size != nvars * npoints:
-        raise SimError(f"{path}: raw file is cut short ({data.size} of {nvars * npoints} values)")
     data = data.reshape(npoints, nvars)
     return {name: data[:, column].copy() for column, name in enumerate(names)}
 
@@ -125,11 +139,12 @@ def raw_last_row(path):
                 raise SimError(f"{path}: no binary section")
             head += chunk
         head_end = head.index(b"Binary:\n") + len(b"Binary:\n")
-        header = head[:head_end].decode(errors="replace").splitlines()
-    nvars = next(int(line.split(":")[1]) for line in header if line.startswith("No. Variables:"))
-    npoints = next(int(line.split(":")[1]) for line in header if line.startswith("No. Points:"))
-    start = next(index for index, line in enumerate(header) if line.startswith("Variables:")) + 1
-    names = [entry.split()[1].lower() for entry in header[start:start + nvars]]
+    names, npoints, complex_data = _raw_header(path, head)
+    nvars = len(names)
+    if complex_data:
+        raise SimError(f"{path}: complex data has no time points")
+    if Path(path).stat().st_size - head_end < 8 * nvars * npoints:
+        raise SimError(f"{path}: raw file is cut short")
     data = np.memmap(path, dtype=np.float64, mode="r", offset=head_end, shape=(npoints, nvars))
     return {name: float(data[-1, column]) for column, name in enumerate(names)}
 

@@ -38,6 +38,8 @@ def _edges(edges, least=2):
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level in the given direction, by linear interpolation."""
     t, v = _waveform(t, v)
+    if not math.isfinite(level):
+        raise MeasureError(f"crossing level {level} is not finite")
     above = v > level
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -59,7 +61,9 @@ def phase_errors(t_ref, t_fb, period):
     """FB edge time less REF edge time at each REF edge, taking the FB edge nearest to it within half a
     reference period (infinite where there is none). FB late reads positive."""
     t_ref = _edges(t_ref, 1)
-    t_fb = np.asarray(t_fb, float)
+    t_fb = _edges(t_fb, 0)
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError(f"reference period {period} is not a positive number")
     errors = np.full(t_ref.size, np.inf)
     for index, edge in enumerate(t_ref):
         near = t_fb[np.abs(t_fb - edge) < 0.5 * period]
@@ -71,6 +75,10 @@ def phase_errors(t_ref, t_fb, period):
 def lock_time(t_ref, errors, bound, cycles):
     """Time of the REF edge that completes the first run of `cycles` REF edges with |error| <= bound,
     or None when the loop never gets there."""
+    if len(t_ref) != len(errors):
+        raise MeasureError(f"{len(errors)} phase errors against {len(t_ref)} REF edges")
+    if cycles < 1:
+        raise MeasureError("the lock condition needs at least one cycle")
     run = 0
     for edge, error in zip(t_ref, errors):
         run = run + 1 if abs(error) <= bound else 0
@@ -90,7 +98,7 @@ def settled_window(t_ref, t_fb, period, bound=100e-12, cycles=32, after=1e-6):
 def edge_delays(t_from, t_to, start, end):
     """Delay from each edge of t_from inside [start, end] to the first edge of t_to after it; edges
     whose follower lies past the last edge of t_to are left out."""
-    t_from = np.asarray(t_from, float)
+    t_from = _edges(t_from, 0)
     t_to = _edges(t_to, 1)
     chosen = t_from[(t_from >= start) & (t_from <= end)]
     index = np.searchsorted(t_to, chosen, side="right")
@@ -104,7 +112,7 @@ def periods(rise):
 
 def period_jitter(rise):
     """Peak-to-peak period jitter: greatest less least period between consecutive rising edges."""
-    span = periods(rise)
+    span = periods(_edges(rise, 3))
     return float(span.max() - span.min())
 
 
@@ -117,7 +125,7 @@ def duty_range(rise, fall):
     """Least and greatest high time / period over every period (rise to next rise) that holds exactly
     one falling edge."""
     rise = _edges(rise, 2)
-    fall = np.asarray(fall, float)
+    fall = _edges(fall, 1)
     highs = []
     for first, second in zip(rise[:-1], rise[1:]):
         inside = fall[(fall > first) & (fall < second)]
@@ -157,6 +165,8 @@ def sine_fit(edges, frequency):
     consecutive edges, each period placed at its middle. Returns (amplitude, mean period, phase of the
     sine in degrees against sin(2 pi f t), drift of the mean over the span as a fraction)."""
     edges = _edges(edges, 6)
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"fit frequency {frequency} is not a positive number")
     period = np.diff(edges)
     middle = 0.5 * (edges[1:] + edges[:-1])
     omega = 2 * math.pi * frequency
@@ -170,6 +180,8 @@ def cycle_means(t, wave, edges):
     """Mean of wave over each cycle between consecutive edges (trapezoids on the time points)."""
     t, wave = _waveform(t, wave)
     edges = _edges(edges, 2)
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError("cycle edges lie outside the waveform's time span")
     area = np.concatenate([[0.0], np.cumsum(0.5 * (wave[1:] + wave[:-1]) * np.diff(t))])
     at = np.interp(edges, t, area)
     return np.diff(at) / np.diff(edges)
@@ -180,8 +192,10 @@ def crossing_voltage(vctrls, freqs, target):
     points that bracket it), or NaN when the curve does not reach it or has a gap."""
     v = np.asarray(vctrls, float)
     f = np.asarray(freqs, float)
-    if v.shape != f.shape:
+    if v.ndim != 1 or v.shape != f.shape:
         raise MeasureError("a tuning curve needs one frequency per control voltage")
+    if not (np.all(np.isfinite(v)) and math.isfinite(target)):
+        raise MeasureError("control voltages and target must be finite")
     for index in range(len(v) - 1):
         f0, f1 = f[index], f[index + 1]
         if math.isfinite(f0) and math.isfinite(f1) and (f0 - target) * (f1 - target) <= 0 and f0 != f1:
@@ -192,6 +206,10 @@ def crossing_voltage(vctrls, freqs, target):
 def pick_band(curves, vctrls, target, low, high):
     """The band search's rule: the band whose target control voltage lies nearest mid-window.
     Returns (band, control voltage), or (None, NaN) when no band reaches target inside the window."""
+    if len(curves) == 0:
+        raise MeasureError("no bands to choose from")
+    if not low < high:
+        raise MeasureError(f"control window {low} .. {high} is empty")
     middle = 0.5 * (low + high)
     best = (None, math.nan)
     for band, curve in enumerate(curves):
@@ -216,9 +234,13 @@ def overlap_pct(curves):
     curves = [np.asarray(curve, float) for curve in curves]
     if len(curves) < 2:
         raise MeasureError("overlap needs at least two bands")
+    if any(curve.size < 2 or not np.all(np.isfinite(curve)) for curve in curves):
+        raise MeasureError("every band needs at least two finite frequencies")
     worst = math.inf
     for lower, upper in zip(curves[:-1], curves[1:]):
         narrower = min(np.ptp(lower), np.ptp(upper))
+        if narrower <= 0:
+            raise MeasureError("a band with no tuning range has no overlap")
         worst = min(worst, (np.max(lower) - np.min(upper)) / narrower * 100)
     return worst
 
@@ -227,6 +249,10 @@ def gain_ratio(curves, vctrls):
     """Largest over the bands of greatest / least |df/dVctrl| within the band; NaN when a band does
     not oscillate somewhere in the window or its slope changes sign (a fold)."""
     v = np.asarray(vctrls, float)
+    if len(curves) == 0:
+        raise MeasureError("no bands to check")
+    if v.ndim != 1 or v.size < 2 or not (np.all(np.diff(v) > 0) or np.all(np.diff(v) < 0)):
+        raise MeasureError("control voltages must be at least two, in strict order")
     worst = 0.0
     for curve in curves:
         curve = np.asarray(curve, float)

@@ -1,0 +1,267 @@
+"""Bench plumbing in kt.py: raw files, log parsing, figures and failed runs."""
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import kt
+from kt import SimError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def raw_bytes(names, rows, flags="real", points=None):
+    """An ngspice binary raw file: its text header, then one float64 a value, row by row."""
+    rows = np.asarray(rows, float)
+    lines = ["Title: * test", "Date: Tue Dec 22 07:00:00  2026", "Plotname: Transient Analysis",
+             f"Flags: {flags}", f"No. Variables: {len(names)}",
+             f"No. Points: {rows.shape[0] if points is None else points}", "Variables:"]
+    kinds = ["time"] + ["voltage"] * (len(names) - 1)
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    return ("\n".join(lines) + "\nBinary:\n").encode() + rows.astype("<f8").tobytes()
+
+
+ROWS = [[0.0, 0.0, 1.8], [1e-9, 0.5, 1.7], [2e-9, 1.0, 1.6]]
+
+
+@pytest.fixture
+def ngspice():
+    path = shutil.which("ngspice")
+    assert path, "ngspice is not on this machine, so the raw file and log tests cannot run"
+    return path
+
+
+# read_raw and raw_last_row on built bytes
+
+def test_read_raw_columns(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_bytes(raw_bytes(["time", "V(A)", "v(b)"], ROWS))
+    data = kt.read_raw(path)
+    assert sorted(data) == ["time", "v(a)", "v(b)"]
+    assert data["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    assert data["v(a)"] == pytest.approx([0.0, 0.5, 1.0])
+    assert data["v(b)"] == pytest.approx([1.8, 1.7, 1.6])
+
+
+def test_raw_last_row(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_bytes(raw_bytes(["time", "v(a)", "v(b)"], ROWS))
+    assert kt.raw_last_row(path) == pytest.approx({"time": 2e-9, "v(a)": 1.0, "v(b)": 1.6})
+
+
+def test_read_raw_complex(tmp_path):
+    path = tmp_path / "ac.raw"
+    values = np.array([[1e3, 0.0, 0.5, -0.5], [1e4, 0.0, 0.25, 0.25]])
+    path.write_bytes(raw_bytes(["frequency", "v(out)"], values, flags="complex", points=2))
+    data = kt.read_raw(path)
+    assert data["v(out)"] == pytest.approx([0.5 - 0.5j, 0.25 + 0.25j])
+    with pytest.raises(SimError):
+        kt.raw_last_row(path)
+
+
+def test_raw_file_cut_short_fails(tmp_path):
+    path = tmp_path / "short.raw"
+    path.write_bytes(raw_bytes(["time", "v(a)", "v(b)"], ROWS)[:-8])
+    with pytest.raises(SimError, match="cut short"):
+        kt.read_raw(path)
+    with pytest.raises(SimError, match="cut short"):
+        kt.raw_last_row(path)
+
+
+@pytest.mark.parametrize("blob", [
+    b"",
+    raw_bytes(["time", "v(a)"], [[0.0, 1.0]]).replace(b"Binary:", b"Values:"),
+    raw_bytes(["time", "v(a)"], [[0.0, 1.0]]).replace(b"No. Variables: 2", b"No. Variables: two"),
+    raw_bytes(["time", "v(a)"], [[0.0, 1.0]]).replace(b"No. Variables: 2", b"No. Variables: 3"),
+    raw_bytes(["time", "v(a)"], [[0.0, 1.0]]).replace(b"No. Points: 1", b"No. Points: 0"),
+    raw_bytes(["time", "v(a)"], [[0.0, 1.0]]).replace(b"\t1\tv(a)\tvoltage", b"\t1"),
+])
+def test_garbled_raw_file_fails(tmp_path, blob):
+    path = tmp_path / "bad.raw"
+    path.write_bytes(blob)
+    with pytest.raises(SimError):
+        kt.read_raw(path)
+    with pytest.raises(SimError):
+        kt.raw_last_row(path)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        kt.read_raw(tmp_path / "none.raw")
+    with pytest.raises(FileNotFoundError):
+        kt.raw_last_row(tmp_path / "none.raw")
+
+
+# read_raw on a file that ngspice writes
+
+def test_read_raw_of_an_ngspice_run(tmp_path, ngspice):
+    shutil.copy(CASES / "raw_ramp.sp", tmp_path)
+    done = subprocess.run([ngspice, "-b", "raw_ramp.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    path = tmp_path / "raw_ramp.raw"
+    data = kt.read_raw(path)
+    t = data["time"]
+    assert t[0] == 0.0
+    assert t[-1] == pytest.approx(1e-9)
+    assert np.all(np.diff(t) > 0)
+    assert data["v(in)"] == pytest.approx(t / 1e-9, abs=1e-9)
+    # 1k over 3k: out is three quarters of in, and 4k of load draws in / 4k out of V1's + pin
+    assert data["v(out)"] == pytest.approx(0.75 * data["v(in)"], abs=1e-9)
+    assert data["i(v1)"] == pytest.approx(-data["v(in)"] / 4e3, abs=1e-12)
+    assert kt.raw_last_row(path) == pytest.approx({"time": 1e-9, "v(in)": 1.0, "v(out)": 0.75, "i(v1)": -2.5e-4})
+
+    blob = path.read_bytes()
+    path.write_bytes(blob[:len(blob) - 100])
+    with pytest.raises(SimError, match="cut short"):
+        kt.read_raw(path)
+    with pytest.raises(SimError, match="cut short"):
+        kt.raw_last_row(path)
+
+
+# measures
+
+LOG = """
+No. of Data Rows : 514
+tcross              =  1.743567e-09
+
+Error: measure  tnever  when(WHEN) : out of interval
+ meas tran tnever when v(out)=2 rise=1 failed!
+
+tau = 1.000000e-09
+vmin = -2.5E+00
+v(out)[10] = 0.000000e+00
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+binary raw file "rc.raw"
+"""
+
+
+def test_measures_reads_meas_and_print_lines():
+    assert kt.measures(LOG) == {"tcross": pytest.approx(1.743567e-09), "tau": pytest.approx(1e-9),
+                                "vmin": pytest.approx(-2.5)}
+
+
+def test_measures_leaves_a_failed_measure_out():
+    found = kt.measures(LOG)
+    assert "tnever" not in found
+    assert "temp" not in found
+
+
+def test_measures_last_value_wins_and_names_are_lower_case():
+    assert kt.measures("Delay = 1e-9\ndelay = 2e-9\n") == {"delay": 2e-9}
+
+
+@pytest.mark.parametrize("line", ["x = 1.2.3", "x = ."])
+def test_measures_rejects_a_garbled_number(line):
+    with pytest.raises(ValueError):
+        kt.measures(line)
+
+
+# figure
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, None, np.float64("nan")])
+def test_figure_prints_no_value_for_nan(capsys, value):
+    kt.figure("period_jitter_ps", value)
+    assert capsys.readouterr().out == "# period_jitter_ps: no value\n"
+
+
+def test_figure_prints_a_value(capsys):
+    kt.figure("power_mw", 7.3456789)
+    kt.figure("phase_error_ps", -93.0)
+    kt.figure("band_800", np.int64(2))
+    assert capsys.readouterr().out.splitlines() == ["power_mw = 7.34568", "phase_error_ps = -93", "band_800 = 2"]
+
+
+# FAILED on ngspice logs
+
+FAILED_LINES = [
+    "Error: unknown subckt: x1 in out nosuchcell",
+    "    Simulation interrupted due to error!",
+    "Error on line 3 or its substitute:",
+    "could not find a valid modelname",
+    "Undefined parameter [b]",
+    "ERROR: fatal error in ngspice, exit(1)",
+    "tarn: no such command available in ngspice",
+    "Error: measure  tnever  when(WHEN) : out of interval",
+    "Error during 'write': no writable vector found.",
+    'doAnalyses: TRAN:  Timestep too small; time = 1.1e-09, timestep = 1.25e-22: trouble with node "out"',
+    "tran simulation(s) aborted",
+    "Fatal error: the model check failed",
+    "Unable to open input file nosuch.spice",
+    "Too few parameters for subcircuit type \"dcell\" (instance: xr.x1)",
+]
+
+CLEAN_LINES = [
+    "Note: No compatibility mode selected!",
+    "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+    "Using SPARSE 1.3 as Direct Linear Solver",
+    "No. of Data Rows : 514",
+    "tcross              =  1.743567e-09",
+    "error = 1.5e-03",
+    "Error = 1.5e-03",
+    'binary raw file "rc.raw"',
+    "ngspice-45 done",
+]
+
+
+@pytest.mark.parametrize("line", FAILED_LINES)
+def test_failed_lines_are_caught(line):
+    assert kt.FAILED.search(line)
+
+
+@pytest.mark.parametrize("line", CLEAN_LINES)
+def test_clean_lines_pass(line):
+    assert not kt.FAILED.search(line)
+
+
+# run, on decks without the kit
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch, ngspice):
+    header = tmp_path / "header.spice"
+    header.write_text("* test header\n.param vdd = 1.8\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return tmp_path
+
+
+DIVIDER = "V1 in 0 PWL(0 0 1n {vdd})\nR1 in out 1k\nR2 out 0 3k"
+
+
+def test_run_returns_log_and_raw(bench):
+    text, data = kt.run("ok", DIVIDER, control="tran 10p 1n 0 10p\nmeas tran vend find v(out) at=1n",
+                        raw_vectors=["time", "v(out)"])
+    assert kt.measures(text)["vend"] == pytest.approx(0.75 * 1.8)
+    assert data["v(out)"][-1] == pytest.approx(0.75 * 1.8)
+    assert (bench / "ok.sp").read_text().startswith("* kintrak bench deck ok (tt)\n")
+
+
+@pytest.mark.parametrize("body, control", [
+    (DIVIDER + "\nX1 in out nosuchcell", "tran 10p 1n"),
+    (DIVIDER + "\nM1 out in 0 0 nokit_nfet W=1u L=1u", "tran 10p 1n"),
+    (DIVIDER.replace("{vdd}", "{supply}"), "tran 10p 1n"),
+    (DIVIDER, "tarn 10p 1n"),
+    (DIVIDER, "tran 10p 1n\nmeas tran vhigh when v(out)=2 rise=1"),
+])
+def test_run_fails_on_a_failed_simulation(bench, body, control):
+    with pytest.raises(SimError):
+        kt.run("bad", body, control=control)
+
+
+def test_run_fails_when_a_vector_is_missing(bench):
+    with pytest.raises(SimError):
+        kt.run("novector", DIVIDER, control="tran 10p 1n", raw_vectors=["time", "v(nosuch)"])
+
+
+def test_run_needs_its_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SimError):
+        kt.run("noenv", DIVIDER, control="tran 10p 1n")
