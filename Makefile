@@ -2,7 +2,8 @@
 #   make netlists               xschem netlists of the nine leaf cells, under build/netlists
 #   make loop [CORNER=ss]       the whole transistor loop at 800 MHz (signoff's loop bench)
 #   make bench BLOCK=ring [MISMATCH=1] [CORNER=tt]   one block bench
-#   make check                  the README's test command: netlists, signoff run, the pending list
+#   make test                   pytest on the measurements and bench plumbing (tests/)
+#   make check                  the README's test command: tests, netlists, signoff run, the pending list
 SHELL := /bin/bash
 CORNER ?= tt
 BLOCK ?= ring
@@ -13,7 +14,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SAMPLES := $(if $(filter 1,$(MISMATCH)),--samples 30,)
 
-.PHONY: netlists loop bench check model layout datasheet clean
+.PHONY: netlists loop bench test check model layout datasheet clean
 .DELETE_ON_ERROR:
 
 netlists: $(NETLISTS)
@@ -30,7 +31,12 @@ loop: netlists
 bench: netlists
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(SAMPLES) --out build/signoff/bench-$(BLOCK)-$(CORNER)
 
-check: netlists
+# pytest exits 5 when it collects no test, so an empty test set fails here too.
+test:
+	python3 -m pytest -q -p no:cacheprovider tests
+
+check: test
+	$(MAKE) --no-print-directory netlists
 	signoff run $(CONFIG); status=$$?; \
 	echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; exit $$status
 
