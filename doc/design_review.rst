@@ -1,0 +1,212 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and again after the first transistor loop and the
+first landing. Every fault that could be shown with a failing case is listed here with its fix and
+the test or run that covers it. A fault is rated high when a locked row of the specification fails
+with it, and medium otherwise.
+
+In the state column, "covered" means that the named bench runs in ``make check`` and prints the
+figure, and "pending" means that the item stands on ``signoff/pending`` until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 24 22 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - The loop was sized for a Kvco of about 400 MHz/V. A symmetric-load ring has 1.6 to
+       2.4 GHz/V at 800 MHz, so the loop crossed near 14 MHz with about 16° of phase margin.
+     - high
+     - Filter sized from the measured Kvco (R 8.5 kΩ, C1 40.1 pF, C2 2.33 pF), Icp tracking R,
+       and a pump code set by the logic from its own Kvco measurement.
+     - Ring bench ``kvco_b0`` to ``kvco_b3`` and ``kvco_800_mhz_per_v``. Rows bandwidth and
+       model_agreement.
+     - Kvco measured and the filter sized from it. Bandwidth and model_agreement need the model
+       (pending).
+   * - R2
+     - Part of the pump's window left the ring stopped. band_low passed a stopped ring, and one
+       long UP pulse could drive VCTRL past a gain fold, where the loop latched.
+     - high
+     - The window is the part of the pump's range where the ring oscillates with one-signed
+       gain. New row band_gain, VPRE from the bias replica, VCTRL clamped to the window, and an
+       FB watchdog.
+     - Rows band_gain and pump_window over the same window. A cocotb case with FB absent.
+     - band_gain and pump_window covered. The watchdog needs the logic (pending).
+   * - R3
+     - The lock detector sampled the FB counter on the REF edge it is locked to. Under ripple it
+       read 31, 32 or 33, so LOCK and th_en never rose and the slave stayed unbiased.
+     - high
+     - Sample on the falling REF edge, a PHERR flag from the pfd, and LOCK after 64 clean cycles
+       with counts within ±1.
+     - Pump bench ``pherr_late``, ``pherr_lead`` and ``pherr_locked``. A cocotb case with ripple
+       wander on FB. The loop run prints the lock flag.
+     - PHERR covered. The lock detector needs the logic (pending).
+   * - R4
+     - At ss in the top band the cells sank 2 to 2.6 times the replica's current, the tails left
+       saturation and Kvco folded.
+     - high
+     - The band bits switch whole slices (tail, pair and loads), so the unit replica stays exact.
+     - Row band_gain. Ring bench ``low_level_b*``, ``tail_margin_b*`` and ``ksupply_b*``.
+     - covered
+   * - R5
+     - A 3-bit N port could not carry 8, a write of 12 to 15 was truncated, and a run-time write
+       reached the counters mid-count.
+     - high
+     - NSEL = N − 4, illegal writes rejected with an error bit, NSEL loaded at terminal count, and
+       any write of N restarts acquisition.
+     - Divider bench ``ratio_errors`` for N = 4 to 8 and ``midcount_errors``. cocotb cases for
+       illegal and run-time writes.
+     - Divider covered. The register cases need the logic (pending).
+   * - R6
+     - 1 pF of hold capacitance on the filter node made VCTRL jump about 0.43 V at the first
+       track and left a standing offset near 50 ps.
+     - high
+     - th samples VBP, never the filter node. Pedestal and droop are held to 3 mV.
+     - Rows lock and period_jitter with th tracking. Loop bench ``vhold_pedestal_mv`` (row
+       th_pedestal).
+     - Runs. th_pedestal is pending because the loop reaches no settled window (slave bench
+       0.10 to 0.15 mV).
+   * - R7
+     - At ff, locked at −40 °C and warmed to 105 °C, the ring slowed by 20 to 35 % and VCTRL left
+       the window.
+     - high
+     - The search counts over 64 cycles and picks the band whose lock point is nearest
+       mid-window. New row drift.
+     - Row drift at every corner. The search rule in the logic.
+     - drift covered. The search needs the logic (pending).
+   * - R8
+     - During a re-search the slave's band bits stepped through every band while VHOLD held,
+       moving the slave delay by tens of percent of T/4.
+     - medium
+     - SB is latched with th_en, and th_en is asserted only while locked and in clean cycles.
+     - A cocotb re-lock case that checks SB and th_en.
+     - Needs the logic (pending).
+   * - R9
+     - The planned loop run took 87 to 174 min a corner against 120 min for all of CI.
+     - high
+     - Two near-lock transients a corner, cold start from the model, and a transistor cold start
+       at tt recorded outside CI.
+     - Loop bench minutes bound, ``ms_per_step`` and ``wall_minutes``. CI prints its wall time.
+     - Runs. The 35 min a corner is not met (10 to 14 ms a step alone, 32 to 35 ms with every
+       CI bench sharing the cores).
+   * - R10
+     - At the real gain the 20 mV T/H allowance alone was a 5 % delay error, and mismatch gave
+       σ of about 2.9 % against 2.5 %.
+     - high
+     - T/H within 3 mV, a ripple line, 1.8 % of σ for the slave, bias2 input pairs of at least
+       20 µm² and long-L slave tails.
+     - Rows slave_mismatch and slave_delay.
+     - slave_mismatch met (σ 0.88 %). slave_delay pending (no settled window, 400 MHz DQS in
+       the loop bench).
+   * - R11
+     - Full-size slave cells, replicas and buffers added up to about 11.5 mW of loop and 12.0 mW
+       with the logic.
+     - medium
+     - A 0.6 mW unit cell, quarter-size replicas and dummy input slices, for 8.5 mW.
+     - Row power with power by block. Goal total_power_mw.
+     - power pending (no settled window). The slave draws 2.8 to 3.3 mW against 2.0 mW. The goal
+       needs the logic's flow (pending).
+   * - R12
+     - 30 to 60 fF from VCTRL to VSS put about 0.7 mV of the 20 MHz ripple across the filter,
+       about 5 ps of period jitter outside every budget line.
+     - medium
+     - C2 of at least 2 pF, supply sensitivity measured with the filter and bias in place, and a
+       budget line for filter coupling.
+     - Row period_jitter. Ring bench ``ksupply_max`` at 20 MHz with the filter attached.
+     - The filter holds VDD − VCTRL to 2.2 mV pk-pk, but ``ksupply_max`` reads 0.69 to 0.81
+       against 0.3 through the VBP buffer. period_jitter pending.
+   * - R13
+     - tt, band 2, locked: 36 mV pk-pk at 20 MHz swung the CK period by ±10.7 ps (k = 0.86) and
+       FB wandered to −101.6 ps, so the lock condition was never met.
+     - high
+     - VBP follows VDD above the bias loop's bandwidth, VBN is bypassed to VSS, and the tail
+       current does not depend on its drain. k stays at 0.25 or less in every band and corner.
+     - Ring bench ``ksupply_b0`` to ``ksupply_b3`` and the ripple node figures at 20 MHz with
+       filter, bias and th attached. Row period_jitter.
+     - in work
+   * - R14
+     - Transistor runs of 25 cycles were read against a window that starts 1 µs after lock and
+       lasts 1 µs. Runs of that length cost 47 to 65 min a corner.
+     - high
+     - The rows follow the specification's two runs. The settling run keeps the 1 µs window with
+       a behavioural ring and divider, and the transistor rows read ten-cycle runs started in lock.
+     - Loop bench settling run (lock_frequency, ``settle_phase_error``) and the transistor step,
+       reference and window runs.
+     - in work
+   * - R15
+     - The co-simulated logic restarted from reset in the transistor run. FB was off by up to
+       5 ns, PHERR flagged 22 cycles and loss of lock fired.
+     - high
+     - The logic's outputs are levels at their locked values, REF's first edge is placed at the
+       first FB edge, and VCTRL, C1 and VHOLD start from the settling run's end.
+     - Transistor runs started in lock, where a PHERR flag fails the run. Rows lock and
+       lock_count.
+     - in work
+   * - R16
+     - A 0.3 % fit error of the behavioural ring at the handed-over VCTRL peaked at 118 to 132 ps
+       after 8 to 9 cycles.
+     - medium
+     - The ring is refitted in the transistor deck to within 0.05 % at the final VCTRL, and the
+       step response is the step run less a reference run.
+     - The loop bench prints the fit error. Row model_agreement (pending the model).
+     - in work
+   * - R17
+     - The pfd flags 350 ps at tt and about 0.2 ns at ff by estimate, so a 300 ps step could leave
+       four flagged cycles and fire loss of lock.
+     - medium
+     - A 100 ps step. The pump bench prints the PHERR threshold at each corner.
+     - ``pump.pherr_threshold_ps`` with a project row of at least 200 ps.
+     - in work
+   * - R18
+     - The top band reached 1072 MHz at ss with wire loads. An extracted ring at 0.45 of bare
+       speed would give 766 MHz.
+     - medium
+     - With wire loads the top band must reach 1130 MHz at ss, and the drawn block is measured
+       against it.
+     - Project row ``ring.f_high_mhz`` of at least 1130 MHz at ss.
+     - in work
+   * - R19
+     - At typical process, 1.89 V and 105 °C, band 0 ended at 424 MHz and band 1 began at
+       434 MHz, an overlap of −4.9 %. The three corners read 22 to 27 %.
+     - medium
+     - The band slices are sized over the whole supply and temperature range at each process
+       corner.
+     - Band-edge bench ``bands`` at the four supply and temperature extremes of each corner.
+       Project rows for overlap of at least 10 %, top band of at least 800 MHz and bottom band
+       of at most 400 MHz.
+     - in work
+   * - S1
+     - DQS90 could be shifted by far more than a quarter period without the slave row seeing it.
+     - medium
+     - A matched reference path: DQSREF leaves conv's output through a d2s equal to DQS90's.
+     - Loop bench ``dqs_shift_error_pct`` (row dqs_shift). Slave bench ``pin_shift_pct``.
+     - Circuit fixed (98.9 to 100.5 % of T/4 at an 800 MHz DQS). dqs_shift pending (no settled
+       window).
+   * - S2
+     - PHERR never flagged a feedback edge that leads REF.
+     - medium
+     - The pfd samples DN at FB + 0.4 ns, retimed to REF and ORed into PHERR.
+     - Pump bench ``pherr_lead`` with FB 3 ns early (project row).
+     - covered
+   * - S3
+     - A change of N restarted acquisition in the old band, where the loop could hang with no
+       error bit.
+     - medium
+     - A write of N enters band search unless band override is set, and ACQUIRE times out.
+     - The rule for the logic in ``rtl/README.md`` and its cocotb case.
+     - The logic is not built yet (pending).
+   * - S4
+     - The band search needs two known preset voltages, but the circuit had one, defined in a
+       circle.
+     - medium
+     - bias makes VPRE from its own load replica, which does not see VCTRL, at two levels chosen
+       by PSEL.
+     - Ring bench ``vpre_lo_pct`` and ``vpre_hi_pct`` (project rows, both inside the window and
+       apart).
+     - Circuit fixed and covered. The search and the model are not built yet (pending).
