@@ -7,8 +7,8 @@ that made them.
 
 - **The transistor loop did not fit CI's time.** A first tt loop with every cell but the slave
   (about 1,000 transistors, many of them in the kit flip-flops of pfd and divn) ran 100 ns in 101 s,
-  or 6.1 ms a time step. The planned single transient of 3.2 µs at 200 steps a CK cycle would have
-  taken about 55 min a corner, and KLU gave the same 6.3 ms a step. The cause was running 200 steps a
+  or 6.1 ms a time step. A single transient of 3.2 µs at 200 steps a CK cycle would have taken
+  about 55 min a corner, and KLU gave the same 6.3 ms a step. The cause was running 200 steps a
   cycle over the whole acquisition, where only the jitter window needs them. The bench now settles at
   50 steps a cycle, which is enough for frequency and phase, and restarts a second transient for the
   window at 200 steps a cycle. The restart sets `.ic` on every circuit node from the end of the first
@@ -53,7 +53,7 @@ that made them.
 - **Preset levels fell outside the window.** The preset sink went into triode with R2 = 20 µm and
   put the levels at −9 % and 75 % of the window. R2 is now 6.2 µm and the preset current 5/3 of the
   reference.
-- **Kvco came out below the plan.** Kvco/f at the lock point is 1.3 to 1.5 /V (1.05 to 1.22 GHz/V
+- **Kvco came out low.** Kvco/f at the lock point is 1.3 to 1.5 /V (1.05 to 1.22 GHz/V
   at 800 MHz), against the 2 to 3 /V we planned for. Four attempts traded it against ring power
   (1.77 /V at 3.24 mW, 1.90 /V at 2.17 mW but only 0.80 of bare speed, 1.57 /V at 2.89 mW, and
   1.52 /V at 2.52 mW, which we kept). The filter is sized for the measured gain (design review R1).
@@ -88,8 +88,8 @@ that made them.
 - **The low clamp turned on inside the window at ss** with an lvt source device, for a 95 % window
   error. Moving its threshold outward and using L = 2 in its amplifier gave 6.05 %.
 - **Timestep too small** at a REF edge with 2 ps steps in the charge runs. The runs use 1 ps steps.
-- **The filter was sized for a gain the ring does not have.** The plan's R, C1 and C2 give 2.5 MHz
-  at the measured 1.2 GHz/V. With R 8.5 kΩ, C1 40.1 pF and C2 2.33 pF we get 3.55 MHz and 53.4° at
+- **The filter was sized for a gain the ring does not have.** The first sizes (R 5.4 kΩ, C1 28 pF,
+  C2 2.2 pF, for 2 GHz/V) give 2.5 MHz at the measured 1.2 GHz/V. With R 8.5 kΩ, C1 40.1 pF and C2 2.33 pF we get 3.55 MHz and 53.4° at
   tt, 3.27 MHz and 51.5° at ss, and 3.24 MHz and 57.2° at ff (open-loop calculation in
   xschem/lf.sch with each corner's measured Kvco and Icp).
 
