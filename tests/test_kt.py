@@ -109,7 +109,7 @@ def test_read_raw_of_an_ngspice_run(tmp_path, ngspice):
     assert t[-1] == pytest.approx(1e-9)
     assert np.all(np.diff(t) > 0)
     assert data["v(in)"] == pytest.approx(t / 1e-9, abs=1e-9)
-    # 1k over 3k: out is three quarters of in, and 4k of load draws in / 4k out of V1's + pin
+    # out is 3/4 of in, and the 4k load draws its current out of the + pin of V1
     assert data["v(out)"] == pytest.approx(0.75 * data["v(in)"], abs=1e-9)
     assert data["i(v1)"] == pytest.approx(-data["v(in)"] / 4e3, abs=1e-12)
     assert kt.raw_last_row(path) == pytest.approx({"time": 1e-9, "v(in)": 1.0, "v(out)": 0.75, "i(v1)": -2.5e-4})
