@@ -285,6 +285,16 @@ def test_mean_power_rejects_an_empty_span_and_bad_values():
 
 # pedestal
 
+@pytest.mark.parametrize("spike_at", [0.1, 0.9])
+def test_pedestal_worst_wherever_it_falls(spike_at):
+    t, period = sine_record()
+    bias = np.full(t.size, 1.0)
+    hold = bias + 1e-3 - 4e-3 * (np.abs(t - spike_at * t[-1]) < 0.01 * period)
+    mean, worst = measure.pedestal(t, hold, bias, 0.0, t[-1])
+    assert worst == pytest.approx(3e-3, rel=1e-9)
+    assert mean == pytest.approx(1e-3, rel=2e-2)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_pedestal_mean_and_worst(sign):
     t, period = sine_record()

@@ -1,6 +1,7 @@
 """Bench plumbing in kt.py: raw files, log parsing, figures and failed runs."""
 
 import math
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -188,10 +189,9 @@ FAILED_LINES = [
     "Error: measure  tnever  when(WHEN) : out of interval",
     "Error during 'write': no writable vector found.",
     'doAnalyses: TRAN:  Timestep too small; time = 1.1e-09, timestep = 1.25e-22: trouble with node "out"',
-    "tran simulation(s) aborted",
-    "Fatal error: the model check failed",
-    "Unable to open input file nosuch.spice",
-    "Too few parameters for subcircuit type \"dcell\" (instance: xr.x1)",
+    "run simulation(s) aborted",
+    "Error: Could not find include file nosuch.spice",
+    'Too few parameters for subcircuit type "two" (instance: xx1)',
 ]
 
 CLEAN_LINES = [
@@ -265,3 +265,15 @@ def test_run_needs_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SimError):
         kt.run("noenv", DIVIDER, control="tran 10p 1n")
+
+
+def test_run_fails_on_a_nonzero_exit_with_a_clean_log(bench, monkeypatch):
+    # a stand-in ngspice that prints nothing wrong but exits 3, as a crash would
+    folder = bench / "bin"
+    folder.mkdir()
+    stand_in = folder / "ngspice"
+    stand_in.write_text("#!/bin/sh\necho 'ngspice-45 done'\nexit 3\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    with pytest.raises(SimError, match="exit 3"):
+        kt.run("crash", DIVIDER, control="tran 10p 1n")
