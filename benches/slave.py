@@ -41,7 +41,7 @@ def main():
     vc, f_trim, vbp, runs = ss.trim(band, lo, hi, start)
     kt.note(f"trim: band {band}, vctrl {vc:.4f} V, {f_trim / 1e6:.2f} MHz, VBP {vbp:.4f} V after {runs} runs")
 
-    figures = measure(band, vc, vbp, vdd, ss.F_DQS)
+    figures = slave_run(band, vc, vbp, vdd, ss.F_DQS)
     kt.figure("master_mhz", figures["master_mhz"])
     kt.figure("vctrl_v", vc)
     kt.figure("band", band)
@@ -51,12 +51,12 @@ def main():
         kt.figure(name, figures[name])
     if not os.environ.get("SIGNOFF_SEED"):
         # nominal runs only: the same measurement with DQS toggling at the CK rate, as a DDR strobe does
-        at_ck = measure(band, vc, vbp, vdd, ss.F_TARGET)
+        at_ck = slave_run(band, vc, vbp, vdd, ss.F_TARGET)
         kt.figure("delay_pct_dqs800", at_ck["delay_pct"])
         kt.figure("pin_shift_pct_dqs800", at_ck["pin_shift_pct"])
 
 
-def measure(band, vc, vbp, vdd, f_dqs):
+def slave_run(band, vc, vbp, vdd, f_dqs):
     """The measurement run at the trimmed point, DQS at f_dqs: the figures as a dict."""
     data = ss.run("measure", band, vc, ss.FINAL_NS, dqs_on=1, vh0=vbp, f_dqs=f_dqs, vectors=(
         "v(tapp)", "v(tapn)", "v(vbp)", "v(vhold)", "v(xth.trk)", "v(refp)", "v(refn)", "v(outp)", "v(outn)",
