@@ -10,7 +10,8 @@ ngspice run made here, at this corner, with trap integration.
   midcount_errors  NSEL toggled 8 <-> 5 and 4 <-> 8 at 800 MHz, six changes a run at points that walk
                    across the count: FB periods that are neither the old nor the new N periods
   fmax_ghz         highest CK rate, from 0.8 GHz up in 100 MHz steps to 3 GHz, at which N = 8 still
-                   divides correctly (every rate below it passes too)
+                   divides correctly (every rate below it passes too), found by bisection on the
+                   steps: 3 GHz first, then 0.8 GHz, then the boundary between them
   delay_ps         CKIN rising edge (VDD/2) to the FB rising edge it causes (VDD/2), N = 8, 800 MHz,
                    200 time steps a CK period
   fb_duty_pct      FB high time / period, same run
@@ -19,6 +20,7 @@ ngspice run made here, at this corner, with trap integration.
                    set alongside) forced by .ic, N = 8, 800 MHz: states after which the first FB
                    rising edge comes later than 3N CK periods, an FB period after the second FB
                    rising edge is not N periods, or an FB pulse is shorter than one CK period
+  time_steps       transient points of every run
 """
 
 import numpy as np
@@ -161,17 +163,15 @@ def midcount_errors():
 
 
 def fmax_ghz():
-    best = None
-    for step in range(8, 31):
-        f = step * 100e6
-        period = 1 / f
+    def passes(step):
+        period = 1 / (step * 100e6)
         data = simulate(f"fmax_{step * 100}m", period, 8 * 10 + 8, 4)
-        ok, rises = divides(data, period, 8)
-        kt.note(f"N = 8 at {f / 1e9:.1f} GHz: {'ok' if ok else 'FAIL'}")
-        if not ok:
-            break
-        best = f / 1e9
-    return best
+        ok, _ = divides(data, period, 8)
+        kt.note(f"N = 8 at {step / 10:.1f} GHz: {'ok' if ok else 'FAIL'}")
+        return ok
+
+    best, _ = measure.top_passing(passes, range(8, 31))
+    return None if best is None else best / 10
 
 
 def timing_and_power():
@@ -262,6 +262,7 @@ def main():
     kt.figure("fb_duty_pct", duty)
     kt.figure("power_mw", power * 1e3)
     kt.figure("startup_errors", startup_errors())
+    kt.figure("time_steps", kt.time_steps())
 
 
 if __name__ == "__main__":

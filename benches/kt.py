@@ -30,6 +30,10 @@ class SimError(RuntimeError):
     pass
 
 
+# transient points of every ngspice run of this process, for the benches' time_steps
+_steps = [0]
+
+
 def env(name):
     value = os.environ.get(name)
     if not value:
@@ -80,12 +84,30 @@ def run(name, body, levels=(), control="", raw_vectors=None):
     bad = [line for line in text.splitlines() if FAILED.search(line)]
     if done.returncode != 0 or bad:
         raise SimError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:3]}; see {log}")
+    _steps[0] += data_rows(text)
     data = None
     if raw_vectors:
         if not raw.exists():
             raise SimError(f"ngspice wrote no {raw}; see {log}")
         data = read_raw(raw)
     return text, data
+
+
+def data_rows(text):
+    """Sum of the 'No. of Data Rows' lines of an ngspice log: the points of every analysis it wrote."""
+    rows = 0
+    for line in text.splitlines():
+        if line.strip().startswith("No. of Data Rows"):
+            found = re.fullmatch(r"\s*No\. of Data Rows\s*:\s*(\d+)\s*", line)
+            if not found:
+                raise SimError(f"unreadable ngspice line: {line.strip()}")
+            rows += int(found.group(1))
+    return rows
+
+
+def time_steps():
+    """Transient points of every ngspice run made so far by this process."""
+    return _steps[0]
 
 
 def _raw_header(path, head):

@@ -265,3 +265,77 @@ def gain_ratio(curves, vctrls):
             return math.nan
         worst = max(worst, np.max(np.abs(slope)) / np.min(np.abs(slope)))
     return worst
+
+
+# Searches by count
+
+def line_crossing(x0, y0, x1, y1, target):
+    """x at which the straight line through (x0, y0) and (x1, y1) reaches target; NaN when the two
+    points are not finite or the line is flat."""
+    values = (x0, y0, x1, y1, target)
+    if not all(math.isfinite(value) for value in values) or y0 == y1 or x0 == x1:
+        return math.nan
+    return x1 + (target - y1) * (x1 - x0) / (y1 - y0)
+
+
+def secant(function, first, second, target, tol, runs):
+    """Secant search for function(x) = target from two points (x, y) already known, with at most
+    `runs` calls of function. It stops when a step is shorter than tol. Returns (x, y, calls) of the
+    last point; MeasureError when a value is not finite or the line turns flat."""
+    if runs < 1 or not tol > 0:
+        raise MeasureError("a secant search needs at least one run and a positive tolerance")
+    (x0, y0), (x1, y1) = first, second
+    for calls in range(1, runs + 1):
+        x2 = line_crossing(x0, y0, x1, y1, target)
+        if not math.isfinite(x2):
+            raise MeasureError(f"secant search: no line through ({x0}, {y0}) and ({x1}, {y1})")
+        y2 = function(x2)
+        if not math.isfinite(y2):
+            raise MeasureError(f"secant search: no value at {x2}")
+        if abs(x2 - x1) < tol:
+            return x2, y2, calls
+        x0, y0, x1, y1 = x1, y1, x2, y2
+    return x1, y1, runs
+
+
+def bisect_flag(flagged, low, high, runs):
+    """Bisection for the least x that flags, flagged(x) True, with `runs` calls; low is taken as not
+    flagged and high as flagged, and neither is called. Returns (low, high) left: high is the least
+    value seen flagged (high itself when none was), low the greatest seen clear."""
+    if runs < 1 or not low < high:
+        raise MeasureError(f"bisection needs at least one run and low < high ({low}, {high})")
+    for _ in range(runs):
+        middle = 0.5 * (low + high)
+        if flagged(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def top_passing(passes, values):
+    """Highest of the ascending values for which passes(x) holds, by bisection on the list: the top is
+    tried first, then the bottom, then the boundary between a passing and a failing value (one
+    boundary is assumed). Returns (value or None when the bottom fails, [(x, passed), ...] tried)."""
+    values = list(values)
+    if not values or any(b <= a for a, b in zip(values, values[1:])):
+        raise MeasureError("top_passing needs ascending values")
+    tried = []
+
+    def attempt(index):
+        result = bool(passes(values[index]))
+        tried.append((values[index], result))
+        return result
+
+    if attempt(len(values) - 1):
+        return values[-1], tried
+    if len(values) == 1 or not attempt(0):
+        return None, tried
+    good, bad = 0, len(values) - 1
+    while bad - good > 1:
+        middle = (good + bad) // 2
+        if attempt(middle):
+            good = middle
+        else:
+            bad = middle
+    return values[good], tried

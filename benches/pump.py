@@ -9,16 +9,23 @@ Figures (specification, "The check: rows, benches and figures"):
   icp_up_ua, icp_dn_ua  those currents at mid-window; updn_mismatch_pct = |up - dn| / mean x 100
   small_gain_error_pct  |(Q(+5 ps) - Q(-5 ps)) / 10 ps  /  ((Q(+100 ps) - Q(-100 ps)) / 200 ps) - 1| x 100,
                         Q = charge a reference cycle into VCTRL (held at the locked control voltage),
-                        detector and pump together, REF and FB at 100 MHz, FB delayed by the phase error
+                        detector and pump together, REF and FB at 100 MHz, FB delayed by the phase error;
+                        the second reference cycle is integrated (it agrees with the third within 0.05 %
+                        of gain at tt)
   reset_delay_ps        the UP/DN overlap pulse at zero phase error
   pherr_late, pherr_lead, pherr_locked
                         PHERR as the logic reads it (just before REF's rising edge), cycles 4 to 6 after
                         the condition starts: FB 3 ns late, 3 ns early, and within 20 ps (both signs)
+  pherr_threshold_ps    the least |FB - REF| that PHERR flags (any read high, cycles 2 and 3), the lesser
+                        of FB late and FB early, each a bisection of 50 to 1000 ps in six runs (15 ps)
   spur_dbc              the pump into the real filter at lock (FB at the static phase offset where the
                         cycle's net charge is zero, so the pump's real mismatch and reset pulse stand),
                         the 100 MHz component A of Vctrl, through the ring's measured Kvco as narrowband
                         FM: 20 log10(|Kvco| A / (2 f_ref))
   power_pfd_cp_mw       mean supply power of pfd and cp in that locked run
+  time_steps            transient points of every run of the bench
+The lock point is ringsim.lock_search's: the band search's rule from each band's quarter points, then
+a secant search.
 Every figure comes from an ngspice run made here, at this corner; a failed run exits non-zero.
 """
 
@@ -42,15 +49,19 @@ CODE = (0, 1)                    # ICP1, ICP0: 1x, 20 uA (the loop's code)
 # Charge runs: phase errors in ps (FB later than REF is positive) for the gain; 3 ns and 20 ps for PHERR.
 GAIN_ERRORS = (-100, -5, 0, 5, 100)
 PHERR_ERRORS = {"late": 3000, "lead": -3000, "locked+": 20, "locked-": -20}
-CHARGE_CYCLES = 3                # gain runs: the last one is integrated (the third pulse; settled from the second on)
-PHERR_CYCLES = 7                 # PHERR runs: read before the REF edges of cycles 4 to 6
-CHARGE_TMAX = 1e-12              # 10,000 steps a reference cycle: 5 ps of phase error is 0.1 fC
-PHERR_TMAX = 10e-12
+CHARGE_CYCLES = 2                # gain runs: the second pulse is integrated
+PHERR_READS = (4, 5, 6)          # PHERR runs: read before the REF edges of these cycles
+CHARGE_TMAX = 5e-12              # a step for each 5 ps of phase error
+PHERR_TMAX = 50e-12
+THRESHOLD_RANGE = (50.0, 1000.0)  # PHERR threshold bisection, ps
+THRESHOLD_RUNS = 6                # 15 ps resolution
+THRESHOLD_READS = (2, 3)          # PHERR is set from the first cycle of a steady error on
 RAMP_START = 1e-6                # window ramps: 1 us at mid-window, then 0.31 V in 1 ms (quasi-static)
 RAMP_TIME = 1e-3
 RAMP_STEP = 0.5e-6
-SPUR_CYCLES = 24                 # the last 12 are analysed
-SPUR_TMAX = 4e-12
+SPUR_CYCLES = 16                 # the last SPUR_USED are analysed
+SPUR_USED = 8
+SPUR_TMAX = 20e-12
 
 
 def cp_line(name, up, upb, dn, dnb, preset, vpre, icp1, icp0, vctrl, vdd="vdd"):
@@ -152,20 +163,16 @@ def pfd_cp_body(vctrl_line, delay, extra=""):
     ])
 
 
-def charge_runs(vlock):
-    """One ngspice session: a transient for each phase error (the FB source's delay altered between
-    runs). Returns {error_ps: raw dict}."""
-    errors = list(GAIN_ERRORS) + list(PHERR_ERRORS.values())
+def charge_runs(vlock, errors, tmax, tstop, name="pump_charge"):
+    """One ngspice session: a transient to tstop for each phase error in ps (the FB source's delay
+    altered between runs). Returns {error_ps: raw dict}."""
     folder = kt.workdir()
     vectors = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "v(pherr)", "i(vc)"]
     control = ["set filetype=binary", f"save {' '.join(vectors)}"]
     raws = {}
     half = T_REF / 2
     for err in errors:
-        # the gain runs resolve 0.1 fC; the PHERR runs only need the logic levels
-        tmax = CHARGE_TMAX if err in GAIN_ERRORS else PHERR_TMAX
-        tstop = T0 + (CHARGE_CYCLES if err in GAIN_ERRORS else PHERR_CYCLES) * T_REF
-        raw = folder / f"pump_charge_{'m' if err < 0 else 'p'}{abs(err)}.raw"
+        raw = folder / f"{name}_{'m' if err < 0 else 'p'}{abs(err):g}.raw"
         raw.unlink(missing_ok=True)
         raws[err] = raw
         control += [
@@ -175,13 +182,29 @@ def charge_runs(vlock):
             "destroy all",
         ]
     body = pfd_cp_body(f"VC vctrl 0 {vlock:.6f}\nVPRE vpre 0 {vlock:.6f}", 0.0)
-    kt.run("pump_charge", body, control="\n".join(control))
+    kt.run(name, body, control="\n".join(control))
     out = {}
     for err, raw in raws.items():
         if not raw.exists():
             raise kt.SimError(f"ngspice wrote no {raw}")
         out[err] = kt.read_raw(raw)
+        raw.unlink()
     return out
+
+
+def pherr_flagged(vlock, err_ps):
+    """True when PHERR reads high at any of its reads with FB err_ps late (negative: early)."""
+    data = charge_runs(vlock, [err_ps], PHERR_TMAX, read_stop(THRESHOLD_READS), name="pump_threshold")[err_ps]
+    return any(pherr_reads(data, THRESHOLD_READS))
+
+
+def pherr_threshold(vlock):
+    """The least |FB - REF| that PHERR flags, for each sign: a bisection of THRESHOLD_RANGE in
+    THRESHOLD_RUNS runs. Returns {sign: (greatest clear, least flagged)} in ps."""
+    low, high = THRESHOLD_RANGE
+    return {sign: measure.bisect_flag(lambda err, sign=sign: pherr_flagged(vlock, sign * err), low, high,
+                                      THRESHOLD_RUNS)
+            for sign in (1, -1)}
 
 
 def cycle_charge(data, cycles=1):
@@ -211,11 +234,17 @@ def overlap_ps(data):
     return (min(up_f[0], dn_f[0]) - max(up_r[0], dn_r[0])) * 1e12
 
 
-def pherr_reads(data):
-    """PHERR just before REF's rising edges of cycles 4 to 6 after the condition starts."""
+def read_stop(cycles):
+    """End of a PHERR run: half a cycle past its last read. A run that ends on a source's edge can
+    stop ngspice with a time step too small."""
+    return T0 + (max(cycles) + 0.5) * T_REF
+
+
+def pherr_reads(data, cycles):
+    """PHERR just before REF's rising edges of the given cycles after the condition starts."""
     t = data["time"]
     reads = []
-    for k in (4, 5, 6):
+    for k in cycles:
         tk = T0 + k * T_REF - 0.1e-9
         if tk > t[-1]:
             raise kt.SimError("charge run too short for the PHERR reads")
@@ -245,7 +274,7 @@ def spur_run(vlock, offset):
     """pfd + cp + lf at lock: FB at the static offset (s), VCTRL and the filter's inner node start at
     vlock. The filter's VDD is its own source (VDDF), so VDD carries the pump's supply current alone
     and VDDD the detector's."""
-    tstop = T0 + SPUR_CYCLES * T_REF
+    tstop = T0 + (SPUR_CYCLES - 0.5) * T_REF + 0.5e-9
     inner = filter_inner_nodes()
     ics = " ".join([f"v(vctrl)={vlock:.6f}"] + [f"v(xlf.{n})={vlock:.6f}" for n in inner])
     body = pfd_cp_body("\n".join([f"VDDF vddf 0 {{vdd}}", "XLF vctrl vddf lf", f"VPRE vpre 0 {vlock:.6f}",
@@ -287,14 +316,15 @@ def main():
                 f"down-held {np.interp(vv, v, i_dn) * 1e6:.1f} uA (pump alone {up_mid * 1e6:.1f} / {dn_mid * 1e6:.1f})")
 
     try:
-        band, vlock, kvco = ringsim.lock_point(f_hz=F_CK)
+        band, vlock, kvco = ringsim.lock_search(f_hz=F_CK)
         kt.note(f"ring at {F_CK / 1e6:.0f} MHz: band {band}, Vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
     except kt.SimError as error:
         failed.append(f"ring lock point: {error}")
         band, vlock, kvco = None, 0.5 * (lo + hi), math.nan
         kt.note(f"no ring lock point ({error}); detector runs at mid-window, no spur")
 
-    runs = charge_runs(vlock)
+    runs = charge_runs(vlock, GAIN_ERRORS, CHARGE_TMAX, T0 + (CHARGE_CYCLES - 0.5) * T_REF + 0.5e-9)
+    runs.update(charge_runs(vlock, PHERR_ERRORS.values(), PHERR_TMAX, read_stop(PHERR_READS), name="pump_pherr"))
     q = {err: cycle_charge(runs[err]) for err in GAIN_ERRORS}
     g5 = (q[5] - q[-5]) / 10e-12
     g100 = (q[100] - q[-100]) / 200e-12
@@ -304,10 +334,14 @@ def main():
     kt.note(f"gain {g5 * 1e-12 * 1e15:.4f} fC/ps at +-5 ps, {g100 * 1e-12 * 1e15:.4f} fC/ps at +-100 ps "
             f"(Icp {abs(g100) * 1e6:.2f} uA)")
     kt.figure("reset_delay_ps", overlap_ps(runs[0]))
-    reads = {name: pherr_reads(runs[err]) for name, err in PHERR_ERRORS.items()}
+    reads = {name: pherr_reads(runs[err], PHERR_READS) for name, err in PHERR_ERRORS.items()}
     kt.figure("pherr_late", 1 if all(reads["late"]) else 0)
     kt.figure("pherr_lead", 1 if all(reads["lead"]) else 0)
     kt.figure("pherr_locked", 1 if any(reads["locked+"] + reads["locked-"]) else 0)
+    threshold = pherr_threshold(vlock)
+    for sign, word in ((1, "late"), (-1, "early")):
+        kt.note(f"PHERR threshold, FB {word}: clear at {threshold[sign][0]:.1f} ps, flagged at {threshold[sign][1]:.1f} ps")
+    kt.figure("pherr_threshold_ps", min(high for _, high in threshold.values()))
 
     # static phase offset at which the cycle's net charge is zero (straight line through -5, 0, +5 ps)
     offset = -q[0] / g5
@@ -315,7 +349,7 @@ def main():
     data = spur_run(vlock, offset)
     t = data["time"]
     t1 = T0 + SPUR_CYCLES * T_REF - 0.5 * T_REF
-    t0 = t1 - 12 * T_REF
+    t0 = t1 - SPUR_USED * T_REF
     sel = (t >= t0) & (t <= t1)
     p_cp = -np.trapezoid(data["i(vdd)"][sel], t[sel]) / (t1 - t0) * kt.vdd()
     p_pfd = -np.trapezoid(data["i(vddd)"][sel], t[sel]) / (t1 - t0) * kt.vdd()
@@ -328,6 +362,7 @@ def main():
         kt.figure("spur_dbc", 20 * math.log10(abs(kvco) * amp / (2 * F_REF)))
         kt.figure("kvco_ghz_per_v", kvco / 1e9)
         kt.figure("vctrl_lock_v", vlock)
+    kt.figure("time_steps", kt.time_steps())
     if failed:
         raise kt.SimError("; ".join(failed))
 

@@ -17,6 +17,7 @@ Public functions:
   window()                        control window [vctrl_lo, vctrl_hi] in V at this corner's supply
   tuning(bands, vctrls, temp)     frequencies in Hz, array [band][vctrl] (NaN: no oscillation)
   lock_point(f_hz, temp)          (band, vctrl, kvco_hz_per_v) by the band search's rule
+  lock_search(f_hz, temp)         the same rule from the window's quarter points and a secant search
   crossing(band, f_hz, lo, hi)    control voltage for f_hz in one band (secant search)
   sweep / point                   the same transients with any saved vectors
 
@@ -221,6 +222,45 @@ def lock_point(f_hz=800e6, temp=None, n=9):
         raise kt.SimError(f"no band reaches {f_hz / 1e6:.0f} MHz inside the control window")
     vlock = refine(band, vlock, f_hz, temp=temp)
     return band, float(vlock), float(slope(band, vlock, temp=temp))
+
+
+def lock_search(f_hz=800e6, temp=None, tol=0.5e-3, runs=4, dv=0.01):
+    """(band, vctrl, kvco_hz_per_v) by the band search's rule, sized by count: every band
+    at the window's quarter points, a straight line through each pair for the band's f_hz control
+    voltage, the band whose voltage lies nearest mid-window (both candidates are searched when the
+    two nearest lie within a tenth of the window of each other), a secant search from that pair to
+    within tol, and the slope df/dVctrl there from runs at vctrl +- dv (signed)."""
+    lo, hi = window()
+    width = hi - lo
+    mid = 0.5 * (lo + hi)
+    quarter = (lo + 0.25 * width, hi - 0.25 * width)
+    curves = tuning(BANDS, quarter, temp=temp)
+    estimate = {band: measure.line_crossing(quarter[0], curves[band][0], quarter[1], curves[band][1], f_hz)
+                for band in BANDS}
+    inside = sorted((b for b, v in estimate.items() if math.isfinite(v) and lo - 0.1 * width <= v <= hi + 0.1 * width),
+                    key=lambda b: abs(estimate[b] - mid))
+    if not inside:
+        raise kt.SimError(f"no band reaches {f_hz / 1e6:.0f} MHz near the control window: {estimate}")
+    candidates = [b for b in inside if abs(estimate[b] - mid) - abs(estimate[inside[0]] - mid) < 0.1 * width]
+    found = {}
+    for band in candidates[:2]:
+        def at(v, band=band):
+            return point(band, v, temp=temp, f_guess=f_hz)[0]
+        try:
+            v, f, calls = measure.secant(at, (quarter[0], curves[band][0]), (quarter[1], curves[band][1]),
+                                         f_hz, tol, runs)
+        except measure.MeasureError as error:
+            raise kt.SimError(f"band {band}: {error}") from error
+        if abs(f / f_hz - 1) > 0.002:
+            raise kt.SimError(f"band {band}: the secant search ended at {f / 1e6:.2f} MHz after {calls} runs")
+        if lo <= v <= hi:
+            found[band] = v
+    if not found:
+        raise kt.SimError(f"no band reaches {f_hz / 1e6:.0f} MHz inside the control window: {estimate}")
+    band = min(found, key=lambda b: abs(found[b] - mid))
+    vlock = found[band]
+    pair = [point(band, vlock + sign * dv, temp=temp, f_guess=f_hz)[0] for sign in (-1, 1)]
+    return band, float(vlock), float((pair[1] - pair[0]) / (2 * dv))
 
 
 def refine(band, vguess, f_hz, temp=None, dv=0.02):

@@ -2,8 +2,8 @@
 
 The master ring (spice/ring.spice + bias) is held at 800 MHz by a trim search on its control voltage,
 in the band the search's rule picks (the bench's operating point, not a design value). th samples the
-master's VBP on a 100 MHz REF; the slave (spice/slave.spice) runs from the held VHOLD on a 400 MHz CMOS
-DQS pair. All runs use one netlist (benches/slavesim.py), so a mismatch sample is the same circuit in
+master's VBP on a 100 MHz REF; the slave (spice/slave.spice) runs from the held VHOLD on a CMOS DQS
+pair toggling at the CK rate, 800 MHz, as a DDR strobe does. All runs use one netlist (benches/slavesim.py), so a mismatch sample is the same circuit in
 the band choice, the trim and the measurement.
 
 Figures, from the measurement run's settled part (after four REF cycles of hold):
@@ -15,11 +15,9 @@ Figures, from the measurement run's settled part (after four REF cycles of hold)
   d2s_duty_pct    CK high time / period of the d2s on the master's taps (800 MHz, 15 fF load)
   d2s_power_mw    mean VDD power of that d2s
 Also printed: master_mhz, vctrl_v, band, trim_runs; bias2_vbp_mv and bias2_vbn_mv (VBP2 - VBP and
-VBN2 - VBN, the slave bias's errors against the master's, mean over the settled part); in nominal runs (no mismatch seed) also
-delay_pct_dqs800 and pin_shift_pct_dqs800, the same with DQS toggling at the CK rate.
+VBN2 - VBN, the slave bias's errors against the master's, mean over the settled part), and time_steps.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -49,11 +47,7 @@ def main():
     for name in ("delay_pct", "pin_shift_pct", "th_pedestal_mv", "bias2_vbp_mv", "bias2_vbn_mv", "power_slave_mw",
                  "d2s_duty_pct", "d2s_power_mw"):
         kt.figure(name, figures[name])
-    if not os.environ.get("SIGNOFF_SEED"):
-        # nominal runs only: the same measurement with DQS toggling at the CK rate, as a DDR strobe does
-        at_ck = slave_run(band, vc, vbp, vdd, ss.F_TARGET)
-        kt.figure("delay_pct_dqs800", at_ck["delay_pct"])
-        kt.figure("pin_shift_pct_dqs800", at_ck["pin_shift_pct"])
+    kt.figure("time_steps", kt.time_steps())
 
 
 def slave_run(band, vc, vbp, vdd, f_dqs):

@@ -2,7 +2,8 @@
 
 The test circuit is the master ring (spice/ring.spice + bias, both taps loaded by real d2s cells as at
 the top level) held at 800 MHz by a trim search on its control voltage, th sampling the master's VBP
-with a 100 MHz REF, and the slave driven by a 400 MHz CMOS DQS pair, its two outputs (OUTP/OUTN and
+with a 100 MHz REF, and the slave driven by a CMOS DQS pair toggling at the CK rate (800 MHz, as a DDR
+strobe does), its two outputs (OUTP/OUTN and
 REFP/REFN) each driving a d2s as DQS90 and DQSREF do at the top level.
 
 Every run of one bench uses the very same circuit lines (circuit() below); the operating point (band,
@@ -24,8 +25,8 @@ import ringsim
 LEVELS = ["ring.spice", "slave.spice"]
 F_TARGET = 800e6          # the master ring's trim target
 F_REF = 100e6             # th's REF
-F_DQS = 400e6             # the slave's DQS pair
-TMAX = 10e-12             # 125 time steps a CK cycle (at least 50 for frequency)
+F_DQS = 800e6             # the slave's DQS pair, at the CK rate
+TMAX = 20e-12             # 62 time steps a CK cycle (at least 50 for frequency)
 TRIM_NS = 50              # band and trim runs: the bias settles (about 30 ns), then 20 ns (16 CK periods) measured
 TRIM_SETTLE_NS = 30
 GAIN_GUESS = 2.5          # |df/dVctrl| / f of the ring, 1/V, for the band choice and the first trim step
@@ -44,7 +45,7 @@ def circuit():
     """Circuit lines shared by every run of the bench (never changed between runs)."""
     return "\n".join([
         "* operating point, altered in .control: control voltage, band bits, DQS on/off, hold start",
-        ".param vc = 0.8 band0 = 0 band1 = 0 dqs_on = 0 vh0 = 0.8 dqs_half = 1.25n",
+        ".param vc = 0.8 band0 = 0 band1 = 0 dqs_on = 0 vh0 = 0.8 dqs_half = 0.625n",
         "VDD vdd 0 {vdd}",
         "VSS vss 0 0",
         "* the slave and the CK d2s have supplies of their own, for their power",
@@ -67,7 +68,7 @@ def circuit():
         "VREF ref 0 PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)",
         f"VEN en 0 PWL(0 0 {EN_NS}n 0 {EN_NS + 0.1}n {{vdd}})",
         "XTH vbp ref en vhold vdd vss th",
-        "* CMOS DQS pair (400 MHz: half period dqs_half = 1.25 ns), 50 ps edges; static (DQSP low) while dqs_on = 0",
+        "* CMOS DQS pair (800 MHz: half period dqs_half = 0.625 ns), 50 ps edges; static (DQSP low) while dqs_on = 0",
         "VDP dqsp 0 PULSE(0 {dqs_on*vdd} 1.3n 50p 50p {dqs_half-50p} {2*dqs_half})",
         "VDN dqsn 0 PULSE({vdd} {(1-dqs_on)*vdd} 1.3n 50p 50p {dqs_half-50p} {2*dqs_half})",
         "XSL dqsp dqsn vhold b0 b1 outp outn refp refn vdds vss slave",
@@ -92,10 +93,12 @@ def run(tag, band, vc, tstop_ns, dqs_on=0, vh0=None, f_dqs=F_DQS, vectors=("v(ta
     return data
 
 
-def master_frequency(data, settle_ns=TRIM_SETTLE_NS):
-    """Mean ring frequency after settle_ns (ringsim's rule: settled within 1 %, 50 steps a cycle), or NaN."""
+def master_frequency(data, settle_ns=TRIM_SETTLE_NS, check_steps=True):
+    """Mean ring frequency after settle_ns (ringsim's rule: settled within 1 %, 50 steps a cycle unless
+    check_steps is off), or NaN."""
     t = data["time"]
-    return ringsim.frequency(t, data["v(tapp)"], data["v(tapn)"], settle_frac=settle_ns * 1e-9 / t[-1])
+    return ringsim.frequency(t, data["v(tapp)"], data["v(tapn)"], settle_frac=settle_ns * 1e-9 / t[-1],
+                             check_steps=check_steps)
 
 
 def pick_band(lo, hi):
@@ -106,7 +109,9 @@ def pick_band(lo, hi):
     mid = 0.5 * (lo + hi)
     estimate, at_mid = {}, {}
     for band in ringsim.BANDS:
-        f = master_frequency(run(f"band{band}_", band, mid, TRIM_NS))
+        # a band above 1.25 GHz has fewer than 50 steps a cycle: enough for this estimate, which the
+        # trim search replaces
+        f = master_frequency(run(f"band{band}_", band, mid, TRIM_NS), check_steps=False)
         at_mid[band] = f
         estimate[band] = mid + (f - F_TARGET) / (GAIN_GUESS * F_TARGET) if math.isfinite(f) else math.nan
     inside = [b for b, v in estimate.items() if math.isfinite(v) and lo <= v <= hi]
