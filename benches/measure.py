@@ -339,3 +339,28 @@ def top_passing(passes, values):
         else:
             bad = middle
     return values[good], tried
+
+
+def straddle(value_of, keys, first, target):
+    """Values of a function that rises along the ordered keys, computed from `first` outward until
+    two neighbours straddle target or the keys end, so the key whose value lies nearest target is
+    among them. A NaN ends the walk (a key past it lies farther still); a NaN at `first` computes
+    every key. Returns {key: value}."""
+    keys = list(keys)
+    if first not in keys:
+        raise MeasureError(f"{first} is not one of the keys {keys}")
+    values = {first: value_of(first)}
+    if not math.isfinite(values[first]):
+        for key in keys:
+            if key not in values:
+                values[key] = value_of(key)
+        return values
+    step = -1 if values[first] >= target else 1
+    index = keys.index(first) + step
+    while 0 <= index < len(keys):
+        key = keys[index]
+        values[key] = value_of(key)
+        if not math.isfinite(values[key]) or (values[key] - target) * step >= 0:
+            break
+        index += step
+    return values

@@ -102,18 +102,23 @@ def master_frequency(data, settle_ns=TRIM_SETTLE_NS, check_steps=True):
 
 
 def pick_band(lo, hi):
-    """The band search's rule: the band whose 800 MHz control voltage lies nearest mid-window. Each
-    band runs once at mid-window; its 800 MHz voltage is estimated with a gain of -2.5/V x f (a
-    symmetric-load ring, Kvco/f about 2-3 /V) and the trim search then finds it exactly.
-    Returns (band, (mid, f at mid), {band: estimated voltage})."""
+    """The band search's rule: the band whose 800 MHz control voltage lies nearest mid-window. A band
+    runs once at mid-window; its 800 MHz voltage is estimated with a gain of -2.5/V x f (a
+    symmetric-load ring, Kvco/f about 2-3 /V) and the trim search then finds it exactly. The estimate
+    rises with the band (a faster band needs a higher control voltage), so the bands run from band 2
+    outward until two of them straddle mid-window.
+    Returns (band, (mid, f at mid), {band: estimated voltage} of the bands run)."""
     mid = 0.5 * (lo + hi)
-    estimate, at_mid = {}, {}
-    for band in ringsim.BANDS:
+    at_mid = {}
+
+    def estimate_of(band):
         # a band above 1.25 GHz has fewer than 50 steps a cycle: enough for this estimate, which the
         # trim search replaces
         f = master_frequency(run(f"band{band}_", band, mid, TRIM_NS), check_steps=False)
         at_mid[band] = f
-        estimate[band] = mid + (f - F_TARGET) / (GAIN_GUESS * F_TARGET) if math.isfinite(f) else math.nan
+        return mid + (f - F_TARGET) / (GAIN_GUESS * F_TARGET) if math.isfinite(f) else math.nan
+
+    estimate = measure.straddle(estimate_of, ringsim.BANDS, 2, mid)
     inside = [b for b, v in estimate.items() if math.isfinite(v) and lo <= v <= hi]
     if not inside:
         raise kt.SimError(f"no band reaches 800 MHz inside the control window: {estimate}")

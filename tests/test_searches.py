@@ -133,3 +133,47 @@ def test_data_rows_of_a_log_without_analyses_is_zero():
 def test_data_rows_fails_on_a_garbled_line(line):
     with pytest.raises(kt.SimError):
         kt.data_rows("No. of Data Rows : 5\n" + line + "\n")
+
+
+# straddle
+
+def walk(values, first, target):
+    called = []
+
+    def value_of(key):
+        called.append(key)
+        return values[key]
+
+    return measure.straddle(value_of, range(len(values)), first, target), called
+
+
+def test_straddle_walks_down_to_the_crossing():
+    found, called = walk([0.40, 0.68, 0.90, 1.01], 2, 0.80)
+    assert called == [2, 1]
+    assert found == {2: 0.90, 1: 0.68}
+
+
+def test_straddle_walks_up_to_the_crossing():
+    found, called = walk([0.30, 0.45, 0.60, 0.83], 1, 0.80)
+    assert called == [1, 2, 3]
+    assert min(found, key=lambda k: abs(found[k] - 0.80)) == 3
+
+
+def test_straddle_stops_at_the_last_key():
+    found, called = walk([0.81, 0.85, 0.90, 0.95], 2, 0.80)
+    assert called == [2, 1, 0]
+
+
+def test_straddle_stops_at_a_nan():
+    found, called = walk([0.10, math.nan, 0.90, 1.01], 2, 0.80)
+    assert called == [2, 1]
+
+
+def test_straddle_runs_every_key_after_a_nan_first():
+    found, called = walk([0.40, 0.68, math.nan, 1.01], 2, 0.80)
+    assert sorted(called) == [0, 1, 2, 3]
+
+
+def test_straddle_needs_its_first_key():
+    with pytest.raises(MeasureError):
+        measure.straddle(lambda key: 0.0, range(4), 7, 0.8)
