@@ -162,7 +162,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - medium
      - A 100 ps step. The pump bench prints the PHERR threshold at each corner.
      - ``pump.pherr_threshold_ps`` with a project row of at least 200 ps.
-     - in work
+     - Met on the pump bench at commit edd3b14: 332 ps at tt, 377 ps at ss and 258 ps at ff
+       (bisection, 15 ps resolution).
    * - R18
      - The top band reached 1072 MHz at ss with wire loads. An extracted ring at 0.45 of bare
        speed would give 766 MHz.
