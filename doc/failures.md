@@ -87,7 +87,13 @@ that made them.
   amplifier has a pfet-lvt input and the low clamp pfet followers.
 - **The low clamp turned on inside the window at ss** with an lvt source device, for a 95 % window
   error. Moving its threshold outward and using L = 2 in its amplifier gave 6.05 %.
-- **Timestep too small** at a REF edge with 2 ps steps in the charge runs. The runs use 1 ps steps.
+- **Timestep too small** at a REF edge with 2 ps steps in the charge runs, and at the end of a
+  PHERR run that stopped on a REF edge. The gain runs use 5 ps steps, and every charge run ends
+  off the sources' edges, half a cycle past its last read or integration window.
+- **10 ps steps in the gain runs read the ±5 ps gain 11 % low** (tt), which the absolute figure hid:
+  small_gain_error_pct read 6.07 % against 5.87 % with 1 ps steps, with the gain on the other side.
+  With 5 ps steps the ±5 ps gain is within 0.2 % and the figure reads 6.00 %. The integrated cycle
+  is now the second, which agrees with the third within 0.05 % of gain.
 - **The filter was sized for a gain the ring does not have.** The first sizes (R 5.4 kΩ, C1 28 pF,
   C2 2.2 pF, for 2 GHz/V) give 2.5 MHz at the measured 1.2 GHz/V. With R 8.5 kΩ, C1 40.1 pF and C2 2.33 pF we get 3.55 MHz and 53.4° at
   tt, 3.27 MHz and 51.5° at ss, and 3.24 MHz and 57.2° at ff (open-loop calculation in
