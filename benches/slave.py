@@ -3,8 +3,9 @@
 The master ring (spice/ring.spice + bias) is held at 800 MHz by a trim search on its control voltage,
 in the band the search's rule picks (the bench's operating point, not a design value). th samples the
 master's VBP on a 100 MHz REF; the slave (spice/slave.spice) runs from the held VHOLD on a CMOS DQS
-pair toggling at the CK rate, 800 MHz, as a DDR strobe does. All runs use one netlist (benches/slavesim.py), so a mismatch sample is the same circuit in
-the band choice, the trim and the measurement.
+pair toggling at the CK rate, 800 MHz, as a DDR strobe does. All runs use one netlist
+(benches/slavesim.py), so a mismatch sample is the same circuit in the band choice, the trim and the
+measurement.
 
 Figures, from the measurement run's settled part (after four REF cycles of hold):
   delay_pct       slave delay / (T/4 of the master) x 100; slave delay from the differential crossing

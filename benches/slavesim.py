@@ -3,8 +3,8 @@
 The test circuit is the master ring (spice/ring.spice + bias, both taps loaded by real d2s cells as at
 the top level) held at 800 MHz by a trim search on its control voltage, th sampling the master's VBP
 with a 100 MHz REF, and the slave driven by a CMOS DQS pair toggling at the CK rate (800 MHz, as a DDR
-strobe does), its two outputs (OUTP/OUTN and
-REFP/REFN) each driving a d2s as DQS90 and DQSREF do at the top level.
+strobe does), its two outputs (OUTP/OUTN and REFP/REFN) each driving a d2s as DQS90 and DQSREF do at
+the top level.
 
 Every run of one bench uses the very same circuit lines (circuit() below); the operating point (band,
 control voltage, DQS on or off, the hold cap's starting voltage) is set in the .control block by
