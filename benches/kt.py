@@ -30,6 +30,14 @@ class SimError(RuntimeError):
     pass
 
 
+_time_points = [0]
+
+
+def time_steps():
+    """Transient time points that ngspice wrote in this process's runs so far."""
+    return _time_points[0]
+
+
 def env(name):
     value = os.environ.get(name)
     if not value:
@@ -85,6 +93,8 @@ def run(name, body, levels=(), control="", raw_vectors=None):
         if not raw.exists():
             raise SimError(f"ngspice wrote no {raw}; see {log}")
         data = read_raw(raw)
+        if "time" in data:
+            _time_points[0] += data["time"].size
     return text, data
 
 

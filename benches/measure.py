@@ -187,6 +187,13 @@ def cycle_means(t, wave, edges):
     return np.diff(at) / np.diff(edges)
 
 
+def ripple_pkpk(t, wave, edges):
+    """Peak-to-peak of a node's slow ripple: max less min of its means over the cycles between
+    consecutive edges, so the ring's own swing at its rate is left out."""
+    means = cycle_means(t, wave, _edges(edges, 3))
+    return float(np.ptp(means))
+
+
 def crossing_voltage(vctrls, freqs, target):
     """Control voltage at which a tuning curve passes target (linear interpolation between the two
     points that bracket it), or NaN when the curve does not reach it or has a gap."""

@@ -1,20 +1,4 @@
-"""kintrak ring bench (signoff bench `ring`): the master ring's tuning curves over the control window
-at this corner, with the real bias cell in place and the taps loaded by two real d2s cells.
-
-Figures (definitions: specification.md, "The check"; the brief of the ring's design):
-  f_low_mhz, f_high_mhz, overlap_pct, gain_ratio       bands over the control window
-  drift_margin_pct                                     band chosen at -40 C, 800 MHz voltage at 105 C,
-                                                       and the reverse, at this corner's process and supply
-  kvco_b0..kvco_b3                                     df/dVctrl at mid-window, MHz/V, signed
-  band_800, vctrl_800, kvco_800_mhz_per_v              lock point by the band search's rule
-  ksupply_b0..b3, ksupply_max                          (df/f)/(dVDD/VDD) with filter and bias attached
-  low_level_b0.., tail_margin_b0..                     at the fast end of the window (V)
-  power_ring_mw, power_bias_mw                         at the 800 MHz point
-  vpre_lo, vpre_hi, vpre_lo_pct, vpre_hi_pct           band-search presets (PSEL = 0, 1)
-
-Temperatures other than the corner's (drift) are decks with a .temp line after the header
-(ringsim.circuit). Every figure comes from an ngspice run made here; a failed run exits non-zero.
-"""
+"""Ring bench: tuning curves, lock point, supply sensitivity and drift of the master ring."""
 
 import math
 
@@ -25,7 +9,7 @@ import measure
 import ringsim
 
 F_LOCK = 800e6
-N_POINTS = 7                 # control-window grid of the tuning curves (odd: mid-window is a point)
+N_POINTS = 5                 # odd, so mid-window is a point
 STAGE = "xr.x2"              # the stage whose levels and tail are read (loaded like every stage)
 TAILS = {0: ["t0"], 1: ["t0", "t1"], 2: ["t0", "t2"], 3: ["t0", "t1", "t2"]}
 SLICE_ON = {0: [0], 1: [0, 1], 2: [0, 2], 3: [0, 1, 2]}
@@ -85,41 +69,36 @@ def kt_temp():
     return float(kt.env("SIGNOFF_TEMP"))
 
 
-RIPPLE = 0.018                # V amplitude on VDD: the jitter row's 36 mV pk-pk sine (specification)
-F_RIPPLE = 20e6               # Hz, the jitter row's ripple frequency
-T_RIPPLE_FROM = 50e-9         # fit from here: the ring's start and the bias loop's recovery (T_SETTLE) are over
-N_RIPPLE = 4                  # ripple periods fitted
-STEPS_RIPPLE = 200            # time steps a ring cycle (architecture, jitter budget)
+RIPPLE = 0.018                # V amplitude: 36 mV pk-pk
+F_RIPPLE = 20e6
+T_RIPPLE_FROM = 30e-9         # the ring has started and the bias loop recovered
+N_RIPPLE = 2                  # ripple periods fitted
+STEPS_RIPPLE = 200            # time steps a ring cycle, as for jitter
 
 
 def ripple_point(band, vctrl, f0):
-    """The ring's supply sensitivity as the jitter sees it: VDD = vdd + 18 mV sin(2 pi 20 MHz t), VCTRL
-    floating on the real filter (lf: VCTRL and its inner node NC1 start at vctrl by .ic; its capacitors
-    to VDD then hold VDD - VCTRL), bias in place, the taps loaded by the two real d2s. A sine at 20 MHz
-    (with a mean and a linear drift) is fitted by least squares to the tap periods over N_RIPPLE ripple
-    periods from T_RIPPLE_FROM, each period placed at its middle. Returns a dict:
-      ksupply   (period amplitude / mean period) / (RIPPLE / vdd)
-      phase     degrees by which the period's sine leads VDD's (about 0: the period grows with VDD)
-      f_mhz     mean frequency over the fit
-      drift     change of the mean period over the fit by the linear term, as a fraction
-      vbp_mv, vbn_mv, vctrl_mv, vbn_vss_mv
-                pk-pk of VDD - VBP, VDD - VBN, VDD - VCTRL and VBN - VSS over the fit, each averaged over
-                every ring cycle first (the ring's own kick at its rate is left out), in mV
-      ck_ksupply the same sine fit to CK's periods (d2s output, rising edges at vdd/2): ring and d2s
-    f0 (the frequency at vctrl from the tuning curve) sets the time step: 1/(STEPS_RIPPLE f0) at most;
-    the measured cycles are checked to have had at least STEPS_RIPPLE steps on average."""
+    """Supply sensitivity as the jitter row sees it, at one band and control voltage.
+
+    VDD carries the 36 mV pk-pk 20 MHz sine. VCTRL floats on the real filter from vctrl (so its
+    capacitors to VDD hold VDD - VCTRL), with bias, th and both d2s loads in place. A 20 MHz sine with
+    a mean and a drift is fitted to the tap periods. Returns ksupply, phase (degrees, period against
+    VDD), f_mhz, drift, ck_ksupply (the same at CK) and the slow pk-pk ripple in mV of VDD - VBP,
+    VBN - VSS and VDD - VCTRL. f0 sets the time step."""
     vdd = kt.vdd()
     t_end = T_RIPPLE_FROM + N_RIPPLE / F_RIPPLE
     tmax = 1.0 / (STEPS_RIPPLE * 1.1 * f0)
-    control_src = f"XLF vctrl vdd lf\n.ic v(vctrl)={vctrl:.6f} v(xlf.nc1)={vctrl:.6f}"
+    # th tracks VBP on a 100 MHz REF as in the loop, and its switch kicks VBP
+    control_src = "\n".join([
+        "XLF vctrl vdd lf",
+        f".ic v(vctrl)={vctrl:.6f} v(xlf.nc1)={vctrl:.6f} v(vhold)={vctrl:.6f}",
+        "VREF ref 0 PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)",
+        "XTH vbp ref vdd vhold vdd vss th",
+    ])
     vdd_src = f"SIN({vdd} {RIPPLE} {F_RIPPLE:.6g})"
     body = ringsim.circuit(vctrl=vctrl, band=band, vctrl_src=control_src, vdd_src=vdd_src)
-    name = ringsim._unique(f"ripple_b{band}_")
-    _, d = kt.run(name, body, levels=ringsim.LEVELS, control=f"tran {tmax / 4:.4e} {t_end:.4e} 0 {tmax:.4e}",
-                  raw_vectors=["time", "v(tapp)", "v(tapn)", "v(ck)", "v(vdd)", "v(vbp)", "v(vbn)", "v(vctrl)"])
-    (kt.workdir() / f"{name}.raw").unlink(missing_ok=True)
+    d = ringsim.transient(f"ripple_b{band}_", body, tmax, t_end,
+                          ["v(tapp)", "v(tapn)", "v(ck)", "v(vdd)", "v(vbp)", "v(vbn)", "v(vctrl)"])
     t = d["time"]
-    out = {}
     edges = measure.crossings(t, d["v(tapp)"] - d["v(tapn)"], 0.0, rising=True)
     edges = edges[(edges >= T_RIPPLE_FROM) & (edges <= t_end)]
     if len(edges) < 8 * N_RIPPLE:
@@ -129,14 +108,14 @@ def ripple_point(band, vctrl, f0):
         raise kt.SimError(f"ripple run, band {band}: {steps / (len(edges) - 1):.0f} steps a cycle "
                           f"(need {STEPS_RIPPLE})")
     amp, mean, phase, drift = measure.sine_fit(edges, F_RIPPLE)
-    out.update(ksupply=amp / mean / (RIPPLE / vdd), phase=phase, f_mhz=1e-6 / mean, drift=drift)
+    out = dict(ksupply=amp / mean / (RIPPLE / vdd), phase=phase, f_mhz=1e-6 / mean, drift=drift)
     ck = measure.crossings(t, d["v(ck)"], 0.5 * vdd, rising=True)
     ck = ck[(ck >= T_RIPPLE_FROM) & (ck <= t_end)]
     amp_ck, mean_ck, _, _ = measure.sine_fit(ck, F_RIPPLE)
     out["ck_ksupply"] = amp_ck / mean_ck / (RIPPLE / vdd)
-    for key, wave in (("vbp_mv", d["v(vdd)"] - d["v(vbp)"]), ("vbn_mv", d["v(vdd)"] - d["v(vbn)"]),
-                      ("vctrl_mv", d["v(vdd)"] - d["v(vctrl)"]), ("vbn_vss_mv", d["v(vbn)"])):
-        out[key] = np.ptp(measure.cycle_means(t, wave, edges)) * 1e3
+    for key, wave in (("vbp_mv", d["v(vdd)"] - d["v(vbp)"]), ("vbn_mv", d["v(vbn)"]),
+                      ("vctrl_mv", d["v(vdd)"] - d["v(vctrl)"])):
+        out[key] = measure.ripple_pkpk(t, wave, edges) * 1e3
     return out
 
 
@@ -241,8 +220,7 @@ def main():
             continue
         r = ripple_point(b, vb, f0)
         kt.note(f"ripple band {b} at {vb:.3f} V: {r['f_mhz']:.1f} MHz, period sine {r['phase']:+.0f} deg from "
-                f"VDD's, drift {r['drift'] * 100:+.3f} %; pk-pk VDD-VCTRL {r['vctrl_mv']:.2f} mV, "
-                f"VBN-VSS {r['vbn_vss_mv']:.2f} mV; CK (with d2s) {r['ck_ksupply']:.3f}")
+                f"VDD's, drift {r['drift'] * 100:+.3f} %, CK (with d2s) {r['ck_ksupply']:.3f}")
         if abs(r["drift"]) > ringsim.SETTLED:
             kt.note(f"band {b}: the mean period drifted {r['drift'] * 100:.2f} % over the fit: not settled")
             r["ksupply"] = math.nan
@@ -250,9 +228,11 @@ def main():
         kt.figure(f"ksupply_b{b}", r["ksupply"])
         kt.figure(f"ripple_vbp_mv_b{b}", r["vbp_mv"])
         kt.figure(f"ripple_vbn_mv_b{b}", r["vbn_mv"])
+        kt.figure(f"ripple_vctrl_mv_b{b}", r["vctrl_mv"])
     kt.figure("ksupply_max", max(ks) if all(math.isfinite(k) for k in ks) else math.nan)
 
     kt.figure("drift_margin_pct", drift_margin(lo, hi, curves, v))
+    kt.figure("time_steps", kt.time_steps(), digits=9)
 
 
 if __name__ == "__main__":

@@ -56,6 +56,26 @@ def _value(text, name):
     raise kt.SimError(f"ngspice printed no {name}")
 
 
+def transient(name, body, tmax, tstop, vectors):
+    """One transient with a maximum step tmax; returns the raw dict (its file is removed).
+
+    ngspice at ff sometimes stops with "Timestep too small" on a ring edge; a retry with a maximum step
+    7 % shorter moves the time points off that edge, so the run is made again up to three times."""
+    for attempt in range(4):
+        tag = _unique(name)
+        try:
+            _, data = kt.run(tag, body, levels=LEVELS, control=f"tran {tmax / 4:.4e} {tstop:.4e} 0 {tmax:.4e}",
+                             raw_vectors=["time", *vectors])
+        except kt.SimError as error:
+            if "imestep too small" not in str(error) or attempt == 3:
+                raise
+            kt.note(f"{tag}: timestep too small, run again with a maximum step 7 % shorter")
+            tmax *= 0.93
+            continue
+        (kt.workdir() / f"{tag}.raw").unlink(missing_ok=True)
+        return data
+
+
 def window():
     """The control window [vctrl_lo, vctrl_hi] in volts at this corner's supply, evaluated by ngspice
     from spice/design.spice (the same parameters the pump bench reads)."""
@@ -144,11 +164,8 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
         tmax = 1.0 / (60 * f_hi)
         t_from = T_SETTLE * stretch
         tstop = t_from + 10.0 / f_lo * stretch
-        tag = _unique(name)
         body = circuit(temp=temp, vdd_src=vdd_src, vctrl=vctrl, band=band, extra=extra)
-        _, data = kt.run(tag, body, levels=LEVELS, control=f"tran {tmax / 4:.4e} {tstop:.4e} 0 {tmax:.4e}",
-                         raw_vectors=["time", *vectors])
-        (kt.workdir() / f"{tag}.raw").unlink(missing_ok=True)
+        data = transient(name, body, tmax, tstop, vectors)
         data["t_from"] = t_from
         f, why = frequency(data["time"], data["v(tapp)"], data["v(tapn)"], check_steps=False, status=True,
                            t_from=t_from)

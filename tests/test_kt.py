@@ -244,6 +244,15 @@ def test_run_returns_log_and_raw(bench):
     assert (bench / "ok.sp").read_text().startswith("* kintrak bench deck ok (tt)\n")
 
 
+def test_time_steps_count_the_transient_points(bench):
+    before = kt.time_steps()
+    _, data = kt.run("steps", DIVIDER, control="tran 10p 1n 0 10p", raw_vectors=["time", "v(out)"])
+    assert data["time"].size > 50
+    assert kt.time_steps() - before == data["time"].size
+    kt.run("nosteps", DIVIDER, control="op\nprint v(out)")
+    assert kt.time_steps() - before == data["time"].size
+
+
 @pytest.mark.parametrize("body, control", [
     (DIVIDER + "\nX1 in out nosuchcell", "tran 10p 1n"),
     (DIVIDER + "\nM1 out in 0 0 nokit_nfet W=1u L=1u", "tran 10p 1n"),

@@ -97,6 +97,40 @@ def test_cycle_means_reject_a_short_wave():
         measure.cycle_means(t, np.ones(100), [1e-9, 2e-9])
 
 
+# ripple_pkpk
+
+def slow_and_fast(slow_amplitude, fast_amplitude):
+    period = 1.25 * NS
+    t = np.linspace(0, 80 * period, 80001)
+    wave = 0.9 + slow_amplitude * np.sin(2 * math.pi * RIPPLE * t) + fast_amplitude * np.sin(2 * math.pi * t / period)
+    return t, wave, np.arange(81) * period
+
+
+@pytest.mark.parametrize("slow, fast", [(2e-3, 0.3), (5e-3, 0.05)])
+def test_ripple_pkpk_reads_the_slow_ripple_only(slow, fast):
+    t, wave, edges = slow_and_fast(slow, fast)
+    # cycle means sit half a cycle off the sine's peaks, which costs 0.3 % of its amplitude
+    assert measure.ripple_pkpk(t, wave, edges) == pytest.approx(2 * slow, rel=5e-3)
+
+
+def test_ripple_pkpk_of_a_still_node_is_zero():
+    t, wave, edges = slow_and_fast(0.0, 0.3)
+    assert measure.ripple_pkpk(t, wave, edges) < 1e-9
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 2e-9], [1e-9, 3e-9, 2e-9], [1e-9, 2e-9, 200e-9], [1e-9, math.nan, 3e-9]])
+def test_ripple_pkpk_rejects_garbled_edges(edges):
+    t, wave, _ = slow_and_fast(1e-3, 0.1)
+    with pytest.raises(MeasureError):
+        measure.ripple_pkpk(t, wave, edges)
+
+
+def test_ripple_pkpk_rejects_a_short_wave():
+    t, wave, edges = slow_and_fast(1e-3, 0.1)
+    with pytest.raises(MeasureError):
+        measure.ripple_pkpk(t, wave[:-1], edges)
+
+
 # crossing_voltage
 
 def test_crossing_voltage_on_a_falling_curve():

@@ -1,0 +1,30 @@
+"""Band-edge bench: each band's frequency at the two ends of the control window."""
+
+import math
+
+import numpy as np
+
+import kt
+import measure
+import ringsim
+
+
+def main():
+    lo, hi = ringsim.window()
+    kt.note(f"corner {kt.corner()}, {kt.vdd():.2f} V, {kt.env('SIGNOFF_TEMP')} C: control window {lo:.3f} .. {hi:.3f} V")
+    points = [(band, v) for band in ringsim.BANDS for v in (lo, hi)]
+    runs = ringsim.sweep(points, name="edge")
+    edges = np.array([f for f, _ in runs]).reshape(len(ringsim.BANDS), 2)
+    for band, (fast, slow) in enumerate(edges):
+        kt.note(f"band {band}: {slow / 1e6:.1f} .. {fast / 1e6:.1f} MHz")
+    stopped = not np.all(np.isfinite(edges))
+    if stopped:
+        kt.note("a band does not oscillate at an end of the window")
+    kt.figure("f_low_mhz", math.nan if stopped else edges[0].min() / 1e6)
+    kt.figure("f_high_mhz", math.nan if stopped else edges[-1].max() / 1e6)
+    kt.figure("overlap_pct", math.nan if stopped else measure.overlap_pct(edges))
+    kt.figure("time_steps", kt.time_steps(), digits=9)
+
+
+if __name__ == "__main__":
+    kt.main(main)
