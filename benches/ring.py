@@ -23,42 +23,44 @@ def tail_vectors(band):
 
 
 def drift_margin(lo, hi, curves, v):
-    """Least distance, inside the nearer window edge, of the 800 MHz control voltage after the
-    temperature moves from one end of -40..105 C to the other in the band chosen at the first (the
-    band search's rule: 800 MHz voltage nearest mid-window), as % of the window width (negative:
-    outside). NaN when no band is chosen or the voltage is not found near the window.
+    """Least distance inside the nearer window edge, as % of the window width, of the 800 MHz control
+    voltage after the temperature moves from one end of -40..105 C to the other, in the band that the
+    search's rule (800 MHz voltage nearest mid-window) chose at the first end. NaN when no band is
+    chosen or the voltage is not found near the window.
 
-    Each band's 800 MHz voltage at -40 and 105 C is found by a secant search seeded from the band's
-    curve at the corner (curves over grid v). A band whose corner curve, extended linearly, reaches
-    800 MHz more than half a window width outside the window is not searched: over -40..105 C the
-    800 MHz voltage of a band moves by about a quarter of the window (ring bench at tt, ss, ff)."""
+    The choice at each end takes one run a band at mid-window and steps to 800 MHz along the band's
+    slope at the corner. Only the chosen band's voltage at the other end is searched (secant). Bands
+    whose corner curve reaches 800 MHz more than half a window width outside the window are left out:
+    over -40..105 C a band's 800 MHz voltage moves by about a quarter of the window."""
     width = hi - lo
-    temps = (-40, 105)
-    seeds = []
-    for band, curve in enumerate(curves):
-        guess = math.nan
-        if np.all(np.isfinite(curve)):
-            fit = np.polyfit(v, curve, 1)
-            guess = (F_LOCK - fit[1]) / fit[0] if fit[0] != 0 else math.nan
-        seeds.append(guess if math.isfinite(guess) and lo - 0.5 * width <= guess <= hi + 0.5 * width else math.nan)
-    where = {}
-    for temp in temps:
-        # the corner's own temperature runs without an extra .temp line
-        run_temp = None if temp == kt_temp() else temp
-        where[temp] = [ringsim.crossing(band, F_LOCK, lo, hi, temp=run_temp,
-                                        guess=min(max(seed, lo), hi)) if math.isfinite(seed) else math.nan
-                       for band, seed in enumerate(seeds)]
-        kt.note(f"drift: 800 MHz at {temp} C in bands 0-3: " + " ".join(f"{x:.3f}" for x in where[temp]) + " V")
     mid = 0.5 * (lo + hi)
+    temps = (-40, 105)
+    slopes = []
+    for curve in curves:
+        slope = measure.mid_slope(v, curve) if np.all(np.isfinite(curve)) else math.nan
+        reach = mid + (F_LOCK - curve[len(v) // 2]) / slope if math.isfinite(slope) and slope != 0 else math.nan
+        slopes.append(slope if math.isfinite(reach) and abs(reach - mid) <= width else math.nan)
+
+    estimates = {}
+    for temp in temps:
+        run_temp = None if temp == kt_temp() else temp
+        estimates[temp] = []
+        for band, slope in enumerate(slopes):
+            f = ringsim.tuning([band], [mid], temp=run_temp)[0][0] if math.isfinite(slope) else math.nan
+            estimates[temp].append(mid + (F_LOCK - f) / slope if math.isfinite(f) else math.nan)
+        kt.note(f"drift: 800 MHz at {temp} C in bands 0-3 near " + " ".join(f"{x:.3f}" for x in estimates[temp]) + " V")
+
     margins = []
     for first, second in (temps, temps[::-1]):
-        inside = [(abs(x - mid), band) for band, x in enumerate(where[first]) if math.isfinite(x) and lo <= x <= hi]
+        inside = [(abs(x - mid), band) for band, x in enumerate(estimates[first]) if math.isfinite(x) and lo <= x <= hi]
         if not inside:
             kt.note(f"drift: no band reaches 800 MHz inside the window at {first} C")
             return math.nan
         band = min(inside)[1]
-        vsecond = where[second][band]
-        kt.note(f"drift: band {band} chosen at {first} C ({where[first][band]:.3f} V); at {second} C {vsecond:.3f} V")
+        guess = estimates[second][band]
+        vsecond = ringsim.crossing(band, F_LOCK, lo, hi, temp=None if second == kt_temp() else second,
+                                   guess=min(max(guess, lo), hi) if math.isfinite(guess) else None)
+        kt.note(f"drift: band {band} chosen at {first} C (near {estimates[first][band]:.3f} V); at {second} C {vsecond:.3f} V")
         if not math.isfinite(vsecond):
             return math.nan
         margins.append(min(vsecond - lo, hi - vsecond) / width * 100)

@@ -19,6 +19,7 @@ Public functions:
   lock_point(f_hz, temp)          (band, vctrl, kvco_hz_per_v) by the band search's rule
   crossing(band, f_hz, lo, hi)    control voltage for f_hz in one band (secant search)
   sweep / point                   the same transients with any saved vectors
+  transient(name, body, ...)      one transient, run again with a shorter step after "Timestep too small"
 
 Each point is one ngspice run (about 2-5 s): the time step follows the expected frequency, so a
 slow point does not pay a fast point's step; the periods are measured after T_SETTLE, when the ring

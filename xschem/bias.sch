@@ -11,14 +11,14 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=VBP}
 C {opin.sym} -400 160 0 0 {name=p5 lab=VPRE}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
-T {bias: replica self-bias of the ring (Maneatis). The amplifier sets VBN so that the quarter-size replica half-cell's output REP equals VCTRL; a second replica with both loads diode-connected buffers VCTRL to VBP at unity gain, so the filter node sees only the amplifier's input gate. VPRE comes from a third, separate load replica fed by a resistor reference current, never from a loop that sees VCTRL; PSEL picks its upper (1) or lower (0) level.} -400 -140 0 0 0.2 0.2 {}
+T {bias: replica self-bias of the ring (Maneatis). The amplifier sets VBN so that the quarter-size replica half-cell's output REP equals VCTRL; a second replica with both loads diode-connected drives VBP, and a second amplifier sets its tail so that VBP equals VCTRL. The filter node sees only the two amplifiers' input gates. VPRE comes from a third, separate load replica fed by a resistor reference current, never from a loop that sees VCTRL; PSEL picks its upper (1) or lower (0) level.} -400 -140 0 0 0.2 0.2 {}
 T {replica half-cell: one finger of each dcell device, a quarter of a unit slice, the pair device held on} 0 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 150 -360 0 0 {name=MRH W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 150 -360 0 0 {name=MRH W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 -390 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} 130 -360 0 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 130 -360 0 0 {name=l2 lab=VHR}
 C {lab_pin.sym} 170 -330 0 0 {name=l3 lab=RT}
 C {lab_pin.sym} 170 -360 0 0 {name=l4 lab=VDD}
-T {MRH: W/L 2/0.15 x1: the dcell header finger, always on} 190 -370 0 0 0.2 0.2 {}
+T {MRH: W/L 4/0.15 x1: the dcell header finger, always on; its gate on VHR as the ring's headers on VHG} 190 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -240 0 0 {name=MRD W=0.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 0 {name=l5 lab=RT}
 C {lab_pin.sym} -20 -240 0 0 {name=l6 lab=REP}
@@ -43,13 +43,13 @@ C {lab_pin.sym} 130 40 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 170 70 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 170 40 0 0 {name=l20 lab=VSS}
 T {MRT: W/L 6/0.5 x1: dcell tail finger} 190 30 0 0 0.2 0.2 {}
-T {VBP buffer: the replica with both loads diode-connected; at the replica's current its drain sits at VCTRL} 900 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 -360 0 0 {name=MBH W=2 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+T {VBP buffer: the replica with both loads diode-connected; its tail is set by the VBP amplifier, not by VBN} 900 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 -360 0 0 {name=MBH W=4 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1070 -390 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 1030 -360 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 1070 -330 0 0 {name=l23 lab=BT}
 C {lab_pin.sym} 1070 -360 0 0 {name=l24 lab=VDD}
-T {MBH: W/L 2/0.15 x2: two replica fingers: half the output resistance for the ring's VBP gate load (about 1 pF)} 1090 -370 0 0 0.2 0.2 {}
+T {MBH: W/L 4/0.15 x2: two replica fingers: half the output resistance for the ring's VBP gate load (about 1 pF)} 1090 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -240 0 0 {name=MBD W=0.5 L=0.35 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -270 0 0 {name=l25 lab=BT}
 C {lab_pin.sym} 880 -240 0 0 {name=l26 lab=VBP}
@@ -67,23 +67,23 @@ C {lab_pin.sym} 1070 -70 0 0 {name=l35 lab=BCS}
 C {lab_pin.sym} 1070 -100 0 0 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 40 0 0 {name=MBT W=6 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1070 10 0 0 {name=l37 lab=BCS}
-C {lab_pin.sym} 1030 40 0 0 {name=l38 lab=VBN}
+C {lab_pin.sym} 1030 40 0 0 {name=l38 lab=VBT}
 C {lab_pin.sym} 1070 70 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1070 40 0 0 {name=l40 lab=VSS}
 T {amplifier: pfet_01v8_lvt input pair (the input common mode is VCTRL, 0.5 to 1.3 V over the corners), nfet mirror; output VBN} 1800 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1950 -360 0 0 {name=MAT W=2 L=1 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1950 -360 0 0 {name=MAT W=2 L=1 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1970 -390 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1930 -360 0 0 {name=l42 lab=PB}
 C {lab_pin.sym} 1970 -330 0 0 {name=l43 lab=AT}
 C {lab_pin.sym} 1970 -360 0 0 {name=l44 lab=VDD}
-T {MAT: W/L 2/1 x12: amplifier tail, 6 x the reference current (about 85 uA): with 28 uA (and MRB on VBP) the replica loop took about 20 ns to recover from the ring's start, now about 15 ns; L 1 for output resistance} 1990 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -240 0 0 {name=MA1 W=10 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MAT: W/L 2/1 x24: amplifier tail, 12 x the reference current (about 170 uA): the replica loop must correct VBN at 20 MHz (supply ripple); with 85 uA VBN rippled 0.7 mV and the ring read k = 0.34 in band 3 at tt} 1990 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -240 0 0 {name=MA1 W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -270 0 0 {name=l45 lab=AT}
 C {lab_pin.sym} 1780 -240 0 0 {name=l46 lab=REP}
 C {lab_pin.sym} 1820 -210 0 0 {name=l47 lab=AX}
 C {lab_pin.sym} 1820 -240 0 0 {name=l48 lab=VDD}
-T {MA1: W/L 10/2 x1: input pair: W/L 10/2 = 20 um^2 of gate each (design review R10: offset sets the slave mismatch); lvt and W/L 5 for a low VSG, so the tail keeps its VDS at the top of the window (VCTRL up to 1.14 V at ff)} 1840 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -240 0 0 {name=MA2 W=10 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MA1: W/L 20/1 x1: input pair: 20 um^2 of gate each (design review R10: offset sets the slave mismatch), W/L 20 for speed; lvt for a low VSG, so the tail keeps its VDS at the top of the window (VCTRL up to 1.14 V at ff)} 1840 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -240 0 0 {name=MA2 W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -270 0 0 {name=l49 lab=AT}
 C {lab_pin.sym} 2080 -240 0 0 {name=l50 lab=VCTRL}
 C {lab_pin.sym} 2120 -210 0 0 {name=l51 lab=VBN}
@@ -124,12 +124,12 @@ C {lab_pin.sym} 3170 -330 0 0 {name=l74 lab=PB}
 C {lab_pin.sym} 3170 -360 0 0 {name=l75 lab=VDD}
 T {MPB: W/L 2/1 x2: pfet bias diode for the amplifier tail} 3190 -370 0 0 0.2 0.2 {}
 T {band-search preset VPRE: a quarter-size load replica (header and both loads diode-connected) carrying a fixed fraction of the reference current, and R2 below it; PSEL=1 gives the upper level PA, PSEL=0 the lower level PB = PA - I*R2} 3600 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3750 -360 0 0 {name=MPH W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3750 -360 0 0 {name=MPH W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3770 -390 0 0 {name=l76 lab=VDD}
 C {lab_pin.sym} 3730 -360 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 3770 -330 0 0 {name=l78 lab=PT}
 C {lab_pin.sym} 3770 -360 0 0 {name=l79 lab=VDD}
-T {MPH: W/L 2/0.15 x1: dcell header finger, always on} 3790 -370 0 0 0.2 0.2 {}
+T {MPH: W/L 4/0.15 x1: dcell header finger, always on} 3790 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -240 0 0 {name=MPD W=0.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 -270 0 0 {name=l80 lab=PT}
 C {lab_pin.sym} 3580 -240 0 0 {name=l81 lab=PA}
@@ -204,3 +204,46 @@ C {lab_pin.sym} 4880 -300 0 0 {name=l128 lab=SX}
 C {lab_pin.sym} 4920 -270 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 4920 -300 0 0 {name=l130 lab=VSS}
 T {MSU3: W/L 0.42/1 x1: start-up pull-up of VBN} 4940 -310 0 0 0.2 0.2 {}
+T {VBP amplifier: holds VBP at VCTRL by setting the buffer's tail VBT, so VDD - VBP follows VDD - VCTRL at 20 MHz} 5200 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5350 -360 0 0 {name=MA9 W=2 L=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
+T {MA9: W/L 2/1 x6: tail, 3 x the reference current (about 42 uA)} 5390 -370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5370 -390 0 0 {name=l1001 lab=VDD}
+C {lab_pin.sym} 5330 -360 0 0 {name=l1002 lab=PB}
+C {lab_pin.sym} 5370 -330 0 0 {name=l1003 lab=BT2}
+C {lab_pin.sym} 5370 -360 0 0 {name=l1004 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 -240 0 0 {name=MA5 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MA5: W/L 4/0.5 x1: lvt input pair, VBP and VCTRL; short L, since this loop must be fast at 20 MHz and its offset only moves VBP a few mV} 5240 -250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5220 -270 0 0 {name=l1005 lab=BT2}
+C {lab_pin.sym} 5180 -240 0 0 {name=l1006 lab=VBP}
+C {lab_pin.sym} 5220 -210 0 0 {name=l1007 lab=BX}
+C {lab_pin.sym} 5220 -240 0 0 {name=l1008 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 -240 0 0 {name=MA6 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5520 -270 0 0 {name=l1009 lab=BT2}
+C {lab_pin.sym} 5480 -240 0 0 {name=l1010 lab=VCTRL}
+C {lab_pin.sym} 5520 -210 0 0 {name=l1011 lab=VBT}
+C {lab_pin.sym} 5520 -240 0 0 {name=l1012 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 -100 0 0 {name=MA7 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MA7: W/L 2/0.5 x1: mirror} 5240 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5220 -130 0 0 {name=l1013 lab=BX}
+C {lab_pin.sym} 5180 -100 0 0 {name=l1014 lab=BX}
+C {lab_pin.sym} 5220 -70 0 0 {name=l1015 lab=VSS}
+C {lab_pin.sym} 5220 -100 0 0 {name=l1016 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 -100 0 0 {name=MA8 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5520 -130 0 0 {name=l1017 lab=VBT}
+C {lab_pin.sym} 5480 -100 0 0 {name=l1018 lab=BX}
+C {lab_pin.sym} 5520 -70 0 0 {name=l1019 lab=VSS}
+C {lab_pin.sym} 5520 -100 0 0 {name=l1020 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 -100 0 0 {name=CPB model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+T {CPB: 2 pF MIM to VDD: holds PB at VDD - VSG under ripple, so the amplifier tails do not follow VDD} 5840 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5800 -130 0 0 {name=l1023 lab=PB}
+C {lab_pin.sym} 5800 -70 0 0 {name=l1024 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 100 0 0 {name=CNR model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+T {CNR: 2 pF MIM to VSS: holds the reference mirror's gate NREF for the same reason} 5840 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5800 70 0 0 {name=l1025 lab=NREF}
+C {lab_pin.sym} 5800 130 0 0 {name=l1026 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6100 -300 0 0 {name=MHR W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MHR: W/L 0.42/8 x1: holds VHR (the replica header's gate) at VSS; the header's gate capacitance to its channel then carries VDD's 20 MHz ripple onto VHR, as VHG does in dcell} 6140 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6120 -330 0 0 {name=l1013 lab=VHR}
+C {lab_pin.sym} 6080 -300 0 0 {name=l1014 lab=VDD}
+C {lab_pin.sym} 6120 -270 0 0 {name=l1015 lab=VSS}
+C {lab_pin.sym} 6120 -300 0 0 {name=l1016 lab=VSS}

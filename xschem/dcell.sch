@@ -14,65 +14,65 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -400 280 0 0 {name=p8 lab=OUTN}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=VSS}
-T {dcell: Maneatis symmetric-load delay cell in band slices (design review R4). One finger of each device is the bias cell's quarter-size replica; a unit slice is 4 fingers. Slice 0 (base) is always on, slice 1 (B0) adds one unit, slice 2 (B1) adds two: band = 2*B1 + B0 gives 1, 2, 3, 4 units, each slice with its own tail, pair and loads, so current density and swing stay the replica's in every band.} -400 -120 0 0 0.2 0.2 {}
+T {dcell: Maneatis symmetric-load delay cell in band slices (design review R4). One finger of each device is the bias cell's replica. Slice 0 (6 fingers) is always on, slice 1 (B0) adds 4 and slice 2 (B1) adds 8, so band = 2*B1 + B0 has 6, 10, 14 or 18 fingers. Each slice has its own tail, pair and loads, so current density and swing stay the replica's in every band. A base of 6 rather than 4 fingers keeps bands 0 and 1 overlapping at 1.89 V and 105 C (band-edge bench).} -400 -120 0 0 0.2 0.2 {}
 T {slice 0: base slice, always on} 0 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 75 -300 0 0 {name=MHN0 W=2 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 75 -300 0 0 {name=MHN0 W=4 L=0.15 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 95 -330 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} 55 -300 0 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 55 -300 0 0 {name=l2 lab=VHG}
 C {lab_pin.sym} 95 -270 0 0 {name=l3 lab=TN0}
 C {lab_pin.sym} 95 -300 0 0 {name=l4 lab=VDD}
-T {MHN0: W/L 2/0.15 x4: load header switch, one a side (a shared one joined OUTP and OUTN through an off slice's VBP loads and stopped band 0): on (gate low) when the slice is on; Lmin, W 2 a finger (W 4 cost ring power, see M1S0); its replica finger in bias carries the same drop, so the low level stays at Vctrl} 115 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 525 -300 0 0 {name=MHP0 W=2 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+T {MHN0: W/L 4/0.15 x6: load header switch, one a side (a shared one joined OUTP and OUTN through an off slice's VBP loads and stopped band 0): on (gate low) when the slice is on; Lmin, W 4 a finger; its replica finger in bias carries the same drop, so the low level stays at Vctrl. Its on-resistance is part of the load, so it must not follow VDD at 20 MHz: the gate sits on VHG (below), and at W 2 the ring read k = 0.32 in band 1 at tt, at W 4 0.25} 115 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 525 -300 0 0 {name=MHP0 W=4 L=0.15 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 545 -330 0 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 505 -300 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 505 -300 0 0 {name=l6 lab=VHG}
 C {lab_pin.sym} 545 -270 0 0 {name=l7 lab=TP0}
 C {lab_pin.sym} 545 -300 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -180 0 0 {name=MLDN0 W=0.5 L=0.35 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -180 0 0 {name=MLDN0 W=0.5 L=0.35 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -210 0 0 {name=l9 lab=TN0}
 C {lab_pin.sym} -20 -180 0 0 {name=l10 lab=OUTN}
 C {lab_pin.sym} 20 -150 0 0 {name=l11 lab=OUTN}
 C {lab_pin.sym} 20 -180 0 0 {name=l12 lab=VDD}
-T {MLDN0: W/L 0.5/0.35 x4: symmetric load, diode half: lvt because |Vtp| of pfet_01v8 at L 0.3-0.5 is near 1 V and leaves no swing at 1.71 V; L 0.35 = Lmin of lvt: at L 0.5 the load gates made the ring 3.2 mW at 800 MHz (budget 2.4), so speed does not allow the longer L; W 0.5 sets the unit current (about 110 uA at 800 MHz, tt)} 40 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -180 0 0 {name=MLBN0 W=0.5 L=0.35 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+T {MLDN0: W/L 0.5/0.35 x6: symmetric load, diode half: lvt because |Vtp| of pfet_01v8 at L 0.3-0.5 is near 1 V and leaves no swing at 1.71 V; L 0.35 = Lmin of lvt: at L 0.5 the load gates made the ring 3.2 mW at 800 MHz (budget 2.4), so speed does not allow the longer L; W 0.5 sets the unit current (about 110 uA at 800 MHz, tt)} 40 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -180 0 0 {name=MLBN0 W=0.5 L=0.35 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 170 -210 0 0 {name=l13 lab=TN0}
 C {lab_pin.sym} 130 -180 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 170 -150 0 0 {name=l15 lab=OUTN}
 C {lab_pin.sym} 170 -180 0 0 {name=l16 lab=VDD}
-T {MLBN0: W/L 0.5/0.35 x4: symmetric load, VBP half: equal to the diode half, so the load is symmetric about VBP = Vctrl} 190 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -180 0 0 {name=MLBP0 W=0.5 L=0.35 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+T {MLBN0: W/L 0.5/0.35 x6: symmetric load, VBP half: equal to the diode half, so the load is symmetric about VBP = Vctrl} 190 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -180 0 0 {name=MLBP0 W=0.5 L=0.35 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 470 -210 0 0 {name=l17 lab=TP0}
 C {lab_pin.sym} 430 -180 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 470 -150 0 0 {name=l19 lab=OUTP}
 C {lab_pin.sym} 470 -180 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -180 0 0 {name=MLDP0 W=0.5 L=0.35 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -180 0 0 {name=MLDP0 W=0.5 L=0.35 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -210 0 0 {name=l21 lab=TP0}
 C {lab_pin.sym} 580 -180 0 0 {name=l22 lab=OUTP}
 C {lab_pin.sym} 620 -150 0 0 {name=l23 lab=OUTP}
 C {lab_pin.sym} 620 -180 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 150 0 0 0 {name=M1S0 W=0.7 L=0.3 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 0 0 0 {name=M1S0 W=0.7 L=0.3 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 -30 0 0 {name=l25 lab=OUTN}
 C {lab_pin.sym} 130 0 0 0 {name=l26 lab=INP}
 C {lab_pin.sym} 170 30 0 0 {name=l27 lab=CS0}
 C {lab_pin.sym} 170 0 0 0 {name=l28 lab=VSS}
-T {M1S0: W/L 0.7/0.3 x4: input pair: L 0.3 = 2 x Lmin (flicker); W 0.7: its gate is part of the previous stage's load (pair W 1 with header W 4 took 2.89 mW at 800 MHz, tt; W 0.7 with header W 2 take 2.52 mW), and it still switches the full tail current with the swing VDD - Vctrl and leaves the tail saturated at the fast end (ring bench tail_margin)} 190 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=M2S0 W=0.7 L=0.3 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {M1S0: W/L 0.7/0.3 x6: input pair: L 0.3 = 2 x Lmin (flicker); W 0.7: its gate is part of the previous stage's load (pair W 1 with header W 4 took 2.89 mW at 800 MHz, tt; W 0.7 with header W 2 take 2.52 mW), and it still switches the full tail current with the swing VDD - Vctrl and leaves the tail saturated at the fast end (ring bench tail_margin)} 190 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=M2S0 W=0.7 L=0.3 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 -30 0 0 {name=l29 lab=OUTP}
 C {lab_pin.sym} 430 0 0 0 {name=l30 lab=INN}
 C {lab_pin.sym} 470 30 0 0 {name=l31 lab=CS0}
 C {lab_pin.sym} 470 0 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MT0 W=6 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MT0 W=6 L=0.5 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 120 0 0 {name=l33 lab=CS0}
 C {lab_pin.sym} 280 150 0 0 {name=l34 lab=VBN}
 C {lab_pin.sym} 320 180 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 320 150 0 0 {name=l36 lab=VSS}
-T {MT0: W/L 6/0.5 x4: tail: L 0.5 for output resistance (supply rejection); W 6 a finger gives a VDSAT near 0.18 V, so it stays saturated at the fast end of the window at 1.71 V (ring bench tail_margin)} 340 140 0 0 0.2 0.2 {}
+T {MT0: W/L 6/0.5 x6: tail: L 0.5 for output resistance (supply rejection); W 6 a finger gives a VDSAT near 0.18 V, so it stays saturated at the fast end of the window at 1.71 V (ring bench tail_margin)} 340 140 0 0 0.2 0.2 {}
 T {slice 1: B0 slice} 900 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 975 -300 0 0 {name=MHN1 W=2 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 975 -300 0 0 {name=MHN1 W=4 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 995 -330 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 955 -300 0 0 {name=l38 lab=B0B}
 C {lab_pin.sym} 995 -270 0 0 {name=l39 lab=TN1}
 C {lab_pin.sym} 995 -300 0 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1425 -300 0 0 {name=MHP1 W=2 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1425 -300 0 0 {name=MHP1 W=4 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1445 -330 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1405 -300 0 0 {name=l42 lab=B0B}
 C {lab_pin.sym} 1445 -270 0 0 {name=l43 lab=TP1}
@@ -113,12 +113,12 @@ C {lab_pin.sym} 1180 150 0 0 {name=l70 lab=VBN1}
 C {lab_pin.sym} 1220 180 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1220 150 0 0 {name=l72 lab=VSS}
 T {slice 2: B1 slice (two units)} 1800 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1875 -300 0 0 {name=MHN2 W=2 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1875 -300 0 0 {name=MHN2 W=4 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1895 -330 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 1855 -300 0 0 {name=l74 lab=B1B}
 C {lab_pin.sym} 1895 -270 0 0 {name=l75 lab=TN2}
 C {lab_pin.sym} 1895 -300 0 0 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2325 -300 0 0 {name=MHP2 W=2 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2325 -300 0 0 {name=MHP2 W=4 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2345 -330 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 2305 -300 0 0 {name=l78 lab=B1B}
 C {lab_pin.sym} 2345 -270 0 0 {name=l79 lab=TP2}
@@ -192,11 +192,11 @@ C {lab_pin.sym} 1520 300 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 1480 330 0 0 {name=l130 lab=B0}
 C {lab_pin.sym} 1520 360 0 0 {name=l131 lab=B0B}
 C {lab_pin.sym} 1520 330 0 0 {name=l132 lab=VDD}
-T {MIP1: W/L 0.84/0.15 x1: bit inverter: static logic, minimum devices} 1540 320 0 0 0.2 0.2 {}
+T {MIP1: W/L 0.84/0.15 x1: bit inverter: static logic, minimum devices; its nfet's source is VHG, so an on slice's header gate sits on VHG} 1540 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 450 0 0 {name=MIN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 420 0 0 {name=l133 lab=B0B}
 C {lab_pin.sym} 1480 450 0 0 {name=l134 lab=B0}
-C {lab_pin.sym} 1520 480 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 1520 480 0 0 {name=l135 lab=VHG}
 C {lab_pin.sym} 1520 450 0 0 {name=l136 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 330 0 0 {name=MPS2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 300 0 0 {name=l137 lab=VBN}
@@ -231,5 +231,11 @@ C {lab_pin.sym} 2420 330 0 0 {name=l160 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 450 0 0 {name=MIN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 420 0 0 {name=l161 lab=B1B}
 C {lab_pin.sym} 2380 450 0 0 {name=l162 lab=B1}
-C {lab_pin.sym} 2420 480 0 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 2420 480 0 0 {name=l163 lab=VHG}
 C {lab_pin.sym} 2420 450 0 0 {name=l164 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 330 0 0 {name=MHG W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MHG: W/L 0.42/8 x1: holds VHG, the on headers' gate, at VSS for DC. It is a resistor of some 50 kOhm, so above a few MHz the headers' gate capacitance to their channel carries VDD's ripple onto VHG, and the headers' VSG stays put (with the gate on VSS, k at 20 MHz read 0.25 in band 1 and band 3 at tt, with VHG 0.21)} 2940 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2920 300 0 0 {name=l1005 lab=VHG}
+C {lab_pin.sym} 2880 330 0 0 {name=l1006 lab=VDD}
+C {lab_pin.sym} 2920 360 0 0 {name=l1007 lab=VSS}
+C {lab_pin.sym} 2920 330 0 0 {name=l1008 lab=VSS}

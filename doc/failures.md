@@ -63,8 +63,36 @@ that made them.
   −101.6 ps, so the lock condition was never met. The filter held VDD − VCTRL to 2.2 mV pk-pk, but
   VDD − VBP moved 15.4 mV pk-pk because the VBP buffer does not follow VDD at 20 MHz. The ring bench
   had read 0.18 to 0.25 from the settled response to a 1 % step, which hides this. The ring bench
-  now measures at 20 MHz with VCTRL floating on the filter, and the bias cell is being changed until that
-  figure meets the budget.
+  now measures at 20 MHz with VCTRL floating on the filter and th attached.
+
+The three attempts below were each measured with the ring bench's ripple run (36 mV pk-pk at 20 MHz
+on VDD, filter, bias and th attached, two ripple periods fitted from 30 ns), one band at a time, at
+each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297, 0.423, 0.505 and
+0.706 in bands 0 to 3 at tt, with VDD − VBP rippling 4.5 to 6.4 mV pk-pk.
+
+- **Attempt 1: VBP held by an amplifier.** A second amplifier now compares VBP with VCTRL and sets
+  the VBP buffer's tail, and the bias's reference nodes PB and NREF have 2 pF each to their rails.
+  VDD − VBP fell to 0.7 to 1.1 mV pk-pk and k to 0.238, 0.267, 0.295 and 0.337 at tt. What was
+  left followed VBN, which rippled 0.3 to 0.7 mV. With VBN and VBP replaced by ideal sources (VBP
+  tied to VDD) band 3 still read 0.202. A 1.5 pF capacitor from VBN to VSS changed little (band 3
+  0.337 with it, 0.335 without), and 4.5 pF helped band 3 (0.291) but not band 1 (0.276). Ring and
+  replica tails of W 12 / L 1 in place of 6 / 0.5 raised the ideal-bias floor of band 3 to 0.229.
+- **Attempt 2: a faster replica amplifier.** With twice the tail current (170 µA) and a W 20 / L 1
+  pair, VBN rippled 0.25 mV and band 3 read 0.226 at tt, but band 1 stayed at 0.246. A VBP
+  amplifier with twice the current, or a VBP buffer of twice the size, left band 1 at 0.247 to
+  0.249. With ideal VBN and VBP band 1 read 0.257, so the rest was in the ring cell itself. The
+  cause we found is the load headers. Their gate sits at VSS, so their on-resistance, which is part
+  of the load, follows VDD. The replica carries the same header, so the amplifier turns the change
+  into tail current.
+- **Attempt 3: wider headers with their gates bootstrapped to VDD.** Headers of W 4 a finger took
+  band 1 from 0.320 to 0.252 at tt (W 8 gave 0.218 in band 1 but 0.263 in band 3). The headers' gate
+  node VHG is now held at VSS through a long nfet only, so at 20 MHz it carries VDD's ripple through
+  the gates' own capacitance. With the base slice at 6 fingers this read 0.194, 0.210, 0.151 and
+  0.210 at tt. It still misses in band 2 at ss (0.280 at 0.651 V, near the fast end of the window)
+  and at ff (0.303 at 1.096 V, near the slow end). With ideal VBN and VBP, band 2 at ss reads 0.305,
+  so the rest is the ring cell's own there, where its tail keeps only about 0.15 V above VDSAT. The
+  ff case was not taken apart. The next levers are a cascoded tail where the ss
+  headroom allows it and the VBP buffer's own supply rejection.
 
 ## Detector, pump and filter (xschem/pfd.sch, xschem/cp.sch, xschem/lf.sch, benches/pump.py)
 
