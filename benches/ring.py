@@ -11,15 +11,7 @@ import ringsim
 F_LOCK = 800e6
 N_POINTS = 5                 # odd, so mid-window is a point
 STAGE = "xr.x2"              # the stage whose levels and tail are read (loaded like every stage)
-TAILS = {0: ["t0"], 1: ["t0", "t1"], 2: ["t0", "t2"], 3: ["t0", "t1", "t2"]}
-SLICE_ON = {0: [0], 1: [0, 1], 2: [0, 2], 3: [0, 1, 2]}
-
-
-def tail_vectors(band):
-    out = []
-    for k in SLICE_ON[band]:
-        out += [f"v({STAGE}.cs{k})", f"@m.{STAGE}.xmt{k}.msky130_fd_pr__nfet_01v8[vdsat]"]
-    return out
+SLICE_ON = {0: [0], 1: [0, 1], 2: [0, 1, 2], 3: [0, 1, 2, 3]}
 
 
 def drift_margin(lo, hi, curves, v):
@@ -162,7 +154,7 @@ def main():
     kt.note(f"corner {kt.corner()}: control window {lo:.3f} .. {hi:.3f} V")
     v = np.linspace(lo, hi, N_POINTS)
     vectors = ["v(tapp)", "v(tapn)", "v(xr.o2p)", "v(xr.o2n)"]
-    for k in range(3):
+    for k in range(4):
         vectors += [f"v({STAGE}.cs{k})", f"@m.{STAGE}.xmt{k}.msky130_fd_pr__nfet_01v8[vdsat]"]
     points = [(band, float(x)) for band in ringsim.BANDS for x in v]
     runs = ringsim.sweep(points, name="tuning", vectors=vectors)

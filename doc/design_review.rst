@@ -127,9 +127,13 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - high
      - VBP follows VDD above the bias loop's bandwidth, VBN is bypassed to VSS, and the tail
        current does not depend on its drain. k stays at 0.25 or less in every band and corner.
-     - Ring bench ``ksupply_b0`` to ``ksupply_b3`` and the ripple node figures at 20 MHz with
-       filter, bias and th attached. Row period_jitter.
-     - in work
+     - Ring bench ``ksupply_b0`` to ``ksupply_b3`` at 20 MHz with filter, bias and th attached,
+       with the pk-pk ripple of VDD − VBP, VBN − VSS and VDD − VCTRL in each band
+       (``ripple_vbp_mv_b*``, ``ripple_vbn_mv_b*``, ``ripple_vctrl_mv_b*``). Row period_jitter.
+     - Open after three attempts. A VBP amplifier, a faster replica amplifier and bootstrapped
+       headers give k of 0.17 to 0.20 in every band at tt and 0.18 to 0.25 at ff. At ss band 2
+       reads 0.52 at 0.534 V, near the window's fast end, where the ring cell alone (ideal VBN and
+       VBP) is the limit. The search picks band 3 at ss (0.19). period_jitter pending.
    * - R14
      - Transistor runs of 25 cycles were read against a window that starts 1 µs after lock and
        lasts 1 µs. Runs of that length cost 47 to 65 min a corner.
@@ -169,8 +173,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - medium
      - With wire loads the top band must reach 1130 MHz at ss, and the drawn block is measured
        against it.
-     - Project row ``ring.f_high_mhz`` of at least 1130 MHz at ss.
-     - in work
+     - Project row band_high_extraction (``ring.f_high_mhz`` of at least 1130 MHz at ss).
+     - covered (1201 MHz at ss with a base slice of 6 fingers)
    * - R19
      - At typical process, 1.89 V and 105 °C, band 0 ended at 424 MHz and band 1 began at
        434 MHz, an overlap of −4.9 %. The three corners read 22 to 27 %.

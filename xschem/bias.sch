@@ -11,8 +11,8 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=VBP}
 C {opin.sym} -400 160 0 0 {name=p5 lab=VPRE}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
-T {bias: replica self-bias of the ring (Maneatis). The amplifier sets VBN so that the quarter-size replica half-cell's output REP equals VCTRL; a second replica with both loads diode-connected drives VBP, and a second amplifier sets its tail so that VBP equals VCTRL. The filter node sees only the two amplifiers' input gates. VPRE comes from a third, separate load replica fed by a resistor reference current, never from a loop that sees VCTRL; PSEL picks its upper (1) or lower (0) level.} -400 -140 0 0 0.2 0.2 {}
-T {replica half-cell: one finger of each dcell device, a quarter of a unit slice, the pair device held on} 0 -420 0 0 0.2 0.2 {}
+T {bias: replica self-bias of the ring (Maneatis). The amplifier sets VBN so that the one-finger replica half-cell's output REP equals VCTRL; a second replica with both loads diode-connected drives VBP, and a second amplifier sets its tail so that VBP equals VCTRL. The filter node sees only the two amplifiers' input gates. VPRE comes from a third, separate load replica fed by a resistor reference current, never from a loop that sees VCTRL; PSEL picks its upper (1) or lower (0) level.} -400 -140 0 0 0.2 0.2 {}
+T {replica half-cell: one finger of each dcell device, the pair device held on} 0 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 150 -360 0 0 {name=MRH W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 -390 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 130 -360 0 0 {name=l2 lab=VHR}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 3130 -360 0 0 {name=l73 lab=PB}
 C {lab_pin.sym} 3170 -330 0 0 {name=l74 lab=PB}
 C {lab_pin.sym} 3170 -360 0 0 {name=l75 lab=VDD}
 T {MPB: W/L 2/1 x2: pfet bias diode for the amplifier tail} 3190 -370 0 0 0.2 0.2 {}
-T {band-search preset VPRE: a quarter-size load replica (header and both loads diode-connected) carrying a fixed fraction of the reference current, and R2 below it; PSEL=1 gives the upper level PA, PSEL=0 the lower level PB = PA - I*R2} 3600 -420 0 0 0.2 0.2 {}
+T {band-search preset VPRE: a one-finger load replica (header and both loads diode-connected) carrying a fixed fraction of the reference current, and R2 below it; PSEL=1 gives the upper level PA, PSEL=0 the lower level PB = PA - I*R2} 3600 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3750 -360 0 0 {name=MPH W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3770 -390 0 0 {name=l76 lab=VDD}
 C {lab_pin.sym} 3730 -360 0 0 {name=l77 lab=VSS}

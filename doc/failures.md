@@ -87,12 +87,25 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
 - **Attempt 3: wider headers with their gates bootstrapped to VDD.** Headers of W 4 a finger took
   band 1 from 0.320 to 0.252 at tt (W 8 gave 0.218 in band 1 but 0.263 in band 3). The headers' gate
   node VHG is now held at VSS through a long nfet only, so at 20 MHz it carries VDD's ripple through
-  the gates' own capacitance. With the base slice at 6 fingers this read 0.194, 0.210, 0.151 and
-  0.210 at tt. It still misses in band 2 at ss (0.280 at 0.651 V, near the fast end of the window)
-  and at ff (0.303 at 1.096 V, near the slow end). With ideal VBN and VBP, band 2 at ss reads 0.305,
-  so the rest is the ring cell's own there, where its tail keeps only about 0.15 V above VDSAT. The
-  ff case was not taken apart. The next levers are a cascoded tail where the ss
-  headroom allows it and the VBP buffer's own supply rejection.
+  the gates' own capacitance. With binary slices of 6, 4 and 8 fingers this read 0.194, 0.210,
+  0.151 and 0.210 at tt, and missed in band 2 at ss (0.282 at 0.651 V) and at ff (0.308 at
+  1.096 V). With ideal VBN and VBP, band 2 at ss read 0.305, so the rest is the ring cell's own
+  there, where its tail keeps only about 0.13 V above VDSAT.
+- **Where attempt 3 leaves k.** With the slices that the band edges need (below), the ring bench
+  reads k = 0.198, 0.202, 0.170 and 0.203 in bands 0 to 3 at tt, 0.180, 0.180, 0.521 and 0.192 at
+  ss, and 0.178, 0.241, 0.189 and 0.250 at ff. The one miss is band 2 at ss, whose 800 MHz point
+  now lies at 0.534 V, near the fast end of the window. The search picks band 3 at ss (0.784 V,
+  k = 0.192), band 2 at tt and band 1 at ff. The ff case was not taken apart. The next levers are a
+  cascoded tail where the ss headroom allows it and the VBP buffer's own supply rejection.
+- **Bands 0 and 1 missed each other at 1.89 V and 105 °C** (design review R19). With binary slices
+  of 4, 4 and 8 fingers, band 0 ended at 424 MHz and band 1 began at 434 MHz at tt. A base slice of
+  6 fingers closed the hole, but at ff and 105 °C band 0 then began at 460 to 468 MHz, over the
+  400 MHz row, and bands 0 and 1 overlapped by only 11 % at 1.71 V. At ff and 105 °C a band spans
+  only about 1.6 to 1, so adjacent bands must be less than that apart, while band 3 needs about
+  18 fingers for 1130 MHz at ss (design review R18). Binary slices cannot give four such steps. The
+  cell now decodes B1 and B0 into three slices that come on in turn (3, 4 and 6 fingers over a base
+  of 5), for bands of 5, 8, 12 and 18 fingers. At ff and 105 °C band 0 now begins at 390 MHz
+  (1.71 V) and 396 MHz (1.89 V), with 19 and 26 % overlap.
 
 ## Detector, pump and filter (xschem/pfd.sch, xschem/cp.sch, xschem/lf.sch, benches/pump.py)
 
