@@ -132,8 +132,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        (``ripple_vbp_mv_b*``, ``ripple_vbn_mv_b*``, ``ripple_vctrl_mv_b*``). Row period_jitter.
      - Open after three attempts. A VBP amplifier, a faster replica amplifier and bootstrapped
        headers give k of 0.17 to 0.20 in every band at tt and 0.18 to 0.25 at ff. At ss band 2
-       reads 0.52 at 0.534 V, near the window's fast end, where the ring cell alone (ideal VBN and
-       VBP) is the limit. The search picks band 3 at ss (0.19). period_jitter pending.
+       reads 0.52 at 0.534 V, near the window's fast end, where VBN and VDD − VBP ripple 1.8 and
+       1.9 mV pk-pk. The search picks band 3 at ss (0.19). period_jitter pending.
    * - R14
      - Transistor runs of 25 cycles were read against a window that starts 1 µs after lock and
        lasts 1 µs. Runs of that length cost 47 to 65 min a corner.
@@ -184,7 +184,9 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - Band-edge bench ``bands`` at the four supply and temperature extremes of each corner.
        Project rows for overlap of at least 10 %, top band of at least 800 MHz and bottom band
        of at most 400 MHz.
-     - in work
+     - covered. B1 and B0 now switch slices in turn (bands of 5, 8, 12 and 18 fingers). Over the
+       twelve extremes the least overlap is 18.6 % (ff, 1.71 V, 105 °C), the lowest top band
+       1148 MHz (ss, 1.71 V, −40 °C) and the highest bottom band 396 MHz (ff, 1.89 V, 105 °C).
    * - S1
      - DQS90 could be shifted by far more than a quarter period without the slave row seeing it.
      - medium

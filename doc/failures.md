@@ -94,9 +94,11 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
 - **Where attempt 3 leaves k.** With the slices that the band edges need (below), the ring bench
   reads k = 0.198, 0.202, 0.170 and 0.203 in bands 0 to 3 at tt, 0.180, 0.180, 0.521 and 0.192 at
   ss, and 0.178, 0.241, 0.189 and 0.250 at ff. The one miss is band 2 at ss, whose 800 MHz point
-  now lies at 0.534 V, near the fast end of the window. The search picks band 3 at ss (0.784 V,
-  k = 0.192), band 2 at tt and band 1 at ff. The ff case was not taken apart. The next levers are a
-  cascoded tail where the ss headroom allows it and the VBP buffer's own supply rejection.
+  now lies at 0.534 V, near the fast end of the window. There VBN and VDD − VBP ripple 1.85 and
+  1.95 mV pk-pk, against 0.24 to 0.71 mV and 0.56 to 1.44 mV in every other band and corner, so
+  the bias loops lose their grip as well as the cell. The search picks band 3 at ss (0.784 V,
+  k = 0.192), band 2 at tt and band 1 at ff. The next levers are a cascoded tail where the ss
+  headroom allows it and the VBP buffer's own supply rejection.
 - **Bands 0 and 1 missed each other at 1.89 V and 105 °C** (design review R19). With binary slices
   of 4, 4 and 8 fingers, band 0 ended at 424 MHz and band 1 began at 434 MHz at tt. A base slice of
   6 fingers closed the hole, but at ff and 105 °C band 0 then began at 460 to 468 MHz, over the
