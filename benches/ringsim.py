@@ -20,6 +20,7 @@ Public functions:
   lock_search(f_hz, temp)         the same rule from the window's quarter points and a secant search
   crossing(band, f_hz, lo, hi)    control voltage for f_hz in one band (secant search)
   sweep / point                   the same transients with any saved vectors
+  transient(name, body, ...)      one transient, run again with a shorter step after "Timestep too small"
 
 Each point is one ngspice run (about 2-5 s): the time step follows the expected frequency, so a
 slow point does not pay a fast point's step; the periods are measured after T_SETTLE, when the ring
@@ -55,6 +56,26 @@ def _value(text, name):
         if len(parts) == 2 and parts[0].strip().lower() == name:
             return float(parts[1].split()[0])
     raise kt.SimError(f"ngspice printed no {name}")
+
+
+def transient(name, body, tmax, tstop, vectors):
+    """One transient with a maximum step tmax; returns the raw dict (its file is removed).
+
+    ngspice at ff sometimes stops with "Timestep too small" on a ring edge; a retry with a maximum step
+    7 % shorter moves the time points off that edge, so the run is made again up to three times."""
+    for attempt in range(4):
+        tag = _unique(name)
+        try:
+            _, data = kt.run(tag, body, levels=LEVELS, control=f"tran {tmax / 4:.4e} {tstop:.4e} 0 {tmax:.4e}",
+                             raw_vectors=["time", *vectors])
+        except kt.SimError as error:
+            if "imestep too small" not in str(error) or attempt == 3:
+                raise
+            kt.note(f"{tag}: timestep too small, run again with a maximum step 7 % shorter")
+            tmax *= 0.93
+            continue
+        (kt.workdir() / f"{tag}.raw").unlink(missing_ok=True)
+        return data
 
 
 def window():
@@ -145,11 +166,8 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
         tmax = 1.0 / (60 * f_hi)
         t_from = T_SETTLE * stretch
         tstop = t_from + 10.0 / f_lo * stretch
-        tag = _unique(name)
         body = circuit(temp=temp, vdd_src=vdd_src, vctrl=vctrl, band=band, extra=extra)
-        _, data = kt.run(tag, body, levels=LEVELS, control=f"tran {tmax / 4:.4e} {tstop:.4e} 0 {tmax:.4e}",
-                         raw_vectors=["time", *vectors])
-        (kt.workdir() / f"{tag}.raw").unlink(missing_ok=True)
+        data = transient(name, body, tmax, tstop, vectors)
         data["t_from"] = t_from
         f, why = frequency(data["time"], data["v(tapp)"], data["v(tapn)"], check_steps=False, status=True,
                            t_from=t_from)
