@@ -1,6 +1,6 @@
 # kintrak: make targets of the specification (The request, "make targets").
 #   make netlists               xschem netlists of the nine leaf cells, under build/netlists
-#   make loop [CORNER=ss]       the whole transistor loop at 800 MHz (signoff's loop bench)
+#   make loop [CORNER=ss]       the whole transistor loop at 800 MHz, outside CI (benches/loopwhole.toml)
 #   make bench BLOCK=ring [MISMATCH=1] [CORNER=tt]   one block bench
 #   make test                   pytest on the measurements and bench plumbing (tests/)
 #   make check                  the README's test command: tests, netlists, signoff run, the pending list
@@ -26,7 +26,7 @@ build/netlists/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@" >&2; exit 1; }
 
 loop: netlists
-	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
+	signoff sim benches/loopwhole.toml loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
 
 bench: netlists
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(SAMPLES) --out build/signoff/bench-$(BLOCK)-$(CORNER)

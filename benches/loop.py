@@ -1,17 +1,6 @@
-"""kintrak loop bench: the corner's whole transistor deck at 800 MHz (N = 8), with the 36 mV pk-pk
-20 MHz ripple on VDD, no device noise.
+"""Loop bench: the settling run with a behavioural ring and divider, then ten-cycle transistor runs in lock."""
 
-    python3 benches/loop.py          (signoff's bench `loop`; make loop CORNER=ss)
-
-It measures this corner's ring first (band and control voltage for 800 MHz, by the band search's
-rule), starts the loop near lock there (design review R9: the band and N stand in for the logic's
-registers until the logic exists; VCTRL and the filter's C1 start at the measured 800 MHz control
-voltage, the ring gets a kick), settles for 2 us at 50 time steps a CK cycle, restarts from every
-circuit node's value at the end of that run for the window at 200 time steps a CK cycle, and prints
-the specification's figures over the settled window (specification, "The check: rows, benches and
-figures"). The next issue adds the loop model and the phase-step comparison to this script.
-"""
-
+import math
 import os
 import re
 import sys
@@ -20,218 +9,322 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
+import divider  # noqa: E402
 import kt  # noqa: E402
+import loopdeck  # noqa: E402
 import measure  # noqa: E402
+import pump  # noqa: E402
+import ring  # noqa: E402
 import ringsim  # noqa: E402
+from loopdeck import F_CK, F_REF, N_DIV, SUPPLIES  # noqa: E402
 
-F_REF = 100e6
-N_DIV = 8
-F_CK = F_REF * N_DIV
 T_CK = 1 / F_CK
-STEPS_PER_CYCLE = 200            # jitter budget: time step and edge interpolation <= 0.5 ps
-RIPPLE_PKPK = 0.036              # V, on VDD (specification: 36 mV pk-pk at 20 MHz)
-RIPPLE_HZ = 20e6
-F_DQS = 400e6                    # strobe toggling at the CK rate's half: one edge a CK period
-LOCK_PS = 100e-12                # phase error bound that starts the settled window
+T_REF = 1 / F_REF
+LOCK_PS = 100e-12
 LOCK_CYCLES = 32
-SETTLE_AFTER = 1e-6              # the window starts 1 us after the lock condition
-WINDOW = 1e-6                    # and lasts at least 1 us
-T_SETTLE = 2.0e-6                # coarse run: acquisition from an arbitrary FB phase, 32 clean cycles, 1 us;
-                                 # a multiple of 50 ns, so REF, DQS and the ripple repeat at the restart
-STEPS_SETTLE = 50                # frequency and phase need 50 time steps a CK cycle
-GUARD = 10e-9                    # after the restart, before the window
-REF_DELAY = 2e-9
+SETTLE_AFTER = 1e-6
+WINDOW = 1e-6
+
+# Settling run
+FIRST_REF = 5e-9
+START_OFFSET = 3e-9              # FB this late on REF at the start
+SETTLE_STOP = 5e-6               # a multiple of the ripple's period, so VDD is nominal at the end
+SETTLE_TMAX = 0.5e-9
+TABLE_POINTS = 9
+
+# Transistor runs
+STEP = 100e-12                   # REF's delay in the step run
+REF_CYCLES = 10
+STEPS_STEP = 50
+STEPS_WINDOW = 200
+WARM_STOP = 50e-9                # ring, bias and slave settle with the pump off; a whole number of
+                                 # ripple and DQS periods, so the restarted sources go on in phase
+FIT_FROM = 30e-9
+PROBE_STOP = 14e-9
+GUARD = 3e-9                     # after a restart, before REF's first edge
+FIT_GOAL = 1e-4
+FIT_LIMIT = 5e-4                 # the refit must land within 0.05 % (design review R16)
+FIT_RUNS = 5
 LEVELS = ["ring.spice", "divider.spice", "slave.spice", "kintrak.spice"]
 
-# Supply groups of spice/kintrak.spice, for power by block.
-SUPPLIES = {"vddp": "pfd, cp (detector and pump)", "vddb": "bias", "vddr": "ring",
-            "vddk": "CK and divider-feed d2s", "vddd": "divider", "vddt": "th", "vdds": "slave line"}
-
-# The slave's measured cells (spice/slave.spice): the first one's input pair is conv's output, which
-# leaves the slave as REFP/REFN (top-level nets srefp/srefn); the second one's output pair is
-# OUTP/OUTN (soutp/soutn).
+# The slave's measured cells: the first one's input is conv's output (top-level srefp/srefn), the
+# second one's output is soutp/soutn.
 SLAVE_IN = ("xtop.srefp", "xtop.srefn")
 SLAVE_OUT = ("xtop.soutp", "xtop.soutn")
-LOOP_VECTORS = ["v(ref)", "v(fb)", "v(ck)", "v(dqs90)", "v(dqsref)", "v(pherr)", "v(vdd)", "v(xtop.vctrl)",
-                "v(xtop.vbp)", "v(xtop.vhold)", *(f"v({node})" for node in SLAVE_IN + SLAVE_OUT),
-                *(f"i(v{name})" for name in SUPPLIES)]
+SHORT_VECTORS = ["v(ref)", "v(fb)", "v(ck)", "v(pherr)", "v(xtop.vctrl)"]
+WINDOW_VECTORS = [*SHORT_VECTORS, "v(dqs90)", "v(dqsref)", "v(vdd)", "v(xtop.vbp)", "v(xtop.vhold)",
+                  *(f"v({node})" for node in SLAVE_IN + SLAVE_OUT), *(f"i(v{name})" for name in SUPPLIES)]
+
+steps_by_run = {}
 
 
-def filter_inner_node():
-    """The node between the filter's R and C1, from the lf netlist being simulated, for its initial value."""
-    text = open(kt.env("SIGNOFF_NETLIST")).read()
-    block = re.search(r"(?ims)^\.subckt lf (.*?)$(.*?)^\.ends", text)
-    if not block:
-        raise kt.SimError("no .subckt lf in the netlist")
-    ports = {name.lower() for name in block[1].split()}
-    nets = set()
-    for line in block[2].splitlines():
-        words = line.split()
-        if words and words[0][0].lower() in "xrc":
-            nets.update(word.lower() for word in words[1:3])
-    inner = sorted(nets - ports - {"0", "vss", "gnd"})
-    if not inner:
-        raise kt.SimError("the filter lf has no inner node between R and C1")
-    return [f"xtop.xlf.{name}" for name in inner]
+def figure(name, value, run, digits=6):
+    kt.figure(name, value, digits)
+    kt.note(f"{name}: {run} run, schematic blocks")
 
 
-def loop_body(band):
-    """Sources and the top level; the same lines serve every run of this bench."""
-    b1, b0 = (band >> 1) & 1, band & 1
-    nsel = N_DIV - 4
-    half_ref = 0.5 / F_REF
-    half_dqs = 0.5 / F_DQS
-    edge = 50e-12
-    lines = [
-        f"* kintrak loop at 800 MHz, band {band}, N = {N_DIV}; ripple {RIPPLE_PKPK * 1e3:g} mV pk-pk at {RIPPLE_HZ / 1e6:g} MHz",
-        f"VSUP vdd 0 sin({{vdd}} {RIPPLE_PKPK / 2} {RIPPLE_HZ})",
-        *[f"V{name} vdd {name} 0" for name in SUPPLIES],
-        f"VREF ref 0 pulse(0 {{vdd}} {REF_DELAY} {edge} {edge} {half_ref - edge} {1 / F_REF})",
-        f"VDQSP dqsp 0 pulse(0 {{vdd}} {REF_DELAY} {edge} {edge} {half_dqs - edge} {1 / F_DQS})",
-        f"VDQSN dqsn 0 pulse({{vdd}} 0 {REF_DELAY} {edge} {edge} {half_dqs - edge} {1 / F_DQS})",
-    ]
-    levels = {"b0": b0, "b1": b1, "sb0": b0, "sb1": b1, "nsel2": (nsel >> 2) & 1, "nsel1": (nsel >> 1) & 1,
-              "nsel0": nsel & 1, "preset": 0, "psel": 0, "icp1": 0, "icp0": 1, "pump_en": 1, "th_en": 1}
-    lines += [f"V{name} {name} 0 {{{value}*vdd}}" for name, value in levels.items()]
-    lines += [
-        "Xtop ref dqsp dqsn ck dqs90 dqsref fb pherr b0 b1 sb0 sb1 nsel2 nsel1 nsel0 preset psel icp1 icp0 pump_en th_en",
-        "+ vddp vddb vddr vddk vddd vddt vdds 0 kintrak",
-        ".option method=trap",
-    ]
-    driven = {"vdd", "ref", "dqsp", "dqsn", *SUPPLIES, *levels}
-    return "\n".join(lines), driven
-
-
-def near_lock_ic(vctrl0):
-    """Near-lock start (design review R9): VCTRL and C1 at the measured 800 MHz point; the ring's taps
-    apart, to start it."""
-    return "\n".join([
-        ".ic v(xtop.vctrl)=" + f"{vctrl0:.4f} " + " ".join(f"v({node})={vctrl0:.4f}" for node in filter_inner_node()),
-        ".ic v(xtop.tapp)={vdd} v(xtop.tapn)={vdd-0.4}",
-    ])
-
-
-def circuit_nodes(body, driven):
-    """Every circuit node of the deck (device-internal nodes aside), from an operating point run."""
-    _, data = kt.run("loop_nodes", body, levels=LEVELS, control="save all\nop", raw_vectors=["all"])
-    nodes = [name[2:-1] for name in data if name.startswith("v(") and "#" not in name]
-    return [node for node in nodes if node not in driven]
-
-
-def save_lines(vectors):
-    return [f"save {' '.join(vectors[index:index + 40])}" for index in range(0, len(vectors), 40)]
-
-
-def transient(name, body, steps_per_cycle, t_stop, state_nodes=()):
-    """One transient of the loop. With state_nodes, their values at the end are written to NAME.state.raw
-    for the next run's initial condition."""
-    tmax = T_CK / steps_per_cycle
-    state = kt.workdir() / f"{name}.state.raw"
-    state.unlink(missing_ok=True)
-    control = save_lines(LOOP_VECTORS + [f"v({node})" for node in state_nodes])
-    control.append(f"tran {tmax:.4g} {t_stop:.4g} 0 {tmax:.4g}")
-    control.append("rusage tranpoints trantime")
-    if state_nodes:
-        control.append("set filetype=binary")
-        control += [f"write {state} " + " ".join(f"v({node})" for node in state_nodes)]
-    log, data = kt.run(name, body, levels=LEVELS, control="\n".join(control), raw_vectors=LOOP_VECTORS)
+def transient(name, body, tmax, t_stop, vectors, levels=LEVELS):
+    """One transient; its time points are counted under its run's name."""
+    control = [f"save {' '.join(vectors[index:index + 40])}" for index in range(0, len(vectors), 40)]
+    control += [f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}", "rusage tranpoints trantime"]
+    log, data = kt.run(name, body, levels=levels, control="\n".join(control), raw_vectors=vectors)
     points = re.search(r"Transient timepoints = (\d+)", log)
     seconds = re.search(r"Transient analysis time = ([\d.eE+-]+)", log)
     if not (points and seconds):
         raise kt.SimError(f"{name}: ngspice printed no transient statistics")
-    steps, tran = int(points[1]), float(seconds[1])
-    kt.note(f"{name}: {steps} time points in {tran / 60:.1f} min, {tran / steps * 1e3:.2f} ms a step")
-    last = None
-    if state_nodes:
-        last = kt.raw_last_row(state)
-        state.unlink()
-    return data, last, steps, tran
+    steps, spent = int(points[1]), float(seconds[1])
+    kt.note(f"{name}: {steps} time steps in {spent / 60:.2f} min, {spent / steps * 1e3:.2f} ms a step")
+    steps_by_run[name] = steps
+    (kt.workdir() / f"{name}.raw").unlink(missing_ok=True)
+    return data
 
 
-def measure_loop(coarse, fine):
-    """Figures over the settled window. coarse is the settling run (50 steps a cycle, from 0); fine the
-    run restarted from its end (200 steps a cycle), whose times are shifted here by T_SETTLE."""
-    vdd = kt.vdd()
-    half = vdd / 2
-    data = fine
-    t = fine["time"] + T_SETTLE
-    t_ref = np.concatenate([measure.crossings(coarse["time"], coarse["v(ref)"], half), measure.crossings(t, fine["v(ref)"], half)])
-    t_fb = np.concatenate([measure.crossings(coarse["time"], coarse["v(fb)"], half), measure.crossings(t, fine["v(fb)"], half)])
-    errors, lock_start = measure.settled_window(t_ref, t_fb, 1 / F_REF, LOCK_PS, LOCK_CYCLES, SETTLE_AFTER)
-    if t_fb.size:
-        kt.note(f"first FB edge at {t_fb[0] * 1e9:.2f} ns; {t_fb.size} FB edges; phase errors (ps) at 0.5 us steps: "
-                + " ".join(f"{e * 1e12:.0f}" for e in errors[::50]))
-    end = t[-1]
-    start = None if lock_start is None else max(lock_start, T_SETTLE + GUARD)
-    prefix = ""
-    if start is None or end - start < WINDOW * 0.999:
-        # No settled window: no row can be judged. The same figures over the window run, named
-        # unsettled_*, are printed for the record only; no row reads them.
-        kt.note("the loop did not settle: no settled window of 1 us inside the run, so the rows get no figure")
-        kt.note(f"VCTRL from {coarse['v(xtop.vctrl)'][0]:.3f} V to {fine['v(xtop.vctrl)'][-1]:.3f} V")
-        start, prefix = T_SETTLE + GUARD, "unsettled_"
-    else:
-        kt.note(f"lock condition met at {lock_start * 1e6 - SETTLE_AFTER * 1e6:.3f} us; settled window {start * 1e6:.3f} .. {end * 1e6:.3f} us")
+def edges(data, vector, rising=True):
+    return measure.crossings(data["time"], data[vector], kt.vdd() / 2, rising)
 
-    def figure(name, value):
-        kt.figure(prefix + name, value)
 
+# Ring, presets, supply sensitivity and divider at this corner
+
+def measure_blocks():
+    lo, hi = ringsim.window()
+    grid = np.linspace(lo, hi, TABLE_POINTS)
+    curves = ringsim.tuning(ringsim.BANDS, grid)
+    band, vguess = measure.pick_band(curves, grid, F_CK, lo, hi)
+    if band is None:
+        raise kt.SimError(f"no band reaches {F_CK / 1e6:.0f} MHz inside the control window")
+
+    # the search's secant step (ringsim.refine), then points 10 mV apart around lock
+    near = np.array([vguess - 0.02, vguess + 0.02])
+    f_near = ringsim.tuning([band], near)[0]
+    vlock = loopdeck.secant(near[0], f_near[0], near[1], f_near[1], F_CK)
+    fine = np.array([vlock - 0.01, vlock, vlock + 0.01])
+    f_fine = ringsim.tuning([band], fine)[0]
+    kvco = (f_fine[2] - f_fine[0]) / 0.02
+    v = np.concatenate([grid, near, fine])
+    f = np.concatenate([curves[band], f_near, f_fine])
+    segments = loopdeck.tuning_segments(v, f)
+    kt.note(f"ring: band {band}, {F_CK / 1e6:.0f} MHz at VCTRL {vlock:.4f} V (table {loopdeck.segment_value(segments, vlock) / 1e6:.2f} MHz there), "
+            f"Kvco {kvco / 1e9:.3f} GHz/V; table " + " ".join(f"{x:.3f}:{y / 1e6:.1f}" for x, y in sorted(zip(v, f))))
+
+    presets = ring.presets(lo, hi)
+    psel = int(np.argmin([abs(x - vlock) for x in presets]))
+    vpre = presets[psel]
+    kt.note(f"presets: VPRE {presets[0]:.4f} V (PSEL low), {presets[1]:.4f} V (PSEL high); start from PSEL {'high' if psel else 'low'}")
+    if not lo <= vpre <= hi:
+        kt.note(f"VPRE {vpre:.4f} V lies outside the control window {lo:.3f} .. {hi:.3f} V: the table goes on straight there")
+
+    ripple = ring.ripple_point(band, vlock, F_CK)
+    lag = loopdeck.supply_lag(ripple["ksupply"], ripple["phase"], loopdeck.RIPPLE_HZ)
+    kt.note(f"supply sensitivity at {loopdeck.RIPPLE_HZ / 1e6:.0f} MHz: k {ripple['ksupply']:.3f}, period sine "
+            f"{ripple['phase']:+.1f} deg from VDD's; model sign {lag[0]:+d}, gain {lag[1]:.3f}, lag {lag[2] * 1e9:.3f} ns")
+
+    delay = divider.timing_and_power()[0]
+    kt.note(f"divider: CK edge to FB edge {delay * 1e12:.1f} ps (mean over the FB edges of a 200-step run)")
+    return dict(band=band, vlock=vlock, kvco=kvco, segments=segments, psel=psel, vpre=vpre, lag=lag,
+                delay=delay, ksupply=ripple["ksupply"])
+
+
+# Settling run
+
+def settling_run(blocks):
+    inner = pump.filter_inner_nodes()
+    delay_cycles = blocks["delay"] * F_CK
+    psi0 = loopdeck.initial_phase(delay_cycles, FIRST_REF, START_OFFSET)
+    body = loopdeck.settling_body(blocks["segments"], blocks["lag"], delay_cycles, psi0, FIRST_REF, blocks["psel"],
+                                  blocks["vpre"], blocks["vpre"], [f"xlf.{node}" for node in inner])
+    vectors = ["v(ref)", "v(fb)", "v(psi)", "v(vctrl)", "v(vhold)", "v(vdd)", "v(pherr)",
+               *(f"v(xlf.{node})" for node in inner)]
+    data = transient("settling", body, SETTLE_TMAX, SETTLE_STOP, vectors, levels=())
+    t = data["time"]
+    t_ref, t_fb = edges(data, "v(ref)"), edges(data, "v(fb)")
+    errors, start = measure.settled_window(t_ref, t_fb, T_REF, LOCK_PS, LOCK_CYCLES, SETTLE_AFTER)
+    kt.note("settling run: phase error (ps) every 0.25 us: "
+            + " ".join(f"{e * 1e12:.0f}" for e in errors[::25]))
+    kt.note(f"settling run: VCTRL from {data['v(vctrl)'][0]:.4f} V to {data['v(vctrl)'][-1]:.4f} V")
+    end_state = dict(vctrl=float(data["v(vctrl)"][-1]), inner=float(data[f"v(xlf.{inner[0]})"][-1]),
+                     vhold=float(data["v(vhold)"][-1]), inner_nodes=[f"xtop.xlf.{node}" for node in inner])
+    if start is None or start + WINDOW > t[-1]:
+        kt.note("settling run: no settled window of 1 us inside the run, so its rows get no figure")
+        for name in ("settle_phase_error_ps", "settle_freq_error_ppm", "settle_time_us"):
+            figure(name, math.nan, "settling")
+        return end_state, False
+    end = start + WINDOW
     inside = (t_ref >= start) & (t_ref <= end)
-    figure("phase_error_ps", np.max(np.abs(errors[inside])) * 1e12)
+    psi = np.interp([start, end], t, data["v(psi)"])
+    frequency = F_CK + (psi[1] - psi[0]) / WINDOW
+    figure("settle_phase_error_ps", np.max(np.abs(errors[inside])) * 1e12, "settling")
+    figure("settle_freq_error_ppm", abs(frequency / F_CK - 1) * 1e6, "settling")
+    figure("settle_time_us", (start - SETTLE_AFTER) * 1e6, "settling")
+    kt.note(f"settling run: window {start * 1e6:.3f} .. {end * 1e6:.3f} us; end state VCTRL {end_state['vctrl']:.5f} V, "
+            f"filter node {end_state['inner']:.5f} V, VHOLD {end_state['vhold']:.5f} V")
+    return end_state, True
 
-    ck_rise = measure.crossings(t, data["v(ck)"], half, rising=True)
-    ck_fall = measure.crossings(t, data["v(ck)"], half, rising=False)
-    rise = ck_rise[(ck_rise >= start) & (ck_rise <= end)]
+
+# Transistor runs
+
+def warm_run(name, blocks, state, vctrl, ripple):
+    """Pump off, no REF, from a cold start: the CK frequency once ring and bias have settled, and
+    every node's value at the end, where the real runs restart."""
+    offset = state["inner"] - state["vctrl"]
+    start = loopdeck.cold_start(vctrl, vctrl + offset, state["vhold"], state["inner_nodes"])
+    body = loopdeck.transistor_body(blocks["band"], ripple, WARM_STOP + T_REF, start, pump=False)
+    data = transient(name, body, T_CK / STEPS_STEP, WARM_STOP, ["all"])
+    frequency, drift = measure.span_frequency(edges(data, "v(ck)"), FIT_FROM, WARM_STOP)
+    kt.note(f"{name}: VCTRL {vctrl:.5f} V, CK {frequency / 1e6:.4f} MHz ({(frequency / F_CK - 1) * 1e6:+.0f} ppm) "
+            f"over {FIT_FROM * 1e9:.0f} .. {WARM_STOP * 1e9:.0f} ns, change of the period over that span {drift * 1e6:+.0f} ppm")
+    return frequency, loopdeck.restart_state(data, blocks["band"])
+
+
+def probe_run(name, blocks, restart, ripple, steps):
+    """The restarted deck with the pump off and no REF: its first FB rising edge after GUARD, where
+    the real run's REF edge goes, so that it starts in lock."""
+    body = loopdeck.transistor_body(blocks["band"], ripple, PROBE_STOP + T_REF, restart, pump=False)
+    data = transient(name, body, T_CK / steps, PROBE_STOP, ["v(fb)", "v(ck)"])
+    first = measure.first_edge_after(edges(data, "v(fb)"), GUARD)
+    kt.note(f"{name}: first FB edge after the restart's {GUARD * 1e9:.0f} ns guard at {first * 1e9:.4f} ns")
+    return first
+
+
+def refit(blocks, state):
+    """The transistor ring's control voltage for 800 MHz, by secant steps from the settling run's."""
+    points = []
+    vctrl = state["vctrl"]
+    for index in range(1, FIT_RUNS + 1):
+        frequency, restart = warm_run(f"refit{index}", blocks, state, vctrl, False)
+        points.append((vctrl, frequency, restart))
+        error = frequency / F_CK - 1
+        if index == 1:
+            figure("fit_error_ppm", error * 1e6, "refit (the transistor deck, pump off, at the settling run's VCTRL)")
+        if abs(error) <= FIT_GOAL:
+            break
+        if index == 1:
+            vctrl -= (frequency - F_CK) / blocks["kvco"]
+        else:
+            vctrl = loopdeck.secant(*points[-2][:2], vctrl, frequency, F_CK)
+    vctrl, frequency, restart = min(points, key=lambda point: abs(point[1] / F_CK - 1))
+    error = frequency / F_CK - 1
+    figure("refit_error_ppm", error * 1e6, "refit")
+    if abs(error) > FIT_LIMIT:
+        raise kt.SimError(f"the ring's refit stopped {error * 1e6:.0f} ppm from 800 MHz, outside 0.05 %")
+    return vctrl, restart
+
+
+def pherr_flagged(data, name):
+    flagged = bool(np.any(data["v(pherr)"] > kt.vdd() / 2))
+    if flagged:
+        when = data["time"][np.argmax(data["v(pherr)"] > kt.vdd() / 2)]
+        kt.note(f"{name} run: PHERR high at {when * 1e9:.2f} ns, so the run fails and its figures are void")
+    return flagged
+
+
+def ref_cycles(data, first_ref):
+    t_ref = edges(data, "v(ref)")
+    t_ref = t_ref[t_ref >= first_ref - T_REF / 4][:REF_CYCLES + 1]
+    if t_ref.size != REF_CYCLES + 1:
+        raise kt.SimError(f"{t_ref.size} REF edges in the run, against {REF_CYCLES + 1}")
+    return t_ref
+
+
+def lock_run(name, blocks, restart, first_ref, enable, steps, ripple, vectors):
+    body = loopdeck.transistor_body(blocks["band"], ripple, first_ref, restart, enable=enable)
+    data = transient(name, body, T_CK / steps, first_ref + REF_CYCLES * T_REF + 1.5e-9, vectors)
+    t_ref = ref_cycles(data, first_ref)
+    t_fb = edges(data, "v(fb)")
+    errors = measure.phase_errors(t_ref, t_fb, T_REF)
+    count = measure.count_errors(t_ref, t_fb, edges(data, "v(ck)"), N_DIV, T_REF)
+    kt.note(f"{name} run: phase error (ps) at its REF edges: " + " ".join(f"{e * 1e12:.1f}" for e in errors)
+            + f"; REF cycles without 8 CK cycles to FB: {count}")
+    return data, t_ref, errors, count, pherr_flagged(data, name)
+
+
+def window_figures(data, t_ref, errors):
+    t = data["time"]
+    half = kt.vdd() / 2
+    start, end = t_ref[0], t_ref[-1]
+    run = "window"
+    figure("phase_error_ps", np.max(np.abs(errors)) * 1e12, run)
+    rise = edges(data, "v(ck)")
+    rise = rise[(rise >= start) & (rise <= end)]
     t_mean = 1 / measure.mean_frequency(rise)
-    figure("freq_error_ppm", abs(1 / t_mean / F_CK - 1) * 1e6)
-    figure("period_jitter_ps", measure.period_jitter(rise) * 1e12)
-    duty_min, duty_max = measure.duty_range(rise, ck_fall)
-    figure("ck_duty_min_pct", duty_min * 100)
-    figure("ck_duty_max_pct", duty_max * 100)
+    figure("period_jitter_ps", measure.period_jitter(rise) * 1e12, run)
+    duty_min, duty_max = measure.duty_range(rise, edges(data, "v(ck)", False))
+    figure("ck_duty_min_pct", duty_min * 100, run)
+    figure("ck_duty_max_pct", duty_max * 100, run)
 
-    # slave delay, every edge of both directions
     quarter = t_mean / 4
     delays = np.concatenate([
         measure.edge_delays(measure.diff_crossings(t, data[f"v({SLAVE_IN[0]})"], data[f"v({SLAVE_IN[1]})"], rising),
                             measure.diff_crossings(t, data[f"v({SLAVE_OUT[0]})"], data[f"v({SLAVE_OUT[1]})"], rising),
                             start, end - T_CK)
         for rising in (True, False)])
+    figure("slave_error_pct", np.max(np.abs(delays - quarter)) / quarter * 100 if delays.size else math.nan, run)
     if delays.size:
-        figure("slave_error_pct", np.max(np.abs(delays - quarter)) / quarter * 100)
-        kt.note(f"slave delay {delays.mean() * 1e12:.1f} ps mean, T/4 = {quarter * 1e12:.1f} ps, {delays.size} edges")
+        kt.note(f"slave delay {delays.mean() * 1e12:.1f} ps mean over {delays.size} edges, T/4 = {quarter * 1e12:.1f} ps")
     shifts = np.concatenate([
         measure.edge_delays(measure.crossings(t, data["v(dqsref)"], half, rising),
                             measure.crossings(t, data["v(dqs90)"], half, rising), start, end - T_CK)
         for rising in (True, False)])
-    if shifts.size:
-        figure("dqs_shift_error_pct", np.max(np.abs(shifts - quarter)) / quarter * 100)
+    figure("dqs_shift_error_pct", np.max(np.abs(shifts - quarter)) / quarter * 100 if shifts.size else math.nan, run)
 
     total = 0.0
-    for name in SUPPLIES:
-        # V<name> runs from vdd to the group's pin, so its current is positive into the block
+    for name, blocks in SUPPLIES.items():
         power = measure.mean_power(t, data["v(vdd)"], data[f"i(v{name})"], start, end)
         total += power
-        figure(f"power_{name}_mw", power * 1e3)
-    figure("power_mw", total * 1e3)
-    mean_offset, worst = measure.pedestal(t, data["v(xtop.vhold)"], data["v(xtop.vbp)"], start, end)
-    figure("vhold_pedestal_mv", mean_offset * 1e3)
-    figure("vhold_pedestal_worst_mv", worst * 1e3)
+        figure(f"power_{name}_mw", power * 1e3, f"{run} ({blocks})")
+    figure("power_mw", total * 1e3, run)
+    offset, worst = measure.pedestal(t, data["v(xtop.vhold)"], data["v(xtop.vbp)"], start, end)
+    figure("vhold_pedestal_mv", offset * 1e3, run)
+    figure("vhold_pedestal_worst_mv", worst * 1e3, run)
+
+
+WINDOW_FIGURES = ("phase_error_ps", "period_jitter_ps", "ck_duty_min_pct", "ck_duty_max_pct", "slave_error_pct",
+                  "dqs_shift_error_pct", "power_mw", "vhold_pedestal_mv")
+
+
+def transistor_runs(blocks, state):
+    vctrl, restart = refit(blocks, state)
+    first = probe_run("probe", blocks, restart, False, STEPS_STEP)
+    kt.note(f"transistor runs: VCTRL {vctrl:.5f} V (settling run's end {state['vctrl']:.5f} V); each restarts from "
+            f"the pump-off warm-up's end at {WARM_STOP * 1e9:.0f} ns, REF's first edge at {first * 1e9:.4f} ns")
+    enable = first - 2e-9
+
+    _, _, step_errors, step_count, step_flag = lock_run(
+        "step", blocks, restart, first + STEP, enable, STEPS_STEP, False, SHORT_VECTORS)
+    _, _, reference_errors, reference_count, reference_flag = lock_run(
+        "reference", blocks, restart, first, enable, STEPS_STEP, False, SHORT_VECTORS)
+    if step_flag or reference_flag:
+        figure("step_residual_pct", math.nan, "step and reference")
+    else:
+        difference, residual = measure.step_residual(step_errors, reference_errors, STEP, REF_CYCLES)
+        figure("step_residual_pct", residual, "step less reference")
+        for cycle in range(1, REF_CYCLES + 1):
+            figure(f"step_difference_{cycle}_ps", difference[cycle] * 1e12, "step less reference")
+
+    _, restart = warm_run("ripple", blocks, state, vctrl, True)
+    first = probe_run("probe_ripple", blocks, restart, True, STEPS_WINDOW)
+    data, t_ref, errors, window_count, window_flag = lock_run(
+        "window", blocks, restart, first, first - 2e-9, STEPS_WINDOW, True, WINDOW_VECTORS)
+    kt.note(f"window run: initial phase error {errors[0] * 1e12:.1f} ps")
+    if window_flag:
+        for name in WINDOW_FIGURES:
+            figure(name, math.nan, "window")
+    else:
+        window_figures(data, t_ref, errors)
+
+    flagged = step_flag or reference_flag or window_flag
+    figure("count_errors", math.nan if flagged else step_count + reference_count + window_count,
+           "step, reference and window")
 
 
 def main():
     started = time.time()
-    band, vctrl0, kvco = ringsim.lock_point(F_CK)
-    kt.note(f"ring at this corner: band {band}, VCTRL {vctrl0:.4f} V for 800 MHz, Kvco {kvco / 1e9:.3f} GHz/V")
-    body, driven = loop_body(band)
-    nodes = circuit_nodes(body + "\n" + near_lock_ic(vctrl0), driven)
-    # Settle at 50 steps a cycle, then restart from every node's value at its end (the state of a
-    # circuit of transistors and capacitors) for the window at 200 steps a cycle.
-    coarse, last, steps1, tran1 = transient("loop_settle", body + "\n" + near_lock_ic(vctrl0), STEPS_SETTLE, T_SETTLE, nodes)
-    restart = "\n".join(f".ic v({node})={last[f'v({node})']:.9g}" for node in nodes)
-    fine, _, steps2, tran2 = transient("loop_window", body + "\n" + restart, STEPS_PER_CYCLE, WINDOW + GUARD + 20e-9)
-    kt.figure("time_steps", steps1 + steps2)
-    kt.figure("ms_per_step", (tran1 + tran2) / (steps1 + steps2) * 1e3)
-    measure_loop(coarse, fine)
+    blocks = measure_blocks()
+    figure("blocks_minutes", (time.time() - started) / 60, "ring, preset, supply and divider")
+    state, _ = settling_run(blocks)
+    transistor_runs(blocks, state)
+    for name, steps in steps_by_run.items():
+        kt.figure(f"time_steps_{name}", steps)
+    kt.figure("time_steps", sum(steps_by_run.values()))
     kt.figure("wall_minutes", (time.time() - started) / 60)
 
 

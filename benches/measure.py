@@ -95,6 +95,66 @@ def settled_window(t_ref, t_fb, period, bound=100e-12, cycles=32, after=1e-6):
     return errors, None if locked is None else locked + after
 
 
+def count_errors(t_ref, t_fb, t_ck, n, period):
+    """REF cycles, between consecutive REF edges, in which FB does not follow exactly n CK cycles: the
+    FB edge nearest either REF edge is missing, another FB edge lies between the two, or the CK rising
+    edges from the first FB edge up to the second are not n."""
+    t_ref = _edges(t_ref, 2)
+    t_fb = _edges(t_fb, 0)
+    t_ck = _edges(t_ck, 0)
+    if n < 1:
+        raise MeasureError(f"a divide ratio of {n}")
+    errors = phase_errors(t_ref, t_fb, period)
+    bad = 0
+    for first, second in zip(errors[:-1] + t_ref[:-1], errors[1:] + t_ref[1:]):
+        if not (math.isfinite(first) and math.isfinite(second)):
+            bad += 1
+            continue
+        between = np.count_nonzero((t_fb > first) & (t_fb < second))
+        cycles = np.count_nonzero((t_ck >= first) & (t_ck < second))
+        bad += between > 0 or cycles != n
+    return bad
+
+
+def step_residual(step_errors, reference_errors, step, cycle=10):
+    """A REF phase step against a run without it: the step run's phase error less the reference run's
+    at each REF edge, and what is left at REF edge `cycle` as % of the step. step is REF's delay, so
+    the difference starts near -step; a correction of the wrong sign leaves over 100 %."""
+    step_errors = np.asarray(step_errors, float)
+    reference_errors = np.asarray(reference_errors, float)
+    if step_errors.ndim != 1 or step_errors.shape != reference_errors.shape:
+        raise MeasureError(f"{step_errors.size} phase errors against {reference_errors.size}")
+    if not (math.isfinite(step) and step != 0):
+        raise MeasureError(f"a phase step of {step}")
+    if not 0 < cycle < step_errors.size:
+        raise MeasureError(f"REF edge {cycle} is outside the {step_errors.size} edges of the runs")
+    difference = step_errors - reference_errors
+    if not np.all(np.isfinite(difference[:cycle + 1])):
+        raise MeasureError("a REF edge without its FB edge in the step or the reference run")
+    return difference, float(difference[cycle] / -step * 100)
+
+
+def first_edge_after(edges, start):
+    """The first edge at or after start: where a run's REF edge goes so that it starts in lock."""
+    edges = _edges(edges, 1)
+    later = edges[edges >= start]
+    if not later.size:
+        raise MeasureError(f"no edge after {start:.4g} s")
+    return float(later[0])
+
+
+def span_frequency(rise, start, end):
+    """Mean frequency of the rising edges inside [start, end], and the change of the mean period from
+    the first half of those periods to the second, as a fraction (a ring still settling shows it)."""
+    rise = _edges(rise, 2)
+    inside = rise[(rise >= start) & (rise <= end)]
+    if inside.size < 5:
+        raise MeasureError(f"{inside.size} edges between {start:.4g} and {end:.4g} s; need at least 5")
+    spans = np.diff(inside)
+    half = spans.size // 2
+    return mean_frequency(inside), float(spans[-half:].mean() / spans[:half].mean() - 1)
+
+
 def edge_delays(t_from, t_to, start, end):
     """Delay from each edge of t_from inside [start, end] to the first edge of t_to after it; edges
     whose follower lies past the last edge of t_to are left out."""

@@ -1,0 +1,228 @@
+"""Deck pieces of the loop bench: the behavioural ring and divider of the settling run, and the top
+level of the transistor runs."""
+
+import math
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+import measure
+
+F_REF = 100e6
+N_DIV = 8
+F_CK = F_REF * N_DIV
+RIPPLE_PKPK = 0.036
+RIPPLE_HZ = 20e6
+EDGE = 50e-12                    # 0-100 % edge of REF and DQS
+SOURCE_OHMS = 100                # clock sources drive through this
+FB_SHARPNESS = 50                # tanh gain on the divider's phase: about 70 ps FB edges (10-90 %)
+PHASE_FARADS = 1e-12             # the phase node holds excess CK cycles as volts
+DQS_DELAY = 0.5e-9
+
+# Supply groups of spice/kintrak.spice, for power by block.
+SUPPLIES = {"vddp": "pfd, cp (detector and pump)", "vddb": "bias", "vddr": "ring",
+            "vddk": "CK and divider-feed d2s", "vddd": "divider", "vddt": "th", "vdds": "slave line"}
+
+
+# Tuning table
+
+def tuning_segments(vctrls, freqs):
+    """Piecewise cubic through a measured tuning curve that keeps its monotony (PCHIP): a list of
+    (v0, f0, b, c, d), f = f0 + b x + c x^2 + d x^3 with x = v - v0 from v0 up to the next piece's v0.
+    The first and last pieces are straight lines with the end slopes, below the first point and above
+    the last. Points closer than 1 mV are merged."""
+    v = np.asarray(vctrls, float)
+    f = np.asarray(freqs, float)
+    if v.ndim != 1 or v.shape != f.shape or v.size < 3:
+        raise measure.MeasureError("a tuning table needs at least three points, one frequency each")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))):
+        raise measure.MeasureError("a tuning table point is not finite (a stopped ring?)")
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    keep = np.concatenate([[True], np.diff(v) >= 1e-3])
+    v, f = v[keep], f[keep]
+    if v.size < 3:
+        raise measure.MeasureError("fewer than three distinct control voltages in the tuning table")
+    slopes = np.diff(f) / np.diff(v)
+    if not (np.all(slopes < 0) or np.all(slopes > 0)):
+        raise measure.MeasureError("the tuning curve folds: f(VCTRL) is not monotonic over the table")
+    spline = PchipInterpolator(v, f)
+    d, c, b, f0 = spline.c
+    below = (v[0], f[0], b[0], 0.0, 0.0)
+    above = (v[-1], f[-1], float(spline.derivative()(v[-1])), 0.0, 0.0)
+    return [below] + [(v[i], f0[i], b[i], c[i], d[i]) for i in range(v.size - 1)] + [above]
+
+
+def segment_value(segments, x):
+    """The table's frequency at control voltage x (the same rule as the deck's expression)."""
+    chosen = segments[0]
+    for segment in segments[1:]:
+        if x >= segment[0]:
+            chosen = segment
+    v0, f0, b, c, d = chosen
+    u = x - v0
+    return f0 + u * (b + u * (c + u * d))
+
+
+def tuning_expression(segments, x):
+    """The table as one ngspice B-source expression of x: nested conditionals, each piece in Horner
+    form. Below the first point and above the last the curve goes on straight, with its end slope."""
+    def piece(segment):
+        v0, f0, b, c, d = segment
+        u = f"(({x})-({v0:.9g}))"
+        return f"({f0:.12g}+{u}*({b:.9g}+{u}*({c:.9g}+{u}*({d:.9g}))))"
+
+    text = piece(segments[-1])
+    for index in range(len(segments) - 2, -1, -1):
+        text = f"(({x})<{segments[index + 1][0]:.9g} ? {piece(segments[index])} : {text})"
+    return text
+
+
+# Supply sensitivity
+
+def supply_lag(ksupply, phase_deg, frequency):
+    """The frequency's response to VDD as sign x gain x a first-order lag of (VDD - vdd)/vdd, which
+    has the ring's measured sensitivity at `frequency`: (sign, gain, tau). phase_deg is the phase by
+    which the period's sine leads VDD's; the frequency moves against the period, so its sine leads
+    by phase_deg + 180. A lag gives 0 to 90 degrees, so the sine has to lag by that much on one of the
+    two signs; a lead fails."""
+    if not (math.isfinite(ksupply) and ksupply >= 0 and math.isfinite(phase_deg) and frequency > 0):
+        raise measure.MeasureError(f"supply sensitivity {ksupply} at {phase_deg} degrees")
+    lead = (phase_deg + 360.0) % 360.0 - 180.0
+    if lead == -180.0:
+        lead = 180.0
+    if -90.0 < lead <= 0.0:
+        sign, lag = 1, -lead
+    elif lead > 90.0:
+        sign, lag = -1, 180.0 - lead
+    else:
+        raise measure.MeasureError(f"the period's sine leads VDD's by {phase_deg:.0f} degrees: "
+                                   "no first-order lag gives that phase")
+    alpha = math.radians(lag)
+    return sign, ksupply / math.cos(alpha), math.tan(alpha) / (2 * math.pi * frequency)
+
+
+def secant(v0, f0, v1, f1, target):
+    """The next control voltage of a secant search for target."""
+    if not all(math.isfinite(x) for x in (v0, f0, v1, f1, target)) or f0 == f1 or v0 == v1:
+        raise measure.MeasureError(f"no secant step through ({v0}, {f0}) and ({v1}, {f1})")
+    return v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+
+
+def initial_phase(delay_cycles, first_ref, offset):
+    """Excess CK phase (cycles, in -4 .. 4) that puts the behavioural FB's first edge `offset` after
+    REF's first edge at first_ref, with the divider's delay in CK cycles."""
+    psi = delay_cycles - F_CK * (first_ref + offset)
+    return (psi + N_DIV / 2) % N_DIV - N_DIV / 2
+
+
+# Settling run
+
+def settling_body(segments, lag, delay_cycles, psi0, first_ref, psel, vctrl0, inner0, inner_nodes):
+    """Detector, pump, filter, bias and track/hold as transistors; the ring and the divider as an
+    excess-phase integrator and a FB made from its phase. The logic's outputs are levels."""
+    sign, gain, tau = lag
+    half_ref = 0.5 / F_REF
+    vc = "(v(vctrl)-v(vdd)+{vdd})"
+    frequency = tuning_expression(segments, vc)
+    lag_ohms = max(tau / 1e-12, 1e-3)
+    levels = {"preset": 0, "psel": psel, "icp1": 0, "icp0": 1, "pump_en": 1, "th_en": 1}
+    lines = [
+        f"VSUP vdd 0 sin({{vdd}} {RIPPLE_PKPK / 2} {RIPPLE_HZ})",
+        f"VREF refs 0 pulse(0 {{vdd}} {first_ref - EDGE / 2:.6g} {EDGE} {EDGE} {half_ref - EDGE} {1 / F_REF})",
+        f"RREF refs ref {SOURCE_OHMS}",
+        *[f"V{name} {name} 0 {{{value}*vdd}}" for name, value in levels.items()],
+        "Xpfd ref fb pump_en up upb dn dnb pherr vdd 0 pfd",
+        "Xcp up upb dn dnb preset vpre icp1 icp0 vctrl vdd 0 cp",
+        "Xlf vctrl vdd lf",
+        "Xbias vctrl psel vbn vbp vpre vdd 0 bias",
+        "Xth vbp ref th_en vhold vdd 0 th",
+        # the top level's wire loads on these nets
+        "Cw_vctrl vctrl 0 50f", "Cw_vbn vbn 0 20f", "Cw_vbp vbp 0 20f", "Cw_vpre vpre 0 10f",
+        "Cw_up up 0 10f", "Cw_upb upb 0 10f", "Cw_dn dn 0 10f", "Cw_dnb dnb 0 10f",
+        "Cw_fb fb 0 20f", "Cw_ref ref 0 20f", "Cw_vhold vhold 0 40f",
+        # Behavioural ring: psi is the CK phase (cycles) ahead of an 800 MHz clock. The table takes
+        # VCTRL against VDD, as the bias does; the lagged supply term carries the rest of the ring's
+        # supply sensitivity.
+        f"Rlag vdd vlag {lag_ohms:.6g}",
+        "Clag vlag 0 1p",
+        f"Bpsi 0 psi I={PHASE_FARADS:g}*({frequency}*(1+({sign * gain:.6g})*(v(vlag)-{{vdd}})/{{vdd}})-{F_CK:g})",
+        f"Cpsi psi 0 {PHASE_FARADS:g}",
+        f"Bfb fbs 0 V={{vdd}}/2*(1+tanh({FB_SHARPNESS}*sin({2 * math.pi / N_DIV:.12g}*({F_CK:g}*time+v(psi)-({delay_cycles:.9g})))))",
+        f"Rfb fbs fb {SOURCE_OHMS}",
+        f".ic v(psi)={psi0:.9g} v(vctrl)={vctrl0:.6f} " + " ".join(f"v({node})={inner0:.6f}" for node in inner_nodes),
+        ".option method=trap",
+    ]
+    return "\n".join(lines)
+
+
+# Transistor runs
+
+def transistor_body(band, ripple, first_ref, start, pump=True, enable=None):
+    """The top level with every analog block as transistors. REF's first edge (its VDD/2 crossing) at
+    first_ref, the pump enabled at `enable` (2 ns before it by default) or never, DQS at the CK rate
+    from the start. start holds the initial node values (.ic), with the ring's taps apart on a cold
+    start or every node of an earlier run on a restart."""
+    if enable is None:
+        enable = first_ref - 2e-9
+    half_ref = 0.5 / F_REF
+    half_dqs = 0.5 / F_CK
+    supply = f"sin({{vdd}} {RIPPLE_PKPK / 2} {RIPPLE_HZ})" if ripple else "{vdd}"
+    lines = [
+        f"VSUP vdd 0 {supply}",
+        *[f"V{name} vdd {name} 0" for name in SUPPLIES],
+        f"VREF refs 0 pulse(0 {{vdd}} {first_ref - EDGE / 2:.9g} {EDGE} {EDGE} {half_ref - EDGE} {1 / F_REF})",
+        f"RREF refs ref {SOURCE_OHMS}",
+        f"VDQSP dqsps 0 pulse(0 {{vdd}} {DQS_DELAY} {EDGE} {EDGE} {half_dqs - EDGE} {1 / F_CK})",
+        f"VDQSN dqsns 0 pulse({{vdd}} 0 {DQS_DELAY} {EDGE} {EDGE} {half_dqs - EDGE} {1 / F_CK})",
+        f"RDQSP dqsps dqsp {SOURCE_OHMS}",
+        f"RDQSN dqsns dqsn {SOURCE_OHMS}",
+    ]
+    if pump:
+        lines.append(f"VPUMP_EN pump_en 0 pwl(0 0 {enable:.9g} 0 {enable + EDGE:.9g} {{vdd}})")
+    else:
+        lines.append("VPUMP_EN pump_en 0 0")
+    lines += [f"V{name} {name} 0 {{{value}*vdd}}" for name, value in levels(band).items()]
+    lines += [
+        "Xtop ref dqsp dqsn ck dqs90 dqsref fb pherr b0 b1 sb0 sb1 nsel2 nsel1 nsel0 preset psel icp1 icp0 pump_en th_en",
+        "+ vddp vddb vddr vddk vddd vddt vdds 0 kintrak",
+        *ic_lines(start),
+        ".option method=trap",
+    ]
+    return "\n".join(lines)
+
+
+def cold_start(vctrl, inner, vhold, inner_nodes):
+    """Initial values of a cold transistor run: the filter and the hold where the settling run left
+    them, and the ring's taps apart to start it."""
+    values = {"xtop.vctrl": f"{vctrl:.6f}", "xtop.vhold": f"{vhold:.6f}", "xtop.tapp": "{vdd}", "xtop.tapn": "{vdd-0.4}"}
+    values.update({node: f"{inner:.6f}" for node in inner_nodes})
+    return values
+
+
+def restart_state(data, band):
+    """Every circuit node's value at the end of a run, for the next run's .ic (the operating point
+    then solves the devices' own inner nodes). Nodes that a source drives are left out."""
+    driven = {"vdd", "refs", "dqsps", "dqsns", "pump_en", *SUPPLIES, *levels(band)}
+    state = {}
+    for name, wave in data.items():
+        if name.startswith("v(") and name.endswith(")"):
+            node = name[2:-1]
+            if node not in driven and ("#" not in node or node.endswith("#")):
+                state[node] = f"{wave[-1]:.9g}"
+    if "xtop.vctrl" not in state:
+        raise measure.MeasureError("the run's saved vectors hold no circuit node")
+    return state
+
+
+def ic_lines(values):
+    items = [f"v({node})={value}" for node, value in values.items()]
+    return [".ic " + " ".join(items[index:index + 20]) for index in range(0, len(items), 20)]
+
+
+def levels(band):
+    """The logic's outputs as it holds them in lock: band, slave band, N = 8, pump code 1, th_en."""
+    nsel = N_DIV - 4
+    return {"b0": band & 1, "b1": (band >> 1) & 1, "sb0": band & 1, "sb1": (band >> 1) & 1,
+            "nsel2": (nsel >> 2) & 1, "nsel1": (nsel >> 1) & 1, "nsel0": nsel & 1, "preset": 0, "psel": 0,
+            "icp1": 0, "icp0": 1, "th_en": 1}

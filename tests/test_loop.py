@@ -1,0 +1,212 @@
+"""The loop bench's measurements and its behavioural ring."""
+
+import math
+
+import numpy as np
+import pytest
+
+import loopdeck
+import measure
+from measure import MeasureError
+
+NS = 1e-9
+PS = 1e-12
+T_REF = 10 * NS
+T_CK = 1.25 * NS
+
+
+def locked_edges(cycles=10, fb_offset=20 * PS, ck_delay=300 * PS):
+    """REF every 10 ns, CK every 1.25 ns, FB on every eighth CK edge plus the divider's delay."""
+    ref = np.arange(cycles + 1) * T_REF + 5 * NS
+    ck = np.arange(8 * (cycles + 2)) * T_CK + 5 * NS - 8 * T_CK + fb_offset - ck_delay
+    fb = ck[::8] + ck_delay
+    return ref, fb, ck
+
+
+# count_errors
+
+def test_count_errors_none_in_lock():
+    ref, fb, ck = locked_edges()
+    assert measure.count_errors(ref, fb, ck, 8, T_REF) == 0
+
+
+def test_count_errors_sees_a_ninth_ck_cycle():
+    ref, fb, ck = locked_edges()
+    inside = ck[(ck > fb[4]) & (ck < fb[5])]
+    extra = np.sort(np.append(ck, inside[0] + 0.5 * T_CK))
+    assert measure.count_errors(ref, fb, extra, 8, T_REF) == 1
+    assert measure.count_errors(ref, fb, ck, 7, T_REF) == 10
+
+
+def test_count_errors_sees_a_missing_and_an_extra_fb_edge():
+    ref, fb, ck = locked_edges()
+    missing = np.delete(fb, 4)
+    assert measure.count_errors(ref, missing, ck, 8, T_REF) == 2
+    extra = np.sort(np.append(fb, fb[6] + 4 * T_CK))
+    assert measure.count_errors(ref, extra, ck, 8, T_REF) == 1
+
+
+@pytest.mark.parametrize("ref, fb, ck, n", [
+    ([5 * NS], [5 * NS], [4 * NS], 8),
+    ([5 * NS, 15 * NS], [5 * NS, math.nan], [4 * NS], 8),
+    ([15 * NS, 5 * NS], [5 * NS, 15 * NS], [4 * NS], 8),
+    ([5 * NS, 15 * NS], [5 * NS, 15 * NS], [4 * NS], 0),
+])
+def test_count_errors_reject_garbled_input(ref, fb, ck, n):
+    with pytest.raises(MeasureError):
+        measure.count_errors(ref, fb, ck, n, T_REF)
+
+
+# step_residual
+
+def test_step_residual_of_a_correcting_loop():
+    reference = np.full(11, 20 * PS)
+    difference = -100 * PS * np.exp(-np.arange(11) / 8)
+    got, residual = measure.step_residual(reference + difference, reference, 100 * PS)
+    assert got == pytest.approx(difference, abs=1e-18)
+    assert residual == pytest.approx(100 * math.exp(-10 / 8))
+
+
+def test_step_residual_of_a_wrong_sign_reads_over_100():
+    reference = np.linspace(-10, 10, 11) * PS
+    difference = -100 * PS * (1 + np.arange(11) / 10)
+    _, residual = measure.step_residual(reference + difference, reference, 100 * PS)
+    assert residual == pytest.approx(200)
+
+
+def test_step_residual_runs_in_either_order():
+    step = np.full(11, -60 * PS)
+    reference = np.full(11, -20 * PS)
+    assert measure.step_residual(step, reference, 100 * PS)[1] == pytest.approx(40)
+    assert measure.step_residual(reference, step, 100 * PS)[1] == pytest.approx(-40)
+
+
+@pytest.mark.parametrize("step_errors, reference_errors, step, cycle", [
+    (np.zeros(11), np.zeros(10), 100 * PS, 10),
+    (np.zeros(11), np.zeros(11), 0.0, 10),
+    (np.zeros(11), np.zeros(11), 100 * PS, 11),
+    (np.append(np.zeros(10), math.inf), np.zeros(11), 100 * PS, 10),
+])
+def test_step_residual_rejects_garbled_input(step_errors, reference_errors, step, cycle):
+    with pytest.raises(MeasureError):
+        measure.step_residual(step_errors, reference_errors, step, cycle)
+
+
+# first_edge_after and span_frequency
+
+def test_first_edge_after_places_ref():
+    fb = np.array([12.3, 22.3, 32.3, 42.3, 52.3]) * NS
+    assert measure.first_edge_after(fb, 40 * NS) == pytest.approx(42.3 * NS)
+    assert measure.first_edge_after(fb, 32.3 * NS) == pytest.approx(32.3 * NS)
+
+
+@pytest.mark.parametrize("edges", [[], [12 * NS, 11 * NS], [12 * NS, math.nan]])
+def test_first_edge_after_rejects_garbled_input(edges):
+    with pytest.raises(MeasureError):
+        measure.first_edge_after(edges, 0.0)
+
+
+def test_first_edge_after_fails_past_the_last_edge():
+    with pytest.raises(MeasureError):
+        measure.first_edge_after([1 * NS, 2 * NS], 3 * NS)
+
+
+def test_span_frequency_and_drift():
+    rise = np.arange(41) * T_CK
+    frequency, drift = measure.span_frequency(rise, 5 * NS, 50 * NS)
+    assert frequency == pytest.approx(800e6, rel=1e-12)
+    assert drift == pytest.approx(0, abs=1e-12)
+    slowing = np.cumsum(np.concatenate([[0], np.full(20, T_CK), np.full(20, 1.001 * T_CK)]))
+    assert measure.span_frequency(slowing, 0, 60 * NS)[1] == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_span_frequency_needs_edges():
+    with pytest.raises(MeasureError):
+        measure.span_frequency(np.arange(41) * T_CK, 100 * NS, 200 * NS)
+
+
+# the behavioural ring's table
+
+def curve(v):
+    return 1.4e9 - 1.1e9 * (v - 0.55) - 2e8 * (v - 0.55) ** 2
+
+
+def test_table_passes_its_points_and_follows_the_curve():
+    v = np.linspace(0.55, 1.05, 9)
+    segments = loopdeck.tuning_segments(v[::-1], curve(v[::-1]))
+    for x in v:
+        assert loopdeck.segment_value(segments, x) == pytest.approx(curve(x), rel=1e-12)
+    for x in (0.58, 0.79, 1.0):
+        assert loopdeck.segment_value(segments, x) == pytest.approx(curve(x), rel=2e-5)
+
+
+def test_table_goes_on_straight_past_its_ends():
+    v = np.linspace(0.55, 1.05, 9)
+    segments = loopdeck.tuning_segments(v, curve(v))
+    slope_low = (curve(0.55 + 1e-6) - curve(0.55)) / 1e-6
+    assert loopdeck.segment_value(segments, 0.45) == pytest.approx(curve(0.55) - 0.1 * slope_low, rel=1e-3)
+    assert loopdeck.segment_value(segments, 1.10) < curve(1.05)
+
+
+def test_table_expression_matches_the_segments():
+    v = np.linspace(0.55, 1.05, 7)
+    segments = loopdeck.tuning_segments(v, curve(v))
+    text = loopdeck.tuning_expression(segments, "x")
+    assert text.count("?") == len(segments) - 1
+    for x in (0.5, 0.55, 0.61, 0.8, 1.049, 1.2):
+        pieces = [s for s in segments[1:] if x >= s[0]]
+        v0, f0, b, c, d = pieces[-1] if pieces else segments[0]
+        u = x - v0
+        assert f0 + u * (b + u * (c + u * d)) == pytest.approx(loopdeck.segment_value(segments, x), rel=1e-12)
+        assert f"({v0:.9g})" in text
+
+
+def test_table_rejects_a_fold_and_a_stopped_ring():
+    v = np.linspace(0.55, 1.05, 5)
+    with pytest.raises(MeasureError):
+        loopdeck.tuning_segments(v, [1.0e9, 0.9e9, 0.95e9, 0.8e9, 0.7e9])
+    with pytest.raises(MeasureError):
+        loopdeck.tuning_segments(v, [1.0e9, 0.9e9, math.nan, 0.8e9, 0.7e9])
+    with pytest.raises(MeasureError):
+        loopdeck.tuning_segments(v[:2], [1.0e9, 0.9e9])
+
+
+# supply sensitivity, secant, initial phase
+
+def test_supply_lag_of_a_period_in_phase_with_vdd():
+    sign, gain, tau = loopdeck.supply_lag(0.7, 0.0, 20e6)
+    assert (sign, gain, tau) == (-1, pytest.approx(0.7), pytest.approx(0.0, abs=1e-15))
+
+
+@pytest.mark.parametrize("phase, sign, lag", [(-30.0, -1, 30.0), (170.0, 1, 10.0)])
+def test_supply_lag_gives_the_measured_phase(phase, sign, lag):
+    got_sign, gain, tau = loopdeck.supply_lag(0.5, phase, 20e6)
+    omega = 2 * math.pi * 20e6
+    response = got_sign * gain / complex(1, omega * tau)
+    assert got_sign == sign
+    assert abs(response) == pytest.approx(0.5, rel=1e-9)
+    # the frequency's sine against VDD's is the period's plus 180 degrees
+    assert math.degrees(np.angle(-response)) == pytest.approx(phase, abs=1e-9)
+    assert math.degrees(math.atan(omega * tau)) == pytest.approx(lag, abs=1e-9)
+
+
+@pytest.mark.parametrize("ksupply, phase", [(0.5, 30.0), (0.5, -120.0), (math.nan, 0.0), (-0.1, 0.0)])
+def test_supply_lag_rejects_what_a_lag_cannot_give(ksupply, phase):
+    with pytest.raises(MeasureError):
+        loopdeck.supply_lag(ksupply, phase, 20e6)
+
+
+def test_secant_lands_on_a_line():
+    assert loopdeck.secant(0.7, 900e6, 0.8, 800e6, 850e6) == pytest.approx(0.75)
+    assert loopdeck.secant(0.8, 800e6, 0.7, 900e6, 850e6) == pytest.approx(0.75)
+    with pytest.raises(MeasureError):
+        loopdeck.secant(0.7, 800e6, 0.8, 800e6, 850e6)
+
+
+def test_initial_phase_puts_fb_after_ref():
+    delay = 0.37
+    psi = loopdeck.initial_phase(delay, 5 * NS, 3 * NS)
+    assert -4 <= psi < 4
+    # FB rises where 800 MHz x t + psi - delay is a multiple of 8
+    first = (8 * math.ceil((800e6 * 5 * NS + psi - delay) / 8) - psi + delay) / 800e6
+    assert first == pytest.approx(8 * NS, abs=1e-15)
