@@ -30,7 +30,7 @@ FIRST_REF = 5e-9
 START_OFFSET = 3e-9              # FB this late on REF at the start
 SETTLE_STOP = 5e-6               # a multiple of the ripple's period, so VDD is nominal at the end
 SETTLE_TMAX = 0.5e-9
-TABLE_POINTS = 9
+TABLE_POINTS = 7
 
 # Transistor runs
 STEP = 100e-12                   # REF's delay in the step run
@@ -130,19 +130,23 @@ def settling_run(blocks):
     inner = pump.filter_inner_nodes()
     delay_cycles = blocks["delay"] * F_CK
     psi0 = loopdeck.initial_phase(delay_cycles, FIRST_REF, START_OFFSET)
-    body = loopdeck.settling_body(blocks["segments"], blocks["lag"], delay_cycles, psi0, FIRST_REF, blocks["psel"],
+    body = loopdeck.settling_body(blocks["segments"], blocks["lag"], delay_cycles, psi0, FIRST_REF, blocks["band"], blocks["psel"],
                                   blocks["vpre"], blocks["vpre"], [f"xlf.{node}" for node in inner])
-    vectors = ["v(ref)", "v(fb)", "v(psi)", "v(vctrl)", "v(vhold)", "v(vdd)", "v(pherr)",
+    vectors = ["v(ref)", "v(fb)", "v(psi)", "v(vctrl)", "v(vhold)", "v(vbp)", "v(vdd)", "v(pherr)",
                *(f"v(xlf.{node})" for node in inner)]
-    data = transient("settling", body, SETTLE_TMAX, SETTLE_STOP, vectors, levels=())
+    data = transient("settling", body, SETTLE_TMAX, SETTLE_STOP, vectors, levels=("ring.spice",))
     t = data["time"]
     t_ref, t_fb = edges(data, "v(ref)"), edges(data, "v(fb)")
     errors, start = measure.settled_window(t_ref, t_fb, T_REF, LOCK_PS, LOCK_CYCLES, SETTLE_AFTER)
     kt.note("settling run: phase error (ps) every 0.25 us: "
             + " ".join(f"{e * 1e12:.0f}" for e in errors[::25]))
     kt.note(f"settling run: VCTRL from {data['v(vctrl)'][0]:.4f} V to {data['v(vctrl)'][-1]:.4f} V")
-    end_state = dict(vctrl=float(data["v(vctrl)"][-1]), inner=float(data[f"v(xlf.{inner[0]})"][-1]),
-                     vhold=float(data["v(vhold)"][-1]), inner_nodes=[f"xtop.xlf.{node}" for node in inner])
+    # Hand over means over the last ripple period: at any one instant VCTRL and the inner node differ
+    # by the last pump pulse's and the ripple's current through R, which would relax in the next run.
+    last = t >= t[-1] - 1 / loopdeck.RIPPLE_HZ
+    end_state = {key: float(np.trapezoid(data[f"v({node})"][last], t[last]) / (t[-1] - t[last][0]))
+                 for key, node in (("vctrl", "vctrl"), ("inner", f"xlf.{inner[0]}"), ("vhold", "vhold"))}
+    end_state["inner_nodes"] = [f"xtop.xlf.{node}" for node in inner]
     if start is None or start + WINDOW > t[-1]:
         kt.note("settling run: no settled window of 1 us inside the run, so its rows get no figure")
         for name in ("settle_phase_error_ps", "settle_freq_error_ppm", "settle_time_us"):

@@ -118,7 +118,7 @@ def initial_phase(delay_cycles, first_ref, offset):
 
 # Settling run
 
-def settling_body(segments, lag, delay_cycles, psi0, first_ref, psel, vctrl0, inner0, inner_nodes):
+def settling_body(segments, lag, delay_cycles, psi0, first_ref, band, psel, vctrl0, inner0, inner_nodes):
     """Detector, pump, filter, bias and track/hold as transistors; the ring and the divider as an
     excess-phase integrator and a FB made from its phase. The logic's outputs are levels."""
     sign, gain, tau = lag
@@ -126,7 +126,8 @@ def settling_body(segments, lag, delay_cycles, psi0, first_ref, psel, vctrl0, in
     vc = "(v(vctrl)-v(vdd)+{vdd})"
     frequency = tuning_expression(segments, vc)
     lag_ohms = max(tau / 1e-12, 1e-3)
-    levels = {"preset": 0, "psel": psel, "icp1": 0, "icp0": 1, "pump_en": 1, "th_en": 1}
+    levels = {"b0": band & 1, "b1": (band >> 1) & 1, "preset": 0, "psel": psel, "icp1": 0, "icp0": 1,
+              "pump_en": 1, "th_en": 1}
     lines = [
         f"VSUP vdd 0 sin({{vdd}} {RIPPLE_PKPK / 2} {RIPPLE_HZ})",
         f"VREF refs 0 pulse(0 {{vdd}} {first_ref - EDGE / 2:.6g} {EDGE} {EDGE} {half_ref - EDGE} {1 / F_REF})",
@@ -137,6 +138,11 @@ def settling_body(segments, lag, delay_cycles, psi0, first_ref, psel, vctrl0, in
         "Xlf vctrl vdd lf",
         "Xbias vctrl psel vbn vbp vpre vdd 0 bias",
         "Xth vbp ref th_en vhold vdd 0 th",
+        # The bias oscillates without its load, so the ring's four cells and their d2s input slices
+        # stay on VBP and VBN, each cell held at its balanced point by its own outputs.
+        *[f"Xload{k} on{k} op{k} b0 b1 vbn vbp op{k} on{k} vdd 0 dcell" for k in range(1, 5)],
+        *[f"Xslice{k}{side} op{k} on{k} vbn vdd 0 ring_d2s_dummy" for k in range(1, 4) for side in "ab"],
+        *[f"Cw{k}{side} o{side}{k} 0 30f" for k in range(1, 5) for side in "pn"],
         # the top level's wire loads on these nets
         "Cw_vctrl vctrl 0 50f", "Cw_vbn vbn 0 20f", "Cw_vbp vbp 0 20f", "Cw_vpre vpre 0 10f",
         "Cw_up up 0 10f", "Cw_upb upb 0 10f", "Cw_dn dn 0 10f", "Cw_dnb dnb 0 10f",
