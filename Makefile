@@ -26,7 +26,7 @@ build/netlists/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@" >&2; exit 1; }
 
 loop: netlists
-	signoff sim benches/loopwhole.toml loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
+	signoff sim benches/loopwhole.toml loop --corner $(CORNER) --out build/signoff/loopwhole-$(CORNER)
 
 bench: netlists
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(SAMPLES) --out build/signoff/bench-$(BLOCK)-$(CORNER)

@@ -114,13 +114,14 @@ def measure_blocks():
         kt.note(f"VPRE {vpre:.4f} V lies outside the control window {lo:.3f} .. {hi:.3f} V: the table goes on straight there")
 
     ripple = ring.ripple_point(band, vlock, F_CK)
-    lag = loopdeck.supply_lag(ripple["ksupply"], ripple["phase"], loopdeck.RIPPLE_HZ)
+    supply = loopdeck.supply_response(ripple["ksupply"], ripple["phase"], loopdeck.RIPPLE_HZ)
     kt.note(f"supply sensitivity at {loopdeck.RIPPLE_HZ / 1e6:.0f} MHz: k {ripple['ksupply']:.3f}, period sine "
-            f"{ripple['phase']:+.1f} deg from VDD's; model sign {lag[0]:+d}, gain {lag[1]:.3f}, lag {lag[2] * 1e9:.3f} ns")
+            f"{ripple['phase']:+.1f} deg from VDD's; model sign {supply[0]:+d}, gain {supply[1]:.3f}, "
+            f"lag {supply[2] * 1e9:.3f} ns, lead {supply[3] * 1e9:.3f} ns")
 
     delay = divider.timing_and_power()[0]
     kt.note(f"divider: CK edge to FB edge {delay * 1e12:.1f} ps (mean over the FB edges of a 200-step run)")
-    return dict(band=band, vlock=vlock, kvco=kvco, segments=segments, psel=psel, vpre=vpre, lag=lag,
+    return dict(band=band, vlock=vlock, kvco=kvco, segments=segments, psel=psel, vpre=vpre, supply=supply,
                 delay=delay, ksupply=ripple["ksupply"])
 
 
@@ -130,7 +131,7 @@ def settling_run(blocks):
     inner = pump.filter_inner_nodes()
     delay_cycles = blocks["delay"] * F_CK
     psi0 = loopdeck.initial_phase(delay_cycles, FIRST_REF, START_OFFSET)
-    body = loopdeck.settling_body(blocks["segments"], blocks["lag"], delay_cycles, psi0, FIRST_REF, blocks["band"], blocks["psel"],
+    body = loopdeck.settling_body(blocks["segments"], blocks["supply"], delay_cycles, psi0, FIRST_REF, blocks["band"], blocks["psel"],
                                   blocks["vpre"], blocks["vpre"], [f"xlf.{node}" for node in inner])
     vectors = ["v(ref)", "v(fb)", "v(psi)", "v(vctrl)", "v(vhold)", "v(vbp)", "v(vdd)", "v(pherr)",
                *(f"v(xlf.{node})" for node in inner)]

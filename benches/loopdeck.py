@@ -80,26 +80,24 @@ def tuning_expression(segments, x):
 
 # Supply sensitivity
 
-def supply_lag(ksupply, phase_deg, frequency):
-    """The frequency's response to VDD as sign x gain x a first-order lag of (VDD - vdd)/vdd, which
-    has the ring's measured sensitivity at `frequency`: (sign, gain, tau). phase_deg is the phase by
-    which the period's sine leads VDD's; the frequency moves against the period, so its sine leads
-    by phase_deg + 180. A lag gives 0 to 90 degrees, so the sine has to lag by that much on one of the
-    two signs; a lead fails."""
+def supply_response(ksupply, phase_deg, frequency):
+    """The frequency's response to VDD as sign x gain x a first-order lag or lead of (VDD - vdd)/vdd,
+    which has the ring's measured sensitivity at `frequency`: (sign, gain, lag, lead), one of the two
+    time constants zero. phase_deg is the phase by which the period's sine leads VDD's; the frequency
+    moves against the period, so its sine leads by phase_deg + 180 degrees."""
     if not (math.isfinite(ksupply) and ksupply >= 0 and math.isfinite(phase_deg) and frequency > 0):
         raise measure.MeasureError(f"supply sensitivity {ksupply} at {phase_deg} degrees")
     lead = (phase_deg + 360.0) % 360.0 - 180.0
-    if lead == -180.0:
-        lead = 180.0
-    if -90.0 < lead <= 0.0:
-        sign, lag = 1, -lead
-    elif lead > 90.0:
-        sign, lag = -1, 180.0 - lead
-    else:
-        raise measure.MeasureError(f"the period's sine leads VDD's by {phase_deg:.0f} degrees: "
-                                   "no first-order lag gives that phase")
-    alpha = math.radians(lag)
-    return sign, ksupply / math.cos(alpha), math.tan(alpha) / (2 * math.pi * frequency)
+    sign = 1
+    if abs(lead) > 90.0:
+        sign, lead = -1, lead - math.copysign(180.0, lead)
+    if abs(abs(lead) - 90.0) < 1e-6:
+        raise measure.MeasureError("the period's sine is 90 degrees from VDD's: no first-order term gives that")
+    alpha = math.radians(abs(lead))
+    tau = math.tan(alpha) / (2 * math.pi * frequency)
+    if lead < 0:
+        return sign, ksupply / math.cos(alpha), tau, 0.0
+    return sign, ksupply * math.cos(alpha), 0.0, tau
 
 
 def secant(v0, f0, v1, f1, target):
@@ -118,14 +116,13 @@ def initial_phase(delay_cycles, first_ref, offset):
 
 # Settling run
 
-def settling_body(segments, lag, delay_cycles, psi0, first_ref, band, psel, vctrl0, inner0, inner_nodes):
+def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, vctrl0, inner0, inner_nodes):
     """Detector, pump, filter, bias and track/hold as transistors; the ring and the divider as an
     excess-phase integrator and a FB made from its phase. The logic's outputs are levels."""
-    sign, gain, tau = lag
+    sign, gain, lag_tau, lead_tau = supply
     half_ref = 0.5 / F_REF
     vc = "(v(vctrl)-v(vdd)+{vdd})"
     frequency = tuning_expression(segments, vc)
-    lag_ohms = max(tau / 1e-12, 1e-3)
     levels = {"b0": band & 1, "b1": (band >> 1) & 1, "preset": 0, "psel": psel, "icp1": 0, "icp0": 1,
               "pump_en": 1, "th_en": 1}
     lines = [
@@ -148,11 +145,10 @@ def settling_body(segments, lag, delay_cycles, psi0, first_ref, band, psel, vctr
         "Cw_up up 0 10f", "Cw_upb upb 0 10f", "Cw_dn dn 0 10f", "Cw_dnb dnb 0 10f",
         "Cw_fb fb 0 20f", "Cw_ref ref 0 20f", "Cw_vhold vhold 0 40f",
         # Behavioural ring: psi is the CK phase (cycles) ahead of an 800 MHz clock. The table takes
-        # VCTRL against VDD, as the bias does; the lagged supply term carries the rest of the ring's
-        # supply sensitivity.
-        f"Rlag vdd vlag {lag_ohms:.6g}",
-        "Clag vlag 0 1p",
-        f"Bpsi 0 psi I={PHASE_FARADS:g}*({frequency}*(1+({sign * gain:.6g})*(v(vlag)-{{vdd}})/{{vdd}})-{F_CK:g})",
+        # VCTRL against VDD, as the bias does; the supply term carries the rest of the ring's supply
+        # sensitivity, lagged or led to its measured phase.
+        *supply_lines(lag_tau, lead_tau),
+        f"Bpsi 0 psi I={PHASE_FARADS:g}*({frequency}*(1+({sign * gain:.6g})*(v(vsense)-{{vdd}})/{{vdd}})-{F_CK:g})",
         f"Cpsi psi 0 {PHASE_FARADS:g}",
         f"Bfb fbs 0 V={{vdd}}/2*(1+tanh({FB_SHARPNESS}*sin({2 * math.pi / N_DIV:.12g}*({F_CK:g}*time+v(psi)-({delay_cycles:.9g})))))",
         f"Rfb fbs fb {SOURCE_OHMS}",
@@ -160,6 +156,13 @@ def settling_body(segments, lag, delay_cycles, psi0, first_ref, band, psel, vctr
         ".option method=trap",
     ]
     return "\n".join(lines)
+
+
+def supply_lines(lag_tau, lead_tau):
+    """vsense: VDD through a first-order lag (an RC) or lead (a derivative term)."""
+    if lag_tau > 0:
+        return [f"Rlag vdd vsense {lag_tau / 1e-12:.6g}", "Clag vsense 0 1p"]
+    return [f"Bsense vsense 0 V=v(vdd)+{lead_tau:.6g}*ddt(v(vdd))"]
 
 
 # Transistor runs

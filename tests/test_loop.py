@@ -173,27 +173,28 @@ def test_table_rejects_a_fold_and_a_stopped_ring():
 
 # supply sensitivity, secant, initial phase
 
-def test_supply_lag_of_a_period_in_phase_with_vdd():
-    sign, gain, tau = loopdeck.supply_lag(0.7, 0.0, 20e6)
-    assert (sign, gain, tau) == (-1, pytest.approx(0.7), pytest.approx(0.0, abs=1e-15))
+def test_supply_response_of_a_period_in_phase_with_vdd():
+    sign, gain, lag, lead = loopdeck.supply_response(0.7, 0.0, 20e6)
+    assert (sign, gain, lag, lead) == (-1, pytest.approx(0.7), 0.0, pytest.approx(0.0, abs=1e-15))
 
 
-@pytest.mark.parametrize("phase, sign, lag", [(-30.0, -1, 30.0), (170.0, 1, 10.0)])
-def test_supply_lag_gives_the_measured_phase(phase, sign, lag):
-    got_sign, gain, tau = loopdeck.supply_lag(0.5, phase, 20e6)
+@pytest.mark.parametrize("phase, sign, lags", [(-30.0, -1, True), (170.0, 1, True), (30.0, -1, False),
+                                               (-138.0, 1, False)])
+def test_supply_response_gives_the_measured_phase(phase, sign, lags):
+    got_sign, gain, lag, lead = loopdeck.supply_response(0.5, phase, 20e6)
     omega = 2 * math.pi * 20e6
-    response = got_sign * gain / complex(1, omega * tau)
+    response = got_sign * gain * complex(1, omega * lead) / complex(1, omega * lag)
     assert got_sign == sign
+    assert (lag > 0, lead > 0) == (lags, not lags)
     assert abs(response) == pytest.approx(0.5, rel=1e-9)
     # the frequency's sine against VDD's is the period's plus 180 degrees
     assert math.degrees(np.angle(-response)) == pytest.approx(phase, abs=1e-9)
-    assert math.degrees(math.atan(omega * tau)) == pytest.approx(lag, abs=1e-9)
 
 
-@pytest.mark.parametrize("ksupply, phase", [(0.5, 30.0), (0.5, -120.0), (math.nan, 0.0), (-0.1, 0.0)])
-def test_supply_lag_rejects_what_a_lag_cannot_give(ksupply, phase):
+@pytest.mark.parametrize("ksupply, phase", [(0.5, 90.0), (0.5, -90.0), (math.nan, 0.0), (-0.1, 0.0)])
+def test_supply_response_rejects_what_it_cannot_give(ksupply, phase):
     with pytest.raises(MeasureError):
-        loopdeck.supply_lag(ksupply, phase, 20e6)
+        loopdeck.supply_response(ksupply, phase, 20e6)
 
 
 def test_secant_lands_on_a_line():

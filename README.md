@@ -72,7 +72,7 @@ the review findings and their tests are in docs/review.md.
 On a fresh machine of this project's kind (Debian with ngspice, xschem, the sky130A kit under
 `$PDK_ROOT`, and `signoff`):
 
-    make loop            # the whole transistor loop at 800 MHz, typical corner (CORNER=ss or ff for the others)
+    make loop            # the whole transistor loop at 800 MHz, typical corner (CORNER=ss or ff), outside CI
     make check           # the tests: netlists, `signoff run signoff/kintrak.toml`, the pending list
 
 `.ci/run` installs what these use (Debian and Python packages) and then runs `make check`. Other
@@ -90,7 +90,7 @@ that failed stands on `signoff/pending`, which CI prints.
 |---|---|
 | xschem/ | the nine leaf cells, hand-written xschem schematics: pfd cp lf bias dcell d2s tspc divn th |
 | spice/ | levels above the leaves: ring, divider, slave, kintrak (top); design.spice (control window) |
-| benches/ | bench scripts and decks: ring, pump, divider, slave, loop, the behavioural loop |
+| benches/ | bench scripts and decks: ring, pump, divider, slave, loop (settling and transistor runs), loopwhole (the whole loop), the behavioural loop |
 | rtl/ | the control logic (not built yet; its rules) |
 | signoff/ | kintrak.toml, the locked limits copy, pending |
 | docs/ | failures.md (design failures, cause and fix), review.md (the review table) |

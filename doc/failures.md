@@ -3,7 +3,7 @@
 Each failure we met, with its cause and fix, newest last within each block. Figures name the run
 that made them.
 
-## Loop (spice/kintrak.spice, benches/loop.py)
+## Loop (spice/kintrak.spice, benches/loop.py, benches/loopwhole.py)
 
 - **The transistor loop did not fit CI's time.** A first tt loop with every cell but the slave
   (about 1,000 transistors, many of them in the kit flip-flops of pfd and divn) ran 100 ns in 101 s,
@@ -14,6 +14,27 @@ that made them.
   window at 200 steps a cycle. The restart sets `.ic` on every circuit node from the end of the first
   run and lets the operating point solve the devices' inner nodes. On the ring alone the periods
   after a restart matched an uninterrupted 200-step run within 0.2 ps.
+
+- **Even split in two, the whole loop took about 50 minutes a corner** at 10 to 14 ms a time step,
+  and the loop bench timed out in CI. The loop bench now makes two runs. The settling run has the
+  ring and the divider behavioural, so its time step follows REF, FB and the pump pulses and not CK.
+  The transistor runs start in lock and last ten REF cycles. The whole loop moved to `make loop`,
+  with its own configuration and time bound outside signoff/.
+- **The bias oscillated in the settling run.** With the ring behavioural, nothing loaded VBP and
+  VBN, and the bias swung them by 0.3 to 0.4 V at about 50 MHz (tt). The track/hold sampled that
+  swing, so VHOLD came out 50 mV below the transistor deck's VBP, and its first track in the
+  transistor runs kicked VBP and pushed FB 240 ps ahead of REF within five cycles. The settling run
+  now keeps the ring's four cells and their d2s input slices on VBP and VBN, each cell held at its
+  balanced point by its own outputs, and VHOLD then follows VBP within 2 mV.
+- **The hand-over VCTRL relaxed in the next run.** At the settling run's last time point VCTRL sat
+  2.2 mV above the filter's inner node, from the last pump pulse and the ripple's current through
+  R. Taken as it was, it relaxed through R during the warm-up and the ring's period was still moving
+  by 240 ppm over 20 ns when the refit read it. The hand-over now uses each node's mean over the last
+  ripple period.
+- **A window run from a cold start spent a third of its steps warming up.** At 200 steps a CK
+  cycle, the 40 ns that the ring, the bias and the slave need to settle cost about 6,000 steps. The
+  transistor runs now restart from the end of a 50 ns warm-up at 50 steps a cycle with the pump off.
+  The warm-up is a whole number of ripple and DQS periods, so the restarted sources go on in phase.
 
 ## Divider (xschem/tspc.sch, xschem/divn.sch, benches/divider.py)
 
