@@ -117,7 +117,7 @@ def measure_blocks():
     supply = loopdeck.supply_response(ripple["ksupply"], ripple["phase"], loopdeck.RIPPLE_HZ)
     kt.note(f"supply sensitivity at {loopdeck.RIPPLE_HZ / 1e6:.0f} MHz: k {ripple['ksupply']:.3f}, period sine "
             f"{ripple['phase']:+.1f} deg from VDD's; model sign {supply[0]:+d}, gain {supply[1]:.3f}, "
-            f"lag {supply[2] * 1e9:.3f} ns, lead {supply[3] * 1e9:.3f} ns")
+            f"lag {supply[2] * 1e9:.3f} ns, high-pass boost {supply[3]:.3f}")
 
     delay = divider.timing_and_power()[0]
     kt.note(f"divider: CK edge to FB edge {delay * 1e12:.1f} ps (mean over the FB edges of a 200-step run)")
@@ -324,7 +324,7 @@ def transistor_runs(blocks, state):
 def main():
     started = time.time()
     blocks = measure_blocks()
-    figure("blocks_minutes", (time.time() - started) / 60, "ring, preset, supply and divider")
+    kt.figure("blocks_minutes", (time.time() - started) / 60)
     state, _ = settling_run(blocks)
     transistor_runs(blocks, state)
     for name, steps in steps_by_run.items():

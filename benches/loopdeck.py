@@ -18,6 +18,7 @@ SOURCE_OHMS = 100                # clock sources drive through this
 FB_SHARPNESS = 50                # tanh gain on the divider's phase: about 70 ps FB edges (10-90 %)
 PHASE_FARADS = 1e-12             # the phase node holds excess CK cycles as volts
 DQS_DELAY = 0.5e-9
+HIGHPASS_TAU = 0.5e-9            # the supply term's lead: a high-pass well above the ripple
 
 # Supply groups of spice/kintrak.spice, for power by block.
 SUPPLIES = {"vddp": "pfd, cp (detector and pump)", "vddb": "bias", "vddr": "ring",
@@ -81,23 +82,27 @@ def tuning_expression(segments, x):
 # Supply sensitivity
 
 def supply_response(ksupply, phase_deg, frequency):
-    """The frequency's response to VDD as sign x gain x a first-order lag or lead of (VDD - vdd)/vdd,
-    which has the ring's measured sensitivity at `frequency`: (sign, gain, lag, lead), one of the two
-    time constants zero. phase_deg is the phase by which the period's sine leads VDD's; the frequency
-    moves against the period, so its sine leads by phase_deg + 180 degrees."""
+    """The frequency's response to VDD, as sign x gain x H of (VDD - vdd)/vdd, that has the ring's
+    measured sensitivity at `frequency`: (sign, gain, lag, boost). H is a first-order lag 1/(1 + s lag)
+    or a lead 1 + boost s tau/(1 + s tau), tau = HIGHPASS_TAU, and the other term is zero. phase_deg
+    is the phase by which the period's sine leads VDD's; the frequency moves against the period, so
+    its sine leads by phase_deg + 180 degrees."""
     if not (math.isfinite(ksupply) and ksupply >= 0 and math.isfinite(phase_deg) and frequency > 0):
         raise measure.MeasureError(f"supply sensitivity {ksupply} at {phase_deg} degrees")
     lead = (phase_deg + 360.0) % 360.0 - 180.0
     sign = 1
     if abs(lead) > 90.0:
         sign, lead = -1, lead - math.copysign(180.0, lead)
-    if abs(abs(lead) - 90.0) < 1e-6:
-        raise measure.MeasureError("the period's sine is 90 degrees from VDD's: no first-order term gives that")
-    alpha = math.radians(abs(lead))
-    tau = math.tan(alpha) / (2 * math.pi * frequency)
-    if lead < 0:
-        return sign, ksupply / math.cos(alpha), tau, 0.0
-    return sign, ksupply * math.cos(alpha), 0.0, tau
+    slope = math.tan(math.radians(abs(lead)))
+    x = 2 * math.pi * frequency * HIGHPASS_TAU
+    if abs(lead) > 89.0 or (lead > 0 and x * slope >= 0.9):
+        raise measure.MeasureError(f"the period's sine is {phase_deg:.0f} degrees from VDD's: "
+                                   "no first-order term gives that")
+    if lead <= 0:
+        return sign, ksupply * math.sqrt(1 + slope ** 2), slope / (2 * math.pi * frequency), 0.0
+    boost = slope * (1 + x * x) / (x * (1 - x * slope))
+    response = 1 + boost * complex(0, x) / complex(1, x)
+    return sign, ksupply / abs(response), 0.0, boost
 
 
 def secant(v0, f0, v1, f1, target):
@@ -119,7 +124,7 @@ def initial_phase(delay_cycles, first_ref, offset):
 def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, vctrl0, inner0, inner_nodes):
     """Detector, pump, filter, bias and track/hold as transistors; the ring and the divider as an
     excess-phase integrator and a FB made from its phase. The logic's outputs are levels."""
-    sign, gain, lag_tau, lead_tau = supply
+    sign, gain, lag, boost = supply
     half_ref = 0.5 / F_REF
     vc = "(v(vctrl)-v(vdd)+{vdd})"
     frequency = tuning_expression(segments, vc)
@@ -147,7 +152,7 @@ def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, v
         # Behavioural ring: psi is the CK phase (cycles) ahead of an 800 MHz clock. The table takes
         # VCTRL against VDD, as the bias does; the supply term carries the rest of the ring's supply
         # sensitivity, lagged or led to its measured phase.
-        *supply_lines(lag_tau, lead_tau),
+        *supply_lines(lag, boost),
         f"Bpsi 0 psi I={PHASE_FARADS:g}*({frequency}*(1+({sign * gain:.6g})*(v(vsense)-{{vdd}})/{{vdd}})-{F_CK:g})",
         f"Cpsi psi 0 {PHASE_FARADS:g}",
         f"Bfb fbs 0 V={{vdd}}/2*(1+tanh({FB_SHARPNESS}*sin({2 * math.pi / N_DIV:.12g}*({F_CK:g}*time+v(psi)-({delay_cycles:.9g})))))",
@@ -158,11 +163,13 @@ def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, v
     return "\n".join(lines)
 
 
-def supply_lines(lag_tau, lead_tau):
-    """vsense: VDD through a first-order lag (an RC) or lead (a derivative term)."""
-    if lag_tau > 0:
-        return [f"Rlag vdd vsense {lag_tau / 1e-12:.6g}", "Clag vsense 0 1p"]
-    return [f"Bsense vsense 0 V=v(vdd)+{lead_tau:.6g}*ddt(v(vdd))"]
+def supply_lines(lag, boost):
+    """vsense: VDD through a first-order lag (an RC), or VDD with a boosted high-pass copy added
+    for a lead. A derivative (ddt) in the B source spiked to 1e9 V at some time steps."""
+    if lag > 0:
+        return [f"Rlag vdd vsense {lag / 1e-12:.6g}", "Clag vsense 0 1p"]
+    return ["Chighpass vdd highpass 1p", f"Rhighpass highpass 0 {HIGHPASS_TAU / 1e-12:.6g}",
+            f"Bsense vsense 0 V=v(vdd)+({boost:.6g})*v(highpass)"]
 
 
 # Transistor runs

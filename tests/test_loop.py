@@ -174,18 +174,19 @@ def test_table_rejects_a_fold_and_a_stopped_ring():
 # supply sensitivity, secant, initial phase
 
 def test_supply_response_of_a_period_in_phase_with_vdd():
-    sign, gain, lag, lead = loopdeck.supply_response(0.7, 0.0, 20e6)
-    assert (sign, gain, lag, lead) == (-1, pytest.approx(0.7), 0.0, pytest.approx(0.0, abs=1e-15))
+    sign, gain, lag, boost = loopdeck.supply_response(0.7, 0.0, 20e6)
+    assert (sign, gain, lag, boost) == (-1, pytest.approx(0.7), pytest.approx(0.0, abs=1e-15), 0.0)
 
 
 @pytest.mark.parametrize("phase, sign, lags", [(-30.0, -1, True), (170.0, 1, True), (30.0, -1, False),
                                                (-138.0, 1, False)])
 def test_supply_response_gives_the_measured_phase(phase, sign, lags):
-    got_sign, gain, lag, lead = loopdeck.supply_response(0.5, phase, 20e6)
+    got_sign, gain, lag, boost = loopdeck.supply_response(0.5, phase, 20e6)
     omega = 2 * math.pi * 20e6
-    response = got_sign * gain * complex(1, omega * lead) / complex(1, omega * lag)
+    x = omega * loopdeck.HIGHPASS_TAU
+    response = got_sign * gain * (1 + boost * complex(0, x) / complex(1, x)) / complex(1, omega * lag)
     assert got_sign == sign
-    assert (lag > 0, lead > 0) == (lags, not lags)
+    assert (lag > 0, boost > 0) == (lags, not lags)
     assert abs(response) == pytest.approx(0.5, rel=1e-9)
     # the frequency's sine against VDD's is the period's plus 180 degrees
     assert math.degrees(np.angle(-response)) == pytest.approx(phase, abs=1e-9)
