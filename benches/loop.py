@@ -160,6 +160,11 @@ def settling_run(blocks):
     figure("settle_phase_error_ps", np.max(np.abs(errors[inside])) * 1e12, "settling")
     figure("settle_freq_error_ppm", abs(frequency / F_CK - 1) * 1e6, "settling")
     figure("settle_time_us", (start - SETTLE_AFTER) * 1e6, "settling")
+    window = (t >= start) & (t <= end)
+    kt.note(f"settling run: phase error over the window {np.min(errors[inside]) * 1e12:.1f} .. "
+            f"{np.max(errors[inside]) * 1e12:.1f} ps, mean {np.mean(errors[inside]) * 1e12:.1f} ps; VDD - VCTRL "
+            f"{np.ptp((data['v(vdd)'] - data['v(vctrl)'])[window]) * 1e3:.2f} mV pk-pk, VHOLD - VBP "
+            f"{np.mean((data['v(vhold)'] - data['v(vbp)'])[window]) * 1e3:.2f} mV mean")
     kt.note(f"settling run: window {start * 1e6:.3f} .. {end * 1e6:.3f} us; end state VCTRL {end_state['vctrl']:.5f} V, "
             f"filter node {end_state['inner']:.5f} V, VHOLD {end_state['vhold']:.5f} V")
     return end_state, True

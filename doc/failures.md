@@ -26,6 +26,12 @@ that made them.
   transistor runs kicked VBP and pushed FB 240 ps ahead of REF within five cycles. The settling run
   now keeps the ring's four cells and their d2s input slices on VBP and VBN, each cell held at its
   balanced point by its own outputs, and VHOLD then follows VBP within 2 mV.
+- **The behavioural ring's supply term jumped by millions of cycles.** At tt the ring's period
+  sine sits 138 degrees from VDD's (k 0.544, band 2), so the frequency leads VDD and a lag can't
+  model it. A lead written with `ddt()` in the B source spiked to 3.6e9 V at single time steps, and
+  the phase node jumped with it, so FB slipped by nanoseconds every 240 ns or so and the settling
+  run never settled at tt or ss. The lead is now a 0.5 ns high-pass copy of VDD, boosted and added
+  to VDD, sized to give the measured gain and phase at 20 MHz.
 - **The hand-over VCTRL relaxed in the next run.** At the settling run's last time point VCTRL sat
   2.2 mV above the filter's inner node, from the last pump pulse and the ripple's current through
   R. Taken as it was, it relaxed through R during the warm-up and the ring's period was still moving
