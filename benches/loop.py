@@ -103,15 +103,19 @@ def measure_blocks():
     v = np.concatenate([grid, near, fine])
     f = np.concatenate([curves[band], f_near, f_fine])
     segments = loopdeck.tuning_segments(v, f)
-    kt.note(f"ring: band {band}, {F_CK / 1e6:.0f} MHz at VCTRL {vlock:.4f} V (table {loopdeck.segment_value(segments, vlock) / 1e6:.2f} MHz there), "
-            f"Kvco {kvco / 1e9:.3f} GHz/V; table " + " ".join(f"{x:.3f}:{y / 1e6:.1f}" for x, y in sorted(zip(v, f))))
+    at_lock = loopdeck.segment_value(segments, vlock)
+    kt.note(f"ring: band {band}, {F_CK / 1e6:.0f} MHz at VCTRL {vlock:.4f} V (table {at_lock / 1e6:.2f} MHz there), "
+            f"Kvco {kvco / 1e9:.3f} GHz/V; table "
+            + " ".join(f"{x:.3f}:{y / 1e6:.1f}" for x, y in sorted(zip(v, f))))
 
     presets = ring.presets(lo, hi)
     psel = int(np.argmin([abs(x - vlock) for x in presets]))
     vpre = presets[psel]
-    kt.note(f"presets: VPRE {presets[0]:.4f} V (PSEL low), {presets[1]:.4f} V (PSEL high); start from PSEL {'high' if psel else 'low'}")
+    kt.note(f"presets: VPRE {presets[0]:.4f} V (PSEL low), {presets[1]:.4f} V (PSEL high); "
+            f"start from PSEL {'high' if psel else 'low'}")
     if not lo <= vpre <= hi:
-        kt.note(f"VPRE {vpre:.4f} V lies outside the control window {lo:.3f} .. {hi:.3f} V: the table goes on straight there")
+        kt.note(f"VPRE {vpre:.4f} V lies outside the control window {lo:.3f} .. {hi:.3f} V: "
+                "the table goes on straight there")
 
     ripple = ring.ripple_point(band, vlock, F_CK)
     supply = loopdeck.supply_response(ripple["ksupply"], ripple["phase"], loopdeck.RIPPLE_HZ)
@@ -131,8 +135,8 @@ def settling_run(blocks):
     inner = pump.filter_inner_nodes()
     delay_cycles = blocks["delay"] * F_CK
     psi0 = loopdeck.initial_phase(delay_cycles, FIRST_REF, START_OFFSET)
-    body = loopdeck.settling_body(blocks["segments"], blocks["supply"], delay_cycles, psi0, FIRST_REF, blocks["band"], blocks["psel"],
-                                  blocks["vpre"], blocks["vpre"], [f"xlf.{node}" for node in inner])
+    body = loopdeck.settling_body(blocks["segments"], blocks["supply"], delay_cycles, psi0, FIRST_REF, blocks["band"],
+                                  blocks["psel"], blocks["vpre"], blocks["vpre"], [f"xlf.{node}" for node in inner])
     vectors = ["v(ref)", "v(fb)", "v(psi)", "v(vctrl)", "v(vhold)", "v(vbp)", "v(vdd)", "v(pherr)",
                *(f"v(xlf.{node})" for node in inner)]
     data = transient("settling", body, SETTLE_TMAX, SETTLE_STOP, vectors, levels=("ring.spice",))
@@ -181,7 +185,8 @@ def warm_run(name, blocks, state, vctrl, ripple):
     data = transient(name, body, T_CK / STEPS_STEP, WARM_STOP, ["all"])
     frequency, drift = measure.span_frequency(edges(data, "v(ck)"), FIT_FROM, WARM_STOP)
     kt.note(f"{name}: VCTRL {vctrl:.5f} V, CK {frequency / 1e6:.4f} MHz ({(frequency / F_CK - 1) * 1e6:+.0f} ppm) "
-            f"over {FIT_FROM * 1e9:.0f} .. {WARM_STOP * 1e9:.0f} ns, change of the period over that span {drift * 1e6:+.0f} ppm")
+            f"over {FIT_FROM * 1e9:.0f} .. {WARM_STOP * 1e9:.0f} ns, change of the period over that span "
+            f"{drift * 1e6:+.0f} ppm")
     return frequency, loopdeck.restart_state(data, blocks["band"])
 
 
@@ -204,7 +209,8 @@ def refit(blocks, state):
         points.append((vctrl, frequency, restart))
         error = frequency / F_CK - 1
         if index == 1:
-            figure("fit_error_ppm", error * 1e6, "refit (the transistor deck, pump off, at the settling run's VCTRL)")
+            # the transistor deck with the pump off, at the settling run's VCTRL
+            figure("fit_error_ppm", error * 1e6, "refit")
         if abs(error) <= FIT_GOAL:
             break
         if index == 1:

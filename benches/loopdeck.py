@@ -128,6 +128,7 @@ def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, v
     half_ref = 0.5 / F_REF
     vc = "(v(vctrl)-v(vdd)+{vdd})"
     frequency = tuning_expression(segments, vc)
+    phase = f"{F_CK:g}*time+v(psi)-({delay_cycles:.9g})"
     levels = {"b0": band & 1, "b1": (band >> 1) & 1, "preset": 0, "psel": psel, "icp1": 0, "icp0": 1,
               "pump_en": 1, "th_en": 1}
     lines = [
@@ -155,7 +156,7 @@ def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, v
         *supply_lines(lag, boost),
         f"Bpsi 0 psi I={PHASE_FARADS:g}*({frequency}*(1+({sign * gain:.6g})*(v(vsense)-{{vdd}})/{{vdd}})-{F_CK:g})",
         f"Cpsi psi 0 {PHASE_FARADS:g}",
-        f"Bfb fbs 0 V={{vdd}}/2*(1+tanh({FB_SHARPNESS}*sin({2 * math.pi / N_DIV:.12g}*({F_CK:g}*time+v(psi)-({delay_cycles:.9g})))))",
+        f"Bfb fbs 0 V={{vdd}}/2*(1+tanh({FB_SHARPNESS}*sin({2 * math.pi / N_DIV:.12g}*({phase})))))",
         f"Rfb fbs fb {SOURCE_OHMS}",
         f".ic v(psi)={psi0:.9g} v(vctrl)={vctrl0:.6f} " + " ".join(f"v({node})={inner0:.6f}" for node in inner_nodes),
         ".option method=trap",
