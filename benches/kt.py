@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +33,7 @@ class SimError(RuntimeError):
 
 # transient points of every ngspice run of this process, for the benches' time_steps
 _steps = [0]
+_steps_lock = threading.Lock()
 
 
 def env(name):
@@ -84,7 +86,9 @@ def run(name, body, levels=(), control="", raw_vectors=None):
     bad = [line for line in text.splitlines() if FAILED.search(line)]
     if done.returncode != 0 or bad:
         raise SimError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:3]}; see {log}")
-    _steps[0] += data_rows(text)
+    rows = data_rows(text)
+    with _steps_lock:
+        _steps[0] += rows
     data = None
     if raw_vectors:
         if not raw.exists():

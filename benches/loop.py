@@ -5,6 +5,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -24,6 +25,8 @@ LOCK_PS = 100e-12
 LOCK_CYCLES = 32
 SETTLE_AFTER = 1e-6
 WINDOW = 1e-6
+
+WORKERS = 4                      # ngspice runs at once, one thread each
 
 # Settling run
 FIRST_REF = 5e-9
@@ -88,17 +91,26 @@ def edges(data, vector, rising=True):
 def measure_blocks():
     lo, hi = ringsim.window()
     grid = np.linspace(lo, hi, TABLE_POINTS)
-    curves = ringsim.tuning(ringsim.BANDS, grid)
-    band, vguess = measure.pick_band(curves, grid, F_CK, lo, hi)
-    if band is None:
-        raise kt.SimError(f"no band reaches {F_CK / 1e6:.0f} MHz inside the control window")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        tunings = [pool.submit(ringsim.tuning, [band], grid) for band in ringsim.BANDS]
+        presets_run = pool.submit(ring.presets, lo, hi)
+        divider_run = pool.submit(divider.timing_and_power)
+        curves = np.array([run.result()[0] for run in tunings])
+        band, vguess = measure.pick_band(curves, grid, F_CK, lo, hi)
+        if band is None:
+            raise kt.SimError(f"no band reaches {F_CK / 1e6:.0f} MHz inside the control window")
 
-    # the search's secant step (ringsim.refine), then points 10 mV apart around lock
-    near = np.array([vguess - 0.02, vguess + 0.02])
-    f_near = ringsim.tuning([band], near)[0]
-    vlock = loopdeck.secant(near[0], f_near[0], near[1], f_near[1], F_CK)
-    fine = np.array([vlock - 0.01, vlock, vlock + 0.01])
-    f_fine = ringsim.tuning([band], fine)[0]
+        # the search's secant step, then points 10 mV apart around lock beside the ripple run
+        near = np.array([vguess - 0.02, vguess + 0.02])
+        f_near = ring_points(pool, band, near)
+        vlock = loopdeck.secant(near[0], f_near[0], near[1], f_near[1], F_CK)
+        fine = np.array([vlock - 0.01, vlock, vlock + 0.01])
+        ripple_run = pool.submit(ring.ripple_point, band, vlock, F_CK)
+        f_fine = ring_points(pool, band, fine)
+        ripple = ripple_run.result()
+        presets = presets_run.result()
+        delay = divider_run.result()[0]
+
     kvco = (f_fine[2] - f_fine[0]) / 0.02
     v = np.concatenate([grid, near, fine])
     f = np.concatenate([curves[band], f_near, f_fine])
@@ -108,7 +120,6 @@ def measure_blocks():
             f"Kvco {kvco / 1e9:.3f} GHz/V; table "
             + " ".join(f"{x:.3f}:{y / 1e6:.1f}" for x, y in sorted(zip(v, f))))
 
-    presets = ring.presets(lo, hi)
     psel = int(np.argmin([abs(x - vlock) for x in presets]))
     vpre = presets[psel]
     kt.note(f"presets: VPRE {presets[0]:.4f} V (PSEL low), {presets[1]:.4f} V (PSEL high); "
@@ -117,17 +128,19 @@ def measure_blocks():
         kt.note(f"VPRE {vpre:.4f} V lies outside the control window {lo:.3f} .. {hi:.3f} V: "
                 "the table goes on straight there")
 
-    ripple = ring.ripple_point(band, vlock, F_CK)
     supply = loopdeck.supply_response(ripple["ksupply"], ripple["phase"], loopdeck.RIPPLE_HZ)
     kt.note(f"supply sensitivity at {loopdeck.RIPPLE_HZ / 1e6:.0f} MHz: k {ripple['ksupply']:.3f}, period sine "
             f"{ripple['phase']:+.1f} deg from VDD's; model sign {supply[0]:+d}, gain {supply[1]:.3f}, "
             f"lag {supply[2] * 1e9:.3f} ns, high-pass boost {supply[3]:.3f}")
-
-    delay = divider.timing_and_power()[0]
     kt.note(f"divider: CK edge to FB edge {delay * 1e12:.1f} ps (mean over the FB edges of a 200-step run)")
     return dict(band=band, vlock=vlock, kvco=kvco, segments=segments, psel=psel, vpre=vpre, supply=supply,
                 delay=delay, ksupply=ripple["ksupply"])
 
+
+def ring_points(pool, band, vctrls):
+    """The ring's frequency at a few control voltages near lock, one thread a point."""
+    runs = [pool.submit(ringsim.point, band, float(v), f_guess=F_CK, name="near") for v in vctrls]
+    return np.array([run.result()[0] for run in runs])
 
 # Settling run
 
@@ -200,29 +213,25 @@ def probe_run(name, blocks, restart, ripple, steps):
     return first
 
 
-def refit(blocks, state):
-    """The transistor ring's control voltage for 800 MHz, by secant steps from the settling run's."""
+def refit_search(blocks, inner_nodes):
+    """The transistor ring's control voltage for 800 MHz, by secant steps from the ring's own 800 MHz
+    point. It runs beside the settling run, so it starts with VHOLD at VCTRL and then at the VBP of
+    the warm-up before; the slave line does not load the master, so the hold does not move CK."""
     points = []
-    vctrl = state["vctrl"]
+    vctrl = blocks["vlock"]
+    vhold = vctrl
     for index in range(1, FIT_RUNS + 1):
-        frequency, restart = warm_run(f"refit{index}", blocks, state, vctrl, False)
-        points.append((vctrl, frequency, restart))
-        error = frequency / F_CK - 1
-        if index == 1:
-            # the transistor deck with the pump off, at the settling run's VCTRL
-            figure("fit_error_ppm", error * 1e6, "refit")
-        if abs(error) <= FIT_GOAL:
+        state = {"vctrl": vctrl, "inner": vctrl, "vhold": vhold, "inner_nodes": inner_nodes}
+        frequency, restart = warm_run(f"search{index}", blocks, state, vctrl, False)
+        points.append((vctrl, frequency))
+        vhold = float(restart["xtop.vbp"])
+        if abs(frequency / F_CK - 1) <= FIT_GOAL:
             break
         if index == 1:
             vctrl -= (frequency - F_CK) / blocks["kvco"]
         else:
-            vctrl = loopdeck.secant(*points[-2][:2], vctrl, frequency, F_CK)
-    vctrl, frequency, restart = min(points, key=lambda point: abs(point[1] / F_CK - 1))
-    error = frequency / F_CK - 1
-    figure("refit_error_ppm", error * 1e6, "refit")
-    if abs(error) > FIT_LIMIT:
-        raise kt.SimError(f"the ring's refit stopped {error * 1e6:.0f} ppm from 800 MHz, outside 0.05 %")
-    return vctrl, restart
+            vctrl = loopdeck.secant(*points[-2], vctrl, frequency, F_CK)
+    return min(points, key=lambda point: abs(point[1] / F_CK - 1))[0]
 
 
 def pherr_flagged(data, name):
@@ -297,17 +306,62 @@ WINDOW_FIGURES = ("phase_error_ps", "period_jitter_ps", "ck_duty_min_pct", "ck_d
                   "dqs_shift_error_pct", "power_mw", "vhold_pedestal_mv")
 
 
-def transistor_runs(blocks, state):
-    vctrl, restart = refit(blocks, state)
+def step_runs(blocks, restart, pool):
+    """Probe, then the step run and its reference run side by side (ripple off, 50 steps a cycle)."""
     first = probe_run("probe", blocks, restart, False, STEPS_STEP)
-    kt.note(f"transistor runs: VCTRL {vctrl:.5f} V (settling run's end {state['vctrl']:.5f} V); each restarts from "
-            f"the pump-off warm-up's end at {WARM_STOP * 1e9:.0f} ns, REF's first edge at {first * 1e9:.4f} ns")
     enable = first - 2e-9
+    step = pool.submit(lock_run, "step", blocks, restart, first + STEP, enable, STEPS_STEP, False, SHORT_VECTORS)
+    reference = pool.submit(lock_run, "reference", blocks, restart, first, enable, STEPS_STEP, False, SHORT_VECTORS)
+    return first, step.result(), reference.result()
 
-    _, _, step_errors, step_count, step_flag = lock_run(
-        "step", blocks, restart, first + STEP, enable, STEPS_STEP, False, SHORT_VECTORS)
-    _, _, reference_errors, reference_count, reference_flag = lock_run(
-        "reference", blocks, restart, first, enable, STEPS_STEP, False, SHORT_VECTORS)
+
+def window_runs(blocks, restart):
+    """Probe, then the window run (ripple on, 200 steps a cycle)."""
+    first = probe_run("probe_ripple", blocks, restart, True, STEPS_WINDOW)
+    return lock_run("window", blocks, restart, first, first - 2e-9, STEPS_WINDOW, True, WINDOW_VECTORS)
+
+
+def refit(blocks, state, vctrl):
+    """Secant steps on VCTRL in warm-ups from the settling run's end state until the transistor ring
+    runs at 800 MHz. In a pump-off warm-up VCTRL settles to about the filter's inner node, so the
+    first step takes the handed-over offset between the two off the search's voltage."""
+    vctrl -= state["inner"] - state["vctrl"]
+    points = []
+    for index in range(1, FIT_RUNS + 1):
+        frequency, restart = warm_run(f"refit{index}", blocks, state, vctrl, False)
+        points.append((vctrl, frequency, restart))
+        if abs(frequency / F_CK - 1) <= FIT_GOAL:
+            break
+        if index == 1:
+            vctrl -= (frequency - F_CK) / blocks["kvco"]
+        else:
+            vctrl = loopdeck.secant(*points[-2][:2], vctrl, frequency, F_CK)
+    vctrl, frequency, restart = min(points, key=lambda point: abs(point[1] / F_CK - 1))
+    error = frequency / F_CK - 1
+    figure("refit_error_ppm", error * 1e6, "refit")
+    if abs(error) > FIT_LIMIT:
+        raise kt.SimError(f"the ring's refit stopped {error * 1e6:.0f} ppm from 800 MHz, outside 0.05 %")
+    return vctrl, restart, len(points)
+
+
+def transistor_runs(blocks, state, vctrl):
+    """Every transistor run restarts from a pump-off warm-up that starts from the settling run's end
+    (filter and hold) at the refitted VCTRL; the step pair and the window run go side by side."""
+    guess = vctrl - (state["inner"] - state["vctrl"])
+    with ThreadPoolExecutor(WORKERS + 1) as pool:
+        rippled = pool.submit(warm_run, "ripple", blocks, state, guess, True)
+        vctrl, restart, runs = refit(blocks, state, vctrl)
+        if runs > 1:
+            rippled = pool.submit(warm_run, "ripple_refit", blocks, state, vctrl, True)
+        steps = pool.submit(step_runs, blocks, restart, pool)
+        _, restart_ripple = rippled.result()
+        data, t_ref, errors, window_count, window_flag = window_runs(blocks, restart_ripple)
+        first, (_, _, step_errors, step_count, step_flag), (_, _, reference_errors, reference_count,
+                                                            reference_flag) = steps.result()
+    kt.note(f"transistor runs: VCTRL {vctrl:.5f} V (settling run's end {state['vctrl']:.5f} V); each restarts from "
+            f"a pump-off warm-up's end at {WARM_STOP * 1e9:.0f} ns, REF's first edge at {first * 1e9:.4f} ns "
+            "(step and reference runs)")
+
     if step_flag or reference_flag:
         figure("step_residual_pct", math.nan, "step and reference")
     else:
@@ -316,10 +370,6 @@ def transistor_runs(blocks, state):
         for cycle in range(1, REF_CYCLES + 1):
             figure(f"step_difference_{cycle}_ps", difference[cycle] * 1e12, "step less reference")
 
-    _, restart = warm_run("ripple", blocks, state, vctrl, True)
-    first = probe_run("probe_ripple", blocks, restart, True, STEPS_WINDOW)
-    data, t_ref, errors, window_count, window_flag = lock_run(
-        "window", blocks, restart, first, first - 2e-9, STEPS_WINDOW, True, WINDOW_VECTORS)
     kt.note(f"window run: initial phase error {errors[0] * 1e12:.1f} ps")
     if window_flag:
         for name in WINDOW_FIGURES:
@@ -336,8 +386,15 @@ def main():
     started = time.time()
     blocks = measure_blocks()
     kt.figure("blocks_minutes", (time.time() - started) / 60)
-    state, _ = settling_run(blocks)
-    transistor_runs(blocks, state)
+    # The refit's search needs nothing of the settling run, so the two go side by side.
+    inner_nodes = [f"xtop.xlf.{node}" for node in pump.filter_inner_nodes()]
+    with ThreadPoolExecutor(2) as pool:
+        search = pool.submit(refit_search, blocks, inner_nodes)
+        state, _ = settling_run(blocks)
+        vctrl = search.result()
+    # transistor ring less behavioural ring at equal VCTRL, from the search and the table by Kvco
+    figure("fit_error_ppm", blocks["kvco"] * (blocks["vlock"] - vctrl) / F_CK * 1e6, "ring table and refit search")
+    transistor_runs(blocks, state, vctrl)
     for name, steps in steps_by_run.items():
         kt.figure(f"time_steps_{name}", steps)
     kt.figure("time_steps", sum(steps_by_run.values()))

@@ -164,7 +164,7 @@ def pfd_cp_body(vctrl_line, delay, extra=""):
 
 
 def charge_runs(vlock, errors, tmax, tstop, name="pump_charge"):
-    """One ngspice session: a transient to tstop for each phase error in ps (the FB source's delay
+    """One ngspice run: a transient to tstop for each phase error in ps (the FB source's delay
     altered between runs). Returns {error_ps: raw dict}."""
     folder = kt.workdir()
     vectors = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "v(pherr)", "i(vc)"]

@@ -27,6 +27,7 @@ slow point does not pay a fast point's step; the periods are measured after T_SE
 has started and the bias loop has recovered from its start.
 """
 
+import itertools
 import math
 import os
 import sys
@@ -42,12 +43,12 @@ MIN_STEPS = 50            # every measured cycle has at least this many time ste
 T_SETTLE = 22e-9          # the bias loop settles within about 15 ns of the ring's start (tt, band 3)
 SETTLED = 0.003           # the two halves of the measured periods agree within 0.3 %
 DEBUG = bool(os.environ.get("RINGSIM_DEBUG"))
-_count = [0]
+_count = itertools.count(1)
 
 
 def _unique(name):
-    _count[0] += 1
-    return f"{name}{_count[0]}"
+    # next() on a count is atomic, so benches that run points in threads get distinct names
+    return f"{name}{next(_count)}"
 
 
 def _value(text, name):

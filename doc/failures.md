@@ -41,6 +41,18 @@ that made them.
   cycle, the 40 ns that the ring, the bias and the slave need to settle cost about 6,000 steps. The
   transistor runs now restart from the end of a 50 ns warm-up at 50 steps a cycle with the pump off.
   The warm-up is a whole number of ripple and DQS periods, so the restarted sources go on in phase.
+- **The loop bench still took 30 to 43 minutes a corner** (commit f722e19, with other benches
+  sharing the cores). Its block measurements ran 28 ring points one after another, and the settling
+  run, the refit and the three transistor runs waited for each other. The bench now runs the ring's
+  bands, the presets and the divider side by side, searches for the transistor ring's 800 MHz
+  VCTRL beside the settling run, and runs the step pair beside the window run. The block
+  measurements went from 6.7 to 3.9 minutes at tt.
+- **A refit searched without the handed-over filter state missed by 640 ppm.** The settling run ends
+  at tt with the filter's inner node 0.6 mV above VCTRL (the mean over the last ripple period), and
+  in a pump-off warm-up VCTRL settles to about the inner node. A search from equal nodes found
+  0.80985 V within 12 ppm, but the warm-up from the settling run's state at that VCTRL read
+  -640 ppm, and the bench stopped. The refit now takes the offset off the search's voltage and goes
+  on by secant steps from the settling run's state.
 
 ## Divider (xschem/tspc.sch, xschem/divn.sch, benches/divider.py)
 
