@@ -142,7 +142,9 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        a behavioural ring and divider, and the transistor rows read ten-cycle runs started in lock.
      - Loop bench settling run (lock_frequency, ``settle_phase_error``) and the transistor step,
        reference and window runs.
-     - in work
+     - Built. The settling run reads 96.1 ps and 17.7 ppm at tt, 26.9 ps and 2.1 ppm at ss, and
+       the transistor runs last ten REF cycles (loop bench, commit b1c37cc). lock and slave_delay
+       pending.
    * - R15
      - The co-simulated logic restarted from reset in the transistor run. FB was off by up to
        5 ns, PHERR flagged 22 cycles and loss of lock fired.
@@ -151,7 +153,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        first FB edge, and VCTRL, C1 and VHOLD start from the settling run's end.
      - Transistor runs started in lock, where a PHERR flag fails the run. Rows lock and
        lock_count.
-     - in work
+     - Built. Every transistor run starts within 3 ps of REF and no run raised PHERR at tt or ss
+       (count_errors 0), but the phase then drifts by about −45 ps over ten cycles (pending).
    * - R16
      - A 0.3 % fit error of the behavioural ring at the handed-over VCTRL peaked at 118 to 132 ps
        after 8 to 9 cycles.
@@ -159,7 +162,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - The ring is refitted in the transistor deck to within 0.05 % at the final VCTRL, and the
        step response is the step run less a reference run.
      - The loop bench prints the fit error. Row model_agreement (pending the model).
-     - in work
+     - Built. The refit lands within 8 ppm (tt) and 27 ppm (ss). The behavioural table sat 750 and
+       617 ppm from the transistor deck. model_agreement pending the model.
    * - R17
      - The pfd flags 350 ps at tt and about 0.2 ns at ff by estimate, so a 300 ps step could leave
        four flagged cycles and fire loss of lock.

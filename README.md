@@ -1,21 +1,21 @@
 # kintrak
 
 kintrak is the CK and DQS-timing macro of a DRAM controller test chip on SKY130 (sky130A). A
-self-biased differential ring PLL makes CK = N × 100 MHz (N = 4…8, 400–800 MHz) from a 100 MHz
-reference; a MIM track/hold samples the master ring's load bias once each reference cycle and biases a
-slave line of two identical delay cells, which shifts DQS by a quarter of the CK period. It runs at
-1.8 V ± 5 % from −40 to 105 °C, beside busy logic, so supply noise is its main concern. It adapts the
-master-slave compensation of "A 2 GHz VCO with process and temperature compensation" (Chen, Lee and
-Geiger, Iowa State University).
+self-biased differential ring PLL makes CK = N × 100 MHz (N = 4 to 8, so 400 to 800 MHz) from a
+100 MHz reference. A MIM track/hold samples the master ring's load bias once each reference cycle and
+biases a slave line of two identical delay cells, which shifts DQS by a quarter of the CK period. It
+runs at 1.8 V ± 5 % from −40 to 105 °C beside busy logic, so supply noise is its main concern. It
+adapts the master-slave compensation of "A 2 GHz VCO with process and temperature compensation"
+(Chen, Lee and Geiger, Iowa State University).
 
 ```
             +-----+ UP/DN +----+ Icp  +-----------------+ VCTRL +------------+ VBN, VBP +-------------------+
 REF 100M -->| pfd |------>| cp |----->| lf: R, C1, C2   |------>| bias       |--------->| ring: 4 x dcell   |--+
         +-->|     |--PHERR| clamps, preset <- VPRE, PSEL |      | replica,   |          | B[1:0] band slices|  |
-        |   +-----+       +----+      | caps to VDD     |       | VBP buffer |          +-------------------+  |
+        |   +-----+       +----+      | caps to VDD     |       | VBP amp    |          +-------------------+  |
         |                                                       +------------+             TAPP/TAPN         |
         |  FB  +--------------------------------+                     | VBP            +-----+  +-----+      |
-        +------| divider: tspc /2/3 + divn P,S  |<-- CKDIV (d2s) ---------------------| d2s |  | d2s |--> CK
+        +------| divider: tspc /2/3 + divn      |<-- CKDIV (d2s) ---------------------| d2s |  | d2s |--> CK
                +--------------------------------+               +------------+        +-----+  +-----+
  logic (not built yet): seq, band_search, lock_detect, regs     | th: MIM T/H|
    --> B[1:0], SB[1:0], NSEL, PRESET, PSEL, PUMP_EN, ICP[1:0],  | per REF    |
@@ -28,69 +28,85 @@ REF 100M -->| pfd |------>| cp |----->| lf: R, C1, C2   |------>| bias       |--
                                      +-----------------------------------------------+  +-----+
 ```
 
+The loop runs at 800 MHz with N = 8 in one of four bands (B1:B0), chosen so that the 800 MHz point
+lands nearest the middle of the control window [VDD − 1.25 V, VDD − 0.75 V]. The filter's capacitors
+go to VDD and the bias makes the loads' bias VBP follow VDD, so a ripple on the supply moves the ring's
+delay as little as it can. The control logic (start-up sequencer, band search, lock detection and the
+register block) and the sampled loop model are not built yet; until they are, the benches hold the
+logic's outputs at the levels it would set when locked.
+
 ## Results
 
-First cut, issue 2 (whole loop on first-cut transistors). Figures at tt / ss / ff, all from run A:
-the clean-clone `.ci/run` of commit 63fd861 on 2026-12-22 (its bench records under
-build/signoff/kintrak/spec/).
+The figures below come from single-bench runs of `signoff sim signoff/kintrak.toml BENCH --corner C`
+on the schematic with estimated wire loads (no block is drawn yet). Ring and band-edge figures are
+from commit 8e82412, pump, divider and slave figures from commits edd3b14 and a7fd366, and the loop
+figures from commit b1c37cc. The loop bench makes the specification's two runs: a settling run with a
+behavioural ring and divider fitted to this corner's transistor measurements, and ten-cycle
+transistor runs started in lock (a step run, its reference run and the window run).
 
-| row | limit | tt | ss | ff | run | state |
-|---|---|---|---|---|---|---|
-| lock (loop.phase_error_ps) | ≤ 100 ps | no window | no window | — | A | unmet: see below |
-| lock_typical (project) | ≤ 100 ps, tt | no window | | | A | unmet: see below |
-| band_low (ring.f_low_mhz) | ≤ 400 MHz | 177 | 145 | 230 | A | met |
-| band_high (ring.f_high_mhz) | ≥ 800 MHz | 1383 | 1072 | 1783 | A | met |
-| band_overlap (ring.overlap_pct) | ≥ 10 % | 26.9 | 22.4 | 24.3 | A | met |
-| band_gain (ring.gain_ratio) | ≤ 4 | 1.16 | 1.29 | 1.20 | A | met |
-| drift (ring.drift_margin_pct) | ≥ 5 % | 38.3 | 29.0 | 33.4 | A | met |
-| pump_window (pump.window_error_pct) | ≤ 10 % | 2.11 | 6.05 | 1.85 | A | met |
-| pfd_linearity (pump.small_gain_error_pct) | ≤ 20 % | 5.87 | 3.03 | 9.07 | A | met |
-| spur (pump.spur_dbc, stretch) | ≤ −35 dBc | −79.6 | −76.9 | −82.7 | A | met |
-| pherr_late / pherr_lead / pherr_locked (project) | 1 / 1 / 0 | 1/1/0 | 1/1/0 | 1/1/0 | A | met |
-| slave_mismatch (slave.delay_pct σ, 30 samples, tt) | ≤ 2.5 % | 0.88 | | | A | met |
-| divider_ratio / midcount / startup (project) | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | A | met |
-| divider_fmax (project) | ≥ 1.5 GHz | ≥ 3 | ≥ 3 | ≥ 3 | A | met |
-| behavioural_lock (project) | ≤ 100 ps | 1.39 | | | A | met |
-| ring supply sensitivity at 20 MHz (ring.ksupply_max, budget) | ≤ 0.3 | 0.76 | 0.69 | 0.81 | A | over budget |
-| slave_delay, period_jitter, dqs_shift, th_pedestal, power, lock_frequency | spec | no window | no window | — | A | unmet: see below |
-| random_jitter, bandwidth, lock_time, model_agreement | spec | | | | | model not built |
-| flow_* | spec | | | | | flow not built |
+| row | limit | tt | ss | ff | state |
+|---|---|---|---|---|---|
+| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 110.3 | 127.7 | not run | unmet |
+| lock_count (loop.count_errors) | 0 | 0 | 0 | not run | met at tt, ss |
+| lock_correction (loop.step_residual_pct) | ≤ 80 % | −6.3 | −27.3 | not run | met at tt, ss |
+| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 17.7 | 2.1 | not run | met at tt, ss |
+| settle_phase_error (project, settling run) | ≤ 100 ps | 96.1 | 26.9 | not run | met at tt, ss |
+| period_jitter (loop.period_jitter_ps, window run) | ≤ 12 ps | 9.5 | 11.6 | not run | met at tt, ss |
+| slave_delay (loop.slave_error_pct, window run) | ≤ 5 % | 5.47 | 5.07 | not run | unmet |
+| dqs_shift (project, window run) | ≤ 5 % | 4.81 | 3.41 | not run | met at tt, ss |
+| power (loop.power_mw, window run) | ≤ 12 mW, tt | 8.02 | | | met |
+| th_pedestal (project, window run) | ≤ 3 mV | 0.66 | 1.26 | not run | met at tt, ss |
+| band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 218 / 1571 | 180 / 1199 | 280 / 2053 | met |
+| band_overlap, band_gain, drift (ring) | ≥ 10 %, ≤ 4, ≥ 5 % | 58.8, 1.15, 35.9 | 54.7, 1.30, 35.2 | 59.2, 1.11, 39.1 | met |
+| band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 1199 | | met |
+| bands_overlap / high / low (project, four supply and temperature extremes) | ≥ 10 %, ≥ 800, ≤ 400 MHz | worst of all twelve: 18.6 %, 1148 MHz, 396 MHz | | | met |
+| pump_window, pfd_linearity (pump) | ≤ 10 %, ≤ 20 % | 2.11, 6.0 | 6.05, 3.1 | 1.85, 9.4 | met |
+| pherr_threshold (project, pump) | ≥ 200 ps | 332 | 377 | 258 | met |
+| spur (pump, stretch) | ≤ −35 dBc | −79.4 | −76.7 | −81.9 | met |
+| divider rows (project) | 0 errors, ≥ 1.5 GHz | 0, ≥ 3 GHz | 0, ≥ 3 GHz | 0, ≥ 3 GHz | met |
+| ring supply sensitivity k at 20 MHz (budget, not a row) | ≤ 0.25 | 0.17–0.20 | 0.18–0.52 | 0.18–0.25 | unmet in ss band 2 |
 
-The transistor loop locks at tt (VCTRL 0.796 V, CK at 800 MHz in the settling run of run A), but the
-36 mV pk-pk 20 MHz ripple swings FB about REF by −93 to +19 ps, so the specification's lock
-condition (32 cycles within 100 ps) is met only at 1.54 µs and its 1 µs settled window would start
-after the run's end; at ss the swing still peaks at −110 ps at 2 µs. Cause: the ring's supply
-sensitivity at 20 MHz (0.86 in the loop, against the budget's 0.3), and the slave reads 6–9 % of T/4
-long with the loop bench's 400 MHz DQS; both are on `signoff/pending` with their figures.
+The ring now rejects the 20 MHz supply ripple well enough that the period jitter is met at tt and ss.
+A VBP amplifier holds the loads' bias at VCTRL, and the load headers' gate follows VDD at 20 MHz
+through a long nfet to VSS, so the loads' on-resistance no longer moves with the supply (before:
+k of 0.30 to 0.71 at tt). Band 2 at ss still reads 0.52 near the fast end of the window, where the
+band search does not use it.
 
-What stands unmet, and what of the specification is not built yet, is on `signoff/pending`, which CI
-prints after the verdict. The design's failures so far, with cause and fix, are in docs/failures.md;
-the review findings and their tests are in docs/review.md.
+Lock is not met yet. Every transistor run starts within 3 ps of REF, but the phase error then
+drifts by about −45 ps over the ten cycles even without the ripple, so the hand-over from the
+settling run is not yet a steady lock. The slave line reads about 5 % long under the ripple. Both
+are on `signoff/pending`, with the logic, the model, the layout, the flow and the datasheet, which
+are not built yet. Design failures with their cause and fix are in doc/failures.md, and the
+review findings with their tests in doc/design_review.rst.
 
 ## Set up and run
 
 On a fresh machine of this project's kind (Debian with ngspice, xschem, the sky130A kit under
-`$PDK_ROOT`, and `signoff`):
+`$PDK_ROOT` and `signoff`), two commands do everything:
 
-    make loop            # the whole transistor loop at 800 MHz, typical corner (CORNER=ss or ff), outside CI
-    make check           # the tests: netlists, `signoff run signoff/kintrak.toml`, the pending list
+    make loop            # the whole transistor loop at 800 MHz, typical corner (CORNER=ss or ff for the others)
+    make check           # the tests: pytest, netlists, `signoff run signoff/kintrak.toml`, the pending list
 
-`.ci/run` installs what these use (Debian and Python packages) and then runs `make check`. Other
-targets: `make netlists`, `make bench BLOCK=ring|pump|divider|slave [MISMATCH=1] [CORNER=tt]`;
-`make model`, `make layout` and `make datasheet` exist and say what is not built yet.
+`.ci/run` installs what these use (Debian and Python packages, pinned in requirements.txt) and then
+runs `make check`. `make loop` runs every analog block as transistors from a preset start with a
+phase error until the loop has settled, which takes about 50 minutes a corner, so it stays outside
+CI. Other targets are `make netlists` and `make bench BLOCK=ring|bands|pump|divider|slave|loop
+[MISMATCH=1] [CORNER=tt]`. `make model`, `make layout` and `make datasheet` exist and say that their
+parts are not built yet.
 
-The project needs **`signoff`**, the sign-off command of this machine: `make check` runs
-`signoff run signoff/kintrak.toml`, which simulates every bench at every corner and judges every row of
-the specification. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that all
-that failed stands on `signoff/pending`, which CI prints.
+The project needs **`signoff`**, the sign-off command of this machine. `make check` runs
+`signoff run signoff/kintrak.toml`, which simulates every bench at every corner and judges every row
+of the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+everything that failed stands on `signoff/pending`, which CI prints after the verdict.
 
 ## Layout of the project
 
-| folder | what |
+| folder | contents |
 |---|---|
-| xschem/ | the nine leaf cells, hand-written xschem schematics: pfd cp lf bias dcell d2s tspc divn th |
-| spice/ | levels above the leaves: ring, divider, slave, kintrak (top); design.spice (control window) |
-| benches/ | bench scripts and decks: ring, pump, divider, slave, loop (settling and transistor runs), loopwhole (the whole loop), the behavioural loop |
-| rtl/ | the control logic (not built yet; its rules) |
-| signoff/ | kintrak.toml, the locked limits copy, pending |
-| docs/ | failures.md (design failures, cause and fix), review.md (the review table) |
+| xschem/ | the nine leaf cells as hand-written xschem schematics: pfd, cp, lf, bias, dcell, d2s, tspc, divn, th |
+| spice/ | the levels above the leaves (ring, divider, slave, kintrak) and design.spice (the control window) |
+| benches/ | bench scripts and decks: ring, bands, pump, divider, slave, loop, the whole loop and the behavioural loop |
+| tests/ | pytest on the measurements and the bench plumbing (inputs in tests/cases/) |
+| rtl/ | the rules that the control logic must follow (the logic is not built yet) |
+| signoff/ | kintrak.toml, the locked copy of the limits, pending |
+| doc/ | failures.md (design failures with cause and fix), design_review.rst (the review table) |
