@@ -197,8 +197,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - medium
      - A matched reference path: DQSREF leaves conv's output through a d2s equal to DQS90's.
      - Loop bench ``dqs_shift_error_pct`` (row dqs_shift). Slave bench ``pin_shift_pct``.
-     - Circuit fixed (98.9 to 100.5 % of T/4 at an 800 MHz DQS). dqs_shift pending (no settled
-       window).
+     - Circuit fixed. The window runs read 4.81 % at tt, 3.41 % at ss and 5.84 % at ff (clean-clone
+       CI of commit 5c31aed), so dqs_shift is pending at ff.
    * - S2
      - PHERR never flagged a feedback edge that leads REF.
      - medium
