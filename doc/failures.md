@@ -53,6 +53,11 @@ that made them.
   0.80985 V within 12 ppm, but the warm-up from the settling run's state at that VCTRL read
   -640 ppm, and the bench stopped. The refit now takes the offset off the search's voltage and goes
   on by secant steps from the settling run's state.
+- **CI still took 59 min 27 s** (clean-clone `.ci/run` of commit 5c31aed, against 40). The loop bench
+  at ff ran 48.8 minutes there (38.4 at tt, 33.4 at ss), its settling run alone about 13 minutes at
+  16 to 17 ms a time step, and the band-edge and divider benches only started after it. The settling
+  run's time step is set by the edges of REF, FB and the pump pulses (about 48,000 steps for 5 µs),
+  not by CK, so the next cuts are a settling run that ends with its window and fewer edges a REF cycle.
 
 ## Divider (xschem/tspc.sch, xschem/divn.sch, benches/divider.py)
 
