@@ -27,7 +27,7 @@
 * pair lacks an active cell's gate and Miller capacitance.
 * Rate: the slave bench measures XS1 + XS2 within 1 % of T/4 with DQS toggling at the CK rate; at a
 * 400 MHz DQS the cells' outputs settle to their full swing between edges, which a ring stage never
-* does, and the delay is 6-9 % of T/4 longer (see the bench's delay_pct and delay_pct_dqs800).
+* does, and the delay is 6-9 % of T/4 longer (slave bench, DQS at 400 and 800 MHz).
 .subckt slave DQSP DQSN VHOLD SB0 SB1 OUTP OUTN REFP REFN VDD VSS
 XB2 VHOLD VSS VBN2 VBP2 VPRE2 VDD VSS bias
 XCV DQSP DQSN SB0 SB1 VBN2 VHOLD REFP REFN VDD VSS dcell
