@@ -109,6 +109,15 @@ def data_rows(text):
     return rows
 
 
+def transient_stats(log, name):
+    """(time points, seconds) of the transient in an ngspice log that ran `rusage tranpoints trantime`."""
+    points = re.search(r"Transient timepoints = (\d+)", log)
+    seconds = re.search(r"Transient analysis time = ([\d.eE+-]+)", log)
+    if not (points and seconds):
+        raise SimError(f"{name}: ngspice printed no transient statistics")
+    return int(points[1]), float(seconds[1])
+
+
 def time_steps():
     """Transient points of every ngspice run made so far by this process."""
     return _steps[0]

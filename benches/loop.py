@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -71,11 +70,7 @@ def transient(name, body, tmax, t_stop, vectors, levels=LEVELS):
     control = [f"save {' '.join(vectors[index:index + 40])}" for index in range(0, len(vectors), 40)]
     control += [f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}", "rusage tranpoints trantime"]
     log, data = kt.run(name, body, levels=levels, control="\n".join(control), raw_vectors=vectors)
-    points = re.search(r"Transient timepoints = (\d+)", log)
-    seconds = re.search(r"Transient analysis time = ([\d.eE+-]+)", log)
-    if not (points and seconds):
-        raise kt.SimError(f"{name}: ngspice printed no transient statistics")
-    steps, spent = int(points[1]), float(seconds[1])
+    steps, spent = kt.transient_stats(log, name)
     kt.note(f"{name}: {steps} time steps in {spent / 60:.2f} min, {spent / steps * 1e3:.2f} ms a step")
     steps_by_run[name] = steps
     (kt.workdir() / f"{name}.raw").unlink(missing_ok=True)

@@ -123,11 +123,7 @@ def transient(name, body, steps_per_cycle, t_stop, state_nodes=()):
         control.append("set filetype=binary")
         control += [f"write {state} " + " ".join(f"v({node})" for node in state_nodes)]
     log, data = kt.run(name, body, levels=LEVELS, control="\n".join(control), raw_vectors=LOOP_VECTORS)
-    points = re.search(r"Transient timepoints = (\d+)", log)
-    seconds = re.search(r"Transient analysis time = ([\d.eE+-]+)", log)
-    if not (points and seconds):
-        raise kt.SimError(f"{name}: ngspice printed no transient statistics")
-    steps, tran = int(points[1]), float(seconds[1])
+    steps, tran = kt.transient_stats(log, name)
     kt.note(f"{name}: {steps} time points in {tran / 60:.1f} min, {tran / steps * 1e3:.2f} ms a step")
     last = None
     if state_nodes:
@@ -210,7 +206,7 @@ def measure_loop(coarse, fine):
 
 def main():
     started = time.time()
-    band, vctrl0, kvco = ringsim.lock_point(F_CK)
+    band, vctrl0, kvco = ringsim.lock_search(f_hz=F_CK)
     kt.note(f"ring at this corner: band {band}, VCTRL {vctrl0:.4f} V for 800 MHz, Kvco {kvco / 1e9:.3f} GHz/V")
     body, driven = loop_body(band)
     nodes = circuit_nodes(body + "\n" + near_lock_ic(vctrl0), driven)

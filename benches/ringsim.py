@@ -16,8 +16,8 @@ the last .temp line (an .option temp after the header does not override it; chec
 Public functions:
   window()                        control window [vctrl_lo, vctrl_hi] in V at this corner's supply
   tuning(bands, vctrls, temp)     frequencies in Hz, array [band][vctrl] (NaN: no oscillation)
-  lock_point(f_hz, temp)          (band, vctrl, kvco_hz_per_v) by the band search's rule
-  lock_search(f_hz, temp)         the same rule from the window's quarter points and a secant search
+  lock_search(f_hz, temp)         (band, vctrl, kvco_hz_per_v) by the band search's rule, from the
+                                  window's quarter points and a secant search
   crossing(band, f_hz, lo, hi)    control voltage for f_hz in one band (secant search)
   sweep / point                   the same transients with any saved vectors
   transient(name, body, ...)      one transient, run again with a shorter step after "Timestep too small"
@@ -220,27 +220,6 @@ def tuning(bands, vctrls, temp=None):
     points = [(band, float(v)) for band in bands for v in vctrls]
     f = [fr for fr, _ in sweep(points, temp=temp, name="tuning")]
     return np.array(f).reshape(len(bands), len(vctrls))
-
-
-def slope(band, vctrl, temp=None, dv=0.01):
-    """df/dVctrl in Hz/V (signed) in one band at one control voltage, from vctrl +- dv."""
-    f = tuning([band], [vctrl - dv, vctrl + dv], temp=temp)[0]
-    return (f[1] - f[0]) / (2 * dv)
-
-
-def lock_point(f_hz=800e6, temp=None, n=9):
-    """(band, vctrl, kvco_hz_per_v) by the band search's rule at this corner (or at temp): tuning
-    curves of all bands over the control window (n points), the band whose f_hz control voltage lies
-    nearest mid-window, refined by a secant step (refine), and the slope df/dVctrl there (signed:
-    negative, f falls as Vctrl rises) from runs at vctrl +- 10 mV in that band."""
-    lo, hi = window()
-    v = np.linspace(lo, hi, n)
-    curves = tuning(BANDS, v, temp=temp)
-    band, vlock = measure.pick_band(curves, v, f_hz, lo, hi)
-    if band is None:
-        raise kt.SimError(f"no band reaches {f_hz / 1e6:.0f} MHz inside the control window")
-    vlock = refine(band, vlock, f_hz, temp=temp)
-    return band, float(vlock), float(slope(band, vlock, temp=temp))
 
 
 def lock_search(f_hz=800e6, temp=None, tol=0.5e-3, runs=4, dv=0.01):

@@ -287,3 +287,13 @@ def test_run_fails_on_a_nonzero_exit_with_a_clean_log(bench, monkeypatch):
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
     with pytest.raises(SimError, match="exit 3"):
         kt.run("crash", DIVIDER, control="tran 10p 1n")
+
+
+def test_transient_stats_read_points_and_seconds():
+    log = "Transient timepoints = 19506\nTransient analysis time = 331.577\n"
+    assert kt.transient_stats(log, "window") == (19506, 331.577)
+
+
+def test_transient_stats_missing_line_fails():
+    with pytest.raises(kt.SimError, match="window: ngspice printed no transient statistics"):
+        kt.transient_stats("Transient timepoints = 19506\n", "window")

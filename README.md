@@ -72,7 +72,7 @@ reference run and the window run).
 The ring now rejects the 20 MHz supply ripple well enough that the period jitter is met at every
 corner, though only by 0.1 ps at ff. A VBP amplifier holds the loads' bias at VCTRL, and the load headers' gate follows VDD at 20 MHz
 through a long nfet to VSS, so the loads' on-resistance no longer moves with the supply (before:
-k of 0.30 to 0.71 at tt). Band 2 at ss still reads 0.52 near the fast end of the window, where the
+k of 0.30 to 0.71 at tt, ring bench on commit 8157665 with th attached). Band 2 at ss still reads 0.52 near the fast end of the window, where the
 band search does not use it.
 
 Lock is not met yet. Every transistor run starts within 3 ps of REF, but the phase error then
