@@ -13,7 +13,7 @@ def main():
     lo, hi = ringsim.window()
     kt.note(f"corner {kt.corner()}, {kt.vdd():.2f} V, {kt.env('SIGNOFF_TEMP')} C: control window {lo:.3f} .. {hi:.3f} V")
     points = [(band, v) for band in ringsim.BANDS for v in (lo, hi)]
-    runs = ringsim.sweep(points, name="edge")
+    runs = ringsim.sweep(points, name="edge", settle=ringsim.SHORT_SETTLE)
     edges = np.array([f for f, _ in runs]).reshape(len(ringsim.BANDS), 2)
     for band, (fast, slow) in enumerate(edges):
         kt.note(f"band {band}: {slow / 1e6:.1f} .. {fast / 1e6:.1f} MHz")

@@ -6,7 +6,7 @@ ngspice run made here, at this corner, with trap integration.
 
   ratio_errors     N = 4..8 that fail to divide by exactly N: each N at its operating rate
                    (CK = N x 100 MHz) and at 800 MHz; at least 6 FB periods from the third FB
-                   rising edge must all be N input periods
+                   rising edge must all be N input periods (N = 8 at 800 MHz is the delay run)
   midcount_errors  NSEL toggled 8 <-> 5 and 4 <-> 8 at 800 MHz, six changes a run at points that walk
                    across the count: FB periods that are neither the old nor the new N periods
   fmax_ghz         highest CK rate, from 0.8 GHz up in 100 MHz steps to 3 GHz, at which N = 8 still
@@ -103,14 +103,18 @@ def divides(data, period, n, skip=2, need=6):
     return bool(np.all(np.abs(periods - n * period) < TOL * period)), rises
 
 
-def ratio_errors():
+def ratio_errors(n8_800m):
+    """N = 4..8 that fail to divide; N = 8 at 800 MHz is read from n8_800m, the delay run."""
     errors = 0
     for nsel in range(5):
         n = nsel + 4
         bad = []
         for f in sorted({n * 100e6, 800e6}):
             period = 1 / f
-            data = simulate(f"ratio_n{n}_{f / 1e6:.0f}m", period, 10 * n + 8, nsel)
+            if n == 8 and f == 800e6:
+                data = n8_800m
+            else:
+                data = simulate(f"ratio_n{n}_{f / 1e6:.0f}m", period, 10 * n + 8, nsel)
             ok, rises = divides(data, period, n)
             kt.note(f"N = {n} at {f / 1e6:.0f} MHz: FB periods / T = {in_periods(rises, period)} -> {'ok' if ok else 'FAIL'}")
             if not ok:
@@ -174,10 +178,15 @@ def fmax_ghz():
     return None if best is None else best / 10
 
 
-def timing_and_power():
-    """Delay, FB duty and power at N = 8, 800 MHz, 200 time steps a CK period."""
+def delay_run():
+    """N = 8 at 800 MHz, 200 time steps a CK period: the delay, duty and power run, which the ratio
+    check reads too."""
+    return simulate("delay_power", 1 / 800e6, 8 * 10 + 4, 4, steps=200)
+
+
+def timing_and_power(data):
+    """Delay, FB duty and power of the delay run."""
     period = 1 / 800e6
-    data = simulate("delay_power", period, 8 * 10 + 4, 4, steps=200)
     t = data["time"]
     half = kt.vdd() / 2
     rises, falls = fb_edges(data)
@@ -254,10 +263,11 @@ def startup_errors():
 
 def main():
     kt.note(f"divider bench at {kt.corner()}, VDD = {kt.vdd()} V")
-    kt.figure("ratio_errors", ratio_errors())
+    n8_800m = delay_run()
+    kt.figure("ratio_errors", ratio_errors(n8_800m))
     kt.figure("midcount_errors", midcount_errors())
     kt.figure("fmax_ghz", fmax_ghz())
-    delay, duty, power = timing_and_power()
+    delay, duty, power = timing_and_power(n8_800m)
     kt.figure("delay_ps", delay * 1e12)
     kt.figure("fb_duty_pct", duty)
     kt.figure("power_mw", power * 1e3)

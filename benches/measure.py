@@ -380,6 +380,22 @@ def bisect_flag(flagged, low, high, runs):
     return low, high
 
 
+def bisect_flags(flagged, low, high, runs, count):
+    """bisect_flag for `count` searches in step, so each step's trials can share one run:
+    flagged([x, ...]) returns a flag for each search's trial. Returns [(low, high), ...]."""
+    if runs < 1 or not low < high or count < 1:
+        raise MeasureError(f"bisection needs at least one run, one search and low < high ({low}, {high})")
+    bounds = [[low, high] for _ in range(count)]
+    for _ in range(runs):
+        middles = [0.5 * (a + b) for a, b in bounds]
+        flags = list(flagged(middles))
+        if len(flags) != count:
+            raise MeasureError(f"{len(flags)} flags for {count} searches")
+        for bound, middle, flag in zip(bounds, middles, flags):
+            bound[1 if flag else 0] = middle
+    return [tuple(bound) for bound in bounds]
+
+
 def top_passing(passes, values):
     """Highest of the ascending values for which passes(x) holds, by bisection on the list: the top is
     tried first, then the bottom, then the boundary between a passing and a failing value (one

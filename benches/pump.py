@@ -192,19 +192,22 @@ def charge_runs(vlock, errors, tmax, tstop, name="pump_charge"):
     return out
 
 
-def pherr_flagged(vlock, err_ps):
-    """True when PHERR reads high at any of its reads with FB err_ps late (negative: early)."""
-    data = charge_runs(vlock, [err_ps], PHERR_TMAX, read_stop(THRESHOLD_READS), name="pump_threshold")[err_ps]
-    return any(pherr_reads(data, THRESHOLD_READS))
+def pherr_flagged(vlock, errors_ps):
+    """For each phase error in ps (negative: FB early), True when PHERR reads high at any of its reads.
+    The errors are transients of one ngspice run."""
+    runs = charge_runs(vlock, errors_ps, PHERR_TMAX, read_stop(THRESHOLD_READS), name="pump_threshold")
+    return [any(pherr_reads(runs[err], THRESHOLD_READS)) for err in errors_ps]
 
 
 def pherr_threshold(vlock):
     """The least |FB - REF| that PHERR flags, for each sign: a bisection of THRESHOLD_RANGE in
-    THRESHOLD_RUNS runs. Returns {sign: (greatest clear, least flagged)} in ps."""
+    THRESHOLD_RUNS steps, FB late and FB early side by side in each step's run.
+    Returns {sign: (greatest clear, least flagged)} in ps."""
     low, high = THRESHOLD_RANGE
-    return {sign: measure.bisect_flag(lambda err, sign=sign: pherr_flagged(vlock, sign * err), low, high,
-                                      THRESHOLD_RUNS)
-            for sign in (1, -1)}
+    signs = (1, -1)
+    found = measure.bisect_flags(lambda errors: pherr_flagged(vlock, [s * e for s, e in zip(signs, errors)]),
+                                 low, high, THRESHOLD_RUNS, len(signs))
+    return dict(zip(signs, found))
 
 
 def cycle_charge(data, cycles=1):
@@ -316,7 +319,7 @@ def main():
                 f"down-held {np.interp(vv, v, i_dn) * 1e6:.1f} uA (pump alone {up_mid * 1e6:.1f} / {dn_mid * 1e6:.1f})")
 
     try:
-        band, vlock, kvco = ringsim.lock_search(f_hz=F_CK)
+        band, vlock, kvco = ringsim.lock_search(f_hz=F_CK, settle=ringsim.SHORT_SETTLE)
         kt.note(f"ring at {F_CK / 1e6:.0f} MHz: band {band}, Vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
     except kt.SimError as error:
         failed.append(f"ring lock point: {error}")

@@ -10,6 +10,7 @@ import ringsim
 
 F_LOCK = 800e6
 N_POINTS = 5                 # odd, so mid-window is a point
+SETTLE = ringsim.SHORT_SETTLE
 STAGE = "xr.x2"              # the stage whose levels and tail are read (loaded like every stage)
 SLICE_ON = {0: [0], 1: [0, 1], 2: [0, 1, 2], 3: [0, 1, 2, 3]}
 
@@ -34,11 +35,19 @@ def drift_margin(lo, hi, curves, v):
         slopes.append(slope if math.isfinite(reach) and abs(reach - mid) <= width else math.nan)
 
     estimates = {}
+    at_mid = {}
     for temp in temps:
         run_temp = None if temp == kt_temp() else temp
         estimates[temp] = []
+        # the first band's run at this temperature gives the others' frequency ratio to the corner's
+        scale = 1.0
         for band, slope in enumerate(slopes):
-            f = ringsim.tuning([band], [mid], temp=run_temp)[0][0] if math.isfinite(slope) else math.nan
+            guess = scale * curves[band][len(v) // 2]
+            f = (ringsim.tuning([band], [mid], temp=run_temp, guess=guess, settle=SETTLE)[0][0]
+                 if math.isfinite(slope) else math.nan)
+            at_mid[temp, band] = f
+            if math.isfinite(f):
+                scale = f / curves[band][len(v) // 2]
             estimates[temp].append(mid + (F_LOCK - f) / slope if math.isfinite(f) else math.nan)
         kt.note(f"drift: 800 MHz at {temp} C in bands 0-3 near " + " ".join(f"{x:.3f}" for x in estimates[temp]) + " V")
 
@@ -50,8 +59,11 @@ def drift_margin(lo, hi, curves, v):
             return math.nan
         band = min(inside)[1]
         guess = estimates[second][band]
+        # the search starts from the run at mid-window and one at the estimate
+        known = (mid, at_mid[second, band]) if math.isfinite(guess) else None
         vsecond = ringsim.crossing(band, F_LOCK, lo, hi, temp=None if second == kt_temp() else second,
-                                   guess=min(max(guess, lo), hi) if math.isfinite(guess) else None)
+                                   guess=min(max(guess, lo), hi) if math.isfinite(guess) else None, known=known,
+                                   settle=SETTLE)
         kt.note(f"drift: band {band} chosen at {first} C (near {estimates[first][band]:.3f} V); at {second} C {vsecond:.3f} V")
         if not math.isfinite(vsecond):
             return math.nan
@@ -80,7 +92,7 @@ def ripple_point(band, vctrl, f0):
     VBN - VSS and VDD - VCTRL. f0 sets the time step."""
     vdd = kt.vdd()
     t_end = T_RIPPLE_FROM + N_RIPPLE / F_RIPPLE
-    tmax = 1.0 / (STEPS_RIPPLE * 1.1 * f0)
+    tmax = 1.0 / (STEPS_RIPPLE * 1.03 * f0)
     # th tracks VBP on a 100 MHz REF as in the loop, and its switch kicks VBP
     control_src = "\n".join([
         "XLF vctrl vdd lf",
@@ -157,7 +169,7 @@ def main():
     for k in range(4):
         vectors += [f"v({STAGE}.cs{k})", f"@m.{STAGE}.xmt{k}.msky130_fd_pr__nfet_01v8[vdsat]"]
     points = [(band, float(x)) for band in ringsim.BANDS for x in v]
-    runs = ringsim.sweep(points, name="tuning", vectors=vectors)
+    runs = ringsim.sweep(points, name="tuning", vectors=vectors, settle=SETTLE)
     curves = np.array([f for f, _ in runs]).reshape(len(ringsim.BANDS), N_POINTS)
     for band, curve in enumerate(curves):
         kt.note(f"band {band}: " + " ".join(f"{x / 1e6:.1f}" for x in curve) + " MHz at "
@@ -181,10 +193,11 @@ def main():
     if band is None:
         kt.note("no band reaches 800 MHz inside the control window")
     else:
-        vlock = ringsim.refine(band, vguess, F_LOCK)
+        vlock = ringsim.refine(band, vguess, F_LOCK, settle=SETTLE)
         dv = 0.01
         pair = ringsim.sweep([(band, vlock - dv), (band, vlock + dv)], name="lock",
-                             vectors=("v(tapp)", "v(tapn)", "i(var)", "i(vab)"))
+                             vectors=("v(tapp)", "v(tapn)", "i(var)", "i(vab)"), guesses=[F_LOCK, F_LOCK],
+                             settle=SETTLE)
         kvco = (pair[1][0] - pair[0][0]) / (2 * dv)
         kt.figure("band_800", band)
         kt.figure("vctrl_800", vlock)

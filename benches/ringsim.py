@@ -41,6 +41,11 @@ LEVELS = ["ring.spice"]
 BANDS = (0, 1, 2, 3)
 MIN_STEPS = 50            # every measured cycle has at least this many time steps (checked)
 T_SETTLE = 22e-9          # the bias loop settles within about 15 ns of the ring's start (tt, band 3)
+# The ring, band-edge and pump benches measure from 16 ns, or from SETTLE_PERIODS periods of the
+# bracket's lowest frequency up to T_SETTLE: a slow ring's bias settles later (at ss, 180 MHz reads
+# 0.1 % low from 16 ns), while from 400 MHz up the reading stays within 0.02 % of that from 22 ns.
+SHORT_SETTLE = 16e-9
+SETTLE_PERIODS = 4
 SETTLED = 0.003           # the two halves of the measured periods agree within 0.3 %
 DEBUG = bool(os.environ.get("RINGSIM_DEBUG"))
 _count = itertools.count(1)
@@ -143,6 +148,14 @@ def frequency(t, vp, vn, settle_frac=0.4, min_periods=8, check_steps=True, statu
     return result if status else result[0]
 
 
+def rough_frequency(t, vp, vn, t_from):
+    """Mean frequency of the rising differential crossings after t_from, settled or not (NaN when
+    fewer than two)."""
+    edges = measure.diff_crossings(t, vp, vn, True)
+    edges = edges[edges >= t_from]
+    return (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) >= 2 else math.nan
+
+
 def settled_span(data):
     """(first, last) rising differential crossing of the taps in the settled part of a point's run
     (from data['t_from']): a whole number of periods, for averages of currents and levels."""
@@ -153,11 +166,11 @@ def settled_span(data):
 
 
 def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"), vdd_src="{vdd}",
-          extra="", name="pt"):
+          extra="", name="pt", settle=T_SETTLE):
     """One transient of the ring at (band, vctrl): returns (frequency in Hz or NaN, raw dict).
 
     The time step is at most 1/(60 f_hi), with f_hi and f_lo bracketing f_guess; the periods are
-    measured after T_SETTLE (the ring's start and the bias loop's recovery from it) over 10 periods of
+    measured after settle, T_SETTLE unless given (the ring's start and the bias loop's recovery from it) over 10 periods of
     f_lo. A result outside the bracket is run again with the bracket moved to it, and an unsettled one
     with a longer run, so every measured cycle has at least 50 steps and at least 8 settled periods
     are averaged. data['t_from'] is the start of the measured span."""
@@ -165,7 +178,7 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
     stretch = 1.0
     for _ in range(6):
         tmax = 1.0 / (60 * f_hi)
-        t_from = T_SETTLE * stretch
+        t_from = (settle if settle >= T_SETTLE else min(max(settle, SETTLE_PERIODS / f_lo), T_SETTLE)) * stretch
         tstop = t_from + 10.0 / f_lo * stretch
         body = circuit(temp=temp, vdd_src=vdd_src, vctrl=vctrl, band=band, extra=extra)
         data = transient(name, body, tmax, tstop, vectors)
@@ -178,7 +191,13 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
         if why == "stopped":
             return math.nan, data
         if why == "unsettled":
-            stretch *= 2
+            # a ring far below the bracket shows too few periods: bracket it again rather than
+            # doubling the run, which takes three doublings for a ring at a quarter of the guess
+            rough = rough_frequency(data["time"], data["v(tapp)"], data["v(tapn)"], t_from)
+            if rough < f_lo:
+                f_hi, f_lo = 1.1 * rough, rough / 1.3
+            else:
+                stretch *= 2
             continue
         if f > f_hi or f < f_lo:
             f_hi, f_lo = 1.1 * f, f / 1.3
@@ -187,9 +206,11 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
     raise kt.SimError(f"ring frequency at band {band}, vctrl {vctrl:.3f} V did not settle into a bracket")
 
 
-def sweep(points, temp=None, name="sw", vectors=("v(tapp)", "v(tapn)"), vdd_src="{vdd}", extra=""):
+def sweep(points, temp=None, name="sw", vectors=("v(tapp)", "v(tapn)"), vdd_src="{vdd}", extra="",
+          guesses=None, settle=T_SETTLE):
     """[(frequency, raw dict)] over points = [(band, vctrl), ...]; each band is run from its fastest
-    point (lowest vctrl) to its slowest, each guess taken from the points before it."""
+    point (lowest vctrl) to its slowest, each guess taken from the points before it, or from
+    guesses (a frequency in Hz for each point, or None) where the caller knows better."""
     results = {}
     order = sorted(range(len(points)), key=lambda i: (points[i][0], points[i][1]))
     done = []
@@ -197,32 +218,41 @@ def sweep(points, temp=None, name="sw", vectors=("v(tapp)", "v(tapn)"), vdd_src=
         band, vctrl = points[i]
         same = [(v, f) for (b, v, f) in done if b == band and math.isfinite(f)]
         below = [(v, f) for (b, v, f) in done if b == band - 1 and math.isfinite(f)]
+        below_at = dict(below)
         if len(same) >= 2 and same[-1][0] != same[-2][0]:
             (v1, f1), (v2, f2) = same[-2], same[-1]
             guess = min(max(f2 + (f2 - f1) / (v2 - v1) * (vctrl - v2), 0.5 * f2), f2)
+        elif same and vctrl in below_at and same[-1][0] in below_at:
+            # the band below fell by this ratio between the same two control voltages
+            guess = same[-1][1] * below_at[vctrl] / below_at[same[-1][0]]
         elif same:
             guess = same[-1][1] * 0.8
         elif below:
-            guess = 1.3 * min(below, key=lambda p: abs(p[0] - vctrl))[1]
+            # adjacent bands run 1.40 to 1.53 times apart at every corner (ring bench, commit 5c31aed)
+            guess = 1.45 * min(below, key=lambda p: abs(p[0] - vctrl))[1]
         else:
             guess = 600e6
+        if guesses is not None and guesses[i] is not None:
+            guess = guesses[i]
         f, data = point(band, vctrl, temp=temp, f_guess=max(guess, 80e6), vectors=vectors,
-                        vdd_src=vdd_src, extra=extra, name=name)
+                        vdd_src=vdd_src, extra=extra, name=name, settle=settle)
         done.append((band, vctrl, f))
         results[i] = (f, data)
     return [results[i] for i in range(len(points))]
 
 
-def tuning(bands, vctrls, temp=None):
+def tuning(bands, vctrls, temp=None, guess=None, settle=T_SETTLE):
     """Frequencies in Hz, array [band][vctrl], of the ring with bias and d2s loads in place at this
     corner's process and supply (temp: another temperature in C, else the corner's). NaN marks a
-    ring that does not oscillate at that point."""
+    ring that does not oscillate at that point. guess, a frequency in Hz, brackets every point's
+    first run."""
     points = [(band, float(v)) for band in bands for v in vctrls]
-    f = [fr for fr, _ in sweep(points, temp=temp, name="tuning")]
+    guesses = None if guess is None else [guess] * len(points)
+    f = [fr for fr, _ in sweep(points, temp=temp, name="tuning", guesses=guesses, settle=settle)]
     return np.array(f).reshape(len(bands), len(vctrls))
 
 
-def lock_search(f_hz=800e6, temp=None, tol=0.5e-3, runs=4, dv=0.01):
+def lock_search(f_hz=800e6, temp=None, tol=0.5e-3, runs=4, dv=0.01, settle=T_SETTLE):
     """(band, vctrl, kvco_hz_per_v) by the band search's rule, sized by count: every band
     at the window's quarter points, a straight line through each pair for the band's f_hz control
     voltage, the band whose voltage lies nearest mid-window (both candidates are searched when the
@@ -232,7 +262,7 @@ def lock_search(f_hz=800e6, temp=None, tol=0.5e-3, runs=4, dv=0.01):
     width = hi - lo
     mid = 0.5 * (lo + hi)
     quarter = (lo + 0.25 * width, hi - 0.25 * width)
-    curves = tuning(BANDS, quarter, temp=temp)
+    curves = tuning(BANDS, quarter, temp=temp, settle=settle)
     estimate = {band: measure.line_crossing(quarter[0], curves[band][0], quarter[1], curves[band][1], f_hz)
                 for band in BANDS}
     inside = sorted((b for b, v in estimate.items() if math.isfinite(v) and lo - 0.1 * width <= v <= hi + 0.1 * width),
@@ -243,7 +273,7 @@ def lock_search(f_hz=800e6, temp=None, tol=0.5e-3, runs=4, dv=0.01):
     found = {}
     for band in candidates[:2]:
         def at(v, band=band):
-            return point(band, v, temp=temp, f_guess=f_hz)[0]
+            return point(band, v, temp=temp, f_guess=f_hz, settle=settle)[0]
         try:
             v, f, calls = measure.secant(at, (quarter[0], curves[band][0]), (quarter[1], curves[band][1]),
                                          f_hz, tol, runs)
@@ -257,28 +287,34 @@ def lock_search(f_hz=800e6, temp=None, tol=0.5e-3, runs=4, dv=0.01):
         raise kt.SimError(f"no band reaches {f_hz / 1e6:.0f} MHz inside the control window: {estimate}")
     band = min(found, key=lambda b: abs(found[b] - mid))
     vlock = found[band]
-    pair = [point(band, vlock + sign * dv, temp=temp, f_guess=f_hz)[0] for sign in (-1, 1)]
+    pair = [point(band, vlock + sign * dv, temp=temp, f_guess=f_hz, settle=settle)[0] for sign in (-1, 1)]
     return band, float(vlock), float((pair[1] - pair[0]) / (2 * dv))
 
 
-def refine(band, vguess, f_hz, temp=None, dv=0.02):
+def refine(band, vguess, f_hz, temp=None, dv=0.02, settle=T_SETTLE):
     """The control voltage for f_hz in one band, by a secant step from two points around vguess."""
-    f = tuning([band], [vguess - dv, vguess + dv], temp=temp)[0]
+    f = tuning([band], [vguess - dv, vguess + dv], temp=temp, guess=f_hz, settle=settle)[0]
     if not np.all(np.isfinite(f)) or f[0] == f[1]:
         return vguess
     return (vguess - dv) + (f_hz - f[0]) * (2 * dv) / (f[1] - f[0])
 
 
-def crossing(band, f_hz, lo, hi, temp=None, tol=0.002, guess=None):
+def crossing(band, f_hz, lo, hi, temp=None, tol=0.002, guess=None, known=None, settle=T_SETTLE):
     """Control voltage for f_hz in one band (secant search from guess +- 30 mV, or from the window's
     quarter points, at most five runs), or NaN when the band's curve does not reach f_hz within 20 %
-    of the window beyond its edges or the ring stops on the way."""
+    of the window beyond its edges or the ring stops on the way. With known, a (vctrl, f) already
+    measured at this band and temperature, the search starts from it and one run at guess."""
     width = hi - lo
-    if guess is None:
-        v0, v1 = lo + 0.25 * width, hi - 0.25 * width
+    if known is not None and guess is not None:
+        v0, f0 = known
+        v1 = guess
+        f1 = tuning([band], [v1], temp=temp, guess=f_hz, settle=settle)[0][0]
     else:
-        v0, v1 = guess - 0.03, guess + 0.03
-    f0, f1 = tuning([band], [v0, v1], temp=temp)[0]
+        if guess is None:
+            v0, v1 = lo + 0.25 * width, hi - 0.25 * width
+        else:
+            v0, v1 = guess - 0.03, guess + 0.03
+        f0, f1 = tuning([band], [v0, v1], temp=temp, settle=settle)[0]
     for _ in range(3):
         if not (math.isfinite(f0) and math.isfinite(f1)) or f0 == f1:
             return math.nan
@@ -287,6 +323,6 @@ def crossing(band, f_hz, lo, hi, temp=None, tol=0.002, guess=None):
             return math.nan
         if abs(v2 - v1) < tol:
             return v2
-        f2 = tuning([band], [v2], temp=temp)[0][0]
+        f2 = tuning([band], [v2], temp=temp, guess=f_hz, settle=settle)[0][0]
         v0, f0, v1, f1 = v1, f1, v2, f2
     return v1 if math.isfinite(f1) and abs(f1 / f_hz - 1) < 0.005 else math.nan

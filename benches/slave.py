@@ -37,10 +37,17 @@ def main():
     band, start, estimate = ss.pick_band(lo, hi)
     kt.note(f"window {lo:.3f}-{hi:.3f} V; 800 MHz control voltage by band: "
             + ", ".join(f"b{b} {v:.3f} V" for b, v in estimate.items()))
-    vc, f_trim, vbp, runs = ss.trim(band, lo, hi, start)
-    kt.note(f"trim: band {band}, vctrl {vc:.4f} V, {f_trim / 1e6:.2f} MHz, VBP {vbp:.4f} V after {runs} runs")
-
+    vc, f_trim, vbp, runs, exact = ss.trim(band, lo, hi, start)
+    kt.note(f"trim: band {band}, vctrl {vc:.4f} V, {f_trim / 1e6:.2f} MHz{'' if exact else ' (secant)'}, "
+            f"VBP {vbp:.4f} V after {runs} runs")
     figures = slave_run(band, vc, vbp, vdd, ss.F_DQS)
+
+    # a secant point that misses 800 MHz in the measurement run is trimmed by runs and measured again
+    if not exact and abs(figures["master_mhz"] * 1e6 / ss.F_TARGET - 1) >= ss.TRIM_TOL:
+        kt.note(f"measurement run at {figures['master_mhz']:.2f} MHz: trim by runs and measure again")
+        vc, f_trim, vbp, more, _ = ss.trim(band, lo, hi, start, predict=False)
+        runs += more
+        figures = slave_run(band, vc, vbp, vdd, ss.F_DQS)
     kt.figure("master_mhz", figures["master_mhz"])
     kt.figure("vctrl_v", vc)
     kt.figure("band", band)

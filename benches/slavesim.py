@@ -32,6 +32,9 @@ TRIM_SETTLE_NS = 30
 GAIN_GUESS = 2.5          # |df/dVctrl| / f of the ring, 1/V, for the band choice and the first trim step
 TRIM_TOL = 5e-4           # |f / 800 MHz - 1| that ends the trim search
 TRIM_STEPS = 8            # most trim runs
+PREDICT_SPAN = 0.03       # |f / 800 MHz - 1| of two trim points that the secant's next point is taken from
+NEAREST = 0.04            # V: band 2's estimate this near mid-window is nearest, since adjacent bands'
+                          # estimates lie 0.116 V or more apart (tt, slave bench at commit 5c31aed)
 EN_NS = 25                # th tracks from here on (the master's bias settles in about 25 ns)
 FINAL_NS = 150            # measurement run
 SETTLE_NS = 100           # edges, holds and power are taken after this: the master's bias settles slowly
@@ -106,48 +109,62 @@ def pick_band(lo, hi):
     runs once at mid-window; its 800 MHz voltage is estimated with a gain of -2.5/V x f (a
     symmetric-load ring, Kvco/f about 2-3 /V) and the trim search then finds it exactly. The estimate
     rises with the band (a faster band needs a higher control voltage), so the bands run from band 2
-    outward until two of them straddle mid-window.
-    Returns (band, (mid, f at mid), {band: estimated voltage} of the bands run)."""
+    outward until two of them straddle mid-window, or band 2 alone when its estimate lies within
+    NEAREST of mid-window.
+    Returns (band, (mid, f at mid, mean VBP at mid), {band: estimated voltage} of the bands run)."""
     mid = 0.5 * (lo + hi)
     at_mid = {}
 
     def estimate_of(band):
-        # a band above 1.25 GHz has fewer than 50 steps a cycle: enough for this estimate, which the
-        # trim search replaces
-        f = master_frequency(run(f"band{band}_", band, mid, TRIM_NS), check_steps=False)
-        at_mid[band] = f
+        if band not in at_mid:
+            # a band above 1.25 GHz has fewer than 50 steps a cycle: enough for this estimate, which
+            # the trim search replaces
+            data = run(f"band{band}_", band, mid, TRIM_NS)
+            late = data["time"] > TRIM_SETTLE_NS * 1e-9
+            at_mid[band] = (master_frequency(data, check_steps=False), float(np.mean(data["v(vbp)"][late])))
+        f = at_mid[band][0]
         return mid + (f - F_TARGET) / (GAIN_GUESS * F_TARGET) if math.isfinite(f) else math.nan
 
-    estimate = measure.straddle(estimate_of, ringsim.BANDS, 2, mid)
+    first = estimate_of(2)
+    if math.isfinite(first) and lo <= first <= hi and abs(first - mid) <= NEAREST:
+        estimate = {2: first}
+    else:
+        estimate = measure.straddle(estimate_of, ringsim.BANDS, 2, mid)
     inside = [b for b, v in estimate.items() if math.isfinite(v) and lo <= v <= hi]
     if not inside:
         raise kt.SimError(f"no band reaches 800 MHz inside the control window: {estimate}")
     band = min(inside, key=lambda b: abs(estimate[b] - mid))
-    return band, (mid, at_mid[band]), estimate
+    return band, (mid, *at_mid[band]), estimate
 
 
-def trim(band, lo, hi, start):
-    """Secant search on the control voltage for 800 MHz in the band, from the rough (v, f) of the band
-    choice. Each step is a settled run; the first two steps use the gain guess.
-    Returns (vc, f, mean VBP over the measured part of the last run, runs)."""
+def trim(band, lo, hi, start, predict=True):
+    """Secant search on the control voltage for 800 MHz in the band, from the band choice's run at
+    mid-window (start = (v, f, mean VBP)); the first step uses the gain guess. It ends at a run within
+    TRIM_TOL, or, with predict, at the secant's next point once the last two points lie within
+    PREDICT_SPAN of 800 MHz: over so short a span the line misses 800 MHz by far less than TRIM_TOL,
+    and VBP there is read off the same line. The measurement run then checks the frequency.
+    Returns (vc, f, mean VBP over the measured part of the last run or on the line, trim runs,
+    True when the point was run)."""
+    points = [start]
     vc = start[0] + (start[1] - F_TARGET) / (GAIN_GUESS * F_TARGET)
-    points = []
-    for _ in range(TRIM_STEPS):
+    for runs in range(1, TRIM_STEPS + 1):
         vc = min(max(vc, lo - 0.1), hi + 0.1)
         data = run("trim", band, vc, TRIM_NS)
         f = master_frequency(data)
         if not math.isfinite(f):
             raise kt.SimError(f"the master ring did not settle at vctrl {vc:.4f} V in band {band}")
-        points.append((vc, f))
+        late = data["time"] > TRIM_SETTLE_NS * 1e-9
+        points.append((vc, f, float(np.mean(data["v(vbp)"][late]))))
         if abs(f / F_TARGET - 1) < TRIM_TOL:
-            late = data["time"] > TRIM_SETTLE_NS * 1e-9
-            return vc, f, float(np.mean(data["v(vbp)"][late])), len(points)
-        if len(points) == 1:
-            slope = -GAIN_GUESS * f
-        else:
-            (v1, f1), (v2, f2) = points[-2], points[-1]
-            slope = (f2 - f1) / (v2 - v1) if v2 != v1 and f2 != f1 else -GAIN_GUESS * f
-        vc = vc + (F_TARGET - f) / slope
+            return vc, f, points[-1][2], runs, True
+        (v1, f1, b1), (v2, f2, b2) = points[-2], points[-1]
+        if v2 == v1 or f2 == f1 or not math.isfinite(f1):
+            vc = vc + (F_TARGET - f) / (-GAIN_GUESS * f)
+            continue
+        slope = (f2 - f1) / (v2 - v1)
+        vc = v2 + (F_TARGET - f2) / slope
+        if predict and max(abs(f1 / F_TARGET - 1), abs(f2 / F_TARGET - 1)) < PREDICT_SPAN:
+            return vc, F_TARGET, b2 + (b2 - b1) / (v2 - v1) * (vc - v2), runs, False
     raise kt.SimError(f"the trim search did not reach 800 MHz within {TRIM_STEPS} runs: {points}")
 
 

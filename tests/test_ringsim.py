@@ -1,11 +1,14 @@
-"""The ring benches' transient runner: a run stopped by "Timestep too small" is made again."""
+"""The ring benches' transient runner, rough frequency and the sweep's guesses."""
 
+import math
 import os
 import shutil
 
+import numpy as np
 import pytest
 
 import kt
+import measure
 import ringsim
 from kt import SimError
 
@@ -79,3 +82,76 @@ def test_the_time_points_are_counted(bench):
     before = kt.time_steps()
     data = ringsim.transient("tr", DIVIDER, 10e-12, 1e-9, ["v(out)"])
     assert kt.time_steps() - before == data["time"].size
+
+
+# Rough frequency and the sweep's guesses
+
+def ring_wave(frequency, t_end=40e-9, steps=4000):
+    t = np.linspace(0, t_end, steps)
+    return t, 0.5 * np.sin(2 * np.pi * frequency * t), -0.5 * np.sin(2 * np.pi * frequency * t)
+
+
+def test_rough_frequency_reads_a_slow_ring():
+    t, vp, vn = ring_wave(75e6)
+    assert ringsim.rough_frequency(t, vp, vn, 5e-9) == pytest.approx(75e6, rel=1e-3)
+
+
+def test_rough_frequency_counts_only_after_the_start():
+    t, vp, vn = ring_wave(300e6)
+    vp = np.where(t < 20e-9, 0.0, vp)
+    vn = np.where(t < 20e-9, 0.0, vn)
+    assert ringsim.rough_frequency(t, vp, vn, 20e-9) == pytest.approx(300e6, rel=1e-3)
+
+
+def test_rough_frequency_of_a_stopped_ring_is_nan():
+    t = np.linspace(0, 40e-9, 400)
+    assert math.isnan(ringsim.rough_frequency(t, np.full_like(t, 0.1), np.zeros_like(t), 5e-9))
+
+
+def test_rough_frequency_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        ringsim.rough_frequency([0.0, 1.0], [0.1, -0.1, 0.1], [0.0, 0.0], 0.0)
+
+
+def fake_point(curves, calls):
+    """A point() stand-in that reads frequencies from {band: f(vctrl)} and records its guesses."""
+    def point(band, vctrl, f_guess=600e6, **_):
+        calls.append((band, vctrl, f_guess))
+        return curves[band](vctrl), {}
+    return point
+
+
+CURVES = {b: (lambda v, b=b: 1.45 ** b * 500e6 * (1.55 - v)) for b in range(4)}
+
+
+def test_sweep_guesses_a_band_from_the_band_below(monkeypatch):
+    calls = []
+    monkeypatch.setattr(ringsim, "point", fake_point(CURVES, calls))
+    ringsim.sweep([(0, 0.55), (1, 0.55)])
+    assert calls[1][2] == pytest.approx(1.45 * 500e6)
+
+
+def test_sweep_guesses_a_slow_end_from_the_band_below(monkeypatch):
+    calls = []
+    monkeypatch.setattr(ringsim, "point", fake_point(CURVES, calls))
+    ringsim.sweep([(0, 0.55), (0, 1.05), (1, 0.55), (1, 1.05)])
+    # band 1 at 1.05 V: its fast end times band 0's ratio between the same two voltages
+    assert calls[3][2] == pytest.approx(CURVES[1](0.55) * CURVES[0](1.05) / CURVES[0](0.55))
+    # band 0 at 1.05 V has no band below: the fixed 0.8
+    assert calls[1][2] == pytest.approx(0.8 * CURVES[0](0.55))
+
+
+def test_sweep_takes_the_callers_guesses_in_the_points_order(monkeypatch):
+    calls = []
+    monkeypatch.setattr(ringsim, "point", fake_point(CURVES, calls))
+    ringsim.sweep([(1, 0.9), (1, 0.7)], guesses=[700e6, None])
+    # runs go fastest first: 0.7 V (no guess given, no earlier point) then 0.9 V with its guess
+    assert [(c[1], c[2]) for c in calls] == [(0.7, 600e6), (0.9, 700e6)]
+
+
+def test_tuning_passes_one_guess_to_every_point(monkeypatch):
+    calls = []
+    monkeypatch.setattr(ringsim, "point", fake_point(CURVES, calls))
+    f = ringsim.tuning([2], [0.78, 0.82], guess=800e6)
+    assert [c[2] for c in calls] == [800e6, 800e6]
+    assert f[0][0] > f[0][1]

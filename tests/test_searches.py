@@ -177,3 +177,37 @@ def test_straddle_runs_every_key_after_a_nan_first():
 def test_straddle_needs_its_first_key():
     with pytest.raises(MeasureError):
         measure.straddle(lambda key: 0.0, range(4), 7, 0.8)
+
+
+# bisect_flags
+
+@pytest.mark.parametrize("thresholds", [(330.0, 212.0), (212.0, 330.0), (987.0, 51.0)])
+def test_bisect_flags_brackets_each_threshold_in_step(thresholds):
+    calls = []
+
+    def flagged(xs):
+        calls.append(list(xs))
+        return [x >= t for x, t in zip(xs, thresholds)]
+
+    found = measure.bisect_flags(flagged, 50.0, 1000.0, 6, 2)
+    assert len(calls) == 6 and all(len(c) == 2 for c in calls)
+    for (low, high), threshold in zip(found, thresholds):
+        assert low < threshold <= high
+        assert high - low == pytest.approx(950.0 / 64)
+
+
+def test_bisect_flags_agrees_with_bisect_flag():
+    single = measure.bisect_flag(lambda x: x >= 412.0, 50.0, 1000.0, 6)
+    both = measure.bisect_flags(lambda xs: [x >= 412.0 for x in xs], 50.0, 1000.0, 6, 2)
+    assert both == [single, single]
+
+
+@pytest.mark.parametrize("low, high, runs, count", [(1000.0, 50.0, 6, 2), (50.0, 1000.0, 0, 2), (50.0, 1000.0, 6, 0)])
+def test_bisect_flags_rejects_a_bad_range(low, high, runs, count):
+    with pytest.raises(MeasureError):
+        measure.bisect_flags(lambda xs: [True] * len(xs), low, high, runs, count)
+
+
+def test_bisect_flags_rejects_a_short_answer():
+    with pytest.raises(MeasureError):
+        measure.bisect_flags(lambda xs: [True], 50.0, 1000.0, 6, 2)
