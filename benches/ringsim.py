@@ -42,10 +42,11 @@ BANDS = (0, 1, 2, 3)
 MIN_STEPS = 50            # every measured cycle has at least this many time steps (checked)
 T_SETTLE = 22e-9          # the bias loop settles within about 15 ns of the ring's start (tt, band 3)
 # The ring, band-edge and pump benches measure from 16 ns, or from SETTLE_PERIODS periods of the
-# bracket's lowest frequency up to T_SETTLE: a slow ring's bias settles later (at ss, 180 MHz reads
-# 0.1 % low from 16 ns), while from 400 MHz up the reading stays within 0.02 % of that from 22 ns.
+# bracket's lowest frequency up to T_SETTLE: a slow ring's bias settles later (from 16 ns, 180 MHz
+# at ss and 280 MHz at ff read 0.1 % and 0.07 % low), while from 450 MHz up the reading stays within
+# 0.02 % of that from 22 ns at every corner.
 SHORT_SETTLE = 16e-9
-SETTLE_PERIODS = 4
+SETTLE_PERIODS = 5
 SETTLED = 0.003           # the two halves of the measured periods agree within 0.3 %
 DEBUG = bool(os.environ.get("RINGSIM_DEBUG"))
 _count = itertools.count(1)
