@@ -127,10 +127,11 @@ def ripple_point(band, vctrl, f0):
 
 def stage_levels(data, band):
     """Output low level of one ring stage and least tail VDS - VDSAT over the band's on slices, over
-    the settled cycles of one point's run."""
+    the settled cycles of one point's run from T_SETTLE on (a least value still moves after the
+    frequency has settled)."""
     t = data["time"]
     a, b = ringsim.settled_span(data)
-    w = (t >= a) & (t <= b)
+    w = (t >= max(a, ringsim.T_SETTLE)) & (t <= b)
     low = min(data["v(xr.o2p)"][w].min(), data["v(xr.o2n)"][w].min())
     margin = math.inf
     for k in SLICE_ON[band]:
