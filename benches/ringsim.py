@@ -192,12 +192,15 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
         if why == "stopped":
             return math.nan, data
         if why == "unsettled":
-            # a ring far below the bracket shows too few periods: bracket it again as well as
-            # doubling the run, where doubling alone takes three runs for a ring at a quarter of the guess
+            # A ring far below the bracket shows too few periods: it is bracketed again and its run
+            # made four times as long at once, where doubling alone took three runs to reach the
+            # same. Its bias settles late, and reading it from twice the settling time read 0.1 % low.
             rough = rough_frequency(data["time"], data["v(tapp)"], data["v(tapn)"], t_from)
             if rough < f_lo:
                 f_hi, f_lo = 1.1 * rough, rough / 1.3
-            stretch *= 2
+                stretch *= 4
+            else:
+                stretch *= 2
             continue
         if f > f_hi or f < f_lo:
             f_hi, f_lo = 1.1 * f, f / 1.3

@@ -221,3 +221,32 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   the datasheet must state it (the DDR preamble covers it).
 - **Open: slave power is 2.8 to 3.1 mW against its 2.0 mW budget.** Four live dcells (conv, the two
   measured cells and the dummy next cell) draw about 0.7 mW each, plus bias2.
+
+## Bench run time (benches/ringsim.py, ring.py, bands.py, pump.py, divider.py, slave.py)
+
+- **Most ring points ran twice.** A point whose first guess missed its bracket was run again, and
+  the refine, lock, drift and crossing points all started from a 600 MHz guess while they sought
+  800 MHz. A band's first point guessed 1.3 times the band below, where adjacent bands run 1.40 to
+  1.53 times apart. The searches now pass their target as the guess and the band step is 1.45, which
+  took the ring bench from 57 to 40 runs at tt.
+- **A slow band end took four runs.** A ring at a quarter of its guess showed too few periods and
+  read as unsettled, so the run was doubled three times before it was bracketed (86,000 steps for
+  the band-edge bench at ss, 1.71 V and −40 °C). The rough frequency now brackets it again on the
+  first retry. Doubling is kept on that retry: a slow ring's bias still moves, and reading it from
+  22 ns in place of 44 to 88 ns read band 0's slow end 0.06 to 0.12 % low.
+- **Measuring every point from 22 ns read slow points low.** From 16 ns, points from 450 MHz up
+  read within 0.02 % of their frequency from 22 ns at every corner, but 180 MHz at ss and 280 MHz at
+  ff read 0.1 and 0.07 % low. Points below 450 MHz wait five periods of their bracket's lowest
+  frequency, up to 22 ns. The stage's least tail margin, a least value, moved 2.4 % at ss with the
+  earlier start, so the stage levels are still read from 22 ns.
+- **Coarser steps moved the figures.** 52 in place of 60 steps a cycle of the bracket's top read
+  every ring point 0.03 % low (tt, ss, ff), and a 24 ps in place of 20 ps step moved the slave's
+  delay by 0.04 % of T/4, its pin shift by 0.09 % and its pedestal from −0.044 to −0.083 mV. Both
+  steps were kept.
+- **One ripple period is not enough for k.** Fits of one 20 MHz period read k 1 to 2 % apart from
+  window to window, against 0.3 % for two periods, and 1.2 % below the two-period value on average
+  (tt, band 2). The ripple runs keep two periods from 30 ns, and take 206 in place of 220 steps a
+  cycle, which read k within 0.05 %. These four runs are about half of the ring bench's time steps,
+  so the ring bench stays above eight CPU-minutes a corner.
+- **The slave's measurement run cannot start earlier.** Taken from 70 in place of 100 ns, its
+  pedestal read −0.061 in place of −0.044 mV, as VHOLD still tracks the trim's start error.
