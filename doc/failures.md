@@ -228,12 +228,12 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   the refine, lock, drift and crossing points all started from a 600 MHz guess while they sought
   800 MHz. A band's first point guessed 1.3 times the band below, where adjacent bands run 1.40 to
   1.53 times apart. The searches now pass their target as the guess and the band step is 1.45, which
-  took the ring bench from 57 to 40 runs at tt.
+  took the ring bench from 57 to 41 ngspice runs at tt.
 - **A slow band end took four runs.** A ring at a quarter of its guess showed too few periods and
-  read as unsettled, so the run was doubled three times before it was bracketed (86,000 steps for
-  the band-edge bench at ss, 1.71 V and −40 °C). The rough frequency now brackets it again on the
-  first retry. Doubling is kept on that retry: a slow ring's bias still moves, and reading it from
-  22 ns in place of 44 to 88 ns read band 0's slow end 0.06 to 0.12 % low.
+  read as unsettled, so the run was doubled twice before it was bracketed again (86,000 steps for
+  the band-edge bench at ss, 1.71 V and −40 °C). The rough frequency now brackets it on the first
+  retry, which is made four times as long at once: a slow ring's bias settles late, and reading it
+  from 22 or 44 ns in place of 88 ns read band 0's slow end 0.06 to 0.12 % low.
 - **Measuring every point from 22 ns read slow points low.** From 16 ns, points from 450 MHz up
   read within 0.02 % of their frequency from 22 ns at every corner, but 180 MHz at ss and 280 MHz at
   ff read 0.1 and 0.07 % low. Points below 450 MHz wait five periods of their bracket's lowest
