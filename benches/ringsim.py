@@ -42,9 +42,9 @@ BANDS = (0, 1, 2, 3)
 MIN_STEPS = 50            # every measured cycle has at least this many time steps (checked)
 T_SETTLE = 22e-9          # the bias loop settles within about 15 ns of the ring's start (tt, band 3)
 # The ring, band-edge and pump benches measure from 16 ns, or from SETTLE_PERIODS periods of the
-# bracket's lowest frequency up to T_SETTLE: a slow ring's bias settles later (from 16 ns, 180 MHz
-# at ss and 280 MHz at ff read 0.1 % and 0.07 % low), while from 450 MHz up the reading stays within
-# 0.02 % of that from 22 ns at every corner.
+# bracket's lowest frequency where that is later. A slow ring's bias settles over its own periods:
+# from 16 ns, 180 MHz at ss and 280 MHz at ff read 0.1 % and 0.07 % below their reading from 22 ns,
+# while from 290 MHz up every corner's points read within 0.02 % of it.
 SHORT_SETTLE = 16e-9
 SETTLE_PERIODS = 5
 SETTLED = 0.003           # the two halves of the measured periods agree within 0.3 %
@@ -179,7 +179,7 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
     stretch = 1.0
     for _ in range(6):
         tmax = 1.0 / (60 * f_hi)
-        t_from = (settle if settle >= T_SETTLE else min(max(settle, SETTLE_PERIODS / f_lo), T_SETTLE)) * stretch
+        t_from = (settle if settle >= T_SETTLE else max(settle, SETTLE_PERIODS / f_lo)) * stretch
         tstop = t_from + 10.0 / f_lo * stretch
         body = circuit(temp=temp, vdd_src=vdd_src, vctrl=vctrl, band=band, extra=extra)
         data = transient(name, body, tmax, tstop, vectors)
@@ -192,13 +192,11 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
         if why == "stopped":
             return math.nan, data
         if why == "unsettled":
-            # A ring far below the bracket shows too few periods: it is bracketed again and its run
-            # made four times as long at once, where doubling alone took three runs to reach the
-            # same. Its bias settles late, and reading it from twice the settling time read 0.1 % low.
+            # a ring far below the bracket shows too few periods: bracket it again rather than
+            # doubling the run, which took three runs for a ring at a quarter of the guess
             rough = rough_frequency(data["time"], data["v(tapp)"], data["v(tapn)"], t_from)
             if rough < f_lo:
                 f_hi, f_lo = 1.1 * rough, rough / 1.3
-                stretch *= 4
             else:
                 stretch *= 2
             continue
