@@ -232,12 +232,14 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
 - **A slow band end took four runs.** A ring at a quarter of its guess showed too few periods and
   read as unsettled, so the run was doubled twice before it was bracketed again (86,000 steps for
   the band-edge bench at ss, 1.71 V and −40 °C). The rough frequency now brackets it on the first
-  retry, which is made four times as long at once: a slow ring's bias settles late, and reading it
-  from 22 or 44 ns in place of 88 ns read band 0's slow end 0.06 to 0.12 % low.
-- **Measuring every point from 22 ns read slow points low.** From 16 ns, points from 450 MHz up
-  read within 0.02 % of their frequency from 22 ns at every corner, but 180 MHz at ss and 280 MHz at
-  ff read 0.1 and 0.07 % low. Points below 450 MHz wait five periods of their bracket's lowest
-  frequency, up to 22 ns. The stage's least tail margin, a least value, moved 2.4 % at ss with the
+  retry.
+- **Where a point's reading started depended on its search.** A slow ring's bias still moves after
+  22 ns: tt's 218 MHz point reads 0.1 % below its reading from 60 ns. The old searches read a slow
+  band end from 22, 44 or 88 ns, as many times as they had doubled the run, and the readings
+  differ by up to 0.13 % (band-edge bench, tt and ss). Each point now waits five periods of its
+  bracket's lowest frequency, and at least 16 ns. From 16 ns, points from 290 MHz up read within
+  0.02 % of their reading from 22 ns at every corner, while 180 MHz at ss and 280 MHz at ff read
+  0.1 and 0.07 % low. The stage's least tail margin, a least value, moved 2.4 % at ss with the
   earlier start, so the stage levels are still read from 22 ns.
 - **Coarser steps moved the figures.** 52 in place of 60 steps a cycle of the bracket's top read
   every ring point 0.03 % low (tt, ss, ff), and a 24 ps in place of 20 ps step moved the slave's
