@@ -24,7 +24,9 @@ Public functions:
 
 Each point is one ngspice run (about 2-5 s): the time step follows the expected frequency, so a
 slow point does not pay a fast point's step; the periods are measured after T_SETTLE, when the ring
-has started and the bias loop has recovered from its start.
+has started and the bias loop has recovered from its start (the ring, band-edge and pump benches
+pass SHORT_SETTLE, which waits in periods of the ring). Every search passes the frequency it seeks
+as its points' guess, so a point is run once unless its guess misses.
 """
 
 import itertools
