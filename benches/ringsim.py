@@ -44,11 +44,12 @@ BANDS = (0, 1, 2, 3)
 MIN_STEPS = 50            # every measured cycle has at least this many time steps (checked)
 T_SETTLE = 22e-9          # the bias loop settles within about 15 ns of the ring's start (tt, band 3)
 # The ring, band-edge and pump benches measure from 16 ns, or from SETTLE_PERIODS periods of the
-# bracket's lowest frequency where that is later. A slow ring's bias settles over its own periods:
-# from 16 ns, 180 MHz at ss and 280 MHz at ff read 0.1 % and 0.07 % below their reading from 22 ns,
-# while from 290 MHz up every corner's points read within 0.02 % of it.
+# bracket's lowest frequency up to T_SETTLE. A slow ring's bias settles over its own periods: from
+# 16 ns, 180 MHz at ss, 280 MHz at ff and 396 MHz at ff, 1.89 V and 105 C read 0.1, 0.07 and
+# 0.05 % below their reading from 22 ns, while points from 450 MHz up at the three corners read
+# within 0.02 % of it. Nine periods give every point below 570 MHz the full 22 ns.
 SHORT_SETTLE = 16e-9
-SETTLE_PERIODS = 5
+SETTLE_PERIODS = 9
 SETTLED = 0.003           # the two halves of the measured periods agree within 0.3 %
 DEBUG = bool(os.environ.get("RINGSIM_DEBUG"))
 _count = itertools.count(1)
@@ -181,7 +182,7 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
     stretch = 1.0
     for _ in range(6):
         tmax = 1.0 / (60 * f_hi)
-        t_from = (settle if settle >= T_SETTLE else max(settle, SETTLE_PERIODS / f_lo)) * stretch
+        t_from = (settle if settle >= T_SETTLE else min(max(settle, SETTLE_PERIODS / f_lo), T_SETTLE)) * stretch
         tstop = t_from + 10.0 / f_lo * stretch
         body = circuit(temp=temp, vdd_src=vdd_src, vctrl=vctrl, band=band, extra=extra)
         data = transient(name, body, tmax, tstop, vectors)
@@ -194,11 +195,13 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
         if why == "stopped":
             return math.nan, data
         if why == "unsettled":
-            # a ring far below the bracket shows too few periods: bracket it again rather than
-            # doubling the run, which took three runs for a ring at a quarter of the guess
+            # A ring far below the bracket shows too few periods: it is bracketed again and its run
+            # made four times as long at once, where doubling alone took three runs to reach the
+            # same. Its bias settles late, and reading it from 22 ns read up to 0.2 % low.
             rough = rough_frequency(data["time"], data["v(tapp)"], data["v(tapn)"], t_from)
             if rough < f_lo:
                 f_hi, f_lo = 1.1 * rough, rough / 1.3
+                stretch *= 4
             else:
                 stretch *= 2
             continue
