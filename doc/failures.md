@@ -232,14 +232,13 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
 - **A slow band end took four runs.** A ring at a quarter of its guess showed too few periods and
   read as unsettled, so the run was doubled twice before it was bracketed again (86,000 steps for
   the band-edge bench at ss, 1.71 V and −40 °C). The rough frequency now brackets it on the first
-  retry.
-- **Where a point's reading started depended on its search.** A slow ring's bias still moves after
-  22 ns: tt's 218 MHz point reads 0.1 % below its reading from 60 ns. The old searches read a slow
-  band end from 22, 44 or 88 ns, as many times as they had doubled the run, and the readings
-  differ by up to 0.13 % (band-edge bench, tt and ss). Each point now waits five periods of its
-  bracket's lowest frequency, and at least 16 ns. From 16 ns, points from 290 MHz up read within
-  0.02 % of their reading from 22 ns at every corner, while 180 MHz at ss and 280 MHz at ff read
-  0.1 and 0.07 % low. The stage's least tail margin, a least value, moved 2.4 % at ss with the
+  retry, which is made four times as long at once, as the doublings made it. Reading such a ring
+  from 22 or 44 ns in place of 88 ns read it 0.1 to 0.2 % low, since a slow ring's bias still moves.
+- **Measuring every point from 16 ns read slow points low.** From 16 ns, points from 450 MHz up at
+  the three corners read within 0.02 % of their reading from 22 ns, but 180 MHz at ss, 280 MHz at
+  ff and 396 MHz at ff, 1.89 V and 105 °C read 0.1, 0.07 and 0.05 % low. A point now waits nine
+  periods of its bracket's lowest frequency, from 16 ns up to 22 ns, so every point below 570 MHz
+  keeps the full 22 ns. The stage's least tail margin, a least value, moved 2.4 % at ss with the
   earlier start, so the stage levels are still read from 22 ns.
 - **Coarser steps moved the figures.** 52 in place of 60 steps a cycle of the bracket's top read
   every ring point 0.03 % low (tt, ss, ff), and a 24 ps in place of 20 ps step moved the slave's
