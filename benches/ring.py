@@ -128,10 +128,14 @@ def ripple_point(band, vctrl, f0):
 def stage_levels(data, band):
     """Output low level of one ring stage and least tail VDS - VDSAT over the band's on slices, over
     the settled cycles of one point's run from T_SETTLE on (a least value still moves after the
-    frequency has settled)."""
+    frequency has settled), or over its last eight cycles where fewer follow T_SETTLE."""
     t = data["time"]
-    a, b = ringsim.settled_span(data)
-    w = (t >= max(a, ringsim.T_SETTLE)) & (t <= b)
+    edges = measure.crossings(t, data["v(tapp)"] - data["v(tapn)"], 0.0, rising=True)
+    edges = edges[edges >= data["t_from"]]
+    if len(edges) < 9:
+        raise kt.SimError(f"stage levels: only {len(edges)} settled rising edges")
+    a, b = edges[0], edges[-1]
+    w = (t >= max(a, min(ringsim.T_SETTLE, edges[-9]))) & (t <= b)
     low = min(data["v(xr.o2p)"][w].min(), data["v(xr.o2n)"][w].min())
     margin = math.inf
     for k in SLICE_ON[band]:
