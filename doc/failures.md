@@ -239,7 +239,9 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   ff and 396 MHz at ff, 1.89 V and 105 °C read 0.1, 0.07 and 0.05 % low. A point now waits nine
   periods of its bracket's lowest frequency, from 16 ns up to 22 ns, so every point below 570 MHz
   keeps the full 22 ns. The stage's least tail margin, a least value, moved 2.4 % at ss with the
-  earlier start, so the stage levels are still read from 22 ns.
+  earlier start, so the stage levels are still read from 22 ns. At ff the top band's fast point
+  then ends 0.6 ns after 22 ns, and its low level read 2.1 % high from that part of a cycle, so the
+  levels take at least the run's last eight cycles.
 - **Coarser steps moved the figures.** 52 in place of 60 steps a cycle of the bracket's top read
   every ring point 0.03 % low (tt, ss, ff), and a 24 ps in place of 20 ps step moved the slave's
   delay by 0.04 % of T/4, its pin shift by 0.09 % and its pedestal from −0.044 to −0.083 mV. Both
