@@ -174,8 +174,8 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
     """One transient of the ring at (band, vctrl): returns (frequency in Hz or NaN, raw dict).
 
     The time step is at most 1/(60 f_hi), with f_hi and f_lo bracketing f_guess; the periods are
-    measured after settle, T_SETTLE unless given (the ring's start and the bias loop's recovery from it) over 10 periods of
-    f_lo. A result outside the bracket is run again with the bracket moved to it, and an unsettled one
+    measured after settle, T_SETTLE unless given (the ring's start and the bias loop's recovery from
+    it), over 10 periods of f_lo. A result outside the bracket is run again with the bracket moved to it, and an unsettled one
     with a longer run, so every measured cycle has at least 50 steps and at least 8 settled periods
     are averaged. data['t_from'] is the start of the measured span."""
     f_hi, f_lo = 1.15 * f_guess, f_guess / 1.4
