@@ -42,6 +42,10 @@ STEPS_WINDOW = 200
 WARM_STOP = 50e-9                # ring, bias and slave settle with the pump off; a whole number of
                                  # ripple and DQS periods, so the restarted sources go on in phase
 FIT_FROM = 30e-9
+# With the ripple on, the frequency is taken over one whole ripple period: over part of one, the
+# ring's 20 MHz frequency swing reads as an error of a thousand ppm or more.
+RIPPLE_WARM_STOP = 100e-9
+RIPPLE_FIT_FROM = 50e-9
 PROBE_STOP = 14e-9
 GUARD = 3e-9                     # after a restart, before REF's first edge
 FIT_GOAL = 1e-4
@@ -158,7 +162,8 @@ def settling_run(blocks):
     # by the last pump pulse's and the ripple's current through R, which would relax in the next run.
     last = t >= t[-1] - 1 / loopdeck.RIPPLE_HZ
     end_state = {key: float(np.trapezoid(data[f"v({node})"][last], t[last]) / (t[-1] - t[last][0]))
-                 for key, node in (("vctrl", "vctrl"), ("inner", f"xlf.{inner[0]}"), ("vhold", "vhold"))}
+                 for key, node in (("vctrl", "vctrl"), ("inner", f"xlf.{inner[0]}"), ("vhold", "vhold"),
+                                   ("vbp", "vbp"))}
     end_state["inner_nodes"] = [f"xtop.xlf.{node}" for node in inner]
     if start is None or start + WINDOW > t[-1]:
         kt.note("settling run: no settled window of 1 us inside the run, so its rows get no figure")
@@ -187,15 +192,20 @@ def settling_run(blocks):
 def warm_run(name, blocks, state, vctrl, ripple):
     """Pump off, no REF, from a cold start: the CK frequency once ring and bias have settled, and
     every node's value at the end, where the real runs restart."""
+    stop, fit_from = (RIPPLE_WARM_STOP, RIPPLE_FIT_FROM) if ripple else (WARM_STOP, FIT_FROM)
     offset = state["inner"] - state["vctrl"]
     start = loopdeck.cold_start(vctrl, vctrl + offset, state["vhold"], state["inner_nodes"])
-    body = loopdeck.transistor_body(blocks["band"], ripple, WARM_STOP + T_REF, start, pump=False)
-    data = transient(name, body, T_CK / STEPS_STEP, WARM_STOP, ["all"])
-    frequency, drift = measure.span_frequency(edges(data, "v(ck)"), FIT_FROM, WARM_STOP)
+    body = loopdeck.transistor_body(blocks["band"], ripple, stop + T_REF, start, pump=False)
+    data = transient(name, body, T_CK / STEPS_STEP, stop, ["all"])
+    frequency, drift = measure.span_frequency(edges(data, "v(ck)"), fit_from, stop)
     kt.note(f"{name}: VCTRL {vctrl:.5f} V, CK {frequency / 1e6:.4f} MHz ({(frequency / F_CK - 1) * 1e6:+.0f} ppm) "
-            f"over {FIT_FROM * 1e9:.0f} .. {WARM_STOP * 1e9:.0f} ns, change of the period over that span "
+            f"over {fit_from * 1e9:.0f} .. {stop * 1e9:.0f} ns, change of the period over that span "
             f"{drift * 1e6:+.0f} ppm")
-    return frequency, loopdeck.restart_state(data, blocks["band"])
+    restart = loopdeck.restart_state(data, blocks["band"])
+    # With no REF the hold drifts through the warm-up, so it restarts where the settling run kept it
+    # against VBP.
+    restart["xtop.vhold"] = f"{float(restart['xtop.vbp']) + state.get('pedestal', 0.0):.9g}"
+    return frequency, restart
 
 
 def probe_run(name, blocks, restart, ripple, steps):
@@ -208,16 +218,17 @@ def probe_run(name, blocks, restart, ripple, steps):
     return first
 
 
-def refit_search(blocks, inner_nodes):
+def refit_search(blocks, inner_nodes, ripple):
     """The transistor ring's control voltage for 800 MHz, by secant steps from the ring's own 800 MHz
     point. It runs beside the settling run, so it starts with VHOLD at VCTRL and then at the VBP of
     the warm-up before; the slave line does not load the master, so the hold does not move CK."""
     points = []
     vctrl = blocks["vlock"]
     vhold = vctrl
+    name = "search_ripple" if ripple else "search"
     for index in range(1, FIT_RUNS + 1):
         state = {"vctrl": vctrl, "inner": vctrl, "vhold": vhold, "inner_nodes": inner_nodes}
-        frequency, restart = warm_run(f"search{index}", blocks, state, vctrl, False)
+        frequency, restart = warm_run(f"{name}{index}", blocks, state, vctrl, ripple)
         points.append((vctrl, frequency))
         vhold = float(restart["xtop.vbp"])
         if abs(frequency / F_CK - 1) <= FIT_GOAL:
@@ -316,14 +327,16 @@ def window_runs(blocks, restart):
     return lock_run("window", blocks, restart, first, first - 2e-9, STEPS_WINDOW, True, WINDOW_VECTORS)
 
 
-def refit(blocks, state, vctrl):
+def refit(blocks, state, vctrl, ripple):
     """Secant steps on VCTRL in warm-ups from the settling run's end state until the transistor ring
-    runs at 800 MHz. In a pump-off warm-up VCTRL settles to about the filter's inner node, so the
-    first step takes the handed-over offset between the two off the search's voltage."""
+    runs at 800 MHz, with the ripple on or off as in the runs that restart from it. In a pump-off
+    warm-up VCTRL settles to about the filter's inner node, so the first step takes the handed-over
+    offset between the two off the search's voltage."""
     vctrl -= state["inner"] - state["vctrl"]
+    name = "refit_ripple" if ripple else "refit"
     points = []
     for index in range(1, FIT_RUNS + 1):
-        frequency, restart = warm_run(f"refit{index}", blocks, state, vctrl, False)
+        frequency, restart = warm_run(f"{name}{index}", blocks, state, vctrl, ripple)
         points.append((vctrl, frequency, restart))
         if abs(frequency / F_CK - 1) <= FIT_GOAL:
             break
@@ -333,29 +346,30 @@ def refit(blocks, state, vctrl):
             vctrl = loopdeck.secant(*points[-2][:2], vctrl, frequency, F_CK)
     vctrl, frequency, restart = min(points, key=lambda point: abs(point[1] / F_CK - 1))
     error = frequency / F_CK - 1
-    figure("refit_error_ppm", error * 1e6, "refit")
+    figure(f"{name}_error_ppm", error * 1e6, name)
     if abs(error) > FIT_LIMIT:
-        raise kt.SimError(f"the ring's refit stopped {error * 1e6:.0f} ppm from 800 MHz, outside 0.05 %")
-    return vctrl, restart, len(points)
+        raise kt.SimError(f"the ring's {name.replace('_', ' ')} stopped {error * 1e6:.0f} ppm from 800 MHz, "
+                          "outside 0.05 %")
+    return vctrl, restart
 
 
-def transistor_runs(blocks, state, vctrl):
+def transistor_runs(blocks, state, vctrls):
     """Every transistor run restarts from a pump-off warm-up that starts from the settling run's end
-    (filter and hold) at the refitted VCTRL; the step pair and the window run go side by side."""
-    guess = vctrl - (state["inner"] - state["vctrl"])
+    (filter and hold) at the VCTRL refitted with the ripple as in that run (off for the step pair, on
+    for the window run); the two refits and then the step pair and the window run go side by side."""
+    state = dict(state, pedestal=state["vhold"] - state["vbp"])
     with ThreadPoolExecutor(WORKERS + 1) as pool:
-        rippled = pool.submit(warm_run, "ripple", blocks, state, guess, True)
-        vctrl, restart, runs = refit(blocks, state, vctrl)
-        if runs > 1:
-            rippled = pool.submit(warm_run, "ripple_refit", blocks, state, vctrl, True)
+        rippled = pool.submit(refit, blocks, state, vctrls[True], True)
+        vctrl, restart = refit(blocks, state, vctrls[False], False)
         steps = pool.submit(step_runs, blocks, restart, pool)
-        _, restart_ripple = rippled.result()
+        vctrl_ripple, restart_ripple = rippled.result()
         data, t_ref, errors, window_count, window_flag = window_runs(blocks, restart_ripple)
         first, (_, _, step_errors, step_count, step_flag), (_, _, reference_errors, reference_count,
                                                             reference_flag) = steps.result()
-    kt.note(f"transistor runs: VCTRL {vctrl:.5f} V (settling run's end {state['vctrl']:.5f} V); each restarts from "
-            f"a pump-off warm-up's end at {WARM_STOP * 1e9:.0f} ns, REF's first edge at {first * 1e9:.4f} ns "
-            "(step and reference runs)")
+    kt.note(f"transistor runs: VCTRL {vctrl:.5f} V without the ripple, {vctrl_ripple:.5f} V with it (settling "
+            f"run's end {state['vctrl']:.5f} V); each restarts from a pump-off warm-up's end with VHOLD "
+            f"{state['pedestal'] * 1e3:+.2f} mV from VBP as the settling run left it, REF's first edge at "
+            f"{first * 1e9:.4f} ns (step and reference runs)")
 
     if step_flag or reference_flag:
         figure("step_residual_pct", math.nan, "step and reference")
@@ -383,13 +397,15 @@ def main():
     kt.figure("blocks_minutes", (time.time() - started) / 60)
     # The refit's search needs nothing of the settling run, so the two go side by side.
     inner_nodes = [f"xtop.xlf.{node}" for node in pump.filter_inner_nodes()]
-    with ThreadPoolExecutor(2) as pool:
-        search = pool.submit(refit_search, blocks, inner_nodes)
+    with ThreadPoolExecutor(3) as pool:
+        searches = {ripple: pool.submit(refit_search, blocks, inner_nodes, ripple) for ripple in (False, True)}
         state, _ = settling_run(blocks)
-        vctrl = search.result()
+        vctrls = {ripple: search.result() for ripple, search in searches.items()}
     # transistor ring less behavioural ring at equal VCTRL, from the search and the table by Kvco
-    figure("fit_error_ppm", blocks["kvco"] * (blocks["vlock"] - vctrl) / F_CK * 1e6, "ring table and refit search")
-    transistor_runs(blocks, state, vctrl)
+    figure("fit_error_ppm", blocks["kvco"] * (blocks["vlock"] - vctrls[False]) / F_CK * 1e6,
+           "ring table and refit search")
+    figure("ripple_shift_ppm", blocks["kvco"] * (vctrls[True] - vctrls[False]) / F_CK * 1e6, "refit searches")
+    transistor_runs(blocks, state, vctrls)
     for name, steps in steps_by_run.items():
         kt.figure(f"time_steps_{name}", steps)
     kt.figure("time_steps", sum(steps_by_run.values()))

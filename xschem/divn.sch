@@ -48,8 +48,12 @@ T {MC: swallow flag to the tspc; drive 1 (one small inverter gate and about 5 fF
 C {sky130_stdcells/dfxtp_2.sym} 0 -340 0 0 {name=xfb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -90 -350 0 0 {name=l14 lab=CKP}
 C {lab_pin.sym} -90 -330 0 0 {name=l15 lab=fbd}
-C {lab_pin.sym} 90 -350 0 0 {name=l16 lab=FB}
-T {FB: drive 2 for a clean rising edge into the detector input and its wire} 130 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 90 -350 0 0 {name=l16 lab=fbq}
+C {sky130_stdcells/buf_8.sym} 300 -350 0 0 {name=xfbbuf VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 260 -350 0 0 {name=l41 lab=fbq}
+C {lab_pin.sym} 340 -350 0 0 {name=l42 lab=FB}
+T {buf_8 on FB: the flop alone rises in about 190 ps into the wire and the detector, and the detector's flops clock} 130 -400 0 0 0.2 0.2 {}
+T {later on a slow edge than on REF's 40 ps one (static phase offset -36 ps at tt; -8.5 ps with buf_8, -18.5 with clkbuf_4).} 130 -380 0 0 0.2 0.2 {}
 C {sky130_stdcells/a21oi_1.sym} 1200 -900 0 0 {name=xg1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1120 -940 0 0 {name=l17 lab=C1N}
 C {lab_pin.sym} 1120 -900 0 0 {name=l18 lab=NSEL1}
