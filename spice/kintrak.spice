@@ -50,10 +50,9 @@ Cw_ckdiv CKDIV VSS 10f
 Cw_fb FB VSS 20f
 Cw_ref REF VSS 20f
 Cw_vhold VHOLD VSS 40f
-Cw_soutp SOUTP VSS 10f
-Cw_soutn SOUTN VSS 10f
-Cw_srefp SREFP VSS 10f
-Cw_srefn SREFN VSS 10f
+* SOUTP/SOUTN and SREFP/SREFN carry no wire load here: the slave level's 30 fF on each of its stage
+* nets already holds the wire to these d2s, as ring.spice's does for TAPP/TAPN and the CK d2s. With
+* 10 fF more here the slave read 105 % of T/4 in the loop against 100.8 % on the slave bench.
 * Output pins: CK to the controller's clock tree, DQS90 and DQSREF to the strobe pads' drivers.
 Cw_ck CK VSS 50f
 Cw_dqs90 DQS90 VSS 50f
