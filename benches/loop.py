@@ -51,6 +51,9 @@ GUARD = 3e-9                     # after a restart, before REF's first edge
 FIT_GOAL = 1e-4
 FIT_LIMIT = 5e-4                 # the refit must land within 0.05 % (design review R16)
 FIT_RUNS = 5
+# The lead flag is retimed to REF, so PHERR first carries only the run's own errors about 1.3 ns (tt)
+# after REF's second edge.
+PHERR_SETTLED = T_REF + 2e-9
 LEVELS = ["ring.spice", "divider.spice", "slave.spice", "kintrak.spice"]
 
 # The slave's measured cells: the first one's input is conv's output (top-level srefp/srefn), the
@@ -240,12 +243,16 @@ def refit_search(blocks, inner_nodes, ripple):
     return min(points, key=lambda point: abs(point[1] / F_CK - 1))[0]
 
 
-def pherr_flagged(data, name):
-    flagged = bool(np.any(data["v(pherr)"] > kt.vdd() / 2))
-    if flagged:
-        when = data["time"][np.argmax(data["v(pherr)"] > kt.vdd() / 2)]
-        kt.note(f"{name} run: PHERR high at {when * 1e9:.2f} ns, so the run fails and its figures are void")
-    return flagged
+def pherr_flagged(data, name, first_ref):
+    """PHERR high at any time after REF's edges have set the detector's error flops. Before that
+    they hold whatever state the restart left, as at power-up."""
+    t = data["time"]
+    high = (data["v(pherr)"] > kt.vdd() / 2) & (t >= first_ref + PHERR_SETTLED)
+    if high.any():
+        kt.note(f"{name} run: PHERR high at {t[np.argmax(high)] * 1e9:.2f} ns, so the run fails and its figures are void")
+    elif np.any(data["v(pherr)"][t < first_ref + PHERR_SETTLED] > kt.vdd() / 2):
+        kt.note(f"{name} run: PHERR high from the restart until REF's edges cleared it")
+    return bool(high.any())
 
 
 def ref_cycles(data, first_ref):
@@ -265,7 +272,7 @@ def lock_run(name, blocks, restart, first_ref, enable, steps, ripple, vectors):
     count = measure.count_errors(t_ref, t_fb, edges(data, "v(ck)"), N_DIV, T_REF)
     kt.note(f"{name} run: phase error (ps) at its REF edges: " + " ".join(f"{e * 1e12:.1f}" for e in errors)
             + f"; REF cycles without 8 CK cycles to FB: {count}")
-    return data, t_ref, errors, count, pherr_flagged(data, name)
+    return data, t_ref, errors, count, pherr_flagged(data, name, first_ref)
 
 
 def window_figures(data, t_ref, errors):

@@ -16,6 +16,8 @@ RIPPLE_HZ = 20e6
 EDGE = 50e-12                    # 0-100 % edge of REF and DQS
 SOURCE_OHMS = 100                # clock sources drive through this
 FB_SHARPNESS = 50                # tanh gain on the divider's phase: about 70 ps FB edges (10-90 %)
+FB_FARADS = 1e-12
+FB_TAU = 15e-12
 PHASE_FARADS = 1e-12             # the phase node holds excess CK cycles as volts
 DQS_DELAY = 0.5e-9
 HIGHPASS_TAU = 0.5e-9            # the supply term's lead: a high-pass well above the ripple
@@ -156,7 +158,12 @@ def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, v
         *supply_lines(lag, boost),
         f"Bpsi 0 psi I={PHASE_FARADS:g}*({frequency}*(1+({sign * gain:.6g})*(v(vsense)-{{vdd}})/{{vdd}})-{F_CK:g})",
         f"Cpsi psi 0 {PHASE_FARADS:g}",
-        f"Bfb fbs 0 V={{vdd}}/2*(1+tanh({FB_SHARPNESS}*sin({2 * math.pi / N_DIV:.12g}*({phase})))))",
+        # FB's edge is taken through a 1 pF node, so that the time step control sees it. A B source's
+        # own jump has no error estimate, and 0.5 ns steps moved FB's edges by up to 130 ps.
+        f"Bfbedge 0 fbedge I={FB_FARADS / FB_TAU:.6g}*({{vdd}}/2*(1+tanh({FB_SHARPNESS}*sin({2 * math.pi / N_DIV:.12g}"
+        f"*({phase}))))-v(fbedge))",
+        f"Cfbedge fbedge 0 {FB_FARADS:g}",
+        "Bfb fbs 0 V=v(fbedge)",
         f"Rfb fbs fb {SOURCE_OHMS}",
         f".ic v(psi)={psi0:.9g} v(vctrl)={vctrl0:.6f} " + " ".join(f"v({node})={inner0:.6f}" for node in inner_nodes),
         ".option method=trap",
