@@ -222,7 +222,7 @@ def probe_run(name, blocks, restart, ripple, steps):
 
 
 def refit_search(blocks, inner_nodes, ripple):
-    """The transistor ring's control voltage for 800 MHz, by secant steps from the ring's own 800 MHz
+    """The transistor ring's control voltage for 800 MHz, by secant steps from the ring table's 800 MHz
     point. It runs beside the settling run, so it starts with VHOLD at VCTRL and then at the VBP of
     the warm-up before; the slave line does not load the master, so the hold does not move CK."""
     points = []
@@ -360,14 +360,14 @@ def refit(blocks, state, vctrl, ripple):
     return vctrl, restart
 
 
-def transistor_runs(blocks, state, vctrls):
+def transistor_runs(blocks, state, vctrl):
     """Every transistor run restarts from a pump-off warm-up that starts from the settling run's end
     (filter and hold) at the VCTRL refitted with the ripple as in that run (off for the step pair, on
     for the window run); the two refits and then the step pair and the window run go side by side."""
     state = dict(state, pedestal=state["vhold"] - state["vbp"])
     with ThreadPoolExecutor(WORKERS + 1) as pool:
-        rippled = pool.submit(refit, blocks, state, vctrls[True], True)
-        vctrl, restart = refit(blocks, state, vctrls[False], False)
+        rippled = pool.submit(refit, blocks, state, vctrl, True)
+        vctrl, restart = refit(blocks, state, vctrl, False)
         steps = pool.submit(step_runs, blocks, restart, pool)
         vctrl_ripple, restart_ripple = rippled.result()
         data, t_ref, errors, window_count, window_flag = window_runs(blocks, restart_ripple)
@@ -404,15 +404,15 @@ def main():
     kt.figure("blocks_minutes", (time.time() - started) / 60)
     # The refit's search needs nothing of the settling run, so the two go side by side.
     inner_nodes = [f"xtop.xlf.{node}" for node in pump.filter_inner_nodes()]
-    with ThreadPoolExecutor(3) as pool:
-        searches = {ripple: pool.submit(refit_search, blocks, inner_nodes, ripple) for ripple in (False, True)}
+    # The ripple moves the ring's mean frequency by tens of ppm, so one search with the ripple on
+    # starts both refits.
+    with ThreadPoolExecutor(2) as pool:
+        search = pool.submit(refit_search, blocks, inner_nodes, True)
         state, _ = settling_run(blocks)
-        vctrls = {ripple: search.result() for ripple, search in searches.items()}
+        vctrl = search.result()
     # transistor ring less behavioural ring at equal VCTRL, from the search and the table by Kvco
-    figure("fit_error_ppm", blocks["kvco"] * (blocks["vlock"] - vctrls[False]) / F_CK * 1e6,
-           "ring table and refit search")
-    figure("ripple_shift_ppm", blocks["kvco"] * (vctrls[True] - vctrls[False]) / F_CK * 1e6, "refit searches")
-    transistor_runs(blocks, state, vctrls)
+    figure("fit_error_ppm", blocks["kvco"] * (blocks["vlock"] - vctrl) / F_CK * 1e6, "ring table and refit search")
+    transistor_runs(blocks, state, vctrl)
     for name, steps in steps_by_run.items():
         kt.figure(f"time_steps_{name}", steps)
     kt.figure("time_steps", sum(steps_by_run.values()))

@@ -16,8 +16,8 @@ RIPPLE_HZ = 20e6
 EDGE = 50e-12                    # 0-100 % edge of REF and DQS
 SOURCE_OHMS = 100                # clock sources drive through this
 FB_SHARPNESS = 50                # tanh gain on the divider's phase: about 70 ps FB edges (10-90 %)
-FB_FARADS = 1e-12
-FB_TAU = 15e-12
+GRID_HALF = 0.3e-9               # time-step grid about each REF edge
+GRID_STEP = 0.1e-9
 PHASE_FARADS = 1e-12             # the phase node holds excess CK cycles as volts
 DQS_DELAY = 0.5e-9
 HIGHPASS_TAU = 0.5e-9            # the supply term's lead: a high-pass well above the ripple
@@ -121,6 +121,16 @@ def initial_phase(delay_cycles, first_ref, offset):
     return (psi + N_DIV / 2) % N_DIV - N_DIV / 2
 
 
+def grid_points(first_ref):
+    """PWL pairs of one REF period from GRID_HALF before REF's first edge: a corner every GRID_STEP
+    up to GRID_HALF after it, then flat to the period's end."""
+    start = first_ref - GRID_HALF
+    count = int(round(2 * GRID_HALF / GRID_STEP))
+    pairs = [(start + index * GRID_STEP, index % 2) for index in range(count + 1)]
+    pairs.append((start + 1 / F_REF, count % 2))
+    return " ".join(f"{t:.9g} {v}" for t, v in pairs)
+
+
 # Settling run
 
 def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, vctrl0, inner0, inner_nodes):
@@ -158,12 +168,12 @@ def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, v
         *supply_lines(lag, boost),
         f"Bpsi 0 psi I={PHASE_FARADS:g}*({frequency}*(1+({sign * gain:.6g})*(v(vsense)-{{vdd}})/{{vdd}})-{F_CK:g})",
         f"Cpsi psi 0 {PHASE_FARADS:g}",
-        # FB's edge is taken through a 1 pF node, so that the time step control sees it. A B source's
-        # own jump has no error estimate, and 0.5 ns steps moved FB's edges by up to 130 ps.
-        f"Bfbedge 0 fbedge I={FB_FARADS / FB_TAU:.6g}*({{vdd}}/2*(1+tanh({FB_SHARPNESS}*sin({2 * math.pi / N_DIV:.12g}"
-        f"*({phase}))))-v(fbedge))",
-        f"Cfbedge fbedge 0 {FB_FARADS:g}",
-        "Bfb fbs 0 V=v(fbedge)",
+        f"Bfb fbs 0 V={{vdd}}/2*(1+tanh({FB_SHARPNESS}*sin({2 * math.pi / N_DIV:.12g}*({phase}))))",
+        # A B source's edge has no error estimate, and 0.5 ns steps stepped over FB's 70 ps edges and
+        # moved them by up to 180 ps. In lock FB's edges fall within a few hundred ps of REF's, so a
+        # grid of breakpoints there holds the time step to a few tens of ps.
+        f"Vgrid grid 0 PWL({grid_points(first_ref)}) r={first_ref - GRID_HALF:.9g}",
+        "Rgrid grid 0 1k",
         f"Rfb fbs fb {SOURCE_OHMS}",
         f".ic v(psi)={psi0:.9g} v(vctrl)={vctrl0:.6f} " + " ".join(f"v({node})={inner0:.6f}" for node in inner_nodes),
         ".option method=trap",

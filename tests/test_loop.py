@@ -212,3 +212,18 @@ def test_initial_phase_puts_fb_after_ref():
     # FB rises where 800 MHz x t + psi - delay is a multiple of 8
     first = (8 * math.ceil((800e6 * 5 * NS + psi - delay) / 8) - psi + delay) / 800e6
     assert first == pytest.approx(8 * NS, abs=1e-15)
+
+
+
+def test_grid_points_cover_the_ref_edge_and_repeat_each_period():
+    text = loopdeck.grid_points(5 * NS)
+    values = [float(x) for x in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert times[0] == pytest.approx(5 * NS - loopdeck.GRID_HALF)
+    inner = times[:-1]
+    assert inner[-1] == pytest.approx(5 * NS + loopdeck.GRID_HALF)
+    assert all(b - a == pytest.approx(loopdeck.GRID_STEP) for a, b in zip(inner, inner[1:]))
+    # one REF period from the first corner, ending on the level it started the flat part with
+    assert times[-1] - times[0] == pytest.approx(10 * NS)
+    assert levels[-1] == levels[-2]
+    assert set(levels) == {0.0, 1.0}

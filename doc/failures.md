@@ -58,6 +58,34 @@ that made them.
   16 to 17 ms a time step, and the band-edge and divider benches only started after it. The settling
   run's time step is set by the edges of REF, FB and the pump pulses (about 48,000 steps for 5 µs),
   not by CK, so the next cuts are a settling run that ends with its window and fewer edges a REF cycle.
+- **The transistor runs drifted about -45 ps in ten cycles without the ripple** (reference run at tt,
+  -3.0 to -40.9 ps, commit 5c31aed). FB came straight from the divider's last flop and rose in 192 ps
+  (10-90 %) into its wire and the detector, against REF's 40 ps, and the detector's flops clock later
+  on a slow edge. The detector and pump alone, with the top level's wire loads, read a static phase
+  offset of -1.8 ps with equal 40 ps edges, -36 ps with FB's slow one, -18.5 ps through a clkbuf_4 and
+  -8.5 ps through a buf_8. Input buffers in the detector did not help, because a buffer's delay moves
+  with its input's slope in the same way. FB now leaves the divider through a buf_8, and the reference
+  run at tt drifts from -3.9 to -13.2 ps.
+- **The slave read 105 % of T/4 in the loop against 100.8 % on the slave bench** (window run at tt).
+  The top level put 10 fF more on the slave's measured outputs and on its reference tap, which the
+  slave level's 30 fF stage wires already hold. Those four loads are gone, and the window run reads
+  100.9 % (worst edge 1.2 %).
+- **The window run was handed a ring 1,100 ppm off.** The rippled warm-up read its frequency over
+  20 ns, 0.4 of a ripple period, and the ring's 20 MHz frequency swing read as a shift of about a
+  thousand ppm. Over one whole ripple period the ripple moves the mean frequency by 40 ppm at tt. The
+  window run now has its own refit, with the ripple on and the frequency taken over one ripple
+  period.
+- **The behavioural FB's edges were stepped over.** Its B source has no error estimate, so the time
+  step ran up to 0.5 ns across FB's 70 ps edges and moved them by up to 180 ps. The settling run at tt
+  with the buf_8 divider found no settled window in 5 µs, single cycles reading -90 to -180 ps and
+  the next +80 ps, every 100 to 250 ns. Two fixes that failed: FB through a 1 pF node (the time step
+  still crossed its edge in one 430 ps step), and FB from XSPICE's d_osc (clean, but 130,000 time
+  steps against 48,000). The settling run now has a grid of breakpoints every 0.1 ns within 0.3 ns of
+  each REF edge, where FB's edges fall in lock. At tt it settles from 2.6 µs with a steady ±20 ps
+  ripple pattern and a worst 28 ps in its window, in 54,000 time steps (settling deck alone).
+- **PHERR was high at the start of every transistor run.** The detector's error flops are never reset
+  and hold whatever state the restart left. They are now read from REF's second edge on, when the
+  lead flag's retiming has passed a REF edge.
 
 ## Divider (xschem/tspc.sch, xschem/divn.sch, benches/divider.py)
 
