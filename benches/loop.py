@@ -96,7 +96,7 @@ def measure_blocks():
     with ThreadPoolExecutor(WORKERS) as pool:
         tunings = [pool.submit(ringsim.tuning, [band], grid) for band in ringsim.BANDS]
         presets_run = pool.submit(ring.presets, lo, hi)
-        divider_run = pool.submit(divider.timing_and_power)
+        divider_run = pool.submit(lambda: divider.timing_and_power(divider.delay_run()))
         curves = np.array([run.result()[0] for run in tunings])
         band, vguess = measure.pick_band(curves, grid, F_CK, lo, hi)
         if band is None:
