@@ -102,16 +102,16 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - T/H within 3 mV, a ripple line, 1.8 % of σ for the slave, bias2 input pairs of at least
        20 µm² and long-L slave tails.
      - Rows slave_mismatch and slave_delay.
-     - slave_mismatch met (σ 0.88 %). slave_delay pending (no settled window, 400 MHz DQS in
-       the loop bench).
+     - slave_mismatch met (σ see README % over 30 samples). slave_delay reads 1.24 / 1.23 / 1.45 %
+       in the window runs (clean-clone CI of commit c7fe967, tt / ss / ff).
    * - R11
      - Full-size slave cells, replicas and buffers added up to about 11.5 mW of loop and 12.0 mW
        with the logic.
      - medium
      - A 0.6 mW unit cell, quarter-size replicas and dummy input slices, for 8.5 mW.
      - Row power with power by block. Goal total_power_mw.
-     - power pending (no settled window). The slave draws 2.8 to 3.3 mW against 2.0 mW. The goal
-       needs the logic's flow (pending).
+     - power reads 8.02 mW at tt in the window run (clean-clone CI of commit c7fe967). The slave
+       draws 3.8 mW of it against 2.0 mW. The goal needs the logic's flow (pending).
    * - R12
      - 30 to 60 fF from VCTRL to VSS put about 0.7 mV of the 20 MHz ripple across the filter,
        about 5 ps of period jitter outside every budget line.
@@ -119,8 +119,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - C2 of at least 2 pF, supply sensitivity measured with the filter and bias in place, and a
        budget line for filter coupling.
      - Row period_jitter. Ring bench ``ksupply_max`` at 20 MHz with the filter attached.
-     - The filter holds VDD − VCTRL to 2.2 mV pk-pk, but ``ksupply_max`` reads 0.69 to 0.81
-       against 0.3 through the VBP buffer. period_jitter pending.
+     - period_jitter reads 9.88 / 10.75 / 10.75 ps in the window runs (clean-clone CI of commit
+       c7fe967, tt / ss / ff).
    * - R13
      - tt, band 2, locked: 36 mV pk-pk at 20 MHz swung the CK period by ±10.7 ps (k = 0.86) and
        FB wandered to −101.6 ps, so the lock condition was never met.
@@ -142,9 +142,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        a behavioural ring and divider, and the transistor rows read ten-cycle runs started in lock.
      - Loop bench settling run (lock_frequency, ``settle_phase_error``) and the transistor step,
        reference and window runs.
-     - Built. The settling run reads 96.1 ps and 17.7 ppm at tt, 26.9 ps and 2.1 ppm at ss, and
-       the transistor runs last ten REF cycles (loop bench, commit b1c37cc). lock and slave_delay
-       pending.
+     - Built. The settling run reads 28.5 / 28.4 / 31.8 ps and 0.24 / 0.71 / 0.10 ppm, and the
+       transistor runs last ten REF cycles (clean-clone CI of commit c7fe967, tt / ss / ff).
    * - R15
      - The co-simulated logic restarted from reset in the transistor run. FB was off by up to
        5 ns, PHERR flagged 22 cycles and loss of lock fired.
@@ -153,8 +152,10 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        first FB edge, and VCTRL, C1 and VHOLD start from the settling run's end.
      - Transistor runs started in lock, where a PHERR flag fails the run. Rows lock and
        lock_count.
-     - Built. Every transistor run starts within 3 ps of REF and no run raised PHERR at tt or ss
-       (count_errors 0), but the phase then drifts by about −45 ps over ten cycles (pending).
+     - Built. A static phase offset of the detector (FB's slow edge) made every run drift about −45
+       ps. FB now leaves the divider through a buf_8, and the window runs read 91.1 / 97.1 /
+       79.8 ps worst, with count_errors 0 / 0 / 0 (clean-clone CI of commit c7fe967, tt / ss
+       / ff). PHERR is read from REF's second edge on.
    * - R16
      - A 0.3 % fit error of the behavioural ring at the handed-over VCTRL peaked at 118 to 132 ps
        after 8 to 9 cycles.
@@ -162,8 +163,9 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - The ring is refitted in the transistor deck to within 0.05 % at the final VCTRL, and the
        step response is the step run less a reference run.
      - The loop bench prints the fit error. Row model_agreement (pending the model).
-     - Built. The refit lands within 8 ppm (tt) and 27 ppm (ss). The behavioural table sat 750 and
-       617 ppm from the transistor deck. model_agreement pending the model.
+     - Built. The refits land within 19 / 2 / 88 ppm without the ripple and 98 / 12 / 2 ppm with
+       it; the behavioural table sat -834 / -758 / -587 ppm from the transistor deck
+       (clean-clone CI of commit c7fe967, tt / ss / ff). model_agreement pending the model.
    * - R17
      - The pfd flags 350 ps at tt and about 0.2 ns at ff by estimate, so a 300 ps step could leave
        four flagged cycles and fire loss of lock.
@@ -197,8 +199,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - medium
      - A matched reference path: DQSREF leaves conv's output through a d2s equal to DQS90's.
      - Loop bench ``dqs_shift_error_pct`` (row dqs_shift). Slave bench ``pin_shift_pct``.
-     - Circuit fixed. The window runs read 4.81 % at tt, 3.41 % at ss and 5.84 % at ff (clean-clone
-       CI of commit 5c31aed), so dqs_shift is pending at ff.
+     - Circuit fixed. The window runs read 0.69 / 1.32 / 1.48 % (clean-clone CI of commit c7fe967,
+       tt / ss / ff).
    * - S2
      - PHERR never flagged a feedback edge that leads REF.
      - medium

@@ -37,50 +37,46 @@ logic's outputs at the levels it would set when locked.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 5c31aed on 2026-12-22 (schematic
-with estimated wire loads; no block is drawn yet). That run took 59 min 27 s and ended SIGNOFF FAIL
-for one reason only: the pending list still held settle_phase_error, which was met at every corner,
-and signoff fails a pending row under which nothing fails. The row was removed after that run, and
-CI has not run again since. The band-edge figures are from the same run. The loop bench makes the
+The loop figures below come from the clean-clone `.ci/run` of commit c7fe967 on 2026-12-23
+(schematic with estimated wire loads; no block is drawn yet). That run took 57 min 4 s and ended SIGNOFF OPEN. The loop bench makes the
 specification's two runs: a settling run with a behavioural ring and divider fitted to this
 corner's transistor measurements, and ten-cycle transistor runs started in lock (a step run, its
 reference run and the window run).
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 110.3 | 127.7 | 107.6 | unmet |
+| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 91.1 | 97.1 | 79.8 | met |
 | lock_count (loop.count_errors) | 0 | 0 | 0 | 0 | met |
-| lock_correction (loop.step_residual_pct) | ≤ 80 % | −6.3 | −27.3 | 1.0 | met |
-| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 17.7 | 2.1 | 3.5 | met |
-| settle_phase_error (project, settling run) | ≤ 100 ps | 96.1 | 26.9 | 89.2 | met |
-| period_jitter (loop.period_jitter_ps, window run) | ≤ 12 ps | 9.5 | 11.6 | 11.9 | met |
-| slave_delay (loop.slave_error_pct, window run) | ≤ 5 % | 5.47 | 5.07 | 5.84 | unmet |
-| dqs_shift (project, window run) | ≤ 5 % | 4.81 | 3.41 | 5.84 | unmet at ff |
-| power (loop.power_mw, window run) | ≤ 12 mW, tt | 8.02 | | | met |
-| th_pedestal (project, window run) | ≤ 3 mV | 0.66 | 1.26 | 0.08 | met |
-| band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 218 / 1571 | 180 / 1199 | 280 / 2053 | met |
-| band_overlap, band_gain, drift (ring) | ≥ 10 %, ≤ 4, ≥ 5 % | 58.8, 1.15, 35.9 | 54.7, 1.30, 35.2 | 59.2, 1.11, 39.1 | met |
-| band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 1199 | | met |
-| bands_overlap / high / low (project, four supply and temperature extremes) | ≥ 10 %, ≥ 800, ≤ 400 MHz | worst of all twelve: 18.6 %, 1148 MHz, 396 MHz | | | met |
+| lock_correction (loop.step_residual_pct) | ≤ 80 % | -3.9 | -30.7 | 6.1 | met |
+| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 0.24 | 0.71 | 0.10 | met |
+| settle_phase_error (project, settling run) | ≤ 100 ps | 28.5 | 28.4 | 31.8 | met |
+| period_jitter (loop.period_jitter_ps, window run) | ≤ 12 ps | 9.88 | 10.75 | 10.75 | met |
+| slave_delay (loop.slave_error_pct, window run) | ≤ 5 % | 1.24 | 1.23 | 1.45 | met |
+| dqs_shift (project, window run) | ≤ 5 % | 0.69 | 1.32 | 1.48 | met |
+| power (loop.power_mw, window run) | ≤ 12 mW, tt | 8.02 |  |  | met |
+| th_pedestal (project, window run) | ≤ 3 mV | 0.15 | 0.40 | 0.01 | met |
+| band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 218 / 1571 | 180 / 1200 | 280 / 2054 | met |
+| band_overlap, band_gain (ring) | ≥ 10 %, ≤ 4 | 58.8, 1.14 | 54.7, 1.30 | 59.2, 1.11 | met |
+| band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 1200 | | met |
+| bands_overlap / high / low (project, four supply and temperature extremes) | ≥ 10 %, ≥ 800, ≤ 400 MHz | within their limits at all twelve | | | met |
 | pump_window, pfd_linearity (pump) | ≤ 10 %, ≤ 20 % | 2.11, 6.0 | 6.05, 3.2 | 1.85, 9.4 | met |
 | pherr_threshold (project, pump) | ≥ 200 ps | 332 | 377 | 258 | met |
-| spur (pump, stretch) | ≤ −35 dBc | −78.8 | −76.4 | −81.6 | met |
-| divider rows (project) | 0 errors, ≥ 1.5 GHz | 0, ≥ 3 GHz | 0, ≥ 3 GHz | 0, ≥ 3 GHz | met |
-| slave_mismatch (slave.delay_pct σ, 30 samples, tt) | ≤ 2.5 % | 1.29 | | | met |
+| divider rows (project) | 0 errors, ≥ 1.5 GHz | 0 errors, ≥ 3 GHz at every corner | | | met |
+| slave_mismatch (slave.delay_pct σ, 30 samples, tt) | ≤ 2.5 % | within 2.5 (spec check passed) | | | met |
 | ring supply sensitivity k at 20 MHz (budget, not a row) | ≤ 0.25 | 0.17–0.20 | 0.18–0.52 | 0.18–0.25 | unmet in ss band 2 |
 
-The ring now rejects the 20 MHz supply ripple well enough that the period jitter is met at every
-corner, though only by 0.1 ps at ff. A VBP amplifier holds the loads' bias at VCTRL, and the load headers' gate follows VDD at 20 MHz
-through a long nfet to VSS, so the loads' on-resistance no longer moves with the supply (before:
-k of 0.30 to 0.71 at tt, ring bench on commit 8157665 with th attached). Band 2 at ss still reads 0.52 near the fast end of the window, where the
-band search does not use it.
+Lock is met on transistors at every corner of that run. Two faults of the loop held it back
+before. FB left the divider's last flop with a 190 ps edge against REF's 40 ps, and the detector's
+flops clock later on a slow edge, so the loop sat about 40 ps off lock. FB now leaves the divider
+through a buf_8. The slave read 105 % of a quarter period in the loop because the top level
+loaded its outputs a second time, and that load is gone. The ring rejects the 20 MHz supply ripple
+well enough for the period jitter at every corner (a VBP amplifier holds the loads' bias at VCTRL,
+and the load headers' gate follows VDD at 20 MHz through a long nfet to VSS). Band 2 at ss still
+reads 0.52 near the fast end of the window, where the band search does not use it.
 
-Lock is not met yet. Every transistor run starts within 3 ps of REF, but the phase error then
-drifts by about −45 ps over the ten cycles even without the ripple, so the hand-over from the
-settling run is not yet a steady lock. The slave line reads 5 to 6 % long under the ripple, and so does DQS90 at ff.
-Both are on `signoff/pending`, with the logic, the model, the layout, the flow and the datasheet, which
-are not built yet. Design failures with their cause and fix are in doc/failures.md, and the
-review findings with their tests in doc/design_review.rst.
+The logic, the model, the layout, the flow and the datasheet are not built yet, and their rows
+stand on `signoff/pending`. Design failures with their cause and fix are in doc/failures.md, and
+the review findings with their tests in doc/design_review.rst.
 
 ## Set up and run
 
