@@ -62,7 +62,7 @@ reference run and the window run).
 | pump_window, pfd_linearity (pump) | ≤ 10 %, ≤ 20 % | 2.11, 6.0 | 6.05, 3.2 | 1.85, 9.4 | met |
 | pherr_threshold (project, pump) | ≥ 200 ps | 332 | 377 | 258 | met |
 | divider rows (project) | 0 errors, ≥ 1.5 GHz | 0 errors, ≥ 3 GHz at every corner | | | met |
-| slave_mismatch (slave.delay_pct σ, 30 samples, tt) | ≤ 2.5 % | within 2.5 (spec check passed) | | | met |
+| slave_mismatch (slave.delay_pct σ, 30 samples, tt) | ≤ 2.5 % | 1.29 | | | met |
 | ring supply sensitivity k at 20 MHz (budget, not a row) | ≤ 0.25 | 0.17–0.20 | 0.18–0.52 | 0.18–0.25 | unmet in ss band 2 |
 
 Lock is met on transistors at every corner of that run. Two faults of the loop held it back
