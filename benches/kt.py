@@ -63,17 +63,21 @@ def header_lines(levels=()):
     return lines
 
 
-def run(name, body, levels=(), control="", raw_vectors=None):
+def run(name, body, levels=(), control="", raw_vectors=None, solver="klu"):
     """Write NAME.sp in the run folder and run it in batch mode on one thread.
 
     body holds circuit lines; control the lines of the .control block (after 'set num_threads=1').
     With raw_vectors, the block ends with 'write NAME.raw' of those vectors and the raw file is read
-    back. Returns (log text, raw dict or None)."""
+    back. solver is ngspice's linear solver: KLU solves the same matrices as Sparse 1.3 (the top
+    level's window deck gave the same time points and waveforms within 1e-9 V) in two thirds of
+    the time, but .noise needs "sparse". Returns (log text, raw dict or None)."""
+    if solver not in ("klu", "sparse"):
+        raise SimError(f"{name}: unknown linear solver {solver!r}")
     folder = workdir()
     deck = folder / f"{name}.sp"
     raw = folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    lines = [f"* kintrak bench deck {name} ({corner()})", *header_lines(levels), body,
+    lines = [f"* kintrak bench deck {name} ({corner()})", *header_lines(levels), f".options {solver}", body,
              ".control", "set num_threads=1", control]
     if raw_vectors:
         lines += ["set filetype=binary", f"write {raw} {' '.join(raw_vectors)}"]

@@ -51,6 +51,7 @@ GUARD = 3e-9                     # after a restart, before REF's first edge
 FIT_GOAL = 1e-4
 FIT_LIMIT = 5e-4                 # the refit must land within 0.05 % (design review R16)
 FIT_RUNS = 5
+SEARCH_SPAN = 0.01               # the search's warm-ups this far apart in VCTRL (about 1.6 % in CK)
 # The lead flag is retimed to REF, so PHERR first carries only the run's own errors about 1.3 ns (tt)
 # after REF's second edge.
 PHERR_SETTLED = T_REF + 2e-9
@@ -152,7 +153,7 @@ def settling_run(blocks):
     psi0 = loopdeck.initial_phase(delay_cycles, FIRST_REF, START_OFFSET)
     body = loopdeck.settling_body(blocks["segments"], blocks["supply"], delay_cycles, psi0, FIRST_REF, blocks["band"],
                                   blocks["psel"], blocks["vpre"], blocks["vpre"], [f"xlf.{node}" for node in inner])
-    vectors = ["v(ref)", "v(fb)", "v(psi)", "v(vctrl)", "v(vhold)", "v(vbp)", "v(vdd)", "v(pherr)",
+    vectors = ["v(ref)", "v(fb)", "v(psi)", "v(vctrl)", "v(vbp)", "v(vdd)", "v(pherr)",
                *(f"v(xlf.{node})" for node in inner)]
     data = transient("settling", body, SETTLE_TMAX, SETTLE_STOP, vectors, levels=("ring.spice",))
     t = data["time"]
@@ -165,8 +166,9 @@ def settling_run(blocks):
     # by the last pump pulse's and the ripple's current through R, which would relax in the next run.
     last = t >= t[-1] - 1 / loopdeck.RIPPLE_HZ
     end_state = {key: float(np.trapezoid(data[f"v({node})"][last], t[last]) / (t[-1] - t[last][0]))
-                 for key, node in (("vctrl", "vctrl"), ("inner", f"xlf.{inner[0]}"), ("vhold", "vhold"),
-                                   ("vbp", "vbp"))}
+                 for key, node in (("vctrl", "vctrl"), ("inner", f"xlf.{inner[0]}"), ("vbp", "vbp"))}
+    # no hold in this run: the transistor runs start VHOLD at VBP, and their first REF cycle tracks it
+    end_state["vhold"] = end_state["vbp"]
     end_state["inner_nodes"] = [f"xtop.xlf.{node}" for node in inner]
     if start is None or start + WINDOW > t[-1]:
         kt.note("settling run: no settled window of 1 us inside the run, so its rows get no figure")
@@ -183,10 +185,9 @@ def settling_run(blocks):
     window = (t >= start) & (t <= end)
     kt.note(f"settling run: phase error over the window {np.min(errors[inside]) * 1e12:.1f} .. "
             f"{np.max(errors[inside]) * 1e12:.1f} ps, mean {np.mean(errors[inside]) * 1e12:.1f} ps; VDD - VCTRL "
-            f"{np.ptp((data['v(vdd)'] - data['v(vctrl)'])[window]) * 1e3:.2f} mV pk-pk, VHOLD - VBP "
-            f"{np.mean((data['v(vhold)'] - data['v(vbp)'])[window]) * 1e3:.2f} mV mean")
+            f"{np.ptp((data['v(vdd)'] - data['v(vctrl)'])[window]) * 1e3:.2f} mV pk-pk")
     kt.note(f"settling run: window {start * 1e6:.3f} .. {end * 1e6:.3f} us; end state VCTRL {end_state['vctrl']:.5f} V, "
-            f"filter node {end_state['inner']:.5f} V, VHOLD {end_state['vhold']:.5f} V")
+            f"filter node {end_state['inner']:.5f} V, VBP {end_state['vbp']:.5f} V")
     return end_state, True
 
 
@@ -200,14 +201,19 @@ def warm_run(name, blocks, state, vctrl, ripple):
     start = loopdeck.cold_start(vctrl, vctrl + offset, state["vhold"], state["inner_nodes"])
     body = loopdeck.transistor_body(blocks["band"], ripple, stop + T_REF, start, pump=False)
     data = transient(name, body, T_CK / STEPS_STEP, stop, ["all"])
-    frequency, drift = measure.span_frequency(edges(data, "v(ck)"), fit_from, stop)
+    rise = edges(data, "v(ck)")
+    if ripple:
+        # the edges' ripple movement is fitted out, so the span need not hold whole ripple periods
+        frequency, amplitude = measure.rippled_frequency(rise, fit_from, stop, loopdeck.RIPPLE_HZ)
+        shape = f"the edges' {loopdeck.RIPPLE_HZ / 1e6:.0f} MHz movement +-{amplitude * 1e12:.1f} ps"
+    else:
+        frequency, drift = measure.span_frequency(rise, fit_from, stop)
+        shape = f"change of the period over that span {drift * 1e6:+.0f} ppm"
     kt.note(f"{name}: VCTRL {vctrl:.5f} V, CK {frequency / 1e6:.4f} MHz ({(frequency / F_CK - 1) * 1e6:+.0f} ppm) "
-            f"over {fit_from * 1e9:.0f} .. {stop * 1e9:.0f} ns, change of the period over that span "
-            f"{drift * 1e6:+.0f} ppm")
+            f"over {fit_from * 1e9:.0f} .. {stop * 1e9:.0f} ns, {shape}")
     restart = loopdeck.restart_state(data, blocks["band"])
-    # With no REF the hold drifts through the warm-up, so it restarts where the settling run kept it
-    # against VBP.
-    restart["xtop.vhold"] = f"{float(restart['xtop.vbp']) + state.get('pedestal', 0.0):.9g}"
+    # With no REF the hold drifts through the warm-up, so it restarts at VBP.
+    restart["xtop.vhold"] = restart["xtop.vbp"]
     return frequency, restart
 
 
@@ -221,26 +227,40 @@ def probe_run(name, blocks, restart, ripple, steps):
     return first
 
 
-def refit_search(blocks, inner_nodes, ripple):
-    """The transistor ring's control voltage for 800 MHz, by secant steps from the ring table's 800 MHz
-    point. It runs beside the settling run, so it starts with VHOLD at VCTRL and then at the VBP of
-    the warm-up before; the slave line does not load the master, so the hold does not move CK."""
+def frequency_search(warm, vctrl, kvco):
+    """Warm-ups at VCTRL by a Kvco step and then secant steps until CK is within FIT_GOAL of 800 MHz
+    or FIT_RUNS have run; warm(index, vctrl) gives (frequency, restart). Every (vctrl, frequency,
+    restart) it ran, in order."""
     points = []
-    vctrl = blocks["vlock"]
-    vhold = vctrl
-    name = "search_ripple" if ripple else "search"
     for index in range(1, FIT_RUNS + 1):
-        state = {"vctrl": vctrl, "inner": vctrl, "vhold": vhold, "inner_nodes": inner_nodes}
-        frequency, restart = warm_run(f"{name}{index}", blocks, state, vctrl, ripple)
-        points.append((vctrl, frequency))
-        vhold = float(restart["xtop.vbp"])
+        frequency, restart = warm(index, vctrl)
+        points.append((vctrl, frequency, restart))
         if abs(frequency / F_CK - 1) <= FIT_GOAL:
             break
         if index == 1:
-            vctrl -= (frequency - F_CK) / blocks["kvco"]
+            vctrl -= (frequency - F_CK) / kvco
         else:
-            vctrl = loopdeck.secant(*points[-2], vctrl, frequency, F_CK)
-    return min(points, key=lambda point: abs(point[1] / F_CK - 1))[0]
+            vctrl = loopdeck.secant(*points[-2][:2], vctrl, frequency, F_CK)
+    return points
+
+
+def nearest(points):
+    return min(points, key=lambda point: abs(point[1] / F_CK - 1))
+
+
+def refit_search(blocks, inner_nodes, ripple):
+    """The transistor ring's control voltage for 800 MHz: three warm-ups side by side, SEARCH_SPAN
+    apart about the ring table's 800 MHz point, and the parabola through them. It runs beside the
+    settling run, so each starts with VHOLD at VCTRL; the slave line does not load the master, so
+    the hold does not move CK."""
+    name = "search_ripple" if ripple else "search"
+    vctrls = blocks["vlock"] + SEARCH_SPAN * np.array([-1.0, 0.0, 1.0])
+    with ThreadPoolExecutor(len(vctrls)) as pool:
+        runs = [pool.submit(warm_run, f"{name}{index}", blocks,
+                            {"vctrl": v, "inner": v, "vhold": v, "inner_nodes": inner_nodes}, v, ripple)
+                for index, v in enumerate(vctrls, 1)]
+        freqs = [run.result()[0] for run in runs]
+    return loopdeck.bracket_voltage(vctrls, freqs, F_CK)
 
 
 def pherr_flagged(data, name, first_ref):
@@ -335,23 +355,14 @@ def window_runs(blocks, restart):
 
 
 def refit(blocks, state, vctrl, ripple):
-    """Secant steps on VCTRL in warm-ups from the settling run's end state until the transistor ring
-    runs at 800 MHz, with the ripple on or off as in the runs that restart from it. In a pump-off
-    warm-up VCTRL settles to about the filter's inner node, so the first step takes the handed-over
-    offset between the two off the search's voltage."""
-    vctrl -= state["inner"] - state["vctrl"]
+    """Warm-ups from the settling run's end state until the transistor ring runs at 800 MHz, with the
+    ripple on or off as in the runs that restart from it. In a pump-off warm-up VCTRL settles to
+    about the filter's inner node, so the first step takes the handed-over offset between the two
+    off the search's voltage."""
     name = "refit_ripple" if ripple else "refit"
-    points = []
-    for index in range(1, FIT_RUNS + 1):
-        frequency, restart = warm_run(f"{name}{index}", blocks, state, vctrl, ripple)
-        points.append((vctrl, frequency, restart))
-        if abs(frequency / F_CK - 1) <= FIT_GOAL:
-            break
-        if index == 1:
-            vctrl -= (frequency - F_CK) / blocks["kvco"]
-        else:
-            vctrl = loopdeck.secant(*points[-2][:2], vctrl, frequency, F_CK)
-    vctrl, frequency, restart = min(points, key=lambda point: abs(point[1] / F_CK - 1))
+    points = frequency_search(lambda index, v: warm_run(f"{name}{index}", blocks, state, v, ripple),
+                              vctrl - (state["inner"] - state["vctrl"]), blocks["kvco"])
+    vctrl, frequency, restart = nearest(points)
     error = frequency / F_CK - 1
     figure(f"{name}_error_ppm", error * 1e6, name)
     if abs(error) > FIT_LIMIT:
@@ -362,9 +373,8 @@ def refit(blocks, state, vctrl, ripple):
 
 def transistor_runs(blocks, state, vctrl):
     """Every transistor run restarts from a pump-off warm-up that starts from the settling run's end
-    (filter and hold) at the VCTRL refitted with the ripple as in that run (off for the step pair, on
+    (filter) at the VCTRL refitted with the ripple as in that run (off for the step pair, on
     for the window run); the two refits and then the step pair and the window run go side by side."""
-    state = dict(state, pedestal=state["vhold"] - state["vbp"])
     with ThreadPoolExecutor(WORKERS + 1) as pool:
         rippled = pool.submit(refit, blocks, state, vctrl, True)
         vctrl, restart = refit(blocks, state, vctrl, False)
@@ -375,7 +385,7 @@ def transistor_runs(blocks, state, vctrl):
                                                             reference_flag) = steps.result()
     kt.note(f"transistor runs: VCTRL {vctrl:.5f} V without the ripple, {vctrl_ripple:.5f} V with it (settling "
             f"run's end {state['vctrl']:.5f} V); each restarts from a pump-off warm-up's end with VHOLD "
-            f"{state['pedestal'] * 1e3:+.2f} mV from VBP as the settling run left it, REF's first edge at "
+            f"at VBP, REF's first edge at "
             f"{first * 1e9:.4f} ns (step and reference runs)")
 
     if step_flag or reference_flag:

@@ -114,6 +114,31 @@ def secant(v0, f0, v1, f1, target):
     return v1 + (target - f1) * (v1 - v0) / (f1 - f0)
 
 
+def bracket_voltage(vctrls, freqs, target):
+    """Control voltage for target from three or more points of a monotonic tuning curve: the root of
+    the parabola through them that lies nearest their middle, or the line's where the parabola has
+    no root."""
+    v, f = np.asarray(vctrls, float), np.asarray(freqs, float)
+    if v.size < 3 or v.shape != f.shape or not (np.all(np.isfinite(v)) and np.all(np.isfinite(f)) and math.isfinite(target)):
+        raise measure.MeasureError("a bracket needs three or more finite points")
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    if np.any(np.diff(v) <= 0):
+        raise measure.MeasureError("the bracket repeats a control voltage")
+    slopes = np.diff(f) / np.diff(v)
+    if not (np.all(slopes > 0) or np.all(slopes < 0)):
+        raise measure.MeasureError("the bracket's points are not on a monotonic curve")
+    middle = v[v.size // 2]
+    line = np.polyfit(v - middle, f - target, 1)
+    roots = np.roots(np.polyfit(v - middle, f - target, 2))
+    roots = roots[np.isreal(roots)].real
+    if roots.size:
+        root = roots[np.argmin(np.abs(roots))]
+        if abs(root) <= 2 * (v[-1] - v[0]):
+            return middle + float(root)
+    return middle - line[1] / line[0]
+
+
 def initial_phase(delay_cycles, first_ref, offset):
     """Excess CK phase (cycles, in -4 .. 4) that puts the behavioural FB's first edge `offset` after
     REF's first edge at first_ref, with the divider's delay in CK cycles."""
@@ -134,15 +159,16 @@ def grid_points(first_ref):
 # Settling run
 
 def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, vctrl0, inner0, inner_nodes):
-    """Detector, pump, filter, bias and track/hold as transistors; the ring and the divider as an
-    excess-phase integrator and a FB made from its phase. The logic's outputs are levels."""
+    """Detector, pump, filter and bias as transistors; the ring and the divider as an excess-phase
+    integrator and a FB made from its phase. The logic's outputs are levels. The track/hold is left
+    out: nothing in this run reads VHOLD, and it cost a third of the run's time."""
     sign, gain, lag, boost = supply
     half_ref = 0.5 / F_REF
     vc = "(v(vctrl)-v(vdd)+{vdd})"
     frequency = tuning_expression(segments, vc)
     phase = f"{F_CK:g}*time+v(psi)-({delay_cycles:.9g})"
     levels = {"b0": band & 1, "b1": (band >> 1) & 1, "preset": 0, "psel": psel, "icp1": 0, "icp0": 1,
-              "pump_en": 1, "th_en": 1}
+              "pump_en": 1}
     lines = [
         f"VSUP vdd 0 sin({{vdd}} {RIPPLE_PKPK / 2} {RIPPLE_HZ})",
         f"VREF refs 0 pulse(0 {{vdd}} {first_ref - EDGE / 2:.6g} {EDGE} {EDGE} {half_ref - EDGE} {1 / F_REF})",
@@ -152,16 +178,16 @@ def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, v
         "Xcp up upb dn dnb preset vpre icp1 icp0 vctrl vdd 0 cp",
         "Xlf vctrl vdd lf",
         "Xbias vctrl psel vbn vbp vpre vdd 0 bias",
-        "Xth vbp ref th_en vhold vdd 0 th",
-        # The bias oscillates without its load, so the ring's four cells and their d2s input slices
-        # stay on VBP and VBN, each cell held at its balanced point by its own outputs.
-        *[f"Xload{k} on{k} op{k} b0 b1 vbn vbp op{k} on{k} vdd 0 dcell" for k in range(1, 5)],
-        *[f"Xslice{k}{side} op{k} on{k} vbn vdd 0 ring_d2s_dummy" for k in range(1, 4) for side in "ab"],
-        *[f"Cw{k}{side} o{side}{k} 0 30f" for k in range(1, 5) for side in "pn"],
+        # The bias oscillates without its load, so the ring's four cells and their six d2s input
+        # slices stay on VBP and VBN, held at their balanced point by their own outputs: all four
+        # alike, so one instance of each four (and six) times over.
+        "Xload op on b0 b1 vbn vbp op on vdd 0 dcell m=4",
+        "Xslice op on vbn vdd 0 ring_d2s_dummy m=6",
+        "Cwp op 0 120f", "Cwn on 0 120f",
         # the top level's wire loads on these nets
         "Cw_vctrl vctrl 0 50f", "Cw_vbn vbn 0 20f", "Cw_vbp vbp 0 20f", "Cw_vpre vpre 0 10f",
         "Cw_up up 0 10f", "Cw_upb upb 0 10f", "Cw_dn dn 0 10f", "Cw_dnb dnb 0 10f",
-        "Cw_fb fb 0 20f", "Cw_ref ref 0 20f", "Cw_vhold vhold 0 40f",
+        "Cw_fb fb 0 20f", "Cw_ref ref 0 20f",
         # Behavioural ring: psi is the CK phase (cycles) ahead of an 800 MHz clock. The table takes
         # VCTRL against VDD, as the bias does; the supply term carries the rest of the ring's supply
         # sensitivity, lagged or led to its measured phase.

@@ -155,6 +155,27 @@ def span_frequency(rise, start, end):
     return mean_frequency(inside), float(spans[-half:].mean() / spans[:half].mean() - 1)
 
 
+def rippled_frequency(rise, start, end, ripple_hz):
+    """Mean frequency of the rising edges inside [start, end] of a ring whose frequency a supply
+    ripple of ripple_hz modulates: the least-squares fit of t_k = a + T k + c cos(w t_k) + d sin(w t_k)
+    gives 1 / T, free of the part of a ripple period that the span's edges miss. Also the fitted
+    amplitude of the edges' ripple movement (seconds)."""
+    rise = _edges(rise, 2)
+    inside = rise[(rise >= start) & (rise <= end)]
+    if not (math.isfinite(ripple_hz) and ripple_hz > 0):
+        raise MeasureError(f"ripple frequency {ripple_hz} is not a positive number")
+    if inside.size < 8 or (inside[-1] - inside[0]) * ripple_hz < 0.8:
+        raise MeasureError(f"{inside.size} edges between {start:.4g} and {end:.4g} s; need at least 8 over "
+                           "four fifths of a ripple period")
+    w = 2 * math.pi * ripple_hz
+    k = np.arange(inside.size, dtype=float)
+    basis = np.column_stack([np.ones_like(k), k, np.cos(w * inside), np.sin(w * inside)])
+    (_, period, c, d), *_ = np.linalg.lstsq(basis, inside, rcond=None)
+    if not period > 0:
+        raise MeasureError("the rippled fit gives no positive period")
+    return float(1 / period), float(math.hypot(c, d))
+
+
 def edge_delays(t_from, t_to, start, end):
     """Delay from each edge of t_from inside [start, end] to the first edge of t_to after it; edges
     whose follower lies past the last edge of t_to are left out."""

@@ -227,3 +227,110 @@ def test_grid_points_cover_the_ref_edge_and_repeat_each_period():
     assert times[-1] - times[0] == pytest.approx(10 * NS)
     assert levels[-1] == levels[-2]
     assert set(levels) == {0.0, 1.0}
+
+
+# frequency_search (the refits' warm-up sequence)
+
+def test_frequency_search_lands_on_a_linear_ring_in_one_step():
+    import loop
+    kvco = 1.3e9
+    ring = lambda v: loop.F_CK + kvco * (v - 0.81)
+    points = loop.frequency_search(lambda index, v: (ring(v), {"run": index}), 0.79, kvco)
+    assert [p[2]["run"] for p in points] == [1, 2]
+    assert points[0][0] == pytest.approx(0.79)
+    assert points[-1][0] == pytest.approx(0.81)
+    assert loop.nearest(points)[2]["run"] == 2
+
+
+def test_frequency_search_takes_secant_steps_on_a_curved_ring_and_keeps_the_nearest():
+    import loop
+    ring = lambda v: loop.F_CK * (1 + 1.6 * (v - 0.81) + 4 * (v - 0.81) ** 2)
+    # a Kvco half the true slope overshoots on the first step, so the secant steps follow
+    points = loop.frequency_search(lambda index, v: (ring(v), index), 0.75, 0.8 * loop.F_CK)
+    assert len(points) >= 3
+    best = loop.nearest(points)
+    assert abs(best[1] / loop.F_CK - 1) <= loop.FIT_GOAL
+    assert best[0] == pytest.approx(0.81, abs=1e-4)
+
+
+def test_frequency_search_stops_after_its_runs_and_the_nearest_is_the_least_error():
+    import loop
+    # a ring that never reaches 800 MHz: every run is made, the nearest is the fastest
+    points = loop.frequency_search(lambda index, v: (0.9 * loop.F_CK - 1e6 * index, index), 0.8, 1.3e9)
+    assert len(points) == loop.FIT_RUNS
+    assert loop.nearest(points)[2] == 1
+    assert loop.nearest(list(reversed(points)))[2] == 1
+
+
+# bracket_voltage (the refit search's three warm-ups)
+
+def test_bracket_voltage_solves_a_parabola():
+    f = lambda v: 800e6 - 1.29e9 * (v - 0.8097) + 5e9 * (v - 0.8097) ** 2
+    v = [0.80, 0.81, 0.82]
+    assert loopdeck.bracket_voltage(v, [f(x) for x in v], 800e6) == pytest.approx(0.8097, abs=1e-7)
+
+
+def test_bracket_voltage_any_order_and_outside_the_bracket():
+    f = lambda v: 700e6 + 1.0e9 * v
+    v = [0.12, 0.08, 0.10]
+    assert loopdeck.bracket_voltage(v, [f(x) for x in v], 800e6) == pytest.approx(0.1)
+    # the target 30 mV past the last point: the line goes on
+    assert loopdeck.bracket_voltage(v, [f(x) for x in v], 830e6) == pytest.approx(0.13)
+
+
+def test_bracket_voltage_falls_back_on_the_line_without_a_root():
+    # a parabola that never reaches the target inside twice the bracket
+    v = np.array([0.0, 0.01, 0.02])
+    f = np.array([800e6, 801e6, 801.5e6])              # its top lies near 801.6 MHz
+    got = loopdeck.bracket_voltage(v, f, 1000e6)
+    line = np.polyfit(v, f, 1)
+    assert got == pytest.approx((1000e6 - line[1]) / line[0])
+
+
+@pytest.mark.parametrize("v, f", [
+    ([0.8, 0.81], [1.0, 2.0]),                         # two points
+    ([0.8, 0.81, 0.82], [1.0, 3.0, 2.0]),              # not monotonic
+    ([0.8, 0.8, 0.82], [1.0, 2.0, 3.0]),               # a repeated voltage
+    ([0.8, 0.81, 0.82], [1.0, float("nan"), 3.0]),     # a run with no frequency
+])
+def test_bracket_voltage_rejects_garbled_points(v, f):
+    with pytest.raises(MeasureError):
+        loopdeck.bracket_voltage(v, f, 2.0)
+
+
+# rippled_frequency (the rippled warm-ups' frequency)
+
+def fm_edges(f0, depth, ripple_hz, stop, phase=0.3):
+    """Rising edges of a clock at f0 whose frequency the ripple moves by +-depth (a fraction)."""
+    t = np.linspace(0, stop, 2_000_001)
+    w = 2 * math.pi * ripple_hz
+    cycles = f0 * t - f0 * depth / w * (np.cos(w * t + phase) - math.cos(phase))
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, t)
+
+
+def test_rippled_frequency_reads_the_mean_where_a_plain_count_does_not():
+    rise = fm_edges(800e6, 0.0025, 20e6, 101 * NS)
+    frequency, amplitude = measure.rippled_frequency(rise, 50 * NS, 100 * NS, 20e6)
+    assert frequency == pytest.approx(800e6, rel=2e-6)
+    assert amplitude == pytest.approx(0.0025 / (2 * math.pi * 20e6), rel=0.02)
+    plain, _ = measure.span_frequency(rise, 50 * NS, 100 * NS)
+    assert abs(plain / 800e6 - 1) > 10 * abs(frequency / 800e6 - 1)
+
+
+def test_rippled_frequency_of_a_clean_clock_and_a_factor_of_two():
+    rise = fm_edges(400e6, 0.0, 20e6, 101 * NS)
+    frequency, amplitude = measure.rippled_frequency(rise, 50 * NS, 100 * NS, 20e6)
+    assert frequency == pytest.approx(400e6, rel=1e-9)
+    assert amplitude < 1e-15
+
+
+@pytest.mark.parametrize("start, end, ripple_hz", [
+    (50 * NS, 70 * NS, 20e6),       # under one ripple period
+    (50 * NS, 100 * NS, 0.0),       # no ripple frequency
+    (50 * NS, 100 * NS, float("nan")),
+    (200 * NS, 300 * NS, 20e6),     # no edges there
+])
+def test_rippled_frequency_rejects_what_it_cannot_fit(start, end, ripple_hz):
+    rise = fm_edges(800e6, 0.0025, 20e6, 101 * NS)
+    with pytest.raises(MeasureError):
+        measure.rippled_frequency(rise, start, end, ripple_hz)

@@ -83,6 +83,28 @@ that made them.
   steps against 48,000). The settling run now has a grid of breakpoints every 0.1 ns within 0.3 ns of
   each REF edge, where FB's edges fall in lock. At tt it settles from 2.6 µs with a steady ±20 ps
   ripple pattern and a worst 28 ps in its window, in 54,000 time steps (settling deck alone).
+- **The settling run spent most of its time on parts that it never reads.** At tt it took 60,276
+  time steps and 19.6 minutes (clean-clone CI of commit c7fe967), 19.5 ms a step, with the track/hold
+  (75 devices) and four separate load cells (66 devices each) and six d2s slices on the bias. Nothing
+  in the run reads VHOLD, and the four load cells sit at the same balanced point, so the hold is left
+  out (the transistor runs start VHOLD at VBP, and their first REF cycle tracks it) and the loads are
+  one cell with m=4 and one slice with m=6. The first microsecond of the tt deck, one thread on an
+  idle machine: 12,436 steps in 215 s before, 10,368 in 85 s after. The whole run at tt then read
+  51,530 steps in 5.4 minutes, the same settled window (2.595 to 3.595 µs) and 28.2 ps in place of
+  28.5 ps.
+- **ngspice's default Sparse 1.3 solver.** KLU solves the same matrices: the window deck's first
+  20 ns at tt gave the same 3,430 time points with every saved node within 1e-9 V, in 55 in place of
+  78 s, and the settling deck's first microsecond took 55 in place of 85 s. The divider bench at tt
+  read every figure within 0.1 ps and 0.01 %. Every bench deck now asks for KLU; `.noise` keeps Sparse.
+- **The refit search outlasted the faster settling run.** It ran three or four rippled warm-ups one
+  after another (3.3 minutes each at tt), so the settling run's end waited on it. Its three warm-ups
+  now run side by side, 10 mV apart about the ring table's 800 MHz point, and the parabola through
+  them seeds the refits.
+- **A count of edges read the rippled warm-up's frequency to about ±100 ppm.** Its span of 50 ns holds
+  the edges of a little less than one ripple period, and the part of a period that it misses moved the
+  count by up to 150 ppm from span to span (warm-ups at tt, spans 30 to 100 ns). A least-squares fit
+  of the edge times with the ripple's sine and cosine terms read the same warm-ups within 10 ppm over
+  every span of one period or more, so the rippled warm-ups now use it.
 - **PHERR was high at the start of every transistor run.** The detector's error flops are never reset
   and hold whatever state the restart left. They are now read from REF's second edge on, when the
   lead flag's retiming has passed a REF edge.
