@@ -6,12 +6,16 @@ $SIGNOFF_NETLIST (the leaf cells as simulated) in each deck it writes, and works
 A simulation that fails raises SimError, and the bench exits non-zero.
 """
 
+import contextlib
+import fcntl
 import math
 import os
 import re
 import subprocess
 import sys
+import tempfile
 import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +38,40 @@ class SimError(RuntimeError):
 # transient points of every ngspice run of this process, for the benches' time_steps
 _steps = [0]
 _steps_lock = threading.Lock()
+
+# The operating point found by none of ngspice's homotopies: it then starts from a short transient,
+# which left a cold-started ring in a wrong mode (546 MHz for 800 MHz, loop bench at ss).
+OP_FALLBACK = "Transient op started"
+
+# ngspice runs at once on this machine, over every bench of a sign-off run. More runs than cores
+# cost more CPU time a step (the window deck: 13 ms a step with 4 or 8 copies at once on the 8
+# cores, 23 ms with 12), so each run takes one of these slots first.
+SLOTS = os.cpu_count() or 1
+SLOT_FOLDER = Path(tempfile.gettempdir()) / "kintrak-ngspice-slots"
+SLOT_POLL = 0.5                  # seconds between tries while every slot is taken; the loop bench,
+SLOT_POLL_FIRST = 0.05           # the longest chain of runs in a sign-off run, tries this often, so
+                                 # that it mostly takes a freed slot first
+
+
+@contextlib.contextmanager
+def slot():
+    """Hold one of SLOTS lock files (flock, so a crashed holder frees its slot) for one ngspice run."""
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(SLOTS):
+            handle = open(SLOT_FOLDER / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
 
 
 def env(name):
@@ -70,12 +108,30 @@ def run(name, body, levels=(), control="", raw_vectors=None, solver="klu"):
     With raw_vectors, the block ends with 'write NAME.raw' of those vectors and the raw file is read
     back. solver is ngspice's linear solver: KLU solves the same matrices as Sparse 1.3 (the top
     level's window deck gave the same time points and waveforms within 1e-9 V) in two thirds of
-    the time, but .noise needs "sparse". Returns (log text, raw dict or None)."""
+    the time, but .noise needs "sparse", and a KLU run whose operating point fell back on a
+    transient runs again with Sparse, whose gmin stepping found it there. Returns (log text, raw
+    dict or None)."""
     if solver not in ("klu", "sparse"):
         raise SimError(f"{name}: unknown linear solver {solver!r}")
     folder = workdir()
     deck = folder / f"{name}.sp"
     raw = folder / f"{name}.raw"
+    log = folder / f"{name}.log"
+    text = _run_once(deck, raw, log, name, body, levels, control, raw_vectors, solver)
+    if solver == "klu" and OP_FALLBACK in text:
+        kept = folder / f"{name}.klu.log"
+        log.replace(kept)
+        note(f"{name}: KLU found no operating point (its log is {kept.name}), so it runs again with Sparse 1.3")
+        text = _run_once(deck, raw, log, name, body, levels, control, raw_vectors, "sparse")
+    data = None
+    if raw_vectors:
+        if not raw.exists():
+            raise SimError(f"ngspice wrote no {raw}; see {log}")
+        data = read_raw(raw)
+    return text, data
+
+
+def _run_once(deck, raw, log, name, body, levels, control, raw_vectors, solver):
     raw.unlink(missing_ok=True)
     lines = [f"* kintrak bench deck {name} ({corner()})", *header_lines(levels), f".options {solver}", body,
              ".control", "set num_threads=1", control]
@@ -83,9 +139,9 @@ def run(name, body, levels=(), control="", raw_vectors=None, solver="klu"):
         lines += ["set filetype=binary", f"write {raw} {' '.join(raw_vectors)}"]
     lines += ["quit", ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
-    log = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=open(log, "w"),
-                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    with slot(), open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if FAILED.search(line)]
     if done.returncode != 0 or bad:
@@ -93,12 +149,7 @@ def run(name, body, levels=(), control="", raw_vectors=None, solver="klu"):
     rows = data_rows(text)
     with _steps_lock:
         _steps[0] += rows
-    data = None
-    if raw_vectors:
-        if not raw.exists():
-            raise SimError(f"ngspice wrote no {raw}; see {log}")
-        data = read_raw(raw)
-    return text, data
+    return text
 
 
 def data_rows(text):

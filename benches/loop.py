@@ -66,6 +66,7 @@ WINDOW_VECTORS = [*SHORT_VECTORS, "v(dqs90)", "v(dqsref)", "v(vdd)", "v(xtop.vbp
                   *(f"v({node})" for node in SLAVE_IN + SLAVE_OUT), *(f"i(v{name})" for name in SUPPLIES)]
 
 steps_by_run = {}
+kt.SLOT_POLL = kt.SLOT_POLL_FIRST
 
 
 def figure(name, value, run, digits=6):
@@ -73,11 +74,11 @@ def figure(name, value, run, digits=6):
     kt.note(f"{name}: {run} run, schematic blocks")
 
 
-def transient(name, body, tmax, t_stop, vectors, levels=LEVELS):
+def transient(name, body, tmax, t_stop, vectors, levels=LEVELS, solver="klu"):
     """One transient; its time points are counted under its run's name."""
     control = [f"save {' '.join(vectors[index:index + 40])}" for index in range(0, len(vectors), 40)]
     control += [f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}", "rusage tranpoints trantime"]
-    log, data = kt.run(name, body, levels=levels, control="\n".join(control), raw_vectors=vectors)
+    log, data = kt.run(name, body, levels=levels, control="\n".join(control), raw_vectors=vectors, solver=solver)
     steps, spent = kt.transient_stats(log, name)
     kt.note(f"{name}: {steps} time steps in {spent / 60:.2f} min, {spent / steps * 1e3:.2f} ms a step")
     steps_by_run[name] = steps
@@ -200,7 +201,10 @@ def warm_run(name, blocks, state, vctrl, ripple):
     offset = state["inner"] - state["vctrl"]
     start = loopdeck.cold_start(vctrl, vctrl + offset, state["vhold"], state["inner_nodes"])
     body = loopdeck.transistor_body(blocks["band"], ripple, stop + T_REF, start, pump=False)
-    data = transient(name, body, T_CK / STEPS_STEP, stop, ["all"])
+    # A cold start's operating point: KLU found none for two of the three search warm-ups at ss and
+    # one at ff (the first then ran at 546 MHz, the second did not end in 35 minutes), Sparse 1.3 found
+    # it by gmin stepping.
+    data = transient(name, body, T_CK / STEPS_STEP, stop, ["all"], solver="sparse")
     rise = edges(data, "v(ck)")
     if ripple:
         # the edges' ripple movement is fitted out, so the span need not hold whole ripple periods

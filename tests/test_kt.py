@@ -297,3 +297,81 @@ def test_transient_stats_read_points_and_seconds():
 def test_transient_stats_missing_line_fails():
     with pytest.raises(kt.SimError, match="window: ngspice printed no transient statistics"):
         kt.transient_stats("Transient timepoints = 19506\n", "window")
+
+
+# linear solver and the machine-wide ngspice slots
+
+def stand_in_ngspice(bench, monkeypatch, script):
+    folder = bench / "bin"
+    folder.mkdir()
+    stand_in = folder / "ngspice"
+    stand_in.write_text("#!/bin/sh\n" + script)
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def test_run_asks_for_klu_and_rejects_an_unknown_solver(bench):
+    kt.run("klu", DIVIDER, control="op\nprint v(out)")
+    assert ".options klu\n" in (bench / "klu.sp").read_text()
+    kt.run("sparse", DIVIDER, control="op\nprint v(out)", solver="sparse")
+    assert ".options sparse\n" in (bench / "sparse.sp").read_text()
+    with pytest.raises(SimError, match="unknown linear solver"):
+        kt.run("other", DIVIDER, control="op", solver="nokit")
+
+
+def test_a_klu_run_without_an_operating_point_runs_again_with_sparse(bench, monkeypatch, capsys):
+    # the stand-in finds no operating point with KLU only, as ngspice did on a cold-started ring
+    stand_in_ngspice(bench, monkeypatch,
+                     'if grep -q "^.options klu" "$2"; then echo "Note: Transient op started"; '
+                     'else echo "Note: True gmin stepping completed"; fi\necho "No. of Data Rows : 7"\n')
+    before = kt.time_steps()
+    text, _ = kt.run("cold", DIVIDER, control="tran 10p 1n")
+    assert "True gmin stepping completed" in text
+    assert ".options sparse\n" in (bench / "cold.sp").read_text()
+    assert "Transient op started" in (bench / "cold.klu.log").read_text()
+    assert kt.time_steps() - before == 14          # both runs' points were spent
+    assert "runs again with Sparse" in capsys.readouterr().out
+
+
+def test_a_sparse_run_is_not_run_twice(bench, monkeypatch):
+    stand_in_ngspice(bench, monkeypatch, 'echo "Note: Transient op started"\necho "No. of Data Rows : 7"\n')
+    before = kt.time_steps()
+    kt.run("once", DIVIDER, control="tran 10p 1n", solver="sparse")
+    assert kt.time_steps() - before == 7
+    assert not (bench / "once.klu.log").exists()
+
+
+def test_slot_holds_off_a_run_while_every_slot_is_taken(tmp_path, monkeypatch):
+    import threading
+    import time
+    monkeypatch.setattr(kt, "SLOTS", 1)
+    monkeypatch.setattr(kt, "SLOT_FOLDER", tmp_path / "slots")
+    monkeypatch.setattr(kt, "SLOT_POLL", 0.01)
+    order = []
+    held = threading.Event()
+
+    def first():
+        with kt.slot():
+            order.append("first in")
+            held.set()
+            time.sleep(0.2)
+            order.append("first out")
+
+    def second():
+        held.wait()
+        with kt.slot():
+            order.append("second in")
+
+    threads = [threading.Thread(target=first), threading.Thread(target=second)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(5)
+    assert order == ["first in", "first out", "second in"]
+
+
+def test_slots_let_as_many_runs_as_cores(tmp_path, monkeypatch):
+    monkeypatch.setattr(kt, "SLOTS", 2)
+    monkeypatch.setattr(kt, "SLOT_FOLDER", tmp_path / "slots")
+    with kt.slot() as a, kt.slot() as b:
+        assert {a, b} == {0, 1}

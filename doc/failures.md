@@ -96,6 +96,21 @@ that made them.
   20 ns at tt gave the same 3,430 time points with every saved node within 1e-9 V, in 55 in place of
   78 s, and the settling deck's first microsecond took 55 in place of 85 s. The divider bench at tt
   read every figure within 0.1 ps and 0.01 %. Every bench deck now asks for KLU; `.noise` keeps Sparse.
+- **KLU found no operating point for cold-started top levels.** In the next clean-clone CI (commit
+  28992e3) two of the three search warm-ups at ss and one at ff failed gmin and source stepping with
+  KLU and fell back on ngspice's transient operating point: at ss both then ran at 546.7 MHz in
+  place of about 800 MHz, and the ss loop bench stopped on a tuning curve that was not monotonic; at
+  ff the run had not ended after 35 minutes. The same ss deck with Sparse 1.3 found the operating
+  point by true gmin stepping. The loop bench's cold-started warm-ups now use Sparse, and any KLU run
+  whose log shows the transient fallback runs again with Sparse. Of that CI's 701 ngspice runs, only
+  those three fell back.
+- **More ngspice runs than cores cost three times the CPU time a step.** The same CI ran up to 16
+  ngspice runs at once on the 8 cores (each loop corner four, the ring benches their points side by
+  side). A search warm-up read 62 to 67 ms a step there against 22 ms with five runs at once, and the
+  settling run 12.5 against 4.4 ms. Copies of the window deck's first 6 ns run at once on the idle
+  machine: 16.0 ms a step for one, 13.2 for four, 13.1 for eight and 23.0 for twelve. Each ngspice
+  run now first takes one of eight lock files, so no more runs than cores run at once over the whole
+  sign-off run, and the loop bench, the longest chain, tries for a freed one ten times as often.
 - **The refit search outlasted the faster settling run.** It ran three or four rippled warm-ups one
   after another (3.3 minutes each at tt), so the settling run's end waited on it. Its three warm-ups
   now run side by side, 10 mV apart about the ring table's 800 MHz point, and the parabola through
