@@ -140,12 +140,23 @@ def _run_once(deck, raw, log, name, body, levels, control, raw_vectors, solver):
     lines += ["quit", ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     with slot(), open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        while True:
+            try:
+                process.wait(timeout=1)
+                break
+            except subprocess.TimeoutExpired:
+                # With KLU the run ends as soon as its operating point falls back on a transient,
+                # which ngspice runs for 10 us by default (one did not end in 35 minutes).
+                if solver == "klu" and OP_FALLBACK in log.read_text(errors="replace"):
+                    process.kill()
+                    process.wait()
+                    return log.read_text(errors="replace")
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if FAILED.search(line)]
-    if done.returncode != 0 or bad:
-        raise SimError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:3]}; see {log}")
+    if process.returncode != 0 or bad:
+        raise SimError(f"ngspice failed on {deck} (exit {process.returncode}): {bad[:3]}; see {log}")
     rows = data_rows(text)
     with _steps_lock:
         _steps[0] += rows

@@ -51,7 +51,6 @@ GUARD = 3e-9                     # after a restart, before REF's first edge
 FIT_GOAL = 1e-4
 FIT_LIMIT = 5e-4                 # the refit must land within 0.05 % (design review R16)
 FIT_RUNS = 5
-SEARCH_SPAN = 0.01               # the search's warm-ups this far apart in VCTRL (about 1.6 % in CK)
 # The lead flag is retimed to REF, so PHERR first carries only the run's own errors about 1.3 ns (tt)
 # after REF's second edge.
 PHERR_SETTLED = T_REF + 2e-9
@@ -201,10 +200,7 @@ def warm_run(name, blocks, state, vctrl, ripple):
     offset = state["inner"] - state["vctrl"]
     start = loopdeck.cold_start(vctrl, vctrl + offset, state["vhold"], state["inner_nodes"])
     body = loopdeck.transistor_body(blocks["band"], ripple, stop + T_REF, start, pump=False)
-    # A cold start's operating point: KLU found none for two of the three search warm-ups at ss and
-    # one at ff (the first then ran at 546 MHz, the second did not end in 35 minutes), Sparse 1.3 found
-    # it by gmin stepping.
-    data = transient(name, body, T_CK / STEPS_STEP, stop, ["all"], solver="sparse")
+    data = transient(name, body, T_CK / STEPS_STEP, stop, ["all"])
     rise = edges(data, "v(ck)")
     if ripple:
         # the edges' ripple movement is fitted out, so the span need not hold whole ripple periods
@@ -253,18 +249,15 @@ def nearest(points):
 
 
 def refit_search(blocks, inner_nodes, ripple):
-    """The transistor ring's control voltage for 800 MHz: three warm-ups side by side, SEARCH_SPAN
-    apart about the ring table's 800 MHz point, and the parabola through them. It runs beside the
-    settling run, so each starts with VHOLD at VCTRL; the slave line does not load the master, so
-    the hold does not move CK."""
+    """The transistor ring's control voltage for 800 MHz: one warm-up at the ring table's 800 MHz
+    point and a step by the table's Kvco, since the top level's ring runs a few hundred ppm off the
+    ring bench's with about the same slope. It runs beside the settling run, so it starts with VHOLD
+    at VCTRL; the slave line does not load the master, so the hold does not move CK."""
     name = "search_ripple" if ripple else "search"
-    vctrls = blocks["vlock"] + SEARCH_SPAN * np.array([-1.0, 0.0, 1.0])
-    with ThreadPoolExecutor(len(vctrls)) as pool:
-        runs = [pool.submit(warm_run, f"{name}{index}", blocks,
-                            {"vctrl": v, "inner": v, "vhold": v, "inner_nodes": inner_nodes}, v, ripple)
-                for index, v in enumerate(vctrls, 1)]
-        freqs = [run.result()[0] for run in runs]
-    return loopdeck.bracket_voltage(vctrls, freqs, F_CK)
+    v = blocks["vlock"]
+    state = {"vctrl": v, "inner": v, "vhold": v, "inner_nodes": inner_nodes}
+    frequency, _ = warm_run(f"{name}1", blocks, state, v, ripple)
+    return v - (frequency - F_CK) / blocks["kvco"]
 
 
 def pherr_flagged(data, name, first_ref):

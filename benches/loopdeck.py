@@ -114,31 +114,6 @@ def secant(v0, f0, v1, f1, target):
     return v1 + (target - f1) * (v1 - v0) / (f1 - f0)
 
 
-def bracket_voltage(vctrls, freqs, target):
-    """Control voltage for target from three or more points of a monotonic tuning curve: the root of
-    the parabola through them that lies nearest their middle, or the line's where the parabola has
-    no root."""
-    v, f = np.asarray(vctrls, float), np.asarray(freqs, float)
-    if v.size < 3 or v.shape != f.shape or not (np.all(np.isfinite(v)) and np.all(np.isfinite(f)) and math.isfinite(target)):
-        raise measure.MeasureError("a bracket needs three or more finite points")
-    order = np.argsort(v)
-    v, f = v[order], f[order]
-    if np.any(np.diff(v) <= 0):
-        raise measure.MeasureError("the bracket repeats a control voltage")
-    slopes = np.diff(f) / np.diff(v)
-    if not (np.all(slopes > 0) or np.all(slopes < 0)):
-        raise measure.MeasureError("the bracket's points are not on a monotonic curve")
-    middle = v[v.size // 2]
-    line = np.polyfit(v - middle, f - target, 1)
-    roots = np.roots(np.polyfit(v - middle, f - target, 2))
-    roots = roots[np.isreal(roots)].real
-    if roots.size:
-        root = roots[np.argmin(np.abs(roots))]
-        if abs(root) <= 2 * (v[-1] - v[0]):
-            return middle + float(root)
-    return middle - line[1] / line[0]
-
-
 def initial_phase(delay_cycles, first_ref, offset):
     """Excess CK phase (cycles, in -4 .. 4) that puts the behavioural FB's first edge `offset` after
     REF's first edge at first_ref, with the divider's delay in CK cycles."""

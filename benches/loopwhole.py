@@ -101,7 +101,8 @@ def near_lock_ic(vctrl0):
 
 def circuit_nodes(body, driven):
     """Every circuit node of the deck (device-internal nodes aside), from an operating point run."""
-    _, data = kt.run("loop_nodes", body, levels=LEVELS, control="save all\nop", raw_vectors=["all"])
+    # a cold start's operating point, which KLU could miss (as it did for the loop bench's warm-ups)
+    _, data = kt.run("loop_nodes", body, levels=LEVELS, control="save all\nop", raw_vectors=["all"], solver="sparse")
     nodes = [name[2:-1] for name in data if name.startswith("v(") and "#" not in name]
     return [node for node in nodes if node not in driven]
 
@@ -110,7 +111,7 @@ def save_lines(vectors):
     return [f"save {' '.join(vectors[index:index + 40])}" for index in range(0, len(vectors), 40)]
 
 
-def transient(name, body, steps_per_cycle, t_stop, state_nodes=()):
+def transient(name, body, steps_per_cycle, t_stop, state_nodes=(), solver="klu"):
     """One transient of the loop. With state_nodes, their values at the end are written to NAME.state.raw
     for the next run's initial condition."""
     tmax = T_CK / steps_per_cycle
@@ -122,7 +123,7 @@ def transient(name, body, steps_per_cycle, t_stop, state_nodes=()):
     if state_nodes:
         control.append("set filetype=binary")
         control += [f"write {state} " + " ".join(f"v({node})" for node in state_nodes)]
-    log, data = kt.run(name, body, levels=LEVELS, control="\n".join(control), raw_vectors=LOOP_VECTORS)
+    log, data = kt.run(name, body, levels=LEVELS, control="\n".join(control), raw_vectors=LOOP_VECTORS, solver=solver)
     steps, tran = kt.transient_stats(log, name)
     kt.note(f"{name}: {steps} time points in {tran / 60:.1f} min, {tran / steps * 1e3:.2f} ms a step")
     last = None
@@ -212,7 +213,8 @@ def main():
     nodes = circuit_nodes(body + "\n" + near_lock_ic(vctrl0), driven)
     # Settle at 50 steps a cycle, then restart from every node's value at its end (the state of a
     # circuit of transistors and capacitors) for the window at 200 steps a cycle.
-    coarse, last, steps1, tran1 = transient("loop_settle", body + "\n" + near_lock_ic(vctrl0), STEPS_SETTLE, T_SETTLE, nodes)
+    coarse, last, steps1, tran1 = transient("loop_settle", body + "\n" + near_lock_ic(vctrl0), STEPS_SETTLE, T_SETTLE, nodes,
+                                            solver="sparse")
     restart = "\n".join(f".ic v({node})={last[f'v({node})']:.9g}" for node in nodes)
     fine, _, steps2, tran2 = transient("loop_window", body + "\n" + restart, STEPS_PER_CYCLE, WINDOW + GUARD + 20e-9)
     kt.figure("time_steps", steps1 + steps2)

@@ -375,3 +375,17 @@ def test_slots_let_as_many_runs_as_cores(tmp_path, monkeypatch):
     monkeypatch.setattr(kt, "SLOT_FOLDER", tmp_path / "slots")
     with kt.slot() as a, kt.slot() as b:
         assert {a, b} == {0, 1}
+
+
+def test_a_klu_run_is_stopped_as_soon_as_its_operating_point_falls_back(bench, monkeypatch):
+    import time
+    # with KLU the stand-in would run on for a minute after the fallback, as ngspice's 10 us did
+    stand_in_ngspice(bench, monkeypatch,
+                     'if grep -q "^.options klu" "$2"; then echo "Note: Transient op started"; sleep 60; fi\n'
+                     'echo "No. of Data Rows : 3"\n')
+    started = time.time()
+    text, _ = kt.run("hung", DIVIDER, control="tran 10p 1n")
+    assert time.time() - started < 20
+    assert "Transient op started" in (bench / "hung.klu.log").read_text()
+    assert ".options sparse\n" in (bench / "hung.sp").read_text()
+    assert "No. of Data Rows : 3" in text

@@ -262,42 +262,6 @@ def test_frequency_search_stops_after_its_runs_and_the_nearest_is_the_least_erro
     assert loop.nearest(list(reversed(points)))[2] == 1
 
 
-# bracket_voltage (the refit search's three warm-ups)
-
-def test_bracket_voltage_solves_a_parabola():
-    f = lambda v: 800e6 - 1.29e9 * (v - 0.8097) + 5e9 * (v - 0.8097) ** 2
-    v = [0.80, 0.81, 0.82]
-    assert loopdeck.bracket_voltage(v, [f(x) for x in v], 800e6) == pytest.approx(0.8097, abs=1e-7)
-
-
-def test_bracket_voltage_any_order_and_outside_the_bracket():
-    f = lambda v: 700e6 + 1.0e9 * v
-    v = [0.12, 0.08, 0.10]
-    assert loopdeck.bracket_voltage(v, [f(x) for x in v], 800e6) == pytest.approx(0.1)
-    # the target 30 mV past the last point: the line goes on
-    assert loopdeck.bracket_voltage(v, [f(x) for x in v], 830e6) == pytest.approx(0.13)
-
-
-def test_bracket_voltage_falls_back_on_the_line_without_a_root():
-    # a parabola that never reaches the target inside twice the bracket
-    v = np.array([0.0, 0.01, 0.02])
-    f = np.array([800e6, 801e6, 801.5e6])              # its top lies near 801.6 MHz
-    got = loopdeck.bracket_voltage(v, f, 1000e6)
-    line = np.polyfit(v, f, 1)
-    assert got == pytest.approx((1000e6 - line[1]) / line[0])
-
-
-@pytest.mark.parametrize("v, f", [
-    ([0.8, 0.81], [1.0, 2.0]),                         # two points
-    ([0.8, 0.81, 0.82], [1.0, 3.0, 2.0]),              # not monotonic
-    ([0.8, 0.8, 0.82], [1.0, 2.0, 3.0]),               # a repeated voltage
-    ([0.8, 0.81, 0.82], [1.0, float("nan"), 3.0]),     # a run with no frequency
-])
-def test_bracket_voltage_rejects_garbled_points(v, f):
-    with pytest.raises(MeasureError):
-        loopdeck.bracket_voltage(v, f, 2.0)
-
-
 # rippled_frequency (the rippled warm-ups' frequency)
 
 def fm_edges(f0, depth, ripple_hz, stop, phase=0.3):

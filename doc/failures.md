@@ -101,9 +101,10 @@ that made them.
   KLU and fell back on ngspice's transient operating point: at ss both then ran at 546.7 MHz in
   place of about 800 MHz, and the ss loop bench stopped on a tuning curve that was not monotonic; at
   ff the run had not ended after 35 minutes. The same ss deck with Sparse 1.3 found the operating
-  point by true gmin stepping. The loop bench's cold-started warm-ups now use Sparse, and any KLU run
-  whose log shows the transient fallback runs again with Sparse. Of that CI's 701 ngspice runs, only
-  those three fell back.
+  point by true gmin stepping. ngspice runs that fallback for 10 µs by default. Any KLU run now stops
+  as soon as its log shows the fallback and runs again with Sparse. Of that CI's 701 ngspice runs,
+  only those three fell back. Sparse for every cold-started warm-up was tried first (clean-clone CI of
+  commit 0eaec31): 37 to 64 ms a step against 22 to 35 ms with KLU.
 - **More ngspice runs than cores cost three times the CPU time a step.** The same CI ran up to 16
   ngspice runs at once on the 8 cores (each loop corner four, the ring benches their points side by
   side). A search warm-up read 62 to 67 ms a step there against 22 ms with five runs at once, and the
@@ -112,9 +113,11 @@ that made them.
   run now first takes one of eight lock files, so no more runs than cores run at once over the whole
   sign-off run, and the loop bench, the longest chain, tries for a freed one ten times as often.
 - **The refit search outlasted the faster settling run.** It ran three or four rippled warm-ups one
-  after another (3.3 minutes each at tt), so the settling run's end waited on it. Its three warm-ups
-  now run side by side, 10 mV apart about the ring table's 800 MHz point, and the parabola through
-  them seeds the refits.
+  after another (3.3 minutes each at tt), so the settling run's end waited on it. Three warm-ups side
+  by side, 10 mV apart, and the parabola through them were tried next (clean-clone CI of commit
+  0eaec31): they cost 11 to 19 CPU-minutes a corner, and the refit from the settling run's state still
+  read 122 to 184 ppm off the parabola's point at tt and ff, more than the parabola's own error. The
+  search is now one warm-up at the ring table's point and a step by the table's Kvco.
 - **A count of edges read the rippled warm-up's frequency to about ±100 ppm.** Its span of 50 ns holds
   the edges of a little less than one ripple period, and the part of a period that it misses moved the
   count by up to 150 ppm from span to span (warm-ups at tt, spans 30 to 100 ns). A least-squares fit
