@@ -115,8 +115,9 @@ that made them.
 - **The refit search outlasted the faster settling run.** It ran three or four rippled warm-ups one
   after another (3.3 minutes each at tt), so the settling run's end waited on it. Three warm-ups side
   by side, 10 mV apart, and the parabola through them were tried next (clean-clone CI of commit
-  0eaec31): they cost 11 to 19 CPU-minutes a corner, and the refit from the settling run's state still
-  read 122 to 184 ppm off the parabola's point at tt and ff, more than the parabola's own error. The
+  0eaec31): they cost 11 to 19 CPU-minutes a corner, and the first refits from the settling run's state
+  still read 38 to 234 ppm off at the parabola's point (tt, ss, ff), more than the parabola's own
+  error. The
   search is now one warm-up at the ring table's point and a step by the table's Kvco.
 - **A count of edges read the rippled warm-up's frequency to about ±100 ppm.** Its span of 50 ns holds
   the edges of a little less than one ripple period, and the part of a period that it misses moved the
