@@ -48,9 +48,7 @@ OP_FALLBACK = "Transient op started"
 # cores, 23 ms with 12), so each run takes one of these slots first.
 SLOTS = os.cpu_count() or 1
 SLOT_FOLDER = Path(tempfile.gettempdir()) / "kintrak-ngspice-slots"
-SLOT_POLL = 0.5                  # seconds between tries while every slot is taken; the loop bench,
-SLOT_POLL_FIRST = 0.05           # the longest chain of runs in a sign-off run, tries this often, so
-                                 # that it mostly takes a freed slot first
+SLOT_POLL = 0.2                  # seconds between tries while every slot is taken
 
 
 @contextlib.contextmanager

@@ -48,7 +48,9 @@ RIPPLE_WARM_STOP = 100e-9
 RIPPLE_FIT_FROM = 50e-9
 PROBE_STOP = 14e-9
 GUARD = 3e-9                     # after a restart, before REF's first edge
-FIT_GOAL = 1e-4
+FIT_GOAL = 2.5e-4                # warm-ups at one VCTRL read up to about 150 ppm apart from run to run
+                                 # (tt and ff, clean-clone CI of commit 67b19d7), so a finer goal only
+                                 # added runs: three rippled refits at ff, 5 minutes each
 FIT_LIMIT = 5e-4                 # the refit must land within 0.05 % (design review R16)
 FIT_RUNS = 5
 # The lead flag is retimed to REF, so PHERR first carries only the run's own errors about 1.3 ns (tt)
@@ -65,7 +67,6 @@ WINDOW_VECTORS = [*SHORT_VECTORS, "v(dqs90)", "v(dqsref)", "v(vdd)", "v(xtop.vbp
                   *(f"v({node})" for node in SLAVE_IN + SLAVE_OUT), *(f"i(v{name})" for name in SUPPLIES)]
 
 steps_by_run = {}
-kt.SLOT_POLL = kt.SLOT_POLL_FIRST
 
 
 def figure(name, value, run, digits=6):

@@ -111,7 +111,10 @@ that made them.
   settling run 12.5 against 4.4 ms. Copies of the window deck's first 6 ns run at once on the idle
   machine: 16.0 ms a step for one, 13.2 for four, 13.1 for eight and 23.0 for twelve. Each ngspice
   run now first takes one of eight lock files, so no more runs than cores run at once over the whole
-  sign-off run, and the loop bench, the longest chain, tries for a freed one ten times as often.
+  sign-off run. The loop bench first tried for a freed slot ten times as often as the others, but in
+  the clean-clone CI of commit 67b19d7 a slave sample that started beside the loop benches' tuning
+  runs waited so long for its slots that it passed its 11-minute bound, so every run now tries
+  equally often.
 - **The refit search outlasted the faster settling run.** It ran three or four rippled warm-ups one
   after another (3.3 minutes each at tt), so the settling run's end waited on it. Three warm-ups side
   by side, 10 mV apart, and the parabola through them were tried next (clean-clone CI of commit
@@ -124,6 +127,12 @@ that made them.
   count by up to 150 ppm from span to span (warm-ups at tt, spans 30 to 100 ns). A least-squares fit
   of the edge times with the ripple's sine and cosine terms read the same warm-ups within 10 ppm over
   every span of one period or more, so the rippled warm-ups now use it.
+- **The rippled refit took three warm-ups at ff.** In the clean-clone CI of commit 67b19d7 it read
+  +224, −298 and +12 ppm at VCTRL 0.83507, 0.83523 and 0.83514 V, a slope 2.3 times the table's Kvco,
+  and the refits without the ripple read 0.76 (tt) to 1.56 (ff) times it: the warm-ups read one VCTRL
+  up to about 150 ppm apart from run to run. The loop bench at ff took 41.7 minutes, 15 of them in
+  those three warm-ups. The refits now stop within 250 ppm, half of the 0.05 % that the transistor
+  runs may start from.
 - **PHERR was high at the start of every transistor run.** The detector's error flops are never reset
   and hold whatever state the restart left. They are now read from REF's second edge on, when the
   lead flag's retiming has passed a REF edge.
