@@ -102,15 +102,15 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - T/H within 3 mV, a ripple line, 1.8 % of σ for the slave, bias2 input pairs of at least
        20 µm² and long-L slave tails.
      - Rows slave_mismatch and slave_delay.
-     - slave_mismatch met (σ see README % over 30 samples). slave_delay reads 1.24 / 1.23 / 1.45 %
-       in the window runs (clean-clone CI of commit c7fe967, tt / ss / ff).
+     - slave_mismatch met (σ 1.29 % over 30 samples). slave_delay reads 1.23 / 1.23 / 1.46 % in the
+       window runs (clean-clone CI of commit 1657dbc, tt / ss / ff).
    * - R11
      - Full-size slave cells, replicas and buffers added up to about 11.5 mW of loop and 12.0 mW
        with the logic.
      - medium
      - A 0.6 mW unit cell, quarter-size replicas and dummy input slices, for 8.5 mW.
      - Row power with power by block. Goal total_power_mw.
-     - power reads 8.02 mW at tt in the window run (clean-clone CI of commit c7fe967). The slave
+     - power reads 8.03 mW at tt in the window run (clean-clone CI of commit 1657dbc). The slave
        draws 3.8 mW of it against 2.0 mW. The goal needs the logic's flow (pending).
    * - R12
      - 30 to 60 fF from VCTRL to VSS put about 0.7 mV of the 20 MHz ripple across the filter,
@@ -119,8 +119,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - C2 of at least 2 pF, supply sensitivity measured with the filter and bias in place, and a
        budget line for filter coupling.
      - Row period_jitter. Ring bench ``ksupply_max`` at 20 MHz with the filter attached.
-     - period_jitter reads 9.88 / 10.75 / 10.75 ps in the window runs (clean-clone CI of commit
-       c7fe967, tt / ss / ff).
+     - period_jitter reads 8.98 / 10.69 / 10.90 ps in the window runs (clean-clone CI of commit
+       1657dbc, tt / ss / ff).
    * - R13
      - tt, band 2, locked: 36 mV pk-pk at 20 MHz swung the CK period by ±10.7 ps (k = 0.86) and
        FB wandered to −101.6 ps, so the lock condition was never met.
@@ -142,8 +142,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        a behavioural ring and divider, and the transistor rows read ten-cycle runs started in lock.
      - Loop bench settling run (lock_frequency, ``settle_phase_error``) and the transistor step,
        reference and window runs.
-     - Built. The settling run reads 28.5 / 28.4 / 31.8 ps and 0.24 / 0.71 / 0.10 ppm, and the
-       transistor runs last ten REF cycles (clean-clone CI of commit c7fe967, tt / ss / ff).
+     - Built. The settling run reads 28.2 / 26.1 / 32.1 ps and 0.35 / 0.52 / 0.11 ppm, and the
+       transistor runs last ten REF cycles (clean-clone CI of commit 1657dbc, tt / ss / ff).
    * - R15
      - The co-simulated logic restarted from reset in the transistor run. FB was off by up to
        5 ns, PHERR flagged 22 cycles and loss of lock fired.
@@ -153,8 +153,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - Transistor runs started in lock, where a PHERR flag fails the run. Rows lock and
        lock_count.
      - Built. A static phase offset of the detector (FB's slow edge) made every run drift about −45
-       ps. FB now leaves the divider through a buf_8, and the window runs read 91.1 / 97.1 /
-       79.8 ps worst, with count_errors 0 / 0 / 0 (clean-clone CI of commit c7fe967, tt / ss
+       ps. FB now leaves the divider through a buf_8, and the window runs read 78.0 / 95.3 /
+       83.4 ps worst, with count_errors 0 / 0 / 0 (clean-clone CI of commit 1657dbc, tt / ss
        / ff). PHERR is read from REF's second edge on.
    * - R16
      - A 0.3 % fit error of the behavioural ring at the handed-over VCTRL peaked at 118 to 132 ps
@@ -163,9 +163,10 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - The ring is refitted in the transistor deck to within 0.05 % at the final VCTRL, and the
        step response is the step run less a reference run.
      - The loop bench prints the fit error. Row model_agreement (pending the model).
-     - Built. The refits land within 19 / 2 / 88 ppm without the ripple and 98 / 12 / 2 ppm with
-       it; the behavioural table sat -834 / -758 / -587 ppm from the transistor deck
-       (clean-clone CI of commit c7fe967, tt / ss / ff). model_agreement pending the model.
+     - Built. The refits land within -134 / 148 / -162 ppm without the ripple and -185 / 37 / 224
+       ppm with it; the behavioural table sat -520 / -715 / -679 ppm from the transistor
+       deck (clean-clone CI of commit 1657dbc, tt / ss / ff). model_agreement pending the
+       model.
    * - R17
      - The pfd flags 350 ps at tt and about 0.2 ns at ff by estimate, so a 300 ps step could leave
        four flagged cycles and fire loss of lock.
@@ -199,7 +200,7 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - medium
      - A matched reference path: DQSREF leaves conv's output through a d2s equal to DQS90's.
      - Loop bench ``dqs_shift_error_pct`` (row dqs_shift). Slave bench ``pin_shift_pct``.
-     - Circuit fixed. The window runs read 0.69 / 1.32 / 1.48 % (clean-clone CI of commit c7fe967,
+     - Circuit fixed. The window runs read 0.67 / 1.27 / 1.48 % (clean-clone CI of commit 1657dbc,
        tt / ss / ff).
    * - S2
      - PHERR never flagged a feedback edge that leads REF.

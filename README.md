@@ -37,24 +37,26 @@ logic's outputs at the levels it would set when locked.
 
 ## Results
 
-The loop figures below come from the clean-clone `.ci/run` of commit c7fe967 on 2026-12-23
-(schematic with estimated wire loads; no block is drawn yet). That run took 57 min 4 s and ended SIGNOFF OPEN. The loop bench makes the
+The figures below come from the clean-clone `.ci/run` of commit 1657dbc on 2026-12-23 (schematic
+with estimated wire loads; no block is drawn yet). That run took 35 min 37 s and ended SIGNOFF OPEN,
+its benches taking about 250 CPU-minutes: the loop 103 (24 to 30 minutes a corner), the 30 slave
+samples 88, the ring 26, the band-edge bench 13, the pump 11 and the divider 8. The loop bench makes the
 specification's two runs: a settling run with a behavioural ring and divider fitted to this
 corner's transistor measurements, and ten-cycle transistor runs started in lock (a step run, its
 reference run and the window run).
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 91.1 | 97.1 | 79.8 | met |
+| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 78.0 | 95.3 | 83.4 | met |
 | lock_count (loop.count_errors) | 0 | 0 | 0 | 0 | met |
-| lock_correction (loop.step_residual_pct) | ≤ 80 % | -3.9 | -30.7 | 6.1 | met |
-| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 0.24 | 0.71 | 0.10 | met |
-| settle_phase_error (project, settling run) | ≤ 100 ps | 28.5 | 28.4 | 31.8 | met |
-| period_jitter (loop.period_jitter_ps, window run) | ≤ 12 ps | 9.88 | 10.75 | 10.75 | met |
-| slave_delay (loop.slave_error_pct, window run) | ≤ 5 % | 1.24 | 1.23 | 1.45 | met |
-| dqs_shift (project, window run) | ≤ 5 % | 0.69 | 1.32 | 1.48 | met |
-| power (loop.power_mw, window run) | ≤ 12 mW, tt | 8.02 |  |  | met |
-| th_pedestal (project, window run) | ≤ 3 mV | 0.15 | 0.40 | 0.01 | met |
+| lock_correction (loop.step_residual_pct) | ≤ 80 % | -13.0 | -29.0 | 16.8 | met |
+| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 0.35 | 0.52 | 0.11 | met |
+| settle_phase_error (project, settling run) | ≤ 100 ps | 28.2 | 26.1 | 32.1 | met |
+| period_jitter (loop.period_jitter_ps, window run) | ≤ 12 ps | 8.98 | 10.69 | 10.90 | met |
+| slave_delay (loop.slave_error_pct, window run) | ≤ 5 % | 1.23 | 1.23 | 1.46 | met |
+| dqs_shift (project, window run) | ≤ 5 % | 0.67 | 1.27 | 1.48 | met |
+| power (loop.power_mw, window run) | ≤ 12 mW, tt | 8.03 |  |  | met |
+| th_pedestal (project, window run) | ≤ 3 mV | 0.13 | 0.30 | 0.01 | met |
 | band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 218 / 1571 | 180 / 1200 | 280 / 2054 | met |
 | band_overlap, band_gain (ring) | ≥ 10 %, ≤ 4 | 58.8, 1.14 | 54.7, 1.30 | 59.2, 1.11 | met |
 | band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 1200 | | met |
@@ -65,8 +67,10 @@ reference run and the window run).
 | slave_mismatch (slave.delay_pct σ, 30 samples, tt) | ≤ 2.5 % | 1.29 | | | met |
 | ring supply sensitivity k at 20 MHz (budget, not a row) | ≤ 0.25 | 0.17–0.20 | 0.18–0.52 | 0.18–0.25 | unmet in ss band 2 |
 
-Lock is met on transistors at every corner of that run. Two faults of the loop held it back
-before. FB left the divider's last flop with a 190 ps edge against REF's 40 ps, and the detector's
+Lock is met on transistors at every corner of that run. Every ngspice run first takes one of eight
+machine-wide slots, one a core, because more runs than cores cost up to three times the CPU time a
+step on this machine, and the decks use ngspice's KLU solver (Sparse where KLU finds no operating
+point). Two faults of the loop held it back before. FB left the divider's last flop with a 190 ps edge against REF's 40 ps, and the detector's
 flops clock later on a slow edge, so the loop sat about 40 ps off lock. FB now leaves the divider
 through a buf_8. The slave read 105 % of a quarter period in the loop because the top level
 loaded its outputs a second time, and that load is gone. The ring rejects the 20 MHz supply ripple
@@ -87,9 +91,11 @@ On a fresh machine of this project's kind (Debian with ngspice, xschem, the sky1
     make check           # the tests: pytest, netlists, `signoff run signoff/kintrak.toml`, the pending list
 
 `.ci/run` installs what these use (Debian and Python packages, pinned in requirements.txt) and then
-runs `make check`. `make loop` runs every analog block as transistors from a preset start with a
-phase error until the loop has settled, which takes about 50 minutes a corner, so it stays outside
-CI. Other targets are `make netlists` and `make bench BLOCK=ring|bands|pump|divider|slave|loop
+runs `make check`. `make loop` runs every analog block as transistors from a near-lock start with a
+phase error until the loop has settled, then a 1 µs window at 200 steps a cycle, which takes about
+two hours a corner on one core, so it stays outside CI. At tt its settling run (2 µs, 101,339 time
+points, 62 minutes) read 798 ps at the start, 23 ps at 0.25 µs and 35.6 ps worst over its last 50
+REF cycles; its window has not been run to its end (signoff/pending). Other targets are `make netlists` and `make bench BLOCK=ring|bands|pump|divider|slave|loop
 [MISMATCH=1] [CORNER=tt]`. `make model`, `make layout` and `make datasheet` exist and say that their
 parts are not built yet.
 
