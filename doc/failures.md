@@ -89,9 +89,9 @@ that made them.
   in the run reads VHOLD, and the four load cells sit at the same balanced point, so the hold is left
   out (the transistor runs start VHOLD at VBP, and their first REF cycle tracks it) and the loads are
   one cell with m=4 and one slice with m=6. The first microsecond of the tt deck, one thread on an
-  idle machine: 12,436 steps in 215 s before, 10,368 in 85 s after. The whole run at tt then read
-  51,530 steps in 5.4 minutes, the same settled window (2.595 to 3.595 µs) and 28.2 ps in place of
-  28.5 ps.
+  idle machine: 12,436 steps in 215 s before, 10,368 in 85 s after. The whole run at tt (the loop
+  bench alone under signoff sim, Sparse) then read 51,530 steps in 5.4 minutes, the same settled
+  window (2.595 to 3.595 µs) and 28.2 ps in place of 28.5 ps.
 - **ngspice's default Sparse 1.3 solver.** KLU solves the same matrices: the window deck's first
   20 ns at tt gave the same 3,430 time points with every saved node within 1e-9 V, in 55 in place of
   78 s, and the settling deck's first microsecond took 55 in place of 85 s. The divider bench at tt
