@@ -74,11 +74,11 @@ def figure(name, value, run, digits=6):
     kt.note(f"{name}: {run} run, schematic blocks")
 
 
-def transient(name, body, tmax, t_stop, vectors, levels=LEVELS, solver="klu"):
+def transient(name, body, tmax, t_stop, vectors, levels=LEVELS):
     """One transient; its time points are counted under its run's name."""
     control = [f"save {' '.join(vectors[index:index + 40])}" for index in range(0, len(vectors), 40)]
     control += [f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}", "rusage tranpoints trantime"]
-    log, data = kt.run(name, body, levels=levels, control="\n".join(control), raw_vectors=vectors, solver=solver)
+    log, data = kt.run(name, body, levels=levels, control="\n".join(control), raw_vectors=vectors)
     steps, spent = kt.transient_stats(log, name)
     kt.note(f"{name}: {steps} time steps in {spent / 60:.2f} min, {spent / steps * 1e3:.2f} ms a step")
     steps_by_run[name] = steps
