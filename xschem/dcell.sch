@@ -14,14 +14,14 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -400 280 0 0 {name=p8 lab=OUTN}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=VSS}
-T {dcell: Maneatis symmetric-load delay cell in band slices (design review R4). One finger of each device is the bias cell's replica. Slice 0 (5 fingers) is always on, and slices 1, 2 and 3 (3, 4 and 6 fingers) come on in turn, so band = 2*B1 + B0 has 5, 8, 12 or 18 fingers. Each slice has its own tail, pair and loads, so current density and swing stay the replica's in every band. Bands of nearly equal ratio keep adjacent bands overlapping at ff and 105 C, where a band spans only 1.6:1, while band 0 still ends below 400 MHz there and band 3 reaches 1130 MHz at ss (band-edge bench). With binary slices of 6, 4 and 8 fingers band 0 ended at 468 MHz at ff, 1.89 V and 105 C, and with 4, 4 and 8 bands 0 and 1 missed each other at tt, 1.89 V and 105 C.} -400 -120 0 0 0.2 0.2 {}
+T {dcell: symmetric-load delay cell in band slices. Slice 0 (5 fingers) is always on and slices 1, 2 and 3 (3, 4 and 6 fingers) come on in turn, so bands 0 to 3 have 5, 8, 12 and 18 fingers at the replica's current density. One finger of each device is the bias cell's replica.} -400 -120 0 0 0.2 0.2 {}
 T {slice 0: base slice, always on} 0 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 75 -300 0 0 {name=MHN0 W=4 L=0.15 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 95 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 55 -300 0 0 {name=l2 lab=VHG}
 C {lab_pin.sym} 95 -270 0 0 {name=l3 lab=TN0}
 C {lab_pin.sym} 95 -300 0 0 {name=l4 lab=VDD}
-T {MHN0: W/L 4/0.15 x5: load header switch, one a side (a shared one joined OUTP and OUTN through an off slice's VBP loads and stopped band 0): on (gate low) when the slice is on; Lmin, W 4 a finger; its replica finger in bias carries the same drop, so the low level stays at Vctrl. Its on-resistance is part of the load, so it must not follow VDD at 20 MHz: the gate sits on VHG (below), and at W 2 the ring read k = 0.32 in band 1 at tt, at W 4 0.25} 115 -310 0 0 0.2 0.2 {}
+T {MHN0: W/L 4/0.15 x5: load header, one a side. Wide, because its on-resistance is part of the load and follows VDD (supply rejection).} 115 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 525 -300 0 0 {name=MHP0 W=4 L=0.15 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 545 -330 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 505 -300 0 0 {name=l6 lab=VHG}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 -210 0 0 {name=l9 lab=TN0}
 C {lab_pin.sym} -20 -180 0 0 {name=l10 lab=OUTN}
 C {lab_pin.sym} 20 -150 0 0 {name=l11 lab=OUTN}
 C {lab_pin.sym} 20 -180 0 0 {name=l12 lab=VDD}
-T {MLDN0: W/L 0.5/0.35 x5: symmetric load, diode half: lvt because |Vtp| of pfet_01v8 at L 0.3-0.5 is near 1 V and leaves no swing at 1.71 V; L 0.35 = Lmin of lvt: at L 0.5 the load gates made the ring 3.2 mW at 800 MHz (budget 2.4), so speed does not allow the longer L; W 0.5 sets the unit current (about 110 uA at 800 MHz, tt)} 40 -190 0 0 0.2 0.2 {}
+T {MLDN0: W/L 0.5/0.35 x5: diode half of the symmetric load. lvt for swing at 1.71 V, the lvt minimum L for speed and power, W 0.5 for about 110 uA a finger at 800 MHz (tt).} 40 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -180 0 0 {name=MLBN0 W=0.5 L=0.35 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 170 -210 0 0 {name=l13 lab=TN0}
 C {lab_pin.sym} 130 -180 0 0 {name=l14 lab=VBP}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 170 -30 0 0 {name=l25 lab=OUTN}
 C {lab_pin.sym} 130 0 0 0 {name=l26 lab=INP}
 C {lab_pin.sym} 170 30 0 0 {name=l27 lab=CS0}
 C {lab_pin.sym} 170 0 0 0 {name=l28 lab=VSS}
-T {M1S0: W/L 0.7/0.3 x5: input pair: L 0.3 = 2 x Lmin (flicker); W 0.7: its gate is part of the previous stage's load (pair W 1 with header W 4 took 2.89 mW at 800 MHz, tt; W 0.7 with header W 2 take 2.52 mW), and it still switches the full tail current with the swing VDD - Vctrl and leaves the tail saturated at the fast end (ring bench tail_margin)} 190 -10 0 0 0.2 0.2 {}
+T {M1S0: W/L 0.7/0.3 x5: input pair. L twice the minimum for flicker; W 0.7 because its gate loads the previous stage, and it still switches the whole tail current.} 190 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=M2S0 W=0.7 L=0.3 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 -30 0 0 {name=l29 lab=OUTP}
 C {lab_pin.sym} 430 0 0 0 {name=l30 lab=INN}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 2380 450 0 0 {name=l162 lab=B1}
 C {lab_pin.sym} 2420 480 0 0 {name=l163 lab=VHG}
 C {lab_pin.sym} 2420 450 0 0 {name=l164 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 330 0 0 {name=MHG W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {MHG: W/L 0.42/8 x1: holds VHG, the on headers' gate, at VSS for DC. It is a resistor of some 50 kOhm, so above a few MHz the headers' gate capacitance to their channel carries VDD's ripple onto VHG, and the headers' VSG stays put (with the gate on VSS, k at 20 MHz read 0.25 in band 1 and band 3 at tt, with VHG 0.21)} 2940 320 0 0 0.2 0.2 {}
+T {MHG: W/L 0.42/8 x1: about 50 kOhm from VHG to VSS. The headers stay on at DC, and above a few MHz VHG follows VDD's ripple through the headers' gate capacitance, so their VSG stays put.} 2940 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2920 300 0 0 {name=l1005 lab=VHG}
 C {lab_pin.sym} 2880 330 0 0 {name=l1006 lab=VDD}
 C {lab_pin.sym} 2920 360 0 0 {name=l1007 lab=VSS}
