@@ -11,6 +11,7 @@ import fcntl
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -269,10 +270,18 @@ def note(text):
     print(f"# {text}", flush=True)
 
 
+def cpu_minutes():
+    """CPU time, user and system, of every ngspice run (and other child) this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def main(function):
-    """Run a bench's main function; a failed simulation exits non-zero with its reason."""
+    """Run a bench's main function; a failed simulation exits non-zero with its reason. The bench's
+    simulation CPU time is printed last, for the run-time table of CI."""
     try:
         function()
     except SimError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    figure("cpu_minutes", cpu_minutes(), digits=4)

@@ -4,6 +4,7 @@ import math
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -389,3 +390,25 @@ def test_a_klu_run_is_stopped_as_soon_as_its_operating_point_falls_back(bench, m
     assert "Transient op started" in (bench / "hung.klu.log").read_text()
     assert ".options sparse\n" in (bench / "hung.sp").read_text()
     assert "No. of Data Rows : 3" in text
+
+
+def test_cpu_minutes_count_a_finished_child():
+    before = kt.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    assert kt.cpu_minutes() - before > 0.05 / 60
+
+
+def test_main_prints_cpu_minutes_after_the_bench(capsys):
+    kt.main(lambda: kt.figure("x", 1.0))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "x = 1"
+    assert lines[-1].startswith("cpu_minutes = ")
+
+
+def test_main_exits_non_zero_on_a_failed_simulation(capsys):
+    def failing():
+        raise kt.SimError("no operating point")
+    with pytest.raises(SystemExit) as stop:
+        kt.main(failing)
+    assert stop.value.code == 1
+    assert "cpu_minutes" not in capsys.readouterr().out
