@@ -331,3 +331,53 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   so the ring bench stays above eight CPU-minutes a corner.
 - **The slave's measurement run cannot start earlier.** Taken from 70 in place of 100 ns, its
   pedestal read −0.061 in place of −0.044 mV, as VHOLD still tracks the trim's start error.
+
+## Crossings (benches/crossings.toml)
+
+The ring, band-edge, divider and slave benches ran once each at the four crossings of the
+specification's ranges, outside CI: slow and cold (ss, 1.71 V, −40 °C, R and C high), fast and hot
+at low supply (ff, 1.71 V, 105 °C, R and C low), and tt at 1.8 V and 27 °C with R and C high and with
+R and C low. The runs were `signoff sim benches/crossings.toml BENCH --corner CROSSING` at commit
+e1f12c4 (the ring and band-edge runs at slow and cold at 295ded6, with the same benches), the slave
+with one sample and no mismatch. Every row held at every crossing. The pump and loop benches were not
+run. These figures failed:
+
+| crossing | bench | figure | value | limit |
+|---|---|---|---|---|
+| slow and cold | ring | ksupply_b3, band 3 picked at 0.655 V | no value (0.435 settled) | ≤ 0.25 (budget) |
+| slow and cold | ring | ksupply_b1, ksupply_b2 | 0.369, 0.747 | ≤ 0.25 (budget) |
+| fast and hot, low supply | ring | ksupply_b1, band 1 picked at 0.686 V | 0.255 | ≤ 0.25 (budget) |
+| slow and cold | slave | pin_shift_pct, band 2 at 0.465 V | 93.9 | 95 to 105 (dqs_shift row) |
+
+- **Slow and cold, the ring's k in the picked band is 0.435.** The search picks band 3 there (800 MHz
+  at 0.655 V, Kvco −1.95 GHz/V). The bench printed no ksupply_b3, because the mean period still
+  drifted 1.12 % over its fit from 30 ns. A 330 ns copy of its ripple run reads k = 0.414, 0.435 and
+  0.437 over 30–130, 130–230 and 230–330 ns, as the drift falls to 0.05 and 0.002 %. Band 2 reaches
+  800 MHz only at 0.465 V, the fast end of the window.
+  The cause is the cell's tail. With VBN, VDD − VBP and VDD − VCTRL held ideal, band 3 still reads
+  0.429, so the bias's own ripple (VDD − VBP 1.25 mV and VBN 0.13 mV pk-pk) adds only 0.006. With
+  the bias ideal, holding the headers' gate VHG on VDD's ripple gives 0.416 and the two d2s loads on
+  a clean supply 0.428, but holding every tail's drain at a fixed 0.416 V, with its current copied
+  into the cell, gives 0.089 and no drift. The tails' drain node follows VDD by 31 of its 36 mV
+  pk-pk, because the pair's sources follow the outputs' common mode, which the loads tie to VDD, and
+  an L 0.5 tail's current follows its drain. Tails of W 12 gave 0.430 (758 MHz at the same VCTRL),
+  an lvt pair with its tail drain 70 mV higher 0.414 (836 MHz) and a pair of W 1.4 0.446 (615 MHz),
+  so the 0.11 V of tail margin is not the cause by itself. Tails of W 24 / L 2, the replica's too,
+  gave 0.327 (714 MHz). With the bias ideal, VBN moved against VDD by 1.8 and 3.6 mV pk-pk took k
+  from 0.404 to 0.301 and 0.231 over 30–130 ns, where the bias moves it by 0.13 mV. The replica's
+  tail drain follows VDD in the same way (its pair's gate is VDD), so a replica loop fast at 20 MHz
+  would make that correction itself. All of these were scratch copies of the ring bench's ripple
+  deck at this crossing, and the cells are unchanged. Open.
+- **Fast and hot at low supply, the ring's k in the picked band is 0.255.** The search picks band 1
+  (800 MHz at 0.686 V). The tails' drain ripples 29 mV pk-pk. With VBN, VBP and VCTRL ideal k reads
+  0.271, and with the tails' drain held as well 0.097, so the cause is the same as at slow and cold.
+  Here the replica loop takes back a little (VBN ripples 0.70 mV pk-pk). Open.
+- **Slow and cold, the slave bench trimmed band 2 where the loop runs band 3.** Its band choice runs
+  each band for 50 ns at mid-window and read band 3 as unsettled, because the two halves of its
+  periods from 30 to 50 ns differ by 0.34 % against the 0.3 % allowed. The ring there still slows by
+  0.9 % up to 110 ns (697 MHz over 30–50 ns, 691 MHz over 110–150 ns in a longer copy of that run).
+  The bench then trimmed band 2 to 0.465 V, at the window's fast end, and read a slave delay of
+  102.5 % of T/4 and a pin shift (DQS90 − DQSREF) of 93.9 %, 6.1 % short of T/4 against the 5 % of
+  the loop's dqs_shift row. The bench's own measurement run with band 3 at 0.6545 V (a scratch run)
+  reads 100.2 % and 96.4 %. The band choice only needs an estimate, so it can read an unsettled
+  band's frequency without the settling test. Open.
