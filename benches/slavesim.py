@@ -7,11 +7,15 @@ strobe does), its two outputs (OUTP/OUTN and REFP/REFN) each driving a d2s as DQ
 the top level.
 
 Every run of one bench uses the very same circuit lines (circuit() below); the operating point (band,
-control voltage, DQS on or off, the hold cap's starting voltage) is set in the .control block by
-alterparam and reset. In a mismatch sample each ngspice run of the same netlist draws the same
-mismatch, and alterparam/reset keep it, so the band choice, the trim search and the measurement all
-see the same sample. Imported by benches/slave.py; the loop bench may reuse slave_delays() and
-pin_shift() on its own waveforms.
+control voltage and its step, DQS on or off, the hold cap's starting voltage, EN's rise) is set in
+the .control block by alterparam and reset. In a mismatch sample each ngspice run of the same netlist
+draws the same mismatch, and alterparam/reset keep it, so the band choice, the trim search and the
+measurement all see the same sample.
+
+A trim run holds two control voltages in turn, so one run gives two points of the tuning line and the
+band's own gain. The measurement run is the trim's last run: it reads the master's frequency over
+its measured part, and a run that misses 800 MHz by TRIM_TOL or more is made again on the line
+through its point.
 """
 
 import math
@@ -26,19 +30,21 @@ LEVELS = ["ring.spice", "slave.spice"]
 F_TARGET = 800e6          # the master ring's trim target
 F_REF = 100e6             # th's REF
 F_DQS = 800e6             # the slave's DQS pair, at the CK rate
-TMAX = 20e-12             # 62 time steps a CK cycle (at least 50 for frequency)
-TRIM_NS = 50              # band and trim runs: the bias settles (about 30 ns), then 20 ns (16 CK periods) measured
-TRIM_SETTLE_NS = 30
-GAIN_GUESS = 2.5          # |df/dVctrl| / f of the ring, 1/V, for the band choice and the first trim step
-TRIM_TOL = 5e-4           # |f / 800 MHz - 1| that ends the trim search
-TRIM_STEPS = 8            # most trim runs
-PREDICT_SPAN = 0.03       # |f / 800 MHz - 1| of two trim points that the secant's next point is taken from
+TMAX = 20e-12             # 62 time steps a CK cycle, in the trim runs too: at 24 ps they read the ring
+                          # 3e-4 slower than the measurement run does
+LEVEL_NS = 13             # a trim run holds each of its two control voltages this long
+LEVEL_SETTLE_NS = 4       # the ring and its bias settle within 4 ns of the start and of the step
+TRIM_STEP = 0.015         # V from a trim run's first control voltage to its second (about 2.4 % of f)
+TRIM_TOL = 5e-4           # |f / 800 MHz - 1| of the measurement run
+TRIM_RUNS = 4             # most trim runs in a band
+MEASURE_RUNS = 3          # most measurement runs
+PREDICT_SPAN = 0.03       # |f / 800 MHz - 1| of two trim points that the secant's point is taken from
 NEAREST = 0.04            # V: band 2's estimate this near mid-window is nearest, since adjacent bands'
                           # estimates lie 0.116 V or more apart (tt, slave bench at commit 5c31aed)
-EN_NS = 25                # th tracks from here on (the master's bias settles in about 25 ns)
-FINAL_NS = 150            # measurement run
-SETTLE_NS = 100           # edges, holds and power are taken after this: the master's bias settles slowly
-                          # (0.4 % of frequency from 50 to 150 ns) and VHOLD follows it within 0.3 mV
+EN_NS = 5                 # measurement run: th tracks from here on
+SETTLE_NS = 20            # measurement run: edges, holds and power are taken after this
+FINAL_NS = 70             # measurement run: 50 ns (40 CK cycles, 4 holds) after SETTLE_NS
+NEVER_NS = 1000           # EN of a trim run, which ends first
 C_LOAD = "15f"            # d2s output load (CK, DQS90, DQSREF, divider feed)
 
 _count = [0]
@@ -47,14 +53,15 @@ _count = [0]
 def circuit():
     """Circuit lines shared by every run of the bench (never changed between runs)."""
     return "\n".join([
-        "* operating point, altered in .control: control voltage, band bits, DQS on/off, hold start",
-        ".param vc = 0.8 band0 = 0 band1 = 0 dqs_on = 0 vh0 = 0.8 dqs_half = 0.625n",
+        "* operating point, altered in .control: control voltage (vc, then vc2 from tstep on), band bits,",
+        "* DQS on/off, hold start, EN's rise",
+        ".param vc = 0.8 vc2 = 0.8 tstep = 1u band0 = 0 band1 = 0 dqs_on = 0 vh0 = 0.8 dqs_half = 0.625n en = 5n",
         "VDD vdd 0 {vdd}",
         "VSS vss 0 0",
         "* the slave and the CK d2s have supplies of their own, for their power",
         "VDDS vdds 0 {vdd}",
         "VDDC vddc 0 {vdd}",
-        "VC vctrl 0 {vc}",
+        "VC vctrl 0 PWL(0 {vc} {tstep} {vc} {tstep+0.1n} {vc2})",
         "VB0 b0 0 {band0*vdd}",
         "VB1 b1 0 {band1*vdd}",
         "* master: bias (PSEL low), ring, CK and divider-feed d2s on the taps",
@@ -67,9 +74,9 @@ def circuit():
         "* a 0.3 ns current kick into one tap starts the ring from its balanced bias point",
         "IKICK vss tapp PULSE(0 100u 0.1n 20p 20p 0.3n)",
         "* th samples the master's VBP (never the filter node) on a 100 MHz REF; EN rises once the master's",
-        "* bias has settled, so VHOLD starts tracking from vh0 (the trim run's settled VBP)",
+        "* bias has settled; vh0 is VBP as the trim predicts it, less the step DQS gives VHOLD",
         "VREF ref 0 PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)",
-        f"VEN en 0 PWL(0 0 {EN_NS}n 0 {EN_NS + 0.1}n {{vdd}})",
+        "VEN en 0 PWL(0 0 {en} 0 {en+0.1n} {vdd})",
         "XTH vbp ref en vhold vdd vss th",
         "* CMOS DQS pair (800 MHz: half period dqs_half = 0.625 ns), 50 ps edges; static (DQSP low) while dqs_on = 0",
         "VDP dqsp 0 PULSE(0 {dqs_on*vdd} 1.3n 50p 50p {dqs_half-50p} {2*dqs_half})",
@@ -84,46 +91,99 @@ def circuit():
     ])
 
 
-def run(tag, band, vc, tstop_ns, dqs_on=0, vh0=None, f_dqs=F_DQS, vectors=("v(tapp)", "v(tapn)", "v(vbp)")):
-    """One transient at an operating point; returns the raw dict."""
+def run(tag, band, vc, tstop_ns, vc2=None, tstep_ns=None, dqs_on=1, vh0=None, en_ns=EN_NS, f_dqs=F_DQS,
+        vectors=("v(tapp)", "v(tapn)", "v(vbp)")):
+    """One transient at an operating point (vc, stepped to vc2 at tstep_ns when given); returns the
+    raw dict."""
     _count[0] += 1
     name = f"slave_{tag}{_count[0]}"
-    alter = [f"alterparam vc = {vc:.6f}", f"alterparam band0 = {band % 2}", f"alterparam band1 = {band // 2}",
-             f"alterparam dqs_on = {dqs_on}", f"alterparam dqs_half = {0.5 / f_dqs:.6e}", f"alterparam vh0 = {vc if vh0 is None else vh0:.6f}", "reset",
+    alter = [f"alterparam vc = {vc:.6f}", f"alterparam vc2 = {vc if vc2 is None else vc2:.6f}",
+             f"alterparam tstep = {(tstop_ns * 10 if tstep_ns is None else tstep_ns) * 1e-9:.4e}",
+             f"alterparam band0 = {band % 2}", f"alterparam band1 = {band // 2}",
+             f"alterparam dqs_on = {dqs_on}", f"alterparam dqs_half = {0.5 / f_dqs:.6e}",
+             f"alterparam vh0 = {vc if vh0 is None else vh0:.6f}", f"alterparam en = {en_ns * 1e-9:.4e}", "reset",
              f"tran {TMAX / 4:.3e} {tstop_ns * 1e-9:.4e} 0 {TMAX:.3e}"]
     _, data = kt.run(name, circuit(), levels=LEVELS, control="\n".join(alter), raw_vectors=["time", *vectors])
     (kt.workdir() / f"{name}.raw").unlink(missing_ok=True)
     return data
 
 
-def master_frequency(data, settle_ns=TRIM_SETTLE_NS, check_steps=True):
-    """Mean ring frequency after settle_ns (ringsim's rule: settled within 1 %, 50 steps a cycle unless
-    check_steps is off), or NaN."""
+def level_frequency(t, vp, vn, start, stop):
+    """Mean ring frequency over [start, stop] from the rising and the falling differential crossings
+    (ringsim's rule for each: settled within 1 %, 50 steps a cycle), or NaN. Their mean halves the
+    crossings' interpolation error, which is about 1e-4 of frequency over eight periods."""
+    rising = ringsim.frequency(t, vp, vn, min_periods=6, t_from=start, t_to=stop)
+    falling = ringsim.frequency(t, vn, vp, min_periods=6, t_from=start, t_to=stop)
+    return 0.5 * (rising + falling)
+
+
+def whole_period_mean(t, v, edges):
+    """Time average of v from the first to the last of the edges."""
+    m = (t >= edges[0]) & (t <= edges[-1])
+    return float(np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+def read_levels(data, v1, v2, vh0):
+    """A trim run's two points (vc, f, VBP) and the hold's drift (VHOLD - vh0 at the run's end, with EN
+    low). Each level is read from LEVEL_SETTLE_NS after its start to its end; f is NaN where the ring
+    has stopped or not settled."""
     t = data["time"]
-    return ringsim.frequency(t, data["v(tapp)"], data["v(tapn)"], settle_frac=settle_ns * 1e-9 / t[-1],
-                             check_steps=check_steps)
+    points = []
+    for k, v in enumerate((v1, v2)):
+        start = (k * LEVEL_NS + LEVEL_SETTLE_NS) * 1e-9
+        stop = (k + 1) * LEVEL_NS * 1e-9
+        f = level_frequency(t, data["v(tapp)"], data["v(tapn)"], start, stop)
+        edges = measure.diff_crossings(t, data["v(tapp)"], data["v(tapn)"], True)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        vbp = whole_period_mean(t, data["v(vbp)"], edges) if len(edges) > 1 else math.nan
+        points.append((v, f, vbp))
+    late = t >= (LEVEL_NS + LEVEL_SETTLE_NS) * 1e-9
+    drift = float(np.mean(data["v(vhold)"][late])) - vh0
+    return points, drift
+
+
+def trim_run(band, v1, step=TRIM_STEP):
+    """One trim run: v1 for LEVEL_NS, then v1 + step, DQS toggling and th holding (EN low).
+    Returns read_levels()'s points and drift."""
+    v2 = v1 + step
+    data = run(f"trim{band}_", band, v1, 2 * LEVEL_NS, vc2=v2, tstep_ns=LEVEL_NS, en_ns=NEVER_NS,
+               vectors=("v(tapp)", "v(tapn)", "v(vbp)", "v(vhold)"))
+    return read_levels(data, v1, v2, v1)
+
+
+def nearest_pair(points):
+    """The two points of finite frequency nearest 800 MHz, nearer first."""
+    finite = sorted((p for p in points if math.isfinite(p[1])), key=lambda p: abs(p[1] - F_TARGET))
+    return finite[:2]
+
+
+def predict(points):
+    """Control voltage for 800 MHz on the line through the two points nearest it, and VBP there read
+    off the line through the same points: (vc, VBP, span), span the larger |f / 800 MHz - 1| of the
+    two; NaN values when there are no such two points."""
+    pair = nearest_pair(points)
+    if len(pair) < 2:
+        return math.nan, math.nan, math.nan
+    (v1, f1, b1), (v2, f2, b2) = pair
+    vc = measure.line_crossing(v1, f1, v2, f2, F_TARGET)
+    vbp = b1 + (b2 - b1) / (v2 - v1) * (vc - v1) if math.isfinite(vc) else math.nan
+    return vc, vbp, max(abs(f1 / F_TARGET - 1), abs(f2 / F_TARGET - 1))
 
 
 def pick_band(lo, hi):
     """The band search's rule: the band whose 800 MHz control voltage lies nearest mid-window. A band
-    runs once at mid-window; its 800 MHz voltage is estimated with a gain of -2.5/V x f (a
-    symmetric-load ring, Kvco/f about 2-3 /V) and the trim search then finds it exactly. The estimate
-    rises with the band (a faster band needs a higher control voltage), so the bands run from band 2
-    outward until two of them straddle mid-window, or band 2 alone when its estimate lies within
-    NEAREST of mid-window.
-    Returns (band, (mid, f at mid, mean VBP at mid), {band: estimated voltage} of the bands run)."""
+    is tried by one trim run from mid-window, and its 800 MHz voltage is estimated on the line through
+    the run's two points. The estimate rises with the band (a faster band needs a higher control
+    voltage), so the bands run from band 2 outward until two of them straddle mid-window, or band 2
+    alone when its estimate lies within NEAREST of mid-window. Returns (band, its trim run's points,
+    the run's hold drift, {band: estimated voltage} of the bands run)."""
     mid = 0.5 * (lo + hi)
-    at_mid = {}
+    tried = {}
 
     def estimate_of(band):
-        if band not in at_mid:
-            # a band above 1.25 GHz has fewer than 50 steps a cycle: enough for this estimate, which
-            # the trim search replaces
-            data = run(f"band{band}_", band, mid, TRIM_NS)
-            late = data["time"] > TRIM_SETTLE_NS * 1e-9
-            at_mid[band] = (master_frequency(data, check_steps=False), float(np.mean(data["v(vbp)"][late])))
-        f = at_mid[band][0]
-        return mid + (f - F_TARGET) / (GAIN_GUESS * F_TARGET) if math.isfinite(f) else math.nan
+        if band not in tried:
+            tried[band] = trim_run(band, mid)
+        return predict(tried[band][0])[0]
 
     first = estimate_of(2)
     if math.isfinite(first) and lo <= first <= hi and abs(first - mid) <= NEAREST:
@@ -134,38 +194,29 @@ def pick_band(lo, hi):
     if not inside:
         raise kt.SimError(f"no band reaches 800 MHz inside the control window: {estimate}")
     band = min(inside, key=lambda b: abs(estimate[b] - mid))
-    return band, (mid, *at_mid[band]), estimate
+    return band, tried[band][0], tried[band][1], estimate
 
 
-def trim(band, lo, hi, start, predict=True):
-    """Secant search on the control voltage for 800 MHz in the band, from the band choice's run at
-    mid-window (start = (v, f, mean VBP)); the first step uses the gain guess. It ends at a run within
-    TRIM_TOL, or, with predict, at the secant's next point once the last two points lie within
-    PREDICT_SPAN of 800 MHz: over so short a span the line misses 800 MHz by far less than TRIM_TOL,
-    and VBP there is read off the same line. The measurement run then checks the frequency.
-    Returns (vc, f, mean VBP over the measured part of the last run or on the line, trim runs,
-    True when the point was run)."""
-    points = [start]
-    vc = start[0] + (start[1] - F_TARGET) / (GAIN_GUESS * F_TARGET)
-    for runs in range(1, TRIM_STEPS + 1):
-        vc = min(max(vc, lo - 0.1), hi + 0.1)
-        data = run("trim", band, vc, TRIM_NS)
-        f = master_frequency(data)
-        if not math.isfinite(f):
-            raise kt.SimError(f"the master ring did not settle at vctrl {vc:.4f} V in band {band}")
-        late = data["time"] > TRIM_SETTLE_NS * 1e-9
-        points.append((vc, f, float(np.mean(data["v(vbp)"][late]))))
-        if abs(f / F_TARGET - 1) < TRIM_TOL:
-            return vc, f, points[-1][2], runs, True
-        (v1, f1, b1), (v2, f2, b2) = points[-2], points[-1]
-        if v2 == v1 or f2 == f1 or not math.isfinite(f1):
-            vc = vc + (F_TARGET - f) / (-GAIN_GUESS * f)
-            continue
-        slope = (f2 - f1) / (v2 - v1)
-        vc = v2 + (F_TARGET - f2) / slope
-        if predict and max(abs(f1 / F_TARGET - 1), abs(f2 / F_TARGET - 1)) < PREDICT_SPAN:
-            return vc, F_TARGET, b2 + (b2 - b1) / (v2 - v1) * (vc - v2), runs, False
-    raise kt.SimError(f"the trim search did not reach 800 MHz within {TRIM_STEPS} runs: {points}")
+def trim(band, lo, hi, points, runs=TRIM_RUNS):
+    """Trim search in a band from its points so far: the secant's point once the two points nearest
+    800 MHz lie within PREDICT_SPAN of it (over so short a span the line misses 800 MHz by far less
+    than TRIM_TOL), otherwise one more trim run about that point, its step halved each time, at most
+    `runs`.
+    The measurement run then checks the frequency. Returns (vc, VBP predicted there, trim runs,
+    points)."""
+    points = list(points)
+    for count in range(runs + 1):
+        vc, vbp, span = predict(points)
+        if not math.isfinite(vc):
+            raise kt.SimError(f"no line to 800 MHz through the trim points in band {band}: {points}")
+        if span < PREDICT_SPAN:
+            return vc, vbp, count, points
+        if count == runs:
+            break
+        step = TRIM_STEP / 2 ** (count + 1)
+        start = min(max(vc - step / 2, lo - 0.1), hi + 0.1)
+        points += trim_run(band, start, step)[0]
+    raise kt.SimError(f"the trim search did not come within {PREDICT_SPAN:.0%} of 800 MHz in {runs} runs: {points}")
 
 
 def diff_edges(t, vp, vn, after):

@@ -1,4 +1,4 @@
-"""The slave bench's band choice and trim search, on a stand-in ring."""
+"""The slave bench's trim-run reading, band choice and trim search, on a stand-in ring."""
 
 import math
 
@@ -10,14 +10,13 @@ import slavesim as ss
 
 
 def stand_in(monkeypatch, curve, calls):
-    """ss.run and ss.master_frequency read f = curve(band, vc) and VBP = vc + 10 mV."""
-    def run(tag, band, vc, tstop_ns, **_):
-        calls.append((tag, band, vc))
-        t = np.linspace(0, tstop_ns * 1e-9, 101)
-        return {"time": t, "v(vbp)": np.full_like(t, vc + 0.01), "band": band, "vc": vc}
+    """ss.trim_run reads f = curve(band, vc) and VBP = vc + 10 mV at its two levels."""
+    def trim_run(band, v1, step=ss.TRIM_STEP):
+        calls.append((band, v1, step))
+        points = [(v, curve(band, v), v + 0.01) for v in (v1, v1 + step)]
+        return points, -0.004
 
-    monkeypatch.setattr(ss, "run", run)
-    monkeypatch.setattr(ss, "master_frequency", lambda data, check_steps=True: curve(data["band"], data["vc"]))
+    monkeypatch.setattr(ss, "trim_run", trim_run)
 
 
 def line(gain):
@@ -33,48 +32,105 @@ def bent(band, vc):
 def test_band_two_near_mid_window_runs_alone(monkeypatch):
     calls = []
     stand_in(monkeypatch, line(1.6), calls)
-    band, start, estimate = ss.pick_band(0.55, 1.05)
-    assert band == 2 and list(estimate) == [2] and len(calls) == 1
-    assert start[0] == pytest.approx(0.8) and start[2] == pytest.approx(0.81)
+    band, points, drift, estimate = ss.pick_band(0.55, 1.05)
+    assert band == 2 and list(estimate) == [2] and calls == [(2, 0.8, ss.TRIM_STEP)]
+    assert estimate[2] == pytest.approx(0.81) and drift == -0.004
+    assert [p[0] for p in points] == pytest.approx([0.8, 0.8 + ss.TRIM_STEP])
 
 
 def test_band_two_far_from_mid_window_walks_to_the_straddle(monkeypatch):
     calls = []
     stand_in(monkeypatch, lambda band, vc: line(1.6)(band, vc - 0.09), calls)
-    band, _, estimate = ss.pick_band(0.55, 1.05)
+    band, _, _, estimate = ss.pick_band(0.55, 1.05)
     # the 800 MHz voltages sit 90 mV higher: band 2 at 0.90 V, band 1 at 0.75 V
     assert sorted(estimate) == [1, 2] and len(calls) == 2
+    assert estimate[1] == pytest.approx(0.75) and estimate[2] == pytest.approx(0.90)
     assert band == 1
 
 
-def test_trim_takes_the_secant_point_of_two_near_runs(monkeypatch):
+def test_predict_takes_the_two_points_nearest_800_mhz_in_either_order():
+    near = [(0.80, 812e6, 0.81), (0.815, 794e6, 0.825)]
+    far = (0.70, 950e6, 0.70)
+    for points in ([far, *near], [*near, far], [near[1], far, near[0]]):
+        vc, vbp, span = ss.predict(points)
+        assert vc == pytest.approx(0.81)
+        assert vbp == pytest.approx(0.82)
+        assert span == pytest.approx(0.015)
+
+
+def test_predict_without_two_finite_points():
+    vc, vbp, span = ss.predict([(0.8, math.nan, 0.81), (0.815, 794e6, 0.825)])
+    assert math.isnan(vc) and math.isnan(vbp) and math.isnan(span)
+
+
+def test_trim_takes_the_secant_point_of_the_band_run(monkeypatch):
     calls = []
     stand_in(monkeypatch, bent, calls)
-    start = (0.8, bent(2, 0.8), 0.81)
-    vc, f, vbp, runs, exact = ss.trim(2, 0.55, 1.05, start)
-    assert runs == 1 and not exact and len(calls) == 1
+    points = [(v, bent(2, v), v + 0.01) for v in (0.8, 0.815)]
+    vc, vbp, runs, _ = ss.trim(2, 0.55, 1.05, points)
+    assert runs == 0 and not calls
     assert abs(bent(2, vc) / 800e6 - 1) < 0.1 * ss.TRIM_TOL
     assert vbp == pytest.approx(vc + 0.01, abs=1e-6)
 
 
-def test_trim_without_prediction_runs_to_the_tolerance(monkeypatch):
-    calls = []
-    stand_in(monkeypatch, bent, calls)
-    vc, f, vbp, runs, exact = ss.trim(2, 0.55, 1.05, (0.8, bent(2, 0.8), 0.81), predict=False)
-    assert exact and runs == len(calls) >= 2
-    assert abs(f / 800e6 - 1) < ss.TRIM_TOL and vbp == pytest.approx(vc + 0.01)
-
-
 def test_trim_far_from_800_mhz_runs_again(monkeypatch):
     calls = []
-    # a gain four times the guess: the first step lands far off, so no prediction from it
+    # a gain six times the ring's: the band run's two points lie 7 and 16 % from 800 MHz
     stand_in(monkeypatch, line(10.0), calls)
-    vc, f, _, runs, exact = ss.trim(2, 0.55, 1.05, (0.8, line(10.0)(2, 0.8), 0.81))
-    assert runs >= 2
+    points = [(v, line(10.0)(2, v), v + 0.01) for v in (0.8, 0.815)]
+    vc, _, runs, points = ss.trim(2, 0.55, 1.05, points)
+    # steps of 7.5 and 3.75 mV about 0.81 V: 3.75 % and then 1.9 % either side
+    assert runs == len(calls) == 2 and len(points) == 6
+    assert [c[2] for c in calls] == pytest.approx([ss.TRIM_STEP / 2, ss.TRIM_STEP / 4])
+    assert [c[1] + c[2] / 2 for c in calls] == pytest.approx([0.81, 0.81])
     assert abs(line(10.0)(2, vc) / 800e6 - 1) < ss.TRIM_TOL
 
 
 def test_trim_fails_on_a_stopped_ring(monkeypatch):
     stand_in(monkeypatch, lambda band, vc: math.nan, [])
-    with pytest.raises(kt.SimError, match="did not settle"):
-        ss.trim(2, 0.55, 1.05, (0.8, 813e6, 0.81))
+    with pytest.raises(kt.SimError, match="no line to 800 MHz"):
+        ss.trim(2, 0.55, 1.05, [(0.8, math.nan, 0.81), (0.815, math.nan, 0.825)])
+
+
+def test_trim_gives_up_after_its_runs(monkeypatch):
+    calls = []
+    # every run lands 5 % above 800 MHz: never within PREDICT_SPAN
+    stand_in(monkeypatch, lambda band, vc: 840e6 * (1 - 1e-3 * vc), calls)
+    with pytest.raises(kt.SimError, match="did not come within"):
+        ss.trim(2, 0.55, 1.05, [(0.8, 839e6, 0.81), (0.815, 838e6, 0.825)])
+    assert len(calls) == ss.TRIM_RUNS
+
+
+def trim_waveform(f1, f2, vbp1, vbp2, vh0, drift, step=20e-12):
+    """A trim run's vectors: a differential sine at f1 then f2 (phase continuous at LEVEL_NS), VBP
+    at two levels, VHOLD stepping by drift when DQS starts."""
+    t = np.arange(0, 2 * ss.LEVEL_NS * 1e-9 + step / 2, step)
+    switch = ss.LEVEL_NS * 1e-9
+    phase = 2 * np.pi * np.where(t < switch, f1 * t, f1 * switch + f2 * (t - switch))
+    vbp = np.where(t < switch, vbp1, vbp2)
+    vhold = np.where(t < 1.3e-9, vh0, vh0 + drift)
+    return {"time": t, "v(tapp)": 0.9 + 0.2 * np.sin(phase), "v(tapn)": 0.9 - 0.2 * np.sin(phase),
+            "v(vbp)": vbp, "v(vhold)": vhold}
+
+
+def test_read_levels_of_a_known_run():
+    data = trim_waveform(812e6, 794e6, 0.81, 0.825, 0.8, -0.004)
+    points, drift = ss.read_levels(data, 0.8, 0.815, 0.8)
+    assert [p[0] for p in points] == [0.8, 0.815]
+    assert points[0][1] == pytest.approx(812e6, rel=2e-5)
+    assert points[1][1] == pytest.approx(794e6, rel=2e-5)
+    assert points[0][2] == pytest.approx(0.81) and points[1][2] == pytest.approx(0.825)
+    assert drift == pytest.approx(-0.004)
+
+
+def test_read_levels_of_a_stopped_ring():
+    data = trim_waveform(812e6, 0.0, 0.81, 0.825, 0.8, -0.004)
+    points, _ = ss.read_levels(data, 0.8, 0.815, 0.8)
+    assert points[0][1] == pytest.approx(812e6, rel=2e-5)
+    assert math.isnan(points[1][1])
+
+
+def test_read_levels_too_coarse_a_step_fails():
+    data = trim_waveform(812e6, 794e6, 0.81, 0.825, 0.8, -0.004, step=40e-12)
+    with pytest.raises(kt.SimError, match="time steps a cycle"):
+        ss.read_levels(data, 0.8, 0.815, 0.8)
