@@ -38,7 +38,9 @@ TRIM_STEP = 0.015         # V from a trim run's first control voltage to its sec
 TRIM_TOL = 5e-4           # |f / 800 MHz - 1| of the measurement run
 TRIM_RUNS = 4             # most trim runs in a band
 MEASURE_RUNS = 3          # most measurement runs
-PREDICT_SPAN = 0.03       # |f / 800 MHz - 1| of two trim points that the secant's point is taken from
+PREDICT_SPAN = 0.05       # |f / 800 MHz - 1| of two trim points that the secant's point is taken from:
+                          # 4.4 and 2.0 % above 800 MHz put it within 5e-5 of the point that two more
+                          # runs found (tt, sample 5, commit 651ffef)
 NEAREST = 0.04            # V: band 2's estimate this near mid-window is nearest, since adjacent bands'
                           # estimates lie 0.116 V or more apart (tt, slave bench at commit 5c31aed)
 EN_NS = 5                 # measurement run: th tracks from here on

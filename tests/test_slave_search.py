@@ -73,16 +73,27 @@ def test_trim_takes_the_secant_point_of_the_band_run(monkeypatch):
     assert vbp == pytest.approx(vc + 0.01, abs=1e-6)
 
 
+def test_trim_takes_the_secant_point_beyond_two_points_within_the_span(monkeypatch):
+    calls = []
+    stand_in(monkeypatch, bent, calls)
+    # 4.8 and 2.4 % above 800 MHz, 800 MHz 15 mV beyond the second point
+    points = [(v, bent(2, v), v + 0.01) for v in (0.78, 0.795)]
+    vc, _, runs, _ = ss.trim(2, 0.55, 1.05, points)
+    assert runs == 0 and not calls
+    assert vc == pytest.approx(0.81, abs=5e-4)
+    assert abs(bent(2, vc) / 800e6 - 1) < ss.TRIM_TOL
+
+
 def test_trim_far_from_800_mhz_runs_again(monkeypatch):
     calls = []
     # a gain six times the ring's: the band run's two points lie 7 and 16 % from 800 MHz
     stand_in(monkeypatch, line(10.0), calls)
     points = [(v, line(10.0)(2, v), v + 0.01) for v in (0.8, 0.815)]
     vc, _, runs, points = ss.trim(2, 0.55, 1.05, points)
-    # steps of 7.5 and 3.75 mV about 0.81 V: 3.75 % and then 1.9 % either side
-    assert runs == len(calls) == 2 and len(points) == 6
-    assert [c[2] for c in calls] == pytest.approx([ss.TRIM_STEP / 2, ss.TRIM_STEP / 4])
-    assert [c[1] + c[2] / 2 for c in calls] == pytest.approx([0.81, 0.81])
+    # a step of 7.5 mV about 0.81 V: 3.75 % either side
+    assert runs == len(calls) == 1 and len(points) == 4
+    assert calls[0][2] == pytest.approx(ss.TRIM_STEP / 2)
+    assert calls[0][1] + calls[0][2] / 2 == pytest.approx(0.81)
     assert abs(line(10.0)(2, vc) / 800e6 - 1) < ss.TRIM_TOL
 
 
@@ -94,10 +105,10 @@ def test_trim_fails_on_a_stopped_ring(monkeypatch):
 
 def test_trim_gives_up_after_its_runs(monkeypatch):
     calls = []
-    # every run lands 5 % above 800 MHz: never within PREDICT_SPAN
-    stand_in(monkeypatch, lambda band, vc: 840e6 * (1 - 1e-3 * vc), calls)
+    # every run lands 10 % above 800 MHz: never within PREDICT_SPAN
+    stand_in(monkeypatch, lambda band, vc: 880e6 * (1 - 1e-3 * vc), calls)
     with pytest.raises(kt.SimError, match="did not come within"):
-        ss.trim(2, 0.55, 1.05, [(0.8, 839e6, 0.81), (0.815, 838e6, 0.825)])
+        ss.trim(2, 0.55, 1.05, [(0.8, 879e6, 0.81), (0.815, 878e6, 0.825)])
     assert len(calls) == ss.TRIM_RUNS
 
 
