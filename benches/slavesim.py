@@ -110,12 +110,13 @@ def run(tag, band, vc, tstop_ns, vc2=None, tstep_ns=None, dqs_on=1, vh0=None, en
     return data
 
 
-def level_frequency(t, vp, vn, start, stop):
+def level_frequency(t, vp, vn, start, stop, check_steps=True):
     """Mean ring frequency over [start, stop] from the rising and the falling differential crossings
-    (ringsim's rule for each: settled within 1 %, 50 steps a cycle), or NaN. Their mean halves the
-    crossings' interpolation error, which is about 1e-4 of frequency over eight periods."""
-    rising = ringsim.frequency(t, vp, vn, min_periods=6, t_from=start, t_to=stop)
-    falling = ringsim.frequency(t, vn, vp, min_periods=6, t_from=start, t_to=stop)
+    (ringsim's rule for each: settled within 1 %, 50 steps a cycle unless check_steps is off), or NaN.
+    Their mean halves the crossings' interpolation error, which is about 1e-4 of frequency over eight
+    periods."""
+    rising = ringsim.frequency(t, vp, vn, min_periods=6, check_steps=check_steps, t_from=start, t_to=stop)
+    falling = ringsim.frequency(t, vn, vp, min_periods=6, check_steps=check_steps, t_from=start, t_to=stop)
     return 0.5 * (rising + falling)
 
 
@@ -125,7 +126,7 @@ def whole_period_mean(t, v, edges):
     return float(np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0]))
 
 
-def read_levels(data, v1, v2, vh0):
+def read_levels(data, v1, v2, vh0, check_steps=True):
     """A trim run's two points (vc, f, VBP) and the hold's drift (VHOLD - vh0 at the run's end, with EN
     low). Each level is read from LEVEL_SETTLE_NS after its start to its end; f is NaN where the ring
     has stopped or not settled."""
@@ -134,7 +135,7 @@ def read_levels(data, v1, v2, vh0):
     for k, v in enumerate((v1, v2)):
         start = (k * LEVEL_NS + LEVEL_SETTLE_NS) * 1e-9
         stop = (k + 1) * LEVEL_NS * 1e-9
-        f = level_frequency(t, data["v(tapp)"], data["v(tapn)"], start, stop)
+        f = level_frequency(t, data["v(tapp)"], data["v(tapn)"], start, stop, check_steps)
         edges = measure.diff_crossings(t, data["v(tapp)"], data["v(tapn)"], True)
         edges = edges[(edges >= start) & (edges <= stop)]
         vbp = whole_period_mean(t, data["v(vbp)"], edges) if len(edges) > 1 else math.nan
@@ -144,13 +145,13 @@ def read_levels(data, v1, v2, vh0):
     return points, drift
 
 
-def trim_run(band, v1, step=TRIM_STEP):
+def trim_run(band, v1, step=TRIM_STEP, check_steps=True):
     """One trim run: v1 for LEVEL_NS, then v1 + step, DQS toggling and th holding (EN low).
     Returns read_levels()'s points and drift."""
     v2 = v1 + step
     data = run(f"trim{band}_", band, v1, 2 * LEVEL_NS, vc2=v2, tstep_ns=LEVEL_NS, en_ns=NEVER_NS,
                vectors=("v(tapp)", "v(tapn)", "v(vbp)", "v(vhold)"))
-    return read_levels(data, v1, v2, v1)
+    return read_levels(data, v1, v2, v1, check_steps)
 
 
 def nearest_pair(points):
@@ -184,7 +185,9 @@ def pick_band(lo, hi):
 
     def estimate_of(band):
         if band not in tried:
-            tried[band] = trim_run(band, mid)
+            # a band above 1.25 GHz has fewer than 50 steps a cycle: enough for this estimate, and
+            # such a band is never the one picked
+            tried[band] = trim_run(band, mid, check_steps=False)
         return predict(tried[band][0])[0]
 
     first = estimate_of(2)
@@ -203,9 +206,8 @@ def trim(band, lo, hi, points, runs=TRIM_RUNS):
     """Trim search in a band from its points so far: the secant's point once the two points nearest
     800 MHz lie within PREDICT_SPAN of it (over so short a span the line misses 800 MHz by far less
     than TRIM_TOL), otherwise one more trim run about that point, its step halved each time, at most
-    `runs`.
-    The measurement run then checks the frequency. Returns (vc, VBP predicted there, trim runs,
-    points)."""
+    `runs`. The measurement run then checks the frequency. Returns (vc, VBP predicted there, trim
+    runs, points)."""
     points = list(points)
     for count in range(runs + 1):
         vc, vbp, span = predict(points)

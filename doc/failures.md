@@ -335,17 +335,18 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   runs of 50 ns, each started from the operating point, and then a 150 ns measurement run read from
   100 ns, about 15,300 time steps (clean-clone CI of commit 1657dbc). The master was not what took
   the time, since it read within 1e-4 of its final frequency 10 ns after its start (the slave
-  bench's measurement run of commit b0cb50f, tt, sample 1). VHOLD was. When DQS starts, the slave's load gates step it 3.6 to 4.0 mV below its
-  starting value, and th removes only about 45 % of that error a REF cycle. A trim run now holds
-  two control voltages 15 mV apart for 13 ns each, with DQS toggling and EN low, so one run gives
-  the band choice, the line to 800 MHz, VBP on that line and VHOLD's step. The measurement run
-  starts VHOLD at the predicted VBP less that step and reads 20 to 70 ns, in the same phase of REF
-  and DQS as before. It also checks the master's frequency, and a run off by 5e-4 or more is made
-  again. That takes a sample to about 5,900 time steps. Against the old bench, delay_pct moved by
-  −0.007 to +0.009 % of T/4 in samples 1 to 7 and sigma reads 1.29 % as before (commit 8efa554).
+  bench's measurement run of commit b0cb50f, tt, sample 1). VHOLD was. When DQS starts, the slave's
+  load gates step it 3.6 to 4.0 mV below its starting value, and th removes only about 45 % of that
+  error a REF cycle. A trim run now holds two control voltages 15 mV apart for 13 ns each, with DQS
+  toggling and EN low, so one run gives the band choice, the line to 800 MHz, VBP on that line and
+  VHOLD's step. The measurement run starts VHOLD at the predicted VBP less that step and reads 20 to
+  70 ns, in the same phase of REF and DQS as before. It also checks the master's frequency, and a
+  run off by 5e-4 or more is made again. That takes a sample to about 5,900 time steps. Against the
+  old bench, delay_pct moved by −0.007 to +0.009 % of T/4 in samples 1 to 7 and sigma reads 1.29 %
+  as before (commit 8efa554).
 - **Trim runs at 24 ps read the master slow.** With 24 ps steps in the trim runs and 20 ps in the
-  measurement run, the measurement runs read the master 2 to 5e-4 above 800 MHz (tt, samples 1 to
-  3), so both kinds of run use 20 ps.
+  measurement run, the measurement runs read the master 2 to 5e-4 above 800 MHz (the bench just
+  before commit 651ffef, with 24 ps trim runs, tt, samples 1 to 3), so both kinds of run use 20 ps.
 - **A measurement run can read the master up to 1e-3 below its trim runs.** Once EN rises, sample 7
   read 800.3 MHz before the first track and 799.3 MHz from 16 ns on at the same control voltage,
   while VBP, VBN and VHOLD kept their means within 0.2 mV (the measurement run of commit 8efa554
