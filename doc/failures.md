@@ -342,8 +342,8 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   VHOLD's step. The measurement run starts VHOLD at the predicted VBP less that step and reads 20 to
   70 ns, in the same phase of REF and DQS as before. It also checks the master's frequency, and a
   run off by 5e-4 or more is made again. That takes a sample to about 5,900 time steps. Against the
-  old bench, delay_pct moved by −0.007 to +0.009 % of T/4 in samples 1 to 7 and sigma reads 1.29 %
-  as before (commit 8efa554).
+  old bench, delay_pct moved by −0.014 to +0.009 % of T/4 in samples 1 to 7, 18, 20 and 23, and
+  sigma reads 1.29 % as before (commit 8efa554).
 - **Trim runs at 24 ps read the master slow.** With 24 ps steps in the trim runs and 20 ps in the
   measurement run, the measurement runs read the master 2 to 5e-4 above 800 MHz (the bench just
   before commit 651ffef, with 24 ps trim runs, tt, samples 1 to 3), so both kinds of run use 20 ps.
