@@ -16,20 +16,21 @@ import slavesim as ss  # noqa: E402
 def main():
     vdd = kt.vdd()
     lo, hi = ringsim.window()
-    band, points, drift, estimate = ss.pick_band(lo, hi)
+    band, points, drift, slow, estimate = ss.pick_band(lo, hi)
     kt.note(f"window {lo:.3f}-{hi:.3f} V; 800 MHz control voltage by band: "
             + ", ".join(f"b{b} {v:.4f} V" for b, v in estimate.items()))
-    vc, vbp, runs, points = ss.trim(band, lo, hi, points)
+    vc, vbp, runs, points = ss.trim(band, lo, hi, points, slow)
+    timing = ss.SLOW if slow else {"en_ns": ss.EN_NS, "settle_ns": ss.SETTLE_NS, "final_ns": ss.FINAL_NS}
     runs += len(estimate)
     kt.note("trim points: " + ", ".join(f"{v:.4f} V {f / 1e6:.2f} MHz VBP {b:.4f} V" for v, f, b in points)
-            + f"; hold drift with EN low {drift * 1e3:.2f} mV")
+            + f"; hold drift with EN low {drift * 1e3:.2f} mV" + ("; slow levels" if slow else ""))
 
     # The hold starts where VBP will be, less the drift that DQS gives it, so th has no start error
     # to remove. Each measurement run reads the master's frequency, and one that misses 800 MHz
     # adds its point to the trim's.
     for count in range(1, ss.MEASURE_RUNS + 1):
         kt.note(f"measurement run at {vc:.5f} V, VHOLD from {(vbp - drift) * 1e3:.2f} mV")
-        figures = slave_run(band, vc, vbp - drift, vdd, ss.F_DQS)
+        figures = slave_run(band, vc, vbp - drift, vdd, ss.F_DQS, **timing)
         f = figures["master_mhz"] * 1e6
         if abs(f / ss.F_TARGET - 1) < ss.TRIM_TOL:
             break
@@ -50,13 +51,14 @@ def main():
     kt.figure("time_steps", kt.time_steps())
 
 
-def slave_run(band, vc, vbp, vdd, f_dqs):
-    """The measurement run at the trimmed point, DQS at f_dqs: the figures as a dict."""
-    data = ss.run("measure", band, vc, ss.FINAL_NS, vh0=vbp, f_dqs=f_dqs, vectors=(
+def slave_run(band, vc, vbp, vdd, f_dqs, en_ns, settle_ns, final_ns):
+    """The measurement run at the trimmed point, DQS at f_dqs, read after settle_ns: the figures as a
+    dict."""
+    data = ss.run("measure", band, vc, final_ns, vh0=vbp, en_ns=en_ns, f_dqs=f_dqs, vectors=(
         "v(tapp)", "v(tapn)", "v(vbp)", "v(vhold)", "v(xth.trk)", "v(refp)", "v(refn)", "v(outp)", "v(outn)",
         "v(dqs90)", "v(dqsref)", "v(ck)", "i(vdds)", "i(vddc)", "v(vbn)", "v(xsl.vbn2)", "v(xsl.vbp2)"))
     t = data["time"]
-    after = ss.SETTLE_NS * 1e-9
+    after = settle_ns * 1e-9
     edges = measure.diff_crossings(t, data["v(tapp)"], data["v(tapn)"], True)
     edges = edges[edges > after]
     if len(edges) < 20:

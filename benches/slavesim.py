@@ -33,7 +33,9 @@ F_DQS = 800e6             # the slave's DQS pair, at the CK rate
 TMAX = 20e-12             # 62 time steps a CK cycle, in the trim runs too: at 24 ps they read the ring
                           # 3e-4 slower than the measurement run does
 LEVEL_NS = 13             # a trim run holds each of its two control voltages this long
-LEVEL_SETTLE_NS = 4       # the ring and its bias settle within 4 ns of the start and of the step
+LEVEL_READ_NS = 9         # and reads each over its last 9 ns: at tt the ring and its bias settle
+                          # within 4 ns of the start and of the step
+SLOW_LEVEL_NS = 40        # levels where the ring has not settled by then (ss: the bias takes 30-40 ns)
 TRIM_STEP = 0.015         # V from a trim run's first control voltage to its second (about 2.4 % of f)
 TRIM_TOL = 5e-4           # |f / 800 MHz - 1| of the measurement run
 TRIM_RUNS = 4             # most trim runs in a band
@@ -46,6 +48,7 @@ NEAREST = 0.04            # V: band 2's estimate this near mid-window is nearest
 EN_NS = 5                 # measurement run: th tracks from here on
 SETTLE_NS = 20            # measurement run: edges, holds and power are taken after this
 FINAL_NS = 70             # measurement run: 50 ns (40 CK cycles, 4 holds) after SETTLE_NS
+SLOW = {"en_ns": 25, "settle_ns": 100, "final_ns": 150}   # measurement run after slow levels
 NEVER_NS = 1000           # EN of a trim run, which ends first
 C_LOAD = "15f"            # d2s output load (CK, DQS90, DQSREF, divider feed)
 
@@ -126,32 +129,37 @@ def whole_period_mean(t, v, edges):
     return float(np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0]))
 
 
-def read_levels(data, v1, v2, vh0, check_steps=True):
-    """A trim run's two points (vc, f, VBP) and the hold's drift (VHOLD - vh0 at the run's end, with EN
-    low). Each level is read from LEVEL_SETTLE_NS after its start to its end; f is NaN where the ring
+def read_levels(data, v1, v2, vh0, check_steps=True, level_ns=LEVEL_NS):
+    """A trim run's two points (vc, f, VBP) and the hold's drift (VHOLD - vh0 over the second level's
+    read part, with EN low). Each level is read over its last LEVEL_READ_NS; f is NaN where the ring
     has stopped or not settled."""
     t = data["time"]
     points = []
     for k, v in enumerate((v1, v2)):
-        start = (k * LEVEL_NS + LEVEL_SETTLE_NS) * 1e-9
-        stop = (k + 1) * LEVEL_NS * 1e-9
+        start = ((k + 1) * level_ns - LEVEL_READ_NS) * 1e-9
+        stop = (k + 1) * level_ns * 1e-9
         f = level_frequency(t, data["v(tapp)"], data["v(tapn)"], start, stop, check_steps)
         edges = measure.diff_crossings(t, data["v(tapp)"], data["v(tapn)"], True)
         edges = edges[(edges >= start) & (edges <= stop)]
         vbp = whole_period_mean(t, data["v(vbp)"], edges) if len(edges) > 1 else math.nan
         points.append((v, f, vbp))
-    late = t >= (LEVEL_NS + LEVEL_SETTLE_NS) * 1e-9
+    late = t >= (2 * level_ns - LEVEL_READ_NS) * 1e-9
     drift = float(np.mean(data["v(vhold)"][late])) - vh0
     return points, drift
 
 
-def trim_run(band, v1, step=TRIM_STEP, check_steps=True):
-    """One trim run: v1 for LEVEL_NS, then v1 + step, DQS toggling and th holding (EN low).
-    Returns read_levels()'s points and drift."""
+def trim_run(band, v1, step=TRIM_STEP, check_steps=True, slow=False):
+    """One trim run: v1 for LEVEL_NS, then v1 + step, DQS toggling and th holding (EN low). Where a
+    level has not settled it runs again with SLOW_LEVEL_NS, as every later run of the bench does then.
+    Returns read_levels()'s points and drift, and whether the levels were slow."""
     v2 = v1 + step
-    data = run(f"trim{band}_", band, v1, 2 * LEVEL_NS, vc2=v2, tstep_ns=LEVEL_NS, en_ns=NEVER_NS,
-               vectors=("v(tapp)", "v(tapn)", "v(vbp)", "v(vhold)"))
-    return read_levels(data, v1, v2, v1, check_steps)
+    for level_ns in ([SLOW_LEVEL_NS] if slow else [LEVEL_NS, SLOW_LEVEL_NS]):
+        data = run(f"trim{band}_", band, v1, 2 * level_ns, vc2=v2, tstep_ns=level_ns, en_ns=NEVER_NS,
+                   vectors=("v(tapp)", "v(tapn)", "v(vbp)", "v(vhold)"))
+        points, drift = read_levels(data, v1, v2, v1, check_steps, level_ns)
+        if all(math.isfinite(p[1]) for p in points):
+            break
+    return points, drift, level_ns == SLOW_LEVEL_NS
 
 
 def nearest_pair(points):
@@ -179,7 +187,8 @@ def pick_band(lo, hi):
     the run's two points. The estimate rises with the band (a faster band needs a higher control
     voltage), so the bands run from band 2 outward until two of them straddle mid-window, or band 2
     alone when its estimate lies within NEAREST of mid-window. Returns (band, its trim run's points,
-    the run's hold drift, {band: estimated voltage} of the bands run)."""
+    the run's hold drift, whether its levels were slow, {band: estimated voltage} of the bands
+    run)."""
     mid = 0.5 * (lo + hi)
     tried = {}
 
@@ -199,10 +208,10 @@ def pick_band(lo, hi):
     if not inside:
         raise kt.SimError(f"no band reaches 800 MHz inside the control window: {estimate}")
     band = min(inside, key=lambda b: abs(estimate[b] - mid))
-    return band, tried[band][0], tried[band][1], estimate
+    return band, *tried[band], estimate
 
 
-def trim(band, lo, hi, points, runs=TRIM_RUNS):
+def trim(band, lo, hi, points, slow=False, runs=TRIM_RUNS):
     """Trim search in a band from its points so far: the secant's point once the two points nearest
     800 MHz lie within PREDICT_SPAN of it (over so short a span the line misses 800 MHz by far less
     than TRIM_TOL), otherwise one more trim run about that point, its step halved each time, at most
@@ -219,7 +228,7 @@ def trim(band, lo, hi, points, runs=TRIM_RUNS):
             break
         step = TRIM_STEP / 2 ** (count + 1)
         start = min(max(vc - step / 2, lo - 0.1), hi + 0.1)
-        points += trim_run(band, start, step)[0]
+        points += trim_run(band, start, step, slow=slow)[0]
     raise kt.SimError(f"the trim search did not come within {PREDICT_SPAN:.0%} of 800 MHz in {runs} runs: {points}")
 
 

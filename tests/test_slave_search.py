@@ -11,10 +11,10 @@ import slavesim as ss
 
 def stand_in(monkeypatch, curve, calls):
     """ss.trim_run reads f = curve(band, vc) and VBP = vc + 10 mV at its two levels."""
-    def trim_run(band, v1, step=ss.TRIM_STEP, check_steps=True):
+    def trim_run(band, v1, step=ss.TRIM_STEP, check_steps=True, slow=False):
         calls.append((band, v1, step))
         points = [(v, curve(band, v), v + 0.01) for v in (v1, v1 + step)]
-        return points, -0.004
+        return points, -0.004, False
 
     monkeypatch.setattr(ss, "trim_run", trim_run)
 
@@ -32,16 +32,16 @@ def bent(band, vc):
 def test_band_two_near_mid_window_runs_alone(monkeypatch):
     calls = []
     stand_in(monkeypatch, line(1.6), calls)
-    band, points, drift, estimate = ss.pick_band(0.55, 1.05)
+    band, points, drift, slow, estimate = ss.pick_band(0.55, 1.05)
     assert band == 2 and list(estimate) == [2] and calls == [(2, 0.8, ss.TRIM_STEP)]
-    assert estimate[2] == pytest.approx(0.81) and drift == -0.004
+    assert estimate[2] == pytest.approx(0.81) and drift == -0.004 and not slow
     assert [p[0] for p in points] == pytest.approx([0.8, 0.8 + ss.TRIM_STEP])
 
 
 def test_band_two_far_from_mid_window_walks_to_the_straddle(monkeypatch):
     calls = []
     stand_in(monkeypatch, lambda band, vc: line(1.6)(band, vc - 0.09), calls)
-    band, _, _, estimate = ss.pick_band(0.55, 1.05)
+    band, _, _, _, estimate = ss.pick_band(0.55, 1.05)
     # the 800 MHz voltages sit 90 mV higher: band 2 at 0.90 V, band 1 at 0.75 V
     assert sorted(estimate) == [1, 2] and len(calls) == 2
     assert estimate[1] == pytest.approx(0.75) and estimate[2] == pytest.approx(0.90)
@@ -112,11 +112,11 @@ def test_trim_gives_up_after_its_runs(monkeypatch):
     assert len(calls) == ss.TRIM_RUNS
 
 
-def trim_waveform(f1, f2, vbp1, vbp2, vh0, drift, step=20e-12):
-    """A trim run's vectors: a differential sine at f1 then f2 (phase continuous at LEVEL_NS), VBP
+def trim_waveform(f1, f2, vbp1, vbp2, vh0, drift, step=20e-12, level_ns=ss.LEVEL_NS):
+    """A trim run's vectors: a differential sine at f1 then f2 (phase continuous at level_ns), VBP
     at two levels, VHOLD stepping by drift when DQS starts."""
-    t = np.arange(0, 2 * ss.LEVEL_NS * 1e-9 + step / 2, step)
-    switch = ss.LEVEL_NS * 1e-9
+    t = np.arange(0, 2 * level_ns * 1e-9 + step / 2, step)
+    switch = level_ns * 1e-9
     phase = 2 * np.pi * np.where(t < switch, f1 * t, f1 * switch + f2 * (t - switch))
     vbp = np.where(t < switch, vbp1, vbp2)
     vhold = np.where(t < 1.3e-9, vh0, vh0 + drift)
@@ -147,3 +147,35 @@ def test_read_levels_too_coarse_a_step_fails():
         ss.read_levels(data, 0.8, 0.815, 0.8)
     points, _ = ss.read_levels(data, 0.8, 0.815, 0.8, check_steps=False)
     assert points[0][1] == pytest.approx(812e6, rel=1e-3)
+
+
+def test_trim_run_again_with_slow_levels(monkeypatch):
+    runs = []
+
+    def run(tag, band, vc, tstop_ns, tstep_ns=None, **_):
+        runs.append(tstep_ns)
+        if tstep_ns == ss.LEVEL_NS:
+            # the ring still moving at the first level's end reads as unsettled
+            return trim_waveform(812e6, 0.0, 0.81, 0.825, vc, -0.004)
+        return trim_waveform(812e6, 794e6, 0.81, 0.825, vc, -0.004, level_ns=tstep_ns)
+
+    monkeypatch.setattr(ss, "run", run)
+    points, drift, slow = ss.trim_run(2, 0.8)
+    assert runs == [ss.LEVEL_NS, ss.SLOW_LEVEL_NS] and slow
+    assert points[1][1] == pytest.approx(794e6, rel=2e-5) and drift == pytest.approx(-0.004)
+    runs.clear()
+    _, _, slow = ss.trim_run(2, 0.8, slow=True)
+    assert runs == [ss.SLOW_LEVEL_NS] and slow
+
+
+def test_trim_run_settled_at_once_stays_fast(monkeypatch):
+    runs = []
+
+    def run(tag, band, vc, tstop_ns, tstep_ns=None, **_):
+        runs.append(tstep_ns)
+        return trim_waveform(812e6, 794e6, 0.81, 0.825, vc, -0.004, level_ns=tstep_ns)
+
+    monkeypatch.setattr(ss, "run", run)
+    points, _, slow = ss.trim_run(2, 0.8)
+    assert runs == [ss.LEVEL_NS] and not slow
+    assert [p[1] for p in points] == pytest.approx([812e6, 794e6], rel=2e-5)
