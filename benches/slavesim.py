@@ -113,13 +113,14 @@ def run(tag, band, vc, tstop_ns, vc2=None, tstep_ns=None, dqs_on=1, vh0=None, en
     return data
 
 
-def level_frequency(t, vp, vn, start, stop, check_steps=True):
+def level_frequency(t, vp, vn, start, stop, rough=False):
     """Mean ring frequency over [start, stop] from the rising and the falling differential crossings
-    (ringsim's rule for each: settled within 1 %, 50 steps a cycle unless check_steps is off), or NaN.
-    Their mean halves the crossings' interpolation error, which is about 1e-4 of frequency over eight
-    periods."""
-    rising = ringsim.frequency(t, vp, vn, min_periods=6, check_steps=check_steps, t_from=start, t_to=stop)
-    falling = ringsim.frequency(t, vn, vp, min_periods=6, check_steps=check_steps, t_from=start, t_to=stop)
+    (ringsim's rule for each: settled within 1 %, six periods and 50 steps a cycle, or with rough
+    three periods and any step), or NaN. Their mean halves the crossings' interpolation error, which
+    is about 1e-4 of frequency over eight periods."""
+    periods = 3 if rough else 6
+    rising = ringsim.frequency(t, vp, vn, min_periods=periods, check_steps=not rough, t_from=start, t_to=stop)
+    falling = ringsim.frequency(t, vn, vp, min_periods=periods, check_steps=not rough, t_from=start, t_to=stop)
     return 0.5 * (rising + falling)
 
 
@@ -129,7 +130,7 @@ def whole_period_mean(t, v, edges):
     return float(np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0]))
 
 
-def read_levels(data, v1, v2, vh0, check_steps=True, level_ns=LEVEL_NS):
+def read_levels(data, v1, v2, vh0, rough=False, level_ns=LEVEL_NS):
     """A trim run's two points (vc, f, VBP) and the hold's drift (VHOLD - vh0 over the second level's
     read part, with EN low). Each level is read over its last LEVEL_READ_NS; f is NaN where the ring
     has stopped or not settled."""
@@ -138,7 +139,7 @@ def read_levels(data, v1, v2, vh0, check_steps=True, level_ns=LEVEL_NS):
     for k, v in enumerate((v1, v2)):
         start = ((k + 1) * level_ns - LEVEL_READ_NS) * 1e-9
         stop = (k + 1) * level_ns * 1e-9
-        f = level_frequency(t, data["v(tapp)"], data["v(tapn)"], start, stop, check_steps)
+        f = level_frequency(t, data["v(tapp)"], data["v(tapn)"], start, stop, rough)
         edges = measure.diff_crossings(t, data["v(tapp)"], data["v(tapn)"], True)
         edges = edges[(edges >= start) & (edges <= stop)]
         vbp = whole_period_mean(t, data["v(vbp)"], edges) if len(edges) > 1 else math.nan
@@ -148,7 +149,7 @@ def read_levels(data, v1, v2, vh0, check_steps=True, level_ns=LEVEL_NS):
     return points, drift
 
 
-def trim_run(band, v1, step=TRIM_STEP, check_steps=True, slow=False):
+def trim_run(band, v1, step=TRIM_STEP, rough=False, slow=False):
     """One trim run: v1 for LEVEL_NS, then v1 + step, DQS toggling and th holding (EN low). Where a
     level has not settled it runs again with SLOW_LEVEL_NS, as every later run of the bench does then.
     Returns read_levels()'s points and drift, and whether the levels were slow."""
@@ -156,7 +157,7 @@ def trim_run(band, v1, step=TRIM_STEP, check_steps=True, slow=False):
     for level_ns in ([SLOW_LEVEL_NS] if slow else [LEVEL_NS, SLOW_LEVEL_NS]):
         data = run(f"trim{band}_", band, v1, 2 * level_ns, vc2=v2, tstep_ns=level_ns, en_ns=NEVER_NS,
                    vectors=("v(tapp)", "v(tapn)", "v(vbp)", "v(vhold)"))
-        points, drift = read_levels(data, v1, v2, v1, check_steps, level_ns)
+        points, drift = read_levels(data, v1, v2, v1, rough, level_ns)
         if all(math.isfinite(p[1]) for p in points):
             break
     return points, drift, level_ns == SLOW_LEVEL_NS
@@ -194,9 +195,10 @@ def pick_band(lo, hi):
 
     def estimate_of(band):
         if band not in tried:
-            # a band above 1.25 GHz has fewer than 50 steps a cycle: enough for this estimate, and
-            # such a band is never the one picked
-            tried[band] = trim_run(band, mid, check_steps=False)
+            # Read roughly, since a band far from 800 MHz has fewer than six periods in a level
+            # below 670 MHz and fewer than 50 steps a cycle above 1.25 GHz. That is enough for an
+            # estimate, and such a band is never the one picked.
+            tried[band] = trim_run(band, mid, rough=True)
         return predict(tried[band][0])[0]
 
     first = estimate_of(2)

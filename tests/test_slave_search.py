@@ -11,7 +11,7 @@ import slavesim as ss
 
 def stand_in(monkeypatch, curve, calls):
     """ss.trim_run reads f = curve(band, vc) and VBP = vc + 10 mV at its two levels."""
-    def trim_run(band, v1, step=ss.TRIM_STEP, check_steps=True, slow=False):
+    def trim_run(band, v1, step=ss.TRIM_STEP, rough=False, slow=False):
         calls.append((band, v1, step))
         points = [(v, curve(band, v), v + 0.01) for v in (v1, v1 + step)]
         return points, -0.004, False
@@ -145,8 +145,17 @@ def test_read_levels_too_coarse_a_step_fails():
     data = trim_waveform(812e6, 794e6, 0.81, 0.825, 0.8, -0.004, step=40e-12)
     with pytest.raises(kt.SimError, match="time steps a cycle"):
         ss.read_levels(data, 0.8, 0.815, 0.8)
-    points, _ = ss.read_levels(data, 0.8, 0.815, 0.8, check_steps=False)
+    points, _ = ss.read_levels(data, 0.8, 0.815, 0.8, rough=True)
     assert points[0][1] == pytest.approx(812e6, rel=1e-3)
+
+
+def test_read_levels_of_a_slow_band_needs_rough():
+    # 500 MHz: four periods in a level's read part
+    data = trim_waveform(500e6, 480e6, 0.81, 0.825, 0.8, -0.004)
+    points, _ = ss.read_levels(data, 0.8, 0.815, 0.8)
+    assert math.isnan(points[0][1]) and math.isnan(points[1][1])
+    points, _ = ss.read_levels(data, 0.8, 0.815, 0.8, rough=True)
+    assert [p[1] for p in points] == pytest.approx([500e6, 480e6], rel=1e-3)
 
 
 def test_trim_run_again_with_slow_levels(monkeypatch):
