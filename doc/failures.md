@@ -353,3 +353,14 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   taken to 150 ns, tt). The same run of commit b0cb50f moved sample 1 by only 1e-4, so the bench
   does not correct for it. A measurement run that misses 800 MHz is made again instead, which one
   sample in 30 needed (commit 8efa554). The cause is not known yet.
+- **Short trim levels read slow bands as no value.** A level's last 9 ns hold fewer than six periods
+  below about 670 MHz, so band 1 at ff (737 MHz at mid-window) and band 2 at ss (640 MHz) read NaN,
+  and the bench picked band 2 at ff where the old bench picked band 1. Band tries are now read with
+  three periods and any step. Band 1 at ff then still read as unsettled, so it ran again with 40 ns
+  levels and was measured after the old 100 ns settle. Both corners now pick the old bench's bands
+  (3 at ss, 1 at ff) and read delay_pct 100.75 and 101.04 % against its 100.71 and 101.03 %, in
+  13,497 and 23,469 time steps (slave bench without mismatch, commit 6d83068).
+- **At ss the trim levels are read while the bias still settles.** There the ring moves about 0.25 %
+  over the first 16 ns after its start and after a step, against 0.03 % at tt (band 3 at ss, band 2
+  at tt, slave bench's trim run of commit 6d83068 with 40 ns levels). The trim's point then missed
+  800 MHz by 5e-4, and the measurement ran twice.
