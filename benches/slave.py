@@ -82,7 +82,7 @@ def slave_run(band, vc, vbp, vdd, f_dqs, en_ns, settle_ns, final_ns):
         "vbp_v": ss.whole_period_mean(t, data["v(vbp)"], edges),
         "delay_pct": float(np.mean(delays)) / quarter * 100,
         "pin_shift_pct": float(np.mean(shifts)) / quarter * 100,
-        # the last settled hold: tracking removes about 30 % of the start-up error each REF cycle
+        # the last settled hold: tracking removes about 45 % of the start-up error each REF cycle
         "th_pedestal_mv": float(holds[-1]) * 1e3,
         # bias2's errors against the master's bias, for the mismatch budget (mean over the settled part)
         "bias2_vbp_mv": float(np.mean((data["v(xsl.vbp2)"] - data["v(vbp)"])[t > after])) * 1e3,
