@@ -15,7 +15,7 @@ C {ipin.sym} -1400 -320 0 0 {name=p8 lab=ICP0}
 C {iopin.sym} -1400 -280 0 0 {name=p9 lab=VCTRL}
 C {iopin.sym} -1400 -240 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -1400 -200 0 0 {name=p11 lab=VSS}
-T {Reference (current-mode bandgap): I = Vbe/R1 + VT ln(8)/R0 = 5 uA a leg; R1/R0 ~ 10 cancels Vbe's tempco;} -1100 -720 0 0 0.25 0.25 {}
+T {Reference (current-mode bandgap): I = Vbe/R1 + VT ln(8)/R0 = 5 uA a leg; R1/R0 ~ 9.4 makes I*R flat in temperature;} -1100 -720 0 0 0.25 0.25 {}
 T {res_high_po like the filter's R, so Icp*R and the clamp thresholds I*Rth carry no resistor corner (Icp*R within 2 % over tt, ss, ff).} -1100 -695 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1100 -500 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1080 -470 0 0 {name=l1 lab=PA}
@@ -34,7 +34,7 @@ C {lab_pin.sym} -1080 -110 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} -1120 -140 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} -1080 -170 0 0 {name=l11 lab=NA}
 T {substrate PNP 3.4x3.4, 1x} -1060 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -1100 40 0 0 {name=R1 W=0.35 L=255.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1100 40 0 0 {name=R1 W=0.35 L=239.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1100 10 0 0 {name=l12 lab=NA}
 C {lab_pin.sym} -1100 70 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} -1120 40 0 0 {name=l14 lab=VSS}
@@ -51,17 +51,17 @@ C {lab_pin.sym} -860 -320 0 0 {name=l20 lab=VGP}
 C {lab_pin.sym} -820 -350 0 0 {name=l21 lab=PB}
 C {lab_pin.sym} -820 -320 0 0 {name=l22 lab=VDD}
 T {as M2} -800 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -840 -140 0 0 {name=R2 W=0.35 L=23.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -840 -140 0 0 {name=R2 W=0.35 L=25.45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -840 -170 0 0 {name=l23 lab=NB}
 C {lab_pin.sym} -840 -110 0 0 {name=l24 lab=NE2}
 C {lab_pin.sym} -860 -140 0 0 {name=l25 lab=VSS}
-T {R0: dVbe/R0, the PTAT part} -800 -190 0 0 0.2 0.2 {}
+T {R0: dVbe/R0, the PTAT part. L 25.45 with R1, R3 at 239.4, 217.6: I*R moves 10-15 mV from -40 to 105 C (39 mV at L 23.5)} -800 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} -840 40 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
 C {lab_pin.sym} -820 70 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} -860 40 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} -820 10 0 0 {name=l28 lab=NE2}
 T {8 x Q1: dVbe = VT ln 8} -800 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -840 220 0 0 {name=R3 W=0.35 L=232 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -840 220 0 0 {name=R3 W=0.35 L=217.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -840 190 0 0 {name=l29 lab=NB}
 C {lab_pin.sym} -840 250 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} -860 220 0 0 {name=l31 lab=VSS}
@@ -332,19 +332,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 220 0 0 {name=C1 model=cap_mim_m3_1 W=14 
 C {lab_pin.sym} 2800 190 0 0 {name=l204 lab=VDD}
 C {lab_pin.sym} 2800 250 0 0 {name=l205 lab=VDUM}
 T {~0.45 pF MIM on VDUM to VDD: takes the short pulses' charge} 2840 170 0 0 0.2 0.2 {}
-T {Window clamps (review R2): thresholds VDD - I*Rth, 13-19 mV outside vctrl_hi = vdd-0.75 and 19-30 mV outside vctrl_lo = vdd-1.25} 1100 300 0 0 0.25 0.25 {}
-T {(spice/design.spice; tt, ss, ff). I is the reference's, so I*Rth holds over the resistor corner and temperature. Each clamp is an OTA driving one device:} 1100 325 0 0 0.25 0.25 {}
-T {it draws <= 1 uA inside the window (ss, low edge) and 50-220 uA 40 mV past the edge; at code 11 (tt) it holds VCTRL within 30 mV of the edge.} 1100 350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 3060 -500 0 0 {name=R4 W=0.35 L=152.35 model=res_high_po spiceprefix=X mult=1}
+T {Window clamps (review R2): thresholds VDD - I*Rth, 21-53 mV outside vctrl_hi = vdd-0.75 and 18-76 mV outside vctrl_lo = vdd-1.25} 1100 300 0 0 0.25 0.25 {}
+T {(spice/design.spice; tt, ss, ff at 1.71 and 1.89 V, -40 and 105 C). I*Rth holds over the resistor corner and temperature but rises about 2 % from 1.71 to 1.89 V. Each clamp is an OTA driving one device:} 1100 325 0 0 0.25 0.25 {}
+T {it draws <= 0.6 uA inside the window at every extreme. Past the edge it takes hold only beyond its threshold, up to 76 mV out at 1.89 V.} 1100 350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 3060 -500 0 0 {name=R4 W=0.35 L=148.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3060 -530 0 0 {name=l206 lab=VDD}
 C {lab_pin.sym} 3060 -470 0 0 {name=l207 lab=THI}
 C {lab_pin.sym} 3040 -500 0 0 {name=l208 lab=VSS}
-T {0.74 V at the 5 uA leg current} 3100 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3060 -320 0 0 {name=R5 W=0.35 L=111.9 model=res_high_po spiceprefix=X mult=1}
+T {0.72 V at the 5 uA leg current} 3100 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3060 -320 0 0 {name=R5 W=0.35 L=121.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3060 -350 0 0 {name=l209 lab=THI}
 C {lab_pin.sym} 3060 -290 0 0 {name=l210 lab=TLO}
 C {lab_pin.sym} 3040 -320 0 0 {name=l211 lab=VSS}
-T {0.54 V more} 3100 -370 0 0 0.2 0.2 {}
+T {0.58 V more} 3100 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3060 40 0 0 {name=M49 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3080 10 0 0 {name=l212 lab=TLO}
 C {lab_pin.sym} 3040 40 0 0 {name=l213 lab=VBN}
@@ -357,13 +357,13 @@ C {lab_pin.sym} 3040 220 0 0 {name=l217 lab=VDD}
 C {lab_pin.sym} 3080 250 0 0 {name=l218 lab=VSS}
 C {lab_pin.sym} 3080 220 0 0 {name=l219 lab=VSS}
 T {always-on switch, as the units} 3100 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 -320 0 0 {name=M51 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 -320 0 0 {name=M51 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3340 -290 0 0 {name=l220 lab=VSS}
 C {lab_pin.sym} 3300 -320 0 0 {name=l221 lab=VCTRL}
 C {lab_pin.sym} 3340 -350 0 0 {name=l222 lab=G1}
 C {lab_pin.sym} 3340 -320 0 0 {name=l223 lab=VDD}
-T {follower: VCTRL + Vsg into the OTA (a gate on VCTRL)} 3360 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -320 0 0 {name=M52 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {follower: VCTRL + Vsg into the OTA (a gate on VCTRL). W8 keeps Vsg low, so the OTA pair stays in saturation at ss, -40 C, 1.71 V} 3360 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -320 0 0 {name=M52 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3600 -290 0 0 {name=l224 lab=VSS}
 C {lab_pin.sym} 3560 -320 0 0 {name=l225 lab=TLO}
 C {lab_pin.sym} 3600 -350 0 0 {name=l226 lab=G2}
@@ -393,13 +393,13 @@ C {lab_pin.sym} 3560 40 0 0 {name=l241 lab=G2}
 C {lab_pin.sym} 3600 70 0 0 {name=l242 lab=TL}
 C {lab_pin.sym} 3600 40 0 0 {name=l243 lab=VSS}
 T {- input: G2} 3620 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 -500 0 0 {name=M57 W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 -500 0 0 {name=M57 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3860 -470 0 0 {name=l244 lab=XL}
 C {lab_pin.sym} 3820 -500 0 0 {name=l245 lab=XL}
 C {lab_pin.sym} 3860 -530 0 0 {name=l246 lab=VDD}
 C {lab_pin.sym} 3860 -500 0 0 {name=l247 lab=VDD}
-T {mirror load} 3880 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 -500 0 0 {name=M58 W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load W4/L1: Vsg ~0.2 V under W1/L2, so XL stays above TL at ss, -40 C (the pair sat in triode)} 3880 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 -500 0 0 {name=M58 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4120 -470 0 0 {name=l248 lab=CLO}
 C {lab_pin.sym} 4080 -500 0 0 {name=l249 lab=XL}
 C {lab_pin.sym} 4120 -530 0 0 {name=l250 lab=VDD}
@@ -411,12 +411,12 @@ C {lab_pin.sym} 3300 220 0 0 {name=l253 lab=VBN}
 C {lab_pin.sym} 3340 250 0 0 {name=l254 lab=VSS}
 C {lab_pin.sym} 3340 220 0 0 {name=l255 lab=VSS}
 T {tail 5 uA} 3360 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 -320 0 0 {name=M60 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 -320 0 0 {name=M60 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3860 -290 0 0 {name=l256 lab=VCTRL}
 C {lab_pin.sym} 3820 -320 0 0 {name=l257 lab=CLO}
 C {lab_pin.sym} 3860 -350 0 0 {name=l258 lab=VDD}
 C {lab_pin.sym} 3860 -320 0 0 {name=l259 lab=VDD}
-T {clamp source, lvt: CLO only falls to ~0.5 V; off (pA) with CLO at VDD inside the window} 3880 -370 0 0 0.2 0.2 {}
+T {clamp source, lvt: CLO only falls to ~0.5 V. L2 keeps its leakage with CLO at VDD to 5 nA at ff, 105 C (130 nA at L 0.5)} 3880 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3840 40 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3840 10 0 0 {name=l260 lab=VDD}
 C {lab_pin.sym} 3840 70 0 0 {name=l261 lab=CLO}
