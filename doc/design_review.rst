@@ -195,6 +195,17 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - covered. B1 and B0 now switch slices in turn (bands of 5, 8, 12 and 18 fingers). Over the
        twelve extremes the least overlap is 18.6 % (ff, 1.71 V, 105 °C), the lowest top band
        1148 MHz (ss, 1.71 V, −40 °C) and the highest bottom band 396 MHz (ff, 1.89 V, 105 °C).
+   * - R22
+     - At ss, 1.71 V and −40 °C the pump read a 446 % window error and about 6.6 µA into VCTRL at
+       every code, and the loop did not lock there.
+     - high
+     - The low clamp's OTA is kept in saturation there, the clamp thresholds are flat in
+       temperature and recentred, and the low clamp device is L 2 against leakage.
+     - Edge pump bench ``pumpedge`` at the four supply and temperature extremes of each corner.
+       Project rows for a window error of at most 10 % and a static phase offset of at most 25 ps.
+     - Window error met at all twelve extremes (1.42 to 2.03 %, commit 4830bde). The static phase
+       offset reads 38 to 72 ps at the window's ends (pending). The loop run at ss, 1.71 V,
+       −40 °C has not been made.
    * - S1
      - DQS90 could be shifted by far more than a quarter period without the slave row seeing it.
      - medium

@@ -55,7 +55,7 @@ C {sky130_fd_pr/res_high_po.sym} -840 -140 0 0 {name=R2 W=0.35 L=25.45 model=res
 C {lab_pin.sym} -840 -170 0 0 {name=l23 lab=NB}
 C {lab_pin.sym} -840 -110 0 0 {name=l24 lab=NE2}
 C {lab_pin.sym} -860 -140 0 0 {name=l25 lab=VSS}
-T {R0: dVbe/R0, the PTAT part. L 25.45 with R1, R3 at 239.4, 217.6: I*R moves 10-15 mV from -40 to 105 C (39 mV at L 23.5)} -800 -190 0 0 0.2 0.2 {}
+T {R0: dVbe/R0, the PTAT part. L 25.45 with R1, R3 at 239.4, 217.6: I*R moves 5-15 mV from -40 to 105 C (28-44 mV at L 23.5)} -800 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} -840 40 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
 C {lab_pin.sym} -820 70 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} -860 40 0 0 {name=l27 lab=VSS}

@@ -263,6 +263,39 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   C2 2.2 pF, for 2 GHz/V) give 2.5 MHz at the measured 1.2 GHz/V. With R 8.5 kΩ, C1 40.1 pF and C2 2.33 pF we get 3.55 MHz and 53.4° at
   tt, 3.27 MHz and 51.5° at ss, and 3.24 MHz and 57.2° at ff (open-loop calculation in
   xschem/lf.sch with each corner's measured Kvco and Icp).
+- **The pump pushed current into VCTRL when slow, cold and at low supply** (design review R22). At
+  ss, 1.71 V and −40 °C the pump bench read a window error of 446 % (main b0cb50f) and up 11.06 µA against down
+  24.18 µA at mid-window, and the loop never locked there. A DC sweep of cp alone, VCTRL held by a
+  source, showed the low clamp's device sourcing 55 µA at the window's low end, 36 µA at 0.60 V and
+  9 µA at 0.70 V. Its OTA's nfet pair sat at G1, G2 ≈ 1.38 V with its sources at 0.68 V, while the
+  W 1 / L 2 pfet loads needed 1.02 V of Vsg, so XL sat 15 mV above the pair's sources. The pair was in
+  triode, M56 took the tail and CLO never rose above 1.27 V. The followers are now W 8 (Vsg about
+  0.2 V lower) and the loads W 4 / L 1 (the same), and the mid-window leak went from 6.5 µA to zero.
+  The edge pump bench at commit d6ae59c (unmended cp) read a window error of 37 to 446 % at seven of
+  the twelve supply and temperature extremes and 1.8 to 9.7 % at the other five.
+- **The clamp thresholds moved into the window at the extremes.** With the OTA mended, a DC sweep of cp
+  alone still read 345 and 421 % at ss and tt, 1.71 V, −40 °C, and 156 % at ff, 1.89 V, 105 °C. TLO sat 24 mV inside
+  vctrl_lo at ss, −40 °C and THI 5 mV inside vctrl_hi at ff, 105 °C, 1.89 V. I·R of the threshold
+  string rose 39 mV from −40 to 105 °C (tt, 1.71 V) and 26 mV from 1.71 to 1.89 V (the threshold
+  sink's drain follows VDD). R1 and R3 are now 6.2 % shorter and R2 8.3 % longer, which keeps the
+  reference current at tt within 0.5 % and leaves I·R within 5 to 15 mV over temperature, and R4
+  and R5 put the thresholds 21 to 53 mV above vctrl_hi and 18 to 76 mV below vctrl_lo over all
+  eighteen corner, supply and temperature points (operating points of cp alone). A threshold sink of
+  W 8 / L 4 against its own channel-length modulation was tried and dropped, because its current
+  came out 20 to 30 % above the W 4 / L 2 mirror's.
+- **The low clamp device leaked 128 nA at ff, 105 °C** with CLO at VDD, which alone moves the lock
+  point by 61 ps. At L 2 it leaks 5 nA. With these three changes the edge pump bench at commit
+  4830bde reads a window error of 1.42 to 2.03 % at all twelve extremes.
+- **Open: the static phase offset reaches 38 to 72 ps at the window's ends** (edge pump bench, commit
+  4830bde, against 25 ps). Mid-window it is 3 to 16 ps at every extreme. Two causes were measured at
+  tt, 1.71 V, 105 °C. The dummy amplifier holds VDUM 15 mV above VCTRL at the low end and 11 mV below
+  at the high end (4 to 24 mV over the extremes), so PS and NS jump at each switching and share their
+  charge with VCTRL. With an ideal follower in its place (a diagnosis deck only) the offset there
+  falls from +65 to +10 ps at the low end and from −32 to −20 ps at the high end, but the high end
+  still reads −21 to −29 ps at three other extremes, from the units' up and down currents parting by
+  up to 3 % at the window's ends. A dummy amplifier with W 4 / L 4 mirror loads and a W 16 / L 2
+  pair improved VDUM by 3 mV at most and was not kept. The next levers are a dummy amplifier with a
+  cascoded mirror and cascoded unit sources and sinks.
 
 ## Slave side (xschem/d2s.sch, xschem/th.sch, spice/slave.spice, benches/slave.py)
 
