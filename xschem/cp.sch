@@ -334,17 +334,17 @@ C {lab_pin.sym} 2800 250 0 0 {name=l205 lab=VDUM}
 T {~0.45 pF MIM on VDUM to VDD: takes the short pulses' charge} 2840 170 0 0 0.2 0.2 {}
 T {Window clamps (review R2): thresholds VDD - I*Rth, 21-53 mV outside vctrl_hi = vdd-0.75 and 18-76 mV outside vctrl_lo = vdd-1.25} 1100 300 0 0 0.25 0.25 {}
 T {(spice/design.spice; tt, ss, ff at 1.71 and 1.89 V, -40 and 105 C). I*Rth holds over the resistor corner and temperature but rises about 2 % from 1.71 to 1.89 V. Each clamp is an OTA driving one device:} 1100 325 0 0 0.25 0.25 {}
-T {it draws <= 0.6 uA inside the window at every extreme. Past the edge it takes hold only beyond its threshold, up to 76 mV out at 1.89 V.} 1100 350 0 0 0.25 0.25 {}
+T {it draws <= 0.6 uA inside the window at every extreme (26 nA at ff, 105 C, 1.71 V). Past the edge it takes hold only beyond its threshold, up to 76 mV out at 1.89 V.} 1100 350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3060 -500 0 0 {name=R4 W=0.35 L=148.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3060 -530 0 0 {name=l206 lab=VDD}
 C {lab_pin.sym} 3060 -470 0 0 {name=l207 lab=THI}
 C {lab_pin.sym} 3040 -500 0 0 {name=l208 lab=VSS}
-T {0.72 V at the 5 uA leg current} 3100 -550 0 0 0.2 0.2 {}
+T {0.72 V at the 5 uA leg current: THI 21-53 mV above vctrl_hi} 3100 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3060 -320 0 0 {name=R5 W=0.35 L=121.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3060 -350 0 0 {name=l209 lab=THI}
 C {lab_pin.sym} 3060 -290 0 0 {name=l210 lab=TLO}
 C {lab_pin.sym} 3040 -320 0 0 {name=l211 lab=VSS}
-T {0.58 V more} 3100 -370 0 0 0.2 0.2 {}
+T {0.58 V more: TLO 18-76 mV below vctrl_lo, the spread mostly from VDD} 3100 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3060 40 0 0 {name=M49 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3080 10 0 0 {name=l212 lab=TLO}
 C {lab_pin.sym} 3040 40 0 0 {name=l213 lab=VBN}
