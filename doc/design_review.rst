@@ -205,8 +205,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        Project rows for a window error of at most 10 % and a static phase offset of at most 25 ps.
      - Window error met at all twelve extremes (1.42 to 2.03 %, commit 4830bde). The static phase
        offset reads 38 to 72 ps at the window's ends (pending). The loop bench at ss, 1.71 V,
-       −40 °C settles (64.5 ps, 4.5 ppm) but its transistor runs read 140 ps, from the
-       hand-over drift of R20.
+       −40 °C settles (64.5 ps, 4.5 ppm) but its transistor runs read 140 ps, because they
+       start off frequency (the refit's period still moved by 1,789 ppm).
    * - S1
      - DQS90 could be shifted by far more than a quarter period without the slave row seeing it.
      - medium

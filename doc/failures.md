@@ -289,9 +289,10 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   The loop bench at ss, 1.71 V, −40 °C (commit 2582b07, 103,935 time steps, 15.3 minutes) now
   settles: its settling run reads 64.5 ps and 4.5 ppm over its window, from 4.5 ns at the start.
   Its transistor runs still read 140 ps (lock row missed) and 20.3 ps of period jitter. The
-  reference run, without step or ripple, drifts from −3 to −151 ps in ten cycles, which is the
-  hand-over of design review R20 and not the pump, and the ring's edges move ±38 ps at 20 MHz in
-  band 3 there.
+  reference run, without step or ripple, drifts from −3 to −151 ps in ten cycles. The refit read
+  the ring's period still moving by 1,789 ppm over its 20 ns span, so the transistor runs start off
+  frequency, which is the loop bench's hand-over and not the pump. The ring's edges move ±38 ps at
+  20 MHz in band 3 there.
 - **Open: the static phase offset reaches 38 to 72 ps at the window's ends** (edge pump bench, commit
   4830bde, against 25 ps). Mid-window it is 3 to 16 ps at every extreme. Two causes were measured at
   tt, 1.71 V, 105 °C. The dummy amplifier holds VDUM 15 mV above VCTRL at the low end and 11 mV below
