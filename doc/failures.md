@@ -301,8 +301,11 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   falls from +65 to +10 ps at the low end and from −32 to −20 ps at the high end, but the high end
   still reads −21 to −29 ps at three other extremes, from the units' up and down currents parting by
   up to 3 % at the window's ends. A dummy amplifier with W 4 / L 4 mirror loads and a W 16 / L 2
-  pair improved VDUM by 3 mV at most and was not kept. The next levers are a dummy amplifier with a
-  cascoded mirror and cascoded unit sources and sinks.
+  pair improved VDUM by 3 mV at most and was not kept. An ideal mirror in its place (diagnosis
+  only) still left up to 20 mV, so the error is the pair's: the units' up and down currents differ
+  by 0.3 to 0.7 µA into VDUM, which the pair's 84 µS turns into 4 to 8 mV, and its two drains sit
+  0.3 V apart. The next levers are a dummy amplifier with more gain and cascoded unit sources and
+  sinks.
 
 ## Slave side (xschem/d2s.sch, xschem/th.sch, spice/slave.spice, benches/slave.py)
 
