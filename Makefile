@@ -2,6 +2,7 @@
 #   make netlists               xschem netlists of the nine leaf cells, under build/netlists
 #   make loop [CORNER=ss]       the whole transistor loop at 800 MHz, outside CI (benches/loopwhole.toml)
 #   make bench BLOCK=ring [MISMATCH=1] [CORNER=tt]   one block bench
+#   make crossings BLOCK=ring CROSSING=ss_cold       one block bench at a crossing of the ranges, outside CI
 #   make test                   pytest on the measurements and bench plumbing (tests/)
 #   make check                  the README's test command: tests, netlists, signoff run, the pending list
 SHELL := /bin/bash
@@ -12,9 +13,10 @@ CONFIG := signoff/kintrak.toml
 CELLS := pfd cp lf bias dcell d2s tspc divn th
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+CROSSING ?= ss_cold
 SAMPLES := $(if $(filter 1,$(MISMATCH)),--samples 30,)
 
-.PHONY: netlists loop bench test check model layout datasheet clean
+.PHONY: netlists loop bench crossings test check model layout datasheet clean
 .DELETE_ON_ERROR:
 
 netlists: $(NETLISTS)
@@ -30,6 +32,9 @@ loop: netlists
 
 bench: netlists
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(SAMPLES) --out build/signoff/bench-$(BLOCK)-$(CORNER)
+
+crossings: netlists
+	signoff sim benches/crossings.toml $(BLOCK) --corner $(CROSSING) --samples 0 --out build/signoff/crossing-$(BLOCK)-$(CROSSING)
 
 # pytest exits 5 when it collects no test, so an empty test set fails here too.
 test:
