@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -26,13 +27,21 @@ SETTLE_AFTER = 1e-6
 WINDOW = 1e-6
 
 WORKERS = 4                      # ngspice runs at once, one thread each
+# The behavioural ring's supply term is a frequency's response, read at 100 steps a cycle in place of
+# the ring bench's 200.
+RIPPLE_POINT_STEPS = 100
 
 # Settling run
 FIRST_REF = 5e-9
 START_OFFSET = 3e-9              # FB this late on REF at the start
-SETTLE_STOP = 5e-6               # a multiple of the ripple's period, so VDD is nominal at the end
+# The settling run goes in parts, each restarted from every node of the one before, and ends with the
+# ripple period that holds its settled window's end: once the lock time is known, the next part runs up
+# to there. A part is a whole number of ripple periods (and so of REF periods and eight CK cycles), so
+# the sources and the behavioural FB go on in phase, and it ends 5 ns after a REF edge, far from the
+# pump's pulses.
+SETTLE_PART = 0.5e-6
+SETTLE_STOP = 5e-6
 SETTLE_TMAX = 0.5e-9
-TABLE_POINTS = 7
 
 # Transistor runs
 STEP = 100e-12                   # REF's delay in the step run
@@ -42,17 +51,25 @@ STEPS_WINDOW = 200
 WARM_STOP = 50e-9                # ring, bias and slave settle with the pump off; a whole number of
                                  # ripple and DQS periods, so the restarted sources go on in phase
 FIT_FROM = 30e-9
-# With the ripple on, the frequency is taken over one whole ripple period: over part of one, the
-# ring's 20 MHz frequency swing reads as an error of a thousand ppm or more.
-RIPPLE_WARM_STOP = 100e-9
-RIPPLE_FIT_FROM = 50e-9
-PROBE_STOP = 14e-9
+# With the ripple on, the frequency is fitted with the ripple's sine over most of a ripple period: a
+# plain count over part of one reads the ring's 20 MHz frequency swing as a thousand ppm or more.
 GUARD = 3e-9                     # after a restart, before REF's first edge
+# A restarted run's FB edges go on from its warm-up's within about 1 ps (0.2 ps from the restart, the
+# rest from the fitted frequency), so REF's first edge is placed on the warm-up's FB edges moved on,
+# in place of a probe run (14 ns, 1 to 3 thousand time steps).
 FIT_GOAL = 2.5e-4                # warm-ups at one VCTRL read up to about 150 ppm apart from run to run
                                  # (tt and ff, clean-clone CI of commit 67b19d7), so a finer goal only
                                  # added runs: three rippled refits at ff, 5 minutes each
 FIT_LIMIT = 5e-4                 # the refit must land within 0.05 % (design review R16)
 FIT_RUNS = 5
+# The window run continues from a rippled warm-up carried on for one ripple period at its own 200
+# steps a cycle. Trapezoidal integration slows a simulated oscillator by about (2 pi / n)^2 / 12, so
+# VCTRL steps by 1,234 ppm of Kvco from the 50-step warm-up's 800 MHz point first.
+RIPPLE_START_STOP = 50e-9
+RIPPLE_START_FIT = 10e-9
+HANDOVER_STOP = 50e-9
+HANDOVER_ROUNDS = 2
+HANDOVER_LIMIT = 1e-4            # CK before and after the window run's restart, over a ripple period each
 # The lead flag is retimed to REF, so PHERR first carries only the run's own errors about 1.3 ns (tt)
 # after REF's second edge.
 PHERR_SETTLED = T_REF + 2e-9
@@ -94,33 +111,47 @@ def edges(data, vector, rising=True):
 
 def measure_blocks():
     lo, hi = ringsim.window()
-    grid = np.linspace(lo, hi, TABLE_POINTS)
+    width = hi - lo
+    quarters = np.array([lo + 0.25 * width, hi - 0.25 * width])
     with ThreadPoolExecutor(WORKERS) as pool:
-        tunings = [pool.submit(ringsim.tuning, [band], grid) for band in ringsim.BANDS]
         presets_run = pool.submit(ring.presets, lo, hi)
-        divider_run = pool.submit(lambda: divider.timing_and_power(divider.delay_run()))
+        divider_run = pool.submit(lambda: divider.timing_and_power(
+            divider.simulate("delay_power", T_CK, 8 * 10 + 4, N_DIV - 4, steps=STEPS_STEP)))
+        # The band search's rule on each band's quarter points picks the band, and only that band
+        # gets the rest of its table: the other three bands' curves were a third of the bench's ring runs.
+        tunings = [pool.submit(ringsim.tuning, [band], quarters) for band in ringsim.BANDS]
         curves = np.array([run.result()[0] for run in tunings])
-        band, vguess = measure.pick_band(curves, grid, F_CK, lo, hi)
+        band, vguess = measure.pick_band_by_line(curves, quarters, F_CK, lo, hi)
+        kt.note(f"ring: quarter points {quarters[0]:.3f} and {quarters[1]:.3f} V read "
+                + ", ".join(f"band {index} {a / 1e6:.1f} and {b / 1e6:.1f}" for index, (a, b) in enumerate(curves))
+                + " MHz")
         if band is None:
-            raise kt.SimError(f"no band reaches {F_CK / 1e6:.0f} MHz inside the control window")
-
-        # the search's secant step, then points 10 mV apart around lock beside the ripple run
-        near = np.array([vguess - 0.02, vguess + 0.02])
-        f_near = ring_points(pool, band, near)
-        vlock = loopdeck.secant(near[0], f_near[0], near[1], f_near[1], F_CK)
-        fine = np.array([vlock - 0.01, vlock, vlock + 0.01])
-        ripple_run = pool.submit(ring.ripple_point, band, vlock, F_CK)
+            raise kt.SimError(f"no band reaches {F_CK / 1e6:.0f} MHz near the control window: quarter points "
+                              + " ".join(f"{x / 1e6:.1f}" for x in curves.ravel()) + " MHz")
+        # The band's curve is close to straight between its quarter points, so their line puts the
+        # 800 MHz point within a few mV: the table gets the window's ends and points 10 mV apart there.
+        slope = (curves[band][1] - curves[band][0]) / (quarters[1] - quarters[0])
+        ends = np.array([lo, hi])
+        guesses = curves[band][0] + slope * (ends - quarters[0])
+        table_runs = [pool.submit(ringsim.point, band, float(v), f_guess=max(float(f), 0.3 * F_CK), name="tuning")
+                      for v, f in zip(ends, guesses)]
+        ripple_run = pool.submit(ring.ripple_point, band, vguess, F_CK, RIPPLE_POINT_STEPS)
+        fine = np.array([vguess - 0.01, vguess, vguess + 0.01])
         f_fine = ring_points(pool, band, fine)
+        f_ends = np.array([run.result()[0] for run in table_runs])
         ripple = ripple_run.result()
         presets = presets_run.result()
         delay = divider_run.result()[0]
 
     kvco = (f_fine[2] - f_fine[0]) / 0.02
-    v = np.concatenate([grid, near, fine])
-    f = np.concatenate([curves[band], f_near, f_fine])
+    v = np.concatenate([quarters, ends, fine])
+    f = np.concatenate([curves[band], f_ends, f_fine])
     segments = loopdeck.tuning_segments(v, f)
-    at_lock = loopdeck.segment_value(segments, vlock)
-    kt.note(f"ring: band {band}, {F_CK / 1e6:.0f} MHz at VCTRL {vlock:.4f} V (table {at_lock / 1e6:.2f} MHz there), "
+    vlock = loopdeck.table_crossing(segments, F_CK, lo, hi)
+    if not math.isfinite(vlock):
+        raise kt.SimError(f"band {band} does not reach {F_CK / 1e6:.0f} MHz inside the control window "
+                          f"{lo:.3f} .. {hi:.3f} V")
+    kt.note(f"ring: band {band}, {F_CK / 1e6:.0f} MHz at VCTRL {vlock:.4f} V (quarter points' line {vguess:.4f} V), "
             f"Kvco {kvco / 1e9:.3f} GHz/V; table "
             + " ".join(f"{x:.3f}:{y / 1e6:.1f}" for x, y in sorted(zip(v, f))))
 
@@ -136,7 +167,7 @@ def measure_blocks():
     kt.note(f"supply sensitivity at {loopdeck.RIPPLE_HZ / 1e6:.0f} MHz: k {ripple['ksupply']:.3f}, period sine "
             f"{ripple['phase']:+.1f} deg from VDD's; model sign {supply[0]:+d}, gain {supply[1]:.3f}, "
             f"lag {supply[2] * 1e9:.3f} ns, high-pass boost {supply[3]:.3f}")
-    kt.note(f"divider: CK edge to FB edge {delay * 1e12:.1f} ps (mean over the FB edges of a 200-step run)")
+    kt.note(f"divider: CK edge to FB edge {delay * 1e12:.1f} ps (mean over the FB edges of a {STEPS_STEP}-step run)")
     return dict(band=band, vlock=vlock, kvco=kvco, segments=segments, psel=psel, vpre=vpre, supply=supply,
                 delay=delay, ksupply=ripple["ksupply"])
 
@@ -146,6 +177,7 @@ def ring_points(pool, band, vctrls):
     runs = [pool.submit(ringsim.point, band, float(v), f_guess=F_CK, name="near") for v in vctrls]
     return np.array([run.result()[0] for run in runs])
 
+
 # Settling run
 
 def settling_run(blocks):
@@ -154,12 +186,33 @@ def settling_run(blocks):
     psi0 = loopdeck.initial_phase(delay_cycles, FIRST_REF, START_OFFSET)
     body = loopdeck.settling_body(blocks["segments"], blocks["supply"], delay_cycles, psi0, FIRST_REF, blocks["band"],
                                   blocks["psel"], blocks["vpre"], blocks["vpre"], [f"xlf.{node}" for node in inner])
-    vectors = ["v(ref)", "v(fb)", "v(psi)", "v(vctrl)", "v(vbp)", "v(vdd)", "v(pherr)",
+    vectors = ["time", "v(ref)", "v(fb)", "v(psi)", "v(vctrl)", "v(vbp)", "v(vdd)", "v(pherr)",
                *(f"v(xlf.{node})" for node in inner)]
-    data = transient("settling", body, SETTLE_TMAX, SETTLE_STOP, vectors, levels=("ring.spice",))
-    t = data["time"]
-    t_ref, t_fb = edges(data, "v(ref)"), edges(data, "v(fb)")
-    errors, start = measure.settled_window(t_ref, t_fb, T_REF, LOCK_PS, LOCK_CYCLES, SETTLE_AFTER)
+    parts = []
+    restart = None
+    elapsed = 0.0
+    length = SETTLE_PART
+    while True:
+        name = f"settling{len(parts) + 1}"
+        if restart is not None:
+            body = loopdeck.settling_body(blocks["segments"], blocks["supply"], delay_cycles, psi0, FIRST_REF,
+                                          blocks["band"], blocks["psel"], blocks["vpre"], blocks["vpre"], [],
+                                          restart)
+        part = transient(name, body, SETTLE_TMAX, length, ["all"], levels=("ring.spice",))
+        restart = loopdeck.settling_restart(part, body)
+        part["time"] = part["time"] + elapsed
+        parts.append({vector: part[vector][1 if parts else 0:] for vector in vectors})
+        elapsed += length
+        data = {vector: np.concatenate([piece[vector] for piece in parts]) for vector in vectors}
+        t = data["time"]
+        t_ref, t_fb = edges(data, "v(ref)"), edges(data, "v(fb)")
+        errors, start = measure.settled_window(t_ref, t_fb, T_REF, LOCK_PS, LOCK_CYCLES, SETTLE_AFTER)
+        end = SETTLE_STOP if start is None else min(start + WINDOW, SETTLE_STOP)
+        if end <= elapsed + 1e-12 or elapsed >= SETTLE_STOP - 1e-12:
+            break
+        length = settle_part(elapsed, end, start is not None)
+    kt.note(f"settling run: {len(parts)} parts, {elapsed * 1e6:.2f} us, "
+            f"{sum(steps_by_run[f'settling{index}'] for index in range(1, len(parts) + 1))} time steps")
     kt.note("settling run: phase error (ps) every 0.25 us: "
             + " ".join(f"{e * 1e12:.0f}" for e in errors[::25]))
     kt.note(f"settling run: VCTRL from {data['v(vctrl)'][0]:.4f} V to {data['v(vctrl)'][-1]:.4f} V")
@@ -192,40 +245,34 @@ def settling_run(blocks):
     return end_state, True
 
 
+def settle_part(elapsed, end, locked):
+    """Length of the settling run's next part: up to `end` (rounded up to whole ripple periods) once
+    the lock time is known, else SETTLE_PART, and never past SETTLE_STOP."""
+    period = 1 / loopdeck.RIPPLE_HZ
+    if end <= elapsed:
+        raise kt.SimError(f"no settling part left between {elapsed * 1e6:.3f} and {end * 1e6:.3f} us")
+    length = math.ceil((end - elapsed) / period - 1e-6) * period if locked else SETTLE_PART
+    return min(length, SETTLE_STOP - elapsed)
+
+
 # Transistor runs
 
-def warm_run(name, blocks, state, vctrl, ripple):
-    """Pump off, no REF, from a cold start: the CK frequency once ring and bias have settled, and
-    every node's value at the end, where the real runs restart."""
-    stop, fit_from = (RIPPLE_WARM_STOP, RIPPLE_FIT_FROM) if ripple else (WARM_STOP, FIT_FROM)
+def warm_run(name, blocks, state, vctrl):
+    """Pump off, no REF, ripple off, from a cold start: the CK frequency once ring and bias have
+    settled, and (every node's value at the end, where the real runs restart, with the first FB edge
+    after GUARD in a run restarted there)."""
     offset = state["inner"] - state["vctrl"]
     start = loopdeck.cold_start(vctrl, vctrl + offset, state["vhold"], state["inner_nodes"])
-    body = loopdeck.transistor_body(blocks["band"], ripple, stop + T_REF, start, pump=False)
-    data = transient(name, body, T_CK / STEPS_STEP, stop, ["all"])
-    rise = edges(data, "v(ck)")
-    if ripple:
-        # the edges' ripple movement is fitted out, so the span need not hold whole ripple periods
-        frequency, amplitude = measure.rippled_frequency(rise, fit_from, stop, loopdeck.RIPPLE_HZ)
-        shape = f"the edges' {loopdeck.RIPPLE_HZ / 1e6:.0f} MHz movement +-{amplitude * 1e12:.1f} ps"
-    else:
-        frequency, drift = measure.span_frequency(rise, fit_from, stop)
-        shape = f"change of the period over that span {drift * 1e6:+.0f} ppm"
+    body = loopdeck.transistor_body(blocks["band"], False, WARM_STOP + T_REF, start, pump=False)
+    data = transient(name, body, T_CK / STEPS_STEP, WARM_STOP, ["all"])
+    frequency, drift = measure.span_frequency(edges(data, "v(ck)"), FIT_FROM, WARM_STOP)
     kt.note(f"{name}: VCTRL {vctrl:.5f} V, CK {frequency / 1e6:.4f} MHz ({(frequency / F_CK - 1) * 1e6:+.0f} ppm) "
-            f"over {fit_from * 1e9:.0f} .. {stop * 1e9:.0f} ns, {shape}")
+            f"over {FIT_FROM * 1e9:.0f} .. {WARM_STOP * 1e9:.0f} ns, change of the period over that span "
+            f"{drift * 1e6:+.0f} ppm")
     restart = loopdeck.restart_state(data, blocks["band"])
     # With no REF the hold drifts through the warm-up, so it restarts at VBP.
     restart["xtop.vhold"] = restart["xtop.vbp"]
-    return frequency, restart
-
-
-def probe_run(name, blocks, restart, ripple, steps):
-    """The restarted deck with the pump off and no REF: its first FB rising edge after GUARD, where
-    the real run's REF edge goes, so that it starts in lock."""
-    body = loopdeck.transistor_body(blocks["band"], ripple, PROBE_STOP + T_REF, restart, pump=False)
-    data = transient(name, body, T_CK / steps, PROBE_STOP, ["v(fb)", "v(ck)"])
-    first = measure.first_edge_after(edges(data, "v(fb)"), GUARD)
-    kt.note(f"{name}: first FB edge after the restart's {GUARD * 1e9:.0f} ns guard at {first * 1e9:.4f} ns")
-    return first
+    return frequency, (restart, measure.continued_edge(edges(data, "v(fb)"), WARM_STOP, N_DIV / frequency, GUARD))
 
 
 def frequency_search(warm, vctrl, kvco):
@@ -249,16 +296,114 @@ def nearest(points):
     return min(points, key=lambda point: abs(point[1] / F_CK - 1))
 
 
-def refit_search(blocks, inner_nodes, ripple):
+def trap_slowing(steps):
+    """Fraction by which trapezoidal integration at `steps` time steps a cycle slows a simulated
+    oscillator."""
+    if steps < 4:
+        raise kt.SimError(f"{steps} time steps a cycle")
+    return (2 * math.pi / steps) ** 2 / 12
+
+
+def refit_search(blocks, inner_nodes):
     """The transistor ring's control voltage for 800 MHz: one warm-up at the ring table's 800 MHz
     point and a step by the table's Kvco, since the top level's ring runs a few hundred ppm off the
     ring bench's with about the same slope. It runs beside the settling run, so it starts with VHOLD
     at VCTRL; the slave line does not load the master, so the hold does not move CK."""
-    name = "search_ripple" if ripple else "search"
     v = blocks["vlock"]
     state = {"vctrl": v, "inner": v, "vhold": v, "inner_nodes": inner_nodes}
-    frequency, _ = warm_run(f"{name}1", blocks, state, v, ripple)
+    frequency, _ = warm_run("search1", blocks, state, v)
     return v - (frequency - F_CK) / blocks["kvco"]
+
+
+def handover_run(name, blocks, restart):
+    """A rippled warm-up's end carried on at the window run's 200 steps a cycle for one ripple period,
+    pump off: the CK frequency fitted over that whole period, and (every node's value at its end,
+    where the window run restarts, with the first FB edge after GUARD there)."""
+    body = loopdeck.transistor_body(blocks["band"], True, HANDOVER_STOP + T_REF, restart, pump=False)
+    data = transient(name, body, T_CK / STEPS_WINDOW, HANDOVER_STOP, ["all"])
+    frequency, amplitude = measure.rippled_frequency(edges(data, "v(ck)"), 0.0, HANDOVER_STOP, loopdeck.RIPPLE_HZ)
+    kt.note(f"{name}: CK {frequency / 1e6:.4f} MHz ({(frequency / F_CK - 1) * 1e6:+.0f} ppm) at {STEPS_WINDOW} steps "
+            f"a cycle over 0 .. {HANDOVER_STOP * 1e9:.0f} ns, the edges' movement +-{amplitude * 1e12:.1f} ps")
+    state = loopdeck.restart_state(data, blocks["band"])
+    state["xtop.vhold"] = state["xtop.vbp"]
+    back = round(F_REF / loopdeck.RIPPLE_HZ)
+    return frequency, (state, measure.continued_edge(edges(data, "v(fb)"), HANDOVER_STOP, N_DIV / frequency, GUARD, back))
+
+
+def ripple_start_run(name, blocks, restart):
+    """A warm-up's end carried on with the ripple switched on, at 50 steps a cycle for one ripple
+    period, pump off, so that a step of VCTRL and the ripple's start settle here and not at 200 steps:
+    the CK frequency fitted over its last four fifths, and every node's value at its end."""
+    body = loopdeck.transistor_body(blocks["band"], True, RIPPLE_START_STOP + T_REF, restart, pump=False)
+    data = transient(name, body, T_CK / STEPS_STEP, RIPPLE_START_STOP, ["all"])
+    frequency, amplitude = measure.rippled_frequency(edges(data, "v(ck)"), RIPPLE_START_FIT, RIPPLE_START_STOP,
+                                                     loopdeck.RIPPLE_HZ)
+    kt.note(f"{name}: CK {frequency / 1e6:.4f} MHz ({(frequency / F_CK - 1) * 1e6:+.0f} ppm) at {STEPS_STEP} steps a "
+            f"cycle over {RIPPLE_START_FIT * 1e9:.0f} .. {RIPPLE_START_STOP * 1e9:.0f} ns, the edges' movement "
+            f"+-{amplitude * 1e12:.1f} ps")
+    state = loopdeck.restart_state(data, blocks["band"])
+    state["xtop.vhold"] = state["xtop.vbp"]
+    return frequency, state
+
+
+def shifted(restart, shift, nodes):
+    """A restart state with `nodes` moved by shift volts."""
+    state = dict(restart)
+    for node in nodes:
+        if node not in state:
+            raise kt.SimError(f"the restart state has no node {node}")
+        state[node] = f"{float(state[node]) + shift:.9g}"
+    return state
+
+
+def rippled_handover(blocks, restart, vctrl, frequency, inner_nodes):
+    """The state that the window run continues from, made from the step pair's warm-up end (50 steps
+    a cycle, ripple off, `frequency` at `vctrl`). VCTRL and the filter's inner nodes move by the step
+    that the trapezoidal formula and Kvco give for 800 MHz at 200 steps, the ripple starts at 50 steps
+    (ripple_start_run), and one ripple period at 200 steps follows (handover_run). Where that misses
+    FIT_GOAL, one more round moves on from the first ripple start by the miss. Returns (VCTRL,
+    (restart, first FB edge), frequency)."""
+    ratio = (1 - trap_slowing(STEPS_WINDOW)) / (1 - trap_slowing(STEPS_STEP))
+    nodes = ["xtop.vctrl", *inner_nodes]
+    reading = frequency * ratio
+    tried = []
+    for attempt in range(1, HANDOVER_ROUNDS + 1):
+        shift = -(reading - F_CK) / blocks["kvco"]
+        vctrl += shift
+        start, restart = ripple_start_run(f"ripple_start{attempt}", blocks, shifted(restart, shift, nodes))
+        handover, handed = handover_run(f"handover{attempt}", blocks, restart)
+        kt.note(f"hand-over, round {attempt}: VCTRL {vctrl:.5f} V ({shift * 1e3:+.3f} mV); {STEPS_WINDOW} steps a cycle "
+                f"read {(handover / start - 1) * 1e6:+.0f} ppm against {STEPS_STEP} (the trapezoidal formula "
+                f"{(ratio - 1) * 1e6:+.0f} ppm)")
+        tried.append((vctrl, handover, handed))
+        if abs(handover / F_CK - 1) <= FIT_GOAL:
+            break
+        reading = handover
+    vctrl, frequency, handed = nearest(tried)
+    error = frequency / F_CK - 1
+    figure("refit_ripple_error_ppm", error * 1e6, "hand-over warm-up")
+    if abs(error) > FIT_LIMIT:
+        raise kt.SimError(f"the window run's hand-over warm-up stopped {error * 1e6:.0f} ppm from 800 MHz, outside 0.05 %")
+    return vctrl, handed, frequency
+
+
+def handover_check(data, t_ref, before):
+    """CK over the window run's first ripple period against the hand-over warm-up's (before): the
+    figure loop.handover_ppm, and True when they agree within HANDOVER_LIMIT. Also notes CK over
+    each REF cycle of the run."""
+    rise = edges(data, "v(ck)")
+    period = 1 / loopdeck.RIPPLE_HZ
+    first, _ = measure.rippled_frequency(rise, 0.0, period, loopdeck.RIPPLE_HZ)
+    second, _ = measure.rippled_frequency(rise, period, 2 * period, loopdeck.RIPPLE_HZ)
+    cycles = measure.cycle_frequencies(rise, t_ref)
+    kt.note("window run: CK frequency (ppm from 800 MHz) over each REF cycle: "
+            + " ".join(f"{(f / F_CK - 1) * 1e6:+.0f}" for f in cycles))
+    handover = first / before - 1
+    kt.note(f"window run: CK {(before / F_CK - 1) * 1e6:+.1f} ppm over the hand-over warm-up's ripple period, "
+            f"{(first / F_CK - 1) * 1e6:+.1f} ppm over the window run's first and {(second / F_CK - 1) * 1e6:+.1f} ppm "
+            f"over its second (sine-fitted), hand-over {handover * 1e6:+.1f} ppm")
+    figure("handover_ppm", handover * 1e6, "hand-over warm-up and window")
+    return abs(handover) <= HANDOVER_LIMIT
 
 
 def pherr_flagged(data, name, first_ref):
@@ -337,54 +482,54 @@ WINDOW_FIGURES = ("phase_error_ps", "period_jitter_ps", "ck_duty_min_pct", "ck_d
                   "dqs_shift_error_pct", "power_mw", "vhold_pedestal_mv")
 
 
-def step_runs(blocks, restart, pool):
-    """Probe, then the step run and its reference run side by side (ripple off, 50 steps a cycle)."""
-    first = probe_run("probe", blocks, restart, False, STEPS_STEP)
+def step_runs(blocks, handed, pool):
+    """The step run and its reference run side by side (ripple off, 50 steps a cycle)."""
+    restart, first = handed
+    kt.note(f"step and reference runs: first FB edge after the restart's {GUARD * 1e9:.0f} ns guard at {first * 1e9:.4f} ns")
     enable = first - 2e-9
     step = pool.submit(lock_run, "step", blocks, restart, first + STEP, enable, STEPS_STEP, False, SHORT_VECTORS)
     reference = pool.submit(lock_run, "reference", blocks, restart, first, enable, STEPS_STEP, False, SHORT_VECTORS)
     return first, step.result(), reference.result()
 
 
-def window_runs(blocks, restart):
-    """Probe, then the window run (ripple on, 200 steps a cycle)."""
-    first = probe_run("probe_ripple", blocks, restart, True, STEPS_WINDOW)
+def window_runs(blocks, handed):
+    """The window run (ripple on, 200 steps a cycle)."""
+    restart, first = handed
+    kt.note(f"window run: first FB edge after the restart's {GUARD * 1e9:.0f} ns guard at {first * 1e9:.4f} ns")
     return lock_run("window", blocks, restart, first, first - 2e-9, STEPS_WINDOW, True, WINDOW_VECTORS)
 
 
-def refit(blocks, state, vctrl, ripple):
-    """Warm-ups from the settling run's end state until the transistor ring runs at 800 MHz, with the
-    ripple on or off as in the runs that restart from it. In a pump-off warm-up VCTRL settles to
-    about the filter's inner node, so the first step takes the handed-over offset between the two
-    off the search's voltage."""
-    name = "refit_ripple" if ripple else "refit"
-    points = frequency_search(lambda index, v: warm_run(f"{name}{index}", blocks, state, v, ripple),
+def refit(blocks, state, vctrl):
+    """Warm-ups from the settling run's end state until the transistor ring runs at 800 MHz (ripple
+    off, 50 steps a cycle). In a pump-off warm-up VCTRL settles to about the filter's inner node, so
+    the first step takes the handed-over offset between the two off the search's voltage. Returns
+    (VCTRL, frequency, (restart, first FB edge))."""
+    points = frequency_search(lambda index, v: warm_run(f"refit{index}", blocks, state, v),
                               vctrl - (state["inner"] - state["vctrl"]), blocks["kvco"])
-    vctrl, frequency, restart = nearest(points)
+    vctrl, frequency, handed = nearest(points)
     error = frequency / F_CK - 1
-    figure(f"{name}_error_ppm", error * 1e6, name)
+    figure("refit_error_ppm", error * 1e6, "refit")
     if abs(error) > FIT_LIMIT:
-        raise kt.SimError(f"the ring's {name.replace('_', ' ')} stopped {error * 1e6:.0f} ppm from 800 MHz, "
-                          "outside 0.05 %")
-    return vctrl, restart
+        raise kt.SimError(f"the ring's refit stopped {error * 1e6:.0f} ppm from 800 MHz, outside 0.05 %")
+    return vctrl, frequency, handed
 
 
 def transistor_runs(blocks, state, vctrl):
     """Every transistor run restarts from a pump-off warm-up that starts from the settling run's end
-    (filter) at the VCTRL refitted with the ripple as in that run (off for the step pair, on
-    for the window run); the two refits and then the step pair and the window run go side by side."""
-    with ThreadPoolExecutor(WORKERS + 1) as pool:
-        rippled = pool.submit(refit, blocks, state, vctrl, True)
-        vctrl, restart = refit(blocks, state, vctrl, False)
-        steps = pool.submit(step_runs, blocks, restart, pool)
-        vctrl_ripple, restart_ripple = rippled.result()
-        data, t_ref, errors, window_count, window_flag = window_runs(blocks, restart_ripple)
+    (filter) at the refitted VCTRL: the step pair from the refit's warm-up (ripple off, 50 steps a
+    cycle), the window run from the hand-over that carries it on (ripple on, 200 steps). The step
+    pair goes beside the hand-over and the window run."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        vctrl, frequency, handed = refit(blocks, state, vctrl)
+        steps = pool.submit(step_runs, blocks, handed, pool)
+        vctrl_ripple, handed_ripple, before = rippled_handover(blocks, handed[0], vctrl, frequency,
+                                                               state["inner_nodes"])
+        data, t_ref, errors, window_count, window_flag = window_runs(blocks, handed_ripple)
         first, (_, _, step_errors, step_count, step_flag), (_, _, reference_errors, reference_count,
                                                             reference_flag) = steps.result()
     kt.note(f"transistor runs: VCTRL {vctrl:.5f} V without the ripple, {vctrl_ripple:.5f} V with it (settling "
             f"run's end {state['vctrl']:.5f} V); each restarts from a pump-off warm-up's end with VHOLD "
-            f"at VBP, REF's first edge at "
-            f"{first * 1e9:.4f} ns (step and reference runs)")
+            f"at VBP, REF's first edge at {first * 1e9:.4f} ns (step and reference runs)")
 
     if step_flag or reference_flag:
         figure("step_residual_pct", math.nan, "step and reference")
@@ -395,6 +540,10 @@ def transistor_runs(blocks, state, vctrl):
             figure(f"step_difference_{cycle}_ps", difference[cycle] * 1e12, "step less reference")
 
     kt.note(f"window run: initial phase error {errors[0] * 1e12:.1f} ps")
+    if not handover_check(data, t_ref, before):
+        kt.note(f"window run: CK moved by more than {HANDOVER_LIMIT * 1e6:.0f} ppm at its restart, so it would judge "
+                "the hand-over and not the loop; its figures are void")
+        window_flag = True
     if window_flag:
         for name in WINDOW_FIGURES:
             figure(name, math.nan, "window")
@@ -412,10 +561,10 @@ def main():
     kt.figure("blocks_minutes", (time.time() - started) / 60)
     # The refit's search needs nothing of the settling run, so the two go side by side.
     inner_nodes = [f"xtop.xlf.{node}" for node in pump.filter_inner_nodes()]
-    # The ripple moves the ring's mean frequency by tens of ppm, so one search with the ripple on
-    # starts both refits.
+    # The ripple moves the ring's mean frequency by tens of ppm, well inside the refits' goal, so one
+    # search with the ripple off (half the length of a rippled warm-up) starts both refits.
     with ThreadPoolExecutor(2) as pool:
-        search = pool.submit(refit_search, blocks, inner_nodes, True)
+        search = pool.submit(refit_search, blocks, inner_nodes)
         state, _ = settling_run(blocks)
         vctrl = search.result()
     # transistor ring less behavioural ring at equal VCTRL, from the search and the table by Kvco
@@ -425,6 +574,9 @@ def main():
         kt.figure(f"time_steps_{name}", steps)
     kt.figure("time_steps", sum(steps_by_run.values()))
     kt.figure("wall_minutes", (time.time() - started) / 60)
+    # every ngspice run of the bench has ended and been waited for
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    kt.figure("cpu_minutes", (children.ru_utime + children.ru_stime) / 60)
 
 
 if __name__ == "__main__":

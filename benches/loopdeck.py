@@ -67,6 +67,23 @@ def segment_value(segments, x):
     return f0 + u * (b + u * (c + u * d))
 
 
+def table_crossing(segments, target, low, high):
+    """The control voltage in [low, high] at which the table reads target (bisection on the
+    monotonic table), or NaN when it does not reach target there."""
+    if not low < high:
+        raise measure.MeasureError(f"control window {low} .. {high} is empty")
+    f_low, f_high = segment_value(segments, low), segment_value(segments, high)
+    if (f_low - target) * (f_high - target) > 0:
+        return math.nan
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if (segment_value(segments, middle) - target) * (f_low - target) > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def tuning_expression(segments, x):
     """The table as one ngspice B-source expression of x: nested conditionals, each piece in Horner
     form. Below the first point and above the last the curve goes on straight, with its end slope."""
@@ -133,10 +150,11 @@ def grid_points(first_ref):
 
 # Settling run
 
-def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, vctrl0, inner0, inner_nodes):
+def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, vctrl0, inner0, inner_nodes, restart=None):
     """Detector, pump, filter and bias as transistors; the ring and the divider as an excess-phase
     integrator and a FB made from its phase. The logic's outputs are levels. The track/hold is left
-    out: nothing in this run reads VHOLD, and it cost a third of the run's time."""
+    out: nothing in this run reads VHOLD, and it cost a third of the run's time. restart, every node's
+    value at an earlier part's end (settling_restart), replaces the cold start's initial values."""
     sign, gain, lag, boost = supply
     half_ref = 0.5 / F_REF
     vc = "(v(vctrl)-v(vdd)+{vdd})"
@@ -154,10 +172,9 @@ def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, v
         "Xlf vctrl vdd lf",
         "Xbias vctrl psel vbn vbp vpre vdd 0 bias",
         # The bias oscillates without its load, so the ring's four cells and their six d2s input
-        # slices stay on VBP and VBN, held at their balanced point by their own outputs: all four
-        # alike, so one instance of each four (and six) times over.
-        "Xload op on b0 b1 vbn vbp op on vdd 0 dcell m=4",
-        "Xslice op on vbn vdd 0 ring_d2s_dummy m=6",
+        # slices stay on VBP and VBN, held at their balanced point by their own outputs.
+        *(f"Xload{index} op on b0 b1 vbn vbp op on vdd 0 dcell" for index in range(1, 5)),
+        *(f"Xslice{index} op on vbn vdd 0 ring_d2s_dummy" for index in range(1, 7)),
         "Cwp op 0 120f", "Cwn on 0 120f",
         # the top level's wire loads on these nets
         "Cw_vctrl vctrl 0 50f", "Cw_vbn vbn 0 20f", "Cw_vbp vbp 0 20f", "Cw_vpre vpre 0 10f",
@@ -176,10 +193,30 @@ def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, v
         f"Vgrid grid 0 PWL({grid_points(first_ref)}) r={first_ref - GRID_HALF:.9g}",
         "Rgrid grid 0 1k",
         f"Rfb fbs fb {SOURCE_OHMS}",
-        f".ic v(psi)={psi0:.9g} v(vctrl)={vctrl0:.6f} " + " ".join(f"v({node})={inner0:.6f}" for node in inner_nodes),
+        *(ic_lines(restart) if restart else
+          [f".ic v(psi)={psi0:.9g} v(vctrl)={vctrl0:.6f} " + " ".join(f"v({node})={inner0:.6f}" for node in inner_nodes)]),
         ".option method=trap",
     ]
     return "\n".join(lines)
+
+
+def settling_restart(data, body):
+    """Every node's value at the end of a part of the settling run, for the next part's .ic; nodes
+    that a voltage source of body drives are left out."""
+    driven = set()
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) >= 3 and (line[0] in "Vv" or (line[0] in "Bb" and " V=" in line)):
+            driven.add(words[1].lower())
+    state = {}
+    for name, wave in data.items():
+        if name.startswith("v(") and name.endswith(")"):
+            node = name[2:-1]
+            if node not in driven and ("#" not in node or node.endswith("#")):
+                state[node] = f"{wave[-1]:.9g}"
+    if "psi" not in state or "vctrl" not in state:
+        raise measure.MeasureError("the settling run's saved vectors hold no phase or control node")
+    return state
 
 
 def supply_lines(lag, boost):

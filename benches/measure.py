@@ -134,12 +134,23 @@ def step_residual(step_errors, reference_errors, step, cycle=10):
     return difference, float(difference[cycle] / -step * 100)
 
 
-def first_edge_after(edges, start):
-    """The first edge at or after start: where a run's REF edge goes so that it starts in lock."""
+def continued_edge(edges, stop, period, guard, periods=None):
+    """The first edge at or after `guard` in a run restarted from this one's end at `stop`, if its
+    edges go on every `period`: the edge `periods` periods before it moved on by them (one ripple
+    period back, so that a supply ripple moves both alike), or by default the last edge moved on by
+    as many periods as it takes."""
     edges = _edges(edges, 1)
-    later = edges[edges >= start]
-    if not later.size:
-        raise MeasureError(f"no edge after {start:.4g} s")
+    if not (math.isfinite(period) and period > 0 and math.isfinite(stop) and math.isfinite(guard)):
+        raise MeasureError(f"no edge can follow with period {period} from {stop} s")
+    if periods is None:
+        count = math.ceil((stop + guard - edges[-1]) / period)
+        if count < 1:
+            raise MeasureError("the last edge lies past the restart's guard")
+        return float(edges[-1] + count * period - stop)
+    moved = edges + periods * period - stop
+    later = moved[moved >= guard]
+    if not later.size or later[0] >= guard + period:
+        raise MeasureError(f"no edge {periods} periods before the restart's guard")
     return float(later[0])
 
 
@@ -174,6 +185,18 @@ def rippled_frequency(rise, start, end, ripple_hz):
     if not period > 0:
         raise MeasureError("the rippled fit gives no positive period")
     return float(1 / period), float(math.hypot(c, d))
+
+
+def cycle_frequencies(rise, t_ref):
+    """Mean frequency of a clock over each cycle between consecutive REF edges: its edge count,
+    interpolated at the two REF edges, over the cycle's length. Every REF edge must lie within the
+    clock's edges."""
+    rise = _edges(rise, 2)
+    t_ref = _edges(t_ref, 2)
+    if t_ref[0] < rise[0] or t_ref[-1] > rise[-1]:
+        raise MeasureError("a REF edge lies outside the clock's edges")
+    count = np.interp(t_ref, rise, np.arange(rise.size, dtype=float))
+    return np.diff(count) / np.diff(t_ref)
 
 
 def edge_delays(t_from, t_to, start, end):
@@ -304,6 +327,30 @@ def pick_band(curves, vctrls, target, low, high):
         v = crossing_voltage(vctrls, curve, target)
         if math.isfinite(v) and low <= v <= high and (best[0] is None or abs(v - middle) < abs(best[1] - middle)):
             best = (band, v)
+    return best
+
+
+def pick_band_by_line(curves, pair, target, low, high):
+    """The band search's rule from two points a band (e.g. the window's quarter points): the straight
+    line through a band's two points gives its target control voltage, and of the bands whose voltage
+    lies within a tenth of the window beyond its edges, the one nearest mid-window is taken. Returns
+    (band, control voltage), or (None, NaN) when no band gets there."""
+    if len(curves) == 0:
+        raise MeasureError("no bands to choose from")
+    if not low < high:
+        raise MeasureError(f"control window {low} .. {high} is empty")
+    if len(pair) != 2 or not all(math.isfinite(x) for x in pair) or pair[0] == pair[1]:
+        raise MeasureError(f"two distinct control voltages are needed, got {pair}")
+    margin = 0.1 * (high - low)
+    middle = 0.5 * (low + high)
+    best = (None, math.nan)
+    for band, curve in enumerate(curves):
+        if len(curve) != 2:
+            raise MeasureError("a band needs one frequency at each of the two control voltages")
+        v = line_crossing(pair[0], curve[0], pair[1], curve[1], target)
+        if math.isfinite(v) and low - margin <= v <= high + margin and (
+                best[0] is None or abs(v - middle) < abs(best[1] - middle)):
+            best = (band, float(v))
     return best
 
 

@@ -82,17 +82,17 @@ N_RIPPLE = 2                  # ripple periods fitted
 STEPS_RIPPLE = 200            # time steps a ring cycle, as for jitter
 
 
-def ripple_point(band, vctrl, f0):
+def ripple_point(band, vctrl, f0, steps=STEPS_RIPPLE):
     """Supply sensitivity as the jitter row sees it, at one band and control voltage.
 
     VDD carries the 36 mV pk-pk 20 MHz sine. VCTRL floats on the real filter from vctrl (so its
     capacitors to VDD hold VDD - VCTRL), with bias, th and both d2s loads in place. A 20 MHz sine with
     a mean and a drift is fitted to the tap periods. Returns ksupply, phase (degrees, period against
     VDD), f_mhz, drift, ck_ksupply (the same at CK) and the slow pk-pk ripple in mV of VDD - VBP,
-    VBN - VSS and VDD - VCTRL. f0 sets the time step."""
+    VBN - VSS and VDD - VCTRL. f0 and steps (time steps a ring cycle) set the time step."""
     vdd = kt.vdd()
     t_end = T_RIPPLE_FROM + N_RIPPLE / F_RIPPLE
-    tmax = 1.0 / (STEPS_RIPPLE * 1.03 * f0)
+    tmax = 1.0 / (steps * 1.03 * f0)
     # th tracks VBP on a 100 MHz REF as in the loop, and its switch kicks VBP
     control_src = "\n".join([
         "XLF vctrl vdd lf",
@@ -109,10 +109,10 @@ def ripple_point(band, vctrl, f0):
     edges = edges[(edges >= T_RIPPLE_FROM) & (edges <= t_end)]
     if len(edges) < 8 * N_RIPPLE:
         raise kt.SimError(f"ripple run, band {band}: the ring stopped ({len(edges)} edges in the fit)")
-    steps = np.searchsorted(t, edges[-1]) - np.searchsorted(t, edges[0])
-    if steps / (len(edges) - 1) < STEPS_RIPPLE:
-        raise kt.SimError(f"ripple run, band {band}: {steps / (len(edges) - 1):.0f} steps a cycle "
-                          f"(need {STEPS_RIPPLE})")
+    points = np.searchsorted(t, edges[-1]) - np.searchsorted(t, edges[0])
+    if points / (len(edges) - 1) < steps:
+        raise kt.SimError(f"ripple run, band {band}: {points / (len(edges) - 1):.0f} steps a cycle "
+                          f"(need {steps})")
     amp, mean, phase, drift = measure.sine_fit(edges, F_RIPPLE)
     out = dict(ksupply=amp / mean / (RIPPLE / vdd), phase=phase, f_mhz=1e-6 / mean, drift=drift)
     ck = measure.crossings(t, d["v(ck)"], 0.5 * vdd, rising=True)

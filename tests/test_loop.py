@@ -92,24 +92,7 @@ def test_step_residual_rejects_garbled_input(step_errors, reference_errors, step
         measure.step_residual(step_errors, reference_errors, step, cycle)
 
 
-# first_edge_after and span_frequency
-
-def test_first_edge_after_places_ref():
-    fb = np.array([12.3, 22.3, 32.3, 42.3, 52.3]) * NS
-    assert measure.first_edge_after(fb, 40 * NS) == pytest.approx(42.3 * NS)
-    assert measure.first_edge_after(fb, 32.3 * NS) == pytest.approx(32.3 * NS)
-
-
-@pytest.mark.parametrize("edges", [[], [12 * NS, 11 * NS], [12 * NS, math.nan]])
-def test_first_edge_after_rejects_garbled_input(edges):
-    with pytest.raises(MeasureError):
-        measure.first_edge_after(edges, 0.0)
-
-
-def test_first_edge_after_fails_past_the_last_edge():
-    with pytest.raises(MeasureError):
-        measure.first_edge_after([1 * NS, 2 * NS], 3 * NS)
-
+# span_frequency
 
 def test_span_frequency_and_drift():
     rise = np.arange(41) * T_CK
@@ -298,3 +281,252 @@ def test_rippled_frequency_rejects_what_it_cannot_fit(start, end, ripple_hz):
     rise = fm_edges(800e6, 0.0025, 20e6, 101 * NS)
     with pytest.raises(MeasureError):
         measure.rippled_frequency(rise, start, end, ripple_hz)
+
+
+# cycle_frequencies (CK over each REF cycle of the window run)
+
+def test_cycle_frequencies_of_a_steady_and_a_faster_clock():
+    ref = np.arange(11) * T_REF + 5 * NS
+    rise = np.arange(100) * T_CK
+    assert measure.cycle_frequencies(rise, ref) == pytest.approx(np.full(10, 800e6), rel=1e-12)
+    # 0.1 % faster from the fifth REF edge on: the cycles before it read 800 MHz, the ones after 800.8
+    faster = np.where(rise <= ref[4], rise, ref[4] + (rise - ref[4]) / 1.001)
+    got = measure.cycle_frequencies(faster, ref)
+    assert got[:4] == pytest.approx(np.full(4, 800e6), rel=1e-12)
+    assert got[4:] == pytest.approx(np.full(6, 800.8e6), rel=1e-9)
+
+
+@pytest.mark.parametrize("rise, ref", [
+    (np.arange(100) * T_CK + 6 * NS, np.arange(11) * T_REF + 5 * NS),     # REF before the first CK edge
+    (np.arange(50) * T_CK, np.arange(11) * T_REF + 5 * NS),               # and after the last
+    (np.arange(100) * T_CK, np.array([5 * NS])),
+    (np.arange(100)[::-1] * T_CK, np.arange(3) * T_REF + 5 * NS),
+])
+def test_cycle_frequencies_rejects_garbled_input(rise, ref):
+    with pytest.raises(MeasureError):
+        measure.cycle_frequencies(rise, ref)
+
+
+# pick_band_by_line (the band from each band's quarter points)
+
+QUARTERS = (0.675, 0.925)
+
+
+def band_line(v800, kvco=-1.3e9):
+    return [800e6 + kvco * (v - v800) for v in QUARTERS]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_band_by_line_takes_the_band_nearest_mid_window(order):
+    curves = [band_line(0.5), band_line(0.78), band_line(0.85), band_line(1.2)][::order]
+    band, v = measure.pick_band_by_line(curves, QUARTERS, 800e6, 0.55, 1.05)
+    assert band == (1 if order == 1 else 2)
+    assert v == pytest.approx(0.78)
+
+
+def test_pick_band_by_line_allows_a_tenth_beyond_the_window_and_no_more():
+    band, v = measure.pick_band_by_line([band_line(0.52), band_line(1.2)], QUARTERS, 800e6, 0.55, 1.05)
+    assert (band, v) == (0, pytest.approx(0.52))
+    band, v = measure.pick_band_by_line([band_line(0.49), band_line(1.2)], QUARTERS, 800e6, 0.55, 1.05)
+    assert band is None and math.isnan(v)
+
+
+@pytest.mark.parametrize("curves, pair, low, high", [
+    ([], QUARTERS, 0.55, 1.05),
+    ([band_line(0.8)], QUARTERS, 1.05, 0.55),
+    ([band_line(0.8)], (0.7, 0.7), 0.55, 1.05),
+    ([band_line(0.8)[:1]], QUARTERS, 0.55, 1.05),
+])
+def test_pick_band_by_line_rejects_garbled_input(curves, pair, low, high):
+    with pytest.raises(MeasureError):
+        measure.pick_band_by_line(curves, pair, 800e6, low, high)
+
+
+def test_pick_band_by_line_skips_a_stopped_band():
+    band, v = measure.pick_band_by_line([[math.nan, 700e6], band_line(0.9)], QUARTERS, 800e6, 0.55, 1.05)
+    assert (band, v) == (1, pytest.approx(0.9))
+
+
+# the window run's hand-over
+
+def test_trap_slowing_between_50_and_200_steps():
+    import loop
+    ratio = (1 - loop.trap_slowing(200)) / (1 - loop.trap_slowing(50))
+    assert (ratio - 1) * 1e6 == pytest.approx(1234, abs=2)
+    assert loop.trap_slowing(100) == pytest.approx(4 * loop.trap_slowing(200))
+
+
+def fake_handover(monkeypatch, ratio, kvco=-1.3e9, v800=0.81):
+    """rippled_handover on a ring that reads F_CK at v800 at 200 steps a cycle and `ratio` times
+    slower at 50, from a warm-up at 0.80 V; returns its result and the runs it made."""
+    import loop
+    runs = []
+
+    def ripple_start(name, blocks, restart):
+        runs.append(name)
+        v = float(restart["xtop.vctrl"])
+        assert float(restart["xtop.xlf.nc1"]) == pytest.approx(v + 0.001)
+        return (loop.F_CK + kvco * (v - v800)) / ratio, restart
+
+    def handover(name, blocks, restart):
+        runs.append(name)
+        v = float(restart["xtop.vctrl"])
+        return loop.F_CK + kvco * (v - v800), ({"handed": v}, 5 * NS)
+
+    monkeypatch.setattr(loop, "ripple_start_run", ripple_start)
+    monkeypatch.setattr(loop, "handover_run", handover)
+    monkeypatch.setattr(loop, "figure", lambda *args: None)
+    monkeypatch.setattr(loop.kt, "note", lambda text: None)
+    warm = {"xtop.vctrl": "0.8", "xtop.xlf.nc1": "0.801", "xtop.vbp": "0.7"}
+    frequency = (loop.F_CK + kvco * (0.80 - v800)) / ratio
+    return loop.rippled_handover({"kvco": kvco}, warm, 0.80, frequency, ["xtop.xlf.nc1"]), runs
+
+
+def test_rippled_handover_steps_by_the_formula_and_hands_over_at_800_mhz(monkeypatch):
+    import loop
+    ratio = (1 - loop.trap_slowing(200)) / (1 - loop.trap_slowing(50))
+    (vctrl, handed, frequency), runs = fake_handover(monkeypatch, ratio)
+    assert runs == ["ripple_start1", "handover1"]
+    assert frequency == pytest.approx(loop.F_CK, rel=1e-9)
+    assert vctrl == pytest.approx(0.81) and handed == ({"handed": pytest.approx(0.81)}, 5 * NS)
+
+
+def test_rippled_handover_takes_a_second_round_when_the_formula_misses(monkeypatch):
+    import loop
+    # the 200-step ring reads 2,000 ppm above the 50-step one, not 1,234: the first round misses by 766
+    (vctrl, handed, frequency), runs = fake_handover(monkeypatch, 1.002)
+    assert runs == ["ripple_start1", "handover1", "ripple_start2", "handover2"]
+    assert frequency == pytest.approx(loop.F_CK, rel=1e-9)
+    assert vctrl == pytest.approx(0.81)
+
+
+def test_rippled_handover_fails_outside_the_limit(monkeypatch):
+    import loop
+    import kt
+    # a hand-over that ignores VCTRL: never near 800 MHz
+    monkeypatch.setattr(loop, "ripple_start_run", lambda name, blocks, restart: (loop.F_CK, restart))
+    monkeypatch.setattr(loop, "handover_run", lambda name, blocks, restart: (1.01 * loop.F_CK, ({}, 5 * NS)))
+    monkeypatch.setattr(loop, "figure", lambda *args: None)
+    monkeypatch.setattr(loop.kt, "note", lambda text: None)
+    with pytest.raises(kt.SimError):
+        loop.rippled_handover({"kvco": -1.3e9}, {"xtop.vctrl": "0.8"}, 0.8, loop.F_CK, [])
+    with pytest.raises(kt.SimError):
+        loop.rippled_handover({"kvco": -1.3e9}, {"xtop.vctrl": "0.8"}, 0.8, loop.F_CK, ["xtop.xlf.nc1"])
+
+
+def handover_data(monkeypatch, before_ppm, after_ppm):
+    """handover_check on CK edges at 800 MHz + before_ppm for the first 50 ns and + after_ppm later;
+    returns (passed, figures)."""
+    import loop
+    t_switch = 50 * NS
+    f0, f1 = loop.F_CK * (1 + before_ppm * 1e-6), loop.F_CK * (1 + after_ppm * 1e-6)
+    early = np.arange(1, int(t_switch * f0) + 1) / f0
+    late = early[-1] + np.arange(1, int(60 * NS * f1)) / f1
+    rise = np.concatenate([early, late])
+    figures = {}
+    monkeypatch.setattr(loop, "edges", lambda data, vector, rising=True: rise)
+    monkeypatch.setattr(loop, "figure", lambda name, value, run: figures.update({name: value}))
+    monkeypatch.setattr(loop.kt, "note", lambda text: None)
+    t_ref = np.arange(11) * T_REF + 3 * NS
+    return loop.handover_check({}, t_ref, loop.F_CK * (1 + 20e-6)), figures
+
+
+def test_handover_check_passes_a_steady_clock(monkeypatch):
+    passed, figures = handover_data(monkeypatch, 80, 80)
+    assert passed
+    assert figures["handover_ppm"] == pytest.approx(60, abs=2)
+
+
+@pytest.mark.parametrize("before, after", [(1250, 250), (-150, -150)])
+def test_handover_check_voids_a_jump(monkeypatch, before, after):
+    passed, figures = handover_data(monkeypatch, before, after)
+    assert not passed
+    assert figures["handover_ppm"] == pytest.approx(before - 20, abs=5)
+
+
+# table_crossing (VCTRL for 800 MHz on the behavioural ring's table)
+
+def test_table_crossing_finds_the_curve_point():
+    v = np.array([0.55, 0.675, 0.8, 0.81, 0.82, 0.925, 1.05])
+    segments = loopdeck.tuning_segments(v, curve(v))
+    target = curve(0.8123)
+    got = loopdeck.table_crossing(segments, target, 0.55, 1.05)
+    assert loopdeck.segment_value(segments, got) == pytest.approx(target, rel=1e-12)
+    assert got == pytest.approx(0.8123, abs=2e-5)
+    assert math.isnan(loopdeck.table_crossing(segments, curve(0.5), 0.55, 1.05))
+    with pytest.raises(MeasureError):
+        loopdeck.table_crossing(segments, target, 1.05, 0.55)
+
+
+# the settling deck
+
+def settling_deck(restart=None):
+    segments = loopdeck.tuning_segments(np.linspace(0.55, 1.05, 5), curve(np.linspace(0.55, 1.05, 5)))
+    return loopdeck.settling_body(segments, (1, 0.2, 0.0, 4.0), 0.4, 1.2, 5 * NS, 2, 0, 0.73, 0.73,
+                                  ["xlf.nc1"], restart)
+
+
+def test_settling_deck_repeats_its_loads_without_m():
+    body = settling_deck()
+    lines = body.splitlines()
+    assert sum(line.startswith("Xload") and line.endswith(" dcell") for line in lines) == 4
+    assert sum(line.startswith("Xslice") and line.endswith(" ring_d2s_dummy") for line in lines) == 6
+    assert not any(line.startswith("X") and " m=" in line for line in lines)
+
+
+def test_settling_restart_leaves_out_driven_nodes():
+    body = settling_deck()
+    data = {"time": np.array([0, 1.0]), "v(psi)": np.array([0.0, 0.25]), "v(vctrl)": np.array([0.7, 0.81]),
+            "v(vdd)": np.array([1.8, 1.8]), "v(grid)": np.array([0, 1.0]), "v(fbs)": np.array([0, 1.8]),
+            "v(fb)": np.array([0, 1.7]), "v(vsense)": np.array([1.8, 1.8]), "v(psel)": np.array([0, 0.0]),
+            "v(xpfd.x1.a#)": np.array([0, 0.3]), "vsup#branch": np.array([0, 1e-3])}
+    state = loopdeck.settling_restart(data, body)
+    assert state == {"psi": "0.25", "vctrl": "0.81", "fb": "1.7", "xpfd.x1.a#": "0.3"}
+    restarted = settling_deck(state)
+    assert ".ic v(psi)=0.25 v(vctrl)=0.81 v(fb)=1.7 v(xpfd.x1.a#)=0.3" in restarted
+    assert "v(psi)=1.2" not in restarted
+    with pytest.raises(MeasureError):
+        loopdeck.settling_restart({"v(vdd)": np.array([1.8])}, body)
+
+
+# continued_edge (REF's first edge in a restarted run)
+
+def test_continued_edge_moves_the_last_edge_on():
+    fb = np.array([12.3, 22.3, 32.3, 42.3]) * NS
+    assert measure.continued_edge(fb, 50 * NS, 10 * NS, 3 * NS) == pytest.approx(2.3 * NS + 10 * NS)
+    assert measure.continued_edge(fb, 45 * NS, 10 * NS, 3 * NS) == pytest.approx(7.3 * NS)
+    # a slower clock's edge comes later, not earlier
+    assert measure.continued_edge(fb, 45 * NS, 10.01 * NS, 3 * NS) == pytest.approx(7.31 * NS)
+
+
+def test_continued_edge_one_ripple_period_back():
+    # edges that a ripple moves: the edge five periods back carries the same movement
+    fb = np.arange(6) * 10 * NS + 4.1 * NS + 0.02 * NS * np.sin(2 * math.pi * np.arange(6) / 5)
+    got = measure.continued_edge(fb, 50 * NS, 10 * NS, 3 * NS, periods=5)
+    assert got == pytest.approx(fb[0], abs=1e-15)
+    assert measure.continued_edge(fb, 50 * NS, 10.002 * NS, 3 * NS, periods=5) == pytest.approx(fb[0] + 0.01 * NS)
+
+
+@pytest.mark.parametrize("edges, period, periods", [
+    ([], 10 * NS, None),
+    ([20 * NS, 10 * NS], 10 * NS, None),
+    ([12 * NS, 22 * NS], 0.0, None),
+    ([60 * NS], 10 * NS, None),               # an edge past the restart's guard
+    ([25 * NS, 35 * NS, 45 * NS], 10 * NS, 5),  # nothing five periods back
+])
+def test_continued_edge_rejects_what_it_cannot_place(edges, period, periods):
+    with pytest.raises(MeasureError):
+        measure.continued_edge(edges, 50 * NS, period, 3 * NS, periods)
+
+
+# settle_part (the settling run's next part)
+
+def test_settle_part_runs_to_the_window_end_in_whole_ripple_periods():
+    import loop
+    assert loop.settle_part(2.0e-6, 3.595e-6, True) == pytest.approx(1.6e-6)
+    assert loop.settle_part(2.0e-6, 2.55e-6, True) == pytest.approx(0.55e-6)
+    assert loop.settle_part(1.5e-6, 5e-6, False) == pytest.approx(loop.SETTLE_PART)
+    assert loop.settle_part(4.8e-6, 5e-6, False) == pytest.approx(0.2e-6)
+    import kt
+    with pytest.raises(kt.SimError):
+        loop.settle_part(3e-6, 2e-6, True)
