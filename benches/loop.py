@@ -66,7 +66,7 @@ FIT_RUNS = 5
 # steps a cycle. Trapezoidal integration slows a simulated oscillator by about (2 pi / n)^2 / 12, so
 # VCTRL steps by 1,234 ppm of Kvco from the 50-step warm-up's 800 MHz point first.
 RIPPLE_START_STOP = 50e-9
-RIPPLE_START_FIT = 10e-9
+RIPPLE_START_FIT = 5e-9
 HANDOVER_STOP = 50e-9
 HANDOVER_ROUNDS = 2
 HANDOVER_LIMIT = 1e-4            # CK before and after the window run's restart, over a ripple period each
