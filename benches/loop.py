@@ -224,6 +224,7 @@ def settling_run(blocks):
     # no hold in this run: the transistor runs start VHOLD at VBP, and their first REF cycle tracks it
     end_state["vhold"] = end_state["vbp"]
     end_state["inner_nodes"] = [f"xtop.xlf.{node}" for node in inner]
+    end_state["ripple_error"] = None
     if start is None or start + WINDOW > t[-1]:
         kt.note("settling run: no settled window of 1 us inside the run, so its rows get no figure")
         for name in ("settle_phase_error_ps", "settle_freq_error_ppm", "settle_time_us"):
@@ -236,6 +237,12 @@ def settling_run(blocks):
     figure("settle_phase_error_ps", np.max(np.abs(errors[inside])) * 1e12, "settling")
     figure("settle_freq_error_ppm", abs(frequency / F_CK - 1) * 1e6, "settling")
     figure("settle_time_us", (start - SETTLE_AFTER) * 1e6, "settling")
+    # Every run's supply sine starts at zero phase, so the window run takes the phase error at its
+    # REF edges' ripple phase from this fit.
+    end_state["ripple_error"] = measure.ripple_fit(t_ref[inside], errors[inside], loopdeck.RIPPLE_HZ)
+    mean, c, d = end_state["ripple_error"]
+    kt.note(f"settling run: phase error at REF's edges {mean * 1e12:.1f} ps mean, {math.hypot(c, d) * 1e12:.1f} ps "
+            f"amplitude at {loopdeck.RIPPLE_HZ / 1e6:.0f} MHz")
     window = (t >= start) & (t <= end)
     kt.note(f"settling run: phase error over the window {np.min(errors[inside]) * 1e12:.1f} .. "
             f"{np.max(errors[inside]) * 1e12:.1f} ps, mean {np.mean(errors[inside]) * 1e12:.1f} ps; VDD - VCTRL "
@@ -492,10 +499,17 @@ def step_runs(blocks, handed, pool):
     return first, step.result(), reference.result()
 
 
-def window_runs(blocks, handed):
-    """The window run (ripple on, 200 steps a cycle)."""
-    restart, first = handed
-    kt.note(f"window run: first FB edge after the restart's {GUARD * 1e9:.0f} ns guard at {first * 1e9:.4f} ns")
+def window_runs(blocks, handed, ripple_error):
+    """The window run (ripple on, 200 steps a cycle). With ripple_error, the settling run's phase error
+    against the ripple's phase, REF's first edge goes where the settled loop's error would put it
+    from the first FB edge. A window started with REF on the FB edge read CK 149 ppm above its
+    hand-over over its first ripple period (tt, commit cc00168)."""
+    restart, fb = handed
+    first = fb
+    if ripple_error is not None:
+        first = fb - measure.ripple_value(ripple_error, fb, loopdeck.RIPPLE_HZ)
+    kt.note(f"window run: first FB edge after the restart's {GUARD * 1e9:.0f} ns guard at {fb * 1e9:.4f} ns, "
+            f"REF's first edge at {first * 1e9:.4f} ns")
     return lock_run("window", blocks, restart, first, first - 2e-9, STEPS_WINDOW, True, WINDOW_VECTORS)
 
 
@@ -524,7 +538,7 @@ def transistor_runs(blocks, state, vctrl):
         steps = pool.submit(step_runs, blocks, handed, pool)
         vctrl_ripple, handed_ripple, before = rippled_handover(blocks, handed[0], vctrl, frequency,
                                                                state["inner_nodes"])
-        data, t_ref, errors, window_count, window_flag = window_runs(blocks, handed_ripple)
+        data, t_ref, errors, window_count, window_flag = window_runs(blocks, handed_ripple, state["ripple_error"])
         first, (_, _, step_errors, step_count, step_flag), (_, _, reference_errors, reference_count,
                                                             reference_flag) = steps.result()
     kt.note(f"transistor runs: VCTRL {vctrl:.5f} V without the ripple, {vctrl_ripple:.5f} V with it (settling "

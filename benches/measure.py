@@ -199,6 +199,28 @@ def cycle_frequencies(rise, t_ref):
     return np.diff(count) / np.diff(t_ref)
 
 
+def ripple_fit(times, values, ripple_hz):
+    """Least-squares fit of values = mean + c cos(w t) + d sin(w t) at the ripple's frequency, for
+    samples such as the phase error at REF edges: (mean, c, d)."""
+    times = _edges(times, 3)
+    values = np.asarray(values, float)
+    if values.shape != times.shape or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{values.size} values against {times.size} times, or one not finite")
+    if not (math.isfinite(ripple_hz) and ripple_hz > 0):
+        raise MeasureError(f"ripple frequency {ripple_hz} is not a positive number")
+    w = 2 * math.pi * ripple_hz
+    basis = np.column_stack([np.ones_like(times), np.cos(w * times), np.sin(w * times)])
+    (mean, c, d), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(mean), float(c), float(d)
+
+
+def ripple_value(fit, t, ripple_hz):
+    """A ripple_fit's value at time t."""
+    mean, c, d = fit
+    w = 2 * math.pi * ripple_hz
+    return mean + c * math.cos(w * t) + d * math.sin(w * t)
+
+
 def edge_delays(t_from, t_to, start, end):
     """Delay from each edge of t_from inside [start, end] to the first edge of t_to after it; edges
     whose follower lies past the last edge of t_to are left out."""

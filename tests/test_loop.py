@@ -530,3 +530,41 @@ def test_settle_part_runs_to_the_window_end_in_whole_ripple_periods():
     import kt
     with pytest.raises(kt.SimError):
         loop.settle_part(3e-6, 2e-6, True)
+
+
+def test_ripple_start_and_hand_over_spans_hold_a_sine_fit():
+    import loop
+    # the CK edges inside each fitted span, one CK period in from either end at worst
+    for start, stop in ((loop.RIPPLE_START_FIT, loop.RIPPLE_START_STOP), (0.0, loop.HANDOVER_STOP)):
+        assert (stop - start - 2 * loop.T_CK) * loopdeck.RIPPLE_HZ >= 0.8
+    # the restarted sources go on in phase: whole ripple and DQS periods
+    for stop in (loop.RIPPLE_START_STOP, loop.HANDOVER_STOP, loop.SETTLE_PART):
+        assert stop * loopdeck.RIPPLE_HZ == pytest.approx(round(stop * loopdeck.RIPPLE_HZ), abs=1e-9)
+        assert stop * loop.F_CK == pytest.approx(round(stop * loop.F_CK), abs=1e-9)
+
+
+# ripple_fit (the settled phase error against the ripple's phase)
+
+def test_ripple_fit_reads_a_sampled_sine_and_its_sign():
+    t = 5 * NS + np.arange(100) * T_REF
+    w = 2 * math.pi * 20e6
+    errors = -7.6 * PS + 20 * PS * np.sin(w * t + 0.4)
+    fit = measure.ripple_fit(t, errors, 20e6)
+    assert fit[0] == pytest.approx(-7.6 * PS, abs=1e-15)
+    assert math.hypot(fit[1], fit[2]) == pytest.approx(20 * PS, rel=1e-9)
+    for x in (12.8 * NS, 33.1 * NS):
+        assert measure.ripple_value(fit, x, 20e6) == pytest.approx(-7.6 * PS + 20 * PS * math.sin(w * x + 0.4),
+                                                                    abs=1e-15)
+    flipped = measure.ripple_fit(t, -errors, 20e6)
+    assert measure.ripple_value(flipped, 12.8 * NS, 20e6) == pytest.approx(-measure.ripple_value(fit, 12.8 * NS, 20e6))
+
+
+@pytest.mark.parametrize("times, values, ripple_hz", [
+    ([1 * NS, 2 * NS], [0.0, 0.0], 20e6),
+    ([1 * NS, 2 * NS, 3 * NS], [0.0, math.nan, 0.0], 20e6),
+    ([1 * NS, 2 * NS, 3 * NS], [0.0, 0.0], 20e6),
+    ([1 * NS, 2 * NS, 3 * NS], [0.0, 0.0, 0.0], 0.0),
+])
+def test_ripple_fit_rejects_garbled_input(times, values, ripple_hz):
+    with pytest.raises(MeasureError):
+        measure.ripple_fit(times, values, ripple_hz)
