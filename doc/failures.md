@@ -137,6 +137,34 @@ that made them.
   and hold whatever state the restart left. They are now read from REF's second edge on, when the
   lead flag's retiming has passed a REF edge.
 
+- **The window run judged the hand-over, not the loop** (design review R20). Its phase error at the
+  REF edges read −2.6 to −78.0 ps at tt, about 45 ps more in the second 20 MHz ripple period than in
+  the first, while the reference run without the ripple held −3.7 to −10.6 ps (clean-clone CI of
+  commit b0cb50f). The window continued from a rippled warm-up made at 50 steps a CK cycle and ran at
+  200. Trapezoidal integration slows a simulated oscillator by about (2π/n)²/12, which is 1,234 ppm
+  between the two, so the window started that far fast and the loop spent its ten cycles pulling it
+  back. The window now continues from the step pair's warm-up, with VCTRL and the filter's inner node
+  moved by that 1,234 ppm through Kvco, the ripple switched on for one ripple period at 50 steps, and
+  one ripple period at the window's own 200 steps. The sine-fitted CK frequency over that last period
+  and over the window's first one must agree within 100 ppm, or the window is void. They read −26,
+  +29 and −84 ppm, and the window's phase error 36.6, 40.7 and 42.6 ps worst, at tt, ss and ff
+  (loop bench of commits 241d7f2 and cc00168). The first REF edge of the window run is placed at the
+  phase error that the settling run showed at the same ripple phase.
+- **The loop bench cost 103 CPU-minutes over the three corners** (clean-clone CI of commit 1657dbc).
+  The band was picked from a seven-point table of all four bands, although only the chosen band's
+  table is used. The band is now picked from each band's two quarter points by the same rule, and only
+  the chosen band gets its window ends and three points 10 mV apart near lock. The settling run goes
+  in parts of 0.5 µs, each restarted from every node of the one before, and stops at the end of its
+  settled window in place of a fixed 5 µs (3.6, 4.1 and 3.55 µs at tt, ss and ff). The probe runs
+  that found the first FB edge are gone, since a restarted run's FB edges go on from its warm-up's
+  within about 1 ps, and the ripple point for the behavioural ring's supply term is read at 100 steps
+  a cycle. A corner now takes 87,099 to 91,120 time steps against 99,933 to 106,936, and 15.5 to 19.0
+  wall minutes beside other work against 23.9 to 30.3 (commits 241d7f2 and cc00168).
+- **m= on the project's own cells.** The settling run loaded VBP and VBN with the four ring cells and
+  six d2s input slices as one instance each with m=4 and m=6, which ngspice can drop silently. They
+  are now repeated instances, and the settling run reads 28.0, 26.2 and 33.0 ps at tt, ss and ff
+  against 28.2, 26.1 and 32.1 ps before.
+
 ## Divider (xschem/tspc.sch, xschem/divn.sch, benches/divider.py)
 
 - **Timestep too small in the divider bench.** ngspice stopped after about 55 cycles of a 1.5 GHz
