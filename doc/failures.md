@@ -136,7 +136,6 @@ that made them.
 - **PHERR was high at the start of every transistor run.** The detector's error flops are never reset
   and hold whatever state the restart left. They are now read from REF's second edge on, when the
   lead flag's retiming has passed a REF edge.
-
 - **The window run judged the hand-over, not the loop** (design review R20). Its phase error at the
   REF edges read −2.6 to −78.0 ps at tt, about 45 ps more in the second 20 MHz ripple period than in
   the first, while the reference run without the ripple held −3.7 to −10.6 ps (clean-clone CI of
