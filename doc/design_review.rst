@@ -195,6 +195,27 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - covered. B1 and B0 now switch slices in turn (bands of 5, 8, 12 and 18 fingers). Over the
        twelve extremes the least overlap is 18.6 % (ff, 1.71 V, 105 °C), the lowest top band
        1148 MHz (ss, 1.71 V, −40 °C) and the highest bottom band 396 MHz (ff, 1.89 V, 105 °C).
+   * - R20
+     - The window run continued from a rippled warm-up made at 50 steps a CK cycle and ran at 200,
+       so it started about 1,200 ppm fast. Its phase error read −2.6 to −78.0 ps at tt while the
+       reference run held −3.7 to −10.6 ps, and at ss the lock row's 95.3 ps was mostly that.
+     - medium
+     - The window continues from one ripple period at its own 200 steps a cycle, after VCTRL is
+       moved by the trapezoidal slowing through Kvco. The window is void unless the sine-fitted CK
+       frequency over that period and over its own first agree within 100 ppm.
+     - Rows lock and lock_typical. The loop bench prints the phase error and CK frequency of every
+       REF cycle and ``handover_ppm``.
+     - Built. Loop bench of commits 241d7f2 and cc00168: hand-over −26 / +29 / −84 ppm, window
+       phase error 36.6 / 40.7 / 42.6 ps (tt / ss / ff).
+   * - R21
+     - A clean-clone CI took 73 minutes on a second machine of the same kind, where a time step
+       takes about twice as long, and three bench bounds ran out there.
+     - high
+     - The slave's per-sample trim and the loop bench's four-band table are cut, the settling run
+       stops at its window, and every bound is at least four times a measured run under load.
+     - A clean-clone ``.ci/run``, which prints its wall time and CPU time. The README's table of
+       time steps by bench.
+     - See the README's run-time table.
    * - R22
      - At ss, 1.71 V and −40 °C the pump read a 446 % window error and about 6.6 µA into VCTRL at
        every code, and the loop did not lock there.
