@@ -137,6 +137,18 @@ that made them.
   and hold whatever state the restart left. They are now read from REF's second edge on, when the
   lead flag's retiming has passed a REF edge.
 
+- **The window run judged the hand-over, not the loop.** Its state was made at 50 steps a CK cycle
+  and it ran at 200, which trapezoidal integration makes 1,234 ppm faster, so CK read +1225 ppm over
+  its first ripple period (clean-clone CI of commit b0cb50f, tt). The window now continues a 200-step
+  hand-over run of one ripple period, made from the refit's warm-up with VCTRL stepped by that offset
+  over Kvco, and its figures are void unless CK over the hand-over and over its own first ripple
+  period agree within 100 ppm. With REF placed on the FB edge they read 149 ppm apart at tt (commit
+  cc00168), so REF's first edge now takes the settling run's phase error at that ripple phase: -26 ppm
+  at tt and -84 ppm at ff (commit 241d7f2), lock reading 36.6 and 42.6 ps.
+- **The settling run's loads carried m= on the project's own cells.** They are now four dcell and six
+  slice instances. The same 5 us deck read 28.14 ps and 0.54 ppm against 28.18 ps and 0.35 ppm, within
+  the figures' own spread over windows moved by whole ripple periods (28.0 to 28.1 ps, -0.9 to +1.0 ppm).
+
 ## Divider (xschem/tspc.sch, xschem/divn.sch, benches/divider.py)
 
 - **Timestep too small in the divider bench.** ngspice stopped after about 55 cycles of a 1.5 GHz
