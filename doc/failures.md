@@ -161,8 +161,10 @@ that made them.
   wall minutes beside other work against 23.9 to 30.3 (commits 241d7f2 and cc00168).
 - **m= on the project's own cells.** The settling run loaded VBP and VBN with the four ring cells and
   six d2s input slices as one instance each with m=4 and m=6, which ngspice can drop silently. They
-  are now repeated instances, and the settling run reads 28.0, 26.2 and 33.0 ps at tt, ss and ff
-  against 28.2, 26.1 and 32.1 ps before.
+  are now repeated instances. The 5 µs settling deck of commit b0cb50f read 28.14 ps and 0.54 ppm
+  with the instances repeated against 28.18 ps and 0.35 ppm with m=, within the figures' own spread
+  over windows moved by whole ripple periods (28.0 to 28.1 ps, −0.9 to +1.0 ppm, tt). The repeated
+  loads cost 20 to 40 % more CPU time a settling step.
 
 ## Divider (xschem/tspc.sch, xschem/divn.sch, benches/divider.py)
 
