@@ -27,19 +27,20 @@ def main():
 
     # The hold starts where VBP will be, less the drift that DQS gives it, so th has no start error
     # to remove. Each measurement run reads the master's frequency, and one that misses 800 MHz
-    # adds its point to the trim's.
+    # is corrected from its own point.
+    measured = []
     for count in range(1, ss.MEASURE_RUNS + 1):
         kt.note(f"measurement run at {vc:.5f} V, VHOLD from {(vbp - drift) * 1e3:.2f} mV")
         figures = slave_run(band, vc, vbp - drift, vdd, ss.F_DQS, **timing)
         f = figures["master_mhz"] * 1e6
         if abs(f / ss.F_TARGET - 1) < ss.TRIM_TOL:
             break
-        points.append((vc, f, figures["vbp_v"]))
-        vc, vbp, _ = ss.predict(points)
+        measured.append((vc, f, figures["vbp_v"]))
+        vc, vbp = ss.correct(points, measured)
         if not math.isfinite(vc):
-            raise kt.SimError(f"no line to 800 MHz through {points}")
+            raise kt.SimError(f"no line to 800 MHz through the trim points {points} and measured points {measured}")
     else:
-        raise kt.SimError(f"the master missed 800 MHz in {ss.MEASURE_RUNS} measurement runs: {points}")
+        raise kt.SimError(f"the master missed 800 MHz in {ss.MEASURE_RUNS} measurement runs: {measured}")
     kt.figure("master_mhz", figures["master_mhz"])
     kt.figure("vctrl_v", vc)
     kt.figure("band", band)

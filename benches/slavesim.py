@@ -182,6 +182,26 @@ def predict(points):
     return vc, vbp, max(abs(f1 / F_TARGET - 1), abs(f2 / F_TARGET - 1))
 
 
+def correct(trim_points, measured):
+    """Next control voltage and VBP after measurement runs that missed 800 MHz. A measurement run
+    reads the master in other conditions than a trim run (DQS and the hold on, later in time), so its
+    points are never mixed with the trim's on one line: after one miss the trim's slopes move its own
+    point, after two the line through the two measured points nearest 800 MHz is taken."""
+    if len(measured) >= 2:
+        return predict(measured)[:2]
+    if len(measured) != 1:
+        raise kt.SimError("no measurement run to correct from")
+    pair = nearest_pair(trim_points)
+    (v, f, b), = measured
+    if len(pair) < 2 or not all(math.isfinite(x) for x in (v, f, b)):
+        return math.nan, math.nan
+    (v1, f1, b1), (v2, f2, b2) = pair
+    if f1 == f2 or v1 == v2:
+        return math.nan, math.nan
+    vc = v + (F_TARGET - f) * (v2 - v1) / (f2 - f1)
+    return vc, b + (b2 - b1) / (v2 - v1) * (vc - v)
+
+
 def pick_band(lo, hi):
     """The band search's rule: the band whose 800 MHz control voltage lies nearest mid-window. A band
     is tried by one trim run from mid-window, and its 800 MHz voltage is estimated on the line through

@@ -188,3 +188,30 @@ def test_trim_run_settled_at_once_stays_fast(monkeypatch):
     points, _, slow = ss.trim_run(2, 0.8)
     assert runs == [ss.LEVEL_NS] and not slow
     assert [p[1] for p in points] == pytest.approx([812e6, 794e6], rel=2e-5)
+
+
+# The slow-and-cold crossing's case: the master reads 6 MHz slower in the measurement run than the
+# trim line gives, which a line through a trim point and the measured one turns round.
+TRIM = [(0.6613, 795.08e6, 0.6644), (0.6688, 774.26e6, 0.6718)]
+
+
+def test_one_missed_measurement_moves_along_the_trim_slope():
+    vc, vbp = ss.correct(TRIM, [(0.65958, 789.05e6, 0.6626)])
+    slope = (774.26e6 - 795.08e6) / (0.6688 - 0.6613)
+    assert vc == pytest.approx(0.65958 + (800e6 - 789.05e6) / slope)
+    assert vc < 0.65958                      # a slow master needs a lower control voltage here
+    assert vbp == pytest.approx(0.6626 + (0.6718 - 0.6644) / (0.6688 - 0.6613) * (vc - 0.65958))
+
+
+def test_two_missed_measurements_take_their_own_line_in_either_order():
+    first, second = (0.65958, 789.05e6, 0.6626), (0.6556, 799.0e6, 0.6586)
+    for measured in ([first, second], [second, first]):
+        vc, _ = ss.correct(TRIM, measured)
+        assert vc == pytest.approx(0.6556 + (800e6 - 799.0e6) * (0.6556 - 0.65958) / (799.0e6 - 789.05e6))
+
+
+def test_correct_without_a_measurement_or_a_trim_line_fails():
+    with pytest.raises(kt.SimError):
+        ss.correct(TRIM, [])
+    assert all(math.isnan(x) for x in ss.correct(TRIM[:1], [(0.66, 789e6, 0.66)]))
+    assert all(math.isnan(x) for x in ss.correct(TRIM, [(0.66, math.nan, 0.66)]))
