@@ -300,16 +300,16 @@ C {lab_pin.sym} 2300 40 0 0 {name=l183 lab=VSS}
 T {its dummy twin} 2320 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 -320 0 0 {name=M44 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2560 -290 0 0 {name=l184 lab=XD}
-C {lab_pin.sym} 2520 -320 0 0 {name=l185 lab=VCTRL}
+C {lab_pin.sym} 2520 -320 0 0 {name=l185 lab=VDUM}
 C {lab_pin.sym} 2560 -350 0 0 {name=l186 lab=TD}
 C {lab_pin.sym} 2560 -320 0 0 {name=l187 lab=VDD}
-T {+ input (diode side) VCTRL; W8/L1 lvt in weak inversion: high gm} 2580 -370 0 0 0.2 0.2 {}
+T {- input (diode side): VDUM, fed back through the inverting second stage; W8/L1 lvt in weak inversion: high gm} 2580 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -320 0 0 {name=M45 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2820 -290 0 0 {name=l188 lab=VDUM}
-C {lab_pin.sym} 2780 -320 0 0 {name=l189 lab=VDUM}
+C {lab_pin.sym} 2820 -290 0 0 {name=l188 lab=OD}
+C {lab_pin.sym} 2780 -320 0 0 {name=l189 lab=VCTRL}
 C {lab_pin.sym} 2820 -350 0 0 {name=l190 lab=TD}
 C {lab_pin.sym} 2820 -320 0 0 {name=l191 lab=VDD}
-T {- input: VDUM, unity feedback} 2840 -370 0 0 0.2 0.2 {}
+T {+ input: VCTRL} 2840 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2540 40 0 0 {name=M46 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2560 10 0 0 {name=l192 lab=XD}
 C {lab_pin.sym} 2520 40 0 0 {name=l193 lab=XD}
@@ -317,21 +317,21 @@ C {lab_pin.sym} 2560 70 0 0 {name=l194 lab=VSS}
 C {lab_pin.sym} 2560 40 0 0 {name=l195 lab=VSS}
 T {mirror load} 2580 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 40 0 0 {name=M47 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 10 0 0 {name=l196 lab=VDUM}
+C {lab_pin.sym} 2820 10 0 0 {name=l196 lab=OD}
 C {lab_pin.sym} 2780 40 0 0 {name=l197 lab=XD}
 C {lab_pin.sym} 2820 70 0 0 {name=l198 lab=VSS}
 C {lab_pin.sym} 2820 40 0 0 {name=l199 lab=VSS}
-T {mirror load} 2840 -10 0 0 0.2 0.2 {}
+T {mirror load: OD sits at XD when the second stage runs at the same current density, so no systematic offset} 2840 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 -500 0 0 {name=M48 W=4 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2560 -470 0 0 {name=l200 lab=TD}
 C {lab_pin.sym} 2520 -500 0 0 {name=l201 lab=VGP}
 C {lab_pin.sym} 2560 -530 0 0 {name=l202 lab=VDD}
 C {lab_pin.sym} 2560 -500 0 0 {name=l203 lab=VDD}
-T {tail 20 uA: VDUM - VCTRL = (up - down)/gm, so gm is kept high} 2580 -550 0 0 0.2 0.2 {}
+T {tail 20 uA} 2580 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 220 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 190 0 0 {name=l204 lab=VDD}
 C {lab_pin.sym} 2800 250 0 0 {name=l205 lab=VDUM}
-T {~0.45 pF MIM on VDUM to VDD: takes the short pulses' charge} 2840 170 0 0 0.2 0.2 {}
+T {~0.45 pF MIM on VDUM to VDD: takes the short pulses' charge, and is the second stage's load} 2840 170 0 0 0.2 0.2 {}
 T {Window clamps (review R2): thresholds VDD - I*Rth, 21-53 mV outside vctrl_hi = vdd-0.75 and 18-76 mV outside vctrl_lo = vdd-1.25} 1100 300 0 0 0.25 0.25 {}
 T {(spice/design.spice; tt, ss, ff at 1.71 and 1.89 V, -40 and 105 C). I*Rth holds over the resistor corner and temperature but rises about 2 % from 1.71 to 1.89 V. Each clamp is an OTA driving one device:} 1100 325 0 0 0.25 0.25 {}
 T {it draws <= 0.6 uA inside the window at every extreme (26 nA at ff, 105 C, 1.71 V). Past the edge it takes hold only beyond its threshold, up to 76 mV out at 1.89 V.} 1100 350 0 0 0.25 0.25 {}
@@ -497,3 +497,19 @@ C {lab_pin.sym} 5380 -320 0 0 {name=l309 lab=PB}
 C {lab_pin.sym} 5420 -350 0 0 {name=l310 lab=VPRE}
 C {lab_pin.sym} 5420 -320 0 0 {name=l311 lab=VDD}
 T {its pfet} 5440 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 440 0 0 {name=M73 W=4 L=2 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2560 470 0 0 {name=l312 lab=VDUM}
+C {lab_pin.sym} 2520 440 0 0 {name=l313 lab=VGP}
+C {lab_pin.sym} 2560 410 0 0 {name=l314 lab=VDD}
+C {lab_pin.sym} 2560 440 0 0 {name=l315 lab=VDD}
+T {second-stage load 40 uA: with the pump's 20 uA held down (all sink into VDUM) the second stage still runs at 20 uA; at 20 uA of load it lost its second pole and rang} 2580 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 440 0 0 {name=M74 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 410 0 0 {name=l316 lab=VDUM}
+C {lab_pin.sym} 2780 440 0 0 {name=l317 lab=OD}
+C {lab_pin.sym} 2820 470 0 0 {name=l318 lab=VSS}
+C {lab_pin.sym} 2820 440 0 0 {name=l319 lab=VSS}
+T {second stage W8/L1: M46's current density, so OD sits at XD. The up and down difference into VDUM now needs gm2 x first-stage gain less input} 2840 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 620 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 590 0 0 {name=l320 lab=VDUM}
+C {lab_pin.sym} 2800 650 0 0 {name=l321 lab=OD}
+T {Miller capacitor ~0.9 pF: unity gain near 13 MHz, under the second pole at gm2 / 0.45 pF} 2840 570 0 0 0.2 0.2 {}
