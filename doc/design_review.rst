@@ -204,7 +204,9 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - Edge pump bench ``pumpedge`` at the four supply and temperature extremes of each corner.
        Project rows for a window error of at most 10 % and a static phase offset of at most 25 ps.
      - Window error met at all twelve extremes (1.42 to 2.03 %, commit 4830bde). The static phase
-       offset reads 38 to 72 ps at the window's ends (pending). The loop bench at ss, 1.71 V,
+       offset read 38 to 72 ps at the window's ends. With a two-stage dummy amplifier it reads
+       17.2 to 29.3 ps (commit 7c71a20) and misses 25 ps only at the high end at 1.89 V, −40 °C
+       at ff and tt (pending). The loop bench at ss, 1.71 V,
        −40 °C settles (64.5 ps, 4.5 ppm) but its transistor runs read 140 ps, because they
        start off frequency (the refit's period still moved by 1,789 ppm).
    * - S1

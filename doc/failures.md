@@ -293,7 +293,7 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   the ring's period still moving by 1,789 ppm over its 20 ns span, so the transistor runs start off
   frequency, which is the loop bench's hand-over and not the pump. The ring's edges move ±38 ps at
   20 MHz in band 3 there.
-- **Open: the static phase offset reaches 38 to 72 ps at the window's ends** (edge pump bench, commit
+- **The static phase offset reached 38 to 72 ps at the window's ends** (edge pump bench, commit
   4830bde, against 25 ps). Mid-window it is 3 to 16 ps at every extreme. Two causes were measured at
   tt, 1.71 V, 105 °C. The dummy amplifier holds VDUM 15 mV above VCTRL at the low end and 11 mV below
   at the high end (4 to 24 mV over the extremes), so PS and NS jump at each switching and share their
@@ -306,6 +306,33 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   by 0.3 to 0.7 µA into VDUM, which the pair's 84 µS turns into 4 to 8 mV, and its two drains sit
   0.3 V apart. The next levers are a dummy amplifier with more gain and cascoded unit sources and
   sinks.
+- **A two-stage dummy amplifier took VDUM's error below 1 mV.** The pfet-lvt pair and its nfet
+  mirror now drive a W 8 / L 1 nfet common-source stage with a 40 µA pfet-lvt load on VDUM, and a
+  0.9 pF MIM capacitor from OD to VDUM compensates it. The pair's inputs are swapped, so the second
+  stage closes the loop, and OD sits at the mirror diode's voltage, so the pair's drains no longer
+  sit apart. In a deck of cp alone with the pump off, VDUM is within 0.07 mV of VCTRL at ss, 1.71 V,
+  −40 °C at 0.46 V and within 0.5 mV at ff, 1.89 V, 105 °C at 1.12 V, and a 20 mV step of VCTRL
+  settles without overshoot. A first try with a 20 µA load rang ±0.4 V with the pump's down current
+  held (all of it into VDUM), because the second stage then ran near zero current and lost its
+  pole. It also overshot a 20 mV step by 5 mV (25 %) with the pump off. The edge pump bench
+  (commit 7c71a20, 14,429 time steps an extreme, about 2.5 minutes for all twelve with three at
+  once) reads a static phase offset of 17.2 to 29.3 ps (37.6 to 71.8 ps at commit 7f10299). The
+  low end reads +1.8 to +20.9 ps and the middle −4.8 to +5.8 ps. The high end reads −12.6 to
+  −29.3 ps and misses 25 ps at ff and tt, 1.89 V, −40 °C (−29.3 and −28.1 ps). Window errors are
+  unchanged (1.42 to 2.03 %). The pump bench's rows hold (commit 7c71a20, tt, ss, ff): window error 1.67 to
+  1.79 %, linearity 3.13 to 8.78 % (3.26 to 9.30 % before), spur −76.6 dBc at worst, threshold
+  257.8 ps at worst, and PHERR late, lead and locked as before. The pump and detector draw
+  0.31 mW in place of 0.23 mW at tt.
+- **Longer sink units did not move the high end.** Sink units and their mirror diode at W 8 / L 4
+  in place of W 4 / L 2 left the high end at −29.5 ps (ff, 1.89 V, −40 °C) and −28.9 ps (tt, 1.89 V,
+  −40 °C), with up still 0.4 to 0.6 µA above down there. The longer diode moved VBN, and with it
+  the threshold string's current, so the low clamp turned on inside the window (window error 67 to
+  223 % at all twelve extremes, edge pump bench on commit 7c71a20 with this change). It was not
+  kept. At the high end the charge a cycle (−0.68 fC at ff, 1.89 V, −40 °C) is four times the up
+  and down difference times the reset pulse (0.69 µA × 0.21 ns), so most of it is not the units'
+  mismatch. Its source at the switches (injection or the PS and NS swing) is not measured yet.
+- **Open: the high end of the window still reads −25 to −29 ps at 1.89 V** (pending, after three
+  recorded attempts). The low end and the middle hold 25 ps at every extreme.
 
 ## Slave side (xschem/d2s.sch, xschem/th.sch, spice/slave.spice, benches/slave.py)
 
