@@ -502,7 +502,7 @@ C {lab_pin.sym} 2560 470 0 0 {name=l312 lab=VDUM}
 C {lab_pin.sym} 2520 440 0 0 {name=l313 lab=VGP}
 C {lab_pin.sym} 2560 410 0 0 {name=l314 lab=VDD}
 C {lab_pin.sym} 2560 440 0 0 {name=l315 lab=VDD}
-T {second-stage load 40 uA: with the pump's 20 uA held down (all sink into VDUM) the second stage still runs at 20 uA; at 20 uA of load it lost its second pole and rang} 2580 390 0 0 0.2 0.2 {}
+T {second-stage load 40 uA: with down held, the units' sink current is all drawn from VDUM, so the second stage must keep some current. A 20 uA load rang there at code 01} 2580 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 440 0 0 {name=M74 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 410 0 0 {name=l316 lab=VDUM}
 C {lab_pin.sym} 2780 440 0 0 {name=l317 lab=OD}
@@ -512,4 +512,4 @@ T {second stage W8/L1: M46's current density, so OD sits at XD. The up and down 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 620 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 590 0 0 {name=l320 lab=VDUM}
 C {lab_pin.sym} 2800 650 0 0 {name=l321 lab=OD}
-T {Miller capacitor ~0.9 pF: unity gain near 13 MHz, under the second pole at gm2 / 0.45 pF} 2840 570 0 0 0.2 0.2 {}
+T {Miller capacitor ~0.9 pF: unity gain near 15 MHz, under the second pole at gm2 / 0.45 pF} 2840 570 0 0 0.2 0.2 {}

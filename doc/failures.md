@@ -312,7 +312,7 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   stage closes the loop, and OD sits at the mirror diode's voltage, so the pair's drains no longer
   sit apart. In a deck of cp alone with the pump off, VDUM is within 0.07 mV of VCTRL at ss, 1.71 V,
   −40 °C at 0.46 V and within 0.5 mV at ff, 1.89 V, 105 °C at 1.12 V, and a 20 mV step of VCTRL
-  settles without overshoot. A first try with a 20 µA load rang ±0.4 V with the pump's down current
+  settles without overshoot. With up or down held at code 11 it stays within 2.9 mV and steady. A first try with a 20 µA load rang ±0.4 V with the pump's down current
   held (all of it into VDUM), because the second stage then ran near zero current and lost its
   pole. It also overshot a 20 mV step by 5 mV (25 %) with the pump off. The edge pump bench
   (commit 7c71a20, 14,429 time steps an extreme, about 2.5 minutes for all twelve with three at
