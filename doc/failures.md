@@ -331,8 +331,12 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   kept. At the high end the charge a cycle (−0.68 fC at ff, 1.89 V, −40 °C) is four times the up
   and down difference times the reset pulse (0.69 µA × 0.21 ns), so most of it is not the units'
   mismatch. Its source at the switches (injection or the PS and NS swing) is not measured yet.
-- **Open: the high end of the window still reads −25 to −29 ps at 1.89 V** (pending, after three
-  recorded attempts). The low end and the middle hold 25 ps at every extreme.
+- **Wider source switches made the offset worse.** M40 and M41 at W 4 in place of W 2 (less drop
+  ahead of the source units at the high end) moved down by only 0.05 µA there. The bench read 13.1
+  to 31.3 ps with five extremes outside 25 ps (edge pump bench on commit 96340ec with this change),
+  as the high end's charge grew at 1.89 V and the low end's at 1.71 V. It was not kept.
+- **Open: the high end of the window still reads −25 to −29 ps at 1.89 V, −40 °C** (pending, after
+  four recorded attempts). The low end and the middle hold 25 ps at every extreme.
 
 ## Slave side (xschem/d2s.sch, xschem/th.sch, spice/slave.spice, benches/slave.py)
 
