@@ -516,4 +516,19 @@ run. These figures failed:
   102.5 % of T/4 and a pin shift (DQS90 − DQSREF) of 93.9 %, 6.1 % short of T/4 against the 5 % of
   the loop's dqs_shift row. The bench's own measurement run with band 3 at 0.6545 V (a scratch run)
   reads 100.2 % and 96.4 %. The band choice only needs an estimate, so it can read an unsettled
-  band's frequency without the settling test. Open.
+  band's frequency without the settling test. The reworked slave bench (commit 497c31f) reads band
+  tries that way and picked band 3, but its measurement runs then missed 800 MHz three times. At
+  this crossing the master reads about 6 MHz slower in the measurement run than on the trim's line,
+  and the correction put the measured point and a trim point on one line, whose slope came out with
+  the wrong sign (789 MHz at 0.6596 V, then 783 MHz at 0.6628 V). A measurement that misses is now
+  corrected from its own point along the trim's slope, and after two misses on the line through the
+  measured points. The bench then reads band 3 at 0.6540 V, 800.00 MHz, a slave delay of 100.2 % and
+  a pin shift of 96.5 % (45,812 time steps, `make crossings BLOCK=slave CROSSING=ss_cold` at commit
+  55e229a).
+- **Slow and cold, the loop's period jitter is 17.2 ps.** The loop bench at this crossing (`make
+  crossings BLOCK=loop CROSSING=ss_cold`, commit 8a391da, with the pump's clamps mended) locks: the
+  settling run reads 66.8 ps and 4.1 ppm, and the window run 74.5 ps with no count errors and a
+  correction of −36.3 %. The hand-over needed two rounds, since its first read +4,857 ppm, and
+  the second −60 ppm. Its period jitter reads 17.2 ps against the 12 ps of the period_jitter row,
+  from the ring's k of 0.435 in band 3 above, and its CK duty 41.3 to 42.5 %. The slave error reads
+  0.90 % and the power 7.71 mW. Open, with the ring's k.
