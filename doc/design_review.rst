@@ -205,8 +205,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        frequency over that period and over its own first agree within 100 ppm.
      - Rows lock and lock_typical. The loop bench prints the phase error and CK frequency of every
        REF cycle and ``handover_ppm``.
-     - Built. Loop bench of commits 241d7f2 and cc00168: hand-over −26 / +29 / −84 ppm, window
-       phase error 36.6 / 40.7 / 42.6 ps (tt / ss / ff).
+     - Built. Hand-over −0.8 / +53.6 / −86.7 ppm, window phase error 36.7 / 46.2 / 43.0 ps
+       (clean-clone CI of commit bff295c, tt / ss / ff).
    * - R21
      - A clean-clone CI took 73 minutes on a second machine of the same kind, where a time step
        takes about twice as long, and three bench bounds ran out there.
@@ -215,7 +215,9 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        stops at its window, and every bound is at least four times a measured run under load.
      - A clean-clone ``.ci/run``, which prints its wall time and CPU time. The README's table of
        time steps by bench.
-     - See the README's run-time table.
+     - Built. The clean-clone CI of commit bff295c took 27 min 30 s and 203 CPU-minutes of benches
+       (loop 92, slave 32, ring 31), against 35 min 37 s and about 250 before. Every bound is at
+       least four times the longest run of that CI.
    * - R22
      - At ss, 1.71 V and −40 °C the pump read a 446 % window error and about 6.6 µA into VCTRL at
        every code, and the loop did not lock there.
@@ -227,9 +229,10 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - Window error met at all twelve extremes (1.42 to 2.03 %, commit 4830bde). The static phase
        offset read 38 to 72 ps at the window's ends. With a two-stage dummy amplifier it reads
        17.2 to 29.3 ps (commit 7c71a20) and misses 25 ps only at the high end at 1.89 V, −40 °C
-       at ff and tt (pending). The loop bench at ss, 1.71 V,
-       −40 °C settles (64.5 ps, 4.5 ppm) but its transistor runs read 140 ps, because they
-       start off frequency (the refit's period still moved by 1,789 ppm).
+       at ff and tt (pending; the same figures in the clean-clone CI of commit bff295c). With the
+       hand-over of R20 the loop bench at ss, 1.71 V, −40 °C locks: 74.5 ps and no count errors
+       in the window run, 66.8 ps in the settling run (commit 8a391da). Its period jitter there
+       reads 17.2 ps, from the ring's k of 0.435 (pending).
    * - S1
      - DQS90 could be shifted by far more than a quarter period without the slave row seeing it.
      - medium

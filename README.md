@@ -37,50 +37,107 @@ logic's outputs at the levels it would set when locked.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 1657dbc on 2026-12-23 (schematic
-with estimated wire loads; no block is drawn yet). That run took 35 min 37 s and ended SIGNOFF OPEN,
-its benches taking about 250 CPU-minutes: the loop 103 (24 to 30 minutes a corner), the 30 slave
-samples 88, the ring 26, the band-edge bench 13, the pump 11 and the divider 8. The loop bench makes the
-specification's two runs: a settling run with a behavioural ring and divider fitted to this
-corner's transistor measurements, and ten-cycle transistor runs started in lock (a step run, its
-reference run and the window run).
+The figures below come from the clean-clone `.ci/run` of commit bff295c on 2026-12-23 (schematic
+with estimated wire loads; no block is drawn yet). That run took 27 min 30 s and ended SIGNOFF OPEN.
+The loop bench makes the specification's two runs: a settling run with a behavioural ring and
+divider fitted to this corner's transistor measurements, and ten-cycle transistor runs started in
+lock (a step run, its reference run and the window run).
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 78.0 | 95.3 | 83.4 | met |
+| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 36.7 | 46.2 | 43.0 | met |
 | lock_count (loop.count_errors) | 0 | 0 | 0 | 0 | met |
-| lock_correction (loop.step_residual_pct) | ≤ 80 % | -13.0 | -29.0 | 16.8 | met |
-| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 0.35 | 0.52 | 0.11 | met |
-| settle_phase_error (project, settling run) | ≤ 100 ps | 28.2 | 26.1 | 32.1 | met |
-| period_jitter (loop.period_jitter_ps, window run) | ≤ 12 ps | 8.98 | 10.69 | 10.90 | met |
-| slave_delay (loop.slave_error_pct, window run) | ≤ 5 % | 1.23 | 1.23 | 1.46 | met |
-| dqs_shift (project, window run) | ≤ 5 % | 0.67 | 1.27 | 1.48 | met |
-| power (loop.power_mw, window run) | ≤ 12 mW, tt | 8.03 |  |  | met |
-| th_pedestal (project, window run) | ≤ 3 mV | 0.13 | 0.30 | 0.01 | met |
-| band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 218 / 1571 | 180 / 1200 | 280 / 2054 | met |
+| lock_correction (loop.step_residual_pct) | ≤ 80 % | -21.8 | -31.8 | 7.7 | met |
+| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 2.71 | 1.72 | 0.13 | met |
+| settle_phase_error (project, settling run) | ≤ 100 ps | 29.0 | 27.7 | 31.8 | met |
+| period_jitter (window run) | ≤ 12 ps | 8.67 | 10.28 | 10.25 | met |
+| slave_delay (window run) | ≤ 5 % | 1.20 | 1.19 | 1.45 | met |
+| dqs_shift (project, window run) | ≤ 5 % | 0.65 | 1.21 | 1.48 | met |
+| power (loop.power_mw, window run) | ≤ 12 mW, tt | 8.10 | | | met |
+| th_pedestal (project, window run) | ≤ 3 mV | 0.04 | 0.23 | 0.02 | met |
+| band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 219 / 1571 | 180 / 1200 | 280 / 2054 | met |
 | band_overlap, band_gain (ring) | ≥ 10 %, ≤ 4 | 58.8, 1.14 | 54.7, 1.30 | 59.2, 1.11 | met |
+| drift (ring) | ≥ 5 % | 35.9 | 35.2 | 39.1 | met |
 | band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 1200 | | met |
 | bands_overlap / high / low (project, four supply and temperature extremes) | ≥ 10 %, ≥ 800, ≤ 400 MHz | within their limits at all twelve | | | met |
-| pump_window, pfd_linearity (pump) | ≤ 10 %, ≤ 20 % | 2.11, 6.0 | 6.05, 3.2 | 1.85, 9.4 | met |
+| pump_window, pfd_linearity (pump) | ≤ 10 %, ≤ 20 % | 1.67, 5.7 | 1.70, 3.1 | 1.79, 8.8 | met |
 | pherr_threshold (project, pump) | ≥ 200 ps | 332 | 377 | 258 | met |
-| divider rows (project) | 0 errors, ≥ 1.5 GHz | 0 errors, ≥ 3 GHz at every corner | | | met |
+| pumpedge_window (project, four supply and temperature extremes) | ≤ 10 % | 1.44–2.03 | 1.42–2.01 | 1.46–2.02 | met |
+| pumpedge_offset (project, four supply and temperature extremes) | ≤ 25 ps | 18.0–28.1 | 17.2–24.99 | 20.8–29.3 | unmet at tt and ff, 1.89 V, −40 °C |
+| divider rows (project) | 0 errors, ≥ 1.5 GHz | 0 errors, ≥ 2.9 GHz at every corner | | | met |
 | slave_mismatch (slave.delay_pct σ, 30 samples, tt) | ≤ 2.5 % | 1.29 | | | met |
 | ring supply sensitivity k at 20 MHz (budget, not a row) | ≤ 0.25 | 0.17–0.20 | 0.18–0.52 | 0.18–0.25 | unmet in ss band 2 |
 
-Lock is met on transistors at every corner of that run. Every ngspice run first takes one of eight
-machine-wide slots, one a core, because more runs than cores cost up to three times the CPU time a
-step on this machine, and the decks use ngspice's KLU solver (Sparse where KLU finds no operating
-point). Two faults of the loop held it back before. FB left the divider's last flop with a 190 ps edge against REF's 40 ps, and the detector's
-flops clock later on a slow edge, so the loop sat about 40 ps off lock. FB now leaves the divider
-through a buf_8. The slave read 105 % of a quarter period in the loop because the top level
-loaded its outputs a second time, and that load is gone. The ring rejects the 20 MHz supply ripple
-well enough for the period jitter at every corner (a VBP amplifier holds the loads' bias at VCTRL,
-and the load headers' gate follows VDD at 20 MHz through a long nfet to VSS). Band 2 at ss still
-reads 0.52 near the fast end of the window, where the band search does not use it.
+Lock is met on transistors at every corner. The window run continues from one 20 MHz ripple
+period run at its own 200 steps a CK cycle, because trapezoidal integration slows a simulated ring
+by about 1,230 ppm more at 50 steps than at 200. The sine-fitted CK frequency over that period and
+over the window's first must agree within 100 ppm, or the window is void. They read −0.8, +53.6 and
+−86.7 ppm at tt, ss and ff. The bench prints the phase error and the CK frequency of every REF
+cycle. At tt the phase error at the REF edges of the window run reads 9.2, −25.4, −30.1, 0.5, 21.7,
+1.9, −32.8, −36.7, −4.7, 18.0 and −0.3 ps, which is the 20 MHz ripple's phase wander about a
+locked loop.
+
+The pump's window clamps are mended for slow, cold and low supply, where the low clamp's amplifier
+ran out of headroom and sourced several µA into VCTRL at every code, so the loop did not lock there.
+The edge pump bench holds the window error at every supply and temperature extreme of each corner.
+Its static phase offset (the net charge of a REF cycle at zero phase error over Icp) is met in the
+middle of the window but reads up to 29.3 ps at its high end at 1.89 V and −40 °C, against a project
+limit of 25 ps, after four recorded attempts.
+
+Every ngspice run first takes one of eight machine-wide slots, one a core, because more runs than
+cores cost up to three times the CPU time a step, and the decks use ngspice's KLU solver (Sparse
+where KLU finds no operating point).
 
 The logic, the model, the layout, the flow and the datasheet are not built yet, and their rows
 stand on `signoff/pending`. Design failures with their cause and fix are in doc/failures.md, and
 the review findings with their tests in doc/design_review.rst.
+
+### Run time
+
+`.ci/run` prints its wall time and the CPU time of everything it ran, and every bench run prints its
+own CPU time (`cpu_minutes`). In the clean-clone CI of commit bff295c the benches took these, with
+all of them sharing the 8 cores:
+
+| bench | runs | time steps a run | CPU-minutes | ms a step | longest run (min) | bound (min) |
+|---|---|---|---|---|---|---|
+| ring | 3 corners | 133,350 / 157,492 / 167,648 | 31.0 | 4.1 | 12.8 | 61 |
+| bands | 12 extremes | 17,242 to 26,169 | 16.1 | 4.0 | 3.8 | 16 |
+| pump | 3 corners | 81,196 / 83,196 / 84,932 | 14.9 | 3.6 | 6.7 | 32 |
+| pumpedge | 12 extremes | 14,429 | 7.2 | 2.5 | 0.7 | 8 |
+| divider | 3 corners | about 116,100 | 10.0 | 1.7 | 4.0 | 16 |
+| slave | 30 samples | about 5,900 (183,834 in all) | 31.9 | 10.4 | 3.2 | 17 |
+| loop | 3 corners | 84,452 / 90,744 / 85,744 | 91.7 | 21.1 | 27.3 | 110 |
+| all | | | 202.8 | | | |
+
+The steps count every transient point of a bench's runs, and the loop's count leaves out its short
+block runs, whose CPU time is in its total. In the loop bench at tt the settling run took 36,909
+steps at 8 to 10 ms a step, and the transistor runs 47,543 steps at 16 to 27 ms a step. A machine
+whose time step takes twice as long would need about 55 minutes, inside CI's bound, and every
+bench's bound is at least four times its longest run there.
+
+### Crossings
+
+Each block's shortest bench ran once outside CI at the crossings of the specification's ranges:
+slow and cold (ss, 1.71 V, −40 °C, R and C high), fast and hot at low supply (ff, 1.71 V, 105 °C, R
+and C low), and typical with R and C high and with them low (`make crossings BLOCK=ring
+CROSSING=ss_cold`, configuration benches/crossings.toml).
+
+| bench | slow and cold | fast, hot, low supply | tt, R and C high | tt, R and C low |
+|---|---|---|---|---|
+| ring: band low / high (MHz), overlap, gain ratio, drift | 74.9 / 1148, 84.8 %, 1.26, 35.2 % | 390 / 1827, 18.6 %, 1.53, 34.2 % | 218 / 1570, 58.8 %, 1.15, 36.0 % | 219 / 1572, 58.8 %, 1.14, 35.7 % |
+| ring: band at 800 MHz, its k at 20 MHz | 3, **0.435** | 1, **0.255** | 2, 0.182 | 2, 0.163 |
+| bands: low / high (MHz), overlap | 75.1 / 1148, 84.8 % | 390 / 1827, 18.7 % | 219 / 1570, 58.9 % | 219 / 1572, 58.9 % |
+| divider: errors, top rate | 0, 2.9 GHz | 0, 3 GHz | 0, 3 GHz | 0, 3 GHz |
+| slave (no mismatch): delay, pin shift (% of T/4) | 100.2, 96.5 | 101.8, 101.5 | 100.8, 100.3 | 100.7, 99.8 |
+| pump edge: window error, static offset | 2.01 %, 20.1 ps (at ss, −40 °C in CI) | 1.79 %, 20.8 ps (at ff, 105 °C, 1.71 V in CI) | 1.38–2.11 %, 40.8–67.5 ps (before the two-stage dummy amplifier) | |
+| loop: lock, period jitter | 74.5 ps, **17.2 ps** | not run | not run | not run |
+
+The ring, band-edge, divider and slave runs are of commit e1f12c4 (the slave at slow and cold of
+55e229a), the loop's of 8a391da, before the pump's two-stage dummy amplifier. At slow and cold the
+loop locks with the mended pump, but its period jitter reads 17.2 ps against the 12 ps of the
+period_jitter row. The ring's k there is 0.435 in the band that the search picks, because the
+cell's tail drain follows VDD and an L 0.5 tail's current follows its drain. That case stands on
+`signoff/pending` with the ring's k, until the ring cell is mended.
 
 ## Set up and run
 
@@ -95,8 +152,8 @@ runs `make check`. `make loop` runs every analog block as transistors from a nea
 phase error until the loop has settled, then a 1 µs window at 200 steps a cycle, which takes about
 two hours a corner on one core, so it stays outside CI. At tt its settling run (2 µs, 101,339 time
 points, 62 minutes) read 798 ps at the start, 23 ps at 0.25 µs and 35.6 ps worst over its last 50
-REF cycles; its window has not been run to its end (signoff/pending). Other targets are `make netlists` and `make bench BLOCK=ring|bands|pump|divider|slave|loop
-[MISMATCH=1] [CORNER=tt]`. `make model`, `make layout` and `make datasheet` exist and say that their
+REF cycles; its window has not been run to its end (signoff/pending). Other targets are `make netlists`, `make bench BLOCK=ring|bands|pump|pumpedge|divider|slave|loop
+[MISMATCH=1] [CORNER=tt]` and `make crossings BLOCK=... CROSSING=ss_cold|ff_hot_low|tt_rc_high|tt_rc_low`. `make model`, `make layout` and `make datasheet` exist and say that their
 parts are not built yet.
 
 The project needs **`signoff`**, the sign-off command of this machine. `make check` runs
@@ -110,7 +167,7 @@ everything that failed stands on `signoff/pending`, which CI prints after the ve
 |---|---|
 | xschem/ | the nine leaf cells as hand-written xschem schematics: pfd, cp, lf, bias, dcell, d2s, tspc, divn, th |
 | spice/ | the levels above the leaves (ring, divider, slave, kintrak) and design.spice (the control window) |
-| benches/ | bench scripts and decks: ring, bands, pump, divider, slave, loop, the whole loop and the behavioural loop |
+| benches/ | bench scripts and decks: ring, bands, pump, pumpedge, divider, slave, loop, the whole loop and the behavioural loop, and the crossings configuration |
 | tests/ | pytest on the measurements and the bench plumbing (inputs in tests/cases/) |
 | rtl/ | the rules that the control logic must follow (the logic is not built yet) |
 | signoff/ | kintrak.toml, the locked copy of the limits, pending |
