@@ -206,7 +206,7 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - Rows lock and lock_typical. The loop bench prints the phase error and CK frequency of every
        REF cycle and ``handover_ppm``.
      - Built. Hand-over −0.8 / +53.6 / −86.7 ppm, window phase error 36.7 / 46.2 / 43.0 ps
-       (clean-clone CI of commit bff295c, tt / ss / ff).
+       (clean-clone CIs of commits bff295c and 76f68b1, tt / ss / ff).
    * - R21
      - A clean-clone CI took 73 minutes on a second machine of the same kind, where a time step
        takes about twice as long, and three bench bounds ran out there.
@@ -215,9 +215,9 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        stops at its window, and every bound is at least four times a measured run under load.
      - A clean-clone ``.ci/run``, which prints its wall time and CPU time. The README's table of
        time steps by bench.
-     - Built. The clean-clone CI of commit bff295c took 27 min 30 s and 203 CPU-minutes of benches
-       (loop 92, slave 32, ring 31), against 35 min 37 s and about 250 before. Every bound is at
-       least four times the longest run of that CI.
+     - Built. The clean-clone CI of commit 76f68b1 took 20 min 43 s and 162 CPU-minutes (loop 70,
+       ring 25, slave 23), and that of commit bff295c 27 min 30 s and 203, against 35 min 37 s and
+       about 250 before. Every bound is at least four times the longest run of either.
    * - R22
      - At ss, 1.71 V and −40 °C the pump read a 446 % window error and about 6.6 µA into VCTRL at
        every code, and the loop did not lock there.

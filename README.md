@@ -37,8 +37,10 @@ logic's outputs at the levels it would set when locked.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit bff295c on 2026-12-23 (schematic
-with estimated wire loads; no block is drawn yet). That run took 27 min 30 s and ended SIGNOFF OPEN.
+The figures below come from the clean-clone `.ci/run` of commit 76f68b1 on 2026-12-23 (schematic
+with estimated wire loads; no block is drawn yet). That run took 20 min 43 s and ended SIGNOFF OPEN,
+and the run of commit bff295c before it, with the same circuits and benches, printed the same
+figures in 27 min 30 s.
 The loop bench makes the specification's two runs: a settling run with a behavioural ring and
 divider fitted to this corner's transistor measurements, and ten-cycle transistor runs started in
 lock (a step run, its reference run and the window run).
@@ -95,25 +97,27 @@ the review findings with their tests in doc/design_review.rst.
 ### Run time
 
 `.ci/run` prints its wall time and the CPU time of everything it ran, and every bench run prints its
-own CPU time (`cpu_minutes`). In the clean-clone CI of commit bff295c the benches took these, with
-all of them sharing the 8 cores:
+own CPU time (`cpu_minutes`). In the clean-clone CI of commit 76f68b1 (162.2 CPU-minutes in all)
+the benches took these, with all of them sharing the 8 cores:
 
 | bench | runs | time steps a run | CPU-minutes | ms a step | longest run (min) | bound (min) |
 |---|---|---|---|---|---|---|
-| ring | 3 corners | 133,350 / 157,492 / 167,648 | 31.0 | 4.1 | 12.8 | 61 |
-| bands | 12 extremes | 17,242 to 26,169 | 16.1 | 4.0 | 3.8 | 16 |
-| pump | 3 corners | 81,196 / 83,196 / 84,932 | 14.9 | 3.6 | 6.7 | 32 |
-| pumpedge | 12 extremes | 14,429 | 7.2 | 2.5 | 0.7 | 8 |
-| divider | 3 corners | about 116,100 | 10.0 | 1.7 | 4.0 | 16 |
-| slave | 30 samples | about 5,900 (183,834 in all) | 31.9 | 10.4 | 3.2 | 17 |
-| loop | 3 corners | 84,452 / 90,744 / 85,744 | 91.7 | 21.1 | 27.3 | 110 |
-| all | | | 202.8 | | | |
+| ring | 3 corners | 133,350 / 157,492 / 167,648 | 25.4 | 3.3 | 10.1 | 61 |
+| bands | 12 extremes | 17,242 to 26,169 | 14.2 | 3.6 | 1.8 | 16 |
+| pump | 3 corners | 81,196 / 83,196 / 84,932 | 12.5 | 3.0 | 5.3 | 32 |
+| pumpedge | 12 extremes | 14,429 | 6.8 | 2.3 | 0.6 | 8 |
+| divider | 3 corners | about 116,100 | 9.2 | 1.6 | 3.8 | 16 |
+| slave | 30 samples | about 5,900 (183,834 in all) | 23.1 | 7.5 | 2.4 | 17 |
+| loop | 3 corners | 84,452 / 90,744 / 85,744 | 70.0 | 16.1 | 20.6 | 110 |
+| all benches | | | 161.2 | | | |
 
 The steps count every transient point of a bench's runs, and the loop's count leaves out its short
 block runs, whose CPU time is in its total. In the loop bench at tt the settling run took 36,909
-steps at 8 to 10 ms a step, and the transistor runs 47,543 steps at 16 to 27 ms a step. A machine
-whose time step takes twice as long would need about 55 minutes, inside CI's bound, and every
-bench's bound is at least four times its longest run there.
+steps at 8 to 10 ms a step, and the transistor runs 47,543 steps at 16 to 27 ms a step. The same
+benches took 202.8 CPU-minutes and 27 min 30 s in the CI of commit bff295c, where the loop's
+longest corner ran 27.3 minutes, so a step costs up to a quarter more on a busier machine. A machine
+whose time step takes twice as long would need 40 to 55 minutes, inside CI's bound, and every
+bench's bound is at least four times its longest run of either CI.
 
 ### Crossings
 
