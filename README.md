@@ -133,11 +133,13 @@ CROSSING=ss_cold`, configuration benches/crossings.toml).
 | bands: low / high (MHz), overlap | 75.1 / 1148, 84.8 % | 390 / 1827, 18.7 % | 219 / 1570, 58.9 % | 219 / 1572, 58.9 % |
 | divider: errors, top rate | 0, 2.9 GHz | 0, 3 GHz | 0, 3 GHz | 0, 3 GHz |
 | slave (no mismatch): delay, pin shift (% of T/4) | 100.2, 96.5 | 101.8, 101.5 | 100.8, 100.3 | 100.7, 99.8 |
-| pump edge: window error, static offset | 2.01 %, 20.1 ps (at ss, −40 °C in CI) | 1.79 %, 20.8 ps (at ff, 105 °C, 1.71 V in CI) | 1.38–2.11 %, 40.8–67.5 ps (before the two-stage dummy amplifier) | |
+| pump edge: window error, static offset | 2.01 %, 20.1 ps (at ss, −40 °C in CI) | 1.79 %, 20.8 ps (at ff, 105 °C, 1.71 V in CI) | 1.74 %, **25.8 ps** | 1.59 %, 24.4 ps |
 | loop: lock, period jitter | 74.5 ps, **17.2 ps** | not run | not run | not run |
 
 The ring, band-edge, divider and slave runs are of commit e1f12c4 (the slave at slow and cold of
-55e229a), the loop's of 8a391da, before the pump's two-stage dummy amplifier. At slow and cold the
+55e229a), the loop's of 8a391da, before the pump's two-stage dummy amplifier, and the pump edge
+runs with R and C high and low of 76f68b1. With R and C high the pump's static offset reads 25.8 ps
+at 1.8 V and 27 °C, over its 25 ps, and it stands on `signoff/pending` with the pumpedge_offset row. At slow and cold the
 loop locks with the mended pump, but its period jitter reads 17.2 ps against the 12 ps of the
 period_jitter row. The ring's k there is 0.435 in the band that the search picks, because the
 cell's tail drain follows VDD and an L 0.5 tail's current follows its drain. That case stands on
