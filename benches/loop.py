@@ -303,6 +303,17 @@ def nearest(points):
     return min(points, key=lambda point: abs(point[1] / F_CK - 1))
 
 
+def landed(points, name, run):
+    """The (vctrl, frequency, restart) of points nearest 800 MHz; its error is printed as figure
+    name, and one outside FIT_LIMIT fails the bench."""
+    vctrl, frequency, handed = nearest(points)
+    error = frequency / F_CK - 1
+    figure(name, error * 1e6, run)
+    if abs(error) > FIT_LIMIT:
+        raise kt.SimError(f"the {run} stopped {error * 1e6:.0f} ppm from 800 MHz, outside 0.05 %")
+    return vctrl, frequency, handed
+
+
 def trap_slowing(steps):
     """Fraction by which trapezoidal integration at `steps` time steps a cycle slows a simulated
     oscillator."""
@@ -386,11 +397,7 @@ def rippled_handover(blocks, restart, vctrl, frequency, inner_nodes):
         if abs(handover / F_CK - 1) <= FIT_GOAL:
             break
         reading = handover
-    vctrl, frequency, handed = nearest(tried)
-    error = frequency / F_CK - 1
-    figure("refit_ripple_error_ppm", error * 1e6, "hand-over warm-up")
-    if abs(error) > FIT_LIMIT:
-        raise kt.SimError(f"the window run's hand-over warm-up stopped {error * 1e6:.0f} ppm from 800 MHz, outside 0.05 %")
+    vctrl, frequency, handed = landed(tried, "refit_ripple_error_ppm", "hand-over warm-up")
     return vctrl, handed, frequency
 
 
@@ -520,12 +527,7 @@ def refit(blocks, state, vctrl):
     (VCTRL, frequency, (restart, first FB edge))."""
     points = frequency_search(lambda index, v: warm_run(f"refit{index}", blocks, state, v),
                               vctrl - (state["inner"] - state["vctrl"]), blocks["kvco"])
-    vctrl, frequency, handed = nearest(points)
-    error = frequency / F_CK - 1
-    figure("refit_error_ppm", error * 1e6, "refit")
-    if abs(error) > FIT_LIMIT:
-        raise kt.SimError(f"the ring's refit stopped {error * 1e6:.0f} ppm from 800 MHz, outside 0.05 %")
-    return vctrl, frequency, handed
+    return landed(points, "refit_error_ppm", "refit")
 
 
 def transistor_runs(blocks, state, vctrl):

@@ -200,6 +200,18 @@ def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, v
     return "\n".join(lines)
 
 
+def end_values(data, driven):
+    """Each saved node voltage's last value, as .ic text, leaving out the nodes in driven and the
+    devices' own inner nodes (a name with # inside it)."""
+    state = {}
+    for name, wave in data.items():
+        if name.startswith("v(") and name.endswith(")"):
+            node = name[2:-1]
+            if node not in driven and ("#" not in node or node.endswith("#")):
+                state[node] = f"{wave[-1]:.9g}"
+    return state
+
+
 def settling_restart(data, body):
     """Every node's value at the end of a part of the settling run, for the next part's .ic; nodes
     that a voltage source of body drives are left out."""
@@ -208,12 +220,7 @@ def settling_restart(data, body):
         words = line.split()
         if len(words) >= 3 and (line[0] in "Vv" or (line[0] in "Bb" and " V=" in line)):
             driven.add(words[1].lower())
-    state = {}
-    for name, wave in data.items():
-        if name.startswith("v(") and name.endswith(")"):
-            node = name[2:-1]
-            if node not in driven and ("#" not in node or node.endswith("#")):
-                state[node] = f"{wave[-1]:.9g}"
+    state = end_values(data, driven)
     if "psi" not in state or "vctrl" not in state:
         raise measure.MeasureError("the settling run's saved vectors hold no phase or control node")
     return state
@@ -275,13 +282,7 @@ def cold_start(vctrl, inner, vhold, inner_nodes):
 def restart_state(data, band):
     """Every circuit node's value at the end of a run, for the next run's .ic (the operating point
     then solves the devices' own inner nodes). Nodes that a source drives are left out."""
-    driven = {"vdd", "refs", "dqsps", "dqsns", "pump_en", *SUPPLIES, *levels(band)}
-    state = {}
-    for name, wave in data.items():
-        if name.startswith("v(") and name.endswith(")"):
-            node = name[2:-1]
-            if node not in driven and ("#" not in node or node.endswith("#")):
-                state[node] = f"{wave[-1]:.9g}"
+    state = end_values(data, {"vdd", "refs", "dqsps", "dqsns", "pump_en", *SUPPLIES, *levels(band)})
     if "xtop.vctrl" not in state:
         raise measure.MeasureError("the run's saved vectors hold no circuit node")
     return state

@@ -5,6 +5,8 @@ import math
 import numpy as np
 import pytest
 
+import kt
+import loop
 import loopdeck
 import measure
 from measure import MeasureError
@@ -568,3 +570,21 @@ def test_ripple_fit_reads_a_sampled_sine_and_its_sign():
 def test_ripple_fit_rejects_garbled_input(times, values, ripple_hz):
     with pytest.raises(MeasureError):
         measure.ripple_fit(times, values, ripple_hz)
+
+
+def test_landed_takes_the_point_nearest_800_mhz_in_either_order(capsys):
+    near, far = (0.80, 800.1e6, "near"), (0.79, 801.0e6, "far")
+    for points in ([near, far], [far, near]):
+        assert loop.landed(points, "refit_error_ppm", "refit") == near
+    assert "refit_error_ppm = 125" in capsys.readouterr().out
+
+
+def test_landed_fails_outside_the_fit_limit():
+    with pytest.raises(kt.SimError, match="refit stopped -1000 ppm"):
+        loop.landed([(0.8, 799.2e6, None)], "refit_error_ppm", "refit")
+
+
+def test_end_values_leave_out_driven_and_inner_device_nodes():
+    data = {"time": np.array([0.0, 1.0]), "v(a)": np.array([0.1, 0.25]), "v(vdd)": np.array([1.8, 1.8]),
+            "v(x1.m1#dbody)": np.array([0.0, 0.3]), "v(x1.n#)": np.array([0.0, 0.4]), "i(vdd)": np.array([1.0, 2.0])}
+    assert loopdeck.end_values(data, {"vdd"}) == {"a": "0.25", "x1.n#": "0.4"}
