@@ -14,8 +14,8 @@ measurement all see the same sample.
 
 A trim run holds two control voltages in turn, so one run gives two points of the tuning line and the
 band's own gain. The measurement run is the trim's last run: it reads the master's frequency over
-its measured part, and a run that misses 800 MHz by TRIM_TOL or more is made again on the line
-through its point.
+its measured part, and a run that misses 800 MHz by TRIM_TOL or more is made again, moved from its
+own point (correct()).
 """
 
 import math
