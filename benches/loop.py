@@ -2,7 +2,6 @@
 
 import math
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -590,9 +589,6 @@ def main():
         kt.figure(f"time_steps_{name}", steps)
     kt.figure("time_steps", sum(steps_by_run.values()))
     kt.figure("wall_minutes", (time.time() - started) / 60)
-    # every ngspice run of the bench has ended and been waited for
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    kt.figure("cpu_minutes", (children.ru_utime + children.ru_stime) / 60)
 
 
 if __name__ == "__main__":
