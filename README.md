@@ -39,8 +39,8 @@ logic's outputs at the levels it would set when locked.
 
 The figures below come from the clean-clone `.ci/run` of commit 76f68b1 on 2026-12-23 (schematic
 with estimated wire loads; no block is drawn yet). That run took 20 min 43 s and ended SIGNOFF OPEN,
-and the run of commit bff295c before it, with the same circuits and benches, printed the same
-figures in 27 min 30 s.
+and the runs of commit bff295c before it and of baca09c after it, with the same circuits and
+benches, printed the same figures in 27 min 30 s and 23 min 33 s (180.3 CPU-minutes).
 The loop bench makes the specification's two runs: a settling run with a behavioural ring and
 divider fitted to this corner's transistor measurements, and ten-cycle transistor runs started in
 lock (a step run, its reference run and the window run).
