@@ -4,7 +4,9 @@
 #   make bench BLOCK=ring [MISMATCH=1] [CORNER=tt]   one block bench
 #   make crossings BLOCK=ring CROSSING=ss_cold       one block bench at a crossing of the ranges, outside CI
 #   make test                   pytest on the measurements and bench plumbing (tests/)
-#   make check                  the README's test command: tests, netlists, signoff run, the pending list
+#   make lint                   Verilator lint of the logic (rtl/)
+#   make synth                  Yosys synthesis of the logic, its cell count in build/synth/cells.txt
+#   make check                  the README's test command: tests, lint, synthesis, netlists, signoff run, the pending list
 SHELL := /bin/bash
 CORNER ?= tt
 BLOCK ?= ring
@@ -15,8 +17,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CROSSING ?= ss_cold
 SAMPLES := $(if $(filter 1,$(MISMATCH)),--samples 30,)
+RTL := $(addprefix rtl/,kintrak_ctrl.sv seq.sv band_search.sv lock_detect.sv regs.sv fb_count.sv)
 
-.PHONY: netlists loop bench crossings test check model layout datasheet clean
+.PHONY: netlists loop bench crossings test lint synth check model layout datasheet clean
 .DELETE_ON_ERROR:
 
 netlists: $(NETLISTS)
@@ -40,7 +43,20 @@ crossings: netlists
 test:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-check: test
+lint:
+	verilator --lint-only -Wall --top-module kintrak_ctrl $(RTL)
+
+# Yosys exits 0 on a design it could not flatten into cells, so the count must be found in the log.
+synth: build/synth/cells.txt
+
+build/synth/cells.txt: $(RTL)
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p 'read_slang $(RTL) --top kintrak_ctrl; synth -top kintrak_ctrl; stat' >/dev/null
+	@awk '/Number of cells/ { cells = $$NF } / cells$$/ && $$1 ~ /^[0-9]+$$/ { cells = $$1 } END { if (cells == "") exit 1; print cells }' build/synth/yosys.log > $@ \
+	  || { echo "synth: no cell count in build/synth/yosys.log" >&2; rm -f $@; exit 1; }
+	@echo "synth: kintrak_ctrl has $$(cat $@) cells"
+
+check: test lint synth
 	$(MAKE) --no-print-directory netlists
 	signoff run $(CONFIG); status=$$?; \
 	echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; exit $$status

@@ -1,0 +1,59 @@
+"""The logic bench's readers: the reset test's count and the cocotb results."""
+
+import pytest
+
+import kt
+import logic
+
+RESET_LOG = """# unknown: th_en is x at 0 ps (reset asserted)
+# unknown: b[1] is z at 401000 ps (reset released)
+# 3120 samples over 40 REF cycles in reset and 1500 after release
+reset_unknowns = 2
+"""
+
+
+def test_reset_count_and_names():
+    count, notes = logic.parse_reset(RESET_LOG)
+    assert count == 2
+    assert notes == ["unknown: th_en is x at 0 ps (reset asserted)", "unknown: b[1] is z at 401000 ps (reset released)"]
+
+
+def test_reset_clean():
+    assert logic.parse_reset("# 10 samples\nreset_unknowns = 0\n") == (0, [])
+
+
+@pytest.mark.parametrize("text", ["", "# 10 samples\n", "reset_unknowns = 0\nreset_unknowns = 0\n",
+                                  "reset_unknowns = x\n", "# unknown: lock is x at 0 ps\nreset_unknowns = 0\n"])
+def test_reset_garbled(text):
+    with pytest.raises(kt.SimError):
+        logic.parse_reset(text)
+
+
+RESULTS = """<testsuites><testsuite name="all">
+<testcase classname="cases" name="illegal_nsel_writes" time="0.1"/>
+<testcase classname="cases" name="fb_absent" time="0.2"><failure message="lock claimed"/></testcase>
+<testcase classname="cases" name="acquire_timeout" time="0.2"><error message="crash"/></testcase>
+</testsuite></testsuites>
+"""
+
+
+def test_results_name_failures(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    names, failed = logic.parse_results(path)
+    assert names == ["illegal_nsel_writes", "fb_absent", "acquire_timeout"]
+    assert failed == ["fb_absent", "acquire_timeout"]
+
+
+@pytest.mark.parametrize("text", ["", "<testsuites>", "<testsuites><testsuite/></testsuites>",
+                                  '<testsuites><testsuite><testcase name="a"><skipped/></testcase></testsuite></testsuites>'])
+def test_results_garbled(tmp_path, text):
+    path = tmp_path / "results.xml"
+    path.write_text(text)
+    with pytest.raises(kt.SimError):
+        logic.parse_results(path)
+
+
+def test_results_missing(tmp_path):
+    with pytest.raises(kt.SimError):
+        logic.parse_results(tmp_path / "results.xml")
