@@ -34,31 +34,45 @@ def run(command, work, what):
     return result.stdout
 
 
+# The reset test's runs: how FB behaves from halfway through reset
+RESET_CASES = {"reset_fb_toggling": "toggling", "reset_fb_absent": "absent", "reset_fb_late": "late"}
+
+
 def parse_reset(text):
-    """The reset test's count and its notes; a log without exactly one count line is an error."""
+    """The reset test's count, the bits it names and its failed checks; a log without exactly one
+    count line, or whose named bits disagree with its count, is an error."""
     counts = re.findall(r"(?m)^reset_unknowns = (\d+)$", text)
     if len(counts) != 1:
         raise kt.SimError(f"reset test: {len(counts)} lines of reset_unknowns in its output")
-    notes = re.findall(r"(?m)^# (unknown: .*)$", text)
-    if len(notes) != int(counts[0]):
-        raise kt.SimError(f"reset test: {len(notes)} unknown bits named against a count of {counts[0]}")
-    return int(counts[0]), notes
+    bits = re.findall(r"(?m)^# unknown: (\S+) is ", text)
+    if len(bits) != int(counts[0]):
+        raise kt.SimError(f"reset test: {len(bits)} unknown bits named against a count of {counts[0]}")
+    checks = re.findall(r"(?m)^# check failed: (.*)$", text)
+    return bits, checks
 
 
 def reset_test(work):
+    """Every run of the reset test; the output bits unknown in any run, and the failing runs."""
     missing = [str(path) for path in RTL if not path.is_file()]
     if missing:
         raise kt.SimError(f"reset test: missing {', '.join(missing)}")
     binary = work / "reset_tb.vvp"
     run(["iverilog", "-g2012", "-o", str(binary), "-s", "reset_tb", str(CASES / "reset_tb.sv")]
         + [str(path) for path in RTL], work, "iverilog (reset test)")
-    text = run(["vvp", "-n", str(binary)], work, "vvp (reset test)")
-    (work / "reset_tb.log").write_text(text)
-    count, notes = parse_reset(text)
-    kt.note(text.strip().splitlines()[-2].lstrip("# "))
-    for line in notes:
-        kt.note(f"reset test, {line}")
-    kt.figure("reset_unknowns", count)
+    unknown, failed = set(), []
+    for case, mode in RESET_CASES.items():
+        text = run(["vvp", "-n", str(binary), f"+fb={mode}"], work, f"vvp (reset test, FB {mode})")
+        (work / f"{case}.log").write_text(text)
+        bits, checks = parse_reset(text)
+        summary = [line for line in text.splitlines() if line.startswith("# FB ")]
+        kt.note(f"{case}: {summary[0][2:] if summary else 'no summary line'}")
+        for line in re.findall(r"(?m)^# (unknown: .*|check failed: .*)$", text):
+            kt.note(f"{case}, {line}")
+        unknown.update(bits)
+        if bits or checks:
+            failed.append(case)
+    kt.figure("reset_unknowns", len(unknown))
+    return list(RESET_CASES), failed
 
 
 def parse_results(path):
@@ -85,6 +99,7 @@ def parse_results(path):
 
 
 def cocotb_cases(work):
+    """Run the cocotb cases; their names and those that failed."""
     from cocotb_tools.runner import get_runner
 
     sys.path[:0] = [str(CASES), str(ROOT)]
@@ -102,21 +117,25 @@ def cocotb_cases(work):
                 extra_env={"KINTRAK_ROOT": str(ROOT)})
 
     names, failed = parse_results(results)
-    kt.note(f"cocotb: {len(names)} cases, {len(failed)} failing (log {build / 'cases.log'})")
-    for name in failed:
-        kt.note(f"failing case: {name}")
-    kt.figure("failures", len(failed))
-
     written = json.loads(figures.read_text()) if figures.is_file() else {}
+    for name, value in sorted(written.items()):
+        if name not in CASE_FIGURES:
+            kt.note(f"{name} = {value}")
     for name in CASE_FIGURES:
         kt.figure(name, written.get(name))
+    return names, failed
 
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    reset_test(work)
-    cocotb_cases(work)
+    reset_names, reset_failed = reset_test(work)
+    names, failed = cocotb_cases(work)
+    names, failed = reset_names + names, reset_failed + failed
+    kt.note(f"{len(names)} cases (the reset test's runs and the cocotb cases), {len(failed)} failing")
+    for name in failed:
+        kt.note(f"failing case: {name}")
+    kt.figure("failures", len(failed))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,9 @@
 // FB edge count, read into the REF domain
 //
-// FB is counted in its own clock domain by a Gray counter, so the REF domain can sample it at any
-// moment and be off by at most one. We sample on REF's falling edge because the loop aligns FB's
-// rising edge with REF's rising edge: at lock the sample is half a REF cycle from every count
-// change. The sample is converted to binary and registered on REF's rising edge.
+// FB clocks a Gray counter on its rising edge, so a sample taken at any moment is off by at most one.
+// We sample it on REF's falling edge because the loop aligns FB's rising edge with REF's rising edge,
+// which puts the sample half a REF cycle from every count change at lock. The sample is taken again
+// on REF's rising edge before it is decoded, so no logic sits on the half-cycle path.
 `timescale 1ps / 1ps
 
 module fb_count #(
@@ -17,8 +17,8 @@ module fb_count #(
 
     logic [WIDTH-1:0] binary;
     logic [WIDTH-1:0] gray;
-    logic [WIDTH-1:0] sampled;
-    logic [WIDTH-1:0] sampled_binary;
+    logic [WIDTH-1:0] falling_sample;
+    logic [WIDTH-1:0] rising_sample;
 
     // FB domain
     always_ff @(posedge fb or negedge rst_n) begin
@@ -31,22 +31,20 @@ module fb_count #(
         end
     end
 
-    // Half a REF cycle from the aligned edges
+    // REF domain
     always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n) sampled <= '0;
-        else        sampled <= gray;
-    end
-
-    // Gray to binary
-    always_comb begin
-        sampled_binary[WIDTH-1] = sampled[WIDTH-1];
-        for (int bit_index = WIDTH - 2; bit_index >= 0; bit_index--)
-            sampled_binary[bit_index] = sampled_binary[bit_index + 1] ^ sampled[bit_index];
+        if (!rst_n) falling_sample <= '0;
+        else        falling_sample <= gray;
     end
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) count <= '0;
-        else        count <= sampled_binary;
+        if (!rst_n) rising_sample <= '0;
+        else        rising_sample <= falling_sample;
+    end
+
+    // Gray to binary
+    for (genvar bit_index = 0; bit_index < WIDTH; bit_index++) begin : to_binary
+        assign count[bit_index] = ^rising_sample[WIDTH-1:bit_index];
     end
 
 endmodule

@@ -34,8 +34,7 @@ module regs (
     output logic       restart,
 
     output logic       lol,
-    output logic       err,
-    output logic [3:0] cause
+    output logic       err
 );
 
     localparam logic [1:0] ADDR_NSEL   = 2'd0;
@@ -49,6 +48,7 @@ module regs (
     localparam logic [7:0] CTRL_RESTART_BITS = 8'h77;
 
     logic [7:0] ctrl;
+    logic [3:0] cause;
     logic       write_nsel;
     logic       write_ctrl;
     logic       write_status;

@@ -7,19 +7,20 @@ import logic
 
 RESET_LOG = """# unknown: th_en is x at 0 ps (reset asserted)
 # unknown: b[1] is z at 401000 ps (reset released)
-# 3120 samples over 40 REF cycles in reset and 1500 after release
+# FB absent: 3120 samples over 40 REF cycles in reset and 1500 after release
+# check failed: FB absent ends with err 0 and lock 0, not 1 and 0
 reset_unknowns = 2
 """
 
 
-def test_reset_count_and_names():
-    count, notes = logic.parse_reset(RESET_LOG)
-    assert count == 2
-    assert notes == ["unknown: th_en is x at 0 ps (reset asserted)", "unknown: b[1] is z at 401000 ps (reset released)"]
+def test_reset_bits_and_checks():
+    bits, checks = logic.parse_reset(RESET_LOG)
+    assert bits == ["th_en", "b[1]"]
+    assert checks == ["FB absent ends with err 0 and lock 0, not 1 and 0"]
 
 
 def test_reset_clean():
-    assert logic.parse_reset("# 10 samples\nreset_unknowns = 0\n") == (0, [])
+    assert logic.parse_reset("# FB toggling: 10 samples\nreset_unknowns = 0\n") == ([], [])
 
 
 @pytest.mark.parametrize("text", ["", "# 10 samples\n", "reset_unknowns = 0\nreset_unknowns = 0\n",

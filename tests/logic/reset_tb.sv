@@ -1,9 +1,11 @@
 // Reset test of kintrak_ctrl in Icarus: no output may be X or Z, in reset or after it
 //
-// Reset is asserted from time 0 with every other input unknown, as at power-up. FB starts toggling
-// during reset at a rate unrelated to REF, the bus goes idle at release, and PHERR stays unknown
+// Reset is asserted from time 0 with every other input unknown, as at power-up. FB is known from
+// halfway through reset: toggling at a rate unrelated to REF (+fb=toggling), held low (+fb=absent),
+// or low until 2 us after release (+fb=late). The bus goes idle at release, and PHERR stays unknown
 // until the detector is enabled. Every output bit is sampled on each REF edge and each output change,
-// and each bit that is ever unknown is printed once; the last line gives the count.
+// and each bit that is ever unknown is printed once. With FB absent the search must end with err set
+// and lock low.
 `timescale 1ps / 1ps
 
 module reset_tb;
@@ -12,6 +14,7 @@ module reset_tb;
     localparam int FB_HALF_PS     = 4_637;      // about 108 MHz, drifting against REF
     localparam int RESET_CYCLES   = 40;
     localparam int RUN_CYCLES     = 1_500;
+    localparam int LATE_PS        = 2_000_000;
     localparam int OUTPUT_BITS    = 24;
 
     logic       ref_clk = 1'b0;
@@ -35,6 +38,8 @@ module reset_tb;
     logic       lol;
     logic       err;
 
+    string fb_mode;
+
     kintrak_ctrl dut (.*);
 
     always #(REF_HALF_PS) ref_clk = ~ref_clk;
@@ -47,9 +52,15 @@ module reset_tb;
         bus_we    = 1'bx;
         bus_addr  = 2'bxx;
         bus_wdata = 8'hxx;
+        if (!$value$plusargs("fb=%s", fb_mode)) fb_mode = "toggling";
+        if (fb_mode != "toggling" && fb_mode != "absent" && fb_mode != "late") $fatal(1, "unknown +fb=%s", fb_mode);
 
         #(RESET_CYCLES * REF_HALF_PS);
-        forever #(FB_HALF_PS) fb = (fb === 1'b1) ? 1'b0 : 1'b1;
+        fb = 1'b0;
+        if (fb_mode != "absent") begin
+            if (fb_mode == "late") #(RESET_CYCLES * REF_HALF_PS + LATE_PS);
+            forever #(FB_HALF_PS) fb = !fb;
+        end
     end
 
     initial begin
@@ -65,6 +76,7 @@ module reset_tb;
         if (rst_n === 1'b1) bus_addr <= #1_000 bus_addr + 2'd1;
 
     // The detector's flag is known once it is enabled
+    always @(posedge pump_en) pherr = 1'b0;
     always @(posedge ref_clk)
         if (pump_en === 1'b1) pherr <= #1_000 $urandom % 8 == 0;
 
@@ -100,8 +112,10 @@ module reset_tb;
 
     initial begin
         #(2 * (RESET_CYCLES + RUN_CYCLES) * REF_HALF_PS);
-        $display("# %0d samples over %0d REF cycles in reset and %0d after release", samples, RESET_CYCLES,
-                 RUN_CYCLES);
+        $display("# FB %s: %0d samples over %0d REF cycles in reset and %0d after release", fb_mode, samples,
+                 RESET_CYCLES, RUN_CYCLES);
+        if (fb_mode == "absent" && (err !== 1'b1 || lock !== 1'b0))
+            $display("# check failed: FB absent ends with err %b and lock %b, not 1 and 0", err, lock);
         $display("reset_unknowns = %0d", $countones(unknown_seen));
         $finish;
     end
