@@ -537,3 +537,39 @@ def straddle(value_of, keys, first, target):
             break
         index += step
     return values
+
+
+# Loop filter
+
+def filter_fit(freqs, impedance, tolerance=0.02):
+    """R, C1 and C2 of the loop filter (R in series with C1, C2 across both) from its impedance at
+    the given frequencies. The admittance Y = jw C2 + jw C1 / (1 + jw R C1) is linear in a = R C1,
+    b = C1 + C2 and c = R C1 C2 once multiplied out, Y = jw b - w^2 c - jw a Y, so one weighted least
+    squares gives them. A fit that misses any point by more than `tolerance` raises MeasureError."""
+    f = np.asarray(freqs, float)
+    z = np.asarray(impedance, complex)
+    if f.ndim != 1 or f.shape != z.shape or f.size < 6:
+        raise MeasureError("the filter fit needs at least six frequencies, one impedance each")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(z))) or np.any(f <= 0) or np.any(z == 0):
+        raise MeasureError("filter impedance or frequencies not finite, positive and non-zero")
+    w = 2 * math.pi * f
+    y = 1 / z
+    rows = np.column_stack([-1j * w * y, 1j * w, -(w ** 2) + 0j]) / np.abs(y)[:, None]
+    rhs = y / np.abs(y)
+    stacked = np.vstack([rows.real, rows.imag])
+    # columns scaled to unit length: a, b and c lie twenty decades apart
+    scale = np.linalg.norm(stacked, axis=0)
+    solved, *_ = np.linalg.lstsq(stacked / scale, np.concatenate([rhs.real, rhs.imag]), rcond=None)
+    a, b, c = solved / scale
+    if not (a > 0 and b > 0 and c > 0):
+        raise MeasureError(f"filter fit gave no physical R C1 C2 (a {a:.3g}, b {b:.3g}, c {c:.3g})")
+    c2 = c / a
+    c1 = b - c2
+    if not c1 > 0:
+        raise MeasureError(f"filter fit gave C1 = {c1:.3g} F")
+    r = a / c1
+    fitted = 1 / (1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1))
+    miss = float(np.max(np.abs(fitted / z - 1)))
+    if miss > tolerance:
+        raise MeasureError(f"the impedance is not that of R + C1 with C2 across: the fit misses by {miss * 100:.2f} %")
+    return r, c1, c2

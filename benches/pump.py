@@ -23,7 +23,10 @@ Figures (specification, "The check: rows, benches and figures"):
                         the 100 MHz component A of Vctrl, through the ring's measured Kvco as narrowband
                         FM: 20 log10(|Kvco| A / (2 f_ref))
   power_pfd_cp_mw       mean supply power of pfd and cp in that locked run
-  time_steps            transient points of every run of the bench
+  filter_r_kohm, filter_c1_pf, filter_c2_pf
+                        lf alone: R, C1 and C2 fitted to its impedance from VCTRL to VDD, an .ac run from
+                        10 kHz to 1 GHz with VCTRL at mid-window (measure.filter_fit)
+  time_steps            points of every run of the bench, the filter's 51 .ac points included
 The lock point is ringsim.lock_search's: the band search's rule from each band's quarter points, then
 a secant search.
 Every figure comes from an ngspice run made here, at this corner; a failed run exits non-zero.
@@ -62,6 +65,7 @@ RAMP_STEP = 0.5e-6
 SPUR_CYCLES = 16                 # the last SPUR_USED are analysed
 SPUR_USED = 8
 SPUR_TMAX = 20e-12
+FILTER_SWEEP = "dec 10 10k 1g"   # the filter's zero is near 0.5 MHz and its pole near 8 MHz
 
 
 def cp_line(name, up, upb, dn, dnb, preset, vpre, icp1, icp0, vctrl, vdd="vdd"):
@@ -297,11 +301,32 @@ def ripple_component(t, v, f, t0, t1, n=8192):
     return float(2 * abs(np.mean(vu * np.exp(-2j * np.pi * f * tu))))
 
 
+# ---------------------------------------------------------------- the filter alone
+def filter_impedance(vbias):
+    """Impedance of lf from VCTRL to its VDD, one .ac run with VCTRL biased at vbias. Returns
+    (frequencies, complex impedances)."""
+    body = "\n".join(["VDD vdd 0 {vdd}", f"VF vf 0 dc {vbias:.6f} ac 1", "XLF vf vdd lf"])
+    _, data = kt.run("pump_filter", body, control=f"ac {FILTER_SWEEP}", raw_vectors=["frequency", "v(vf)", "i(vf)"])
+    # ngspice's i(vf) flows into the source's + node, so the filter draws -i(vf)
+    return data["frequency"].real, data["v(vf)"] / -data["i(vf)"]
+
+
 # ---------------------------------------------------------------- main
 def main():
     failed = []
     lo, hi = ringsim.window()
     kt.note(f"control window {lo:.4f} .. {hi:.4f} V (spice/design.spice at vdd = {kt.vdd():.3f} V)")
+
+    freqs, impedance = filter_impedance(0.5 * (lo + hi))
+    try:
+        r, c1, c2 = measure.filter_fit(freqs, impedance)
+    except measure.MeasureError as error:
+        raise kt.SimError(f"filter: {error}") from error
+    kt.figure("filter_r_kohm", r * 1e-3)
+    kt.figure("filter_c1_pf", c1 * 1e12)
+    kt.figure("filter_c2_pf", c2 * 1e12)
+    kt.note(f"filter: zero {1 / (2 * math.pi * r * c1) / 1e6:.3f} MHz, pole {(c1 + c2) / (2 * math.pi * r * c1 * c2) / 1e6:.3f} MHz "
+            f"({len(freqs)} points of .ac {FILTER_SWEEP}, VCTRL at mid-window)")
 
     v, i_up, i_dn, codes = window_currents(lo, hi)
     err_up = window_error(v, i_up, lo, hi)

@@ -1,9 +1,10 @@
-"""The pump bench's cycle charge and PHERR reads."""
+"""The pump bench's cycle charge, PHERR reads and filter fit."""
 
 import numpy as np
 import pytest
 
 import kt
+import measure
 import pump
 
 NS = 1e-9
@@ -69,3 +70,50 @@ def test_pherr_reads_without_pherr_fail(supply):
 def test_read_stop_is_half_a_cycle_past_the_last_read():
     assert pump.read_stop((4, 5, 6)) == pytest.approx(T0 + 6.5 * T_REF)
     assert pump.read_stop((3, 2)) == pytest.approx(T0 + 3.5 * T_REF)
+
+
+# the filter cell's fit
+def filter_impedance(r, c1, c2, freqs):
+    s = 2j * np.pi * freqs
+    return 1 / (s * c2 + s * c1 / (1 + s * r * c1))
+
+
+FREQS = np.logspace(4, 9, 51)
+
+
+@pytest.mark.parametrize("r, c1, c2", [(8.5e3, 40.1e-12, 2.33e-12), (9.66e3, 44.9e-12, 2.62e-12),
+                                       (2e3, 3e-12, 30e-12)])
+def test_filter_fit_returns_the_known_filter(r, c1, c2):
+    fitted = measure.filter_fit(FREQS, filter_impedance(r, c1, c2, FREQS))
+    assert fitted == pytest.approx((r, c1, c2), rel=1e-6)
+
+
+def test_filter_fit_tells_c1_from_c2():
+    wide, narrow = 40e-12, 2e-12
+    _, c1, c2 = measure.filter_fit(FREQS, filter_impedance(8e3, wide, narrow, FREQS))
+    assert (c1, c2) == pytest.approx((wide, narrow), rel=1e-6)
+    _, c1, c2 = measure.filter_fit(FREQS, filter_impedance(8e3, narrow, wide, FREQS))
+    assert (c1, c2) == pytest.approx((narrow, wide), rel=1e-6)
+
+
+def test_filter_fit_rejects_another_network():
+    # R across a capacitor: a DC path to VDD that the filter does not have
+    s = 2j * np.pi * FREQS
+    with pytest.raises(measure.MeasureError):
+        measure.filter_fit(FREQS, 8e3 / (1 + s * 8e3 * 40e-12))
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "length", "zero"])
+def test_filter_fit_rejects_garbled_input(garble):
+    freqs = FREQS.copy()
+    z = filter_impedance(8.5e3, 40e-12, 2.3e-12, freqs)
+    if garble == "nan":
+        z[10] = np.nan
+    elif garble == "short":
+        freqs, z = freqs[:4], z[:4]
+    elif garble == "length":
+        z = z[:-1]
+    else:
+        z[3] = 0
+    with pytest.raises(measure.MeasureError):
+        measure.filter_fit(freqs, z)
