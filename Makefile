@@ -46,7 +46,7 @@ check: test
 	echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; exit $$status
 
 model:
-	@echo "make model: the sampled loop model (model/) is not built yet; see signoff/pending" >&2; exit 1
+	@echo "make model: the model bench (block measurements, bandwidth, lock time through the RTL) is not built yet; the loop model itself is model/; see signoff/pending" >&2; exit 1
 
 layout:
 	@echo "make layout: no block is drawn yet (layout/); see signoff/pending" >&2; exit 1

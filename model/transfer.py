@@ -20,8 +20,8 @@ def filter_impedance(s, r, c1, c2):
 
 
 def open_loop(s, icp, kvco, r, c1, c2, n, delay=SAMPLING_DELAY):
-    """L(s) = Icp |Kvco| Z(s) exp(-s delay) / (N s), Icp in A and Kvco in Hz/V: the phase in cycles of
-    FB against REF, around the loop once."""
+    """L(s) = Icp |Kvco| Z(s) exp(-s delay) / (N s), Icp in A and Kvco in Hz/V (the detector's
+    Icp / 2 pi a radian and the ring's 2 pi Kvco cancel)."""
     return icp * abs(kvco) * filter_impedance(s, r, c1, c2) * cmath.exp(-s * delay) / (n * s)
 
 
