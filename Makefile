@@ -54,7 +54,7 @@ build/synth/cells.txt: $(RTL)
 	yosys -q -l build/synth/yosys.log -p 'read_slang $(RTL) --top kintrak_ctrl; synth -top kintrak_ctrl; stat' >/dev/null
 	@awk '/Number of cells/ { cells = $$NF } / cells$$/ && $$1 ~ /^[0-9]+$$/ { cells = $$1 } END { if (cells == "") exit 1; print cells }' build/synth/yosys.log > $@ \
 	  || { echo "synth: no cell count in build/synth/yosys.log" >&2; rm -f $@; exit 1; }
-	@echo "synth: kintrak_ctrl has $$(cat $@) cells"
+	@echo "synth: kintrak_ctrl has $$(cat $@) cells and $$(grep -c '^Warning:' build/synth/yosys.log) warnings (build/synth/yosys.log)"
 
 check: test lint synth
 	$(MAKE) --no-print-directory netlists

@@ -19,7 +19,7 @@ FIGURES = Path("figures.json")
 
 def record(name, value):
     figures = json.loads(FIGURES.read_text()) if FIGURES.is_file() else {}
-    figures[name] = value
+    figures[name] = round(value, 3) if isinstance(value, float) else value
     FIGURES.write_text(json.dumps(figures, indent=1))
 
 

@@ -27,21 +27,15 @@ PSEL_HIGH = 0x80
 
 
 def loop_model():
-    """The sampled loop model's Loop and Controls, or the small plant where the model is not there."""
-    if (ROOT / "model" / "loop.py").is_file():
-        from model.loop import Controls, Loop
-        return Loop, Controls
-    import plant
-    return plant.Loop, plant.Controls
+    """The sampled loop model's Loop and Controls."""
+    from model.loop import Controls, Loop
+    return Loop, Controls
 
 
 def corner_params(corner):
-    """A corner's loop parameters: its parameter file where the model is there, else the plant's."""
-    if (ROOT / "model" / "loop.py").is_file():
-        from model.params import load_params
-        return load_params(ROOT / "tests" / "cases" / f"loop_{corner}.toml")
-    import plant
-    return plant.PLANTS[corner]
+    """A corner's loop parameters, from its parameter file."""
+    from model.params import load_params
+    return load_params(ROOT / "tests" / "cases" / f"loop_{corner}.toml")
 
 
 def scaled(params, factor):

@@ -17,7 +17,7 @@ REF 100M -->| pfd |------>| cp |----->| lf: R, C1, C2   |------>| bias       |--
         |  FB  +--------------------------------+                     | VBP            +-----+  +-----+      |
         +------| divider: tspc /2/3 + divn      |<-- CKDIV (d2s) ---------------------| d2s |  | d2s |--> CK
                +--------------------------------+               +------------+        +-----+  +-----+
- logic (not built yet): seq, band_search, lock_detect, regs     | th: MIM T/H|
+ logic (rtl/): seq, band_search, lock_detect, regs             | th: MIM T/H|
    --> B[1:0], SB[1:0], NSEL, PRESET, PSEL, PUMP_EN, ICP[1:0],  | per REF    |
        TH_EN, LOCK, LOL                                          +------------+
                                                                        | VHOLD
@@ -175,6 +175,6 @@ everything that failed stands on `signoff/pending`, which CI prints after the ve
 | spice/ | the levels above the leaves (ring, divider, slave, kintrak) and design.spice (the control window) |
 | benches/ | bench scripts and decks: ring, bands, pump, pumpedge, divider, slave, loop, the whole loop and the behavioural loop, and the crossings configuration |
 | tests/ | pytest on the measurements and the bench plumbing (inputs in tests/cases/) |
-| rtl/ | the rules that the control logic must follow (the logic is not built yet) |
+| rtl/ | the control logic kintrak_ctrl in SystemVerilog (`make lint`, `make synth`); its testbenches are in tests/logic/ |
 | signoff/ | kintrak.toml, the locked copy of the limits, pending |
 | doc/ | failures.md (design failures with cause and fix), design_review.rst (the review table) |
