@@ -532,3 +532,22 @@ run. These figures failed:
   the second −60 ppm. Its period jitter reads 17.2 ps against the 12 ps of the period_jitter row,
   from the ring's k of 0.435 in band 3 above, and its CK duty 41.3 to 42.5 %. The slave error reads
   0.90 % and the power 7.71 mW. Open, with the ring's k.
+
+## Logic (rtl/, benches/logic.py, tests/logic/)
+
+- **The clock port could not be called `ref`.** `ref` is a SystemVerilog keyword (an argument passed
+  by reference), so Verilator, slang and Icarus all refuse it as a port name. The port is `ref_clk`,
+  and the co-simulation vector names it so too.
+- **The search's band output would have stepped to band 0 for one cycle after the search.** The band
+  counter wrapped from 3 to 0 as it finished, and the sequencer registers b from it for one more cycle
+  before ACQUIRE takes over, which would have run the ring in the slowest band for 10 ns. The counter
+  now stops at band 3. This was found by reading, before any case ran.
+- **The band comparison took 1,150 of 1,630 cells and switched every cycle.** Its two products were
+  fed by the running window count. They now take registered counts one cycle after each band's
+  second count, so they switch once a band. The cell count stayed at about 2,240 for the whole logic
+  (Yosys generic cells, commit 40dfb8e), since a multiplier is the same size either way.
+- **At ss_cold with N = 4 the search picks band 1 where band 2's 400 MHz point lies nearer
+  mid-window.** The search takes the middle of its two presets for mid-window, and the presets sit at
+  17 and 47 % of the window there (ring bench, commit 8854f69), so band 1's point reads 54 % where it
+  lies at 34 %. The case search_ss_cold_n4 stays in the logic bench as a listed miss, and the fix
+  (presets at fixed fractions of the window) is a change of the bias cell that is not made yet.
