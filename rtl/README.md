@@ -137,7 +137,7 @@ first one does. Reaching LOCKED or a restarting write clears the count of timeou
 | PUMP_TARGET | 38 | band_search | units x d for about 4 MHz (code 01 at d = 18 read 3.75 MHz at tt) |
 | WINDOW_CYCLES, COUNT_SLACK | 64, 1 | lock_detect | a count off by one is a sampling, not a frequency, error |
 | CLEAN_CYCLES, FLAGGED_LIMIT | 64, 4 | lock_detect | lock and loss of lock on PHERR |
-| STALL_CYCLES | 2 | lock_detect | FB is above 30 MHz wherever the chosen band can run |
+| STALL_CYCLES | 2 | lock_detect | FB above 50 MHz never stalls 2 cycles, and near lock FB runs at 100 MHz |
 
 ## Rules added by the second review
 
@@ -175,7 +175,7 @@ later, as the detector's retiming flop does. The bench prints logic.failures (fa
 named in a note) and logic.relock_errors (the project's row logic_relock, which holds the logic's
 fault).
 
-Results at commit 40dfb8e (logic bench, tt), 17 s and 0.28 CPU-minutes alone on one core:
+Results at commit 40dfb8e (logic bench, tt), 18 s and 0.28 CPU-minutes alone on one core:
 
 | case | checks | result |
 |---|---|---|
