@@ -58,3 +58,34 @@ def test_results_garbled(tmp_path, text):
 def test_results_missing(tmp_path):
     with pytest.raises(kt.SimError):
         logic.parse_results(tmp_path / "results.xml")
+
+
+# The cases' own rules: the loop bench's band, and the fixed ring of the search cases
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
+import harness  # noqa: E402
+
+
+@pytest.mark.parametrize("corner, band", [("tt", 2), ("ss", 3), ("ff", 1), ("ss_cold", 3)])
+def test_nearest_mid_band(corner, band):
+    assert harness.nearest_mid_band(harness.corner_params(corner), 800e6) == band
+
+
+def test_nearest_mid_band_none():
+    params = harness.scaled(harness.corner_params("tt"), 0.5)
+    assert harness.nearest_mid_band(params, 800e6) is None
+    assert harness.nearest_mid_band(params, 400e6) is not None
+
+
+def test_fixed_ring_counts():
+    controls = harness.loop_model()[1]
+    ring = harness.FixedRing([(0.0, 0.0), (900e6, 675e6), (0.0, 0.0), (0.0, 0.0)])
+    low = sum(len(ring.cycle(controls(band=1, psel=0, nsel=4)).fb_edges) for _ in range(64))
+    high = sum(len(ring.cycle(controls(band=1, psel=1, nsel=4)).fb_edges) for _ in range(64))
+    assert (low, high) == (72, 54)
+    assert sum(len(ring.cycle(controls(band=0, psel=0, nsel=4)).fb_edges) for _ in range(64)) == 0
+    edges = [ring.cycle(controls(band=1, psel=0, nsel=0)).fb_edges for _ in range(4)]
+    assert all(0 <= t < harness.T_REF for cycle in edges for t in cycle)
+    assert sum(len(cycle) for cycle in edges) == 9

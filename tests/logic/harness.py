@@ -64,7 +64,7 @@ class FixedRing:
         f = self.f_ck[controls.band][controls.psel]
         step = f * T_REF / (controls.nsel + 4)
         edges = []
-        next_edge = math.floor(self.phase) + 1
+        next_edge = math.ceil(self.phase)
         while step > 0 and next_edge < self.phase + step:
             edges.append((next_edge - self.phase) / step * T_REF)
             next_edge += 1
