@@ -38,9 +38,9 @@ module band_search (
     localparam int X_HIGH_DEN = 5;
     // x = 1/2, the middle of the two presets, stands for mid-window at every corner
 
-    // Pump code: units x d nearest this target in log terms. Code 01 (2 units) read 3.75 MHz at
-    // d = 18 at tt, so 38 centres the bandwidth near 4 MHz and gives code 01 for d of 14 to 26.
-    localparam int PUMP_TARGET = 38;
+    // Pump code: units x d nearest this target in log terms. 33 gives code 01 for d of 14 to 23 (tt, ss
+    // and ff read 16 to 18, 3.5 to 3.8 MHz) and code 00 for ss_cold's 24 (3.1 MHz, where 01 gives 5.3).
+    localparam int PUMP_TARGET = 33;
 
     // Largest d for which u + 1 units is nearer the target than u: d * d * u * (u + 1) < target^2
     function automatic int largest_d(input int units);

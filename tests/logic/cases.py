@@ -331,6 +331,25 @@ async def search_dead_band(dut):
 
 
 @cocotb.test()
+async def pump_code_corners(dut):
+    """At N = 8 the pump code that the search picks puts the model's loop bandwidth in the chosen band
+    within the specification's 3 to 5 MHz, at tt, ss, ff and ss_cold."""
+    from model.transfer import bandwidth_hz
+    misses = []
+    for corner in ("tt", "ss", "ff", "ss_cold"):
+        params = corner_params(corner)
+        bench = await closed_loop(dut, params=params)
+        band = await search_result(bench)
+        code = bench.outputs()["icp"]
+        bandwidth = bandwidth_hz(params, band, code) / 1e6
+        record(f"bandwidth_mhz_{corner}", bandwidth)
+        dut._log.info("%s: band %d, pump code %d, bandwidth %.2f MHz", corner, band, code, bandwidth)
+        if not 3.0 <= bandwidth <= 5.0:
+            misses.append(f"{corner}: {bandwidth:.2f} MHz with code {code}")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
 async def calibration_impossible(dut):
     """No band reaches 800 MHz (the tt tables scaled by one half): the search sets err and CAUSE[1],
     the loop parks in HALT, and lock is never claimed."""

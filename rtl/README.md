@@ -102,10 +102,12 @@ Band 3 reads about 102 and 77, so x = 1.52, and band 2 wins.
 
 d goes as Kvco dVpre / N, where dVpre is the step between the presets, and the loop's bandwidth goes
 as Icp R Kvco / N, so units x d follows the bandwidth over R dVpre whatever N is. The code whose
-units x d lies nearest 38 in log terms is taken, unless pump code override is set. Code 01 gave
-3.75 MHz at tt with d = 18, so 38 centres the bandwidth near 4 MHz. The rule comes out as code 11
-for d up to 10, 10 up to 15, 01 up to 26 and 00 above. The ladder of 1 to 4 units leaves ss_cold
-(d = 24) at 5.0 MHz with code 01 or 2.9 MHz with code 00 (design review of the logic, L3).
+units x d lies nearest 33 in log terms is taken, unless pump code override is set. The rule comes
+out as code 11 for d up to 9, 10 up to 13, 01 up to 23 and 00 above. At N = 8 the search reads d =
+18, 16 and 18 at tt, ss and ff and takes code 01, which gives 3.75, 3.79 and 3.51 MHz in the model's
+open loop (model/transfer.py). At ss_cold it reads 24 and takes code 00, 3.06 MHz, because code 01
+would give 5.28 MHz. The ladder of 1 to 4 units has no code near 4 MHz there (design review of the
+logic, L3).
 
 ### Lock, loss of lock and the watchdog
 
@@ -134,7 +136,7 @@ first one does. Reaching LOCKED or a restarting write clears the count of timeou
 | D_MIN | 4 | band_search | a smaller d is a stopped, folded or flat band |
 | x range | -1/2 to 9/5 | band_search | the window's ends lie outside it at tt, ss, ff and ss_cold |
 | x target | 1/2 | band_search | the presets' middle stands for mid-window at every corner |
-| PUMP_TARGET | 38 | band_search | units x d for about 4 MHz (code 01 at d = 18 read 3.75 MHz at tt) |
+| PUMP_TARGET | 33 | band_search | units x d that keeps every corner's code within 3 to 5 MHz (above) |
 | WINDOW_CYCLES, COUNT_SLACK | 64, 1 | lock_detect | a count off by one is a sampling, not a frequency, error |
 | CLEAN_CYCLES, FLAGGED_LIMIT | 64, 4 | lock_detect | lock and loss of lock on PHERR |
 | STALL_CYCLES | 2 | lock_detect | FB above 50 MHz never stalls 2 cycles, and near lock FB runs at 100 MHz |
@@ -199,6 +201,7 @@ Results at commit 40dfb8e (logic bench, tt), 18 s and 0.28 CPU-minutes alone on 
 | search_ss_cold_n4 | N = 4 at ss_cold: the nearest-mid band (2) | fail: band 1, the known miss above |
 | search_ff_n8, search_ff_n4 | bands 1 and 0 at ff | pass |
 | search_dead_band | a stopped and a folded band rejected, in both orders of the two working ones; code 01 | pass |
+| pump_code_corners | N = 8: the chosen code's bandwidth in the model's open loop within 3 to 5 MHz | pass (3.75, 3.79, 3.51, 3.06 MHz) |
 | calibration_impossible | tt tables scaled by 1/2: err, CAUSE[1], HALT, lock never | pass |
 | cold_start_tt, _ss, _ff, _ss_cold | lock in the nearest-mid band within 20 us, holds, th_en up and sb = b | pass (9.7, 9.7, 9.06, 9.06 us) |
 | lock_under_wander | lock rises and holds under +-60 ps of 20 MHz wander on FB | pass |
