@@ -160,8 +160,8 @@ first one does. Reaching LOCKED or a restarting write clears the count of timeou
 
 `make lint` runs Verilator 5.046 with -Wall on the six files, and `make synth` runs Yosys 0.69 with
 read_slang (`synth -top kintrak_ctrl`, then `stat`), writing the cell count to
-build/synth/cells.txt. Both run in `make check` before any bench. At commit 40dfb8e lint gave no
-warning and synthesis 2,238 generic cells (204 flops, 10 of them on REF's falling edge) and no
+build/synth/cells.txt. Both run in `make check` before any bench. At commit aea9afb lint gave no
+warning and synthesis 2,249 generic cells (204 flops, 10 of them on REF's falling edge) and no
 warning, so nothing is waived. ABC prints one note that a network is combinational, which is not a
 Yosys warning. The two products of the band comparison are most of the cells. Their inputs are
 registered counts, so they switch once a band.
@@ -177,7 +177,7 @@ later, as the detector's retiming flop does. The bench prints logic.failures (fa
 named in a note) and logic.relock_errors (the project's row logic_relock, which holds the logic's
 fault).
 
-Results at commit 40dfb8e (logic bench, tt), 18 s and 0.28 CPU-minutes alone on one core:
+Results at commit aea9afb (logic bench, tt), 16 s and 0.23 CPU-minutes alone on one core:
 
 | case | checks | result |
 |---|---|---|
@@ -203,12 +203,12 @@ Results at commit 40dfb8e (logic bench, tt), 18 s and 0.28 CPU-minutes alone on 
 | search_dead_band | a stopped and a folded band rejected, in both orders of the two working ones; code 01 | pass |
 | pump_code_corners | N = 8: the chosen code's bandwidth in the model's open loop within 3 to 5 MHz | pass (3.75, 3.79, 3.51, 3.06 MHz) |
 | calibration_impossible | tt tables scaled by 1/2: err, CAUSE[1], HALT, lock never | pass |
-| cold_start_tt, _ss, _ff, _ss_cold | lock in the nearest-mid band within 20 us, holds, th_en up and sb = b | pass (9.7, 9.7, 9.06, 9.06 us) |
+| cold_start_tt, _ss, _ff, _ss_cold | lock in the nearest-mid band within 20 us, holds, th_en up and sb = b | pass (9.7, 9.7, 9.06, 9.7 us) |
 | lock_under_wander | lock rises and holds under +-60 ps of 20 MHz wander on FB | pass |
 | relock_sb_held | 4 flagged cycles: lol, search with th_en low and SB held, lock again, SB = B | pass (relock_errors 0) |
 
 The fault tests/faults/sb_follows_band.patch lets SB follow B in every cycle. Applied to a copy at
-commit 40dfb8e, the bench read relock_errors = 487 and failed relock_sb_held.
+commit aea9afb, the bench read relock_errors = 487 and failed relock_sb_held.
 
 The FB counter is not checked for metastability: Icarus has none, so no case shows what the
 falling-edge read buys under the ripple's wander. The lock_under_wander case checks only that the
