@@ -36,7 +36,6 @@ module band_search (
     localparam int X_LOW_DEN  = 2;
     localparam int X_HIGH_NUM = 9;
     localparam int X_HIGH_DEN = 5;
-    // x = 1/2, the middle of the two presets, stands for mid-window at every corner
 
     // Pump code: units x d nearest this target in log terms. 33 gives code 01 for d of 14 to 23 (tt, ss
     // and ff read 16 to 18, 3.5 to 3.8 MHz) and code 00 for ss_cold's 24 (3.1 MHz, where 01 gives 5.3).
@@ -84,7 +83,8 @@ module band_search (
     // This band, from registered counts, so the products switch once a band
     assign d        = $signed({2'b00, c_lo}) - $signed({2'b00, c_hi});
     assign e        = $signed({2'b00, c_lo}) - 11'(LOCK_COUNT);
-    assign offset   = 12'(2 * e) - 12'(d);                 // (x - 1/2) * 2d
+    // (x - 1/2) * 2d, since the presets' middle stands for mid-window at every corner
+    assign offset   = 12'(2 * e) - 12'(d);
     assign distance = offset < 0 ? 12'(-offset) : 12'(offset);
     assign valid    = d >= 11'(D_MIN)
                    && X_LOW_DEN * e >= X_LOW_NUM * d
