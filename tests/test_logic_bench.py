@@ -89,3 +89,17 @@ def test_fixed_ring_counts():
     edges = [ring.cycle(controls(band=1, psel=0, nsel=0)).fb_edges for _ in range(4)]
     assert all(0 <= t < harness.T_REF for cycle in edges for t in cycle)
     assert sum(len(cycle) for cycle in edges) == 9
+
+
+def test_fault_patch_applies(tmp_path):
+    """The logic's fault still applies to the sequencer as it is, and says that it is a test bug."""
+    import shutil
+    import subprocess
+
+    root = Path(__file__).resolve().parent.parent
+    patch = root / "tests" / "faults" / "sb_follows_band.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(root / "rtl" / "seq.sv", tmp_path / "rtl" / "seq.sv")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    assert "sb    <= b;" in (tmp_path / "rtl" / "seq.sv").read_text()
