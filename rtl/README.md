@@ -122,8 +122,8 @@ CAUSE[3]. Any exit from LOCKED other than a register write sets lol. After a los
 watchdog, the sequencer searches again when auto-relock is set (and band override is not), or else
 goes back to ACQUIRE in its band.
 
-A second ACQUIRE timeout in a row sets err and CAUSE[2] and goes to HALT. Under band override the
-first one does. Reaching LOCKED or a restarting write clears the count of timeouts.
+A first ACQUIRE timeout searches again, and a second in a row sets err and CAUSE[2] and goes to
+HALT. Under band override the first one does. Reaching LOCKED or a restarting write clears the count of timeouts.
 
 ## Constants
 
@@ -131,7 +131,7 @@ first one does. Reaching LOCKED or a restarting write clears the count of timeou
 |---|---|---|---|
 | START_CYCLES | 100 | seq | 1 us for the bias to start |
 | PRESET_CYCLES | 32 | seq | ACQUIRE's preset before the pump runs |
-| ACQUIRE_CYCLES | 500 | seq | 5 us to LOCKED, about twice the slowest acquisition of the review |
+| ACQUIRE_CYCLES | 500 | seq | 5 us to LOCKED, about twice the slowest acquisition found in the design review of the logic |
 | WAIT_CYCLES, COUNT_CYCLES | 16, 64 | band_search | VCTRL and the divider settle, then one lock count |
 | D_MIN | 4 | band_search | a smaller d is a stopped, folded or flat band |
 | x range | -1/2 to 9/5 | band_search | the window's ends lie outside it at tt, ss, ff and ss_cold |
