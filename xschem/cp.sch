@@ -15,7 +15,7 @@ C {ipin.sym} -1400 -320 0 0 {name=p8 lab=ICP0}
 C {iopin.sym} -1400 -280 0 0 {name=p9 lab=VCTRL}
 C {iopin.sym} -1400 -240 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -1400 -200 0 0 {name=p11 lab=VSS}
-T {Reference (current-mode bandgap): I = Vbe/R1 + VT ln(8)/R0 = 5 uA a leg; R1/R0 ~ 9.4 makes I*R flat in temperature;} -1100 -720 0 0 0.25 0.25 {}
+T {Reference (current-mode bandgap): I = Vbe/R1 + VT ln(8)/R0 = 5 uA a leg; R1/R0 ~ 10.7 makes I*R flat in temperature;} -1100 -720 0 0 0.25 0.25 {}
 T {res_high_po like the filter's R, so Icp*R and the clamp thresholds I*Rth carry no resistor corner (Icp*R within 2 % over tt, ss, ff).} -1100 -695 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1100 -500 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1080 -470 0 0 {name=l1 lab=PA}
@@ -34,7 +34,7 @@ C {lab_pin.sym} -1080 -110 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} -1120 -140 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} -1080 -170 0 0 {name=l11 lab=NA}
 T {substrate PNP 3.4x3.4, 1x} -1060 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -1100 40 0 0 {name=R1 W=0.35 L=239.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1100 40 0 0 {name=R1 W=0.35 L=280.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1100 10 0 0 {name=l12 lab=NA}
 C {lab_pin.sym} -1100 70 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} -1120 40 0 0 {name=l14 lab=VSS}
@@ -51,17 +51,17 @@ C {lab_pin.sym} -860 -320 0 0 {name=l20 lab=VGP}
 C {lab_pin.sym} -820 -350 0 0 {name=l21 lab=PB}
 C {lab_pin.sym} -820 -320 0 0 {name=l22 lab=VDD}
 T {as M2} -800 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -840 -140 0 0 {name=R2 W=0.35 L=25.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -840 -140 0 0 {name=R2 W=0.35 L=26.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -840 -170 0 0 {name=l23 lab=NB}
 C {lab_pin.sym} -840 -110 0 0 {name=l24 lab=NE2}
 C {lab_pin.sym} -860 -140 0 0 {name=l25 lab=VSS}
-T {R0: dVbe/R0, the PTAT part. L 25.45 with R1, R3 at 239.4, 217.6: I*R moves 5-15 mV from -40 to 105 C (28-44 mV at L 23.5)} -800 -190 0 0 0.2 0.2 {}
+T {R0: dVbe/R0, the PTAT part. L 26.2 with R1, R3 at 280.1, 254.6 puts the unit current within -0.9 to +1.8 % of the earlier 239.4, 217.6, 25.45 at 27 points, whose leg B had no switch drop} -800 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} -840 40 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
 C {lab_pin.sym} -820 70 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} -860 40 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} -820 10 0 0 {name=l28 lab=NE2}
 T {8 x Q1: dVbe = VT ln 8} -800 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -840 220 0 0 {name=R3 W=0.35 L=217.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -840 220 0 0 {name=R3 W=0.35 L=254.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -840 190 0 0 {name=l29 lab=NB}
 C {lab_pin.sym} -840 250 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} -860 220 0 0 {name=l31 lab=VSS}
@@ -177,7 +177,7 @@ T {MOS capacitor: holds VGP against the sources' drain kicks} 760 -550 0 0 0.2 0
 T {Code: ICP1:ICP0 = 00 01 10 11 -> 1 2 3 4 units of 10 uA (0.5x..2x of 20 uA); PRESET turns every unit off.} -1100 420 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} -1100 580 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -1140 580 0 0 {name=l104 lab=PRESET}
-C {lab_pin.sym} -1060 580 0 0 {name=l105 lab=PB}
+C {lab_pin.sym} -1060 580 0 0 {name=l105 lab=PRB}
 C {sky130_stdcells/inv_1.sym} -840 580 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -880 580 0 0 {name=l106 lab=ICP0}
 C {lab_pin.sym} -800 580 0 0 {name=l107 lab=I0B}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 1000 40 0 0 {name=l131 lab=VSS}
 T {sink unit, mirror of M19} 1020 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 220 0 0 {name=M26 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 190 0 0 {name=l132 lab=NSB}
-C {lab_pin.sym} 960 220 0 0 {name=l133 lab=PB}
+C {lab_pin.sym} 960 220 0 0 {name=l133 lab=PRB}
 C {lab_pin.sym} 1000 250 0 0 {name=l134 lab=VSS}
 C {lab_pin.sym} 1000 220 0 0 {name=l135 lab=VSS}
 T {enable B} 1020 170 0 0 0.2 0.2 {}
@@ -332,19 +332,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 220 0 0 {name=C1 model=cap_mim_m3_1 W=14 
 C {lab_pin.sym} 2800 190 0 0 {name=l204 lab=VDD}
 C {lab_pin.sym} 2800 250 0 0 {name=l205 lab=VDUM}
 T {~0.45 pF MIM on VDUM to VDD: takes the short pulses' charge, and is the second stage's load} 2840 170 0 0 0.2 0.2 {}
-T {Window clamps (review R2): thresholds VDD - I*Rth, 21-53 mV outside vctrl_hi = vdd-0.75 and 18-76 mV outside vctrl_lo = vdd-1.25} 1100 300 0 0 0.25 0.25 {}
+T {Window clamps (review R2): thresholds VDD - I*Rth, 27-42 mV outside vctrl_hi = vdd-0.75 and 38-65 mV outside vctrl_lo = vdd-1.25} 1100 300 0 0 0.25 0.25 {}
 T {(spice/design.spice; tt, ss, ff at 1.71 and 1.89 V, -40 and 105 C). I*Rth holds over the resistor corner and temperature but rises about 2 % from 1.71 to 1.89 V. Each clamp is an OTA driving one device:} 1100 325 0 0 0.25 0.25 {}
-T {it draws <= 0.6 uA inside the window at every extreme (26 nA at ff, 105 C, 1.71 V). Past the edge it takes hold only beyond its threshold, up to 76 mV out at 1.89 V.} 1100 350 0 0 0.25 0.25 {}
+T {it draws <= 0.6 uA inside the window at every extreme (28 nA at ff, 105 C, 1.71 V). Past the edge it takes hold only beyond its threshold, up to 65 mV out at 1.89 V.} 1100 350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3060 -500 0 0 {name=R4 W=0.35 L=148.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3060 -530 0 0 {name=l206 lab=VDD}
 C {lab_pin.sym} 3060 -470 0 0 {name=l207 lab=THI}
 C {lab_pin.sym} 3040 -500 0 0 {name=l208 lab=VSS}
-T {0.72 V at the 5 uA leg current: THI 21-53 mV above vctrl_hi} 3100 -550 0 0 0.2 0.2 {}
+T {0.72 V at the 5 uA leg current: THI 27-42 mV above vctrl_hi} 3100 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3060 -320 0 0 {name=R5 W=0.35 L=121.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3060 -350 0 0 {name=l209 lab=THI}
 C {lab_pin.sym} 3060 -290 0 0 {name=l210 lab=TLO}
 C {lab_pin.sym} 3040 -320 0 0 {name=l211 lab=VSS}
-T {0.58 V more: TLO 18-76 mV below vctrl_lo, the spread mostly from VDD} 3100 -370 0 0 0.2 0.2 {}
+T {0.58 V more: TLO 38-65 mV below vctrl_lo, the spread mostly from VDD} 3100 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3060 40 0 0 {name=M49 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3080 10 0 0 {name=l212 lab=TLO}
 C {lab_pin.sym} 3040 40 0 0 {name=l213 lab=VBN}
@@ -488,13 +488,13 @@ T {compensation of the clamp loop (one high-impedance node)} 5180 170 0 0 0.2 0.
 C {sky130_fd_pr/nfet_01v8.sym} 5400 40 0 0 {name=M71 W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5420 10 0 0 {name=l304 lab=VCTRL}
 C {lab_pin.sym} 5380 40 0 0 {name=l305 lab=PRESET}
-C {lab_pin.sym} 5420 70 0 0 {name=l306 lab=VPRE}
+C {lab_pin.sym} 5420 70 0 0 {name=l306 lab=VPO}
 C {lab_pin.sym} 5420 40 0 0 {name=l307 lab=VSS}
-T {preset transmission gate, strong (~1 kOhm)} 5440 -10 0 0 0.2 0.2 {}
+T {preset transmission gate, strong (~1 kOhm): inside the buffer's loop, which senses VCTRL itself} 5440 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -320 0 0 {name=M72 W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5420 -290 0 0 {name=l308 lab=VCTRL}
-C {lab_pin.sym} 5380 -320 0 0 {name=l309 lab=PB}
-C {lab_pin.sym} 5420 -350 0 0 {name=l310 lab=VPRE}
+C {lab_pin.sym} 5380 -320 0 0 {name=l309 lab=PRB}
+C {lab_pin.sym} 5420 -350 0 0 {name=l310 lab=VPO}
 C {lab_pin.sym} 5420 -320 0 0 {name=l311 lab=VDD}
 T {its pfet} 5440 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 440 0 0 {name=M73 W=4 L=2 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
@@ -513,3 +513,105 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 620 0 0 {name=C4 model=cap_mim_m3_1 W=20 
 C {lab_pin.sym} 2800 590 0 0 {name=l320 lab=VDUM}
 C {lab_pin.sym} 2800 650 0 0 {name=l321 lab=OD}
 T {Miller capacitor ~0.9 pF: unity gain near 15 MHz, under the second pole at gm2 / 0.45 pF} 2840 570 0 0 0.2 0.2 {}
+T {Preset buffer (design review L1): VPRE is the bias cell's unbuffered replica node (10 to 20 kOhm), and C1 behind R held VCTRL 0.6 to 0.7 of its offset away from it. A two-stage amplifier now drives the preset gate and senses VCTRL itself.} 5700 -720 0 0 0.25 0.25 {}
+T {It loads VPRE with one gate, runs only while PRESET is high, and takes its bias from its own resistor reference: from VGP it followed the reference loop's ringing after a cold start (7 mV at tt).} 5700 -695 0 0 0.25 0.25 {}
+T {Off, VPO is tied to VDUM, so the open preset gate has no voltage across it and leaks nothing into VCTRL.} 5700 -670 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5700 -500 0 0 {name=M75 W=4 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5720 -470 0 0 {name=l322 lab=VGB}
+C {lab_pin.sym} 5680 -500 0 0 {name=l323 lab=VGB}
+C {lab_pin.sym} 5720 -530 0 0 {name=l324 lab=VDD}
+C {lab_pin.sym} 5720 -500 0 0 {name=l325 lab=VDD}
+T {bias diode, two legs: about 10 uA from RB} 5740 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5700 -320 0 0 {name=R6 W=0.35 L=128 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5700 -350 0 0 {name=l326 lab=VGB}
+C {lab_pin.sym} 5700 -290 0 0 {name=l327 lab=RBS}
+C {lab_pin.sym} 5680 -320 0 0 {name=l328 lab=VSS}
+T {L 128 (~128 kOhm): (VDD - VSG)/R, 7 to 12 uA over the corners; the buffer needs no accuracy} 5740 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 -140 0 0 {name=M76 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5720 -170 0 0 {name=l329 lab=RBS}
+C {lab_pin.sym} 5680 -140 0 0 {name=l330 lab=PRESET}
+C {lab_pin.sym} 5720 -110 0 0 {name=l331 lab=VSS}
+C {lab_pin.sym} 5720 -140 0 0 {name=l332 lab=VSS}
+T {reference switch} 5740 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5700 40 0 0 {name=M77 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5720 70 0 0 {name=l333 lab=VGB}
+C {lab_pin.sym} 5680 40 0 0 {name=l334 lab=PRESET}
+C {lab_pin.sym} 5720 10 0 0 {name=l335 lab=VDD}
+C {lab_pin.sym} 5720 40 0 0 {name=l336 lab=VDD}
+T {holds VGB at VDD while off} 5740 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5960 -500 0 0 {name=M78 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5980 -470 0 0 {name=l337 lab=BSW}
+C {lab_pin.sym} 5940 -500 0 0 {name=l338 lab=PRB}
+C {lab_pin.sym} 5980 -530 0 0 {name=l339 lab=VDD}
+C {lab_pin.sym} 5980 -500 0 0 {name=l340 lab=VDD}
+T {tail switches} 6000 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5960 -320 0 0 {name=M79 W=4 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5980 -290 0 0 {name=l341 lab=BT}
+C {lab_pin.sym} 5940 -320 0 0 {name=l342 lab=VGB}
+C {lab_pin.sym} 5980 -350 0 0 {name=l343 lab=BSW}
+C {lab_pin.sym} 5980 -320 0 0 {name=l344 lab=VDD}
+T {tail 20 uA} 6000 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6220 -320 0 0 {name=M80 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6240 -290 0 0 {name=l345 lab=BX}
+C {lab_pin.sym} 6200 -320 0 0 {name=l346 lab=VCTRL}
+C {lab_pin.sym} 6240 -350 0 0 {name=l347 lab=BT}
+C {lab_pin.sym} 6240 -320 0 0 {name=l348 lab=VDD}
+T {- input (diode side): VCTRL, the dummy amplifier's pair} 6260 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6480 -320 0 0 {name=M81 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6500 -290 0 0 {name=l349 lab=BO}
+C {lab_pin.sym} 6460 -320 0 0 {name=l350 lab=VPRE}
+C {lab_pin.sym} 6500 -350 0 0 {name=l351 lab=BT}
+C {lab_pin.sym} 6500 -320 0 0 {name=l352 lab=VDD}
+T {+ input: VPRE, the node's only load} 6520 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6220 40 0 0 {name=M82 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6240 10 0 0 {name=l353 lab=BX}
+C {lab_pin.sym} 6200 40 0 0 {name=l354 lab=BX}
+C {lab_pin.sym} 6240 70 0 0 {name=l355 lab=VSS}
+C {lab_pin.sym} 6240 40 0 0 {name=l356 lab=VSS}
+T {mirror load, 5 uA/um} 6260 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6480 40 0 0 {name=M83 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6500 10 0 0 {name=l357 lab=BO}
+C {lab_pin.sym} 6460 40 0 0 {name=l358 lab=BX}
+C {lab_pin.sym} 6500 70 0 0 {name=l359 lab=VSS}
+C {lab_pin.sym} 6500 40 0 0 {name=l360 lab=VSS}
+T {mirror load} 6520 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6480 220 0 0 {name=M84 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6500 190 0 0 {name=l361 lab=BO}
+C {lab_pin.sym} 6460 220 0 0 {name=l362 lab=PRB}
+C {lab_pin.sym} 6500 250 0 0 {name=l363 lab=VSS}
+C {lab_pin.sym} 6500 220 0 0 {name=l364 lab=VSS}
+T {holds BO low while off} 6520 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6740 -500 0 0 {name=M85 W=1 L=0.15 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6760 -470 0 0 {name=l365 lab=BLS}
+C {lab_pin.sym} 6720 -500 0 0 {name=l366 lab=PRB}
+C {lab_pin.sym} 6760 -530 0 0 {name=l367 lab=VDD}
+C {lab_pin.sym} 6760 -500 0 0 {name=l368 lab=VDD}
+T {load switches} 6780 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6740 -320 0 0 {name=M86 W=4 L=2 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6760 -290 0 0 {name=l369 lab=VPO}
+C {lab_pin.sym} 6720 -320 0 0 {name=l370 lab=VGB}
+C {lab_pin.sym} 6760 -350 0 0 {name=l371 lab=BLS}
+C {lab_pin.sym} 6760 -320 0 0 {name=l372 lab=VDD}
+T {load 80 uA: sources 40 uA within 3.3 mV at every extreme} 6780 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6740 40 0 0 {name=M87 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6760 10 0 0 {name=l373 lab=VPO}
+C {lab_pin.sym} 6720 40 0 0 {name=l374 lab=BO}
+C {lab_pin.sym} 6760 70 0 0 {name=l375 lab=VSS}
+C {lab_pin.sym} 6760 40 0 0 {name=l376 lab=VSS}
+T {W16/L1 at 80 uA: the mirror's 5 uA/um, so BO sits at BX with no load (no systematic offset); sinks 100 uA within 3.6 mV} 6780 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 40 0 0 {name=C5 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 7000 10 0 0 {name=l377 lab=VPO}
+C {lab_pin.sym} 7000 70 0 0 {name=l378 lab=BO}
+T {Miller capacitor ~0.5 pF: 8 to 28 MHz unity gain, at least 49 deg with the filter through the preset gate, loads of +-30 and -100 uA} 7040 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7260 40 0 0 {name=M88 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7280 10 0 0 {name=l379 lab=VPO}
+C {lab_pin.sym} 7240 40 0 0 {name=l380 lab=PRB}
+C {lab_pin.sym} 7280 70 0 0 {name=l381 lab=VDUM}
+C {lab_pin.sym} 7280 40 0 0 {name=l382 lab=VSS}
+T {ties VPO to VDUM while off} 7300 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7260 -320 0 0 {name=M89 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7280 -290 0 0 {name=l383 lab=VPO}
+C {lab_pin.sym} 7240 -320 0 0 {name=l384 lab=PRESET}
+C {lab_pin.sym} 7280 -350 0 0 {name=l385 lab=VDUM}
+C {lab_pin.sym} 7280 -320 0 0 {name=l386 lab=VDD}
+T {its pfet} 7300 -370 0 0 0.2 0.2 {}
