@@ -148,6 +148,16 @@ def grid_points(first_ref):
     return " ".join(f"{t:.9g} {v}" for t, v in pairs)
 
 
+# Bias load
+
+def bias_load():
+    """The ring's four cells and their six d2s input slices on VBP and VBN, each cell held at its
+    balanced point by its own outputs, in band B1:B0 = b1:b0. The bias oscillates without its load."""
+    return [*(f"Xload{index} op on b0 b1 vbn vbp op on vdd 0 dcell" for index in range(1, 5)),
+            *(f"Xslice{index} op on vbn vdd 0 ring_d2s_dummy" for index in range(1, 7)),
+            "Cwp op 0 120f", "Cwn on 0 120f"]
+
+
 # Settling run
 
 def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, vctrl0, inner0, inner_nodes, restart=None):
@@ -171,11 +181,7 @@ def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, v
         "Xcp up upb dn dnb preset vpre icp1 icp0 vctrl vdd 0 cp",
         "Xlf vctrl vdd lf",
         "Xbias vctrl psel vbn vbp vpre vdd 0 bias",
-        # The bias oscillates without its load, so the ring's four cells and their six d2s input
-        # slices stay on VBP and VBN, held at their balanced point by their own outputs.
-        *(f"Xload{index} op on b0 b1 vbn vbp op on vdd 0 dcell" for index in range(1, 5)),
-        *(f"Xslice{index} op on vbn vdd 0 ring_d2s_dummy" for index in range(1, 7)),
-        "Cwp op 0 120f", "Cwn on 0 120f",
+        *bias_load(),
         # the top level's wire loads on these nets
         "Cw_vctrl vctrl 0 50f", "Cw_vbn vbn 0 20f", "Cw_vbp vbp 0 20f", "Cw_vpre vpre 0 10f",
         "Cw_up up 0 10f", "Cw_upb upb 0 10f", "Cw_dn dn 0 10f", "Cw_dnb dnb 0 10f",

@@ -284,6 +284,31 @@ def pedestal(t, vhold, vbias, start, end):
     return float(abs(mean)), float(np.max(np.abs(difference)))
 
 
+
+def level_errors(t, wave, windows, references):
+    """Deviation of wave from each window's own reference level. windows are (start, end) spans that
+    lie within the waveform, one reference each. Returns a (time mean, worst) pair for each window,
+    both signed, the worst taken over the time points inside and the two ends."""
+    t, wave = _waveform(t, wave)
+    windows = list(windows)
+    references = list(references)
+    if not windows or len(windows) != len(references):
+        raise MeasureError(f"{len(windows)} windows against {len(references)} reference levels")
+    out = []
+    for (start, end), reference in zip(windows, references):
+        if not (math.isfinite(start) and math.isfinite(end) and math.isfinite(reference)):
+            raise MeasureError(f"window {start}..{end} or its level {reference} is not finite")
+        if not t[0] <= start < end <= t[-1]:
+            raise MeasureError(f"window {start:.4g}..{end:.4g} s lies outside the waveform's {t[0]:.4g}..{t[-1]:.4g} s")
+        inside = (t > start) & (t < end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"fewer than two time points inside the window {start:.4g}..{end:.4g} s")
+        ts = np.concatenate([[start], t[inside], [end]])
+        errors = np.concatenate([[np.interp(start, t, wave)], wave[inside], [np.interp(end, t, wave)]]) - reference
+        mean = np.trapezoid(errors, ts) / (end - start)
+        out.append((float(mean), float(errors[np.argmax(np.abs(errors))])))
+    return out
+
 # Ring figures
 
 def sine_fit(edges, frequency):

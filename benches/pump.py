@@ -23,6 +23,11 @@ Figures (specification, "The check: rows, benches and figures"):
                         the 100 MHz component A of Vctrl, through the ring's measured Kvco as narrowband
                         FM: 20 log10(|Kvco| A / (2 f_ref))
   power_pfd_cp_mw       mean supply power of pfd and cp in that locked run
+  preset_error_mv       the band search's presets from a cold filter (caps uncharged, VCTRL at VDD): PRESET
+                        high, PSEL low, high and low for 80 REF cycles each, the pump off, filter and bias
+                        as in the loop; the worst |VCTRL - VPRE's unloaded level| over the three count
+                        windows (REF cycles 16 to 80 of each level); the unloaded levels are operating
+                        points of the bias alone
   time_steps            transient points of every run of the bench
 The lock point is ringsim.lock_search's: the band search's rule from each band's quarter points, then
 a secant search.
@@ -31,12 +36,14 @@ Every figure comes from an ngspice run made here, at this corner; a failed run e
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
 import kt  # noqa: E402
+import loopdeck  # noqa: E402
 import measure  # noqa: E402
 import ringsim  # noqa: E402
 
@@ -62,6 +69,11 @@ RAMP_STEP = 0.5e-6
 SPUR_CYCLES = 16                 # the last SPUR_USED are analysed
 SPUR_USED = 8
 SPUR_TMAX = 20e-12
+PRESET_LEVELS = (0, 1, 0)        # PSEL of each step of the search's preset run
+PRESET_CYCLES = 80               # REF cycles a level: 16 to settle, then a 64-cycle count
+PRESET_WAIT = 16
+PRESET_TMAX = 1e-9               # nothing switches inside a level
+PSEL_EDGE = 100e-12
 
 
 def cp_line(name, up, upb, dn, dnb, preset, vpre, icp1, icp0, vctrl, vdd="vdd"):
@@ -297,6 +309,75 @@ def ripple_component(t, v, f, t0, t1, n=8192):
     return float(2 * abs(np.mean(vu * np.exp(-2j * np.pi * f * tu))))
 
 
+# ---------------------------------------------------------------- band-search presets
+def preset_references(lo, hi):
+    """VPRE at PSEL low and high with nothing but the bias on it (operating points), V."""
+    body = "\n".join(["VDD vdd 0 {vdd}", f"VC vctrl 0 {0.5 * (lo + hi):.6f}", "VPSEL psel 0 0",
+                      "Xbias vctrl psel vbn vbp vpre vdd 0 bias"])
+    text, _ = kt.run("pump_vpre", body, control=f"op\nprint v(vpre)\nalter vpsel dc = {kt.vdd():.4f}\nop\nprint v(vpre)")
+    levels = re.findall(r"(?m)^v\(vpre\) = ([-+\d.eE]+)\s*$", text)
+    if len(levels) != 2:
+        raise kt.SimError(f"the VPRE operating points printed {len(levels)} levels, not 2")
+    return float(levels[0]), float(levels[1])
+
+
+def preset_windows():
+    """The count window of each level: REF cycles PRESET_WAIT to PRESET_CYCLES of it, s."""
+    return [((k * PRESET_CYCLES + PRESET_WAIT) * T_REF, (k + 1) * PRESET_CYCLES * T_REF) for k in range(len(PRESET_LEVELS))]
+
+
+def preset_run(band):
+    """The search's presets from a cold filter: PRESET high, PSEL stepping through PRESET_LEVELS, the
+    detector disabled. Bias, filter and the ring's load on the bias as in the loop."""
+    vdd = kt.vdd()
+    points = [(0.0, PRESET_LEVELS[0])]
+    for k in range(1, len(PRESET_LEVELS)):
+        edge = k * PRESET_CYCLES * T_REF
+        points += [(edge, PRESET_LEVELS[k - 1]), (edge + PSEL_EDGE, PRESET_LEVELS[k])]
+    pwl = " ".join(f"{t:.6e} {level * vdd:.4f}" for t, level in points)
+    tstop = len(PRESET_LEVELS) * PRESET_CYCLES * T_REF
+    # A cold filter: its capacitors go to VDD, so uncharged they hold VCTRL and C1's node at VDD.
+    cold = " ".join(f"v({node})={vdd:.4f}" for node in ["vctrl"] + [f"xlf.{n}" for n in filter_inner_nodes()])
+    body = "\n".join([
+        "VDD vdd 0 {vdd}",
+        "VLO lo 0 0",
+        "VPRESET preset 0 {vdd}",
+        f"VPSEL psel 0 pwl({pwl})",
+        f"VI1 icp1 0 {level(CODE[0])}",
+        f"VI0 icp0 0 {level(CODE[1])}",
+        f"VB0 b0 0 {level(band & 1)}",
+        f"VB1 b1 0 {level((band >> 1) & 1)}",
+        "Xpfd lo lo lo up upb dn dnb pherr vdd 0 pfd",
+        cp_line("CP", "up", "upb", "dn", "dnb", "preset", "vpre", "icp1", "icp0", "vctrl"),
+        "XLF vctrl vdd lf",
+        "Xbias vctrl psel vbn vbp vpre vdd 0 bias",
+        *loopdeck.bias_load(),
+        "Cw_vctrl vctrl 0 50f", "Cw_vbn vbn 0 20f", "Cw_vbp vbp 0 20f", "Cw_vpre vpre 0 10f",
+        f".ic {cold}",
+        ".option method=trap",
+    ])
+    control = f"tran {PRESET_TMAX:.3e} {tstop:.6e} 0 {PRESET_TMAX:.3e}"
+    _, data = kt.run("pump_preset", body, levels=ringsim.LEVELS, control=control,
+                     raw_vectors=["v(vctrl)", "v(vpre)"])
+    return data
+
+
+def preset_error(lo, hi, band):
+    """Worst |VCTRL - VPRE unloaded| over the count windows of the preset run, mV."""
+    references = preset_references(lo, hi)
+    kt.note(f"VPRE unloaded: {references[0]:.4f} V (PSEL low), {references[1]:.4f} V (PSEL high)")
+    data = preset_run(band)
+    windows = preset_windows()
+    levels = [references[psel] for psel in PRESET_LEVELS]
+    errors = measure.level_errors(data["time"], data["v(vctrl)"], windows, levels)
+    in_run = measure.level_errors(data["time"], data["v(vpre)"], windows, levels)
+    for (start, _), psel, reference, (mean, worst), (vpre_mean, _) in zip(windows, PRESET_LEVELS, levels, errors, in_run):
+        kt.note(f"preset PSEL {'high' if psel else 'low'} from {start * 1e6:.2f} us: VCTRL mean "
+                f"{(reference + mean):.4f} V ({mean * 1e3:+.2f} mV, worst {worst * 1e3:+.2f} mV), VPRE in the run "
+                f"{vpre_mean * 1e3:+.2f} mV from unloaded")
+    return max(abs(worst) for _, worst in errors) * 1e3
+
+
 # ---------------------------------------------------------------- main
 def main():
     failed = []
@@ -365,6 +446,9 @@ def main():
         kt.figure("spur_dbc", 20 * math.log10(abs(kvco) * amp / (2 * F_REF)))
         kt.figure("kvco_ghz_per_v", kvco / 1e9)
         kt.figure("vctrl_lock_v", vlock)
+    if band is None:
+        kt.note("preset run in band 0, for want of a lock band")
+    kt.figure("preset_error_mv", preset_error(lo, hi, band or 0))
     kt.figure("time_steps", kt.time_steps())
     if failed:
         raise kt.SimError("; ".join(failed))

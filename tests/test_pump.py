@@ -1,9 +1,12 @@
 """The pump bench's cycle charge and PHERR reads."""
 
+import math
+
 import numpy as np
 import pytest
 
 import kt
+import measure
 import pump
 
 NS = 1e-9
@@ -69,3 +72,81 @@ def test_pherr_reads_without_pherr_fail(supply):
 def test_read_stop_is_half_a_cycle_past_the_last_read():
     assert pump.read_stop((4, 5, 6)) == pytest.approx(T0 + 6.5 * T_REF)
     assert pump.read_stop((3, 2)) == pytest.approx(T0 + 3.5 * T_REF)
+
+
+# band-search presets
+
+def test_preset_windows_count_after_the_wait():
+    windows = pump.preset_windows()
+    assert len(windows) == len(pump.PRESET_LEVELS) == 3
+    starts = [start / T_REF for start, _ in windows]
+    ends = [end / T_REF for _, end in windows]
+    assert starts == pytest.approx([16, 96, 176])
+    assert ends == pytest.approx([80, 160, 240])
+
+
+def preset_wave(offsets, levels=(0.72, 0.90, 0.72), step=2 * NS):
+    """VCTRL at each level plus its offset, over the preset run's three levels; a level starts just after
+    its PSEL edge, as in the run."""
+    t = np.arange(0.0, 240 * T_REF + step / 2, step)
+    v = np.full_like(t, levels[0] + offsets[0])
+    for k, (level, offset) in enumerate(zip(levels, offsets)):
+        v[t > k * 80 * T_REF + step / 4] = level + offset
+    return t, v
+
+
+def test_level_errors_known_offsets():
+    t, v = preset_wave((1e-3, -2e-3, 3e-3))
+    errors = measure.level_errors(t, v, pump.preset_windows(), (0.72, 0.90, 0.72))
+    assert [mean for mean, _ in errors] == pytest.approx([1e-3, -2e-3, 3e-3], abs=1e-9)
+    assert [worst for _, worst in errors] == pytest.approx([1e-3, -2e-3, 3e-3], abs=1e-9)
+
+
+def test_level_errors_mean_is_over_time_not_points():
+    # a decay of 10 mV with a 100 ns time constant, sampled finely early and coarsely late
+    start, end, tau = 0.0, 640 * NS, 100 * NS
+    t = np.concatenate([np.linspace(start, 100 * NS, 201), np.linspace(110 * NS, end, 54)])
+    v = 0.5 + 10e-3 * np.exp(-(t - start) / tau)
+    (mean, worst), = measure.level_errors(t, v, [(start, end)], [0.5])
+    assert mean == pytest.approx(10e-3 * tau / (end - start) * (1 - math.exp(-(end - start) / tau)), rel=0.02)
+    assert worst == pytest.approx(10e-3)
+
+
+@pytest.mark.parametrize("spikes", [(2e-3, -5e-3), (-5e-3, 2e-3)])
+def test_level_errors_worst_keeps_the_larger_of_either_sign(spikes):
+    t = np.linspace(0.0, 2.0, 2001)
+    v = np.full_like(t, 0.8)
+    for k, spike in enumerate(spikes):
+        v[np.argmin(abs(t - (k + 0.5)))] += spike
+    errors = measure.level_errors(t, v, [(0.1, 0.9), (1.1, 1.9)], [0.8, 0.8])
+    assert [worst for _, worst in errors] == pytest.approx(list(spikes))
+    assert max(abs(worst) for _, worst in errors) == pytest.approx(5e-3)
+
+
+def test_level_errors_see_swapped_levels():
+    t, v = preset_wave((0.0, 0.0, 0.0), levels=(0.90, 0.72, 0.90))
+    errors = measure.level_errors(t, v, pump.preset_windows(), (0.72, 0.90, 0.72))
+    assert [worst for _, worst in errors] == pytest.approx([0.18, -0.18, 0.18])
+
+
+@pytest.mark.parametrize("windows, references", [
+    ([(16 * NS, 80 * NS)], [0.72, 0.90]),                  # a level short
+    ([], []),                                              # nothing to measure
+    ([(200 * NS, 3000 * NS)], [0.72]),                     # past the run's end
+    ([(80 * NS, 16 * NS)], [0.72]),                        # reversed
+    ([(16 * NS, 80 * NS)], [math.nan]),                    # no level
+    ([(16.1 * NS, 16.2 * NS)], [0.72]),                    # no time point inside
+])
+def test_level_errors_reject_garbled_input(windows, references):
+    t, v = preset_wave((0.0, 0.0, 0.0))
+    with pytest.raises(measure.MeasureError):
+        measure.level_errors(t, v, windows, references)
+
+
+def test_level_errors_reject_a_broken_waveform():
+    t, v = preset_wave((0.0, 0.0, 0.0))
+    v[100] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.level_errors(t, v, pump.preset_windows(), (0.72, 0.90, 0.72))
+    with pytest.raises(measure.MeasureError):
+        measure.level_errors(t, v[:-1], pump.preset_windows(), (0.72, 0.90, 0.72))
