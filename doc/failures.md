@@ -366,6 +366,51 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   as the high end's charge grew at 1.89 V and the low end's at 1.71 V. It was not kept.
 - **Open: the high end of the window still reads −25 to −29 ps at 1.89 V, −40 °C** (pending, after
   four recorded attempts). The low end and the middle hold 25 ps at every extreme.
+- **PRESET pulled down the pump's current reference.** The inverter that makes PRESET's complement
+  drove the net PB, which is also the source of the reference's second leg. With PRESET low it only
+  held that leg at VDD, but with PRESET high it pulled PB to 0.27 V against the leg's switch. In a
+  deck of cp alone at tt (operating point, VCTRL held at 0.8 V) VGP fell from 1.00 to 0.13 V, VBN
+  rose from 0.70 to 1.02 V and cp drew 1.25 mA. No bench had raised PRESET. The pump bench's preset
+  run on the netlists of commit c1ccdd9 reads VCTRL at 0.11 to 0.20 V in every count window at tt,
+  so preset_error is 752 mV. The complement is now its own net, PRB.
+- **The mended reference fell into a relaxation cycle after a cold start.** The inverter had spared
+  leg B its switch drop, about 10 mV, so leg B carried 6 to 10 % more current than leg A at the
+  working point (operating points of cp alone at five corner, supply and temperature points). In weak
+  inversion the ratio grew to about 1.17, past R1/R3 = 1.1, and the amplifier then lowered the
+  current further. With PRESET high and VCTRL brought down from VDD, as from a cold filter, the
+  reference sank there at 1.89 V and −40 °C in tt, ss and ff, and its start-up fired about every
+  290 ns with VGP swinging from 0.86 to 1.21 V (deck of cp alone, with the original drop restored by
+  an always-on inverter). The preset run read 9 to 15 mV of error there. Leg B now has its own
+  switch drop like every other leg, and R1, R3 and R2 are 280.1, 254.6 and 26.2 µm long in place of
+  239.4, 217.6 and 25.45 µm. These lengths came from a grid over the 27 points and keep the unit
+  current within −0.9 to +1.8 % of before. The clamp thresholds now sit 27 to 42 mV above vctrl_hi and
+  38 to 65 mV below vctrl_lo (21 to 53 and 17 to 76 mV before), and the same kick leaves VGP steady at
+  all nine points tried.
+- **VPRE could not hold VCTRL against C1** (design review L1). VPRE is the bias cell's unbuffered
+  replica node, 10 to 20 kΩ, and C1 sits behind R with the previous level. With PRB alone and the
+  reference as it was, the preset run at tt reads VCTRL 139 to 347 mV above VPRE's unloaded level in
+  the three count windows, 557 mV at worst. A two-stage amplifier now drives the preset gate and
+  senses VCTRL itself. It has a pfet-lvt pair of W 8 / L 1 on a 20 µA tail, an nfet mirror, a W 16 /
+  L 1 nfet output stage with an 80 µA load and 0.5 pF of Miller capacitance. It runs only while
+  PRESET is high, loads VPRE with one gate, and ties its output to VDUM while off, so the open
+  preset gate has no voltage across it. A first version biased from VGP read 4 to 8 mV in the first
+  window at tt, because it followed the reference's 6 MHz ringing after the cold start. The buffer
+  now has its own resistor bias, and that window reads under 2 mV. In decks of cp alone it holds
+  VCTRL within +1.4 and −2.1 mV of VPRE while sourcing or sinking 30 µA at both preset levels of all
+  13 corner, supply and temperature points, within 3.6 mV while sinking 100 µA, with at least 48.9°
+  of phase margin. The preset run over the same 13 points reads 1.9 mV at worst. Off, it leaves cp's
+  leakage into VCTRL unchanged to six digits (five points). The pump bench at commit 0eabdf6 reads
+  preset_error 1.85, 1.01 and 0.33 mV at tt, ss and ff. Its other rows move only slightly (window
+  error 1.67, 1.69 and 1.80 %, linearity 5.67, 3.11 and 8.72 %, spur −79.1, −76.6 and −81.5 dBc,
+  PHERR threshold 332, 377 and 258 ps, against 1.67, 1.70 and 1.79 %, 5.70, 3.13 and 8.78 %, −79.1,
+  −76.6 and −81.6 dBc and the same thresholds at commit 8854f69). The edge pump bench (commit
+  0eabdf6) at the four extremes of ss and ff reads a window error of 1.42 to 2.02 % and a static
+  offset of 17.2 to 29.3 ps (ff, 1.89 V, −40 °C: 29.27 against 29.26 ps at commit c1ccdd9). The loop
+  bench at tt (commit 0eabdf6, 84,546 time steps, 28.4 CPU-minutes) reads 37.2 ps of phase error, no
+  count errors, −20.6 % step residual, 1.81 ppm, 29.1 ps settled, 8.73 ps period jitter, 1.20 %
+  slave error, 0.64 % DQS shift, 8.10 mW and a 0.04 mV pedestal, against 36.7 ps, 0, −21.8 %, 2.71
+  ppm, 29.0 ps, 8.67 ps, 1.20 %, 0.65 %, 8.10 mW and 0.04 mV in the clean-clone CI of commit
+  76f68b1.
 
 ## Slave side (xschem/d2s.sch, xschem/th.sch, spice/slave.spice, benches/slave.py)
 
