@@ -322,6 +322,7 @@ def filter_impedance(vbias):
     # ngspice's i(vf) flows into the source's + node, so the filter draws -i(vf)
     return data["frequency"].real, data["v(vf)"] / -data["i(vf)"]
 
+
 # ---------------------------------------------------------------- band-search presets
 def preset_references(lo, hi):
     """VPRE at PSEL low and high with nothing but the bias on it (operating points), V."""
