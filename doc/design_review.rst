@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and again after the first transistor loop and the
-first landing. Every fault that could be shown with a failing case is listed here with its fix and
+The plan was reviewed before any design work, again after the first transistor loop and the
+first landing, and the logic's plan (L rows) before its RTL was written. Every fault that could be shown with a failing case is listed here with its fix and
 the test or run that covers it. A fault is rated high when a locked row of the specification fails
 with it, and medium otherwise.
 
@@ -37,7 +37,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        gain. New row band_gain, VPRE from the bias replica, VCTRL clamped to the window, and an
        FB watchdog.
      - Rows band_gain and pump_window over the same window. A cocotb case with FB absent.
-     - band_gain and pump_window covered. The watchdog needs the logic (pending).
+     - band_gain and pump_window covered. The watchdog is covered by the logic bench's cases
+       ``fb_absent_locked``, ``fb_absent_search`` and ``fb_dropout_locked`` (commit aea9afb).
    * - R3
      - The lock detector sampled the FB counter on the REF edge it is locked to. Under ripple it
        read 31, 32 or 33, so LOCK and th_en never rose and the slave stayed unbiased.
@@ -46,7 +47,9 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        with counts within ±1.
      - Pump bench ``pherr_late``, ``pherr_lead`` and ``pherr_locked``. A cocotb case with ripple
        wander on FB. The loop run prints the lock flag.
-     - PHERR covered. The lock detector needs the logic (pending).
+     - PHERR covered. The logic bench's ``lock_under_wander`` (±60 ps at 20 MHz) locks with
+       every window at 64 ± 1 (commit aea9afb). Icarus has no metastability, so no case shows
+       what the falling-edge read buys (pending).
    * - R4
      - At ss in the top band the cells sank 2 to 2.6 times the replica's current, the tails left
        saturation and Kvco folded.
@@ -62,7 +65,9 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        any write of N restarts acquisition.
      - Divider bench ``ratio_errors`` for N = 4 to 8 and ``midcount_errors``. cocotb cases for
        illegal and run-time writes.
-     - Divider covered. The register cases need the logic (pending).
+     - Divider covered. The logic bench's register cases ``illegal_nsel_writes``,
+       ``nsel_write_locked``, ``nsel_write_searching`` and ``nsel_write_override`` pass
+       (commit aea9afb).
    * - R6
      - 1 pF of hold capacitance on the filter node made VCTRL jump about 0.43 V at the first
        track and left a standing offset near 50 ps.
@@ -79,14 +84,17 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - The search counts over 64 cycles and picks the band whose lock point is nearest
        mid-window. New row drift.
      - Row drift at every corner. The search rule in the logic.
-     - drift covered. The search needs the logic (pending).
+     - drift covered. The search takes the presets' middle for mid-window (L2), so its pick
+       matches the true rule at N = 8 at tt, ss, ff and slow and cold but not at N = 4 there
+       (pending).
    * - R8
      - During a re-search the slave's band bits stepped through every band while VHOLD held,
        moving the slave delay by tens of percent of T/4.
      - medium
      - SB is latched with th_en, and th_en is asserted only while locked and in clean cycles.
-     - A cocotb re-lock case that checks SB and th_en.
-     - Needs the logic (pending).
+     - A cocotb re-lock case that checks SB and th_en. The project row logic_relock gates it.
+     - Covered by ``relock_sb_held`` (commit aea9afb). The logic's fault, SB following B, is
+       caught by row logic_relock.
    * - R9
      - The planned loop run took 87 to 174 min a corner against 120 min for all of CI.
      - high
@@ -251,8 +259,9 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        error bit.
      - medium
      - A write of N enters band search unless band override is set, and ACQUIRE times out.
-     - The rule for the logic in ``rtl/README.md`` and its cocotb case.
-     - The logic is not built yet (pending).
+     - The rule for the logic in ``rtl/README.md`` and its cocotb cases.
+     - Covered by ``nsel_write_locked``, ``acquire_timeout_override`` and
+       ``acquire_timeout_twice`` (commit aea9afb).
    * - S4
      - The band search needs two known preset voltages, but the circuit had one, defined in a
        circle.
@@ -261,4 +270,73 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        by PSEL.
      - Ring bench ``vpre_lo_pct`` and ``vpre_hi_pct`` (project rows, both inside the window and
        apart).
-     - Circuit fixed and covered. The search and the model are not built yet (pending).
+     - Circuit fixed and covered. The logic counts FB at the two presets and the model uses
+       the measured levels. VPRE holds VCTRL since L1.
+
+   * - L1
+     - The band search's preset could not hold VCTRL. VPRE is a replica node of about 10 to
+       20 kΩ, and C1 holds the other preset level behind R, so during a count VCTRL sits 0.6 to
+       0.7 of that offset away. The search then reads about half of Kvco and takes pump code 11
+       at every corner (6.3 to 8.1 MHz against 3 to 5).
+     - high
+     - A buffer on VPRE in cp, enabled by PRESET, that sources and sinks at least 30 µA.
+     - Pump bench ``preset_error_mv`` (a preset run in the search's order and timing) and its
+       project row.
+     - Built and covered. The preset run reads 1.85, 1.01 and 0.33 mV at tt, ss and ff (pump
+       bench, commit 0eabdf6), and every pump, edge pump and loop row held (failures, "Detector,
+       pump and filter"). Raising PRESET for the first time also showed that PRESET's complement
+       drove a node of the pump's current reference (752 mV of preset error, 1.25 mA in cp), and
+       that the reference could lock into a start-up cycle at 1.89 V and −40 °C. Both are mended.
+   * - L2
+     - The presets' place in the control window moves with the corner (16.9 to 47.2 % at ss,
+       1.71 V, −40 °C, 46.1 to 75.5 % at ss), so no one constant puts the window's middle in the
+       band units of the search. At N = 8 the pick is right at tt, ss, ff and that crossing. At
+       N = 4 and slow and cold it picks band 1 where band 2 lies nearer the middle.
+     - medium
+     - In the RTL the target is the presets' midpoint and a band counts only inside a range
+       that every corner's window holds. The circuit fix (presets at fixed fractions of the
+       window) is not made yet.
+     - cocotb case ``search_corner_presets``.
+     - Built in the RTL. The logic bench picks bands 2, 3, 1 and 3 at tt, ss, ff and ss,
+       1.71 V, −40 °C (commit aea9afb). Its case ``search_ss_cold_n4`` fails, a listed miss, and
+       the presets' circuit fix is pending.
+   * - L3
+     - The pump code ladder (1 to 4 units) is too coarse at ss, 1.71 V, −40 °C, where Kvco is
+       1.95 GHz/V: one unit gives 2.9 MHz and two give 5.0 MHz.
+     - medium
+     - The code is chosen by ratio on units × the count difference. A ladder of 1.5 to 3 units
+       is a circuit change that is not made yet.
+     - cocotb case ``pump_code_corners``. The model's bandwidth at each corner.
+     - Built in the RTL. The model's open loop gives 3.75, 3.79 and 3.51 MHz at tt, ss and ff
+       with code 01, and 3.06 MHz at ss, 1.71 V, −40 °C with code 00 (logic bench, commit
+       aea9afb). The ladder's circuit change is pending.
+   * - L4
+     - Count width and band validity were not defined. A 7-bit count wraps at ff and picks band
+       3, whose 800 MHz point lies beyond the window, and a stopped or folded band had no rule.
+     - high
+     - 9-bit saturating window counts, and a band whose count difference is under 4 is rejected.
+     - cocotb cases ``search_ff_n8``, ``search_ff_n4`` and ``search_dead_band``.
+     - Built and covered (logic bench, commit aea9afb).
+   * - L5
+     - The FB watchdog left LOCKED before loss of lock could fire, so a lost FB never set LOL.
+     - medium
+     - Every exit from LOCKED other than a register write sets LOL, and the watchdog obeys
+       auto-relock as LOL does.
+     - cocotb case ``fb_dropout_locked``.
+     - Built and covered (logic bench, commit aea9afb).
+   * - L6
+     - The FB-domain counter had no reset, so in Icarus the counts, and then the band, the code
+       and ERR, went X after the search.
+     - high
+     - rst_n resets the FB counter and every sample register at once.
+     - Reset test cases ``reset_fb_absent`` and ``reset_fb_late`` (row logic_reset).
+     - Built and covered. The reset test reads no unknown output (logic bench, commit aea9afb).
+   * - L7
+     - Any write of CTRL restarted acquisition, so clearing auto-relock in lock dropped LOCK for
+       about 9 µs, and a rejected N write was not said to restart nothing.
+     - medium
+     - Only a change of the band, override or pump-code bits restarts. A legal N write always
+       restarts, a rejected one never, and writes during START are taken at once while the
+       restart waits for START's end.
+     - cocotb cases ``ctrl_write_locked``, ``nsel_illegal_locked`` and ``writes_in_start``.
+     - Built and covered (logic bench, commit aea9afb).
