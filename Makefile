@@ -1,5 +1,6 @@
 # kintrak: make targets of the specification (The request, "make targets").
 #   make netlists               xschem netlists of the nine leaf cells, under build/netlists
+#   make cosim                  the logic for ngspice's d_cosim (Verilator through vlnggen), build/cosim
 #   make loop [CORNER=ss]       the whole transistor loop at 800 MHz, outside CI (benches/loopwhole.toml)
 #   make bench BLOCK=ring [MISMATCH=1] [CORNER=tt]   one block bench
 #   make crossings BLOCK=ring CROSSING=ss_cold       one block bench at a crossing of the ranges, outside CI
@@ -15,8 +16,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CROSSING ?= ss_cold
 SAMPLES := $(if $(filter 1,$(MISMATCH)),--samples 30,)
+COSIM := build/cosim/kintrak_cosim.so
+COSIM_SOURCES ?= $(filter-out rtl/kintrak_cosim.sv,$(wildcard rtl/*.sv))
 
-.PHONY: netlists loop bench crossings test check model layout datasheet clean
+.PHONY: netlists cosim loop bench crossings test check model layout datasheet clean
 .DELETE_ON_ERROR:
 
 netlists: $(NETLISTS)
@@ -27,10 +30,20 @@ build/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists -N $*.spice -l build/netlists/$*.xschem.log $< || { cat build/netlists/$*.xschem.log >&2; exit 1; }
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@" >&2; exit 1; }
 
-loop: netlists
+# vlnggen names its library after a .v source, so with .sv sources it writes build/cosim/.so, and it
+# exits 0 when Verilator fails: the library's presence is the test.
+cosim: $(COSIM)
+
+$(COSIM): rtl/kintrak_cosim.sv $(COSIM_SOURCES)
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module kintrak_cosim $(abspath $^) > vlnggen.log 2>&1 || true
+	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log >&2; echo "make cosim: vlnggen built no library from $^" >&2; exit 1; }
+	mv build/cosim/.so $@
+
+loop: netlists cosim
 	signoff sim benches/loopwhole.toml loop --corner $(CORNER) --out build/signoff/loopwhole-$(CORNER)
 
-bench: netlists
+bench: netlists $(if $(filter loop,$(BLOCK)),cosim)
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(SAMPLES) --out build/signoff/bench-$(BLOCK)-$(CORNER)
 
 crossings: netlists
@@ -41,7 +54,7 @@ test:
 	python3 -m pytest -q -p no:cacheprovider tests
 
 check: test
-	$(MAKE) --no-print-directory netlists
+	$(MAKE) --no-print-directory netlists cosim
 	signoff run $(CONFIG); status=$$?; \
 	echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; exit $$status
 

@@ -29,11 +29,17 @@ SPICE = ROOT / "spice"
 # so it fails the run too, because its vector keeps an old value.
 FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"[Tt]imestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|could not find a valid modelname")
+                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|could not find a valid modelname|"
+                    r"Cannot open shared library|d_cosim failed|output scheduled with impossible delay|"
+                    r"simulated event is in the past")
 
 
 class SimError(RuntimeError):
     pass
+
+
+COSIM_LIBRARY = ROOT / "build" / "cosim" / "kintrak_cosim.so"
+RTL = ROOT / "rtl"
 
 
 # transient points of every ngspice run of this process, for the benches' time_steps
@@ -90,6 +96,17 @@ def vdd():
 
 def workdir():
     return Path(env("SIGNOFF_DIR"))
+
+
+def cosim_library():
+    """The logic's shared library for d_cosim (make cosim), which must be newer than every RTL source."""
+    if not COSIM_LIBRARY.is_file():
+        raise SimError(f"no {COSIM_LIBRARY}: build the logic for d_cosim with make cosim")
+    built = COSIM_LIBRARY.stat().st_mtime
+    stale = [path.name for path in sorted(RTL.glob("*.sv")) if path.stat().st_mtime > built]
+    if stale:
+        raise SimError(f"{COSIM_LIBRARY} is older than {', '.join(stale)}: run make cosim again")
+    return COSIM_LIBRARY
 
 
 def header_lines(levels=()):

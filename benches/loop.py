@@ -33,14 +33,15 @@ RIPPLE_POINT_STEPS = 100
 # Settling run
 FIRST_REF = 5e-9
 START_OFFSET = 3e-9              # FB this late on REF at the start
-# The settling run goes in parts, each restarted from every node of the one before, and ends with the
-# ripple period that holds its settled window's end: once the lock time is known, the next part runs up
-# to there. A part is a whole number of ripple periods (and so of REF periods and eight CK cycles), so
-# the sources and the behavioural FB go on in phase, and it ends 5 ns after a REF edge, far from the
-# pump's pulses.
-SETTLE_PART = 0.5e-6
-SETTLE_STOP = 5e-6
+# A run restarted from every node's value would put the logic back in reset, so the settling run is one
+# transient that ngspice stops at LOCK's rise and resumes for the settled window and SETTLE_SLACK
+# more, by which the phase condition may follow LOCK. SETTLE_CAP ends a run whose LOCK never rises.
+SETTLE_SLACK = 0.3e-6
+SETTLE_CAP = 8e-6
 SETTLE_TMAX = 0.5e-9
+# With an XSPICE device in the deck ngspice lowers trtol from 7 to 1 for the whole circuit. The bridges
+# only pass logic edges, which the logic samples a REF cycle apart, so the analog circuit keeps its 7.
+SETTLE_TRTOL = 7
 
 # Transistor runs
 STEP = 100e-12                   # REF's delay in the step run
@@ -179,42 +180,67 @@ def ring_points(pool, band, vctrls):
 
 # Settling run
 
+def settling_control(vectors):
+    """The settling run's .control lines: stop at LOCK's rise, then resume up to the settled window's
+    end with SETTLE_SLACK, or run to SETTLE_CAP when LOCK never rises."""
+    lines = [f"save {' '.join(vectors[index:index + 40])}" for index in range(0, len(vectors), 40)]
+    lines += [
+        f"set xtrtol={SETTLE_TRTOL}",
+        f"stop when v(lock) > {kt.vdd() / 2:.4g}",
+        f"tran {SETTLE_TMAX:.4g} {SETTLE_CAP:.6g} 0 {SETTLE_TMAX:.4g}",
+        "let lock_rise = time[length(time) - 1]",
+        f"if lock_rise < {SETTLE_CAP - T_REF:.6g}",
+        f"  let settle_end = lock_rise + {SETTLE_AFTER + WINDOW + SETTLE_SLACK:.6g}",
+        "  delete all",
+        "  stop when time > $&settle_end",
+        "  resume",
+        "end",
+        "rusage tranpoints trantime",
+    ]
+    return "\n".join(lines)
+
+
 def settling_run(blocks):
     inner = pump.filter_inner_nodes()
     delay_cycles = blocks["delay"] * F_CK
     psi0 = loopdeck.initial_phase(delay_cycles, FIRST_REF, START_OFFSET)
-    body = loopdeck.settling_body(blocks["segments"], blocks["supply"], delay_cycles, psi0, FIRST_REF, blocks["band"],
-                                  blocks["psel"], blocks["vpre"], blocks["vpre"], [f"xlf.{node}" for node in inner])
+    library = kt.cosim_library()
+    writes = loopdeck.register_writes(blocks["band"], blocks["psel"])
+    kt.note("settling run: register writes during START " + ", ".join(f"{address}:{data:#04x}" for address, data in writes)
+            + f" (NSEL for N = {N_DIV}; CTRL: band {blocks['band']} override, pump code {loopdeck.PUMP_CODE} override, "
+            f"preset level {'high' if blocks['psel'] else 'low'}, auto-relock off)")
+    body = loopdeck.settling_body(blocks["segments"], blocks["supply"], delay_cycles, psi0, FIRST_REF, writes,
+                                  blocks["vpre"], blocks["vpre"], [f"xlf.{node}" for node in inner], library)
     vectors = ["time", "v(ref)", "v(fb)", "v(psi)", "v(vctrl)", "v(vbp)", "v(vdd)", "v(pherr)",
-               *(f"v(xlf.{node})" for node in inner)]
-    parts = []
-    restart = None
-    elapsed = 0.0
-    length = SETTLE_PART
-    while True:
-        name = f"settling{len(parts) + 1}"
-        if restart is not None:
-            body = loopdeck.settling_body(blocks["segments"], blocks["supply"], delay_cycles, psi0, FIRST_REF,
-                                          blocks["band"], blocks["psel"], blocks["vpre"], blocks["vpre"], [],
-                                          restart)
-        part = transient(name, body, SETTLE_TMAX, length, ["all"], levels=("ring.spice",))
-        restart = loopdeck.settling_restart(part, body)
-        part["time"] = part["time"] + elapsed
-        parts.append({vector: part[vector][1 if parts else 0:] for vector in vectors})
-        elapsed += length
-        data = {vector: np.concatenate([piece[vector] for piece in parts]) for vector in vectors}
-        t = data["time"]
-        t_ref, t_fb = edges(data, "v(ref)"), edges(data, "v(fb)")
-        errors, start = measure.settled_window(t_ref, t_fb, T_REF, LOCK_PS, LOCK_CYCLES, SETTLE_AFTER)
-        end = SETTLE_STOP if start is None else min(start + WINDOW, SETTLE_STOP)
-        if end <= elapsed + 1e-12 or elapsed >= SETTLE_STOP - 1e-12:
-            break
-        length = settle_part(elapsed, end, start is not None)
-    kt.note(f"settling run: {len(parts)} parts, {elapsed * 1e6:.2f} us, "
-            f"{sum(steps_by_run[f'settling{index}'] for index in range(1, len(parts) + 1))} time steps")
-    kt.note("settling run: phase error (ps) every 0.25 us: "
-            + " ".join(f"{e * 1e12:.0f}" for e in errors[::25]))
+               *(f"v(xlf.{node})" for node in inner), *(f"v({node})" for node in loopdeck.LOGIC_OUTPUTS)]
+    log, data = kt.run("settling", body, levels=("ring.spice",), control=settling_control(vectors[1:]),
+                       raw_vectors=vectors)
+    steps, spent = kt.transient_stats(log, "settling")
+    steps_by_run["settling"] = steps
+    (kt.workdir() / "settling.raw").unlink(missing_ok=True)
+    t = data["time"]
+    kt.note(f"settling run: {t[-1] * 1e6:.3f} us in {steps} time steps, {spent / 60:.2f} min, "
+            f"{spent / steps * 1e3:.2f} ms a step")
+
+    levels = logic_record(data, blocks["band"])
+    t_ref, t_fb = edges(data, "v(ref)"), edges(data, "v(fb)")
+    lock_rise = edges(data, "v(lock)")
+    first_rise = float(lock_rise[0]) if lock_rise.size else None
+    errors, phase_settled, start = measure.flag_window(t_ref, t_fb, T_REF, first_rise, LOCK_PS, LOCK_CYCLES,
+                                                       SETTLE_AFTER)
+    pump_on = edges(data, "v(pump_en)")[0]
+    marks = [t[0], pump_on, first_rise if first_rise is not None else t[-1], t[-1]]
+    counts = [np.count_nonzero((t >= a) & (t < b)) for a, b in zip(marks[:-1], marks[1:])]
+    kt.note(f"settling run: {counts[0]} time steps before the pump starts at {pump_on * 1e6:.3f} us (START and "
+            f"the preset), {counts[1]} from there to LOCK's rise, {counts[2]} after it")
+    figure("settle_lock_us", math.nan if first_rise is None else first_rise * 1e6, "settling")
+    kt.note("settle_lock_us: the co-simulated logic's LOCK rises here, from reset at 0 (START "
+            f"{loopdeck.START_CYCLES} REF cycles, then ACQUIRE in the override band)")
+    kt.note("settling run: phase error within 100 ps for 32 REF cycles "
+            + ("never" if phase_settled is None else f"from {phase_settled * 1e6:.3f} us"))
+    kt.note("settling run: phase error (ps) every 0.25 us: " + " ".join(f"{e * 1e12:.0f}" for e in errors[::25]))
     kt.note(f"settling run: VCTRL from {data['v(vctrl)'][0]:.4f} V to {data['v(vctrl)'][-1]:.4f} V")
+
     # Hand over means over the last ripple period: at any one instant VCTRL and the inner node differ
     # by the last pump pulse's and the ripple's current through R, which would relax in the next run.
     last = t >= t[-1] - 1 / loopdeck.RIPPLE_HZ
@@ -224,8 +250,14 @@ def settling_run(blocks):
     end_state["vhold"] = end_state["vbp"]
     end_state["inner_nodes"] = [f"xtop.xlf.{node}" for node in inner]
     end_state["ripple_error"] = None
-    if start is None or start + WINDOW > t[-1]:
+    end_state["levels"] = levels
+    void = start is None or start + WINDOW > t[-1]
+    if void:
         kt.note("settling run: no settled window of 1 us inside the run, so its rows get no figure")
+    elif not measure.flag_held(t, data["v(lock)"], kt.vdd() / 2, start, start + WINDOW):
+        kt.note("settling run: LOCK falls inside the settled window, which voids it, so its rows get no figure")
+        void = True
+    if void:
         for name in ("settle_phase_error_ps", "settle_freq_error_ppm", "settle_time_us"):
             figure(name, math.nan, "settling")
         return end_state, False
@@ -236,6 +268,7 @@ def settling_run(blocks):
     figure("settle_phase_error_ps", np.max(np.abs(errors[inside])) * 1e12, "settling")
     figure("settle_freq_error_ppm", abs(frequency / F_CK - 1) * 1e6, "settling")
     figure("settle_time_us", (start - SETTLE_AFTER) * 1e6, "settling")
+    kt.note("settle_time_us: the later of the phase condition and LOCK's rise; the window starts 1 us after it")
     # Every run's supply sine starts at zero phase, so the window run takes the phase error at its
     # REF edges' ripple phase from this fit.
     end_state["ripple_error"] = measure.ripple_fit(t_ref[inside], errors[inside], loopdeck.RIPPLE_HZ)
@@ -251,14 +284,36 @@ def settling_run(blocks):
     return end_state, True
 
 
-def settle_part(elapsed, end, locked):
-    """Length of the settling run's next part: up to `end` (rounded up to whole ripple periods) once
-    the lock time is known, else SETTLE_PART, and never past SETTLE_STOP."""
-    period = 1 / loopdeck.RIPPLE_HZ
-    if end <= elapsed:
-        raise kt.SimError(f"no settling part left between {elapsed * 1e6:.3f} and {end * 1e6:.3f} us")
-    length = math.ceil((end - elapsed) / period - 1e-6) * period if locked else SETTLE_PART
-    return min(length, SETTLE_STOP - elapsed)
+def logic_record(data, band):
+    """The logic's outputs over the settling run: its edges as a note, its band and N checked from
+    the pump's first start to the end (the behavioural ring and divider know only those), and its
+    levels at the end, which must be LOCKED's."""
+    t = data["time"]
+    half = kt.vdd() / 2
+    changes = []
+    for node in loopdeck.LOGIC_OUTPUTS:
+        for rising in (True, False):
+            changes += [(float(x), node, rising) for x in edges(data, f"v({node})", rising)]
+    changes.sort()
+    kt.note("settling run: the logic's output edges (us): "
+            + ", ".join(f"{node}{'+' if rising else '-'} {x * 1e6:.3f}" for x, node, rising in changes))
+    enabled = edges(data, "v(pump_en)")
+    if not enabled.size:
+        raise kt.SimError("the logic never enabled the pump in the settling run")
+    pumping = t >= enabled[0]
+    high = {node: data[f"v({node})"][pumping] > half for node in ("b0", "b1", "nsel0", "nsel1", "nsel2")}
+    bands = set((2 * high["b1"] + high["b0"]).tolist())
+    divides = set((4 * high["nsel2"] + 2 * high["nsel1"] + high["nsel0"] + 4).tolist())
+    if bands != {band} or divides != {N_DIV}:
+        raise kt.SimError(f"the logic set band {sorted(bands)} and N {sorted(divides)} after the pump started, "
+                          f"against band {band} and N = {N_DIV} of the behavioural ring and divider")
+    try:
+        levels = loopdeck.locked_levels(loopdeck.logic_levels(data, kt.vdd()), band)
+    except measure.MeasureError as error:
+        raise kt.SimError(str(error)) from error
+    kt.note("settling run: the logic's levels at its end, held by the transistor runs: "
+            + " ".join(f"{node} {value}" for node, value in levels.items()))
+    return levels
 
 
 # Transistor runs
@@ -269,13 +324,13 @@ def warm_run(name, blocks, state, vctrl):
     after GUARD in a run restarted there)."""
     offset = state["inner"] - state["vctrl"]
     start = loopdeck.cold_start(vctrl, vctrl + offset, state["vhold"], state["inner_nodes"])
-    body = loopdeck.transistor_body(blocks["band"], False, WARM_STOP + T_REF, start, pump=False)
+    body = loopdeck.transistor_body(state["levels"], False, WARM_STOP + T_REF, start, pump=False)
     data = transient(name, body, T_CK / STEPS_STEP, WARM_STOP, ["all"])
     frequency, drift = measure.span_frequency(edges(data, "v(ck)"), FIT_FROM, WARM_STOP)
     kt.note(f"{name}: VCTRL {vctrl:.5f} V, CK {frequency / 1e6:.4f} MHz ({(frequency / F_CK - 1) * 1e6:+.0f} ppm) "
             f"over {FIT_FROM * 1e9:.0f} .. {WARM_STOP * 1e9:.0f} ns, change of the period over that span "
             f"{drift * 1e6:+.0f} ppm")
-    restart = loopdeck.restart_state(data, blocks["band"])
+    restart = loopdeck.restart_state(data)
     # With no REF the hold drifts through the warm-up, so it restarts at VBP.
     restart["xtop.vhold"] = restart["xtop.vbp"]
     return frequency, (restart, measure.continued_edge(edges(data, "v(fb)"), WARM_STOP, N_DIV / frequency, GUARD))
@@ -325,9 +380,11 @@ def refit_search(blocks, inner_nodes):
     """The transistor ring's control voltage for 800 MHz: one warm-up at the ring table's 800 MHz
     point and a step by the table's Kvco, since the top level's ring runs a few hundred ppm off the
     ring bench's with about the same slope. It runs beside the settling run, so it starts with VHOLD
-    at VCTRL; the slave line does not load the master, so the hold does not move CK."""
+    at VCTRL and holds the outputs that the register writes ask of the logic; the slave line does not
+    load the master, so neither the hold nor SB moves CK."""
     v = blocks["vlock"]
-    state = {"vctrl": v, "inner": v, "vhold": v, "inner_nodes": inner_nodes}
+    state = {"vctrl": v, "inner": v, "vhold": v, "inner_nodes": inner_nodes,
+             "levels": loopdeck.intended_levels(blocks["band"], blocks["psel"])}
     frequency, _ = warm_run("search1", blocks, state, v)
     return v - (frequency - F_CK) / blocks["kvco"]
 
@@ -336,12 +393,12 @@ def handover_run(name, blocks, restart):
     """A rippled warm-up's end carried on at the window run's 200 steps a cycle for one ripple period,
     pump off: the CK frequency fitted over that whole period, and (every node's value at its end,
     where the window run restarts, with the first FB edge after GUARD there)."""
-    body = loopdeck.transistor_body(blocks["band"], True, HANDOVER_STOP + T_REF, restart, pump=False)
+    body = loopdeck.transistor_body(blocks["levels"], True, HANDOVER_STOP + T_REF, restart, pump=False)
     data = transient(name, body, T_CK / STEPS_WINDOW, HANDOVER_STOP, ["all"])
     frequency, amplitude = measure.rippled_frequency(edges(data, "v(ck)"), 0.0, HANDOVER_STOP, loopdeck.RIPPLE_HZ)
     kt.note(f"{name}: CK {frequency / 1e6:.4f} MHz ({(frequency / F_CK - 1) * 1e6:+.0f} ppm) at {STEPS_WINDOW} steps "
             f"a cycle over 0 .. {HANDOVER_STOP * 1e9:.0f} ns, the edges' movement +-{amplitude * 1e12:.1f} ps")
-    state = loopdeck.restart_state(data, blocks["band"])
+    state = loopdeck.restart_state(data)
     state["xtop.vhold"] = state["xtop.vbp"]
     back = round(F_REF / loopdeck.RIPPLE_HZ)
     return frequency, (state, measure.continued_edge(edges(data, "v(fb)"), HANDOVER_STOP, N_DIV / frequency, GUARD, back))
@@ -351,14 +408,14 @@ def ripple_start_run(name, blocks, restart):
     """A warm-up's end carried on with the ripple switched on, at 50 steps a cycle for one ripple
     period, pump off, so that a step of VCTRL and the ripple's start settle here and not at 200 steps:
     the CK frequency fitted over its last four fifths, and every node's value at its end."""
-    body = loopdeck.transistor_body(blocks["band"], True, RIPPLE_START_STOP + T_REF, restart, pump=False)
+    body = loopdeck.transistor_body(blocks["levels"], True, RIPPLE_START_STOP + T_REF, restart, pump=False)
     data = transient(name, body, T_CK / STEPS_STEP, RIPPLE_START_STOP, ["all"])
     frequency, amplitude = measure.rippled_frequency(edges(data, "v(ck)"), RIPPLE_START_FIT, RIPPLE_START_STOP,
                                                      loopdeck.RIPPLE_HZ)
     kt.note(f"{name}: CK {frequency / 1e6:.4f} MHz ({(frequency / F_CK - 1) * 1e6:+.0f} ppm) at {STEPS_STEP} steps a "
             f"cycle over {RIPPLE_START_FIT * 1e9:.0f} .. {RIPPLE_START_STOP * 1e9:.0f} ns, the edges' movement "
             f"+-{amplitude * 1e12:.1f} ps")
-    state = loopdeck.restart_state(data, blocks["band"])
+    state = loopdeck.restart_state(data)
     state["xtop.vhold"] = state["xtop.vbp"]
     return frequency, state
 
@@ -440,7 +497,7 @@ def ref_cycles(data, first_ref):
 
 
 def lock_run(name, blocks, restart, first_ref, enable, steps, ripple, vectors):
-    body = loopdeck.transistor_body(blocks["band"], ripple, first_ref, restart, enable=enable)
+    body = loopdeck.transistor_body(blocks["levels"], ripple, first_ref, restart, enable=enable)
     data = transient(name, body, T_CK / steps, first_ref + REF_CYCLES * T_REF + 1.5e-9, vectors)
     t_ref = ref_cycles(data, first_ref)
     t_fb = edges(data, "v(fb)")
@@ -582,6 +639,7 @@ def main():
         search = pool.submit(refit_search, blocks, inner_nodes)
         state, _ = settling_run(blocks)
         vctrl = search.result()
+    blocks["levels"] = state["levels"]
     # transistor ring less behavioural ring at equal VCTRL, from the search and the table by Kvco
     figure("fit_error_ppm", blocks["kvco"] * (blocks["vlock"] - vctrl) / F_CK * 1e6, "ring table and refit search")
     transistor_runs(blocks, state, vctrl)

@@ -26,6 +26,27 @@ HIGHPASS_TAU = 0.5e-9            # the supply term's lead: a high-pass well abov
 SUPPLIES = {"vddp": "pfd, cp (detector and pump)", "vddb": "bias", "vddr": "ring",
             "vddk": "CK and divider-feed d2s", "vddd": "divider", "vddt": "th", "vdds": "slave line"}
 
+# The logic through d_cosim: kintrak_cosim's in[14:0] and out[15:0], high bit first (rtl/README.md)
+BUS_NODES = [*(f"bus_wdata{bit}" for bit in range(7, -1, -1)), "bus_addr1", "bus_addr0", "bus_we"]
+LOGIC_INPUTS = [*BUS_NODES, "pherr", "fb", "ref", "rst_n"]
+LOGIC_OUTPUTS = ["err", "lol", "lock", "th_en", "pump_en", "icp1", "icp0", "psel", "preset", "nsel2", "nsel1",
+                 "nsel0", "sb1", "sb0", "b1", "b0"]
+LOGIC_DELAY = 100e-12            # d_cosim's output delay
+LOGIC_EDGE = 80e-12              # dac_bridge rise and fall
+SAMPLE_DELAY = 20e-12            # adc_bridge delay
+
+# Registers and the write sequence during START
+REG_NSEL = 0
+REG_CTRL = 1
+REG_STATUS = 2
+REG_CAUSE = 3
+NSEL_MAX = 4                     # N = 8
+PUMP_CODE = 1
+START_CYCLES = 100
+RESET_EDGES = 2                  # REF edges with rst_n low; it rises half a cycle after the second
+WRITE_FIRST = 3                  # REF edge that samples the first write
+WRITE_SPACING = 2                # REF edges from one write to the next (one idle cycle between)
+
 
 # Tuning table
 
@@ -150,23 +171,22 @@ def grid_points(first_ref):
 
 # Settling run
 
-def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, vctrl0, inner0, inner_nodes, restart=None):
+def settling_body(segments, supply, delay_cycles, psi0, first_ref, writes, vctrl0, inner0, inner_nodes, library):
     """Detector, pump, filter and bias as transistors; the ring and the divider as an excess-phase
-    integrator and a FB made from its phase. The logic's outputs are levels. The track/hold is left
-    out: nothing in this run reads VHOLD, and it cost a third of the run's time. restart, every node's
-    value at an earlier part's end (settling_restart), replaces the cold start's initial values."""
+    integrator and a FB made from its phase; the logic co-simulated from reset, with `writes` on its
+    bus during START. The track/hold is left out: nothing in this run reads VHOLD, and it cost a third
+    of the run's time."""
     sign, gain, lag, boost = supply
     half_ref = 0.5 / F_REF
     vc = "(v(vctrl)-v(vdd)+{vdd})"
     frequency = tuning_expression(segments, vc)
     phase = f"{F_CK:g}*time+v(psi)-({delay_cycles:.9g})"
-    levels = {"b0": band & 1, "b1": (band >> 1) & 1, "preset": 0, "psel": psel, "icp1": 0, "icp0": 1,
-              "pump_en": 1}
     lines = [
         f"VSUP vdd 0 sin({{vdd}} {RIPPLE_PKPK / 2} {RIPPLE_HZ})",
         f"VREF refs 0 pulse(0 {{vdd}} {first_ref - EDGE / 2:.6g} {EDGE} {EDGE} {half_ref - EDGE} {1 / F_REF})",
         f"RREF refs ref {SOURCE_OHMS}",
-        *[f"V{name} {name} 0 {{{value}*vdd}}" for name, value in levels.items()],
+        *bus_sources(bus_transitions(writes, first_ref)),
+        *logic_lines(library),
         "Xpfd ref fb pump_en up upb dn dnb pherr vdd 0 pfd",
         "Xcp up upb dn dnb preset vpre icp1 icp0 vctrl vdd 0 cp",
         "Xlf vctrl vdd lf",
@@ -193,11 +213,141 @@ def settling_body(segments, supply, delay_cycles, psi0, first_ref, band, psel, v
         f"Vgrid grid 0 PWL({grid_points(first_ref)}) r={first_ref - GRID_HALF:.9g}",
         "Rgrid grid 0 1k",
         f"Rfb fbs fb {SOURCE_OHMS}",
-        *(ic_lines(restart) if restart else
-          [f".ic v(psi)={psi0:.9g} v(vctrl)={vctrl0:.6f} " + " ".join(f"v({node})={inner0:.6f}" for node in inner_nodes)]),
+        f".ic v(psi)={psi0:.9g} v(vctrl)={vctrl0:.6f} " + " ".join(f"v({node})={inner0:.6f}" for node in inner_nodes),
         ".option method=trap",
     ]
     return "\n".join(lines)
+
+
+# The logic
+
+def ctrl_value(band, psel, code=PUMP_CODE):
+    """CTRL for the settling run: band override at `band`, pump code override at `code`, the preset
+    level psel, and auto-relock off, so that a loss of lock acquires again in the same band (the
+    behavioural ring has only that one)."""
+    for name, value, top in (("band", band, 3), ("preset level", psel, 1), ("pump code", code, 3)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+            raise measure.MeasureError(f"CTRL's {name} {value!r} is outside 0 .. {top}")
+    return int(band) | 1 << 2 | int(code) << 4 | 1 << 6 | int(psel) << 7
+
+
+def register_writes(band, psel):
+    """NSEL for N = 8, then CTRL (ctrl_value)."""
+    return [(REG_NSEL, N_DIV - 4), (REG_CTRL, ctrl_value(band, psel))]
+
+
+def bus_transitions(writes, first_ref):
+    """rst_n and the bus as levels changing at times: {node: [(time, level), ...]}, the first pair
+    at time 0. rst_n is low over the first RESET_EDGES REF edges and rises half a cycle after them.
+    Write i sets bus_we, the address and the data half a cycle before REF edge WRITE_FIRST +
+    WRITE_SPACING i (edge 0 at first_ref) and drops bus_we half a cycle after it; address and data
+    hold until the next write. Every write must be sampled during START."""
+    if not isinstance(writes, (list, tuple)) or not writes:
+        raise measure.MeasureError(f"a write list of {writes!r}")
+    if not (math.isfinite(first_ref) and first_ref > EDGE):
+        raise measure.MeasureError(f"REF's first edge at {first_ref} s")
+    last = WRITE_FIRST + WRITE_SPACING * (len(writes) - 1)
+    if last >= RESET_EDGES + START_CYCLES - 1:
+        raise measure.MeasureError(f"{len(writes)} writes do not fit in START ({START_CYCLES} REF cycles)")
+    period = 1 / F_REF
+    level = {node: 0 for node in ["rst_n", *BUS_NODES]}
+    changes = {node: [(0.0, 0)] for node in level}
+
+    def change(node, time, value):
+        if level[node] != value:
+            level[node] = value
+            changes[node].append((time, value))
+
+    change("rst_n", first_ref + (RESET_EDGES - 0.5) * period, 1)
+    for index, write in enumerate(writes):
+        if not (isinstance(write, (tuple, list)) and len(write) == 2
+                and all(isinstance(x, (int, np.integer)) and not isinstance(x, bool) for x in write)):
+            raise measure.MeasureError(f"write {index} is {write!r}, not (address, data)")
+        address, data = int(write[0]), int(write[1])
+        if address not in (REG_NSEL, REG_CTRL, REG_STATUS):
+            raise measure.MeasureError(f"write {index}: address {address} is not a writable register")
+        if not 0 <= data <= 255:
+            raise measure.MeasureError(f"write {index}: data {data} is not a byte")
+        if address == REG_NSEL and data > NSEL_MAX:
+            raise measure.MeasureError(f"write {index}: NSEL {data} is illegal (0 .. {NSEL_MAX})")
+        edge = first_ref + (WRITE_FIRST + WRITE_SPACING * index) * period
+        setup = edge - 0.5 * period
+        change("bus_we", setup, 1)
+        change("bus_addr1", setup, address >> 1 & 1)
+        change("bus_addr0", setup, address & 1)
+        for bit in range(8):
+            change(f"bus_wdata{bit}", setup, data >> bit & 1)
+        change("bus_we", edge + 0.5 * period, 0)
+    return changes
+
+
+def bus_sources(changes):
+    """One PWL source a node of bus_transitions, with EDGE-long ramps centred on its change times."""
+    lines = []
+    for node, steps in changes.items():
+        if len(steps) == 1:
+            lines.append(f"V{node} {node} 0 {'{vdd}' if steps[0][1] else 0}")
+            continue
+        pairs = [(0.0, steps[0][1])]
+        for time, value in steps[1:]:
+            pairs += [(time - EDGE / 2, 1 - value), (time + EDGE / 2, value)]
+        text = " ".join(f"{time:.9g} {'{vdd}' if value else '0'}" for time, value in pairs)
+        lines.append(f"V{node} {node} 0 PWL({text})")
+    return lines
+
+
+def logic_lines(library):
+    """kintrak_cosim between adc_bridges from its input nodes and dac_bridges to its output nodes."""
+    inputs = " ".join(LOGIC_INPUTS)
+    outputs = " ".join(LOGIC_OUTPUTS)
+    return [
+        f"Alogic_in [{inputs}] [{' '.join(f'd_{node}' for node in LOGIC_INPUTS)}] logic_in",
+        f"Alogic [{' '.join(f'd_{node}' for node in LOGIC_INPUTS)}] [{' '.join(f'd_{node}' for node in LOGIC_OUTPUTS)}] "
+        "kintrak_logic",
+        f"Alogic_out [{' '.join(f'd_{node}' for node in LOGIC_OUTPUTS)}] [{outputs}] logic_out",
+        f".model logic_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={SAMPLE_DELAY:g} "
+        f"fall_delay={SAMPLE_DELAY:g}",
+        f'.model kintrak_logic d_cosim simulation="{library}" delay={LOGIC_DELAY:g}',
+        f".model logic_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={LOGIC_EDGE:g} "
+        f"t_fall={LOGIC_EDGE:g}",
+    ]
+
+
+def logic_levels(data, vdd):
+    """The logic's output levels at a run's end, read from its output nodes: {node: 0 or 1}. A
+    missing node, or one that ends between a tenth and nine tenths of vdd, fails."""
+    levels = {}
+    for node in LOGIC_OUTPUTS:
+        wave = data.get(f"v({node})")
+        if wave is None or len(wave) == 0:
+            raise measure.MeasureError(f"the run saved no node {node} of the logic")
+        value = float(wave[-1])
+        if not math.isfinite(value) or 0.1 * vdd < value < 0.9 * vdd:
+            raise measure.MeasureError(f"the logic's {node} ends at {value:.3f} V, neither low nor high")
+        levels[node] = int(value >= 0.5 * vdd)
+    return levels
+
+
+def locked_levels(levels, band):
+    """The levels that the transistor runs hold: the logic's as read, which must be those of LOCKED
+    (lock and pump_en high, preset and err low) in `band` with N = 8."""
+    wrong = [f"{node} {levels.get(node)} (LOCKED: {want})" for node, want in
+             (("lock", 1), ("pump_en", 1), ("preset", 0), ("err", 0)) if levels.get(node) != want]
+    if bus_value(levels, "b", 2) != band:
+        wrong.append(f"band {bus_value(levels, 'b', 2)} (the ring was fitted in band {band})")
+    if bus_value(levels, "nsel", 3) != N_DIV - 4:
+        wrong.append(f"NSEL {bus_value(levels, 'nsel', 3)} (N = {N_DIV} needs {N_DIV - 4})")
+    if wrong:
+        raise measure.MeasureError("the logic's outputs at the settling run's end are not its LOCKED levels: "
+                                   + ", ".join(wrong))
+    return {node: levels[node] for node in DECK_LEVELS}
+
+
+def bus_value(levels, stem, width):
+    bits = [levels.get(f"{stem}{bit}") for bit in range(width)]
+    if any(bit not in (0, 1) for bit in bits):
+        raise measure.MeasureError(f"no level for every bit of {stem}")
+    return sum(bit << index for index, bit in enumerate(bits))
 
 
 def end_values(data, driven):
@@ -212,20 +362,6 @@ def end_values(data, driven):
     return state
 
 
-def settling_restart(data, body):
-    """Every node's value at the end of a part of the settling run, for the next part's .ic; nodes
-    that a voltage source of body drives are left out."""
-    driven = set()
-    for line in body.splitlines():
-        words = line.split()
-        if len(words) >= 3 and (line[0] in "Vv" or (line[0] in "Bb" and " V=" in line)):
-            driven.add(words[1].lower())
-    state = end_values(data, driven)
-    if "psi" not in state or "vctrl" not in state:
-        raise measure.MeasureError("the settling run's saved vectors hold no phase or control node")
-    return state
-
-
 def supply_lines(lag, boost):
     """vsense: VDD through a first-order lag (an RC), or VDD with a boosted high-pass copy added
     for a lead. A derivative (ddt) in the B source spiked to 1e9 V at some time steps."""
@@ -237,8 +373,9 @@ def supply_lines(lag, boost):
 
 # Transistor runs
 
-def transistor_body(band, ripple, first_ref, start, pump=True, enable=None):
-    """The top level with every analog block as transistors. REF's first edge (its VDD/2 crossing) at
+def transistor_body(levels, ripple, first_ref, start, pump=True, enable=None):
+    """The top level with every analog block as transistors, the logic's outputs held at `levels`
+    (locked_levels). REF's first edge (its VDD/2 crossing) at
     first_ref, the pump enabled at `enable` (2 ns before it by default) or never, DQS at the CK rate
     from the start. start holds the initial node values (.ic), with the ring's taps apart on a cold
     start or every node of an earlier run on a restart."""
@@ -261,7 +398,7 @@ def transistor_body(band, ripple, first_ref, start, pump=True, enable=None):
         lines.append(f"VPUMP_EN pump_en 0 pwl(0 0 {enable:.9g} 0 {enable + EDGE:.9g} {{vdd}})")
     else:
         lines.append("VPUMP_EN pump_en 0 0")
-    lines += [f"V{name} {name} 0 {{{value}*vdd}}" for name, value in levels(band).items()]
+    lines += [f"V{name} {name} 0 {{{levels[name]}*vdd}}" for name in DECK_LEVELS]
     lines += [
         "Xtop ref dqsp dqsn ck dqs90 dqsref fb pherr b0 b1 sb0 sb1 nsel2 nsel1 nsel0 preset psel icp1 icp0 pump_en th_en",
         "+ vddp vddb vddr vddk vddd vddt vdds 0 kintrak",
@@ -279,10 +416,10 @@ def cold_start(vctrl, inner, vhold, inner_nodes):
     return values
 
 
-def restart_state(data, band):
+def restart_state(data):
     """Every circuit node's value at the end of a run, for the next run's .ic (the operating point
     then solves the devices' own inner nodes). Nodes that a source drives are left out."""
-    state = end_values(data, {"vdd", "refs", "dqsps", "dqsns", "pump_en", *SUPPLIES, *levels(band)})
+    state = end_values(data, {"vdd", "refs", "dqsps", "dqsns", "pump_en", *SUPPLIES, *DECK_LEVELS})
     if "xtop.vctrl" not in state:
         raise measure.MeasureError("the run's saved vectors hold no circuit node")
     return state
@@ -293,9 +430,15 @@ def ic_lines(values):
     return [".ic " + " ".join(items[index:index + 20]) for index in range(0, len(items), 20)]
 
 
-def levels(band):
-    """The logic's outputs as it holds them in lock: band, slave band, N = 8, pump code 1, th_en."""
+# The logic's outputs that the transistor deck holds as sources (pump_en has its own, switched on
+# before REF's first edge)
+DECK_LEVELS = ["b0", "b1", "sb0", "sb1", "nsel2", "nsel1", "nsel0", "preset", "psel", "icp1", "icp0", "th_en"]
+
+
+def intended_levels(band, psel):
+    """The outputs that register_writes asks of the logic once it is locked (th_en high, SB taken
+    from B). Only the refit's first search uses them, since it runs before the settling run ends."""
     nsel = N_DIV - 4
-    return {"b0": band & 1, "b1": (band >> 1) & 1, "sb0": band & 1, "sb1": (band >> 1) & 1,
-            "nsel2": (nsel >> 2) & 1, "nsel1": (nsel >> 1) & 1, "nsel0": nsel & 1, "preset": 0, "psel": 0,
-            "icp1": 0, "icp0": 1, "th_en": 1}
+    return {"b0": band & 1, "b1": band >> 1 & 1, "sb0": band & 1, "sb1": band >> 1 & 1, "nsel2": nsel >> 2 & 1,
+            "nsel1": nsel >> 1 & 1, "nsel0": nsel & 1, "preset": 0, "psel": psel, "icp1": PUMP_CODE >> 1 & 1,
+            "icp0": PUMP_CODE & 1, "th_en": 1}

@@ -95,6 +95,31 @@ def settled_window(t_ref, t_fb, period, bound=100e-12, cycles=32, after=1e-6):
     return errors, None if locked is None else locked + after
 
 
+def flag_window(t_ref, t_fb, period, flag_rise, bound=100e-12, cycles=32, after=1e-6):
+    """The settled window's start with a lock flag: `after` past the later of the lock condition
+    (|error| <= bound for `cycles` REF cycles running) and the flag's rise at flag_rise (None when
+    it never rose). Returns (phase error at each REF edge, lock condition time or None, start or
+    None when either never happened)."""
+    if flag_rise is not None and not math.isfinite(flag_rise):
+        raise MeasureError(f"the lock flag rises at {flag_rise}")
+    errors = phase_errors(t_ref, t_fb, period)
+    locked = lock_time(t_ref, errors, bound, cycles)
+    if locked is None or flag_rise is None:
+        return errors, locked, None
+    return errors, locked, max(locked, flag_rise) + after
+
+
+def flag_held(t, flag, level, start, end):
+    """True when the flag stays above level over [start, end]: at both ends and every time point
+    between."""
+    t, flag = _waveform(t, flag)
+    if not (start < end and t[0] <= start and end <= t[-1]):
+        raise MeasureError(f"span {start} .. {end} s is empty or outside the waveform")
+    inside = flag[(t > start) & (t < end)]
+    ends = np.interp([start, end], t, flag)
+    return bool(np.all(inside > level) and np.all(ends > level))
+
+
 def count_errors(t_ref, t_fb, t_ck, n, period):
     """REF cycles, between consecutive REF edges, in which FB does not follow exactly n CK cycles: the
     FB edge nearest either REF edge is missing, another FB edge lies between the two, or the CK rising

@@ -462,10 +462,10 @@ def test_table_crossing_finds_the_curve_point():
 
 # the settling deck
 
-def settling_deck(restart=None):
+def settling_deck(writes=((0, 4), (1, 0xd6))):
     segments = loopdeck.tuning_segments(np.linspace(0.55, 1.05, 5), curve(np.linspace(0.55, 1.05, 5)))
-    return loopdeck.settling_body(segments, (1, 0.2, 0.0, 4.0), 0.4, 1.2, 5 * NS, 2, 0, 0.73, 0.73,
-                                  ["xlf.nc1"], restart)
+    return loopdeck.settling_body(segments, (1, 0.2, 0.0, 4.0), 0.4, 1.2, 5 * NS, list(writes), 0.73, 0.73,
+                                  ["xlf.nc1"], "/lib/kintrak_cosim.so")
 
 
 def test_settling_deck_repeats_its_loads_without_m():
@@ -476,19 +476,170 @@ def test_settling_deck_repeats_its_loads_without_m():
     assert not any(line.startswith("X") and " m=" in line for line in lines)
 
 
-def test_settling_restart_leaves_out_driven_nodes():
-    body = settling_deck()
-    data = {"time": np.array([0, 1.0]), "v(psi)": np.array([0.0, 0.25]), "v(vctrl)": np.array([0.7, 0.81]),
-            "v(vdd)": np.array([1.8, 1.8]), "v(grid)": np.array([0, 1.0]), "v(fbs)": np.array([0, 1.8]),
-            "v(fb)": np.array([0, 1.7]), "v(vsense)": np.array([1.8, 1.8]), "v(psel)": np.array([0, 0.0]),
-            "v(xpfd.x1.a#)": np.array([0, 0.3]), "vsup#branch": np.array([0, 1e-3])}
-    state = loopdeck.settling_restart(data, body)
-    assert state == {"psi": "0.25", "vctrl": "0.81", "fb": "1.7", "xpfd.x1.a#": "0.3"}
-    restarted = settling_deck(state)
-    assert ".ic v(psi)=0.25 v(vctrl)=0.81 v(fb)=1.7 v(xpfd.x1.a#)=0.3" in restarted
-    assert "v(psi)=1.2" not in restarted
+def test_settling_deck_drives_the_logic_outputs_only_through_bridges():
+    lines = settling_deck().splitlines()
+    sources = {line.split()[1] for line in lines if line[0] in "VB"}
+    assert not sources & set(loopdeck.LOGIC_OUTPUTS)
+    bridge = next(line for line in lines if line.startswith("Alogic_out "))
+    assert bridge.split("] [")[1].rstrip("] logic_out").split() == loopdeck.LOGIC_OUTPUTS
+    cosim = next(line for line in lines if line.startswith("Alogic "))
+    assert cosim.split("] [")[0].split("[")[1].split() == [f"d_{node}" for node in loopdeck.LOGIC_INPUTS]
+    assert 'simulation="/lib/kintrak_cosim.so"' in settling_deck()
+    # in[14:0] and out[15:0] of the wrapper, high bit first
+    assert loopdeck.LOGIC_INPUTS[0] == "bus_wdata7" and loopdeck.LOGIC_INPUTS[-1] == "rst_n"
+    assert len(loopdeck.LOGIC_INPUTS) == 15 and len(loopdeck.LOGIC_OUTPUTS) == 16
+    assert loopdeck.LOGIC_OUTPUTS[0] == "err" and loopdeck.LOGIC_OUTPUTS[-1] == "b0"
+
+
+# register writes and the bus waveform
+
+def test_ctrl_value_sets_band_code_and_preset_level():
+    assert loopdeck.ctrl_value(2, 1) == 0b1101_0110
+    assert loopdeck.ctrl_value(1, 0) == 0b0101_0101
+    assert loopdeck.register_writes(3, 0) == [(0, 4), (1, 0b0101_0111)]
+
+
+@pytest.mark.parametrize("band, psel, code", [(4, 0, 1), (-1, 0, 1), (2, 2, 1), (2, 0, 4), (2.0, 0, 1),
+                                              (True, 0, 1)])
+def test_ctrl_value_rejects_illegal_fields(band, psel, code):
     with pytest.raises(MeasureError):
-        loopdeck.settling_restart({"v(vdd)": np.array([1.8])}, body)
+        loopdeck.ctrl_value(band, psel, code)
+
+
+def test_bus_transitions_of_a_known_sequence():
+    changes = loopdeck.bus_transitions([(0, 4), (1, 0xd6)], 5 * NS)
+    # rst_n low over REF edges 0 and 1 (5 and 15 ns), high half a cycle later
+    assert changes["rst_n"] == [(0.0, 0), (pytest.approx(20 * NS), 1)]
+    # write 0 sampled at REF edge 3 (35 ns), write 1 at edge 5 (55 ns), bus_we high one cycle each
+    assert changes["bus_we"] == [(0.0, 0), (pytest.approx(30 * NS), 1), (pytest.approx(40 * NS), 0),
+                                 (pytest.approx(50 * NS), 1), (pytest.approx(60 * NS), 0)]
+    assert changes["bus_addr0"] == [(0.0, 0), (pytest.approx(50 * NS), 1)]
+    assert changes["bus_addr1"] == [(0.0, 0)]
+    # 4 = 0000_0100 and then 0xd6 = 1101_0110: bit 2 stays high, the others rise with the second write
+    assert changes["bus_wdata2"] == [(0.0, 0), (pytest.approx(30 * NS), 1)]
+    for bit in (1, 4, 6, 7):
+        assert changes[f"bus_wdata{bit}"] == [(0.0, 0), (pytest.approx(50 * NS), 1)]
+    for bit in (0, 3, 5):
+        assert changes[f"bus_wdata{bit}"] == [(0.0, 0)]
+
+
+def test_bus_transitions_drop_a_bit_that_the_next_write_clears():
+    changes = loopdeck.bus_transitions([(1, 0x01), (1, 0x02)], 5 * NS)
+    assert changes["bus_wdata0"] == [(0.0, 0), (pytest.approx(30 * NS), 1), (pytest.approx(50 * NS), 0)]
+    assert changes["bus_wdata1"] == [(0.0, 0), (pytest.approx(50 * NS), 1)]
+
+
+def test_bus_sources_ramp_each_edge_about_its_time():
+    lines = loopdeck.bus_sources({"bus_we": [(0.0, 0), (30 * NS, 1), (40 * NS, 0)], "bus_addr1": [(0.0, 0)],
+                                  "rst_n": [(0.0, 1)]})
+    half = loopdeck.EDGE / 2
+    we = lines[0].split("PWL(")[1].rstrip(")").split()
+    times = [float(x) for x in we[0::2]]
+    assert we[1::2] == ["0", "0", "{vdd}", "{vdd}", "0"]
+    assert times == pytest.approx([0, 30 * NS - half, 30 * NS + half, 40 * NS - half, 40 * NS + half], abs=1e-15)
+    assert lines[1] == "Vbus_addr1 bus_addr1 0 0"
+    assert lines[2] == "Vrst_n rst_n 0 {vdd}"
+
+
+@pytest.mark.parametrize("writes", [
+    [],
+    [(0, 5)],                 # NSEL above 4 (N = 9)
+    [(4, 1)],                 # no register 4
+    [(3, 0)],                 # CAUSE is read-only
+    [(1, 256)],
+    [(1, -1)],
+    [(1, 2.0)],
+    [(1,)],
+    [(0, 4, 1)],
+    [(True, 4)],
+    "0:4",
+    [(1, 0xd6)] * 50,         # more writes than START holds
+])
+def test_bus_transitions_reject_an_illegal_or_garbled_write_list(writes):
+    with pytest.raises(MeasureError):
+        loopdeck.bus_transitions(writes, 5 * NS)
+
+
+def test_bus_transitions_fit_the_most_writes_that_start_holds():
+    count = (loopdeck.RESET_EDGES + loopdeck.START_CYCLES - 2 - loopdeck.WRITE_FIRST) // loopdeck.WRITE_SPACING + 1
+    changes = loopdeck.bus_transitions([(1, index % 2) for index in range(count)], 5 * NS)
+    assert len(changes["bus_we"]) == 2 * count + 1
+    with pytest.raises(MeasureError):
+        loopdeck.bus_transitions([(1, index % 2) for index in range(count + 1)], 5 * NS)
+
+
+# the logic's levels at the settling run's end
+
+def logic_data(values, vdd=1.8):
+    return {f"v({node})": np.array([0.0, value * vdd]) for node, value in values.items()}
+
+
+LOCKED = {"err": 0, "lol": 0, "lock": 1, "th_en": 1, "pump_en": 1, "icp1": 0, "icp0": 1, "psel": 1, "preset": 0,
+          "nsel2": 1, "nsel1": 0, "nsel0": 0, "sb1": 1, "sb0": 0, "b1": 1, "b0": 0}
+
+
+def test_logic_levels_read_a_known_set():
+    values = dict(LOCKED, th_en=0, psel=0)
+    levels = loopdeck.logic_levels(logic_data(values), 1.8)
+    assert levels == values
+    held = loopdeck.locked_levels(levels, 2)
+    assert set(held) == set(loopdeck.DECK_LEVELS)
+    assert (held["b1"], held["b0"], held["th_en"], held["psel"], held["icp0"]) == (1, 0, 0, 0, 1)
+
+
+def test_logic_levels_fail_on_a_missing_node_or_a_middle_level():
+    data = logic_data(LOCKED)
+    del data["v(sb0)"]
+    with pytest.raises(MeasureError, match="sb0"):
+        loopdeck.logic_levels(data, 1.8)
+    data = logic_data(dict(LOCKED, preset=0.5))
+    with pytest.raises(MeasureError, match="preset"):
+        loopdeck.logic_levels(data, 1.8)
+
+
+@pytest.mark.parametrize("change, band", [({"lock": 0}, 2), ({"pump_en": 0}, 2), ({"preset": 1}, 2), ({"err": 1}, 2),
+                                          ({}, 1), ({"nsel0": 1}, 2)])
+def test_locked_levels_fail_outside_locked_or_off_band(change, band):
+    with pytest.raises(MeasureError):
+        loopdeck.locked_levels(dict(LOCKED, **change), band)
+
+
+def test_intended_levels_match_what_a_locked_logic_reads():
+    assert loopdeck.intended_levels(2, 1) == loopdeck.locked_levels(LOCKED, 2)
+
+
+# the settled window with the lock flag
+
+def test_flag_window_starts_after_the_later_of_phase_and_flag():
+    ref = np.arange(200) * T_REF + 5 * NS
+    errors = np.where(np.arange(200) < 50, 400 * PS, 20 * PS)
+    fb = ref + errors
+    # phase condition at REF edge 81 (32 clean edges from edge 50)
+    _, settled, start = measure.flag_window(ref, fb, T_REF, 0.3e-6, 100 * PS, 32, 1e-6)
+    assert settled == pytest.approx(ref[81])
+    assert start == pytest.approx(ref[81] + 1e-6)
+    _, settled, start = measure.flag_window(ref, fb, T_REF, 1.5e-6, 100 * PS, 32, 1e-6)
+    assert start == pytest.approx(2.5e-6)
+    _, _, start = measure.flag_window(ref, fb, T_REF, None, 100 * PS, 32, 1e-6)
+    assert start is None
+    _, settled, start = measure.flag_window(ref, ref + 400 * PS, T_REF, 0.3e-6, 100 * PS, 32, 1e-6)
+    assert settled is None and start is None
+    with pytest.raises(MeasureError):
+        measure.flag_window(ref, fb, T_REF, math.nan, 100 * PS, 32, 1e-6)
+
+
+def test_flag_held_sees_a_fall_inside_the_span():
+    t = np.linspace(0, 4e-6, 4001)
+    flag = np.where(t < 1e-6, 0.0, 1.8)
+    assert measure.flag_held(t, flag, 0.9, 1.5e-6, 3.5e-6)
+    assert not measure.flag_held(t, flag, 0.9, 0.5e-6, 3.5e-6)
+    glitch = np.where((t > 2.2e-6) & (t < 2.21e-6), 0.0, flag)
+    assert not measure.flag_held(t, glitch, 0.9, 1.5e-6, 3.5e-6)
+    assert measure.flag_held(t, glitch, 0.9, 2.5e-6, 3.5e-6)
+    with pytest.raises(MeasureError):
+        measure.flag_held(t, flag, 0.9, 3.5e-6, 5e-6)
+    with pytest.raises(MeasureError):
+        measure.flag_held(t, flag[:-1], 0.9, 1.5e-6, 3.5e-6)
 
 
 # continued_edge (REF's first edge in a restarted run)
@@ -521,26 +672,13 @@ def test_continued_edge_rejects_what_it_cannot_place(edges, period, periods):
         measure.continued_edge(edges, 50 * NS, period, 3 * NS, periods)
 
 
-# settle_part (the settling run's next part)
-
-def test_settle_part_runs_to_the_window_end_in_whole_ripple_periods():
-    import loop
-    assert loop.settle_part(2.0e-6, 3.595e-6, True) == pytest.approx(1.6e-6)
-    assert loop.settle_part(2.0e-6, 2.55e-6, True) == pytest.approx(0.55e-6)
-    assert loop.settle_part(1.5e-6, 5e-6, False) == pytest.approx(loop.SETTLE_PART)
-    assert loop.settle_part(4.8e-6, 5e-6, False) == pytest.approx(0.2e-6)
-    import kt
-    with pytest.raises(kt.SimError):
-        loop.settle_part(3e-6, 2e-6, True)
-
-
 def test_ripple_start_and_hand_over_spans_hold_a_sine_fit():
     import loop
     # the CK edges inside each fitted span, one CK period in from either end at worst
     for start, stop in ((loop.RIPPLE_START_FIT, loop.RIPPLE_START_STOP), (0.0, loop.HANDOVER_STOP)):
         assert (stop - start - 2 * loop.T_CK) * loopdeck.RIPPLE_HZ >= 0.8
     # the restarted sources go on in phase: whole ripple and DQS periods
-    for stop in (loop.RIPPLE_START_STOP, loop.HANDOVER_STOP, loop.SETTLE_PART):
+    for stop in (loop.RIPPLE_START_STOP, loop.HANDOVER_STOP):
         assert stop * loopdeck.RIPPLE_HZ == pytest.approx(round(stop * loopdeck.RIPPLE_HZ), abs=1e-9)
         assert stop * loop.F_CK == pytest.approx(round(stop * loop.F_CK), abs=1e-9)
 
