@@ -33,10 +33,11 @@ STEPS_SETTLE = 50                # frequency and phase need 50 time steps a CK c
 STEPS_WINDOW = 200               # jitter budget: time step and edge interpolation <= 0.5 ps
 # The logic keeps its state only within one transient (a restart would reset it), so the run stops at
 # LOCK's rise and resumes up to the settled window's end with SETTLE_SLACK more, by which the phase
-# condition may follow LOCK; SETTLE_CAP ends a run whose LOCK never rises. From LOCK's rise a
-# breakpoint every T_CK / STEPS_WINDOW holds the window's time steps: trapezoidal integration runs a
-# ring about 1,230 ppm faster at 200 steps a cycle than at 50, and the loop pulls that step in well
-# inside the microsecond before the window.
+# condition may follow LOCK; SETTLE_CAP ends a run whose LOCK never rises. From GRID_AFTER past
+# LOCK's rise a grid of breakpoints holds the time step to about T_CK / STEPS_WINDOW. Trapezoidal
+# integration runs a ring about 1,230 ppm faster at 200 steps a cycle than at 50, and the loop pulls
+# that in within a few hundred ns (about 60 ps of phase at first), well before the window.
+GRID_AFTER = 0.5e-6
 SETTLE_SLACK = 0.3e-6
 SETTLE_CAP = 8e-6
 XTRTOL = 7                       # ngspice lowers trtol to 1 with any XSPICE device in the deck
@@ -63,7 +64,7 @@ def loop_body(band, psel, vpre, library):
     edge = loopdeck.EDGE
     writes = loopdeck.register_writes(band, psel)
     inner = [f"xtop.xlf.{node}" for node in pump.filter_inner_nodes()]
-    grid = 1 / (T_CK / STEPS_WINDOW) / 2
+    corner = 2 * T_CK / STEPS_WINDOW
     vdd = kt.vdd()
     lines = [
         f"* kintrak loop at 800 MHz, band {band}, N = {N_DIV}; ripple {RIPPLE_PKPK * 1e3:g} mV pk-pk at {RIPPLE_HZ / 1e6:g} MHz",
@@ -79,10 +80,18 @@ def loop_body(band, psel, vpre, library):
         *loopdeck.logic_lines(library),
         "Xtop ref dqsp dqsn ck dqs90 dqsref fb pherr b0 b1 sb0 sb1 nsel2 nsel1 nsel0 preset psel icp1 icp0 pump_en th_en",
         "+ vddp vddb vddr vddk vddd vddt vdds 0 kintrak",
-        # A triangle whose corners fall every T_CK / STEPS_WINDOW once LOCK is high: one time step each.
-        "Agrid lock grid window_grid",
-        f".model window_grid square(cntl_array=[0 {0.4 * vdd:.4g} {0.6 * vdd:.4g}] freq_array=[1 1 {grid:.6g}] "
-        f"out_low=0 out_high=1 duty_cycle=0.5 rise_time={T_CK / STEPS_WINDOW:.6g} fall_time={T_CK / STEPS_WINDOW:.6g})",
+        # From GRID_AFTER past LOCK's rise, a triangle puts a breakpoint every 2 T_CK / STEPS_WINDOW.
+        # ngspice steps from a breakpoint short and then doubles, so three steps fill each span, the
+        # longest about half of it. Its frequency must rise over a few ns: stepped up within an 80 ps
+        # edge it stopped the run on a time step too small.
+        "Agrid_delay d_lock d_grid_on grid_delay",
+        f".model grid_delay d_buffer rise_delay={GRID_AFTER:g} fall_delay={loopdeck.LOGIC_DELAY:g}",
+        "Agrid_on [d_grid_on] [grid_level] logic_out",
+        "Rgrid_on grid_level grid_on 10k",
+        "Cgrid_on grid_on 0 1p",
+        "Agrid grid_on grid window_grid",
+        f".model window_grid square(cntl_array=[0 {0.5 * vdd:.4g} {vdd:.4g}] freq_array=[1 1 {0.5 / corner:.6g}] "
+        f"out_low=0 out_high=1 duty_cycle=0.5 rise_time={corner:.6g} fall_time={corner:.6g})",
         "Rgrid grid 0 1k",
         ".ic " + " ".join(f"v({node})={vpre:.4f}" for node in ["xtop.vctrl", *inner]),
         ".ic v(xtop.tapp)={vdd} v(xtop.tapn)={vdd-0.4}",

@@ -11,7 +11,7 @@ module kintrak_cosim (
   logic       preset, psel, pump_en, th_en, lock, lol, err;
 
   kintrak_ctrl ctrl (
-    .\ref      (in[1]),
+    .ref_clk   (in[1]),
     .fb        (in[2]),
     .pherr     (in[3]),
     .rst_n     (in[0]),
