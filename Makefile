@@ -5,7 +5,9 @@
 #   make bench BLOCK=ring [MISMATCH=1] [CORNER=tt]   one block bench
 #   make crossings BLOCK=ring CROSSING=ss_cold       one block bench at a crossing of the ranges, outside CI
 #   make test                   pytest on the measurements and bench plumbing (tests/)
-#   make check                  the README's test command: tests, netlists, signoff run, the pending list
+#   make lint                   Verilator lint of the logic (rtl/)
+#   make synth                  Yosys synthesis of the logic, its cell count in build/synth/cells.txt
+#   make check                  the README's test command: tests, lint, synthesis, netlists, signoff run, the pending list
 SHELL := /bin/bash
 CORNER ?= tt
 BLOCK ?= ring
@@ -16,10 +18,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CROSSING ?= ss_cold
 SAMPLES := $(if $(filter 1,$(MISMATCH)),--samples 30,)
+RTL := $(addprefix rtl/,kintrak_ctrl.sv seq.sv band_search.sv lock_detect.sv regs.sv fb_count.sv)
 COSIM := build/cosim/kintrak_cosim.so
-COSIM_SOURCES ?= $(filter-out rtl/kintrak_cosim.sv,$(wildcard rtl/*.sv))
+COSIM_SOURCES ?= $(RTL)
 
-.PHONY: netlists cosim loop bench crossings test check model layout datasheet clean
+.PHONY: netlists cosim loop bench crossings test lint synth check model layout datasheet clean
 .DELETE_ON_ERROR:
 
 netlists: $(NETLISTS)
@@ -53,13 +56,26 @@ crossings: netlists
 test:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-check: test
+lint:
+	verilator --lint-only -Wall --top-module kintrak_ctrl $(RTL)
+
+# Yosys exits 0 on a design it could not flatten into cells, so the count must be found in the log.
+synth: build/synth/cells.txt
+
+build/synth/cells.txt: $(RTL)
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p 'read_slang $(RTL) --top kintrak_ctrl; synth -top kintrak_ctrl; stat' >/dev/null
+	@awk '/Number of cells/ { cells = $$NF } / cells$$/ && $$1 ~ /^[0-9]+$$/ { cells = $$1 } END { if (cells == "") exit 1; print cells }' build/synth/yosys.log > $@ \
+	  || { echo "synth: no cell count in build/synth/yosys.log" >&2; rm -f $@; exit 1; }
+	@echo "synth: kintrak_ctrl has $$(cat $@) cells and $$(grep -c '^Warning:' build/synth/yosys.log) warnings (build/synth/yosys.log)"
+
+check: test lint synth
 	$(MAKE) --no-print-directory netlists cosim
 	signoff run $(CONFIG); status=$$?; \
 	echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; exit $$status
 
 model:
-	@echo "make model: the sampled loop model (model/) is not built yet; see signoff/pending" >&2; exit 1
+	@echo "make model: the model bench (block measurements, bandwidth, lock time through the RTL) is not built yet; the loop model itself is model/; see signoff/pending" >&2; exit 1
 
 layout:
 	@echo "make layout: no block is drawn yet (layout/); see signoff/pending" >&2; exit 1
