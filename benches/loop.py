@@ -222,13 +222,13 @@ def settling_run(blocks):
     kt.note(f"settling run: {t[-1] * 1e6:.3f} us in {steps} time steps, {spent / 60:.2f} min, "
             f"{spent / steps * 1e3:.2f} ms a step")
 
-    levels = logic_record(data, blocks["band"])
     t_ref, t_fb = edges(data, "v(ref)"), edges(data, "v(fb)")
     lock_rise = edges(data, "v(lock)")
     first_rise = float(lock_rise[0]) if lock_rise.size else None
     errors, phase_settled, start = measure.flag_window(t_ref, t_fb, T_REF, first_rise, LOCK_PS, LOCK_CYCLES,
                                                        SETTLE_AFTER)
-    pump_on = edges(data, "v(pump_en)")[0]
+    enabled = edges(data, "v(pump_en)")
+    pump_on = enabled[0] if enabled.size else t[-1]
     marks = [t[0], pump_on, first_rise if first_rise is not None else t[-1], t[-1]]
     counts = [np.count_nonzero((t >= a) & (t < b)) for a, b in zip(marks[:-1], marks[1:])]
     kt.note(f"settling run: {counts[0]} time steps before the pump starts at {pump_on * 1e6:.3f} us (START and "
@@ -240,6 +240,7 @@ def settling_run(blocks):
             + ("never" if phase_settled is None else f"from {phase_settled * 1e6:.3f} us"))
     kt.note("settling run: phase error (ps) every 0.25 us: " + " ".join(f"{e * 1e12:.0f}" for e in errors[::25]))
     kt.note(f"settling run: VCTRL from {data['v(vctrl)'][0]:.4f} V to {data['v(vctrl)'][-1]:.4f} V")
+    levels = logic_record(data, blocks["band"])
 
     # Hand over means over the last ripple period: at any one instant VCTRL and the inner node differ
     # by the last pump pulse's and the ripple's current through R, which would relax in the next run.
@@ -297,6 +298,12 @@ def logic_record(data, band):
     changes.sort()
     kt.note("settling run: the logic's output edges (us): "
             + ", ".join(f"{node}{'+' if rising else '-'} {x * 1e6:.3f}" for x, node, rising in changes))
+    raised = edges(data, "v(err)")
+    if raised.size:
+        risen = edges(data, "v(lock)")
+        lock = f"LOCK rose at {risen[0] * 1e6:.3f} us" if risen.size else "LOCK never rose"
+        raise kt.SimError(f"the logic set err at {raised[0] * 1e6:.3f} us in the settling run ({lock}); under band "
+                          "override an ACQUIRE timeout or the FB watchdog does that")
     enabled = edges(data, "v(pump_en)")
     if not enabled.size:
         raise kt.SimError("the logic never enabled the pump in the settling run")

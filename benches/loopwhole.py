@@ -152,6 +152,9 @@ def measure_loop(data):
         kt.note(f"lock condition met at {(start - SETTLE_AFTER) * 1e6:.3f} us; settled window {start * 1e6:.3f} .. "
                 f"{(start + WINDOW) * 1e6:.3f} us")
     end = min(end, start + WINDOW)
+    spans = np.diff(t[(t >= start) & (t <= end)])
+    kt.note(f"window {start * 1e6:.3f} .. {end * 1e6:.3f} us: {spans.size / ((end - start) / T_CK):.0f} time steps a CK "
+            f"cycle, the longest {spans.max() * 1e12:.2f} ps (T_CK / {STEPS_WINDOW} = {T_CK / STEPS_WINDOW * 1e12:.2f} ps)")
 
     def figure(name, value):
         kt.figure(prefix + name, value)

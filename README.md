@@ -31,9 +31,16 @@ REF 100M -->| pfd |------>| cp |----->| lf: R, C1, C2   |------>| bias       |--
 The loop runs at 800 MHz with N = 8 in one of four bands (B1:B0), chosen so that the 800 MHz point
 lands nearest the middle of the control window [VDD − 1.25 V, VDD − 0.75 V]. The filter's capacitors
 go to VDD and the bias makes the loads' bias VBP follow VDD, so a ripple on the supply moves the ring's
-delay as little as it can. The control logic (start-up sequencer, band search, lock detection and the
-register block) and the sampled loop model are not built yet; until they are, the benches hold the
-logic's outputs at the levels it would set when locked.
+delay as little as it can. The control logic kintrak_ctrl (start-up sequencer, band search, lock
+detection and the register block) is co-simulated in the loop bench's settling run through ngspice's
+d_cosim and Verilator, from reset, with its registers written during START. The transistor runs then
+hold its outputs at the levels it ends that run with, which must be those of LOCKED.
+
+The logic's own testbench (cocotb on Icarus, the logic bench) closes its loops around a sampled
+z-domain model of the loop (model/), one step a REF cycle, with the block figures of each corner in
+tests/cases/. There it searches the bands, picks the band that the loop bench picks at tt, ss and ff
+and locks from reset in 9.1 to 9.7 µs. The band search's preset is held by a buffer in the pump, so
+that the counts at the two preset levels read the ring's gain (design review L1).
 
 ## Results
 
@@ -90,7 +97,8 @@ Every ngspice run first takes one of eight machine-wide slots, one a core, becau
 cores cost up to three times the CPU time a step, and the decks use ngspice's KLU solver (Sparse
 where KLU finds no operating point).
 
-The logic, the model, the layout, the flow and the datasheet are not built yet, and their rows
+The model bench (bandwidth, lock time, random jitter and the model's agreement), the layout, the
+logic's flow and the datasheet are not built yet, and their rows
 stand on `signoff/pending`. Design failures with their cause and fix are in doc/failures.md, and
 the review findings with their tests in doc/design_review.rst.
 
@@ -151,14 +159,15 @@ On a fresh machine of this project's kind (Debian with ngspice, xschem, the sky1
 `$PDK_ROOT` and `signoff`), two commands do everything:
 
     make loop            # the whole transistor loop at 800 MHz, typical corner (CORNER=ss or ff for the others)
-    make check           # the tests: pytest, netlists, `signoff run signoff/kintrak.toml`, the pending list
+    make check           # the tests: pytest, lint, synthesis, netlists, the logic for d_cosim, `signoff run signoff/kintrak.toml`, the pending list
 
 `.ci/run` installs what these use (Debian and Python packages, pinned in requirements.txt) and then
-runs `make check`. `make loop` runs every analog block as transistors from a near-lock start with a
-phase error until the loop has settled, then a 1 µs window at 200 steps a cycle, which takes about
-two hours a corner on one core, so it stays outside CI. At tt its settling run (2 µs, 101,339 time
-points, 62 minutes) read 798 ps at the start, 23 ps at 0.25 µs and 35.6 ps worst over its last 50
-REF cycles; its window has not been run to its end (signoff/pending). Other targets are `make netlists`, `make bench BLOCK=ring|bands|pump|pumpedge|divider|slave|loop
+runs `make check`. `make loop` runs every analog block as transistors and the logic through d_cosim
+in one transient, from reset with VCTRL at a preset level, until the settled window has ended: 50
+steps a CK cycle up to 0.5 µs past LOCK's rise and about 200 from there. It is estimated at two to
+three hours a corner on one core, so it stays outside CI, and it has not been run to its end
+(signoff/pending). `make cosim` builds the logic's library for d_cosim (build/cosim), and `make check`
+builds it before any bench. Other targets are `make netlists`, `make bench BLOCK=ring|bands|pump|pumpedge|divider|slave|loop
 [MISMATCH=1] [CORNER=tt]` and `make crossings BLOCK=... CROSSING=ss_cold|ff_hot_low|tt_rc_high|tt_rc_low`. `make model`, `make layout` and `make datasheet` exist and say that their
 parts are not built yet.
 
@@ -176,5 +185,6 @@ everything that failed stands on `signoff/pending`, which CI prints after the ve
 | benches/ | bench scripts and decks: ring, bands, pump, pumpedge, divider, slave, loop, the whole loop and the behavioural loop, and the crossings configuration |
 | tests/ | pytest on the measurements and the bench plumbing (inputs in tests/cases/) |
 | rtl/ | the control logic kintrak_ctrl in SystemVerilog (`make lint`, `make synth`); its testbenches are in tests/logic/ |
+| model/ | the sampled loop model, its open-loop gain, and the generator of its parameter files (tests/cases/loop_*.toml) |
 | signoff/ | kintrak.toml, the locked copy of the limits, pending |
 | doc/ | failures.md (design failures with cause and fix), design_review.rst (the review table) |

@@ -596,3 +596,29 @@ run. These figures failed:
   17 and 47 % of the window there (ring bench, commit 8854f69), so band 1's point reads 54 % where it
   lies at 34 %. The case search_ss_cold_n4 stays in the logic bench as a listed miss, and the fix
   (presets at fixed fractions of the window) is a change of the bias cell that is not made yet.
+
+## Co-simulation (rtl/kintrak_cosim.sv, benches/loop.py, benches/loopwhole.py)
+
+- **A settling run in parts would have reset the logic at every part.** The settling run went in
+  parts of 0.5 µs, each restarted from every node's value, and the logic in d_cosim starts from
+  reset in each new transient. The run is now one transient. The control block sets `stop when
+  v(lock) > VDD/2`, and at LOCK's rise it sets a new stop at 2.3 µs later (the 1 µs to the window,
+  the window and 0.3 µs by which the phase condition may follow LOCK) and resumes, so the run ends
+  with its window as the parts did. A run whose LOCK never rises stops at 8 µs. At tt the run now
+  takes 74,064 time steps for 6.85 µs against 36,909 for 3.6 µs in parts (loop bench, commit
+  76f68b1). START and the 32-cycle preset cost 13,627 of them, and the steps a microsecond are the
+  same as before, about 10,800.
+- **With any XSPICE device in a deck, ngspice lowers trtol from 7 to 1 for the whole circuit.** The
+  settling run with the bridges and d_cosim took 210,126 time steps at trtol 1 against 73,905 at 7,
+  and read 29.98 ps and 0.72 ppm against 29.08 ps and 2.26 ppm (tt, with a stand-in logic of the
+  same START and ACQUIRE, which is not committed). The bridges pass only logic edges, which the logic
+  samples a REF cycle apart, so the decks `set xtrtol=7`.
+- **vlnggen wrote its library as `.so` and exited 0 when Verilator failed.** It names the library
+  after the first source ending in `.v`, and the sources end in `.sv`. `make cosim` now renames the
+  file and fails when it is missing, printing Verilator's log.
+- **The breakpoint grid of the whole loop's window stopped the run on a time step too small.** The
+  XSPICE square source that puts a breakpoint every few ps once LOCK is high had its frequency
+  stepped from 1 Hz to 80 GHz within LOCK's 80 ps edge. Its control now rises through 10 kΩ and
+  1 pF. With a corner every 6.25 ps the run took about 600 steps a CK cycle, because ngspice steps
+  short after each breakpoint and then doubles. The corners are now 12.5 ps apart, three steps
+  fill each span, and the longest is about 6.3 ps, near the 6.25 ps of 200 steps a cycle.
