@@ -2,6 +2,7 @@
 #   make netlists               xschem netlists of the nine leaf cells, under build/netlists
 #   make cosim                  the logic for ngspice's d_cosim (Verilator through vlnggen), build/cosim
 #   make loop [CORNER=ss]       the whole transistor loop at 800 MHz, outside CI (benches/loopwhole.toml)
+#   make model [CORNER=ss]      the model bench: the blocks measured, the model's figures, build/model/loop_CORNER.toml
 #   make bench BLOCK=ring [MISMATCH=1] [CORNER=tt]   one block bench
 #   make crossings BLOCK=ring CROSSING=ss_cold       one block bench at a crossing of the ranges, outside CI
 #   make test                   pytest on the measurements and bench plumbing (tests/)
@@ -74,8 +75,12 @@ check: test lint synth
 	signoff run $(CONFIG); status=$$?; \
 	echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; exit $$status
 
-model:
-	@echo "make model: the model bench (block measurements, bandwidth, lock time through the RTL) is not built yet; the loop model itself is model/; see signoff/pending" >&2; exit 1
+# The bench writes its parameter file into its run folder; a copy goes under build/model.
+model: netlists
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-$(CORNER)
+	@mkdir -p build/model
+	cp build/signoff/model-$(CORNER)/spec/model/$(CORNER)/loop_params.toml build/model/loop_$(CORNER).toml
+	@echo "make model: parameters in build/model/loop_$(CORNER).toml"
 
 layout:
 	@echo "make layout: no block is drawn yet (layout/); see signoff/pending" >&2; exit 1

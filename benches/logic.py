@@ -98,12 +98,14 @@ def parse_results(path):
     return names, failed
 
 
-def cocotb_cases(work):
-    """Run the cocotb cases; their names and those that failed."""
+def run_cocotb(build, module, extra_env=None):
+    """Build the logic in Icarus and run one module of cocotb cases; their names, those that failed,
+    and the figures that they wrote."""
     from cocotb_tools.runner import get_runner
 
-    sys.path[:0] = [str(CASES), str(ROOT)]
-    build = work / "cocotb"
+    for path in (str(CASES), str(ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
     results = build / "results.xml"
     figures = build / "figures.json"
     for stale in (results, figures):
@@ -112,12 +114,18 @@ def cocotb_cases(work):
     runner = get_runner("icarus")
     runner.build(sources=[str(path) for path in RTL], hdl_toplevel="kintrak_ctrl", build_dir=build,
                  timescale=("1ps", "1ps"), always=True, log_file=build / "build.log")
-    runner.test(hdl_toplevel="kintrak_ctrl", test_module="cases", build_dir=build, test_dir=build,
-                results_xml=str(results), seed=1, log_file=build / "cases.log",
-                extra_env={"KINTRAK_ROOT": str(ROOT)})
+    runner.test(hdl_toplevel="kintrak_ctrl", test_module=module, build_dir=build, test_dir=build,
+                results_xml=str(results), seed=1, log_file=build / f"{module}.log",
+                extra_env={"KINTRAK_ROOT": str(ROOT), **(extra_env or {})})
 
     names, failed = parse_results(results)
     written = json.loads(figures.read_text()) if figures.is_file() else {}
+    return names, failed, written
+
+
+def cocotb_cases(work):
+    """Run the cocotb cases; their names and those that failed."""
+    names, failed, written = run_cocotb(work / "cocotb", "cases")
     for name, value in sorted(written.items()):
         if name not in CASE_FIGURES:
             kt.note(f"{name} = {value}")

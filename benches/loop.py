@@ -1,5 +1,8 @@
-"""Loop bench: the settling run with a behavioural ring and divider, then ten-cycle transistor runs in lock."""
+"""Loop bench: the settling run with a behavioural ring and divider, then ten-cycle transistor runs in
+lock. With --model it is the model bench: the blocks that the loop model needs, measured at this
+corner, and the model's figures."""
 
+import dataclasses
 import math
 import os
 import sys
@@ -9,14 +12,19 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
+sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import divider  # noqa: E402
 import kt  # noqa: E402
+import logic  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
 import pump  # noqa: E402
 import ring  # noqa: E402
 import ringsim  # noqa: E402
 from loopdeck import F_CK, F_REF, N_DIV, SUPPLIES  # noqa: E402
+from model import make_params, transfer  # noqa: E402
+from model.loop import locked_response  # noqa: E402
+from model.params import ModelError, Params, Tuning, load_params  # noqa: E402
 
 T_CK = 1 / F_CK
 T_REF = 1 / F_REF
@@ -117,6 +125,7 @@ def measure_blocks():
         presets_run = pool.submit(ring.presets, lo, hi)
         divider_run = pool.submit(lambda: divider.timing_and_power(
             divider.simulate("delay_power", T_CK, 8 * 10 + 4, N_DIV - 4, steps=STEPS_STEP)))
+        filter_run = pool.submit(filter_values, 0.5 * (lo + hi))
         # The band search's rule on each band's quarter points picks the band, and only that band
         # gets the rest of its table: the other three bands' curves were a third of the bench's ring runs.
         tunings = [pool.submit(ringsim.tuning, [band], quarters) for band in ringsim.BANDS]
@@ -136,12 +145,15 @@ def measure_blocks():
         table_runs = [pool.submit(ringsim.point, band, float(v), f_guess=max(float(f), 0.3 * F_CK), name="tuning")
                       for v, f in zip(ends, guesses)]
         ripple_run = pool.submit(ring.ripple_point, band, vguess, F_CK, RIPPLE_POINT_STEPS)
+        pump_run = pool.submit(step_pump, vguess)
         fine = np.array([vguess - 0.01, vguess, vguess + 0.01])
         f_fine = ring_points(pool, band, fine)
         f_ends = np.array([run.result()[0] for run in table_runs])
         ripple = ripple_run.result()
         presets = presets_run.result()
         delay = divider_run.result()[0]
+        codes, reset = pump_run.result()
+        r, c1, c2 = filter_run.result()
 
     kvco = (f_fine[2] - f_fine[0]) / 0.02
     v = np.concatenate([quarters, ends, fine])
@@ -168,8 +180,14 @@ def measure_blocks():
             f"{ripple['phase']:+.1f} deg from VDD's; model sign {supply[0]:+d}, gain {supply[1]:.3f}, "
             f"lag {supply[2] * 1e9:.3f} ns, high-pass boost {supply[3]:.3f}")
     kt.note(f"divider: CK edge to FB edge {delay * 1e12:.1f} ps (mean over the FB edges of a {STEPS_STEP}-step run)")
+    kt.note(f"for the step's model: pump code {loopdeck.PUMP_CODE:02b} up {codes[loopdeck.PUMP_CODE][0] * 1e6:.2f} uA, "
+            f"down {codes[loopdeck.PUMP_CODE][1] * 1e6:.2f} uA and reset delay {reset:.1f} ps at {vguess:.4f} V; "
+            f"filter R {r * 1e-3:.3f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF (.ac at mid-window)")
+    order = np.argsort(v)
+    table = (v[order], f[order])
     return dict(band=band, vlock=vlock, kvco=kvco, segments=segments, psel=psel, vpre=vpre, supply=supply,
-                delay=delay, ksupply=ripple["ksupply"])
+                delay=delay, ksupply=ripple["ksupply"], presets=presets, table=table, codes=codes, reset=reset,
+                filter=(r, c1, c2))
 
 
 def ring_points(pool, band, vctrls):
@@ -612,11 +630,13 @@ def transistor_runs(blocks, state, vctrl):
 
     if step_flag or reference_flag:
         figure("step_residual_pct", math.nan, "step and reference")
+        figure("step_error_pct", math.nan, "step and reference against the model")
     else:
         difference, residual = measure.step_residual(step_errors, reference_errors, STEP, REF_CYCLES)
         figure("step_residual_pct", residual, "step less reference")
         for cycle in range(1, REF_CYCLES + 1):
             figure(f"step_difference_{cycle}_ps", difference[cycle] * 1e12, "step less reference")
+        step_agreement(blocks, vctrl, handed[0], difference, step_errors[0], reference_errors[0])
 
     kt.note(f"window run: initial phase error {errors[0] * 1e12:.1f} ps")
     if not handover_check(data, t_ref, before):
@@ -632,6 +652,223 @@ def transistor_runs(blocks, state, vctrl):
     flagged = step_flag or reference_flag or window_flag
     figure("count_errors", math.nan if flagged else step_count + reference_count + window_count,
            "step, reference and window")
+
+
+# Model bench
+
+MODEL_POINTS = 5                 # the window's ends, quarter points and middle, as the ring bench's tables
+MODEL_FINE = 0.01                # V either side of the 800 MHz point, for the ring's own Kvco
+PHERR_UNREAD = T_REF / 4         # the step comparison's model never reads PHERR
+PARAMS_FILE = "loop_params.toml"
+
+
+def model_figure(name, value, run, digits=6):
+    kt.figure(name, value, digits)
+    kt.note(f"{name}: model figure, the sampled loop with this corner's schematic blocks measured in this bench "
+            f"({run})")
+
+
+def reset_delay(vlock):
+    """The detector's reset delay, ps, from a zero-error run of detector and pump at vlock."""
+    runs = pump.charge_runs(vlock, [0], pump.CHARGE_TMAX, pump.T0 + (pump.CHARGE_CYCLES - 0.5) * T_REF + 0.5e-9)
+    delay = pump.overlap_ps(runs[0])
+    if not math.isfinite(delay):
+        raise kt.SimError("the zero-error detector run shows no UP and DN pulse pair to read the reset delay from")
+    return delay
+
+
+def step_pump(vlock):
+    """What the step comparison's model takes of the pump: every code's currents and the reset delay."""
+    return pump.code_currents(vlock), reset_delay(vlock)
+
+
+def step_model(blocks, vctrl):
+    """The loop model with the blocks this bench measured: the chosen band's table moved onto the
+    refit's 800 MHz point, the pump at the lock point, the filter by .ac. PHERR does not act on the
+    step's dynamics, so its thresholds are not measured here."""
+    v, f = blocks["table"]
+    lo, hi = ringsim.window()
+    tuning = Tuning(v + (vctrl - blocks["vlock"]), f)
+    r, c1, c2 = blocks["filter"]
+    codes = blocks["codes"]
+    return Params(source="loop bench", corner=kt.corner(), vdd=kt.vdd(), vctrl_lo=lo, vctrl_hi=hi,
+                  vpre_lo=blocks["presets"][0], vpre_hi=blocks["presets"][1], tuning=(tuning,) * 4,
+                  ksupply=(blocks["ksupply"],) * 4, icp_up=tuple(codes[c][0] for c in range(4)),
+                  icp_dn=tuple(codes[c][1] for c in range(4)), reset_delay=blocks["reset"] * 1e-12,
+                  pherr_late=PHERR_UNREAD, pherr_early=PHERR_UNREAD, r=r, c1=c1, c2=c2,
+                  divider_delay=blocks["delay"])
+
+
+def step_agreement(blocks, vctrl, restart, difference, step_start, reference_start):
+    """The model's step less reference from the transistor runs' own start (VCTRL and C1's node of
+    their restart, each run's first phase error) against the transistors': loop.step_error_pct."""
+    inner = f"xtop.xlf.{pump.filter_inner_nodes()[0]}"
+    try:
+        params = step_model(blocks, vctrl)
+        start = float(restart["xtop.vctrl"]), float(restart[inner])
+        step = locked_response(params, blocks["band"], loopdeck.PUMP_CODE, REF_CYCLES, step_start, *start)
+        reference = locked_response(params, blocks["band"], loopdeck.PUMP_CODE, REF_CYCLES, reference_start, *start)
+    except (ModelError, KeyError) as error:
+        raise kt.SimError(f"the step's model: {error}") from error
+    model = np.array(step) - np.array(reference)
+    miss = np.abs(difference[1:REF_CYCLES + 1] - model[1:REF_CYCLES + 1])
+    figure("step_error_pct", np.max(miss) / STEP * 100, "step and reference against the model")
+    kt.note("step_error_pct: worst |transistor - model| of the step less reference phase error over REF edges 1 to "
+            f"{REF_CYCLES}, % of the {STEP * 1e12:.0f} ps step; the model from VCTRL {start[0]:.5f} V, C1's node "
+            f"{start[1]:.5f} V and each run's first phase error")
+    kt.note("model step less reference (ps): " + " ".join(f"{x * 1e12:.1f}" for x in model))
+
+
+def pump_blocks(vlock):
+    """Every pump code's up and down current at the lock point, the detector's reset delay and the
+    least phase errors that PHERR flags, FB late and early."""
+    return pump.code_currents(vlock), reset_delay(vlock), pump.pherr_threshold(vlock)
+
+
+def filter_values(vbias):
+    freqs, impedance = pump.filter_impedance(vbias)
+    try:
+        return measure.filter_fit(freqs, impedance)
+    except measure.MeasureError as error:
+        raise kt.SimError(f"filter: {error}") from error
+
+
+def model_blocks():
+    """This corner's blocks as the model takes them, each printed as its own bench prints it."""
+    lo, hi = ringsim.window()
+    vdd = kt.vdd()
+    kt.note(f"model blocks at {kt.corner()}, VDD = {vdd} V: control window {lo:.4f} .. {hi:.4f} V")
+    vctrls = np.linspace(lo, hi, MODEL_POINTS)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        presets_run = pool.submit(ring.presets, lo, hi)
+        filter_run = pool.submit(filter_values, 0.5 * (lo + hi))
+        divider_run = pool.submit(lambda: divider.timing_and_power(
+            divider.simulate("delay_power", T_CK, 8 * 10 + 4, N_DIV - 4, steps=STEPS_STEP)))
+        tunings = [pool.submit(ringsim.tuning, [band], vctrls) for band in ringsim.BANDS]
+        curves = np.array([run.result()[0] for run in tunings])
+        for band, curve in enumerate(curves):
+            kt.note(f"band {band}: " + " ".join(f"{x / 1e6:.1f}" for x in curve) + " MHz at "
+                    + " ".join(f"{x:.4f}" for x in vctrls) + " V")
+        if not np.all(np.isfinite(curves)):
+            raise kt.SimError("a band's ring stopped inside the control window, so the model has no tuning table")
+        band, vguess = measure.pick_band(curves, vctrls, F_CK, lo, hi)
+        if band is None:
+            raise kt.SimError(f"no band reaches {F_CK / 1e6:.0f} MHz inside the control window")
+        vlock = ringsim.refine(band, vguess, F_CK)
+        fine = ring_points(pool, band, [vlock - MODEL_FINE, vlock + MODEL_FINE])
+        kvco = (fine[1] - fine[0]) / (2 * MODEL_FINE)
+        pump_run = pool.submit(pump_blocks, vlock)
+        ripple_run = pool.submit(ring.ripple_point, band, vlock, F_CK, RIPPLE_POINT_STEPS)
+        presets = presets_run.result()
+        r, c1, c2 = filter_run.result()
+        delay = divider_run.result()[0]
+        codes, reset, thresholds = pump_run.result()
+        ripple = ripple_run.result()
+
+    kt.figure("band_800", band)
+    kt.figure("vctrl_800", vlock)
+    kt.figure("kvco_800_mhz_per_v", kvco / 1e6)
+    kt.figure("vpre_lo", presets[0])
+    kt.figure("vpre_hi", presets[1])
+    ksupply = [math.nan] * len(ringsim.BANDS)
+    ksupply[band] = ripple["ksupply"] if abs(ripple["drift"]) <= ringsim.SETTLED else math.nan
+    for index, k in enumerate(ksupply):
+        kt.figure(f"ksupply_b{index}", k)
+    kt.note(f"supply sensitivity: band {band} only, at {vlock:.4f} V and {RIPPLE_POINT_STEPS} steps a cycle "
+            f"(period sine {ripple['phase']:+.0f} deg from VDD's, drift {ripple['drift'] * 100:+.3f} %)")
+    for code, (up, down) in codes.items():
+        kt.note(f"code {code:02b}: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA")
+    kt.figure("reset_delay_ps", reset)
+    for sign, word in ((1, "late"), (-1, "early")):
+        kt.note(f"PHERR threshold, FB {word}: clear at {thresholds[sign][0]:.1f} ps, flagged at {thresholds[sign][1]:.1f} ps")
+    kt.figure("filter_r_kohm", r * 1e-3)
+    kt.figure("filter_c1_pf", c1 * 1e12)
+    kt.figure("filter_c2_pf", c2 * 1e12)
+    kt.figure("delay_ps", delay * 1e12)
+    kt.note(f"pump codes and detector at VCTRL {vlock:.4f} V; filter by .ac {pump.FILTER_SWEEP} at mid-window; "
+            f"divider CK to FB at N = {N_DIV}, 800 MHz, {STEPS_STEP} steps a cycle")
+
+    # the values as printed above, so that the generator reads the same file back from this log
+    def printed(x):
+        return float(f"{x:.6g}")
+
+    values = {
+        "vdd": vdd, "window": (round(lo, 4), round(hi, 4)), "vctrl": [round(float(x), 4) for x in vctrls],
+        "tables": [[round(x / 1e6, 1) for x in curve] for curve in curves],
+        "vpre": tuple(printed(x) for x in presets), "ksupply": [printed(k) if math.isfinite(k) else k for k in ksupply],
+        "lock": (band, printed(vlock), printed(kvco / 1e6)),
+        "currents": [(round(codes[code][0] * 1e6, 2), round(codes[code][1] * 1e6, 2)) for code in range(4)],
+        "reset_delay": printed(reset),
+        "thresholds": {"late": tuple(round(x, 1) for x in thresholds[1]),
+                       "early": tuple(round(x, 1) for x in thresholds[-1])},
+        "filter": (printed(r * 1e-3), printed(c1 * 1e12), printed(c2 * 1e12)), "divider_delay": printed(delay * 1e12),
+    }
+    return values, dict(band=band, vlock=vlock, kvco=kvco, ksupply=ksupply[band])
+
+
+def write_params(values):
+    """The bench's parameter file in its run folder, as model.make_params writes it from this log."""
+    header = [f"# Written by the model bench (benches/loop.py --model) at corner {kt.corner()} from its own "
+              "block runs; model.make_params regenerates it from the bench's log."]
+    path = kt.workdir() / PARAMS_FILE
+    path.write_text(make_params.render_values(kt.corner(), values, header, make_params.MODEL_LOCK_NOTE))
+    try:
+        return path, load_params(path)
+    except ModelError as error:
+        raise kt.SimError(f"the measured parameters do not make a loop: {error}") from error
+
+
+def ripple_wander(ksupply):
+    """FB's phase wander from the supply ripple, ps amplitude: the ring's frequency moves by
+    k (ripple / VDD) at the ripple's rate, far above the loop's bandwidth."""
+    if not math.isfinite(ksupply):
+        return 0.0
+    return ksupply * (loopdeck.RIPPLE_PKPK / 2) / kt.vdd() / (2 * math.pi * loopdeck.RIPPLE_HZ) * 1e12
+
+
+def cold_start(params_path, wander_ps):
+    """The RTL from reset against the model with this corner's parameters: (lock time in us, band,
+    pump code)."""
+    build = kt.workdir() / "cocotb_model"
+    try:
+        names, failed, written = logic.run_cocotb(build, "model_cases", {"KINTRAK_PARAMS": str(params_path),
+                                                                         "KINTRAK_WANDER_PS": f"{wander_ps:.3f}"})
+    except kt.SimError as error:
+        raise kt.SimError(f"cold start through cocotb: {error}") from error
+    missing = [key for key in ("lock_us", "band", "code", "err") if key not in written]
+    if missing:
+        raise kt.SimError(f"cold start through cocotb wrote no {', '.join(missing)} ({build})")
+    if failed:
+        kt.note(f"cold start through cocotb: case {', '.join(failed)} failed (log in {build})")
+    lock_us = written["lock_us"] if written["lock_us"] >= 0 and not failed else math.nan
+    return lock_us, int(written["band"]), int(written["code"]), int(written["err"])
+
+
+def model_main():
+    started = time.time()
+    values, lock = model_blocks()
+    path, params = write_params(values)
+    kt.figure("blocks_minutes", (time.time() - started) / 60)
+
+    wander = ripple_wander(lock["ksupply"])
+    lock_us, band, code, err = cold_start(path, wander)
+    run = f"cold start of the RTL from reset through cocotb, FB wander +-{wander:.1f} ps at 20 MHz"
+    model_figure("lock_time_us", lock_us, run)
+    kt.figure("search_band", band)
+    kt.figure("pump_code", code)
+    kt.note(f"cold start: the search took band {band} and pump code {code:02b}, ERR {err}; the bench's own rule "
+            f"on its tables takes band {lock['band']}")
+    try:
+        bandwidth = transfer.bandwidth_hz(params, band, code)
+        margin = transfer.phase_margin_deg(params, band, code)
+    except ModelError as error:
+        kt.note(f"no open loop in band {band}, code {code:02b}: {error}")
+        bandwidth = margin = math.nan
+    run = f"open loop at 800 MHz in band {band}, pump code {code:02b} as the search took them"
+    model_figure("bandwidth_mhz", bandwidth / 1e6, run)
+    model_figure("phase_margin_deg", margin, run)
+    kt.figure("time_steps", kt.time_steps(), digits=9)
+    kt.figure("wall_minutes", (time.time() - started) / 60)
 
 
 def main():
@@ -657,4 +894,4 @@ def main():
 
 
 if __name__ == "__main__":
-    kt.main(main)
+    kt.main(model_main if sys.argv[1:] == ["--model"] else main)

@@ -124,17 +124,24 @@ def window_currents(lo, hi):
     i_dn = -np.concatenate([data["i(vmdb)"][keep][::-1], data["i(vmda)"][keep]])
     order = np.argsort(v, kind="stable")
     v, i_up, i_dn = v[order], i_up[order], i_dn[order]
+    return v, i_up, i_dn, code_currents(mid)
+
+
+def code_currents(vctrl):
+    """{code: (up, down)} in A, positive, of every pump code held on at one control voltage (DC
+    operating point)."""
+    common = ["VDD vdd 0 {vdd}", f"VC vc 0 {vctrl:.6f}", f"VPRE vpre 0 {vctrl:.6f}", "VHI hi 0 {vdd}", "VLO lo 0 0"]
     lines = common[:]
     for code in range(4):
-        lines += pump(f"u{code}", "vc", True, code) + pump(f"d{code}", "vc", False, code)
-    text, _ = kt.run("pump_codes", "\n".join(lines),
+        i1, i0 = code >> 1, code & 1
+        for name, up in ((f"u{code}", True), (f"d{code}", False)):
+            lines += [f"VM{name} vc vc{name} 0",
+                      cp_line(name, "hi" if up else "lo", "lo" if up else "hi", "lo" if up else "hi",
+                              "hi" if up else "lo", "lo", "vpre", "hi" if i1 else "lo", "hi" if i0 else "lo",
+                              f"vc{name}")]
+    text, _ = kt.run(f"pump_codes_{vctrl * 1e3:.0f}mv", "\n".join(lines),
                      control="op\n" + "\n".join(f"print i(vmu{c}) i(vmd{c})" for c in range(4)))
-    codes = {}
-    for code in range(4):
-        up = _printed(text, f"i(vmu{code})")
-        dn = -_printed(text, f"i(vmd{code})")
-        codes[code] = (up, dn)
-    return v, i_up, i_dn, codes
+    return {code: (_printed(text, f"i(vmu{code})"), -_printed(text, f"i(vmd{code})")) for code in range(4)}
 
 
 def _printed(text, name):

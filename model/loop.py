@@ -158,18 +158,22 @@ class Loop:
     """The loop, sampled once a REF cycle: a tri-state detector with its reset delay, the pump, the
     filter solved exactly, the ring's measured f(VCTRL) of the band in use, and the divider."""
 
-    def __init__(self, params, wander_ps=0.0, wander_hz=20e6, start_phase_s=0.0, vctrl0=None):
+    def __init__(self, params, wander_ps=0.0, wander_hz=20e6, start_phase_s=0.0, vctrl0=None, inner0=None):
         if not all(math.isfinite(x) for x in (wander_ps, wander_hz, start_phase_s)):
             raise ModelError("wander and start phase must be finite")
         if not -T_REF / 2 <= start_phase_s < T_REF / 2:
             raise ModelError(f"start phase {start_phase_s} s lies outside half a REF period")
         if vctrl0 is not None and not params.vctrl_lo <= vctrl0 <= params.vctrl_hi:
             raise ModelError(f"VCTRL start {vctrl0} V lies outside the control window")
+        if inner0 is not None and (vctrl0 is None or not (isinstance(inner0, (int, float)) and math.isfinite(inner0))
+                                   or not 0 <= inner0 <= params.vdd):
+            raise ModelError(f"C1's node start {inner0!r} needs a VCTRL start and a value inside 0 .. VDD")
         self.params = params
         self.wander = wander_ps * 1e-12
         self.wander_hz = wander_hz
         self.start_phase = start_phase_s
         self.vctrl0 = vctrl0
+        self.inner0 = inner0
         self.started = False
         self.index = 0
         self.t = 0.0
@@ -232,10 +236,12 @@ class Loop:
                 raise ModelError(f"control {name} must be a bool")
 
     def _start(self, controls):
-        """Filter at vctrl0 (or the preset level of the first cycle) and the divider placed so that an
-        FB edge falls at the start phase, with the ring at its starting rate."""
+        """Filter at vctrl0 and inner0 (or both at the preset level of the first cycle) and the divider
+        placed so that an FB edge falls at the start phase, with the ring at its starting rate."""
         p = self.params
         self.v = self.v1 = p.vpre(controls.psel) if self.vctrl0 is None else self.vctrl0
+        if self.inner0 is not None:
+            self.v1 = self.inner0
         self.count = controls.nsel + 4
         f0 = p.tuning[controls.band](self.v)
         self.phi = (-(self.start_phase - p.divider_delay) * f0) % self.count
@@ -245,7 +251,11 @@ class Loop:
         else:
             self.fb_recent.append(last_fb)
             if controls.pump_en and last_fb >= -T_REF / 2:
+                # An FB edge just before the first REF edge starts the clock there, so that its DN
+                # pulse charges the filter and moves the ring from the FB edge on.
                 self.dn = True
+                self.t = last_fb
+                self.phi = (f0 * p.divider_delay) % self.count
                 sample = last_fb + p.pherr_early + p.reset_delay
                 if sample >= 0:
                     self._push(sample, "sample_dn")
@@ -356,3 +366,11 @@ class Loop:
                 self.flag |= self.dn
             else:
                 self.flag_next |= self.dn
+
+
+def locked_response(params, band, code, cycles, start_phase_s, vctrl0, inner0=None, nsel=4):
+    """t(FB) - t(REF) at the first cycles + 1 REF edges of the loop in a band and pump code with the
+    pump on from the first edge, started from a given filter state and phase error."""
+    loop = Loop(params, start_phase_s=start_phase_s, vctrl0=vctrl0, inner0=inner0)
+    controls = Controls(band=band, preset=False, icp=code, pump_en=True, nsel=nsel)
+    return [loop.cycle(controls).phase_error_s for _ in range(cycles + 1)]

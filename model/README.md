@@ -46,13 +46,14 @@ effect on a ring far above the loop's bandwidth.
     from model.loop import Loop, Controls
 
     params = load_params("tests/cases/loop_tt.toml")
-    loop = Loop(params, wander_ps=0.0, wander_hz=20e6, start_phase_s=0.0, vctrl0=None)
+    loop = Loop(params, wander_ps=0.0, wander_hz=20e6, start_phase_s=0.0, vctrl0=None, inner0=None)
     cycle = loop.cycle(Controls(band=2, preset=True, psel=0, icp=1, pump_en=False, nsel=4))
 
 | argument or field | meaning |
 |---|---|
-| start_phase_s | time of the first FB edge from the first REF edge, within ±5 ns; negative is FB early |
-| vctrl0 | VCTRL and C1's node at the start; None starts at the first cycle's preset level |
+| start_phase_s | time of the first FB edge from the first REF edge, within ±5 ns; negative is FB early, and with the pump on the model then starts at that FB edge, so its DN pulse acts |
+| vctrl0 | VCTRL at the start (and C1's node, unless inner0 is given); None starts both at the first cycle's preset level |
+| inner0 | C1's node at the start, with vctrl0 |
 | Controls | band 0 to 3, preset, psel 0 or 1, icp 0 to 3 (1 to 4 units), pump_en, nsel 0 to 4 |
 | cycle.fb_edges | FB's rising edges in this cycle, seconds after its REF edge, in [0, 10 ns) |
 | cycle.pherr | PHERR raised in this cycle |
