@@ -12,7 +12,7 @@ Figures (specification, "The check: rows, benches and figures"):
                         detector and pump together, REF and FB at 100 MHz, FB delayed by the phase error;
                         the second reference cycle is integrated (it agrees with the third within 0.05 %
                         of gain at tt)
-  reset_delay_ps        the UP/DN overlap pulse at zero phase error
+  reset_delay_ps        the UP/DN overlap pulse at zero phase error (no value when UP or DN does not cross VDD/2)
   pherr_late, pherr_lead, pherr_locked
                         PHERR as the logic reads it (just before REF's rising edge), cycles 4 to 6 after
                         the condition starts: FB 3 ns late, 3 ns early, and within 20 ps (both signs)
@@ -21,7 +21,8 @@ Figures (specification, "The check: rows, benches and figures"):
   spur_dbc              the pump into the real filter at lock (FB at the static phase offset where the
                         cycle's net charge is zero, so the pump's real mismatch and reset pulse stand),
                         the 100 MHz component A of Vctrl, through the ring's measured Kvco as narrowband
-                        FM: 20 log10(|Kvco| A / (2 f_ref))
+                        FM: 20 log10(|Kvco| A / (2 f_ref)); with power_pfd_cp_mw it has no value when that
+                        offset does not lie within the gain runs' 100 ps of zero error
   power_pfd_cp_mw       mean supply power of pfd and cp in that locked run
   filter_r_kohm, filter_c1_pf, filter_c2_pf
                         lf alone: R, C1 and C2 fitted to its impedance from VCTRL to VDD, an .ac run from
@@ -303,6 +304,24 @@ def spur_run(vlock, offset):
     return data
 
 
+def locked_ripple(vlock, offset):
+    """The spur run at the static offset: prints the power of pfd and cp and returns the 100 MHz
+    amplitude of VCTRL over the last SPUR_USED cycles, V."""
+    data = spur_run(vlock, offset)
+    t = data["time"]
+    t1 = T0 + SPUR_CYCLES * T_REF - 0.5 * T_REF
+    t0 = t1 - SPUR_USED * T_REF
+    sel = (t >= t0) & (t <= t1)
+    p_cp = -np.trapezoid(data["i(vdd)"][sel], t[sel]) / (t1 - t0) * kt.vdd()
+    p_pfd = -np.trapezoid(data["i(vddd)"][sel], t[sel]) / (t1 - t0) * kt.vdd()
+    kt.figure("power_pfd_cp_mw", (p_cp + p_pfd) * 1e3)
+    kt.note(f"power: pfd {p_pfd * 1e3:.4f} mW, cp {p_cp * 1e3:.4f} mW")
+    amp = ripple_component(t, data["v(vctrl)"], F_REF, t0, t1)
+    drift = np.polyfit(t[sel], data["v(vctrl)"][sel], 1)[0]
+    kt.note(f"Vctrl at lock: 100 MHz ripple {amp * 1e6:.3f} uV, residual drift {drift * 1e-6 * 1e3:+.4f} mV/us")
+    return amp
+
+
 def ripple_component(t, v, f, t0, t1, n=8192):
     """Amplitude of the f component of v over [t0, t1] (an integer number of periods), after the
     straight-line trend is removed (the residual drift of an open-loop run)."""
@@ -439,10 +458,19 @@ def main():
     g100 = (q[100] - q[-100]) / 200e-12
     for err in GAIN_ERRORS:
         kt.note(f"phase error {err:+d} ps: {q[err] * 1e15:+.4f} fC a cycle into VCTRL")
-    kt.figure("small_gain_error_pct", abs(g5 / g100 - 1) * 100)
+    # A gain under 1 % of the pump's current is numerical noise (a dead zone wider than 100 ps), and
+    # a ratio of two such gains means nothing.
+    if abs(g100) > 0.01 * 0.5 * (up_mid + dn_mid):
+        kt.figure("small_gain_error_pct", abs(g5 / g100 - 1) * 100)
+    else:
+        kt.note("no gain at +-100 ps either, so the small-error gain has nothing to be compared with")
+        kt.figure("small_gain_error_pct", math.nan)
     kt.note(f"gain {g5 * 1e-12 * 1e15:.4f} fC/ps at +-5 ps, {g100 * 1e-12 * 1e15:.4f} fC/ps at +-100 ps "
             f"(Icp {abs(g100) * 1e6:.2f} uA)")
-    kt.figure("reset_delay_ps", overlap_ps(runs[0]))
+    overlap = overlap_ps(runs[0])
+    if not math.isfinite(overlap):
+        kt.note("no UP/DN overlap at zero phase error: UP or DN did not cross VDD/2 in the last cycle")
+    kt.figure("reset_delay_ps", overlap)
     reads = {name: pherr_reads(runs[err], PHERR_READS) for name, err in PHERR_ERRORS.items()}
     kt.figure("pherr_late", 1 if all(reads["late"]) else 0)
     kt.figure("pherr_lead", 1 if all(reads["lead"]) else 0)
@@ -452,23 +480,20 @@ def main():
         kt.note(f"PHERR threshold, FB {word}: clear at {threshold[sign][0]:.1f} ps, flagged at {threshold[sign][1]:.1f} ps")
     kt.figure("pherr_threshold_ps", min(high for _, high in threshold.values()))
 
-    # static phase offset at which the cycle's net charge is zero (straight line through -5, 0, +5 ps)
-    offset = -q[0] / g5
-    kt.note(f"static phase offset at lock {offset * 1e12:+.2f} ps")
-    data = spur_run(vlock, offset)
-    t = data["time"]
-    t1 = T0 + SPUR_CYCLES * T_REF - 0.5 * T_REF
-    t0 = t1 - SPUR_USED * T_REF
-    sel = (t >= t0) & (t <= t1)
-    p_cp = -np.trapezoid(data["i(vdd)"][sel], t[sel]) / (t1 - t0) * kt.vdd()
-    p_pfd = -np.trapezoid(data["i(vddd)"][sel], t[sel]) / (t1 - t0) * kt.vdd()
-    kt.figure("power_pfd_cp_mw", (p_cp + p_pfd) * 1e3)
-    kt.note(f"power: pfd {p_pfd * 1e3:.4f} mW, cp {p_cp * 1e3:.4f} mW")
-    amp = ripple_component(t, data["v(vctrl)"], F_REF, t0, t1)
-    drift = np.polyfit(t[sel], data["v(vctrl)"][sel], 1)[0]
-    kt.note(f"Vctrl at lock: 100 MHz ripple {amp * 1e6:.3f} uV, residual drift {drift * 1e-6 * 1e3:+.4f} mV/us")
+    # Static phase offset at which the cycle's net charge is zero (straight line through -5, 0, +5 ps).
+    # A detector with no gain near zero error puts it outside the gain runs or nowhere, and then there
+    # is no locked point to run the spur at.
+    offset = -q[0] / g5 if g5 else math.inf
+    amp = math.nan
+    if abs(offset) <= max(GAIN_ERRORS) * 1e-12:
+        kt.note(f"static phase offset at lock {offset * 1e12:+.2f} ps")
+        amp = locked_ripple(vlock, offset)
+    else:
+        kt.note(f"no zero-charge point within {max(GAIN_ERRORS)} ps of zero error (the line through -5, 0 and +5 ps "
+                f"gives {offset * 1e12:+.4g} ps), so no locked run: spur and power have no value")
+        kt.figure("power_pfd_cp_mw", math.nan)
     if math.isfinite(kvco):
-        kt.figure("spur_dbc", 20 * math.log10(abs(kvco) * amp / (2 * F_REF)))
+        kt.figure("spur_dbc", 20 * math.log10(abs(kvco) * amp / (2 * F_REF)) if math.isfinite(amp) else math.nan)
         kt.figure("kvco_ghz_per_v", kvco / 1e9)
         kt.figure("vctrl_lock_v", vlock)
     if band is None:

@@ -69,6 +69,30 @@ def test_pherr_reads_without_pherr_fail(supply):
         pump.pherr_reads(data, (2, 3))
 
 
+def updn_wave(up, dn, step=5 * PS):
+    """UP and DN high over (rise, fall) in ps after the REF edge of the second cycle, or low throughout
+    for None."""
+    t = np.arange(0.0, T0 + 2 * T_REF, step)
+    edge = T0 + T_REF
+    data = {"time": t}
+    for name, pulse in (("v(up)", up), ("v(dn)", dn)):
+        v = np.zeros_like(t)
+        if pulse:
+            v[(t >= edge + pulse[0] * PS) & (t < edge + pulse[1] * PS)] = 1.8
+        data[name] = v
+    return data
+
+
+def test_overlap_is_from_the_later_rise_to_the_earlier_fall(supply):
+    assert pump.overlap_ps(updn_wave((300, 630), (310, 600))) == pytest.approx(290, abs=6)
+    assert pump.overlap_ps(updn_wave((310, 600), (300, 630))) == pytest.approx(290, abs=6)
+
+
+def test_overlap_without_a_pulse_has_no_value(supply):
+    assert math.isnan(pump.overlap_ps(updn_wave((300, 630), None)))
+    assert math.isnan(pump.overlap_ps(updn_wave(None, None)))
+
+
 def test_read_stop_is_half_a_cycle_past_the_last_read():
     assert pump.read_stop((4, 5, 6)) == pytest.approx(T0 + 6.5 * T_REF)
     assert pump.read_stop((3, 2)) == pytest.approx(T0 + 3.5 * T_REF)
