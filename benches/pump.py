@@ -42,6 +42,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -54,6 +55,7 @@ import ringsim  # noqa: E402
 F_REF = 100e6
 T_REF = 1 / F_REF
 F_CK = 800e6
+WORKERS = 4                      # ngspice runs at once, one thread each
 EDGE = 30e-12                    # REF and FB rise and fall time
 T0 = 5e-9                        # first REF rising edge; EN rises at 1 ns and clears the flops first
 CODE = (0, 1)                    # ICP1, ICP0: 1x, 20 uA (the loop's code)
@@ -424,88 +426,107 @@ def main():
     lo, hi = ringsim.window()
     kt.note(f"control window {lo:.4f} .. {hi:.4f} V (spice/design.spice at vdd = {kt.vdd():.3f} V)")
 
-    freqs, impedance = filter_impedance(0.5 * (lo + hi))
-    try:
-        r, c1, c2 = measure.filter_fit(freqs, impedance)
-    except measure.MeasureError as error:
-        raise kt.SimError(f"filter: {error}") from error
-    kt.figure("filter_r_kohm", r * 1e-3)
-    kt.figure("filter_c1_pf", c1 * 1e12)
-    kt.figure("filter_c2_pf", c2 * 1e12)
-    kt.note(f"filter: zero {1 / (2 * math.pi * r * c1) / 1e6:.3f} MHz, pole {(c1 + c2) / (2 * math.pi * r * c1 * c2) / 1e6:.3f} MHz "
-            f"({len(freqs)} points of .ac {FILTER_SWEEP}, VCTRL at mid-window)")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        filter_run = pool.submit(filter_impedance, 0.5 * (lo + hi))
+        window_run = pool.submit(window_currents, lo, hi)
+        lock_run = pool.submit(ringsim.lock_search, f_hz=F_CK, settle=ringsim.SHORT_SETTLE)
 
-    v, i_up, i_dn, codes = window_currents(lo, hi)
-    err_up = window_error(v, i_up, lo, hi)
-    err_dn = window_error(v, i_dn, lo, hi)
-    up_mid, dn_mid = codes[CODE[0] * 2 + CODE[1]]
-    kt.figure("window_error_pct", max(err_up, err_dn))
-    kt.note(f"window error: up {err_up:.2f} %, down {err_dn:.2f} %")
-    kt.figure("icp_up_ua", up_mid * 1e6)
-    kt.figure("icp_dn_ua", dn_mid * 1e6)
-    kt.figure("updn_mismatch_pct", abs(up_mid - dn_mid) / (0.5 * (up_mid + dn_mid)) * 100)
-    for code, (u, d) in codes.items():
-        kt.note(f"code {code:02b}: up {u * 1e6:.2f} uA, down {d * 1e6:.2f} uA")
-    for label, vv in (("lo - 40 mV", lo - 0.04), ("hi + 40 mV", hi + 0.04)):
-        kt.note(f"clamp at {label}: up-held {np.interp(vv, v, i_up) * 1e6:.1f} uA, "
-                f"down-held {np.interp(vv, v, i_dn) * 1e6:.1f} uA (pump alone {up_mid * 1e6:.1f} / {dn_mid * 1e6:.1f})")
+        freqs, impedance = filter_run.result()
+        try:
+            r, c1, c2 = measure.filter_fit(freqs, impedance)
+        except measure.MeasureError as error:
+            raise kt.SimError(f"filter: {error}") from error
+        kt.figure("filter_r_kohm", r * 1e-3)
+        kt.figure("filter_c1_pf", c1 * 1e12)
+        kt.figure("filter_c2_pf", c2 * 1e12)
+        kt.note(f"filter: zero {1 / (2 * math.pi * r * c1) / 1e6:.3f} MHz, pole {(c1 + c2) / (2 * math.pi * r * c1 * c2) / 1e6:.3f} MHz "
+                f"({len(freqs)} points of .ac {FILTER_SWEEP}, VCTRL at mid-window)")
 
-    try:
-        band, vlock, kvco = ringsim.lock_search(f_hz=F_CK, settle=ringsim.SHORT_SETTLE)
-        kt.note(f"ring at {F_CK / 1e6:.0f} MHz: band {band}, Vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
-    except kt.SimError as error:
-        failed.append(f"ring lock point: {error}")
-        band, vlock, kvco = None, 0.5 * (lo + hi), math.nan
-        kt.note(f"no ring lock point ({error}); detector runs at mid-window, no spur")
+        v, i_up, i_dn, codes = window_run.result()
+        err_up = window_error(v, i_up, lo, hi)
+        err_dn = window_error(v, i_dn, lo, hi)
+        up_mid, dn_mid = codes[CODE[0] * 2 + CODE[1]]
+        kt.figure("window_error_pct", max(err_up, err_dn))
+        kt.note(f"window error: up {err_up:.2f} %, down {err_dn:.2f} %")
+        kt.figure("icp_up_ua", up_mid * 1e6)
+        kt.figure("icp_dn_ua", dn_mid * 1e6)
+        kt.figure("updn_mismatch_pct", abs(up_mid - dn_mid) / (0.5 * (up_mid + dn_mid)) * 100)
+        for code, (u, d) in codes.items():
+            kt.note(f"code {code:02b}: up {u * 1e6:.2f} uA, down {d * 1e6:.2f} uA")
+        for label, vv in (("lo - 40 mV", lo - 0.04), ("hi + 40 mV", hi + 0.04)):
+            kt.note(f"clamp at {label}: up-held {np.interp(vv, v, i_up) * 1e6:.1f} uA, "
+                    f"down-held {np.interp(vv, v, i_dn) * 1e6:.1f} uA (pump alone {up_mid * 1e6:.1f} / {dn_mid * 1e6:.1f})")
 
-    runs = charge_runs(vlock, GAIN_ERRORS, CHARGE_TMAX, T0 + (CHARGE_CYCLES - 0.5) * T_REF + 0.5e-9)
-    runs.update(charge_runs(vlock, PHERR_ERRORS.values(), PHERR_TMAX, read_stop(PHERR_READS), name="pump_pherr"))
-    q = {err: cycle_charge(runs[err]) for err in GAIN_ERRORS}
-    g5 = (q[5] - q[-5]) / 10e-12
-    g100 = (q[100] - q[-100]) / 200e-12
-    for err in GAIN_ERRORS:
-        kt.note(f"phase error {err:+d} ps: {q[err] * 1e15:+.4f} fC a cycle into VCTRL")
-    # A gain under 1 % of the pump's current is numerical noise (a dead zone wider than 100 ps), and
-    # a ratio of two such gains means nothing.
-    if abs(g100) > 0.01 * 0.5 * (up_mid + dn_mid):
-        kt.figure("small_gain_error_pct", abs(g5 / g100 - 1) * 100)
-    else:
-        kt.note("no gain at +-100 ps either, so the small-error gain has nothing to be compared with")
-        kt.figure("small_gain_error_pct", math.nan)
-    kt.note(f"gain {g5 * 1e-12 * 1e15:.4f} fC/ps at +-5 ps, {g100 * 1e-12 * 1e15:.4f} fC/ps at +-100 ps "
-            f"(Icp {abs(g100) * 1e6:.2f} uA)")
-    overlap = overlap_ps(runs[0])
-    if not math.isfinite(overlap):
-        kt.note("no UP/DN overlap at zero phase error: UP or DN did not cross VDD/2 in the last cycle")
-    kt.figure("reset_delay_ps", overlap)
-    reads = {name: pherr_reads(runs[err], PHERR_READS) for name, err in PHERR_ERRORS.items()}
-    kt.figure("pherr_late", 1 if all(reads["late"]) else 0)
-    kt.figure("pherr_lead", 1 if all(reads["lead"]) else 0)
-    kt.figure("pherr_locked", 1 if any(reads["locked+"] + reads["locked-"]) else 0)
-    threshold = pherr_threshold(vlock)
-    for sign, word in ((1, "late"), (-1, "early")):
-        kt.note(f"PHERR threshold, FB {word}: clear at {threshold[sign][0]:.1f} ps, flagged at {threshold[sign][1]:.1f} ps")
-    kt.figure("pherr_threshold_ps", min(high for _, high in threshold.values()))
+        try:
+            band, vlock, kvco = lock_run.result()
+            kt.note(f"ring at {F_CK / 1e6:.0f} MHz: band {band}, Vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
+        except kt.SimError as error:
+            failed.append(f"ring lock point: {error}")
+            band, vlock, kvco = None, 0.5 * (lo + hi), math.nan
+            kt.note(f"no ring lock point ({error}); detector runs at mid-window, no spur")
 
-    # Static phase offset at which the cycle's net charge is zero (straight line through -5, 0, +5 ps).
-    # A detector with no gain near zero error puts it outside the gain runs or nowhere, and then there
-    # is no locked point to run the spur at.
-    offset = -q[0] / g5 if g5 else math.inf
-    amp = math.nan
-    if abs(offset) <= max(GAIN_ERRORS) * 1e-12:
-        kt.note(f"static phase offset at lock {offset * 1e12:+.2f} ps")
-        amp = locked_ripple(vlock, offset)
-    else:
-        kt.note(f"no zero-charge point within {max(GAIN_ERRORS)} ps of zero error (the line through -5, 0 and +5 ps "
-                f"gives {offset * 1e12:+.4g} ps), so no locked run: spur and power have no value")
-        kt.figure("power_pfd_cp_mw", math.nan)
+        # Every detector run needs the lock point and nothing else, so they go side by side, each gain
+        # error in its own ngspice run.
+        gain_runs = [pool.submit(charge_runs, vlock, [err], CHARGE_TMAX, T0 + (CHARGE_CYCLES - 0.5) * T_REF + 0.5e-9,
+                                 name=f"pump_charge_{'m' if err < 0 else 'p'}{abs(err)}") for err in GAIN_ERRORS]
+        pherr_run = pool.submit(charge_runs, vlock, PHERR_ERRORS.values(), PHERR_TMAX, read_stop(PHERR_READS),
+                                name="pump_pherr")
+        threshold_run = pool.submit(pherr_threshold, vlock)
+        if band is None:
+            kt.note("preset run in band 0, for want of a lock band")
+        preset_run = pool.submit(preset_error, lo, hi, band or 0)
+        runs = {}
+        for run in gain_runs:
+            runs.update(run.result())
+
+        q = {err: cycle_charge(runs[err]) for err in GAIN_ERRORS}
+        g5 = (q[5] - q[-5]) / 10e-12
+        g100 = (q[100] - q[-100]) / 200e-12
+        for err in GAIN_ERRORS:
+            kt.note(f"phase error {err:+d} ps: {q[err] * 1e15:+.4f} fC a cycle into VCTRL")
+        # A gain under 1 % of the pump's current is numerical noise (a dead zone wider than 100 ps), and
+        # a ratio of two such gains means nothing.
+        if abs(g100) > 0.01 * 0.5 * (up_mid + dn_mid):
+            kt.figure("small_gain_error_pct", abs(g5 / g100 - 1) * 100)
+        else:
+            kt.note("no gain at +-100 ps either, so the small-error gain has nothing to be compared with")
+            kt.figure("small_gain_error_pct", math.nan)
+        kt.note(f"gain {g5 * 1e-12 * 1e15:.4f} fC/ps at +-5 ps, {g100 * 1e-12 * 1e15:.4f} fC/ps at +-100 ps "
+                f"(Icp {abs(g100) * 1e6:.2f} uA)")
+        overlap = overlap_ps(runs[0])
+        if not math.isfinite(overlap):
+            kt.note("no UP/DN overlap at zero phase error: UP or DN did not cross VDD/2 in the last cycle")
+        kt.figure("reset_delay_ps", overlap)
+
+        # Static phase offset at which the cycle's net charge is zero (straight line through -5, 0, +5 ps).
+        # A detector with no gain near zero error puts it outside the gain runs or nowhere, and then there
+        # is no locked point to run the spur at.
+        offset = -q[0] / g5 if g5 else math.inf
+        amp = math.nan
+        if abs(offset) <= max(GAIN_ERRORS) * 1e-12:
+            kt.note(f"static phase offset at lock {offset * 1e12:+.2f} ps")
+            amp = locked_ripple(vlock, offset)
+        else:
+            kt.note(f"no zero-charge point within {max(GAIN_ERRORS)} ps of zero error (the line through -5, 0 and +5 ps "
+                    f"gives {offset * 1e12:+.4g} ps), so no locked run: spur and power have no value")
+            kt.figure("power_pfd_cp_mw", math.nan)
+
+        runs.update(pherr_run.result())
+        reads = {name: pherr_reads(runs[err], PHERR_READS) for name, err in PHERR_ERRORS.items()}
+        kt.figure("pherr_late", 1 if all(reads["late"]) else 0)
+        kt.figure("pherr_lead", 1 if all(reads["lead"]) else 0)
+        kt.figure("pherr_locked", 1 if any(reads["locked+"] + reads["locked-"]) else 0)
+        threshold = threshold_run.result()
+        for sign, word in ((1, "late"), (-1, "early")):
+            kt.note(f"PHERR threshold, FB {word}: clear at {threshold[sign][0]:.1f} ps, flagged at {threshold[sign][1]:.1f} ps")
+        kt.figure("pherr_threshold_ps", min(high for _, high in threshold.values()))
+        preset = preset_run.result()
+
     if math.isfinite(kvco):
         kt.figure("spur_dbc", 20 * math.log10(abs(kvco) * amp / (2 * F_REF)) if math.isfinite(amp) else math.nan)
         kt.figure("kvco_ghz_per_v", kvco / 1e9)
         kt.figure("vctrl_lock_v", vlock)
-    if band is None:
-        kt.note("preset run in band 0, for want of a lock band")
-    kt.figure("preset_error_mv", preset_error(lo, hi, band or 0))
+    kt.figure("preset_error_mv", preset)
     kt.figure("time_steps", kt.time_steps())
     if failed:
         raise kt.SimError("; ".join(failed))
