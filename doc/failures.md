@@ -622,3 +622,21 @@ run. These figures failed:
   1 pF. With a corner every 6.25 ps the run took about 600 steps a CK cycle, because ngspice steps
   short after each breakpoint and then doubles. The corners are now 12.5 ps apart, three steps
   fill each span, and the longest is about 6.3 ps, near the 6.25 ps of 200 steps a cycle.
+
+## Random jitter (benches/noise.py, model/phase_noise.py)
+
+- **The random jitter estimate misses 12 ps at every corner.** A trial command bench calling
+  `noise.random_jitter` with the parameter files reads 15.3, 18.5 and 13.8 ps at tt, ss and ff
+  (commit c58fc88). Two sources hold most of it. The bias gives 11.2 to 13.9 ps alone. A .noise
+  summary (ngspice's points per summary) of the bench's own bias deck at ss, 1 to 10 MHz, puts most
+  of the ring's frequency noise in the replica's tail XMRT, then in the VBP buffer's amplifier
+  (XMA7, XMA8, XMA5, XMA6) and the replica's loads. The replica is one slice of a ring cell, where a
+  ring cell in band 3 has 18, and its noise moves all four tails together through VBN. The ring's
+  white noise gives 7.7 to 11.1 ps. The same summary of the stage deck at its first bias point (ss)
+  gives 77 % of the differential output's noise power to the band slices' gate switches XMPS1 to
+  XMPS3, whose channel noise sits in series with the slice tails' gates, and 21 % to the tails. The
+  pump adds 1.7 to 4.2 ps, most of it near 6 MHz, where the amplifier that sets its currents (XM10 to
+  XM13 in cp) peaks. Not mended yet. The levers, none tried yet: capacitors from VBN1 to VBN3 to VSS
+  inside dcell, so that the switches' noise is filtered well below the loop's bandwidth; a larger
+  replica and VBP buffer with longer devices, or a filter on VBN and VBP; less peaking in the pump's
+  amplifier.

@@ -109,5 +109,103 @@ These are the model's figures from the schematic blocks, not the bandwidth row's
 model bench is to print. At ss_cold code 01 puts the loop over 5 MHz (4.98 MHz with the ring's own
 slope), and code 00 gives 3.06 MHz there, so the search's choice of code matters at that crossing.
 
+## Phase noise and random jitter
+
+The specification's random jitter is an estimate, because ngspice has no periodic noise analysis and
+its devices make no noise in a transient. benches/noise.py makes this corner's simulations and
+`model.phase_noise` combines them with the open loop of `model.transfer`. The model bench calls it as
+
+    import noise
+    result = noise.random_jitter(params, band, code, vlock, spectrum_path)
+
+with a `Params`, the band and pump code of the lock, the ring's VCTRL for 800 MHz in that band and a
+path for the spectrum file. It returns the figures, the notes that say how each source was made,
+the time steps of each transient, the ISF and the stage's noise at its bias points.
+
+### Simulations
+
+The ring runs free at `vlock` in the ring test of benches/ringsim.py (bias, the two d2s loads,
+VCTRL from a source) for 24 ns, which gives its period and the node voltages of one cycle. A
+second transient of the same deck carries 32 charge kicks of 2 fC into TAPP, one every three cycles
+and each 1/32 of a cycle later in the cycle than the one before, then two kicks of 4 fC at phases
+0 and 0.5 that check linearity. The kicks are 12 ps trapezoids, short against the 156 ps stage
+delay. Both runs use trap and 200 time steps a CK cycle. The differential crossings between two
+kicks are fitted to one straight line each, with the period shared by all, and the step between
+two lines is the kick's phase shift. Phase 0 is TAPP - TAPN's rising crossing.
+
+The stage's noise comes from stage 4 taken out of the ring. Its inputs are held by sources at the
+free run's voltages at 16 points of the cycle, and its outputs are held at theirs through 1 GH
+chokes, so the operating point is the cycle's and the outputs are free for .noise. It is loaded as
+in the ring (stage 1 crossed, two d2s, 30 fF a side), and VBN and VBP come from sources. At each
+point one .noise run refers the differential output's noise to a current source at TAPP, and a
+second refers the common-mode output's noise to the stage's own VBN. Each density is fitted as
+white + flicker / f over 10 kHz to 10 MHz.
+
+The bias is taken through the ring's own sensitivity. Four short ring runs with 5 mV in series with
+VBN or VBP give df/dVBN and df/dVBP by central differences. A .noise run of the bias cell with the
+ring's load on its outputs then reads df/dVBN VBN + df/dVBP VBP through two E sources, which is the
+ring's frequency noise in Hz/sqrt(Hz), correlation between VBN and VBP included. The pump's noise is
+one .noise run of cp with UP and DN both on, the code given, its output held at `vlock` and its
+current read through a CCVS. Every .noise run uses the default Sparse solver, since KLU breaks it,
+and a negative density fails the bench.
+
+### Equations
+
+S_phi is CK's single-sided phase noise in rad^2/Hz and L(f) = S_phi / 2. With h(theta) the ISF in
+rad/C, S_w + S_f / f the current at TAPP and S_cm the common mode at one stage's VBN,
+
+    ring, free-running:  S_phi = 4 [<h^2 S_w> + <h sqrt(S_f)>^2 / f] / (2 pi f)^2 + 4 (Kvbn / 4)^2 <S_cm> / f^2
+    bias, free-running:  S_phi = S_df / f^2
+    closed loop:         ring and bias x |1 / (1 + L)|^2
+                         pump       (d S_i - (d - d^2) S_f,i / f) x |2 pi / Icp x N L / (1 + L)|^2
+                         resistor   4 k T R x |2 pi |Kvco| / s x C1 / (C1 + C2 + s R C1 C2) / (1 + L)|^2
+                         reference  S_ref x |N L / (1 + L)|^2
+    jitter:              sqrt(integral of S_phi from 10 kHz to 50 MHz) / (2 pi f_CK)
+
+Here <> is the mean over a cycle, d is the reset delay over T_REF and S_f,i is the pump's flicker
+coefficient, fitted below 1 MHz. The integral is exact for a spectrum that is a power law between
+grid points (40 a decade). The stage's flicker gives little through <h sqrt(S_f)>, because .noise
+gives its size but not its sign over the cycle and h changes sign each half cycle. The slow noise
+that does move the frequency, the tail's above all, shows in the common mode, so that path carries
+it. For white noise it counts only the frequency's slow part. The reference is assumed, not
+simulated: -140 dBc/Hz at 10 kHz falling to a floor of -150 dBc/Hz from 100 kHz on
+(`REFERENCE_PHASE_NOISE`). The divider, the d2s cells and the track/hold add nothing here.
+
+### Figures
+
+Made at commit c58fc88 by a trial command bench that calls `noise.random_jitter` with
+tests/cases/loop_CORNER.toml, code 01 and the band and VCTRL of that file's table, in place of the
+model bench. Jitter is in ps rms over 10 kHz to 50 MHz, schematic blocks.
+
+| corner | band | total | ring thermal | ring flicker | bias | pump | R | reference |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2 | 15.3 | 8.55 | 0.77 | 12.2 | 2.63 | 2.00 | 0.21 |
+| ss | 3 | 18.5 | 11.1 | 0.65 | 13.9 | 4.24 | 2.54 | 0.22 |
+| ff | 1 | 13.8 | 7.69 | 0.77 | 11.2 | 1.68 | 1.52 | 0.20 |
+
+| corner | closed loop at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | ring and bias free-running at 1 MHz (dBc/Hz) | ISF linearity |
+|---|---|---|---|
+| tt | -99.9, -93.4, -102.5 | -81.6 | -5.8 %, +6.1 % |
+| ss | -97.7, -92.8, -101.2 | -80.6 | -2.4 %, +3.3 % |
+| ff | -102.2, -93.7, -103.3 | -82.4 | +0.2 %, +2.5 % |
+
+The estimate misses the specification's 12 ps at every corner. The bias alone gives 11 to 14 ps, and
+the ring's white noise 7.7 to 11 ps where the ring was to stay within 6 ps (kintrak design failures,
+Random jitter). The white + 1/f fits
+of the stage miss their densities by up to 32 %, because the stage's flicker falls more slowly than
+1/f.
+
+### Cost
+
+| run | time steps a corner |
+|---|---|
+| free run, 24 ns at 200 steps a cycle | 3,940 |
+| kicks, 34 kicks at 200 steps a cycle | 25,795 to 25,798 |
+| sensitivity to VBN and VBP, four runs at 60 steps a cycle | 6,936 to 7,185 |
+| .noise, 34 sweeps of 51 points | 1,734 points |
+
+That is 1.9 to 2.1 CPU-minutes a corner (commit c58fc88, on the shared machine), with the kicks'
+transient beside the other runs.
+
 Suggested line for the project README's table of folders:
-| model/ | the sampled loop model, its open-loop gain, and the generator of its parameter files (tests/cases/loop_*.toml) |
+| model/ | the sampled loop model, its open-loop gain, CK's phase noise and random jitter, and the generator of its parameter files (tests/cases/loop_*.toml) |
