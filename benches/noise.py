@@ -353,6 +353,51 @@ def pump_noise(code, vlock):
     return phase_noise.Spectrum(tuple(f), tuple(density)), flicker, misfit
 
 
+# A check of the ISF against a seeded noise current
+
+DIFFUSION_SAMPLE = 10e-12        # one seeded sample of the noise current every 10 ps
+DIFFUSION_RMS = 9e-6             # A: about 1 ps of period jitter at ss
+DIFFUSION_TIME = 200e-9
+DIFFUSION_LAGS = 20              # cycles
+
+
+def timing_diffusion(edges, lags=DIFFUSION_LAGS):
+    """Growth of the timing variance with the lag, s^2/s: the slope of var(x[k + l] - x[k]) against
+    l T, where x are the edges less their straight line and T is its period."""
+    edges = np.asarray(edges, float)
+    if edges.size < 4 * lags:
+        raise NoiseError(f"{edges.size} edges are too few for lags up to {lags} cycles")
+    cycles = np.arange(edges.size)
+    period, offset = np.polyfit(cycles, edges, 1)
+    wander = edges - (period * cycles + offset)
+    steps = np.arange(1, lags + 1)
+    variance = [np.var(wander[step:] - wander[:-step]) for step in steps]
+    slope, _ = np.polyfit(steps * period, variance, 1)
+    return float(slope), float(period)
+
+
+def diffusion_check(band, vlock, isf, seed=1):
+    """The ring with a seeded white current into TAPP, against the ISF's prediction: timing variance
+    grows by S_i <h^2> / (2 (2 pi f)^2) a second, S_i single-sided. Returns (measured, predicted, time
+    steps). Outside CI: about 100,000 time steps at ss."""
+    rng = np.random.default_rng(seed)
+    times = np.arange(FREE_RUN, FREE_RUN + DIFFUSION_TIME, DIFFUSION_SAMPLE)
+    values = rng.normal(0.0, DIFFUSION_RMS, times.size)
+    values[0] = 0.0
+    points = ["0 0", *(f"{t:.6e} {v:.4e}" for t, v in zip(times, values))]
+    source = "INS vss tapp PWL(" + "\n+ ".join(" ".join(points[i:i + 8]) for i in range(0, len(points), 8)) + ")"
+    body = ringsim.circuit(vctrl=vlock, band=band, extra=source)
+    data = ringsim.transient("diffusion", body, T_CK / STEPS / 1.02, FREE_RUN + DIFFUSION_TIME, ["v(tapp)", "v(tapn)"])
+    edges = measure.crossings(data["time"], data["v(tapp)"] - data["v(tapn)"], 0.0, rising=True)
+    measured, period = timing_diffusion(edges[edges > FREE_RUN + 2 * T_CK])
+    grid = (np.arange(phase_noise.PHASE_GRID) + 0.5) / phase_noise.PHASE_GRID
+    mean_square = np.mean(phase_noise.periodic(isf["phase"], isf["isf"], grid) ** 2)
+    # samples held for DIFFUSION_SAMPLE and joined straight are white far beyond the ring's harmonics
+    single_sided = 2 * DIFFUSION_RMS ** 2 * DIFFUSION_SAMPLE
+    predicted = single_sided / 2 * mean_square * (period / (2 * math.pi)) ** 2
+    return measured, predicted, data["time"].size
+
+
 # Together
 
 def random_jitter(params, band, code, vlock, spectrum_path, n=8, workers=2):

@@ -98,3 +98,14 @@ def test_isf_from_edges_reads_a_delay_as_a_negative_phase_at_the_kick_phase():
     # each kick's phase is read on the edges as the kicks before it moved them
     offset = np.mod(result["phase"] - np.arange(noise.KICKS) / noise.KICKS + 0.5, 1.0) - 0.5
     assert offset == pytest.approx(np.zeros(noise.KICKS), abs=0.02)
+
+
+def test_timing_diffusion_of_a_random_walk():
+    rng = np.random.default_rng(7)
+    step_rms = 1e-12
+    edges = np.arange(4000) * PERIOD + np.cumsum(rng.normal(0, step_rms, 4000)) + rng.normal(0, 0.1e-12, 4000)
+    slope, period = noise.timing_diffusion(edges)
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert slope == pytest.approx(step_rms ** 2 / PERIOD, rel=0.15)
+    with pytest.raises(noise.NoiseError):
+        noise.timing_diffusion(edges[:20])
