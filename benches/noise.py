@@ -355,31 +355,41 @@ def pump_noise(code, vlock):
 
 # A check of the ISF against a seeded noise current
 
-DIFFUSION_SAMPLE = 10e-12        # one seeded sample of the noise current every 10 ps
-DIFFUSION_RMS = 9e-6             # A: about 1 ps of period jitter at ss
-DIFFUSION_TIME = 200e-9
-DIFFUSION_LAGS = 20              # cycles
+DIFFUSION_SAMPLE = 40e-12        # one seeded sample of the noise current every 40 ps, joined straight
+DIFFUSION_RMS = 4.5e-6           # A: about 1 ps of period jitter at ss
+DIFFUSION_TIME = 2e-6
+DIFFUSION_LAGS = (3, 20)         # cycles; a kick's amplitude has settled after three
 
 
 def timing_diffusion(edges, lags=DIFFUSION_LAGS):
     """Growth of the timing variance with the lag, s^2/s: the slope of var(x[k + l] - x[k]) against
-    l T, where x are the edges less their straight line and T is its period."""
+    l T over the lags, where x are the edges less their straight line and T is its period."""
     edges = np.asarray(edges, float)
-    if edges.size < 4 * lags:
-        raise NoiseError(f"{edges.size} edges are too few for lags up to {lags} cycles")
+    if edges.size < 4 * lags[1]:
+        raise NoiseError(f"{edges.size} edges are too few for lags up to {lags[1]} cycles")
     cycles = np.arange(edges.size)
     period, offset = np.polyfit(cycles, edges, 1)
     wander = edges - (period * cycles + offset)
-    steps = np.arange(1, lags + 1)
+    steps = np.arange(lags[0], lags[1] + 1)
     variance = [np.var(wander[step:] - wander[:-step]) for step in steps]
     slope, _ = np.polyfit(steps * period, variance, 1)
     return float(slope), float(period)
 
 
+def diffusion_prediction(isf, period, rms=DIFFUSION_RMS, sample=DIFFUSION_SAMPLE):
+    """Timing variance a second from the ISF for seeded samples of rms every sample s, joined straight:
+    their two-sided density rms^2 sample sinc^4(f sample) meets h's harmonics n / T."""
+    grid = (np.arange(phase_noise.PHASE_GRID) + 0.5) / phase_noise.PHASE_GRID
+    h = phase_noise.periodic(isf["phase"], isf["isf"], grid)
+    harmonics = np.fft.fft(h) / h.size
+    n = np.fft.fftfreq(h.size, 1.0 / h.size)
+    weighted = np.sum(abs(harmonics) ** 2 * np.sinc(n * sample / period) ** 4)
+    return rms ** 2 * sample * weighted * (period / (2 * math.pi)) ** 2
+
+
 def diffusion_check(band, vlock, isf, seed=1):
-    """The ring with a seeded white current into TAPP, against the ISF's prediction: timing variance
-    grows by S_i <h^2> / (2 (2 pi f)^2) a second, S_i single-sided. Returns (measured, predicted, time
-    steps). Outside CI: about 100,000 time steps at ss."""
+    """The ring with a seeded white current into TAPP: its measured timing diffusion against the ISF's
+    prediction, s^2/s, and the run's time steps. Outside CI: about 400,000 time steps."""
     rng = np.random.default_rng(seed)
     times = np.arange(FREE_RUN, FREE_RUN + DIFFUSION_TIME, DIFFUSION_SAMPLE)
     values = rng.normal(0.0, DIFFUSION_RMS, times.size)
@@ -390,12 +400,7 @@ def diffusion_check(band, vlock, isf, seed=1):
     data = ringsim.transient("diffusion", body, T_CK / STEPS / 1.02, FREE_RUN + DIFFUSION_TIME, ["v(tapp)", "v(tapn)"])
     edges = measure.crossings(data["time"], data["v(tapp)"] - data["v(tapn)"], 0.0, rising=True)
     measured, period = timing_diffusion(edges[edges > FREE_RUN + 2 * T_CK])
-    grid = (np.arange(phase_noise.PHASE_GRID) + 0.5) / phase_noise.PHASE_GRID
-    mean_square = np.mean(phase_noise.periodic(isf["phase"], isf["isf"], grid) ** 2)
-    # samples held for DIFFUSION_SAMPLE and joined straight are white far beyond the ring's harmonics
-    single_sided = 2 * DIFFUSION_RMS ** 2 * DIFFUSION_SAMPLE
-    predicted = single_sided / 2 * mean_square * (period / (2 * math.pi)) ** 2
-    return measured, predicted, data["time"].size
+    return measured, diffusion_prediction(isf, period), data["time"].size
 
 
 # Together

@@ -109,3 +109,16 @@ def test_timing_diffusion_of_a_random_walk():
     assert slope == pytest.approx(step_rms ** 2 / PERIOD, rel=0.15)
     with pytest.raises(noise.NoiseError):
         noise.timing_diffusion(edges[:20])
+
+
+def test_diffusion_prediction_of_a_flat_and_a_sine_isf():
+    phases = np.arange(64) / 64
+    flat = noise.diffusion_prediction({"phase": phases, "isf": np.full(64, 4e12)}, PERIOD, rms=1e-6, sample=1e-13)
+    assert flat == pytest.approx(1e-12 * 1e-13 * 16e24 * (PERIOD / (2 * math.pi)) ** 2, rel=1e-6)
+    # a sine ISF keeps half its peak squared, and slow samples lose its harmonics by sinc^4
+    sine = {"phase": phases, "isf": 4e12 * np.sin(2 * np.pi * phases)}
+    fast = noise.diffusion_prediction(sine, PERIOD, rms=1e-6, sample=1e-13)
+    assert fast == pytest.approx(flat / 2, rel=3e-3)
+    slow = noise.diffusion_prediction(sine, PERIOD, rms=1e-6, sample=PERIOD / 2)
+    expected = 1e-12 * (PERIOD / 2) * 16e24 / 2 * np.sinc(0.5) ** 4 * (PERIOD / (2 * math.pi)) ** 2
+    assert slow == pytest.approx(expected, rel=3e-3)
