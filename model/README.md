@@ -195,6 +195,16 @@ Random jitter). The white + 1/f fits
 of the stage miss their densities by up to 32 %, because the stage's flicker falls more slowly than
 1/f.
 
+### A check of the ISF
+
+`noise.diffusion_check` runs the same ring with a seeded white current into TAPP (4.5 uA rms
+samples every 40 ps, joined straight, over 2 us) and compares the growth of its edges' timing
+variance with the lag (3 to 20 cycles) against what the ISF predicts for that current. At ss with
+the ISF of commit c58fc88 it read 1.08e-15 and 0.746e-15 s^2/s for seeds 1 and 2 against 0.915e-15
+predicted, ratios of 1.18 and 0.82 (commit 2f3a40d, 503,940 time steps and 23.5 CPU-minutes a
+seed, outside CI). A seed's ratio scatters by about 20 %, since 1,600 edges hold only about 80
+independent windows of 20 cycles.
+
 ### Cost
 
 | run | time steps a corner |
