@@ -75,12 +75,15 @@ check: test lint synth
 	signoff run $(CONFIG); status=$$?; \
 	echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; exit $$status
 
-# The bench writes its parameter file into its run folder; a copy goes under build/model.
+# The bench writes its parameter file and the phase noise by source into its run folder; copies go
+# under build/model, and a missed row still fails the target after the copy.
 model: netlists
-	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-$(CORNER)
-	@mkdir -p build/model
-	cp build/signoff/model-$(CORNER)/spec/model/$(CORNER)/loop_params.toml build/model/loop_$(CORNER).toml
-	@echo "make model: parameters in build/model/loop_$(CORNER).toml"
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-$(CORNER); status=$$?; \
+	run=build/signoff/model-$(CORNER)/spec/model/$(CORNER); mkdir -p build/model; \
+	cp $$run/loop_params.toml build/model/loop_$(CORNER).toml && cp $$run/phase_noise.csv build/model/phase_noise_$(CORNER).csv \
+	  || { echo "make model: the bench wrote no parameter file or spectrum in $$run" >&2; exit 1; }; \
+	echo "make model: parameters in build/model/loop_$(CORNER).toml, phase noise by source in build/model/phase_noise_$(CORNER).csv"; \
+	exit $$status
 
 layout:
 	@echo "make layout: no block is drawn yet (layout/); see signoff/pending" >&2; exit 1

@@ -18,6 +18,7 @@ import kt  # noqa: E402
 import logic  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
+import noise  # noqa: E402
 import pump  # noqa: E402
 import ring  # noqa: E402
 import ringsim  # noqa: E402
@@ -867,6 +868,20 @@ def model_main():
     run = f"open loop at 800 MHz in band {band}, pump code {code:02b} as the search took them"
     model_figure("bandwidth_mhz", bandwidth / 1e6, run)
     model_figure("phase_margin_deg", margin, run)
+
+    # The ring's own 800 MHz point where the search took the band that the bench's rule takes, else
+    # the table's
+    vlock = lock["vlock"] if band == lock["band"] else params.lock_point(band, F_CK)[0]
+    if not math.isfinite(vlock):
+        raise kt.SimError(f"band {band}, which the search took, does not reach {F_CK / 1e6:.0f} MHz in the table")
+    spectrum = kt.workdir() / "phase_noise.csv"
+    result = noise.random_jitter(params, band, code, vlock, spectrum, workers=WORKERS)
+    run = (f"random jitter estimate in band {band}, pump code {code:02b}, the ring at {vlock:.4f} V; "
+           f"spectrum by source in {spectrum.name}")
+    for name, value in result["figures"].items():
+        model_figure(name, value, run)
+    for text in result["notes"]:
+        kt.note(text)
     kt.figure("time_steps", kt.time_steps(), digits=9)
     kt.figure("wall_minutes", (time.time() - started) / 60)
 

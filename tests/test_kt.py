@@ -231,6 +231,8 @@ def bench(tmp_path, monkeypatch, ngspice):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    # its own slots, so that runs elsewhere on the machine never hold these tests up
+    monkeypatch.setattr(kt, "SLOT_FOLDER", tmp_path / "slots")
     return tmp_path
 
 
