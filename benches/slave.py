@@ -27,7 +27,8 @@ def main():
 
     # The hold starts where VBP will be, less the drift that DQS gives it, so th has no start error
     # to remove. Each measurement run reads the master's frequency, and one that misses 800 MHz
-    # is corrected from its own point.
+    # is corrected from its own point. The burst's first edges therefore see VHOLD up to that drift
+    # above VBP, where a hold that tracked through a long idle would sit at VBP itself.
     measured = []
     for count in range(1, ss.MEASURE_RUNS + 1):
         kt.note(f"measurement run at {vc:.5f} V, VHOLD from {(vbp - drift) * 1e3:.2f} mV")
@@ -46,16 +47,18 @@ def main():
     kt.figure("band", band)
     kt.figure("trim_runs", runs)
     kt.figure("measure_runs", count)
-    for name in ("delay_pct", "pin_shift_pct", "th_pedestal_mv", "bias2_vbp_mv", "bias2_vbn_mv", "power_slave_mw",
+    for name in ("delay_pct", "dqs_first_edge_pct", "pin_shift_pct", "th_pedestal_mv", "bias2_vbp_mv", "bias2_vbn_mv", "power_slave_mw",
                  "d2s_duty_pct", "d2s_power_mw"):
         kt.figure(name, figures[name])
     kt.figure("time_steps", kt.time_steps())
 
 
 def slave_run(band, vc, vbp, vdd, f_dqs, en_ns, settle_ns, final_ns):
-    """The measurement run at the trimmed point, DQS at f_dqs, read after settle_ns: the figures as a
+    """The measurement run at the trimmed point: DQS idle, a one-cycle preamble and a burst at f_dqs,
+    its first edges judged against T/4 and the rest read after settle_ns. Returns the figures as a
     dict."""
-    data = ss.run("measure", band, vc, final_ns, vh0=vbp, en_ns=en_ns, f_dqs=f_dqs, vectors=(
+    start_ns = ss.IDLE_NS + 1e9 / f_dqs
+    data = ss.run("measure", band, vc, final_ns, vh0=vbp, en_ns=en_ns, f_dqs=f_dqs, dqs_start_ns=start_ns, vectors=(
         "v(tapp)", "v(tapn)", "v(vbp)", "v(vhold)", "v(xth.trk)", "v(refp)", "v(refn)", "v(outp)", "v(outn)",
         "v(dqs90)", "v(dqsref)", "v(ck)", "i(vdds)", "i(vddc)", "v(vbn)", "v(xsl.vbn2)", "v(xsl.vbp2)"))
     t = data["time"]
@@ -71,6 +74,7 @@ def slave_run(band, vc, vbp, vdd, f_dqs, en_ns, settle_ns, final_ns):
     if len(delays) < 20 or len(shifts) < 20:
         raise kt.SimError(f"too few slave edges in the settled part ({len(delays)} delays, {len(shifts)} pin edges)")
     rising = ss.slave_delays(t, data["v(refp)"], data["v(refn)"], data["v(outp)"], data["v(outn)"], after, (True,))
+    first = ss.first_edges(t, data["v(refp)"], data["v(refn)"], data["v(outp)"], data["v(outn)"], start_ns * 1e-9)
     holds = ss.hold_error(t, data["v(vhold)"], data["v(vbp)"], data["v(xth.trk)"], vdd / 2, after)
     if len(holds) < 3:
         raise kt.SimError("too few settled holds in the measurement run")
@@ -78,10 +82,12 @@ def slave_run(band, vc, vbp, vdd, f_dqs, en_ns, settle_ns, final_ns):
     dqs_stop = after + np.floor((t[-1] - after) * f_dqs) / f_dqs
     kt.note(f"DQS {f_dqs / 1e6:.0f} MHz: master {1e-6 / period:.2f} MHz (T/4 {quarter * 1e12:.1f} ps); slave delay "
             f"{np.mean(delays) * 1e12:.2f} ps over {len(delays)} edges (rising {np.mean(rising) * 1e12:.2f}); VHOLD - VBP by hold {', '.join(f'{h * 1e3:.3f}' for h in holds)} mV")
+    kt.note("burst's first edges (% of T/4): " + ", ".join(f"{d / quarter * 100:.2f}" for d in first))
     return {
         "master_mhz": 1e-6 / period,
         "vbp_v": ss.whole_period_mean(t, data["v(vbp)"], edges),
         "delay_pct": float(np.mean(delays)) / quarter * 100,
+        "dqs_first_edge_pct": ss.first_edge_error(first, quarter),
         "pin_shift_pct": float(np.mean(shifts)) / quarter * 100,
         # the last settled hold: tracking removes about 45 % of the start-up error each REF cycle
         "th_pedestal_mv": float(holds[-1]) * 1e3,

@@ -12,6 +12,12 @@ the .control block by alterparam and reset. In a mismatch sample each ngspice ru
 draws the same mismatch, and alterparam/reset keep it, so the band choice, the trim search and the
 measurement all see the same sample.
 
+The measurement run gives the slave the strobe of a DRAM read burst. DQS rests low from the
+operating point, which is the slave's settled idle state, through IDLE_NS and a one-cycle preamble,
+and then toggles. The burst's first four edges give dqs_first_edge_pct, and the settled edges from
+SETTLE_NS on give every other figure, in the same phase of REF and DQS as a strobe toggling from
+IDLE_NS would.
+
 A trim run holds two control voltages in turn, so one run gives two points of the tuning line and the
 band's own gain. The measurement run is the trim's last run: it reads the master's frequency over
 its measured part, and a run that misses 800 MHz by TRIM_TOL or more is made again, moved from its
@@ -45,6 +51,10 @@ PREDICT_SPAN = 0.05       # |f / 800 MHz - 1| of two trim points that the secant
                           # runs found (tt, sample 5, commit 651ffef)
 NEAREST = 0.04            # V: band 2's estimate this near mid-window is nearest, since adjacent bands'
                           # estimates lie 0.116 V or more apart (tt, slave bench at commit 5c31aed)
+DQS_START_NS = 1.3        # DQS's first rising edge in a trim run
+IDLE_NS = 1.3             # measurement run: DQS low from the operating point, then a one-cycle
+                          # preamble (low too) before its first rising edge
+FIRST_EDGES = 4           # the burst's edges that dqs_first_edge_pct reads
 EN_NS = 5                 # measurement run: th tracks from here on
 SETTLE_NS = 20            # measurement run: edges, holds and power are taken after this
 FINAL_NS = 70             # measurement run: 50 ns (40 CK cycles, 4 holds) after SETTLE_NS
@@ -59,8 +69,9 @@ def circuit():
     """Circuit lines shared by every run of the bench (never changed between runs)."""
     return "\n".join([
         "* operating point, altered in .control: control voltage (vc, then vc2 from tstep on), band bits,",
-        "* DQS on/off, hold start, EN's rise",
-        ".param vc = 0.8 vc2 = 0.8 tstep = 1u band0 = 0 band1 = 0 dqs_on = 0 vh0 = 0.8 dqs_half = 0.625n en = 5n",
+        "* DQS on/off, its first rising edge, hold start, EN's rise",
+        ".param vc = 0.8 vc2 = 0.8 tstep = 1u band0 = 0 band1 = 0 dqs_on = 0 dqs_start = 1.3n vh0 = 0.8 dqs_half = 0.625n",
+        "+ en = 5n",
         "VDD vdd 0 {vdd}",
         "VSS vss 0 0",
         "* the slave and the CK d2s have supplies of their own, for their power",
@@ -83,9 +94,10 @@ def circuit():
         "VREF ref 0 PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)",
         "VEN en 0 PWL(0 0 {en} 0 {en+0.1n} {vdd})",
         "XTH vbp ref en vhold vdd vss th",
-        "* CMOS DQS pair (800 MHz: half period dqs_half = 0.625 ns), 50 ps edges; static (DQSP low) while dqs_on = 0",
-        "VDP dqsp 0 PULSE(0 {dqs_on*vdd} 1.3n 50p 50p {dqs_half-50p} {2*dqs_half})",
-        "VDN dqsn 0 PULSE({vdd} {(1-dqs_on)*vdd} 1.3n 50p 50p {dqs_half-50p} {2*dqs_half})",
+        "* CMOS DQS pair (800 MHz: half period dqs_half = 0.625 ns), 50 ps edges, low until dqs_start; static",
+        "* (DQSP low) while dqs_on = 0",
+        "VDP dqsp 0 PULSE(0 {dqs_on*vdd} {dqs_start} 50p 50p {dqs_half-50p} {2*dqs_half})",
+        "VDN dqsn 0 PULSE({vdd} {(1-dqs_on)*vdd} {dqs_start} 50p 50p {dqs_half-50p} {2*dqs_half})",
         "XSL dqsp dqsn vhold b0 b1 outp outn refp refn vdds vss slave",
         "X90 outp outn dqs90 vdd vss d2s",
         "XRF refp refn dqsref vdd vss d2s",
@@ -97,7 +109,7 @@ def circuit():
 
 
 def run(tag, band, vc, tstop_ns, vc2=None, tstep_ns=None, dqs_on=1, vh0=None, en_ns=EN_NS, f_dqs=F_DQS,
-        vectors=("v(tapp)", "v(tapn)", "v(vbp)")):
+        dqs_start_ns=DQS_START_NS, vectors=("v(tapp)", "v(tapn)", "v(vbp)")):
     """One transient at an operating point (vc, stepped to vc2 at tstep_ns when given); returns the
     raw dict."""
     _count[0] += 1
@@ -105,7 +117,8 @@ def run(tag, band, vc, tstop_ns, vc2=None, tstep_ns=None, dqs_on=1, vh0=None, en
     alter = [f"alterparam vc = {vc:.6f}", f"alterparam vc2 = {vc if vc2 is None else vc2:.6f}",
              f"alterparam tstep = {(tstop_ns * 10 if tstep_ns is None else tstep_ns) * 1e-9:.4e}",
              f"alterparam band0 = {band % 2}", f"alterparam band1 = {band // 2}",
-             f"alterparam dqs_on = {dqs_on}", f"alterparam dqs_half = {0.5 / f_dqs:.6e}",
+             f"alterparam dqs_on = {dqs_on}", f"alterparam dqs_start = {dqs_start_ns * 1e-9:.6e}",
+             f"alterparam dqs_half = {0.5 / f_dqs:.6e}",
              f"alterparam vh0 = {vc if vh0 is None else vh0:.6f}", f"alterparam en = {en_ns * 1e-9:.4e}", "reset",
              f"tran {TMAX / 4:.3e} {tstop_ns * 1e-9:.4e} 0 {TMAX:.3e}"]
     _, data = kt.run(name, circuit(), levels=LEVELS, control="\n".join(alter), raw_vectors=["time", *vectors])
@@ -271,6 +284,36 @@ def slave_delays(t, inp, inn, outp, outn, after, directions=(True, False)):
         a = a[(a > after) & (a < b[-1] if len(b) else False)]
         delays += [b[b > x][0] - x for x in a]
     return np.array(delays)
+
+
+def first_edges(t, inp, inn, outp, outn, start, count=FIRST_EDGES):
+    """Delays of the first `count` differential crossings at the first measured cell's input after
+    start, in time order, each to the next crossing of the same direction at the second cell's
+    output. The burst starts with a rising edge and its edges alternate, or the run is garbled."""
+    edges = []
+    for rising in (True, False):
+        a = measure.diff_crossings(t, inp, inn, rising)
+        edges += [(x, rising) for x in a[a > start]]
+    edges = sorted(edges)[:count]
+    if len(edges) < count:
+        raise kt.SimError(f"the burst shows {len(edges)} edges at the slave's input, not {count}")
+    if [rising for _, rising in edges] != [k % 2 == 0 for k in range(count)]:
+        raise kt.SimError("the burst's edges at the slave's input do not alternate from a rising one")
+    delays = []
+    for x, rising in edges:
+        b = measure.diff_crossings(t, outp, outn, rising)
+        later = b[b > x]
+        if not len(later):
+            raise kt.SimError(f"no slave output edge follows the input edge at {x * 1e9:.3f} ns")
+        delays.append(later[0] - x)
+    return np.array(delays)
+
+
+def first_edge_error(delays, quarter):
+    """Worst |delay - T/4| / (T/4) over the burst's first edges, in %."""
+    if not len(delays) or not quarter > 0:
+        raise kt.SimError("no first edges or no quarter period to judge them by")
+    return float(np.max(np.abs(np.asarray(delays) / quarter - 1))) * 100
 
 
 def pin_shift(t, dqs90, dqsref, level, after):
