@@ -28,12 +28,27 @@
 * Rate: the slave bench measures XS1 + XS2 within 1 % of T/4 with DQS toggling at the CK rate; at a
 * 400 MHz DQS the cells' outputs settle to their full swing between edges, which a ring stage never
 * does, and the delay is 6-9 % of T/4 longer (slave bench, DQS at 400 and 800 MHz).
+* Idle keepers. A read strobe idles low between bursts, and the idle cells settle to VDD on their
+* off side, 50 to 60 mV above the highest level that a ring stage reaches. Without help the burst's
+* first rising edge then took about 10 % of T/4 longer than the later ones (slave bench, tt). While DQS idles, XK1 and
+* XK2 pull a small, band-scaled share of the tail current out of XS1's and XS2's high outputs, so
+* they wait at about a ring stage's level. Each keeper is gated by its own cell's input and lets go
+* as that input switches. XID drops IDLE about 0.5 ns after DQSP's first rise, after XS2's input
+* has switched and before the next edge comes round, and it stays low while DQS toggles.
 .subckt slave DQSP DQSN VHOLD SB0 SB1 OUTP OUTN REFP REFN VDD VSS
 XB2 VHOLD VSS VBN2 VBP2 VPRE2 VDD VSS bias
 XCV DQSP DQSN SB0 SB1 VBN2 VHOLD REFP REFN VDD VSS dcell
 XS1 REFP REFN SB0 SB1 VBN2 VHOLD S1P S1N VDD VSS dcell
 XS2 S1P S1N SB0 SB1 VBN2 VHOLD OUTP OUTN VDD VSS dcell
 XDN OUTP OUTN SB0 SB1 VBN2 VHOLD DNP DNN VDD VSS dcell
+* idle keepers of the measured cells, and the idle detector
+XID DQSP DQSN IDLE VDD VSS slave_idle
+XDEC SB0 SB1 ONA ONC VDD VSS slave_band
+XK1 S1N REFN S1P REFP IDLE KBIAS ONA SB1 ONC VSS slave_keeper
+XK2 OUTN S1N OUTP S1P IDLE KBIAS ONA SB1 ONC VSS slave_keeper
+* The keepers' tail gates take VBN2 through about 50 kOhm (an nfet on VDD). Their own gate
+* capacitance then holds KBIAS, and their switching kicks stay off the cells' tails.
+XRK VBN2 VDD KBIAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
 * d2s input loads: spice/ring.spice's own model (ring_d2s_dummy), used here by name so that a slave
 * stage and a ring stage always carry the same d2s load (its weak tails sit on VBN2 here as on VBN in
 * the ring); include ring.spice before slave.spice
@@ -68,3 +83,50 @@ CWH VHOLD VSS 30f
 CWS0 SB0 VSS 20f
 CWS1 SB1 VSS 20f
 .ends slave
+
+* IDLE is high once DQSP has stayed low for about 2 ns. MR empties A within 0.5 ns of DQSP's rise,
+* and MC refills it too slowly to reach the inverter's threshold within a DQS low phase.
+.subckt slave_idle DQSP DQSN IDLE VDD VSS
+XMR A DQSP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
+XMC A VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
+XCA VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+* MR's gate load, repeated on DQSN
+XMD VSS DQSN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
+XI1N AB A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XI1P AB A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+XI2N IDLE AB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XI2P IDLE AB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+.ends slave_idle
+
+* One keeper on a cell whose idle input holds INN high and OUTN high. Its tail slices follow
+* dcell's (5, 3, 4 and 6 fingers of W 6 there, 0.9 um a finger here), so it pulls about 15 % of the
+* cell's tail current in every band. XDA and XDB repeat XKA's and XKB's loads on the other side.
+.subckt slave_keeper OUTN INN OUTP INP IDLE KBIAS ONA SB1 ONC VSS
+XKA OUTN INN KA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XKB KA IDLE KN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XK0 KN KBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.5 nf=1
+XK1 KN KBIAS K1 VSS sky130_fd_pr__nfet_01v8 W=2.7 L=0.5 nf=1
+XS1 K1 ONA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+XK2 KN KBIAS K2 VSS sky130_fd_pr__nfet_01v8 W=3.6 L=0.5 nf=1
+XS2 K2 SB1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+XK3 KN KBIAS K3 VSS sky130_fd_pr__nfet_01v8 W=5.4 L=0.5 nf=1
+XS3 K3 ONC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+XDA OUTP INP DA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XDB DA VSS DB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+.ends slave_keeper
+
+* Slave band decode for the keepers, as in dcell: ONA = SB0 or SB1, ONC = SB0 and SB1
+.subckt slave_band SB0 SB1 ONA ONC VDD VSS
+XN1 NA SB0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+XN2 OFFA SB1 NA VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+XN3 OFFA SB0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XN4 OFFA SB1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XN5 ONA OFFA VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+XN6 ONA OFFA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XA1 OFFC SB0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+XA2 OFFC SB1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+XA3 OFFC SB0 NC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XA4 NC SB1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XA5 ONC OFFC VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+XA6 ONC OFFC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+.ends slave_band
