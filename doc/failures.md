@@ -443,8 +443,47 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   slave cells' outputs settle to full swing, which a ring stage never does. With DQS at the CK rate
   (800 MHz, as a DDR strobe toggles) the slave bench reads 100.4 to 100.6 %. The loop bench drives
   DQS at 400 MHz, which is a stimulus error, so its slave_delay row fails until the loop bench
-  drives DQS at the CK rate. The first edge after an idle strobe still carries the extra delay, and
-  the datasheet must state it (the DDR preamble covers it).
+  drives DQS at the CK rate. The first edge after an idle strobe carried the same extra delay (the
+  next note).
+- **The first rising edge of a burst read about 10 % of T/4 long.** A read strobe idles low, and
+  the idle slave cells settle to their full swing. Their off side reaches VDD and their on side
+  0.816 V, where a ring stage at 800 MHz turns at 1.740 and 0.840 V and XS1 at 1.752 and 0.821 V.
+  The first rising edge then has further to go in both cells (XS1 109 % and XS2 112 % of T/8), and
+  the edges after it start from a ring stage's levels again. The slave bench's measurement run now
+  starts from the idle operating point with DQS low, gives it a one-cycle preamble and prints
+  dqs_first_edge_pct over the burst's first four edges (commit c73c0f1). At tt without mismatch
+  those edges read 110.38, 100.03, 101.89 and 100.84 % of T/4, against 100.79 % for the settled
+  ones. Over the 30 samples at tt the worst of them read 5.2 to 13.2 %, always on the first rising
+  edge (105.2 to 113.2 % of T/4), so every sample missed the 5 % row. The run starts VHOLD at the predicted VBP less the drift that DQS gives it, as
+  before, so the first edges see VHOLD about 4 mV above VBP. The same nominal sample with DQS low
+  until 110 ns and th tracking through the idle read its first edge at 109.66 % in place of
+  110.38 %, so the bench's figure errs by 0.7 % on the long side.
+- **Idle keepers: the fixes tried.** The first four were made in a scratch copy of that
+  measurement run (30 ns, tt, no mismatch), with an ideal IDLE source as the only stimulus added.
+  - Keepers pulling current out of the high outputs of all four cells, their tail gates straight on
+    VBN2, IDLE released 0.6 ns after DQSP's first rise. One tail finger of keeper (W 6) gave a first
+    edge of 103.3 %, but the second read 104.4 % and the third 102.9 %, because the keepers'
+    switching kicked VBN2 and slowed the cells' tails for the next edges.
+  - The same with the keepers' tail gates on VBN2 through 100 kΩ and 200 fF. With W 8 the first
+    four edges read 100.2, 103.0, 102.4 and 101.9 %.
+  - Keepers on XS1 and XS2 alone, with their gate-side devices at W 0.42: 100.3, 101.7, 101.9 and
+    101.2 %, a worst edge of 1.9 % against 2.2 % with all four cells. Released 0.3 ns after DQSP
+    in place of 0.6 ns, XS2's high output relaxed before its input switched, and XS2's first edge
+    read 104.7 % of T/8 against 101.4 %. The keepers' devices, held off, slow the settled delay by
+    0.3 % of T/4.
+  - The keepers as built below, with the real idle detector: 0.67, 0.8 and 0.9 µm of keeper a tail
+    finger gave first edges of 103.9, 102.4 and 101.2 %, so 0.9 µm was kept.
+  - The fix (commit 730a98b). XK1 and XK2 in the slave level pull a band-scaled share of the tail
+    current out of XS1's and XS2's idle-high outputs. Each is gated by its own cell's input, and
+    IDLE comes from a slow detector on DQSP (about 2 ns to set, and it drops 0.53 ns after DQSP's
+    first rise at tt). Without mismatch the slave bench then reads dqs_first_edge_pct 1.75 % at tt
+    (band 2), 3.56 % at ff (band 1) and 3.01 % at ss (band 3), and delay_pct 100.98 % at tt
+    against 100.79 % before, from the keepers' loads when off (ss and ff read 100.91 and 101.20 %
+    and were not run without the keepers). Over the 30 samples at tt dqs_first_edge_pct reads 0.65
+    to 6.40 % against 5.2 to 13.2 %, and slave_mismatch 1.294 % as before. Sample 7 still misses the
+    5 % row at 6.40 %, on its falling edges: its settled falling edges read 106.1 % of T/4 too, so
+    this is that sample's mismatch, not the idle. The loop bench at tt reads lock 38.4 ps, slave
+    delay 1.35 %, DQS shift 0.80 %, period jitter 9.02 ps and power 8.11 mW, all met.
 - **Open: slave power is 2.8 to 3.1 mW against its 2.0 mW budget.** Four live dcells (conv, the two
   measured cells and the dummy next cell) draw about 0.7 mW each, plus bias2.
 
