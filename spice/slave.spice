@@ -84,8 +84,9 @@ CWS0 SB0 VSS 20f
 CWS1 SB1 VSS 20f
 .ends slave
 
-* IDLE is high once DQSP has stayed low for about 2 ns. MR empties A within 0.5 ns of DQSP's rise,
-* and MC refills it too slowly to reach the inverter's threshold within a DQS low phase.
+* IDLE is high once DQSP has stayed low for well over a DQS low phase. MR empties A within 0.5 ns
+* of DQSP's rise, and MC refills it too slowly to reach the inverter's threshold within a low phase
+* (A stays below 0.25 V while DQS toggles at 800 MHz, tt).
 .subckt slave_idle DQSP DQSN IDLE VDD VSS
 XMR A DQSP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 XMC A VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
@@ -99,8 +100,8 @@ XI2P IDLE AB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 .ends slave_idle
 
 * One keeper on a cell whose idle input holds INN high and OUTN high. Its tail slices follow
-* dcell's (5, 3, 4 and 6 fingers of W 6 there, 0.9 um a finger here), so it pulls about 15 % of the
-* cell's tail current in every band. XDA and XDB repeat XKA's and XKB's loads on the other side.
+* dcell's (5, 3, 4 and 6 fingers of W 6 there, 0.9 um a finger here), so its share of the cell's
+* tail current is the same in every band. XDA and XDB repeat XKA's and XKB's loads on the other side.
 .subckt slave_keeper OUTN INN OUTP INP IDLE KBIAS ONA SB1 ONC VSS
 XKA OUTN INN KA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XKB KA IDLE KN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1

@@ -475,8 +475,7 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
     finger gave first edges of 103.9, 102.4 and 101.2 %, so 0.9 µm was kept.
   - The fix (commit 730a98b). XK1 and XK2 in the slave level pull a band-scaled share of the tail
     current out of XS1's and XS2's idle-high outputs. Each is gated by its own cell's input, and
-    IDLE comes from a slow detector on DQSP (about 2 ns to set, and it drops 0.53 ns after DQSP's
-    first rise at tt). Without mismatch the slave bench then reads dqs_first_edge_pct 1.75 % at tt
+    IDLE comes from a slow detector on DQSP, which drops it 0.53 ns after DQSP's first rise at tt. Without mismatch the slave bench then reads dqs_first_edge_pct 1.75 % at tt
     (band 2), 3.56 % at ff (band 1) and 3.01 % at ss (band 3), and delay_pct 100.98 % at tt
     against 100.79 % before, from the keepers' loads when off (ss and ff read 100.91 and 101.20 %
     and were not run without the keepers). Over the 30 samples at tt dqs_first_edge_pct reads 0.65
