@@ -454,12 +454,14 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   dqs_first_edge_pct over the burst's first four edges (commit c73c0f1). At tt without mismatch
   those edges read 110.38, 100.03, 101.89 and 100.84 % of T/4, against 100.79 % for the settled
   ones. Over the 30 samples at tt the worst of them read 5.2 to 13.2 %, always on the first rising
-  edge (105.2 to 113.2 % of T/4), so every sample missed the 5 % row. The run starts VHOLD at the predicted VBP less the drift that DQS gives it, as
-  before, so the first edges see VHOLD about 4 mV above VBP. The same nominal sample with DQS low
+  edge (105.2 to 113.2 % of T/4), so every sample missed the 5 % row. The run starts VHOLD at the
+  predicted VBP less the drift that DQS gives it, as before, so the first edges see VHOLD about
+  4 mV above VBP. The same nominal sample with DQS low
   until 110 ns and th tracking through the idle read its first edge at 109.66 % in place of
   110.38 %, so the bench's figure errs by 0.7 % on the long side.
 - **Idle keepers: the fixes tried.** The first four were made in a scratch copy of that
-  measurement run (30 ns, tt, no mismatch), with an ideal IDLE source as the only stimulus added.
+  measurement run (30 ns, tt, no mismatch), the first three with an ideal IDLE source as the only
+  stimulus added.
   - Keepers pulling current out of the high outputs of all four cells, their tail gates straight on
     VBN2, IDLE released 0.6 ns after DQSP's first rise. One tail finger of keeper (W 6) gave a first
     edge of 103.3 %, but the second read 104.4 % and the third 102.9 %, because the keepers'
@@ -475,8 +477,8 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
     finger gave first edges of 103.9, 102.4 and 101.2 %, so 0.9 µm was kept.
   - The fix (commit 730a98b). XK1 and XK2 in the slave level pull a band-scaled share of the tail
     current out of XS1's and XS2's idle-high outputs. Each is gated by its own cell's input, and
-    IDLE comes from a slow detector on DQSP, which drops it 0.53 ns after DQSP's first rise at tt. Without mismatch the slave bench then reads dqs_first_edge_pct 1.75 % at tt
-    (band 2), 3.56 % at ff (band 1) and 3.01 % at ss (band 3), and delay_pct 100.98 % at tt
+    IDLE comes from a slow detector on DQSP, which drops it 0.53 ns after DQSP's first rise at
+    tt. Without mismatch the slave bench then reads dqs_first_edge_pct 1.75 % at tt (band 2), 3.56 % at ff (band 1) and 3.01 % at ss (band 3), and delay_pct 100.98 % at tt
     against 100.79 % before, from the keepers' loads when off (ss and ff read 100.91 and 101.20 %
     and were not run without the keepers). Over the 30 samples at tt dqs_first_edge_pct reads 0.65
     to 6.40 % against 5.2 to 13.2 %, and slave_mismatch 1.294 % as before. Sample 7 still misses the
