@@ -44,46 +44,54 @@ that the counts at the two preset levels read the ring's gain (design review L1)
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 76f68b1 on 2026-12-23 (schematic
-with estimated wire loads; no block is drawn yet). That run took 20 min 43 s and ended SIGNOFF OPEN,
-and the runs of commit bff295c before it and of baca09c after it, with the same circuits and
-benches, printed the same figures in 27 min 30 s and 23 min 33 s (180.3 CPU-minutes).
-The loop bench makes the specification's two runs: a settling run with a behavioural ring and
-divider fitted to this corner's transistor measurements, and ten-cycle transistor runs started in
-lock (a step run, its reference run and the window run).
+The figures below come from the clean-clone `.ci/run` of commit 5a07fd1 on 2026-12-23 (schematic
+with estimated wire loads; no block is drawn yet), which took 38 min 14 s and 211.5 CPU-minutes and
+ended SIGNOFF OPEN. The loop bench makes the specification's two runs: a settling run with a
+behavioural ring and divider fitted to this corner's transistor measurements and the logic
+co-simulated from reset, and ten-cycle transistor runs started in lock (a step run, its reference
+run and the window run), which hold the logic's LOCKED outputs as levels.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 36.7 | 46.2 | 43.0 | met |
+| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 37.3 | 40.7 | 43.3 | met |
 | lock_count (loop.count_errors) | 0 | 0 | 0 | 0 | met |
-| lock_correction (loop.step_residual_pct) | ≤ 80 % | -21.8 | -31.8 | 7.7 | met |
-| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 2.71 | 1.72 | 0.13 | met |
-| settle_phase_error (project, settling run) | ≤ 100 ps | 29.0 | 27.7 | 31.8 | met |
-| period_jitter (window run) | ≤ 12 ps | 8.67 | 10.28 | 10.25 | met |
+| lock_correction (loop.step_residual_pct) | ≤ 80 % | -20.7 | -32.1 | 7.2 | met |
+| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 0.02 | 0.44 | 0.005 | met |
+| settle_phase_error (project, settling run) | ≤ 100 ps | 26.6 | 26.4 | 32.1 | met |
+| LOCK's rise in the settling run, from reset (loop.settle_lock_us, not a row) | | 3.91 µs | 2.63 µs | 3.27 µs | |
+| period_jitter (window run) | ≤ 12 ps | 8.74 | 9.82 | 10.30 | met |
+| ck_duty_low, ck_duty_high (stretch, window run) | ≥ 47 %, ≤ 53 % | 45.6, 46.2 | 46.0, 46.7 | 45.2, 45.7 | unmet (stretch) |
 | slave_delay (window run) | ≤ 5 % | 1.20 | 1.19 | 1.45 | met |
-| dqs_shift (project, window run) | ≤ 5 % | 0.65 | 1.21 | 1.48 | met |
+| dqs_shift (project, window run) | ≤ 5 % | 0.64 | 1.20 | 1.48 | met |
 | power (loop.power_mw, window run) | ≤ 12 mW, tt | 8.10 | | | met |
-| th_pedestal (project, window run) | ≤ 3 mV | 0.04 | 0.23 | 0.02 | met |
+| th_pedestal (project, window run) | ≤ 3 mV | 0.04 | 0.22 | 0.02 | met |
 | band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 219 / 1571 | 180 / 1200 | 280 / 2054 | met |
 | band_overlap, band_gain (ring) | ≥ 10 %, ≤ 4 | 58.8, 1.14 | 54.7, 1.30 | 59.2, 1.11 | met |
 | drift (ring) | ≥ 5 % | 35.9 | 35.2 | 39.1 | met |
 | band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 1200 | | met |
 | bands_overlap / high / low (project, four supply and temperature extremes) | ≥ 10 %, ≥ 800, ≤ 400 MHz | within their limits at all twelve | | | met |
-| pump_window, pfd_linearity (pump) | ≤ 10 %, ≤ 20 % | 1.67, 5.7 | 1.70, 3.1 | 1.79, 8.8 | met |
+| pump_window, pfd_linearity (pump) | ≤ 10 %, ≤ 20 % | 1.67, 5.7 | 1.69, 3.1 | 1.80, 8.7 | met |
 | pherr_threshold (project, pump) | ≥ 200 ps | 332 | 377 | 258 | met |
-| pumpedge_window (project, four supply and temperature extremes) | ≤ 10 % | 1.44–2.03 | 1.42–2.01 | 1.46–2.02 | met |
-| pumpedge_offset (project, four supply and temperature extremes) | ≤ 25 ps | 18.0–28.1 | 17.2–24.99 | 20.8–29.3 | unmet at tt and ff, 1.89 V, −40 °C |
+| preset_error (project, pump) | ≤ 5 mV | 1.85 | 1.01 | 0.33 | met |
+| pumpedge_window (project, four supply and temperature extremes) | ≤ 10 % | 1.44–2.02 | 1.42–1.99 | 1.48–2.02 | met |
+| pumpedge_offset (project, four supply and temperature extremes) | ≤ 25 ps | 17.9–28.1 | 17.2–24.9 | 21.6–29.3 | unmet at tt and ff, 1.89 V, −40 °C |
 | divider rows (project) | 0 errors, ≥ 1.5 GHz | 0 errors, ≥ 2.9 GHz at every corner | | | met |
 | slave_mismatch (slave.delay_pct σ, 30 samples, tt) | ≤ 2.5 % | 1.29 | | | met |
+| logic_reset (logic.reset_unknowns, Icarus) | 0 | 0 | | | met |
+| logic_relock (project, logic bench) | 0 | 0 | | | met |
+| logic_failures (stretch, logic bench) | 0 | 1 of 29 cases | | | unmet (stretch) |
 | ring supply sensitivity k at 20 MHz (budget, not a row) | ≤ 0.25 | 0.17–0.20 | 0.18–0.52 | 0.18–0.25 | unmet in ss band 2 |
 
-Lock is met on transistors at every corner. The window run continues from one 20 MHz ripple
+Lock is met on transistors at every corner. In the settling run the logic comes out of reset, takes
+its register writes during START (N = 8, the band that the bench measured, pump code 01), holds the
+preset for 32 REF cycles and raises LOCK 3.91, 2.63 and 3.27 µs after reset at tt, ss and ff, and
+the settled window starts 1 µs later. The window run continues from one 20 MHz ripple
 period run at its own 200 steps a CK cycle, because trapezoidal integration slows a simulated ring
 by about 1,230 ppm more at 50 steps than at 200. The sine-fitted CK frequency over that period and
-over the window's first must agree within 100 ppm, or the window is void. They read −0.8, +53.6 and
-−86.7 ppm at tt, ss and ff. The bench prints the phase error and the CK frequency of every REF
-cycle. At tt the phase error at the REF edges of the window run reads 9.2, −25.4, −30.1, 0.5, 21.7,
-1.9, −32.8, −36.7, −4.7, 18.0 and −0.3 ps, which is the 20 MHz ripple's phase wander about a
+over the window's first must agree within 100 ppm, or the window is void. They read +15.3, +85.6 and
+−86.5 ppm at tt, ss and ff. The bench prints the phase error and the CK frequency of every REF
+cycle. At tt the phase error at the REF edges of the window run reads 10.0, −25.0, −30.3, 0.0, 21.3,
+1.7, −33.1, −37.3, −5.5, 17.6 and −0.4 ps, which is the 20 MHz ripple's phase wander about a
 locked loop.
 
 The pump's window clamps are mended for slow, cold and low supply, where the low clamp's amplifier
@@ -105,27 +113,30 @@ the review findings with their tests in doc/design_review.rst.
 ### Run time
 
 `.ci/run` prints its wall time and the CPU time of everything it ran, and every bench run prints its
-own CPU time (`cpu_minutes`). In the clean-clone CI of commit 76f68b1 (162.2 CPU-minutes in all)
+own CPU time (`cpu_minutes`). In the clean-clone CI of commit 5a07fd1 (211.5 CPU-minutes in all)
 the benches took these, with all of them sharing the 8 cores:
 
 | bench | runs | time steps a run | CPU-minutes | ms a step | longest run (min) | bound (min) |
 |---|---|---|---|---|---|---|
-| ring | 3 corners | 133,350 / 157,492 / 167,648 | 25.4 | 3.3 | 10.1 | 61 |
-| bands | 12 extremes | 17,242 to 26,169 | 14.2 | 3.6 | 1.8 | 16 |
-| pump | 3 corners | 81,196 / 83,196 / 84,932 | 12.5 | 3.0 | 5.3 | 32 |
-| pumpedge | 12 extremes | 14,429 | 6.8 | 2.3 | 0.6 | 8 |
-| divider | 3 corners | about 116,100 | 9.2 | 1.6 | 3.8 | 16 |
-| slave | 30 samples | about 5,900 (183,834 in all) | 23.1 | 7.5 | 2.4 | 17 |
-| loop | 3 corners | 84,452 / 90,744 / 85,744 | 70.0 | 16.1 | 20.6 | 110 |
-| all benches | | | 161.2 | | | |
+| ring | 3 corners | 133,350 / 157,492 / 167,648 | 30.0 | 3.9 | 16.4 | 61 |
+| bands | 12 extremes | 16,977 to 26,169 | 16.3 | 4.1 | 7.4 | 16 |
+| pump | 3 corners | 83,685 / 85,723 / 87,415 | 16.1 | 3.8 | 7.2 | 32 |
+| pumpedge | 12 extremes | 14,429 | 8.3 | 2.9 | 3.6 | 8 |
+| divider | 3 corners | about 116,100 | 10.5 | 1.8 | 7.9 | 16 |
+| slave | 30 samples | about 5,900 (183,834 in all) | 29.1 | 9.5 | 4.2 | 17 |
+| loop | 3 corners | 111,020 / 96,591 / 114,068 | 98.9 | 18.4 | 36.3 | 150 |
+| logic | 1 | (Icarus, no ngspice) | 0.3 | | 0.3 | 5 |
+| all benches | | | 209.5 | | | |
 
-The steps count every transient point of a bench's runs, and the loop's count leaves out its short
-block runs, whose CPU time is in its total. In the loop bench at tt the settling run took 36,909
-steps at 8 to 10 ms a step, and the transistor runs 47,543 steps at 16 to 27 ms a step. The same
-benches took 202.8 CPU-minutes and 27 min 30 s in the CI of commit bff295c, where the loop's
-longest corner ran 27.3 minutes, so a step costs up to a quarter more on a busier machine. A machine
-whose time step takes twice as long would need 40 to 55 minutes, inside CI's bound, and every
-bench's bound is at least four times its longest run of either CI.
+The steps count every transient point of a bench's runs, and the loop's count includes its
+co-simulated settling run (63,520, 49,913 and 65,209 steps at tt, ss and ff, at 8 to 10 ms a step)
+but leaves out its short block runs, whose CPU time is in its total. A bench's longest run is its
+wall time, which includes waiting for one of the machine's eight ngspice slots. During this CI other
+work on the machine held some of those slots, so the longest runs of the short benches (bands,
+pumpedge, divider) read two to four times their CI of commit 76f68b1 (1.8, 0.6 and 3.8 minutes),
+whose runs set their bounds. The loop bench's longest corner, 36.3 minutes, sets the CI's length,
+and its bound is four times that. A machine whose time step takes twice as long would need about
+75 minutes, inside CI's bound of 120.
 
 ### Crossings
 
