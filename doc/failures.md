@@ -686,7 +686,7 @@ run. These figures failed:
 - **The model's step response lagged the transistors' by one REF cycle.** The loop bench's first
   comparison of its step run (REF 100 ps late) with the model read 13.8 % at tt: the model's FB
   phase moved first at the second REF edge, where the transistors' had moved by 10 ps at the first
-  (loop bench at tt, commit 4d09b8b). The model started its clock at the first REF edge, so the DN
+  (loop bench at tt, run on the model bench's work before commit 4d09b8b, which holds the fix). The model started its clock at the first REF edge, so the DN
   pulse from the FB edge 100 ps before it was lost. A loop whose FB leads at the start now starts
   at that FB edge, with DN on, and the same comparison reads 7.3 % of the step (the model rerun on
   that run's states).
