@@ -166,6 +166,19 @@ that made them.
   over windows moved by whole ripple periods (28.0 to 28.1 ps, −0.9 to +1.0 ppm, tt). The repeated
   loads cost 20 to 40 % more CPU time a settling step.
 
+- **The whole transistor loop at ss lost lock after LOCK rose.** `make loop CORNER=ss` at commit
+  5a07fd1 (2026-12-23, 106 minutes, 275,115 time steps at 20.9 ms a step beside other runs) took its
+  register writes, held the preset and raised LOCK 2.63 µs after reset, with the phase error within
+  100 ps for 32 REF cycles from 2.34 µs. Its phase error then read -4195 ps near 3.0 µs and 934,
+  264 and 70 ps at 3.5, 4.0 and 4.5 µs, and LOCK fell inside the settled window, which voids every
+  row. Over that window VHOLD sat 337 mV from VBP and the slave delay read 510 ps against 312 ps.
+  The deck starts VHOLD wherever the operating point puts it, because TH_EN is low from reset, and
+  the track/hold's first samples after TH_EN rises draw the hold capacitor's charge from VBP, the
+  ring's own load bias. The loop bench's transistor runs start VHOLD at VBP, so they never see it.
+  The run kept no waveform, so the cause is likely and not yet shown. The fix to try is a hold that
+  follows VBP through a buffer, or is preset to it, before TH_EN, so that its first sample moves VBP
+  by no more than a locked sample does.
+
 ## Divider (xschem/tspc.sch, xschem/divn.sch, benches/divider.py)
 
 - **Timestep too small in the divider bench.** ngspice stopped after about 55 cycles of a 1.5 GHz
