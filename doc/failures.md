@@ -165,7 +165,6 @@ that made them.
   with the instances repeated against 28.18 ps and 0.35 ppm with m=, within the figures' own spread
   over windows moved by whole ripple periods (28.0 to 28.1 ps, −0.9 to +1.0 ppm, tt). The repeated
   loads cost 20 to 40 % more CPU time a settling step.
-
 - **The whole transistor loop at ss lost lock after LOCK rose.** `make loop CORNER=ss` at commit
   5a07fd1 (2026-12-23, 106 minutes, 275,115 time steps at 20.9 ms a step beside other runs) took its
   register writes, held the preset and raised LOCK 2.63 µs after reset, with the phase error within
