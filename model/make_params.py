@@ -5,7 +5,8 @@
 Each RUNDIR is the --out folder of a `signoff sim` or `signoff run` holding
 spec/BENCH/CORNER/command.log of the model bench, or of the ring, pump and divider benches. The commit
 that ran it is read from a file named commit in RUNDIR or the folder above it. Every corner needs the
-model bench or all three others, and loop_CORNER.toml is written for each.
+model bench or all three others (where both ran, as in a whole sign-off run, the model bench's log is
+read), and loop_CORNER.toml is written for each.
 """
 
 import argparse
@@ -81,9 +82,9 @@ def find_logs(rundirs):
             logs.setdefault(corner, {})[bench] = Log(path, bench, corner, commit)
     for corner, benches in logs.items():
         if "model" in benches:
-            others = sorted(set(benches) - {"model"})
-            if others:
-                raise ModelError(f"corner {corner}: the model bench and {', '.join(others)} both ran; give one or the other")
+            # a whole sign-off run holds every bench: the model bench measured the parameters itself
+            for bench in set(benches) - {"model"}:
+                del benches[bench]
             continue
         missing = [bench for bench in BENCHES if bench not in benches]
         if missing:

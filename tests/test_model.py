@@ -412,6 +412,9 @@ def test_generator_fails_on_a_wrong_model_log(tmp_path, old, new):
     assert make_params.main([*folders, "-o", str(tmp_path / "out")]) == 1
 
 
-def test_generator_takes_the_model_bench_or_the_three_others(tmp_path):
-    folders = write_runs(tmp_path, {"model": MODEL, "ring": RING, "pump": PUMP, "divider": DIVIDER})
-    assert make_params.main([*folders, "-o", str(tmp_path / "out")]) == 1
+def test_generator_reads_the_model_bench_of_a_whole_run(tmp_path):
+    folders = write_runs(tmp_path, {"model": MODEL, "ring": RING.replace("vpre_hi = 0.9", "vpre_hi = 0.95"),
+                                    "pump": PUMP, "divider": DIVIDER})
+    assert make_params.main([*folders, "-o", str(tmp_path / "out")]) == 0
+    text = (tmp_path / "out" / "loop_tt.toml").read_text()
+    assert "model bench" in text.splitlines()[0] and "vpre_hi = 0.9\n" in text

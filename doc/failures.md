@@ -702,3 +702,12 @@ run. These figures failed:
   pulse from the FB edge 100 ps before it was lost. A loop whose FB leads at the start now starts
   at that FB edge, with DN on, and the same comparison reads 7.3 % of the step (the model rerun on
   that run's states).
+- **The model and the transistors part at ff after the step.** In the clean-clone CI of commit
+  957684f, loop.step_error_pct read 5.4 % at tt, 16.4 % at ss and 21.6 % at ff against the
+  specification's 20 %. At ff the transistors' step less reference reads -84, -66, -47, -34, -25,
+  -20, -18, -16, -13 and -12 ps at REF edges 1 to 10, and the model's -85, -69, -53, -37, -24, -13,
+  -4.5, 1.9, 6.5 and 9.8 ps. The first four edges agree within 6 ps, and after them the
+  transistors' correction slows to about 2 ps a cycle and does not overshoot. The ring with its
+  bias at ff (band 1, 0.835 V) reads 794.9 MHz from the first 10 ns after a 5 mV step of VCTRL to
+  400 ns, so the slow part is not the ring's bias. It lies in the detector, the pump or the filter
+  at errors of 10 to 30 ps, where the pump bench's gain runs (5 and 100 ps) do not look. Not mended.
