@@ -27,6 +27,7 @@ STAGES = 4
 
 # Impulse sensitivity
 FREE_RUN = 24e-9                 # the ring has started and its bias has settled
+FREE_RUN_TRIES = 3
 KICKS = 32
 KICK_SPACING = 3                 # CK cycles from one kick to the next
 SKIP = 1.0                       # cycles after a kick whose edges are not read
@@ -75,30 +76,36 @@ def kick_center(start):
 
 
 def free_run(band, vlock):
-    """The ring free-running at vlock up to FREE_RUN: its period and one whole cycle's node voltages."""
+    """The ring free-running at vlock: its period and one whole cycle's node voltages. A ring whose
+    bias settles slowly (slow and cold) gets a run twice as long, up to FREE_RUN_TRIES lengths."""
     body = ringsim.circuit(vctrl=vlock, band=band)
-    data = ringsim.transient("isf_free", body, T_CK / STEPS / 1.02, FREE_RUN, CYCLE_VECTORS)
-    t = data["time"]
-    rising = measure.crossings(t, data["v(tapp)"] - data["v(tapn)"], 0.0, rising=True)
-    rising = rising[rising > FREE_RUN / 2]
-    if rising.size < 6:
-        raise NoiseError(f"free run: {rising.size} rising edges after {FREE_RUN / 2 * 1e9:.0f} ns, the ring stopped")
-    periods = np.diff(rising)
-    half = periods.size // 2
-    if abs(periods[:half].mean() / periods[half:].mean() - 1) > ringsim.SETTLED:
-        raise NoiseError("free run: the ring's period has not settled")
+    for attempt in range(FREE_RUN_TRIES):
+        length = FREE_RUN * 2 ** attempt
+        data = ringsim.transient("isf_free", body, T_CK / STEPS / 1.02, length, CYCLE_VECTORS)
+        t = data["time"]
+        rising = measure.crossings(t, data["v(tapp)"] - data["v(tapn)"], 0.0, rising=True)
+        rising = rising[rising > length / 2]
+        if rising.size < 6:
+            raise NoiseError(f"free run: {rising.size} rising edges after {length / 2 * 1e9:.0f} ns, the ring stopped")
+        periods = np.diff(rising)
+        half = periods.size // 2
+        if abs(periods[:half].mean() / periods[half:].mean() - 1) <= ringsim.SETTLED:
+            break
+    else:
+        raise NoiseError(f"free run: the ring's period has not settled in {length * 1e9:.0f} ns")
     steps = np.searchsorted(t, rising[-1]) - np.searchsorted(t, rising[-2])
     if steps < STEPS:
         raise NoiseError(f"free run: {steps} time steps a cycle (need {STEPS})")
     return dict(period=float(periods[-4:].mean()), edge=float(rising[-1]), cycle=(float(rising[-2]), float(rising[-1])),
-                data=data, steps=t.size)
+                data=data, steps=t.size, length=length)
 
 
 def kick_plan(free):
     """Kick start times and charges: KICKS phases over a cycle, KICK_SPACING cycles apart from the
     first whole cycle after the free run, then the linearity kicks at twice the charge."""
     period, edge = free["period"], free["edge"]
-    first = edge + math.ceil((FREE_RUN - edge) / period + 1) * period
+    length = free.get("length", FREE_RUN)
+    first = edge + math.ceil((length - edge) / period + 1) * period
     phases = [index / KICKS for index in range(KICKS)] + list(LINEARITY_PHASES)
     charges = [KICK_CHARGE] * KICKS + [2 * KICK_CHARGE] * len(LINEARITY_PHASES)
     centre_offset = kick_center(0.0)
@@ -141,7 +148,7 @@ def impulse_sensitivity(band, vlock, free):
     wave = data["v(tapp)"] - data["v(tapn)"]
     rising = measure.crossings(t, wave, 0.0, rising=True)
     falling = measure.crossings(t, wave, 0.0, rising=False)
-    read_from = FREE_RUN - 4 * period
+    read_from = free.get("length", FREE_RUN) - 4 * period
     rising, falling = rising[rising > read_from], falling[falling > read_from]
     if rising.size < 2:
         raise NoiseError("ISF run: the ring stopped")

@@ -27,8 +27,9 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        and a pump code set by the logic from its own Kvco measurement.
      - Ring bench ``kvco_b0`` to ``kvco_b3`` and ``kvco_800_mhz_per_v``. Rows bandwidth and
        model_agreement.
-     - Kvco measured and the filter sized from it. Bandwidth and model_agreement need the model
-       (pending).
+     - Covered. The model bench reads bandwidth 3.75, 3.82 and 3.47 MHz and phase margin 52.3,
+       47.2 and 56.6° at tt, ss and ff at the code that the search took (clean-clone CI of commit
+       957684f). model_agreement reads 5.4 and 16.4 % at tt and ss and 21.6 % at ff (pending).
    * - R2
      - Part of the pump's window left the ring stopped. band_low passed a stopped ring, and one
        long UP pulse could drive VCTRL past a gain fold, where the loop latched.
@@ -170,11 +171,12 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - medium
      - The ring is refitted in the transistor deck to within 0.05 % at the final VCTRL, and the
        step response is the step run less a reference run.
-     - The loop bench prints the fit error. Row model_agreement (pending the model).
+     - The loop bench prints the fit error. Row model_agreement.
      - Built. The refits land within -134 / 148 / -162 ppm without the ripple and -185 / 37 / 224
        ppm with it; the behavioural table sat -520 / -715 / -679 ppm from the transistor
-       deck (clean-clone CI of commit 1657dbc, tt / ss / ff). model_agreement pending the
-       model.
+       deck (clean-clone CI of commit 1657dbc, tt / ss / ff). The model's step less reference
+       from the transistors' own start reads within 5.4 / 16.4 / 21.6 % of the step (clean-clone
+       CI of commit 957684f); ff is pending.
    * - R17
      - The pfd flags 350 ps at tt and about 0.2 ns at ff by estimate, so a 300 ps step could leave
        four flagged cycles and fire loss of lock.

@@ -37,34 +37,45 @@ d_cosim and Verilator, from reset, with its registers written during START. The 
 hold its outputs at the levels it ends that run with, which must be those of LOCKED.
 
 The logic's own testbench (cocotb on Icarus, the logic bench) closes its loops around a sampled
-z-domain model of the loop (model/), one step a REF cycle, with the block figures of each corner in
-tests/cases/. There it searches the bands, picks the band that the loop bench picks at tt, ss and ff
-and locks from reset in 9.1 to 9.7 µs. The band search's preset is held by a buffer in the pump, so
-that the counts at the two preset levels read the ring's gain (design review L1).
+z-domain model of the loop (model/), one step a REF cycle, with each corner's parameter file in
+tests/cases/. The model bench (`make model`) measures at its corner every block that the model
+takes, writes that parameter file, and runs the logic's cold start against the model through
+cocotb, band search included. It prints the loop's bandwidth and phase margin at the band and pump
+code that the search took, and a random jitter estimate from the ring's impulse sensitivity
+function and the devices' noise from .noise. The band search's preset is held by a buffer in the
+pump, so that the counts at the two preset levels read the ring's gain (design review L1).
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 5a07fd1 on 2026-12-23 (schematic
-with estimated wire loads; no block is drawn yet), which took 38 min 14 s and 211.5 CPU-minutes and
-ended SIGNOFF OPEN. The loop bench makes the specification's two runs: a settling run with a
-behavioural ring and divider fitted to this corner's transistor measurements and the logic
-co-simulated from reset, and ten-cycle transistor runs started in lock (a step run, its reference
-run and the window run), which hold the logic's LOCKED outputs as levels.
+The figures below come from the clean-clone `.ci/run` of commit 957684f on 2026-12-24 (schematic
+with estimated wire loads; no block is drawn yet), which took 36 min 49 s and 251.7 CPU-minutes.
+It ended SIGNOFF FAIL on one row, model_agreement at ff, which now stands on `signoff/pending`,
+and the figures of the rows are the same in the later commits, which change only the documents,
+the pending list and the parameter files of the logic bench. The loop bench makes the
+specification's two runs: a settling run with a behavioural ring and divider fitted to this
+corner's transistor measurements and the logic co-simulated from reset, and ten-cycle transistor
+runs started in lock (a step run, its reference run and the window run), which hold the logic's
+LOCKED outputs as levels. Figures marked model come from the model bench.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 37.3 | 40.7 | 43.3 | met |
+| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 38.4 | 45.2 | 42.1 | met |
 | lock_count (loop.count_errors) | 0 | 0 | 0 | 0 | met |
-| lock_correction (loop.step_residual_pct) | ≤ 80 % | -20.7 | -32.1 | 7.2 | met |
+| lock_correction (loop.step_residual_pct) | ≤ 80 % | -18.9 | -31.2 | 11.9 | met |
 | lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 0.02 | 0.44 | 0.005 | met |
 | settle_phase_error (project, settling run) | ≤ 100 ps | 26.6 | 26.4 | 32.1 | met |
 | LOCK's rise in the settling run, from reset (loop.settle_lock_us, not a row) | | 3.91 µs | 2.63 µs | 3.27 µs | |
-| period_jitter (window run) | ≤ 12 ps | 8.74 | 9.82 | 10.30 | met |
+| model_agreement (loop.step_error_pct) | ≤ 20 % | 5.4 | 16.4 | 21.6 | unmet at ff |
+| bandwidth (model.bandwidth_mhz) | 3 to 5 MHz | 3.75 | 3.82 | 3.47 | met |
+| phase margin (model.phase_margin_deg, not a row) | | 52.3° | 47.2° | 56.6° | |
+| lock_time (model.lock_time_us, RTL against the model) | ≤ 20 µs | 9.70 | 9.70 | 9.06 | met |
+| random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | 15.3 | 18.4 | 13.9 | unmet |
+| period_jitter (window run) | ≤ 12 ps | 9.02 | 10.19 | 10.26 | met |
 | ck_duty_low, ck_duty_high (stretch, window run) | ≥ 47 %, ≤ 53 % | 45.6, 46.2 | 46.0, 46.7 | 45.2, 45.7 | unmet (stretch) |
-| slave_delay (window run) | ≤ 5 % | 1.20 | 1.19 | 1.45 | met |
-| dqs_shift (project, window run) | ≤ 5 % | 0.64 | 1.20 | 1.48 | met |
-| power (loop.power_mw, window run) | ≤ 12 mW, tt | 8.10 | | | met |
-| th_pedestal (project, window run) | ≤ 3 mV | 0.04 | 0.22 | 0.02 | met |
+| slave_delay (window run) | ≤ 5 % | 1.35 | 1.34 | 1.60 | met |
+| dqs_shift (project, window run) | ≤ 5 % | 0.80 | 1.06 | 1.63 | met |
+| power (loop.power_mw, window run) | ≤ 12 mW, tt | 8.11 | | | met |
+| th_pedestal (project, window run) | ≤ 3 mV | 0.05 | 0.22 | 0.02 | met |
 | band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 219 / 1571 | 180 / 1200 | 280 / 2054 | met |
 | band_overlap, band_gain (ring) | ≥ 10 %, ≤ 4 | 58.8, 1.14 | 54.7, 1.30 | 59.2, 1.11 | met |
 | drift (ring) | ≥ 5 % | 35.9 | 35.2 | 39.1 | met |
@@ -77,6 +88,7 @@ run and the window run), which hold the logic's LOCKED outputs as levels.
 | pumpedge_offset (project, four supply and temperature extremes) | ≤ 25 ps | 17.9–28.1 | 17.2–24.9 | 21.6–29.3 | unmet at tt and ff, 1.89 V, −40 °C |
 | divider rows (project) | 0 errors, ≥ 1.5 GHz | 0 errors, ≥ 2.9 GHz at every corner | | | met |
 | slave_mismatch (slave.delay_pct σ, 30 samples, tt) | ≤ 2.5 % | 1.29 | | | met |
+| dqs_first_edge (stretch, slave bench, 30 samples, tt) | ≤ 5 % | 0.65–6.40 | | | unmet in 1 of 30 (stretch) |
 | logic_reset (logic.reset_unknowns, Icarus) | 0 | 0 | | | met |
 | logic_relock (project, logic bench) | 0 | 0 | | | met |
 | logic_failures (stretch, logic bench) | 0 | 1 of 29 cases | | | unmet (stretch) |
@@ -88,10 +100,10 @@ preset for 32 REF cycles and raises LOCK 3.91, 2.63 and 3.27 µs after reset at 
 the settled window starts 1 µs later. The window run continues from one 20 MHz ripple
 period run at its own 200 steps a CK cycle, because trapezoidal integration slows a simulated ring
 by about 1,230 ppm more at 50 steps than at 200. The sine-fitted CK frequency over that period and
-over the window's first must agree within 100 ppm, or the window is void. They read +15.3, +85.6 and
-−86.5 ppm at tt, ss and ff. The bench prints the phase error and the CK frequency of every REF
-cycle. At tt the phase error at the REF edges of the window run reads 10.0, −25.0, −30.3, 0.0, 21.3,
-1.7, −33.1, −37.3, −5.5, 17.6 and −0.4 ps, which is the 20 MHz ripple's phase wander about a
+over the window's first must agree within 100 ppm, or the window is void. They read −42.6, +60.2 and
+−78.0 ppm at tt, ss and ff. The bench prints the phase error and the CK frequency of every REF
+cycle. At tt the phase error at the REF edges of the window run reads −6.2, −25.2, −4.8, 25.2, 19.4,
+−17.1, −38.4, −18.4, 13.0, 9.7 and −24.3 ps, which is the 20 MHz ripple's phase wander about a
 locked loop.
 
 The pump's window clamps are mended for slow, cold and low supply, where the low clamp's amplifier
@@ -105,38 +117,65 @@ Every ngspice run first takes one of eight machine-wide slots, one a core, becau
 cores cost up to three times the CPU time a step, and the decks use ngspice's KLU solver (Sparse
 where KLU finds no operating point).
 
-The model bench (bandwidth, lock time, random jitter and the model's agreement), the layout, the
-logic's flow and the datasheet are not built yet, and their rows
-stand on `signoff/pending`. Design failures with their cause and fix are in doc/failures.md, and
-the review findings with their tests in doc/design_review.rst.
+The model's figures use the blocks that the model bench measures at each corner: every band's
+tuning table over the window, the ring's own 800 MHz point and its supply sensitivity there, every
+pump code's currents, the detector's reset delay and PHERR thresholds, the filter fitted from one
+.ac run and the divider's delay. Its cold start locks 9.7, 9.7 and 9.06 µs after reset at tt, ss
+and ff, in the band that the loop bench picks and with pump code 01. The random jitter is an
+estimate, since ngspice has no periodic noise analysis and its devices make no noise in a
+transient. The ring's impulse sensitivity function comes from 32 charge kicks in one transient, the
+devices' noise from .noise at 16 bias points of the cycle, and the pump, filter resistor and an
+assumed reference (−150 dBc/Hz floor) go through the model's closed loop. At ss it reads 18.4 ps
+against 12: 13.9 ps from the bias generator, 11.0 ps from the ring's white noise, 4.2 ps from the
+pump, 2.5 ps from the filter resistor, 0.6 ps from the ring's flicker noise and 0.2 ps from the
+reference. The closed loop's phase noise there is −97.8, −92.9 and −101.2 dBc/Hz at 100 kHz, 1 MHz
+and 10 MHz, and the spectrum by source is written under build/ for the datasheet. The model's step
+response agrees with the transistors' within 5.4 and 16.4 % of the step at tt and ss but not at ff
+(21.6 %), where the transistors' correction slows after the fourth REF cycle (doc/failures.md,
+Model). Both misses stand on `signoff/pending`.
+
+The first rising edge of a read burst, after the strobe has idled low, used to be 5 to 13 % of T/4
+late, because idle cells settle to a fuller swing than a ring stage reaches. Keepers in the slave
+now hold its two measured cells near a ring stage's levels while DQS idles, and the burst's first
+four edges read within 0.65 to 6.40 % of T/4 over the 30 samples (one sample over the stretch row's
+5 %, on its falling edges, from its mismatch).
+
+`make loop CORNER=ss` was run once, at commit 5a07fd1 (106 minutes). It raised LOCK 2.63 µs after
+reset and then lost lock near 3.0 µs, most likely from the track/hold's first samples of a hold
+capacitor far from VBP, so it gives no figure (doc/failures.md, Loop). The layout, the logic's flow
+and the datasheet are not built yet, and their rows stand on `signoff/pending`. Design failures with
+their cause and fix are in doc/failures.md, and the review findings with their tests in
+doc/design_review.rst.
 
 ### Run time
 
 `.ci/run` prints its wall time and the CPU time of everything it ran, and every bench run prints its
-own CPU time (`cpu_minutes`). In the clean-clone CI of commit 5a07fd1 (211.5 CPU-minutes in all)
-the benches took these, with all of them sharing the 8 cores:
+own CPU time (`cpu_minutes`). In the clean-clone CI of commit 957684f (36 min 49 s, 251.7
+CPU-minutes in all) the benches took these, with all of them sharing the 8 cores:
 
 | bench | runs | time steps a run | CPU-minutes | ms a step | longest run (min) | bound (min) |
 |---|---|---|---|---|---|---|
-| ring | 3 corners | 133,350 / 157,492 / 167,648 | 30.0 | 3.9 | 16.4 | 61 |
-| bands | 12 extremes | 16,977 to 26,169 | 16.3 | 4.1 | 7.4 | 16 |
-| pump | 3 corners | 83,685 / 85,723 / 87,415 | 16.1 | 3.8 | 7.2 | 32 |
-| pumpedge | 12 extremes | 14,429 | 8.3 | 2.9 | 3.6 | 8 |
-| divider | 3 corners | about 116,100 | 10.5 | 1.8 | 7.9 | 16 |
-| slave | 30 samples | about 5,900 (183,834 in all) | 29.1 | 9.5 | 4.2 | 17 |
-| loop | 3 corners | 111,020 / 96,591 / 114,068 | 98.9 | 18.4 | 36.3 | 150 |
-| logic | 1 | (Icarus, no ngspice) | 0.3 | | 0.3 | 5 |
-| all benches | | | 209.5 | | | |
+| ring | 3 corners | 133,350 / 157,492 / 167,648 | 27.4 | 3.6 | 11.1 | 61 |
+| bands | 12 extremes | 16,977 to 26,169 | 14.2 | 3.6 | 2.4 | 16 |
+| pump | 3 corners | 83,685 / 85,723 / 87,415 | 14.5 | 3.4 | 7.5 | 32 |
+| pumpedge | 12 extremes | 14,429 | 7.0 | 2.4 | 0.6 | 8 |
+| divider | 3 corners | about 116,100 | 9.5 | 1.6 | 4.2 | 20 |
+| slave | 30 samples | about 5,900 (183,538 in all) | 27.1 | 8.9 | 2.6 | 17 |
+| loop | 3 corners | 113,036 / 97,261 / 113,936 | 90.1 | 16.7 | 28.1 | 150 |
+| model | 3 corners | 129,523 / 123,689 / 138,856 | 22.9 | 3.5 | 8.3 | 40 |
+| logic | 1 | (Icarus, no ngspice) | 0.2 | | 0.3 | 5 |
+| all benches | | | 212.9 | | | |
 
-The steps count every transient point of a bench's runs, and the loop's count includes its
-co-simulated settling run (63,520, 49,913 and 65,209 steps at tt, ss and ff, at 8 to 10 ms a step)
-but leaves out its short block runs, whose CPU time is in its total. A bench's longest run is its
-wall time, which includes waiting for one of the machine's eight ngspice slots. During this CI other
-work on the machine held some of those slots, so the longest runs of the short benches (bands,
-pumpedge, divider) read two to four times their CI of commit 76f68b1 (1.8, 0.6 and 3.8 minutes),
-whose runs set their bounds. The loop bench's longest corner, 36.3 minutes, sets the CI's length,
-and its bound is four times that. A machine whose time step takes twice as long would need about
-75 minutes, inside CI's bound of 120.
+The corners are tt, ss and ff in that order. The steps count every transient point of a bench's
+runs, and the loop's count includes its co-simulated settling run (63,520, 49,913 and 65,209 steps,
+at 8 to 10 ms a step) but leaves out its short block runs, whose CPU time is in its total. A
+bench's longest run is its wall time, which includes waiting for one of the machine's eight ngspice
+slots. After the benches, signoff plants the three faults in copies and reruns the benches that
+catch them (the pump and model benches at three corners each and the logic bench): 8.5 minutes of
+the CI's wall time and most of the 38.8 CPU-minutes that are not in the benches' own. The loop
+bench's longest corner sets the CI's length. A machine whose time step takes twice as long would
+need about 75 minutes, inside CI's bound of 120, and every bench's bound is at least four times its
+longest run here.
 
 ### Crossings
 
@@ -179,8 +218,13 @@ steps a CK cycle up to 0.5 µs past LOCK's rise and about 200 from there. It is 
 three hours a corner on one core, so it stays outside CI, and it has not been run to its end
 (signoff/pending). `make cosim` builds the logic's library for d_cosim (build/cosim), and `make check`
 builds it before any bench. Other targets are `make netlists`, `make bench BLOCK=ring|bands|pump|pumpedge|divider|slave|loop
-[MISMATCH=1] [CORNER=tt]` and `make crossings BLOCK=... CROSSING=ss_cold|ff_hot_low|tt_rc_high|tt_rc_low`. `make model`, `make layout` and `make datasheet` exist and say that their
-parts are not built yet.
+[MISMATCH=1] [CORNER=tt]` and `make crossings BLOCK=... CROSSING=ss_cold|ff_hot_low|tt_rc_high|tt_rc_low`.
+`make model CORNER=ss` runs the model bench at one corner and copies its parameter file and its
+phase noise by source to build/model/. The parameter files in tests/cases/ are written by
+`python3 -m model.make_params RUNDIR -o tests/cases` from a named run's logs (the tt, ss and ff files
+from the clean-clone CI of commit 957684f, the ss_cold file from `make crossings BLOCK=model
+CROSSING=ss_cold`). `make layout` and `make datasheet` exist and say that their parts are not built
+yet.
 
 The project needs **`signoff`**, the sign-off command of this machine. `make check` runs
 `signoff run signoff/kintrak.toml`, which simulates every bench at every corner and judges every row
@@ -193,9 +237,9 @@ everything that failed stands on `signoff/pending`, which CI prints after the ve
 |---|---|
 | xschem/ | the nine leaf cells as hand-written xschem schematics: pfd, cp, lf, bias, dcell, d2s, tspc, divn, th |
 | spice/ | the levels above the leaves (ring, divider, slave, kintrak) and design.spice (the control window) |
-| benches/ | bench scripts and decks: ring, bands, pump, pumpedge, divider, slave, loop, the whole loop and the behavioural loop, and the crossings configuration |
+| benches/ | bench scripts and decks: ring, bands, pump, pumpedge, divider, slave, loop and model (one script), the random jitter's runs (noise.py), the whole loop and the behavioural loop, and the crossings configuration |
 | tests/ | pytest on the measurements and the bench plumbing (inputs in tests/cases/) |
 | rtl/ | the control logic kintrak_ctrl in SystemVerilog (`make lint`, `make synth`); its testbenches are in tests/logic/ |
-| model/ | the sampled loop model, its open-loop gain, and the generator of its parameter files (tests/cases/loop_*.toml) |
+| model/ | the sampled loop model, its open-loop gain, CK's phase noise and random jitter, and the generator of its parameter files (tests/cases/loop_*.toml) |
 | signoff/ | kintrak.toml, the locked copy of the limits, pending |
 | doc/ | failures.md (design failures with cause and fix), design_review.rst (the review table) |
