@@ -193,6 +193,7 @@ CROSSING=ss_cold`, configuration benches/crossings.toml).
 | slave (no mismatch): delay, pin shift (% of T/4) | 100.2, 96.5 | 101.8, 101.5 | 100.8, 100.3 | 100.7, 99.8 |
 | pump edge: window error, static offset | 2.01 %, 20.1 ps (at ss, −40 °C in CI) | 1.79 %, 20.8 ps (at ff, 105 °C, 1.71 V in CI) | 1.74 %, **25.8 ps** | 1.59 %, 24.4 ps |
 | loop: lock, period jitter | 74.5 ps, **17.2 ps** | not run | not run | not run |
+| model: lock time, band and pump code, bandwidth, phase margin | 9.06 µs, 3, 01, **5.27 MHz**, 39.2° (random jitter: no figure) | not run | not run | not run |
 
 The ring, band-edge, divider and slave runs are of commit e1f12c4 (the slave at slow and cold of
 55e229a), the loop's of 8a391da, before the pump's two-stage dummy amplifier, and the pump edge
@@ -201,7 +202,11 @@ at 1.8 V and 27 °C, over its 25 ps, and it stands on `signoff/pending` with the
 loop locks with the mended pump, but its period jitter reads 17.2 ps against the 12 ps of the
 period_jitter row. The ring's k there is 0.435 in the band that the search picks, because the
 cell's tail drain follows VDD and an L 0.5 tail's current follows its drain. That case stands on
-`signoff/pending` with the ring's k, until the ring cell is mended.
+`signoff/pending` with the ring's k, until the ring cell is mended. The model bench at slow and cold
+(commit 96f437e) took pump code 01 there, which puts the loop's bandwidth at 5.27 MHz, over the
+bandwidth row's 5 MHz, and its random jitter estimate stopped because the free-running ring's period
+had not settled to 0.3 % in 96 ns in band 3 (the ring bench's supply fit in that band did not settle
+there either).
 
 ## Set up and run
 
