@@ -73,42 +73,44 @@ Kvco from the band's table at 800 MHz and Icp as the mean of the code's up and d
 
 tests/cases/loop_tt.toml, loop_ss.toml, loop_ff.toml and loop_ss_cold.toml (ss at 1.71 V and
 -40 °C, R and C high) are written by the generator from the printed figures and notes of one named
-run of the ring, pump and divider benches at each corner:
+run at each corner:
 
     python3 -m model.make_params RUNDIR... -o tests/cases
 
-Each RUNDIR is the --out folder of one `signoff sim`, and a file named commit in it or in the folder
-above names the commit that ran it. The generator fails on a bench missing at a corner, a line
-missing or unparsed, a bench that did not print its end, or a corner mixed with another. The ring
-bench prints no supply sensitivity for a band whose ripple fit did not settle, and the file holds
-nan there (band 3 at ss_cold). The present files come from the ring and divider benches at commit
-8854f69 and the pump bench at commit 6bd998d, whose filter figures (R, C1 and C2 fitted to the lf
-cell's impedance from one .ac run) the earlier commit did not print.
+Each RUNDIR is the --out folder of a `signoff sim` or `signoff run`, and a file named commit in it or
+in the folder above names the commit that ran it. The generator reads the model bench's log, or,
+where no model bench ran, the ring, pump and divider benches' logs. It fails on a bench missing at a
+corner, a line missing or unparsed, a bench that did not print its end, or a corner mixed with
+another. A band whose supply sensitivity was not measured holds nan (the model bench measures it in
+the band it picks only). The tt, ss and ff files come from the model bench of the clean-clone CI of
+commit 957684f. The ss_cold file comes from the ring and divider benches at commit 8854f69 and the
+pump bench at commit 6bd998d, because the model bench at ss_cold stops in its random jitter runs.
 
 | corner | VCTRL at 800 MHz, bands 0 to 3 (V) | vpre_lo, vpre_hi (V) | Icp 01 up, down (µA) | R (kΩ), C1, C2 (pF) | divider delay, reset delay (ps) |
 |---|---|---|---|---|---|
-| tt | -, -, 0.810, 0.984 | 0.727, 0.898 | 19.75, 19.62 | 8.50, 40.07, 2.333 | 509, 286 |
-| ss | -, -, 0.536, 0.784 | 0.690, 0.838 | 16.74, 16.72 | 9.95, 44.95, 2.616 | 689, 409 |
-| ff | -, 0.836, 1.038, - | 0.785, 0.977 | 23.42, 23.12 | 7.17, 35.45, 2.065 | 392, 214 |
+| tt | -, -, 0.810, 0.984 | 0.727, 0.898 | 19.75, 19.60 | 8.50, 40.07, 2.333 | 517, 286 |
+| ss | -, -, 0.536, 0.784 | 0.690, 0.838 | 16.95, 16.83 | 9.95, 44.95, 2.616 | 695, 409 |
+| ff | -, 0.836, 1.038, - | 0.785, 0.977 | 23.15, 22.95 | 7.17, 35.45, 2.065 | 401, 214 |
 | ss_cold | -, -, 0.465, 0.658 | 0.545, 0.696 | 17.91, 17.96 | 9.26, 44.95, 2.616 | 706, 403 |
 
 A dash is a band that does not reach 800 MHz inside the window. The table's 800 MHz point agrees with
-the ring bench's own lock search within 0.1 mV and its slope within 1 % at tt, ss and ff. At ss_cold
-the point lies 3.1 mV off and the slope is 8.5 % steeper (-2120 against -1954 MHz/V), because the
-curve bends most there and the table's points are 125 mV apart.
+the ring's own (the model bench's secant step) within 0.3 mV and its slope within 1 % at tt, ss and
+ff. At ss_cold the point lies 3.1 mV off and the slope is 8.5 % steeper (-2120 against -1954 MHz/V),
+because the curve bends most there and the table's points are 125 mV apart.
 
 With these files `model.transfer` gives, at code 01, N = 8 and the band that the search picks:
 
 | corner | band | Kvco (MHz/V) | bandwidth (MHz) | phase margin (°) |
 |---|---|---|---|---|
 | tt | 2 | -1293 | 3.75 | 52.3 |
-| ss | 3 | -1400 | 3.79 | 47.4 |
-| ff | 1 | -1152 | 3.51 | 56.4 |
-| ss_cold | 3 | -2120 | 5.29 | 39.1 |
+| ss | 3 | -1399 | 3.82 | 47.2 |
+| ff | 1 | -1150 | 3.47 | 56.6 |
+| ss_cold | 3 | -2120 | 5.28 | 39.1 |
 
-These are the model's figures from the schematic blocks, not the bandwidth row's figure, which the
-model bench is to print. At ss_cold code 01 puts the loop over 5 MHz (4.98 MHz with the ring's own
-slope), and code 00 gives 3.06 MHz there, so the search's choice of code matters at that crossing.
+The model bench prints the same figures as the bandwidth row's, at the code that the RTL's search
+takes (01 at every corner in the clean-clone CI of commit 957684f). At ss_cold code 01 puts the loop
+over 5 MHz and code 00 gives 3.06 MHz there, so the search's choice of code matters at that
+crossing.
 
 ## Phase noise and random jitter
 
