@@ -49,9 +49,10 @@ pump, so that the counts at the two preset levels read the ring's gain (design r
 
 The figures below come from the clean-clone `.ci/run` of commit 957684f on 2026-12-24 (schematic
 with estimated wire loads; no block is drawn yet), which took 36 min 49 s and 251.7 CPU-minutes.
-It ended SIGNOFF FAIL on one row, model_agreement at ff, which now stands on `signoff/pending`,
-and the figures of the rows are the same in the later commits, which change only the documents,
-the pending list and the parameter files of the logic bench. The loop bench makes the
+It ended SIGNOFF FAIL on one row, model_agreement at ff, which now stands on `signoff/pending`.
+The clean-clone CI of commit 6ec4163, which adds the pending rows, the documents and the parameter
+files regenerated from that run, printed the same figures in 37 min 44 s (254.0 CPU-minutes, the
+longest divider run 4.8 minutes) and ended SIGNOFF OPEN. The loop bench makes the
 specification's two runs: a settling run with a behavioural ring and divider fitted to this
 corner's transistor measurements and the logic co-simulated from reset, and ten-cycle transistor
 runs started in lock (a step run, its reference run and the window run), which hold the logic's
