@@ -202,21 +202,8 @@ def ring_points(pool, band, vctrls):
 def settling_control(vectors):
     """The settling run's .control lines: stop at LOCK's rise, then resume up to the settled window's
     end with SETTLE_SLACK, or run to SETTLE_CAP when LOCK never rises."""
-    lines = [f"save {' '.join(vectors[index:index + 40])}" for index in range(0, len(vectors), 40)]
-    lines += [
-        f"set xtrtol={SETTLE_TRTOL}",
-        f"stop when v(lock) > {kt.vdd() / 2:.4g}",
-        f"tran {SETTLE_TMAX:.4g} {SETTLE_CAP:.6g} 0 {SETTLE_TMAX:.4g}",
-        "let lock_rise = time[length(time) - 1]",
-        f"if lock_rise < {SETTLE_CAP - T_REF:.6g}",
-        f"  let settle_end = lock_rise + {SETTLE_AFTER + WINDOW + SETTLE_SLACK:.6g}",
-        "  delete all",
-        "  stop when time > $&settle_end",
-        "  resume",
-        "end",
-        "rusage tranpoints trantime",
-    ]
-    return "\n".join(lines)
+    return loopdeck.lock_stop_control(vectors, SETTLE_TMAX, SETTLE_TRTOL, SETTLE_CAP,
+                                      SETTLE_AFTER + WINDOW + SETTLE_SLACK, kt.vdd() / 2)
 
 
 def settling_run(blocks):

@@ -414,6 +414,27 @@ def transistor_body(levels, ripple, first_ref, start, pump=True, enable=None):
     return "\n".join(lines)
 
 
+def lock_stop_control(vectors, tmax, trtol, cap, tail, threshold):
+    """.control lines of a run whose logic keeps its state only within one transient: save the
+    vectors, stop where LOCK crosses threshold (V), then resume for `tail` more, or run to `cap`
+    when LOCK never rises."""
+    lines = [f"save {' '.join(vectors[index:index + 40])}" for index in range(0, len(vectors), 40)]
+    lines += [
+        f"set xtrtol={trtol}",
+        f"stop when v(lock) > {threshold:.4g}",
+        f"tran {tmax:.4g} {cap:.6g} 0 {tmax:.4g}",
+        "let lock_rise = time[length(time) - 1]",
+        f"if lock_rise < {cap - 1 / F_REF:.6g}",
+        f"  let settle_end = lock_rise + {tail:.6g}",
+        "  delete all",
+        "  stop when time > $&settle_end",
+        "  resume",
+        "end",
+        "rusage tranpoints trantime",
+    ]
+    return "\n".join(lines)
+
+
 def cold_start(vctrl, inner, vhold, inner_nodes):
     """Initial values of a cold transistor run: the filter and the hold where the settling run left
     them, and the ring's taps apart to start it."""

@@ -101,22 +101,8 @@ def loop_body(band, psel, vpre, library):
 
 
 def control():
-    tmax = T_CK / STEPS_SETTLE
-    lines = [f"save {' '.join(LOOP_VECTORS[index:index + 40])}" for index in range(1, len(LOOP_VECTORS), 40)]
-    lines += [
-        f"set xtrtol={XTRTOL}",
-        f"stop when v(lock) > {kt.vdd() / 2:.4g}",
-        f"tran {tmax:.4g} {SETTLE_CAP:.6g} 0 {tmax:.4g}",
-        "let lock_rise = time[length(time) - 1]",
-        f"if lock_rise < {SETTLE_CAP - T_REF:.6g}",
-        f"  let settle_end = lock_rise + {SETTLE_AFTER + WINDOW + SETTLE_SLACK:.6g}",
-        "  delete all",
-        "  stop when time > $&settle_end",
-        "  resume",
-        "end",
-        "rusage tranpoints trantime",
-    ]
-    return "\n".join(lines)
+    return loopdeck.lock_stop_control(LOOP_VECTORS[1:], T_CK / STEPS_SETTLE, XTRTOL, SETTLE_CAP,
+                                      SETTLE_AFTER + WINDOW + SETTLE_SLACK, kt.vdd() / 2)
 
 
 def measure_loop(data):

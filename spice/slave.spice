@@ -90,9 +90,11 @@ CWS1 SB1 VSS 20f
 .subckt slave_idle DQSP DQSN IDLE VDD VSS
 XMR A DQSP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 XMC A VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
+* A's capacitance: with MC's long-channel current it sets the time IDLE takes to rise
 XCA VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 * MR's gate load, repeated on DQSN
 XMD VSS DQSN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
+* two minimum inverters square A up; the second drives the keepers' gates only
 XI1N AB A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XI1P AB A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 XI2N IDLE AB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
@@ -103,6 +105,7 @@ XI2P IDLE AB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 * dcell's (5, 3, 4 and 6 fingers of W 6 there, 0.9 um a finger here), so its share of the cell's
 * tail current is the same in every band. XDA and XDB repeat XKA's and XKB's loads on the other side.
 .subckt slave_keeper OUTN INN OUTP INP IDLE KBIAS ONA SB1 ONC VSS
+* XKA and XKB are minimum switches in series with the tail; the tail slices set the current
 XKA OUTN INN KA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XKB KA IDLE KN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XK0 KN KBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.5 nf=1
