@@ -38,6 +38,8 @@ namespace eval ::ring_d2s_dummy {
         set def ${cell}_$name
         set parameters [dict merge [sky130::${type}_defaults] $params]
         load $def
+        box -100um -100um 100um 100um
+        erase *
         box values 0 0 0 0
         sky130::${type}_draw $parameters
         property library sky130
@@ -60,15 +62,30 @@ namespace eval ::ring_d2s_dummy {
         identify $name
     }
 
+    # A port: the whole wire is painted, and its last micron at the cell's edge is the pin,
+    # so that pins on the two edges keep well apart.
     proc pin {name layer x0 y0 x1 y1 {use signal}} {
         variable pins
+        variable height
         box [um $x0] [um $y0] [um $x1] [um $y1]
         paint $layer
+        if {$use eq "signal"} {
+            if {$y0 <= 0} {
+                set y1 [expr {min($y1, 1.0)}]
+            } else {
+                set y0 [expr {max($y0, $height - 1.0)}]
+            }
+        }
+        box [um $x0] [um $y0] [um $x1] [um $y1]
         label $name c $layer
         port make
         port use $use
         port class bidirectional
-        dict set pins $name [list $layer $x0 $y0 $x1 $y1]
+        set rect {}
+        foreach value [list $x0 $y0 $x1 $y1] {
+            lappend rect [expr {round($value * 1000) / 1000.0}]
+        }
+        dict set pins $name [list $layer {*}$rect]
     }
 
     proc clear {} {
@@ -100,7 +117,7 @@ namespace eval ::ring_d2s_dummy {
         set bare {guard 0 viasrc 0 viadrn 0 viagate 0}
 
         # tails, turned upright: source at the bottom, gates facing each other
-        set yt 3.0
+        set yt 3.1
         set xa [expr {$c - 1.1}]
         set xb [expr {$c + 1.1}]
         set tail [dict merge $bare {w 0.42 l 4 nf 1 botc 0}]
@@ -108,7 +125,7 @@ namespace eval ::ring_d2s_dummy {
         device XM5B $nmos $xb $yt 270 $tail
 
         # input devices, gates contacted below
-        set yi 6.2
+        set yi 6.3
         set x1 [expr {$c - 1.65}]
         set x2 [expr {$c - 0.55}]
         set x3 [expr {$c + 0.55}]
@@ -120,12 +137,12 @@ namespace eval ::ring_d2s_dummy {
         device XM2B $nmos $x4 $yi 0 $input
 
         # substrate tap under VSS
-        rect psd 0.15 0.035 [expr {$w - 0.15}] 0.435
-        rect li 0.2 0.155 [expr {$w - 0.2}] 0.325
+        rect psd 0.15 0.125 [expr {$w - 0.15}] 0.535
+        rect li 0.2 0.245 [expr {$w - 0.2}] 0.415
         for {set x 0.4} {$x < $w - 0.3} {set x [expr {$x + 0.5}]} {
-            box [um [expr {$x - 0.085}]] 0.155um [um [expr {$x + 0.085}]] 0.325um
+            box [um [expr {$x - 0.085}]] 0.245um [um [expr {$x + 0.085}]] 0.415um
             paint psc
-            mcon $x 0.24 horz
+            mcon $x 0.33 horz
         }
 
         # rails
@@ -134,7 +151,7 @@ namespace eval ::ring_d2s_dummy {
 
         # tail sources to VSS
         foreach x [list $xa $xb] {
-            rect li [expr {$x - 0.23}] 0.155 [expr {$x + 0.23}] [expr {$yt - 2.06}]
+            rect li [expr {$x - 0.23}] 0.245 [expr {$x + 0.23}] [expr {$yt - 2.06}]
         }
 
         # VBN joins the two gates in li
@@ -166,8 +183,8 @@ namespace eval ::ring_d2s_dummy {
         }
 
         # gates: INN vias just under the inner pair, INP vias lower beside the tails
-        set yn 5.3
-        set yp 4.7
+        set yn 5.4
+        set yp 4.8
         set pad [expr {$yi - 0.775}]
         foreach {x y} [list $x2 $yn $x3 $yn $x1 $yp $x4 $yp] {
             rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] $pad

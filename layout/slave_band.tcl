@@ -38,6 +38,8 @@ namespace eval ::slave_band {
         set def ${cell}_$name
         set parameters [dict merge [sky130::${type}_defaults] $params]
         load $def
+        box -100um -100um 100um 100um
+        erase *
         box values 0 0 0 0
         sky130::${type}_draw $parameters
         property library sky130
@@ -60,15 +62,30 @@ namespace eval ::slave_band {
         identify $name
     }
 
+    # A port: the whole wire is painted, and its last micron at the cell's edge is the pin,
+    # so that pins on the two edges keep well apart.
     proc pin {name layer x0 y0 x1 y1 {use signal}} {
         variable pins
+        variable height
         box [um $x0] [um $y0] [um $x1] [um $y1]
         paint $layer
+        if {$use eq "signal"} {
+            if {$y0 <= 0} {
+                set y1 [expr {min($y1, 1.0)}]
+            } else {
+                set y0 [expr {max($y0, $height - 1.0)}]
+            }
+        }
+        box [um $x0] [um $y0] [um $x1] [um $y1]
         label $name c $layer
         port make
         port use $use
         port class bidirectional
-        dict set pins $name [list $layer $x0 $y0 $x1 $y1]
+        set rect {}
+        foreach value [list $x0 $y0 $x1 $y1] {
+            lappend rect [expr {round($value * 1000) / 1000.0}]
+        }
+        dict set pins $name [list $layer {*}$rect]
     }
 
     proc clear {} {
@@ -124,12 +141,12 @@ namespace eval ::slave_band {
         rect nwell 0 4.5 $w $h
         rect nsd 0.2 6.795 [expr {$w - 0.2}] 7.205
         rect li 0.2 6.915 [expr {$w - 0.2}] 7.085
-        rect psd 0.15 0.035 [expr {$w - 0.15}] 0.435
-        rect li 0.2 0.155 [expr {$w - 0.2}] 0.325
+        rect psd 0.15 0.125 [expr {$w - 0.15}] 0.535
+        rect li 0.2 0.245 [expr {$w - 0.2}] 0.415
         for {set x 0.4} {$x < $w - 0.3} {set x [expr {$x + 0.5}]} {
-            box [um [expr {$x - 0.085}]] 0.155um [um [expr {$x + 0.085}]] 0.325um
+            box [um [expr {$x - 0.085}]] 0.245um [um [expr {$x + 0.085}]] 0.415um
             paint psc
-            mcon $x 0.24 horz
+            mcon $x 0.33 horz
             box [um [expr {$x - 0.085}]] 6.915um [um [expr {$x + 0.085}]] 7.085um
             paint nsc
             mcon $x 7.0 horz
@@ -140,7 +157,7 @@ namespace eval ::slave_band {
         # supply strips
         foreach {k side} {1 -1 2 1 3 -1 5 1 6 -1} {
             set x [expr {$col($k) + 0.22 * $side}]
-            rect li [expr {$x - 0.085}] 0.155 [expr {$x + 0.085}] [expr {$yn - 0.1}]
+            rect li [expr {$x - 0.085}] 0.245 [expr {$x + 0.085}] [expr {$yn - 0.1}]
         }
         foreach {k side} {1 -1 3 -1 4 -1 5 1 6 -1} {
             set x [expr {$col($k) + 0.22 * $side}]

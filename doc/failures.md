@@ -711,3 +711,20 @@ run. These figures failed:
   bias at ff (band 1, 0.835 V) reads 794.9 MHz from the first 10 ns after a 5 mV step of VCTRL to
   400 ns, so the slow part is not the ring's bias. It lies in the detector, the pump or the filter
   at errors of 10 to 30 ps, where the pump bench's gain runs (5 and 100 ps) do not look. Not mended.
+
+## Small layout cells (layout/ring_d2s_dummy.tcl, layout/slave_idle.tcl, slave_band.tcl, slave_keeper.tcl, slave_rk.tcl)
+
+- **Devices landed 0.155 um off their planned place.** The first ring_d2s_dummy drew the input
+  devices 0.155 um above the rows that the wiring expected, and Magic's full rules found 72 li
+  spacing errors around their gate pads. The kit's generator centres a device's outline, not its
+  gates, when one gate contact is left out (topc 0 or botc 0). Every cell now measures the gate
+  area of each generated subcell and places the subcell by the centre of its gates.
+- **The contacts were missing and every terminal was its own net.** Once the device placement read
+  the gate area in microns (`units microns`), the kit's mcon and via1 procedures painted nothing:
+  they read the box in internal units, saw it as too small and only printed a warning. DRC still
+  read zero, and netgen found each device terminal on a net of its own. The draw procedures now
+  go back to internal units right after the measurement.
+- **The substrate tap's implant stood out of the cell.** With the p-tap strip starting 0.035 um
+  above the bottom edge, the psdm that the GDS grows around it (0.125 um) reached 0.09 um below the
+  cell, where a row underneath could clash with it. The tap now starts 0.125 um up, and
+  ring_d2s_dummy's devices moved up 0.1 um to keep 0.27 um from it.
