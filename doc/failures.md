@@ -711,3 +711,18 @@ run. These figures failed:
   bias at ff (band 1, 0.835 V) reads 794.9 MHz from the first 10 ns after a 5 mV step of VCTRL to
   400 ns, so the slow part is not the ring's bias. It lies in the detector, the pump or the filter
   at errors of 10 to 30 ps, where the pump bench's gain runs (5 and 100 ps) do not look. Not mended.
+
+## Bias layout (layout/bias.tcl)
+
+- **The resistors came back as generic poly in the project's match.** The GDS was written after
+  `drc style drc(full)`, which loads Magic's DRC output style, and that style writes no RPM layer
+  (86/20). Read back, XR1 and XR2 were res_generic_po. The GDS is now written before any DRC style
+  is loaded.
+- **PSELB had no column and split into four nets.** The pin nets were taken out of the column list
+  with a regular expression, and "PSEL" also matched PSELB. The pins are now left out by exact name.
+- **A gate stub of MA7/MA8 crossed a tap's stub and shorted BX to VDD** with no DRC error, because
+  the two met1 stubs overlapped completely. The router now moves a gate stub along its pad when it
+  would cross a stub from the row above and stops with an error when it cannot, and lowPmos has a
+  gap before its last tap.
+- **The two MIMs were 0.6 um apart**, under capm.11 (1.34 um from capm to unrelated metal3). They
+  are now 1.5 um apart.
