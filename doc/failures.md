@@ -711,3 +711,15 @@ run. These figures failed:
   bias at ff (band 1, 0.835 V) reads 794.9 MHz from the first 10 ns after a 5 mV step of VCTRL to
   400 ns, so the slow part is not the ring's bias. It lies in the detector, the pump or the filter
   at errors of 10 to 30 ps, where the pump bench's gain runs (5 and 100 ps) do not look. Not mended.
+
+## Layout (layout/dcell.tcl)
+
+- **Gate bars broke Magic's full rules.** The first drawing of the four slices read 170 errors. The
+  poly contacts sat 0.21 um from the load and header diffusion, where licon.9 asks 0.235 um on P
+  diffusion, and the bar started 0.025 um past the generator's poly end cap, which leaves a poly gap
+  narrower than poly.2. The bar now starts at the end cap and its contacts sit 0.155 um past the
+  diffusion's edge, with the li cover running 0.08 um past the end contacts (li.5). The n-tap under
+  VDD was moved 0.18 um inside the n-well's edge (diff/tap.10).
+- **A redraw landed on the saved cell.** Run from a folder that held dcell.mag, `load dcell` read
+  the old layout back and the new one was painted over it. The draw procedure now empties the cell
+  and drops the old device cells before it draws.
