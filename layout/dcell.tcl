@@ -121,7 +121,8 @@ namespace eval ::dcell {
         dict for {key xs} $tracks {
             lassign $key net y
             set xs [lsort -real $xs]
-            track [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] $y
+            # Stop 0.1 um inside the edge: a mirrored neighbour's track faces this one
+            track [expr {max([lindex $xs 0] - 0.2, 0.1)}] [expr {[lindex $xs end] + 0.2}] $y
         }
         set tracks {}
     }
@@ -149,6 +150,9 @@ namespace eval ::dcell {
             vbp {16.2 16.6 17.0 17.4} hg {17.8 18.2 18.6 19.0} \
             h0 19.5 h1 23.5 tn6 24.3 well 12.0 top 25.2]
 
+        # The decode's n-well starts higher to leave room for the VBP switch nfets
+        dict set y decode_well 12.6
+
         # Columns: the OUTN half on the left, mirrored into the OUTP half
         set xl 0.4
         set gap 0.8
@@ -173,7 +177,6 @@ namespace eval ::dcell {
             draw_input_gate $half
         }
         draw_tail
-        draw_tracks
     }
 
     proc role {half i nf} {
@@ -384,11 +387,203 @@ namespace eval ::dcell {
     }
 
 
-    # The band decode and the slice switches are not drawn yet, so the cell
-    # holds the four slices only and fails LVS until they are.
+    # via1 whose met1 stays 0.26 tall, so that it fits on tracks of 0.4 um pitch
+    proc tvia {x y} {
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+
+    # met2 riser at x landing on each {net y} track of the list
+    proc riser {x stops} {
+        set ys {}
+        foreach stop $stops {
+            lassign $stop net yt
+            tvia $x $yt
+            if {$net ne ""} {
+                need $net $yt $x
+            }
+            lappend ys $yt
+        }
+        set ys [lsort -real $ys]
+        rect metal2 [expr {$x - 0.13}] [expr {[lindex $ys 0] - 0.16}] [expr {$x + 0.13}] [expr {[lindex $ys end] + 0.16}]
+    }
+
+    # Source and drain strips on li to their tracks; "rail" reaches the supply's tap
+    proc drop {geom dir nets} {
+        variable y
+        lassign $geom x0 x1 y0 y1
+        foreach sx [strips $geom 1] stop $nets {
+            lassign $stop net yt
+            if {$dir eq "down"} {
+                if {$yt eq "rail"} {
+                    vline locali $sx 0.2 [expr {$y1 - 0.1}]
+                    continue
+                }
+                vline locali $sx [expr {$yt - 0.085}] [expr {$y1 - 0.1}]
+            } else {
+                if {$yt eq "rail"} {
+                    vline locali $sx [expr {$y0 + 0.1}] [expr {[dict get $y top] - 0.3}]
+                    continue
+                }
+                vline locali $sx [expr {$y0 + 0.1}] [expr {$yt + 0.085}]
+            }
+            mcon $sx $yt
+            need $net $yt $sx
+        }
+    }
+
+    # Slice switches, band decode and the B1 inverter, right of the slices
     proc draw_decode {} {
         variable x
-        dict set x width [expr {[dict get $x core] + 0.0}]
+        variable y
+        set lionly {full_metal 0 viasrc 0 viadrn 0}
+        set nfet sky130_fd_pr__nfet_01v8
+        set pfet sky130_fd_pr__pfet_01v8
+        set core [dict get $x core]
+        set xs [expr {$core + 0.3}]
+        set xl [expr {$xs + 10.0}]
+
+        # Tracks of the decode
+        set vbn [dict get $y vbn]
+        set vbp [dict get $y vbp]
+        set hg [dict get $y hg]
+        set vss 7.66
+        set on [dict create 1 {ONA 19.4} 2 {B1 19.8} 3 {ONC 20.2}]
+        set off [dict create 1 [list HG1 [lindex $hg 1]] 2 [list HG2 [lindex $hg 2]] 3 [list HG3 [lindex $hg 3]]]
+        set nch [dict create VHG 0.9 B1B 1.3 OFFA 1.7 ONA 2.1 XNC 2.5 OFFC 2.9 ONC 3.3]
+        set pch [dict create B1B 22.3 OFFA 22.7 XNA 23.1 ONA 23.5 OFFC 23.9 ONC 24.3]
+
+        # VSS strap up to the switch track
+        rect metal1 $xs 0 [expr {$xs + 0.3}] [expr {$vss + 0.115}]
+        need VSSD $vss [expr {$xs + 0.15}]
+
+        # Slice switches: the pass and pull-down pair on VBN, the transmission
+        # gate and pull-up on VBP, gates on met2 up to their control tracks
+        set vbn0 [list VBN0 [lindex $vbn 0]]
+        set vbp0 [list VBP0 [lindex $vbp 0]]
+        foreach k {1 2 3} {
+            set vbnk [list VBN$k [lindex $vbn $k]]
+            set vbpk [list VBP$k [lindex $vbp $k]]
+            set onk [dict get $on $k]
+            set offk [dict get $off $k]
+            set xn [expr {$xs + 1.5 + 2 * ($k - 1)}]
+            set xg [expr {$xs + 1.0 + 3 * ($k - 1)}]
+
+            set g [device ps$k $nfet 0.42 0.15 1 $xn 9.81 {*}$lionly]
+            drop $g down [list $vbn0 $vbnk]
+            set gy [gatebar $g 1 top]
+            mcon $xn $gy
+            riser $xn [list [list "" $gy] $onk]
+
+            set g [device pd$k $nfet 0.42 0.15 1 [expr {$xn + 1.0}] 9.81 {*}$lionly]
+            drop $g down [list $vbnk [list VSSD $vss]]
+            set gy [gatebar $g 1 top]
+            mcon [expr {$xn + 1.0}] $gy
+            riser [expr {$xn + 1.0}] [list [list "" $gy] $offk]
+
+            set g [device gn$k $nfet 1 0.15 1 $xg 11.7 {*}$lionly]
+            drop $g up [list $vbp0 $vbpk]
+            set gy [gatebar $g 1 bottom]
+            mcon $xg $gy
+            riser $xg [list [list "" $gy] $onk]
+
+            set g [device gp$k $pfet 1 0.15 1 [expr {$xg + 1.0}] 13.7 {*}$lionly]
+            drop $g up [list $vbp0 $vbpk]
+            set gy [gatebar $g 1 bottom]
+            mcon [expr {$xg + 1.0}] $gy
+            riser [expr {$xg + 1.0}] [list [list "" $gy] $offk]
+
+            set g [device gu$k $pfet 0.42 0.15 1 [expr {$xg + 2.0}] 13.41 {*}$lionly]
+            drop $g up [list $vbpk {VDD rail}]
+            set gy [gatebar $g 1 bottom]
+            mcon [expr {$xg + 2.0}] $gy
+            riser [expr {$xg + 2.0}] [list [list "" $gy] $onk]
+        }
+
+        # Header gate keeper: long nfet with its gate on met2 up to the VDD rail
+        set top [dict get $y top]
+        set x0 [expr {$xs + 0.6}]
+        set g [device hg $nfet 0.42 8 1 [expr {$x0 + 4.29}] 3.91 {*}$lionly]
+        drop $g down [list [list VHG [dict get $nch VHG]] {VSS rail}]
+        set xh [expr {$xs + 8.5}]
+        lassign $g gx0 gx1 gy0 gy1
+        rect poly [expr {$xh - 0.165}] [expr {$gy1 + 0.13}] [expr {$xh + 0.165}] [expr {$gy1 + 0.485}]
+        set gy [expr {$gy1 + 0.32}]
+        rect polycont [expr {$xh - 0.085}] [expr {$gy - 0.085}] [expr {$xh + 0.085}] [expr {$gy + 0.085}]
+        rect locali [expr {$xh - 0.165}] [expr {$gy - 0.085}] [expr {$xh + 0.165}] [expr {$gy + 0.085}]
+        mcon $xh $gy
+        riser $xh [list [list "" $gy] [list "" [expr {$top - 0.25}]]]
+
+        # VBN and VBP pins
+        riser [expr {$xs + 7.5}] [list $vbn0]
+        rect metal2 [expr {$xs + 7.5 - 0.13}] [lindex $vbn 0] [expr {$xs + 7.5 + 0.13}] $top
+        label_pin VBN metal2 [expr {$xs + 7.35}] [expr {$top - 0.6}] [expr {$xs + 7.65}] $top
+        riser [expr {$xs + 9.5}] [list $vbp0]
+        rect metal2 [expr {$xs + 9.5 - 0.13}] [lindex $vbp 0] [expr {$xs + 9.5 + 0.13}] $top
+        label_pin VBP metal2 [expr {$xs + 9.35}] [expr {$top - 0.6}] [expr {$xs + 9.65}] $top
+
+        # Decode columns: each nfet under its pfet on one li gate line, with
+        # the nets of their left and right strips
+        set columns {
+            {in2 {B1B VHG} ip2 {B1B VDD} B1}
+            {da4 {OFFA VHG} da2 {OFFA XNA} B1}
+            {da3 {OFFA VHG} da1 {XNA VDD} B0}
+            {da6 {ONA VSS} da5 {ONA VDD} HG1}
+            {dc3 {OFFC XNC} dc1 {OFFC VDD} B0}
+            {dc4 {XNC VHG} dc2 {OFFC VDD} B1}
+            {dc6 {ONC VSS} dc5 {ONC VDD} HG3}
+        }
+        set gates [dict create B1 19.8 B0 20.6 HG1 [lindex $hg 1] HG3 [lindex $hg 3]]
+        set c 0
+        foreach col $columns {
+            lassign $col ntag nnets ptag pnets gnet
+            set xc [expr {$xl + 0.5 + $c}]
+            set stops {}
+            foreach net $nnets {
+                if {$net eq "VSS"} {
+                    lappend stops {VSS rail}
+                } else {
+                    lappend stops [list $net [dict get $nch $net]]
+                }
+            }
+            set g [device $ntag $nfet 0.42 0.15 1 $xc 3.91 {*}$lionly]
+            drop $g down $stops
+            set ny [gatebar $g 1 top]
+            set stops {}
+            foreach net $pnets {
+                if {$net eq "VDD"} {
+                    lappend stops {VDD rail}
+                } else {
+                    lappend stops [list $net [dict get $pch $net]]
+                }
+            }
+            set g [device $ptag $pfet 0.84 0.15 1 $xc 21.48 {*}$lionly]
+            drop $g up $stops
+            set py [gatebar $g 1 bottom]
+            vline locali $xc $ny $py
+            set gt [dict get $gates $gnet]
+            mcon $xc $gt
+            need $gnet $gt $xc
+            incr c
+        }
+
+        # Risers joining the decode's channels to the control tracks, and the B pins
+        set r [expr {$xl + 0.25}]
+        riser $r [list [list VHG [dict get $nch VHG]] [list HG0 [lindex $hg 0]]]
+        foreach {net dx} {B1 0.5 B0 1.5} {
+            set xp [expr {$r + $dx}]
+            set yt [dict get $gates $net]
+            riser $xp [list [list $net $yt]]
+            rect metal2 [expr {$xp - 0.13}] $yt [expr {$xp + 0.13}] $top
+            label_pin $net metal2 [expr {$xp - 0.15}] [expr {$top - 0.6}] [expr {$xp + 0.15}] $top
+        }
+        foreach {net mid dx} [list OFFA [dict get $off 1] 1.0 B1B [dict get $off 2] 2.0 \
+                OFFC [dict get $off 3] 2.5 ONA [dict get $on 1] 3.0 ONC [dict get $on 3] 3.5] {
+            riser [expr {$r + $dx}] [list [list $net [dict get $nch $net]] $mid [list $net [dict get $pch $net]]]
+        }
+
+        dict set x width [expr {$xl + 7.3}]
     }
 
     # Rails with their taps, and the n-well over every PMOS row
@@ -399,12 +594,14 @@ namespace eval ::dcell {
         set w [dict get $x width]
         set h [dict get $y top]
         rect metal1 0 0 $w 0.5
-        rect psubdiff 0.15 0.08 [expr {$w - 0.15}] 0.42
+        rect psubdiff 0.15 0.125 [expr {$w - 0.15}] 0.42
         rect psubdiffcont 0.3 0.165 [expr {$w - 0.3}] 0.335
         rect locali 0.22 0.165 [expr {$w - 0.22}] 0.335
         rect viali 0.3 0.165 [expr {$w - 0.3}] 0.335
         rect metal1 0 [expr {$h - 0.5}] $w $h
-        rect nwell 0 [dict get $y well] $w $h
+        set core [dict get $x core]
+        rect nwell 0 [dict get $y well] $core $h
+        rect nwell $core [dict get $y decode_well] $w $h
         rect nsubdiff 0.2 [expr {$h - 0.46}] [expr {$w - 0.2}] [expr {$h - 0.18}]
         rect nsubdiffcont 0.35 [expr {$h - 0.405}] [expr {$w - 0.35}] [expr {$h - 0.235}]
         rect locali 0.27 [expr {$h - 0.405}] [expr {$w - 0.27}] [expr {$h - 0.235}]
@@ -441,6 +638,7 @@ namespace eval ::dcell {
         box 0 0 0 0
         draw_core
         draw_decode
+        draw_tracks
         draw_supplies
     }
 }

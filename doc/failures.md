@@ -723,3 +723,14 @@ run. These figures failed:
 - **A redraw landed on the saved cell.** Run from a folder that held dcell.mag, `load dcell` read
   the old layout back and the new one was painted over it. The draw procedure now empties the cell
   and drops the old device cells before it draws.
+- **The abutment check never abutted the copies.** Its runner read the cell's width as Magic's
+  internal units and placed the next copy with them as lambda, so the copies stood one cell width
+  apart and the earlier "zero errors abutted" proved nothing. With the copies placed in microns,
+  a copy beside a mirrored copy read 2 errors in Magic and 1 in KLayout (met1.2): the OUTN track
+  ended 0.065 um from the left edge and met its mirror image 0.13 um away. Every track now stops
+  at least 0.1 um inside the edge.
+- **The VSS tap's implant crossed the bottom edge.** The p tap started 0.08 um above the edge and
+  its psdm, grown 0.125 um around it, reached y = -0.045 um in the GDS. The tap now starts at
+  0.125 um.
+- **Two top pins stood too close.** The first placement of the decode risers left 0.45 um between
+  the VBP and B1 pins. The B1 and B0 risers moved one place right, which leaves 0.95 and 0.7 um.
