@@ -9,6 +9,8 @@ namespace eval ::bias {
     variable deviceGap 0.5
     variable channelMargin 0.34
     variable mimGap 1.5
+    variable ringWidth 0.41
+    variable dummies 1
 
     variable elements {}
     variable devices
@@ -211,28 +213,178 @@ namespace eval ::bias {
         return $bbox
     }
 
+    # guard rings
+
+    # A ring is a closed path of tap strips through the corners given, each
+    # corner the lower left of a strip's square. Strips are tap diffusion,
+    # contacts and local interconnect only, so the channel wiring above
+    # crosses them freely; the Post and Well taps in the rows tie them.
+    proc ring {kind corners} {
+        variable ringWidth
+        if {$kind eq "n"} {
+            set diffusion nsubdiff; set contact nsubdiffcont
+        } else {
+            set diffusion psubdiff; set contact psubdiffcont
+        }
+        set w $ringWidth
+        set count [llength $corners]
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $corners $i] ax ay
+            lassign [lindex $corners [expr {($i + 1) % $count}]] bx by
+            set x0 [expr {min($ax, $bx)}]; set x1 [expr {max($ax, $bx) + $w}]
+            set y0 [expr {min($ay, $by)}]; set y1 [expr {max($ay, $by) + $w}]
+            rect $diffusion $x0 $y0 $x1 $y1
+            rect locali [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
+            # contacts stop short of the corners so that no two cut arrays meet
+            if {$ay == $by} {
+                rect $contact [expr {$x0 + $w + 0.2}] [expr {$y0 + 0.12}] [expr {$x1 - $w - 0.2}] [expr {$y1 - 0.12}]
+            } else {
+                rect $contact [expr {$x0 + 0.12}] [expr {$y0 + $w + 0.2}] [expr {$x1 - 0.12}] [expr {$y1 - $w - 0.2}]
+            }
+        }
+    }
+
+    proc postX {name} {
+        return [lindex [dict get $::bias::devices $name bbox] 0]
+    }
+
+    # The reference (XR1, XR2, MN0-MN2) and the amplifier (MA1-MA9, MAT) each
+    # get a p+ ring, sharing the side between them; the amplifier's pMOS,
+    # with MPB in the shared mirror, and the other pMOS each sit in an n-well
+    # inside an n+ ring.
+    proc guardRings {rowSpans} {
+        variable ringWidth
+        set w $ringWidth
+        set clear 0.34
+        foreach row {resistors nmos mirror pmos} {
+            lassign [dict get $rowSpans $row] base top end start bottom
+            dict set low $row $bottom
+            dict set high $row $top
+        }
+
+        set x0 [postX refPost0]
+        set xMiddle [postX refPost3]
+        set xEast [postX ampPost0]
+        if {abs([postX ampPost2] - $xEast) > 0.001 || abs([postX refPost1] - $xMiddle) > 0.001} {
+            error "bias: the guard ring posts are not lined up"
+        }
+        set xAmp [postX ampPost4]
+        set xWell [postX ampWell0]
+        set xWellEast [postX ampWell1]
+        set xWellAmp [postX ampWell3]
+        set xOther [postX otherWell0]
+        set xOtherEast [postX otherWell1]
+
+        # high-resistance poly needs 0.48 um to any diffusion (poly.9)
+        set pBottom [expr {[dict get $low resistors] - 0.55 - $w}]
+        set pUnder [expr {[dict get $low nmos] - $clear - $w}]
+        set pOver [expr {[dict get $high nmos] + $clear}]
+        set nBottom [expr {[dict get $low mirror] - $clear - $w}]
+        set nMirrorTop [expr {[dict get $high mirror] + $clear}]
+        set nOtherBottom [expr {[dict get $low pmos] - $clear - $w}]
+        set pBetween [expr {($nMirrorTop + $w + 0.2 + $nOtherBottom - 0.2) / 2.0 - $w / 2.0}]
+        set nTop [expr {[dict get $high pmos] + $clear}]
+        set pTop [expr {$nTop + $w + 0.2 + 0.3}]
+
+        if {$nBottom - 0.2 - 0.3 < $pOver + $w || $nOtherBottom - 0.2 - ($nMirrorTop + $w + 0.2) < 1.41} {
+            error "bias: a channel is too low for its guard rings"
+        }
+
+        ring p [list [list $x0 $pBottom] [list $xMiddle $pBottom] [list $xMiddle $pOver] [list $x0 $pOver]]
+        ring p [list [list $x0 $pOver] [list $xMiddle $pOver] [list $xMiddle $pUnder] [list $xEast $pUnder] \
+            [list $xEast $pBetween] [list $xAmp $pBetween] [list $xAmp $pTop] [list $x0 $pTop]]
+        ring n [list [list $xWell $nBottom] [list $xWellEast $nBottom] [list $xWellEast $nMirrorTop] \
+            [list $xWellAmp $nMirrorTop] [list $xWellAmp $nTop] [list $xWell $nTop]]
+        ring n [list [list $xOther $nOtherBottom] [list $xOtherEast $nOtherBottom] \
+            [list $xOtherEast $nTop] [list $xOther $nTop]]
+
+        # n-wells reach 0.2 um past their n+ rings
+        rect nwell [expr {$xWell - 0.2}] [expr {$nBottom - 0.2}] [expr {$xWellEast + $w + 0.2}] [expr {$nMirrorTop + $w + 0.2}]
+        rect nwell [expr {$xWell - 0.2}] [expr {$nBottom - 0.2}] [expr {$xWellAmp + $w + 0.2}] [expr {$nTop + $w + 0.2}]
+        rect nwell [expr {$xOther - 0.2}] [expr {$nOtherBottom - 0.2}] [expr {$xOtherEast + $w + 0.2}] [expr {$nTop + $w + 0.2}]
+    }
+
     # rows
 
     # Each row lists its elements left to right; a device's strips and gates
     # name the nets of its source/drain strips and of its fingers in order.
+    # Taps named Post* (p+, VSS) and Well* (n+, VDD) are where the guard rings
+    # cross a row, and align entries line the ring sides up from row to row.
     proc rowContents {} {
         set replicaLoad {sky130_fd_pr__pfet_01v8_lvt 0.5 0.35 1}
+
+        # MN0 (NREF) takes two drain strips and MN1/MN2 (PB) four, so that both
+        # centroids fall on the sixth of the eleven fingers. The odd count
+        # leaves a drain at the right end, so that dummy has a diffusion of
+        # its own.
+        set mirrorNStrips {VSS PB VSS NREF VSS PB VSS PB VSS PB VSS NREF}
+        set mirrorNGates [lrepeat 11 NREF]
+
+        # MAT (A) is centred exactly; MA9 (B) and MPB (P) are as close as
+        # their odd strip counts allow.
+        set mirrorPStrips [mirrorStrips {A A A B A A A P B A A A B A A A} {A AT B BT2 P PB} VDD]
+        set mirrorPGates [lrepeat 32 PB]
+
+        # Dummies have gate, source and drain on their rail. The project's
+        # match drops them; netgen with the kit's set-up keeps them, so
+        # dummies 0 leaves them out for a plain netgen run.
+        variable dummies
+        set dummyN {}
+        if {$dummies} {
+            set mirrorNStrips [concat VSS $mirrorNStrips]
+            set mirrorNGates [concat VSS $mirrorNGates]
+            set mirrorPStrips [concat VDD $mirrorPStrips VDD]
+            set mirrorPGates [concat VDD $mirrorPGates VDD]
+            set dummyN [list {mos dummyN sky130_fd_pr__nfet_01v8 2 2 1 {VSS VSS} {VSS}}]
+        }
+        set fingersN [llength $mirrorNGates]
+        set fingersP [llength $mirrorPGates]
+
         return [list \
-            topPmos [list \
-                {tap tapA0 n VDD} \
-                [list mos mirrorP sky130_fd_pr__pfet_01v8 2 1 32 \
-                    [mirrorStrips {A A B A A A P A A A B A A A B A} {A AT B BT2 P PB} VDD] \
-                    [lrepeat 32 PB]] \
-                {mos MSU1 sky130_fd_pr__pfet_01v8 0.42 4 1 {SX VDD} {VSS}} \
-                {mos MI1 sky130_fd_pr__pfet_01v8 0.84 0.15 1 {PSELB VDD} {PSEL}} \
-                {mos MS2 sky130_fd_pr__pfet_01v8 1 0.15 1 {VPRE PA} {PSELB}} \
-                {mos MS4 sky130_fd_pr__pfet_01v8 1 0.15 1 {VPRE PB} {PSEL}} \
-                {tap tapA1 n VDD}] \
-            lowPmos [list \
-                {tap tapB0 n VDD} \
+            resistors [list \
+                {tap refPost0 p VSS} \
+                {resistor XR1 20 5.5 {NREF VDD}} \
+                {resistor XR2 2 3.1 {PB PA}} \
+                {align middle} \
+                {tap refPost1 p VSS} \
+                {mos tails sky130_fd_pr__nfet_01v8 6 0.5 3 {VSS BCS VSS RCS} {VBT VBT VBN}} \
+                {mos MBP0 sky130_fd_pr__nfet_01v8 0.7 0.3 1 {VBP BCS} {VDD}} \
+                {mos MRP sky130_fd_pr__nfet_01v8 0.7 0.3 1 {REP RCS} {VDD}} \
+                {mos MBP1 sky130_fd_pr__nfet_01v8 0.7 0.3 1 {VBP BCS} {VDD}} \
+                {mos MS1 sky130_fd_pr__nfet_01v8 1 0.15 1 {VPRE PA} {PSEL}} \
+                {mos MS3 sky130_fd_pr__nfet_01v8 1 0.15 1 {VPRE PB} {PSELB}} \
+                {mos MI2 sky130_fd_pr__nfet_01v8 0.42 0.15 1 {PSELB VSS} {PSEL}} \
+                {mos MSU3 sky130_fd_pr__nfet_01v8 0.42 1 1 {VBN VDD} {SX}} \
+                {mos MSU2 sky130_fd_pr__nfet_01v8 1 0.5 1 {SX VSS} {VBN}} \
+                {tap tapR0 p VSS}] \
+            nmos [list \
+                {tap refPost2 p VSS} \
+                [list mos mirrorN sky130_fd_pr__nfet_01v8 2 2 $fingersN $mirrorNStrips $mirrorNGates] \
+                {*}$dummyN \
+                {align middle} \
+                {tap refPost3 p VSS} \
+                {mos amplifierN sky130_fd_pr__nfet_01v8 1 2 4 {AX VSS VBN VSS AX} {AX AX AX AX}} \
+                {mos bufferN sky130_fd_pr__nfet_01v8 1 0.5 4 {BX VSS VBT VSS BX} {BX BX BX BX}} \
+                {align east} \
+                {tap ampPost0 p VSS} \
+                {mos MHR sky130_fd_pr__nfet_01v8 0.42 8 1 {VHR VSS} {VDD}} \
+                {tap tapN0 p VSS}] \
+            mirror [list \
+                {tap ampPost1 p VSS} \
+                {tap ampWell0 n VDD} \
+                [list mos mirrorP sky130_fd_pr__pfet_01v8 2 1 $fingersP $mirrorPStrips $mirrorPGates] \
+                {tap ampWell1 n VDD} \
+                {align east} \
+                {tap ampPost2 p VSS}] \
+            pmos [list \
+                {tap ampPost3 p VSS} \
+                {tap ampWell2 n VDD} \
                 {mos amplifierP sky130_fd_pr__pfet_01v8_lvt 5 1 8 {AX AT VBN AT AX AT VBN AT AX} {REP VCTRL VCTRL REP REP VCTRL VCTRL REP}} \
                 {mos bufferP sky130_fd_pr__pfet_01v8_lvt 2 0.5 4 {BX BT2 VBT BT2 BX} {VBP VCTRL VCTRL VBP}} \
-                {tap tapB1 n VDD} \
+                {tap ampWell3 n VDD} \
+                {tap ampPost4 p VSS} \
+                {space 0.3} \
+                {tap otherWell0 n VDD} \
                 {mos MBH0 sky130_fd_pr__pfet_01v8 4 0.15 1 {BT VDD} {VSS}} \
                 {mos MRH sky130_fd_pr__pfet_01v8 4 0.15 1 {RT VDD} {VHR}} \
                 {mos MBH1 sky130_fd_pr__pfet_01v8 4 0.15 1 {BT VDD} {VSS}} \
@@ -245,33 +397,11 @@ namespace eval ::bias {
                 [list mos MBB1 {*}$replicaLoad {VBP BT} {VBP}] \
                 [list mos MPD {*}$replicaLoad {PA PT} {PA}] \
                 [list mos MPE {*}$replicaLoad {PA PT} {PA}] \
-                {gap 2.5} \
-                {tap tapB2 n VDD}] \
-            topNmos [list \
-                {tap tapC0 p VSS} \
-                {mos mirrorN sky130_fd_pr__nfet_01v8 2 2 11 {NREF VSS PB VSS PB VSS NREF VSS PB VSS PB VSS} {NREF NREF NREF NREF NREF NREF NREF NREF NREF NREF NREF}} \
-                {tap tapC2 p VSS} \
-                {mos amplifierN sky130_fd_pr__nfet_01v8 1 2 4 {AX VSS VBN VSS AX} {AX AX AX AX}} \
-                {mos bufferN sky130_fd_pr__nfet_01v8 1 0.5 4 {BX VSS VBT VSS BX} {BX BX BX BX}} \
-                {mos MHR sky130_fd_pr__nfet_01v8 0.42 8 1 {VHR VSS} {VDD}} \
-                {tap tapC1 p VSS}] \
-            lowNmos [list \
-                {tap tapD0 p VSS} \
-                {mos tails sky130_fd_pr__nfet_01v8 6 0.5 3 {VSS BCS VSS RCS} {VBT VBT VBN}} \
-                {mos MBP0 sky130_fd_pr__nfet_01v8 0.7 0.3 1 {VBP BCS} {VDD}} \
-                {mos MRP sky130_fd_pr__nfet_01v8 0.7 0.3 1 {REP RCS} {VDD}} \
-                {mos MBP1 sky130_fd_pr__nfet_01v8 0.7 0.3 1 {VBP BCS} {VDD}} \
-                {mos MS1 sky130_fd_pr__nfet_01v8 1 0.15 1 {VPRE PA} {PSEL}} \
-                {mos MS3 sky130_fd_pr__nfet_01v8 1 0.15 1 {VPRE PB} {PSELB}} \
-                {mos MI2 sky130_fd_pr__nfet_01v8 0.42 0.15 1 {PSELB VSS} {PSEL}} \
-                {mos MSU2 sky130_fd_pr__nfet_01v8 1 0.5 1 {SX VSS} {VBN}} \
-                {mos MSU3 sky130_fd_pr__nfet_01v8 0.42 1 1 {VBN VDD} {SX}} \
-                {tap tapD1 p VSS}] \
-            resistors [list \
-                {tap tapE0 p VSS} \
-                {resistor XR1 20 5.5 {NREF VDD}} \
-                {resistor XR2 2 3.1 {PB PA}} \
-                {tap tapE1 p VSS}]]
+                {mos MSU1 sky130_fd_pr__pfet_01v8 0.42 4 1 {SX VDD} {VSS}} \
+                {mos MI1 sky130_fd_pr__pfet_01v8 0.84 0.15 1 {PSELB VDD} {PSEL}} \
+                {mos MS2 sky130_fd_pr__pfet_01v8 1 0.15 1 {VPRE PA} {PSELB}} \
+                {mos MS4 sky130_fd_pr__pfet_01v8 1 0.15 1 {VPRE PB} {PSEL}} \
+                {tap otherWell1 n VDD}]]
     }
 
     proc mirrorStrips {pattern names source} {
@@ -286,16 +416,31 @@ namespace eval ::bias {
     # and one more above the top row.
     proc placeRow {name contents x y} {
         variable deviceGap
+        variable alignment
+        variable alignSeen
         set top $y
+        set bottom 1e9
         set first 1
         foreach item $contents {
             set kind [lindex $item 0]
+            if {$kind eq "align"} {
+                set key [lindex $item 1]
+                set natural [expr {$first ? $x : $x + $deviceGap}]
+                if {![dict exists $alignSeen $key] || [dict get $alignSeen $key] < $natural} {
+                    dict set alignSeen $key $natural
+                }
+                if {[dict exists $alignment $key] && [dict get $alignment $key] > $natural} {
+                    set x [expr {[dict get $alignment $key] - ($first ? 0 : $deviceGap)}]
+                }
+                continue
+            }
+            if {$kind eq "space"} {
+                set x [expr {$x + [lindex $item 1]}]
+                continue
+            }
             if {!$first} {set x [expr {$x + $deviceGap}]}
             set first 0
             switch $kind {
-                gap {
-                    set bbox [list $x $y [expr {$x + [lindex $item 1]}] $y]
-                }
                 tap {
                     lassign $item kind tapName tapKind net
                     set bbox [tap $tapName $tapKind $net $x [expr {$y + 0.3}] 1.2]
@@ -311,8 +456,9 @@ namespace eval ::bias {
             }
             set x [lindex $bbox 2]
             if {[lindex $bbox 3] > $top} {set top [lindex $bbox 3]}
+            if {[lindex $bbox 1] < $bottom} {set bottom [lindex $bbox 1]}
         }
-        return [list $x $top]
+        return [list $x $top $bottom]
     }
 
     # routing
@@ -447,8 +593,8 @@ namespace eval ::bias {
         foreach row $order {
             set before [llength $terminals]
             set base [dict get $bases $row]
-            lassign [placeRow $row [dict get $rows $row] 0.6 $base] rowRight rowTop
-            dict set rowSpans $row [list $base $rowTop [llength $terminals] $before]
+            lassign [placeRow $row [dict get $rows $row] 0.6 $base] rowRight rowTop rowBottom
+            dict set rowSpans $row [list $base $rowTop [llength $terminals] $before $rowBottom]
             if {$rowRight > $right} {set right $rowRight}
         }
         return [list $rowSpans $right]
@@ -468,19 +614,28 @@ namespace eval ::bias {
 
         set pins {}
         set rows [rowContents]
-        set order {resistors lowNmos topNmos lowPmos topPmos}
+        set order {resistors nmos mirror pmos}
 
-        # a trial pass measures the rows, the second one draws them in place
+        # trial passes measure the rows and line the ring sides up, the last
+        # one draws them in place
         set trial {}
         set y 0.0
         foreach row $order {
             dict set trial $row $y
             set y [expr {$y + 20.0}]
         }
-        lassign [placeRows $rows $order $trial] rowSpans right
+        variable alignment {}
+        variable alignSeen
+        for {set pass 0} {$pass < 6} {incr pass} {
+            set alignSeen {}
+            lassign [placeRows $rows $order $trial] rowSpans right
+            if {$alignSeen eq $alignment} break
+            set alignment $alignSeen
+        }
+        if {$alignSeen ne $alignment} {error "bias: the ring sides do not line up"}
         set trialSpans $rowSpans
 
-        # terminals per channel: channel k lies below row k, channel 5 above the top row
+        # terminals per channel: channel k lies below row k, the last one above the top row
         set index 0
         foreach t $terminals {
             set owner [dict get $t owner]
@@ -541,12 +696,8 @@ namespace eval ::bias {
             dict set channelTracks $k $list
         }
 
-        # channel heights and row positions
-        set y [expr {$railWidth + 0.9}]
-        set shifts {}
-        set channelY {}
+        # channel heights and row positions; the guard ring bands set a floor
         set mimWidth 33.36
-        set mimTabChannel 1
         set tabTerminals {}
         set mimX 0.6
         foreach {name top bottom} {XCPB PB VDD XCNR NREF VSS} {
@@ -556,12 +707,22 @@ namespace eval ::bias {
             }
             set mimX [expr {$mimX + $mimWidth + $mimGap}]
         }
+        set ringFloor {0 1.4 1 1.2 2 2.1 3 3.4 4 2.1}
+
+        # The MIM tabs join the channel above the resistors, and the cell is
+        # made tall enough that the capacitors clear that channel and keep
+        # metal3 and metal4 off the lower rows.
+        set mimTabChannel 1
+        set y [expr {$railWidth + 0.9}]
+        set shifts {}
+        set channelY {}
         for {set k 0} {$k <= [llength $order]} {incr k} {
             set list [dict get $channelTracks $k]
             if {$k == $mimTabChannel} {set list [concat $list $tabTerminals]}
             set tracks [assignTracks $list $columns]
             set height [expr {2 * $channelMargin + [llength $tracks] * $trackPitch}]
             if {$k == 0} {set height [expr {$height + 0.2}]}
+            if {$height < [dict get $ringFloor $k]} {set height [dict get $ringFloor $k]}
             dict set channelY $k [list $y $height]
             set y [expr {$y + $height}]
             if {$k < [llength $order]} {
@@ -570,7 +731,8 @@ namespace eval ::bias {
                 set y [expr {$y + $ry1 - $ry0}]
             }
         }
-        set cellHeight [expr {$y + $railWidth + 0.3}]
+        lassign [dict get $channelY $mimTabChannel] cy ch
+        set cellHeight [expr {max($y, $cy + $ch + 1.0 + 31.9) + $railWidth + 0.3}]
 
         set final {}
         foreach row $order k [lrange [dict keys $shifts] 0 end] {
@@ -595,10 +757,7 @@ namespace eval ::bias {
             dict set channelTracks $k $list
         }
 
-        # n-well over both pMOS rows
-        lassign [dict get $rowSpans lowPmos] wy0
-        lassign [dict get $rowSpans topPmos] ty0 wy1
-        rect nwell 0.3 [expr {$wy0 - 0.0}] [expr {$right + 0.3}] [expr {$wy1 + 0.0}]
+        guardRings $rowSpans
 
         # MIM capacitors under the top rail
         set mimTop [expr {$cellHeight - $railWidth - 0.3}]

@@ -743,3 +743,17 @@ run. These figures failed:
   gap before its last tap.
 - **The two MIMs were 0.6 um apart**, under capm.11 (1.34 um from capm to unrelated metal3). They
   are now 1.5 um apart.
+- **The p+ ring under the resistors broke poly.9.** The first guard ring kept 0.34 um from every
+  row, as it does from the transistors, and Magic found 22 places where XR1 and XR2 came within
+  0.48 um of its diffusion. The ring now keeps 0.55 um from the resistor row.
+- **A gate stub of MSU2 crossed a strip stub of the buffer's tail (VBT).** With the rings the
+  start-up devices moved under the amplifier row, and the router stopped on the crossing. MSU3
+  and MSU2 swapped places.
+- **KLayout DRC read zero from an old report.** The kit's deck writes a relative report path
+  beside the GDS, not in the folder it is run from, so the counts came from the reports of an
+  earlier run. The runner now passes an absolute path, deletes the report first and fails when
+  none is written.
+- **The MIM tabs ran over the resistors.** Anchored under the top rail in the smaller cell, the
+  capacitors came down into the channel above the resistors, so their tabs had to reach the
+  channel under them. The cell is now tall enough that the capacitors clear that channel, which
+  keeps metal3 and metal4 above y 18.9 um.
