@@ -1,117 +1,9 @@
 # ring_d2s_dummy: the d2s input pair as plain devices, a row cell
 
 namespace eval ::ring_d2s_dummy {
-    variable cell ring_d2s_dummy
-    variable size {}
-    variable pins {}
+    ::rowcell::setup ring_d2s_dummy 4.8 7.4
 
-    variable width 4.8
-    variable height 7.4
-    variable rail 0.48
-
-    proc um {value} {
-        return [format %.3fum $value]
-    }
-
-    proc rect {layer x0 y0 x1 y1} {
-        box [um $x0] [um $y0] [um $x1] [um $y1]
-        paint $layer
-    }
-
-    # mcon (li to met1) centred on x y
-    proc mcon {x y {dir vert}} {
-        box [um [expr {$x - 0.085}]] [um [expr {$y - 0.085}]] \
-            [um [expr {$x + 0.085}]] [um [expr {$y + 0.085}]]
-        sky130::mcon_draw $dir
-    }
-
-    # via1 (met1 to met2) centred on x y
-    proc via1 {x y} {
-        box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] \
-            [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-        sky130::via1_draw
-    }
-
-    # A kit device in its own subcell, the centre of its gates placed at x y
-    proc device {name type x y orient params} {
-        variable cell
-        set def ${cell}_$name
-        set parameters [dict merge [sky130::${type}_defaults] $params]
-        load $def
-        box -100um -100um 100um 100um
-        erase *
-        box values 0 0 0 0
-        sky130::${type}_draw $parameters
-        property library sky130
-        property gencell $type
-        property parameters $parameters
-
-        # The generator centres the device's outline, not its gates, when a gate contact is left out.
-        units microns
-        box -100um -100um 100um 100um
-        select area [expr {[string match *pfet* $type] ? "pfet" : "nfet"}]
-        lassign [select bbox] gx0 gy0 gx1 gy1
-        select clear
-        units internal
-        set gx [expr {($gx0 + $gx1) / 2.0}]
-        set gy [expr {($gy0 + $gy1) / 2.0}]
-
-        load $cell
-        box [um $x] [um $y] [um $x] [um $y]
-        getcell $def $orient child [um $gx] [um $gy]
-        identify $name
-    }
-
-    # A port: the whole wire is painted, and its last micron at the cell's edge is the pin,
-    # so that pins on the two edges keep well apart.
-    proc pin {name layer x0 y0 x1 y1 {use signal}} {
-        variable pins
-        variable height
-        box [um $x0] [um $y0] [um $x1] [um $y1]
-        paint $layer
-        if {$use eq "signal"} {
-            if {$y0 <= 0} {
-                set y1 [expr {min($y1, 1.0)}]
-            } else {
-                set y0 [expr {max($y0, $height - 1.0)}]
-            }
-        }
-        box [um $x0] [um $y0] [um $x1] [um $y1]
-        label $name c $layer
-        port make
-        port use $use
-        port class bidirectional
-        set rect {}
-        foreach value [list $x0 $y0 $x1 $y1] {
-            lappend rect [expr {round($value * 1000) / 1000.0}]
-        }
-        dict set pins $name [list $layer {*}$rect]
-    }
-
-    proc clear {} {
-        variable cell
-        load $cell
-        box values -100000 -100000 100000 100000
-        select area
-        delete
-        erase *
-    }
-
-    proc draw {} {
-        variable cell
-        variable size
-        variable pins
-        variable width
-        variable height
-        variable rail
-        set pins {}
-        clear
-
-        # the kit's contact procedures read the box in internal units
-        units internal
-
-        set w $width
-        set h $height
+    proc layout {cell w h} {
         set c [expr {$w / 2.0}]
         set nmos sky130_fd_pr__nfet_01v8
         set bare {guard 0 viasrc 0 viadrn 0 viagate 0}
@@ -121,8 +13,8 @@ namespace eval ::ring_d2s_dummy {
         set xa [expr {$c - 1.1}]
         set xb [expr {$c + 1.1}]
         set tail [dict merge $bare {w 0.42 l 4 nf 1 botc 0}]
-        device XM5A $nmos $xa $yt 90 $tail
-        device XM5B $nmos $xb $yt 270 $tail
+        device $cell XM5A $nmos $xa $yt 90 $tail
+        device $cell XM5B $nmos $xb $yt 270 $tail
 
         # input devices, gates contacted below
         set yi 6.3
@@ -131,23 +23,14 @@ namespace eval ::ring_d2s_dummy {
         set x3 [expr {$c + 0.55}]
         set x4 [expr {$c + 1.65}]
         set input [dict merge $bare {w 1 l 0.15 nf 1 topc 0}]
-        device XM1A $nmos $x1 $yi 0 $input
-        device XM2A $nmos $x2 $yi 0 $input
-        device XM1B $nmos $x3 $yi 0 $input
-        device XM2B $nmos $x4 $yi 0 $input
+        device $cell XM1A $nmos $x1 $yi 0 $input
+        device $cell XM2A $nmos $x2 $yi 0 $input
+        device $cell XM1B $nmos $x3 $yi 0 $input
+        device $cell XM2B $nmos $x4 $yi 0 $input
 
-        # substrate tap under VSS
-        rect psd 0.15 0.125 [expr {$w - 0.15}] 0.535
-        rect li 0.2 0.245 [expr {$w - 0.2}] 0.415
-        for {set x 0.4} {$x < $w - 0.3} {set x [expr {$x + 0.5}]} {
-            box [um [expr {$x - 0.085}]] 0.245um [um [expr {$x + 0.085}]] 0.415um
-            paint psc
-            mcon $x 0.33 horz
-        }
-
-        # rails
-        rect metal1 0 0 $w $rail
-        rect metal1 0 [expr {$h - $rail}] $w $h
+        # substrate tap and rails
+        ptap $cell
+        rails $cell
 
         # tail sources to VSS
         foreach x [list $xa $xb] {
@@ -195,14 +78,10 @@ namespace eval ::ring_d2s_dummy {
         rect metal2 [expr {$x2 - 0.15}] [expr {$yn - 0.15}] [expr {$x4 + 0.15}] [expr {$yn + 0.15}]
 
         # ports, in the subcircuit's order
-        pin INP metal2 [expr {$x1 - 0.15}] [expr {$yp - 0.15}] [expr {$x1 + 0.15}] $h
-        pin INN metal2 [expr {$x4 - 0.15}] [expr {$yn - 0.15}] [expr {$x4 + 0.15}] $h
-        pin VBN metal2 [expr {$c - 0.15}] 0 [expr {$c + 0.15}] [expr {$yt + 0.18}]
-        pin VDD metal1 0 [expr {$h - $rail}] $w $h power
-        pin VSS metal1 0 0 $w $rail ground
-
-        set size [list $w $h]
-        box values 0 0 0 0
-        return $cell
+        pin $cell INP metal2 [expr {$x1 - 0.15}] [expr {$yp - 0.15}] [expr {$x1 + 0.15}] $h
+        pin $cell INN metal2 [expr {$x4 - 0.15}] [expr {$yn - 0.15}] [expr {$x4 + 0.15}] $h
+        pin $cell VBN metal2 [expr {$c - 0.15}] 0 [expr {$c + 0.15}] [expr {$yt + 0.18}]
+        supply $cell VDD top
+        supply $cell VSS bottom
     }
 }

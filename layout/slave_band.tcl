@@ -1,117 +1,9 @@
 # slave_band: the keepers' band decode, a row cell
 
 namespace eval ::slave_band {
-    variable cell slave_band
-    variable size {}
-    variable pins {}
+    ::rowcell::setup slave_band 8.6 7.4
 
-    variable width 8.6
-    variable height 7.4
-    variable rail 0.48
-
-    proc um {value} {
-        return [format %.3fum $value]
-    }
-
-    proc rect {layer x0 y0 x1 y1} {
-        box [um $x0] [um $y0] [um $x1] [um $y1]
-        paint $layer
-    }
-
-    # mcon (li to met1) centred on x y
-    proc mcon {x y {dir vert}} {
-        box [um [expr {$x - 0.085}]] [um [expr {$y - 0.085}]] \
-            [um [expr {$x + 0.085}]] [um [expr {$y + 0.085}]]
-        sky130::mcon_draw $dir
-    }
-
-    # via1 (met1 to met2) centred on x y
-    proc via1 {x y} {
-        box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] \
-            [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-        sky130::via1_draw
-    }
-
-    # A kit device in its own subcell, the centre of its gates placed at x y
-    proc device {name type x y orient params} {
-        variable cell
-        set def ${cell}_$name
-        set parameters [dict merge [sky130::${type}_defaults] $params]
-        load $def
-        box -100um -100um 100um 100um
-        erase *
-        box values 0 0 0 0
-        sky130::${type}_draw $parameters
-        property library sky130
-        property gencell $type
-        property parameters $parameters
-
-        # The generator centres the device's outline, not its gates, when a gate contact is left out.
-        units microns
-        box -100um -100um 100um 100um
-        select area [expr {[string match *pfet* $type] ? "pfet" : "nfet"}]
-        lassign [select bbox] gx0 gy0 gx1 gy1
-        select clear
-        units internal
-        set gx [expr {($gx0 + $gx1) / 2.0}]
-        set gy [expr {($gy0 + $gy1) / 2.0}]
-
-        load $cell
-        box [um $x] [um $y] [um $x] [um $y]
-        getcell $def $orient child [um $gx] [um $gy]
-        identify $name
-    }
-
-    # A port: the whole wire is painted, and its last micron at the cell's edge is the pin,
-    # so that pins on the two edges keep well apart.
-    proc pin {name layer x0 y0 x1 y1 {use signal}} {
-        variable pins
-        variable height
-        box [um $x0] [um $y0] [um $x1] [um $y1]
-        paint $layer
-        if {$use eq "signal"} {
-            if {$y0 <= 0} {
-                set y1 [expr {min($y1, 1.0)}]
-            } else {
-                set y0 [expr {max($y0, $height - 1.0)}]
-            }
-        }
-        box [um $x0] [um $y0] [um $x1] [um $y1]
-        label $name c $layer
-        port make
-        port use $use
-        port class bidirectional
-        set rect {}
-        foreach value [list $x0 $y0 $x1 $y1] {
-            lappend rect [expr {round($value * 1000) / 1000.0}]
-        }
-        dict set pins $name [list $layer {*}$rect]
-    }
-
-    proc clear {} {
-        variable cell
-        load $cell
-        box values -100000 -100000 100000 100000
-        select area
-        delete
-        erase *
-    }
-
-    proc draw {} {
-        variable cell
-        variable size
-        variable pins
-        variable width
-        variable height
-        variable rail
-        set pins {}
-        clear
-
-        # the kit's contact procedures read the box in internal units
-        units internal
-
-        set w $width
-        set h $height
+    proc layout {cell w h} {
         set bare {guard 0 viasrc 0 viadrn 0 viagate 0}
 
         # six gate columns: the OR (NOR and inverter), then the AND (NAND and inverter)
@@ -127,8 +19,8 @@ namespace eval ::slave_band {
         }
         foreach {k x pname nname} $columns {
             set col($k) $x
-            device $pname sky130_fd_pr__pfet_01v8 $x $yp 0 [dict merge $bare {w 0.84 l 0.15 nf 1 topc 0}]
-            device $nname sky130_fd_pr__nfet_01v8 $x $yn 0 [dict merge $bare {w 0.42 l 0.15 nf 1 botc 0}]
+            device $cell $pname sky130_fd_pr__pfet_01v8 $x $yp 0 [dict merge $bare {w 0.84 l 0.15 nf 1 topc 0}]
+            device $cell $nname sky130_fd_pr__nfet_01v8 $x $yn 0 [dict merge $bare {w 0.42 l 0.15 nf 1 botc 0}]
             # gate bar from the nfet's pad up to the pfet's
             rect li [expr {$x - 0.085}] [expr {$yn + 0.4}] [expr {$x + 0.085}] [expr {$yp - 0.61}]
         }
@@ -139,20 +31,9 @@ namespace eval ::slave_band {
 
         # wells and taps
         rect nwell 0 4.5 $w $h
-        rect nsd 0.2 6.795 [expr {$w - 0.2}] 7.205
-        rect li 0.2 6.915 [expr {$w - 0.2}] 7.085
-        rect psd 0.15 0.125 [expr {$w - 0.15}] 0.535
-        rect li 0.2 0.245 [expr {$w - 0.2}] 0.415
-        for {set x 0.4} {$x < $w - 0.3} {set x [expr {$x + 0.5}]} {
-            box [um [expr {$x - 0.085}]] 0.245um [um [expr {$x + 0.085}]] 0.415um
-            paint psc
-            mcon $x 0.33 horz
-            box [um [expr {$x - 0.085}]] 6.915um [um [expr {$x + 0.085}]] 7.085um
-            paint nsc
-            mcon $x 7.0 horz
-        }
-        rect metal1 0 0 $w $rail
-        rect metal1 0 [expr {$h - $rail}] $w $h
+        ntap $cell
+        ptap $cell
+        rails $cell
 
         # supply strips
         foreach {k side} {1 -1 2 1 3 -1 5 1 6 -1} {
@@ -230,15 +111,11 @@ namespace eval ::slave_band {
         via1 $onc $ya
 
         # ports, in the subcircuit's order
-        pin SB0 metal2 [expr {$col(1) - 0.15}] [expr {$y1 - 0.15}] [expr {$col(1) + 0.15}] $h
-        pin SB1 metal2 [expr {$col(5) - 0.15}] [expr {$y0 - 0.15}] [expr {$col(5) + 0.15}] $h
-        pin ONA metal2 [expr {$ona - 0.15}] 0 [expr {$ona + 0.15}] [expr {$ya + 0.18}]
-        pin ONC metal2 [expr {$onc - 0.15}] 0 [expr {$onc + 0.15}] [expr {$ya + 0.18}]
-        pin VDD metal1 0 [expr {$h - $rail}] $w $h power
-        pin VSS metal1 0 0 $w $rail ground
-
-        set size [list $w $h]
-        box values 0 0 0 0
-        return $cell
+        pin $cell SB0 metal2 [expr {$col(1) - 0.15}] [expr {$y1 - 0.15}] [expr {$col(1) + 0.15}] $h
+        pin $cell SB1 metal2 [expr {$col(5) - 0.15}] [expr {$y0 - 0.15}] [expr {$col(5) + 0.15}] $h
+        pin $cell ONA metal2 [expr {$ona - 0.15}] 0 [expr {$ona + 0.15}] [expr {$ya + 0.18}]
+        pin $cell ONC metal2 [expr {$onc - 0.15}] 0 [expr {$onc + 0.15}] [expr {$ya + 0.18}]
+        supply $cell VDD top
+        supply $cell VSS bottom
     }
 }

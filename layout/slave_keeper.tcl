@@ -1,117 +1,9 @@
 # slave_keeper: one idle keeper of a measured cell, a row cell
 
 namespace eval ::slave_keeper {
-    variable cell slave_keeper
-    variable size {}
-    variable pins {}
+    ::rowcell::setup slave_keeper 14.9 7.4
 
-    variable width 14.9
-    variable height 7.4
-    variable rail 0.48
-
-    proc um {value} {
-        return [format %.3fum $value]
-    }
-
-    proc rect {layer x0 y0 x1 y1} {
-        box [um $x0] [um $y0] [um $x1] [um $y1]
-        paint $layer
-    }
-
-    # mcon (li to met1) centred on x y
-    proc mcon {x y {dir vert}} {
-        box [um [expr {$x - 0.085}]] [um [expr {$y - 0.085}]] \
-            [um [expr {$x + 0.085}]] [um [expr {$y + 0.085}]]
-        sky130::mcon_draw $dir
-    }
-
-    # via1 (met1 to met2) centred on x y
-    proc via1 {x y} {
-        box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] \
-            [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-        sky130::via1_draw
-    }
-
-    # A kit device in its own subcell, the centre of its gates placed at x y
-    proc device {name type x y orient params} {
-        variable cell
-        set def ${cell}_$name
-        set parameters [dict merge [sky130::${type}_defaults] $params]
-        load $def
-        box -100um -100um 100um 100um
-        erase *
-        box values 0 0 0 0
-        sky130::${type}_draw $parameters
-        property library sky130
-        property gencell $type
-        property parameters $parameters
-
-        # The generator centres the device's outline, not its gates, when a gate contact is left out.
-        units microns
-        box -100um -100um 100um 100um
-        select area [expr {[string match *pfet* $type] ? "pfet" : "nfet"}]
-        lassign [select bbox] gx0 gy0 gx1 gy1
-        select clear
-        units internal
-        set gx [expr {($gx0 + $gx1) / 2.0}]
-        set gy [expr {($gy0 + $gy1) / 2.0}]
-
-        load $cell
-        box [um $x] [um $y] [um $x] [um $y]
-        getcell $def $orient child [um $gx] [um $gy]
-        identify $name
-    }
-
-    # A port: the whole wire is painted, and its last micron at the cell's edge is the pin,
-    # so that pins on the two edges keep well apart.
-    proc pin {name layer x0 y0 x1 y1 {use signal}} {
-        variable pins
-        variable height
-        box [um $x0] [um $y0] [um $x1] [um $y1]
-        paint $layer
-        if {$use eq "signal"} {
-            if {$y0 <= 0} {
-                set y1 [expr {min($y1, 1.0)}]
-            } else {
-                set y0 [expr {max($y0, $height - 1.0)}]
-            }
-        }
-        box [um $x0] [um $y0] [um $x1] [um $y1]
-        label $name c $layer
-        port make
-        port use $use
-        port class bidirectional
-        set rect {}
-        foreach value [list $x0 $y0 $x1 $y1] {
-            lappend rect [expr {round($value * 1000) / 1000.0}]
-        }
-        dict set pins $name [list $layer {*}$rect]
-    }
-
-    proc clear {} {
-        variable cell
-        load $cell
-        box values -100000 -100000 100000 100000
-        select area
-        delete
-        erase *
-    }
-
-    proc draw {} {
-        variable cell
-        variable size
-        variable pins
-        variable width
-        variable height
-        variable rail
-        set pins {}
-        clear
-
-        # the kit's contact procedures read the box in internal units
-        units internal
-
-        set w $width
-        set h $height
+    proc layout {cell w h} {
         set nmos sky130_fd_pr__nfet_01v8
         set bare {guard 0 viasrc 0 viadrn 0 viagate 0 botc 0}
 
@@ -131,23 +23,16 @@ namespace eval ::slave_keeper {
             XS3  14.3 1    0.15 1
         }
         foreach {name x fw l nf} $devices {
-            device $name $nmos $x [expr {$y0 + $fw / 2.0}] 0 [dict merge $bare [list w $fw l $l nf $nf]]
+            device $cell $name $nmos $x [expr {$y0 + $fw / 2.0}] 0 [dict merge $bare [list w $fw l $l nf $nf]]
             set top($name) [expr {$y0 + $fw}]
             set at($name) $x
         }
 
         # substrate tap under VSS
-        rect psd 0.15 0.125 [expr {$w - 0.15}] 0.535
-        rect li 0.2 0.245 [expr {$w - 0.2}] 0.415
-        for {set x 0.4} {$x < $w - 0.3} {set x [expr {$x + 0.5}]} {
-            box [um [expr {$x - 0.085}]] 0.245um [um [expr {$x + 0.085}]] 0.415um
-            paint psc
-            mcon $x 0.33 horz
-        }
+        ptap $cell
 
         # VSS below; the unlabelled strip above carries a row's VDD rail across the cell
-        rect metal1 0 0 $w $rail
-        rect metal1 0 [expr {$h - $rail}] $w $h
+        rails $cell
 
         # sources on VSS
         foreach x [list [expr {$at(XK0) - 0.79}] [expr {$at(XK0) + 0.79}] \
@@ -225,19 +110,15 @@ namespace eval ::slave_keeper {
         via1 $at(XK0) $ykb
 
         # ports, in the subcircuit's order
-        pin OUTN metal2 [expr {$xon - 0.15}] 0 [expr {$xon + 0.15}] [expr {$yo + 0.18}]
-        pin INN metal2 {*}$gate(XKA)
-        pin OUTP metal2 [expr {$xop - 0.15}] 0 [expr {$xop + 0.15}] [expr {$yo + 0.18}]
-        pin INP metal2 {*}$gate(XDA)
-        pin IDLE metal2 {*}$gate(XKB)
-        pin KBIAS metal2 [expr {$at(XK0) - 0.15}] [expr {$ykb - 0.18}] [expr {$at(XK0) + 0.15}] $h
-        pin ONA metal2 {*}$gate(XS1)
-        pin SB1 metal2 {*}$gate(XS2)
-        pin ONC metal2 {*}$gate(XS3)
-        pin VSS metal1 0 0 $w $rail ground
-
-        set size [list $w $h]
-        box values 0 0 0 0
-        return $cell
+        pin $cell OUTN metal2 [expr {$xon - 0.15}] 0 [expr {$xon + 0.15}] [expr {$yo + 0.18}]
+        pin $cell INN metal2 {*}$gate(XKA)
+        pin $cell OUTP metal2 [expr {$xop - 0.15}] 0 [expr {$xop + 0.15}] [expr {$yo + 0.18}]
+        pin $cell INP metal2 {*}$gate(XDA)
+        pin $cell IDLE metal2 {*}$gate(XKB)
+        pin $cell KBIAS metal2 [expr {$at(XK0) - 0.15}] [expr {$ykb - 0.18}] [expr {$at(XK0) + 0.15}] $h
+        pin $cell ONA metal2 {*}$gate(XS1)
+        pin $cell SB1 metal2 {*}$gate(XS2)
+        pin $cell ONC metal2 {*}$gate(XS3)
+        supply $cell VSS bottom
     }
 }

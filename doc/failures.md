@@ -712,18 +712,18 @@ run. These figures failed:
   400 ns, so the slow part is not the ring's bias. It lies in the detector, the pump or the filter
   at errors of 10 to 30 ps, where the pump bench's gain runs (5 and 100 ps) do not look. Not mended.
 
-## Small layout cells (layout/ring_d2s_dummy.tcl, layout/slave_idle.tcl, slave_band.tcl, slave_keeper.tcl, slave_rk.tcl)
+## Small layout cells (layout/rowcell.tcl, layout/ring_d2s_dummy.tcl, slave_idle.tcl, slave_band.tcl, slave_keeper.tcl, slave_rk.tcl)
 
 - **Devices landed 0.155 um off their planned place.** The first ring_d2s_dummy drew the input
   devices 0.155 um above the rows that the wiring expected, and Magic's full rules found 72 li
   spacing errors around their gate pads. The kit's generator centres a device's outline, not its
-  gates, when one gate contact is left out (topc 0 or botc 0). Every cell now measures the gate
-  area of each generated subcell and places the subcell by the centre of its gates.
+  gates, when one gate contact is left out (topc 0 or botc 0). The shared device procedure now
+  measures the gate area of each generated subcell and places the subcell by the centre of its gates.
 - **The contacts were missing and every terminal was its own net.** Once the device placement read
   the gate area in microns (`units microns`), the kit's mcon and via1 procedures painted nothing:
   they read the box in internal units, saw it as too small and only printed a warning. DRC still
-  read zero, and netgen found each device terminal on a net of its own. The draw procedures now
-  go back to internal units right after the measurement.
+  read zero, and netgen found each device terminal on a net of its own. The device procedure now
+  goes back to internal units right after the measurement.
 - **The substrate tap's implant stood out of the cell.** With the p-tap strip starting 0.035 um
   above the bottom edge, the psdm that the GDS grows around it (0.125 um) reached 0.09 um below the
   cell, where a row underneath could clash with it. The tap now starts 0.125 um up, and
