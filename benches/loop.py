@@ -82,7 +82,7 @@ HANDOVER_LIMIT = 1e-4            # CK before and after the window run's restart,
 # The lead flag is retimed to REF, so PHERR first carries only the run's own errors about 1.3 ns (tt)
 # after REF's second edge.
 PHERR_SETTLED = T_REF + 2e-9
-LEVELS = ["ring.spice", "divider.spice", "slave.spice", "kintrak.spice"]
+LEVELS = ["divider.spice", "kintrak.spice"]
 
 # The slave's measured cells: the first one's input is conv's output (top-level srefp/srefn), the
 # second one's output is soutp/soutn.
@@ -219,7 +219,7 @@ def settling_run(blocks):
                                   blocks["vpre"], blocks["vpre"], [f"xlf.{node}" for node in inner], library)
     vectors = ["time", "v(ref)", "v(fb)", "v(psi)", "v(vctrl)", "v(vbp)", "v(vdd)", "v(pherr)",
                *(f"v(xlf.{node})" for node in inner), *(f"v({node})" for node in loopdeck.LOGIC_OUTPUTS)]
-    log, data = kt.run("settling", body, levels=("ring.spice",), control=settling_control(vectors[1:]),
+    log, data = kt.run("settling", body, control=settling_control(vectors[1:]),
                        raw_vectors=vectors)
     steps, spent = kt.transient_stats(log, "settling")
     steps_by_run["settling"] = steps

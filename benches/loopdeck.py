@@ -23,8 +23,8 @@ DQS_DELAY = 0.5e-9
 HIGHPASS_TAU = 0.5e-9            # the supply term's lead: a high-pass well above the ripple
 
 # Supply groups of spice/kintrak.spice, for power by block.
-SUPPLIES = {"vddp": "pfd, cp (detector and pump)", "vddb": "bias", "vddr": "ring",
-            "vddk": "CK and divider-feed d2s", "vddd": "divider", "vddt": "th", "vdds": "slave line"}
+SUPPLIES = {"vddp": "pfd, cp (detector and pump)", "vdda": "vcocore: bias, ring and slave",
+            "vddk": "the CK, divider-feed, DQS90 and DQSREF d2s", "vddd": "divider", "vddt": "th"}
 
 # The logic through d_cosim: kintrak_cosim's in[14:0] and out[15:0], high bit first (rtl/README.md)
 BUS_NODES = [*(f"bus_wdata{bit}" for bit in range(7, -1, -1)), "bus_addr1", "bus_addr0", "bus_we"]
@@ -202,7 +202,7 @@ def settling_body(segments, supply, delay_cycles, psi0, first_ref, writes, vctrl
         "Xlf vctrl vdd lf",
         "Xbias vctrl psel vbn vbp vpre vdd 0 bias",
         *bias_load(),
-        # the top level's wire loads on these nets
+        # the wire loads of kintrak and vcocore on these nets
         "Cw_vctrl vctrl 0 50f", "Cw_vbn vbn 0 20f", "Cw_vbp vbp 0 20f", "Cw_vpre vpre 0 10f",
         "Cw_up up 0 10f", "Cw_upb upb 0 10f", "Cw_dn dn 0 10f", "Cw_dnb dnb 0 10f",
         "Cw_fb fb 0 20f", "Cw_ref ref 0 20f",
@@ -407,7 +407,7 @@ def transistor_body(levels, ripple, first_ref, start, pump=True, enable=None):
     lines += [f"V{name} {name} 0 {{{levels[name]}*vdd}}" for name in DECK_LEVELS]
     lines += [
         "Xtop ref dqsp dqsn ck dqs90 dqsref fb pherr b0 b1 sb0 sb1 nsel2 nsel1 nsel0 preset psel icp1 icp0 pump_en th_en",
-        "+ vddp vddb vddr vddk vddd vddt vdds 0 kintrak",
+        "+ vddp vdda vddk vddd vddt 0 kintrak",
         *ic_lines(start),
         ".option method=trap",
     ]

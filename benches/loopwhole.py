@@ -41,12 +41,12 @@ GRID_AFTER = 0.5e-6
 SETTLE_SLACK = 0.3e-6
 SETTLE_CAP = 8e-6
 XTRTOL = 7                       # ngspice lowers trtol to 1 with any XSPICE device in the deck
-LEVELS = ["ring.spice", "divider.spice", "slave.spice", "kintrak.spice"]
+LEVELS = ["divider.spice", "kintrak.spice"]
 
 # Supply groups of spice/kintrak.spice, for power by block.
 SUPPLIES = loopdeck.SUPPLIES
 
-# The slave's measured cells (spice/slave.spice): the first one's input pair is conv's output, which
+# The slave's measured cells (in spice/vcocore.spice): the first one's input pair is conv's output, which
 # leaves the slave as REFP/REFN (top-level nets srefp/srefn); the second one's output pair is
 # OUTP/OUTN (soutp/soutn).
 SLAVE_IN = ("xtop.srefp", "xtop.srefn")
@@ -79,7 +79,7 @@ def loop_body(band, psel, vpre, library):
         *loopdeck.bus_sources(loopdeck.bus_transitions(writes, FIRST_REF)),
         *loopdeck.logic_lines(library),
         "Xtop ref dqsp dqsn ck dqs90 dqsref fb pherr b0 b1 sb0 sb1 nsel2 nsel1 nsel0 preset psel icp1 icp0 pump_en th_en",
-        "+ vddp vddb vddr vddk vddd vddt vdds 0 kintrak",
+        "+ vddp vdda vddk vddd vddt 0 kintrak",
         # From GRID_AFTER past LOCK's rise, a triangle puts a breakpoint every 2 T_CK / STEPS_WINDOW.
         # ngspice steps from a breakpoint short and then doubles, so three steps fill each span, the
         # longest about half of it. Its frequency must rise over a few ns: stepped up within an 80 ps

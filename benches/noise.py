@@ -50,7 +50,8 @@ SENSITIVITY_STEPS = 60           # time steps a cycle; the frequency difference 
 
 # Nodes of the ring test (ringsim.circuit): stage 4 drives TAPP/TAPN from O3P/O3N, and stage 1 takes
 # TAPN/TAPP crossed.
-CYCLE_VECTORS = ["v(tapp)", "v(tapn)", "v(xr.o3p)", "v(xr.o3n)", "v(xr.o1p)", "v(xr.o1n)", "v(vbn)", "v(vbp)"]
+CYCLE_VECTORS = ["v(tapp)", "v(tapn)", "v(xvco.xring.o3p)", "v(xvco.xring.o3n)", "v(xvco.xring.o1p)",
+                 "v(xvco.xring.o1n)", "v(xvco.vbn)", "v(vbp)"]
 
 
 class NoiseError(kt.SimError):
@@ -215,12 +216,13 @@ def stage_body(band):
     ])
 
 
-STAGE_SOURCES = {"vip": "v(xr.o3p)", "vin": "v(xr.o3n)", "vhp": "v(tapp)", "vhn": "v(tapn)",
-                 "vlp": "v(xr.o1p)", "vln": "v(xr.o1n)", "vbn": "v(vbn)", "vbn4": "v(vbn)", "vbp": "v(vbp)"}
+STAGE_SOURCES = {"vip": "v(xvco.xring.o3p)", "vin": "v(xvco.xring.o3n)", "vhp": "v(tapp)", "vhn": "v(tapn)",
+                 "vlp": "v(xvco.xring.o1p)", "vln": "v(xvco.xring.o1n)", "vbn": "v(xvco.vbn)",
+                 "vbn4": "v(xvco.vbn)", "vbp": "v(vbp)"}
 STAGE_ANALYSES = (("v(tapp,tapn)", "iin"), ("v(cm)", "vbn4"))
 
 
-def noise_runs(name, body, analyses, settings, levels=ringsim.LEVELS):
+def noise_runs(name, body, analyses, settings):
     """One ngspice run of .noise (Sparse: KLU breaks it) for each analysis, an (output, input source),
     at each setting, a {source: dc}. Returns [setting][analysis] = (frequencies, single-sided output
     density in unit^2/Hz, input-referred density)."""
@@ -236,7 +238,7 @@ def noise_runs(name, body, analyses, settings, levels=ringsim.LEVELS):
             raws[-1].append(raw)
             control += [f"noise {output} {source} {NOISE_SWEEP}", "setplot noise1", "set filetype=binary",
                         f"write {raw} frequency onoise_spectrum inoise_spectrum", "destroy all"]
-    kt.run(name, body, levels=levels, control="\n".join(control), solver="sparse")
+    kt.run(name, body, control="\n".join(control), solver="sparse")
     return [[_noise_raw(name, raw) for raw in row] for row in raws]
 
 
@@ -291,26 +293,31 @@ def stage_noise(band, free):
 
 # The bias's noise through the ring's sensitivity to VBN and VBP
 
-def offset_frequency(band, vlock, dvbn, dvbp, name):
-    """The ring's frequency with VBN and VBP at the ring offset from the bias's outputs."""
-    body = ringsim.circuit(vctrl=vlock, band=band)
-    wired = body.replace("XR vbn vbp ", "XR vbnr vbpr ")
-    if wired == body:
-        raise NoiseError("the ring test has no 'XR vbn vbp' line to offset")
-    wired += f"\nVSN vbnr vbn {dvbn:.6f}\nVSP vbpr vbp {dvbp:.6f}"
+def offset_frequency(band, vlock, vbn, vbp, name):
+    """The ring's frequency with VBN and VBP held by sources at vbn and vbp (V).
+
+    The bias and the ring share VBN and VBP inside vcocore, so neither can be offset at the ring
+    alone: both are held instead, and the bias only feeds the sources."""
+    wired = ringsim.circuit(vctrl=vlock, band=band) + f"\nVSN xvco.vbn 0 {vbn:.6f}\nVSP vbp 0 {vbp:.6f}"
     settle = ringsim.SHORT_SETTLE
     stop = settle + 12 * T_CK
     data = ringsim.transient(name, wired, T_CK / SENSITIVITY_STEPS / 1.15, stop, ["v(tapp)", "v(tapn)"])
     f = ringsim.frequency(data["time"], data["v(tapp)"], data["v(tapn)"], t_from=settle)
     if not math.isfinite(f):
-        raise NoiseError(f"{name}: the ring did not settle with VBN {dvbn * 1e3:+.1f} mV, VBP {dvbp * 1e3:+.1f} mV")
+        raise NoiseError(f"{name}: the ring did not settle with VBN at {vbn:.4f} V, VBP at {vbp:.4f} V")
     return f, data["time"].size
 
 
-def bias_sensitivity(band, vlock):
-    """df/dVBN and df/dVBP at the ring (Hz/V), central differences; and each run's time steps."""
+def bias_sensitivity(band, vlock, free):
+    """df/dVBN and df/dVBP at the ring (Hz/V), central differences about the free run's whole-cycle
+    means of VBN and VBP; and each run's time steps."""
     step = SENSITIVITY_STEP
-    runs = [offset_frequency(band, vlock, dn, dp, f"sens_{label}") for label, dn, dp in
+    start, stop = free["cycle"]
+    t = free["data"]["time"]
+    span = (t >= start) & (t <= stop)
+    vbn, vbp = (float(np.trapezoid(free["data"][name][span], t[span]) / (t[span][-1] - t[span][0]))
+                for name in ("v(xvco.vbn)", "v(vbp)"))
+    runs = [offset_frequency(band, vlock, vbn + dn, vbp + dp, f"sens_{label}") for label, dn, dp in
             (("vbn_lo", -step, 0), ("vbn_hi", step, 0), ("vbp_lo", 0, -step), ("vbp_hi", 0, step))]
     f = [run[0] for run in runs]
     return (f[1] - f[0]) / (2 * step), (f[3] - f[2]) / (2 * step), [run[1] for run in runs]
@@ -355,7 +362,7 @@ def pump_body(code, vlock):
 def pump_noise(code, vlock):
     """The pump's output current noise with UP and DN on (A^2/Hz, as simulated), and its flicker
     coefficient (A^2) from a white + 1/f fit below PUMP_FIT_TOP with the fit's worst error."""
-    [[(f, density, _)]] = noise_runs("noise_pump", pump_body(code, vlock), [("v(meter)", "vc")], [{}], levels=())
+    [[(f, density, _)]] = noise_runs("noise_pump", pump_body(code, vlock), [("v(meter)", "vc")], [{}])
     _, flicker, misfit = white_flicker(f, density, (FIT_BAND[0], PUMP_FIT_TOP))
     return phase_noise.Spectrum(tuple(f), tuple(density)), flicker, misfit
 
@@ -428,7 +435,7 @@ def random_jitter(params, band, code, vlock, spectrum_path, n=8, workers=2):
         if workers < 2:
             isf_run.result()
         stage = stage_noise(band, free)
-        kvbn, kvbp, sensitivity_steps = bias_sensitivity(band, vlock)
+        kvbn, kvbp, sensitivity_steps = bias_sensitivity(band, vlock, free)
         bias = bias_noise(band, vlock, kvbn, kvbp)
         pumped = pump_noise(code, vlock)
         isf = isf_run.result()

@@ -399,7 +399,7 @@ def preset_run(band):
         ".option method=trap",
     ])
     control = f"tran {PRESET_TMAX:.3e} {tstop:.6e} 0 {PRESET_TMAX:.3e}"
-    _, data = kt.run("pump_preset", body, levels=ringsim.LEVELS, control=control,
+    _, data = kt.run("pump_preset", body, control=control,
                      raw_vectors=["v(vctrl)", "v(vpre)"])
     return data
 

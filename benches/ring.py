@@ -11,7 +11,7 @@ import ringsim
 F_LOCK = 800e6
 N_POINTS = 5                 # odd, so mid-window is a point
 SETTLE = ringsim.SHORT_SETTLE
-STAGE = "xr.x2"              # the stage whose levels and tail are read (loaded like every stage)
+STAGE = "xvco.xring.x2"      # the stage whose levels and tail are read (loaded like every stage)
 SLICE_ON = {0: [0], 1: [0, 1], 2: [0, 1, 2], 3: [0, 1, 2, 3]}
 
 
@@ -93,7 +93,7 @@ def ripple_point(band, vctrl, f0, steps=STEPS_RIPPLE):
     vdd = kt.vdd()
     t_end = T_RIPPLE_FROM + N_RIPPLE / F_RIPPLE
     tmax = 1.0 / (steps * 1.03 * f0)
-    # th tracks VBP on a 100 MHz REF as in the loop, and its switch kicks VBP
+    # th tracks VBP on a 100 MHz REF as in the loop, and its switch kicks VBP; VHOLD feeds the idle slave
     control_src = "\n".join([
         "XLF vctrl vdd lf",
         f".ic v(vctrl)={vctrl:.6f} v(xlf.nc1)={vctrl:.6f} v(vhold)={vctrl:.6f}",
@@ -101,9 +101,9 @@ def ripple_point(band, vctrl, f0, steps=STEPS_RIPPLE):
         "XTH vbp ref vdd vhold vdd vss th",
     ])
     vdd_src = f"SIN({vdd} {RIPPLE} {F_RIPPLE:.6g})"
-    body = ringsim.circuit(vctrl=vctrl, band=band, vctrl_src=control_src, vdd_src=vdd_src)
+    body = ringsim.circuit(vctrl=vctrl, band=band, vctrl_src=control_src, vdd_src=vdd_src, hold_src="")
     d = ringsim.transient(f"ripple_b{band}_", body, tmax, t_end,
-                          ["v(tapp)", "v(tapn)", "v(ck)", "v(vdd)", "v(vbp)", "v(vbn)", "v(vctrl)"])
+                          ["v(tapp)", "v(tapn)", "v(ck)", "v(vdd)", "v(vbp)", "v(xvco.vbn)", "v(vctrl)"])
     t = d["time"]
     edges = measure.crossings(t, d["v(tapp)"] - d["v(tapn)"], 0.0, rising=True)
     edges = edges[(edges >= T_RIPPLE_FROM) & (edges <= t_end)]
@@ -119,7 +119,7 @@ def ripple_point(band, vctrl, f0, steps=STEPS_RIPPLE):
     ck = ck[(ck >= T_RIPPLE_FROM) & (ck <= t_end)]
     amp_ck, mean_ck, _, _ = measure.sine_fit(ck, F_RIPPLE)
     out["ck_ksupply"] = amp_ck / mean_ck / (RIPPLE / vdd)
-    for key, wave in (("vbp_mv", d["v(vdd)"] - d["v(vbp)"]), ("vbn_mv", d["v(vbn)"]),
+    for key, wave in (("vbp_mv", d["v(vdd)"] - d["v(vbp)"]), ("vbn_mv", d["v(xvco.vbn)"]),
                       ("vctrl_mv", d["v(vdd)"] - d["v(vctrl)"])):
         out[key] = measure.ripple_pkpk(t, wave, edges) * 1e3
     return out
@@ -136,7 +136,7 @@ def stage_levels(data, band):
         raise kt.SimError(f"stage levels: only {len(edges)} settled rising edges")
     a, b = edges[0], edges[-1]
     w = (t >= max(a, min(ringsim.T_SETTLE, edges[-9]))) & (t <= b)
-    low = min(data["v(xr.o2p)"][w].min(), data["v(xr.o2n)"][w].min())
+    low = min(data["v(xvco.xring.o2p)"][w].min(), data["v(xvco.xring.o2n)"][w].min())
     margin = math.inf
     for k in SLICE_ON[band]:
         key = f"@m.{STAGE}.xmt{k}.msky130_fd_pr__nfet_01v8[vdsat]"
@@ -151,7 +151,7 @@ def mean_power(data, source):
     a, b = ringsim.settled_span(data)
     w = (t >= a) & (t <= b)
     i, tt = data[f"i({source})"][w], t[w]
-    # VAR and VAB carry the ring's and the bias cell's supply current from VDD (+) into the block
+    # VAV carries vcocore's supply current from VDD (+) into the block
     return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(tt)) / (tt[-1] - tt[0])) * kt.vdd() * 1e3
 
 
@@ -160,8 +160,7 @@ def presets(lo, hi):
     out = []
     for psel in (0, 1):
         body = ringsim.circuit(vctrl=0.5 * (lo + hi), band=0, psel=psel)
-        text, _ = kt.run(ringsim._unique(f"vpre{psel}_"), body, levels=ringsim.LEVELS,
-                         control="op\nprint v(vpre)")
+        text, _ = kt.run(ringsim._unique(f"vpre{psel}_"), body, control="op\nprint v(vpre)")
         out.append(ringsim._value(text, "v(vpre)"))
     return out
 
@@ -170,7 +169,7 @@ def main():
     lo, hi = ringsim.window()
     kt.note(f"corner {kt.corner()}: control window {lo:.3f} .. {hi:.3f} V")
     v = np.linspace(lo, hi, N_POINTS)
-    vectors = ["v(tapp)", "v(tapn)", "v(xr.o2p)", "v(xr.o2n)"]
+    vectors = ["v(tapp)", "v(tapn)", "v(xvco.xring.o2p)", "v(xvco.xring.o2n)"]
     for k in range(4):
         vectors += [f"v({STAGE}.cs{k})", f"@m.{STAGE}.xmt{k}.msky130_fd_pr__nfet_01v8[vdsat]"]
     points = [(band, float(x)) for band in ringsim.BANDS for x in v]
@@ -201,15 +200,15 @@ def main():
         vlock = ringsim.refine(band, vguess, F_LOCK, settle=SETTLE)
         dv = 0.01
         pair = ringsim.sweep([(band, vlock - dv), (band, vlock + dv)], name="lock",
-                             vectors=("v(tapp)", "v(tapn)", "i(var)", "i(vab)"), guesses=[F_LOCK, F_LOCK],
+                             vectors=("v(tapp)", "v(tapn)", "i(vav)"), guesses=[F_LOCK, F_LOCK],
                              settle=SETTLE)
         kvco = (pair[1][0] - pair[0][0]) / (2 * dv)
         kt.figure("band_800", band)
         kt.figure("vctrl_800", vlock)
         kt.figure("kvco_800_mhz_per_v", kvco / 1e6)
-        # power at 800 MHz: the mean of the two runs 10 mV either side of the lock point
-        kt.figure("power_ring_mw", 0.5 * sum(mean_power(d, "var") for _, d in pair))
-        kt.figure("power_bias_mw", 0.5 * sum(mean_power(d, "vab") for _, d in pair))
+        # power at 800 MHz: the mean of the two runs 10 mV either side of the lock point; bias, ring and
+        # the idle slave share vcocore's one supply
+        kt.figure("power_vcocore_mw", 0.5 * sum(mean_power(d, "vav") for _, d in pair))
 
     vpre_lo, vpre_hi = presets(lo, hi)
     kt.figure("vpre_lo", vpre_lo)

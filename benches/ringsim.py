@@ -1,14 +1,14 @@
-"""Measuring functions of kintrak's master ring (spice/ring.spice with xschem/bias.sch in place).
+"""Measuring functions of kintrak's master ring (the ring and bias of spice/vcocore.spice).
 
 Imported by the ring bench (benches/ring.py), the pump bench (the ring's gain at the locked point)
 and the loop bench (the 800 MHz control voltage and band). Every call runs ngspice through kt in the
 caller's own run folder ($SIGNOFF_DIR), with this corner's header and netlist: nothing is cached and
 no result is shared between benches.
 
-The test circuit: VCTRL from a source through the real bias cell (PSEL low), the ring, and its taps
-loaded by two real d2s cells (CK's and the divider feed's), as at the top level. The ring, the bias
-cell and the two d2s cells each draw from VDD through their own 0 V source (VAR, VAB, VAD), so their
-currents are measured apart. A current kick starts the ring from its bias point.
+The test circuit: vcocore with VCTRL from a source (PSEL low), the ring's taps loaded by two real d2s
+cells (CK's and the divider feed's), as at the top level. vcocore (bias, ring and the idle slave) and
+the two d2s cells each draw from VDD through their own 0 V source (VAV, VAD), so their currents are
+measured apart. A current kick starts the ring from its bias point.
 
 Temperatures other than the corner's are set by a .temp line placed after the header: ngspice takes
 the last .temp line (an .option temp after the header does not override it; checked with ngspice-45).
@@ -39,7 +39,6 @@ import numpy as np
 import kt
 import measure
 
-LEVELS = ["ring.spice"]
 BANDS = (0, 1, 2, 3)
 MIN_STEPS = 50            # every measured cycle has at least this many time steps (checked)
 T_SETTLE = 22e-9          # the bias loop settles within about 15 ns of the ring's start (tt, band 3)
@@ -51,6 +50,7 @@ T_SETTLE = 22e-9          # the bias loop settles within about 15 ns of the ring
 SHORT_SETTLE = 16e-9
 SETTLE_PERIODS = 9
 SETTLED = 0.003           # the two halves of the measured periods agree within 0.3 %
+DQS_OHMS = 100            # the idle slave's DQS pair is held through this
 DEBUG = bool(os.environ.get("RINGSIM_DEBUG"))
 _count = itertools.count(1)
 
@@ -76,7 +76,7 @@ def transient(name, body, tmax, tstop, vectors):
     for attempt in range(4):
         tag = _unique(name)
         try:
-            _, data = kt.run(tag, body, levels=LEVELS, control=f"tran {tmax / 4:.4e} {tstop:.4e} 0 {tmax:.4e}",
+            _, data = kt.run(tag, body, control=f"tran {tmax / 4:.4e} {tstop:.4e} 0 {tmax:.4e}",
                              raw_vectors=["time", *vectors])
         except kt.SimError as error:
             if "imestep too small" not in str(error) or attempt == 3:
@@ -96,25 +96,30 @@ def window():
     return _value(text, "v(n1)"), _value(text, "v(n2)")
 
 
-def circuit(temp=None, vdd_src="{vdd}", vctrl=1.0, band=0, psel=0, vctrl_src=None, extra=""):
-    """Circuit lines of the ring test: supply, control, bias, ring, two d2s loads, start kick.
-    vctrl_src replaces the control source line (e.g. a filter-held control node)."""
+def circuit(temp=None, vdd_src="{vdd}", vctrl=1.0, band=0, psel=0, vctrl_src=None, extra="", hold_src=None):
+    """Circuit lines of the ring test: supply, control, vcocore, two d2s loads, start kick.
+    vctrl_src replaces the control source line (e.g. a filter-held control node), and hold_src the
+    source of VHOLD ("" where vctrl_src holds th, which drives it)."""
     lines = []
     if temp is not None:
         lines.append(f".temp {temp}")
     vdd = kt.vdd()
     lines += [
         f"VDD vdd 0 {vdd_src}",
-        "VAR vdd vddr 0",
-        "VAB vdd vddb 0",
+        "VAV vdd vdda 0",
         "VAD vdd vddd 0",
         "VSS vss 0 0",
         vctrl_src or f"VC vctrl 0 {vctrl}",
         f"VB0 b0 0 {(band % 2) * vdd}",
         f"VB1 b1 0 {(band // 2) * vdd}",
         f"VPS psel 0 {psel * vdd}",
-        "XB vctrl psel vbn vbp vpre vddb vss bias",
-        "XR vbn vbp b0 b1 tapp tapn vddr vss ring",
+        # The slave idles in its own band, the ring's: DQSP low and DQSN high through the loop's 100 Ohm
+        # source impedance. Without th, VHOLD comes from a source at VCTRL, which VBP follows within
+        # about 10 mV: an idle slave only loads VDD.
+        f"RDQSP dqsp vss {DQS_OHMS}",
+        f"RDQSN dqsn vdd {DQS_OHMS}",
+        f"VHOLD vhold 0 {vctrl}" if hold_src is None else hold_src,
+        "XVCO vctrl psel b0 b1 b0 b1 dqsp dqsn vhold tapp tapn outp outn refp refn vbp vpre vdda vss vcocore",
         "XCK tapp tapn ck vddd vss d2s",
         "XFD tapp tapn fdck vddd vss d2s",
         # a 0.3 ns, 100 uA current kick into one tap starts the ring from its balanced bias point

@@ -47,7 +47,7 @@ def main():
     kt.figure("band", band)
     kt.figure("trim_runs", runs)
     kt.figure("measure_runs", count)
-    for name in ("delay_pct", "dqs_first_edge_pct", "pin_shift_pct", "th_pedestal_mv", "bias2_vbp_mv", "bias2_vbn_mv", "power_slave_mw",
+    for name in ("delay_pct", "dqs_first_edge_pct", "pin_shift_pct", "th_pedestal_mv", "bias2_vbp_mv", "bias2_vbn_mv", "power_vcocore_mw",
                  "d2s_duty_pct", "d2s_power_mw"):
         kt.figure(name, figures[name])
     kt.figure("time_steps", kt.time_steps())
@@ -60,7 +60,8 @@ def slave_run(band, vc, vbp, vdd, f_dqs, en_ns, settle_ns, final_ns):
     start_ns = ss.IDLE_NS + 1e9 / f_dqs
     data = ss.run("measure", band, vc, final_ns, vh0=vbp, en_ns=en_ns, f_dqs=f_dqs, dqs_start_ns=start_ns, vectors=(
         "v(tapp)", "v(tapn)", "v(vbp)", "v(vhold)", "v(xth.trk)", "v(refp)", "v(refn)", "v(outp)", "v(outn)",
-        "v(dqs90)", "v(dqsref)", "v(ck)", "i(vdds)", "i(vddc)", "v(vbn)", "v(xsl.vbn2)", "v(xsl.vbp2)"))
+        "v(dqs90)", "v(dqsref)", "v(ck)", "i(vdda)", "i(vddc)", "v(xvco.vbn)", "v(xvco.xslave.vbn2)",
+        "v(xvco.xslave.vbp2)"))
     t = data["time"]
     after = settle_ns * 1e-9
     edges = measure.diff_crossings(t, data["v(tapp)"], data["v(tapn)"], True)
@@ -92,9 +93,10 @@ def slave_run(band, vc, vbp, vdd, f_dqs, en_ns, settle_ns, final_ns):
         # the last settled hold: tracking removes about 45 % of the start-up error each REF cycle
         "th_pedestal_mv": float(holds[-1]) * 1e3,
         # bias2's errors against the master's bias, for the mismatch budget (mean over the settled part)
-        "bias2_vbp_mv": float(np.mean((data["v(xsl.vbp2)"] - data["v(vbp)"])[t > after])) * 1e3,
-        "bias2_vbn_mv": float(np.mean((data["v(xsl.vbn2)"] - data["v(vbn)"])[t > after])) * 1e3,
-        "power_slave_mw": ss.mean_power(t, data["i(vdds)"], vdd, after, dqs_stop) * 1e3,
+        "bias2_vbp_mv": float(np.mean((data["v(xvco.xslave.vbp2)"] - data["v(vbp)"])[t > after])) * 1e3,
+        "bias2_vbn_mv": float(np.mean((data["v(xvco.xslave.vbn2)"] - data["v(xvco.vbn)"])[t > after])) * 1e3,
+        # bias, ring and slave share vcocore's one supply
+        "power_vcocore_mw": ss.mean_power(t, data["i(vdda)"], vdd, after, dqs_stop) * 1e3,
         "d2s_duty_pct": ss.duty(t, data["v(ck)"], vdd / 2, after),
         "d2s_power_mw": ss.mean_power(t, data["i(vddc)"], vdd, edges[0], edges[-1]) * 1e3,
     }

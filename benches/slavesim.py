@@ -1,10 +1,10 @@
-"""Measuring functions of kintrak's slave delay line (spice/slave.spice) against its master ring.
+"""Measuring functions of kintrak's slave delay line against its master ring, both in vcocore.
 
-The test circuit is the master ring (spice/ring.spice + bias, both taps loaded by real d2s cells as at
-the top level) held at 800 MHz by a trim search on its control voltage, th sampling the master's VBP
-with a 100 MHz REF, and the slave driven by a CMOS DQS pair toggling at the CK rate (800 MHz, as a DDR
-strobe does), its two outputs (OUTP/OUTN and REFP/REFN) each driving a d2s as DQS90 and DQSREF do at
-the top level.
+The test circuit is vcocore (bias, master ring and slave; both ring taps loaded by real d2s cells as at
+the top level), its ring held at 800 MHz by a trim search on its control voltage, th sampling the
+master's VBP with a 100 MHz REF, and the slave driven by a CMOS DQS pair toggling at the CK rate
+(800 MHz, as a DDR strobe does), its two outputs (OUTP/OUTN and REFP/REFN) each driving a d2s as DQS90
+and DQSREF do at the top level.
 
 Every run of one bench uses the very same circuit lines (circuit() below); the operating point (band,
 control voltage and its step, DQS on or off, the hold cap's starting voltage, EN's rise) is set in
@@ -32,7 +32,6 @@ import kt
 import measure
 import ringsim
 
-LEVELS = ["ring.spice", "slave.spice"]
 F_TARGET = 800e6          # the master ring's trim target
 F_REF = 100e6             # th's REF
 F_DQS = 800e6             # the slave's DQS pair, at the CK rate
@@ -74,15 +73,15 @@ def circuit():
         "+ en = 5n",
         "VDD vdd 0 {vdd}",
         "VSS vss 0 0",
-        "* the slave and the CK d2s have supplies of their own, for their power",
-        "VDDS vdds 0 {vdd}",
+        "* vcocore and the CK d2s have supplies of their own, for their power",
+        "VDDA vdda 0 {vdd}",
         "VDDC vddc 0 {vdd}",
         "VC vctrl 0 PWL(0 {vc} {tstep} {vc} {tstep+0.1n} {vc2})",
         "VB0 b0 0 {band0*vdd}",
         "VB1 b1 0 {band1*vdd}",
-        "* master: bias (PSEL low), ring, CK and divider-feed d2s on the taps",
-        "XB vctrl vss vbn vbp vpre vdd vss bias",
-        "XR vbn vbp b0 b1 tapp tapn vdd vss ring",
+        "* vcocore: the master's bias (PSEL low) and ring, and the slave in the master's band; CK and",
+        "* divider-feed d2s on the taps",
+        "XVCO vctrl vss b0 b1 b0 b1 dqsp dqsn vhold tapp tapn outp outn refp refn vbp vpre vdda vss vcocore",
         "XCK tapp tapn ck vddc vss d2s",
         "XFD tapp tapn fdck vdd vss d2s",
         f"CCK ck vss {C_LOAD}",
@@ -98,7 +97,6 @@ def circuit():
         "* (DQSP low) while dqs_on = 0",
         "VDP dqsp 0 PULSE(0 {dqs_on*vdd} {dqs_start} 50p 50p {dqs_half-50p} {2*dqs_half})",
         "VDN dqsn 0 PULSE({vdd} {(1-dqs_on)*vdd} {dqs_start} 50p 50p {dqs_half-50p} {2*dqs_half})",
-        "XSL dqsp dqsn vhold b0 b1 outp outn refp refn vdds vss slave",
         "X90 outp outn dqs90 vdd vss d2s",
         "XRF refp refn dqsref vdd vss d2s",
         f"C90 dqs90 vss {C_LOAD}",
@@ -121,7 +119,7 @@ def run(tag, band, vc, tstop_ns, vc2=None, tstep_ns=None, dqs_on=1, vh0=None, en
              f"alterparam dqs_half = {0.5 / f_dqs:.6e}",
              f"alterparam vh0 = {vc if vh0 is None else vh0:.6f}", f"alterparam en = {en_ns * 1e-9:.4e}", "reset",
              f"tran {TMAX / 4:.3e} {tstop_ns * 1e-9:.4e} 0 {TMAX:.3e}"]
-    _, data = kt.run(name, circuit(), levels=LEVELS, control="\n".join(alter), raw_vectors=["time", *vectors])
+    _, data = kt.run(name, circuit(), control="\n".join(alter), raw_vectors=["time", *vectors])
     (kt.workdir() / f"{name}.raw").unlink(missing_ok=True)
     return data
 

@@ -242,7 +242,7 @@ everything that failed stands on `signoff/pending`, which CI prints after the ve
 | folder | contents |
 |---|---|
 | xschem/ | the nine leaf cells as hand-written xschem schematics: pfd, cp, lf, bias, dcell, d2s, tspc, divn, th |
-| spice/ | the levels above the leaves (ring, divider, slave, kintrak) and design.spice (the control window) |
+| spice/ | the levels above the leaves (vcocore with the ring and slave, divider, kintrak) and design.spice (the control window) |
 | benches/ | bench scripts and decks: ring, bands, pump, pumpedge, divider, slave, loop and model (one script), the random jitter's runs (noise.py), the whole loop and the behavioural loop, and the crossings configuration |
 | tests/ | pytest on the measurements and the bench plumbing (inputs in tests/cases/) |
 | rtl/ | the control logic kintrak_ctrl in SystemVerilog (`make lint`, `make synth`); its testbenches are in tests/logic/ |

@@ -191,7 +191,7 @@ that made them.
   and an ideal ramp source takes back on the fall what it gives on the rise. The load is now the
   charge drawn on the rising edge divided by VDD.
 
-## VCO core (xschem/dcell.sch, xschem/bias.sch, spice/ring.spice, benches/ring.py)
+## VCO core (xschem/dcell.sch, xschem/bias.sch, spice/vcocore.spice, benches/ring.py)
 
 - **No swing from pfet_01v8 loads.** At L 0.3 the regular pfet's |Vt| is near 1 V (3 µA at Vsg 1 V
   for W 1), which leaves no swing at 1.71 V. The loads are pfet_01v8_lvt.
@@ -424,7 +424,7 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   ppm, 29.0 ps, 8.67 ps, 1.20 %, 0.65 %, 8.10 mW and 0.04 mV in the clean-clone CI of commit
   76f68b1.
 
-## Slave side (xschem/d2s.sch, xschem/th.sch, spice/slave.spice, benches/slave.py)
+## Slave side (xschem/d2s.sch, xschem/th.sch, spice/vcocore.spice, benches/slave.py)
 
 - **d2s gave no output edges.** A pfet and nfet diode-stack bias gave 1 to 4 µA tails, and when
   sized up its current tracked VDD (−290 to −620 ps/V of delay). A res_high_po bias gives −128 to
