@@ -155,3 +155,22 @@ def test_tuning_passes_one_guess_to_every_point(monkeypatch):
     f = ringsim.tuning([2], [0.78, 0.82], guess=800e6)
     assert [c[2] for c in calls] == [800e6, 800e6]
     assert f[0][0] > f[0][1]
+
+
+# the ring test's vcocore and its idle slave
+
+def test_the_ring_test_holds_the_slave_idle_in_the_ring_band(bench):
+    lines = ringsim.circuit(vctrl=0.81, band=2).splitlines()
+    vco = [line.split() for line in lines if line.endswith(" vcocore")]
+    assert len(vco) == 1 and len(vco[0]) == 21
+    ports = dict(zip("VCTRL PSEL B0 B1 SB0 SB1 DQSP DQSN VHOLD TAPP TAPN".split(), vco[0][1:12]))
+    assert (ports["SB0"], ports["SB1"]) == (ports["B0"], ports["B1"]) == ("b0", "b1")
+    assert f"RDQSP {ports['DQSP']} vss {ringsim.DQS_OHMS}" in lines
+    assert f"RDQSN {ports['DQSN']} vdd {ringsim.DQS_OHMS}" in lines
+    assert f"VHOLD {ports['VHOLD']} 0 0.81" in lines
+
+
+def test_a_ring_test_with_th_has_no_hold_source(bench):
+    body = ringsim.circuit(vctrl=0.81, band=2, vctrl_src="XTH vbp ref vdd vhold vdd vss th", hold_src="")
+    assert not any(line.startswith("VHOLD") for line in body.splitlines())
+    assert "XTH vbp ref vdd vhold vdd vss th" in body
