@@ -8,7 +8,10 @@
 #   make test                   pytest on the measurements and bench plumbing (tests/)
 #   make lint                   Verilator lint of the logic (rtl/)
 #   make synth                  Yosys synthesis of the logic, its cell count in build/synth/cells.txt
-#   make check                  the README's test command: tests, lint, synthesis, netlists, signoff run, the pending list
+#   make gds                    the drawn block vcocore (layout/vcocore.tcl) and its extraction, under build/layout
+#   make layout                 draw and extract vcocore, check it, rerun the loop bench at tt on it, print its speed
+#   make check                  the README's test command: tests, lint, synthesis, netlists, the drawn block,
+#                               signoff run on each configuration, the pending list
 SHELL := /bin/bash
 CORNER ?= tt
 BLOCK ?= ring
@@ -22,8 +25,11 @@ SAMPLES := $(if $(filter 1,$(MISMATCH)),--samples 30,)
 RTL := $(addprefix rtl/,kintrak_ctrl.sv seq.sv band_search.sv lock_detect.sv regs.sv fb_count.sv)
 COSIM := build/cosim/kintrak_cosim.so
 COSIM_SOURCES ?= $(RTL)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS := build/layout/vcocore.gds
+PEX := build/layout/vcocore.pex.spice
 
-.PHONY: netlists cosim loop bench crossings test lint synth check model layout datasheet clean
+.PHONY: netlists cosim gds loop bench crossings test lint synth check model layout datasheet clean
 .DELETE_ON_ERROR:
 
 netlists: $(NETLISTS)
@@ -33,6 +39,19 @@ build/netlists/%.spice: xschem/%.sch
 	@mkdir -p build/netlists $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists -N $*.spice -l build/netlists/$*.xschem.log $< || { cat build/netlists/$*.xschem.log >&2; exit 1; }
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@" >&2; exit 1; }
+
+# Magic exits 0 after a script error, so each step's last line is the test.
+gds: $(PEX)
+
+$(GDS): layout/vcocore.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/vcocore.tcl < /dev/null > draw.log 2>&1 || true
+	@grep -q '^vcocore: wrote vcocore.gds' build/layout/draw.log || { tail -20 build/layout/draw.log >&2; echo "make gds: layout/vcocore.tcl wrote no GDS (build/layout/draw.log)" >&2; rm -f $@; exit 1; }
+	@grep '^vcocore: drawn' build/layout/draw.log
+
+$(PEX): $(GDS) layout/extract.tcl
+	cd build/layout && $(MAGIC) ../../layout/extract.tcl < /dev/null > extract.log 2>&1 || true
+	@grep -q '^vcocore: extracted' build/layout/extract.log || { tail -20 build/layout/extract.log >&2; echo "make gds: no extraction of vcocore (build/layout/extract.log)" >&2; rm -f $@; exit 1; }
 
 # vlnggen names its library after a .v source, so with .sv sources it writes build/cosim/.so, and it
 # exits 0 when Verilator fails: the library's presence is the test.
@@ -71,8 +90,8 @@ build/synth/cells.txt: $(RTL)
 	@echo "synth: kintrak_ctrl has $$(cat $@) cells and $$(grep -c '^Warning:' build/synth/yosys.log) warnings (build/synth/yosys.log)"
 
 check: test lint synth
-	$(MAKE) --no-print-directory netlists cosim
-	signoff run $(CONFIG); status=$$?; \
+	$(MAKE) --no-print-directory netlists cosim gds
+	status=0; signoff run signoff/vcocore.toml || status=$$?; signoff run $(CONFIG) || status=$$?; \
 	echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; exit $$status
 
 # The bench writes its parameter file and the phase noise by source into its run folder; copies go
@@ -85,8 +104,12 @@ model: netlists
 	echo "make model: parameters in build/model/loop_$(CORNER).toml, phase noise by source in build/model/phase_noise_$(CORNER).csv"; \
 	exit $$status
 
-layout:
-	@echo "make layout: no block is drawn yet (layout/); see signoff/pending" >&2; exit 1
+# The match, the loop bench at tt on the extracted block, and the ring's speed extracted, with the
+# schematic's estimated wire loads and bare.
+layout: netlists cosim gds
+	signoff extract signoff/vcocore.toml vcocore
+	signoff sim benches/layout.toml speed --corner tt --out build/signoff/layout-speed
+	signoff sim $(CONFIG) loop --corner tt --out build/signoff/layout-loop-tt
 
 datasheet:
 	@echo "make datasheet: the datasheet generator is not built yet; see signoff/pending" >&2; exit 1

@@ -8,6 +8,7 @@ A simulation that fails raises SimError, and the bench exits non-zero.
 
 import contextlib
 import fcntl
+import functools
 import math
 import os
 import re
@@ -49,6 +50,7 @@ _steps_lock = threading.Lock()
 # The operating point found by none of ngspice's homotopies: it then starts from a short transient,
 # which left a cold-started ring in a wrong mode (546 MHz for 800 MHz, loop bench at ss).
 OP_FALLBACK = "Transient op started"
+FIRST_STEP_FAILED = "Timestep too small; initial timepoint"
 
 # ngspice runs at once on this machine, over every bench of a sign-off run. More runs than cores
 # cost more CPU time a step (the window deck: 13 ms a step with 4 or 8 copies at once on the 8
@@ -98,6 +100,21 @@ def workdir():
     return Path(env("SIGNOFF_DIR"))
 
 
+def extracted(cell):
+    """True where this run's netlist holds cell as a flat extraction (no instances of its levels),
+    False where it holds the schematic."""
+    return _extracted(env("SIGNOFF_NETLIST"), cell)
+
+
+@functools.lru_cache(maxsize=None)
+def _extracted(path, cell):
+    text = Path(path).read_text()
+    match = re.search(rf"^\.subckt {cell}\b.*?^\.ends", text, re.S | re.M | re.I)
+    if match is None:
+        raise SimError(f"no subcircuit {cell} in {env('SIGNOFF_NETLIST')}")
+    return re.search(r"^x\S+ .* (ring|slave|bias|dcell)\s*$", match.group(0), re.M | re.I) is None
+
+
 def cosim_library():
     """The logic's shared library for d_cosim (make cosim), which must be newer than every RTL source."""
     if not COSIM_LIBRARY.is_file():
@@ -125,8 +142,9 @@ def run(name, body, levels=(), control="", raw_vectors=None, solver="klu"):
     back. solver is ngspice's linear solver: KLU solves the same matrices as Sparse 1.3 (the top
     level's window deck gave the same time points and waveforms within 1e-9 V) in two thirds of
     the time, but .noise needs "sparse", and a KLU run whose operating point fell back on a
-    transient runs again with Sparse, whose gmin stepping found it there. Returns (log text, raw
-    dict or None)."""
+    transient runs again with Sparse, whose gmin stepping found it there. So does one whose first
+    time step failed after KLU's operating point (seen on the extracted vcocore with VHOLD held by
+    a source, where Sparse runs the same deck). Returns (log text, raw dict or None)."""
     if solver not in ("klu", "sparse"):
         raise SimError(f"{name}: unknown linear solver {solver!r}")
     folder = workdir()
@@ -134,10 +152,11 @@ def run(name, body, levels=(), control="", raw_vectors=None, solver="klu"):
     raw = folder / f"{name}.raw"
     log = folder / f"{name}.log"
     text = _run_once(deck, raw, log, name, body, levels, control, raw_vectors, solver)
-    if solver == "klu" and OP_FALLBACK in text:
+    if solver == "klu" and (OP_FALLBACK in text or FIRST_STEP_FAILED in text):
         kept = folder / f"{name}.klu.log"
         log.replace(kept)
-        note(f"{name}: KLU found no operating point (its log is {kept.name}), so it runs again with Sparse 1.3")
+        why = "found no operating point" if OP_FALLBACK in text else "failed the transient's first step"
+        note(f"{name}: KLU {why} (its log is {kept.name}), so it runs again with Sparse 1.3")
         text = _run_once(deck, raw, log, name, body, levels, control, raw_vectors, "sparse")
     data = None
     if raw_vectors:
@@ -170,6 +189,8 @@ def _run_once(deck, raw, log, name, body, levels, control, raw_vectors, solver):
                     process.wait()
                     return log.read_text(errors="replace")
     text = log.read_text(errors="replace")
+    if solver == "klu" and FIRST_STEP_FAILED in text:
+        return text
     bad = [line for line in text.splitlines() if FAILED.search(line)]
     if process.returncode != 0 or bad:
         raise SimError(f"ngspice failed on {deck} (exit {process.returncode}): {bad[:3]}; see {log}")

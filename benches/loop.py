@@ -97,7 +97,13 @@ steps_by_run = {}
 
 def figure(name, value, run, digits=6):
     kt.figure(name, value, digits)
-    kt.note(f"{name}: {run} run, schematic blocks")
+    if run == "settling":
+        blocks = "behavioural ring and divider, the bias and the other blocks as schematics"
+    elif "SIGNOFF_NETLIST" in os.environ and kt.extracted("vcocore"):
+        blocks = "vcocore as drawn and extracted, the other blocks as schematics"
+    else:
+        blocks = "schematic blocks"
+    kt.note(f"{name}: {run} run, {blocks}")
 
 
 def transient(name, body, tmax, t_stop, vectors, levels=LEVELS):

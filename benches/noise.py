@@ -457,7 +457,9 @@ def random_jitter(params, band, code, vlock, spectrum_path, n=8, workers=2):
     notes = [
         "random jitter is an estimate: ngspice has no periodic noise analysis and its devices are silent in "
         "transient, so it comes from the ring's impulse sensitivity function and .noise at the cycle's bias "
-        "points, with the pump, filter resistor and reference through the model's closed loop (schematic blocks)",
+        "points, with the pump, filter resistor and reference through the model's closed loop (the ISF and the "
+        "sensitivities from vcocore as the run's netlist holds it, the stage's, bias's and pump's .noise from "
+        "their schematics)",
         f"ISF: {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC into TAPP, {KICK_SPACING} cycles apart, in one "
         f"transient of {isf['steps']} time steps ({STEPS} a cycle, trap); free run {free['steps']} time steps; "
         f"period {isf['period'] * 1e12:.2f} ps, largest shift {isf['max_shift'] * 1e12:.3f} ps, edge fit rms "

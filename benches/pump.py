@@ -407,7 +407,8 @@ def preset_run(band):
 def preset_error(lo, hi, band):
     """Worst |VCTRL - VPRE unloaded| over the count windows of the preset run, mV."""
     references = preset_references(lo, hi)
-    kt.note(f"VPRE unloaded: {references[0]:.4f} V (PSEL low), {references[1]:.4f} V (PSEL high)")
+    kt.note(f"VPRE unloaded: {references[0]:.4f} V (PSEL low), {references[1]:.4f} V (PSEL high), the bias's "
+            "schematic alone")
     data = preset_run(band)
     windows = preset_windows()
     levels = [references[psel] for psel in PRESET_LEVELS]

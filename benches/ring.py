@@ -1,6 +1,7 @@
 """Ring bench: tuning curves, lock point, supply sensitivity and drift of the master ring."""
 
 import math
+import os
 
 import numpy as np
 
@@ -137,6 +138,8 @@ def stage_levels(data, band):
     a, b = edges[0], edges[-1]
     w = (t >= max(a, min(ringsim.T_SETTLE, edges[-9]))) & (t <= b)
     low = min(data["v(xvco.xring.o2p)"][w].min(), data["v(xvco.xring.o2n)"][w].min())
+    if kt.extracted("vcocore"):
+        return float(low), math.nan
     margin = math.inf
     for k in SLICE_ON[band]:
         key = f"@m.{STAGE}.xmt{k}.msky130_fd_pr__nfet_01v8[vdsat]"
@@ -170,8 +173,13 @@ def main():
     kt.note(f"corner {kt.corner()}: control window {lo:.3f} .. {hi:.3f} V")
     v = np.linspace(lo, hi, N_POINTS)
     vectors = ["v(tapp)", "v(tapn)", "v(xvco.xring.o2p)", "v(xvco.xring.o2n)"]
-    for k in range(4):
-        vectors += [f"v({STAGE}.cs{k})", f"@m.{STAGE}.xmt{k}.msky130_fd_pr__nfet_01v8[vdsat]"]
+    # A stage's tail nodes and devices are inside the drawn delay cell, unnamed in its extraction, so
+    # the tail margin is read on the schematic alone (signoff sim --schematic).
+    if kt.extracted("vcocore"):
+        kt.note("tail margin not read: the extracted block names no stage's tail nodes")
+    else:
+        for k in range(4):
+            vectors += [f"v({STAGE}.cs{k})", f"@m.{STAGE}.xmt{k}.msky130_fd_pr__nfet_01v8[vdsat]"]
     points = [(band, float(x)) for band in ringsim.BANDS for x in v]
     runs = ringsim.sweep(points, name="tuning", vectors=vectors, settle=SETTLE)
     curves = np.array([f for f, _ in runs]).reshape(len(ringsim.BANDS), N_POINTS)
@@ -191,7 +199,20 @@ def main():
         f, data = runs[band * N_POINTS]
         low, margin = stage_levels(data, band) if math.isfinite(f) else (math.nan, math.nan)
         kt.figure(f"low_level_b{band}", low)
-        kt.figure(f"tail_margin_b{band}", margin)
+        if math.isfinite(margin) or not kt.extracted("vcocore"):
+            kt.figure(f"tail_margin_b{band}", margin)
+
+    # The top band's fast end on the schematic with its estimated wire loads, as before the block was
+    # drawn (design review R18), beside the drawn block's own figure above.
+    if kt.extracted("vcocore"):
+        extracted = kt.env("SIGNOFF_NETLIST")
+        os.environ["SIGNOFF_NETLIST"] = ringsim.schematic_netlist(extracted, wired=True)
+        try:
+            f_wired = ringsim.point(ringsim.BANDS[-1], lo, f_guess=np.max(curves[-1]) / 0.85, name="wired",
+                                    settle=SETTLE)[0]
+        finally:
+            os.environ["SIGNOFF_NETLIST"] = extracted
+        kt.figure("f_high_wired_mhz", f_wired / 1e6)
 
     band, vguess = measure.pick_band(curves, v, F_LOCK, lo, hi)
     if band is None:

@@ -2195,10 +2195,12 @@ namespace eval ::slave_rk {
 namespace eval ::vcocore {
     variable size {}
 
-    # row of delay cells, common centroid: ring at 0 3 4 7, slave at 1 2 5 6
-    # Ring nets then span 4 3 4 3 cell pitches (O1 O2 O3 TAP) and the slave's measured
-    # outputs S1 and OUT span 3 and 4, so a measured stage carries a ring stage's mean wire.
-    variable row {X1 XDN XS1 X4 X2 XS2 XCV X3}
+    # row of delay cells, common centroid: ring at 0 3 4 7, slave at 1 2 5 6, the measured pair
+    # XS1 XS2 at 2 and 5. The ring's nets span 4 3 4 3 cell pitches (O1 O2 O3 TAP). The measured
+    # outputs span 3 (S1, with both keepers on it) and 1 (OUT), so that the two together carry
+    # twice a ring stage net's mean capacitance: with S1 over 3 and OUT over 4 pitches they carried
+    # 7 fF more a net and the slave ran 7 % of T/4 slow.
+    variable row {X1 XCV XS1 X4 X2 XS2 XDN X3}
 
     # delay cell connections: INP INN OUTP OUTN, then the bias set
     variable cells {
@@ -2218,8 +2220,8 @@ namespace eval ::vcocore {
     variable under {
         0 {{ring_d2s_dummy XD1A {INP O1P INN O1N VBN VBN}}
            {ring_d2s_dummy XD1B {INP O1P INN O1N VBN VBN}}}
-        1 {{ring_d2s_dummy XL4A {INP DNP INN DNN VBN VBN2}}
-           {ring_d2s_dummy XL4B {INP DNP INN DNN VBN VBN2}}}
+        1 {{ring_d2s_dummy XL1 {INP REFP INN REFN VBN VBN2}}
+           {slave_idle XID {DQSP DQSP DQSN DQSN IDLE IDLE}}}
         2 {{ring_d2s_dummy XL2A {INP S1P INN S1N VBN VBN2}}
            {ring_d2s_dummy XL2B {INP S1P INN S1N VBN VBN2}}
            {slave_keeper XK1 {OUTN S1N INN REFN OUTP S1P INP REFP IDLE IDLE KBIAS KBIAS ONA ONA SB1 SB1 ONC ONC}}}
@@ -2229,8 +2231,8 @@ namespace eval ::vcocore {
            {ring_d2s_dummy XD2B {INP O2P INN O2N VBN VBN}}}
         5 {{ring_d2s_dummy XL3 {INP OUTP INN OUTN VBN VBN2}}
            {slave_keeper XK2 {OUTN OUTN INN S1N OUTP OUTP INP S1P IDLE IDLE KBIAS KBIAS ONA ONA SB1 SB1 ONC ONC}}}
-        6 {{ring_d2s_dummy XL1 {INP REFP INN REFN VBN VBN2}}
-           {slave_idle XID {DQSP DQSP DQSN DQSN IDLE IDLE}}}
+        6 {{ring_d2s_dummy XL4A {INP DNP INN DNN VBN VBN2}}
+           {ring_d2s_dummy XL4B {INP DNP INN DNN VBN VBN2}}}
         7 {{ring_d2s_dummy XD3A {INP O3P INN O3N VBN VBN}}
            {ring_d2s_dummy XD3B {INP O3P INN O3N VBN VBN}}}
     }
@@ -2241,15 +2243,26 @@ namespace eval ::vcocore {
         XB2   {VCTRL VHOLD PSEL VSS VBN VBN2 VBP VBP2}
     }
 
-    # preferred track order in each channel, bottom to top. The static nets lie next to the small
-    # cells, neighbouring signal tracks overlap for as few columns as the spans allow, and no
-    # net's P and N tracks are neighbours; nets not listed follow in name order.
+    # preferred track order in each channel, bottom to top; nets not listed follow in name order,
+    # and "-" leaves a track's place empty. The static nets lie next to the small cells. The slave's
+    # tracks and the ring's are kept apart by a VSS shield: an active DQS coupled into the ring's
+    # tracks through their neighbours pulled the ring by several per cent a cycle. The measured
+    # cells' outputs (S1, OUT) have empty places beside them, so that each carries about a ring
+    # stage net's capacitance, and the full-swing DQS pair lies among the static nets, two places
+    # from the slave's first small-swing net. In the bias channel VBN and VBN2 lie between VSS shields and VBP and
+    # VHOLD beside VDD ones, so that each bias follows its own rail.
     variable order {
-        base {VBN VBN2 ONA ONC IDLE OUTP OUTN S1P S1N KBIAS}
-        low  {SB0 SB1 KBIAS ONA ONC IDLE
-              O3P TAPP O2P DNP DQSP O1P REFP TAPN S1P O2N OUTP DNN O1N DQSN REFN O3N S1N OUTN}
-        high {VBN VBP B0 B1 VCTRL PSEL VPRE VSS VBN2 VHOLD SB0 SB1}
+        base {VBN ONA ONC OUTP OUTN S1P S1N IDLE KBIAS VBN2}
+        low  {SB0 SB1 KBIAS ONA ONC IDLE DQSP DQSN - -
+              REFP - S1P - OUTP DNP - REFN - S1N - OUTN DNN -
+              VSS
+              O3P TAPP O2P O1P TAPN O2N O1N O3N}
+        high {VSS/1 VBN VSS/2 - VBP - B0 B1 VCTRL PSEL VPRE
+              VSS VBN2 VSS/3 - VHOLD - SB0 SB1 VBP2}
     }
+
+    # tracks with no pin, as channel and net: the shields
+    variable shields {low VSS high VSS/1 high VSS/2 high VSS/3}
 
     # port order of the schematic
     variable portOrder {VCTRL PSEL B0 B1 SB0 SB1 DQSP DQSN VHOLD TAPP TAPN OUTP OUTN REFP REFN VBP VPRE VDD VSS}
@@ -2496,6 +2509,7 @@ namespace eval ::vcocore {
         variable rightPorts
         variable spineRight
         variable railPins
+        variable shields
         variable localJoins
         variable inner
         variable trackPitch
@@ -2544,11 +2558,12 @@ namespace eval ::vcocore {
                 terminal $net $name $port
             }
         }
+        foreach {channel net} $shields { dict lappend used $channel $net }
         set tracks {}
         foreach channel {base low high} {
             set list {}
             foreach net [dict get $order $channel] {
-                if {$net in [dict get $used $channel]} { lappend list $net }
+                if {$net eq "-" || $net in [dict get $used $channel]} { lappend list $net }
             }
             foreach net [lsort [dict get $used $channel]] {
                 if {$net ni $list} { lappend list $net }
@@ -2678,6 +2693,7 @@ namespace eval ::vcocore {
                 dict lappend spans $key $x
             }
         }
+        foreach {channel net} $shields { dict lappend spans $channel,$net [expr {$x0 + $rowW}] }
         dict for {net x} [dict merge $spineX $localX] {
             set ys {}
             foreach channel {base low high} {
@@ -2697,8 +2713,9 @@ namespace eval ::vcocore {
         dict for {key xs} $spans {
             lassign [split $key ,] channel net
             set port [expr {$channel ne "base" && $net ni $labelled && ($net in $leftPorts || $net in $rightPorts)}]
-            if {$net in {VDD VSS}} {
-                lassign [lindex [dict get $straps $net] 0] a b
+            set supply [lindex [split $net /] 0]
+            if {$supply in {VDD VSS}} {
+                lassign [lindex [dict get $straps $supply] 0] a b
                 lappend xs [expr {$a + 0.25}]
                 trackToStrap $key $a $b
             }

@@ -1,12 +1,10 @@
 * vcocore: the master ring's bias, the ring with its dummy d2s inputs, and the slave with bias2, on one
-* VDD and VSS, as they are drawn together. VBN stays inside; th samples VBP at the level above.
+* VDD and VSS, as they are drawn together (layout/vcocore.tcl). VBN stays inside; th samples VBP at
+* the level above. The benches simulate the drawn block's extraction in its place.
 .subckt vcocore VCTRL PSEL B0 B1 SB0 SB1 DQSP DQSN VHOLD TAPP TAPN OUTP OUTN REFP REFN VBP VPRE VDD VSS
 Xbias VCTRL PSEL VBN VBP VPRE VDD VSS bias
 Xring VBN VBP B0 B1 TAPP TAPN VDD VSS ring
 Xslave DQSP DQSN VHOLD SB0 SB1 OUTP OUTN REFP REFN VDD VSS slave
-* estimated wire loads (until drawn)
-* VBN from the bias to the ring's cells: about 200 um of metal at 0.1 fF/um
-CWBN VBN VSS 20f
 .ends vcocore
 
 * ring: the master VCO, four dcell stages, one connection crossed (the fourth stage's outputs feed the
@@ -15,7 +13,7 @@ CWBN VBN VSS 20f
 * stage's outputs, which carry the two real d2s inputs at the top level: CK's and the divider feed's),
 * VDD VSS.
 * Every stage sees the same load: the next cell, two d2s inputs and the same wire. Stages 1-3 carry two
-* dummy input slices each (the d2s input pair as plain devices, ring_d2s_dummy below); stage 4 carries
+* dummy input slices each (the d2s input pair as plain devices, the cell ring_d2s_dummy); stage 4 carries
 * the two real d2s cells at the level above.
 .subckt ring VBN VBP B0 B1 TAPP TAPN VDD VSS
 X1 TAPN TAPP B0 B1 VBN VBP O1P O1N VDD VSS dcell
@@ -29,35 +27,8 @@ XD2A O2P O2N VBN VDD VSS ring_d2s_dummy
 XD2B O2P O2N VBN VDD VSS ring_d2s_dummy
 XD3A O3P O3N VBN VDD VSS ring_d2s_dummy
 XD3B O3P O3N VBN VDD VSS ring_d2s_dummy
-* estimated wire loads (until drawn)
-* Each stage output runs about 150 um (to the next cell, around the ring's return and to two d2s
-* inputs, with the slices of a cell side by side); at about 0.2 fF/um of met1/met2 with its neighbours
-* that is CW = 30 fF a net. With it the schematic ring runs at 0.63 of its bare speed at 800 MHz (tt,
-* band 2: 800 MHz against 1277 MHz with CW = 0 and the same control voltage), inside the 0.6-0.7 that
-* an extracted ring shows.
-CW1P O1P VSS 30f
-CW1N O1N VSS 30f
-CW2P O2P VSS 30f
-CW2N O2N VSS 30f
-CW3P O3P VSS 30f
-CW3N O3N VSS 30f
-CW4P TAPP VSS 30f
-CW4N TAPN VSS 30f
 .ends ring
 
-* The d2s input pair as plain devices, copied from xschem/d2s.sch: each input drives two nfet_01v8
-* gates of W=1 L=0.15 nf=1, one in each of its two comparators (M1A and M2B on INP, M2A and M1B on
-* INN); the pairs' sources share a tail node as in d2s. The drains go to VDD (in d2s they sit at
-* 0.8-1.8 V), and a weak tail (nfet W=0.42 L=4 on VBN, a few uA) holds each source node near
-* Vin - 0.7 V as d2s's 70 uA tails do, without its power.
-.subckt ring_d2s_dummy INP INN VBN VDD VSS
-XM1A VDD INP SA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
-XM2A VDD INN SA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
-XM1B VDD INN SB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
-XM2B VDD INP SB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
-XM5A SA VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1
-XM5B SB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1
-.ends ring_d2s_dummy
 
 * slave: the DQS quarter-period delay line, biased from the held master load bias VHOLD.
 * Ports: DQSP DQSN (the CMOS DQS pair), VHOLD (from th), SB0 SB1 (slave band, latched with th_en),
@@ -71,8 +42,8 @@ XM5B SB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1
 * cells' load gates in parallel, about 0.5 pF by their area) holds it. VBP2 stays inside bias2, for its replica.
 * XCV (conv) turns the CMOS DQS pair into ring swing and slope.
 * XS1 and XS2 are the measured delay: four ring stages make T/2, so two make T/4.
-* Every stage output here carries a ring stage's load as the ring models it: the next cell, two d2s
-* inputs and the ring's stage wire capacitance.
+* Every stage output here carries a ring stage's load: the next cell, two d2s inputs and a wire drawn
+* alike (the measured cells' outputs span as many cells of the row as a ring stage's).
 *   C1 (conv out):  XS1 + one d2s dummy + the DQSREF d2s at the top level (through REFP/REFN)
 *   S1 (XS1 out):   XS2 + two d2s dummies
 *   OUT (XS2 out):  XDN (dummy next cell) + one d2s dummy + the DQS90 d2s at the top level
@@ -118,30 +89,6 @@ XL2B S1P S1N VBN2 VDD VSS ring_d2s_dummy
 XL3 OUTP OUTN VBN2 VDD VSS ring_d2s_dummy
 XL4A DNP DNN VBN2 VDD VSS ring_d2s_dummy
 XL4B DNP DNN VBN2 VDD VSS ring_d2s_dummy
-* estimated wire loads (until drawn)
-* Stage outputs: 30 fF a net, the value of the ring's CW (its estimate: about 150 um of met1/met2 at
-* 0.2 fF/um to the next cell and two d2s inputs; the schematic ring then runs near an extracted one);
-* it must follow the ring's, so that a slave stage is loaded as a ring stage (with 15 fF here against
-* the ring's 30 fF the slave ran 10-13 % of T/4 fast at ss and ff).
-CW1P REFP VSS 30f
-CW1N REFN VSS 30f
-CW2P S1P VSS 30f
-CW2N S1N VSS 30f
-CW3P OUTP VSS 30f
-CW3N OUTN VSS 30f
-CW4P DNP VSS 30f
-CW4N DNN VSS 30f
-* DQS pair from the slave's edge to conv: about 50 um at 0.2 fF/um
-CWDP DQSP VSS 10f
-CWDN DQSN VSS 10f
-* VBN2 from bias2 to the tails of four cells and six d2s dummies: about 100 um at 0.2 fF/um
-CWBN VBN2 VSS 20f
-* VHOLD from the slave's edge to bias2's amplifier and the load gates of four cells: about 150 um
-* (the hold cap is 1 pF to VDD)
-CWH VHOLD VSS 30f
-* band bits to four cells: about 100 um each (static nets)
-CWS0 SB0 VSS 20f
-CWS1 SB1 VSS 20f
 .ends slave
 
 * IDLE is high once DQSP has stayed low for well over a DQS low phase. MR empties A within 0.5 ns

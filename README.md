@@ -209,6 +209,35 @@ bandwidth row's 5 MHz, and its random jitter estimate stopped because the free-r
 had not settled to 0.3 % in 96 ns in band 3 (the ring bench's supply fit in that band did not settle
 there either).
 
+## The drawn block
+
+vcocore holds the master ring's bias, the four ring cells with their dummy d2s inputs, and the slave
+line (bias2, conv, the two measured cells, the dummy next cell, their dummy d2s inputs, the idle
+keepers, the idle detector and its band decode). layout/vcocore.tcl draws it in Magic with the
+kit's device generators, and layout/extract.tcl extracts it from the GDS (capacitance only, flat,
+parallel fingers merged into one device with m). `make gds` runs both, and `make check` runs them
+before signoff, so every bench that lists vcocore simulates the drawn block. Its schematic is
+spice/vcocore.spice, which LVS matches against the layout. The wire loads that the schematic
+carried before the block was drawn are gone.
+
+The eight delay cells sit in one row in the order X1 XDN XS1 X4 X2 XS2 XCV X3. The ring's
+four cells take places 0, 3, 4 and 7 and the slave's four take 1, 2, 5 and 6, so both groups have
+their centroid in the row's middle, and the right half is mirrored. The ring's stage nets span 4,
+3, 4 and 3 cells and the measured cells' outputs span 3 and 4, so a measured stage carries about a
+ring stage's wire. The small cells sit in a row below, each under the cell whose output it loads.
+The two bias generators sit above the row, the slave's mirrored. Signals run on met3 tracks in a
+channel between the rows and static nets in a channel above the row and one below the small cells,
+joined by met2 stubs. A VSS track shields the slave's tracks from the ring's, and the bias channel
+keeps VBN and VBN2 between VSS tracks and VBP and VHOLD beside VDD ones. The rails of each row run
+out to met4 straps at both ends.
+
+| figure | value |
+|---|---|
+| size | 427.9 × 171.6 µm (0.073 mm²) |
+| devices (extracted, parallel fingers merged) | 759 |
+| DRC (Magic's full rules, the kit's KLayout deck) | 0 and 0 |
+| LVS (signoff's match) | match |
+
 ## Set up and run
 
 On a fresh machine of this project's kind (Debian with ngspice, xschem, the sky130A kit under

@@ -781,3 +781,27 @@ run. These figures failed:
   0.125 um.
 - **Two top pins stood too close.** The first placement of the decode risers left 0.45 um between
   the VBP and B1 pins. The B1 and B0 risers moved one place right, which leaves 0.95 and 0.7 um.
+
+## vcocore top level (layout/vcocore.tcl, layout/extract.tcl)
+
+- **The extraction from the drawing session read capacitances about a hundred times too large.**
+  Extracted in the Magic session that had drawn the block, a ring stage net read 6.6 pF of wiring
+  where the same layout read from its GDS reads 61 fF, and the device junctions came out with no
+  area. The block is now extracted in a session of its own that reads vcocore.gds
+  (layout/extract.tcl), flat, as signoff's own extraction does.
+- **A track with one via broke met3's least area** (three errors in Magic's full rules). A track
+  now runs at least 0.6 um past its first via.
+- **The slave's measured nets carried twice the ring's wire.** The keepers' output pins sit on
+  their cells' lower edge, and the first drawing took those nets down to the channel under the
+  small cells and back up a column at the row's end: S1P read 115 fF and OUTP 95 fF against about
+  50 fF on a ring stage net, mostly coupling between the adjacent columns and to the band bits'
+  tracks. Each keeper now joins its two outputs to the signal channel through columns right beside
+  it, and port tracks stop at their last cell instead of running to the block's edge: the measured
+  nets read 61 to 65 fF (S1) and 57 to 60 fF (OUT) against 40 to 57 fF on the ring's.
+- **A keeper's input stub met a delay cell's output stub** once the channel's tracks were
+  reordered, because both stood at the same x and ran past each other. The small cells are now
+  placed clear of the delay cells' signal pins, and the drawing stops when two stubs of different
+  nets come within met2's spacing.
+- **Neighbouring ring tracks coupled strongly.** At 0.8 um pitch the stage net O1P carried 17 fF to
+  TAPP, its own stage's input, along 150 um of parallel track. The pitch is 1.2 um and the tracks are
+  ordered so that neighbours share few columns; O1P reads 54 fF in all, 5 fF of it to TAPP.
