@@ -51,7 +51,9 @@ T_SETTLE = 22e-9          # the bias loop settles within about 15 ns of the ring
 SHORT_SETTLE = 16e-9
 SETTLE_PERIODS = 9
 SETTLED = 0.003           # the two halves of the measured periods agree within 0.3 %
-DQS_OHMS = 100            # the idle slave's DQS pair is held through this
+DQS_OHMS = 100
+# The taps' loads: the CK and divider-feed d2s cells, as at the top level.
+TAP_LOADS = ["XCK tapp tapn ck vddd vss d2s", "XFD tapp tapn fdck vddd vss d2s"]            # the idle slave's DQS pair is held through this
 DEBUG = bool(os.environ.get("RINGSIM_DEBUG"))
 _count = itertools.count(1)
 
@@ -147,8 +149,7 @@ def circuit(temp=None, vdd_src="{vdd}", vctrl=1.0, band=0, psel=0, vctrl_src=Non
         f"RDQSN dqsn vdd {DQS_OHMS}",
         f"VHOLD vhold 0 {vctrl}" if hold_src is None else hold_src,
         "XVCO vctrl psel b0 b1 b0 b1 dqsp dqsn vhold tapp tapn outp outn refp refn vbp vpre vdda vss vcocore",
-        "XCK tapp tapn ck vddd vss d2s",
-        "XFD tapp tapn fdck vddd vss d2s",
+        *TAP_LOADS,
         # a 0.3 ns, 100 uA current kick into one tap starts the ring from its balanced bias point
         "IKICK vss tapp PULSE(0 100u 0.1n 20p 20p 0.3n)",
         ".option method=trap",

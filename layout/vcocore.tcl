@@ -2759,5 +2759,7 @@ puts "vcocore: drawn, [format %.2f $width] x [format %.2f $height] um"
 # written before any DRC style is loaded, because drc(full) writes no RPM layer and the resistors
 # would read back as generic poly
 gds write vcocore.gds
+load ring_d2s_dummy
+gds write ring_d2s_dummy.gds
 puts "vcocore: wrote vcocore.gds"
 quit -noprompt

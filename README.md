@@ -233,10 +233,12 @@ out to met4 straps at both ends.
 
 | figure | value |
 |---|---|
-| size | 427.9 × 171.6 µm (0.073 mm²) |
-| devices (extracted, parallel fingers merged) | 759 |
+| size | 427.9 × 172.8 µm (0.074 mm²) |
+| devices (extracted, parallel fingers merged) | 761 |
 | DRC (Magic's full rules, the kit's KLayout deck) | 0 and 0 |
 | LVS (signoff's match) | match |
+
+A picture of the layout, made by doc/plots/layout.py from the GDS, is doc/plots/vcocore_layout.png.
 
 ## Set up and run
 
@@ -244,7 +246,7 @@ On a fresh machine of this project's kind (Debian with ngspice, xschem, the sky1
 `$PDK_ROOT` and `signoff`), two commands do everything:
 
     make loop            # the whole transistor loop at 800 MHz, typical corner (CORNER=ss or ff for the others)
-    make check           # the tests: pytest, lint, synthesis, netlists, the logic for d_cosim, `signoff run signoff/kintrak.toml`, the pending list
+    make check           # the tests: pytest, lint, synthesis, netlists, the logic for d_cosim, the drawn block, `signoff run` on signoff/vcocore.toml and signoff/kintrak.toml, the pending list
 
 `.ci/run` installs what these use (Debian and Python packages, pinned in requirements.txt) and then
 runs `make check`. `make loop` runs every analog block as transistors and the logic through d_cosim
@@ -258,12 +260,16 @@ builds it before any bench. Other targets are `make netlists`, `make bench BLOCK
 phase noise by source to build/model/. The parameter files in tests/cases/ are written by
 `python3 -m model.make_params RUNDIR -o tests/cases` from a named run's logs (the tt, ss and ff files
 from the clean-clone CI of commit 957684f, the ss_cold file from `make crossings BLOCK=model
-CROSSING=ss_cold`). `make layout` and `make datasheet` exist and say that their parts are not built
+CROSSING=ss_cold`). `make gds` draws vcocore and extracts it (build/layout), and `make layout`
+also runs signoff's match on it, its speed bench (benches/layout.toml: the ring's 800 MHz point and
+gain on the extraction, and its frequency there on the schematic with and without the estimated
+wire loads) and the loop bench at tt on it. `make datasheet` exists and says that it is not built
 yet.
 
-The project needs **`signoff`**, the sign-off command of this machine. `make check` runs
-`signoff run signoff/kintrak.toml`, which simulates every bench at every corner and judges every row
-of the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+The project needs **`signoff`**, the sign-off command of this machine, and Magic, Netgen and
+KLayout for the drawn block. `make check` runs `signoff run signoff/vcocore.toml` (DRC, LVS and the
+block's own row on its extraction) and `signoff run signoff/kintrak.toml`, which simulates every
+bench at every corner and judges every row of the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed stands on `signoff/pending`, which CI prints after the verdict.
 
 ## Layout of the project
@@ -271,10 +277,11 @@ everything that failed stands on `signoff/pending`, which CI prints after the ve
 | folder | contents |
 |---|---|
 | xschem/ | the nine leaf cells as hand-written xschem schematics: pfd, cp, lf, bias, dcell, d2s, tspc, divn, th |
-| spice/ | the levels above the leaves (vcocore with the ring and slave, divider, kintrak) and design.spice (the control window) |
+| layout/ | vcocore.tcl, the Magic script that draws vcocore with its cells, and extract.tcl, its extraction for the benches |
+| spice/ | the levels above the leaves (vcocore with the ring and slave, divider, kintrak), the d2s dummy load, and design.spice (the control window) |
 | benches/ | bench scripts and decks: ring, bands, pump, pumpedge, divider, slave, loop and model (one script), the random jitter's runs (noise.py), the whole loop and the behavioural loop, and the crossings configuration |
 | tests/ | pytest on the measurements and the bench plumbing (inputs in tests/cases/) |
 | rtl/ | the control logic kintrak_ctrl in SystemVerilog (`make lint`, `make synth`); its testbenches are in tests/logic/ |
 | model/ | the sampled loop model, its open-loop gain, CK's phase noise and random jitter, and the generator of its parameter files (tests/cases/loop_*.toml) |
-| signoff/ | kintrak.toml, the locked copy of the limits, pending |
-| doc/ | failures.md (design failures with cause and fix), design_review.rst (the review table) |
+| signoff/ | kintrak.toml, vcocore.toml (the drawn block), the locked copy of the limits, pending |
+| doc/ | failures.md (design failures with cause and fix), design_review.rst (the review table), plots/ (the layout's picture and its script) |

@@ -805,3 +805,22 @@ run. These figures failed:
 - **Neighbouring ring tracks coupled strongly.** At 0.8 um pitch the stage net O1P carried 17 fF to
   TAPP, its own stage's input, along 150 um of parallel track. The pitch is 1.2 um and the tracks are
   ordered so that neighbours share few columns; O1P reads 54 fF in all, 5 fF of it to TAPP.
+- **KLU failed the first time step of a ring test on the extracted block.** With VHOLD held by a
+  source, KLU found the operating point and then stopped at the transient's first step ("Timestep
+  too small; initial timepoint", on vhold#branch), in band 1 at 0.8 V at tt; Sparse 1.3 runs the
+  same deck. Such a run now goes again with Sparse, as one whose operating point fell back on a
+  transient already did (benches/kt.py).
+- **The slave runs 7 % of T/4 slow on the drawn block (not mended).** On the schematic with its
+  estimated wire loads the slave bench read XS1 + XS2 at 100.98 % of T/4 at tt; on the extraction
+  it reads 105.1, 107.3 and 106.8 % over three arrangements of the slave's cells and tracks, so
+  the measured nets' wire is not the main cause. The measurement run's edges give the ring's
+  stages 146 to 166 ps and the measured cells 171 and 163 ps. The extracted ring needs VCTRL
+  0.712 V for 800 MHz in band 2 where the schematic needed 0.810 V, and there bias2's VBN2 sits
+  1.8 mV under VBN (1.0 mV before) and bias2's own VBP2 7.3 mV over VBP (3.9 mV before). We take
+  the cause to be the VBP buffer's offset: the ring's cells have VBP on their loads while their
+  replica has VCTRL, and the slave's cells and replica both have VHOLD, so the two lines sit at
+  different points, and more so at the lower VCTRL. Not shown by a run yet.
+- **The trim runs read slow levels on the drawn block.** At mid-window the extracted ring runs at
+  699 MHz in band 2, not near 800 MHz, and the band search's first run reads too few settled
+  periods in a 13 ns level. Every later run of the sample then holds 40 ns levels, so a slave
+  sample takes about 27,000 time steps against 5,900 on the schematic.
