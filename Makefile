@@ -40,8 +40,15 @@ build/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists -N $*.spice -l build/netlists/$*.xschem.log $< || { cat build/netlists/$*.xschem.log >&2; exit 1; }
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@" >&2; exit 1; }
 
-# Magic exits 0 after a script error, so each step's last line is the test.
-gds: $(PEX)
+# Magic exits 0 after a script error, so each step's last line is the test. The LVS schematic is
+# spice/vcocore.spice without its estimated wire loads (each block of them runs from its label line
+# to its subcircuit's .ends).
+gds: $(PEX) build/netlists/vcocore.spice
+
+build/netlists/vcocore.spice: spice/vcocore.spice
+	@mkdir -p build/netlists
+	awk '/^\* estimated wire loads \(until drawn\)/ { skip = 1 } /^\.ends/ { skip = 0 } !skip' $< > $@
+	@! grep -q '^C' $@ || { echo "make gds: a capacitor is left in $@" >&2; rm -f $@; exit 1; }
 
 $(GDS): layout/vcocore.tcl
 	@mkdir -p build/layout
@@ -109,7 +116,7 @@ model: netlists
 layout: netlists cosim gds
 	signoff extract signoff/vcocore.toml vcocore
 	signoff sim benches/layout.toml speed --corner tt --out build/signoff/layout-speed
-	signoff sim $(CONFIG) loop --corner tt --out build/signoff/layout-loop-tt
+	signoff sim benches/layout.toml loop --corner tt --out build/signoff/layout-loop-tt
 
 datasheet:
 	@echo "make datasheet: the datasheet generator is not built yet; see signoff/pending" >&2; exit 1

@@ -1,7 +1,6 @@
 """Ring bench: tuning curves, lock point, supply sensitivity and drift of the master ring."""
 
 import math
-import os
 
 import numpy as np
 
@@ -201,18 +200,6 @@ def main():
         kt.figure(f"low_level_b{band}", low)
         if math.isfinite(margin) or not kt.extracted("vcocore"):
             kt.figure(f"tail_margin_b{band}", margin)
-
-    # The top band's fast end on the schematic with its estimated wire loads, as before the block was
-    # drawn (design review R18), beside the drawn block's own figure above.
-    if kt.extracted("vcocore"):
-        extracted = kt.env("SIGNOFF_NETLIST")
-        os.environ["SIGNOFF_NETLIST"] = ringsim.schematic_netlist(extracted, wired=True)
-        try:
-            f_wired = ringsim.point(ringsim.BANDS[-1], lo, f_guess=np.max(curves[-1]) / 0.85, name="wired",
-                                    settle=SETTLE)[0]
-        finally:
-            os.environ["SIGNOFF_NETLIST"] = extracted
-        kt.figure("f_high_wired_mhz", f_wired / 1e6)
 
     band, vguess = measure.pick_band(curves, v, F_LOCK, lo, hi)
     if band is None:

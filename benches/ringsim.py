@@ -36,6 +36,7 @@ import re
 import sys
 
 import numpy as np
+from pathlib import Path
 
 import kt
 import measure
@@ -58,30 +59,22 @@ DEBUG = bool(os.environ.get("RINGSIM_DEBUG"))
 _count = itertools.count(1)
 
 
-# The schematic's estimate of a ring stage net's wire before the block was drawn: about 150 um of
-# met1/met2 at 0.2 fF/um to the next cell and two d2s inputs.
-WIRE_FF = 30
-RING_NETS = ["O1P", "O1N", "O2P", "O2N", "O3P", "O3N", "TAPP", "TAPN"]
+WIRE_LOADS = re.compile(r"^\* estimated wire loads \(until drawn\)\n.*?(?=^\.ends)", re.S | re.M)
 
 
 def schematic_netlist(extracted, wired):
-    """The run's netlist with vcocore's extraction replaced by its schematic, and with the estimated
-    wire loads on the ring's stage nets where wired."""
-    with open(extracted) as handle:
-        text = handle.read()
-    with open(kt.ROOT / "spice" / "vcocore.spice") as handle:
-        schematic = handle.read()
-    if wired:
-        loads = "".join(f"CW{net} {net} VSS {WIRE_FF}f\n" for net in RING_NETS)
-        schematic = schematic.replace(".ends ring\n", loads + ".ends ring\n")
+    """The run's netlist with vcocore's extraction replaced by its schematic, with the schematic's
+    estimated wire loads where wired and without them (bare) otherwise."""
+    text = Path(extracted).read_text()
+    schematic = (kt.ROOT / "spice" / "vcocore.spice").read_text()
+    if not wired:
+        schematic = WIRE_LOADS.sub("", schematic)
     block = re.compile(r"^\.subckt vcocore .*?^\.ends[^\n]*\n", re.S | re.M | re.I)
     if not block.search(text):
         raise kt.SimError(f"no vcocore subcircuit in {extracted}")
-    text = block.sub(lambda _: "", text)
-    path = os.path.join(kt.env("SIGNOFF_DIR"), f"netlist_{'wired' if wired else 'bare'}.spice")
-    with open(path, "w") as handle:
-        handle.write(text + "\n" + schematic)
-    return path
+    path = kt.workdir() / f"netlist_{'wired' if wired else 'bare'}.spice"
+    path.write_text(block.sub(lambda _: "", text) + "\n" + schematic)
+    return str(path)
 
 
 def _unique(name):

@@ -23,8 +23,8 @@ def main():
             speeds[name] = ringsim.point(band, vlock, f_guess=800e6 / (0.67 if wired else 0.5), name=name)[0]
         finally:
             os.environ["SIGNOFF_NETLIST"] = extracted
-    kt.note(f"at that point the schematic runs at {speeds['wired'] / 1e6:.1f} MHz with {ringsim.WIRE_FF} fF on each "
-            f"stage net and {speeds['bare'] / 1e6:.1f} MHz bare")
+    kt.note(f"at that point the schematic runs at {speeds['wired'] / 1e6:.1f} MHz with its estimated wire loads "
+            f"and {speeds['bare'] / 1e6:.1f} MHz bare")
     kt.figure("f_extracted_mhz", speeds["extracted"] / 1e6)
     kt.figure("f_wired_mhz", speeds["wired"] / 1e6)
     kt.figure("f_bare_mhz", speeds["bare"] / 1e6)

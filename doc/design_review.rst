@@ -191,15 +191,14 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - medium
      - With wire loads the top band must reach 1130 MHz at ss, and the drawn block is measured
        against it.
-     - Project row band_high_extraction (``ring.f_high_wired_mhz``: the ring bench's top band on
-       the schematic with its estimated wire loads, at least 1130 MHz at ss), the locked band_high
-       on the drawn block (``ring.f_high_mhz``, extracted), and signoff/vcocore.toml's
-       top_band_fast_end (``vcocore.f_top_mhz``, band 3 at the window's fast end on the extracted
-       block, at least 800 MHz at every corner).
-     - Covered. The drawn block reads 1065 MHz at ss (vcoblock bench, commit e92dd10's layout
-       before its last channel change, signoff sim); the extracted ring runs at 0.58 of its bare
-       schematic and 0.86 of the wire-loaded one at the 800 MHz point at tt (make layout's speed
-       bench).
+     - Project row band_high_extraction (``ring.f_high_mhz`` on the schematic with its estimated
+       wire loads, at least 1130 MHz at ss), and signoff/vcocore.toml's top_band_fast_end
+       (``vcocore.f_top_mhz``, band 3 at the window's fast end on the drawn block's extraction, at
+       least 800 MHz at every corner).
+     - Covered. The extraction reads 1051 MHz at ss with d2s loads on the taps (clean-clone CI of
+       commit e92dd10), and the extracted ring runs at 0.58 of its bare schematic and 0.86 of the
+       wire-loaded one at the 800 MHz point at tt (make layout's speed bench). The benches of
+       signoff/kintrak.toml are not on the extraction yet (signoff/pending, vcocore_benches).
    * - R19
      - At typical process, 1.89 V and 105 °C, band 0 ended at 424 MHz and band 1 began at
        434 MHz, an overlap of −4.9 %. The three corners read 22 to 27 %.

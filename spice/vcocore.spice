@@ -1,10 +1,15 @@
 * vcocore: the master ring's bias, the ring with its dummy d2s inputs, and the slave with bias2, on one
 * VDD and VSS, as they are drawn together (layout/vcocore.tcl). VBN stays inside; th samples VBP at
-* the level above. The benches simulate the drawn block's extraction in its place.
+* the level above. The benches of signoff/kintrak.toml simulate this schematic with its estimated
+* wire loads; `make gds` writes it without them (build/netlists/vcocore.spice), the schematic that
+* LVS matches and that signoff/vcocore.toml's extraction stands in for.
 .subckt vcocore VCTRL PSEL B0 B1 SB0 SB1 DQSP DQSN VHOLD TAPP TAPN OUTP OUTN REFP REFN VBP VPRE VDD VSS
 Xbias VCTRL PSEL VBN VBP VPRE VDD VSS bias
 Xring VBN VBP B0 B1 TAPP TAPN VDD VSS ring
 Xslave DQSP DQSN VHOLD SB0 SB1 OUTP OUTN REFP REFN VDD VSS slave
+* estimated wire loads (until drawn)
+* VBN from the bias to the ring's cells: about 200 um of metal at 0.1 fF/um
+CWBN VBN VSS 20f
 .ends vcocore
 
 * ring: the master VCO, four dcell stages, one connection crossed (the fourth stage's outputs feed the
@@ -27,6 +32,20 @@ XD2A O2P O2N VBN VDD VSS ring_d2s_dummy
 XD2B O2P O2N VBN VDD VSS ring_d2s_dummy
 XD3A O3P O3N VBN VDD VSS ring_d2s_dummy
 XD3B O3P O3N VBN VDD VSS ring_d2s_dummy
+* estimated wire loads (until drawn)
+* Each stage output runs about 150 um (to the next cell, around the ring's return and to two d2s
+* inputs, with the slices of a cell side by side); at about 0.2 fF/um of met1/met2 with its neighbours
+* that is CW = 30 fF a net. With it the schematic ring runs at 0.63 of its bare speed at 800 MHz (tt,
+* band 2: 800 MHz against 1277 MHz with CW = 0 and the same control voltage), inside the 0.6-0.7 that
+* an extracted ring shows.
+CW1P O1P VSS 30f
+CW1N O1N VSS 30f
+CW2P O2P VSS 30f
+CW2N O2N VSS 30f
+CW3P O3P VSS 30f
+CW3N O3N VSS 30f
+CW4P TAPP VSS 30f
+CW4N TAPN VSS 30f
 .ends ring
 
 
@@ -89,6 +108,30 @@ XL2B S1P S1N VBN2 VDD VSS ring_d2s_dummy
 XL3 OUTP OUTN VBN2 VDD VSS ring_d2s_dummy
 XL4A DNP DNN VBN2 VDD VSS ring_d2s_dummy
 XL4B DNP DNN VBN2 VDD VSS ring_d2s_dummy
+* estimated wire loads (until drawn)
+* Stage outputs: 30 fF a net, the value of the ring's CW (its estimate: about 150 um of met1/met2 at
+* 0.2 fF/um to the next cell and two d2s inputs; the schematic ring then runs near an extracted one);
+* it must follow the ring's, so that a slave stage is loaded as a ring stage (with 15 fF here against
+* the ring's 30 fF the slave ran 10-13 % of T/4 fast at ss and ff).
+CW1P REFP VSS 30f
+CW1N REFN VSS 30f
+CW2P S1P VSS 30f
+CW2N S1N VSS 30f
+CW3P OUTP VSS 30f
+CW3N OUTN VSS 30f
+CW4P DNP VSS 30f
+CW4N DNN VSS 30f
+* DQS pair from the slave's edge to conv: about 50 um at 0.2 fF/um
+CWDP DQSP VSS 10f
+CWDN DQSN VSS 10f
+* VBN2 from bias2 to the tails of four cells and six d2s dummies: about 100 um at 0.2 fF/um
+CWBN VBN2 VSS 20f
+* VHOLD from the slave's edge to bias2's amplifier and the load gates of four cells: about 150 um
+* (the hold cap is 1 pF to VDD)
+CWH VHOLD VSS 30f
+* band bits to four cells: about 100 um each (static nets)
+CWS0 SB0 VSS 20f
+CWS1 SB1 VSS 20f
 .ends slave
 
 * IDLE is high once DQSP has stayed low for well over a DQS low phase. MR empties A within 0.5 ns

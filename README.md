@@ -216,9 +216,12 @@ line (bias2, conv, the two measured cells, the dummy next cell, their dummy d2s 
 keepers, the idle detector and its band decode). layout/vcocore.tcl draws it in Magic with the
 kit's device generators, and layout/extract.tcl extracts it from the GDS (capacitance only, flat,
 parallel fingers merged into one device with m). `make gds` runs both, and `make check` runs them
-before signoff, so every bench that lists vcocore simulates the drawn block. Its schematic is
-spice/vcocore.spice, which LVS matches against the layout. The wire loads that the schematic
-carried before the block was drawn are gone.
+before signoff. signoff/vcocore.toml checks the drawing: DRC in Magic's full rules and the kit's
+KLayout deck, LVS against spice/vcocore.spice less its estimated wire loads, and the block's own
+row on its extraction (band 3 at the control window's fast end, at least 800 MHz at every corner).
+The benches of signoff/kintrak.toml still simulate the schematic with its estimated wire loads. On
+the extraction several rows fail (below, and `signoff/pending`, vcocore_benches), so the switch
+waits until they are mended.
 
 The eight delay cells sit in one row in the order X1 XDN XS1 X4 X2 XS2 XCV X3. The ring's
 four cells take places 0, 3, 4 and 7 and the slave's four take 1, 2, 5 and 6, so both groups have
@@ -237,8 +240,30 @@ out to met4 straps at both ends.
 | devices (extracted, parallel fingers merged) | 761 |
 | DRC (Magic's full rules, the kit's KLayout deck) | 0 and 0 |
 | LVS (signoff's match) | match |
+| band 3 at the window's fast end, extracted (top_band_fast_end) | 1383 / 1051 / 1824 MHz at tt / ss / ff |
+| extracted ring against its schematic at the 800 MHz point, tt | 0.58 of bare, 0.86 of the wire-loaded |
 
 A picture of the layout, made by doc/plots/layout.py from the GDS, is doc/plots/vcocore_layout.png.
+The band figures come from the vcocore bench in the clean-clone CI of commit e92dd10, with the
+ring's taps loaded by two d2s cells; the speed figures from `make layout`'s speed bench at tt
+(signoff sim of the layout at commit e92dd10's channel order less its last changes to the bias
+channel). That CI also ran the benches of signoff/kintrak.toml on the extraction before it was
+stopped:
+
+| figure (extracted vcocore) | tt | ss | ff | schematic, tt / ss / ff |
+|---|---|---|---|---|
+| band_800, VCTRL at 800 MHz (V) | 2, 0.713 | 3, 0.700 | 2, 0.959 | 2, 0.81 |
+| bands low / high (MHz) | 182 / 1384 | 151 / 1051 | 235 / 1824 | 219 / 1571, 180 / 1200, 280 / 2054 |
+| drift (%) | 11.2 | 25.7 | not reached | 35.9 / 35.2 / 39.1 |
+| k at 20 MHz, bands 0 to 3 | 0.16, 0.23, 0.27, 0.44 | 0.14, 0.18, 0.22, 0.29 | 0.54, 0.60, 0.95, 1.28 | 0.17 to 0.25 |
+| lock (window run, ps) | void | 50.9 | not reached | 38.4 / 45.2 / 42.1 |
+| period_jitter (ps) | void | 13.4 | not reached | 9.02 / 10.19 / 10.26 |
+| slave_delay, dqs_shift (%) | void | 7.0, 6.3 | not reached | 1.35, 0.80 (tt) |
+| model_agreement (loop.step_error_pct, %) | 10.7 | 15.4 | not reached | 5.4 / 16.4 / 21.6 |
+
+The window run at tt is void because its CK moved by more than the 100 ppm hand-over check allows
+over its two ripple periods. VBP follows VDD less well on the drawing than on the schematic, and
+the slave runs about 7 % of T/4 slow (doc/failures.md, vcocore top level).
 
 ## Set up and run
 

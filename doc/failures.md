@@ -824,3 +824,14 @@ run. These figures failed:
   699 MHz in band 2, not near 800 MHz, and the band search's first run reads too few settled
   periods in a 13 ns level. Every later run of the sample then holds 40 ns levels, so a slave
   sample takes about 27,000 time steps against 5,900 on the schematic.
+- **VBP follows VDD worse on the drawn block (not mended).** The ring bench's 20 MHz ripple run
+  reads VBP 3.4 to 4.7 mV pk-pk against VDD on the extraction, where the schematic with its
+  estimated wire loads read 1.2 to 1.5 mV, and k rises to 0.16, 0.23, 0.27 and 0.44 in bands 0 to
+  3 at tt (clean-clone CI of commit e92dd10). Most of VBP's 140 fF of wire is to VSS and the
+  substrate (its channel track and the load gates' wiring), and VBP is a diode-loaded node of a
+  few kOhm, so above the buffer's bandwidth its ripple is taken from VSS. The window run at tt then
+  moved by -111 and +115 ppm over its two ripple periods, more than the 100 ppm hand-over check
+  allows, so its figures are void, and the period jitter at ss reads 13.4 ps. The ways out are
+  VBP's wire to VDD (VDD tracks beside it, which the drawing had before the slave's bias runs
+  showed ringing) and a VBP bypass capacitor to VDD with the buffer's stability checked; neither is
+  done yet.
