@@ -47,6 +47,16 @@ pump, so that the counts at the two preset levels read the ring's gain (design r
 
 ## Results
 
+The clean-clone `.ci/run` of commit 6df2594 (61 min 51 s, 422.2 CPU-minutes) ended SIGNOFF PASS on
+signoff/vcocore.toml and SIGNOFF OPEN on signoff/kintrak.toml, with vcocore's schematic in every
+bench. Its figures agree with the table below within a few per cent: lock 38.7 / 45.3 / 40.1 ps,
+period jitter 8.84 / 10.19 / 9.86 ps, model_agreement 6.4 / 16.5 / 21.9 %, slave_delay 1.34 / 1.34 /
+1.60 %, slave_mismatch σ 1.15 %, and dqs_first_edge 0.89 to 4.91 % over the 30 samples (every one
+within the stretch row now). Its benches took 349.7 CPU-minutes, against 212.9 in the run of the
+table, because every ring, band and model run now carries vcocore's idle slave: ring 79.3 (longest
+run 31.0 minutes), loop 117.9 (37.5), model 45.5 (12.8), bands 32.4, slave 31.7, pump 26.0. A machine
+whose time step takes twice as long would need about two hours, so the benches must be trimmed.
+
 The figures below come from the clean-clone `.ci/run` of commit 957684f on 2026-12-24 (schematic
 with estimated wire loads; no block is drawn yet), which took 36 min 49 s and 251.7 CPU-minutes.
 It ended SIGNOFF FAIL on one row, model_agreement at ff, which now stands on `signoff/pending`.
@@ -240,15 +250,16 @@ out to met4 straps at both ends.
 | devices (extracted, parallel fingers merged) | 761 |
 | DRC (Magic's full rules, the kit's KLayout deck) | 0 and 0 |
 | LVS (signoff's match) | match |
-| band 3 at the window's fast end, extracted (top_band_fast_end) | 1383 / 1051 / 1824 MHz at tt / ss / ff |
+| band 3 at the window's fast end, extracted (top_band_fast_end) | 1377 / 1046 / 1816 MHz at tt / ss / ff |
 | extracted ring against its schematic at the 800 MHz point, tt | 0.58 of bare, 0.86 of the wire-loaded |
 
 A picture of the layout, made by doc/plots/layout.py from the GDS, is doc/plots/vcocore_layout.png.
-The band figures come from the vcocore bench in the clean-clone CI of commit e92dd10, with the
-ring's taps loaded by two d2s cells; the speed figures from `make layout`'s speed bench at tt
-(signoff sim of the layout at commit e92dd10's channel order less its last changes to the bias
-channel). That CI also ran the benches of signoff/kintrak.toml on the extraction before it was
-stopped:
+The top band's figures come from the vcocore bench in the clean-clone CI of commit 6df2594, with
+the ring's taps loaded by two drawn d2s input pairs (ring_d2s_dummy), and signoff run
+signoff/vcocore.toml there ended SIGNOFF PASS (DRC, LVS, the extraction, the row, and the layout's
+fault caught). The speed figures come from `make layout`'s speed bench at tt (signoff sim, run on
+an earlier channel order of the same drawing). The clean-clone CI of commit e92dd10 ran the benches
+of signoff/kintrak.toml on the extraction before it was stopped after 72 minutes:
 
 | figure (extracted vcocore) | tt | ss | ff | schematic, tt / ss / ff |
 |---|---|---|---|---|
