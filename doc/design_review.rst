@@ -195,8 +195,7 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        wire loads, at least 1130 MHz at ss), and signoff/vcocore.toml's top_band_fast_end
        (``vcocore.f_top_mhz``, band 3 at the window's fast end on the drawn block's extraction, at
        least 800 MHz at every corner).
-     - Covered. The extraction reads 1051 MHz at ss with d2s loads on the taps (clean-clone CI of
-       commit e92dd10), and the extracted ring runs at 0.58 of its bare schematic and 0.86 of the
+     - Covered. The extraction reads 1046 MHz at ss (clean-clone CI of commit 6df2594), and the extracted ring runs at 0.58 of its bare schematic and 0.86 of the
        wire-loaded one at the 800 MHz point at tt (make layout's speed bench). The benches of
        signoff/kintrak.toml are not on the extraction yet (signoff/pending, vcocore_benches).
    * - R19
