@@ -111,7 +111,7 @@ def _extracted(path, cell):
     text = Path(path).read_text()
     match = re.search(rf"^\.subckt {cell}\b.*?^\.ends", text, re.S | re.M | re.I)
     if match is None:
-        raise SimError(f"no subcircuit {cell} in {env('SIGNOFF_NETLIST')}")
+        raise SimError(f"no subcircuit {cell} in {path}")
     return re.search(r"^x\S+ .* (ring|slave|bias|dcell)\s*$", match.group(0), re.M | re.I) is None
 
 

@@ -822,7 +822,6 @@ namespace eval ::bias {
     variable channelMargin 0.34
     variable mimGap 1.5
     variable ringWidth 0.41
-    variable dummies 1
 
     variable elements {}
     variable devices
@@ -1137,18 +1136,13 @@ namespace eval ::bias {
         set mirrorPStrips [mirrorStrips {A A A B A A A P B A A A B A A A} {A AT B BT2 P PB} VDD]
         set mirrorPGates [lrepeat 32 PB]
 
-        # Dummies have gate, source and drain on their rail. The project's
-        # match drops them; netgen with the kit's set-up keeps them, so
-        # dummies 0 leaves them out for a plain netgen run.
-        variable dummies
-        set dummyN {}
-        if {$dummies} {
-            set mirrorNStrips [concat VSS $mirrorNStrips]
-            set mirrorNGates [concat VSS $mirrorNGates]
-            set mirrorPStrips [concat VDD $mirrorPStrips VDD]
-            set mirrorPGates [concat VDD $mirrorPGates VDD]
-            set dummyN [list {mos dummyN sky130_fd_pr__nfet_01v8 2 2 1 {VSS VSS} {VSS}}]
-        }
+        # Dummies have gate, source and drain on their rail; the project's match
+        # drops them.
+        set mirrorNStrips [concat VSS $mirrorNStrips]
+        set mirrorNGates [concat VSS $mirrorNGates]
+        set mirrorPStrips [concat VDD $mirrorPStrips VDD]
+        set mirrorPGates [concat VDD $mirrorPGates VDD]
+        set dummyN [list {mos dummyN sky130_fd_pr__nfet_01v8 2 2 1 {VSS VSS} {VSS}}]
         set fingersN [llength $mirrorNGates]
         set fingersP [llength $mirrorPGates]
 

@@ -784,10 +784,10 @@ run. These figures failed:
 
 ## vcocore top level (layout/vcocore.tcl, layout/extract.tcl)
 
-- **The extraction from the drawing session read capacitances about a hundred times too large.**
-  Extracted in the Magic session that had drawn the block, a ring stage net read 6.6 pF of wiring
+- **The extraction in the drawing run read capacitances about a hundred times too large.**
+  Extracted in the Magic run that had drawn the block, a ring stage net read 6.6 pF of wiring
   where the same layout read from its GDS reads 61 fF, and the device junctions came out with no
-  area. The block is now extracted in a session of its own that reads vcocore.gds
+  area. The block is now extracted in a Magic run of its own that reads vcocore.gds
   (layout/extract.tcl), flat, as signoff's own extraction does.
 - **A track with one via broke met3's least area** (three errors in Magic's full rules). A track
   now runs at least 0.6 um past its first via.
