@@ -109,8 +109,8 @@ C {lab_pin.sym} 1370 30 0 0 {name=l67 lab=CS1}
 C {lab_pin.sym} 1370 0 0 0 {name=l68 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=MT1 W=6 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 120 0 0 {name=l69 lab=CS1}
-C {lab_pin.sym} 1180 150 0 0 {name=l70 lab=VBN1}
-C {lab_pin.sym} 1220 180 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 1180 150 0 0 {name=l70 lab=VBN}
+C {lab_pin.sym} 1220 180 0 0 {name=l71 lab=SS1}
 C {lab_pin.sym} 1220 150 0 0 {name=l72 lab=VSS}
 T {slice 2: on in bands 2 and 3} 1800 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1875 -300 0 0 {name=MHN2 W=4 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
@@ -155,21 +155,15 @@ C {lab_pin.sym} 2270 30 0 0 {name=l103 lab=CS2}
 C {lab_pin.sym} 2270 0 0 0 {name=l104 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 150 0 0 {name=MT2 W=6 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 120 0 0 {name=l105 lab=CS2}
-C {lab_pin.sym} 2080 150 0 0 {name=l106 lab=VBN2}
-C {lab_pin.sym} 2120 180 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 2080 150 0 0 {name=l106 lab=VBN}
+C {lab_pin.sym} 2120 180 0 0 {name=l107 lab=SS2}
 C {lab_pin.sym} 2120 150 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 330 0 0 {name=MPS1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 300 0 0 {name=l109 lab=VBN}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 330 0 0 {name=MS1 W=6 L=0.15 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 300 0 0 {name=l109 lab=SS1}
 C {lab_pin.sym} 1180 330 0 0 {name=l110 lab=ONA}
-C {lab_pin.sym} 1220 360 0 0 {name=l111 lab=VBN1}
+C {lab_pin.sym} 1220 360 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 1220 330 0 0 {name=l112 lab=VSS}
-T {MPS1: W/L 0.42/0.15 x1: passes VBN to the slice's tail gates when the bit is high: no current flows, so a minimum device} 1240 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 450 0 0 {name=MPD1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 420 0 0 {name=l113 lab=VBN1}
-C {lab_pin.sym} 1180 450 0 0 {name=l114 lab=OFFA}
-C {lab_pin.sym} 1220 480 0 0 {name=l115 lab=VSS}
-C {lab_pin.sym} 1220 450 0 0 {name=l116 lab=VSS}
-T {MPD1: W/L 0.42/0.15 x1: holds the slice's tail gates at VSS when the bit is low} 1240 440 0 0 0.2 0.2 {}
+T {MS1: W/L 6/0.15 x3: leg switch, one finger under each tail finger. A switch that passed VBN to the tail gates put its channel noise on them (77 % of a stage's noise at ss), so the slice is switched at the tail's source and its gates stay on VBN. W 6 keeps the drop near 4 mV at ss, where the tail's current follows its source closely, and the slice within 5 % of the base slice's current. When off, the tail's source floats up until its channel is off, so an off slice adds only about a third of its gate capacitance to VBN.} 1240 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1650 330 0 0 {name=MGN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1670 300 0 0 {name=l117 lab=VBP}
 C {lab_pin.sym} 1630 330 0 0 {name=l118 lab=ONA}
@@ -187,16 +181,11 @@ C {lab_pin.sym} 1630 90 0 0 {name=l126 lab=ONA}
 C {lab_pin.sym} 1670 120 0 0 {name=l127 lab=VBP1}
 C {lab_pin.sym} 1670 90 0 0 {name=l128 lab=VDD}
 T {MGU1: W/L 0.42/0.15 x1: turns the slice's VBP loads off when the bit is low; with the header off the slice's load nodes then sit still and load the outputs only with junction and overlap capacitance} 1690 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 330 0 0 {name=MPS2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 300 0 0 {name=l137 lab=VBN}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 330 0 0 {name=MS2 W=6 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 300 0 0 {name=l137 lab=SS2}
 C {lab_pin.sym} 2080 330 0 0 {name=l138 lab=B1}
-C {lab_pin.sym} 2120 360 0 0 {name=l139 lab=VBN2}
+C {lab_pin.sym} 2120 360 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 2120 330 0 0 {name=l140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 450 0 0 {name=MPD2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 420 0 0 {name=l141 lab=VBN2}
-C {lab_pin.sym} 2080 450 0 0 {name=l142 lab=B1B}
-C {lab_pin.sym} 2120 480 0 0 {name=l143 lab=VSS}
-C {lab_pin.sym} 2120 450 0 0 {name=l144 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2550 330 0 0 {name=MGN2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2570 300 0 0 {name=l145 lab=VBP}
 C {lab_pin.sym} 2530 330 0 0 {name=l146 lab=B1}
@@ -272,19 +261,14 @@ C {lab_pin.sym} 3770 30 0 0 {name=l3031 lab=CS3}
 C {lab_pin.sym} 3770 0 0 0 {name=l3032 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 150 0 0 {name=MT3 W=6 L=0.5 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 120 0 0 {name=l3033 lab=CS3}
-C {lab_pin.sym} 3580 150 0 0 {name=l3034 lab=VBN3}
-C {lab_pin.sym} 3620 180 0 0 {name=l3035 lab=VSS}
+C {lab_pin.sym} 3580 150 0 0 {name=l3034 lab=VBN}
+C {lab_pin.sym} 3620 180 0 0 {name=l3035 lab=SS3}
 C {lab_pin.sym} 3620 150 0 0 {name=l3036 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 330 0 0 {name=MPS3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3320 300 0 0 {name=l3037 lab=VBN}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 330 0 0 {name=MS3 W=6 L=0.15 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 300 0 0 {name=l3037 lab=SS3}
 C {lab_pin.sym} 3280 330 0 0 {name=l3038 lab=ONC}
-C {lab_pin.sym} 3320 360 0 0 {name=l3039 lab=VBN3}
+C {lab_pin.sym} 3320 360 0 0 {name=l3039 lab=VSS}
 C {lab_pin.sym} 3320 330 0 0 {name=l3040 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 450 0 0 {name=MPD3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3320 420 0 0 {name=l3041 lab=VBN3}
-C {lab_pin.sym} 3280 450 0 0 {name=l3042 lab=OFFC}
-C {lab_pin.sym} 3320 480 0 0 {name=l3043 lab=VSS}
-C {lab_pin.sym} 3320 450 0 0 {name=l3044 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3750 330 0 0 {name=MGN3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3770 300 0 0 {name=l3045 lab=VBP}
 C {lab_pin.sym} 3730 330 0 0 {name=l3046 lab=ONC}
