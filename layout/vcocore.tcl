@@ -307,7 +307,8 @@ namespace eval ::dcell {
         # Rows and channels, bottom to top
         set y [dict create \
             cs0 0.895 tail0 1.25 tail1 7.25 \
-            vbn {8.06 8.46 8.86 9.26} \
+            vbn {8.06} on1 {ONA 8.46} on2 {B1 8.86} on3 {ONC 9.26} \
+            ss1 2.0 ss2 2.5 ss3 3.0 \
             in0 10.0 in1 10.7 \
             cs {10.95 11.41 11.87 12.33} out3 12.79 \
             a0 13.45 a1 13.95 out4 14.22 tn4 14.68 b0 15.0 b1 15.5 \
@@ -524,8 +525,11 @@ namespace eval ::dcell {
             set i 0
             set riser {}
             foreach sx [strips $gt $m] {
-                if {$i % 2 == 0} {
+                if {$i % 2 == 0 && $k == 0} {
                     vline locali $sx 0.25 [expr {[dict get $y tail0] + 0.1}]
+                } elseif {$i % 2 == 0} {
+                    mcon $sx [dict get $y ss$k]
+                    need SS$k [dict get $y ss$k] $sx
                 } else {
                     tap $sx [expr {$cs0 - 0.085}] [expr {[dict get $y tail0] + 0.1}] $cs0
                     need CS$k $cs0 $sx
@@ -543,10 +547,39 @@ namespace eval ::dcell {
 
             set gy [gatebar $gt $m top]
             set jx [lindex [fingers $gt $m] 0]
-            set yv [lindex [dict get $y vbn] $k]
+            set yv [lindex [dict get $y vbn] 0]
             vline locali $jx $gy [expr {$yv + 0.085}]
             mcon $jx $yv
-            need VBN$k $yv $jx
+            need VBN0 $yv $jx
+        }
+
+        # Leg switches beside the tails, slice 3's on the left and slices 2
+        # and 1 on the right. One single-finger device a finger: below L 0.26
+        # the generator puts every other gate contact under the diffusion,
+        # where it would meet the source's drop to the rail.
+        set x0 [expr {$xc - ($width - 0.4) / 2.0}]
+        set x1 [expr {$xc + ($width - 0.4) / 2.0}]
+        set places [list 3 [expr {$x0 - 0.4 - [lindex $slices 3] + 0.635}] \
+                        2 [expr {$x1 + 0.4 + 0.365}] \
+                        1 [expr {$x1 + 0.4 + [lindex $slices 2] + 0.365}]]
+        foreach {k cx} $places {
+            set m [lindex $slices $k]
+            lassign [dict get $y on$k] net yv
+            set fx {}
+            for {set i 0} {$i < $m} {incr i} {
+                set gs [device sw$k$i sky130_fd_pr__nfet_01v8 6 0.15 1 [expr {$cx + $i}] $yt full_metal 0 viasrc 0 viadrn 0]
+                lassign [strips $gs 1] sx dx
+                vline locali $sx 0.25 [expr {[dict get $y tail0] + 0.1}]
+                mcon $dx [dict get $y ss$k]
+                need SS$k [dict get $y ss$k] $dx
+                set gy [gatebar $gs 1 top]
+                lappend fx [lindex [fingers $gs 1] 0]
+            }
+            rect locali [expr {[lindex $fx 0] - 0.165}] [expr {$gy - 0.085}] [expr {[lindex $fx end] + 0.165}] [expr {$gy + 0.085}]
+            set jx [lindex $fx 0]
+            vline locali $jx $gy [expr {$yv + 0.085}]
+            mcon $jx $yv
+            need $net $yv $jx
         }
     }
 
@@ -612,39 +645,23 @@ namespace eval ::dcell {
         set vbn [dict get $y vbn]
         set vbp [dict get $y vbp]
         set hg [dict get $y hg]
-        set vss 7.66
         set on [dict create 1 {ONA 19.4} 2 {B1 19.8} 3 {ONC 20.2}]
         set off [dict create 1 [list HG1 [lindex $hg 1]] 2 [list HG2 [lindex $hg 2]] 3 [list HG3 [lindex $hg 3]]]
         set nch [dict create VHG 0.9 B1B 1.3 OFFA 1.7 ONA 2.1 XNC 2.5 OFFC 2.9 ONC 3.3]
         set pch [dict create B1B 22.3 OFFA 22.7 XNA 23.1 ONA 23.5 OFFC 23.9 ONC 24.3]
 
-        # VSS strap up to the switch track
-        rect metal1 $xs 0 [expr {$xs + 0.3}] [expr {$vss + 0.115}]
-        need VSSD $vss [expr {$xs + 0.15}]
-
-        # Slice switches: the pass and pull-down pair on VBN, the transmission
-        # gate and pull-up on VBP, gates on met2 up to their control tracks
+        # Slice switches: the leg switches' gate tracks up to their control
+        # tracks, and the transmission gate and pull-up on VBP, gates on met2
         set vbn0 [list VBN0 [lindex $vbn 0]]
         set vbp0 [list VBP0 [lindex $vbp 0]]
         foreach k {1 2 3} {
-            set vbnk [list VBN$k [lindex $vbn $k]]
             set vbpk [list VBP$k [lindex $vbp $k]]
             set onk [dict get $on $k]
             set offk [dict get $off $k]
             set xn [expr {$xs + 1.5 + 2 * ($k - 1)}]
             set xg [expr {$xs + 1.0 + 3 * ($k - 1)}]
 
-            set g [device ps$k $nfet 0.42 0.15 1 $xn 9.81 {*}$lionly]
-            drop $g down [list $vbn0 $vbnk]
-            set gy [gatebar $g 1 top]
-            mcon $xn $gy
-            riser $xn [list [list "" $gy] $onk]
-
-            set g [device pd$k $nfet 0.42 0.15 1 [expr {$xn + 1.0}] 9.81 {*}$lionly]
-            drop $g down [list $vbnk [list VSSD $vss]]
-            set gy [gatebar $g 1 top]
-            mcon [expr {$xn + 1.0}] $gy
-            riser [expr {$xn + 1.0}] [list [list "" $gy] $offk]
+            riser $xn [list [dict get $y on$k] $onk]
 
             set g [device gn$k $nfet 1 0.15 1 $xg 11.7 {*}$lionly]
             drop $g up [list $vbp0 $vbpk]
