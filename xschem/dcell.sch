@@ -163,7 +163,7 @@ C {lab_pin.sym} 1220 300 0 0 {name=l109 lab=SS1}
 C {lab_pin.sym} 1180 330 0 0 {name=l110 lab=ONA}
 C {lab_pin.sym} 1220 360 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 1220 330 0 0 {name=l112 lab=VSS}
-T {MS1: W/L 6/0.15 x3: leg switch, one finger under each tail finger. A switch that passed VBN to the tail gates put its channel noise on them (77 % of a stage's noise at ss), so the slice is switched at the tail's source and its gates stay on VBN. W 6 keeps the drop near 4 mV at ss, where the tail's current follows its source closely, and the slice within 5 % of the base slice's current. When off, the tail's source floats up until its channel is off, so an off slice adds only about a third of its gate capacitance to VBN.} 1240 320 0 0 0.2 0.2 {}
+T {MS1: W/L 6/0.15 x3: leg switch, one finger for each tail finger. The slice is switched at its tails' sources, because a switch in series with the tail gates put its channel noise on them (most of a stage's noise at ss). W 6 keeps the drop near 4 mV at ss and the slice's current within 5 % of the base slice's. An off slice's tail sources float up until the channel is off, so its tails add under a third of their on gate capacitance to VBN.} 1240 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1650 330 0 0 {name=MGN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1670 300 0 0 {name=l117 lab=VBP}
 C {lab_pin.sym} 1630 330 0 0 {name=l118 lab=ONA}

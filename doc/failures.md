@@ -272,6 +272,35 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   of 5), for bands of 5, 8, 12 and 18 fingers. At ff and 105 °C band 0 now begins at 390 MHz
   (1.71 V) and 396 MHz (1.89 V), with 19 and 26 % overlap.
 
+- **The band switches sat in the tails' gate path** (design review R23, R29). Each switched slice
+  took VBN through a minimum nfet (W 0.42 / L 0.15) in series with its tails' gates, so the
+  switch's channel noise reached the gates unfiltered. A .noise of one stage at ss (band 3, VCTRL
+  0.784 V, bias from the bias cell, inputs 0.4 V apart; a scratch deck on the cell of commit 9adebb6) put 82 %
+  of the differential output noise at 10 MHz in XMPS1 to XMPS3 and 16 % in the tails. The tail
+  gates now sit on VBN, and each switched slice has a leg switch at its tails' sources (MS1 to MS3,
+  W 6 / L 0.15, one finger for each tail finger, gates on the slice's on level; commit e94c67a). The same deck now
+  reads 0.42 of the old rms noise with the inputs 0.4 V apart and 0.75 with them 0.2 V apart (the
+  balanced point is the pair's and is unchanged), and the tails hold 85 % of it. A switch at the
+  tails' drains read the same noise and kept the slice's current exact, but an off slice's tail
+  then sits in triode with its whole gate capacitance on VBN, 1.98 times today's load in band 1,
+  which the search picks at ff. At the sources an off slice's tail sources float up until its
+  channel is off. The price is degeneration. With W 3 the switched slices carried 10 % less current
+  a finger than the base slice at ss, and with W 6 they carry 5 % less, with 3.6 mV across the
+  switch at 105 °C and 2.6 mV at −40 °C (DC, inputs fully switched, scratch). In a scratch ring
+  with its bias at ss, band 3 runs at 1216 MHz at the window's fast end, and the switch of slice 1
+  averages 8.3 mV there. VBN's capacitance into the four ring cells, from an .ac at 20 MHz of the
+  ring at its DC point on the bias (scratch decks on the cells of commits 9adebb6 and e94c67a, VCTRL
+  0.80, 0.784 and 0.75 V at tt, ss and ff), in pF:
+
+  | corner | before, bands 0-3 | after, bands 0-3 | picked band, after / before |
+  |---|---|---|---|
+  | tt | 0.60, 0.95, 1.42, 2.10 | 0.96, 1.22, 1.56, 2.07 | band 2, 1.10 |
+  | ss | 0.56, 0.88, 1.29, 1.82 | 0.93, 1.16, 1.47, 1.94 | band 3, 1.07 |
+  | ff | 0.64, 1.02, 1.52, 2.27 | 1.01, 1.28, 1.65, 2.20 | band 1, 1.26 |
+
+  Band 0 carries 1.6 times its old load, since its thirteen off tails still add about 7 fF a
+  finger against 24 fF for an on one.
+
 ## Detector, pump and filter (xschem/pfd.sch, xschem/cp.sch, xschem/lf.sch, benches/pump.py)
 
 - **A kit delay cell stopped ngspice at ss.** dlygate4sd3_1 failed a fatal BSIM check on its
@@ -781,6 +810,15 @@ run. These figures failed:
   0.125 um.
 - **Two top pins stood too close.** The first placement of the decode risers left 0.45 um between
   the VBP and B1 pins. The B1 and B0 risers moved one place right, which leaves 0.95 and 0.7 um.
+- **The leg switches' gates met their sources.** Below L 0.26 the device generator puts every
+  other finger's gate contact under the diffusion, and the first drawing of the leg switches as
+  multi-finger devices joined those pads to the sources' li drop to the rail: LVS found B1, ONA
+  and ONC shorted to VSS. Each switch finger is now a single-finger device, which the generator
+  contacts only where asked, and one li bar joins their gates. The switches stand beside the tails
+  in the tail row (slice 3's on the left, slices 2 and 1 on the right), their drains on met1
+  tracks SS1 to SS3 over the tails, and their gates reach ONA, B1 and ONC on the tracks that
+  VBN1 to VBN3 used. The cell keeps its size. `signoff run signoff/vcocore.toml --only drc,lvs`
+  reads DRC and LVS clean (commit ac47b4b).
 
 ## vcocore top level (layout/vcocore.tcl, layout/extract.tcl)
 
