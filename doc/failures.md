@@ -818,7 +818,9 @@ run. These figures failed:
   in the tail row (slice 3's on the left, slices 2 and 1 on the right), their drains on met1
   tracks SS1 to SS3 over the tails, and their gates reach ONA, B1 and ONC on the tracks that
   VBN1 to VBN3 used. The cell keeps its size. `signoff run signoff/vcocore.toml --only drc,lvs`
-  reads DRC and LVS clean (commit ac47b4b).
+  reads DRC and LVS clean (commit ac47b4b). The whole `signoff run signoff/vcocore.toml` at commit
+  1047757 ends SIGNOFF PASS, its fault still caught, and band 3 at the window's fast end on the
+  extraction reads 1407, 1061 and 1869 MHz at tt, ss and ff (1377, 1046 and 1816 before).
 
 ## vcocore top level (layout/vcocore.tcl, layout/extract.tcl)
 
