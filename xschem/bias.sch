@@ -11,38 +11,38 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=VBP}
 C {opin.sym} -400 160 0 0 {name=p5 lab=VPRE}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
-T {bias: replica self-bias of the ring (Maneatis). The amplifier sets VBN so that the one-finger replica half-cell's output REP equals VCTRL; a second replica with both loads diode-connected drives VBP, and a second amplifier sets its tail so that VBP equals VCTRL. The filter node sees only the two amplifiers' input gates. VPRE comes from a third, separate load replica fed by a resistor reference current, never from a loop that sees VCTRL; PSEL picks its upper (1) or lower (0) level.} -400 -140 0 0 0.2 0.2 {}
-T {replica half-cell: one finger of each dcell device, the pair device held on} 0 -420 0 0 0.2 0.2 {}
+T {bias: replica self-bias of the ring (Maneatis). The amplifier sets VBN so that the replica half-cell's output REP equals VCTRL; a second replica with both loads diode-connected drives VBP, and a second amplifier sets its tail so that VBP equals VCTRL. The filter node sees only the two amplifiers' input gates. VPRE comes from a third, separate load replica fed by a resistor reference current, never from a loop that sees VCTRL; PSEL picks its upper (1) or lower (0) level.} -400 -140 0 0 0.2 0.2 {}
+T {replica half-cell: 16 fingers of each dcell device, the pair device held on. Its noise moves every ring tail together through VBN, so it is sized up at the ring's own current density (same VBN): one finger gave 88 % of VBN's noise} 0 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 150 -360 0 0 {name=MRH W=4 L=0.15 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 -390 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 130 -360 0 0 {name=l2 lab=VHR}
 C {lab_pin.sym} 170 -330 0 0 {name=l3 lab=RT}
 C {lab_pin.sym} 170 -360 0 0 {name=l4 lab=VDD}
-T {MRH: W/L 4/0.15 x1: the dcell header finger, always on; its gate on VHR as the ring's headers on VHG} 190 -370 0 0 0.2 0.2 {}
+T {MRH: W/L 4/0.15 x16: dcell header fingers, always on; its gate on VHR as the ring's headers on VHG} 190 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -240 0 0 {name=MRD W=0.5 L=0.35 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 0 {name=l5 lab=RT}
 C {lab_pin.sym} -20 -240 0 0 {name=l6 lab=REP}
 C {lab_pin.sym} 20 -210 0 0 {name=l7 lab=REP}
 C {lab_pin.sym} 20 -240 0 0 {name=l8 lab=VDD}
-T {MRD: W/L 0.5/0.35 x1: dcell load finger, diode half} 40 -250 0 0 0.2 0.2 {}
+T {MRD: W/L 0.5/0.35 x16: dcell load fingers, diode half} 40 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -240 0 0 {name=MRB W=0.5 L=0.35 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 0 {name=l9 lab=RT}
 C {lab_pin.sym} 280 -240 0 0 {name=l10 lab=VCTRL}
 C {lab_pin.sym} 320 -210 0 0 {name=l11 lab=REP}
 C {lab_pin.sym} 320 -240 0 0 {name=l12 lab=VDD}
-T {MRB: W/L 0.5/0.35 x1: dcell load finger, VBP half, its gate on VCTRL (Maneatis): with it on VBP the buffer's path fed back positively and halved the loop gain (settling 20 ns, not 6)} 340 -250 0 0 0.2 0.2 {}
+T {MRB: W/L 0.5/0.35 x16: dcell load fingers, VBP half, its gate on VCTRL (Maneatis): with it on VBP the buffer's path fed back positively and halved the loop gain (settling 20 ns, not 6)} 340 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 150 -100 0 0 {name=MRP W=0.7 L=0.3 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 -130 0 0 {name=l13 lab=REP}
 C {lab_pin.sym} 130 -100 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 170 -70 0 0 {name=l15 lab=RCS}
 C {lab_pin.sym} 170 -100 0 0 {name=l16 lab=VSS}
-T {MRP: W/L 0.7/0.3 x1: dcell pair finger, gate high: the cell's low side} 190 -110 0 0 0.2 0.2 {}
+T {MRP: W/L 0.7/0.3 x16: dcell pair fingers, gate high: the cell's low side} 190 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 150 40 0 0 {name=MRT W=6 L=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 10 0 0 {name=l17 lab=RCS}
 C {lab_pin.sym} 130 40 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 170 70 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 170 40 0 0 {name=l20 lab=VSS}
-T {MRT: W/L 6/0.5 x1: dcell tail finger} 190 30 0 0 0.2 0.2 {}
+T {MRT: W/L 6/0.5 x16: dcell tail fingers} 190 30 0 0 0.2 0.2 {}
 T {VBP buffer: the replica with both loads diode-connected; its tail is set by the VBP amplifier, not by VBN} 900 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1050 -360 0 0 {name=MBH W=4 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1070 -390 0 0 {name=l21 lab=VDD}
@@ -76,13 +76,13 @@ C {lab_pin.sym} 1970 -390 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1930 -360 0 0 {name=l42 lab=PBA}
 C {lab_pin.sym} 1970 -330 0 0 {name=l43 lab=AT}
 C {lab_pin.sym} 1970 -360 0 0 {name=l44 lab=VDD}
-T {MAT: W/L 2/1 x24: amplifier tail, 12 x the reference current (about 170 uA): the replica loop must correct VBN at 20 MHz (supply ripple); with 85 uA VBN rippled 0.7 mV and the ring read k = 0.34 in band 3 at tt} 1990 -370 0 0 0.2 0.2 {}
+T {MAT: W/L 2/1 x96: amplifier tail, 12 x MPA's current (about 200 uA at tt, 170 uA at ss): the replica loop must correct VBN at 20 MHz (supply ripple). Wide, so it stays near saturation with about 0.18 V across it at ss} 1990 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -240 0 0 {name=MA1 W=40 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -270 0 0 {name=l45 lab=AT}
 C {lab_pin.sym} 1780 -240 0 0 {name=l46 lab=REP}
 C {lab_pin.sym} 1820 -210 0 0 {name=l47 lab=AX}
 C {lab_pin.sym} 1820 -240 0 0 {name=l48 lab=VDD}
-T {MA1: W/L 20/1 x1: input pair: 20 um^2 of gate each (design review R10: offset sets the slave mismatch), W/L 20 for speed; lvt for a low VSG, so the tail keeps its VDS at the top of the window (VCTRL up to 1.14 V at ff)} 1840 -250 0 0 0.2 0.2 {}
+T {MA1: W/L 40/1 x1: input pair: 40 um^2 of gate each (design review R10: offset sets the slave mismatch), W/L 40 for gm against the mirror's; lvt for a low VSG, so the tail keeps its VDS at the top of the window (VCTRL up to 1.14 V at ff)} 1840 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -240 0 0 {name=MA2 W=40 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -270 0 0 {name=l49 lab=AT}
 C {lab_pin.sym} 2080 -240 0 0 {name=l50 lab=VCTRL}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1820 -130 0 0 {name=l53 lab=AX}
 C {lab_pin.sym} 1780 -100 0 0 {name=l54 lab=AX}
 C {lab_pin.sym} 1820 -70 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1820 -100 0 0 {name=l56 lab=VSS}
-T {MA3: W/L 2/2 x1: mirror: L 2 for gain and matching} 1840 -110 0 0 0.2 0.2 {}
+T {MA3: W/L 6/2 x1: mirror: L 2 for gain and matching; its gm is about half the pair's, and a narrower mirror leaves MA4 too little VDS under VBN} 1840 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -100 0 0 {name=MA4 W=6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -130 0 0 {name=l57 lab=VBN}
 C {lab_pin.sym} 2080 -100 0 0 {name=l58 lab=AX}
@@ -253,13 +253,13 @@ C {lab_pin.sym} 6420 -90 0 0 {name=l2001 lab=PBA}
 C {lab_pin.sym} 6380 -60 0 0 {name=l2002 lab=NREF}
 C {lab_pin.sym} 6420 -30 0 0 {name=l2003 lab=VSS}
 C {lab_pin.sym} 6420 -60 0 0 {name=l2004 lab=VSS}
-T {MN3: W/L 2/2 x3: the reference current into MPA} 6440 -70 0 0 0.2 0.2 {}
+T {MN3: W/L 2/2 x6: twice the reference current into MPA} 6440 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6400 -300 0 0 {name=MPA W=2 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6420 -330 0 0 {name=l2005 lab=VDD}
 C {lab_pin.sym} 6380 -300 0 0 {name=l2006 lab=PBA}
 C {lab_pin.sym} 6420 -270 0 0 {name=l2007 lab=PBA}
 C {lab_pin.sym} 6420 -300 0 0 {name=l2008 lab=VDD}
-T {MPA: W/L 2/1 x2: pfet bias diode for MAT} 6440 -310 0 0 0.2 0.2 {}
+T {MPA: W/L 2/1 x8: pfet bias diode for MAT} 6440 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6700 -100 0 0 {name=CPA model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6700 -130 0 0 {name=l2009 lab=PBA}
 C {lab_pin.sym} 6700 -70 0 0 {name=l2010 lab=VDD}
