@@ -71,30 +71,30 @@ C {lab_pin.sym} 1030 40 0 0 {name=l38 lab=VBT}
 C {lab_pin.sym} 1070 70 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1070 40 0 0 {name=l40 lab=VSS}
 T {amplifier: pfet_01v8_lvt input pair (the input common mode is VCTRL, 0.5 to 1.3 V over the corners), nfet mirror; output VBN} 1800 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1950 -360 0 0 {name=MAT W=2 L=1 nf=1 mult=96 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1950 -360 0 0 {name=MAT W=2 L=1 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1970 -390 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1930 -360 0 0 {name=l42 lab=PBA}
 C {lab_pin.sym} 1970 -330 0 0 {name=l43 lab=AT}
 C {lab_pin.sym} 1970 -360 0 0 {name=l44 lab=VDD}
-T {MAT: W/L 2/1 x96: amplifier tail, 12 x MPA's current (about 200 uA at tt, 170 uA at ss): the replica loop must correct VBN at 20 MHz (supply ripple). Wide, so it stays near saturation with about 0.18 V across it at ss} 1990 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -240 0 0 {name=MA1 W=40 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MAT: W/L 2/1 x24: amplifier tail, 3 x MPA's current (about 55 uA at tt, 46 uA at ss). More current made the replica loop unstable: with 200 uA it crossed 0 dB at 430 to 620 MHz with its phase past -180 deg, and VBN oscillated at ss, -40 C. This keeps the loop gain at 20 MHz above the first cut's at every corner (24 dB at ss, -40 C, 14 dB at ss, 19 dB at tt) with 31 deg of phase margin at ss, -40 C} 1990 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -240 0 0 {name=MA1 W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -270 0 0 {name=l45 lab=AT}
 C {lab_pin.sym} 1780 -240 0 0 {name=l46 lab=REP}
 C {lab_pin.sym} 1820 -210 0 0 {name=l47 lab=AX}
 C {lab_pin.sym} 1820 -240 0 0 {name=l48 lab=VDD}
-T {MA1: W/L 40/1 x1: input pair: 40 um^2 of gate each (design review R10: offset sets the slave mismatch), W/L 40 for gm against the mirror's; lvt for a low VSG, so the tail keeps its VDS at the top of the window (VCTRL up to 1.14 V at ff)} 1840 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -240 0 0 {name=MA2 W=40 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MA1: W/L 20/1 x1: input pair: 20 um^2 of gate each (design review R10: offset sets the slave mismatch); a W 40 pair put a pole at REP that cost the loop its phase margin; lvt for a low VSG, so the tail keeps its VDS at the top of the window (VCTRL up to 1.14 V at ff)} 1840 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -240 0 0 {name=MA2 W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -270 0 0 {name=l49 lab=AT}
 C {lab_pin.sym} 2080 -240 0 0 {name=l50 lab=VCTRL}
 C {lab_pin.sym} 2120 -210 0 0 {name=l51 lab=VBN}
 C {lab_pin.sym} 2120 -240 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=MA3 W=6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=MA3 W=3 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 0 {name=l53 lab=AX}
 C {lab_pin.sym} 1780 -100 0 0 {name=l54 lab=AX}
 C {lab_pin.sym} 1820 -70 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1820 -100 0 0 {name=l56 lab=VSS}
-T {MA3: W/L 6/2 x1: mirror: L 2 for gain and matching; its gm is about half the pair's, and a narrower mirror leaves MA4 too little VDS under VBN} 1840 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -100 0 0 {name=MA4 W=6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MA3: W/L 3/1 x1: mirror: the whole loop signal passes it (REP drives MA1), so L 1 keeps its pole near 1 GHz} 1840 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -100 0 0 {name=MA4 W=3 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -130 0 0 {name=l57 lab=VBN}
 C {lab_pin.sym} 2080 -100 0 0 {name=l58 lab=AX}
 C {lab_pin.sym} 2120 -70 0 0 {name=l59 lab=VSS}
