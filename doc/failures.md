@@ -271,6 +271,36 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   cell now decodes B1 and B0 into three slices that come on in turn (3, 4 and 6 fingers over a base
   of 5), for bands of 5, 8, 12 and 18 fingers. At ff and 105 °C band 0 now begins at 390 MHz
   (1.71 V) and 396 MHz (1.89 V), with 19 and 26 % overlap.
+- **The replica amplifier ran on a tenth of its current.** The bias diode MPB of the amplifier tails
+  shares its net PB with the preset's lower level (R2 and MN2), and MN2's current came mostly through
+  R2 from the preset replica. At tt MPB carried 1.9 µA, MAT 23 µA where its note gave about 170 µA,
+  and the VBP amplifier's tail MA9 6 µA against about 42 (.op of a scratch bias deck with the ring's
+  load, band 2 at 0.85 V, commit 9adebb6). MAT now has its own diode MPA, fed by MN3 from NREF, on
+  the net PBA with its own 2 pF to VDD (CPA). MA9 still sits on PB.
+- **The full amplifier current made the replica loop oscillate.** With MAT at about 200 µA at tt and
+  a W 40 pair, the replica loop's gain (a scratch .ac deck with the ring's load, the loop broken at the
+  replica tails' gate) crossed 0 dB at 430 to 620 MHz with its phase past −180° at ss, at ss −40 °C
+  and at tt. A power-up of that bias at ss, 1.71 V, −40 °C oscillated near 70 MHz with REP swinging
+  from 0.38 to 1.08 V. The whole loop signal passes the mirror (REP drives MA1), the replica's own gain
+  from VBN to REP is about 7.8 up to 100 MHz, and the gain falls by only 10 to 13 dB a decade from 10
+  to 100 MHz. A Miller capacitor of 0.1 to 1 pF across MA4 made it worse. MAT now runs at 3 × MPA's
+  current (55 µA at tt, 46 µA at ss) with the first cut's W 20 / L 1 pair and a W 3 / L 1 mirror. The
+  same deck reads 24.2, 14.1 and 18.9 dB of loop gain at 20 MHz at ss −40 °C, ss and tt (first cut
+  17.8, 12.8 and 13.7 dB), with 31, 62 and 70° of phase margin (first cut 27, 56 and 57°). Broken at
+  MA1's gate instead, which leaves the replica tails on VBN, the first cut reads 56 to 85° and the
+  new sizes give no clean crossing, so the loop's stability rests on power-up runs: at ss −40 °C, ss,
+  tt and ff −40 °C the bias settles with REP within 2 mV of VCTRL and no ringing after 500 ns.
+- **The replica loop cannot give the correction that slow and cold needs.** In a scratch .ac deck
+  (ring's load in band 3, ss, 1.71 V, −40 °C, VCTRL 0.6545 V riding on VDD as the filter holds it),
+  VBN moves against VDD by 0.0025 V/V at 20 MHz with the first cut, 0.0057 with the present sizes and
+  0.0076 with the oscillating 200 µA amplifier, where the crossings note needed 0.05 to 0.1 V/V (1.8 to
+  3.6 mV for 36 mV pk-pk). At 5 MHz, where every version is fast enough, it reads 0.0018 to 0.0044, so
+  loop speed is not what is missing. The replica's tail drain RCS follows VDD by 0.93 of it, as the
+  ring's tails do, but it sits at a fixed VDS in saturation, where its current hardly depends on its
+  drain. The ring's tails come within 0.11 V of VDSAT on the switched state and lower at the crossings
+  of each cycle, and that is where their current follows the drain. Moving the replica pair's gate
+  from VDD down by 0.1 to 0.4 V (a scratch source) gave 0.0078 to 0.016 V/V, a third or less of what
+  is needed. RESULT_RIPPLE
 
 ## Detector, pump and filter (xschem/pfd.sch, xschem/cp.sch, xschem/lf.sch, benches/pump.py)
 
@@ -692,6 +722,13 @@ run. These figures failed:
   inside dcell, so that the switches' noise is filtered well below the loop's bandwidth; a larger
   replica and VBP buffer with longer devices, or a filter on VBN and VBP; less peaking in the pump's
   amplifier.
+- **The replica's one tail finger set the bias's noise.** .noise of VBN from 1 to 50 MHz in a scratch
+  bias deck with the ring's load (ss, band 3 at 0.784 V, commit 9adebb6) reads 110 µV rms, 88 % of it
+  from the replica tail XMRT (83 µV thermal, 61 µV flicker), 3 % from each of its loads and about 1 %
+  from each amplifier device. The replica is now 16 fingers of each device, at the ring's current
+  density (23 µA a finger against 21 µA in the ring's base slice at ss −40 °C, .op). With the
+  amplifier above, VBN reads 36 µV rms: the replica tail 25 µV, the mirror MA3 and MA4 15 µV each and
+  the pair 9 µV each. The supply current of that deck at tt rises by 0.47 mA (0.85 mW). RESULT_MODEL
 
 ## Model (model/loop.py, benches/loop.py)
 
