@@ -76,7 +76,7 @@ C {lab_pin.sym} 1970 -390 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1930 -360 0 0 {name=l42 lab=PBA}
 C {lab_pin.sym} 1970 -330 0 0 {name=l43 lab=AT}
 C {lab_pin.sym} 1970 -360 0 0 {name=l44 lab=VDD}
-T {MAT: W/L 2/1 x24: amplifier tail, 3 x MPA's current (about 55 uA at tt, 46 uA at ss). More current made the replica loop unstable: with 200 uA it crossed 0 dB at 430 to 620 MHz with its phase past -180 deg, and VBN oscillated at ss, -40 C. This keeps the loop gain at 20 MHz above the first cut's at every corner (24 dB at ss, -40 C, 14 dB at ss, 19 dB at tt) with 31 deg of phase margin at ss, -40 C} 1990 -370 0 0 0.2 0.2 {}
+T {MAT: W/L 2/1 x24: amplifier tail, 3 x MPA's current (about 55 uA at tt, 46 uA at ss). More current made the replica loop unstable (about 200 uA: VBN oscillated near 70 MHz at ss, -40 C). At this current its gain at 20 MHz is 22, 13 and 17 dB at ss -40 C, ss and tt, as the first cut's at ss and above it elsewhere} 1990 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -240 0 0 {name=MA1 W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -270 0 0 {name=l45 lab=AT}
 C {lab_pin.sym} 1780 -240 0 0 {name=l46 lab=REP}
