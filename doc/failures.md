@@ -286,10 +286,13 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   to 100 MHz. A Miller capacitor of 0.1 to 1 pF across MA4 made it worse. MAT now runs at 3 × MPA's
   current (55 µA at tt, 46 µA at ss) with the first cut's W 20 / L 1 pair and a W 3 / L 1 mirror. The
   same deck reads 24.2, 14.1 and 18.9 dB of loop gain at 20 MHz at ss −40 °C, ss and tt (first cut
-  17.8, 12.8 and 13.7 dB), with 31, 62 and 70° of phase margin (first cut 27, 56 and 57°). Broken at
-  MA1's gate instead, which leaves the replica tails on VBN, the first cut reads 56 to 85° and the
-  new sizes give no clean crossing, so the loop's stability rests on power-up runs: at ss −40 °C, ss,
-  tt and ff −40 °C the bias settles with REP within 2 mV of VCTRL and no ringing after 500 ns.
+  17.8, 12.8 and 13.7 dB), with 31, 62 and 70° of phase margin (first cut 27, 56 and 57°). That
+  break leaves the replica tails off VBN, and they now add 225 fF to it (240 fF for 16 fingers at
+  ss, against about 1.1 pF of ring tails in band 3 and 0.3 pF in band 0). Broken at MA1's gate
+  instead, the loop gain at 20 MHz reads 22.0, 12.6, 17.4 and 21.1 dB at ss −40 °C, ss, tt and ff
+  −40 °C (first cut 17.6, 12.8, 13.6 and 11.2 dB), but above 30 MHz that deck gives no clean
+  crossing for the new sizes, so their stability rests on power-up runs: at ss −40 °C, ss, tt and
+  ff −40 °C the bias settles with REP within 2 mV of VCTRL and no ringing after 500 ns.
 - **The replica loop cannot give the correction that slow and cold needs.** In a scratch .ac deck
   (ring's load in band 3, ss, 1.71 V, −40 °C, VCTRL 0.6545 V riding on VDD as the filter holds it),
   VBN moves against VDD by 0.0025 V/V at 20 MHz with the first cut, 0.0057 with the present sizes and
@@ -300,7 +303,12 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   drain. The ring's tails come within 0.11 V of VDSAT on the switched state and lower at the crossings
   of each cycle, and that is where their current follows the drain. Moving the replica pair's gate
   from VDD down by 0.1 to 0.4 V (a scratch source) gave 0.0078 to 0.016 V/V, a third or less of what
-  is needed. RESULT_RIPPLE
+  is needed. A scratch copy of the
+  ring bench's ripple run at this crossing, band 3 at 0.6545 V, fitted from 130 to 230 ns, reads
+  k = 0.425 at 798.8 MHz with the present sizes, VBN rippling 0.21 mV pk-pk, against 0.435 recorded
+  for the first cut. In that copy th's delay cells have L 1 in place of 0.5 on their pfet_01v8_hvt,
+  because at −40 °C the kit's model check stops ngspice on the W 0.42 / L 0.5 device (negative Dsub
+  and Pclm). Open.
 
 ## Detector, pump and filter (xschem/pfd.sch, xschem/cp.sch, xschem/lf.sch, benches/pump.py)
 
