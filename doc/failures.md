@@ -305,8 +305,8 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   from VDD down by 0.1 to 0.4 V (a scratch source) gave 0.0078 to 0.016 V/V, a third or less of what
   is needed. A scratch copy of the
   ring bench's ripple run at this crossing, band 3 at 0.6545 V, fitted from 130 to 230 ns, reads
-  k = 0.425 at 798.8 MHz with the present sizes, VBN rippling 0.21 mV pk-pk, against 0.435 recorded
-  for the first cut. In that copy th's delay cells have L 1 in place of 0.5 on their pfet_01v8_hvt,
+  k = 0.425 at 798.8 MHz with the present sizes, VBN rippling 0.21 mV pk-pk, and 0.435 at 798.7 MHz
+  with the first cut's bias in the same copy (VBN 0.13 mV), as recorded above. In that copy th's delay cells have L 1 in place of 0.5 on their pfet_01v8_hvt,
   because at −40 °C the kit's model check stops ngspice on the W 0.42 / L 0.5 device (negative Dsub
   and Pclm). Open.
 
