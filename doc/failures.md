@@ -736,7 +736,10 @@ run. These figures failed:
   from each amplifier device. The replica is now 16 fingers of each device, at the ring's current
   density (23 µA a finger against 21 µA in the ring's base slice at ss −40 °C, .op). With the
   amplifier above, VBN reads 36 µV rms: the replica tail 25 µV, the mirror MA3 and MA4 15 µV each and
-  the pair 9 µV each. The supply current of that deck at tt rises by 0.47 mA (0.85 mW). RESULT_MODEL
+  the pair 9 µV each. The supply current of that deck at tt rises by 0.47 mA (0.85 mW). The model
+  bench and the ring bench at ss with these sizes (commit 475ab3c) were stopped in their tuning runs
+  after 50 minutes on a loaded machine, so the bias's share of the random jitter, k in the other
+  bands and the preset levels are not measured with them yet. Open.
 
 ## Model (model/loop.py, benches/loop.py)
 
