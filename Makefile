@@ -1,5 +1,5 @@
 # kintrak: make targets of the specification (The request, "make targets").
-#   make netlists               xschem netlists of the nine leaf cells, under build/netlists
+#   make netlists               xschem netlists of the leaf cells, under build/netlists
 #   make cosim                  the logic for ngspice's d_cosim (Verilator through vlnggen), build/cosim
 #   make loop [CORNER=ss]       the whole transistor loop at 800 MHz, outside CI (benches/loopwhole.toml)
 #   make model [CORNER=ss]      the model bench: the blocks measured, the model's figures, build/model/loop_CORNER.toml
@@ -17,7 +17,7 @@ CORNER ?= tt
 BLOCK ?= ring
 MISMATCH ?= 0
 CONFIG := signoff/kintrak.toml
-CELLS := pfd cp lf bias dcell d2s tspc divn th
+CELLS := pfd cp lf bias dcell d2s tspc divn th ring_d2s_dummy slave_idle slave_band slave_keeper slave_rk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CROSSING ?= ss_cold
@@ -43,7 +43,7 @@ build/netlists/%.spice: xschem/%.sch
 # Magic exits 0 after a script error, so each step's last line is the test. The LVS schematic is
 # spice/vcocore.spice without its estimated wire loads (each block of them runs from its label line
 # to its subcircuit's .ends).
-gds: $(PEX) build/netlists/vcocore.spice
+gds: $(PEX) build/netlists/vcocore.spice $(NETLISTS)
 
 build/netlists/vcocore.spice: spice/vcocore.spice
 	@mkdir -p build/netlists

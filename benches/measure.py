@@ -55,6 +55,18 @@ def diff_crossings(t, vp, vn, rising=True):
     return crossings(t, vp - vn, 0.0, rising)
 
 
+
+def stage_delays(t, inp, inn, outp, outn, after=-math.inf):
+    """Delays of a differential stage: from each zero crossing of its input pair after a time, either
+    way, to the next zero crossing of its output pair, either way. A stage's delay is well under half
+    a period, so that is the same edge whether the stage inverts or not."""
+    t, inp, inn, outp, outn = _waveform(t, inp, inn, outp, outn)
+    a = np.sort(np.concatenate([crossings(t, inp - inn, 0.0, rising) for rising in (True, False)]))
+    b = np.sort(np.concatenate([crossings(t, outp - outn, 0.0, rising) for rising in (True, False)]))
+    a = a[a > after]
+    a = a[a < b[-1]] if len(b) else a[:0]
+    return b[np.searchsorted(b, a, side="right")] - a
+
 # Loop figures
 
 def phase_errors(t_ref, t_fb, period):

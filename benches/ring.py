@@ -147,6 +147,25 @@ def stage_levels(data, band):
     return float(low), margin
 
 
+def stage_figures(pair):
+    """Each ring stage's delay at 800 MHz (the mean over both lock runs' settled edges) and the wire
+    load on its two output nets, as figures stageK_delay_ps and stageK_wire_ff (the mean of the
+    pair's loads)."""
+    for k, (inp, inn, outp, outn) in enumerate(ringsim.RING_STAGES, 1):
+        delays = []
+        for _, data in pair:
+            t = data["time"]
+            delays += list(measure.stage_delays(t, data[f"v({inp})"], data[f"v({inn})"], data[f"v({outp})"],
+                                                data[f"v({outn})"], after=data["t_from"]))
+        if len(delays) < 8:
+            raise kt.SimError(f"stage {k}: only {len(delays)} settled edges in the lock runs")
+        loads = [ringsim.wire_load(net) for net in (outp, outn)]
+        kt.note(f"stage {k}: {np.mean(delays) * 1e12:.1f} ps over {len(delays)} edges; wire load "
+                f"{outp} {loads[0]:.1f} fF, {outn} {loads[1]:.1f} fF")
+        kt.figure(f"stage{k}_delay_ps", float(np.mean(delays)) * 1e12)
+        kt.figure(f"stage{k}_wire_ff", float(np.mean(loads)))
+
+
 def mean_power(data, source):
     """Mean power (mW) drawn from VDD through one 0 V source over whole settled periods."""
     t = data["time"]
@@ -207,8 +226,9 @@ def main():
     else:
         vlock = ringsim.refine(band, vguess, F_LOCK, settle=SETTLE)
         dv = 0.01
+        nets = sorted({net for stage in ringsim.RING_STAGES for net in stage})
         pair = ringsim.sweep([(band, vlock - dv), (band, vlock + dv)], name="lock",
-                             vectors=("v(tapp)", "v(tapn)", "i(vav)"), guesses=[F_LOCK, F_LOCK],
+                             vectors=("i(vav)", *(f"v({net})" for net in nets)), guesses=[F_LOCK, F_LOCK],
                              settle=SETTLE)
         kvco = (pair[1][0] - pair[0][0]) / (2 * dv)
         kt.figure("band_800", band)
@@ -217,6 +237,7 @@ def main():
         # power at 800 MHz: the mean of the two runs 10 mV either side of the lock point; bias, ring and
         # the idle slave share vcocore's one supply
         kt.figure("power_vcocore_mw", 0.5 * sum(mean_power(d, "vav") for _, d in pair))
+        stage_figures(pair)
 
     vpre_lo, vpre_hi = presets(lo, hi)
     kt.figure("vpre_lo", vpre_lo)

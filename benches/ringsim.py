@@ -77,6 +77,59 @@ def schematic_netlist(extracted, wired):
     return str(path)
 
 
+
+# The ring's stages as the benches probe them: input pair, output pair. Stage 1 takes the taps
+# crossed. The stage nets keep these names in vcocore's extraction, where the ring's own nets are
+# xring.o1p and so on.
+RING_STAGES = [("tapn", "tapp", "xvco.xring.o1p", "xvco.xring.o1n"),
+               ("xvco.xring.o1p", "xvco.xring.o1n", "xvco.xring.o2p", "xvco.xring.o2n"),
+               ("xvco.xring.o2p", "xvco.xring.o2n", "xvco.xring.o3p", "xvco.xring.o3n"),
+               ("xvco.xring.o3p", "xvco.xring.o3n", "tapp", "tapn")]
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix (57f, 0.1085f, 1.2e-15, 2meg) as a float; units after the
+    suffix are ignored."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if match is None:
+        raise kt.SimError(f"not a SPICE value: {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def net_capacitance(text, subckt, net):
+    """Sum in fF of the capacitors in subcircuit subckt of a netlist's text that have net on either
+    terminal (names in any case), counting coupling capacitors whole. Raises where the subcircuit is
+    missing."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s.*?^\.ends", text, re.S | re.M | re.I)
+    if match is None:
+        raise kt.SimError(f"no subcircuit {subckt} in the netlist")
+    total = 0.0
+    for line in match.group(0).splitlines():
+        words = line.split()
+        if len(words) < 4 or words[0][0] not in "cC":
+            continue
+        if net.lower() in (words[1].lower(), words[2].lower()) and words[1].lower() != words[2].lower():
+            total += spice_number(re.sub(r"(?i)^c=", "", words[3]))
+    return total * 1e15
+
+
+def wire_load(node):
+    """The capacitance in fF that this run's netlist puts on a vcocore net, probed as node (tapp,
+    xvco.xring.o1p, xvco.xslave.s1p): the estimated wire load on the schematic, the extracted net's
+    whole capacitance (wire and coupling) on the extraction. Device capacitance is not in it."""
+    text = Path(kt.env("SIGNOFF_NETLIST")).read_text()
+    parts = node.lower().split(".")
+    if kt.extracted("vcocore"):
+        return net_capacitance(text, "vcocore", ".".join(parts[1:]) if parts[0] == "xvco" else node)
+    if parts[0] != "xvco":
+        # a port of vcocore: its wire sits in the level whose port it is
+        place = "ring" if node.lower() in ("tapp", "tapn") else "slave"
+        return net_capacitance(text, place, node)
+    return net_capacitance(text, {"xring": "ring", "xslave": "slave"}.get(parts[1], "vcocore"), parts[-1])
+
 def _unique(name):
     # next() on a count is atomic, so benches that run points in threads get distinct names
     return f"{name}{next(_count)}"

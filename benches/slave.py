@@ -50,7 +50,34 @@ def main():
     for name in ("delay_pct", "dqs_first_edge_pct", "pin_shift_pct", "th_pedestal_mv", "bias2_vbp_mv", "bias2_vbn_mv", "power_vcocore_mw",
                  "d2s_duty_pct", "d2s_power_mw"):
         kt.figure(name, figures[name])
+    for name, (delay, load) in figures["stages"].items():
+        kt.figure(f"{name}_delay_ps", delay)
+        kt.figure(f"{name}_wire_ff", load)
     kt.figure("time_steps", kt.time_steps())
+
+
+# The master's four stages and the slave's cells after conv: the measured pair and the dummy next
+# cell, each as input pair and output pair.
+STAGES = {
+    **{f"ring_stage{k}": nets for k, nets in enumerate(ringsim.RING_STAGES, 1)},
+    "slave_xs1": ("refp", "refn", "xvco.xslave.s1p", "xvco.xslave.s1n"),
+    "slave_xs2": ("xvco.xslave.s1p", "xvco.xslave.s1n", "outp", "outn"),
+    "slave_xdn": ("outp", "outn", "xvco.xslave.dnp", "xvco.xslave.dnn"),
+}
+STAGE_VECTORS = sorted({f"v({net})" for nets in STAGES.values() for net in nets} - {"v(tapp)", "v(tapn)", "v(refp)", "v(refn)",
+                                                                                   "v(outp)", "v(outn)"})
+
+
+def stage_figures(data, after):
+    """{stage: (mean delay in ps over the settled edges, mean wire load in fF of its output pair)}."""
+    t = data["time"]
+    out = {}
+    for name, (inp, inn, outp, outn) in STAGES.items():
+        delays = measure.stage_delays(t, data[f"v({inp})"], data[f"v({inn})"], data[f"v({outp})"], data[f"v({outn})"], after)
+        if len(delays) < 20:
+            raise kt.SimError(f"{name}: only {len(delays)} settled edges in the measurement run")
+        out[name] = (float(np.mean(delays)) * 1e12, float(np.mean([ringsim.wire_load(net) for net in (outp, outn)])))
+    return out
 
 
 def slave_run(band, vc, vbp, vdd, f_dqs, en_ns, settle_ns, final_ns):
@@ -61,7 +88,7 @@ def slave_run(band, vc, vbp, vdd, f_dqs, en_ns, settle_ns, final_ns):
     data = ss.run("measure", band, vc, final_ns, vh0=vbp, en_ns=en_ns, f_dqs=f_dqs, dqs_start_ns=start_ns, vectors=(
         "v(tapp)", "v(tapn)", "v(vbp)", "v(vhold)", "v(xth.trk)", "v(refp)", "v(refn)", "v(outp)", "v(outn)",
         "v(dqs90)", "v(dqsref)", "v(ck)", "i(vdda)", "i(vddc)", "v(xvco.vbn)", "v(xvco.xslave.vbn2)",
-        "v(xvco.xslave.vbp2)"))
+        "v(xvco.xslave.vbp2)", *STAGE_VECTORS))
     t = data["time"]
     after = settle_ns * 1e-9
     edges = measure.diff_crossings(t, data["v(tapp)"], data["v(tapn)"], True)
@@ -84,7 +111,11 @@ def slave_run(band, vc, vbp, vdd, f_dqs, en_ns, settle_ns, final_ns):
     kt.note(f"DQS {f_dqs / 1e6:.0f} MHz: master {1e-6 / period:.2f} MHz (T/4 {quarter * 1e12:.1f} ps); slave delay "
             f"{np.mean(delays) * 1e12:.2f} ps over {len(delays)} edges (rising {np.mean(rising) * 1e12:.2f}); VHOLD - VBP by hold {', '.join(f'{h * 1e3:.3f}' for h in holds)} mV")
     kt.note("burst's first edges (% of T/4): " + ", ".join(f"{d / quarter * 100:.2f}" for d in first))
+    stages = stage_figures(data, after)
+    kt.note("stage delays (ps) and wire loads (fF, the mean of the output pair's): "
+            + ", ".join(f"{name} {delay:.1f} ps {load:.1f} fF" for name, (delay, load) in stages.items()))
     return {
+        "stages": stages,
         "master_mhz": 1e-6 / period,
         "vbp_v": ss.whole_period_mean(t, data["v(vbp)"], edges),
         "delay_pct": float(np.mean(delays)) / quarter * 100,
