@@ -424,7 +424,7 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   ppm, 29.0 ps, 8.67 ps, 1.20 %, 0.65 %, 8.10 mW and 0.04 mV in the clean-clone CI of commit
   76f68b1.
 
-## Slave side (xschem/d2s.sch, xschem/th.sch, spice/vcocore.spice, benches/slave.py)
+## Slave side (xschem/d2s.sch, xschem/th.sch, xschem/slave_*.sch, spice/vcocore.spice, benches/slave.py)
 
 - **d2s gave no output edges.** A pfet and nfet diode-stack bias gave 1 to 4 µA tails, and when
   sized up its current tracked VDD (−290 to −620 ps/V of delay). A res_high_po bias gives −128 to
@@ -497,6 +497,18 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
     5 % row at 6.40 %, on its falling edges: its settled falling edges read 106.1 % of T/4 too, so
     this is that sample's mismatch, not the idle. The loop bench at tt reads lock 38.4 ps, slave
     delay 1.35 %, DQS shift 0.80 %, period jitter 9.02 ps and power 8.11 mW, all met.
+- **The keepers and their detector were devices in the slave level.** XID, XDEC, XK1, XK2 and XRK
+  sat as kit devices in spice/vcocore.spice, and the ring's d2s dummy in a SPICE file of its own.
+  They are now xschem leaf cells (slave_idle, slave_band, slave_keeper, slave_rk and
+  ring_d2s_dummy) with the same devices, sizes and nets, read back from their netlists. xschem
+  writes each device's junction areas and perimeters, which the SPICE subcircuits left at zero. A
+  scratch comparison at commit 0d3a132 (the old wire loads, tt, band 2, VCTRL 0.81 V, VHOLD on VBP,
+  DQS idle for 6 ns and then at 800 MHz) read the ring at 800.362 MHz before and 800.636 after,
+  the settled slave delay at 315.62 and 315.92 ps, and the burst's first four edges at 313.9,
+  314.9, 317.6, 316.3 ps before and 316.9, 315.4, 317.8, 316.5 ps after. IDLE fell 37 ps later,
+  because A's junctions slow MR's discharge. The first edge thus moved by 0.9 % of T/4 and the
+  rest by 0.1 % or less. LVS of the drawn block still matches (signoff run signoff/vcocore.toml at
+  that commit).
 - **Open: slave power is 2.8 to 3.1 mW against its 2.0 mW budget.** Four live dcells (conv, the two
   measured cells and the dummy next cell) draw about 0.7 mW each, plus bias2.
 
@@ -835,3 +847,60 @@ run. These figures failed:
   VBP's wire to VDD (VDD tracks beside it, which the drawing had before the slave's bias runs
   showed ringing) and a VBP bypass capacitor to VDD with the buffer's stability checked; neither is
   done yet.
+- **The schematic's wire loads were guesses (30 fF a stage net, 20 fF on VBN and VBN2, none on
+  VBP).** They are now each net's whole capacitance in the extraction (`make gds` at commit 9adebb6,
+  whose drawing commit 0d3a132 keeps), put to VSS: wire, coupling to other nets and to the cells'
+  inner nodes. Device capacitance is in the devices, as in the extraction. The measured nets S1 and
+  OUT take the ring's mean of 50 fF instead of their own, because the redraw brings them there
+  within about 2 fF (design review R24). The totals, in fF, with the load now set and the one
+  before:
+
+  | net | extracted | set | before |
+  |---|---|---|---|
+  | O1P, O1N | 57.4, 54.6 | 57, 55 | 30 |
+  | O2P, O2N | 50.1, 49.5 | 50, 50 | 30 |
+  | O3P, O3N | 57.9, 54.9 | 58, 55 | 30 |
+  | TAPP, TAPN | 37.5, 40.2 | 37, 40 | 30 |
+  | REFP, REFN (conv out) | 38.9, 38.8 | 39, 39 | 30 |
+  | S1P, S1N (XS1 out) | 59.0, 59.2 | 50, 50 | 30 |
+  | OUTP, OUTN (XS2 out) | 46.6, 45.3 | 50, 50 | 30 |
+  | DNP, DNN (XDN out) | 28.3, 28.4 | 28, 28 | 30 |
+  | VBN, VBN2 | 208.3, 200.8 | 208, 201 | 20, 20 |
+  | VBP, VBP2 | 142.7, 47.8 | 143, 48 | none |
+  | VHOLD | 121.4 | 121 | 30 |
+  | VCTRL, PSEL, VPRE, VPRE2 | 33.5, 23.5, 21.7, 19.8 | 34, 23, 22, 20 | none |
+  | DQSP, DQSN | 12.7, 13.6 | 13, 14 | 10 |
+  | B0, B1 | 63.8, 94.6 | 64, 95 | none |
+  | SB0, SB1 | 111.5, 156.6 | 111, 157 | 20, 20 |
+  | IDLE, KBIAS, ONA, ONC | 76.7, 84.5, 81.8, 75.0 | 77, 85, 82, 75 | none |
+
+  VBP's 143 fF is 33 fF to VSS, 20 fF to VDD, 31 fF to other nets and 57 fF to the cells' inner
+  nodes. It is all put to VSS here, which errs towards worse supply tracking than the extraction's
+  20 fF to VDD gives.
+- **On the extraction's wire loads the schematic ring runs slower than the extraction.** With
+  every net at its extracted total (commit 0d3a132), scratch runs of the ring bench's own circuit
+  and cells read band 3 at the window's fast end at 1303.7 MHz at tt and 998.8 MHz at ss (1.71 V,
+  105 C), and band 0 at the slow end at 171.9 MHz at tt. The wire-loaded schematic read 1571, 1200
+  and 219 MHz with 30 fF a stage net (ring bench, clean-clone CI of commit 957684f), and the
+  extraction 1384, 1051 and 182 MHz (ring bench, clean-clone CI of commit e92dd10). So
+  band_high_extraction (1130 MHz at ss) now fails, at 998.8 MHz, while band_high (800 MHz) holds.
+  The slave bench at tt now estimates 800 MHz in band 2 at 0.664 to 0.682 V and in band 3 at 0.891
+  to 0.911 V (four samples), against 0.81 V in band 2 before, so it takes band 3. We take the
+  cause to be the lumping: each net's whole capacitance sits on VSS here, where on the extraction
+  half to two thirds of it couples to other nets and to the cells' inner nodes, many of which move
+  with it; and xschem gives each device a lone device's junctions, where the drawing shares
+  diffusion. Not shown by a run yet. The ring bench at tt (signoff sim at commit 0d3a132) had made
+  only about a dozen runs after 65 minutes, waiting for ngspice slots on a loaded machine, so it
+  gives no figures here.
+- **The slave's stage delays follow their loads.** The slave bench now prints each ring stage's
+  delay and each of the slave's cells' delay with the wire load on its output pair. Mismatch
+  sample 1 at tt (signoff sim --samples 5 at commit 0d3a132, band 3) reads the ring's stages at
+  159.6, 157.4, 161.7 and 146.2 ps on 56.0, 50.0, 56.5 and 38.5 fF, and XS1 and XS2 at 156.3 and
+  159.1 ps on 50 fF each, so the slave reads 100.97 % of T/4 (delay_pct 100.968). Over the ring's
+  stages the delay rises about 0.86 ps a fF. On the extraction the measured cells took 171 and
+  163 ps against a ring stage's 156 ps, with nets of 61 to 65 and 57 to 60 fF against a ring mean
+  near 50 fF. By that slope the loads account for about 9 to 13 ps and 6 to 9 ps of the 15 and 7
+  ps. The same
+  sample's burst reads its first four edges at 99.60, 106.64, 102.39 and 101.12 % of T/4, so
+  dqs_first_edge_pct is 6.64 % on the falling second edge, over the stretch row's 5 %. The other
+  four samples had not finished when the run was stopped for the deadline.
