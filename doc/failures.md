@@ -892,6 +892,14 @@ run. These figures failed:
   diffusion. Not shown by a run yet. The ring bench at tt (signoff sim at commit 0d3a132) had made
   only about a dozen runs after 65 minutes, waiting for ngspice slots on a loaded machine, so it
   gives no figures here.
+- **VBP's extracted wire raises k on the schematic too.** Scratch runs of the ring bench's ripple
+  run (tt, 36 mV pk-pk at 20 MHz on VDD, the filter, th and both d2s in place, 207 time steps a
+  cycle, commit 0d3a132) at the 800 MHz points read k 0.252 in band 2 (0.668 V) and 0.222 in
+  band 3 (0.897 V), with VDD - VBP rippling 2.56 and 1.83 mV pk-pk. The schematic with guessed
+  loads read k 0.17 to 0.20 and 1.2 to 1.5 mV (ring bench, clean-clone CI of commit 957684f), and
+  the extraction 0.27 and 0.44 in bands 2 and 3 with 3.4 to 4.7 mV. Band 2 is just over the
+  ring's 0.25 budget, and the search takes band 3 at tt now. VBP's bypass (design review R24) is
+  not in this drawing.
 - **The slave's stage delays follow their loads.** The slave bench now prints each ring stage's
   delay and each of the slave's cells' delay with the wire load on its output pair. Mismatch
   sample 1 at tt (signoff sim --samples 5 at commit 0d3a132, band 3) reads the ring's stages at
