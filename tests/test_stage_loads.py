@@ -43,15 +43,15 @@ C5 TAPP TAPP 1f
 """
 
 
-def ring(t, delay, period, phase=0.0):
+def pair_wave(t, delay, period, phase=0.0):
     """A differential pair whose zero crossings fall at phase + delay + k * period / 2."""
     return np.sin(2 * np.pi * (t - delay - phase) / period), -np.sin(2 * np.pi * (t - delay - phase) / period)
 
 
 def test_stage_delay_of_a_non_inverting_stage():
     t = np.linspace(0, 10e-9, 20001)
-    inp, inn = ring(t, 0.0, 1.25e-9)
-    outp, outn = ring(t, 156e-12, 1.25e-9)
+    inp, inn = pair_wave(t, 0.0, 1.25e-9)
+    outp, outn = pair_wave(t, 156e-12, 1.25e-9)
     delays = measure.stage_delays(t, inp, inn, outp, outn, after=2e-9)
     assert len(delays) >= 12
     assert np.allclose(delays, 156e-12, atol=0.5e-12)
@@ -59,16 +59,16 @@ def test_stage_delay_of_a_non_inverting_stage():
 
 def test_stage_delay_of_an_inverting_stage_is_the_same():
     t = np.linspace(0, 10e-9, 20001)
-    inp, inn = ring(t, 0.0, 1.25e-9)
-    outp, outn = ring(t, 156e-12, 1.25e-9)
+    inp, inn = pair_wave(t, 0.0, 1.25e-9)
+    outp, outn = pair_wave(t, 156e-12, 1.25e-9)
     delays = measure.stage_delays(t, inp, inn, outn, outp, after=2e-9)
     assert np.allclose(delays, 156e-12, atol=0.5e-12)
 
 
 def test_stage_delay_reads_no_input_edge_that_no_output_edge_follows():
     t = np.linspace(0, 2e-9, 4001)
-    inp, inn = ring(t, 0.0, 1.25e-9, phase=0.1e-9)
-    outp, outn = ring(t, 0.9e-9, 1.25e-9, phase=0.1e-9)
+    inp, inn = pair_wave(t, 0.0, 1.25e-9, phase=0.1e-9)
+    outp, outn = pair_wave(t, 0.9e-9, 1.25e-9, phase=0.1e-9)
     delays = measure.stage_delays(t, inp, inn, outp, outn)
     assert len(delays) and np.all(delays > 0)
     assert np.all(delays < 0.625e-9 + 1e-12)
@@ -119,3 +119,26 @@ def test_wire_load_on_schematic_and_extraction(tmp_path, monkeypatch, text, node
     netlist.write_text(text)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert ringsim.wire_load(node) == pytest.approx(value)
+
+
+def test_ring_bench_prints_each_stage(tmp_path, monkeypatch, capsys):
+    import ring
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    t = np.linspace(0, 20e-9, 40001)
+    period, delay = 1.25e-9, 156e-12
+    # stage k's output pair crosses k stage delays after the taps' crossed pair
+    nets = {"tapn": pair_wave(t, 0, period)[0], "tapp": pair_wave(t, 0, period)[1]}
+    for k, name in enumerate(("o1", "o2", "o3"), 1):
+        nets[f"xvco.xring.{name}p"], nets[f"xvco.xring.{name}n"] = pair_wave(t, k * delay, period)
+    data = {"time": t, "t_from": 5e-9, **{f"v({net})": wave for net, wave in nets.items()}}
+    ring.stage_figures([(800e6, data), (800e6, data)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for k in (1, 2, 3):
+        assert float(printed[f"stage{k}_delay_ps"]) == pytest.approx(156, abs=0.5)
+    # stage 4 closes the ring, so it takes the half period less the other three
+    assert float(printed["stage4_delay_ps"]) == pytest.approx(period / 2 * 1e12 - 3 * 156, abs=0.5)
+    assert float(printed["stage1_wire_ff"]) == pytest.approx(56)
+    assert float(printed["stage4_wire_ff"]) == pytest.approx(37 / 2)
+

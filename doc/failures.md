@@ -890,8 +890,8 @@ run. These figures failed:
   half to two thirds of it couples to other nets and to the cells' inner nodes, many of which move
   with it; and xschem gives each device a lone device's junctions, where the drawing shares
   diffusion. Not shown by a run yet. The ring bench at tt (signoff sim at commit 0d3a132) had made
-  only about a dozen runs after 65 minutes, waiting for ngspice slots on a loaded machine, so it
-  gives no figures here.
+  12 of its runs after 76 minutes, waiting for ngspice slots on a loaded machine, and was stopped
+  with no figures.
 - **VBP's extracted wire raises k on the schematic too.** Scratch runs of the ring bench's ripple
   run (tt, 36 mV pk-pk at 20 MHz on VDD, the filter, th and both d2s in place, 207 time steps a
   cycle, commit 0d3a132) at the 800 MHz points read k 0.252 in band 2 (0.668 V) and 0.222 in
@@ -911,4 +911,5 @@ run. These figures failed:
   ps. The same
   sample's burst reads its first four edges at 99.60, 106.64, 102.39 and 101.12 % of T/4, so
   dqs_first_edge_pct is 6.64 % on the falling second edge, over the stretch row's 5 %. The other
-  four samples had not finished when the run was stopped for the deadline.
+  four samples passed the bench's 40-minute bound while they waited for ngspice slots on a loaded
+  machine, so the run gives no slave_mismatch, and the 30-sample run was not made.
