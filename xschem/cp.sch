@@ -89,7 +89,11 @@ C {lab_pin.sym} -560 10 0 0 {name=l44 lab=VSS}
 C {lab_pin.sym} -600 40 0 0 {name=l45 lab=VOA}
 C {lab_pin.sym} -560 70 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} -560 40 0 0 {name=l47 lab=VSS}
-T {MOS capacitor ~0.4 pF on VOA: dominant pole of the reference loop} -540 -10 0 0 0.2 0.2 {}
+T {MOS capacitor ~0.4 pF on VOA: dominant pole of the reference loop, with C6} -540 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -580 220 0 0 {name=C6 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {lab_pin.sym} -580 190 0 0 {name=l387 lab=VOA}
+C {lab_pin.sym} -580 250 0 0 {name=l388 lab=VSS}
+T {~1 pF MIM: with the MOS capacitor alone the loop peaked near 6 MHz and its amplifier's noise rose 2.7 times there in the pump's output} -540 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 -500 0 0 {name=M9 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -300 -470 0 0 {name=l48 lab=TA}
 C {lab_pin.sym} -340 -500 0 0 {name=l49 lab=VGP}
@@ -138,25 +142,25 @@ C {lab_pin.sym} 180 -140 0 0 {name=l77 lab=SU}
 C {lab_pin.sym} 220 -110 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 220 -140 0 0 {name=l79 lab=VSS}
 T {start-up kick: pulls VGP low while no current flows} 240 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -500 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -500 0 0 {name=M17 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -470 0 0 {name=l80 lab=PD}
 C {lab_pin.sym} 440 -500 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 480 -530 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 480 -500 0 0 {name=l83 lab=VDD}
 T {always-on source switch} 500 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -320 0 0 {name=M18 W=3.96 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -320 0 0 {name=M18 W=3.96 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 -290 0 0 {name=l84 lab=VBN}
 C {lab_pin.sym} 440 -320 0 0 {name=l85 lab=VGP}
 C {lab_pin.sym} 480 -350 0 0 {name=l86 lab=PD}
 C {lab_pin.sym} 480 -320 0 0 {name=l87 lab=VDD}
-T {W3.96: 5 uA into the NMOS diode; 1 % under M2 so up and down match at mid-window} 500 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -140 0 0 {name=M19 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {4 x W3.96: 20 uA into the NMOS diode; 1 % under M2 so up and down match at mid-window} 500 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -140 0 0 {name=M19 W=4 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -170 0 0 {name=l88 lab=VBN}
 C {lab_pin.sym} 440 -140 0 0 {name=l89 lab=VBN}
 C {lab_pin.sym} 480 -110 0 0 {name=l90 lab=ND}
 C {lab_pin.sym} 480 -140 0 0 {name=l91 lab=VSS}
-T {NMOS mirror diode W4/L2, 5 uA, Vov ~0.15 V: sinks work down to VCTRL 0.45 V} 500 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 40 0 0 {name=M20 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NMOS mirror diode 4 x W4/L2, 20 uA, Vov ~0.15 V: sinks work down to VCTRL 0.45 V. At 5 uA its noise, four times over in the sinks, was most of the pump's} 500 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 40 0 0 {name=M20 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 10 0 0 {name=l92 lab=ND}
 C {lab_pin.sym} 440 40 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 480 70 0 0 {name=l94 lab=VSS}
