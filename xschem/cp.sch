@@ -277,7 +277,7 @@ C {lab_pin.sym} 1520 250 0 0 {name=l166 lab=VSS}
 C {lab_pin.sym} 1520 220 0 0 {name=l167 lab=VSS}
 T {enable 1} 1540 170 0 0 0.2 0.2 {}
 T {Steering: UP sinks from VCTRL (lowers it, speeds the ring); DN sources into VCTRL from VDD.} 1100 -720 0 0 0.25 0.25 {}
-T {The off half of each pair carries the unit current into VDUM, held at VCTRL by the unity-gain OTA.} 1100 -695 0 0 0.25 0.25 {}
+T {The off half of each pair carries the unit current into VDUM, held at VCTRL by the unity-gain amplifier.} 1100 -695 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 -320 0 0 {name=M40 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2040 -290 0 0 {name=l168 lab=VCTRL}
 C {lab_pin.sym} 2000 -320 0 0 {name=l169 lab=DNB}
@@ -303,29 +303,29 @@ C {lab_pin.sym} 2300 70 0 0 {name=l182 lab=NS}
 C {lab_pin.sym} 2300 40 0 0 {name=l183 lab=VSS}
 T {its dummy twin} 2320 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 -320 0 0 {name=M44 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2560 -290 0 0 {name=l184 lab=XD}
+C {lab_pin.sym} 2560 -290 0 0 {name=l184 lab=FA}
 C {lab_pin.sym} 2520 -320 0 0 {name=l185 lab=VDUM}
 C {lab_pin.sym} 2560 -350 0 0 {name=l186 lab=TD}
 C {lab_pin.sym} 2560 -320 0 0 {name=l187 lab=VDD}
-T {- input (diode side): VDUM, fed back through the inverting second stage; W8/L1 lvt in weak inversion: high gm} 2580 -370 0 0 0.2 0.2 {}
+T {- input: VDUM, fed back through the inverting second stage; W8/L1 lvt in weak inversion: high gm} 2580 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -320 0 0 {name=M45 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2820 -290 0 0 {name=l188 lab=OD}
+C {lab_pin.sym} 2820 -290 0 0 {name=l188 lab=FB}
 C {lab_pin.sym} 2780 -320 0 0 {name=l189 lab=VCTRL}
 C {lab_pin.sym} 2820 -350 0 0 {name=l190 lab=TD}
 C {lab_pin.sym} 2820 -320 0 0 {name=l191 lab=VDD}
 T {+ input: VCTRL} 2840 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 40 0 0 {name=M46 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2560 10 0 0 {name=l192 lab=XD}
-C {lab_pin.sym} 2520 40 0 0 {name=l193 lab=XD}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 40 0 0 {name=M46 W=4 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2560 10 0 0 {name=l192 lab=FA}
+C {lab_pin.sym} 2520 40 0 0 {name=l193 lab=VBN}
 C {lab_pin.sym} 2560 70 0 0 {name=l194 lab=VSS}
 C {lab_pin.sym} 2560 40 0 0 {name=l195 lab=VSS}
-T {mirror load} 2580 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 40 0 0 {name=M47 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 10 0 0 {name=l196 lab=OD}
-C {lab_pin.sym} 2780 40 0 0 {name=l197 lab=XD}
+T {fold sink 20 uA} 2580 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 40 0 0 {name=M47 W=4 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 10 0 0 {name=l196 lab=FB}
+C {lab_pin.sym} 2780 40 0 0 {name=l197 lab=VBN}
 C {lab_pin.sym} 2820 70 0 0 {name=l198 lab=VSS}
 C {lab_pin.sym} 2820 40 0 0 {name=l199 lab=VSS}
-T {mirror load: OD sits at XD when the second stage runs at the same current density, so no systematic offset} 2840 -10 0 0 0.2 0.2 {}
+T {fold sink 20 uA} 2840 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 -500 0 0 {name=M48 W=4 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2560 -470 0 0 {name=l200 lab=TD}
 C {lab_pin.sym} 2520 -500 0 0 {name=l201 lab=VGP}
@@ -335,7 +335,7 @@ T {tail 20 uA} 2580 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 220 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 190 0 0 {name=l204 lab=VDD}
 C {lab_pin.sym} 2800 250 0 0 {name=l205 lab=VDUM}
-T {~0.45 pF MIM on VDUM to VDD: takes the short pulses' charge, and is the second stage's load} 2840 170 0 0 0.2 0.2 {}
+T {~0.45 pF MIM on VDUM to VDD: takes the short pulses' charge} 2840 170 0 0 0.2 0.2 {}
 T {Window clamps (review R2): thresholds VDD - I*Rth, 27-42 mV outside vctrl_hi = vdd-0.75 and 38-65 mV outside vctrl_lo = vdd-1.25} 1100 300 0 0 0.25 0.25 {}
 T {(spice/design.spice; tt, ss, ff at 1.71 and 1.89 V, -40 and 105 C). I*Rth holds over the resistor corner and temperature but rises about 2 % from 1.71 to 1.89 V. Each clamp is an OTA driving one device:} 1100 325 0 0 0.25 0.25 {}
 T {it draws <= 0.6 uA inside the window at every extreme (28 nA at ff, 105 C, 1.71 V). Past the edge it takes hold only beyond its threshold, up to 65 mV out at 1.89 V.} 1100 350 0 0 0.25 0.25 {}
@@ -501,22 +501,22 @@ C {lab_pin.sym} 5380 -320 0 0 {name=l309 lab=PRB}
 C {lab_pin.sym} 5420 -350 0 0 {name=l310 lab=VPO}
 C {lab_pin.sym} 5420 -320 0 0 {name=l311 lab=VDD}
 T {its pfet} 5440 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 440 0 0 {name=M73 W=4 L=2 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 440 0 0 {name=M73 W=4 L=1 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2560 470 0 0 {name=l312 lab=VDUM}
-C {lab_pin.sym} 2520 440 0 0 {name=l313 lab=VGP}
+C {lab_pin.sym} 2520 440 0 0 {name=l313 lab=OD}
 C {lab_pin.sym} 2560 410 0 0 {name=l314 lab=VDD}
 C {lab_pin.sym} 2560 440 0 0 {name=l315 lab=VDD}
-T {second-stage load 40 uA: with down held, the units' sink current is all drawn from VDUM, so the second stage must keep some current. A 20 uA load rang there at code 01} 2580 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 440 0 0 {name=M74 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {second stage 6 x W4/L1, 60 uA: M92's current density, so OD sits at XD. With up or down held 20 uA more or less flows here, and at 40 uA it rang (40 % overshoot at code 01)} 2580 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 440 0 0 {name=M74 W=4 L=2 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 410 0 0 {name=l316 lab=VDUM}
-C {lab_pin.sym} 2780 440 0 0 {name=l317 lab=OD}
+C {lab_pin.sym} 2780 440 0 0 {name=l317 lab=VBN}
 C {lab_pin.sym} 2820 470 0 0 {name=l318 lab=VSS}
 C {lab_pin.sym} 2820 440 0 0 {name=l319 lab=VSS}
-T {second stage W8/L1: M46's current density, so OD sits at XD. The up and down difference into VDUM now needs gm2 x first-stage gain less input} 2840 390 0 0 0.2 0.2 {}
+T {second-stage load 60 uA} 2840 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 620 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 590 0 0 {name=l320 lab=VDUM}
 C {lab_pin.sym} 2800 650 0 0 {name=l321 lab=OD}
-T {Miller capacitor ~0.9 pF: unity gain near 15 MHz, under the second pole at gm2 / 0.45 pF} 2840 570 0 0 0.2 0.2 {}
+T {Miller capacitor ~0.9 pF from VDUM to OD. OD is held from VDD, so above the amplifier's bandwidth VDUM follows VDD as VCTRL does} 2840 570 0 0 0.2 0.2 {}
 T {Preset buffer (design review L1): VPRE is the bias cell's unbuffered replica node (10 to 20 kOhm), and C1 behind R held VCTRL 0.6 to 0.7 of its offset away from it. A two-stage amplifier now drives the preset gate and senses VCTRL itself.} 5700 -720 0 0 0.25 0.25 {}
 T {It loads VPRE with one gate, runs only while PRESET is high, and takes its bias from its own resistor reference: from VGP it followed the reference loop's ringing after a cold start (7 mV at tt).} 5700 -695 0 0 0.25 0.25 {}
 T {Off, VPO is tied to VDUM, so the open preset gate has no voltage across it and leaks nothing into VCTRL.} 5700 -670 0 0 0.25 0.25 {}
@@ -607,15 +607,53 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 40 0 0 {name=C5 model=cap_mim_m3_1 W=15.6
 C {lab_pin.sym} 7000 10 0 0 {name=l377 lab=VPO}
 C {lab_pin.sym} 7000 70 0 0 {name=l378 lab=BO}
 T {Miller capacitor ~0.5 pF: 8 to 28 MHz unity gain, at least 49 deg with the filter through the preset gate, loads of +-30 and -100 uA} 7040 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 7260 40 0 0 {name=M88 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7260 40 0 0 {name=M88 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7280 10 0 0 {name=l379 lab=VPO}
 C {lab_pin.sym} 7240 40 0 0 {name=l380 lab=PRB}
 C {lab_pin.sym} 7280 70 0 0 {name=l381 lab=VDUM}
 C {lab_pin.sym} 7280 40 0 0 {name=l382 lab=VSS}
-T {ties VPO to VDUM while off} 7300 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7260 -320 0 0 {name=M89 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {ties VPO to VDUM while off, weakly (100 to 300 kOhm): C5 to BO, held low, put 0.5 pF from VDUM to VSS through a strong tie, so VDUM lagged VCTRL under supply ripple} 7300 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7260 -320 0 0 {name=M89 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 7280 -290 0 0 {name=l383 lab=VPO}
 C {lab_pin.sym} 7240 -320 0 0 {name=l384 lab=PRESET}
 C {lab_pin.sym} 7280 -350 0 0 {name=l385 lab=VDUM}
 C {lab_pin.sym} 7280 -320 0 0 {name=l386 lab=VDD}
 T {its pfet} 7300 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 800 0 0 {name=M90 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2560 770 0 0 {name=l389 lab=XD}
+C {lab_pin.sym} 2520 800 0 0 {name=l390 lab=VCAS}
+C {lab_pin.sym} 2560 830 0 0 {name=l391 lab=FA}
+C {lab_pin.sym} 2560 800 0 0 {name=l392 lab=VSS}
+T {cascode} 2580 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=M91 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 770 0 0 {name=l393 lab=OD}
+C {lab_pin.sym} 2780 800 0 0 {name=l394 lab=VCAS}
+C {lab_pin.sym} 2820 830 0 0 {name=l395 lab=FB}
+C {lab_pin.sym} 2820 800 0 0 {name=l396 lab=VSS}
+T {cascode} 2840 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3060 800 0 0 {name=M92 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3080 830 0 0 {name=l397 lab=XD}
+C {lab_pin.sym} 3040 800 0 0 {name=l398 lab=XD}
+C {lab_pin.sym} 3080 770 0 0 {name=l399 lab=VDD}
+C {lab_pin.sym} 3080 800 0 0 {name=l400 lab=VDD}
+T {mirror diode, 10 uA} 3100 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 800 0 0 {name=M93 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3340 830 0 0 {name=l401 lab=OD}
+C {lab_pin.sym} 3300 800 0 0 {name=l402 lab=XD}
+C {lab_pin.sym} 3340 770 0 0 {name=l403 lab=VDD}
+C {lab_pin.sym} 3340 800 0 0 {name=l404 lab=VDD}
+T {mirror output: OD} 3360 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 800 0 0 {name=M94 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3600 830 0 0 {name=l405 lab=VCAS}
+C {lab_pin.sym} 3560 800 0 0 {name=l406 lab=VGP}
+C {lab_pin.sym} 3600 770 0 0 {name=l407 lab=VDD}
+C {lab_pin.sym} 3600 800 0 0 {name=l408 lab=VDD}
+T {cascode bias 5 uA} 3620 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 800 0 0 {name=M95 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3860 770 0 0 {name=l409 lab=VCAS}
+C {lab_pin.sym} 3820 800 0 0 {name=l410 lab=VCAS}
+C {lab_pin.sym} 3860 830 0 0 {name=l411 lab=VSS}
+C {lab_pin.sym} 3860 800 0 0 {name=l412 lab=VSS}
+T {W1/L4 diode: VCAS about 1 V, so the fold nodes sit near 0.25 V} 3880 750 0 0 0.2 0.2 {}
+T {Dummy amplifier: the pfet-lvt pair folds into nfet cascodes under a pfet mirror, so its output OD and the second stage (M73, from VDD) are held from VDD. With an nfet mirror and an nfet second stage, VDUM was held from VSS above the amplifier's 15 MHz, and under the 20 MHz supply ripple it stood 1.1 V/V away from VCTRL (tt).} 2540 700 0 0 0.25 0.25 {}
+T {The charge of PS and NS at each switching and the pair's gate current then moved VCTRL against VDD.} 2540 725 0 0 0.25 0.25 {}
