@@ -77,8 +77,13 @@ FIT_RUNS = 5
 RIPPLE_START_STOP = 50e-9
 RIPPLE_START_FIT = 5e-9
 HANDOVER_STOP = 50e-9
-HANDOVER_ROUNDS = 2
 HANDOVER_LIMIT = 1e-4            # CK before and after the window run's restart, over a ripple period each
+# In the window the loop pulls CK to 800 MHz from its first REF edge on, so a hand-over that lands off
+# 800 MHz moves CK over the window's first ripple period. The hand-over takes more rounds until it lands
+# within half of the window's limit; at ff the 250 ppm goal of the refits left the window's CK
+# -94 ppm from its hand-over (clean-clone CI of commit 9adebb6).
+HANDOVER_GOAL = HANDOVER_LIMIT / 2
+HANDOVER_ROUNDS = 3
 # The lead flag is retimed to REF, so PHERR first carries only the run's own errors about 1.3 ns (tt)
 # after REF's second edge.
 PHERR_SETTLED = T_REF + 2e-9
@@ -271,7 +276,7 @@ def settling_run(blocks):
         kt.note("settling run: LOCK falls inside the settled window, which voids it, so its rows get no figure")
         void = True
     if void:
-        for name in ("settle_phase_error_ps", "settle_freq_error_ppm", "settle_time_us"):
+        for name in ("settle_phase_error_ps", "settle_freq_error_ppm", "settle_time_us", "settle_vctrl_ripple_mv"):
             figure(name, math.nan, "settling")
         return end_state, False
     end = start + WINDOW
@@ -290,8 +295,9 @@ def settling_run(blocks):
             f"amplitude at {loopdeck.RIPPLE_HZ / 1e6:.0f} MHz")
     window = (t >= start) & (t <= end)
     kt.note(f"settling run: phase error over the window {np.min(errors[inside]) * 1e12:.1f} .. "
-            f"{np.max(errors[inside]) * 1e12:.1f} ps, mean {np.mean(errors[inside]) * 1e12:.1f} ps; VDD - VCTRL "
-            f"{np.ptp((data['v(vdd)'] - data['v(vctrl)'])[window]) * 1e3:.2f} mV pk-pk")
+            f"{np.max(errors[inside]) * 1e12:.1f} ps, mean {np.mean(errors[inside]) * 1e12:.1f} ps")
+    figure("settle_vctrl_ripple_mv", np.ptp((data["v(vdd)"] - data["v(vctrl)"])[window]) * 1e3, "settling")
+    kt.note("settle_vctrl_ripple_mv: VDD - VCTRL over the settled window's time points, max less min")
     kt.note(f"settling run: window {start * 1e6:.3f} .. {end * 1e6:.3f} us; end state VCTRL {end_state['vctrl']:.5f} V, "
             f"filter node {end_state['inner']:.5f} V, VBP {end_state['vbp']:.5f} V")
     return end_state, True
@@ -454,14 +460,15 @@ def rippled_handover(blocks, restart, vctrl, frequency, inner_nodes):
     a cycle, ripple off, `frequency` at `vctrl`). VCTRL and the filter's inner nodes move by the step
     that the trapezoidal formula and Kvco give for 800 MHz at 200 steps, the ripple starts at 50 steps
     (ripple_start_run), and one ripple period at 200 steps follows (handover_run). Where that misses
-    FIT_GOAL, one more round moves on from the first ripple start by the miss. Returns (VCTRL,
+    HANDOVER_GOAL, the next round moves on from the last ripple start by the miss, through Kvco and
+    from the third round on through the slope of the last two rounds. Returns (VCTRL,
     (restart, first FB edge), frequency)."""
     ratio = (1 - trap_slowing(STEPS_WINDOW)) / (1 - trap_slowing(STEPS_STEP))
     nodes = ["xtop.vctrl", *inner_nodes]
     reading = frequency * ratio
     tried = []
     for attempt in range(1, HANDOVER_ROUNDS + 1):
-        shift = -(reading - F_CK) / blocks["kvco"]
+        shift = handover_step(tried, vctrl, reading, blocks["kvco"])
         vctrl += shift
         start, restart = ripple_start_run(f"ripple_start{attempt}", blocks, shifted(restart, shift, nodes))
         handover, handed = handover_run(f"handover{attempt}", blocks, restart)
@@ -469,11 +476,23 @@ def rippled_handover(blocks, restart, vctrl, frequency, inner_nodes):
                 f"read {(handover / start - 1) * 1e6:+.0f} ppm against {STEPS_STEP} (the trapezoidal formula "
                 f"{(ratio - 1) * 1e6:+.0f} ppm)")
         tried.append((vctrl, handover, handed))
-        if abs(handover / F_CK - 1) <= FIT_GOAL:
+        if abs(handover / F_CK - 1) <= HANDOVER_GOAL:
             break
         reading = handover
     vctrl, frequency, handed = landed(tried, "refit_ripple_error_ppm", "hand-over warm-up")
     return vctrl, handed, frequency
+
+
+def handover_step(tried, vctrl, reading, kvco):
+    """The next hand-over round's VCTRL step from `reading` at vctrl: by Kvco, or by the slope of the
+    last two rounds where that lies within a factor of three of Kvco (the refits' warm-ups have read
+    1.56 times it at ff, and two close rounds' slope is mostly their own scatter)."""
+    step = -(reading - F_CK) / kvco
+    if len(tried) >= 2:
+        (v0, f0, _), (v1, f1, _) = tried[-2:]
+        if v0 != v1 and 1 / 3 <= (f1 - f0) / (v1 - v0) / kvco <= 3:
+            step = loopdeck.secant(v0, f0, v1, f1, F_CK) - vctrl
+    return step
 
 
 def handover_check(data, t_ref, before):
@@ -527,7 +546,7 @@ def lock_run(name, blocks, restart, first_ref, enable, steps, ripple, vectors):
     return data, t_ref, errors, count, pherr_flagged(data, name, first_ref)
 
 
-def window_figures(data, t_ref, errors):
+def window_figures(data, t_ref, errors, ksupply):
     t = data["time"]
     half = kt.vdd() / 2
     start, end = t_ref[0], t_ref[-1]
@@ -565,10 +584,74 @@ def window_figures(data, t_ref, errors):
     offset, worst = measure.pedestal(t, data["v(xtop.vhold)"], data["v(xtop.vbp)"], start, end)
     figure("vhold_pedestal_mv", offset * 1e3, run)
     figure("vhold_pedestal_worst_mv", worst * 1e3, run)
+    supply_figures(data, edges(data, "v(ck)"), start, end, ksupply)
 
 
 WINDOW_FIGURES = ("phase_error_ps", "period_jitter_ps", "ck_duty_min_pct", "ck_duty_max_pct", "slave_error_pct",
-                  "dqs_shift_error_pct", "power_mw", "vhold_pedestal_mv")
+                  "dqs_shift_error_pct", "power_mw", "vhold_pedestal_mv", "inloop_k", "vctrl_ripple_mv")
+
+
+# In-loop supply sensitivity (design review R30)
+
+def wrapped(degrees):
+    return (degrees + 180) % 360 - 180
+
+
+def wave_sine(t, wave, start, end, ripple_hz):
+    """A node's ripple over [start, end]: mean, straight drift and a sine at ripple_hz fitted to the
+    waveform resampled every picosecond, so that the time steps crowded at each edge weigh no more
+    than the rest. Returns (amplitude, phase in degrees against sin(2 pi f t), mean)."""
+    t = np.asarray(t, float)
+    wave = np.asarray(wave, float)
+    if t.ndim != 1 or wave.shape != t.shape or t.size < 2 or not np.all(np.isfinite(wave)):
+        raise measure.MeasureError("a waveform needs finite values, one at each of at least two time points")
+    if not (t[0] <= start < end <= t[-1]) or (end - start) * ripple_hz < 1 - 1e-9:
+        raise measure.MeasureError(f"fit span {start:.4g} .. {end:.4g} s is outside the run or under one ripple period")
+    grid = np.arange(start, end, 1e-12)
+    values = np.interp(grid, t, wave)
+    omega = 2 * math.pi * ripple_hz
+    basis = np.column_stack([np.ones_like(grid), grid - grid.mean(), np.sin(omega * grid), np.cos(omega * grid)])
+    (mean, _, a, b), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return math.hypot(a, b), math.degrees(math.atan2(b, a)), float(mean)
+
+
+def inloop_sensitivity(rise, t, vdd, start, end, ripple_hz):
+    """k = (delta f / f) / (delta VDD / VDD) of a clock over [start, end]: the ring bench's sine fit
+    to the clock's periods (one period at a time, with a mean and a drift) against VDD's own sine.
+    Returns (k, phase of the period's sine from VDD's in degrees)."""
+    rise = np.asarray(rise, float)
+    inside = rise[(rise >= start) & (rise <= end)]
+    if inside.size < 2 or (inside[-1] - inside[0]) * ripple_hz < 1 - 1e-9:
+        raise measure.MeasureError(f"{inside.size} clock edges between {start:.4g} and {end:.4g} s; the fit needs "
+                                   "one ripple period or more")
+    amplitude, period, phase, _ = measure.sine_fit(inside, ripple_hz)
+    ripple, vdd_phase, level = wave_sine(t, vdd, start, end, ripple_hz)
+    if not ripple > 1e-4 * level:
+        raise measure.MeasureError(f"VDD carries {ripple * 1e3:.3g} mV of ripple, too little to compare the clock with")
+    return (amplitude / period) / (ripple / level), wrapped(phase - vdd_phase)
+
+
+def supply_figures(data, rise, start, end, ksupply):
+    """The window's in-loop k and VDD - VCTRL's ripple, beside the ring bench's k in this band."""
+    t = data["time"]
+    hz = loopdeck.RIPPLE_HZ
+    k, phase = inloop_sensitivity(rise, t, data["v(vdd)"], start, end, hz)
+    figure("inloop_k", k, "window")
+    kt.note(f"inloop_k: CK's period over each CK cycle from {start * 1e9:.2f} to {end * 1e9:.2f} ns against VDD's "
+            f"{hz / 1e6:.0f} MHz sine, period sine {round(phase):+d} deg from VDD's; the ring bench's k in this band "
+            f"{ksupply:.3f} ({RIPPLE_POINT_STEPS} steps a cycle), {k / ksupply:.2f} times that")
+    inside = rise[(rise >= start) & (rise <= end)]
+    gap = data["v(vdd)"] - data["v(xtop.vctrl)"]
+    figure("vctrl_ripple_mv", measure.ripple_pkpk(t, gap, inside) * 1e3, "window")
+    span = (t >= start) & (t <= end)
+    _, vdd_phase, _ = wave_sine(t, data["v(vdd)"], start, end, hz)
+    text = []
+    for node in ("vctrl", "vbp"):
+        amplitude, node_phase, _ = wave_sine(t, data["v(vdd)"] - data[f"v(xtop.{node})"], start, end, hz)
+        text.append(f"VDD - {node.upper()} {2 * amplitude * 1e3:.2f} mV pk-pk at {hz / 1e6:.0f} MHz, "
+                    f"{round(wrapped(node_phase - vdd_phase)):+d} deg from VDD's")
+    kt.note(f"vctrl_ripple_mv: VDD - VCTRL's means over each CK cycle, max less min, as the ring bench gives it; "
+            f"over every time point {np.ptp(gap[span]) * 1e3:.2f} mV; " + ", ".join(text))
 
 
 def step_runs(blocks, handed, pool):
@@ -641,7 +724,7 @@ def transistor_runs(blocks, state, vctrl):
         for name in WINDOW_FIGURES:
             figure(name, math.nan, "window")
     else:
-        window_figures(data, t_ref, errors)
+        window_figures(data, t_ref, errors, blocks["ksupply"])
 
     flagged = step_flag or reference_flag or window_flag
     figure("count_errors", math.nan if flagged else step_count + reference_count + window_count,
@@ -774,7 +857,11 @@ def model_blocks():
         kt.note(f"code {code:02b}: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA")
     kt.figure("reset_delay_ps", reset)
     for sign, word in ((1, "late"), (-1, "early")):
-        kt.note(f"PHERR threshold, FB {word}: clear at {thresholds[sign][0]:.1f} ps, flagged at {thresholds[sign][1]:.1f} ps")
+        clear, flagged = thresholds[sign]
+        if clear is None or flagged is None:
+            raise kt.SimError(f"PHERR threshold, FB {word}: the bisection ran no error on one side of it (clear "
+                              f"{clear}, flagged {flagged} ps), so the model has no threshold")
+        kt.note(f"PHERR threshold, FB {word}: clear at {clear:.1f} ps, flagged at {flagged:.1f} ps")
     kt.figure("filter_r_kohm", r * 1e-3)
     kt.figure("filter_c1_pf", c1 * 1e12)
     kt.figure("filter_c2_pf", c2 * 1e12)

@@ -17,7 +17,8 @@ Figures (specification, "The check: rows, benches and figures"):
                         PHERR as the logic reads it (just before REF's rising edge), cycles 4 to 6 after
                         the condition starts: FB 3 ns late, 3 ns early, and within 20 ps (both signs)
   pherr_threshold_ps    the least |FB - REF| that PHERR flags (any read high, cycles 2 and 3), the lesser
-                        of FB late and FB early, each a bisection of 50 to 1000 ps in six runs (15 ps)
+                        of FB late and FB early, each a bisection of 50 to 1000 ps in six runs (15 ps);
+                        no value when either sign never flags, since the bisection never runs 1000 ps
   spur_dbc              the pump into the real filter at lock (FB at the static phase offset where the
                         cycle's net charge is zero, so the pump's real mismatch and reset pulse stand),
                         the 100 MHz component A of Vctrl, through the ring's measured Kvco as narrowband
@@ -228,12 +229,40 @@ def pherr_flagged(vlock, errors_ps):
 def pherr_threshold(vlock):
     """The least |FB - REF| that PHERR flags, for each sign: a bisection of THRESHOLD_RANGE in
     THRESHOLD_RUNS steps, FB late and FB early side by side in each step's run.
-    Returns {sign: (greatest clear, least flagged)} in ps."""
+    Returns {sign: (greatest clear, least flagged)} in ps, None for a bound that no run read: the
+    bisection never runs the range's ends, so a sign that never flags has no least flagged."""
     low, high = THRESHOLD_RANGE
     signs = (1, -1)
-    found = measure.bisect_flags(lambda errors: pherr_flagged(vlock, [s * e for s, e in zip(signs, errors)]),
-                                 low, high, THRESHOLD_RUNS, len(signs))
-    return dict(zip(signs, found))
+    tried = {sign: [] for sign in signs}
+
+    def flagged(errors):
+        flags = pherr_flagged(vlock, [s * e for s, e in zip(signs, errors)])
+        for sign, error, flag in zip(signs, errors, flags):
+            tried[sign].append((error, bool(flag)))
+        return flags
+
+    found = measure.bisect_flags(flagged, low, high, THRESHOLD_RUNS, len(signs))
+    return {sign: (bound[0] if (bound[0], False) in tried[sign] else None,
+                   bound[1] if (bound[1], True) in tried[sign] else None)
+            for sign, bound in zip(signs, found)}
+
+
+def threshold_figure(threshold):
+    """Print each sign's bracket and pherr_threshold_ps, the lesser least flagged error. A sign that
+    never flagged gives the figure no value."""
+    low, high = THRESHOLD_RANGE
+    for sign, word in ((1, "late"), (-1, "early")):
+        clear, flagged = threshold[sign]
+        if flagged is None:
+            kt.note(f"PHERR threshold, FB {word}: not found up to {clear:.1f} ps, the greatest error run "
+                    f"(the range's top, {high:.0f} ps, is never run)")
+        elif clear is None:
+            kt.note(f"PHERR threshold, FB {word}: flagged at {flagged:.1f} ps and at every error run, none clear "
+                    f"above the range's bottom ({low:.0f} ps, never run)")
+        else:
+            kt.note(f"PHERR threshold, FB {word}: clear at {clear:.1f} ps, flagged at {flagged:.1f} ps")
+    flagged = [bound[1] for bound in threshold.values()]
+    kt.figure("pherr_threshold_ps", math.nan if None in flagged else min(flagged))
 
 
 def cycle_charge(data, cycles=1):
@@ -517,10 +546,7 @@ def main():
         kt.figure("pherr_late", 1 if all(reads["late"]) else 0)
         kt.figure("pherr_lead", 1 if all(reads["lead"]) else 0)
         kt.figure("pherr_locked", 1 if any(reads["locked+"] + reads["locked-"]) else 0)
-        threshold = threshold_run.result()
-        for sign, word in ((1, "late"), (-1, "early")):
-            kt.note(f"PHERR threshold, FB {word}: clear at {threshold[sign][0]:.1f} ps, flagged at {threshold[sign][1]:.1f} ps")
-        kt.figure("pherr_threshold_ps", min(high for _, high in threshold.values()))
+        threshold_figure(threshold_run.result())
         preset = preset_run.result()
 
     if math.isfinite(kvco):

@@ -726,3 +726,112 @@ def test_end_values_leave_out_driven_and_inner_device_nodes():
     data = {"time": np.array([0.0, 1.0]), "v(a)": np.array([0.1, 0.25]), "v(vdd)": np.array([1.8, 1.8]),
             "v(x1.m1#dbody)": np.array([0.0, 0.3]), "v(x1.n#)": np.array([0.0, 0.4]), "i(vdd)": np.array([1.0, 2.0])}
     assert loopdeck.end_values(data, {"vdd"}) == {"a": "0.25", "x1.n#": "0.4"}
+
+
+# In-loop supply sensitivity (design review R30)
+
+def rippled_clock(k, phase_deg, span=120 * NS, vdd=1.8, pkpk=0.036, hz=20e6):
+    """CK edges of a ring whose frequency follows VDD's 20 MHz sine with sensitivity k and the
+    frequency's sine phase_deg from VDD's, and VDD on uneven time points."""
+    w = 2 * math.pi * hz
+    m = k * (pkpk / 2) / vdd
+    fine = np.arange(0.0, span, 0.1 * PS)
+    phi = math.radians(phase_deg)
+    cycles = loop.F_CK * fine - loop.F_CK * m / w * (np.cos(w * fine + phi) - math.cos(phi))
+    rise = np.interp(np.arange(1, int(cycles[-1])), cycles, fine)
+    t = np.sort(np.concatenate([np.linspace(0.0, span, 3001), 10 * NS + np.arange(200) * 2 * PS]))
+    return rise, t, vdd + pkpk / 2 * np.sin(w * t)
+
+
+@pytest.mark.parametrize("k, phase", [(0.171, 0.0), (0.31, -138.0), (0.9, 75.0)])
+def test_inloop_sensitivity_gives_a_known_sine_back(k, phase):
+    rise, t, vdd = rippled_clock(k, phase)
+    found, period_phase = loop.inloop_sensitivity(rise, t, vdd, 5 * NS, 105 * NS, 20e6)
+    assert found == pytest.approx(k, rel=2e-3)
+    # the period's sine is the frequency's turned over
+    assert loop.wrapped(period_phase - phase - 180) == pytest.approx(0, abs=0.5)
+
+
+def test_inloop_sensitivity_of_a_steady_clock_is_zero_and_needs_a_period():
+    rise, t, vdd = rippled_clock(0.0, 0.0)
+    assert loop.inloop_sensitivity(rise, t, vdd, 5 * NS, 105 * NS, 20e6)[0] == pytest.approx(0, abs=1e-3)
+    with pytest.raises(MeasureError):
+        loop.inloop_sensitivity(rise, t, vdd, 5 * NS, 45 * NS, 20e6)
+    with pytest.raises(MeasureError):
+        loop.inloop_sensitivity(rise, t, np.full_like(t, 1.8), 5 * NS, 105 * NS, 20e6)
+
+
+def test_wave_sine_reads_a_sine_on_a_drift_with_crowded_points():
+    w = 2 * math.pi * 20e6
+    t = np.sort(np.concatenate([np.linspace(0.0, 110 * NS, 501), 50 * NS + np.arange(400) * PS]))
+    wave = 0.9 + 2e-3 * t / (100 * NS) + 1e-3 * np.sin(w * t + 0.7) + 5e-3 * (np.abs(t - 50.2 * NS) < 0.1 * NS)
+    amplitude, phase, mean = loop.wave_sine(t, 0.9 + 2e-3 * t / (100 * NS) + 1e-3 * np.sin(w * t + 0.7),
+                                            5 * NS, 105 * NS, 20e6)
+    assert amplitude == pytest.approx(1e-3, rel=1e-3)
+    assert phase == pytest.approx(math.degrees(0.7), abs=0.1)
+    assert mean == pytest.approx(0.9011, abs=1e-6)
+    # a 0.2 ns pump pulse on the crowded points weighs by its length only
+    assert loop.wave_sine(t, wave, 5 * NS, 105 * NS, 20e6)[0] == pytest.approx(1e-3, abs=3e-5)
+    with pytest.raises(MeasureError):
+        loop.wave_sine(t, wave, 5 * NS, 120 * NS, 20e6)
+
+
+def test_supply_figures_print_k_and_the_control_ripple(monkeypatch):
+    rise, t, vdd = rippled_clock(0.3, 20.0)
+    w = 2 * math.pi * 20e6
+    data = {"time": t, "v(vdd)": vdd, "v(xtop.vctrl)": vdd - 1.0 - 1e-3 * np.sin(w * t),
+            "v(xtop.vbp)": vdd - 0.6 - 2e-3 * np.sin(w * t)}
+    figures, notes = {}, []
+    monkeypatch.setattr(loop, "figure", lambda name, value, run: figures.update({name: value}))
+    monkeypatch.setattr(loop.kt, "note", notes.append)
+    loop.supply_figures(data, rise, 5 * NS, 105 * NS, 0.171)
+    assert figures["inloop_k"] == pytest.approx(0.3, rel=2e-3)
+    # means over CK cycles: a hair under the 2 mV pk-pk sine
+    assert figures["vctrl_ripple_mv"] == pytest.approx(2.0, rel=0.01)
+    assert any("VDD - VCTRL 2.00 mV pk-pk at 20 MHz, +0 deg from VDD's, VDD - VBP 4.00 mV" in text for text in notes)
+    assert set(loop.WINDOW_FIGURES) >= {"inloop_k", "vctrl_ripple_mv"}
+
+
+def test_handover_takes_a_second_round_inside_the_refits_goal(monkeypatch):
+    # the 200-step ring reads 1,434 ppm above the 50-step one: the first round lands 200 ppm off
+    ratio = 1.001434
+    (vctrl, handed, frequency), runs = fake_handover(monkeypatch, ratio)
+    assert loop.HANDOVER_GOAL <= loop.HANDOVER_LIMIT / 2
+    assert runs == ["ripple_start1", "handover1", "ripple_start2", "handover2"]
+    assert frequency == pytest.approx(loop.F_CK, rel=1e-9)
+
+
+def test_handover_step_takes_the_rounds_slope_past_the_second_round():
+    kvco = -1.3e9
+    assert loop.handover_step([], 0.8, loop.F_CK + 1.3e5, kvco) == pytest.approx(1e-4)
+    # a ring 1.6 times as steep as the table: the slope of the last two rounds lands it
+    tried = [(0.8, loop.F_CK + 2.08e5, None), (0.8001, loop.F_CK, None)]
+    tried[1] = (0.8001, loop.F_CK + 2.08e5 - 1.6 * 1.3e9 * 1e-4, None)
+    step = loop.handover_step(tried, 0.8001, tried[1][1], kvco)
+    assert 0.8001 + step == pytest.approx(0.8001 + (tried[1][1] - loop.F_CK) / (1.6 * 1.3e9), abs=1e-9)
+    # a slope of the wrong sign is scatter: back to Kvco
+    scattered = [(0.8, loop.F_CK + 1e5, None), (0.8001, loop.F_CK + 2e5, None)]
+    assert loop.handover_step(scattered, 0.8001, loop.F_CK + 2e5, kvco) == pytest.approx(2e5 / 1.3e9)
+
+
+def test_rippled_handover_lands_a_steep_ring_in_three_rounds(monkeypatch):
+    ratio = (1 - loop.trap_slowing(200)) / (1 - loop.trap_slowing(50))
+    runs = []
+
+    def ripple_start(name, blocks, restart):
+        runs.append(name)
+        return loop.F_CK, restart
+
+    def handover(name, blocks, restart):
+        runs.append(name)
+        v = float(restart["xtop.vctrl"])
+        return loop.F_CK + 1.6 * -1.3e9 * (v - 0.8103), ({"handed": v}, 5 * NS)
+
+    monkeypatch.setattr(loop, "ripple_start_run", ripple_start)
+    monkeypatch.setattr(loop, "handover_run", handover)
+    monkeypatch.setattr(loop, "figure", lambda *args: None)
+    monkeypatch.setattr(loop.kt, "note", lambda text: None)
+    frequency = (loop.F_CK + -1.3e9 * (0.80 - 0.81)) / ratio
+    vctrl, handed, landed = loop.rippled_handover({"kvco": -1.3e9}, {"xtop.vctrl": "0.8"}, 0.80, frequency, [])
+    assert runs == ["ripple_start1", "handover1", "ripple_start2", "handover2", "ripple_start3", "handover3"]
+    assert abs(landed / loop.F_CK - 1) <= loop.HANDOVER_GOAL
