@@ -220,3 +220,50 @@ def test_level_errors_reject_a_broken_waveform():
         measure.level_errors(t, v, pump.preset_windows(), (0.72, 0.90, 0.72))
     with pytest.raises(measure.MeasureError):
         measure.level_errors(t, v[:-1], pump.preset_windows(), (0.72, 0.90, 0.72))
+
+
+# PHERR threshold bisection
+
+def fake_detector(monkeypatch, late, early):
+    """pherr_flagged on a detector that flags FB late from `late` ps and early from `early` ps on
+    (None: never); returns the errors that each run tried."""
+    runs = []
+
+    def flagged(vlock, errors_ps):
+        runs.append(list(errors_ps))
+        return [(late is not None and e >= late) if e > 0 else (early is not None and -e >= early) for e in errors_ps]
+
+    monkeypatch.setattr(pump, "pherr_flagged", flagged)
+    return runs
+
+
+def test_pherr_threshold_brackets_both_signs(monkeypatch, capsys):
+    fake_detector(monkeypatch, 350.0, 212.0)
+    threshold = pump.pherr_threshold(0.8)
+    assert threshold[1][0] < 350.0 <= threshold[1][1]
+    assert threshold[-1][0] < 212.0 <= threshold[-1][1]
+    pump.threshold_figure(threshold)
+    assert f"pherr_threshold_ps = {threshold[-1][1]:.6g}" in capsys.readouterr().out
+
+
+def test_pherr_threshold_of_a_sign_that_never_flags_has_no_value(monkeypatch, capsys):
+    runs = fake_detector(monkeypatch, None, 212.0)
+    threshold = pump.pherr_threshold(0.8)
+    # no run went to the range's top, so there is no least flagged error for FB late
+    assert max(max(errors) for errors in runs) < pump.THRESHOLD_RANGE[1]
+    assert threshold[1] == (max(max(errors) for errors in runs), None)
+    pump.threshold_figure(threshold)
+    out = capsys.readouterr().out
+    assert "# PHERR threshold, FB late: not found up to " in out
+    assert "# pherr_threshold_ps: no value" in out
+    assert "pherr_threshold_ps =" not in out
+
+
+def test_pherr_threshold_flagged_at_every_run_keeps_its_figure(monkeypatch, capsys):
+    fake_detector(monkeypatch, 0.0, 300.0)
+    threshold = pump.pherr_threshold(0.8)
+    assert threshold[1][0] is None and threshold[1][1] > pump.THRESHOLD_RANGE[0]
+    pump.threshold_figure(threshold)
+    out = capsys.readouterr().out
+    assert "# PHERR threshold, FB late: flagged at " in out and "none clear" in out
+    assert f"pherr_threshold_ps = {threshold[1][1]:.6g}" in out
