@@ -1,0 +1,102 @@
+"""Supply-sensitivity bench: the ring's k at 20 MHz where the band search lands, at the low supply."""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+import kt
+import measure
+import ring
+import ringsim
+
+F_LOCK = 800e6
+# At ss, 1.71 V, -40 C the ring still slows by about 1 % until 110 ns, and a fit from 30 ns reads its
+# drift and not its ripple, so the fit starts at 130 ns at every corner.
+T_FIT_FROM = 130e-9
+WORKERS = 4
+
+
+def supply_fit(edges, t_from, t_to, vdd):
+    """k = (delta f / f) / (delta VDD / VDD) from the ripple's sine fitted to the periods between the
+    edges in [t_from, t_to], with the mean period, its phase and drift. k is NaN where the mean period
+    drifted by more than ringsim.SETTLED over the fit."""
+    edges = np.asarray(edges)
+    edges = edges[(edges >= t_from) & (edges <= t_to)]
+    amplitude, mean, phase, drift = measure.sine_fit(edges, ring.F_RIPPLE)
+    k = amplitude / mean / (ring.RIPPLE / vdd)
+    return dict(k=k if abs(drift) <= ringsim.SETTLED else math.nan, k_unsettled=k, f_mhz=1e-6 / mean,
+                phase=phase, drift=drift, cycles=len(edges) - 1)
+
+
+def ripple_run(band, vctrl, f0, steps=ring.STEPS_RIPPLE):
+    """The ring bench's ripple run (36 mV pk-pk at 20 MHz on VDD; filter, bias, th and both d2s loads
+    in place), carried on until the ring has settled and fitted over ring.N_RIPPLE ripple periods."""
+    vdd = kt.vdd()
+    t_end = T_FIT_FROM + ring.N_RIPPLE / ring.F_RIPPLE
+    tmax = 1.0 / (steps * 1.03 * f0)
+    control_src = "\n".join([
+        "XLF vctrl vdd lf",
+        f".ic v(vctrl)={vctrl:.6f} v(xlf.nc1)={vctrl:.6f} v(vhold)={vctrl:.6f}",
+        "VREF ref 0 PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)",
+        "XTH vbp ref vdd vhold vdd vss th",
+    ])
+    vdd_src = f"SIN({vdd} {ring.RIPPLE} {ring.F_RIPPLE:.6g})"
+    body = ringsim.circuit(vctrl=vctrl, band=band, vctrl_src=control_src, vdd_src=vdd_src, hold_src="")
+    d = ringsim.transient(f"ripple_b{band}_", body, tmax, t_end,
+                          ["v(tapp)", "v(tapn)", "v(vdd)", "v(vbp)", "v(xvco.vbn)", "v(vctrl)"])
+    t = d["time"]
+    edges = measure.crossings(t, d["v(tapp)"] - d["v(tapn)"], 0.0, rising=True)
+    fitted = edges[(edges >= T_FIT_FROM) & (edges <= t_end)]
+    if len(fitted) < 8 * ring.N_RIPPLE:
+        raise kt.SimError(f"ripple run, band {band}: the ring stopped ({len(fitted)} edges in the fit)")
+    points = np.searchsorted(t, fitted[-1]) - np.searchsorted(t, fitted[0])
+    if points / (len(fitted) - 1) < steps:
+        raise kt.SimError(f"ripple run, band {band}: {points / (len(fitted) - 1):.0f} steps a cycle (need {steps})")
+    out = supply_fit(edges, T_FIT_FROM, t_end, vdd)
+    # the same fit over the ring bench's span, 30 ns on, shows how much the wait changes
+    early = supply_fit(edges, ring.T_RIPPLE_FROM, ring.T_RIPPLE_FROM + ring.N_RIPPLE / ring.F_RIPPLE, vdd)
+    out["k_early"], out["drift_early"] = early["k_unsettled"], early["drift"]
+    for key, wave in (("vbp_mv", d["v(vdd)"] - d["v(vbp)"]), ("vbn_mv", d["v(xvco.vbn)"]),
+                      ("vctrl_mv", d["v(vdd)"] - d["v(vctrl)"])):
+        out[key] = measure.ripple_pkpk(t, wave, fitted) * 1e3
+    return out
+
+
+def main():
+    lo, hi = ringsim.window()
+    temp = kt.env("SIGNOFF_TEMP")
+    kt.note(f"corner {kt.corner()}, {kt.vdd():.2f} V, {temp} C: control window {lo:.3f} .. {hi:.3f} V")
+
+    # band and control voltage by the band search's rule on each band's quarter points, as the model
+    # bench takes them
+    width = hi - lo
+    quarters = np.array([lo + 0.25 * width, hi - 0.25 * width])
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = [pool.submit(ringsim.tuning, [band], quarters) for band in ringsim.BANDS]
+        curves = np.array([run.result()[0] for run in runs])
+    kt.note(f"quarter points {quarters[0]:.3f} and {quarters[1]:.3f} V read "
+            + ", ".join(f"band {b} {x / 1e6:.1f} and {y / 1e6:.1f}" for b, (x, y) in enumerate(curves)) + " MHz")
+    band, vctrl = measure.pick_band_by_line(curves, quarters, F_LOCK, lo, hi)
+    if band is None:
+        raise kt.SimError(f"no band reaches {F_LOCK / 1e6:.0f} MHz near the control window")
+    kt.figure("band", band)
+    kt.figure("vctrl", vctrl)
+
+    r = ripple_run(band, vctrl, F_LOCK)
+    kt.note(f"band {band} at {vctrl:.4f} V: {r['f_mhz']:.1f} MHz over {r['cycles']} cycles from "
+            f"{T_FIT_FROM * 1e9:.0f} ns, period sine {r['phase']:+.0f} deg from VDD's, drift {r['drift'] * 100:+.3f} %; "
+            f"from {ring.T_RIPPLE_FROM * 1e9:.0f} ns k {r['k_early']:.3f}, drift {r['drift_early'] * 100:+.3f} %")
+    if not math.isfinite(r["k"]):
+        kt.note(f"the mean period drifted {r['drift'] * 100:.2f} % over the fit: not settled")
+    kt.figure("k", r["k"])
+    kt.figure("f_mhz", r["f_mhz"])
+    kt.figure("drift_pct", r["drift"] * 100)
+    kt.figure("ripple_vbp_mv", r["vbp_mv"])
+    kt.figure("ripple_vbn_mv", r["vbn_mv"])
+    kt.figure("ripple_vctrl_mv", r["vctrl_mv"])
+    kt.figure("time_steps", kt.time_steps(), digits=9)
+
+
+if __name__ == "__main__":
+    kt.main(main)
