@@ -15,6 +15,12 @@ F_LOCK = 800e6
 # drift and not its ripple, so the fit starts at 130 ns at every corner.
 T_FIT_FROM = 130e-9
 WORKERS = 4
+# First guesses of each band's fast quarter point, between ss at -40 C and at 105 C, so that both
+# fall inside the first bracket. A faster corner misses high, which costs one rerun of the same
+# length, where a miss low costs a run four times as long. The slow quarter point is guessed from
+# the fast one's frequency (0.48 to 0.68 of it at ss and tt).
+FAST_QUARTER_MHZ = (320, 480, 720, 1080)
+SLOW_RATIO = 0.66
 
 
 def supply_fit(edges, t_from, t_to, vdd):
@@ -63,6 +69,15 @@ def ripple_run(band, vctrl, f0, steps=ring.STEPS_RIPPLE):
     return out
 
 
+def quarter_points(band, quarters):
+    """The band's frequencies in Hz at the window's two quarter points (NaN: no oscillation)."""
+    guess = FAST_QUARTER_MHZ[band] * 1e6
+    fast = ringsim.point(band, float(quarters[0]), f_guess=guess, name="tuning")[0]
+    slow_guess = SLOW_RATIO * (fast if math.isfinite(fast) else guess)
+    slow = ringsim.point(band, float(quarters[1]), f_guess=slow_guess, name="tuning")[0]
+    return fast, slow
+
+
 def main():
     lo, hi = ringsim.window()
     temp = kt.env("SIGNOFF_TEMP")
@@ -73,8 +88,8 @@ def main():
     width = hi - lo
     quarters = np.array([lo + 0.25 * width, hi - 0.25 * width])
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = [pool.submit(ringsim.tuning, [band], quarters) for band in ringsim.BANDS]
-        curves = np.array([run.result()[0] for run in runs])
+        runs = [pool.submit(quarter_points, band, quarters) for band in ringsim.BANDS]
+        curves = np.array([run.result() for run in runs])
     kt.note(f"quarter points {quarters[0]:.3f} and {quarters[1]:.3f} V read "
             + ", ".join(f"band {b} {x / 1e6:.1f} and {y / 1e6:.1f}" for b, (x, y) in enumerate(curves)) + " MHz")
     band, vctrl = measure.pick_band_by_line(curves, quarters, F_LOCK, lo, hi)
