@@ -26,7 +26,7 @@ NAMES = {"ring_thermal": "ring, thermal", "ring_flicker": "ring, flicker", "bias
          "pump": "pump", "resistor": "filter resistor", "reference": "reference", "total": "total"}
 COLOURS = {"ring_thermal": "#1f77b4", "ring_flicker": "#17becf", "bias": "#d62728", "pump": "#ff7f0e",
            "resistor": "#2ca02c", "reference": "#9467bd", "total": "#000000"}
-SPAN_DB = 100                                          # the y axis spans this much below its top
+SPAN_DB = 90                                           # the y axis spans this much below its top
 
 
 def read_spectrum(path):
@@ -96,7 +96,7 @@ def _text(x, y, words, size=13, anchor="start", colour="#000000"):
             f"text {x:.1f},{y:.1f} '{words}'"]
 
 
-def drawing(f, levels, caption):
+def drawing(f, levels, caption, title="CK phase noise by source, loop closed (N = 8, 800 MHz)"):
     """The plot as ImageMagick's vector graphics (MVG) lines."""
     top, bottom = axis_range(levels)
     lines = [f"viewbox 0 0 {WIDTH} {HEIGHT}", f"font '{FONT}'", "fill white", "stroke none",
@@ -146,7 +146,7 @@ def drawing(f, levels, caption):
                   f"line {RIGHT + 14},{y - 4} {RIGHT + 38},{y - 4}"]
         lines += _text(RIGHT + 44, y, f"{NAMES[name]} {rms_ps(f, levels[name]):.1f} ps", size=12)
 
-    lines += _text(0.5 * WIDTH, 24, "CK phase noise by source, loop closed (N = 8, 800 MHz)", size=15, anchor="middle")
+    lines += _text(0.5 * WIDTH, 24, title, size=15, anchor="middle")
     lines += _text(0.5 * WIDTH, HEIGHT - 10, caption, size=11, anchor="middle", colour="#404040")
     return lines
 
@@ -165,10 +165,13 @@ def render(lines, png):
         raise RuntimeError(f"phase-noise plot: {tool} failed: {result.stderr.strip()}")
 
 
+def corner_of(csv_path):
+    return Path(csv_path).stem.rsplit("_", 1)[-1]
+
+
 def default_caption(csv_path):
     commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    corner = Path(csv_path).stem.rsplit("_", 1)[-1]
-    return f"model bench, make model CORNER={corner} at commit {commit.stdout.strip() or 'unknown'}"
+    return f"model bench, make model CORNER={corner_of(csv_path)} at commit {commit.stdout.strip() or 'unknown'}"
 
 
 def main(argv=None):
@@ -180,7 +183,8 @@ def main(argv=None):
     if not Path(args.csv).is_file():
         sys.exit(f"phase-noise plot: no spectrum at {args.csv}; run `make model CORNER=ss` first")
     f, levels = read_spectrum(args.csv)
-    render(drawing(f, levels, args.run or default_caption(args.csv)), args.png)
+    title = f"CK phase noise by source at {corner_of(args.csv)}, loop closed (N = 8, 800 MHz)"
+    render(drawing(f, levels, args.run or default_caption(args.csv), title), args.png)
     print(f"phase-noise plot: {args.png} ({WIDTH} x {HEIGHT} px) from {args.csv}, total "
           f"{rms_ps(f, levels['total']):.1f} ps rms")
 
