@@ -211,13 +211,13 @@ C {lab_pin.sym} 5370 -390 0 0 {name=l1001 lab=VDD}
 C {lab_pin.sym} 5330 -360 0 0 {name=l1002 lab=PB}
 C {lab_pin.sym} 5370 -330 0 0 {name=l1003 lab=BT2}
 C {lab_pin.sym} 5370 -360 0 0 {name=l1004 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 -240 0 0 {name=MA5 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MA5: W/L 4/0.5 x1: lvt input pair, VBP and VCTRL; short L, since this loop must be fast at 20 MHz and its offset only moves VBP a few mV} 5240 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 -240 0 0 {name=MA5 W=8 L=0.5 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+T {MA5: W/L 8/0.5 x4: lvt input pair, VBP and VCTRL; short L, since this loop must be fast at 20 MHz. Wide for gm: the mirror MA7/MA8 set most of VBP's noise with W 4 (ss, 10 MHz), and the pair's width costs no speed now that VBP carries CVB} 5240 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5220 -270 0 0 {name=l1005 lab=BT2}
 C {lab_pin.sym} 5180 -240 0 0 {name=l1006 lab=VBP}
 C {lab_pin.sym} 5220 -210 0 0 {name=l1007 lab=BX}
 C {lab_pin.sym} 5220 -240 0 0 {name=l1008 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 -240 0 0 {name=MA6 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 -240 0 0 {name=MA6 W=8 L=0.5 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5520 -270 0 0 {name=l1009 lab=BT2}
 C {lab_pin.sym} 5480 -240 0 0 {name=l1010 lab=VCTRL}
 C {lab_pin.sym} 5520 -210 0 0 {name=l1011 lab=VBT}
@@ -247,3 +247,13 @@ C {lab_pin.sym} 6120 -330 0 0 {name=l1013 lab=VHR}
 C {lab_pin.sym} 6080 -300 0 0 {name=l1014 lab=VDD}
 C {lab_pin.sym} 6120 -270 0 0 {name=l1015 lab=VSS}
 C {lab_pin.sym} 6120 -300 0 0 {name=l1016 lab=VSS}
+T {VBP bypass: CVB holds VDD - VBP at 20 MHz against the wire's capacitance to VSS; RZ puts a zero in the VBP loop} 6400 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6400 -100 0 0 {name=CVB model=cap_mim_m3_1 W=31.5 L=31.5 MF=5 spiceprefix=X}
+C {lab_pin.sym} 6400 -130 0 0 {name=l1027 lab=VBZ}
+C {lab_pin.sym} 6400 -70 0 0 {name=l1028 lab=VDD}
+T {CVB: 10 pF MIM to VDD: its reactance at 20 MHz must be well below VBP's own source impedance (a few kOhm), so a few hundred fF of drawn wire to VSS can no longer pull VBP off VDD} 6440 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 6400 -300 0 0 {name=RZ L=0.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 6400 -330 0 0 {name=l1029 lab=VBZ}
+C {lab_pin.sym} 6400 -270 0 0 {name=l1030 lab=VBP}
+C {lab_pin.sym} 6380 -300 0 0 {name=l1031 lab=VSS}
+T {RZ: L 0.5 (res_high_po_0p69, about 760 Ohm at tt): CVB alone made VBP the loop's dominant pole with the amplifier's output pole close behind, and the loop rang at 12 deg of margin; the zero at 1/(2 pi RZ CVB), near 20 MHz, brings it to about 50 to 78 deg over the corners and the control window} 6440 -310 0 0 0.2 0.2 {}
