@@ -212,7 +212,7 @@ C {lab_pin.sym} 5330 -360 0 0 {name=l1002 lab=PB}
 C {lab_pin.sym} 5370 -330 0 0 {name=l1003 lab=BT2}
 C {lab_pin.sym} 5370 -360 0 0 {name=l1004 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 -240 0 0 {name=MA5 W=8 L=0.5 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-T {MA5: W/L 8/0.5 x4: lvt input pair, VBP and VCTRL; short L, since this loop must be fast at 20 MHz. Wide for gm: the mirror MA7/MA8 set most of VBP's noise with W 4 (ss, 10 MHz), and the pair's width costs no speed now that VBP carries CVB} 5240 -250 0 0 0.2 0.2 {}
+T {MA5: W/L 8/0.5 x4: lvt input pair, VBP and VCTRL; short L, since this loop must be fast at 20 MHz; wide for gm, since with W 4 x1 the mirror MA7/MA8 gave 83 % of VBP's noise at 10 MHz (ss)} 5240 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5220 -270 0 0 {name=l1005 lab=BT2}
 C {lab_pin.sym} 5180 -240 0 0 {name=l1006 lab=VBP}
 C {lab_pin.sym} 5220 -210 0 0 {name=l1007 lab=BX}
