@@ -271,6 +271,48 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   cell now decodes B1 and B0 into three slices that come on in turn (3, 4 and 6 fingers over a base
   of 5), for bands of 5, 8, 12 and 18 fingers. At ff and 105 °C band 0 now begins at 390 MHz
   (1.71 V) and 396 MHz (1.89 V), with 19 and 26 % overlap.
+- **The VBP loop rang.** The amplifier MA5 to MA8 holds VBP at VCTRL through the buffer's tail,
+  and an .ac run of the bias with the ring's load (four dcells and six d2s slices on VBN and VBP,
+  140 fF from VBP to VSS for the drawn wire) read 13, 9 and 26° of phase margin at tt, ss and ff,
+  with 12 to 15 dB of peaking from VCTRL to VBP (scratch deck at commit 9adebb6, band 2 at 0.81 V,
+  band 3 at 0.784 V, band 1 at 0.90 V). The amplifier's output VBT is the loop's first pole and
+  VBP, about 4 kOhm on 1.2 pF, its second. A 10 pF bypass from VBP to VDD (design review R24) made
+  VBP the first pole with VBT close behind, and the margin fell to 7 to 16° (with the wider pair
+  below). CVB (10 pF MIM to VDD) now sits in series with RZ (res_high_po_0p69, about 760 Ohm at
+  tt), whose zero near 20 MHz gives back the phase. The margin is then 68, 70 and 56° at the three
+  points above (scratch deck, bias as at commit 3e60bb8) and 51 to 78° at both ends of the control
+  window at every corner. VCTRL to VBP keeps 63 to 126 MHz of bandwidth (47 MHz at ff and 1.14 V),
+  with 1.6 to 3.3° of lag at 4 MHz. RZ of 300 Ohm left ff at 35°.
+- **VBP's noise came from the VBP amplifier's mirror.** A .noise run of the same deck at ss put
+  83 % of VBP's noise at 10 MHz in MA7 and MA8 and 16 % in the pair, so the pair is now W 8 / L 0.5
+  x4 (was 4 / 0.5 x1). With CVB and RZ that takes VBP's noise from 1 to 50 MHz from 435 to 280 µV
+  rms at ss (band 3, 0.784 V). The mirror keeps its size, since a W 1 / L 2 mirror moved VBP
+  8.6 mV off VCTRL.
+- **140 fF of wire on VBP does not give the drawn block's ripple on the schematic.** The ring
+  bench's 20 MHz ripple run (ring.ripple_point in a scratch copy, vcocore with 140 fF from VBP to
+  VSS) read, before and after CVB, RZ and the wider pair (bias as at commits 9adebb6 and 3e60bb8):
+
+  | corner, band, VCTRL | k before | k after | VDD − VBP before (mV pk-pk) | after |
+  |---|---|---|---|---|
+  | tt, 2, 0.81 V | 0.166 | 0.170 | 1.68 | 0.57 |
+  | ss, 3, 0.784 V | 0.190 | 0.192 | 1.20 | 0.48 |
+  | ff, 1, 0.90 V (725 MHz) | 0.218 | 0.223 | 1.56 | 0.98 |
+
+  So VBP ripples less but k does not move, and the 140 fF alone does not give the 3.4 to 4.7 mV
+  of the extraction. In an .ac run of the bias alone (VCTRL held to VDD), 140 fF raises VDD − VBP
+  at 20 MHz only from 0.98 to 1.12 % of VDD's ripple at tt. CVB with RZ then reads 1.10 % at tt
+  and 1.01 % at ss (1.08 before), but 2.15 % at ff against 1.81 before. We take it that the VBP
+  loop, not the wire, sets the node's impedance at 20 MHz on the schematic, and that what CVB
+  removed in the transient is faster than the ripple (the track/hold's switch kick samples VBP at
+  100 MHz). The rest of the extraction's VBP ripple has to be found on the extraction itself.
+  Taking the ring's loads from VCTRL instead was not run to its end.
+- **The amplifiers' bias PB is shorted to the preset's lower level (not mended here).** The preset
+  resistor R2, its sink MN2 and the switches MS3 and MS4 use the net name PB, which is also the
+  gate of the amplifier tails MAT and MA9 and the diode MPB. The preset's current then flows into
+  that node, and at tt the tails carry 23 µA (MAT) and 5.7 µA (MA9) in place of about 170 and
+  42 µA, and VPRE's lower level is PB itself. With the preset's net renamed in a scratch copy the
+  old VBP loop had 4 to 7° of margin; with CVB, RZ and the wider pair it has 49 to 73° over the
+  corners and the window ends, and VBP's noise at ss falls from 374 to 200 µV rms.
 
 ## Detector, pump and filter (xschem/pfd.sch, xschem/cp.sch, xschem/lf.sch, benches/pump.py)
 
