@@ -305,7 +305,10 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   loop, not the wire, sets the node's impedance at 20 MHz on the schematic, and that what CVB
   removed in the transient is faster than the ripple (the track/hold's switch kick samples VBP at
   100 MHz). The rest of the extraction's VBP ripple has to be found on the extraction itself.
-  Taking the ring's loads from VCTRL instead was not run to its end.
+  Taking the ring's loads from VCTRL instead (the other way that design review R24 allows) was
+  worse in the same ripple run at ss (band 3, 0.784 V, 140 fF on the loads' net, bias as at commit
+  9adebb6): k read 0.323, and VDD − VCTRL rippled 2.27 mV pk-pk against 0.06 mV with the loads on
+  VBP, so the ring's load gates disturb the filter node. We keep the loads on VBP.
 - **The amplifiers' bias PB is shorted to the preset's lower level (not mended here).** The preset
   resistor R2, its sink MN2 and the switches MS3 and MS4 use the net name PB, which is also the
   gate of the amplifier tails MAT and MA9 and the diode MPB. The preset's current then flows into
