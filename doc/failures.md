@@ -283,11 +283,19 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   points above (scratch deck, bias as at commit 3e60bb8) and 51 to 78° at both ends of the control
   window at every corner. VCTRL to VBP keeps 63 to 126 MHz of bandwidth (47 MHz at ff and 1.14 V),
   with 1.6 to 3.3° of lag at 4 MHz. RZ of 300 Ohm left ff at 35°.
+  Weighted by the ring's sensitivities at ss (+2.691 GHz/V to VBN, −0.714 GHz/V to VBP, from the
+  model bench at ss on commit 9adebb6), VCTRL to the ring's frequency reads −1.39 GHz/V with its
+  −3 dB point at 178, 150 and 84 MHz at ss, tt and ff (267 to 300 MHz before, with 4 to 12 dB of
+  peaking) and at most 1.7° of lag at 4 MHz.
 - **VBP's noise came from the VBP amplifier's mirror.** A .noise run of the same deck at ss put
   83 % of VBP's noise at 10 MHz in MA7 and MA8 and 16 % in the pair, so the pair is now W 8 / L 0.5
   x4 (was 4 / 0.5 x1). With CVB and RZ that takes VBP's noise from 1 to 50 MHz from 435 to 280 µV
   rms at ss (band 3, 0.784 V). The mirror keeps its size, since a W 1 / L 2 mirror moved VBP
   8.6 mV off VCTRL.
+  The model bench at ss on commit 9adebb6 read 18.4 ps of random jitter, 13.9 ps of it from the
+  bias, and a loop phase margin of 47.2°. In the same .noise deck with those sensitivities the
+  bias's frequency noise from 1 to 50 MHz falls to 0.83 of its old rms, most of what is left being
+  VBN's. The model bench on commit 3e60bb8 did not finish before this note.
 - **140 fF of wire on VBP does not give the drawn block's ripple on the schematic.** The ring
   bench's 20 MHz ripple run (ring.ripple_point in a scratch copy, vcocore with 140 fF from VBP to
   VSS) read, before and after CVB, RZ and the wider pair (bias as at commits 9adebb6 and 3e60bb8):
