@@ -295,7 +295,7 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   The model bench at ss on commit 9adebb6 read 18.4 ps of random jitter, 13.9 ps of it from the
   bias, and a loop phase margin of 47.2°. In the same .noise deck with those sensitivities the
   bias's frequency noise from 1 to 50 MHz falls to 0.83 of its old rms, most of what is left being
-  VBN's. The model bench on commit 3e60bb8 did not finish before this note.
+  VBN's. The model bench on commit 3e60bb8 was stopped before its end, so it has no figures.
 - **140 fF of wire on VBP does not give the drawn block's ripple on the schematic.** The ring
   bench's 20 MHz ripple run (ring.ripple_point in a scratch copy, vcocore with 140 fF from VBP to
   VSS) read, before and after CVB, RZ and the wider pair (bias as at commits 9adebb6 and 3e60bb8):
