@@ -299,7 +299,13 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   | ff | 0.64, 1.02, 1.52, 2.27 | 1.01, 1.28, 1.65, 2.20 | band 1, 1.26 |
 
   Band 0 carries 1.6 times its old load, since its thirteen off tails still add about 7 fF a
-  finger against 24 fF for an on one.
+  finger against 24 fF for an on one. The ring bench at ss (`signoff sim signoff/kintrak.toml ring
+  --corner ss`, commit e94c67a) reads band 0 from 179.6 MHz and band 3 to 1212.6 MHz (180 and 1200
+  before), overlap 52.0 % and gain ratio 1.28, vcocore's power 5.53 mW at mid-window, and k =
+  0.154, 0.158 and 0.380 in bands 0 to 2 (0.180, 0.180 and 0.521 before, commit 8e82412). Band 2
+  still misses at ss, where its 800 MHz point lies at 0.548 V and VBN and VDD − VBP ripple 1.71
+  and 1.98 mV pk-pk. The bench's tail_margin reads each tail's drain against VSS, so for slices 1
+  to 3 it now counts the switch's few mV as margin.
 
 ## Detector, pump and filter (xschem/pfd.sch, xschem/cp.sch, xschem/lf.sch, benches/pump.py)
 
@@ -721,6 +727,13 @@ run. These figures failed:
   inside dcell, so that the switches' noise is filtered well below the loop's bandwidth; a larger
   replica and VBP buffer with longer devices, or a filter on VBN and VBP; less peaking in the pump's
   amplifier.
+- **The ring's white noise, with the band switches out of the tails' gate path.** With leg switches
+  in place of the gate switches (VCO core, commit e94c67a) the model bench at ss (`signoff sim
+  signoff/kintrak.toml model --corner ss`) reads 15.6 ps in all: the ring's white noise 5.3 ps
+  (11.0 before), its flicker 0.6, the bias 13.9, the pump 4.2, the filter resistor 2.5 and the
+  reference 0.2. The ring is inside its 6 ps budget, and the bias is now most of the miss. Its free
+  ring reads −81.6 dBc/Hz at 1 MHz. The run notes that the ISF is 8 to 15 % off linear at twice
+  the kick charge and that a white and flicker fit of the stage noise misses by up to 31 %.
 
 ## Model (model/loop.py, benches/loop.py)
 
