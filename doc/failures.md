@@ -732,8 +732,9 @@ run. These figures failed:
   signoff/kintrak.toml model --corner ss`) reads 15.6 ps in all: the ring's white noise 5.3 ps
   (11.0 before), its flicker 0.6, the bias 13.9, the pump 4.2, the filter resistor 2.5 and the
   reference 0.2. The ring is inside its 6 ps budget, and the bias is now most of the miss. Its free
-  ring reads −81.6 dBc/Hz at 1 MHz. The run notes that the ISF is 8 to 15 % off linear at twice
-  the kick charge and that a white and flicker fit of the stage noise misses by up to 31 %.
+  ring reads −81.6 dBc/Hz at 1 MHz (−80.6 before). The run notes that the ISF is 8 to 15 % off
+  linear at twice the kick charge and that a white and flicker fit of the stage noise misses by up
+  to 31 %.
 
 ## Model (model/loop.py, benches/loop.py)
 
