@@ -301,10 +301,11 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   Band 0 carries 1.6 times its old load, since its thirteen off tails still add about 7 fF a
   finger against 24 fF for an on one. The ring bench at ss (`signoff sim signoff/kintrak.toml ring
   --corner ss`, commit e94c67a) reads band 0 from 179.6 MHz and band 3 to 1212.6 MHz (180 and 1200
-  before), overlap 52.0 % and gain ratio 1.28, vcocore's power 5.53 mW at mid-window, and k =
-  0.154, 0.158 and 0.380 in bands 0 to 2 (0.180, 0.180 and 0.521 before, commit 8e82412). Band 2
-  still misses at ss, where its 800 MHz point lies at 0.548 V and VBN and VDD − VBP ripple 1.71
-  and 1.98 mV pk-pk. The bench's tail_margin reads each tail's drain against VSS, so for slices 1
+  before), overlap 52.0 %, gain ratio 1.28, drift margin 33.3 %, vcocore's power 5.53 mW at
+  mid-window, and k = 0.154, 0.158, 0.380 and 0.127 in bands 0 to 3 (0.180, 0.180, 0.521 and 0.192
+  before, commit 8e82412). The search still picks band 3 at ss. Band 2 still misses there, where
+  its 800 MHz point lies at 0.548 V and VBN and VDD − VBP ripple 1.71 and 1.98 mV pk-pk. The ring
+  bench was not run at tt or ff on this cell. The bench's tail_margin reads each tail's drain against VSS, so for slices 1
   to 3 it now counts the switch's few mV as margin.
 
 ## Detector, pump and filter (xschem/pfd.sch, xschem/cp.sch, xschem/lf.sch, benches/pump.py)
