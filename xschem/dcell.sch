@@ -14,7 +14,7 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -400 280 0 0 {name=p8 lab=OUTN}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=VSS}
-T {dcell: symmetric-load delay cell in band slices. Slice 0 (5 fingers) is always on and slices 1, 2 and 3 (3, 4 and 6 fingers) come on in turn, so bands 0 to 3 have 5, 8, 12 and 18 fingers at the replica's current density. One finger of each device is the bias cell's replica.} -400 -120 0 0 0.2 0.2 {}
+T {dcell: symmetric-load delay cell in band slices. Slice 0 (5 fingers) is always on and slices 1, 2 and 3 (3, 4 and 6 fingers) come on in turn, so bands 0 to 3 have 5, 8, 12 and 18 fingers at the replica's current density. One finger of each device but the leg switches is the bias cell's replica.} -400 -120 0 0 0.2 0.2 {}
 T {slice 0: base slice, always on} 0 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 75 -300 0 0 {name=MHN0 W=4 L=0.15 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 95 -330 0 0 {name=l1 lab=VDD}
