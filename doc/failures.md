@@ -273,21 +273,21 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   (1.71 V) and 396 MHz (1.89 V), with 19 and 26 % overlap.
 
 - **The band switches sat in the tails' gate path** (design review R23, R29). Each switched slice
-  took VBN through a minimum nfet (W 0.42 / L 0.15) in series with its tails' gates, so the
-  switch's channel noise reached the gates unfiltered. A .noise of one stage at ss (band 3, VCTRL
-  0.784 V, bias from the bias cell, inputs 0.4 V apart; a scratch deck on the cell of commit 9adebb6) put 82 %
-  of the differential output noise at 10 MHz in XMPS1 to XMPS3 and 16 % in the tails. The tail
+  took VBN through a minimum nfet (W 0.42 / L 0.15) in series with its tails' gates, so the switch's
+  channel noise reached the gates unfiltered. A .noise of one stage at ss (band 3, VCTRL 0.784 V,
+  bias from the bias cell, inputs 0.4 V apart; a scratch deck on the cell of commit 9adebb6) put 82
+  % of the differential output noise at 10 MHz in XMPS1 to XMPS3 and 16 % in the tails. The tail
   gates now sit on VBN, and each switched slice has a leg switch at its tails' sources (MS1 to MS3,
-  W 6 / L 0.15, one finger for each tail finger, gates on the slice's on level; commit e94c67a). The same deck now
-  reads 0.42 of the old rms noise with the inputs 0.4 V apart and 0.75 with them 0.2 V apart (the
-  balanced point is the pair's and is unchanged), and the tails hold 85 % of it. A switch at the
-  tails' drains read the same noise and kept the slice's current exact, but an off slice's tail
-  then sits in triode with its whole gate capacitance on VBN, 1.98 times today's load in band 1,
-  which the search picks at ff. At the sources an off slice's tail sources float up until its
+  W 6 / L 0.15, one finger for each tail finger, gates on the slice's on level; commit e94c67a). The
+  same deck now reads 0.42 of the old rms noise with the inputs 0.4 V apart and 0.75 with them 0.2 V
+  apart (the balanced point is the pair's and is unchanged), and the tails hold 85 % of it. A switch
+  at the tails' drains read the same noise and kept the slice's current exact, but an off slice's
+  tail then sits in triode with its whole gate capacitance on VBN, 1.98 times today's load in band
+  1, which the search picks at ff. At the sources an off slice's tail sources float up until its
   channel is off. The price is degeneration. With W 3 the switched slices carried 10 % less current
   a finger than the base slice at ss, and with W 6 they carry 5 % less, with 3.6 mV across the
-  switch at 105 °C and 2.6 mV at −40 °C (DC, inputs fully switched, scratch). In a scratch ring
-  with its bias at ss, band 3 runs at 1216 MHz at the window's fast end, and the switch of slice 1
+  switch at 105 °C and 2.6 mV at −40 °C (DC, inputs fully switched, scratch). In a scratch ring with
+  its bias at ss, band 3 runs at 1216 MHz at the window's fast end, and the switch of slice 1
   averages 8.3 mV there. VBN's capacitance into the four ring cells, from an .ac at 20 MHz of the
   ring at its DC point on the bias (scratch decks on the cells of commits 9adebb6 and e94c67a, VCTRL
   0.80, 0.784 and 0.75 V at tt, ss and ff), in pF:
@@ -298,15 +298,15 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   | ss | 0.56, 0.88, 1.29, 1.82 | 0.93, 1.16, 1.47, 1.94 | band 3, 1.07 |
   | ff | 0.64, 1.02, 1.52, 2.27 | 1.01, 1.28, 1.65, 2.20 | band 1, 1.26 |
 
-  Band 0 carries 1.6 times its old load, since its thirteen off tails still add about 7 fF a
-  finger against 24 fF for an on one. The ring bench at ss (`signoff sim signoff/kintrak.toml ring
-  --corner ss`, commit e94c67a) reads band 0 from 179.6 MHz and band 3 to 1212.6 MHz (180 and 1200
-  before), overlap 52.0 %, gain ratio 1.28, drift margin 33.3 %, vcocore's power 5.53 mW at
-  mid-window, and k = 0.154, 0.158, 0.380 and 0.127 in bands 0 to 3 (0.180, 0.180, 0.521 and 0.192
-  before, commit 8e82412). The search still picks band 3 at ss. Band 2 still misses there, where
-  its 800 MHz point lies at 0.548 V and VBN and VDD − VBP ripple 1.71 and 1.98 mV pk-pk. The ring
-  bench was not run at tt or ff on this cell. The bench's tail_margin reads each tail's drain against VSS, so for slices 1
-  to 3 it now counts the switch's few mV as margin.
+  Band 0 carries 1.6 times its old load, since its thirteen off tails still add about 7 fF a finger
+  against 24 fF for an on one. The ring bench at ss (`signoff sim signoff/kintrak.toml ring --corner
+  ss`, commit e94c67a) reads band 0 from 179.6 MHz and band 3 to 1212.6 MHz (180 and 1200 before),
+  overlap 52.0 %, gain ratio 1.28, drift margin 33.3 %, vcocore's power 5.53 mW at mid-window, and k
+  = 0.154, 0.158, 0.380 and 0.127 in bands 0 to 3 (0.180, 0.180, 0.521 and 0.192 before, commit
+  8e82412). The search still picks band 3 at ss. Band 2 still misses there, where its 800 MHz point
+  lies at 0.548 V and VBN and VDD − VBP ripple 1.71 and 1.98 mV pk-pk. The ring bench was not run at
+  tt or ff on this cell. The bench's tail_margin reads each tail's drain against VSS, so for slices
+  1 to 3 it now counts the switch's few mV as margin.
 
 ## Detector, pump and filter (xschem/pfd.sch, xschem/cp.sch, xschem/lf.sch, benches/pump.py)
 
