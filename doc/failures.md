@@ -338,6 +338,14 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
 
   Band 0 carries 1.6 times its old load, since its thirteen off tails still add about 7 fF a
   finger against 24 fF for an on one.
+  The ring bench at ss (`signoff sim signoff/kintrak.toml ring --corner ss`, commit e94c67a) reads
+  band 0 from 179.6 MHz and band 3 to 1212.6 MHz (180 and 1200 before), overlap 52.0 %, gain ratio
+  1.28, drift margin 33.3 %, vcocore's power 5.53 mW at mid-window, and k = 0.154, 0.158, 0.380 and
+  0.127 in bands 0 to 3 (0.180, 0.180, 0.521 and 0.192 before, commit 8e82412). The search still
+  picks band 3 at ss. Band 2 still misses there, where its 800 MHz point lies at 0.548 V and VBN and
+  VDD − VBP ripple 1.71 and 1.98 mV pk-pk. The bench's tail_margin read each tail's drain against
+  VSS, which for slices 1 to 3 counted the switch's few mV as margin, so it now reads the drain
+  against the leg switch's node.
 - **The VBP loop rang.** The amplifier MA5 to MA8 holds VBP at VCTRL through the buffer's tail,
   and an .ac run of the bias with the ring's load (four dcells and six d2s slices on VBN and VBP,
   140 fF from VBP to VSS for the drawn wire) read 13, 9 and 26° of phase margin at tt, ss and ff,
@@ -834,6 +842,14 @@ run. These figures failed:
   bench and the ring bench at ss with these sizes (commit 475ab3c) were stopped in their tuning runs
   after 50 minutes on a loaded machine, so the bias's share of the random jitter, k in the other
   bands and the preset levels are not measured with them yet. Open.
+- **The ring's white noise, with the band switches out of the tails' gate path.** With leg switches
+  in place of the gate switches (VCO core, commit e94c67a) the model bench at ss (`signoff sim
+  signoff/kintrak.toml model --corner ss`) reads 15.6 ps in all: the ring's white noise 5.3 ps
+  (11.0 before), its flicker 0.6, the bias 13.9, the pump 4.2, the filter resistor 2.5 and the
+  reference 0.2. The ring is inside its 6 ps budget, and the bias is most of the miss. Its free
+  ring reads −81.6 dBc/Hz at 1 MHz (−80.6 before). The run notes that the ISF is 8 to 15 % off
+  linear at twice the kick charge and that a white and flicker fit of the stage noise misses by up
+  to 31 %.
 
 ## Model (model/loop.py, benches/loop.py)
 
