@@ -423,6 +423,64 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   slave error, 0.64 % DQS shift, 8.10 mW and a 0.04 mV pedestal, against 36.7 ps, 0, −21.8 %, 2.71
   ppm, 29.0 ps, 8.67 ps, 1.20 %, 0.65 %, 8.10 mW and 0.04 mV in the clean-clone CI of commit
   76f68b1.
+- **The pump's noise peaked near 6 MHz** (design review R23). A .noise run of cp alone at ss (code 01,
+  VCTRL held at 0.71 V, UP and DN on, as the model bench's pump deck, scratch deck on the netlist of
+  commit 9adebb6) reads 8.5 pA/√Hz from 1 to 3 MHz and 23 pA/√Hz at 7 MHz. At 6 MHz, 70 % of the
+  noise power came from the reference amplifier's XM10 to XM13, whose loop through VOA, VGP, NA and
+  NB peaked there with only M8's 0.4 pF on VOA. From 1 MHz down most of it came from the sink mirror's
+  diode M19 and its feed M18, a 5 µA leg copied four times into the sinks. The sources take VGP like
+  the master, so the reference's own noise cancels between up and down except where VBN lags VGP.
+  The sink leg M17 to M20 now runs at 20 µA (four of each, the same density), and C6, a 1 pF MIM,
+  loads VOA. The same deck then reads 5.4 pA/√Hz at 1 MHz and 4.9 pA/√Hz at 6 MHz, with no peak. Taken
+  through the model's loop at ss (lf.sch's Icp, R, C1, C2 and Kvco, a 2 % duty), the pump's share
+  goes from 2.5 to 1.15 ps in that deck. C6 alone gives 1.87 ps (3 pF gave 1.76 ps, so 1 pF was kept)
+  and the leg alone 1.30 ps. The leg costs 15 µA. The model bench's own loop at ss (band 3, code 01,
+  VCTRL 0.7841 V, Icp 16.89 µA, Kvco −1.388 GHz/V, R 9.95 kΩ, C1 44.9 pF, C2 2.62 pF and a 409 ps reset
+  pulse, from its run on the netlists of commit 9adebb6) takes the same deck's spectrum at 0.7841 V
+  through phase_noise to 4.27 ps before (the clean-clone CI read 4.2 ps), 1.82 ps at commit f743ec7
+  and 1.93 ps at commit d6e1d0f, with the dummy amplifier below. The model bench itself, run at ss on
+  9adebb6's cp, stopped at its 100-minute bound under the machine's load and gave no figure. Pump,
+  resistor (2.5 ps) and reference together still exceed 3 ps. The reset pulse is 4 % of the REF
+  cycle at ss, and the white part of the pump's noise scales with it.
+- **The pump moved VCTRL against VDD under the 20 MHz supply ripple** (design review R30). A scratch
+  deck of pfd, cp and lf (code 01, REF and FB ideal and coincident, 36 mV pk-pk at 20 MHz on every
+  supply, a sine fitted from 0.2 µs on) reads 0.58 mV pk-pk of VDD − VCTRL at tt (VCTRL 0.7965 V)
+  and 0.62 mV at ss (0.71 V), and 0.30 mV at tt with the detector held off. lf alone holds it to zero.
+  With an ideal follower in place of the dummy amplifier (a diagnosis deck only) tt reads 0.19 mV.
+  AC runs of cp with VCTRL moved exactly with VDD named the path. At 20 MHz VDUM stood 1.08 V/V away
+  from VCTRL at tt and 0.75 to 1.28 V/V over the window at ss and ff. Above the amplifier's 15 MHz its
+  nfet second stage M74, with its Miller capacitor, held VDUM from VSS, and the tie of VPO to VDUM
+  (M88, M89) also hung C5 (0.5 pF to BO, held at VSS) on VDUM. So PS and NS shared
+  (VDUM − VCTRL) × their capacitance with VCTRL at every pump pulse, and the pair's gate M45 drew
+  1.35 µA per volt of ripple from VCTRL, half of what the idle pump drew (2.7 µA/V). The rest is
+  capacitance from VCTRL to VSS in M61 (0.47 µA/V), M71 (0.45), M70 (0.36) and M42 (0.18).
+  The pfet-lvt pair now folds into nfet cascodes (M46, M47 sinks, M90, M91, biased by M94 and M95)
+  under a pfet mirror (M92, M93), so OD and the second stage (M73, pfet-lvt 6 × W4/L1 at 60 µA, with
+  the nfet load M74) are held from VDD. The tie is W0.42/L8, 100 to 300 kΩ. VDUM now stands 0.06 to
+  0.17 V/V from VCTRL at 20 MHz, the idle pump draws 1.3 to 2.3 µA/V (1.8 to 3.8 before, tt, ss,
+  ff, both window ends), and the deck reads 0.215 mV at tt and 0.232 mV at ss. With a 20 mV step of
+  VCTRL VDUM overshoots by at most 3.3 mV with up or down held (tt, ss, ff) and settles within 0.7 mV
+  of VCTRL at tt (2.4 mV with up held at ss, 0.96 V). With the pump off it sits −0.33 to +3.2 mV from VCTRL at
+  the window's ends over the twelve supply and temperature extremes (−0.23 to +2.5 mV before, both
+  worst at ss, 1.71 V, −40 °C, at the high end). The static offset of a scratch copy of the edge
+  bench's deck moves by 1.2 ps at most at ff and tt, 1.89 V, −40 °C, ss, 1.71 V, −40 °C and ff, 1.71 V,
+  105 °C (ff, 1.89 V, −40 °C high end: −34.7 against −34.4 ps on 20 µA). The amplifier draws 65 µA
+  more. Tries that were not kept, all AC runs at tt: a larger C1 (1.8 and 4 pF) moved VDUM further
+  from VCTRL (1.26 and 1.12 V/V). A resistor load to VDD in place of M73, with a capacitor from OD
+  to VSS in place of the Miller capacitor, left 0.45 to 0.53 V/V at 10 kΩ and 0.27 V/V at 5 kΩ, drew
+  100 to 200 µA and overshot 13 to 25 %. An nfet-lvt pair fed by pfet followers, with the strong tie,
+  left 0.44 V/V. The folded amplifier with the strong tie left 0.41 V/V, and with a 40 µA second
+  stage it overshot 40 to 52 % with up held. The pump bench at commit d6e1d0f reads at ss a window
+  error of 1.69 %, linearity 2.96 %, spur −76.6 dBc, PHERR threshold 376.6 ps, preset error 0.92 mV
+  and 0.337 mW (1.69 %, 3.11 %, −76.6 dBc, 377 ps and 1.01 mV at commit 0eabdf6). The edge bench at
+  the two worst extremes reads a static offset of 29.51 ps at ff, 1.89 V, −40 °C (29.27 ps at commit
+  0eabdf6) and 27.96 ps at tt, 1.89 V, −40 °C (28.1 ps before), window errors 1.80 %. Its full runs of
+  ss and ff stopped at the bench's 8-minute bound while waiting for ngspice slots and gave no figure.
+  M18 at W 3.90 in place of 3.96 (1.5 % less sink current) moved every offset up by 3 to 6 ps in a
+  scratch copy of the edge bench's deck. The high end at tt, 1.89 V, −40 °C went from −28.5 to
+  −25.2 ps on 20 µA, but the low end at ss, 1.71 V, −40 °C rose from +18.1 to +21.9 ps, about 26 ps
+  on that corner's 17 µA. It was not kept. The deck's 0.58 mV is part of the 2.02 mV that the loop's settling run reads,
+  and the loop was not run here, so the rest is not found yet.
 
 ## Slave side (xschem/d2s.sch, xschem/th.sch, spice/vcocore.spice, benches/slave.py)
 
