@@ -460,9 +460,9 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   0.17 V/V from VCTRL at 20 MHz, the idle pump draws 1.3 to 2.3 µA/V (1.8 to 3.8 before, tt, ss,
   ff, both window ends), and the deck reads 0.215 mV at tt and 0.232 mV at ss. With a 20 mV step of
   VCTRL VDUM overshoots by at most 3.3 mV with up or down held (tt, ss, ff) and settles within 0.7 mV
-  of VCTRL at tt (2.4 mV with up held at ss, 0.96 V). With the pump off it sits −0.33 to +3.2 mV from VCTRL at
-  the window's ends over the twelve supply and temperature extremes (−0.23 to +2.5 mV before, both
-  worst at ss, 1.71 V, −40 °C, at the high end). The static offset of a scratch copy of the edge
+  of VCTRL at tt (2.4 mV with up held at ss, 0.96 V). With the pump off it sits −0.33 to +3.2 mV
+  from VCTRL at the window's ends over the twelve supply and temperature extremes (−0.23 to +2.5 mV
+  before, both worst at ss, 1.71 V, −40 °C, at the high end). The static offset of a scratch copy of the edge
   bench's deck moves by 1.2 ps at most at ff and tt, 1.89 V, −40 °C, ss, 1.71 V, −40 °C and ff, 1.71 V,
   105 °C (ff, 1.89 V, −40 °C high end: −34.7 against −34.4 ps on 20 µA). The amplifier draws 65 µA
   more. Tries that were not kept, all AC runs at tt: a larger C1 (1.8 and 4 pF) moved VDUM further
@@ -474,13 +474,14 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   error of 1.69 %, linearity 2.96 %, spur −76.6 dBc, PHERR threshold 376.6 ps, preset error 0.92 mV
   and 0.337 mW (1.69 %, 3.11 %, −76.6 dBc, 377 ps and 1.01 mV at commit 0eabdf6). The edge bench at
   the two worst extremes reads a static offset of 29.51 ps at ff, 1.89 V, −40 °C (29.27 ps at commit
-  0eabdf6) and 27.96 ps at tt, 1.89 V, −40 °C (28.1 ps before), window errors 1.80 %. Its full runs of
-  ss and ff stopped at the bench's 8-minute bound while waiting for ngspice slots and gave no figure.
+  0eabdf6) and 27.96 ps at tt, 1.89 V, −40 °C (28.1 ps at commit 7c71a20), window errors 1.80 %. Its
+  full runs of ss (commit f743ec7) and ff (commit d6e1d0f) stopped at the bench's 8-minute bound
+  while waiting for ngspice slots and gave no figure.
   M18 at W 3.90 in place of 3.96 (1.5 % less sink current) moved every offset up by 3 to 6 ps in a
   scratch copy of the edge bench's deck. The high end at tt, 1.89 V, −40 °C went from −28.5 to
   −25.2 ps on 20 µA, but the low end at ss, 1.71 V, −40 °C rose from +18.1 to +21.9 ps, about 26 ps
-  on that corner's 17 µA. It was not kept. The deck's 0.58 mV is part of the 2.02 mV that the loop's settling run reads,
-  and the loop was not run here, so the rest is not found yet.
+  on that corner's 17 µA. It was not kept. The deck's 0.58 mV is part of the 2.02 mV that the loop's
+  settling run reads. The loop was not run here, so the rest is not found yet.
 
 ## Slave side (xschem/d2s.sch, xschem/th.sch, spice/vcocore.spice, benches/slave.py)
 
