@@ -473,7 +473,10 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   stage it overshot 40 to 52 % with up held. The pump bench at commit d6e1d0f reads at ss a window
   error of 1.69 %, linearity 2.96 %, spur −76.6 dBc, PHERR threshold 376.6 ps, preset error 0.92 mV
   and 0.337 mW (1.69 %, 3.11 %, −76.6 dBc, 377 ps and 1.01 mV at commit 0eabdf6), and at ff 1.80 %,
-  8.19 %, −81.6 dBc, 257.8 ps, 0.33 mV and 0.491 mW (1.80 %, 8.72 %, −81.5 dBc, 258 ps and 0.33 mV). The edge bench at
+  8.19 %, −81.6 dBc, 257.8 ps, 0.33 mV and 0.491 mW (1.80 %, 8.72 %, −81.5 dBc, 258 ps and 0.33 mV).
+  Its run at tt stopped at the bench's 60-minute bound under the machine's load, after printing a
+  window error of 1.67 %, linearity 5.37 %, PHERR late, lead and locked as before and 0.406 mW, so tt
+  has no row figures at this commit. The edge bench at
   the two worst extremes reads a static offset of 29.51 ps at ff, 1.89 V, −40 °C (29.27 ps at commit
   0eabdf6) and 27.96 ps at tt, 1.89 V, −40 °C (28.1 ps at commit 7c71a20), window errors 1.80 %. Its
   full runs of ss (commit f743ec7) and ff (commit d6e1d0f) stopped at the bench's 8-minute bound
