@@ -439,8 +439,10 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   pulse, from its run on the netlists of commit 9adebb6) takes the same deck's spectrum at 0.7841 V
   through phase_noise to 4.27 ps before (the clean-clone CI read 4.2 ps), 1.82 ps at commit f743ec7
   and 1.93 ps at commit d6e1d0f, with the dummy amplifier below. The model bench itself, run at ss on
-  9adebb6's cp, stopped at its 100-minute bound under the machine's load and gave no figure. Pump,
-  resistor (2.5 ps) and reference together still exceed 3 ps. The reset pulse is 4 % of the REF
+  9adebb6's cp, stopped at its 100-minute bound under the machine's load and gave no figure. At commit
+  d6e1d0f it reads rj_pump_ps 1.94 ps (4.2 ps in the clean-clone CI of 9adebb6), rj_ps 18.03 ps
+  (18.4), the resistor 2.53 ps and the reference 0.22 ps, so pump, resistor and reference together
+  read 3.19 ps against their 3 ps. The reset pulse is 4 % of the REF
   cycle at ss, and the white part of the pump's noise scales with it.
 - **The pump moved VCTRL against VDD under the 20 MHz supply ripple** (design review R30). A scratch
   deck of pfd, cp and lf (code 01, REF and FB ideal and coincident, 36 mV pk-pk at 20 MHz on every
