@@ -507,7 +507,7 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   the settled slave delay at 315.62 and 315.92 ps, and the burst's first four edges at 313.9,
   314.9, 317.6, 316.3 ps before and 316.9, 315.4, 317.8, 316.5 ps after. IDLE fell 37 ps later,
   because A's junctions slow MR's discharge. The first edge thus moved by 0.9 % of T/4 and the
-  rest by 0.1 % or less. signoff run signoff/vcocore.toml on these cells (commit 5fdfacd) ends
+  rest by 0.1 % or less. signoff run signoff/vcocore.toml on these cells (commit 64c4567) ends
   SIGNOFF PASS: DRC, LVS, the layout's fault caught, and top_band_fast_end at 1377.3, 1046.27 and
   1816.43 MHz at tt, ss and ff. Three runs before it passed DRC, LVS and the fault too, but their
   vcocore bench passed its 10-minute bound at ss or ff while it waited for ngspice slots on a
