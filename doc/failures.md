@@ -177,6 +177,30 @@ that made them.
   The run kept no waveform, so the cause is likely and not yet shown. The fix to try is a hold that
   follows VBP through a buffer, or is preset to it, before TH_EN, so that its first sample moves VBP
   by no more than a locked sample does.
+- **The window's hand-over came within 6 ppm of voiding it at ff.** In the clean-clone CI of commit
+  9adebb6 the sine-fitted CK over the window run's first ripple period read −94 ppm from its
+  hand-over warm-up's, where 100 ppm voids the window, so a small change to a cell could have voided
+  it. The hand-over rounds stopped as soon as a warm-up read within the refits' 250 ppm of 800 MHz.
+  In the window the loop pulls CK to 800 MHz from REF's first edge on, so what the hand-over leaves is
+  likely read as a move at the restart. The hand-over now takes up to three rounds and stops at the
+  first that reads within 50 ppm of 800 MHz, half of the window's limit. The third round steps along
+  the slope of the first two where that slope lies within a factor of three of Kvco. The 100 ppm
+  check is unchanged. The loop bench at ff with this change (signoff sim at commit 99d2051) was
+  stopped after 75 minutes, still in its settling run, because every core was taken (its block runs
+  alone took 57.7 minutes, at up to 74 ms a time step), so no run shows the change yet.
+- **The ring's sensitivity to VDD in the loop could only be read by hand** (design review R30). At
+  tt the window run's CK over each REF cycle moved as a 20 MHz sine of about ±3,000 ppm, where the
+  ring bench's k of 0.171 predicts ±1,700 (clean-clone CI of commit 9adebb6). The loop bench now
+  prints inloop_k, which is the ring bench's sine fit to CK's period over each CK cycle of the
+  window's ten REF cycles, taken against VDD's own 20 MHz sine. Beside it are vctrl_ripple_mv (VDD −
+  VCTRL's means over each CK cycle, max less min, as the ring bench gives it) and notes of VDD −
+  VCTRL's and VDD − VBP's 20 MHz sines. The settling run prints settle_vctrl_ripple_mv over its
+  window. A void window prints none of them. A scratch run at commit 99d2051 (the bench's own
+  warm-up and window functions at ff in band 1, 18,226 time steps, from a warm-up at the formula's
+  VCTRL with REF on the FB edge and not the bench's hand-over) reads inloop_k 0.385, 1.61 times the
+  ring bench's 0.240 in that band, and vctrl_ripple_mv 1.81 (1.67 mV pk-pk at 20 MHz, 32 degrees
+  from VDD's). Through Kvco's 1.152 GHz/V that VCTRL ripple alone moves CK by ±1,200 ppm, about the
+  ±1,400 ppm by which the loop's k exceeds the ring bench's there. Its source is not found yet.
 
 ## Divider (xschem/tspc.sch, xschem/divn.sch, benches/divider.py)
 
