@@ -271,6 +271,30 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   cell now decodes B1 and B0 into three slices that come on in turn (3, 4 and 6 fingers over a base
   of 5), for bands of 5, 8, 12 and 18 fingers. At ff and 105 °C band 0 now begins at 390 MHz
   (1.71 V) and 396 MHz (1.89 V), with 19 and 26 % overlap.
+- **The ring's k at the low supply is a row now (design review R28).** The ring bench reads k at
+  the corners only, from 30 ns, and voids a band whose ring is still settling, so the slow and cold
+  case showed no figure there. The ksupply bench takes the band by the search's rule from each
+  band's quarter points, as the model bench does, and runs the ring bench's ripple deck at that
+  band's 800 MHz voltage to 230 ns, fitting two ripple periods from 130 ns. The row
+  ring_ksupply_low holds k to at most 0.25 at 1.71 V, −40 °C and 105 °C of each corner. At ss,
+  1.71 V, −40 °C it reads 0.434 in band 3 at 0.6587 V (790.8 MHz, the mean period drifting 0.05 %
+  over the fit), with VDD − VBP rippling 1.76 mV, VBN 0.15 mV and VDD − VCTRL 0.02 mV pk-pk. The
+  same run fitted from 30 ns reads 0.409 with a drift of 1.1 %. At 105 °C, the ss corner's own
+  conditions, it reads 0.193 in band 3 at 0.7823 V (803.1 MHz, drift −0.003 %), as the model
+  bench's run at ss read there (0.193, `make model CORNER=ss` at commit 9adebb6), so the later fit
+  changes nothing where the ring settles early. Both runs are `signoff sim signoff/kintrak.toml
+  ksupply --corner ss` at commit 794fdd0 (the bench of commit f270064 read 0.434 at −40 °C too).
+  The cell is unchanged, so the row stays on the pending list until the tail's fix lands
+  (Crossings). tt and ff have not run this bench yet.
+- **The ksupply bench's quarter points cost more than its ripple run.** Each band's first point
+  started from a 600 MHz guess, as ringsim.tuning does, and the slow quarter point from 0.8 of the
+  fast one, where at ss and −40 °C it runs at 0.48 of it. At −40 °C the 15 short runs took 41,900
+  time steps against 38,201 for the ripple run, and the run at 105 °C was stopped by the bench's
+  40-minute bound with the machine shared (commit f270064). Each band now starts from a guess that
+  both ss extremes fall inside, and its slow point from 0.66 of its fast one. The quarter points
+  then took 9 and 8 runs and 18,057 and 14,579 time steps at −40 and 105 °C (commit 794fdd0). The
+  ripple run at 200 steps a cycle is now most of the bench. At 100 steps a cycle, as the model bench
+  reads its k, it would cost half as much, which has not been compared yet.
 
 ## Detector, pump and filter (xschem/pfd.sch, xschem/cp.sch, xschem/lf.sch, benches/pump.py)
 
@@ -600,7 +624,9 @@ run. These figures failed:
   from 0.404 to 0.301 and 0.231 over 30–130 ns, where the bias moves it by 0.13 mV. The replica's
   tail drain follows VDD in the same way (its pair's gate is VDD), so a replica loop fast at 20 MHz
   would make that correction itself. All of these were scratch copies of the ring bench's ripple
-  deck at this crossing, and the cells are unchanged. Open.
+  deck at this crossing, and the cells are unchanged. The case is now the project row
+  ring_ksupply_low, whose bench fits from 130 ns and reads 0.434 in band 3 at 0.6587 V at ss,
+  1.71 V, −40 °C (VCO core). Open.
 - **Fast and hot at low supply, the ring's k in the picked band is 0.255.** The search picks band 1
   (800 MHz at 0.686 V). The tails' drain ripples 29 mV pk-pk. With VBN, VBP and VCTRL ideal k reads
   0.271, and with the tails' drain held as well 0.097, so the cause is the same as at slow and cold.
