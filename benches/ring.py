@@ -143,7 +143,9 @@ def stage_levels(data, band):
     for k in SLICE_ON[band]:
         key = f"@m.{STAGE}.xmt{k}.msky130_fd_pr__nfet_01v8[vdsat]"
         vdsat = data[key if key in data else f"v({key})"][w]
-        margin = min(margin, float(np.min(data[f"v({STAGE}.cs{k})"][w] - vdsat)))
+        # slices 1 to 3 stand on their leg switch, so their tail's VDS starts at its node
+        source = data[f"v({STAGE}.ss{k})"][w] if k else 0.0
+        margin = min(margin, float(np.min(data[f"v({STAGE}.cs{k})"][w] - source - vdsat)))
     return float(low), margin
 
 
@@ -198,6 +200,8 @@ def main():
     else:
         for k in range(4):
             vectors += [f"v({STAGE}.cs{k})", f"@m.{STAGE}.xmt{k}.msky130_fd_pr__nfet_01v8[vdsat]"]
+            if k:
+                vectors.append(f"v({STAGE}.ss{k})")
     points = [(band, float(x)) for band in ringsim.BANDS for x in v]
     runs = ringsim.sweep(points, name="tuning", vectors=vectors, settle=SETTLE)
     curves = np.array([f for f, _ in runs]).reshape(len(ringsim.BANDS), N_POINTS)
