@@ -203,7 +203,7 @@ def settling_body(segments, supply, delay_cycles, psi0, first_ref, writes, vctrl
         "Xbias vctrl psel vbn vbp vpre vdd 0 bias",
         *bias_load(),
         # the wire loads of kintrak and vcocore on these nets
-        "Cw_vctrl vctrl 0 50f", "Cw_vbn vbn 0 208f", "Cw_vbp vbp 0 143f", "Cw_vpre vpre 0 10f",
+        "Cw_vctrl vctrl 0 50f", "Cw_vbn vbn 0 20f", "Cw_vbp vbp 0 20f", "Cw_vpre vpre 0 10f",
         "Cw_up up 0 10f", "Cw_upb upb 0 10f", "Cw_dn dn 0 10f", "Cw_dnb dnb 0 10f",
         "Cw_fb fb 0 20f", "Cw_ref ref 0 20f",
         # Behavioural ring: psi is the CK phase (cycles) ahead of an 800 MHz clock. The table takes

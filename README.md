@@ -312,12 +312,12 @@ everything that failed stands on `signoff/pending`, which CI prints after the ve
 
 | folder | contents |
 |---|---|
-| xschem/ | the nine leaf cells as hand-written xschem schematics: pfd, cp, lf, bias, dcell, d2s, tspc, divn, th |
+| xschem/ | the leaf cells as hand-written xschem schematics: pfd, cp, lf, bias, dcell, d2s, tspc, divn, th, and vcocore's small cells ring_d2s_dummy (a d2s input pair as a load), slave_idle (the strobe's idle detector), slave_band (the keepers' band decode), slave_keeper and slave_rk (the idle keepers and their bias) |
 | layout/ | vcocore.tcl, the Magic script that draws vcocore with its cells, and extract.tcl, its extraction for the benches |
-| spice/ | the levels above the leaves (vcocore with the ring and slave, divider, kintrak), the d2s dummy load, and design.spice (the control window) |
-| benches/ | bench scripts and decks: ring, bands, pump, pumpedge, divider, slave, loop and model (one script), the random jitter's runs (noise.py), the whole loop and the behavioural loop, and the crossings configuration |
+| spice/ | the levels above the leaves (vcocore with the ring and slave, divider, kintrak), with instances and wire-load capacitors only, and design.spice (the control window) |
+| benches/ | bench scripts and decks: ring, bands, ksupply (the ring's supply sensitivity at the low supply), pump, pumpedge, divider, slave, loop and model (one script), the random jitter's runs (noise.py), the whole loop and the behavioural loop, and the crossings configuration |
 | tests/ | pytest on the measurements and the bench plumbing (inputs in tests/cases/) |
 | rtl/ | the control logic kintrak_ctrl in SystemVerilog (`make lint`, `make synth`); its testbenches are in tests/logic/ |
 | model/ | the sampled loop model, its open-loop gain, CK's phase noise and random jitter, and the generator of its parameter files (tests/cases/loop_*.toml) |
 | signoff/ | kintrak.toml, vcocore.toml (the drawn block), the locked copy of the limits, pending |
-| doc/ | failures.md (design failures with cause and fix), design_review.rst (the review table), plots/ (the layout's picture and its script) |
+| doc/ | failures.md (design failures with cause and fix), design_review.rst (the review table), plots/ (the layout's picture, the phase noise by source at ss, and their scripts) |
