@@ -47,120 +47,79 @@ pump, so that the counts at the two preset levels read the ring's gain (design r
 
 ## Results
 
-The clean-clone `.ci/run` of commit 6df2594 (61 min 51 s, 422.2 CPU-minutes) ended SIGNOFF PASS on
-signoff/vcocore.toml and SIGNOFF OPEN on signoff/kintrak.toml, with vcocore's schematic in every
-bench. Its figures agree with the table below within a few per cent: lock 38.7 / 45.3 / 40.1 ps,
-period jitter 8.84 / 10.19 / 9.86 ps, model_agreement 6.4 / 16.5 / 21.9 %, slave_delay 1.34 / 1.34 /
-1.60 %, slave_mismatch σ 1.15 %, and dqs_first_edge 0.89 to 4.91 % over the 30 samples (every one
-within the stretch row now). Its benches took 349.7 CPU-minutes, against 212.9 in the run of the
-table, because every ring, band and model run now carries vcocore's idle slave: ring 79.3 (longest
-run 31.0 minutes), loop 117.9 (37.5), model 45.5 (12.8), bands 32.4, slave 31.7, pump 26.0. A machine
-whose time step takes twice as long would need about two hours, so the benches must be trimmed.
-
-The figures below come from the clean-clone `.ci/run` of commit 957684f on 2026-12-24 (schematic
-with estimated wire loads; no block is drawn yet), which took 36 min 49 s and 251.7 CPU-minutes.
-It ended SIGNOFF FAIL on one row, model_agreement at ff, which now stands on `signoff/pending`.
-The clean-clone CI of commit 6ec4163, which adds the pending rows, the documents and the parameter
-files regenerated from that run, printed the same figures in 37 min 44 s (254.0 CPU-minutes, the
-longest divider run 4.8 minutes) and ended SIGNOFF OPEN. The loop bench makes the
-specification's two runs: a settling run with a behavioural ring and divider fitted to this
-corner's transistor measurements and the logic co-simulated from reset, and ten-cycle transistor
-runs started in lock (a step run, its reference run and the window run), which hold the logic's
-LOCKED outputs as levels. Figures marked model come from the model bench.
+The figures below come from `signoff run signoff/kintrak.toml --only spec` on commit 02bdc4c,
+run on 2026-12-24 in a work tree on this machine (not a clean clone, and the planted faults were
+not rerun). Its circuits are those of this commit: the delay cell's band slices switched in their
+tails' source leg, the bias with a replica of 16 fingers and a VBP bypass, and the pump with its
+amplifiers mended (doc/failures.md, VCO core and Detector, pump and filter). Every bench simulates
+vcocore's schematic, whose wire loads are now set net by net from its extraction. The last
+clean-clone CI, of commit 6df2594 before these changes, took 61 min 51 s and ended SIGNOFF OPEN.
+Figures marked model come from the model bench.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 38.4 | 45.2 | 42.1 | met |
+| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 35.2 | 33.0 | 33.5 | met |
 | lock_count (loop.count_errors) | 0 | 0 | 0 | 0 | met |
-| lock_correction (loop.step_residual_pct) | ≤ 80 % | -18.9 | -31.2 | 11.9 | met |
-| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 0.02 | 0.44 | 0.005 | met |
-| settle_phase_error (project, settling run) | ≤ 100 ps | 26.6 | 26.4 | 32.1 | met |
-| LOCK's rise in the settling run, from reset (loop.settle_lock_us, not a row) | | 3.91 µs | 2.63 µs | 3.27 µs | |
-| model_agreement (loop.step_error_pct) | ≤ 20 % | 5.4 | 16.4 | 21.6 | unmet at ff |
-| bandwidth (model.bandwidth_mhz) | 3 to 5 MHz | 3.75 | 3.82 | 3.47 | met |
-| phase margin (model.phase_margin_deg, not a row) | | 52.3° | 47.2° | 56.6° | |
+| lock_correction (loop.step_residual_pct) | ≤ 80 % | −30.9 | −13.4 | −24.0 | met |
+| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 5.2 | 0.89 | 0.99 | met |
+| settle_phase_error (project, settling run) | ≤ 100 ps | 30.6 | 24.7 | 30.6 | met |
+| LOCK's rise in the settling run, from reset (loop.settle_lock_us, not a row) | | 3.27 µs | 2.63 µs | 2.63 µs | |
+| model_agreement (loop.step_error_pct) | ≤ 20 % | 17.3 | 5.0 | 9.9 | met |
+| window hand-over (loop.handover_ppm, not a row) | void beyond ±100 ppm | 82.4 | −44.4 | 31.1 | |
+| bandwidth (model.bandwidth_mhz) | 3 to 5 MHz | 4.36 | 3.17 | 4.27 | met |
+| phase margin (model.phase_margin_deg, not a row) | | 48.8° | 51.8° | 53.4° | |
 | lock_time (model.lock_time_us, RTL against the model) | ≤ 20 µs | 9.70 | 9.70 | 9.06 | met |
-| random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | 15.3 | 18.4 | 13.9 | unmet |
-| period_jitter (window run) | ≤ 12 ps | 9.02 | 10.19 | 10.26 | met |
-| ck_duty_low, ck_duty_high (stretch, window run) | ≥ 47 %, ≤ 53 % | 45.6, 46.2 | 46.0, 46.7 | 45.2, 45.7 | unmet (stretch) |
-| slave_delay (window run) | ≤ 5 % | 1.35 | 1.34 | 1.60 | met |
-| dqs_shift (project, window run) | ≤ 5 % | 0.80 | 1.06 | 1.63 | met |
-| power (loop.power_mw, window run) | ≤ 12 mW, tt | 8.11 | | | met |
-| th_pedestal (project, window run) | ≤ 3 mV | 0.05 | 0.22 | 0.02 | met |
-| band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 219 / 1571 | 180 / 1200 | 280 / 2054 | met |
-| band_overlap, band_gain (ring) | ≥ 10 %, ≤ 4 | 58.8, 1.14 | 54.7, 1.30 | 59.2, 1.11 | met |
-| drift (ring) | ≥ 5 % | 35.9 | 35.2 | 39.1 | met |
-| band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 1200 | | met |
-| bands_overlap / high / low (project, four supply and temperature extremes) | ≥ 10 %, ≥ 800, ≤ 400 MHz | within their limits at all twelve | | | met |
-| pump_window, pfd_linearity (pump) | ≤ 10 %, ≤ 20 % | 1.67, 5.7 | 1.69, 3.1 | 1.80, 8.7 | met |
+| random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | RJ_TT | RJ_SS | RJ_FF | RJ_STATE |
+| period_jitter (window run) | ≤ 12 ps | 8.55 | 8.22 | 7.69 | met (stretch 8 ps at ff only) |
+| in-loop k and VDD − VCTRL ripple (loop.inloop_k, loop.vctrl_ripple_mv, not rows) | | 0.32, 1.78 mV | 0.30, 1.62 mV | 0.31, 1.83 mV | |
+| slave_delay (window run) | ≤ 5 % | 1.01 | 1.43 | 1.08 | met |
+| dqs_shift (project, window run) | ≤ 5 % | 0.77 | 0.75 | 1.68 | met |
+| ck_duty_low, ck_duty_high (stretch, window run) | ≥ 47 %, ≤ 53 % | 45.7, 46.3 | 46.1, 46.8 | 45.3, 45.8 | unmet (stretch) |
+| th_pedestal (project, window run) | ≤ 3 mV | 0.02 | 0.10 | 0.06 | met |
+| power (loop.power_mw, window run) | ≤ 12 mW, tt | 9.86 | | | met |
+| band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 172 / 1328 | 142 / 1013 | 218 / 1742 | met |
+| band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 1013 | | unmet |
+| band_overlap (ring) | ≥ 10 % | 57.4 | 52.6 | 58.6 | met |
+| ring's k at 20 MHz, bands 0 to 3 (budget ≤ 0.25, not a row) | | 0.19, 0.18, 0.21, 0.17 | 0.16, 0.16, 0.17, 0.19 | 0.20, 0.24, 0.16, 0.30 | unmet in ff band 3 |
+| ring_ksupply_low (project, ksupply, 1.71 V at −40 and 105 °C) | ≤ 0.25 | not run | 0.434, 0.193 (old cells, commit 794fdd0) | not run | unmet at ss, −40 °C |
+| pump_window (pump) | ≤ 10 % | 1.67 | 1.69 | 1.80 | met |
 | pherr_threshold (project, pump) | ≥ 200 ps | 332 | 377 | 258 | met |
-| preset_error (project, pump) | ≤ 5 mV | 1.85 | 1.01 | 0.33 | met |
-| pumpedge_window (project, four supply and temperature extremes) | ≤ 10 % | 1.44–2.02 | 1.42–1.99 | 1.48–2.02 | met |
-| pumpedge_offset (project, four supply and temperature extremes) | ≤ 25 ps | 17.9–28.1 | 17.2–24.9 | 21.6–29.3 | unmet at tt and ff, 1.89 V, −40 °C |
-| divider rows (project) | 0 errors, ≥ 1.5 GHz | 0 errors, ≥ 2.9 GHz at every corner | | | met |
-| slave_mismatch (slave.delay_pct σ, 30 samples, tt) | ≤ 2.5 % | 1.29 | | | met |
-| dqs_first_edge (stretch, slave bench, 30 samples, tt) | ≤ 5 % | 0.65–6.40 | | | unmet in 1 of 30 (stretch) |
-| logic_reset (logic.reset_unknowns, Icarus) | 0 | 0 | | | met |
-| logic_relock (project, logic bench) | 0 | 0 | | | met |
-| logic_failures (stretch, logic bench) | 0 | 1 of 29 cases | | | unmet (stretch) |
-| ring supply sensitivity k at 20 MHz (budget, not a row) | ≤ 0.25 | 0.17–0.20 | 0.18–0.52 | 0.18–0.25 | unmet in ss band 2 |
+| preset_error (project, pump) | ≤ 5 mV | 0.46 | 0.81 | 0.33 | met |
+| slave delay over the 30 samples (slave.delay_pct, tt) | | 99.5–102.3 % of T/4, σ 0.60 % | | | |
+| dqs_first_edge (stretch, slave bench, 30 samples, tt) | ≤ 5 % | 1.14–9.11 | | | unmet in 9 of 30 (stretch) |
 
-Lock is met on transistors at every corner. In the settling run the logic comes out of reset, takes
-its register writes during START (N = 8, the band that the bench measured, pump code 01), holds the
-preset for 32 REF cycles and raises LOCK 3.91, 2.63 and 3.27 µs after reset at tt, ss and ff, and
-the settled window starts 1 µs later. The window run continues from one 20 MHz ripple
-period run at its own 200 steps a CK cycle, because trapezoidal integration slows a simulated ring
-by about 1,230 ppm more at 50 steps than at 200. The sine-fitted CK frequency over that period and
-over the window's first must agree within 100 ppm, or the window is void. They read −42.6, +60.2 and
-−78.0 ppm at tt, ss and ff. The bench prints the phase error and the CK frequency of every REF
-cycle. At tt the phase error at the REF edges of the window run reads −6.2, −25.2, −4.8, 25.2, 19.4,
-−17.1, −38.4, −18.4, 13.0, 9.7 and −24.3 ps, which is the 20 MHz ripple's phase wander about a
-locked loop.
+The run had not ended when this was written: the rows of the bands, ksupply and edge pump benches,
+the divider and the logic are not in the table, and those that fail stand on `signoff/pending`
+with their last figures. The random jitter at ss reads RJ_SS ps: RJ_BREAKDOWN. Before
+these changes it read 18.4 ps: the bias 13.9, the ring's white noise 11.0, the pump 4.2, the filter
+resistor 2.5. The phase noise by source at ss is drawn in doc/plots/phase_noise_ss.png
+(doc/plots/phase_noise.py, from the same run's spectrum).
 
-The pump's window clamps are mended for slow, cold and low supply, where the low clamp's amplifier
-ran out of headroom and sourced several µA into VCTRL at every code, so the loop did not lock there.
-The edge pump bench holds the window error at every supply and temperature extreme of each corner.
-Its static phase offset (the net charge of a REF cycle at zero phase error over Icp) is met in the
-middle of the window but reads up to 29.3 ps at its high end at 1.89 V and −40 °C, against a project
-limit of 25 ps, after four recorded attempts.
+The mended cells and what each bought are in doc/failures.md. The band switches now sit in the
+tails' source leg (W 6 a finger), which takes the ring's white noise at ss from 11.0 to 5.3 ps (the
+model bench on the delay cell alone). The bias's replica is 16 fingers at the ring's current
+density, and its amplifier has its own bias diode, because the net that biased it was shared with
+the preset's lower level and starved it to 23 µA (the preset's net itself is not split yet, see
+`signoff/pending`). VBP has 10 pF to VDD through a 760 Ω zero resistor, which holds VDD − VBP
+against the drawn wire's load and gives the VBP loop 56 to 70° of margin where it had 9 to 26°. The
+pump's current reference runs at four times its current with its amplifier damped, and its dummy
+amplifier is folded with a pfet second stage, so that it follows VCTRL under the supply ripple.
+Together they raise the power at tt from 8.11 to 9.86 mW. At slow and cold the ring's supply
+sensitivity is not mended: a faster replica loop moves VBN by about a tenth of what the tails'
+drain needs there.
 
-Every ngspice run first takes one of eight machine-wide slots, one a core, because more runs than
-cores cost up to three times the CPU time a step, and the decks use ngspice's KLU solver (Sparse
-where KLU finds no operating point).
-
-The model's figures use the blocks that the model bench measures at each corner: every band's
-tuning table over the window, the ring's own 800 MHz point and its supply sensitivity there, every
-pump code's currents, the detector's reset delay and PHERR thresholds, the filter fitted from one
-.ac run and the divider's delay. Its cold start locks 9.7, 9.7 and 9.06 µs after reset at tt, ss
-and ff, in the band that the loop bench picks and with pump code 01. The random jitter is an
-estimate, since ngspice has no periodic noise analysis and its devices make no noise in a
-transient. The ring's impulse sensitivity function comes from 32 charge kicks in one transient, the
-devices' noise from .noise at 16 bias points of the cycle, and the pump, filter resistor and an
-assumed reference (−150 dBc/Hz floor) go through the model's closed loop. At ss it reads 18.4 ps
-against 12: 13.9 ps from the bias generator, 11.0 ps from the ring's white noise, 4.2 ps from the
-pump, 2.5 ps from the filter resistor, 0.6 ps from the ring's flicker noise and 0.2 ps from the
-reference. The closed loop's phase noise there is −97.8, −92.9 and −101.2 dBc/Hz at 100 kHz, 1 MHz
-and 10 MHz, and the spectrum by source is written under build/ for the datasheet. The model's step
-response agrees with the transistors' within 5.4 and 16.4 % of the step at tt and ss but not at ff
-(21.6 %), where the transistors' correction slows after the fourth REF cycle (doc/failures.md,
-Model). Both misses stand on `signoff/pending`.
-
-The first rising edge of a read burst, after the strobe has idled low, used to be 5 to 13 % of T/4
-late, because idle cells settle to a fuller swing than a ring stage reaches. Keepers in the slave
-now hold its two measured cells near a ring stage's levels while DQS idles, and the burst's first
-four edges read within 0.65 to 6.40 % of T/4 over the 30 samples (one sample over the stretch row's
-5 %, on its falling edges, from its mismatch).
-
-`make loop CORNER=ss` was run once, at commit 5a07fd1 (106 minutes). It raised LOCK 2.63 µs after
-reset and then lost lock near 3.0 µs, most likely from the track/hold's first samples of a hold
-capacitor far from VBP, so it gives no figure (doc/failures.md, Loop). The layout, the logic's flow
-and the datasheet are not built yet, and their rows stand on `signoff/pending`. Design failures with
-their cause and fix are in doc/failures.md, and the review findings with their tests in
-doc/design_review.rst.
+The drawing of vcocore follows the delay cell's new leg switches (LVS matched on it) but not the
+mended bias, so signoff/vcocore.toml's LVS, its extraction, its row and its layout fault stand on
+`signoff/pending` until the block is redrawn. `make loop CORNER=ss` was run once, at commit
+5a07fd1 (106 minutes): it raised LOCK 2.63 µs after reset and then lost lock near 3.0 µs, so it gives
+no figure (doc/failures.md, Loop). The logic's flow and the datasheet are not built yet. Design
+failures with their cause and fix are in doc/failures.md, and the review findings with their tests
+in doc/design_review.rst.
 
 ### Run time
 
-`.ci/run` prints its wall time and the CPU time of everything it ran, and every bench run prints its
+The table below is of an earlier clean-clone CI, before vcocore's idle slave joined the ring runs
+and before the cells above changed. `.ci/run` prints its wall time and the CPU time of everything it ran, and every bench run prints its
 own CPU time (`cpu_minutes`). In the clean-clone CI of commit 957684f (36 min 49 s, 251.7
 CPU-minutes in all) the benches took these, with all of them sharing the 8 cores:
 
@@ -232,6 +191,12 @@ row on its extraction (band 3 at the control window's fast end, at least 800 MHz
 The benches of signoff/kintrak.toml still simulate the schematic with its estimated wire loads. On
 the extraction several rows fail (below, and `signoff/pending`, vcocore_benches), so the switch
 waits until they are mended.
+
+The drawing follows the delay cell's leg switches, but not yet the mended bias (its replica of 16
+fingers, the amplifier's own bias and the VBP bypass), so signoff/vcocore.toml now ends SIGNOFF OPEN
+with its LVS, extraction, row and layout fault on `signoff/pending`. With the old bias and the new
+delay cell it passed DRC and LVS, caught its fault, and read 1407 / 1061 / 1869 MHz at tt / ss / ff
+for top_band_fast_end. The figures of the drawing below are from before both changes.
 
 The eight delay cells sit in one row in the order X1 XDN XS1 X4 X2 XS2 XCV X3. The ring's
 four cells take places 0, 3, 4 and 7 and the slave's four take 1, 2, 5 and 6, so both groups have
