@@ -248,6 +248,74 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        hand-over of R20 the loop bench at ss, 1.71 V, −40 °C locks: 74.5 ps and no count errors
        in the window run, 66.8 ps in the settling run (commit 8a391da). Its period jitter there
        reads 17.2 ps, from the ring's k of 0.435 (pending).
+   * - R23
+     - The random jitter estimate read 18.4 ps at ss against 12: the bias 13.9 ps, the ring's
+       white noise 11.0, the pump 4.2. The band slices' gate switches held 77 % of a stage's
+       noise, and the bias's one-finger replica most of the bias's.
+     - high
+     - Leg switches at the slice tails' sources in place of the gate switches, a replica of 16
+       fingers with its amplifier on its own bias, the VBP amplifier's pair four times wider, and
+       the pump's reference leg at four times the current with its amplifier's output damped.
+     - Model bench ``rj_ps`` with its breakdown by source (row random_jitter), and
+       doc/plots/phase_noise_ss.png.
+     - Met. random_jitter reads 9.26, 8.67 and 9.76 ps at tt, ss and ff (signoff run --only spec on
+       commit 02bdc4c). At ss the bias gives 6.57 ps (over its 4 ps line, pending rj_bias_budget),
+       the ring's white noise 4.87, the filter resistor 2.22 and the pump 1.72.
+   * - R24
+     - On the drawn block VDD − VBP rippled 3.4 to 4.7 mV against 1.2 to 1.5 on the schematic, k
+       rose to 0.44 (tt) and 1.28 (ff), and the slave ran 7 % of T/4 slow.
+     - high
+     - A 10 pF bypass from VBP to VDD through a 760 Ω zero resistor, which also gives the VBP
+       loop 56 to 70° of margin where it had 9 to 26°. The schematic's wire loads are set from the
+       extraction net by net, and the ring and slave benches print every stage's delay and wire
+       load.
+     - Ring bench ``stageK_delay_ps`` and ``stageK_wire_ff``, slave bench the same for XS1, XS2
+       and XDN. The extracted benches are the next issue's.
+     - Built on the schematic. VDD − VBP ripples 0.97 to 1.54 mV at tt and 0.77 to 1.11 mV at ss in bands 0 to 3 (signoff run --only spec on commit 02bdc4c). The drawing does not follow the mended bias yet (pending, vcocore:lvs:vcocore), and the extracted benches are the next issue's (pending, vcocore_benches).
+   * - R25
+     - ``make loop CORNER=ss`` lost lock when the track/hold first tracked from far off VBP.
+     - high
+     - Not built yet.
+     - Not built yet.
+     - pending (make_loop_record)
+   * - R26
+     - At ff the transistors' step correction slows below 30 ps, where the model's does not
+       (model_agreement 21.6 %).
+     - medium
+     - Not built yet.
+     - Row model_agreement.
+     - Met without a model change. model_agreement reads 17.3, 5.0 and 9.9 % at tt, ss and ff (signoff run --only spec on commit 02bdc4c), against 5.4, 16.4 and 21.6 % before. The fine-grid charge run near zero error was not made.
+   * - R27
+     - A CI with the extraction in every bench was estimated at 140 minutes.
+     - high
+     - Not built yet (the benches stay on the schematic).
+     - A clean-clone ``.ci/run`` and the README's table of time steps.
+     - pending (vcocore_benches)
+   * - R28
+     - At ss, 1.71 V, −40 °C k read 0.435 in the band that the search picks, and the loop's period
+       jitter 17.2 ps.
+     - medium
+     - Not mended. A larger and faster replica loop moves VBN by about a tenth of what the tails'
+       drain needs there (doc/failures.md, VCO core).
+     - Bench ``ksupply`` and its project row ring_ksupply_low at 1.71 V, −40 and 105 °C of each
+       corner.
+     - pending (kintrak:spec:ring_ksupply_low). It reads 0.434 at ss, 1.71 V, −40 °C and 0.193 at 105 °C (ksupply bench, signoff sim at commit 794fdd0, on the old cells). The loop was not rerun at the crossing.
+   * - R29
+     - The noise fixes could slow the replica loop that supply rejection needs.
+     - high
+     - VBN's load in the picked band was held within 1.07 to 1.26 times its old value, and the
+       master's replica keeps VCTRL on its VBP-half load.
+     - Ring bench ``ksupply_b0`` to ``ksupply_b3`` in the same run as the noise breakdown.
+     - Covered. k reads 0.17 to 0.21 at tt, 0.16 to 0.19 at ss and 0.16 to 0.30 at ff over bands 0 to 3 (signoff run --only spec on commit 02bdc4c); band 3 at ff misses 0.25 (pending, ring_ksupply), and the search picks band 2 there (0.16).
+   * - R30
+     - In the loop the ring was about 1.8 times as supply-sensitive as on its bench, with VDD −
+       VCTRL rippling 2.02 mV in the settling run.
+     - medium
+     - The loop bench prints the in-loop k and VDD − VCTRL's ripple. The pump's dummy amplifier,
+       whose output stood to VSS above 15 MHz, is folded with a pfet second stage, which cut the
+       pump's own ripple on VCTRL from 0.58 to 0.22 mV at tt (scratch deck).
+     - Loop bench ``inloop_k``, ``vctrl_ripple_mv`` and ``settle_vctrl_ripple_mv``.
+     - Printed, not mended in the loop. The in-loop k reads 0.32, 0.30 and 0.31 and VDD − VCTRL 1.78, 1.62 and 1.83 mV pk-pk at tt, ss and ff (signoff run --only spec on commit 02bdc4c), so most of the extra ripple comes from elsewhere than the pump's dummy amplifier.
    * - S1
      - DQS90 could be shifted by far more than a quarter period without the slave row seeing it.
      - medium

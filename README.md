@@ -69,7 +69,7 @@ Figures marked model come from the model bench.
 | bandwidth (model.bandwidth_mhz) | 3 to 5 MHz | 4.36 | 3.17 | 4.27 | met |
 | phase margin (model.phase_margin_deg, not a row) | | 48.8° | 51.8° | 53.4° | |
 | lock_time (model.lock_time_us, RTL against the model) | ≤ 20 µs | 9.70 | 9.70 | 9.06 | met |
-| random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | RJ_TT | RJ_SS | RJ_FF | RJ_STATE |
+| random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | 9.26 | 8.67 | 9.76 | met |
 | period_jitter (window run) | ≤ 12 ps | 8.55 | 8.22 | 7.69 | met (stretch 8 ps at ff only) |
 | in-loop k and VDD − VCTRL ripple (loop.inloop_k, loop.vctrl_ripple_mv, not rows) | | 0.32, 1.78 mV | 0.30, 1.62 mV | 0.31, 1.83 mV | |
 | slave_delay (window run) | ≤ 5 % | 1.01 | 1.43 | 1.08 | met |
@@ -90,7 +90,7 @@ Figures marked model come from the model bench.
 
 The run had not ended when this was written: the rows of the bands, ksupply and edge pump benches,
 the divider and the logic are not in the table, and those that fail stand on `signoff/pending`
-with their last figures. The random jitter at ss reads RJ_SS ps: RJ_BREAKDOWN. Before
+with their last figures. The random jitter at ss reads 8.67 ps: the bias 6.57, the ring's white noise 4.87, the filter resistor 2.22, the pump 1.72, the ring's flicker 0.54 and the reference 0.19. The bias is still over its 4 ps budget line. Before
 these changes it read 18.4 ps: the bias 13.9, the ring's white noise 11.0, the pump 4.2, the filter
 resistor 2.5. The phase noise by source at ss is drawn in doc/plots/phase_noise_ss.png
 (doc/plots/phase_noise.py, from the same run's spectrum).

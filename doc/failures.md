@@ -969,6 +969,13 @@ run. These figures failed:
   linear at twice the kick charge and that a white and flicker fit of the stage noise misses by up
   to 31 %.
 
+- **The estimate with every mended cell.** With the leg switches, the 16-finger replica, the VBP
+  bypass and the mended pump together, the model bench reads 9.26, 8.67 and 9.76 ps at tt, ss and
+  ff (`signoff run signoff/kintrak.toml --only spec` on commit 02bdc4c), within the row's 12 ps. At
+  ss the bias gives 6.57 ps, the ring's white noise 4.87, the filter resistor 2.22, the pump 1.72,
+  the ring's flicker 0.54 and the reference 0.19. The bias is still over its 4 ps budget line,
+  because its amplifier could not take more current without the replica loop oscillating.
+
 ## Model (model/loop.py, benches/loop.py)
 
 - **The model's step response lagged the transistors' by one REF cycle.** The loop bench's first
