@@ -256,10 +256,11 @@ in one transient, from reset with VCTRL at a preset level, until the settled win
 steps a CK cycle up to 0.5 µs past LOCK's rise and about 200 from there. It is estimated at two to
 three hours a corner on one core, so it stays outside CI, and it has not been run to its end
 (signoff/pending). `make cosim` builds the logic's library for d_cosim (build/cosim), and `make check`
-builds it before any bench. Other targets are `make netlists`, `make bench BLOCK=ring|bands|pump|pumpedge|divider|slave|loop
+builds it before any bench. Other targets are `make netlists`, `make bench BLOCK=ring|bands|ksupply|pump|pumpedge|divider|slave|loop
 [MISMATCH=1] [CORNER=tt]` and `make crossings BLOCK=... CROSSING=ss_cold|ff_hot_low|tt_rc_high|tt_rc_low`.
 `make model CORNER=ss` runs the model bench at one corner and copies its parameter file and its
-phase noise by source to build/model/. The parameter files in tests/cases/ are written by
+phase noise by source to build/model/, and `python3 doc/plots/phase_noise.py` draws that spectrum
+(build/model/phase_noise_ss.csv) into doc/plots/phase_noise_ss.png with ImageMagick. The parameter files in tests/cases/ are written by
 `python3 -m model.make_params RUNDIR -o tests/cases` from a named run's logs (the tt, ss and ff files
 from the clean-clone CI of commit 957684f, the ss_cold file from `make crossings BLOCK=model
 CROSSING=ss_cold`). `make gds` draws vcocore and extracts it (build/layout), and `make layout`
