@@ -82,15 +82,15 @@ Figures marked model come from the model bench.
 | band_overlap (ring) | ≥ 10 % | 57.4 | 52.6 | 58.6 | met |
 | bands_overlap / high / low (project, bands bench, 11 of the 12 supply and temperature extremes read) | ≥ 10 %, ≥ 800, ≤ 400 MHz | ≥ 35.9 %, ≥ 1266, ≤ 222 | ≥ 52.7 %, ≥ 985, ≤ 146 | ≥ 15.5 %, ≥ 1513, ≤ 315 | met where read |
 | ring's k at 20 MHz, bands 0 to 3 (budget ≤ 0.25, not a row) | | 0.19, 0.18, 0.21, 0.17 | 0.16, 0.16, 0.17, 0.19 | 0.20, 0.24, 0.16, 0.30 | unmet in ff band 3 |
-| ring_ksupply_low (project, ksupply, 1.71 V at −40 and 105 °C) | ≤ 0.25 | not run | 0.434, 0.193 (old cells, commit 794fdd0) | not run | unmet at ss, −40 °C |
+| ring_ksupply_low (project, ksupply, 1.71 V at −40 and 105 °C) | ≤ 0.25 | 0.256 at −40 °C (105 °C not ended) | 0.434, 0.193 (old cells, commit 794fdd0) | not ended | unmet |
 | pump_window (pump) | ≤ 10 % | 1.67 | 1.69 | 1.80 | met |
 | pherr_threshold (project, pump) | ≥ 200 ps | 332 | 377 | 258 | met |
 | preset_error (project, pump) | ≤ 5 mV | 0.46 | 0.81 | 0.33 | met |
 | slave delay over the 30 samples (slave.delay_pct, tt) | | 99.5–102.3 % of T/4, σ 0.60 % | | | |
 | dqs_first_edge (stretch, slave bench, 30 samples, tt) | ≤ 5 % | 1.14–9.11 | | | unmet in 9 of 30 (stretch) |
 
-The run had not ended when this was written: the rows of the ksupply and edge pump benches, the
-divider and the logic are not in the table, and those that fail stand on `signoff/pending`
+The run had not ended when this was written: five of the six ksupply runs and four of the twelve edge pump
+runs had not ended, and the divider's and the logic's rows are not in the table, and those that fail stand on `signoff/pending`
 with their last figures. The random jitter at ss reads 8.67 ps: the bias 6.57, the ring's white noise 4.87, the filter resistor 2.22, the pump 1.72, the ring's flicker 0.54 and the reference 0.19. The bias is still over its 4 ps budget line. Before
 these changes it read 18.4 ps: the bias 13.9, the ring's white noise 11.0, the pump 4.2, the filter
 resistor 2.5. The phase noise by source at ss is drawn in doc/plots/phase_noise_ss.png
