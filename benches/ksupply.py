@@ -41,14 +41,7 @@ def ripple_run(band, vctrl, f0, steps=ring.STEPS_RIPPLE):
     vdd = kt.vdd()
     t_end = T_FIT_FROM + ring.N_RIPPLE / ring.F_RIPPLE
     tmax = 1.0 / (steps * 1.03 * f0)
-    control_src = "\n".join([
-        "XLF vctrl vdd lf",
-        f".ic v(vctrl)={vctrl:.6f} v(xlf.nc1)={vctrl:.6f} v(vhold)={vctrl:.6f}",
-        "VREF ref 0 PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)",
-        "XTH vbp ref vdd vhold vdd vss th",
-    ])
-    vdd_src = f"SIN({vdd} {ring.RIPPLE} {ring.F_RIPPLE:.6g})"
-    body = ringsim.circuit(vctrl=vctrl, band=band, vctrl_src=control_src, vdd_src=vdd_src, hold_src="")
+    body = ring.ripple_circuit(band, vctrl)
     d = ringsim.transient(f"ripple_b{band}_", body, tmax, t_end,
                           ["v(tapp)", "v(tapn)", "v(vdd)", "v(vbp)", "v(xvco.vbn)", "v(vctrl)"])
     t = d["time"]

@@ -82,6 +82,21 @@ N_RIPPLE = 2                  # ripple periods fitted
 STEPS_RIPPLE = 200            # time steps a ring cycle, as for jitter
 
 
+def ripple_circuit(band, vctrl):
+    """The ripple run's circuit: the 36 mV pk-pk 20 MHz sine on VDD, VCTRL floating on the filter from
+    vctrl, th and the idle slave in place."""
+    vdd = kt.vdd()
+    # th tracks VBP on a 100 MHz REF as in the loop, and its switch kicks VBP; VHOLD feeds the idle slave
+    control_src = "\n".join([
+        "XLF vctrl vdd lf",
+        f".ic v(vctrl)={vctrl:.6f} v(xlf.nc1)={vctrl:.6f} v(vhold)={vctrl:.6f}",
+        "VREF ref 0 PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)",
+        "XTH vbp ref vdd vhold vdd vss th",
+    ])
+    vdd_src = f"SIN({vdd} {RIPPLE} {F_RIPPLE:.6g})"
+    return ringsim.circuit(vctrl=vctrl, band=band, vctrl_src=control_src, vdd_src=vdd_src, hold_src="")
+
+
 def ripple_point(band, vctrl, f0, steps=STEPS_RIPPLE):
     """Supply sensitivity as the jitter row sees it, at one band and control voltage.
 
@@ -93,15 +108,7 @@ def ripple_point(band, vctrl, f0, steps=STEPS_RIPPLE):
     vdd = kt.vdd()
     t_end = T_RIPPLE_FROM + N_RIPPLE / F_RIPPLE
     tmax = 1.0 / (steps * 1.03 * f0)
-    # th tracks VBP on a 100 MHz REF as in the loop, and its switch kicks VBP; VHOLD feeds the idle slave
-    control_src = "\n".join([
-        "XLF vctrl vdd lf",
-        f".ic v(vctrl)={vctrl:.6f} v(xlf.nc1)={vctrl:.6f} v(vhold)={vctrl:.6f}",
-        "VREF ref 0 PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)",
-        "XTH vbp ref vdd vhold vdd vss th",
-    ])
-    vdd_src = f"SIN({vdd} {RIPPLE} {F_RIPPLE:.6g})"
-    body = ringsim.circuit(vctrl=vctrl, band=band, vctrl_src=control_src, vdd_src=vdd_src, hold_src="")
+    body = ripple_circuit(band, vctrl)
     d = ringsim.transient(f"ripple_b{band}_", body, tmax, t_end,
                           ["v(tapp)", "v(tapn)", "v(ck)", "v(vdd)", "v(vbp)", "v(xvco.vbn)", "v(vctrl)"])
     t = d["time"]
