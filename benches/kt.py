@@ -52,33 +52,86 @@ _steps_lock = threading.Lock()
 OP_FALLBACK = "Transient op started"
 FIRST_STEP_FAILED = "Timestep too small; initial timepoint"
 
+# ngspice reads .spiceinit from its working folder (the run folder) before the deck. These are the
+# kit's own ngspice settings (libs.tech/ngspice/spinit of sky130A): HSPICE-compatible parameter
+# handling and no model-parameter check. They take a vcocore deck's subcircuit and parameter
+# expansion from 5.4 to 1.3 s; the edge deck of the bands bench at tt, -40 C, 1.71 V gave the same
+# 1,859 time points and periods within 2 fs of 2.54 ns with and without them (ngspice-45).
+SPICEINIT = "* the kit's ngspice settings (sky130A libs.tech/ngspice/spinit)\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
 # ngspice runs at once on this machine, over every bench of a sign-off run. More runs than cores
 # cost more CPU time a step (the window deck: 13 ms a step with 4 or 8 copies at once on the 8
 # cores, 23 ms with 12), so each run takes one of these slots first.
 SLOTS = os.cpu_count() or 1
 SLOT_FOLDER = Path(tempfile.gettempdir()) / "kintrak-ngspice-slots"
 SLOT_POLL = 0.2                  # seconds between tries while every slot is taken
+# The loop bench's runs follow one another (blocks, settling run, refit, hand-over, window), so its
+# chain sets a sign-off run's length, while the other benches' runs stand side by side. A bench that
+# sets PRIORITY (the loop bench) marks each run that waits for a slot, and a run of
+# any other bench takes no slot while such a mark is held. In signoff sim at tt with every bench
+# at once (commit 5a43b30), one of the loop bench's block runs waited 11 minutes behind the slave's
+# samples. A mark is a lock file held by the waiting thread, so a crashed waiter leaves none.
+PRIORITY = False
+
+
+def _priority_waiting():
+    """True while a priority run of any bench waits for a slot (a held mark in SLOT_FOLDER)."""
+    for mark in SLOT_FOLDER.glob("waiting-*"):
+        try:
+            handle = open(mark, "a")
+        except OSError:
+            continue
+        try:
+            fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        finally:
+            handle.close()
+    return False
+
+
+def _free_slot():
+    """A held slot's (index, file handle), or None while every slot is taken."""
+    for index in range(SLOTS):
+        handle = open(SLOT_FOLDER / f"slot{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return index, handle
+    return None
 
 
 @contextlib.contextmanager
-def slot():
-    """Hold one of SLOTS lock files (flock, so a crashed holder frees its slot) for one ngspice run."""
+def slot(priority=None):
+    """Hold one of SLOTS lock files (flock, so a crashed holder frees its slot) for one ngspice run;
+    with priority (default PRIORITY), ahead of the runs that have none."""
+    if priority is None:
+        priority = PRIORITY
     SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(SLOTS):
-            handle = open(SLOT_FOLDER / f"slot{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(SLOT_POLL)
+    mark = None
+    if priority:
+        path = SLOT_FOLDER / f"waiting-{os.getpid()}-{threading.get_ident()}"
+        mark = open(path, "a")
+        fcntl.flock(mark, fcntl.LOCK_EX)
+    try:
+        while True:
+            held = _free_slot() if priority or not _priority_waiting() else None
+            if held is not None:
+                break
+            time.sleep(SLOT_POLL)
+    finally:
+        if mark is not None:
+            fcntl.flock(mark, fcntl.LOCK_UN)
+            mark.close()
+            path.unlink(missing_ok=True)
+    index, handle = held
+    try:
+        yield index
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 def env(name):
@@ -174,6 +227,7 @@ def _run_once(deck, raw, log, name, body, levels, control, raw_vectors, solver):
         lines += ["set filetype=binary", f"write {raw} {' '.join(raw_vectors)}"]
     lines += ["quit", ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
+    (deck.parent / ".spiceinit").write_text(SPICEINIT)
     with slot(), open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)

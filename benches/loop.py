@@ -989,4 +989,7 @@ def main():
 
 
 if __name__ == "__main__":
+    # The loop bench's runs follow one another, so they go ahead of other benches' (kt.slot); the
+    # model bench's chain is about a third as long.
+    kt.PRIORITY = sys.argv[1:] != ["--model"]
     kt.main(model_main if sys.argv[1:] == ["--model"] else main)

@@ -1,6 +1,7 @@
 """Ring bench: tuning curves, lock point, supply sensitivity and drift of the master ring."""
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -79,14 +80,19 @@ RIPPLE = 0.018                # V amplitude: 36 mV pk-pk
 F_RIPPLE = 20e6
 T_RIPPLE_FROM = 30e-9         # the ring has started and the bias loop recovered
 N_RIPPLE = 2                  # ripple periods fitted
-STEPS_RIPPLE = 200            # time steps a ring cycle, as for jitter
+# Time steps a ring cycle. The 20 MHz frequency swing is a modulation of the period, which 100 steps
+# resolve as 200 do: band 3 at tt read k 0.16900 at 100 steps (model bench's ripple point) and 0.16910
+# at 200 (this bench), in signoff sim at tt at commit 5a43b30; 200 cost 2.9 to 3.2 CPU-minutes a run
+# in bands 2 and 3 there.
+STEPS_RIPPLE = 100
+WORKERS = 4                   # ripple runs at once, one thread each
 
 
 def ripple_circuit(band, vctrl):
     """The ripple run's circuit: the 36 mV pk-pk 20 MHz sine on VDD, VCTRL floating on the filter from
-    vctrl, th and the idle slave in place."""
+    vctrl, th in place (and the idle slave on a flat extraction; ringsim.MASTER)."""
     vdd = kt.vdd()
-    # th tracks VBP on a 100 MHz REF as in the loop, and its switch kicks VBP; VHOLD feeds the idle slave
+    # th tracks VBP on a 100 MHz REF as in the loop, and its switch kicks VBP
     control_src = "\n".join([
         "XLF vctrl vdd lf",
         f".ic v(vctrl)={vctrl:.6f} v(xlf.nc1)={vctrl:.6f} v(vhold)={vctrl:.6f}",
@@ -245,9 +251,10 @@ def main():
         kt.figure("band_800", band)
         kt.figure("vctrl_800", vlock)
         kt.figure("kvco_800_mhz_per_v", kvco / 1e6)
-        # power at 800 MHz: the mean of the two runs 10 mV either side of the lock point; bias, ring and
-        # the idle slave share vcocore's one supply
-        kt.figure("power_vcocore_mw", 0.5 * sum(mean_power(d, "vav") for _, d in pair))
+        # power at 800 MHz: the mean of the two runs 10 mV either side of the lock point; bias and ring
+        # share vcocore's one supply (on the schematic without the slave, ringsim.MASTER; the slave
+        # bench and the loop's window run give the whole block's and chip's)
+        kt.figure("power_master_mw", 0.5 * sum(mean_power(d, "vav") for _, d in pair))
         stage_figures(pair)
 
     vpre_lo, vpre_hi = presets(lo, hi)
@@ -257,19 +264,27 @@ def main():
     kt.figure("vpre_hi_pct", (vpre_hi - lo) / (hi - lo) * 100)
 
     # supply sensitivity at each band's 800 MHz control voltage (mid-window where the band does not
-    # reach 800 MHz inside the window), as the jitter row sees it (ripple_point)
+    # reach 800 MHz inside the window), as the jitter row sees it (ripple_point); the four bands' runs
+    # go side by side, and beside them the drift's runs at the temperature extremes
     ks = []
+    points = []
     for b in ringsim.BANDS:
         vb = measure.crossing_voltage(v, curves[b], F_LOCK)
         if not (math.isfinite(vb) and lo <= vb <= hi):
             vb = v[mid]
         f0 = np.interp(vb, v, curves[b]) if np.all(np.isfinite(curves[b])) else math.nan
-        if not math.isfinite(f0):
+        points.append((b, vb, f0))
+    with ThreadPoolExecutor(WORKERS + 1) as pool:
+        drift = pool.submit(drift_margin, lo, hi, curves, v)
+        runs = [pool.submit(ripple_point, b, vb, f0) if math.isfinite(f0) else None for b, vb, f0 in points]
+        results = [run.result() if run is not None else None for run in runs]
+        drift_pct = drift.result()
+    for (b, vb, f0), r in zip(points, results):
+        if r is None:
             kt.note(f"band {b}: no tuning curve, so no supply run")
             ks.append(math.nan)
             kt.figure(f"ksupply_b{b}", math.nan)
             continue
-        r = ripple_point(b, vb, f0)
         kt.note(f"ripple band {b} at {vb:.3f} V: {r['f_mhz']:.1f} MHz, period sine {r['phase']:+.0f} deg from "
                 f"VDD's, drift {r['drift'] * 100:+.3f} %, CK (with d2s) {r['ck_ksupply']:.3f}")
         if abs(r["drift"]) > ringsim.SETTLED:
@@ -282,7 +297,7 @@ def main():
         kt.figure(f"ripple_vctrl_mv_b{b}", r["vctrl_mv"])
     kt.figure("ksupply_max", max(ks) if all(math.isfinite(k) for k in ks) else math.nan)
 
-    kt.figure("drift_margin_pct", drift_margin(lo, hi, curves, v))
+    kt.figure("drift_margin_pct", drift_pct)
     kt.figure("time_steps", kt.time_steps(), digits=9)
 
 

@@ -6,8 +6,8 @@ caller's own run folder ($SIGNOFF_DIR), with this corner's header and netlist: n
 no result is shared between benches.
 
 The test circuit: vcocore with VCTRL from a source (PSEL low), the ring's taps loaded by two real d2s
-cells (CK's and the divider feed's), as at the top level. vcocore (bias, ring and the idle slave) and
-the two d2s cells each draw from VDD through their own 0 V source (VAV, VAD), so their currents are
+cells (CK's and the divider feed's), as at the top level. vcocore's bias and ring (on the schematic
+without the slave, which shares no net with them; see MASTER) and the two d2s cells each draw from VDD through their own 0 V source (VAV, VAD), so their currents are
 measured apart. A current kick starts the ring from its bias point.
 
 Temperatures other than the corner's are set by a .temp line placed after the header: ngspice takes
@@ -29,6 +29,7 @@ pass SHORT_SETTLE, which waits in periods of the ring). Every search passes the 
 as its points' guess, so a point is run once unless its guess misses.
 """
 
+import functools
 import itertools
 import math
 import os
@@ -54,7 +55,7 @@ SETTLE_PERIODS = 9
 SETTLED = 0.003           # the two halves of the measured periods agree within 0.3 %
 DQS_OHMS = 100
 # The taps' loads: the CK and divider-feed d2s cells, as at the top level.
-TAP_LOADS = ["XCK tapp tapn ck vddd vss d2s", "XFD tapp tapn fdck vddd vss d2s"]            # the idle slave's DQS pair is held through this
+TAP_LOADS = ["XCK tapp tapn ck vddd vss d2s", "XFD tapp tapn fdck vddd vss d2s"]
 DEBUG = bool(os.environ.get("RINGSIM_DEBUG"))
 _count = itertools.count(1)
 
@@ -171,6 +172,40 @@ def window():
     return _value(text, "v(n1)"), _value(text, "v(n2)")
 
 
+# On the schematic vcocore's slave shares no net with the master but VDD, VSS, the band bits and
+# VHOLD: its wire loads go to VSS, and in these runs VDD, VSS and the bits come from sources and DQS
+# is held. So the master's runs leave it out (vcocore_master below), which the master's waveforms
+# cannot tell: the band-edge deck at tt, 1.71 V, -40 C gave every tap crossing within 1 fs after the
+# start-up kick's and the same frequency to 1e-11, with and without it, in 0.37 of the time (ngspice-45,
+# both runs at once beside six others, commit 5a43b30). VHOLD then loads only th, where th is in
+# place (the ripple runs). A flat extraction has no slave to leave out, so there the runs take vcocore
+# whole. The slave bench and the loop's transistor runs take vcocore whole.
+MASTER = "vcocore_master"
+SLAVE_INSTANCE = re.compile(r"^xslave\s", re.I)
+
+
+def master_subckt():
+    """The subcircuit vcocore_master: this run's schematic vcocore without its slave instance, ports
+    unchanged; "" where the netlist holds vcocore extracted (no slave instance to leave out)."""
+    return _master_subckt(kt.env("SIGNOFF_NETLIST"))
+
+
+@functools.lru_cache(maxsize=None)
+def _master_subckt(path):
+    if kt.extracted("vcocore"):
+        return ""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    match = re.search(r"^\.subckt\s+vcocore\s.*?^\.ends[^\n]*", text, re.S | re.M | re.I)
+    if match is None:
+        raise kt.SimError(f"no subcircuit vcocore in {path}")
+    lines = match.group(0).splitlines()
+    kept = [line for line in lines if not SLAVE_INSTANCE.match(line)]
+    if len(kept) != len(lines) - 1:
+        raise kt.SimError(f"vcocore in {path} has {len(lines) - len(kept)} slave instances, not one")
+    kept[0] = re.sub(r"(?i)^\.subckt\s+vcocore\s", f".subckt {MASTER} ", kept[0])
+    return "\n".join(kept)
+
+
 def circuit(temp=None, vdd_src="{vdd}", vctrl=1.0, band=0, psel=0, vctrl_src=None, extra="", hold_src=None):
     """Circuit lines of the ring test: supply, control, vcocore, two d2s loads, start kick.
     vctrl_src replaces the control source line (e.g. a filter-held control node), and hold_src the
@@ -179,6 +214,7 @@ def circuit(temp=None, vdd_src="{vdd}", vctrl=1.0, band=0, psel=0, vctrl_src=Non
     if temp is not None:
         lines.append(f".temp {temp}")
     vdd = kt.vdd()
+    master = master_subckt()
     lines += [
         f"VDD vdd 0 {vdd_src}",
         "VAV vdd vdda 0",
@@ -188,13 +224,16 @@ def circuit(temp=None, vdd_src="{vdd}", vctrl=1.0, band=0, psel=0, vctrl_src=Non
         f"VB0 b0 0 {(band % 2) * vdd}",
         f"VB1 b1 0 {(band // 2) * vdd}",
         f"VPS psel 0 {psel * vdd}",
-        # The slave idles in its own band, the ring's: DQSP low and DQSN high through the loop's 100 Ohm
-        # source impedance. Without th, VHOLD comes from a source at VCTRL, which VBP follows within
-        # about 10 mV: an idle slave only loads VDD.
+        # vcocore's slave ports: on the schematic they load nothing (vcocore_master); on a flat
+        # extraction the slave idles in the ring's band, DQSP low and DQSN high through the loop's
+        # 100 Ohm source impedance, and without th VHOLD comes from a source at VCTRL, which VBP
+        # follows within about 10 mV.
         f"RDQSP dqsp vss {DQS_OHMS}",
         f"RDQSN dqsn vdd {DQS_OHMS}",
         f"VHOLD vhold 0 {vctrl}" if hold_src is None else hold_src,
-        "XVCO vctrl psel b0 b1 b0 b1 dqsp dqsn vhold tapp tapn outp outn refp refn vbp vpre vdda vss vcocore",
+        master,
+        "XVCO vctrl psel b0 b1 b0 b1 dqsp dqsn vhold tapp tapn outp outn refp refn vbp vpre vdda vss "
+        + (MASTER if master else "vcocore"),
         *TAP_LOADS,
         # a 0.3 ns, 100 uA current kick into one tap starts the ring from its balanced bias point
         "IKICK vss tapp PULSE(0 100u 0.1n 20p 20p 0.3n)",
@@ -311,12 +350,19 @@ def sweep(points, temp=None, name="sw", vectors=("v(tapp)", "v(tapn)"), vdd_src=
             # the band below fell by this ratio between the same two control voltages
             guess = same[-1][1] * below_at[vctrl] / below_at[same[-1][0]]
         elif same:
-            guess = same[-1][1] * 0.8
+            # one point of the band so far: its frequency falls by about 1.2 of itself a volt (band 0
+            # read 0.85, 0.71 and 0.41 of its 0.55 V point 0.125, 0.25 and 0.5 V higher at tt, and
+            # 0.32 at 0.5 V at tt, 1.89 V, -40 C), where a fixed 0.8 left a window's slow end at
+            # -40 C far below its bracket and cost a run of 513 ns (band-edge bench, commit 5a43b30)
+            guess = same[-1][1] * max(0.3, 1 - 1.2 * abs(vctrl - same[-1][0]))
         elif below:
             # adjacent bands run 1.40 to 1.53 times apart at every corner (ring bench, commit 5c31aed)
             guess = 1.45 * min(below, key=lambda p: abs(p[0] - vctrl))[1]
         else:
-            guess = 600e6
+            # no point yet: band 1's 600 MHz and the bands' ratio (bands 0, 2 and 3 read 414, 933
+            # and 1328 MHz at the window's fast end at tt, where 600 MHz left three of them outside
+            # the bracket, each for one more run)
+            guess = 600e6 * 1.45 ** (band - 1)
         if guesses is not None and guesses[i] is not None:
             guess = guesses[i]
         f, data = point(band, vctrl, temp=temp, f_guess=max(guess, 80e6), vectors=vectors,

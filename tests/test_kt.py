@@ -373,6 +373,48 @@ def test_slot_holds_off_a_run_while_every_slot_is_taken(tmp_path, monkeypatch):
     assert order == ["first in", "first out", "second in"]
 
 
+def test_a_priority_run_takes_the_next_slot_before_an_earlier_plain_one(tmp_path, monkeypatch):
+    import threading
+    import time
+    monkeypatch.setattr(kt, "SLOTS", 1)
+    monkeypatch.setattr(kt, "SLOT_FOLDER", tmp_path / "slots")
+    monkeypatch.setattr(kt, "SLOT_POLL", 0.01)
+    order = []
+    held = threading.Event()
+    release = threading.Event()
+
+    def holder():
+        with kt.slot(priority=False):
+            held.set()
+            release.wait(5)
+
+    def waiter(name, priority, delay):
+        held.wait()
+        time.sleep(delay)
+        with kt.slot(priority=priority):
+            order.append(name)
+
+    threads = [threading.Thread(target=holder), threading.Thread(target=waiter, args=("plain", False, 0.0)),
+               threading.Thread(target=waiter, args=("priority", True, 0.1))]
+    for thread in threads:
+        thread.start()
+    time.sleep(0.3)
+    release.set()
+    for thread in threads:
+        thread.join(5)
+    assert order == ["priority", "plain"]
+    assert not list((tmp_path / "slots").glob("waiting-*"))
+
+
+def test_a_mark_left_by_a_crashed_priority_waiter_holds_nothing_off(tmp_path, monkeypatch):
+    monkeypatch.setattr(kt, "SLOTS", 1)
+    monkeypatch.setattr(kt, "SLOT_FOLDER", tmp_path / "slots")
+    (tmp_path / "slots").mkdir()
+    (tmp_path / "slots" / "waiting-1-2").write_text("")
+    with kt.slot(priority=False) as index:
+        assert index == 0
+
+
 def test_slots_let_as_many_runs_as_cores(tmp_path, monkeypatch):
     monkeypatch.setattr(kt, "SLOTS", 2)
     monkeypatch.setattr(kt, "SLOT_FOLDER", tmp_path / "slots")

@@ -137,8 +137,30 @@ def test_sweep_guesses_a_slow_end_from_the_band_below(monkeypatch):
     ringsim.sweep([(0, 0.55), (0, 1.05), (1, 0.55), (1, 1.05)])
     # band 1 at 1.05 V: its fast end times band 0's ratio between the same two voltages
     assert calls[3][2] == pytest.approx(CURVES[1](0.55) * CURVES[0](1.05) / CURVES[0](0.55))
-    # band 0 at 1.05 V has no band below: the fixed 0.8
-    assert calls[1][2] == pytest.approx(0.8 * CURVES[0](0.55))
+    # band 0 at 1.05 V has no band below: its 0.55 V point less 1.2 of itself a volt
+    assert calls[1][2] == pytest.approx((1 - 1.2 * 0.5) * CURVES[0](0.55))
+
+
+def test_sweep_guesses_a_near_point_of_one_band_from_its_last(monkeypatch):
+    calls = []
+    monkeypatch.setattr(ringsim, "point", fake_point(CURVES, calls))
+    ringsim.sweep([(0, 0.55), (0, 0.675)])
+    assert calls[1][2] == pytest.approx((1 - 1.2 * 0.125) * CURVES[0](0.55))
+
+
+def test_sweep_never_guesses_below_three_tenths_of_the_last_point(monkeypatch):
+    calls = []
+    monkeypatch.setattr(ringsim, "point", fake_point(CURVES, calls))
+    ringsim.sweep([(0, 0.2), (0, 1.0)])
+    assert calls[1][2] == pytest.approx(0.3 * CURVES[0](0.2))
+
+
+@pytest.mark.parametrize("band", [0, 1, 2, 3])
+def test_a_bands_first_point_with_nothing_known_is_guessed_by_the_bands_ratio(monkeypatch, band):
+    calls = []
+    monkeypatch.setattr(ringsim, "point", fake_point(CURVES, calls))
+    ringsim.sweep([(band, 0.55)])
+    assert calls[0][2] == pytest.approx(600e6 * 1.45 ** (band - 1))
 
 
 def test_sweep_takes_the_callers_guesses_in_the_points_order(monkeypatch):
@@ -157,11 +179,34 @@ def test_tuning_passes_one_guess_to_every_point(monkeypatch):
     assert f[0][0] > f[0][1]
 
 
-# the ring test's vcocore and its idle slave
+# the ring test's vcocore: on the schematic without its slave
 
-def test_the_ring_test_holds_the_slave_idle_in_the_ring_band(bench):
+VCOCORE = """* a stand-in of vcocore's schematic level
+.subckt vcocore VCTRL PSEL B0 B1 SB0 SB1 DQSP DQSN VHOLD TAPP TAPN OUTP OUTN REFP REFN VBP VPRE VDD VSS
+Xbias VCTRL PSEL VBN VBP VPRE VDD VSS bias
+Xring VBN VBP B0 B1 TAPP TAPN VDD VSS ring
+Xslave DQSP DQSN VHOLD SB0 SB1 OUTP OUTN REFP REFN VDD
++ VSS slave
+CWBN VBN VSS 208f
+.ends vcocore
+"""
+FLAT = """* a stand-in of vcocore extracted flat
+.subckt vcocore VCTRL PSEL B0 B1 SB0 SB1 DQSP DQSN VHOLD TAPP TAPN OUTP OUTN REFP REFN VBP VPRE VDD VSS
+X0 VBN VBP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C0 VBN VSS 0.2f
+.ends
+"""
+
+
+@pytest.fixture
+def ring_bench(bench):
+    (bench / "netlist.spice").write_text(VCOCORE)
+    return bench
+
+
+def test_the_ring_test_holds_the_slave_ports_idle_in_the_ring_band(ring_bench):
     lines = ringsim.circuit(vctrl=0.81, band=2).splitlines()
-    vco = [line.split() for line in lines if line.endswith(" vcocore")]
+    vco = [line.split() for line in lines if line.endswith(f" {ringsim.MASTER}")]
     assert len(vco) == 1 and len(vco[0]) == 21
     ports = dict(zip("VCTRL PSEL B0 B1 SB0 SB1 DQSP DQSN VHOLD TAPP TAPN".split(), vco[0][1:12]))
     assert (ports["SB0"], ports["SB1"]) == (ports["B0"], ports["B1"]) == ("b0", "b1")
@@ -170,7 +215,38 @@ def test_the_ring_test_holds_the_slave_idle_in_the_ring_band(bench):
     assert f"VHOLD {ports['VHOLD']} 0 0.81" in lines
 
 
-def test_a_ring_test_with_th_has_no_hold_source(bench):
+def test_the_master_is_vcocore_without_its_slave_instance(ring_bench):
+    body = ringsim.circuit(vctrl=0.81, band=2)
+    start = body.index(f".subckt {ringsim.MASTER} ")
+    master = body[start:body.index(".ends", start)].splitlines()
+    assert master[0].split()[2:] == VCOCORE.splitlines()[1].split()[2:]
+    assert "Xbias VCTRL PSEL VBN VBP VPRE VDD VSS bias" in master
+    assert "Xring VBN VBP B0 B1 TAPP TAPN VDD VSS ring" in master
+    assert "CWBN VBN VSS 208f" in master
+    assert not any("slave" in line.lower() for line in master)
+
+
+def test_on_a_flat_extraction_the_ring_test_takes_vcocore_whole(bench):
+    (bench / "netlist.spice").write_text(FLAT)
+    body = ringsim.circuit(vctrl=0.81, band=2)
+    assert ringsim.MASTER not in body
+    assert any(line.endswith(" vcocore") and line.startswith("XVCO") for line in body.splitlines())
+
+
+@pytest.mark.parametrize("slaves", ["", "Xslave DQSP DQSN VHOLD SB0 SB1 OUTP OUTN REFP REFN VDD VSS slave\n" * 2])
+def test_a_vcocore_without_exactly_one_slave_instance_fails(bench, slaves):
+    text = VCOCORE.replace("Xslave DQSP DQSN VHOLD SB0 SB1 OUTP OUTN REFP REFN VDD\n+ VSS slave\n", slaves)
+    (bench / "netlist.spice").write_text(text)
+    with pytest.raises(SimError):
+        ringsim.circuit(vctrl=0.81, band=2)
+
+
+def test_a_netlist_without_vcocore_fails(bench):
+    with pytest.raises(SimError):
+        ringsim.circuit(vctrl=0.81, band=2)
+
+
+def test_a_ring_test_with_th_has_no_hold_source(ring_bench):
     body = ringsim.circuit(vctrl=0.81, band=2, vctrl_src="XTH vbp ref vdd vhold vdd vss th", hold_src="")
     assert not any(line.startswith("VHOLD") for line in body.splitlines())
     assert "XTH vbp ref vdd vhold vdd vss th" in body

@@ -820,6 +820,36 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   over the first 16 ns after its start and after a step, against 0.03 % at tt (band 3 at ss, band 2
   at tt, slave bench's trim run of commit 6d83068 with 40 ns levels). The trim's point then missed
   800 MHz by 5e-4, and the measurement ran twice.
+- **A measurement run still reads the master below its trim's point.** At commit 5a43b30, 12 of the
+  30 samples needed a second measurement run: their first read the master at 799.55 to 799.60 MHz,
+  0.5 to 0.6e-3 below 800 MHz, and the second landed within 0.1e-3 (slave bench in signoff sim at
+  tt). delay_pct moved by 0.03 % of T/4 or less between a sample's two runs (sample 3: 101.05 and
+  101.08 %), so the tolerance costs about 8 CPU-minutes a CI and buys little; it is kept.
+- **The CI of commit 5a43b30 did not end within its 120 minutes.** Its benches came to about 370
+  CPU-minutes and the planted faults' reruns of the pump and model benches at three corners to about
+  70 more: signoff sim at tt of every bench at once gave ring 20.0, model 17.6, loop about 35, bands
+  12.1, ksupply 15.3, pump 8.1, divider 3.6 and pumpedge 2.8 CPU-minutes, and 59.8 for the 30 slave
+  samples (commit 5a43b30). A machine whose time step is slower than this one's then needs over 120
+  minutes. Four things cost time without buying a figure. ngspice expanded vcocore's subcircuits and
+  the kit's parameters for 5.4 s at the start of every run. The loop bench, whose runs follow one
+  another, waited for ngspice slots behind the other benches: one of its block runs waited 11
+  minutes behind the slave's samples. The ring and ksupply benches' ripple runs took 200 steps a
+  cycle, where 100 read the same k (band 3 at tt: 0.16900 at 100 steps, 0.16910 at 200). And the
+  band guesses missed: a band with nothing known was guessed at 600 MHz (bands 0, 2 and 3 read 414,
+  933 and 1328 MHz at tt), and a window's slow end at 0.8 of its fast end, which at 1.89 V and
+  -40 C left it at a fifth of its bracket for one run of 513 ns. Fixes: the kit's own ngspice
+  settings in each run folder (HSPICE-compatible parameters and no model check), which take the
+  expansion to 1.3 s and left every figure of those tt runs equal to the README's; a mark that puts
+  the loop bench's waiting runs ahead of the others'; ripple runs at 100 steps a cycle; guesses by
+  the bands' ratio and 1.2 of the frequency a volt; and the filter's fault aimed at the model bench
+  at tt alone (design review R27). A signoff run of the work tree with these and every bench at once
+  still went on past 55 minutes with the model, band-edge and ksupply benches not begun or not ended,
+  because the idle slave, half of vcocore's devices, still rode in every ring run. On the schematic
+  the slave shares no net with the master but VDD, VSS, the band bits and VHOLD, all driven by
+  sources in those runs, so the master's runs now leave it out (ringsim.MASTER): the band-edge deck
+  at tt, 1.71 V, -40 C gave the same tap crossings to 1 fs after the start-up kick's in 0.37 of the
+  time. A flat extraction has no slave to leave out, so the next step (vcocore extracted in every
+  bench) gets its run time from elsewhere.
 
 ## Crossings (benches/crossings.toml)
 
