@@ -90,9 +90,10 @@ WORKERS = 4                   # ripple runs at once, one thread each
 
 def ripple_circuit(band, vctrl):
     """The ripple run's circuit: the 36 mV pk-pk 20 MHz sine on VDD, VCTRL floating on the filter from
-    vctrl, th in place (and the idle slave on a flat extraction; ringsim.MASTER)."""
+    vctrl, th and the idle slave in place (th drives VHOLD, so the run takes vcocore whole; see
+    ringsim.MASTER)."""
     vdd = kt.vdd()
-    # th tracks VBP on a 100 MHz REF as in the loop, and its switch kicks VBP
+    # th tracks VBP on a 100 MHz REF as in the loop, and its switch kicks VBP; VHOLD feeds the idle slave
     control_src = "\n".join([
         "XLF vctrl vdd lf",
         f".ic v(vctrl)={vctrl:.6f} v(xlf.nc1)={vctrl:.6f} v(vhold)={vctrl:.6f}",

@@ -6,8 +6,9 @@ caller's own run folder ($SIGNOFF_DIR), with this corner's header and netlist: n
 no result is shared between benches.
 
 The test circuit: vcocore with VCTRL from a source (PSEL low), the ring's taps loaded by two real d2s
-cells (CK's and the divider feed's), as at the top level. vcocore's bias and ring (on the schematic
-without the slave, which shares no net with them; see MASTER) and the two d2s cells each draw from VDD through their own 0 V source (VAV, VAD), so their currents are
+cells (CK's and the divider feed's), as at the top level. vcocore (on the schematic without its slave
+where VHOLD comes from a source, since the slave then shares no net with the master; see MASTER)
+and the two d2s cells each draw from VDD through their own 0 V source (VAV, VAD), so their currents are
 measured apart. A current kick starts the ring from its bias point.
 
 Temperatures other than the corner's are set by a .temp line placed after the header: ngspice takes
@@ -173,13 +174,16 @@ def window():
 
 
 # On the schematic vcocore's slave shares no net with the master but VDD, VSS, the band bits and
-# VHOLD: its wire loads go to VSS, and in these runs VDD, VSS and the bits come from sources and DQS
-# is held. So the master's runs leave it out (vcocore_master below), which the master's waveforms
+# VHOLD: its wire loads go to VSS. Where VDD, VSS, the bits and VHOLD all come from sources and DQS
+# is held, the master's runs leave it out (vcocore_master below), which the master's waveforms
 # cannot tell: the band-edge deck at tt, 1.71 V, -40 C gave every tap crossing within 1 fs after the
 # start-up kick's and the same frequency to 1e-11, with and without it, in 0.37 of the time (ngspice-45,
-# both runs at once beside six others, commit 5a43b30). VHOLD then loads only th, where th is in
-# place (the ripple runs). A flat extraction has no slave to leave out, so there the runs take vcocore
-# whole. The slave bench and the loop's transistor runs take vcocore whole.
+# both runs at once beside six others, commit 5a43b30). Where th drives VHOLD (the ripple runs), the
+# slave's load on VHOLD shapes th's kick into VBP, and leaving it out read VDD - VBP's slow ripple 20
+# to 37 % lower at ss (0.61 to 0.72 mV against 0.76 to 1.14 in bands 0 to 3, ring bench in the
+# clean-clone CI of commit bbb544a and in signoff sim at ss), so those runs take vcocore whole. A flat
+# extraction has no slave to leave out, so there every run takes vcocore whole, as do the slave bench
+# and the loop's transistor runs.
 MASTER = "vcocore_master"
 SLAVE_INSTANCE = re.compile(r"^xslave\s", re.I)
 
@@ -214,7 +218,8 @@ def circuit(temp=None, vdd_src="{vdd}", vctrl=1.0, band=0, psel=0, vctrl_src=Non
     if temp is not None:
         lines.append(f".temp {temp}")
     vdd = kt.vdd()
-    master = master_subckt()
+    # the slave is left out only where VHOLD comes from a source (see MASTER)
+    master = master_subckt() if hold_src is None else ""
     lines += [
         f"VDD vdd 0 {vdd_src}",
         "VAV vdd vdda 0",
@@ -224,10 +229,10 @@ def circuit(temp=None, vdd_src="{vdd}", vctrl=1.0, band=0, psel=0, vctrl_src=Non
         f"VB0 b0 0 {(band % 2) * vdd}",
         f"VB1 b1 0 {(band // 2) * vdd}",
         f"VPS psel 0 {psel * vdd}",
-        # vcocore's slave ports: on the schematic they load nothing (vcocore_master); on a flat
-        # extraction the slave idles in the ring's band, DQSP low and DQSN high through the loop's
-        # 100 Ohm source impedance, and without th VHOLD comes from a source at VCTRL, which VBP
-        # follows within about 10 mV.
+        # vcocore's slave ports: where the slave is in the run it idles in the ring's band, DQSP low
+        # and DQSN high through the loop's 100 Ohm source impedance, and without th VHOLD comes from
+        # a source at VCTRL, which VBP follows within about 10 mV (then the master's runs leave the
+        # slave out on the schematic, and these load nothing: MASTER).
         f"RDQSP dqsp vss {DQS_OHMS}",
         f"RDQSN dqsn vdd {DQS_OHMS}",
         f"VHOLD vhold 0 {vctrl}" if hold_src is None else hold_src,

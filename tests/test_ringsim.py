@@ -246,7 +246,9 @@ def test_a_netlist_without_vcocore_fails(bench):
         ringsim.circuit(vctrl=0.81, band=2)
 
 
-def test_a_ring_test_with_th_has_no_hold_source(ring_bench):
+def test_a_ring_test_with_th_has_no_hold_source_and_takes_vcocore_whole(ring_bench):
     body = ringsim.circuit(vctrl=0.81, band=2, vctrl_src="XTH vbp ref vdd vhold vdd vss th", hold_src="")
+    assert ringsim.MASTER not in body
+    assert any(line.startswith("XVCO") and line.endswith(" vcocore") for line in body.splitlines())
     assert not any(line.startswith("VHOLD") for line in body.splitlines())
     assert "XTH vbp ref vdd vhold vdd vss th" in body

@@ -47,54 +47,60 @@ pump, so that the counts at the two preset levels read the ring's gain (design r
 
 ## Results
 
-The figures below come from `signoff run signoff/kintrak.toml --only spec` on commit 02bdc4c,
-run on 2026-12-24 in a work tree on this machine (not a clean clone, and the planted faults were
-not rerun). Its circuits are those of this commit: the delay cell's band slices switched in their
-tails' source leg, the bias with a replica of 16 fingers and a VBP bypass, and the pump with its
-amplifiers mended (doc/failures.md, VCO core and Detector, pump and filter). Every bench simulates
-vcocore's schematic, whose wire loads are now set net by net from its extraction. The last
-clean-clone CI, of commit 6df2594 before these changes, took 61 min 51 s and ended SIGNOFF OPEN.
-Figures marked model come from the model bench.
+The figures below come from the clean-clone CI of commit bbb544a (`.ci/run` on 2026-12-25 on this
+machine with an empty HOME: 50 min 3 s and 348.1 CPU-minutes, every bench sharing the 8 cores,
+SIGNOFF OPEN on kintrak and on vcocore). Its circuits are the mended ones: the delay cell's band
+slices switched in their tails' source leg, the bias with a replica of 16 fingers and a VBP bypass,
+and the pump with its amplifiers mended (doc/failures.md, VCO core and Detector, pump and filter).
+Every bench simulates vcocore's schematic, whose wire loads are set net by net from its extraction;
+the ring runs whose VHOLD comes from a source leave out the idle slave, which then shares no net
+with the master (doc/failures.md, Bench run time). The last clean-clone CI before these changes, of commit 6df2594,
+took 61 min 51 s. Figures marked model come from the model bench.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 35.2 | 33.0 | 33.5 | met |
+| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 36.1 | 33.0 | 33.3 | met |
 | lock_count (loop.count_errors) | 0 | 0 | 0 | 0 | met |
-| lock_correction (loop.step_residual_pct) | ≤ 80 % | −30.9 | −13.4 | −24.0 | met |
-| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 5.2 | 0.89 | 0.99 | met |
-| settle_phase_error (project, settling run) | ≤ 100 ps | 30.6 | 24.7 | 30.6 | met |
+| lock_correction (loop.step_residual_pct) | ≤ 80 % | −31.0 | −13.5 | −20.0 | met |
+| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 0.57 | 0.92 | 3.35 | met |
+| settle_phase_error (project, settling run) | ≤ 100 ps | 26.6 | 24.7 | 30.1 | met |
 | LOCK's rise in the settling run, from reset (loop.settle_lock_us, not a row) | | 3.27 µs | 2.63 µs | 2.63 µs | |
-| model_agreement (loop.step_error_pct) | ≤ 20 % | 17.3 | 5.0 | 9.9 | met |
-| window hand-over (loop.handover_ppm, not a row) | void beyond ±100 ppm | 82.4 | −44.4 | 31.1 | |
-| bandwidth (model.bandwidth_mhz) | 3 to 5 MHz | 4.36 | 3.17 | 4.27 | met |
-| phase margin (model.phase_margin_deg, not a row) | | 48.8° | 51.8° | 53.4° | |
-| lock_time (model.lock_time_us, RTL against the model) | ≤ 20 µs | 9.70 | 9.70 | 9.06 | met |
-| random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | 9.26 | 8.67 | 9.76 | met |
-| period_jitter (window run) | ≤ 12 ps | 8.55 | 8.22 | 7.69 | met (stretch 8 ps at ff only) |
-| in-loop k and VDD − VCTRL ripple (loop.inloop_k, loop.vctrl_ripple_mv, not rows) | | 0.32, 1.78 mV | 0.30, 1.62 mV | 0.31, 1.83 mV | |
-| slave_delay (window run) | ≤ 5 % | 1.01 | 1.43 | 1.08 | met |
-| dqs_shift (project, window run) | ≤ 5 % | 0.77 | 0.75 | 1.68 | met |
+| model_agreement (loop.step_error_pct) | ≤ 20 % | 17.4 | 5.1 | 7.3 | met |
+| window hand-over (loop.handover_ppm, not a row) | void beyond ±100 ppm | 66.9 | −45.0 | 8.2 | |
+| bandwidth (model.bandwidth_mhz) | 3 to 5 MHz | 4.36 | 3.18 | 4.27 | met |
+| phase margin (model.phase_margin_deg, not a row) | | 48.8° | 51.7° | 53.4° | |
+| lock_time (model.lock_time_us, RTL against the model) | ≤ 20 µs | 9.06 | 9.70 | 9.06 | met |
+| random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | 9.26 | 8.66 | 9.76 | met |
+| period_jitter (window run) | ≤ 12 ps | 8.53 | 8.22 | 7.68 | met (stretch 8 ps at ff only) |
+| in-loop k and VDD − VCTRL ripple (loop.inloop_k, loop.vctrl_ripple_mv, not rows) | | 0.32, 1.76 mV | 0.30, 1.62 mV | 0.31, 1.82 mV | |
+| slave_delay (window run) | ≤ 5 % | 1.00 | 1.43 | 1.08 | met |
+| dqs_shift (project, window run) | ≤ 5 % | 0.76 | 0.75 | 1.68 | met |
 | ck_duty_low, ck_duty_high (stretch, window run) | ≥ 47 %, ≤ 53 % | 45.7, 46.3 | 46.1, 46.8 | 45.3, 45.8 | unmet (stretch) |
-| th_pedestal (project, window run) | ≤ 3 mV | 0.02 | 0.10 | 0.06 | met |
-| power (loop.power_mw, window run) | ≤ 12 mW, tt | 9.86 | | | met |
+| th_pedestal (project, window run) | ≤ 3 mV | 0.003 | 0.10 | 0.06 | met |
+| power (loop.power_mw, window run) | ≤ 12 mW, tt | 9.86 | 10.58 | 11.58 | met |
 | band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 172 / 1328 | 142 / 1013 | 218 / 1742 | met |
 | band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 1013 | | unmet |
-| band_overlap (ring) | ≥ 10 % | 57.4 | 52.6 | 58.6 | met |
-| bands_overlap / high / low (project, bands bench, 11 of the 12 supply and temperature extremes read) | ≥ 10 %, ≥ 800, ≤ 400 MHz | ≥ 35.9 %, ≥ 1266, ≤ 222 | ≥ 52.7 %, ≥ 985, ≤ 146 | ≥ 15.5 %, ≥ 1513, ≤ 315 | met where read |
-| ring's k at 20 MHz, bands 0 to 3 (budget ≤ 0.25, not a row) | | 0.19, 0.18, 0.21, 0.17 | 0.16, 0.16, 0.17, 0.19 | 0.20, 0.24, 0.16, 0.30 | unmet in ff band 3 |
-| ring_ksupply_low (project, ksupply, 1.71 V at −40 and 105 °C) | ≤ 0.25 | 0.256 at −40 °C (105 °C not ended) | 0.434, 0.193 (old cells, commit 794fdd0) | not ended | unmet |
+| band_overlap (ring) | ≥ 10 % | 57.4 | 52.7 | 58.6 | met |
+| bands_overlap / high / low (project, bands bench, all 12 supply and temperature extremes) | ≥ 10 %, ≥ 800, ≤ 400 MHz | ≥ 35.9 %, ≥ 1266, ≤ 222 | ≥ 52.7 %, ≥ 985, ≤ 146 | ≥ 15.5 %, ≥ 1513, ≤ 315 | met |
+| ring's k at 20 MHz, bands 0 to 3 (budget ≤ 0.25, not a row) | | 0.19, 0.18, 0.21, 0.17 | 0.16, 0.16, 0.16, 0.19 | 0.20, 0.24, 0.16, 0.30 | unmet in ff band 3 (the search takes band 2) |
+| ring_ksupply_low (project, ksupply, 1.71 V at −40 and 105 °C) | ≤ 0.25 | 0.249, 0.283 | 0.301, 0.186 | 0.427, 0.112 | unmet (3 of 6) |
 | pump_window (pump) | ≤ 10 % | 1.67 | 1.69 | 1.80 | met |
+| pfd_linearity (pump.small_gain_error_pct) | ≤ 20 % | 4.4 | 2.8 | 6.0 | met |
 | pherr_threshold (project, pump) | ≥ 200 ps | 332 | 377 | 258 | met |
 | preset_error (project, pump) | ≤ 5 mV | 0.46 | 0.81 | 0.33 | met |
-| slave delay over the 30 samples (slave.delay_pct, tt) | | 99.5–102.3 % of T/4, σ 0.60 % | | | |
+| pumpedge_window / pumpedge_offset (project, 12 extremes) | ≤ 10 %, ≤ 25 ps | ≤ 2.02 %, 17.2 to 29.5 ps over all 12 | | | offset unmet at 1.89 V, −40 °C (tt and ff) |
+| slave delay over the 30 samples (slave.delay_pct, tt) | | 99.5–102.3 % of T/4, σ 0.60 % | | | met (slave_mismatch ≤ 2.5 %) |
 | dqs_first_edge (stretch, slave bench, 30 samples, tt) | ≤ 5 % | 1.14–9.11 | | | unmet in 9 of 30 (stretch) |
 
-The run had not ended when this was written: five of the six ksupply runs and four of the twelve edge pump
-runs had not ended, and the divider's and the logic's rows are not in the table, and those that fail stand on `signoff/pending`
-with their last figures. The random jitter at ss reads 8.67 ps: the bias 6.57, the ring's white noise 4.87, the filter resistor 2.22, the pump 1.72, the ring's flicker 0.54 and the reference 0.19. The bias is still over its 4 ps budget line. Before
-these changes it read 18.4 ps: the bias 13.9, the ring's white noise 11.0, the pump 4.2, the filter
-resistor 2.5. The phase noise by source at ss is drawn in doc/plots/phase_noise_ss.png
-(doc/plots/phase_noise.py, from the same run's spectrum).
+The divider's rows (every N, mid-count load, 3 GHz top toggle rate, start-up), the behavioural loop,
+the PHERR rows and the logic's rows (reset, re-lock; the stretch row logic.failures reads 1) are met
+as before; the rows that fail stand on `signoff/pending` with these figures. The random jitter at
+ss reads 8.66 ps: the bias 6.56, the ring's white noise 4.87, the filter resistor 2.22, the pump
+1.73, the ring's flicker 0.54 and the reference 0.19. The bias is still over its 4 ps budget line.
+Before these changes it read 18.4 ps: the bias 13.9, the ring's white noise 11.0, the pump 4.2, the
+filter resistor 2.5. The phase noise by source at ss is drawn in doc/plots/phase_noise_ss.png
+(doc/plots/phase_noise.py, from the model bench's spectrum of commit 02bdc4c, whose figures equal
+these within 0.01 ps).
 
 The mended cells and what each bought are in doc/failures.md. The band switches now sit in the
 tails' source leg (W 6 a finger), which takes the ring's white noise at ss from 11.0 to 5.3 ps (the
@@ -105,9 +111,10 @@ the preset's lower level and starved it to 23 µA (the preset's net itself is no
 against the drawn wire's load and gives the VBP loop 56 to 70° of margin where it had 9 to 26°. The
 pump's current reference runs at four times its current with its amplifier damped, and its dummy
 amplifier is folded with a pfet second stage, so that it follows VCTRL under the supply ripple.
-Together they raise the power at tt from 8.11 to 9.86 mW. At slow and cold the ring's supply
-sensitivity is not mended: a faster replica loop moves VBN by about a tenth of what the tails'
-drain needs there.
+Together they raise the power at tt from 8.11 to 9.86 mW. At the low supply the ring's supply
+sensitivity is not mended where the search lands at tt and 105 °C, ss and −40 °C and ff and −40 °C
+(0.28, 0.30 and 0.43): a faster replica loop moves VBN by about a tenth of what the tails' drain
+needs there.
 
 The drawing of vcocore follows the delay cell's new leg switches (LVS matched on it) but not the
 mended bias, so signoff/vcocore.toml's LVS, its extraction, its row and its layout fault stand on
@@ -119,34 +126,35 @@ in doc/design_review.rst.
 
 ### Run time
 
-The table below is of an earlier clean-clone CI, before vcocore's idle slave joined the ring runs
-and before the cells above changed. `.ci/run` prints its wall time and the CPU time of everything it ran, and every bench run prints its
-own CPU time (`cpu_minutes`). In the clean-clone CI of commit 957684f (36 min 49 s, 251.7
+`.ci/run` prints its wall time and the CPU time of everything it ran, and every bench run prints its
+own CPU time (`cpu_minutes`). In the clean-clone CI of commit bbb544a (50 min 3 s, 348.1
 CPU-minutes in all) the benches took these, with all of them sharing the 8 cores:
 
 | bench | runs | time steps a run | CPU-minutes | ms a step | longest run (min) | bound (min) |
 |---|---|---|---|---|---|---|
-| ring | 3 corners | 133,350 / 157,492 / 167,648 | 27.4 | 3.6 | 11.1 | 61 |
-| bands | 12 extremes | 16,977 to 26,169 | 14.2 | 3.6 | 2.4 | 16 |
-| pump | 3 corners | 83,685 / 85,723 / 87,415 | 14.5 | 3.4 | 7.5 | 32 |
-| pumpedge | 12 extremes | 14,429 | 7.0 | 2.4 | 0.6 | 8 |
-| divider | 3 corners | about 116,100 | 9.5 | 1.6 | 4.2 | 20 |
-| slave | 30 samples | about 5,900 (183,538 in all) | 27.1 | 8.9 | 2.6 | 17 |
-| loop | 3 corners | 113,036 / 97,261 / 113,936 | 90.1 | 16.7 | 28.1 | 150 |
-| model | 3 corners | 129,523 / 123,689 / 138,856 | 22.9 | 3.5 | 8.3 | 40 |
-| logic | 1 | (Icarus, no ngspice) | 0.2 | | 0.3 | 5 |
-| all benches | | | 212.9 | | | |
+| ring | 3 corners | 93,827 / 81,797 / 105,954 | 21.3 | 4.5 | 15.2 | 160 |
+| bands | 12 extremes | 13,031 to 18,575 | 15.6 | 4.9 | 1.9 | 40 |
+| ksupply | 6 extremes | 33,374 to 51,189 | 17.0 | 4.4 | 3.4 | 250 |
+| pump | 3 corners | 84,130 / 80,597 / 86,195 | 17.0 | 4.1 | 9.0 | 60 |
+| pumpedge | 12 extremes | 14,429 | 9.7 | 3.4 | 1.3 | 8 |
+| divider | 3 corners | about 116,100 | 12.7 | 2.2 | 5.4 | 25 |
+| slave | 30 samples | 9,132 to 13,591 (322,912 in all) | 68.0 | 12.6 | 5.4 | 40 |
+| loop | 3 corners | 105,880 / 109,279 / 118,161 | 119.6 | 21.5 | 36.8 | 220 |
+| model | 3 corners | 120,713 / 116,785 / 137,535 | 29.0 | 4.6 | 8.9 | 100 |
+| logic | 1 | (Icarus, no ngspice) | 0.3 | | 0.4 | 5 |
+| all benches | | | 310.1 | | | |
 
 The corners are tt, ss and ff in that order. The steps count every transient point of a bench's
-runs, and the loop's count includes its co-simulated settling run (63,520, 49,913 and 65,209 steps,
-at 8 to 10 ms a step) but leaves out its short block runs, whose CPU time is in its total. A
-bench's longest run is its wall time, which includes waiting for one of the machine's eight ngspice
-slots. After the benches, signoff plants the three faults in copies and reruns the benches that
-catch them (the pump and model benches at three corners each and the logic bench): 8.5 minutes of
-the CI's wall time and most of the 38.8 CPU-minutes that are not in the benches' own. The loop
-bench's longest corner sets the CI's length. A machine whose time step takes twice as long would
-need about 75 minutes, inside CI's bound of 120, and every bench's bound is at least four times its
-longest run here.
+runs, and the loop's count includes its co-simulated settling run but leaves out its short block
+runs, whose CPU time is in its total. A bench's longest run is its wall time, which includes waiting
+for one of the machine's eight ngspice slots; the loop bench's runs wait ahead of the others'. Before
+the benches the tests, the logic's lint and synthesis, the netlists, the co-simulation library, the
+drawn block and signoff/vcocore.toml took about a minute; the benches' spec check took 39.5
+minutes, set by the loop bench at ff (36.8); after them signoff plants the three faults in copies
+(the pump bench at three corners, the model bench at tt in a clean copy and a planted one, and the
+logic bench), 9.5 minutes. A machine whose time step takes twice as long would need about 100
+minutes, inside CI's bound of 120, and every bench's bound is at least four times its longest run
+here (the divider's raised from 20 to 25 minutes after this run).
 
 ### Crossings
 

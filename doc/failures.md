@@ -845,11 +845,15 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   at tt alone (design review R27). A signoff run of the work tree with these and every bench at once
   still went on past 55 minutes with the model, band-edge and ksupply benches not begun or not ended,
   because the idle slave, half of vcocore's devices, still rode in every ring run. On the schematic
-  the slave shares no net with the master but VDD, VSS, the band bits and VHOLD, all driven by
-  sources in those runs, so the master's runs now leave it out (ringsim.MASTER): the band-edge deck
-  at tt, 1.71 V, -40 C gave the same tap crossings to 1 fs after the start-up kick's in 0.37 of the
-  time. A flat extraction has no slave to leave out, so the next step (vcocore extracted in every
-  bench) gets its run time from elsewhere.
+  the slave shares no net with the master but VDD, VSS, the band bits and VHOLD, so the runs whose
+  VHOLD comes from a source now leave it out (ringsim.MASTER): the band-edge deck at tt, 1.71 V,
+  -40 C gave the same tap crossings to 1 fs after the start-up kick's in 0.37 of the time. The
+  clean-clone CI of commit bbb544a left it out of the ripple runs too, and there it was not exact:
+  th drives VHOLD, the slave's load on VHOLD shapes th's kick into VBP, and VDD - VBP's slow ripple
+  read 0.61 to 0.72 mV at ss in bands 0 to 3 against 0.76 to 1.14 with the slave (k moved by 0.6 %
+  or less, and ksupply's tt, -40 C point from 0.256 to 0.249, where 200 steps a cycle also changed).
+  The ripple runs now take vcocore whole. A flat extraction has no slave to leave out, so the next
+  step (vcocore extracted in every bench) gets its run time from elsewhere.
 
 ## Crossings (benches/crossings.toml)
 
