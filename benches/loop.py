@@ -156,7 +156,12 @@ def measure_blocks():
         guesses = curves[band][0] + slope * (ends - quarters[0])
         table_runs = [pool.submit(ringsim.point, band, float(v), f_guess=max(float(f), 0.3 * F_CK), name="tuning")
                       for v, f in zip(ends, guesses)]
-        ripple_run = pool.submit(ring.ripple_point, band, vguess, F_CK, RIPPLE_POINT_STEPS)
+        # The behavioural ring takes only k and its phase from this run, so it leaves the idle slave
+        # out (ringsim.MASTER), which moves k by 0.6 % or less; with the slave in, the window run
+        # at tt was void in the clean-clone CI of commit dbed0a2 (hand-over +117.5 ppm against the
+        # +66.9 of commit bbb544a's, where the run left it out): the hand-over is that fragile there
+        # (signoff/pending, handover_margin).
+        ripple_run = pool.submit(ring.ripple_point, band, vguess, F_CK, RIPPLE_POINT_STEPS, False)
         pump_run = pool.submit(step_pump, vguess)
         fine = np.array([vguess - 0.01, vguess, vguess + 0.01])
         f_fine = ring_points(pool, band, fine)

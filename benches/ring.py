@@ -88,7 +88,7 @@ STEPS_RIPPLE = 100
 WORKERS = 4                   # ripple runs at once, one thread each
 
 
-def ripple_circuit(band, vctrl):
+def ripple_circuit(band, vctrl, slave=True):
     """The ripple run's circuit: the 36 mV pk-pk 20 MHz sine on VDD, VCTRL floating on the filter from
     vctrl, th and the idle slave in place (th drives VHOLD, so the run takes vcocore whole; see
     ringsim.MASTER)."""
@@ -101,10 +101,10 @@ def ripple_circuit(band, vctrl):
         "XTH vbp ref vdd vhold vdd vss th",
     ])
     vdd_src = f"SIN({vdd} {RIPPLE} {F_RIPPLE:.6g})"
-    return ringsim.circuit(vctrl=vctrl, band=band, vctrl_src=control_src, vdd_src=vdd_src, hold_src="")
+    return ringsim.circuit(vctrl=vctrl, band=band, vctrl_src=control_src, vdd_src=vdd_src, hold_src="", slave=slave)
 
 
-def ripple_point(band, vctrl, f0, steps=STEPS_RIPPLE):
+def ripple_point(band, vctrl, f0, steps=STEPS_RIPPLE, slave=True):
     """Supply sensitivity as the jitter row sees it, at one band and control voltage.
 
     VDD carries the 36 mV pk-pk 20 MHz sine. VCTRL floats on the real filter from vctrl (so its
@@ -115,7 +115,7 @@ def ripple_point(band, vctrl, f0, steps=STEPS_RIPPLE):
     vdd = kt.vdd()
     t_end = T_RIPPLE_FROM + N_RIPPLE / F_RIPPLE
     tmax = 1.0 / (steps * 1.03 * f0)
-    body = ripple_circuit(band, vctrl)
+    body = ripple_circuit(band, vctrl, slave)
     d = ringsim.transient(f"ripple_b{band}_", body, tmax, t_end,
                           ["v(tapp)", "v(tapn)", "v(ck)", "v(vdd)", "v(vbp)", "v(xvco.vbn)", "v(vctrl)"])
     t = d["time"]

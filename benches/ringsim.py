@@ -210,16 +210,20 @@ def _master_subckt(path):
     return "\n".join(kept)
 
 
-def circuit(temp=None, vdd_src="{vdd}", vctrl=1.0, band=0, psel=0, vctrl_src=None, extra="", hold_src=None):
+def circuit(temp=None, vdd_src="{vdd}", vctrl=1.0, band=0, psel=0, vctrl_src=None, extra="", hold_src=None,
+            slave=None):
     """Circuit lines of the ring test: supply, control, vcocore, two d2s loads, start kick.
     vctrl_src replaces the control source line (e.g. a filter-held control node), and hold_src the
-    source of VHOLD ("" where vctrl_src holds th, which drives it)."""
+    source of VHOLD ("" where vctrl_src holds th, which drives it). slave: whether the schematic's
+    idle slave is in the run; by default only where th drives VHOLD (see MASTER)."""
     lines = []
     if temp is not None:
         lines.append(f".temp {temp}")
     vdd = kt.vdd()
-    # the slave is left out only where VHOLD comes from a source (see MASTER)
-    master = master_subckt() if hold_src is None else ""
+    # by default the slave is left out only where VHOLD comes from a source (see MASTER)
+    if slave is None:
+        slave = hold_src is not None
+    master = "" if slave else master_subckt()
     lines += [
         f"VDD vdd 0 {vdd_src}",
         "VAV vdd vdda 0",

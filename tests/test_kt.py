@@ -344,12 +344,18 @@ def test_a_sparse_run_is_not_run_twice(bench, monkeypatch):
     assert not (bench / "once.klu.log").exists()
 
 
-def test_slot_holds_off_a_run_while_every_slot_is_taken(tmp_path, monkeypatch):
-    import threading
-    import time
+@pytest.fixture
+def one_slot(tmp_path, monkeypatch):
+    """One ngspice slot in a folder of this test's, polled every 10 ms."""
     monkeypatch.setattr(kt, "SLOTS", 1)
     monkeypatch.setattr(kt, "SLOT_FOLDER", tmp_path / "slots")
     monkeypatch.setattr(kt, "SLOT_POLL", 0.01)
+    return tmp_path / "slots"
+
+
+def test_slot_holds_off_a_run_while_every_slot_is_taken(one_slot):
+    import threading
+    import time
     order = []
     held = threading.Event()
 
@@ -373,12 +379,9 @@ def test_slot_holds_off_a_run_while_every_slot_is_taken(tmp_path, monkeypatch):
     assert order == ["first in", "first out", "second in"]
 
 
-def test_a_priority_run_takes_the_next_slot_before_an_earlier_plain_one(tmp_path, monkeypatch):
+def test_a_priority_run_takes_the_next_slot_before_an_earlier_plain_one(one_slot):
     import threading
     import time
-    monkeypatch.setattr(kt, "SLOTS", 1)
-    monkeypatch.setattr(kt, "SLOT_FOLDER", tmp_path / "slots")
-    monkeypatch.setattr(kt, "SLOT_POLL", 0.01)
     order = []
     held = threading.Event()
     release = threading.Event()
@@ -403,14 +406,12 @@ def test_a_priority_run_takes_the_next_slot_before_an_earlier_plain_one(tmp_path
     for thread in threads:
         thread.join(5)
     assert order == ["priority", "plain"]
-    assert not list((tmp_path / "slots").glob("waiting-*"))
+    assert not list(one_slot.glob("waiting-*"))
 
 
-def test_a_mark_left_by_a_crashed_priority_waiter_holds_nothing_off(tmp_path, monkeypatch):
-    monkeypatch.setattr(kt, "SLOTS", 1)
-    monkeypatch.setattr(kt, "SLOT_FOLDER", tmp_path / "slots")
-    (tmp_path / "slots").mkdir()
-    (tmp_path / "slots" / "waiting-1-2").write_text("")
+def test_a_mark_left_by_a_crashed_priority_waiter_holds_nothing_off(one_slot):
+    one_slot.mkdir()
+    (one_slot / "waiting-1-2").write_text("")
     with kt.slot(priority=False) as index:
         assert index == 0
 

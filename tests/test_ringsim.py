@@ -252,3 +252,9 @@ def test_a_ring_test_with_th_has_no_hold_source_and_takes_vcocore_whole(ring_ben
     assert any(line.startswith("XVCO") and line.endswith(" vcocore") for line in body.splitlines())
     assert not any(line.startswith("VHOLD") for line in body.splitlines())
     assert "XTH vbp ref vdd vhold vdd vss th" in body
+
+
+def test_a_ring_test_with_th_leaves_the_slave_out_when_asked(ring_bench):
+    body = ringsim.circuit(vctrl=0.81, band=2, vctrl_src="XTH vbp ref vdd vhold vdd vss th", hold_src="",
+                           slave=False)
+    assert any(line.startswith("XVCO") and line.endswith(f" {ringsim.MASTER}") for line in body.splitlines())
