@@ -258,7 +258,7 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        the pump's reference leg at four times the current with its amplifier's output damped.
      - Model bench ``rj_ps`` with its breakdown by source (row random_jitter), and
        doc/plots/phase_noise_ss.png.
-     - Met. random_jitter reads 9.26, 8.66 and 9.76 ps at tt, ss and ff (clean-clone CI of commit bbb544a). At ss the
+     - Met. random_jitter reads 9.26, 8.66 and 9.76 ps at tt, ss and ff (clean-clone CI of commit 13fe455). At ss the
        bias gives 6.56 ps (over its 4 ps line, pending rj_bias_budget), the ring's white noise
        4.87, the filter resistor 2.22 and the pump 1.73.
    * - R24
@@ -271,7 +271,7 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        load.
      - Ring bench ``stageK_delay_ps`` and ``stageK_wire_ff``, slave bench the same for XS1, XS2
        and XDN. The extracted benches are the next issue's.
-     - Built on the schematic. VDD − VBP ripples 0.74 to 0.89 mV at tt, 0.61 to 0.72 mV at ss and 1.18 to 1.40 mV at ff in bands 0 to 3 (clean-clone CI of commit bbb544a, ripple runs at 100 steps a cycle). The drawing does not follow the mended bias yet (pending, vcocore:lvs:vcocore), and the extracted benches are the next issue's (pending, vcocore_benches).
+     - Built on the schematic. VDD − VBP ripples 0.97 to 1.53 mV at tt, 0.76 to 1.14 mV at ss and 1.47 to 2.21 mV at ff in bands 0 to 3 (clean-clone CI of commit 13fe455, ripple runs at 100 steps a cycle). The drawing does not follow the mended bias yet (pending, vcocore:lvs:vcocore), and the extracted benches are the next issue's (pending, vcocore_benches).
    * - R25
      - ``make loop CORNER=ss`` lost lock when the track/hold first tracked from far off VBP.
      - high
@@ -284,7 +284,7 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - medium
      - Not built yet.
      - Row model_agreement.
-     - Met without a model change. model_agreement reads 17.4, 5.1 and 7.3 % at tt, ss and ff (clean-clone CI of commit bbb544a), against 5.4, 16.4 and 21.6 % before. The fine-grid charge run near zero error was not made.
+     - Met without a model change. model_agreement reads 17.4, 5.1 and 7.3 % at tt, ss and ff (clean-clone CI of commit 13fe455), against 5.4, 16.4 and 21.6 % before. The fine-grid charge run near zero error was not made.
    * - R27
      - A CI with the extraction in every bench was estimated at 140 minutes.
      - high
@@ -304,14 +304,14 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        drain needs there (doc/failures.md, VCO core).
      - Bench ``ksupply`` and its project row ring_ksupply_low at 1.71 V, −40 and 105 °C of each
        corner.
-     - pending (kintrak:spec:ring_ksupply_low). On the mended cells it reads 0.249 and 0.283 at tt, 0.301 and 0.186 at ss, 0.427 and 0.112 at ff, at 1.71 V, −40 and 105 °C (clean-clone CI of commit bbb544a); 0.434 and 0.193 at ss on the old cells (commit 794fdd0). The loop at the crossing: crossing_period_jitter on signoff/pending.
+     - pending (kintrak:spec:ring_ksupply_low). On the mended cells it reads 0.256 and 0.284 at tt, 0.300 and 0.187 at ss, 0.443 and 0.113 at ff, at 1.71 V, −40 and 105 °C (clean-clone CI of commit 13fe455); 0.434 and 0.193 at ss on the old cells (commit 794fdd0). The loop at the crossing: crossing_period_jitter on signoff/pending.
    * - R29
      - The noise fixes could slow the replica loop that supply rejection needs.
      - high
      - VBN's load in the picked band was held within 1.07 to 1.26 times its old value, and the
        master's replica keeps VCTRL on its VBP-half load.
      - Ring bench ``ksupply_b0`` to ``ksupply_b3`` in the same run as the noise breakdown.
-     - Covered. k reads 0.17 to 0.21 at tt, 0.16 to 0.19 at ss and 0.16 to 0.30 at ff over bands 0 to 3 (clean-clone CI of commit bbb544a); band 3 at ff misses 0.25 (pending, ring_ksupply), and the search picks band 2 there (0.16).
+     - Covered. k reads 0.17 to 0.21 at tt, 0.16 to 0.19 at ss and 0.16 to 0.30 at ff over bands 0 to 3 (clean-clone CI of commit 13fe455); band 3 at ff misses 0.25 (pending, ring_ksupply), and the search picks band 2 there (0.16).
    * - R30
      - In the loop the ring was about 1.8 times as supply-sensitive as on its bench, with VDD −
        VCTRL rippling 2.02 mV in the settling run.
@@ -320,7 +320,7 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        whose output stood to VSS above 15 MHz, is folded with a pfet second stage, which cut the
        pump's own ripple on VCTRL from 0.58 to 0.22 mV at tt (scratch deck).
      - Loop bench ``inloop_k``, ``vctrl_ripple_mv`` and ``settle_vctrl_ripple_mv``.
-     - Printed, not mended in the loop. The in-loop k reads 0.32, 0.30 and 0.31 and VDD − VCTRL 1.76, 1.62 and 1.82 mV pk-pk at tt, ss and ff (clean-clone CI of commit bbb544a), so most of the extra ripple comes from elsewhere than the pump's dummy amplifier.
+     - Printed, not mended in the loop. The in-loop k reads 0.32, 0.30 and 0.31 and VDD − VCTRL 1.76, 1.62 and 1.83 mV pk-pk at tt, ss and ff (clean-clone CI of commit 13fe455), so most of the extra ripple comes from elsewhere than the pump's dummy amplifier.
    * - S1
      - DQS90 could be shifted by far more than a quarter period without the slave row seeing it.
      - medium

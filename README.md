@@ -47,9 +47,12 @@ pump, so that the counts at the two preset levels read the ring's gain (design r
 
 ## Results
 
-The figures below come from the clean-clone CI of commit bbb544a (`.ci/run` on 2026-12-25 on this
-machine with an empty HOME: 50 min 3 s and 348.1 CPU-minutes, every bench sharing the 8 cores,
-SIGNOFF OPEN on kintrak and on vcocore). Its circuits are the mended ones: the delay cell's band
+The figures below come from the clean-clone CI of commit 13fe455 (`.ci/run` on 2026-12-25 on this
+machine with an empty HOME: 57 min 34 s and 363.4 CPU-minutes, every bench sharing the 8 cores and, for
+its first 33 minutes, the slow-and-cold loop run below, SIGNOFF OPEN on kintrak and on
+vcocore). The CI of commit bbb544a (50 min 3 s) left the slave out of the ripple runs too, and that
+of commit dbed0a2 (51 min 48 s) failed: its window run at tt was void (signoff/pending,
+handover_margin). Its circuits are the mended ones: the delay cell's band
 slices switched in their tails' source leg, the bias with a replica of 16 fingers and a VBP bypass,
 and the pump with its amplifiers mended (doc/failures.md, VCO core and Detector, pump and filter).
 Every bench simulates vcocore's schematic, whose wire loads are set net by net from its extraction;
@@ -59,20 +62,20 @@ took 61 min 51 s. Figures marked model come from the model bench.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 36.1 | 33.0 | 33.3 | met |
+| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 36.1 | 33.0 | 33.4 | met |
 | lock_count (loop.count_errors) | 0 | 0 | 0 | 0 | met |
-| lock_correction (loop.step_residual_pct) | ≤ 80 % | −31.0 | −13.5 | −20.0 | met |
-| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 0.57 | 0.92 | 3.35 | met |
-| settle_phase_error (project, settling run) | ≤ 100 ps | 26.6 | 24.7 | 30.1 | met |
+| lock_correction (loop.step_residual_pct) | ≤ 80 % | −31.0 | −13.5 | −20.6 | met |
+| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 0.57 | 0.92 | 1.03 | met |
+| settle_phase_error (project, settling run) | ≤ 100 ps | 26.6 | 24.7 | 30.5 | met |
 | LOCK's rise in the settling run, from reset (loop.settle_lock_us, not a row) | | 3.27 µs | 2.63 µs | 2.63 µs | |
 | model_agreement (loop.step_error_pct) | ≤ 20 % | 17.4 | 5.1 | 7.3 | met |
-| window hand-over (loop.handover_ppm, not a row) | void beyond ±100 ppm | 66.9 | −45.0 | 8.2 | |
+| window hand-over (loop.handover_ppm, not a row) | void beyond ±100 ppm | 66.9 | −45.0 | 17.5 | |
 | bandwidth (model.bandwidth_mhz) | 3 to 5 MHz | 4.36 | 3.18 | 4.27 | met |
 | phase margin (model.phase_margin_deg, not a row) | | 48.8° | 51.7° | 53.4° | |
 | lock_time (model.lock_time_us, RTL against the model) | ≤ 20 µs | 9.06 | 9.70 | 9.06 | met |
 | random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | 9.26 | 8.66 | 9.76 | met |
 | period_jitter (window run) | ≤ 12 ps | 8.53 | 8.22 | 7.68 | met (stretch 8 ps at ff only) |
-| in-loop k and VDD − VCTRL ripple (loop.inloop_k, loop.vctrl_ripple_mv, not rows) | | 0.32, 1.76 mV | 0.30, 1.62 mV | 0.31, 1.82 mV | |
+| in-loop k and VDD − VCTRL ripple (loop.inloop_k, loop.vctrl_ripple_mv, not rows) | | 0.32, 1.76 mV | 0.30, 1.62 mV | 0.31, 1.83 mV | |
 | slave_delay (window run) | ≤ 5 % | 1.00 | 1.43 | 1.08 | met |
 | dqs_shift (project, window run) | ≤ 5 % | 0.76 | 0.75 | 1.68 | met |
 | ck_duty_low, ck_duty_high (stretch, window run) | ≥ 47 %, ≤ 53 % | 45.7, 46.3 | 46.1, 46.8 | 45.3, 45.8 | unmet (stretch) |
@@ -82,8 +85,8 @@ took 61 min 51 s. Figures marked model come from the model bench.
 | band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 1013 | | unmet |
 | band_overlap (ring) | ≥ 10 % | 57.4 | 52.7 | 58.6 | met |
 | bands_overlap / high / low (project, bands bench, all 12 supply and temperature extremes) | ≥ 10 %, ≥ 800, ≤ 400 MHz | ≥ 35.9 %, ≥ 1266, ≤ 222 | ≥ 52.7 %, ≥ 985, ≤ 146 | ≥ 15.5 %, ≥ 1513, ≤ 315 | met |
-| ring's k at 20 MHz, bands 0 to 3 (budget ≤ 0.25, not a row) | | 0.19, 0.18, 0.21, 0.17 | 0.16, 0.16, 0.16, 0.19 | 0.20, 0.24, 0.16, 0.30 | unmet in ff band 3 (the search takes band 2) |
-| ring_ksupply_low (project, ksupply, 1.71 V at −40 and 105 °C) | ≤ 0.25 | 0.249, 0.283 | 0.301, 0.186 | 0.427, 0.112 | unmet (3 of 6) |
+| ring's k at 20 MHz, bands 0 to 3 (budget ≤ 0.25, not a row) | | 0.19, 0.18, 0.21, 0.17 | 0.16, 0.16, 0.17, 0.19 | 0.20, 0.24, 0.16, 0.30 | unmet in ff band 3 (the search takes band 2) |
+| ring_ksupply_low (project, ksupply, 1.71 V at −40 and 105 °C) | ≤ 0.25 | 0.256, 0.284 | 0.300, 0.187 | 0.443, 0.113 | unmet (4 of 6) |
 | pump_window (pump) | ≤ 10 % | 1.67 | 1.69 | 1.80 | met |
 | pfd_linearity (pump.small_gain_error_pct) | ≤ 20 % | 4.4 | 2.8 | 6.0 | met |
 | pherr_threshold (project, pump) | ≥ 200 ps | 332 | 377 | 258 | met |
@@ -112,8 +115,8 @@ against the drawn wire's load and gives the VBP loop 56 to 70° of margin where 
 pump's current reference runs at four times its current with its amplifier damped, and its dummy
 amplifier is folded with a pfet second stage, so that it follows VCTRL under the supply ripple.
 Together they raise the power at tt from 8.11 to 9.86 mW. At the low supply the ring's supply
-sensitivity is not mended where the search lands at tt and 105 °C, ss and −40 °C and ff and −40 °C
-(0.28, 0.30 and 0.43): a faster replica loop moves VBN by about a tenth of what the tails' drain
+sensitivity is not mended where the search lands at tt (0.256 at −40 °C, 0.284 at 105 °C), ss and
+−40 °C (0.300) and ff and −40 °C (0.443): a faster replica loop moves VBN by about a tenth of what the tails' drain
 needs there.
 
 The drawing of vcocore follows the delay cell's new leg switches (LVS matched on it) but not the
@@ -127,8 +130,12 @@ in doc/design_review.rst.
 ### Run time
 
 `.ci/run` prints its wall time and the CPU time of everything it ran, and every bench run prints its
-own CPU time (`cpu_minutes`). In the clean-clone CI of commit bbb544a (50 min 3 s, 348.1
-CPU-minutes in all) the benches took these, with all of them sharing the 8 cores:
+own CPU time (`cpu_minutes`). The table is of the clean-clone CI of commit bbb544a (50 min 3 s, 348.1
+CPU-minutes in all), which ran alone on the machine but left the slave out of the ripple runs. With
+it in the ring, ksupply and model benches' ripple runs, the CI of commit dbed0a2 took 51 min 48 s and
+356.0 CPU-minutes alone (ring 32.4 and ksupply 26.2 CPU-minutes in place of 21.3 and 17.0), and that
+of commit 13fe455 57 min 34 s beside a crossing run. In the CI of bbb544a the benches took these,
+with all of them sharing the 8 cores:
 
 | bench | runs | time steps a run | CPU-minutes | ms a step | longest run (min) | bound (min) |
 |---|---|---|---|---|---|---|
@@ -171,16 +178,20 @@ CROSSING=ss_cold`, configuration benches/crossings.toml).
 | divider: errors, top rate | 0, 2.9 GHz | 0, 3 GHz | 0, 3 GHz | 0, 3 GHz |
 | slave (no mismatch): delay, pin shift (% of T/4) | 100.2, 96.5 | 101.8, 101.5 | 100.8, 100.3 | 100.7, 99.8 |
 | pump edge: window error, static offset | 2.01 %, 20.1 ps (at ss, −40 °C in CI) | 1.79 %, 20.8 ps (at ff, 105 °C, 1.71 V in CI) | 1.74 %, **25.8 ps** | 1.59 %, 24.4 ps |
-| loop: lock, period jitter | 74.5 ps, **17.2 ps** | not run | not run | not run |
+| loop: lock, period jitter | 56.6 ps, **12.96 ps** (mended cells; 74.5 ps, 17.2 ps before) | not run | not run | not run |
 | model: lock time, band and pump code, bandwidth, phase margin | 9.06 µs, 3, 01, **5.27 MHz**, 39.2° (random jitter: no figure) | not run | not run | not run |
 
 The ring, band-edge, divider and slave runs are of commit e1f12c4 (the slave at slow and cold of
 55e229a), the loop's of 8a391da, before the pump's two-stage dummy amplifier, and the pump edge
 runs with R and C high and low of 76f68b1. With R and C high the pump's static offset reads 25.8 ps
 at 1.8 V and 27 °C, over its 25 ps, and it stands on `signoff/pending` with the pumpedge_offset row. At slow and cold the
-loop locks with the mended pump, but its period jitter reads 17.2 ps against the 12 ps of the
-period_jitter row. The ring's k there is 0.435 in the band that the search picks, because the
-cell's tail drain follows VDD and an L 0.5 tail's current follows its drain. That case stands on
+loop locked with the mended pump, but its period jitter read 17.2 ps against the 12 ps of the
+period_jitter row, and the ring's k there was 0.435 in the band that the search picks, because the
+cell's tail drain follows VDD and an L 0.5 tail's current follows its drain. On the mended cells
+(`make crossings BLOCK=loop CROSSING=ss_cold` on commit 13fe455, run beside that commit's
+clean-clone CI) the loop locks at 56.6 ps with no count error, a correction of −19.1 %,
+model_agreement 9.6 %, and 10.57 mW, and its period jitter reads 12.96 ps, still over 12: the
+in-loop k reads 0.46, and the ksupply bench reads k 0.300 there. That case stands on
 `signoff/pending` with the ring's k, until the ring cell is mended. The model bench at slow and cold
 (commit 96f437e) took pump code 01 there, which puts the loop's bandwidth at 5.27 MHz, over the
 bandwidth row's 5 MHz, and its random jitter estimate stopped because the free-running ring's period

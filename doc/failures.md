@@ -852,8 +852,19 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   th drives VHOLD, the slave's load on VHOLD shapes th's kick into VBP, and VDD - VBP's slow ripple
   read 0.61 to 0.72 mV at ss in bands 0 to 3 against 0.76 to 1.14 with the slave (k moved by 0.6 %
   or less, and ksupply's tt, -40 C point from 0.256 to 0.249, where 200 steps a cycle also changed).
-  The ripple runs now take vcocore whole. A flat extraction has no slave to leave out, so the next
-  step (vcocore extracted in every bench) gets its run time from elsewhere.
+  The ring, ksupply and model benches' ripple runs now take vcocore whole (ksupply's tt, -40 C point
+  reads 0.256 again). The loop bench's ripple point, which gives the behavioural ring only k and
+  its phase, took it whole too in the clean-clone CI of commit dbed0a2, and there the window run at
+  tt was void: CK moved +117.5 ppm from its hand-over against the 100 ppm limit, where it moved
+  +66.9 ppm in the CI of commit bbb544a. The hand-over warm-up itself landed +45 ppm from 800 MHz;
+  the loop then pulled CK +162 ppm over the window's first ripple period. So a 0.6 % change of k
+  in the settling run's behavioural ring moves the hand-over by 50 ppm at tt, and the loop's ripple
+  point leaves the slave out again, as in bbb544a; the hand-over's margin is listed
+  (signoff/pending, handover_margin). A flat extraction has no slave to leave out, so the next step
+  (vcocore extracted in every bench) gets its run time from elsewhere. Clean-clone CIs: bbb544a
+  50 min 3 s and 348.1 CPU-minutes; dbed0a2 51 min 48 s and 356.0 (failed on the void window);
+  13fe455 57 min 34 s and 363.4, green, with the loop's slow-and-cold crossing run beside it for
+  33 minutes.
 
 ## Crossings (benches/crossings.toml)
 
