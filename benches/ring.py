@@ -90,8 +90,8 @@ WORKERS = 4                   # ripple runs at once, one thread each
 
 def ripple_circuit(band, vctrl, slave=True):
     """The ripple run's circuit: the 36 mV pk-pk 20 MHz sine on VDD, VCTRL floating on the filter from
-    vctrl, th and the idle slave in place (th drives VHOLD, so the run takes vcocore whole; see
-    ringsim.MASTER)."""
+    vctrl, th in place. th drives VHOLD, so by default the run takes vcocore whole with its idle slave;
+    slave=False leaves the slave out (ringsim.MASTER)."""
     vdd = kt.vdd()
     # th tracks VBP on a 100 MHz REF as in the loop, and its switch kicks VBP; VHOLD feeds the idle slave
     control_src = "\n".join([

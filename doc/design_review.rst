@@ -270,8 +270,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        extraction net by net, and the ring and slave benches print every stage's delay and wire
        load.
      - Ring bench ``stageK_delay_ps`` and ``stageK_wire_ff``, slave bench the same for XS1, XS2
-       and XDN. The extracted benches are the next issue's.
-     - Built on the schematic. VDD − VBP ripples 0.97 to 1.53 mV at tt, 0.76 to 1.14 mV at ss and 1.47 to 2.21 mV at ff in bands 0 to 3 (clean-clone CI of commit 13fe455, ripple runs at 100 steps a cycle). The drawing does not follow the mended bias yet (pending, vcocore:lvs:vcocore), and the extracted benches are the next issue's (pending, vcocore_benches).
+       and XDN. The extracted benches are not built yet.
+     - Built on the schematic. VDD − VBP ripples 0.97 to 1.53 mV at tt, 0.76 to 1.14 mV at ss and 1.47 to 2.21 mV at ff in bands 0 to 3 (clean-clone CI of commit 13fe455, ripple runs at 100 steps a cycle). The drawing does not follow the mended bias yet (pending, vcocore:lvs:vcocore), and the extracted benches are not built yet (pending, vcocore_benches).
    * - R25
      - ``make loop CORNER=ss`` lost lock when the track/hold first tracked from far off VBP.
      - high
