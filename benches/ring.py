@@ -253,7 +253,7 @@ def main():
         kt.figure("vctrl_800", vlock)
         kt.figure("kvco_800_mhz_per_v", kvco / 1e6)
         # power at 800 MHz: the mean of the two runs 10 mV either side of the lock point; bias and ring
-        # share vcocore's one supply (on the schematic without the slave, ringsim.MASTER; the slave
+        # share vcocore's one supply (without the slave, ringsim.MASTER; the slave
         # bench and the loop's window run give the whole block's and chip's)
         kt.figure("power_master_mw", 0.5 * sum(mean_power(d, "vav") for _, d in pair))
         stage_figures(pair)

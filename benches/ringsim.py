@@ -6,9 +6,9 @@ caller's own run folder ($SIGNOFF_DIR), with this corner's header and netlist: n
 no result is shared between benches.
 
 The test circuit: vcocore with VCTRL from a source (PSEL low), the ring's taps loaded by two real d2s
-cells (CK's and the divider feed's), as at the top level. vcocore (on the schematic without its slave
-where VHOLD comes from a source, since the slave then shares no net with the master; see MASTER)
-and the two d2s cells each draw from VDD through their own 0 V source (VAV, VAD), so their currents are
+cells (CK's and the divider feed's), as at the top level. vcocore (without its slave where VHOLD
+comes from a source, since the slave then shares no net with the master; see MASTER) and the two
+d2s cells each draw from VDD through their own 0 V source (VAV, VAD), so their currents are
 measured apart. A current kick starts the ring from its bias point.
 
 Temperatures other than the corner's are set by a .temp line placed after the header: ngspice takes
@@ -181,33 +181,94 @@ def window():
 # both runs at once beside six others, commit 5a43b30). Where th drives VHOLD (the ripple runs), the
 # slave's load on VHOLD shapes th's kick into VBP, and leaving it out read VDD - VBP's slow ripple 20
 # to 37 % lower at ss (0.61 to 0.72 mV against 0.76 to 1.14 in bands 0 to 3, ring bench in the
-# clean-clone CI of commit bbb544a and in signoff sim at ss), so those runs take vcocore whole. A flat
-# extraction has no slave to leave out, so there every run takes vcocore whole, as do the slave bench
-# and the loop's transistor runs.
+# clean-clone CI of commit bbb544a and in signoff sim at ss), so those runs take vcocore whole, as do
+# the slave bench and the loop's transistor runs.
+#
+# On the flat extraction the slave is every device on a net that reaches a slave port other than
+# through VDD and VSS. vcocore_master keeps the rest, and the slave's side of each coupling
+# capacitor to the master goes to VSS, since the idle slave's nets stand still. A tuning run of the
+# drawing at commit 13fe455 (band 1, 0.925 V, tt) read the same frequency within 0.2 ppm in 0.5 of
+# the whole extraction's time (389 of 738 devices left out).
 MASTER = "vcocore_master"
 SLAVE_INSTANCE = re.compile(r"^xslave\s", re.I)
+SUPPLIES = ("VDD", "VSS")
+SLAVE_PORTS = ("SB0", "SB1", "DQSP", "DQSN", "VHOLD", "OUTP", "OUTN", "REFP", "REFN")
+MASTER_PORTS = ("VCTRL", "PSEL", "B0", "B1", "TAPP", "TAPN", "VBP", "VPRE")
 
 
 def master_subckt():
-    """The subcircuit vcocore_master: this run's schematic vcocore without its slave instance, ports
-    unchanged; "" where the netlist holds vcocore extracted (no slave instance to leave out)."""
+    """The subcircuit vcocore_master: this run's vcocore without its slave, ports unchanged."""
     return _master_subckt(kt.env("SIGNOFF_NETLIST"))
 
 
 @functools.lru_cache(maxsize=None)
 def _master_subckt(path):
-    if kt.extracted("vcocore"):
-        return ""
     text = re.sub(r"\n\+", " ", Path(path).read_text())
     match = re.search(r"^\.subckt\s+vcocore\s.*?^\.ends[^\n]*", text, re.S | re.M | re.I)
     if match is None:
         raise kt.SimError(f"no subcircuit vcocore in {path}")
     lines = match.group(0).splitlines()
-    kept = [line for line in lines if not SLAVE_INSTANCE.match(line)]
-    if len(kept) != len(lines) - 1:
-        raise kt.SimError(f"vcocore in {path} has {len(lines) - len(kept)} slave instances, not one")
+    if kt.extracted("vcocore"):
+        kept = extracted_master(lines, path)
+    else:
+        kept = [line for line in lines if not SLAVE_INSTANCE.match(line)]
+        if len(kept) != len(lines) - 1:
+            raise kt.SimError(f"vcocore in {path} has {len(lines) - len(kept)} slave instances, not one")
     kept[0] = re.sub(r"(?i)^\.subckt\s+vcocore\s", f".subckt {MASTER} ", kept[0])
     return "\n".join(kept)
+
+
+def device_nets(words):
+    """The nets of a flat netlist's device line (split): the words before its model, which is the
+    last word before the first parameter."""
+    end = next((i for i, word in enumerate(words) if "=" in word), len(words))
+    return words[1:end - 1]
+
+
+def extracted_master(lines, path="the netlist"):
+    """The lines of a flat vcocore (.subckt line first, .ends last) without the slave's devices and
+    capacitors; a coupling capacitor from the master to the slave goes to VSS. Raises where a master
+    port reaches a slave port through the devices."""
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    supplies = {net.lower() for net in SUPPLIES}
+    body = lines[1:-1]
+    for line in body:
+        words = line.split()
+        if words and words[0][0] in "xXmMrR":
+            nets = [net.lower() for net in device_nets(words) if net.lower() not in supplies]
+            for net in nets:
+                parent[root(net)] = root(nets[0])
+    slave = {root(port.lower()) for port in SLAVE_PORTS}
+    shared = sorted(port for port in MASTER_PORTS if root(port.lower()) in slave)
+    if shared:
+        raise kt.SimError(f"vcocore in {path}: the master's {', '.join(shared)} reach the slave through devices")
+
+    def in_slave(net):
+        return net.lower() not in supplies and root(net.lower()) in slave
+
+    kept = [lines[0]]
+    for line in body:
+        words = line.split()
+        if not words or words[0][0] == "*":
+            kept.append(line)
+        elif words[0][0] in "cC":
+            ends = ["VSS" if in_slave(net) else net for net in words[1:3]]
+            if ends[0].lower() != ends[1].lower():
+                kept.append(" ".join([words[0], *ends, *words[3:]]))
+        elif words[0][0] in "xXmMrR":
+            if not any(in_slave(net) for net in device_nets(words)):
+                kept.append(line)
+        else:
+            raise kt.SimError(f"vcocore in {path}: cannot place the line {line!r} in the master or the slave")
+    return kept + [lines[-1]]
 
 
 def circuit(temp=None, vdd_src="{vdd}", vctrl=1.0, band=0, psel=0, vctrl_src=None, extra="", hold_src=None,
@@ -236,7 +297,7 @@ def circuit(temp=None, vdd_src="{vdd}", vctrl=1.0, band=0, psel=0, vctrl_src=Non
         # vcocore's slave ports: where the slave is in the run it idles in the ring's band, DQSP low
         # and DQSN high through the loop's 100 Ohm source impedance, and without th VHOLD comes from
         # a source at VCTRL, which VBP follows within about 10 mV (then the master's runs leave the
-        # slave out on the schematic, and these load nothing: MASTER).
+        # slave out, and these load nothing: MASTER).
         f"RDQSP dqsp vss {DQS_OHMS}",
         f"RDQSN dqsn vdd {DQS_OHMS}",
         f"VHOLD vhold 0 {vctrl}" if hold_src is None else hold_src,

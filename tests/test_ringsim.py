@@ -193,7 +193,18 @@ CWBN VBN VSS 208f
 FLAT = """* a stand-in of vcocore extracted flat
 .subckt vcocore VCTRL PSEL B0 B1 SB0 SB1 DQSP DQSN VHOLD TAPP TAPN OUTP OUTN REFP REFN VBP VPRE VDD VSS
 X0 VBN VBP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 xring.o1p TAPN a_10_20# VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=0.99 as=0.1 ps=0.99 w=0.7 l=0.3 mult=6 m=6
+X2 a_10_20# VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5
+X3 xslave.s1n REFP a_30_40# VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.3
+X4 a_30_40# xslave.vbn2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5
+X5 xslave.vbn2 vhold VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1
+X6 a_50_60# a_50_61# VSS sky130_fd_pr__res_high_po_0p35 l=5.5
+X7 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 C0 VBN VSS 0.2f
+C1 xring.o1p xslave.s1n 0.5f
+C2 xslave.s1n VSS 1.1f
+C3 VSS xslave.vbn2 0.3f
+C4 TAPN a_30_40# 0
 .ends
 """
 
@@ -226,11 +237,36 @@ def test_the_master_is_vcocore_without_its_slave_instance(ring_bench):
     assert not any("slave" in line.lower() for line in master)
 
 
-def test_on_a_flat_extraction_the_ring_test_takes_vcocore_whole(bench):
+def flat_master(body):
+    start = body.index(f".subckt {ringsim.MASTER} ")
+    return body[start:body.index(".ends", start)].splitlines()
+
+
+def test_on_a_flat_extraction_the_master_leaves_out_every_device_on_the_slave_nets(bench):
     (bench / "netlist.spice").write_text(FLAT)
-    body = ringsim.circuit(vctrl=0.81, band=2)
+    master = flat_master(ringsim.circuit(vctrl=0.81, band=2))
+    assert master[0].split()[2:] == FLAT.splitlines()[1].split()[2:]
+    assert [line.split()[0] for line in master if line.startswith("X")] == ["X0", "X1", "X2", "X6", "X7"]
+
+
+def test_on_a_flat_extraction_the_masters_coupling_to_the_slave_goes_to_vss(bench):
+    (bench / "netlist.spice").write_text(FLAT)
+    master = flat_master(ringsim.circuit(vctrl=0.81, band=2))
+    capacitors = [line for line in master if line.startswith("C")]
+    assert capacitors == ["C0 VBN VSS 0.2f", "C1 xring.o1p VSS 0.5f", "C4 TAPN VSS 0"]
+
+
+def test_on_a_flat_extraction_a_run_with_the_slave_takes_vcocore_whole(bench):
+    (bench / "netlist.spice").write_text(FLAT)
+    body = ringsim.circuit(vctrl=0.81, band=2, slave=True)
     assert ringsim.MASTER not in body
     assert any(line.endswith(" vcocore") and line.startswith("XVCO") for line in body.splitlines())
+
+
+def test_a_flat_extraction_whose_master_reaches_a_slave_port_fails(bench):
+    (bench / "netlist.spice").write_text(FLAT.replace("X5 xslave.vbn2 vhold", "X5 xslave.vbn2 VBP"))
+    with pytest.raises(SimError, match="VBP"):
+        ringsim.circuit(vctrl=0.81, band=2)
 
 
 @pytest.mark.parametrize("slaves", ["", "Xslave DQSP DQSN VHOLD SB0 SB1 OUTP OUTN REFP REFN VDD VSS slave\n" * 2])
