@@ -406,16 +406,13 @@ def trap_slowing(steps):
     return (2 * math.pi / steps) ** 2 / 12
 
 
-def refit_search(blocks, inner_nodes):
+def refit_search(blocks, rest):
     """The transistor ring's control voltage for 800 MHz: one warm-up at the ring table's 800 MHz
     point and a step by the table's Kvco, since the top level's ring runs a few hundred ppm off the
-    ring bench's with about the same slope. It runs beside the settling run, so it starts with VHOLD
-    at VCTRL and holds the outputs that the register writes ask of the logic; the slave line does not
+    ring bench's with about the same slope. VHOLD starts at VCTRL, since the slave line does not
     load the master, so neither the hold nor SB moves CK."""
     v = blocks["vlock"]
-    state = {"vctrl": v, "inner": v, "vhold": v, "inner_nodes": inner_nodes,
-             "levels": loopdeck.intended_levels(blocks["band"], blocks["psel"])}
-    frequency, _ = warm_run("search1", blocks, state, v)
+    frequency, _ = warm_run("search1", blocks, rest, v)
     return v - (frequency - F_CK) / blocks["kvco"]
 
 
@@ -684,25 +681,39 @@ def window_runs(blocks, handed, ripple_error):
 
 
 def refit(blocks, state, vctrl):
-    """Warm-ups from the settling run's end state until the transistor ring runs at 800 MHz (ripple
-    off, 50 steps a cycle). In a pump-off warm-up VCTRL settles to about the filter's inner node, so
-    the first step takes the handed-over offset between the two off the search's voltage. Returns
-    (VCTRL, frequency, (restart, first FB edge))."""
+    """Warm-ups from a filter at rest (state) until the transistor ring runs at 800 MHz (ripple off,
+    50 steps a cycle). In a pump-off warm-up VCTRL settles to about the filter's inner node, so the
+    first step takes the offset between the two off the search's voltage. Returns (VCTRL, frequency,
+    (restart, first FB edge))."""
     points = frequency_search(lambda index, v: warm_run(f"refit{index}", blocks, state, v),
                               vctrl - (state["inner"] - state["vctrl"]), blocks["kvco"])
     return landed(points, "refit_error_ppm", "refit")
 
 
-def transistor_runs(blocks, state, vctrl):
-    """Every transistor run restarts from a pump-off warm-up that starts from the settling run's end
-    (filter) at the refitted VCTRL: the step pair from the refit's warm-up (ripple off, 50 steps a
-    cycle), the window run from the hand-over that carries it on (ripple on, 200 steps). The step
-    pair goes beside the hand-over and the window run."""
+def transistor_runs(blocks, settling, inner_nodes):
+    """The transistor runs, beside the settling run (settling: its future). Each restarts from a
+    pump-off warm-up: the step pair from the refit's warm-up (ripple off, 50 steps a cycle), the window
+    run from the hand-over that carries it on (ripple on, 200 steps). The step pair goes beside the
+    hand-over and the window run. None of them needs the settling run but the window run, whose REF
+    phase follows the settled loop's error against the ripple. The settling run ends at the same
+    VCTRL and filter node as the ring table's 800 MHz point to within 0.2 mV (clean-clone CI of
+    commit 13fe455), which the refit moves anyway, so the warm-ups start from that point at rest
+    and hold the levels that the register writes ask of the logic, which the settling run's end
+    must show."""
+    vlock = blocks["vlock"]
+    rest = {"vctrl": vlock, "inner": vlock, "vhold": vlock, "inner_nodes": inner_nodes,
+            "levels": blocks["levels"]}
     with ThreadPoolExecutor(WORKERS) as pool:
-        vctrl, frequency, handed = refit(blocks, state, vctrl)
+        search = refit_search(blocks, rest)
+        # transistor ring less behavioural ring at equal VCTRL, from the search and the table by Kvco
+        figure("fit_error_ppm", blocks["kvco"] * (vlock - search) / F_CK * 1e6, "ring table and refit search")
+        vctrl, frequency, handed = refit(blocks, rest, search)
         steps = pool.submit(step_runs, blocks, handed, pool)
-        vctrl_ripple, handed_ripple, before = rippled_handover(blocks, handed[0], vctrl, frequency,
-                                                               state["inner_nodes"])
+        vctrl_ripple, handed_ripple, before = rippled_handover(blocks, handed[0], vctrl, frequency, inner_nodes)
+        state, _ = settling.result()
+        if state["levels"] != blocks["levels"]:
+            raise kt.SimError(f"the settling run's logic ended at {state['levels']}, where the transistor runs "
+                              f"held {blocks['levels']}")
         data, t_ref, errors, window_count, window_flag = window_runs(blocks, handed_ripple, state["ripple_error"])
         first, (_, _, step_errors, step_count, step_flag), (_, _, reference_errors, reference_count,
                                                             reference_flag) = steps.result()
@@ -975,18 +986,11 @@ def main():
     started = time.time()
     blocks = measure_blocks()
     kt.figure("blocks_minutes", (time.time() - started) / 60)
-    # The refit's search needs nothing of the settling run, so the two go side by side.
+    blocks["levels"] = loopdeck.intended_levels(blocks["band"], blocks["psel"])
     inner_nodes = [f"xtop.xlf.{node}" for node in pump.filter_inner_nodes()]
-    # The ripple moves the ring's mean frequency by tens of ppm, well inside the refits' goal, so one
-    # search with the ripple off (half the length of a rippled warm-up) starts both refits.
-    with ThreadPoolExecutor(2) as pool:
-        search = pool.submit(refit_search, blocks, inner_nodes)
-        state, _ = settling_run(blocks)
-        vctrl = search.result()
-    blocks["levels"] = state["levels"]
-    # transistor ring less behavioural ring at equal VCTRL, from the search and the table by Kvco
-    figure("fit_error_ppm", blocks["kvco"] * (blocks["vlock"] - vctrl) / F_CK * 1e6, "ring table and refit search")
-    transistor_runs(blocks, state, vctrl)
+    with ThreadPoolExecutor(1) as pool:
+        settling = pool.submit(settling_run, blocks)
+        transistor_runs(blocks, settling, inner_nodes)
     for name, steps in steps_by_run.items():
         kt.figure(f"time_steps_{name}", steps)
     kt.figure("time_steps", sum(steps_by_run.values()))

@@ -464,7 +464,8 @@ DECK_LEVELS = ["b0", "b1", "sb0", "sb1", "nsel2", "nsel1", "nsel0", "preset", "p
 
 def intended_levels(band, psel):
     """The outputs that register_writes asks of the logic once it is locked (th_en high, SB taken
-    from B). Only the refit's first search uses them, since it runs before the settling run ends."""
+    from B). The transistor runs hold them from the start, beside the settling run, whose end must
+    show them."""
     nsel = N_DIV - 4
     return {"b0": band & 1, "b1": band >> 1 & 1, "sb0": band & 1, "sb1": band >> 1 & 1, "nsel2": nsel >> 2 & 1,
             "nsel1": nsel >> 1 & 1, "nsel0": nsel & 1, "preset": 0, "psel": psel, "icp1": PUMP_CODE >> 1 & 1,
