@@ -936,7 +936,9 @@ namespace eval ::bias {
 
     # Source/drain strips are the metal1 rectangles across the diffusion and
     # gate pads the ones above it; each becomes a terminal routed on its own.
-    proc mosTerminals {name strips gates} {
+    # With joined set, neighbouring pads on one net share a metal1 bar and a
+    # single terminal.
+    proc mosTerminals {name strips gates {joined 0}} {
         variable devices
         set shapes [dict get $devices $name shapes]
         set dy0 1e9; set dy1 -1e9
@@ -969,29 +971,50 @@ namespace eval ::bias {
         foreach r $stripRects net $strips {
             addTerminal $name $net down $r
         }
+        if {!$joined} {
+            foreach r $padRects net $gates {
+                addTerminal $name $net up $r
+            }
+            return
+        }
+
+        # runs of pads on one net
+        set runs {}
         foreach r $padRects net $gates {
-            addTerminal $name $net up $r
+            if {[llength $runs] && [lindex $runs end 0] eq $net} {
+                lassign [lindex $runs end 1] x0 y0 x1 y1
+                lset runs end 1 [list $x0 [expr {min($y0, [lindex $r 1])}] [lindex $r 2] [expr {max($y1, [lindex $r 3])}]]
+            } else {
+                lappend runs [list $net $r]
+            }
+        }
+        foreach run $runs {
+            lassign $run net r
+            rect metal1 {*}$r
+            addTerminal $name $net up $r {bar 1}
         }
     }
 
-    proc addTerminal {owner net side r} {
+    proc addTerminal {owner net side r {extra {}}} {
         variable terminals
-        lappend terminals [dict create owner $owner net $net side $side rect $r]
+        lappend terminals [dict merge [dict create owner $owner net $net side $side rect $r] $extra]
     }
 
-    proc mos {name device w l nf strips gates x y} {
+    proc mos {name device w l nf strips gates x y {joined 0}} {
         generate $name $device $x $y [list w $w l $l nf $nf m 1 guard 0 full_metal 1 \
             topc 1 botc 0 viasrc 100 viadrn 100 viagate 100]
-        mosTerminals $name $strips $gates
+        mosTerminals $name $strips $gates $joined
         return [dict get $::bias::devices $name bbox]
     }
 
     # Segments of one resistor PCell are joined in series by metal1 straps,
-    # alternately at the top and the bottom, so both ends finish at the bottom.
-    proc resistor {name segments length ends x y} {
+    # alternately at the top and the bottom. An even count ends at the bottom
+    # on both sides, an odd one ends at the top on the right.
+    proc resistor {name segments length ends x y {width 0.35}} {
         variable devices
-        set bbox [generate $name sky130_fd_pr__res_high_po_0p35 $x $y \
-            [list w 0.35 l $length nx $segments m 1 guard 0 full_metal 1]]
+        set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
+        set bbox [generate $name $model $x $y \
+            [list w $width l $length nx $segments m 1 guard 0 full_metal 1]]
         set top {}
         set bottom {}
         set middle [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
@@ -1016,7 +1039,11 @@ namespace eval ::bias {
             }
         }
         addTerminal $name [lindex $ends 0] down [lindex $bottom 0]
-        addTerminal $name [lindex $ends 1] down [lindex $bottom end]
+        if {$segments % 2 == 0} {
+            addTerminal $name [lindex $ends 1] down [lindex $bottom end]
+        } else {
+            addTerminal $name [lindex $ends 1] up [lindex $top end]
+        }
         return $bbox
     }
 
@@ -1070,6 +1097,22 @@ namespace eval ::bias {
                 rect $contact [expr {$x0 + 0.12}] [expr {$y0 + $w + 0.2}] [expr {$x1 - 0.12}] [expr {$y1 - $w - 0.2}]
             }
         }
+    }
+
+    # One MIM unit: its top plate's metal4 and its outline
+    proc mim {name x y} {
+        variable devices
+        generate $name sky130_fd_pr__cap_mim_m3_1 $x $y {w 31.5 l 31.5 wmax 31.5 lmax 31.5 nx 1 ny 1}
+        set plate {}
+        set best 0
+        foreach s [dict get $devices $name shapes] {
+            lassign $s layer x0 y0 x1 y1
+            if {$layer in {m4 metal4} && ($x1 - $x0) * ($y1 - $y0) > $best} {
+                set best [expr {($x1 - $x0) * ($y1 - $y0)}]
+                set plate [list $x0 $y0 $x1 $y1]
+            }
+        }
+        return [list $plate [dict get $devices $name bbox]]
     }
 
     proc postX {name} {
@@ -1141,17 +1184,40 @@ namespace eval ::bias {
     proc rowContents {} {
         set replicaLoad {sky130_fd_pr__pfet_01v8_lvt 0.5 0.35 1}
 
-        # MN0 (NREF) takes two drain strips and MN1/MN2 (PB) four, so that both
-        # centroids fall on the sixth of the eleven fingers. The odd count
-        # leaves a drain at the right end, so that dummy has a diffusion of
-        # its own.
-        set mirrorNStrips {VSS PB VSS NREF VSS PB VSS PB VSS PB VSS NREF}
-        set mirrorNGates [lrepeat 11 NREF]
+        # MN0 (NREF) takes two drain strips, MN1 and MN2 (PB) four and MN3 (PBA)
+        # three, so that the three centroids fall near the ninth of the
+        # seventeen fingers. The odd count leaves a drain at the right end, so
+        # that dummy has a diffusion of its own.
+        set mirrorNStrips {VSS PB VSS NREF VSS PBA VSS PB VSS PB VSS PBA VSS PB VSS PBA VSS NREF}
+        set mirrorNGates [lrepeat 17 NREF]
 
-        # MAT (A) is centred exactly; MA9 (B) and MPB (P) are as close as
-        # their odd strip counts allow.
-        set mirrorPStrips [mirrorStrips {A A A B A A A P B A A A B A A A} {A AT B BT2 P PB} VDD]
-        set mirrorPGates [lrepeat 32 PB]
+        # MAT (A) and MPA (Q) share the gate PBA, MA9 (B) and MPB (P) the gate
+        # PB; each letter is a drain strip between two fingers.
+        set pattern {A Q A B A A Q A A P B A A Q A A B A Q A}
+        set mirrorPStrips [mirrorStrips $pattern {A AT B BT2 P PB Q PBA} VDD]
+        set mirrorPGates {}
+        foreach letter $pattern {
+            set gate [expr {$letter in {A Q} ? "PBA" : "PB"}]
+            lappend mirrorPGates $gate $gate
+        }
+
+        # replica of 16 fingers
+        set replicaTail [concat {VSS BCS VSS} [lrepeat 8 RCS VSS]]
+        set replicaTailGates [concat {VBT VBT} [lrepeat 16 VBN]]
+        set replicaPair [concat [lrepeat 8 REP RCS] REP]
+        set replicaLoadStrips [concat [lrepeat 16 RT REP] RT]
+        set replicaLoadGates [lrepeat 8 REP VCTRL VCTRL REP]
+
+        # The generator staggers gate contacts below L 0.26, which the channels
+        # do not take, so the replica's headers are single fingers.
+        set replicaHeaders {}
+        for {set i 0} {$i < 16} {incr i} {
+            lappend replicaHeaders [list mos MRH$i sky130_fd_pr__pfet_01v8 4 0.15 1 {RT VDD} {VHR}]
+        }
+
+        # VBP amplifier pair, MA5 and MA6 of eight fingers each
+        set bufferStrips [concat [lrepeat 4 BX BT2 VBT BT2] BX]
+        set bufferGates [lrepeat 4 VBP VCTRL VCTRL VBP]
 
         # Dummies have gate, source and drain on their rail; the project's match
         # drops them.
@@ -1170,23 +1236,26 @@ namespace eval ::bias {
                 {resistor XR2 2 3.1 {PB PA}} \
                 {align middle} \
                 {tap refPost1 p VSS} \
-                {mos tails sky130_fd_pr__nfet_01v8 6 0.5 3 {VSS BCS VSS RCS} {VBT VBT VBN}} \
+                [list mos tails sky130_fd_pr__nfet_01v8 6 0.5 18 $replicaTail $replicaTailGates 1] \
+                {tap tapR1 p VSS} \
                 {mos MBP0 sky130_fd_pr__nfet_01v8 0.7 0.3 1 {VBP BCS} {VDD}} \
-                {mos MRP sky130_fd_pr__nfet_01v8 0.7 0.3 1 {REP RCS} {VDD}} \
+                [list mos MRP sky130_fd_pr__nfet_01v8 0.7 0.3 16 $replicaPair [lrepeat 16 VDD] 1] \
                 {mos MBP1 sky130_fd_pr__nfet_01v8 0.7 0.3 1 {VBP BCS} {VDD}} \
                 {mos MS1 sky130_fd_pr__nfet_01v8 1 0.15 1 {VPRE PA} {PSEL}} \
                 {mos MS3 sky130_fd_pr__nfet_01v8 1 0.15 1 {VPRE PB} {PSELB}} \
                 {mos MI2 sky130_fd_pr__nfet_01v8 0.42 0.15 1 {PSELB VSS} {PSEL}} \
                 {mos MSU3 sky130_fd_pr__nfet_01v8 0.42 1 1 {VBN VDD} {SX}} \
                 {mos MSU2 sky130_fd_pr__nfet_01v8 1 0.5 1 {SX VSS} {VBN}} \
-                {tap tapR0 p VSS}] \
+                {tap tapR0 p VSS} \
+                {space 0.5} \
+                {resistor RZ 1 0.5 {VBP VBZ} 0.69}] \
             nmos [list \
                 {tap refPost2 p VSS} \
                 [list mos mirrorN sky130_fd_pr__nfet_01v8 2 2 $fingersN $mirrorNStrips $mirrorNGates] \
                 {*}$dummyN \
                 {align middle} \
                 {tap refPost3 p VSS} \
-                {mos amplifierN sky130_fd_pr__nfet_01v8 1 2 4 {AX VSS VBN VSS AX} {AX AX AX AX}} \
+                {mos amplifierN sky130_fd_pr__nfet_01v8 1.5 1 4 {AX VSS VBN VSS AX} {AX AX AX AX}} \
                 {mos bufferN sky130_fd_pr__nfet_01v8 1 0.5 4 {BX VSS VBT VSS BX} {BX BX BX BX}} \
                 {align east} \
                 {tap ampPost0 p VSS} \
@@ -1195,7 +1264,7 @@ namespace eval ::bias {
             mirror [list \
                 {tap ampPost1 p VSS} \
                 {tap ampWell0 n VDD} \
-                [list mos mirrorP sky130_fd_pr__pfet_01v8 2 1 $fingersP $mirrorPStrips $mirrorPGates] \
+                [list mos mirrorP sky130_fd_pr__pfet_01v8 2 1 $fingersP $mirrorPStrips $mirrorPGates 1] \
                 {tap ampWell1 n VDD} \
                 {align east} \
                 {tap ampPost2 p VSS}] \
@@ -1203,19 +1272,18 @@ namespace eval ::bias {
                 {tap ampPost3 p VSS} \
                 {tap ampWell2 n VDD} \
                 {mos amplifierP sky130_fd_pr__pfet_01v8_lvt 5 1 8 {AX AT VBN AT AX AT VBN AT AX} {REP VCTRL VCTRL REP REP VCTRL VCTRL REP}} \
-                {mos bufferP sky130_fd_pr__pfet_01v8_lvt 2 0.5 4 {BX BT2 VBT BT2 BX} {VBP VCTRL VCTRL VBP}} \
+                [list mos bufferP sky130_fd_pr__pfet_01v8_lvt 4 0.5 16 $bufferStrips $bufferGates 1] \
                 {tap ampWell3 n VDD} \
                 {tap ampPost4 p VSS} \
                 {space 0.3} \
                 {tap otherWell0 n VDD} \
                 {mos MBH0 sky130_fd_pr__pfet_01v8 4 0.15 1 {BT VDD} {VSS}} \
-                {mos MRH sky130_fd_pr__pfet_01v8 4 0.15 1 {RT VDD} {VHR}} \
+                {*}$replicaHeaders \
                 {mos MBH1 sky130_fd_pr__pfet_01v8 4 0.15 1 {BT VDD} {VSS}} \
                 {mos MPH sky130_fd_pr__pfet_01v8 4 0.15 1 {PT VDD} {VSS}} \
                 [list mos MBD0 {*}$replicaLoad {VBP BT} {VBP}] \
-                [list mos MRD {*}$replicaLoad {REP RT} {REP}] \
                 [list mos MBB0 {*}$replicaLoad {VBP BT} {VBP}] \
-                [list mos MRB {*}$replicaLoad {REP RT} {VCTRL}] \
+                [list mos replicaLoad sky130_fd_pr__pfet_01v8_lvt 0.5 0.35 32 $replicaLoadStrips $replicaLoadGates 1] \
                 [list mos MBD1 {*}$replicaLoad {VBP BT} {VBP}] \
                 [list mos MBB1 {*}$replicaLoad {VBP BT} {VBP}] \
                 [list mos MPD {*}$replicaLoad {PA PT} {PA}] \
@@ -1269,12 +1337,14 @@ namespace eval ::bias {
                     set bbox [tap $tapName $tapKind $net $x [expr {$y + 0.3}] 1.2]
                 }
                 mos {
-                    lassign $item kind deviceName device w l nf strips gates
-                    set bbox [mos $deviceName $device $w $l $nf $strips $gates $x $y]
+                    lassign $item kind deviceName device w l nf strips gates joined
+                    if {$joined eq ""} {set joined 0}
+                    set bbox [mos $deviceName $device $w $l $nf $strips $gates $x $y $joined]
                 }
                 resistor {
-                    lassign $item kind deviceName segments length ends
-                    set bbox [resistor $deviceName $segments $length $ends $x $y]
+                    lassign $item kind deviceName segments length ends width
+                    if {$width eq ""} {set width 0.35}
+                    set bbox [resistor $deviceName $segments $length $ends $x $y $width]
                 }
             }
             set x [lindex $bbox 2]
@@ -1309,10 +1379,30 @@ namespace eval ::bias {
             }
             if {$x < $lo} {set lo $x}
             if {$x > $hi} {set hi $x}
+
+            # the stub of a gate bar may move anywhere along the bar
+            if {[dict exists $t bar]} {
+                lassign [dict get $t rect] x0 y0 x1 y1
+                set lo [expr {min($lo, $x0 + 0.13)}]
+                set hi [expr {max($hi, $x1 - 0.13)}]
+            }
             set side [dict get $t side]
             if {[lsearch $sides $side] < 0} {lappend sides $side}
             dict set spans $net [list $lo $hi $sides]
         }
+
+        # VBP runs beside VDD, which becomes a shield where it has no terminal
+        set paired [dict exists $spans VBP]
+        if {$paired} {
+            lassign [dict get $spans VBP] blo bhi bsides
+            if {[dict exists $spans VDD]} {
+                lassign [dict get $spans VDD] vlo vhi vsides
+                dict set spans VDD [list [expr {min($vlo, $blo)}] [expr {max($vhi, $bhi)}] $vsides]
+            } else {
+                dict set spans VDD [list $blo $bhi $bsides]
+            }
+        }
+
         foreach net [dict keys $spans] {
             lassign [dict get $spans $net] lo hi sides
             if {[dict exists $columns $net]} {
@@ -1322,13 +1412,42 @@ namespace eval ::bias {
             }
             dict set spans $net [list [expr {$lo - 0.2}] [expr {$hi + 0.2}] $sides]
         }
+        set classOf {}
+        foreach net [dict keys $spans] {
+            set sides [lindex [dict get $spans $net] 2]
+            dict set classOf $net [expr {[llength $sides] == 2 ? "both" : [lindex $sides 0]}]
+        }
+
+        # VDD and VBP take tracks of their own at the facing edges of their
+        # classes, or side by side at one edge when they share a class
+        set before {up {} both {} down {}}
+        set after {up {} both {} down {}}
+        if {$paired} {
+            set rank {up 0 both 1 down 2}
+            set cv [dict get $classOf VDD]
+            set cb [dict get $classOf VBP]
+            if {[dict get $rank $cv] < [dict get $rank $cb]} {
+                dict set after $cv VDD
+                dict set before $cb VBP
+            } elseif {[dict get $rank $cb] < [dict get $rank $cv]} {
+                dict set after $cb VBP
+                dict set before $cv VDD
+            } elseif {$cv eq "up"} {
+                dict set after up {VDD VBP}
+            } else {
+                dict set before $cv {VBP VDD}
+            }
+        }
+
         set tracks {}
         foreach class {up both down} {
+            foreach net [dict get $before $class] {
+                lappend tracks [list [concat $net [lrange [dict get $spans $net] 0 1]]]
+            }
             set nets {}
             foreach net [dict keys $spans] {
-                set sides [lindex [dict get $spans $net] 2]
-                if {[llength $sides] == 2} {set c both} else {set c [lindex $sides 0]}
-                if {$c eq $class} {lappend nets [list $net [lindex [dict get $spans $net] 0]]}
+                if {$paired && $net in {VDD VBP}} continue
+                if {[dict get $classOf $net] eq $class} {lappend nets [list $net [lindex [dict get $spans $net] 0]]}
             }
             set classTracks {}
             foreach item [lsort -real -index 1 $nets] {
@@ -1346,6 +1465,9 @@ namespace eval ::bias {
                 if {!$placed} {lappend classTracks [list $hi [list [list $net $lo $hi]]]}
             }
             foreach ct $classTracks {lappend tracks [lindex $ct 1]}
+            foreach net [dict get $after $class] {
+                lappend tracks [list [concat $net [lrange [dict get $spans $net] 0 1]]]
+            }
         }
         return $tracks
     }
@@ -1479,7 +1601,7 @@ namespace eval ::bias {
         foreach t $terminals {
             dict lappend netChannels [dict get $t net] [dict get $t channel]
         }
-        set mimNets {PB VDD NREF VSS}
+        set mimNets {PB PBA VDD NREF VSS}
         set columnNets {}
         foreach net [lsort [dict keys $netChannels]] {
             set chans [lsort -unique [dict get $netChannels $net]]
@@ -1487,15 +1609,20 @@ namespace eval ::bias {
                 lappend columnNets $net
             }
         }
-        # pins alternate with other columns to keep 0.6 um between pin rectangles
+
+        # Pins alternate with other columns to keep 0.6 um between pin
+        # rectangles. VDD's column follows VBP's, so that VBP runs beside its
+        # own rail.
         set others {}
         foreach net $columnNets {
-            if {$net ni $pinNets} {lappend others $net}
+            if {$net ni $pinNets && $net ne "VDD"} {lappend others $net}
         }
         set ordered {}
         foreach pin $pinNets {
             lappend ordered $pin
-            if {[llength $others]} {
+            if {$pin eq "VBP"} {
+                lappend ordered VDD
+            } elseif {[llength $others]} {
                 lappend ordered [lindex $others 0]
                 set others [lrange $others 1 end]
             }
@@ -1519,22 +1646,41 @@ namespace eval ::bias {
             dict set channelTracks $k $list
         }
 
-        # channel heights and row positions; the guard ring bands set a floor
+        # MIM capacitors in two rows of four. The lower row takes CPB, CNR,
+        # CPA and one unit of CVB, each with tabs for both plates in the channel
+        # above the resistors. The upper row is the rest of CVB, its bottom
+        # plates on the VDD rail above it and its top plates joined to the
+        # lower unit, whose top tab lies over RZ.
         set mimWidth 33.36
+        set mimPitch [expr {$mimWidth + $mimGap}]
+        foreach t $terminals {
+            if {[dict get $t owner] eq "RZ" && [dict get $t net] eq "VBZ"} {set rzX [stubX $t]}
+        }
+        set lowerMims {XCPB PB VDD XCNR NREF VSS XCVB4 VBZ VDD XCPA PBA VDD}
+        set upperMims {XCVB0 VBZ VDD XCVB1 VBZ VDD XCVB2 VBZ VDD XCVB3 VBZ VDD}
         set tabTerminals {}
         set mimX 0.6
-        foreach {name top bottom} {XCPB PB VDD XCNR NREF VSS} {
-            foreach {net x} [list $bottom [expr {$mimX + 4.0}] $top [expr {$mimX + 10.0}]] {
+        foreach {name top bottom} $lowerMims {
+            set bottomX [expr {$mimX + 4.0}]
+            set topX [expr {$mimX + 10.0}]
+            if {$name eq "XCVB4"} {
+                set topX [expr {min(max($rzX, $mimX + 10.0), $mimX + 28.0)}]
+            }
+            dict set tabX $name [list $bottomX $topX]
+            foreach {net x} [list $bottom $bottomX $top $topX] {
                 lappend tabTerminals [dict create owner $name net $net side down \
                     rect [list [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0] tab 1]
             }
-            set mimX [expr {$mimX + $mimWidth + $mimGap}]
+            set mimX [expr {$mimX + $mimPitch}]
         }
         set ringFloor {0 1.4 1 1.2 2 2.1 3 3.4 4 2.1}
 
+        # channel heights and row positions; the guard ring bands set a floor
+
         # The MIM tabs join the channel above the resistors, and the cell is
         # made tall enough that the capacitors clear that channel and keep
-        # metal3 and metal4 off the lower rows.
+        # metal3 and metal4 off the lower rows. Above the upper row, 1.5 um
+        # hold the bar that joins its top plates.
         set mimTabChannel 1
         set y [expr {$railWidth + 0.9}]
         set shifts {}
@@ -1555,7 +1701,7 @@ namespace eval ::bias {
             }
         }
         lassign [dict get $channelY $mimTabChannel] cy ch
-        set cellHeight [expr {max($y, $cy + $ch + 1.0 + 31.9) + $railWidth + 0.3}]
+        set cellHeight [expr {max($y + 0.3, $cy + $ch + 1.0 + 2 * 31.9 + $mimGap + 1.5) + $railWidth}]
 
         set final {}
         foreach row $order k [lrange [dict keys $shifts] 0 end] {
@@ -1583,30 +1729,21 @@ namespace eval ::bias {
         guardRings $rowSpans
 
         # MIM capacitors under the top rail
-        set mimTop [expr {$cellHeight - $railWidth - 0.3}]
-        set mimBottom [expr {$mimTop - 31.9}]
+        set upperTop [expr {$cellHeight - $railWidth - 1.5}]
+        set upperBottom [expr {$upperTop - 31.9}]
+        set lowerBottom [expr {$upperBottom - $mimGap - 31.9}]
         set mims {}
         set mimX 0.6
-        foreach {name top bottom} {XCPB PB VDD XCNR NREF VSS} {
-            generate $name sky130_fd_pr__cap_mim_m3_1 $mimX $mimBottom \
-                {w 31.5 l 31.5 wmax 31.5 lmax 31.5 nx 1 ny 1}
-            lassign [dict get $devices $name bbox] mx0 my0 mx1 my1
-            set plate {}
-            set best 0
-            foreach s [dict get $devices $name shapes] {
-                lassign $s layer x0 y0 x1 y1
-                if {$layer in {m4 metal4} && ($x1 - $x0) * ($y1 - $y0) > $best} {
-                    set best [expr {($x1 - $x0) * ($y1 - $y0)}]
-                    set plate [list $x0 $y0 $x1 $y1]
-                }
-            }
-            lassign $plate px0 py0 px1 py1
-            set bottomX [expr {$mimX + 4.0}]
-            set topX [expr {$mimX + 10.0}]
-            dict set mims $name [list $top $topX $bottom $bottomX $plate [list $mx0 $my0 $mx1 $my1]]
-            set mimX [expr {$mx1 + $::bias::mimGap}]
+        foreach {name top bottom} $lowerMims {
+            dict set mims $name [mim $name $mimX $lowerBottom]
+            set mimX [expr {$mimX + $mimPitch}]
         }
-        set mimRight [expr {$mimX - $::bias::mimGap}]
+        set mimX 0.6
+        foreach {name top bottom} $upperMims {
+            dict set mims $name [mim $name $mimX $upperBottom]
+            set mimX [expr {$mimX + $mimPitch}]
+        }
+        set mimRight [expr {$mimX - $mimGap}]
         if {$mimRight + 0.6 > $cellWidth} {set cellWidth [expr {$mimRight + 0.6}]}
 
         # channel routing
@@ -1638,7 +1775,7 @@ namespace eval ::bias {
                 set ty [dict get $trackY $net]
                 set x [stubX $t]
                 if {[dict exists $t tab]} {
-                    dict lappend mimTabs $net [list $x $ty]
+                    dict lappend mimTabs [dict get $t owner] [list $net $x $ty]
                     continue
                 }
                 lassign [dict get $t rect] x0 y0 x1 y1
@@ -1674,21 +1811,61 @@ namespace eval ::bias {
             }
         }
 
-        # MIM plates down to their tracks
-        dict for {name info} $mims {
-            lassign $info top topX bottom bottomX plate outline
+        # lower MIM plates down to their tracks
+        foreach {name top bottom} $lowerMims {
+            lassign [dict get $mims $name] plate outline
             lassign $plate px0 py0 px1 py1
             lassign $outline mx0 my0 mx1 my1
-            lassign [lindex [dict get $mimTabs $bottom] 0] bx by
-            rect metal3 [expr {$bx - 0.5}] [expr {$by - 0.3}] [expr {$bx + 0.5}] [expr {$my0 + 1.0}]
-            via2 $bx $by
-            foreach candidate [dict get $mimTabs $top] {
-                if {abs([lindex $candidate 0] - $topX) < 0.01} {lassign $candidate tx tyy}
+            lassign [dict get $tabX $name] bottomX topX
+            foreach tab [dict get $mimTabs $name] {
+                lassign $tab net x ty
+                if {$net eq $bottom && abs($x - $bottomX) < 0.01} {
+                    rect metal3 [expr {$x - 0.5}] [expr {$ty - 0.3}] [expr {$x + 0.5}] [expr {$my0 + 1.0}]
+                    via2 $x $ty
+                } elseif {$net eq $top && abs($x - $topX) < 0.01} {
+                    rect metal4 [expr {$x - 0.5}] [expr {$ty - 0.3}] [expr {$x + 0.5}] [expr {$py0 + 1.0}]
+                    rect metal3 [expr {$x - 0.5}] [expr {$ty - 0.3}] [expr {$x + 0.5}] [expr {$ty + 1.4}]
+                    rect via3 [expr {$x - 0.16}] [expr {$ty + 0.7}] [expr {$x + 0.16}] [expr {$ty + 1.02}]
+                    via2 $x $ty
+                } else {
+                    error "bias: $name has a stray tab on $net"
+                }
             }
-            rect metal4 [expr {$tx - 0.5}] [expr {$tyy - 0.3}] [expr {$tx + 0.5}] [expr {$py0 + 1.0}]
-            rect metal3 [expr {$tx - 0.5}] [expr {$tyy - 0.3}] [expr {$tx + 0.5}] [expr {$tyy + 1.4}]
-            rect via3 [expr {$tx - 0.16}] [expr {$tyy + 0.7}] [expr {$tx + 0.16}] [expr {$tyy + 1.02}]
-            via2 $tx $tyy
+        }
+
+        # The upper row's top plates join in a metal4 bar above the row, clear
+        # of the bottom plates' metal4 contacts along each unit's right side.
+        set barY0 [expr {$upperTop + 0.35}]
+        set barY1 [expr {$upperTop + 1.15}]
+        set first [lindex [dict get $mims XCVB0] 1 0]
+        set last [lindex [dict get $mims XCVB3] 0 2]
+        rect metal4 [expr {$first + 10.0}] $barY0 [expr {$last - 10.0}] $barY1
+        foreach {name top bottom} $upperMims {
+            lassign [dict get $mims $name] plate outline
+            lassign $plate px0 py0 px1 py1
+            set x [expr {($px0 + $px1) / 2.0}]
+            rect metal4 [expr {$x - 1.0}] [expr {$py1 - 1.0}] [expr {$x + 1.0}] $barY1
+        }
+
+        # CVB's lower unit joins the upper one above it, top plate to top plate
+        lassign [dict get $mims XCVB4] plate
+        lassign $plate lx0 ly0 lx1 ly1
+        lassign [dict get $mims XCVB2] plate
+        lassign $plate ux0 uy0 ux1 uy1
+        set x [expr {($lx0 + $lx1) / 2.0}]
+        rect metal4 [expr {$x - 1.0}] [expr {$ly1 - 1.0}] [expr {$x + 1.0}] [expr {$uy0 + 1.0}]
+
+        # the upper row's bottom plates up onto the VDD rail
+        set railMiddle [expr {$railTop + $railWidth / 2.0}]
+        foreach {name top bottom} $upperMims {
+            lassign [dict get $mims $name] plate outline
+            lassign $outline mx0 my0 mx1 my1
+            rect metal3 $mx0 [expr {$my1 - 1.0}] [expr {$mx1 - 1.0}] $cellHeight
+            for {set x [expr {$mx0 + 1.0}]} {$x < $mx1 - 2.0} {set x [expr {$x + 1.0}]} {
+                rect metal2 [expr {$x - 0.2}] [expr {$railMiddle - 0.2}] [expr {$x + 0.2}] [expr {$railMiddle + 0.2}]
+                via1 $x $railMiddle
+                via2 $x $railMiddle
+            }
         }
 
         # supply rails
@@ -2260,20 +2437,20 @@ namespace eval ::vcocore {
     # tracks through their neighbours pulled the ring by several per cent a cycle. The measured
     # cells' outputs (S1, OUT) have empty places beside them, so that each carries about a ring
     # stage net's capacitance, and the full-swing DQS pair lies among the static nets, two places
-    # from the slave's first small-swing net. In the bias channel VBN and VBN2 lie between VSS shields and VBP and
-    # VHOLD beside VDD ones, so that each bias follows its own rail.
+    # from the slave's first small-swing net. In the bias channel VBN and VBN2 lie between VSS shields
+    # and VBP between VDD ones, so that each bias follows its own rail; VHOLD has empty places beside it.
     variable order {
         base {VBN ONA ONC OUTP OUTN S1P S1N IDLE KBIAS VBN2}
         low  {SB0 SB1 KBIAS ONA ONC IDLE DQSP DQSN - -
               REFP - S1P - OUTP DNP - REFN - S1N - OUTN DNN -
               VSS
               O3P TAPP O2P O1P TAPN O2N O1N O3N}
-        high {VSS/1 VBN VSS/2 - VBP - B0 B1 VCTRL PSEL VPRE
+        high {VSS/1 VBN VSS/2 VDD/1 VBP VDD/2 B0 B1 VCTRL PSEL VPRE
               VSS VBN2 VSS/3 - VHOLD - SB0 SB1 VBP2}
     }
 
     # tracks with no pin, as channel and net: the shields
-    variable shields {low VSS high VSS/1 high VSS/2 high VSS/3}
+    variable shields {low VSS high VSS/1 high VSS/2 high VSS/3 high VDD/1 high VDD/2}
 
     # port order of the schematic
     variable portOrder {VCTRL PSEL B0 B1 SB0 SB1 DQSP DQSN VHOLD TAPP TAPN OUTP OUTN REFP REFN VBP VPRE VDD VSS}
@@ -2452,6 +2629,27 @@ namespace eval ::vcocore {
             }
             if {$clear} { return $xs }
             set xs [expr {$xs + 0.1}]
+        }
+        error "vcocore: no place for $cell clear of the delay cells' pins"
+    }
+
+    # The x nearest to xs at which no bottom-edge pin of the cell, mirrored or
+    # not, lies within 0.5 um of a taken span
+    proc clearAbove {cell xs mirrored taken} {
+        lassign [set ::${cell}::size] w h
+        for {set step 0} {$step < 400} {incr step} {
+            set x [expr {$xs + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]
+            set clear 1
+            dict for {port rect} [set ::${cell}::pins] {
+                lassign $rect layer px0 py0 px1 py1
+                if {$layer ne "metal2" || $py0 > 0.01} continue
+                if {$mirrored} { lassign [list [expr {$w - $px1}] [expr {$w - $px0}]] px0 px1 }
+                foreach span $taken {
+                    lassign $span tx0 tx1
+                    if {$x + $px0 < $tx1 + 0.5 && $tx0 - 0.5 < $x + $px1} { set clear 0 }
+                }
+            }
+            if {$clear} { return $x }
         }
         error "vcocore: no place for $cell clear of the delay cells' pins"
     }
@@ -2671,9 +2869,17 @@ namespace eval ::vcocore {
             if {$xs > $x0 + ($col + 1) * $cellW} { error "vcocore: the small cells of column $col overrun it" }
         }
 
-        # biases, centred on each half, the slave's mirrored
-        place bias XBIAS [expr {$x0 + 2 * $cellW - $biasW / 2.0}] $yBias 0
-        place bias XB2 [expr {$x0 + 6 * $cellW - $biasW / 2.0}] $yBias 1
+        # biases, centred on each half, the slave's mirrored, each moved until
+        # none of its pins sits over a delay cell's top pin
+        set above {}
+        foreach name $row {
+            dict for {port rect} $::dcell::pins {
+                lassign [pin $name $port] layer px0 py0 px1 py1 edge
+                if {$layer eq "metal2" && $edge eq "top"} { lappend above [list $px0 $px1] }
+            }
+        }
+        place bias XBIAS [clearAbove bias [expr {$x0 + 2 * $cellW - $biasW / 2.0}] 0 $above] $yBias 0
+        place bias XB2 [clearAbove bias [expr {$x0 + 6 * $cellW - $biasW / 2.0}] 1 $above] $yBias 1
 
         # straps: VSS outside VDD on the left, VDD outside VSS on the right
         set vssL [list $edgeMargin [expr {$edgeMargin + $strapWidth}]]

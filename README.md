@@ -119,9 +119,9 @@ sensitivity is not mended where the search lands at tt (0.256 at −40 °C, 0.28
 −40 °C (0.300) and ff and −40 °C (0.443): a faster replica loop moves VBN by about a tenth of what the tails' drain
 needs there.
 
-The drawing of vcocore follows the delay cell's new leg switches (LVS matched on it) but not the
-mended bias, so signoff/vcocore.toml's LVS, its extraction, its row and its layout fault stand on
-`signoff/pending` until the block is redrawn. `make loop CORNER=ss` was run once, at commit
+The drawing of vcocore follows the delay cell's new leg switches and the mended bias. Its LVS
+matches, its extraction and row pass and its layout fault is caught, while Magic's rules find RZ's
+0.5 µm body too short, one error in each bias (`signoff/pending`). `make loop CORNER=ss` was run once, at commit
 5a07fd1 (106 minutes): it raised LOCK 2.63 µs after reset and then lost lock near 3.0 µs, so it gives
 no figure (doc/failures.md, Loop). The logic's flow and the datasheet are not built yet. Design
 failures with their cause and fix are in doc/failures.md, and the review findings with their tests
@@ -212,38 +212,40 @@ The benches of signoff/kintrak.toml still simulate the schematic with its estima
 the extraction several rows fail (below, and `signoff/pending`, vcocore_benches), so the switch
 waits until they are mended.
 
-The drawing follows the delay cell's leg switches, but not yet the mended bias (its replica of 16
-fingers, the amplifier's own bias and the VBP bypass), so signoff/vcocore.toml now ends SIGNOFF OPEN
-with its LVS, extraction, row and layout fault on `signoff/pending`. With the old bias and the new
-delay cell it passed DRC and LVS, caught its fault, and read 1407 / 1061 / 1869 MHz at tt / ss / ff
-for top_band_fast_end. The figures of the drawing below are from before both changes.
+The drawing follows the delay cell's leg switches and the mended bias (its replica of 16 fingers,
+the amplifier's own bias and the VBP bypass). signoff/vcocore.toml ends SIGNOFF OPEN: LVS, the
+extraction, the row and the layout fault pass, and DRC passes the kit's KLayout deck but not
+Magic's rules on RZ, whose schematic length of 0.5 µm Magic reads as a 0.34 µm body
+(`signoff/pending`).
 
 The eight delay cells sit in one row in the order X1 XDN XS1 X4 X2 XS2 XCV X3. The ring's
 four cells take places 0, 3, 4 and 7 and the slave's four take 1, 2, 5 and 6, so both groups have
 their centroid in the row's middle, and the right half is mirrored. The ring's stage nets span 4,
 3, 4 and 3 cells and the measured cells' outputs span 3 and 4, so a measured stage carries about a
 ring stage's wire. The small cells sit in a row below, each under the cell whose output it loads.
-The two bias generators sit above the row, the slave's mirrored. Signals run on met3 tracks in a
-channel between the rows and static nets in a channel above the row and one below the small cells,
-joined by met2 stubs. A VSS track shields the slave's tracks from the ring's, and the bias channel
-keeps VBN and VBN2 between VSS tracks and VBP and VHOLD beside VDD ones. The rails of each row run
+The two bias generators sit above the row, the slave's mirrored. Each draws its devices in four
+rows with met2 channels between them and its eight MIM units in two rows of four above them, the
+upper row being four units of CVB with their bottom plates on the VDD rail and the fifth unit under
+them, over RZ. Inside the bias VBP's column and tracks lie beside VDD's. Signals run on met3 tracks
+in a channel between the rows and static nets in a channel above the row and one below the small
+cells, joined by met2 stubs. A VSS track shields the slave's tracks from the ring's, and the bias
+channel keeps VBN and VBN2 between VSS tracks and VBP between VDD ones. The rails of each row run
 out to met4 straps at both ends.
 
 | figure | value |
 |---|---|
-| size | 427.9 × 172.8 µm (0.074 mm²) |
-| devices (extracted, parallel fingers merged) | 761 |
-| DRC (Magic's full rules, the kit's KLayout deck) | 0 and 0 |
+| size | 427.9 × 208.3 µm (0.089 mm²) |
+| devices (extracted, parallel fingers merged) | 755 |
+| DRC (Magic's full rules, the kit's KLayout deck) | 2 (RZ, P+ poly.1a) and 0 |
 | LVS (signoff's match) | match |
-| band 3 at the window's fast end, extracted (top_band_fast_end) | 1377 / 1046 / 1816 MHz at tt / ss / ff |
+| band 3 at the window's fast end, extracted (top_band_fast_end) | 1405 / 1060 / 1865 MHz at tt / ss / ff |
 | extracted ring against its schematic at the 800 MHz point, tt | 0.58 of bare, 0.86 of the wire-loaded |
 
 A picture of the layout, made by doc/plots/layout.py from the GDS, is doc/plots/vcocore_layout.png.
-The top band's figures come from the vcocore bench in the clean-clone CI of commit 6df2594, with
-the ring's taps loaded by two drawn d2s input pairs (ring_d2s_dummy), and signoff run
-signoff/vcocore.toml there ended SIGNOFF PASS (DRC, LVS, the extraction, the row, and the layout's
-fault caught). The speed figures come from `make layout`'s speed bench at tt (signoff sim, run on
-an earlier channel order of the same drawing). The clean-clone CI of commit e92dd10 ran the benches
+The top band's figures come from signoff run signoff/vcocore.toml on the drawing with the mended
+bias, with the ring's taps loaded by two drawn d2s input pairs (ring_d2s_dummy). The speed figures
+come from `make layout`'s speed bench at tt (signoff sim, run on an earlier drawing with the old
+bias). The clean-clone CI of commit e92dd10 ran the benches
 of signoff/kintrak.toml on the extraction before it was stopped after 72 minutes:
 
 | figure (extracted vcocore) | tt | ss | ff | schematic, tt / ss / ff |

@@ -1086,6 +1086,25 @@ run. These figures failed:
   capacitors came down into the channel above the resistors, so their tabs had to reach the
   channel under them. The cell is now tall enough that the capacitors clear that channel, which
   keeps metal3 and metal4 above y 18.9 um.
+- **The first drawing of the mended bias shorted VBZ to VDD.** It joined CVB's top plates in
+  metal4 straight across the gaps between the units, but the kit's MIM generator brings each
+  unit's bottom plate up to metal4 along the unit's right side, and the joins ran over it. The
+  upper row's top plates now meet in a metal4 bar above the row, clear of those contacts, and the
+  one lower unit reaches the row above it through the gap between the rows.
+- **A VBN gate of the replica's tail was left open.** The sixteen tail gates share one metal1 bar
+  with one stub, and when that stub had to move along the bar to clear a strip's stub it moved
+  past the end of its metal2 track. A joined bar's track now spans the whole bar.
+- **The MIM tabs were found by net.** With CPB, CPA and a unit of CVB all on VDD, every bottom
+  plate's strap would have been drawn at the first VDD tab, leaving two plates open. Each
+  capacitor now finds its own tabs.
+- **The 16-finger replica broke LU.2.** The replica's tail and pair pushed n-diffusion in the
+  resistor row more than 15 um from the nearest p-tap. A tap now stands between the tails and
+  the pair.
+- **RZ breaks Magic's P+ poly.1a (not mended).** The schematic gives RZ a length of 0.5 um,
+  the kit's least. Magic's rules take the 0.08 um of each contact head off the body and check
+  what is left as a width, so a body of 0.5 um reads 0.34 um against 0.35 um, one error for each
+  bias. The kit's KLayout deck passes it, and LVS needs the length within 1 %, so RZ stays as the
+  schematic has it until the schematic gives it at least 0.51 um.
 
 ## Delay cell layout (layout/dcell.tcl)
 
@@ -1240,3 +1259,7 @@ run. These figures failed:
   dqs_first_edge_pct is 6.64 % on the falling second edge, over the stretch row's 5 %. The other
   four samples passed the bench's 40-minute bound while they waited for ngspice slots on a loaded
   machine, so the run gives no slave_mismatch, and the 30-sample run was not made.
+- **A bias pin's stub met a delay cell's stub.** The redrawn bias is twice as wide, and with it
+  centred on its half one of its pins stood over a delay cell's top pin, so the stubs of VBN2 and
+  VPRE ran past each other in the bias channel. Each bias now moves from the centre of its half
+  until none of its pins lies within 0.5 um of a delay cell's top pin.
