@@ -195,7 +195,7 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        wire loads, at least 1130 MHz at ss), and signoff/vcocore.toml's top_band_fast_end
        (``vcocore.f_top_mhz``, band 3 at the window's fast end on the drawn block's extraction, at
        least 800 MHz at every corner).
-     - Covered. The extraction reads 1046 MHz at ss (clean-clone CI of commit 6df2594), and the extracted ring runs at 0.58 of its bare schematic and 0.86 of the
+     - Covered. The extraction reads 1014 MHz at ss (signoff run signoff/vcocore.toml on the drawing with the mended bias and the ring's stage nets drawn alike), and the extracted ring runs at 0.58 of its bare schematic and 0.86 of the
        wire-loaded one at the 800 MHz point at tt (make layout's speed bench). The benches of
        signoff/kintrak.toml are not on the extraction yet (signoff/pending, vcocore_benches).
    * - R19
@@ -271,7 +271,7 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        load.
      - Ring bench ``stageK_delay_ps`` and ``stageK_wire_ff``, slave bench the same for XS1, XS2
        and XDN. The extracted benches are not built yet.
-     - Built on the schematic. VDD − VBP ripples 0.97 to 1.53 mV at tt, 0.76 to 1.14 mV at ss and 1.47 to 2.21 mV at ff in bands 0 to 3 (clean-clone CI of commit 13fe455, ripple runs at 100 steps a cycle). The drawing does not follow the mended bias yet (pending, vcocore:lvs:vcocore), and the extracted benches are not built yet (pending, vcocore_benches).
+     - Built on the schematic. VDD − VBP ripples 0.97 to 1.53 mV at tt, 0.76 to 1.14 mV at ss and 1.47 to 2.21 mV at ff in bands 0 to 3 (clean-clone CI of commit 13fe455, ripple runs at 100 steps a cycle). The drawing follows the mended bias, with CVB in five MIM units along the VDD rail and RZ under them, and VBP beside VDD in the bias and its channel; the extracted benches are not built yet (pending, vcocore_benches).
    * - R25
      - ``make loop CORNER=ss`` lost lock when the track/hold first tracked from far off VBP.
      - high

@@ -2384,10 +2384,11 @@ namespace eval ::vcocore {
     variable size {}
 
     # row of delay cells, common centroid: ring at 0 3 4 7, slave at 1 2 5 6, the measured pair
-    # XS1 XS2 at 2 and 5. The ring's nets span 4 3 4 3 cell pitches (O1 O2 O3 TAP). The measured
-    # outputs span 3 (S1, with both keepers on it) and 1 (OUT), so that the two together carry
-    # twice a ring stage net's mean capacitance: with S1 over 3 and OUT over 4 pitches they carried
-    # 7 fF more a net and the slave ran 7 % of T/4 slow.
+    # XS1 XS2 at 2 and 5. The ring's nets span 4 3 4 3 cell pitches (O1 O2 O3 TAP), and their
+    # tracks run on until each carries as much wire as the longest. The measured outputs span 3
+    # (S1, with both keepers on it) and 1 (OUT, whose tracks run on), so that each carries a ring
+    # stage net's mean capacitance: with S1 over 3 and OUT over 4 pitches they carried 7 fF more a
+    # net and the slave ran 7 % of T/4 slow.
     variable row {X1 XCV XS1 X4 X2 XS2 XDN X3}
 
     # delay cell connections: INP INN OUTP OUTN, then the bias set
@@ -2448,6 +2449,13 @@ namespace eval ::vcocore {
         high {VSS/1 VBN VSS/2 VDD/1 VBP VDD/2 B0 B1 VCTRL PSEL VPRE
               VSS VBN2 VSS/3 - VHOLD - SB0 SB1 VBP2}
     }
+
+    # the ring's stage nets, drawn to one length
+    variable ringNets {O1P O1N O2P O2N O3P O3N TAPP TAPN}
+
+    # OUT spans one cell, so its tracks run on by these lengths (um), which bring it to the ring
+    # stage nets' mean capacitance in the extraction
+    variable runOn {OUTP 155 OUTN 172}
 
     # tracks with no pin, as channel and net: the shields
     variable shields {low VSS high VSS/1 high VSS/2 high VSS/3 high VDD/1 high VDD/2}
@@ -2720,6 +2728,8 @@ namespace eval ::vcocore {
         variable railPins
         variable shields
         variable localJoins
+        variable ringNets
+        variable runOn
         variable inner
         variable trackPitch
         variable channelMargin
@@ -2926,6 +2936,38 @@ namespace eval ::vcocore {
             rect metal2 [expr {$x - 0.15}] [expr {$ya - 0.19}] [expr {$x + 0.15}] [expr {$yb + 0.19}]
             lappend stubs [list $net [expr {$x - 0.15}] [expr {$x + 0.15}] [expr {$ya - 0.19}] [expr {$yb + 0.19}]]
         }
+        # The ring's stage nets span 4, 3, 4 and 3 cells, and the taps' d2s pairs lie outside the
+        # block, so each stage net's track runs on toward the row's middle until its track and
+        # stubs together are as long as the longest stage net's.
+        set wire {}
+        foreach net $ringNets {
+            set xs [dict get $spans low,$net]
+            set length [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+            foreach stub $stubs {
+                lassign $stub stubNet sx0 sx1 sy0 sy1
+                if {$stubNet eq $net} { set length [expr {$length + $sy1 - $sy0}] }
+            }
+            dict set wire $net $length
+        }
+        set longest [tcl::mathfunc::max {*}[dict values $wire]]
+        set middle [expr {$x0 + $rowW / 2.0}]
+        foreach net $ringNets {
+            set xs [dict get $spans low,$net]
+            set xa [tcl::mathfunc::min {*}$xs]
+            set xb [tcl::mathfunc::max {*}$xs]
+            set short [expr {$longest - [dict get $wire $net]}]
+            if {$short < 0.01} continue
+            dict lappend spans low,$net [expr {($xa + $xb) / 2.0 < $middle ? $xb + $short : $xa - $short}]
+        }
+
+        # the measured output's tracks run on toward the row's middle as well
+        dict for {net length} $runOn {
+            set xs [dict get $spans low,$net]
+            set xa [tcl::mathfunc::min {*}$xs]
+            set xb [tcl::mathfunc::max {*}$xs]
+            dict lappend spans low,$net [expr {($xa + $xb) / 2.0 < $middle ? $xb + $length : $xa - $length}]
+        }
+
         set labelled {}
         dict for {key xs} $spans {
             lassign [split $key ,] channel net

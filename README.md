@@ -218,11 +218,13 @@ extraction, the row and the layout fault pass, and DRC passes the kit's KLayout 
 Magic's rules on RZ, whose schematic length of 0.5 µm Magic reads as a 0.34 µm body
 (`signoff/pending`).
 
-The eight delay cells sit in one row in the order X1 XDN XS1 X4 X2 XS2 XCV X3. The ring's
+The eight delay cells sit in one row in the order X1 XCV XS1 X4 X2 XS2 XDN X3. The ring's
 four cells take places 0, 3, 4 and 7 and the slave's four take 1, 2, 5 and 6, so both groups have
 their centroid in the row's middle, and the right half is mirrored. The ring's stage nets span 4,
-3, 4 and 3 cells and the measured cells' outputs span 3 and 4, so a measured stage carries about a
-ring stage's wire. The small cells sit in a row below, each under the cell whose output it loads.
+3, 4 and 3 cells, and the taps' d2s pairs lie outside the block, so each stage net's track runs on
+toward the row's middle until its track and stubs are as long as the longest stage net's. The
+measured cells' outputs span 3 and 1 cells, and OUT's tracks run on by a set length, so that both
+carry a ring stage net's mean capacitance. The small cells sit in a row below, each under the cell whose output it loads.
 The two bias generators sit above the row, the slave's mirrored. Each draws its devices in four
 rows with met2 channels between them and its eight MIM units in two rows of four above them, the
 upper row being four units of CVB with their bottom plates on the VDD rail and the fifth unit under
@@ -238,7 +240,8 @@ out to met4 straps at both ends.
 | devices (extracted, parallel fingers merged) | 755 |
 | DRC (Magic's full rules, the kit's KLayout deck) | 2 (RZ, P+ poly.1a) and 0 |
 | LVS (signoff's match) | match |
-| band 3 at the window's fast end, extracted (top_band_fast_end) | 1405 / 1060 / 1865 MHz at tt / ss / ff |
+| band 3 at the window's fast end, extracted (top_band_fast_end) | 1343 / 1014 / 1780 MHz at tt / ss / ff |
+| extracted stage nets (wire and coupling), ring and measured | 57.3 to 64.3 fF (mean 60.5), 60.0 to 60.9 fF |
 | extracted ring against its schematic at the 800 MHz point, tt | 0.58 of bare, 0.86 of the wire-loaded |
 
 A picture of the layout, made by doc/plots/layout.py from the GDS, is doc/plots/vcocore_layout.png.

@@ -1263,3 +1263,11 @@ run. These figures failed:
   centred on its half one of its pins stood over a delay cell's top pin, so the stubs of VBN2 and
   VPRE ran past each other in the bias channel. Each bias now moves from the centre of its half
   until none of its pins lies within 0.5 um of a delay cell's top pin.
+- **The ring's stage nets were not alike, and the measured nets missed the ring's mean.** With
+  the mended bias the extraction read the ring's stage nets at 37.5 to 58.3 fF (mean 50.5), the
+  taps lightest, because the stage nets span 4, 3, 4 and 3 cells and the taps' d2s pairs lie
+  outside the block. S1 read 59.4 fF and OUT 45.3 to 47.0 fF. Each stage net's track now runs on
+  toward the row's middle until its track and stubs are as long as the longest stage net's, and
+  OUT's tracks run on by 155 and 172 um. The ring reads 57.3 to 64.3 fF (mean 60.5) and S1 and OUT
+  60.0 to 60.9 fF. The heavier ring costs about 4 % of the top band, 1343 / 1014 / 1780 MHz at
+  tt / ss / ff against 1405 / 1060 / 1865.
