@@ -1248,7 +1248,7 @@ namespace eval ::bias {
                 {mos MSU2 sky130_fd_pr__nfet_01v8 1 0.5 1 {SX VSS} {VBN}} \
                 {tap tapR0 p VSS} \
                 {space 0.5} \
-                {resistor RZ 1 0.5 {VBP VBZ} 0.69}] \
+                {resistor RZ 1 0.52 {VBP VBZ} 0.69}] \
             nmos [list \
                 {tap refPost2 p VSS} \
                 [list mos mirrorN sky130_fd_pr__nfet_01v8 2 2 $fingersN $mirrorNStrips $mirrorNGates] \

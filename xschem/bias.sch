@@ -269,8 +269,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 7400 -100 0 0 {name=CVB model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 7400 -130 0 0 {name=l1027 lab=VBZ}
 C {lab_pin.sym} 7400 -70 0 0 {name=l1028 lab=VDD}
 T {CVB: 10 pF MIM to VDD: its reactance at 20 MHz must be well below VBP's own source impedance (a few kOhm), so a few hundred fF of drawn wire to VSS can no longer pull VBP off VDD} 7440 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 7400 -300 0 0 {name=RZ L=0.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 7400 -300 0 0 {name=RZ L=0.52 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 7400 -330 0 0 {name=l1029 lab=VBZ}
 C {lab_pin.sym} 7400 -270 0 0 {name=l1030 lab=VBP}
 C {lab_pin.sym} 7380 -300 0 0 {name=l1031 lab=VSS}
-T {RZ: L 0.5 (res_high_po_0p69, about 760 Ohm at tt): CVB alone made VBP the loop's dominant pole with the amplifier's output pole close behind, and the loop rang at 12 deg of margin; the zero at 1/(2 pi RZ CVB), near 20 MHz, brings it to about 50 to 78 deg over the corners and the control window} 7440 -310 0 0 0.2 0.2 {}
+T {RZ: L 0.52 (res_high_po_0p69, about 771 Ohm at tt against 761 at L 0.5; Magic reads a shorter body as under the 0.35 um width rule): CVB alone made VBP the loop's dominant pole with the amplifier's output pole close behind, and the loop rang at 12 deg of margin; the zero at 1/(2 pi RZ CVB), near 20 MHz, brings it to about 50 to 78 deg over the corners and the control window} 7440 -310 0 0 0.2 0.2 {}

@@ -119,9 +119,8 @@ sensitivity is not mended where the search lands at tt (0.256 at −40 °C, 0.28
 −40 °C (0.300) and ff and −40 °C (0.443): a faster replica loop moves VBN by about a tenth of what the tails' drain
 needs there.
 
-The drawing of vcocore follows the delay cell's new leg switches and the mended bias. Its LVS
-matches, its extraction and row pass and its layout fault is caught, while Magic's rules find RZ's
-0.5 µm body too short, one error in each bias (`signoff/pending`). `make loop CORNER=ss` was run once, at commit
+The drawing of vcocore follows the delay cell's new leg switches and the mended bias, and
+signoff/vcocore.toml ends SIGNOFF PASS (DRC, LVS, its extraction, its row and its layout fault). `make loop CORNER=ss` was run once, at commit
 5a07fd1 (106 minutes): it raised LOCK 2.63 µs after reset and then lost lock near 3.0 µs, so it gives
 no figure (doc/failures.md, Loop). The logic's flow and the datasheet are not built yet. Design
 failures with their cause and fix are in doc/failures.md, and the review findings with their tests
@@ -213,10 +212,8 @@ the extraction several rows fail (below, and `signoff/pending`, vcocore_benches)
 waits until they are mended.
 
 The drawing follows the delay cell's leg switches and the mended bias (its replica of 16 fingers,
-the amplifier's own bias and the VBP bypass). signoff/vcocore.toml ends SIGNOFF OPEN: LVS, the
-extraction, the row and the layout fault pass, and DRC passes the kit's KLayout deck but not
-Magic's rules on RZ, whose schematic length of 0.5 µm Magic reads as a 0.34 µm body
-(`signoff/pending`).
+the amplifier's own bias and the VBP bypass). signoff/vcocore.toml ends SIGNOFF PASS: DRC in
+Magic's full rules and the kit's KLayout deck, LVS, the extraction, the row and the layout fault.
 
 The eight delay cells sit in one row in the order X1 XCV XS1 X4 X2 XS2 XDN X3. The ring's
 four cells take places 0, 3, 4 and 7 and the slave's four take 1, 2, 5 and 6, so both groups have
@@ -238,7 +235,7 @@ out to met4 straps at both ends.
 |---|---|
 | size | 427.9 × 208.3 µm (0.089 mm²) |
 | devices (extracted, parallel fingers merged) | 755 |
-| DRC (Magic's full rules, the kit's KLayout deck) | 2 (RZ, P+ poly.1a) and 0 |
+| DRC (Magic's full rules, the kit's KLayout deck) | 0 and 0 |
 | LVS (signoff's match) | match |
 | band 3 at the window's fast end, extracted (top_band_fast_end) | 1343 / 1014 / 1780 MHz at tt / ss / ff |
 | extracted stage nets (wire and coupling), ring and measured | 57.3 to 64.3 fF (mean 60.5), 60.0 to 60.9 fF |

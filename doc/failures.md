@@ -1100,11 +1100,11 @@ run. These figures failed:
 - **The 16-finger replica broke LU.2.** The replica's tail and pair pushed n-diffusion in the
   resistor row more than 15 um from the nearest p-tap. A tap now stands between the tails and
   the pair.
-- **RZ breaks Magic's P+ poly.1a (not mended).** The schematic gives RZ a length of 0.5 um,
-  the kit's least. Magic's rules take the 0.08 um of each contact head off the body and check
-  what is left as a width, so a body of 0.5 um reads 0.34 um against 0.35 um, one error for each
-  bias. The kit's KLayout deck passes it, and LVS needs the length within 1 %, so RZ stays as the
-  schematic has it until the schematic gives it at least 0.51 um.
+- **RZ broke Magic's P+ poly.1a.** The schematic gave RZ a length of 0.5 um, the kit's least.
+  Magic's rules take the 0.08 um of each contact head off the body and check what is left as a
+  width, so a body of 0.5 um read 0.34 um against 0.35 um, one error for each bias, while the
+  kit's KLayout deck passed it. RZ is now 0.52 um in the schematic and the drawing (771 Ohm at tt
+  against 761, by an .op of the two lengths), and Magic finds no error.
 
 ## Delay cell layout (layout/dcell.tcl)
 
