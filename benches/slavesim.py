@@ -18,10 +18,12 @@ and then toggles. The burst's first four edges give dqs_first_edge_pct, and the 
 SETTLE_NS on give every other figure, in the same phase of REF and DQS as a strobe toggling from
 IDLE_NS would.
 
-A trim run holds two control voltages in turn, so one run gives two points of the tuning line and the
-band's own gain. The measurement run is the trim's last run: it reads the master's frequency over
-its measured part, and a run that misses 800 MHz by TRIM_TOL or more is made again, moved from its
-own point (correct()).
+A band's first trim run holds two control voltages in turn, so one run gives two points of the
+tuning line and the band's own gain. The trim search's runs in the picked band hold one control
+voltage each, read once the master has settled, and the line to 800 MHz runs through that point and
+the band run's point nearest 800 MHz. The measurement run is the trim's last run: it reads the
+master's frequency over its measured part, and a run that misses 800 MHz by TRIM_TOL or more is made
+again, moved from its own point (correct()).
 """
 
 import math
@@ -37,17 +39,20 @@ F_REF = 100e6             # th's REF
 F_DQS = 800e6             # the slave's DQS pair, at the CK rate
 TMAX = 20e-12             # 62 time steps a CK cycle, in the trim runs too: at 24 ps they read the ring
                           # 3e-4 slower than the measurement run does
-LEVEL_NS = 13             # a trim run holds each of its two control voltages this long
+LEVEL_NS = 13             # a band run holds each of its two control voltages this long
 LEVEL_READ_NS = 9         # and reads each over its last 9 ns: at tt the ring and its bias settle
                           # within 4 ns of the start and of the step
+SEARCH_LEVEL_NS = 18      # a trim search run holds its one control voltage this long, read over the
+                          # last LEVEL_READ_NS
 SLOW_LEVEL_NS = 40        # levels where the ring has not settled by then (ss: the bias takes 30-40 ns)
-TRIM_STEP = 0.015         # V from a trim run's first control voltage to its second (about 2.4 % of f)
+TRIM_STEP = 0.015         # V from a band run's first control voltage to its second (about 2.4 % of f)
 TRIM_TOL = 5e-4           # |f / 800 MHz - 1| of the measurement run
-TRIM_RUNS = 4             # most trim runs in a band
+TRIM_RUNS = 4             # most trim search runs in a band
 MEASURE_RUNS = 3          # most measurement runs
-PREDICT_SPAN = 0.05       # |f / 800 MHz - 1| of two trim points that the secant's point is taken from:
-                          # 4.4 and 2.0 % above 800 MHz put it within 5e-5 of the point that two more
-                          # runs found (tt, sample 5, commit 651ffef)
+PREDICT_SPAN = 0.05       # the secant's point is taken where the two trim points' |f / 800 MHz - 1|
+                          # multiply to less than this squared: 4.4 and 2.0 % above 800 MHz put it
+                          # within 5e-5 of the point that two more runs found (tt, sample 5, commit
+                          # 651ffef)
 NEAREST = 0.04            # V: band 2's estimate this near mid-window is nearest, since adjacent bands'
                           # estimates lie 0.116 V or more apart (tt, slave bench at commit 5c31aed)
 DQS_START_NS = 1.3        # DQS's first rising edge in a trim run
@@ -141,27 +146,31 @@ def whole_period_mean(t, v, edges):
     return float(np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0]))
 
 
-def read_levels(data, v1, v2, vh0, rough=False, level_ns=LEVEL_NS):
-    """A trim run's two points (vc, f, VBP) and the hold's drift (VHOLD - vh0 over the second level's
-    read part, with EN low). Each level is read over its last LEVEL_READ_NS; f is NaN where the ring
-    has stopped or not settled."""
+def read_level(data, v, stop_ns, rough=False):
+    """One point (vc, f, VBP) of a trim run, read over the LEVEL_READ_NS up to stop_ns; f is NaN where
+    the ring has stopped or not settled."""
     t = data["time"]
-    points = []
-    for k, v in enumerate((v1, v2)):
-        start = ((k + 1) * level_ns - LEVEL_READ_NS) * 1e-9
-        stop = (k + 1) * level_ns * 1e-9
-        f = level_frequency(t, data["v(tapp)"], data["v(tapn)"], start, stop, rough)
-        edges = measure.diff_crossings(t, data["v(tapp)"], data["v(tapn)"], True)
-        edges = edges[(edges >= start) & (edges <= stop)]
-        vbp = whole_period_mean(t, data["v(vbp)"], edges) if len(edges) > 1 else math.nan
-        points.append((v, f, vbp))
+    start = (stop_ns - LEVEL_READ_NS) * 1e-9
+    stop = stop_ns * 1e-9
+    f = level_frequency(t, data["v(tapp)"], data["v(tapn)"], start, stop, rough)
+    edges = measure.diff_crossings(t, data["v(tapp)"], data["v(tapn)"], True)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    vbp = whole_period_mean(t, data["v(vbp)"], edges) if len(edges) > 1 else math.nan
+    return v, f, vbp
+
+
+def read_levels(data, v1, v2, vh0, rough=False, level_ns=LEVEL_NS):
+    """A band run's two points (vc, f, VBP) and the hold's drift (VHOLD - vh0 over the second level's
+    read part, with EN low). Each level is read over its last LEVEL_READ_NS."""
+    t = data["time"]
+    points = [read_level(data, v, (k + 1) * level_ns, rough) for k, v in enumerate((v1, v2))]
     late = t >= (2 * level_ns - LEVEL_READ_NS) * 1e-9
     drift = float(np.mean(data["v(vhold)"][late])) - vh0
     return points, drift
 
 
 def trim_run(band, v1, step=TRIM_STEP, rough=False, slow=False):
-    """One trim run: v1 for LEVEL_NS, then v1 + step, DQS toggling and th holding (EN low). Where a
+    """One band run: v1 for LEVEL_NS, then v1 + step, DQS toggling and th holding (EN low). Where a
     level has not settled it runs again with SLOW_LEVEL_NS, as every later run of the bench does then.
     Returns read_levels()'s points and drift, and whether the levels were slow."""
     v2 = v1 + step
@@ -174,6 +183,20 @@ def trim_run(band, v1, step=TRIM_STEP, rough=False, slow=False):
     return points, drift, level_ns == SLOW_LEVEL_NS
 
 
+def search_run(band, vc, slow=False):
+    """One trim search run: vc alone for SEARCH_LEVEL_NS (SLOW_LEVEL_NS after slow levels, or where
+    the ring has not settled by then), DQS toggling and th holding (EN low). Returns its point
+    (vc, f, VBP)."""
+    # One level only: after a step the master's bias overshoots and settles slowly, so a second level
+    # would read the ring off the frequency that the measurement run sees.
+    for level_ns in ([SLOW_LEVEL_NS] if slow else [SEARCH_LEVEL_NS, SLOW_LEVEL_NS]):
+        data = run(f"search{band}_", band, vc, level_ns, en_ns=NEVER_NS, vectors=("v(tapp)", "v(tapn)", "v(vbp)"))
+        point = read_level(data, vc, level_ns)
+        if math.isfinite(point[1]):
+            break
+    return point
+
+
 def nearest_pair(points):
     """The two points of finite frequency nearest 800 MHz, nearer first."""
     finite = sorted((p for p in points if math.isfinite(p[1])), key=lambda p: abs(p[1] - F_TARGET))
@@ -182,15 +205,17 @@ def nearest_pair(points):
 
 def predict(points):
     """Control voltage for 800 MHz on the line through the two points nearest it, and VBP there read
-    off the line through the same points: (vc, VBP, span), span the larger |f / 800 MHz - 1| of the
-    two; NaN values when there are no such two points."""
+    off the line through the same points: (vc, VBP, span), span the product of the two points'
+    |f / 800 MHz - 1|; NaN values when there are no such two points. On a tuning curve of constant
+    bend the line misses 800 MHz in proportion to that product, so a far point serves beside a near
+    one."""
     pair = nearest_pair(points)
     if len(pair) < 2:
         return math.nan, math.nan, math.nan
     (v1, f1, b1), (v2, f2, b2) = pair
     vc = measure.line_crossing(v1, f1, v2, f2, F_TARGET)
     vbp = b1 + (b2 - b1) / (v2 - v1) * (vc - v1) if math.isfinite(vc) else math.nan
-    return vc, vbp, max(abs(f1 / F_TARGET - 1), abs(f2 / F_TARGET - 1))
+    return vc, vbp, abs(f1 / F_TARGET - 1) * abs(f2 / F_TARGET - 1)
 
 
 def correct(trim_points, measured):
@@ -246,23 +271,22 @@ def pick_band(lo, hi):
 
 def trim(band, lo, hi, points, slow=False, runs=TRIM_RUNS):
     """Trim search in a band from its points so far: the secant's point once the two points nearest
-    800 MHz lie within PREDICT_SPAN of it (over so short a span the line misses 800 MHz by far less
-    than TRIM_TOL), otherwise one more trim run about that point, its step halved each time, at most
-    `runs`. The measurement run then checks the frequency. Returns (vc, VBP predicted there, trim
-    runs, points)."""
+    800 MHz lie near enough to it (their span below PREDICT_SPAN squared, where the line misses
+    800 MHz by far less than TRIM_TOL), otherwise one more search run at that point, at most `runs`.
+    The first search run takes the band run's estimate, and its settled point and the band run's
+    point nearest 800 MHz then give the line. The measurement run then checks the frequency. Returns
+    (vc, VBP predicted there, search runs, points)."""
     points = list(points)
     for count in range(runs + 1):
         vc, vbp, span = predict(points)
         if not math.isfinite(vc):
             raise kt.SimError(f"no line to 800 MHz through the trim points in band {band}: {points}")
-        if span < PREDICT_SPAN:
+        if span < PREDICT_SPAN ** 2:
             return vc, vbp, count, points
         if count == runs:
             break
-        step = TRIM_STEP / 2 ** (count + 1)
-        start = min(max(vc - step / 2, lo - 0.1), hi + 0.1)
-        points += trim_run(band, start, step, slow=slow)[0]
-    raise kt.SimError(f"the trim search did not come within {PREDICT_SPAN:.0%} of 800 MHz in {runs} runs: {points}")
+        points.append(search_run(band, min(max(vc, lo - 0.1), hi + 0.1), slow))
+    raise kt.SimError(f"the trim search did not come near enough to 800 MHz in {runs} runs: {points}")
 
 
 def diff_edges(t, vp, vn, after):

@@ -9,14 +9,21 @@ import kt
 import slavesim as ss
 
 
-def stand_in(monkeypatch, curve, calls):
-    """ss.trim_run reads f = curve(band, vc) and VBP = vc + 10 mV at its two levels."""
+def stand_in(monkeypatch, curve, calls, tail=0.0):
+    """ss.trim_run reads f = curve(band, vc) and VBP = vc + 10 mV at its two levels, the second level
+    `tail` slow as the bias's overshoot after the step makes it, and ss.search_run reads the same
+    at its one level (a call with no step)."""
     def trim_run(band, v1, step=ss.TRIM_STEP, rough=False, slow=False):
         calls.append((band, v1, step))
-        points = [(v, curve(band, v), v + 0.01) for v in (v1, v1 + step)]
+        points = [(v1, curve(band, v1), v1 + 0.01), (v1 + step, curve(band, v1 + step) * (1 - tail), v1 + step + 0.01)]
         return points, -0.004, False
 
+    def search_run(band, vc, slow=False):
+        calls.append((band, vc, None))
+        return vc, curve(band, vc), vc + 0.01
+
     monkeypatch.setattr(ss, "trim_run", trim_run)
+    monkeypatch.setattr(ss, "search_run", search_run)
 
 
 def line(gain):
@@ -55,7 +62,7 @@ def test_predict_takes_the_two_points_nearest_800_mhz_in_either_order():
         vc, vbp, span = ss.predict(points)
         assert vc == pytest.approx(0.81)
         assert vbp == pytest.approx(0.82)
-        assert span == pytest.approx(0.015)
+        assert span == pytest.approx(0.015 * 0.0075)
 
 
 def test_predict_without_two_finite_points():
@@ -86,15 +93,51 @@ def test_trim_takes_the_secant_point_beyond_two_points_within_the_span(monkeypat
 
 def test_trim_far_from_800_mhz_runs_again(monkeypatch):
     calls = []
-    # a gain six times the ring's: the band run's two points lie 7 and 16 % from 800 MHz
+    # a gain six times the ring's: the band run's two points lie 10 and 5 % from 800 MHz
     stand_in(monkeypatch, line(10.0), calls)
     points = [(v, line(10.0)(2, v), v + 0.01) for v in (0.8, 0.815)]
     vc, _, runs, points = ss.trim(2, 0.55, 1.05, points)
-    # a step of 7.5 mV about 0.81 V: 3.75 % either side
-    assert runs == len(calls) == 1 and len(points) == 4
-    assert calls[0][2] == pytest.approx(ss.TRIM_STEP / 2)
-    assert calls[0][1] + calls[0][2] / 2 == pytest.approx(0.81)
+    # one search run at the band run's estimate, which a straight line gives exactly
+    assert runs == len(calls) == 1 and len(points) == 3
+    assert calls[0] == (2, pytest.approx(0.81), None)
     assert abs(line(10.0)(2, vc) / 800e6 - 1) < ss.TRIM_TOL
+
+
+def tt_like(band, vc):
+    # band 2 of tt: 682 MHz at mid-window (0.8 V), 800 MHz at 0.687 V, the gain falling toward 800 MHz
+    x = vc - 0.687
+    return 800e6 * (1 - 1.28 * x - 0.15 * x * x)
+
+
+def band_run(monkeypatch, calls, tail):
+    """The band run at mid-window on tt_like, its second level `tail` slow."""
+    stand_in(monkeypatch, tt_like, calls, tail)
+    points = ss.trim_run(2, 0.8)[0]
+    calls.clear()
+    return points
+
+
+def test_trim_takes_the_line_through_the_search_point_and_the_band_run(monkeypatch):
+    calls = []
+    # a tail of 0.12 % steepens the band run's line by 5 %, as at tt, and its estimate lands 6.9 mV
+    # or 0.9 % from 800 MHz
+    points = band_run(monkeypatch, calls, 0.0012)
+    estimate = ss.predict(points)[0]
+    assert estimate - 0.687 == pytest.approx(0.0069, abs=3e-4)
+    vc, vbp, runs, points = ss.trim(2, 0.55, 1.05, points)
+    assert runs == len(calls) == 1 and calls[0] == (2, pytest.approx(estimate), None)
+    assert abs(tt_like(2, vc) / 800e6 - 1) < 0.5 * ss.TRIM_TOL
+    assert vbp == pytest.approx(vc + 0.01, abs=1e-6)
+
+
+def test_trim_runs_again_when_the_search_point_is_not_near_enough(monkeypatch):
+    calls = []
+    # a tail of 0.3 %: the estimate lands 1.8 % from 800 MHz, too far beside a band run 15 % away
+    points = band_run(monkeypatch, calls, 0.003)
+    vc, _, runs, points = ss.trim(2, 0.55, 1.05, points)
+    assert runs == len(calls) == 2 and all(step is None for _, _, step in calls)
+    assert abs(tt_like(2, calls[0][1]) / 800e6 - 1) > 0.015
+    assert abs(tt_like(2, vc) / 800e6 - 1) < 0.1 * ss.TRIM_TOL
 
 
 def test_trim_fails_on_a_stopped_ring(monkeypatch):
@@ -105,9 +148,9 @@ def test_trim_fails_on_a_stopped_ring(monkeypatch):
 
 def test_trim_gives_up_after_its_runs(monkeypatch):
     calls = []
-    # every run lands 10 % above 800 MHz: never within PREDICT_SPAN
+    # every run lands 10 % above 800 MHz: never near enough
     stand_in(monkeypatch, lambda band, vc: 880e6 * (1 - 1e-3 * vc), calls)
-    with pytest.raises(kt.SimError, match="did not come within"):
+    with pytest.raises(kt.SimError, match="did not come near enough"):
         ss.trim(2, 0.55, 1.05, [(0.8, 879e6, 0.81), (0.815, 878e6, 0.825)])
     assert len(calls) == ss.TRIM_RUNS
 
@@ -188,6 +231,37 @@ def test_trim_run_settled_at_once_stays_fast(monkeypatch):
     points, _, slow = ss.trim_run(2, 0.8)
     assert runs == [ss.LEVEL_NS] and not slow
     assert [p[1] for p in points] == pytest.approx([812e6, 794e6], rel=2e-5)
+
+
+def test_search_run_reads_its_one_level_at_the_end(monkeypatch):
+    runs = []
+
+    def run(tag, band, vc, tstop_ns, **_):
+        runs.append(tstop_ns)
+        # 805 MHz and VBP 0.81 V over the first half, 800 MHz and 0.812 V over the read part
+        return trim_waveform(805e6, 800e6, 0.81, 0.812, vc, 0.0, level_ns=tstop_ns / 2)
+
+    monkeypatch.setattr(ss, "run", run)
+    v, f, vbp = ss.search_run(2, 0.69)
+    assert runs == [ss.SEARCH_LEVEL_NS] and v == 0.69
+    assert f == pytest.approx(800e6, rel=2e-5) and vbp == pytest.approx(0.812)
+
+
+def test_search_run_again_with_a_slow_level(monkeypatch):
+    runs = []
+
+    def run(tag, band, vc, tstop_ns, **_):
+        runs.append(tstop_ns)
+        if tstop_ns == ss.SEARCH_LEVEL_NS:
+            return trim_waveform(800e6, 0.0, 0.81, 0.81, vc, 0.0, level_ns=tstop_ns / 2)
+        return trim_waveform(800e6, 800e6, 0.81, 0.81, vc, 0.0, level_ns=tstop_ns / 2)
+
+    monkeypatch.setattr(ss, "run", run)
+    _, f, _ = ss.search_run(2, 0.69)
+    assert runs == [ss.SEARCH_LEVEL_NS, ss.SLOW_LEVEL_NS] and f == pytest.approx(800e6, rel=2e-5)
+    runs.clear()
+    ss.search_run(2, 0.69, slow=True)
+    assert runs == [ss.SLOW_LEVEL_NS]
 
 
 # The slow-and-cold crossing's case: the master reads 6 MHz slower in the measurement run than the
