@@ -270,18 +270,22 @@ def pick_band(lo, hi):
 
 
 def trim(band, lo, hi, points, slow=False, runs=TRIM_RUNS):
-    """Trim search in a band from its points so far: the secant's point once the two points nearest
-    800 MHz lie near enough to it (their span below PREDICT_SPAN squared, where the line misses
-    800 MHz by far less than TRIM_TOL), otherwise one more search run at that point, at most `runs`.
-    The first search run takes the band run's estimate, and its settled point and the band run's
-    point nearest 800 MHz then give the line. The measurement run then checks the frequency. Returns
-    (vc, VBP predicted there, search runs, points)."""
+    """Trim search in a band from its band run's points: one search run at the line's point, then
+    more, at most `runs` in all, until the two points nearest 800 MHz lie near enough to it (their
+    span below PREDICT_SPAN squared, where the line misses 800 MHz by far less than TRIM_TOL). The
+    first search run takes the band run's estimate, and its settled point and the band run's point
+    nearest 800 MHz then give the line. The measurement run then checks the frequency. Returns (vc,
+    VBP predicted there, search runs, points)."""
     points = list(points)
     for count in range(runs + 1):
         vc, vbp, span = predict(points)
         if not math.isfinite(vc):
             raise kt.SimError(f"no line to 800 MHz through the trim points in band {band}: {points}")
-        if span < PREDICT_SPAN ** 2:
+        # Never the band run's own line, since its second level reads the bias's overshoot after the
+        # step. At ss, sample 3's band run read 3.9 and 6.0 % from 800 MHz, and its line put the
+        # measurement run at 798.97 MHz (signoff sim signoff/kintrak.toml slave --corner ss, commit
+        # 5818041).
+        if count and span < PREDICT_SPAN ** 2:
             return vc, vbp, count, points
         if count == runs:
             break

@@ -70,25 +70,20 @@ def test_predict_without_two_finite_points():
     assert math.isnan(vc) and math.isnan(vbp) and math.isnan(span)
 
 
-def test_trim_takes_the_secant_point_of_the_band_run(monkeypatch):
+def test_trim_never_takes_the_band_runs_own_line(monkeypatch):
     calls = []
-    stand_in(monkeypatch, bent, calls)
-    points = [(v, bent(2, v), v + 0.01) for v in (0.8, 0.815)]
+    # 6.3 and 3.8 % above 800 MHz, within the span, but the second level reads 0.2 % slow from the
+    # bias's overshoot, and the band run's own line misses 800 MHz by 4.8e-3
+    stand_in(monkeypatch, bent, calls, tail=0.002)
+    points = ss.trim_run(2, 0.7701)[0]
+    calls.clear()
+    vc, _, span = ss.predict(points)
+    assert span < ss.PREDICT_SPAN ** 2 and abs(bent(2, vc) / 800e6 - 1) > 2 * ss.TRIM_TOL
     vc, vbp, runs, _ = ss.trim(2, 0.55, 1.05, points)
-    assert runs == 0 and not calls
-    assert abs(bent(2, vc) / 800e6 - 1) < 0.1 * ss.TRIM_TOL
-    assert vbp == pytest.approx(vc + 0.01, abs=1e-6)
-
-
-def test_trim_takes_the_secant_point_beyond_two_points_within_the_span(monkeypatch):
-    calls = []
-    stand_in(monkeypatch, bent, calls)
-    # 4.8 and 2.4 % above 800 MHz, 800 MHz 15 mV beyond the second point
-    points = [(v, bent(2, v), v + 0.01) for v in (0.78, 0.795)]
-    vc, _, runs, _ = ss.trim(2, 0.55, 1.05, points)
-    assert runs == 0 and not calls
-    assert vc == pytest.approx(0.81, abs=5e-4)
+    # the search run's point lies 4.8e-3 off, and its line with the slow second level lands 3.4e-4 off
+    assert runs == len(calls) == 1 and calls[0][2] is None
     assert abs(bent(2, vc) / 800e6 - 1) < ss.TRIM_TOL
+    assert vbp == pytest.approx(vc + 0.01, abs=1e-6)
 
 
 def test_trim_far_from_800_mhz_runs_again(monkeypatch):
