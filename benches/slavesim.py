@@ -43,7 +43,9 @@ LEVEL_NS = 13             # a band run holds each of its two control voltages th
 LEVEL_READ_NS = 9         # and reads each over its last 9 ns: at tt the ring and its bias settle
                           # within 4 ns of the start and of the step
 SEARCH_LEVEL_NS = 18      # a trim search run holds its one control voltage this long, read over the
-                          # last LEVEL_READ_NS
+                          # last LEVEL_READ_NS: the first measurement run then read the master within
+                          # 2.5e-4 of 800 MHz, where a two-level search put it 3.9 to 4.8e-4 off or
+                          # past TRIM_TOL (tt, samples 1 to 6, commits 5b1ce16 and 20ffe21)
 SLOW_LEVEL_NS = 40        # levels where the ring has not settled by then (ss: the bias takes 30-40 ns)
 TRIM_STEP = 0.015         # V from a band run's first control voltage to its second (about 2.4 % of f)
 TRIM_TOL = 5e-4           # |f / 800 MHz - 1| of the measurement run

@@ -865,6 +865,25 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   50 min 3 s and 348.1 CPU-minutes; dbed0a2 51 min 48 s and 356.0 (failed on the void window);
   13fe455 57 min 34 s and 363.4, green, with the loop's slow-and-cold crossing run beside it for
   33 minutes.
+- **The slave's trim search read the master off its measurement-run frequency.** Its two-level run
+  read the first level over 4 to 13 ns, while the master still settled from its start, and the
+  second while the bias overshot after the 7.5 mV step. In 70 ns scratch runs of its decks (tt,
+  samples 1 and 2, commit 20ffe21) VBP overshot its settled value by 0.4 to 0.7 mV after the step
+  and took 20 ns or more to settle, and at one control voltage the master read 1.8 to 2.1e-4 higher
+  over 4 to 13 ns than over 20 to 70 ns, where the measurement run read it within 5e-6 of the
+  latter. So the first measurement run read the master 3.9 to 4.8e-4 from 800 MHz against the 5e-4
+  allowed, and sample 3 ran it twice (signoff sim at tt, samples 1 to 6, commit 20ffe21). That
+  matches the misses of commit 5a43b30 above, whose first measurement runs read 0.5 to 0.6e-3 below
+  800 MHz. The search run now holds one control voltage for 18 ns and reads its last 9 ns, and the
+  line to 800 MHz runs through that point and the band run's point nearest 800 MHz. The first
+  measurement run then read within 2.5e-4 in all six samples, in 8,674 to 8,695 time steps a sample
+  against 9,170 to 13,500, with the same bands and delay_pct within 0.04 % of T/4 of the old bench
+  (commit 5b1ce16). The slave's th_pedestal_mv moved from +0.011 and −0.029 mV to −0.131 and
+  −0.179 mV in the two band 3 samples (2 and 6), as VHOLD now starts from VBP read on a settled
+  level, 0.5 mV lower against VBP in sample 2. A first version also took the band run's own line
+  where its two points lay near enough. At ss, sample 3's band run read 3.9 and 6.0 % from 800 MHz,
+  and on its line the measurement run read 798.97 MHz and ran twice (commit 5818041), so the search
+  run is now always made.
 
 ## Crossings (benches/crossings.toml)
 
