@@ -851,7 +851,9 @@ def model_blocks():
         fine = ring_points(pool, band, [vlock - MODEL_FINE, vlock + MODEL_FINE])
         kvco = (fine[1] - fine[0]) / (2 * MODEL_FINE)
         pump_run = pool.submit(pump_blocks, vlock)
-        ripple_run = pool.submit(ring.ripple_point, band, vlock, F_CK, RIPPLE_POINT_STEPS)
+        # k only, for the ripple's wander in the cold start: the idle slave is left out, as in the
+        # loop bench's ripple point (k within 0.6 %)
+        ripple_run = pool.submit(ring.ripple_point, band, vlock, F_CK, RIPPLE_POINT_STEPS, False)
         presets = presets_run.result()
         r, c1, c2 = filter_run.result()
         delay = divider_run.result()[0]
