@@ -1,7 +1,6 @@
 """Supply-sensitivity bench: the ring's k at 20 MHz where the band search lands, at the low supply."""
 
 import math
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -14,13 +13,13 @@ F_LOCK = 800e6
 # At ss, 1.71 V, -40 C the ring still slows by about 1 % until 110 ns, and a fit from 30 ns reads its
 # drift and not its ripple, so the fit starts at 130 ns at every corner.
 T_FIT_FROM = 130e-9
-WORKERS = 4
 # First guesses of each band's fast quarter point, between ss at -40 C and at 105 C, so that both
 # fall inside the first bracket. A faster corner misses high, which costs one rerun of the same
 # length, where a miss low costs a run four times as long. The slow quarter point is guessed from
 # the fast one's frequency (0.48 to 0.68 of it at ss and tt).
 FAST_QUARTER_MHZ = (320, 480, 720, 1080)
 SLOW_RATIO = 0.66
+FIRST_BAND = 2
 
 
 def supply_fit(edges, t_from, t_to, vdd):
@@ -71,21 +70,36 @@ def quarter_points(band, quarters):
     return fast, slow
 
 
+def pick_band(quarters, lo, hi, first=FIRST_BAND):
+    """The band search's rule on the quarter points of only the bands it needs. A band's 800 MHz
+    voltage on the line through its two quarter points rises with the band, so the bands run from
+    `first` outward until two of them straddle mid-window, and the band nearest mid-window is among
+    them. Returns (band or None, control voltage, {band: its two quarter-point frequencies} of the
+    bands run)."""
+    run = {}
+
+    def estimate_of(band):
+        run[band] = quarter_points(band, quarters)
+        return measure.line_crossing(quarters[0], run[band][0], quarters[1], run[band][1], F_LOCK)
+
+    measure.straddle(estimate_of, ringsim.BANDS, first, 0.5 * (lo + hi))
+    curves = [run.get(band, (math.nan, math.nan)) for band in ringsim.BANDS]
+    band, vctrl = measure.pick_band_by_line(curves, quarters, F_LOCK, lo, hi)
+    return band, vctrl, dict(sorted(run.items()))
+
+
 def main():
     lo, hi = ringsim.window()
     temp = kt.env("SIGNOFF_TEMP")
     kt.note(f"corner {kt.corner()}, {kt.vdd():.2f} V, {temp} C: control window {lo:.3f} .. {hi:.3f} V")
 
-    # band and control voltage by the band search's rule on each band's quarter points, as the model
+    # band and control voltage by the band search's rule on the bands' quarter points, as the model
     # bench takes them
     width = hi - lo
     quarters = np.array([lo + 0.25 * width, hi - 0.25 * width])
-    with ThreadPoolExecutor(WORKERS) as pool:
-        runs = [pool.submit(quarter_points, band, quarters) for band in ringsim.BANDS]
-        curves = np.array([run.result() for run in runs])
+    band, vctrl, run = pick_band(quarters, lo, hi)
     kt.note(f"quarter points {quarters[0]:.3f} and {quarters[1]:.3f} V read "
-            + ", ".join(f"band {b} {x / 1e6:.1f} and {y / 1e6:.1f}" for b, (x, y) in enumerate(curves)) + " MHz")
-    band, vctrl = measure.pick_band_by_line(curves, quarters, F_LOCK, lo, hi)
+            + ", ".join(f"band {b} {x / 1e6:.1f} and {y / 1e6:.1f}" for b, (x, y) in run.items()) + " MHz")
     if band is None:
         raise kt.SimError(f"no band reaches {F_LOCK / 1e6:.0f} MHz near the control window")
     kt.figure("band", band)

@@ -53,3 +53,60 @@ def test_a_ring_that_still_slows_has_no_k_until_it_settles():
 def test_fit_needs_edges_in_its_span():
     with pytest.raises(measure.MeasureError):
         ksupply.supply_fit(rippled_edges(0.3), 300 * NS, 400 * NS, VDD)
+
+
+# band pick
+
+LO, HI = 0.46, 0.96
+QUARTERS = (0.585, 0.835)
+
+
+def stand_in_quarters(monkeypatch, crossing):
+    """ksupply.quarter_points reads a falling line in each band through 800 MHz at crossing[band] V,
+    1.25 GHz/V, and records the bands it runs."""
+    calls = []
+
+    def quarter_points(band, quarters):
+        calls.append(band)
+        return tuple(800e6 - 1.25e9 * (v - crossing[band]) for v in quarters)
+
+    monkeypatch.setattr(ksupply, "quarter_points", quarter_points)
+    return calls
+
+
+@pytest.mark.parametrize("crossing, band, runs", [
+    ((0.20, 0.40, 0.60, 0.78), 3, [2, 3]),       # band 2 below mid-window: up to band 3
+    ((0.35, 0.55, 0.74, 0.95), 2, [2, 1]),       # band 2 above mid-window: down to band 1
+    ((0.55, 0.75, 0.95, 1.15), 1, [2, 1, 0]),    # bands 1 and 2 above mid-window: down to band 0
+    ((0.15, 0.35, 0.55, 0.65), 3, [2, 3]),       # every band below mid-window: band 3 nearest
+])
+def test_pick_runs_only_the_bands_up_to_the_straddle(monkeypatch, crossing, band, runs):
+    calls = stand_in_quarters(monkeypatch, crossing)
+    picked, vctrl, run = ksupply.pick_band(QUARTERS, LO, HI)
+    assert calls == runs and sorted(run) == sorted(runs)
+    assert picked == band and vctrl == pytest.approx(crossing[band])
+    every = stand_in_quarters(monkeypatch, crossing)
+    curves = [ksupply.quarter_points(b, QUARTERS) for b in range(4)]
+    assert every == [0, 1, 2, 3]
+    assert measure.pick_band_by_line(curves, QUARTERS, ksupply.F_LOCK, LO, HI) == pytest.approx((band, vctrl))
+
+
+def test_pick_runs_every_band_when_the_first_stops(monkeypatch):
+    calls = []
+
+    def quarter_points(band, quarters):
+        calls.append(band)
+        if band == 2:
+            return math.nan, math.nan
+        return tuple(800e6 - 1.25e9 * (v - (0.30, 0.50, 0.70, 0.74)[band]) for v in quarters)
+
+    monkeypatch.setattr(ksupply, "quarter_points", quarter_points)
+    picked, vctrl, run = ksupply.pick_band(QUARTERS, LO, HI)
+    assert sorted(calls) == [0, 1, 2, 3]
+    assert picked == 3 and vctrl == pytest.approx(0.74)
+
+
+def test_pick_finds_no_band_far_outside_the_window(monkeypatch):
+    stand_in_quarters(monkeypatch, (1.4, 1.6, 1.8, 2.0))
+    picked, vctrl, _ = ksupply.pick_band(QUARTERS, LO, HI)
+    assert picked is None and math.isnan(vctrl)
