@@ -32,6 +32,12 @@ EDGE = 30e-12          # 0-100 % edge of the input clock and of NSEL changes
 FB_LOAD = "10f"        # pfd FB input (a kit flip-flop clock pin) and its wire
 TOL = 0.05             # a period is N input periods when within 5 % of one input period
 LEVELS = ["divider.spice"]
+# Time steps a CK period of every run but the delay run. Their figures count FB periods within 5 %
+# of N input periods. At 25 steps every period read within 0.01 T of its reading at 50, with the
+# same counts and top rate at tt, ss and ff (signoff sim of divider at commit 20ffe21 and with 25
+# steps). The PWL clock's four corners a period each force a step, so 25 steps a period come to
+# about 40.
+STEPS = 25
 
 
 def clock_pwl(period, cycles):
@@ -57,7 +63,7 @@ def step_pwl(initial, changes):
     return " ".join(pts)
 
 
-def deck(period, cycles, nsel, changes=(), steps=50, ic=""):
+def deck(period, cycles, nsel, changes=(), steps=STEPS, ic=""):
     """Circuit lines: the divider, its clock, NSEL (initial value and (time, nsel) changes)."""
     lines = [
         "vdd VDD 0 {vdd}",
@@ -78,7 +84,7 @@ def deck(period, cycles, nsel, changes=(), steps=50, ic=""):
     return "\n".join(lines)
 
 
-def simulate(name, period, cycles, nsel, changes=(), steps=50, ic="", extra=("i(vck)",)):
+def simulate(name, period, cycles, nsel, changes=(), steps=STEPS, ic="", extra=("i(vck)",)):
     _, data = kt.run(name, deck(period, cycles, nsel, changes, steps, ic), levels=LEVELS,
                      control="run", raw_vectors=["v(ckin)", "v(fb)", "v(xdut.ckp)", "i(vdd)", *extra])
     return data
