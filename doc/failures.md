@@ -1290,3 +1290,20 @@ run. These figures failed:
   OUT's tracks run on by 155 and 172 um. The ring reads 57.3 to 64.3 fF (mean 60.5) and S1 and OUT
   60.0 to 60.9 fF. The heavier ring costs about 4 % of the top band, 1343 / 1014 / 1780 MHz at
   tt / ss / ff against 1405 / 1060 / 1865.
+- **On the drawing with the mended bias, VBP still follows VDD badly and the slave runs slow (not
+  mended).** With signoff/kintrak.toml switched to the extraction, the ring bench at tt read VDD -
+  VBP rippling 3.44 to 3.70 mV at 20 MHz in bands 0 to 3, against 0.97 to 1.53 mV on the
+  schematic, and k 0.255 to 0.339, although VBP's own net carries only 186 fF (92 fF of it to VDD)
+  and CVB with RZ is drawn and matched (signoff sim on commit 9bf9da0). So VBP's wire to VSS, which
+  the review took for the cause, is not it. Three slave samples read delay_pct 105.2 to 105.6 %,
+  with bias2's VBP2 8.4 to 17.6 mV over VBP against about 1.6 mV on the schematic, and the loop's
+  window run at tt was void again (hand-over -166.4 ppm) while its per-REF-cycle frequency swung
+  by +-3,700 ppm with the ripple. The benches stay on the schematic until the bias's behaviour on
+  the drawing is found and mended.
+- **A run of the whole extracted block costs 1.6 times the schematic's.** One tuning deck at tt took
+  34.1 s on the extraction and 21.3 s on the schematic, both with the slave, in the same 1557 time
+  steps and about the same Newton iterations; ngspice's matrix load took 1.45 times as long and its
+  factorisation twice. Without the slave (ringsim.MASTER on the flat extraction) the same deck took
+  8.7 s against 9.6 s on the schematic, at the whole extraction's frequency within 5 ppm. Dropping
+  the extraction's 1,561 zero-valued capacitors changed the time by a few percent only, and none
+  of its capacitors are in parallel.
