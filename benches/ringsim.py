@@ -188,7 +188,8 @@ def window():
 # through VDD and VSS. vcocore_master keeps the rest, and the slave's side of each coupling
 # capacitor to the master goes to VSS, since the idle slave's nets stand still. A tuning run of the
 # drawing at commit 13fe455 (band 1, 0.925 V, tt) read the same frequency within 0.2 ppm in 0.5 of
-# the whole extraction's time (389 of 738 devices left out).
+# the whole extraction's time (389 of 738 devices left out), and on the drawing of commit 9bf9da0
+# within 5 ppm.
 MASTER = "vcocore_master"
 SLAVE_INSTANCE = re.compile(r"^xslave\s", re.I)
 SUPPLIES = ("VDD", "VSS")
