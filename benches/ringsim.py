@@ -45,6 +45,7 @@ import measure
 
 BANDS = (0, 1, 2, 3)
 MIN_STEPS = 50            # every measured cycle has at least this many time steps (checked)
+STEPS = 60                # time steps a cycle of the bracket's top frequency
 T_SETTLE = 22e-9          # the bias loop settles within about 15 ns of the ring's start (tt, band 3)
 # The ring, band-edge and pump benches measure from 16 ns, or from SETTLE_PERIODS periods of the
 # bracket's lowest frequency up to T_SETTLE. A slow ring's bias settles over its own periods: from
@@ -358,10 +359,10 @@ def settled_span(data):
 
 
 def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"), vdd_src="{vdd}",
-          extra="", name="pt", settle=T_SETTLE):
+          extra="", name="pt", settle=T_SETTLE, steps=STEPS):
     """One transient of the ring at (band, vctrl): returns (frequency in Hz or NaN, raw dict).
 
-    The time step is at most 1/(60 f_hi), with f_hi and f_lo bracketing f_guess; the periods are
+    The time step is at most 1/(steps f_hi), with f_hi and f_lo bracketing f_guess; the periods are
     measured after settle, T_SETTLE unless given (the ring's start and the bias loop's recovery from
     it), over 10 periods of f_lo. A result outside the bracket is run again with the bracket moved to it, and an unsettled one
     with a longer run, so every measured cycle has at least 50 steps and at least 8 settled periods
@@ -369,7 +370,7 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
     f_hi, f_lo = 1.15 * f_guess, f_guess / 1.4
     stretch = 1.0
     for _ in range(6):
-        tmax = 1.0 / (60 * f_hi)
+        tmax = 1.0 / (steps * f_hi)
         t_from = (settle if settle >= T_SETTLE else min(max(settle, SETTLE_PERIODS / f_lo), T_SETTLE)) * stretch
         tstop = t_from + 10.0 / f_lo * stretch
         body = circuit(temp=temp, vdd_src=vdd_src, vctrl=vctrl, band=band, extra=extra)
@@ -401,7 +402,7 @@ def point(band, vctrl, temp=None, f_guess=600e6, vectors=("v(tapp)", "v(tapn)"),
 
 
 def sweep(points, temp=None, name="sw", vectors=("v(tapp)", "v(tapn)"), vdd_src="{vdd}", extra="",
-          guesses=None, settle=T_SETTLE):
+          guesses=None, settle=T_SETTLE, steps=STEPS):
     """[(frequency, raw dict)] over points = [(band, vctrl), ...]; each band is run from its fastest
     point (lowest vctrl) to its slowest, each guess taken from the points before it, or from
     guesses (a frequency in Hz for each point, or None) where the caller knows better."""
@@ -436,7 +437,7 @@ def sweep(points, temp=None, name="sw", vectors=("v(tapp)", "v(tapn)"), vdd_src=
         if guesses is not None and guesses[i] is not None:
             guess = guesses[i]
         f, data = point(band, vctrl, temp=temp, f_guess=max(guess, 80e6), vectors=vectors,
-                        vdd_src=vdd_src, extra=extra, name=name, settle=settle)
+                        vdd_src=vdd_src, extra=extra, name=name, settle=settle, steps=steps)
         done.append((band, vctrl, f))
         results[i] = (f, data)
     return [results[i] for i in range(len(points))]

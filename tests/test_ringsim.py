@@ -179,6 +179,36 @@ def test_tuning_passes_one_guess_to_every_point(monkeypatch):
     assert f[0][0] > f[0][1]
 
 
+def test_sweep_passes_its_step_count_to_every_point(monkeypatch):
+    steps = []
+
+    def point(band, vctrl, **options):
+        steps.append(options["steps"])
+        return CURVES[band](vctrl), {}
+
+    monkeypatch.setattr(ringsim, "point", point)
+    ringsim.sweep([(0, 0.55), (0, 1.05)])
+    ringsim.sweep([(1, 0.55)], steps=50)
+    assert steps == [ringsim.STEPS, ringsim.STEPS, 50]
+
+
+@pytest.mark.parametrize("steps", [ringsim.STEPS, 50])
+def test_a_points_longest_step_is_a_cycle_of_its_brackets_top_over_the_step_count(monkeypatch, steps):
+    runs = []
+
+    def transient(name, body, tmax, tstop, vectors):
+        runs.append(tmax)
+        t = np.arange(0.0, tstop, tmax)
+        wave = 0.3 * np.sin(2 * math.pi * 700e6 * t)
+        return {"time": t, "v(tapp)": wave, "v(tapn)": -wave}
+
+    monkeypatch.setattr(ringsim, "circuit", lambda **_: "")
+    monkeypatch.setattr(ringsim, "transient", transient)
+    f, _ = ringsim.point(2, 0.8, f_guess=700e6, steps=steps)
+    assert f == pytest.approx(700e6, rel=1e-3)
+    assert runs == [pytest.approx(1 / (steps * 1.15 * 700e6))]
+
+
 # the ring test's vcocore: on the schematic without its slave
 
 VCOCORE = """* a stand-in of vcocore's schematic level
