@@ -1191,13 +1191,13 @@ namespace eval ::bias {
         set mirrorNStrips {VSS PB VSS NREF VSS PBA VSS PB VSS PB VSS PBA VSS PB VSS PBA VSS NREF}
         set mirrorNGates [lrepeat 17 NREF]
 
-        # MAT (A) and MPA (Q) share the gate PBA, MA9 (B) and MPB (P) the gate
-        # PB; each letter is a drain strip between two fingers.
+        # MAT (A), MA9 (B) and MPA (Q) share the gate PBA, MPB (P) has PB; each
+        # letter is a drain strip between two fingers.
         set pattern {A Q A B A A Q A A P B A A Q A A B A Q A}
         set mirrorPStrips [mirrorStrips $pattern {A AT B BT2 P PB Q PBA} VDD]
         set mirrorPGates {}
         foreach letter $pattern {
-            set gate [expr {$letter in {A Q} ? "PBA" : "PB"}]
+            set gate [expr {$letter eq "P" ? "PB" : "PBA"}]
             lappend mirrorPGates $gate $gate
         }
 
@@ -1469,7 +1469,30 @@ namespace eval ::bias {
                 lappend tracks [list [concat $net [lrange [dict get $spans $net] 0 1]]]
             }
         }
-        return $tracks
+
+        # BX and VBT run between VSS shields that reach the VSS column. Beside VDD, the VBP
+        # amplifier's tail BT2 and the buffer's top BT, which all follow VDD, they took VDD's
+        # ripple into the VBP loop, VBT more than BX, and VDD - VBP rippled three times the
+        # schematic's at tt.
+        if {![dict exists $columns VSS]} {return $tracks}
+        set reach [expr {[dict get $columns VSS] + 0.2}]
+        set shielded {}
+        foreach track $tracks {
+            set lo {}
+            foreach segment $track {
+                if {[lindex $segment 0] in {BX VBT}} {set lo [lindex $segment 1]}
+            }
+            if {$lo eq ""} {
+                lappend shielded $track
+                continue
+            }
+            if {[llength $shielded] && [lindex $shielded end 0 0] eq "shield"} {
+                set lo [expr {min($lo, [lindex $shielded end 0 1])}]
+                set shielded [lrange $shielded 0 end-1]
+            }
+            lappend shielded [list [list shield $lo $reach]] $track [list [list shield $lo $reach]]
+        }
+        return $shielded
     }
 
     proc crosses {up down trackY} {
@@ -1761,6 +1784,10 @@ namespace eval ::bias {
                 foreach segment $track {
                     lassign $segment net lo hi
                     rect metal2 $lo [expr {$ty - $trackWidth / 2.0}] $hi [expr {$ty + $trackWidth / 2.0}]
+                    if {$net eq "shield"} {
+                        dict lappend trackRecords VSS [list $k $ty]
+                        continue
+                    }
                     dict set trackY $net $ty
                     dict lappend trackRecords $net [list $k $ty]
                 }

@@ -116,13 +116,13 @@ C {lab_pin.sym} 2870 -90 0 0 {name=l68 lab=PB}
 C {lab_pin.sym} 2830 -60 0 0 {name=l69 lab=NREF}
 C {lab_pin.sym} 2870 -30 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} 2870 -60 0 0 {name=l71 lab=VSS}
-T {MN1: W/L 2/2 x3: feeds the amplifier's pfet bias diode with the reference current} 2890 -70 0 0 0.2 0.2 {}
+T {MN1: W/L 2/2 x3: feeds MPB with the reference current} 2890 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3150 -360 0 0 {name=MPB W=2 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3170 -390 0 0 {name=l72 lab=VDD}
 C {lab_pin.sym} 3130 -360 0 0 {name=l73 lab=PB}
 C {lab_pin.sym} 3170 -330 0 0 {name=l74 lab=PB}
 C {lab_pin.sym} 3170 -360 0 0 {name=l75 lab=VDD}
-T {MPB: W/L 2/1 x2: pfet bias diode for the amplifier tail} 3190 -370 0 0 0.2 0.2 {}
+T {MPB: W/L 2/1 x2: pfet diode of PB, the preset's lower level} 3190 -370 0 0 0.2 0.2 {}
 T {band-search preset VPRE: a one-finger load replica (header and both loads diode-connected) carrying a fixed fraction of the reference current, and R2 below it; PSEL=1 gives the upper level PA, PSEL=0 the lower level PB = PA - I*R2} 3600 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3750 -360 0 0 {name=MPH W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3770 -390 0 0 {name=l76 lab=VDD}
@@ -206,9 +206,9 @@ C {lab_pin.sym} 4920 -300 0 0 {name=l130 lab=VSS}
 T {MSU3: W/L 0.42/1 x1: start-up pull-up of VBN} 4940 -310 0 0 0.2 0.2 {}
 T {VBP amplifier: holds VBP at VCTRL by setting the buffer's tail VBT, so VDD - VBP follows VDD - VCTRL at 20 MHz} 5200 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5350 -360 0 0 {name=MA9 W=2 L=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
-T {MA9: W/L 2/1 x6: tail, 3 x the reference current (about 42 uA)} 5390 -370 0 0 0.2 0.2 {}
+T {MA9: W/L 2/1 x6: tail on PBA, 3/4 of MPA's current (about 14 uA at tt). On PB it carried 5.7 uA at tt and 2.1 uA at ff, since MPB takes only what the preset leaves of MN1 and MN2, and the drawn block's VDD - VBP ripple rose threefold at tt} 5390 -370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5370 -390 0 0 {name=l1001 lab=VDD}
-C {lab_pin.sym} 5330 -360 0 0 {name=l1002 lab=PB}
+C {lab_pin.sym} 5330 -360 0 0 {name=l1002 lab=PBA}
 C {lab_pin.sym} 5370 -330 0 0 {name=l1003 lab=BT2}
 C {lab_pin.sym} 5370 -360 0 0 {name=l1004 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 -240 0 0 {name=MA5 W=8 L=0.5 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
@@ -247,7 +247,7 @@ C {lab_pin.sym} 6120 -330 0 0 {name=l1013 lab=VHR}
 C {lab_pin.sym} 6080 -300 0 0 {name=l1014 lab=VDD}
 C {lab_pin.sym} 6120 -270 0 0 {name=l1015 lab=VSS}
 C {lab_pin.sym} 6120 -300 0 0 {name=l1016 lab=VSS}
-T {amplifier tail bias: its own diode and mirror. PB, which MPB and MN1 bias, is also the preset's lower level (R2, MN2), whose current came through MPB's diode: MPB carried 2 uA, not 10, and MAT 23 uA, not 12 x the reference} 6400 -420 0 0 0.2 0.2 {}
+T {amplifier tail bias: its own diode and mirror, for MAT and MA9. PB, which MPB and MN1 bias, is also the preset's lower level (R2, MN2), whose current came through MPB's diode: MPB carried 2 uA, not 10, and MAT 23 uA, not 12 x the reference} 6400 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6400 -60 0 0 {name=MN3 W=2 L=2 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6420 -90 0 0 {name=l2001 lab=PBA}
 C {lab_pin.sym} 6380 -60 0 0 {name=l2002 lab=NREF}

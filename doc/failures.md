@@ -1192,7 +1192,8 @@ run. These figures failed:
   allows, so its figures are void, and the period jitter at ss reads 13.4 ps. The ways out are
   VBP's wire to VDD (VDD tracks beside it, which the drawing had before the slave's bias runs
   showed ringing) and a VBP bypass capacitor to VDD with the buffer's stability checked; neither is
-  done yet.
+  done yet. The
+  cause was not VBP's wire; see "VDD - VBP rippled three times the schematic's" below.
 - **The schematic's wire loads were guesses (30 fF a stage net, 20 fF on VBN and VBN2, none on
   VBP).** They are now each net's whole capacitance in the extraction (`make gds` at commit 9adebb6,
   whose drawing commit 0d3a132 keeps), put to VSS: wire, coupling to other nets and to the cells'
@@ -1271,3 +1272,41 @@ run. These figures failed:
   OUT's tracks run on by 155 and 172 um. The ring reads 57.3 to 64.3 fF (mean 60.5) and S1 and OUT
   60.0 to 60.9 fF. The heavier ring costs about 4 % of the top band, 1343 / 1014 / 1780 MHz at
   tt / ss / ff against 1405 / 1060 / 1865.
+- **VDD - VBP rippled three times the schematic's on the drawn block, and more at ff.** The ring
+  bench's ripple run read VDD - VBP at 3.46 / 3.51 / 3.44 / 3.70 mV pk-pk and k at 0.255 / 0.273 /
+  0.279 / 0.339 in bands 0 to 3 at tt on the extraction, against 1.03 / 1.14 / 1.53 / 0.97 mV and
+  0.187 / 0.183 / 0.207 / 0.169 on the schematic. VBP's own wire carries 186 fF and is not the
+  cause. The VBP amplifier's tail MA9 was mirrored from PB, whose diode MPB takes only what the
+  preset leaves of MN1 and MN2, so MA9 carried 5.7 uA at tt and 2.1 uA at ff, not the 42 uA its
+  note gave. With so little gain the amplifier's output VBT and its mirror's gate BX are
+  high-impedance nodes, and their tracks ran 60 to 95 um beside VDD, the amplifier's tail BT2 and
+  the buffer's top BT, which all follow VDD: VBT took 33.7 fF from them, BX 23.5 fF. In an AC run of
+  the ripple circuit (band 3 at tt, which reads as the transient does) VDD - VBP at 20 MHz fell
+  from 102 to 21 mV per V of VDD with VBT's 13.1 fF to VDD alone taken out, and to 26 with every
+  capacitor of the amplifier's inner nodes taken out; the schematic reads 19. The drawing also
+  splits R1 into 20 segments and R2 into 2, and each segment's contact heads add about 1 kOhm, so
+  R1 reads 17 % high; drawn so in the schematic, MA9 fell to 3.6 uA at tt and 0.9 uA at ff. At ff
+  the extracted VBP loop peaked 2.3 to 2.6 times at 11 to 13 MHz (VBP against a VCTRL source), and
+  VDD - VBP rippled 14.6 mV with k 0.77 in band 2.
+  MA9 now mirrors MPA on PBA (14 / 12 / 17 uA at tt / ss / ff; VPRE's levels are unchanged), and
+  BX and VBT run between VSS shields in the bias's channels, so VBT keeps 5.7 fF to VDD and 5.0 fF
+  to BT2. Scratch decks of the ripple run (100 steps a cycle; before is commit 9bf9da0) read, in
+  mV pk-pk and k:
+
+  | run | schematic before | extraction before | schematic after | extraction after |
+  |---|---|---|---|---|
+  | tt, band 0, 0.800 V | 1.03, 0.187 | 3.46, 0.256 | 0.83, 0.182 | 0.59, 0.168 |
+  | tt, band 1, 0.800 V | 1.14, 0.183 | 3.52, 0.273 | 0.92, 0.177 | 0.66, 0.171 |
+  | tt, band 2, 0.694 V | 1.67, 0.204 | 3.44, 0.279 | 1.34, 0.197 | 0.95, 0.197 |
+  | tt, band 3, 0.917 V | 1.05, 0.170 | 3.71, 0.340 | 0.80, 0.162 | 0.71, 0.187 |
+  | ss, band 3, 0.678 V | 1.11, 0.186 | 1.84, 0.235 | 1.09, 0.184 | 0.78, 0.194 |
+  | ff, band 2, 0.949 V | not run | 14.6, 0.771 | 0.96, 0.138 | 0.75, 0.149 |
+  | ff, band 3, 1.120 V | 1.47, 0.303 | 9.26, 0.674 | 0.79, 0.268 | 0.68, 0.263 |
+
+  The shields alone read 0.64 to 0.98 mV and k 0.166 to 0.201 at tt, but 5.36 mV and k 0.360 at
+  ff in band 2. After a 25 mV VCTRL step with the ring running (band 3 at 0.917, 0.890 and 1.120 V),
+  VBP's cycle means overshoot 13, 15 and 16 % on the mended extraction at tt, ss and ff (4, 5 and 6 %
+  on the mended schematic) and settle with no undershoot; the old schematic overshot 28 % at ff
+  and rang below its final value, and the old extraction was still moving 40 ns after the step at
+  ff. signoff/vcocore.toml ends SIGNOFF PASS. The ring bench and the loop bench were not run on
+  this change.
