@@ -271,7 +271,7 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        load.
      - Ring bench ``stageK_delay_ps`` and ``stageK_wire_ff``, slave bench the same for XS1, XS2
        and XDN. The extracted benches are not built yet.
-     - Built on the schematic. VDD − VBP ripples 0.97 to 1.53 mV at tt, 0.76 to 1.14 mV at ss and 1.47 to 2.21 mV at ff in bands 0 to 3 (clean-clone CI of commit 13fe455, ripple runs at 100 steps a cycle). The drawing follows the mended bias, with CVB in five MIM units along the VDD rail and RZ under them, and VBP beside VDD in the bias and its channel; the extracted benches are not built yet (pending, vcocore_benches).
+     - Built on the schematic and the drawing. The extraction tried at tt (signoff sim at commit 9bf9da0) still read VDD − VBP 3.44 to 3.70 mV and k 0.255 to 0.339. The cause was not VBP's wire but the VBP amplifier, whose tail MA9 took 5.7 µA from the preset's diode, so its nodes BX and VBT were high-impedance and picked up VDD through their tracks. MA9 now mirrors MPA and BX and VBT run between VSS shields, and scratch ripple runs on the mended extraction read 0.59 to 0.95 mV and k 0.168 to 0.197 at tt (doc/failures.md, vcocore top level). The measured cells' nets are drawn within 1 fF of the ring's mean of 60.5 fF, yet three slave samples on the extraction before that mend read 105.2 to 105.6 % of T/4, with bias2's VBP2 8 to 18 mV over VBP. The benches of signoff/kintrak.toml are not on the extraction yet (pending, vcocore_benches).
    * - R25
      - ``make loop CORNER=ss`` lost lock when the track/hold first tracked from far off VBP.
      - high
@@ -293,7 +293,12 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        ring runs whose VHOLD comes from a source without the idle slave (exact there, not on a
        flat extraction), band guesses
        that do not miss, and the filter's fault aimed at the model bench at tt alone
-       (doc/failures.md, Bench run time). The extraction in every bench is not built yet.
+       (doc/failures.md, Bench run time). Then ring runs on the flat extraction without its idle
+       slave (found by the nets that reach the slave's ports; within 5 ppm of the whole block), the
+       loop bench's transistor runs beside its settling run, the slave's trim search in one level,
+       ksupply's band pick from band 2 outward, the divider at 25 steps a period, the band-edge runs
+       at 50 steps a cycle and the model's ripple point without the slave. The extraction in every
+       bench is not switched on yet.
      - A clean-clone ``.ci/run`` and the README's table of time steps.
      - pending (vcocore_benches)
    * - R28

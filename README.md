@@ -203,38 +203,33 @@ vcocore holds the master ring's bias, the four ring cells with their dummy d2s i
 line (bias2, conv, the two measured cells, the dummy next cell, their dummy d2s inputs, the idle
 keepers, the idle detector and its band decode). layout/vcocore.tcl draws it in Magic with the
 kit's device generators, and layout/extract.tcl extracts it from the GDS (capacitance only, flat,
-parallel fingers merged into one device with m). `make gds` runs both, and `make check` runs them
-before signoff. signoff/vcocore.toml checks the drawing: DRC in Magic's full rules and the kit's
-KLayout deck, LVS against spice/vcocore.spice less its estimated wire loads, and the block's own
-row on its extraction (band 3 at the control window's fast end, at least 800 MHz at every corner).
-The benches of signoff/kintrak.toml still simulate the schematic with its estimated wire loads. On
-the extraction several rows fail (below, and `signoff/pending`, vcocore_benches), so the switch
-waits until they are mended.
+parallel fingers merged into one device with m). `make gds` runs both in about 13 s, and `make
+check` runs them before signoff. signoff/vcocore.toml checks the drawing and ends SIGNOFF PASS: DRC
+in Magic's full rules and the kit's KLayout deck, LVS against spice/vcocore.spice less its
+estimated wire loads, the block's own row on its extraction (band 3 at the control window's fast
+end, at least 800 MHz at every corner) and the layout fault (the ring's crossed return drawn
+straight, which LVS finds).
 
-The drawing follows the delay cell's leg switches and the mended bias (its replica of 16 fingers,
-the amplifier's own bias and the VBP bypass). signoff/vcocore.toml ends SIGNOFF PASS: DRC in
-Magic's full rules and the kit's KLayout deck, LVS, the extraction, the row and the layout fault.
-
-The eight delay cells sit in one row in the order X1 XCV XS1 X4 X2 XS2 XDN X3. The ring's
-four cells take places 0, 3, 4 and 7 and the slave's four take 1, 2, 5 and 6, so both groups have
-their centroid in the row's middle, and the right half is mirrored. The ring's stage nets span 4,
-3, 4 and 3 cells, and the taps' d2s pairs lie outside the block, so each stage net's track runs on
+The eight delay cells sit in one row in the order X1 XCV XS1 X4 X2 XS2 XDN X3. The ring's four
+cells take places 0, 3, 4 and 7 and the slave's four take 1, 2, 5 and 6, so both groups have their
+centroid in the row's middle, and the right half is mirrored. The ring's stage nets span 4, 3, 4
+and 3 cells, and the taps' d2s pairs lie outside the block, so each stage net's track runs on
 toward the row's middle until its track and stubs are as long as the longest stage net's. The
 measured cells' outputs span 3 and 1 cells, and OUT's tracks run on by a set length, so that both
-carry a ring stage net's mean capacitance. The small cells sit in a row below, each under the cell whose output it loads.
-The two bias generators sit above the row, the slave's mirrored. Each draws its devices in four
-rows with met2 channels between them and its eight MIM units in two rows of four above them, the
-upper row being four units of CVB with their bottom plates on the VDD rail and the fifth unit under
-them, over RZ. Inside the bias VBP's column and tracks lie beside VDD's. Signals run on met3 tracks
-in a channel between the rows and static nets in a channel above the row and one below the small
-cells, joined by met2 stubs. A VSS track shields the slave's tracks from the ring's, and the bias
-channel keeps VBN and VBN2 between VSS tracks and VBP between VDD ones. The rails of each row run
-out to met4 straps at both ends.
+carry a ring stage net's mean capacitance. The small cells sit in a row below, each under the cell
+whose output it loads. The two bias generators sit above the row, the slave's mirrored. Each draws
+its devices in four rows with met2 channels between them and its eight MIM units in two rows of
+four above them, the upper row being four units of CVB with their bottom plates on the VDD rail and
+the fifth unit under them, over RZ. Inside the bias VBP's column and tracks lie beside VDD's, and
+the VBP amplifier's high-impedance nodes BX and VBT run between VSS shields. Signals run on met3
+tracks in a channel between the rows and static nets in a channel above the row and one below the
+small cells, joined by met2 stubs. A VSS track shields the slave's tracks from the ring's, and the
+bias channel keeps VBN and VBN2 between VSS tracks and VBP between VDD ones. The rails of each row
+run out to met4 straps at both ends.
 
 | figure | value |
 |---|---|
-| size | 427.9 × 208.3 µm (0.089 mm²) |
-| devices (extracted, parallel fingers merged) | 755 |
+| size | 427.9 × 210.2 µm (0.090 mm²) |
 | DRC (Magic's full rules, the kit's KLayout deck) | 0 and 0 |
 | LVS (signoff's match) | match |
 | band 3 at the window's fast end, extracted (top_band_fast_end) | 1343 / 1014 / 1780 MHz at tt / ss / ff |
@@ -243,25 +238,36 @@ out to met4 straps at both ends.
 
 A picture of the layout, made by doc/plots/layout.py from the GDS, is doc/plots/vcocore_layout.png.
 The top band's figures come from signoff run signoff/vcocore.toml on the drawing with the mended
-bias, with the ring's taps loaded by two drawn d2s input pairs (ring_d2s_dummy). The speed figures
-come from `make layout`'s speed bench at tt (signoff sim, run on an earlier drawing with the old
-bias). The clean-clone CI of commit e92dd10 ran the benches
-of signoff/kintrak.toml on the extraction before it was stopped after 72 minutes:
+bias (before the shields, which moved no device), with the ring's taps loaded by two drawn d2s
+input pairs (ring_d2s_dummy). The speed figures come from `make layout`'s speed bench at tt on an
+earlier drawing with the old bias.
 
-| figure (extracted vcocore) | tt | ss | ff | schematic, tt / ss / ff |
-|---|---|---|---|---|
-| band_800, VCTRL at 800 MHz (V) | 2, 0.713 | 3, 0.700 | 2, 0.959 | 2, 0.81 |
-| bands low / high (MHz) | 182 / 1384 | 151 / 1051 | 235 / 1824 | 219 / 1571, 180 / 1200, 280 / 2054 |
-| drift (%) | 11.2 | 25.7 | not reached | 35.9 / 35.2 / 39.1 |
-| k at 20 MHz, bands 0 to 3 | 0.16, 0.23, 0.27, 0.44 | 0.14, 0.18, 0.22, 0.29 | 0.54, 0.60, 0.95, 1.28 | 0.17 to 0.25 |
-| lock (window run, ps) | void | 50.9 | not reached | 38.4 / 45.2 / 42.1 |
-| period_jitter (ps) | void | 13.4 | not reached | 9.02 / 10.19 / 10.26 |
-| slave_delay, dqs_shift (%) | void | 7.0, 6.3 | not reached | 1.35, 0.80 (tt) |
-| model_agreement (loop.step_error_pct, %) | 10.7 | 15.4 | not reached | 5.4 / 16.4 / 21.6 |
+The benches of signoff/kintrak.toml still simulate the schematic with its estimated wire loads.
+The switch to the extraction is built (vcocore as a leaf with its layout key, and the ring runs
+leave the flat extraction's idle slave out, ringsim.MASTER) and was tried at tt on the drawing with
+the mended bias, before the VBP amplifier's mend (signoff sim, commits 9bf9da0 and 496efaf). The
+schematic's ring figures come from the clean-clone CI of commit dbed0a2, its loop figures from
+signoff sim at commit 6f4aabf, and its slave samples from signoff sim at commit 5b1ce16:
 
-The window run at tt is void because its CK moved by more than the 100 ppm hand-over check allows
-over its two ripple periods. VBP follows VDD less well on the drawing than on the schematic, and
-the slave runs about 7 % of T/4 slow (doc/failures.md, vcocore top level).
+| figure at tt | extracted | schematic |
+|---|---|---|
+| band_800, VCTRL at 800 MHz (V) | 2, 0.6945 | 3, 0.9136 |
+| bands low / high (MHz) | 170.5 / 1348.5 | 171.5 / 1328.4 |
+| VDD − VBP ripple, bands 0 to 3 (mV pk-pk) | 3.46, 3.51, 3.44, 3.70 | 1.03, 1.14, 1.53, 0.97 |
+| k at 20 MHz, bands 0 to 3 | 0.255, 0.273, 0.279, 0.339 | 0.187, 0.183, 0.207, 0.169 |
+| loop window run | void (hand-over −166.4 ppm) | lock 36.1 ps, period jitter 8.53 ps |
+| model_agreement (loop.step_error_pct, %) | 3.7 | 16.7 |
+| slave delay_pct, samples 1 to 3 (%) | 105.2 to 105.6 | 100.4 to 101.1 |
+| slave sample, time steps and CPU-minutes | 24,300 and 5.2 | 8,700 and 1.8 |
+
+VBP's ripple on the drawing came from the VBP amplifier, whose tail MA9 took only a few µA from
+the preset's diode, so its output and mirror nodes were high-impedance and picked up VDD through
+their tracks' coupling. MA9 now mirrors MPA and those tracks are shielded, and scratch ripple runs
+on the mended extraction read VDD − VBP 0.59 to 0.95 mV and k 0.168 to 0.197 at tt
+(doc/failures.md, vcocore top level). The benches have not been rerun on the extraction since. A
+run of the whole extracted block costs 1.6 times the whole schematic's, so the slave bench on the
+extraction alone would take about 156 CPU-minutes, and the switch also waits on that cost
+(`signoff/pending`, vcocore_benches).
 
 ## Set up and run
 

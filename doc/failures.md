@@ -884,6 +884,16 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   where its two points lay near enough. At ss, sample 3's band run read 3.9 and 6.0 % from 800 MHz,
   and on its line the measurement run read 798.97 MHz and ran twice (commit 5818041), so the search
   run is now always made.
+- **The loop bench's transistor runs waited for its settling run.** They started from the settling
+  run's end, although the refit moves VCTRL to the transistor ring's 800 MHz point anyway and the
+  settling run ended within 0.2 mV of the ring table's point at every corner, with its filter
+  nodes equal to VCTRL within 10 uV (clean-clone CI of commit 13fe455). At ff the chain of
+  settling, refit, two hand-over rounds and the window run took 36 minutes. The refit, the
+  hand-overs and the step pair now start from the table's point at rest with the levels that the
+  register writes ask for, beside the settling run, whose end must show those levels, and only the
+  window run waits for its REF phase. At tt the bench took 17.2 minutes against 23.9 with the same
+  figures (hand-over 66.89 against 66.92 ppm, period jitter 8.524 against 8.53 ps; signoff sim at
+  commit 6f4aabf).
 
 ## Crossings (benches/crossings.toml)
 
