@@ -227,7 +227,7 @@ def _run_once(deck, raw, log, name, body, levels, control, raw_vectors, solver):
         lines += ["set filetype=binary", f"write {raw} {' '.join(raw_vectors)}"]
     lines += ["quit", ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
-    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(deck.parent)
     with slot(), open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -253,6 +253,18 @@ def _run_once(deck, raw, log, name, body, levels, control, raw_vectors, solver):
         _steps[0] += rows
     return text
 
+
+def write_spiceinit(folder):
+    """The kit's ngspice settings in a run folder. Another run of the same bench can start ngspice
+    there at any time, so the file is replaced whole by a rename, never rewritten in place: a run
+    that read it half-written went without the settings (tt, band 0's ripple run read k 0.186763
+    against 0.186768)."""
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICEINIT:
+        return
+    part = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    part.write_text(SPICEINIT)
+    part.replace(path)
 
 def data_rows(text):
     """Sum of the 'No. of Data Rows' lines of an ngspice log: the points of every analysis it wrote."""

@@ -457,3 +457,19 @@ def test_main_exits_non_zero_on_a_failed_simulation(capsys):
         kt.main(failing)
     assert stop.value.code == 1
     assert "cpu_minutes" not in capsys.readouterr().out
+
+
+def test_the_kit_settings_are_written_once_and_whole(tmp_path):
+    kt.write_spiceinit(tmp_path)
+    path = tmp_path / ".spiceinit"
+    assert path.read_text() == kt.SPICEINIT
+    stamp = path.stat().st_mtime_ns
+    kt.write_spiceinit(tmp_path)
+    assert path.stat().st_mtime_ns == stamp
+    assert sorted(p.name for p in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_stale_kit_settings_are_replaced(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=ps\n")
+    kt.write_spiceinit(tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == kt.SPICEINIT

@@ -894,6 +894,11 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   window run waits for its REF phase. At tt the bench took 17.2 minutes against 23.9 with the same
   figures (hand-over 66.89 against 66.92 ppm, period jitter 8.524 against 8.53 ps; signoff sim at
   commit 6f4aabf).
+- **A run could start without the kit's ngspice settings.** Every run rewrote .spiceinit in its
+  bench's run folder, and a run starting beside it could read the file empty: band 0's ripple run
+  at tt read k 0.186768 with the settings and 0.186763 without, and both values came up in runs of
+  the same deck. The file is now written once and replaced whole by a rename (benches/kt.py). The
+  clean-clone CI of commit a93104d ran before this fix.
 
 ## Crossings (benches/crossings.toml)
 
