@@ -898,7 +898,7 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   bench's run folder, and a run starting beside it could read the file empty: band 0's ripple run
   at tt read k 0.186768 with the settings and 0.186763 without, and both values came up in runs of
   the same deck. The file is now written once and replaced whole by a rename (benches/kt.py). The
-  clean-clone CI of commit a93104d ran before this fix.
+  clean-clone CI of commit d9a581e ran before this fix.
 
 ## Crossings (benches/crossings.toml)
 
