@@ -47,59 +47,59 @@ pump, so that the counts at the two preset levels read the ring's gain (design r
 
 ## Results
 
-The figures below come from the clean-clone CI of commit 13fe455 (`.ci/run` on 2026-12-25 on this
-machine with an empty HOME: 57 min 34 s and 363.4 CPU-minutes, every bench sharing the 8 cores and, for
-its first 33 minutes, the slow-and-cold loop run below, SIGNOFF OPEN on kintrak and on
-vcocore). The CI of commit bbb544a (50 min 3 s) left the slave out of the ripple runs too, and that
-of commit dbed0a2 (51 min 48 s) failed: its window run at tt was void (signoff/pending,
-handover_margin). Its circuits are the mended ones: the delay cell's band
-slices switched in their tails' source leg, the bias with a replica of 16 fingers and a VBP bypass,
-and the pump with its amplifiers mended (doc/failures.md, VCO core and Detector, pump and filter).
-Every bench simulates vcocore's schematic, whose wire loads are set net by net from its extraction;
-the ring runs whose VHOLD comes from a source leave out the idle slave, which then shares no net
-with the master (doc/failures.md, Bench run time). The last clean-clone CI before these changes, of commit 6df2594,
-took 61 min 51 s. Figures marked model come from the model bench.
+The figures below come from the clean-clone CI of commit d9a581e (`.ci/run` on 2026-12-25 on this
+machine with an empty HOME: 40 min 25 s and 269.2 CPU-minutes, every bench sharing the 8 cores, with
+one helper's ring bench at one corner beside it for part of the run). signoff/vcocore.toml ended
+SIGNOFF PASS and kintrak SIGNOFF FAIL on one row not yet listed, power at tt, which now stands on
+`signoff/pending` with the other misses. Its circuits are the mended ones: the delay cell's band
+slices switched in their tails' source leg, the bias with a replica of 16 fingers, a VBP bypass and
+the VBP amplifier's tail mirrored from its own diode, and the pump with its amplifiers mended
+(doc/failures.md, VCO core, Detector, pump and filter, vcocore top level). Every bench simulates
+vcocore's schematic, whose wire loads are set net by net from an earlier extraction; the ring runs
+whose VHOLD comes from a source leave out the idle slave, which then shares no net with the master
+(doc/failures.md, Bench run time). The CI of commit 13fe455 took 57 min 34 s and 363.4 CPU-minutes.
+Figures marked model come from the model bench.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 36.1 | 33.0 | 33.4 | met |
+| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 29.3 | 32.6 | 30.4 | met |
 | lock_count (loop.count_errors) | 0 | 0 | 0 | 0 | met |
-| lock_correction (loop.step_residual_pct) | ≤ 80 % | −31.0 | −13.5 | −20.6 | met |
-| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 0.57 | 0.92 | 1.03 | met |
-| settle_phase_error (project, settling run) | ≤ 100 ps | 26.6 | 24.7 | 30.5 | met |
+| lock_correction (loop.step_residual_pct) | ≤ 80 % | 1.6 | −13.8 | −30.6 | met |
+| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 0.24 | 1.15 | 0.53 | met |
+| settle_phase_error (project, settling run) | ≤ 100 ps | 32.8 | 24.5 | 28.9 | met |
 | LOCK's rise in the settling run, from reset (loop.settle_lock_us, not a row) | | 3.27 µs | 2.63 µs | 2.63 µs | |
-| model_agreement (loop.step_error_pct) | ≤ 20 % | 17.4 | 5.1 | 7.3 | met |
-| window hand-over (loop.handover_ppm, not a row) | void beyond ±100 ppm | 66.9 | −45.0 | 17.5 | |
-| bandwidth (model.bandwidth_mhz) | 3 to 5 MHz | 4.36 | 3.18 | 4.27 | met |
-| phase margin (model.phase_margin_deg, not a row) | | 48.8° | 51.7° | 53.4° | |
-| lock_time (model.lock_time_us, RTL against the model) | ≤ 20 µs | 9.06 | 9.70 | 9.06 | met |
-| random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | 9.26 | 8.66 | 9.76 | met |
-| period_jitter (window run) | ≤ 12 ps | 8.53 | 8.22 | 7.68 | met (stretch 8 ps at ff only) |
-| in-loop k and VDD − VCTRL ripple (loop.inloop_k, loop.vctrl_ripple_mv, not rows) | | 0.32, 1.76 mV | 0.30, 1.62 mV | 0.31, 1.83 mV | |
-| slave_delay (window run) | ≤ 5 % | 1.00 | 1.43 | 1.08 | met |
-| dqs_shift (project, window run) | ≤ 5 % | 0.76 | 0.75 | 1.68 | met |
-| ck_duty_low, ck_duty_high (stretch, window run) | ≥ 47 %, ≤ 53 % | 45.7, 46.3 | 46.1, 46.8 | 45.3, 45.8 | unmet (stretch) |
-| th_pedestal (project, window run) | ≤ 3 mV | 0.003 | 0.10 | 0.06 | met |
-| power (loop.power_mw, window run) | ≤ 12 mW, tt | 9.86 | 10.58 | 11.58 | met |
-| band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 172 / 1328 | 142 / 1013 | 218 / 1742 | met |
-| band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 1013 | | unmet |
+| model_agreement (loop.step_error_pct) | ≤ 20 % | 8.2 | 5.3 | 16.5 | met |
+| window hand-over (loop.handover_ppm, not a row) | void beyond ±100 ppm | −68.7 | −42.5 | 35.4 | |
+| bandwidth (model.bandwidth_mhz) | 3 to 5 MHz | 4.36 | 4.38 | 4.30 | met |
+| phase margin (model.phase_margin_deg, not a row) | | 48.9° | 43.4° | 53.3° | |
+| lock_time (model.lock_time_us, RTL against the model) | ≤ 20 µs | 9.70 | 9.70 | 9.06 | met |
+| random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | 8.32 | 7.47 | 7.82 | met |
+| period_jitter (window run) | ≤ 12 ps | 7.77 | 8.13 | 6.64 | met (stretch 8 ps missed at ss) |
+| in-loop k and VDD − VCTRL ripple (loop.inloop_k, loop.vctrl_ripple_mv, not rows) | | 0.29, 1.73 mV | 0.30, 1.61 mV | 0.27, 1.78 mV | |
+| slave_delay (window run) | ≤ 5 % | 0.99 | 1.39 | 0.67 | met |
+| dqs_shift (project, window run) | ≤ 5 % | 1.29 | 0.71 | 1.28 | met |
+| ck_duty_low, ck_duty_high (stretch, window run) | ≥ 47 %, ≤ 53 % | 45.6, 46.3 | 46.1, 46.8 | 45.3, 45.8 | unmet (stretch) |
+| th_pedestal (project, window run) | ≤ 3 mV | 0.05 | 0.09 | 0.07 | met |
+| power (loop.power_mw, window run) | ≤ 12 mW, tt | 12.54 | 10.59 | 11.64 | unmet at tt (band 2 now taken) |
+| band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 172 / 1333 | 142 / 1014 | 219 / 1752 | met |
+| band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 1014 | | unmet |
 | band_overlap (ring) | ≥ 10 % | 57.4 | 52.7 | 58.6 | met |
-| bands_overlap / high / low (project, bands bench, all 12 supply and temperature extremes) | ≥ 10 %, ≥ 800, ≤ 400 MHz | ≥ 35.9 %, ≥ 1266, ≤ 222 | ≥ 52.7 %, ≥ 985, ≤ 146 | ≥ 15.5 %, ≥ 1513, ≤ 315 | met |
-| ring's k at 20 MHz, bands 0 to 3 (budget ≤ 0.25, not a row) | | 0.19, 0.18, 0.21, 0.17 | 0.16, 0.16, 0.17, 0.19 | 0.20, 0.24, 0.16, 0.30 | unmet in ff band 3 (the search takes band 2) |
-| ring_ksupply_low (project, ksupply, 1.71 V at −40 and 105 °C) | ≤ 0.25 | 0.256, 0.284 | 0.300, 0.187 | 0.443, 0.113 | unmet (4 of 6) |
+| bands_overlap / high / low (project, bands bench, all 12 supply and temperature extremes) | ≥ 10 %, ≥ 800, ≤ 400 MHz | ≥ 36.3 %, ≥ 1273, ≤ 222 | ≥ 52.7 %, ≥ 990, ≤ 145 | ≥ 17.9 %, ≥ 1534, ≤ 316 | met |
+| ring's k at 20 MHz, bands 0 to 3 (budget ≤ 0.25, not a row) | | 0.18, 0.18, 0.20, 0.16 | 0.15, 0.16, 0.16, 0.18 | 0.18, 0.22, 0.14, 0.28 | unmet in ff band 3 (the search takes band 2) |
+| ring_ksupply_low (project, ksupply, 1.71 V at −40 and 105 °C) | ≤ 0.25 | 0.204, 0.264 | 0.287, 0.185 | 0.199, 0.100 | unmet (2 of 6) |
 | pump_window (pump) | ≤ 10 % | 1.67 | 1.69 | 1.80 | met |
-| pfd_linearity (pump.small_gain_error_pct) | ≤ 20 % | 4.4 | 2.8 | 6.0 | met |
+| pfd_linearity (pump.small_gain_error_pct) | ≤ 20 % | 5.0 | 2.8 | 6.0 | met |
 | pherr_threshold (project, pump) | ≥ 200 ps | 332 | 377 | 258 | met |
-| preset_error (project, pump) | ≤ 5 mV | 0.46 | 0.81 | 0.33 | met |
+| preset_error (project, pump) | ≤ 5 mV | 0.45 | 0.78 | 0.33 | met |
 | pumpedge_window / pumpedge_offset (project, 12 extremes) | ≤ 10 %, ≤ 25 ps | ≤ 2.02 %, 17.2 to 29.5 ps over all 12 | | | offset unmet at 1.89 V, −40 °C (tt and ff) |
-| slave delay over the 30 samples (slave.delay_pct, tt) | | 99.5–102.3 % of T/4, σ 0.60 % | | | met (slave_mismatch ≤ 2.5 %) |
-| dqs_first_edge (stretch, slave bench, 30 samples, tt) | ≤ 5 % | 1.14–9.11 | | | unmet in 9 of 30 (stretch) |
+| slave delay over the 30 samples (slave.delay_pct, tt) | | 99.8–101.6 % of T/4, σ about 0.43 % | | | met (slave_mismatch ≤ 2.5 %) |
+| dqs_first_edge (stretch, slave bench, 30 samples, tt) | ≤ 5 % | 1.03–8.64 | | | unmet in 4 of 30 (stretch) |
 
 The divider's rows (every N, mid-count load, 3 GHz top toggle rate, start-up), the behavioural loop,
 the PHERR rows and the logic's rows (reset, re-lock; the stretch row logic.failures reads 1) are met
 as before; the rows that fail stand on `signoff/pending` with these figures. The random jitter at
-ss reads 8.66 ps: the bias 6.56, the ring's white noise 4.87, the filter resistor 2.22, the pump
-1.73, the ring's flicker 0.54 and the reference 0.19. The bias is still over its 4 ps budget line.
+ss reads 7.47 ps: the bias 5.32, the ring's white noise 4.45, the pump 1.97, the filter resistor
+1.88, the ring's flicker 0.42 and the reference 0.24. The bias is still over its 4 ps budget line.
 Before these changes it read 18.4 ps: the bias 13.9, the ring's white noise 11.0, the pump 4.2, the
 filter resistor 2.5. The phase noise by source at ss is drawn in doc/plots/phase_noise_ss.png
 (doc/plots/phase_noise.py, from the model bench's spectrum of commit 02bdc4c, whose figures equal
@@ -114,10 +114,11 @@ the preset's lower level and starved it to 23 µA (the preset's net itself is no
 against the drawn wire's load and gives the VBP loop 56 to 70° of margin where it had 9 to 26°. The
 pump's current reference runs at four times its current with its amplifier damped, and its dummy
 amplifier is folded with a pfet second stage, so that it follows VCTRL under the supply ripple.
-Together they raise the power at tt from 8.11 to 9.86 mW. At the low supply the ring's supply
-sensitivity is not mended where the search lands at tt (0.256 at −40 °C, 0.284 at 105 °C), ss and
-−40 °C (0.300) and ff and −40 °C (0.443): a faster replica loop moves VBN by about a tenth of what the tails' drain
-needs there.
+Together they raised the power at tt from 8.11 to 9.86 mW (clean-clone CI of commit 13fe455). The
+VBP amplifier's tail then moved onto its own diode, which put VBP 3.5 mV nearer VCTRL, and the
+search now takes band 2 at tt, where vcocore draws more, so the power at tt reads 12.54 mW against
+its 12 mW (`signoff/pending`). At the low supply the ring's supply sensitivity is not mended where
+the search lands at tt and 105 °C (0.264) and at ss and −40 °C (0.287).
 
 The drawing of vcocore follows the delay cell's new leg switches and the mended bias, and
 signoff/vcocore.toml ends SIGNOFF PASS (DRC, LVS, its extraction, its row and its layout fault). `make loop CORNER=ss` was run once, at commit
@@ -129,38 +130,35 @@ in doc/design_review.rst.
 ### Run time
 
 `.ci/run` prints its wall time and the CPU time of everything it ran, and every bench run prints its
-own CPU time (`cpu_minutes`). The table is of the clean-clone CI of commit bbb544a (50 min 3 s, 348.1
-CPU-minutes in all), which ran alone on the machine but left the slave out of the ripple runs. With
-it in the ring, ksupply and model benches' ripple runs, the CI of commit dbed0a2 took 51 min 48 s and
-356.0 CPU-minutes alone (ring 32.4 and ksupply 26.2 CPU-minutes in place of 21.3 and 17.0), and that
-of commit 13fe455 57 min 34 s beside a crossing run. In the CI of bbb544a the benches took these,
-with all of them sharing the 8 cores:
+own CPU time (`cpu_minutes`). The table is of the clean-clone CI of commit d9a581e (40 min 25 s,
+269.2 CPU-minutes in all), with all the benches sharing the 8 cores:
 
 | bench | runs | time steps a run | CPU-minutes | ms a step | longest run (min) | bound (min) |
 |---|---|---|---|---|---|---|
-| ring | 3 corners | 93,827 / 81,797 / 105,954 | 21.3 | 4.5 | 15.2 | 160 |
-| bands | 12 extremes | 13,031 to 18,575 | 15.6 | 4.9 | 1.9 | 40 |
-| ksupply | 6 extremes | 33,374 to 51,189 | 17.0 | 4.4 | 3.4 | 250 |
-| pump | 3 corners | 84,130 / 80,597 / 86,195 | 17.0 | 4.1 | 9.0 | 60 |
-| pumpedge | 12 extremes | 14,429 | 9.7 | 3.4 | 1.3 | 8 |
-| divider | 3 corners | about 116,100 | 12.7 | 2.2 | 5.4 | 25 |
-| slave | 30 samples | 9,132 to 13,591 (322,912 in all) | 68.0 | 12.6 | 5.4 | 40 |
-| loop | 3 corners | 105,880 / 109,279 / 118,161 | 119.6 | 21.5 | 36.8 | 220 |
-| model | 3 corners | 120,713 / 116,785 / 137,535 | 29.0 | 4.6 | 8.9 | 100 |
-| logic | 1 | (Icarus, no ngspice) | 0.3 | | 0.4 | 5 |
-| all benches | | | 310.1 | | | |
+| ring | 3 corners | 93,885 / 79,931 / 106,059 | 25.6 | 5.5 | | 160 |
+| bands | 12 extremes | 10,893 to 15,519 (159,209 in all) | 11.0 | 4.1 | | 40 |
+| ksupply | 6 extremes | 27,297 to 34,811 (176,664 in all) | 16.1 | 5.5 | | 250 |
+| pump | 3 corners | 86,156 / 80,603 / 86,167 | 14.1 | 3.4 | | 60 |
+| pumpedge | 12 extremes | 14,429 | 7.1 | 2.5 | | 8 |
+| divider | 3 corners | 80,351 / 80,834 / 81,647 | 7.3 | 1.8 | | 25 |
+| slave | 30 samples | 8,634 and up (260,345 in all) | 37.7 | 8.7 | | 40 |
+| loop | 3 corners | 118,970 / 109,316 / 119,180 | 101.9 | 17.6 | 22.6 | 220 |
+| model | 3 corners | 120,740 / 116,800 / 137,632 | 20.0 | 3.2 | 6.1 | 100 |
+| logic | 1 | (Icarus, no ngspice) | 0.2 | | | 5 |
+| all benches | | | 241.1 | | | |
 
 The corners are tt, ss and ff in that order. The steps count every transient point of a bench's
-runs, and the loop's count includes its co-simulated settling run but leaves out its short block
-runs, whose CPU time is in its total. A bench's longest run is its wall time, which includes waiting
-for one of the machine's eight ngspice slots; the loop bench's runs wait ahead of the others'. Before
-the benches the tests, the logic's lint and synthesis, the netlists, the co-simulation library, the
-drawn block and signoff/vcocore.toml took about a minute; the benches' spec check took 39.5
-minutes, set by the loop bench at ff (36.8); after them signoff plants the three faults in copies
-(the pump bench at three corners, the model bench at tt in a clean copy and a planted one, and the
-logic bench), 9.5 minutes. A machine whose time step takes twice as long would need about 100
-minutes, inside CI's bound of 120, and every bench's bound is at least four times its longest run
-here (the divider's raised from 20 to 25 minutes after this run).
+runs, and the loop's count includes its co-simulated settling run. The loop and model benches print
+their own wall time, which includes waiting for one of the machine's eight ngspice slots; the loop
+bench's runs wait ahead of the others'. The benches' spec check took 32.0 minutes, and the three
+planted faults after it (the pump bench at three corners, the model bench at tt in a clean copy and
+a planted one, and the logic bench) 6.9 minutes; the rest of the 269.2 CPU-minutes went to the
+faults' reruns, the tests and the builds. The cuts since the CI of commit 13fe455 (363.4
+CPU-minutes, 57 min 34 s): the loop bench's transistor runs go beside its settling run, the slave's
+trim search holds one level, ksupply's band pick runs from band 2 outward, the divider takes 25
+steps a period, the band-edge runs 50 steps a cycle, and the model's ripple point leaves the idle
+slave out (doc/failures.md, Bench run time). The aim of 45 minutes with vcocore extracted in every
+bench is not met: the benches still simulate the schematic (`signoff/pending`, vcocore_benches).
 
 ### Crossings
 
