@@ -49,7 +49,7 @@ pump, so that the counts at the two preset levels read the ring's gain (design r
 
 The figures below come from the clean-clone CI of commit d9a581e (`.ci/run` on 2026-12-25 on this
 machine with an empty HOME: 40 min 25 s and 269.2 CPU-minutes, every bench sharing the 8 cores, with
-one helper's ring bench at one corner beside it for part of the run). signoff/vcocore.toml ended
+a separate ring bench run at one corner beside it for part of the run). signoff/vcocore.toml ended
 SIGNOFF PASS and kintrak SIGNOFF FAIL on one row not yet listed, power at tt, which now stands on
 `signoff/pending` with the other misses. Its circuits are the mended ones: the delay cell's band
 slices switched in their tails' source leg, the bias with a replica of 16 fingers, a VBP bypass and
