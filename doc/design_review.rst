@@ -265,7 +265,7 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - On the drawn block VDD − VBP rippled 3.4 to 4.7 mV against 1.2 to 1.5 on the schematic, k
        rose to 0.44 (tt) and 1.28 (ff), and the slave ran 7 % of T/4 slow.
      - high
-     - A 10 pF bypass from VBP to VDD through a 760 Ω zero resistor, which also gives the VBP
+     - A 10 pF bypass from VBP to VDD through a 771 Ω zero resistor, which also gives the VBP
        loop 56 to 70° of margin where it had 9 to 26°. The schematic's wire loads are set from the
        extraction net by net, and the ring and slave benches print every stage's delay and wire
        load.
