@@ -109,8 +109,8 @@ The mended cells and what each bought are in doc/failures.md. The band switches 
 tails' source leg (W 6 a finger), which takes the ring's white noise at ss from 11.0 to 5.3 ps (the
 model bench on the delay cell alone). The bias's replica is 16 fingers at the ring's current
 density, and its amplifier has its own bias diode, because the net that biased it was shared with
-the preset's lower level and starved it to 23 µA (the preset's net itself is not split yet, see
-`signoff/pending`). VBP has 10 pF to VDD through a 771 Ω zero resistor (RZ, 0.52 µm), which holds VDD − VBP
+the preset's lower level and starved it to 23 µA; the VBP amplifier's tail now takes its gate from
+that diode too, so no amplifier is left on the preset's net. VBP has 10 pF to VDD through a 771 Ω zero resistor (RZ, 0.52 µm), which holds VDD − VBP
 against the drawn wire's load and gives the VBP loop 56 to 70° of margin where it had 9 to 26°. The
 pump's current reference runs at four times its current with its amplifier damped, and its dummy
 amplifier is folded with a pfet second stage, so that it follows VCTRL under the supply ripple.
