@@ -179,6 +179,29 @@ def cosim_library():
     return COSIM_LIBRARY
 
 
+KIT_LIBRARY = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT_PREFIX = "sky130_fd_sc_hd__"
+
+
+@functools.lru_cache(maxsize=None)
+def kit_cells(names, library=None):
+    """Subcircuits of kit standard cells for a bench's own sources and loads, copied from the kit's
+    SPICE library (under $PDK_ROOT by default) and renamed kit_NAME, so that none meets the copy of
+    the same cell that a leaf cell brings into the netlist."""
+    path = Path(library) if library else Path(env("PDK_ROOT")) / KIT_LIBRARY
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimError(f"the kit's cell library {path} cannot be read: {error}") from error
+    out = []
+    for name in names:
+        match = re.search(rf"^\.subckt {KIT_PREFIX}{name}\s.*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)
+        if match is None:
+            raise SimError(f"no cell {KIT_PREFIX}{name} in {path}")
+        out.append(re.sub(rf"^(\.subckt\s+){KIT_PREFIX}{name}\b", rf"\1kit_{name}", match.group(0), flags=re.I))
+    return "\n".join(out)
+
+
 def header_lines(levels=()):
     """The lines that every deck starts with: models and corner, the leaf cells, the levels above."""
     lines = [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",

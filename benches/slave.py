@@ -47,8 +47,9 @@ def main():
     kt.figure("band", band)
     kt.figure("trim_runs", runs)
     kt.figure("measure_runs", count)
-    for name in ("delay_pct", "dqs_first_edge_pct", "pin_shift_pct", "th_pedestal_mv", "bias2_vbp_mv", "bias2_vbn_mv", "power_vcocore_mw",
-                 "d2s_duty_pct", "d2s_power_mw"):
+    for name in ("delay_pct", "delay_rise_pct", "delay_fall_pct", "slave_error_pct", "dqs_first_edge_pct", "pin_shift_pct",
+                 "pin_shift_error_pct", "th_pedestal_mv", "bias2_vbp_mv", "bias2_vbn_mv", "power_vcocore_mw", "d2s_duty_pct",
+                 "d2s_power_mw"):
         kt.figure(name, figures[name])
     for name, (delay, load) in figures["stages"].items():
         kt.figure(f"{name}_delay_ps", delay)
@@ -102,6 +103,7 @@ def slave_run(band, vc, vbp, vdd, f_dqs, en_ns, settle_ns, final_ns):
     if len(delays) < 20 or len(shifts) < 20:
         raise kt.SimError(f"too few slave edges in the settled part ({len(delays)} delays, {len(shifts)} pin edges)")
     rising = ss.slave_delays(t, data["v(refp)"], data["v(refn)"], data["v(outp)"], data["v(outn)"], after, (True,))
+    falling = ss.slave_delays(t, data["v(refp)"], data["v(refn)"], data["v(outp)"], data["v(outn)"], after, (False,))
     first = ss.first_edges(t, data["v(refp)"], data["v(refn)"], data["v(outp)"], data["v(outn)"], start_ns * 1e-9)
     holds = ss.hold_error(t, data["v(vhold)"], data["v(vbp)"], data["v(xth.trk)"], vdd / 2, after)
     if len(holds) < 3:
@@ -119,8 +121,12 @@ def slave_run(band, vc, vbp, vdd, f_dqs, en_ns, settle_ns, final_ns):
         "master_mhz": 1e-6 / period,
         "vbp_v": ss.whole_period_mean(t, data["v(vbp)"], edges),
         "delay_pct": float(np.mean(delays)) / quarter * 100,
-        "dqs_first_edge_pct": ss.first_edge_error(first, quarter),
+        "delay_rise_pct": float(np.mean(rising)) / quarter * 100,
+        "delay_fall_pct": float(np.mean(falling)) / quarter * 100,
+        "slave_error_pct": ss.quarter_error(delays, quarter),
+        "dqs_first_edge_pct": ss.quarter_error(first, quarter),
         "pin_shift_pct": float(np.mean(shifts)) / quarter * 100,
+        "pin_shift_error_pct": ss.quarter_error(shifts, quarter),
         # the last settled hold: tracking removes about 45 % of the start-up error each REF cycle
         "th_pedestal_mv": float(holds[-1]) * 1e3,
         # bias2's errors against the master's bias, for the mismatch budget (mean over the settled part)

@@ -3,8 +3,9 @@
 The test circuit is vcocore (bias, master ring and slave; both ring taps loaded by real d2s cells as at
 the top level), its ring held at 800 MHz by a trim search on its control voltage, th sampling the
 master's VBP with a 100 MHz REF, and the slave driven by a CMOS DQS pair toggling at the CK rate
-(800 MHz, as a DDR strobe does), its two outputs (OUTP/OUTN and REFP/REFN) each driving a d2s as DQS90
-and DQSREF do at the top level.
+(800 MHz, as a DDR strobe does) from kit inv_2 drivers, its two outputs (OUTP/OUTN and REFP/REFN)
+each driving a d2s as DQS90 and DQSREF do at the top level.
+CK, DQS90 and DQSREF carry their wire and a kit buffer's input.
 
 Every run of one bench uses the very same circuit lines (circuit() below); the operating point (band,
 control voltage and its step, DQS on or off, the hold cap's starting voltage, EN's rise) is set in
@@ -66,7 +67,8 @@ SETTLE_NS = 20            # measurement run: edges, holds and power are taken af
 FINAL_NS = 70             # measurement run: 50 ns (40 CK cycles, 4 holds) after SETTLE_NS
 SLOW = {"en_ns": 25, "settle_ns": 100, "final_ns": 150}   # measurement run after slow levels
 NEVER_NS = 1000           # EN of a trim run, which ends first
-C_LOAD = "15f"            # d2s output load (CK, DQS90, DQSREF, divider feed)
+C_PIN = "50f"             # CK, DQS90 and DQSREF: wire to their next stage, a kit clkbuf_4 or buf_4
+C_DIVIDER = "15f"         # the divider-feed d2s's output
 
 _count = [0]
 
@@ -91,8 +93,9 @@ def circuit():
         "XVCO vctrl vss b0 b1 b0 b1 dqsp dqsn vhold tapp tapn outp outn refp refn vbp vpre vdda vss vcocore",
         "XCK tapp tapn ck vddc vss d2s",
         "XFD tapp tapn fdck vdd vss d2s",
-        f"CCK ck vss {C_LOAD}",
-        f"CFD fdck vss {C_LOAD}",
+        f"CCK ck vss {C_PIN}",
+        "XBCK ck vss vss vdd vdd ckb kit_clkbuf_4",
+        f"CFD fdck vss {C_DIVIDER}",
         "* a 0.3 ns current kick into one tap starts the ring from its balanced bias point",
         "IKICK vss tapp PULSE(0 100u 0.1n 20p 20p 0.3n)",
         "* th samples the master's VBP (never the filter node) on a 100 MHz REF; EN rises once the master's",
@@ -100,14 +103,20 @@ def circuit():
         "VREF ref 0 PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)",
         "VEN en 0 PWL(0 0 {en} 0 {en+0.1n} {vdd})",
         "XTH vbp ref en vhold vdd vss th",
-        "* CMOS DQS pair (800 MHz: half period dqs_half = 0.625 ns), 50 ps edges, low until dqs_start; static",
-        "* (DQSP low) while dqs_on = 0",
-        "VDP dqsp 0 PULSE(0 {dqs_on*vdd} {dqs_start} 50p 50p {dqs_half-50p} {2*dqs_half})",
-        "VDN dqsn 0 PULSE({vdd} {(1-dqs_on)*vdd} {dqs_start} 50p 50p {dqs_half-50p} {2*dqs_half})",
+        "* CMOS DQS pair (800 MHz: half period dqs_half = 0.625 ns) from kit inv_2 drivers on a supply of",
+        "* their own, low until dqs_start; static (DQSP low) while dqs_on = 0",
+        "VDDQ vddq 0 {vdd}",
+        "VDP dqsd 0 PULSE({vdd} {(1-dqs_on)*vdd} {dqs_start} 50p 50p {dqs_half-50p} {2*dqs_half})",
+        "VDN dqsdn 0 PULSE(0 {dqs_on*vdd} {dqs_start} 50p 50p {dqs_half-50p} {2*dqs_half})",
+        "XDP dqsd vss vss vddq vddq dqsp kit_inv_2",
+        "XDN dqsdn vss vss vddq vddq dqsn kit_inv_2",
         "X90 outp outn dqs90 vdd vss d2s",
         "XRF refp refn dqsref vdd vss d2s",
-        f"C90 dqs90 vss {C_LOAD}",
-        f"CRF dqsref vss {C_LOAD}",
+        f"C90 dqs90 vss {C_PIN}",
+        f"CRF dqsref vss {C_PIN}",
+        "XB90 dqs90 vss vss vdd vdd dqs90b kit_buf_4",
+        "XBRF dqsref vss vss vdd vdd dqsrefb kit_buf_4",
+        kt.kit_cells(("inv_2", "buf_4", "clkbuf_4")),
         ".ic v(vhold)={vh0}",
         ".option method=trap",
     ])
@@ -337,10 +346,11 @@ def first_edges(t, inp, inn, outp, outn, start, count=FIRST_EDGES):
     return np.array(delays)
 
 
-def first_edge_error(delays, quarter):
-    """Worst |delay - T/4| / (T/4) over the burst's first edges, in %."""
+def quarter_error(delays, quarter):
+    """Worst |delay - T/4| / (T/4) over the delays (the burst's first edges, or every settled edge),
+    in %."""
     if not len(delays) or not quarter > 0:
-        raise kt.SimError("no first edges or no quarter period to judge them by")
+        raise kt.SimError("no edges or no quarter period to judge them by")
     return float(np.max(np.abs(np.asarray(delays) / quarter - 1))) * 100
 
 

@@ -473,3 +473,40 @@ def test_stale_kit_settings_are_replaced(tmp_path):
     (tmp_path / ".spiceinit").write_text("set ngbehavior=ps\n")
     kt.write_spiceinit(tmp_path)
     assert (tmp_path / ".spiceinit").read_text() == kt.SPICEINIT
+
+
+KIT_TEXT = """* a stand-in for the kit's cell library
+.subckt sky130_fd_sc_hd__inv_20 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__buf_4 A VGND VNB VPB VPWR X
+X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+def test_kit_cells_are_copied_under_their_own_names(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(KIT_TEXT)
+    text = kt.kit_cells(("inv_2", "buf_4"), str(library))
+    assert text.splitlines()[0] == ".subckt kit_inv_2 A VGND VNB VPB VPWR Y"
+    assert text.count(".subckt") == 2 and text.count(".ends") == 2
+    assert "sky130_fd_sc_hd__" not in text
+    assert "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt" in text
+    assert ".subckt kit_buf_4 A VGND VNB VPB VPWR X" in text
+
+
+def test_a_missing_kit_cell_fails(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(KIT_TEXT)
+    with pytest.raises(SimError, match="no cell sky130_fd_sc_hd__clkbuf_4"):
+        kt.kit_cells(("clkbuf_4",), str(library))
+
+
+def test_an_unreadable_kit_library_fails(tmp_path):
+    with pytest.raises(SimError, match="cannot be read"):
+        kt.kit_cells(("inv_2",), str(tmp_path / "absent.spice"))

@@ -39,19 +39,19 @@ def test_known_delays_in_time_order():
     delays = [1.10 * QUARTER, 1.00 * QUARTER, 1.02 * QUARTER, 1.01 * QUARTER, 1.0 * QUARTER]
     found = read(burst(delays))
     assert found == pytest.approx(delays[:4], abs=0.2e-12)
-    assert ss.first_edge_error(found, QUARTER) == pytest.approx(10.0, abs=0.1)
+    assert ss.quarter_error(found, QUARTER) == pytest.approx(10.0, abs=0.1)
 
 
 def test_worst_edge_in_either_place_and_sign():
     for delays in ([0.97, 1.04, 1.0, 1.0], [1.0, 1.0, 1.04, 0.97], [1.0, 0.94, 1.02, 1.0]):
         found = read(burst([d * QUARTER for d in delays]))
         worst = max(abs(d - 1) for d in delays) * 100
-        assert ss.first_edge_error(found, QUARTER) == pytest.approx(worst, abs=0.1)
+        assert ss.quarter_error(found, QUARTER) == pytest.approx(worst, abs=0.1)
 
 
 def test_a_doubled_delay_reads_as_such():
     found = read(burst([2 * QUARTER, QUARTER, QUARTER, QUARTER]))
-    assert ss.first_edge_error(found, QUARTER) == pytest.approx(100, abs=0.2)
+    assert ss.quarter_error(found, QUARTER) == pytest.approx(100, abs=0.2)
 
 
 def test_a_burst_that_starts_falling_fails():
@@ -86,4 +86,4 @@ def test_garbled_input_fails():
     with pytest.raises(Exception):
         read(data)
     with pytest.raises(kt.SimError):
-        ss.first_edge_error([], QUARTER)
+        ss.quarter_error([], QUARTER)

@@ -273,7 +273,7 @@ On a fresh machine of this project's kind (Debian with ngspice, xschem, the sky1
 `$PDK_ROOT` and `signoff`), two commands do everything:
 
     make loop            # the whole transistor loop at 800 MHz, typical corner (CORNER=ss or ff for the others)
-    make check           # the tests: pytest, lint, synthesis, netlists, the logic for d_cosim, the drawn block, `signoff run` on signoff/vcocore.toml and signoff/kintrak.toml, the pending list
+    make check           # the tests: pytest, lint, synthesis, netlists, the logic for d_cosim, the drawn block, `signoff run` on signoff/vcocore.toml, signoff/kintrak.toml and signoff/extracted.toml, the pending list
 
 `.ci/run` installs what these use (Debian and Python packages, pinned in requirements.txt) and then
 runs `make check`. `make loop` runs every analog block as transistors and the logic through d_cosim
@@ -296,8 +296,9 @@ yet.
 
 The project needs **`signoff`**, the sign-off command of this machine, and Magic, Netgen and
 KLayout for the drawn block. `make check` runs `signoff run signoff/vcocore.toml` (DRC, LVS and the
-block's own row on its extraction) and `signoff run signoff/kintrak.toml`, which simulates every
-bench at every corner and judges every row of the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+block's own row on its extraction), `signoff run signoff/kintrak.toml`, which simulates every
+bench at every corner and judges every row of the specification, and beside it `signoff run
+signoff/extracted.toml`, the slave bench on vcocore's extraction. Only the last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed stands on `signoff/pending`, which CI prints after the verdict.
 
 ## Layout of the project
@@ -311,5 +312,5 @@ everything that failed stands on `signoff/pending`, which CI prints after the ve
 | tests/ | pytest on the measurements and the bench plumbing (inputs in tests/cases/) |
 | rtl/ | the control logic kintrak_ctrl in SystemVerilog (`make lint`, `make synth`); its testbenches are in tests/logic/ |
 | model/ | the sampled loop model, its open-loop gain, CK's phase noise and random jitter, and the generator of its parameter files (tests/cases/loop_*.toml) |
-| signoff/ | kintrak.toml, vcocore.toml (the drawn block), the locked copy of the limits, pending |
+| signoff/ | kintrak.toml, vcocore.toml (the drawn block), extracted.toml (the slave bench on the drawn block's extraction), the locked copy of the limits, pending |
 | doc/ | failures.md (design failures with cause and fix), design_review.rst (the review table), plots/ (the layout's picture, the phase noise by source at ss, and their scripts) |
