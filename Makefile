@@ -17,7 +17,7 @@ CORNER ?= tt
 BLOCK ?= ring
 MISMATCH ?= 0
 CONFIG := signoff/kintrak.toml
-CELLS := pfd cp lf bias dcell d2s tspc divn th ring_d2s_dummy slave_idle slave_band slave_keeper slave_rk
+CELLS := pfd cp lf bias dcell d2s tspc divn th ring_d2s_dummy slave_idle slave_band slave_keeper slave_rk dqs_buf
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CROSSING ?= ss_cold

@@ -24,7 +24,7 @@ HIGHPASS_TAU = 0.5e-9            # the supply term's lead: a high-pass well abov
 
 # Supply groups of spice/kintrak.spice, for power by block.
 SUPPLIES = {"vddp": "pfd, cp (detector and pump)", "vdda": "vcocore: bias, ring and slave",
-            "vddk": "the CK, divider-feed, DQS90 and DQSREF d2s", "vddd": "divider", "vddt": "th"}
+            "vddk": "the CK, divider-feed, DQS90 and DQSREF d2s and the strobe's drivers", "vddd": "divider", "vddt": "th"}
 
 # The logic through d_cosim: kintrak_cosim's in[14:0] and out[15:0], high bit first (rtl/README.md)
 BUS_NODES = [*(f"bus_wdata{bit}" for bit in range(7, -1, -1)), "bus_addr1", "bus_addr0", "bus_we"]

@@ -3,8 +3,8 @@
 The test circuit is vcocore (bias, master ring and slave; both ring taps loaded by real d2s cells as at
 the top level), its ring held at 800 MHz by a trim search on its control voltage, th sampling the
 master's VBP with a 100 MHz REF, and the slave driven by a CMOS DQS pair toggling at the CK rate
-(800 MHz, as a DDR strobe does) from kit inv_2 drivers, its two outputs (OUTP/OUTN and REFP/REFN)
-each driving a d2s as DQS90 and DQSREF do at the top level.
+(800 MHz, as a DDR strobe does) from kit inv_2 drivers through the macro's strobe drivers (dqs_buf),
+its two outputs (OUTP/OUTN and REFP/REFN) each driving a d2s as DQS90 and DQSREF do at the top level.
 CK, DQS90 and DQSREF carry their wire and a kit buffer's input.
 
 Every run of one bench uses the very same circuit lines (circuit() below); the operating point (band,
@@ -69,6 +69,7 @@ SLOW = {"en_ns": 25, "settle_ns": 100, "final_ns": 150}   # measurement run afte
 NEVER_NS = 1000           # EN of a trim run, which ends first
 C_PIN = "50f"             # CK, DQS90 and DQSREF: wire to their next stage, a kit clkbuf_4 or buf_4
 C_DIVIDER = "15f"         # the divider-feed d2s's output
+C_STROBE = "10f"          # wire from the strobe's drivers (dqs_buf) to vcocore
 
 _count = [0]
 
@@ -104,12 +105,16 @@ def circuit():
         "VEN en 0 PWL(0 0 {en} 0 {en+0.1n} {vdd})",
         "XTH vbp ref en vhold vdd vss th",
         "* CMOS DQS pair (800 MHz: half period dqs_half = 0.625 ns) from kit inv_2 drivers on a supply of",
-        "* their own, low until dqs_start; static (DQSP low) while dqs_on = 0",
+        "* their own, low until dqs_start; static (DQSP low) while dqs_on = 0. The macro's own drivers",
+        "* (dqs_buf) take it to vcocore.",
         "VDDQ vddq 0 {vdd}",
         "VDP dqsd 0 PULSE({vdd} {(1-dqs_on)*vdd} {dqs_start} 50p 50p {dqs_half-50p} {2*dqs_half})",
         "VDN dqsdn 0 PULSE(0 {dqs_on*vdd} {dqs_start} 50p 50p {dqs_half-50p} {2*dqs_half})",
-        "XDP dqsd vss vss vddq vddq dqsp kit_inv_2",
-        "XDN dqsdn vss vss vddq vddq dqsn kit_inv_2",
+        "XDP dqsd vss vss vddq vddq dqspx kit_inv_2",
+        "XDN dqsdn vss vss vddq vddq dqsnx kit_inv_2",
+        "XDB dqspx dqsnx dqsp dqsn vdd vss dqs_buf",
+        f"CDP dqsp vss {C_STROBE}",
+        f"CDN dqsn vss {C_STROBE}",
         "X90 outp outn dqs90 vdd vss d2s",
         "XRF refp refn dqsref vdd vss d2s",
         f"C90 dqs90 vss {C_PIN}",

@@ -326,6 +326,12 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        pump's own ripple on VCTRL from 0.58 to 0.22 mV at tt (scratch deck).
      - Loop bench ``inloop_k``, ``vctrl_ripple_mv`` and ``settle_vctrl_ripple_mv``.
      - Printed, not mended in the loop. The in-loop k reads 0.32, 0.30 and 0.31 and VDD − VCTRL 1.76, 1.62 and 1.83 mV pk-pk at tt, ss and ff (clean-clone CI of commit 13fe455), so most of the extra ripple comes from elsewhere than the pump's dummy amplifier.
+   * - R31
+     - On the extraction the slave read 104.5 to 105.4 % of T/4 and DQS90 − DQSREF up to 110 %.
+     - high
+     - Pairs' N tracks near the row, and dqs_buf drives conv.
+     - signoff/extracted.toml, two rows.
+     - covered
    * - S1
      - DQS90 could be shifted by far more than a quarter period without the slave row seeing it.
      - medium

@@ -2413,9 +2413,7 @@ namespace eval ::vcocore {
     # row of delay cells, common centroid: ring at 0 3 4 7, slave at 1 2 5 6, the measured pair
     # XS1 XS2 at 2 and 5. The ring's nets span 4 3 4 3 cell pitches (O1 O2 O3 TAP), and their
     # tracks run on until each carries as much wire as the longest. The measured outputs span 3
-    # (S1, with both keepers on it) and 1 (OUT, whose tracks run on), so that each carries a ring
-    # stage net's mean capacitance: with S1 over 3 and OUT over 4 pitches they carried 7 fF more a
-    # net and the slave ran 7 % of T/4 slow.
+    # (S1, with both keepers on it) and 1 (OUT, whose tracks run on).
     variable row {X1 XCV XS1 X4 X2 XS2 XDN X3}
 
     # delay cell connections: INP INN OUTP OUTN, then the bias set
@@ -2461,18 +2459,26 @@ namespace eval ::vcocore {
 
     # preferred track order in each channel, bottom to top; nets not listed follow in name order,
     # and "-" leaves a track's place empty. The static nets lie next to the small cells. The slave's
-    # tracks and the ring's are kept apart by a VSS shield: an active DQS coupled into the ring's
-    # tracks through their neighbours pulled the ring by several per cent a cycle. The measured
-    # cells' outputs (S1, OUT) have empty places beside them, so that each carries about a ring
-    # stage net's capacitance, and the full-swing DQS pair lies among the static nets, two places
-    # from the slave's first small-swing net. In the bias channel VBN and VBN2 lie between VSS shields
-    # and VBP between VDD ones, so that each bias follows its own rail; VHOLD has empty places beside it.
+    # tracks and the ring's are kept apart by VSS shields: an active DQS coupled into the ring's
+    # tracks through their neighbours pulled the ring by several per cent a cycle.
+    # A delay cell's bottom pins stand INP OUTN OUTP INN at 0.9 um, so its stubs run side by side
+    # down to their tracks, input beside output in the Miller sense and the output pair together,
+    # each pair as far as the shallower of its two tracks. Every pair therefore has its N track near
+    # the row and its P track deep, and the slave's N tracks lie above the ring's and its P tracks
+    # below them, so that the measured cells' stubs run side by side for 2 to 8 um and the ring's
+    # for 10 to 14 um. Coupling counts twice in the Miller sense and between a pair, so equal
+    # totals are not equal loads. The full-swing DQS pair lies among the static nets, and static
+    # nets lie between the keepers' outputs in the base channel. In the bias channel VBN and VBN2
+    # lie between VSS shields and VBP between VDD ones, so that each bias follows its own rail;
+    # VHOLD has empty places beside it.
     variable order {
-        base {VBN ONA ONC OUTP OUTN S1P S1N IDLE KBIAS VBN2}
+        base {VBN OUTP ONA OUTN ONC S1P IDLE S1N KBIAS VBN2}
         low  {SB0 SB1 KBIAS ONA ONC IDLE DQSP DQSN - -
-              REFP - S1P - OUTP DNP - REFN - S1N - OUTN DNN -
+              REFP - S1P - OUTP DNP -
+              VSS/1
+              O3P TAPP O2P O1P TAPN O2N O1N O3N
               VSS
-              O3P TAPP O2P O1P TAPN O2N O1N O3N}
+              REFN DNN - S1N - OUTN}
         high {VSS/1 VBN VSS/2 VDD/1 VBP VDD/2 B0 B1 VCTRL PSEL VPRE
               VSS VBN2 VSS/3 - VHOLD - SB0 SB1 VBP2}
     }
@@ -2480,12 +2486,13 @@ namespace eval ::vcocore {
     # the ring's stage nets, drawn to one length
     variable ringNets {O1P O1N O2P O2N O3P O3N TAPP TAPN}
 
-    # OUT spans one cell, so its tracks run on by these lengths (um), which bring it to the ring
-    # stage nets' mean capacitance in the extraction
-    variable runOn {OUTP 155 OUTN 172}
+    # OUT spans one cell, so its tracks run on by these lengths (um). They leave OUT about 4 fF
+    # under the ring stage nets' mean, because XS1, driven by conv's sharper edge, runs about 2 ps
+    # slower than a ring stage on the same load.
+    variable runOn {OUTP 120 OUTN 120}
 
     # tracks with no pin, as channel and net: the shields
-    variable shields {low VSS high VSS/1 high VSS/2 high VSS/3 high VDD/1 high VDD/2}
+    variable shields {low VSS low VSS/1 high VSS/1 high VSS/2 high VSS/3 high VDD/1 high VDD/2}
 
     # port order of the schematic
     variable portOrder {VCTRL PSEL B0 B1 SB0 SB1 DQSP DQSN VHOLD TAPP TAPN OUTP OUTN REFP REFN VBP VPRE VDD VSS}
@@ -2508,8 +2515,10 @@ namespace eval ::vcocore {
     variable spineRight {VBN2 SB0 SB1 IDLE KBIAS ONA ONC OUTP OUTN S1P S1N REFP REFN DNP DNN}
 
     # pins under a small cell that join their net in the signal channel through a column just
-    # beside the cell, so that a measured net stays as short as a ring net
+    # beside the cell, so that a measured net stays as short as a ring net; the two columns stand
+    # localPitch apart, because at 1 um they added 2 fF between S1P and S1N
     variable localJoins {slave_keeper {OUTP OUTN}}
+    variable localPitch 2.5
 
     # rail pins of cells whose supply ports have other names
     variable railPins {slave_rk {VSS B VDD G}}
@@ -2755,6 +2764,7 @@ namespace eval ::vcocore {
         variable railPins
         variable shields
         variable localJoins
+        variable localPitch
         variable ringNets
         variable runOn
         variable inner
@@ -2897,7 +2907,7 @@ namespace eval ::vcocore {
                 if {[dict exists $localJoins $cell]} {
                     set connections [lindex [dict get $instances $name] 1]
                     foreach port [dict get $localJoins $cell] {
-                        set xs [expr {$xs + 1.0}]
+                        set xs [expr {$xs + $localPitch}]
                         dict set localX [dict get $connections $port] $xs
                     }
                     set xs [expr {$xs + 1.0}]

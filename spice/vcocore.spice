@@ -5,13 +5,15 @@ Xring VBN VBP B0 B1 TAPP TAPN VDD VSS ring
 * VHOLD is th's copy of VBP, made at the level above
 Xslave DQSP DQSN VHOLD SB0 SB1 OUTP OUTN REFP REFN VDD VSS slave
 * estimated wire loads (until drawn)
-* Every wire load in this file is the net's total capacitance in vcocore's extraction (make gds at
-* commit 9adebb6), put to VSS: wire, coupling to the other nets and to the cells' inner nodes.
-CWBN VBN VSS 208f
-CWBP VBP VSS 143f
-CWVC VCTRL VSS 34f
-CWPS PSEL VSS 23f
-CWPR VPRE VSS 22f
+* Every wire load in this file is the net's total capacitance in the extraction of the drawing that
+* layout/vcocore.tcl makes (make gds), put to VSS: wire, coupling to the other nets and to the cells'
+* inner nodes. They cannot show coupling in the Miller sense or within a pair, which loads a stage
+* about twice, so the slave's delay is also judged on the extraction (signoff/vcocore.toml).
+CWBN VBN VSS 258f
+CWBP VBP VSS 188f
+CWVC VCTRL VSS 62f
+CWPS PSEL VSS 24f
+CWPR VPRE VSS 24f
 .ends vcocore
 
 * ring: the master VCO, four dcells with the return crossed
@@ -29,17 +31,17 @@ XD2B O2P O2N VBN VDD VSS ring_d2s_dummy
 XD3A O3P O3N VBN VDD VSS ring_d2s_dummy
 XD3B O3P O3N VBN VDD VSS ring_d2s_dummy
 * estimated wire loads (until drawn)
-* stage nets: 37 to 58 fF, 50.3 fF on average
-CW1P O1P VSS 57f
-CW1N O1N VSS 55f
-CW2P O2P VSS 50f
-CW2N O2N VSS 50f
-CW3P O3P VSS 58f
-CW3N O3N VSS 55f
-CW4P TAPP VSS 37f
-CW4N TAPN VSS 40f
-CWB0 B0 VSS 64f
-CWB1 B1 VSS 95f
+* stage nets: 58 to 65 fF, 61.6 fF on average
+CW1P O1P VSS 62f
+CW1N O1N VSS 58f
+CW2P O2P VSS 61f
+CW2N O2N VSS 61f
+CW3P O3P VSS 65f
+CW3N O3N VSS 63f
+CW4P TAPP VSS 60f
+CW4N TAPN VSS 62f
+CWB0 B0 VSS 72f
+CWB1 B1 VSS 107f
 .ends ring
 
 
@@ -77,25 +79,23 @@ XL4A DNP DNN VBN2 VDD VSS ring_d2s_dummy
 XL4B DNP DNN VBN2 VDD VSS ring_d2s_dummy
 * estimated wire loads (until drawn)
 CW1P REFP VSS 39f
-CW1N REFN VSS 39f
-* The measured nets take the ring's mean, since the redraw brings them there within about 2 fF
-* (design review R24); today's drawing reads S1 at 59 fF and OUT at 45 to 47 fF.
-CW2P S1P VSS 50f
-CW2N S1N VSS 50f
-CW3P OUTP VSS 50f
-CW3N OUTN VSS 50f
+CW1N REFN VSS 40f
+CW2P S1P VSS 59f
+CW2N S1N VSS 61f
+CW3P OUTP VSS 57f
+CW3N OUTN VSS 57f
 CW4P DNP VSS 28f
 CW4N DNN VSS 28f
 CWDP DQSP VSS 13f
 CWDN DQSN VSS 14f
-CWBN VBN2 VSS 201f
-CWBP VBP2 VSS 48f
-CWPR VPRE2 VSS 20f
-CWH VHOLD VSS 121f
-CWS0 SB0 VSS 111f
-CWS1 SB1 VSS 157f
-CWID IDLE VSS 77f
-CWKB KBIAS VSS 85f
-CWNA ONA VSS 82f
-CWNC ONC VSS 75f
+CWBN VBN2 VSS 255f
+CWBP VBP2 VSS 78f
+CWPR VPRE2 VSS 23f
+CWH VHOLD VSS 149f
+CWS0 SB0 VSS 112f
+CWS1 SB1 VSS 169f
+CWID IDLE VSS 72f
+CWKB KBIAS VSS 79f
+CWNA ONA VSS 72f
+CWNC ONC VSS 70f
 .ends slave

@@ -21,7 +21,7 @@ REF 100M -->| pfd |------>| cp |----->| lf: R, C1, C2   |------>| bias       |--
    --> B[1:0], SB[1:0], NSEL, PRESET, PSEL, PUMP_EN, ICP[1:0],  | per REF    |
        TH_EN, LOCK, LOL                                          +------------+
                                                                        | VHOLD
-                             DQS --> +-----------------------------------------------+  +-----+
+                 DQS --> dqs_buf --> +-----------------------------------------------+  +-----+
                                      | slave: bias2 (from VHOLD), conv, 2 x dcell    |->| d2s |--> DQS90
                                      | (measured, T/4), dummy loads; matched path:   |  +-----+
                                      | conv and the same loads, without the 2 cells  |->| d2s |--> DQSREF
@@ -208,44 +208,70 @@ estimated wire loads, the block's own row on its extraction (band 3 at the contr
 end, at least 800 MHz at every corner) and the layout fault (the ring's crossed return drawn
 straight, which LVS finds).
 
-The eight delay cells sit in one row in the order X1 XCV XS1 X4 X2 XS2 XDN X3. The ring's four
-cells take places 0, 3, 4 and 7 and the slave's four take 1, 2, 5 and 6, so both groups have their
-centroid in the row's middle, and the right half is mirrored. The ring's stage nets span 4, 3, 4
-and 3 cells, and the taps' d2s pairs lie outside the block, so each stage net's track runs on
-toward the row's middle until its track and stubs are as long as the longest stage net's. The
-measured cells' outputs span 3 and 1 cells, and OUT's tracks run on by a set length, so that both
-carry a ring stage net's mean capacitance. The small cells sit in a row below, each under the cell
-whose output it loads. The two bias generators sit above the row, the slave's mirrored. Each draws
-its devices in four rows with met2 channels between them and its eight MIM units in two rows of
-four above them, the upper row being four units of CVB with their bottom plates on the VDD rail and
-the fifth unit under them, over RZ. Inside the bias VBP's column and tracks lie beside VDD's, and
-the VBP amplifier's high-impedance nodes BX and VBT run between VSS shields. Signals run on met3
-tracks in a channel between the rows and static nets in a channel above the row and one below the
-small cells, joined by met2 stubs. A VSS track shields the slave's tracks from the ring's, and the
-bias channel keeps VBN and VBN2 between VSS tracks and VBP between VDD ones. The rails of each row
-run out to met4 straps at both ends.
+The eight delay cells sit in one row in the order X1 XCV XS1 X4 X2 XS2 XDN X3. The ring's four cells
+take places 0, 3, 4 and 7 and the slave's four take 1, 2, 5 and 6, so both groups have their
+centroid in the row's middle, and the right half is mirrored. The ring's stage nets span 4, 3, 4 and
+3 cells, and the taps' d2s pairs lie outside the block, so each stage net's track runs on toward the
+row's middle until its track and stubs are as long as the longest stage net's. The measured cells'
+outputs span 3 and 1 cells, and OUT's tracks run on by 120 µm. The small cells sit in a row below,
+each under the cell whose output it loads. The two bias generators sit above the row, the slave's
+mirrored. Each draws its devices in four rows with met2 channels between them and its eight MIM
+units in two rows of four above them, the upper row being four units of CVB with their bottom plates
+on the VDD rail and the fifth unit under them, over RZ. Inside the bias VBP's column and tracks lie
+beside VDD's, and the VBP amplifier's high-impedance nodes BX and VBT run between VSS shields.
+Signals run on met3 tracks in a channel between the rows and static nets in a channel above the row
+and one below the small cells, joined by met2 stubs. A delay cell's signal pins stand INP, OUTN,
+OUTP and INN 0.9 µm apart on its lower edge, so its stubs run side by side down to their tracks, an
+input beside an output in the Miller sense and the two outputs together. Every differential pair
+therefore has its N track near the row and its P track deep, and the slave's N tracks lie above the
+ring's and its P tracks below them, with VSS tracks between the groups. A measured cell's stubs
+then run side by side for 2 to 8 µm and a ring cell's for 10 to 14 µm. Coupling in the Miller sense
+or within a pair loads a stage about twice, so the measured nets are matched to the ring by the
+slave's delay on the extraction rather than by their total capacitance, and OUT carries about 4 fF
+less than a ring stage net because XS1, driven by conv, runs about 2 ps slower than a ring stage.
+Under the small cells static nets lie between the keepers' outputs, whose columns stand 2.5 µm
+apart. The bias channel keeps VBN and VBN2 between VSS tracks and VBP between VDD ones. The rails of
+each row run out to met4 straps at both ends.
 
 | figure | value |
 |---|---|
 | size | 427.9 × 210.2 µm (0.090 mm²) |
 | DRC (Magic's full rules, the kit's KLayout deck) | 0 and 0 |
 | LVS (signoff's match) | match |
-| band 3 at the window's fast end, extracted (top_band_fast_end) | 1343 / 1014 / 1780 MHz at tt / ss / ff |
-| extracted stage nets (wire and coupling), ring and measured | 57.3 to 64.3 fF (mean 60.5), 60.0 to 60.9 fF |
+| band 3 at the window's fast end, extracted (top_band_fast_end) | 1329 / 1001 / 1765 MHz at tt / ss / ff |
+| extracted stage nets (wire and coupling): ring, S1, OUT | 58.4 to 64.9 fF (mean 61.6), 58.6 and 61.2 fF, 57.4 and 57.1 fF |
 | extracted ring against its schematic at the 800 MHz point, tt | 0.58 of bare, 0.86 of the wire-loaded |
 
-A picture of the layout, made by doc/plots/layout.py from the GDS, is doc/plots/vcocore_layout.png.
-The top band's figures come from signoff run signoff/vcocore.toml on the drawing with the mended
-bias (before the shields, which moved no device), with the ring's taps loaded by two drawn d2s
+A picture of the layout, made by doc/plots/layout.py from the GDS, is doc/plots/vcocore_layout.png
+. The top band's figures come from signoff run
+signoff/vcocore.toml on this drawing (before its commit, on the working tree), with the ring's taps loaded by two drawn d2s
 input pairs (ring_d2s_dummy). The speed figures come from `make layout`'s speed bench at tt on an
 earlier drawing with the old bias.
 
-The benches of signoff/kintrak.toml still simulate the schematic with its estimated wire loads.
-The switch to the extraction is built (vcocore as a leaf with its layout key, and the ring runs
+The slave line is judged on this extraction too: signoff/extracted.toml runs the slave bench with
+vcocore extracted and d2s, th and the strobe's drivers as schematics, one nominal sample a corner,
+the master held at 800 MHz and DQS from kit inv_2 cells (signoff sim of that bench at each corner, before the commit, on the working tree). The crossings come from
+signoff sim benches/layout.toml slave at the commit of this drawing.
+
+| corner | delay_pct (rise / fall) | slave_delay_extracted (worst edge) | pin shift | dqs_shift_extracted |
+|---|---|---|---|---|
+| tt | 100.96 (100.57 / 101.36) % | 1.40 % | 102.42 % | 2.91 % |
+| ss | 100.69 (100.48 / 100.90) % | 0.91 % | 101.52 % | 1.91 % |
+| ff | 100.22 (99.71 / 100.74) % | 0.81 % | 101.64 % | 2.17 % |
+| ss, 1.71 V, −40 °C | 101.47 (101.04 / 101.90) % | 1.93 % | 99.73 % | 0.95 % |
+| ff, 1.71 V, 105 °C | 100.43 (100.10 / 100.77) % | 0.80 % | 102.69 % | 3.13 % |
+
+Without dqs_buf, from the same inv_2 cells, DQS90 − DQSREF read 103.7 to 106.3 % in scratch decks of
+this drawing (VHOLD tied to VBP, the ring near 786 MHz) at tt, ss, ff, ss at −40 °C and ff at
+105 °C, because conv's edges, and with them the shape of
+REF that XS1 and DQSREF's d2s see, followed the strobe's (doc/failures.md, vcocore top level).
+
+The other benches, those of signoff/kintrak.toml, still simulate the schematic with its estimated
+wire loads, each net's total capacitance in this extraction put to VSS. The switch to the extraction is built (vcocore as a leaf with its layout key, and the ring runs
 leave the flat extraction's idle slave out, ringsim.MASTER) and was tried at tt on the drawing with
 the mended bias, before the VBP amplifier's mend (signoff sim, commits 9bf9da0 and 496efaf). The
-schematic's ring figures come from the clean-clone CI of commit dbed0a2, its loop figures from
-signoff sim at commit 6f4aabf, and its slave samples from signoff sim at commit 5b1ce16:
+schematic's ring figures come from the clean-clone CI of commit dbed0a2 and its loop figures from
+signoff sim at commit 6f4aabf:
 
 | figure at tt | extracted | schematic |
 |---|---|---|
@@ -255,17 +281,14 @@ signoff sim at commit 6f4aabf, and its slave samples from signoff sim at commit 
 | k at 20 MHz, bands 0 to 3 | 0.255, 0.273, 0.279, 0.339 | 0.187, 0.183, 0.207, 0.169 |
 | loop window run | void (hand-over −166.4 ppm) | lock 36.1 ps, period jitter 8.53 ps |
 | model_agreement (loop.step_error_pct, %) | 3.7 | 16.7 |
-| slave delay_pct, samples 1 to 3 (%) | 105.2 to 105.6 | 100.4 to 101.1 |
-| slave sample, time steps and CPU-minutes | 24,300 and 5.2 | 8,700 and 1.8 |
 
 VBP's ripple on the drawing came from the VBP amplifier, whose tail MA9 took only a few µA from
 the preset's diode, so its output and mirror nodes were high-impedance and picked up VDD through
 their tracks' coupling. MA9 now mirrors MPA and those tracks are shielded, and scratch ripple runs
 on the mended extraction read VDD − VBP 0.59 to 0.95 mV and k 0.168 to 0.197 at tt
-(doc/failures.md, vcocore top level). The benches have not been rerun on the extraction since. A
-run of the whole extracted block costs 1.6 times the whole schematic's, so the slave bench on the
-extraction alone would take about 156 CPU-minutes, and the switch also waits on that cost
-(`signoff/pending`, vcocore_benches).
+(doc/failures.md, vcocore top level). No bench but the slave's has been rerun on the extraction
+since. A run of the whole extracted block costs 1.6 times the whole schematic's, so the switch also
+waits on that cost (`signoff/pending`, vcocore_benches).
 
 ## Set up and run
 

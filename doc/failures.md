@@ -1202,7 +1202,7 @@ run. These figures failed:
   too small; initial timepoint", on vhold#branch), in band 1 at 0.8 V at tt; Sparse 1.3 runs the
   same deck. Such a run now goes again with Sparse, as one whose operating point fell back on a
   transient already did (benches/kt.py).
-- **The slave runs 7 % of T/4 slow on the drawn block (not mended).** On the schematic with its
+- **The slave runs 7 % of T/4 slow on the drawn block (mended later; the cause below was wrong).** On the schematic with its
   estimated wire loads the slave bench read XS1 + XS2 at 100.98 % of T/4 at tt; on the extraction
   it reads 105.1, 107.3 and 106.8 % over three arrangements of the slave's cells and tracks, so
   the measured nets' wire is not the main cause. The measurement run's edges give the ring's
@@ -1211,7 +1211,8 @@ run. These figures failed:
   1.8 mV under VBN (1.0 mV before) and bias2's own VBP2 7.3 mV over VBP (3.9 mV before). We take
   the cause to be the VBP buffer's offset: the ring's cells have VBP on their loads while their
   replica has VCTRL, and the slave's cells and replica both have VHOLD, so the two lines sit at
-  different points, and more so at the lower VCTRL. Not shown by a run yet.
+  different points, and more so at the lower VCTRL. Not shown by a run yet, and not the cause: see
+  "The slave ran 5 % of T/4 slow on the extraction" below.
 - **The trim runs read slow levels on the drawn block.** At mid-window the extracted ring runs at
   699 MHz in band 2, not near 800 MHz, and the band search's first run reads too few settled
   periods in a 13 ns level. Every later run of the sample then holds 40 ns levels, so a slave
@@ -1359,3 +1360,53 @@ run. These figures failed:
   8.7 s against 9.6 s on the schematic, at the whole extraction's frequency within 5 ppm. Dropping
   the extraction's 1,561 zero-valued capacitors changed the time by a few percent only, and none
   of its capacitors are in parallel.
+- **The slave ran 5 % of T/4 slow on the extraction, and the pin shift 9 to 11 %.** The slave
+  bench on the extraction (signoff/extracted.toml, DQS from kit inv_2 cells, on the drawing of
+  commit 06bec98) read delay_pct 104.5, 104.6 and 105.4 % at tt, ss and ff, the worst edge 4.82,
+  4.79 and 5.95 % off T/4, and DQS90 - DQSREF 108.9 to 110.3 %, where the schematic read about
+  101 %. S1 and OUT carried the ring stage nets' total capacitance (60 fF), but not its kind.
+  Scratch decks of the extraction at tt (band 3 at 0.9198 V, VHOLD tied to VBP, 40 ps inv_2
+  drivers, differential crossings) read XS1 171.3 ps and XS2 160.8 ps against T/8 = 156.4 ps. With
+  one group of couplings at a time moved to VSS on both sides, totals kept:
+
+  | coupling moved to VSS | XS1 (ps) | XS2 (ps) | cells (% of T/4, rise / fall) |
+  |---|---|---|---|
+  | none | 171.3 | 160.8 | 106.0 / 106.3 |
+  | S1P to S1N (7.5 fF) | 164.0 | 158.8 | 103.1 / 103.4 |
+  | OUTP to OUTN (5.7 fF) | 171.3 | 155.9 | 104.5 / 104.8 |
+  | REF to S1 (5.0 fF Miller, 1.8 fF same sense) | 168.0 | 161.2 | 105.1 / 105.4 |
+  | REFP to REFN (3.4 fF) | 169.8 | 160.9 | 105.6 / 105.9 |
+  | DQS to REF (3.1 and 2.4 fF) | 171.8 | 160.6 | 106.2 / 106.4 (conv 5 ps faster) |
+  | all of these and S1 to OUT | 159.1 | 157.2 | 101.1 / 101.2 |
+
+  The last equals the schematic under the same drive (101.1 / 101.3 %). The cause is the delay
+  cell's bottom pins, INP OUTN OUTP INN at 0.9 um: their stubs run side by side to their tracks,
+  input beside output in the Miller sense and the outputs together, each pair as far as the
+  shallower track. The slave's tracks lay under the ring's, 13 to 28 um from the row, where the
+  ring's lie 1 to 10 um, and the keepers' output columns stood 1 um apart. Coupling in the Miller
+  sense or between a pair counts about twice, so equal totals were not equal loads.
+  Attempts, by the same deck at tt (cells, % of T/4, rise / fall): the slave's tracks above the
+  ring's, 104.6 / 104.6; ring and slave tracks interleaved between shields, 104.1 / 104.4; static
+  nets between the keepers' outputs in the base channel, 105.5 / 105.8, and the keepers' columns
+  2.5 um apart as well, 104.7 / 105.0; then every pair's N track near the row and its P track deep,
+  the slave's N tracks above the ring's and its P tracks below them, 101.4 / 102.0 (this drawing
+  slows the ring 1.7 %). The rest came from conv: XS1 is driven by conv's output, whose shape
+  follows the strobe's edge, and so do DQSREF's d2s. On the schematic the pin shift read 105.9 /
+  105.4 % from inv_2 drivers and 100.1 / 100.1 % from an ideal 50 ps source through 100 Ohm.
+  dqs_buf, two kit clkinv_4 on VDDK between the strobe and vcocore, sets conv's edges inside the
+  macro (with clkinv_8 the slow and cold crossing read 95.6 %). OUT's tracks now run on 120 um in
+  place of 155 and 172, about 4 fF under the ring's mean, which takes up XS1's remaining 2 ps.
+  The same deck then read the cells at 99.7 / 100.5 % and the pin shift at 100.1 / 101.2 % at tt.
+  The slave bench on the mended drawing (signoff sim signoff/extracted.toml slave, and
+  benches/layout.toml for the crossings) reads:
+
+  | corner | delay_pct (rise / fall) | slave_error_pct | pin_shift_pct | pin_shift_error_pct |
+  |---|---|---|---|---|
+  | tt | 100.96 (100.57 / 101.36) | 1.40 | 102.42 | 2.91 |
+  | ss | 100.69 (100.48 / 100.90) | 0.91 | 101.52 | 1.91 |
+  | ff | 100.22 (99.71 / 100.74) | 0.81 | 101.64 | 2.17 |
+  | ss, 1.71 V, -40 C | 101.47 (101.04 / 101.90) | 1.93 | 99.73 | 0.95 |
+  | ff, 1.71 V, 105 C | 100.43 (100.10 / 100.77) | 0.80 | 102.69 | 3.13 |
+
+  The schematic's wire loads are each net's total in the new extraction, so its ring stage nets
+  carry 58 to 65 fF where they carried 37 to 58.
