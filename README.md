@@ -47,78 +47,84 @@ pump, so that the counts at the two preset levels read the ring's gain (design r
 
 ## Results
 
-The figures below come from the clean-clone CI of commit d9a581e (`.ci/run` on 2026-12-25 on this
-machine with an empty HOME: 40 min 25 s and 269.2 CPU-minutes, every bench sharing the 8 cores, with
-a separate ring bench run at one corner beside it for part of the run). signoff/vcocore.toml ended
-SIGNOFF PASS and kintrak SIGNOFF FAIL on one row not yet listed, power at tt, which now stands on
-`signoff/pending` with the other misses. Its circuits are the mended ones: the delay cell's band
+The figures below come from the clean-clone CI of commit dc5803d (`.ci/run` on 2026-12-25 on this
+machine with an empty HOME: 44 min 19 s and 309.9 CPU-minutes, every bench sharing the 8 cores).
+signoff/vcocore.toml and signoff/extracted.toml ended SIGNOFF PASS and signoff/kintrak.toml SIGNOFF
+OPEN, with every miss on `signoff/pending`. Its circuits are the mended ones: the delay cell's band
 slices switched in their tails' source leg, the bias with a replica of 16 fingers, a VBP bypass and
 the VBP amplifier's tail mirrored from its own diode, and the pump with its amplifiers mended
-(doc/failures.md, VCO core, Detector, pump and filter, vcocore top level). Every bench simulates
-vcocore's schematic, whose wire loads are set net by net from an earlier extraction; the ring runs
-whose VHOLD comes from a source leave out the idle slave, which then shares no net with the master
-(doc/failures.md, Bench run time). The CI of commit 13fe455 took 57 min 34 s and 363.4 CPU-minutes.
-Figures marked model come from the model bench.
+(doc/failures.md, VCO core, Detector, pump and filter, vcocore top level), and the slave redrawn
+with the strobe's drivers (dqs_buf) in front of it. Every bench of signoff/kintrak.toml simulates
+vcocore's schematic, whose wire loads are each net's total in the extraction of the current drawing;
+the ring runs whose VHOLD comes from a source leave out the idle slave, which then shares no net
+with the master (doc/failures.md, Bench run time). signoff/extracted.toml runs the slave bench on
+the extraction. Figures marked model come from the model bench.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 29.3 | 32.6 | 30.4 | met |
+| lock, lock_typical (loop.phase_error_ps, window run) | ≤ 100 ps | 33.7 | 34.0 | 32.2 | met |
 | lock_count (loop.count_errors) | 0 | 0 | 0 | 0 | met |
-| lock_correction (loop.step_residual_pct) | ≤ 80 % | 1.6 | −13.8 | −30.6 | met |
-| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 0.24 | 1.15 | 0.53 | met |
-| settle_phase_error (project, settling run) | ≤ 100 ps | 32.8 | 24.5 | 28.9 | met |
-| LOCK's rise in the settling run, from reset (loop.settle_lock_us, not a row) | | 3.27 µs | 2.63 µs | 2.63 µs | |
-| model_agreement (loop.step_error_pct) | ≤ 20 % | 8.2 | 5.3 | 16.5 | met |
-| window hand-over (loop.handover_ppm, not a row) | void beyond ±100 ppm | −68.7 | −42.5 | 35.4 | |
-| bandwidth (model.bandwidth_mhz) | 3 to 5 MHz | 4.36 | 4.38 | 4.30 | met |
-| phase margin (model.phase_margin_deg, not a row) | | 48.9° | 43.4° | 53.3° | |
-| lock_time (model.lock_time_us, RTL against the model) | ≤ 20 µs | 9.70 | 9.70 | 9.06 | met |
-| random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | 8.32 | 7.47 | 7.82 | met |
-| period_jitter (window run) | ≤ 12 ps | 7.77 | 8.13 | 6.64 | met (stretch 8 ps missed at ss) |
-| in-loop k and VDD − VCTRL ripple (loop.inloop_k, loop.vctrl_ripple_mv, not rows) | | 0.29, 1.73 mV | 0.30, 1.61 mV | 0.27, 1.78 mV | |
-| slave_delay (window run) | ≤ 5 % | 0.99 | 1.39 | 0.67 | met |
-| dqs_shift (project, window run) | ≤ 5 % | 1.29 | 0.71 | 1.28 | met |
-| ck_duty_low, ck_duty_high (stretch, window run) | ≥ 47 %, ≤ 53 % | 45.6, 46.3 | 46.1, 46.8 | 45.3, 45.8 | unmet (stretch) |
-| th_pedestal (project, window run) | ≤ 3 mV | 0.05 | 0.09 | 0.07 | met |
-| power (loop.power_mw, window run) | ≤ 12 mW, tt | 12.54 | 10.59 | 11.64 | unmet at tt (band 2 now taken) |
-| band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 172 / 1333 | 142 / 1014 | 219 / 1752 | met |
-| band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 1014 | | unmet |
-| band_overlap (ring) | ≥ 10 % | 57.4 | 52.7 | 58.6 | met |
-| bands_overlap / high / low (project, bands bench, all 12 supply and temperature extremes) | ≥ 10 %, ≥ 800, ≤ 400 MHz | ≥ 36.3 %, ≥ 1273, ≤ 222 | ≥ 52.7 %, ≥ 990, ≤ 145 | ≥ 17.9 %, ≥ 1534, ≤ 316 | met |
-| ring's k at 20 MHz, bands 0 to 3 (budget ≤ 0.25, not a row) | | 0.18, 0.18, 0.20, 0.16 | 0.15, 0.16, 0.16, 0.18 | 0.18, 0.22, 0.14, 0.28 | unmet in ff band 3 (the search takes band 2) |
-| ring_ksupply_low (project, ksupply, 1.71 V at −40 and 105 °C) | ≤ 0.25 | 0.204, 0.264 | 0.287, 0.185 | 0.199, 0.100 | unmet (2 of 6) |
+| lock_correction (loop.step_residual_pct) | ≤ 80 % | −29.5 | 1.4 | −1.2 | met |
+| lock_frequency (loop.settle_freq_error_ppm, settling run) | ≤ 100 ppm | 3.08 | 0.44 | 0.63 | met |
+| settle_phase_error (project, settling run) | ≤ 100 ps | 25.8 | 35.8 | 29.8 | met |
+| LOCK's rise in the settling run, from reset (loop.settle_lock_us, not a row) | | 2.63 µs | 3.27 µs | 3.27 µs | |
+| model_agreement (loop.step_error_pct) | ≤ 20 % | 15.4 | 4.3 | 15.6 | met |
+| window hand-over (loop.handover_ppm, not a row) | void beyond ±100 ppm | 47.8 | −58.9 | 12.9 | |
+| bandwidth (model.bandwidth_mhz) | 3 to 5 MHz | 4.06 | 3.87 | 3.84 | met |
+| phase margin (model.phase_margin_deg, not a row) | | 50.6° | 46.9° | 55.2° | |
+| lock_time (model.lock_time_us, RTL against the model) | ≤ 20 µs | 9.06 | 9.70 | 9.70 | met |
+| random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | 8.02 | 7.16 | 7.65 | met |
+| period_jitter (window run) | ≤ 12 ps | 8.46 | 9.44 | 7.99 | met (stretch 8 ps missed at tt and ss) |
+| in-loop k and VDD − VCTRL ripple (loop.inloop_k, loop.vctrl_ripple_mv, not rows) | | 0.32, 2.07 mV | 0.35, 1.98 mV | 0.32, 2.22 mV | |
+| slave_delay (window run) | ≤ 5 % | 1.39 | 1.75 | 2.40 | met |
+| dqs_shift (project, window run) | ≤ 5 % | 2.83 | 1.21 | 1.33 | met |
+| slave_delay_extracted (project, slave bench, vcocore extracted) | ≤ 5 % | 1.40 | 0.91 | 0.81 | met |
+| dqs_shift_extracted (project, the same runs) | ≤ 5 % | 2.91 | 1.91 | 2.17 | met |
+| ck_duty_low, ck_duty_high (stretch, window run) | ≥ 47 %, ≤ 53 % | 45.6, 46.3 | 46.0, 46.7 | 45.2, 45.7 | unmet (stretch) |
+| th_pedestal (project, window run) | ≤ 3 mV | 0.12 | 0.02 | 0.03 | met |
+| power (loop.power_mw, window run) | ≤ 12 mW, tt | 11.34 | 12.31 | 13.55 | met |
+| band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 153 / 1216 | 127 / 926 | 194 / 1594 | met |
+| band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 926 | | unmet |
+| band_overlap (ring) | ≥ 10 % | 58.0 | 53.2 | 59.1 | met |
+| bands_overlap / high / low (project, bands bench, all 12 supply and temperature extremes) | ≥ 10 %, ≥ 800, ≤ 400 MHz | ≥ 36.8 %, ≥ 1164, ≤ 199 | ≥ 53.2 %, ≥ 900, ≤ 130 | ≥ 18.2 %, ≥ 1404, ≤ 283 | met |
+| ring's k at 20 MHz, bands 0 to 3 (budget ≤ 0.25, not a row) | | 0.20, 0.20, 0.26, 0.19 | 0.17, 0.18, 0.18, 0.25 | 0.21, 0.21, 0.20, 0.25 | unmet in tt band 2 (the search takes band 3) and ss band 3 (0.252) |
+| ring_ksupply_low (project, ksupply, 1.71 V at −40 and 105 °C) | ≤ 0.25 | 0.247, 0.162 | 0.357, 0.252 | 0.251, 0.164 | unmet (3 of 6) |
 | pump_window (pump) | ≤ 10 % | 1.67 | 1.69 | 1.80 | met |
-| pfd_linearity (pump.small_gain_error_pct) | ≤ 20 % | 5.0 | 2.8 | 6.0 | met |
+| pfd_linearity (pump.small_gain_error_pct) | ≤ 20 % | 5.0 | 2.5 | 7.3 | met |
 | pherr_threshold (project, pump) | ≥ 200 ps | 332 | 377 | 258 | met |
 | preset_error (project, pump) | ≤ 5 mV | 0.45 | 0.78 | 0.33 | met |
 | pumpedge_window / pumpedge_offset (project, 12 extremes) | ≤ 10 %, ≤ 25 ps | ≤ 2.02 %, 17.2 to 29.5 ps over all 12 | | | offset unmet at 1.89 V, −40 °C (tt and ff) |
-| slave delay over the 30 samples (slave.delay_pct, tt) | | 99.8–101.6 % of T/4, σ about 0.43 % | | | met (slave_mismatch ≤ 2.5 %) |
-| dqs_first_edge (stretch, slave bench, 30 samples, tt) | ≤ 5 % | 1.03–8.64 | | | unmet in 4 of 30 (stretch) |
+| slave delay over the 30 samples (slave.delay_pct, tt) | | 97.3–100.4 % of T/4, σ 0.74 % | | | met (slave_mismatch ≤ 2.5 %) |
+| dqs_first_edge (stretch, slave bench, 30 samples, tt) | ≤ 5 % | 2.71–6.26 | | | unmet in 5 of 30 (stretch) |
 
 The divider's rows (every N, mid-count load, 3 GHz top toggle rate, start-up), the behavioural loop,
 the PHERR rows and the logic's rows (reset, re-lock; the stretch row logic.failures reads 1) are met
 as before; the rows that fail stand on `signoff/pending` with these figures. The random jitter at
-ss reads 7.47 ps: the bias 5.32, the ring's white noise 4.45, the pump 1.97, the filter resistor
-1.88, the ring's flicker 0.42 and the reference 0.24. The bias is still over its 4 ps budget line.
+ss reads 7.16 ps: the bias 5.23, the ring's white noise 4.19, the pump 1.82, the filter resistor
+1.71, the ring's flicker 0.35 and the reference 0.22. The bias is still over its 4 ps budget line.
 Before these changes it read 18.4 ps: the bias 13.9, the ring's white noise 11.0, the pump 4.2, the
 filter resistor 2.5. The phase noise by source at ss is drawn in doc/plots/phase_noise_ss.png
-(doc/plots/phase_noise.py, from the model bench's spectrum of commit 02bdc4c, whose figures equal
-these within 0.01 ps).
+(doc/plots/phase_noise.py, from the model bench's spectrum of commit 02bdc4c, which read 7.47 ps at
+ss before the schematic's wire loads followed the current drawing).
 
 The mended cells and what each bought are in doc/failures.md. The band switches now sit in the
 tails' source leg (W 6 a finger), which takes the ring's white noise at ss from 11.0 to 5.3 ps (the
 model bench on the delay cell alone). The bias's replica is 16 fingers at the ring's current
 density, and its amplifier has its own bias diode, because the net that biased it was shared with
 the preset's lower level and starved it to 23 µA; the VBP amplifier's tail now takes its gate from
-that diode too, so no amplifier is left on the preset's net. VBP has 10 pF to VDD through a 771 Ω zero resistor (RZ, 0.52 µm), which holds VDD − VBP
-against the drawn wire's load and gives the VBP loop 56 to 70° of margin where it had 9 to 26°. The
-pump's current reference runs at four times its current with its amplifier damped, and its dummy
-amplifier is folded with a pfet second stage, so that it follows VCTRL under the supply ripple.
-Together they raised the power at tt from 8.11 to 9.86 mW (clean-clone CI of commit 13fe455). The
-VBP amplifier's tail then moved onto its own diode, which put VBP 3.5 mV nearer VCTRL, and the
-search now takes band 2 at tt, where vcocore draws more, so the power at tt reads 12.54 mW against
-its 12 mW (`signoff/pending`). At the low supply the ring's supply sensitivity is not mended where
-the search lands at tt and 105 °C (0.264) and at ss and −40 °C (0.287).
+that diode too, so no amplifier is left on the preset's net. VBP has 10 pF to VDD through a 771 Ω
+zero resistor (RZ, 0.52 µm), which holds VDD − VBP against the drawn wire's load and gives the VBP
+loop 56 to 70° of margin where it had 9 to 26°. The pump's current reference runs at four times its
+current with its amplifier damped, and its dummy amplifier is folded with a pfet second stage, so
+that it follows VCTRL under the supply ripple. Together they raised the power at tt from 8.11 to
+9.86 mW (clean-clone CI of commit 13fe455). The VBP amplifier's tail then moved onto its own diode,
+which put VBP 3.5 mV nearer VCTRL, and the search took band 2 at tt, where vcocore draws more, so
+the power at tt read 12.54 mW (clean-clone CI of commit d9a581e). The schematic's wire loads now
+follow the current drawing, whose ring stage nets carry 58 to 65 fF where 37 to 58 fF were set, so
+band 3's top at tt falls from 1333 to 1216 MHz, the search takes band 3 at tt again (0.865 V), and
+the power at tt reads 11.34 mW, the strobe's drivers included. At the low supply the ring's supply
+sensitivity is not mended where the search lands at ss (0.357 at −40 °C, 0.252 at 105 °C) and at ff
+and −40 °C (0.251).
 
 The drawing of vcocore follows the delay cell's new leg switches and the mended bias, and
 signoff/vcocore.toml ends SIGNOFF PASS (DRC, LVS, its extraction, its row and its layout fault). `make loop CORNER=ss` was run once, at commit
@@ -130,35 +136,37 @@ in doc/design_review.rst.
 ### Run time
 
 `.ci/run` prints its wall time and the CPU time of everything it ran, and every bench run prints its
-own CPU time (`cpu_minutes`). The table is of the clean-clone CI of commit d9a581e (40 min 25 s,
-269.2 CPU-minutes in all), with all the benches sharing the 8 cores:
+own CPU time (`cpu_minutes`). The table is of the clean-clone CI of commit dc5803d (44 min 19 s,
+309.9 CPU-minutes in all), with all the benches sharing the 8 cores:
 
 | bench | runs | time steps a run | CPU-minutes | ms a step | longest run (min) | bound (min) |
 |---|---|---|---|---|---|---|
-| ring | 3 corners | 93,885 / 79,931 / 106,059 | 25.6 | 5.5 | | 160 |
-| bands | 12 extremes | 10,893 to 15,519 (159,209 in all) | 11.0 | 4.1 | | 40 |
-| ksupply | 6 extremes | 27,297 to 34,811 (176,664 in all) | 16.1 | 5.5 | | 250 |
-| pump | 3 corners | 86,156 / 80,603 / 86,167 | 14.1 | 3.4 | | 60 |
-| pumpedge | 12 extremes | 14,429 | 7.1 | 2.5 | | 8 |
-| divider | 3 corners | 80,351 / 80,834 / 81,647 | 7.3 | 1.8 | | 25 |
-| slave | 30 samples | 8,634 and up (260,345 in all) | 37.7 | 8.7 | | 40 |
-| loop | 3 corners | 118,970 / 109,316 / 119,180 | 101.9 | 17.6 | 22.6 | 220 |
-| model | 3 corners | 120,740 / 116,800 / 137,632 | 20.0 | 3.2 | 6.1 | 100 |
-| logic | 1 | (Icarus, no ngspice) | 0.2 | | | 5 |
-| all benches | | | 241.1 | | | |
+| ring | 3 corners | 88,006 / 80,615 / 100,338 | 28.1 | 6.3 | | 160 |
+| bands | 12 extremes | 10,714 to 17,152 (157,398 in all) | 12.5 | 4.8 | | 40 |
+| ksupply | 6 extremes | 27,343 to 34,224 (181,019 in all) | 20.2 | 6.7 | | 250 |
+| pump | 3 corners | 81,892 / 80,182 / 85,611 | 15.3 | 3.7 | | 60 |
+| pumpedge | 12 extremes | 14,429 | 8.0 | 2.8 | | 8 |
+| divider | 3 corners | 80,351 / 80,834 / 81,647 | 8.7 | 2.1 | | 25 |
+| slave | 30 samples | 8,480 to 8,546 (255,066 in all) | 51.4 | 12.1 | | 40 |
+| loop | 3 corners | 96,790 / 116,063 / 123,750 | 102.5 | 18.3 | 24.0 | 220 |
+| model | 3 corners | 119,440 / 117,125 / 135,334 | 24.1 | 3.9 | 6.5 | 100 |
+| logic | 1 | (Icarus, no ngspice) | 0.3 | | | 5 |
+| slave on the extraction (signoff/extracted.toml) | 3 corners | 8,483 / 8,479 / 9,030 | 8.4 | 19.5 | | 40 |
+| all benches | | | 279.5 | | | |
 
 The corners are tt, ss and ff in that order. The steps count every transient point of a bench's
 runs, and the loop's count includes its co-simulated settling run. The loop and model benches print
 their own wall time, which includes waiting for one of the machine's eight ngspice slots; the loop
-bench's runs wait ahead of the others'. The benches' spec check took 32.0 minutes, and the three
-planted faults after it (the pump bench at three corners, the model bench at tt in a clean copy and
-a planted one, and the logic bench) 6.9 minutes; the rest of the 269.2 CPU-minutes went to the
-faults' reruns, the tests and the builds. The cuts since the CI of commit 13fe455 (363.4
-CPU-minutes, 57 min 34 s): the loop bench's transistor runs go beside its settling run, the slave's
-trim search holds one level, ksupply's band pick runs from band 2 outward, the divider takes 25
-steps a period, the band-edge runs 50 steps a cycle, and the model's ripple point leaves the idle
-slave out (doc/failures.md, Bench run time). The aim of 45 minutes with vcocore extracted in every
-bench is not met: the benches still simulate the schematic (`signoff/pending`, vcocore_benches).
+bench's runs wait ahead of the others'. signoff/kintrak.toml's spec check took 35.7 minutes, with
+signoff/extracted.toml's beside it (13.5 minutes for its 8.4 CPU-minutes), and the three planted
+faults after it (the pump bench at three corners, the model bench at tt in a clean copy and a
+planted one, and the logic bench) 7.2 minutes; the rest of the 309.9 CPU-minutes went to the faults'
+reruns, the tests and the builds. The divider bench, whose circuit and decks no change since has
+touched, took 8.7 CPU-minutes here and 7.3 in the clean-clone CI of commit d9a581e (40 min 25 s,
+269.2 CPU-minutes), so a time step of this run cost about a fifth more. The slave's samples cost
+12.1 ms a step against 8.7 there, with the strobe's drivers and the kit cells of the bench's sources
+and loads in every run. The aim of 45 minutes with vcocore extracted in every bench is not met: the
+benches of signoff/kintrak.toml still simulate the schematic (`signoff/pending`, vcocore_benches).
 
 ### Crossings
 
@@ -242,16 +250,15 @@ each row run out to met4 straps at both ends.
 | extracted stage nets (wire and coupling): ring, S1, OUT | 58.4 to 64.9 fF (mean 61.6), 58.6 and 61.2 fF, 57.4 and 57.1 fF |
 | extracted ring against its schematic at the 800 MHz point, tt | 0.58 of bare, 0.86 of the wire-loaded |
 
-A picture of the layout, made by doc/plots/layout.py from the GDS, is doc/plots/vcocore_layout.png
-. The top band's figures come from signoff run
-signoff/vcocore.toml on this drawing (before its commit, on the working tree), with the ring's taps loaded by two drawn d2s
-input pairs (ring_d2s_dummy). The speed figures come from `make layout`'s speed bench at tt on an
-earlier drawing with the old bias.
+A picture of the layout, made by doc/plots/layout.py from the GDS, is doc/plots/vcocore_layout.png.
+The top band's figures come from signoff run signoff/vcocore.toml on this drawing (clean-clone CI of
+commit dc5803d), with the ring's taps loaded by two drawn d2s input pairs (ring_d2s_dummy). The
+speed figures come from `make layout`'s speed bench at tt on an earlier drawing with the old bias.
 
 The slave line is judged on this extraction too: signoff/extracted.toml runs the slave bench with
 vcocore extracted and d2s, th and the strobe's drivers as schematics, one nominal sample a corner,
-the master held at 800 MHz and DQS from kit inv_2 cells (signoff sim of that bench at each corner, before the commit, on the working tree). The crossings come from
-signoff sim benches/layout.toml slave at the commit of this drawing.
+the master held at 800 MHz and DQS from kit inv_2 cells (clean-clone CI of commit dc5803d). The
+crossings come from signoff sim benches/layout.toml slave on the same drawing, before that commit.
 
 | corner | delay_pct (rise / fall) | slave_delay_extracted (worst edge) | pin shift | dqs_shift_extracted |
 |---|---|---|---|---|
@@ -262,16 +269,16 @@ signoff sim benches/layout.toml slave at the commit of this drawing.
 | ff, 1.71 V, 105 °C | 100.43 (100.10 / 100.77) % | 0.80 % | 102.69 % | 3.13 % |
 
 Without dqs_buf, from the same inv_2 cells, DQS90 − DQSREF read 103.7 to 106.3 % in scratch decks of
-this drawing (VHOLD tied to VBP, the ring near 786 MHz) at tt, ss, ff, ss at −40 °C and ff at
-105 °C, because conv's edges, and with them the shape of
-REF that XS1 and DQSREF's d2s see, followed the strobe's (doc/failures.md, vcocore top level).
+this drawing (VHOLD tied to VBP, the ring near 786 MHz) at tt, ss, ff, ss at −40 °C and ff at 105
+°C, because conv's edges, and with them the shape of REF that XS1 and DQSREF's d2s see, followed the
+strobe's (doc/failures.md, vcocore top level).
 
 The other benches, those of signoff/kintrak.toml, still simulate the schematic with its estimated
-wire loads, each net's total capacitance in this extraction put to VSS. The switch to the extraction is built (vcocore as a leaf with its layout key, and the ring runs
-leave the flat extraction's idle slave out, ringsim.MASTER) and was tried at tt on the drawing with
-the mended bias, before the VBP amplifier's mend (signoff sim, commits 9bf9da0 and 496efaf). The
-schematic's ring figures come from the clean-clone CI of commit dbed0a2 and its loop figures from
-signoff sim at commit 6f4aabf:
+wire loads, each net's total capacitance in this extraction put to VSS. The switch to the extraction
+is built (vcocore as a leaf with its layout key, and the ring runs leave the flat extraction's idle
+slave out, ringsim.MASTER) and was tried at tt on the drawing with the mended bias, before the VBP
+amplifier's mend (signoff sim, commits 9bf9da0 and 496efaf). The schematic's ring figures come from
+the clean-clone CI of commit dbed0a2 and its loop figures from signoff sim at commit 6f4aabf:
 
 | figure at tt | extracted | schematic |
 |---|---|---|
@@ -282,13 +289,13 @@ signoff sim at commit 6f4aabf:
 | loop window run | void (hand-over −166.4 ppm) | lock 36.1 ps, period jitter 8.53 ps |
 | model_agreement (loop.step_error_pct, %) | 3.7 | 16.7 |
 
-VBP's ripple on the drawing came from the VBP amplifier, whose tail MA9 took only a few µA from
-the preset's diode, so its output and mirror nodes were high-impedance and picked up VDD through
-their tracks' coupling. MA9 now mirrors MPA and those tracks are shielded, and scratch ripple runs
-on the mended extraction read VDD − VBP 0.59 to 0.95 mV and k 0.168 to 0.197 at tt
-(doc/failures.md, vcocore top level). No bench but the slave's has been rerun on the extraction
-since. A run of the whole extracted block costs 1.6 times the whole schematic's, so the switch also
-waits on that cost (`signoff/pending`, vcocore_benches).
+VBP's ripple on the drawing came from the VBP amplifier, whose tail MA9 took only a few µA from the
+preset's diode, so its output and mirror nodes were high-impedance and picked up VDD through their
+tracks' coupling. MA9 now mirrors MPA and those tracks are shielded, and scratch ripple runs on the
+mended extraction read VDD − VBP 0.59 to 0.95 mV and k 0.168 to 0.197 at tt (doc/failures.md,
+vcocore top level). No bench but the slave's has been rerun on the extraction since. A run of the
+whole extracted block costs 1.6 times the whole schematic's, so the switch also waits on that cost
+(`signoff/pending`, vcocore_benches).
 
 ## Set up and run
 
@@ -328,7 +335,7 @@ everything that failed stands on `signoff/pending`, which CI prints after the ve
 
 | folder | contents |
 |---|---|
-| xschem/ | the leaf cells as hand-written xschem schematics: pfd, cp, lf, bias, dcell, d2s, tspc, divn, th, and vcocore's small cells ring_d2s_dummy (a d2s input pair as a load), slave_idle (the strobe's idle detector), slave_band (the keepers' band decode), slave_keeper and slave_rk (the idle keepers and their bias) |
+| xschem/ | the leaf cells as hand-written xschem schematics: pfd, cp, lf, bias, dcell, d2s, tspc, divn, th, and vcocore's small cells ring_d2s_dummy (a d2s input pair as a load), slave_idle (the strobe's idle detector), slave_band (the keepers' band decode), slave_keeper and slave_rk (the idle keepers and their bias), and dqs_buf (the strobe's drivers into conv, at the level above) |
 | layout/ | vcocore.tcl, the Magic script that draws vcocore with its cells, and extract.tcl, its extraction for the benches |
 | spice/ | the levels above the leaves (vcocore with the ring and slave, divider, kintrak), with instances and wire-load capacitors only, and design.spice (the control window) |
 | benches/ | bench scripts and decks: ring, bands, ksupply (the ring's supply sensitivity at the low supply), pump, pumpedge, divider, slave, loop and model (one script), the random jitter's runs (noise.py), the whole loop and the behavioural loop, and the crossings configuration |

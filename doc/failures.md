@@ -1397,8 +1397,8 @@ run. These figures failed:
   macro (with clkinv_8 the slow and cold crossing read 95.6 %). OUT's tracks now run on 120 um in
   place of 155 and 172, about 4 fF under the ring's mean, which takes up XS1's remaining 2 ps.
   The same deck then read the cells at 99.7 / 100.5 % and the pin shift at 100.1 / 101.2 % at tt.
-  The slave bench on the mended drawing (signoff sim signoff/extracted.toml slave, and
-  benches/layout.toml for the crossings) reads:
+  The slave bench on the mended drawing (signoff/extracted.toml in the clean-clone CI of commit
+  dc5803d, and signoff sim benches/layout.toml slave for the crossings) reads:
 
   | corner | delay_pct (rise / fall) | slave_error_pct | pin_shift_pct | pin_shift_error_pct |
   |---|---|---|---|---|
@@ -1409,4 +1409,5 @@ run. These figures failed:
   | ff, 1.71 V, 105 C | 100.43 (100.10 / 100.77) | 0.80 | 102.69 | 3.13 |
 
   The schematic's wire loads are each net's total in the new extraction, so its ring stage nets
-  carry 58 to 65 fF where they carried 37 to 58.
+  carry 58 to 65 fF where they carried 37 to 58, band 3's top at tt falls from 1333 to 1216 MHz,
+  and the search takes band 3 at tt again, where the power reads 11.34 mW (same CI).
