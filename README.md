@@ -258,7 +258,8 @@ speed figures come from `make layout`'s speed bench at tt on an earlier drawing 
 The slave line is judged on this extraction too: signoff/extracted.toml runs the slave bench with
 vcocore extracted and d2s, th and the strobe's drivers as schematics, one nominal sample a corner,
 the master held at 800 MHz and DQS from kit inv_2 cells (clean-clone CI of commit dc5803d). The
-crossings come from signoff sim benches/layout.toml slave on the same drawing, before that commit.
+crossings at 1.71 V come from signoff sim benches/layout.toml slave on the same drawing, before that
+commit, and the one at 1.89 V from the same command after it, on the same circuits.
 
 | corner | delay_pct (rise / fall) | slave_delay_extracted (worst edge) | pin shift | dqs_shift_extracted |
 |---|---|---|---|---|
@@ -267,6 +268,12 @@ crossings come from signoff sim benches/layout.toml slave on the same drawing, b
 | ff | 100.22 (99.71 / 100.74) % | 0.81 % | 101.64 % | 2.17 % |
 | ss, 1.71 V, −40 °C | 101.47 (101.04 / 101.90) % | 1.93 % | 99.73 % | 0.95 % |
 | ff, 1.71 V, 105 °C | 100.43 (100.10 / 100.77) % | 0.80 % | 102.69 % | 3.13 % |
+| ff, 1.89 V, 105 °C | 100.64 (100.26 / 101.04) % | 1.06 % | 102.48 % | 3.01 % |
+
+With mismatch on the extraction (signoff sim signoff/extracted.toml slave, 20 fixed-seed samples at
+tt, on the circuits of commit dc5803d) the cells read 99.3 to 102.2 % of T/4 (mean 100.5 %, σ 0.82
+%), the worst edge at most 2.34 % off T/4, and the pin shift 98.8 to 104.6 % (σ 1.67 %, from the two
+d2s); at ff, 1.89 V, 105 °C 30 samples read 99.7 to 101.4 % (σ 0.42 %), the worst edge at most 3.10 %.
 
 Without dqs_buf, from the same inv_2 cells, DQS90 − DQSREF read 103.7 to 106.3 % in scratch decks of
 this drawing (VHOLD tied to VBP, the ring near 786 MHz) at tt, ss, ff, ss at −40 °C and ff at 105
@@ -293,9 +300,14 @@ VBP's ripple on the drawing came from the VBP amplifier, whose tail MA9 took onl
 preset's diode, so its output and mirror nodes were high-impedance and picked up VDD through their
 tracks' coupling. MA9 now mirrors MPA and those tracks are shielded, and scratch ripple runs on the
 mended extraction read VDD − VBP 0.59 to 0.95 mV and k 0.168 to 0.197 at tt (doc/failures.md,
-vcocore top level). No bench but the slave's has been rerun on the extraction since. A run of the
-whole extracted block costs 1.6 times the whole schematic's, so the switch also waits on that cost
-(`signoff/pending`, vcocore_benches).
+vcocore top level). On the current drawing the loop bench at tt (signoff sim benches/layout.toml
+loop on the circuits of commit dc5803d, 126,132 time steps, 40.4 CPU-minutes) locks in its settling
+run (31.8 ps, 0.005 ppm, LOCK 3.27 µs after reset) and reads model_agreement 12.4 % and
+lock_correction −22.0 %, but its window run is void again (hand-over +123.5 ppm, after three
+hand-over rounds), so the loop gives no slave delay, period jitter or power on the extraction; the
+slave's rows on the extraction come from the slave bench above. No other bench has been rerun on the
+extraction since. A run of the whole extracted block costs 1.6 times the whole schematic's, so the
+switch also waits on that cost (`signoff/pending`, vcocore_benches).
 
 ## Set up and run
 

@@ -1407,7 +1407,17 @@ run. These figures failed:
   | ff | 100.22 (99.71 / 100.74) | 0.81 | 101.64 | 2.17 |
   | ss, 1.71 V, -40 C | 101.47 (101.04 / 101.90) | 1.93 | 99.73 | 0.95 |
   | ff, 1.71 V, 105 C | 100.43 (100.10 / 100.77) | 0.80 | 102.69 | 3.13 |
+  | ff, 1.89 V, 105 C | 100.64 (100.26 / 101.04) | 1.06 | 102.48 | 3.01 |
+
+  Over 20 fixed-seed mismatch samples at tt on the extraction (signoff sim signoff/extracted.toml
+  slave --samples 20, on the same circuits) the cells read 99.3 to 102.2 % (σ 0.82 %), where 20
+  samples on the drawing of commit 06bec98 read 103.3 to 108.1 % (the fault's report; not rerun).
 
   The schematic's wire loads are each net's total in the new extraction, so its ring stage nets
   carry 58 to 65 fF where they carried 37 to 58, band 3's top at tt falls from 1333 to 1216 MHz,
-  and the search takes band 3 at tt again, where the power reads 11.34 mW (same CI).
+  and the search takes band 3 at tt again, where the power reads 11.34 mW (same CI). With VBP's
+  load at 188 fF in place of 143 and VCTRL's at 62 in place of 34, all on VSS, the ring's k at
+  1.71 V in the searched band rose at ss, 105 C from 0.185 to 0.252 and at ff, -40 C from 0.199
+  to 0.251, over the 0.25 of ring_ksupply_low, and fell at tt, 105 C from 0.264 to 0.162 (ksupply
+  bench, clean-clone CIs of commits d9a581e and dc5803d, where the only change to its cells was
+  these loads). Not mended; the row stays on the pending list.
