@@ -96,16 +96,13 @@ build/synth/cells.txt: $(RTL)
 	  || { echo "synth: no cell count in build/synth/yosys.log" >&2; rm -f $@; exit 1; }
 	@echo "synth: kintrak_ctrl has $$(cat $@) cells and $$(grep -c '^Warning:' build/synth/yosys.log) warnings (build/synth/yosys.log)"
 
-# signoff/vcocore.toml and signoff/extracted.toml run beside signoff/kintrak.toml, whose benches
-# share this machine's ngspice slots with them, and their reports follow kintrak's.
+# signoff/extracted.toml runs beside signoff/kintrak.toml, whose benches share this machine's ngspice
+# slots with it, and its report follows kintrak's.
 check: test lint synth
 	$(MAKE) --no-print-directory netlists cosim gds
-	status=0; \
-	signoff run signoff/vcocore.toml > build/signoff-vcocore.log 2>&1 & vcocore=$$!; \
+	status=0; signoff run signoff/vcocore.toml || status=$$?; \
 	signoff run signoff/extracted.toml > build/signoff-extracted.log 2>&1 & extracted=$$!; \
-	signoff run $(CONFIG) || status=$$?; \
-	wait $$vcocore || status=$$?; cat build/signoff-vcocore.log; \
-	wait $$extracted || status=$$?; cat build/signoff-extracted.log; \
+	signoff run $(CONFIG) || status=$$?; wait $$extracted || status=$$?; cat build/signoff-extracted.log; \
 	echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; exit $$status
 
 # The bench writes its parameter file and the phase noise by source into its run folder; copies go

@@ -292,8 +292,8 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
        bench's runs ahead of the others for a slot, ripple runs at 100 steps a cycle, the
        ring runs whose VHOLD comes from a source without the idle slave (exact there, not on a
        flat extraction), band guesses
-       that do not miss, and the filter's fault as the bandwidth row's rerun, beside the
-       detector's fault (doc/failures.md, Bench run time). Then ring runs on the flat extraction without its idle
+       that do not miss, and the filter's fault aimed at the model bench at tt alone
+       (doc/failures.md, Bench run time). Then ring runs on the flat extraction without its idle
        slave (found by the nets that reach the slave's ports; within 5 ppm of the whole block), the
        loop bench's transistor runs beside its settling run, the slave's trim search in one level,
        ksupply's band pick from band 2 outward, the divider at 25 steps a period, the band-edge runs

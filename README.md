@@ -337,9 +337,9 @@ wire loads) and the loop bench at tt on it. `make datasheet` exists and says tha
 yet.
 
 The project needs **`signoff`**, the sign-off command of this machine, and Magic, Netgen and
-KLayout for the drawn block. `make check` runs `signoff run signoff/kintrak.toml`, which simulates
-every bench at every corner and judges every row of the specification, and beside it `signoff run
-signoff/vcocore.toml` (DRC, LVS and the block's own row on its extraction) and `signoff run
+KLayout for the drawn block. `make check` runs `signoff run signoff/vcocore.toml` (DRC, LVS and the
+block's own row on its extraction), `signoff run signoff/kintrak.toml`, which simulates every
+bench at every corner and judges every row of the specification, and beside it `signoff run
 signoff/extracted.toml`, the slave bench on vcocore's extraction. Only the last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed stands on `signoff/pending`, which CI prints after the verdict.
 

@@ -899,20 +899,6 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   at tt read k 0.186768 with the settings and 0.186763 without, and both values came up in runs of
   the same deck. The file is now written once and replaced whole by a rename (benches/kt.py). The
   clean-clone CI of commit d9a581e ran before this fix.
-- **The clean-clone CI of commit 6fc6cf9 took 47 min 1 s, over the 45 minutes aimed at.** Its
-  divider bench, unchanged since, took 9.1 CPU-minutes against 8.7 in that of commit dc5803d (44 min
-  19 s) and 7.3 in that of commit d9a581e, so its time steps cost more on this machine, and since
-  commit d9a581e the 30 slave samples went from 37.7 to 55.6 CPU-minutes at time steps within 2 %,
-  with the kit cells of the bench's sources and loads and the strobe's drivers, and the slave on
-  the extraction added 8.4. The spec check ran its 295 CPU-minutes in 37.6 minutes, so the eight
-  cores were busy nearly throughout, but three parts ran alone: signoff/vcocore.toml for about one
-  minute before the spec check, and after it the filter's fault, whose command ran the model bench
-  at tt first in a clean copy and then in the planted one (4.0 minutes each), while the detector's
-  fault (the pump bench at three corners) took 6.6 minutes beside them. The last of the spec check
-  was ksupply's six runs of about 4 minutes, started after the divider and band benches' short
-  runs. Fixes: signoff/vcocore.toml runs beside kintrak's, the filter's fault is the bandwidth
-  row's rerun at three corners in the planted copy alone, beside the detector's, and ksupply's row
-  comes first among the project's rows, which sets signoff's order of the benches.
 
 ## Crossings (benches/crossings.toml)
 
