@@ -899,6 +899,22 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   at tt read k 0.186768 with the settings and 0.186763 without, and both values came up in runs of
   the same deck. The file is now written once and replaced whole by a rename (benches/kt.py). The
   clean-clone CI of commit d9a581e ran before this fix.
+- **The CI runs past 45 minutes on this machine.** The clean-clone CI of commit 6fc6cf9 took 47 min
+  1 s and 327.5 CPU-minutes, that of commit dc5803d 44 min 19 s and 309.9, with the same benches;
+  the divider bench, unchanged since, took 9.1, 8.7 and, in that of commit d9a581e, 7.3
+  CPU-minutes. The spec check ran its 295 CPU-minutes in 37.6 minutes, the eight cores busy nearly
+  throughout, while signoff/vcocore.toml ran alone before it for about one minute and, after it,
+  the filter's fault ran the model bench at tt in a clean copy and then in the planted one (4.0
+  minutes each) beside the detector's fault (6.6). Commit be90935 ran signoff/vcocore.toml beside
+  kintrak's, made the filter's fault the bandwidth row's rerun at three corners, and put ksupply
+  first among the project's benches. Its clean-clone CI, an hour later on the same machine, took 55
+  min 13 s and 395.8 CPU-minutes and failed: vcocore's top-band bench, waiting for ngspice slots
+  behind kintrak's benches, had not finished after its 10 minutes, and the faults took 615 s
+  against 474, as the third model run started only when another run ended. Its benches took 18 to
+  30 % more CPU time than the same benches of commit 6fc6cf9 (loop 123.3 against 105.5
+  CPU-minutes, the slave's samples 72.3 against 55.6), so the machine's time step moved that much
+  within the hour. Commit 2703798 reverts it. Not mended: most of the CI's time is the loop and
+  slave benches (signoff/pending, ci_run_time).
 
 ## Crossings (benches/crossings.toml)
 
