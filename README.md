@@ -165,7 +165,11 @@ reruns, the tests and the builds. The divider bench, whose circuit and decks no 
 touched, took 8.7 CPU-minutes here and 7.3 in the clean-clone CI of commit d9a581e (40 min 25 s,
 269.2 CPU-minutes), so a time step of this run cost about a fifth more. The slave's samples cost
 12.1 ms a step against 8.7 there, with the strobe's drivers and the kit cells of the bench's sources
-and loads in every run. The same circuits and benches took 47 min 1 s and 327.5 CPU-minutes in the clean-clone CI of commit 6fc6cf9 and 58 min 36 s and 410.5 CPU-minutes in that of commit fe785aa two hours later on the same machine, with the same figures, so a time step here moved by about a quarter within hours (`signoff/pending`, ci_run_time). The aim of 45 minutes with vcocore extracted in every bench is not met: the
+and loads in every run. The same circuits and benches took 47 min 1 s and 327.5 CPU-minutes in the
+clean-clone CI of commit 6fc6cf9 and 58 min 36 s and 410.5 CPU-minutes in that of commit fe785aa two
+hours later on the same machine, with the same figures, so a time step here moved by about a quarter
+within hours (`signoff/pending`, ci_run_time). The aim of 45 minutes with vcocore extracted in every
+bench is not met: the
 benches of signoff/kintrak.toml still simulate the schematic (`signoff/pending`, vcocore_benches).
 
 ### Crossings
