@@ -1413,25 +1413,13 @@ run. These figures failed:
   macro (with clkinv_8 the slow and cold crossing read 95.6 %). OUT's tracks now run on 120 um in
   place of 155 and 172, about 4 fF under the ring's mean, which takes up XS1's remaining 2 ps.
   The same deck then read the cells at 99.7 / 100.5 % and the pin shift at 100.1 / 101.2 % at tt.
-  The slave bench on the mended drawing (signoff/extracted.toml in the clean-clone CI of commit
-  dc5803d, and signoff sim benches/layout.toml slave for the crossings) reads:
-
-  | corner | delay_pct (rise / fall) | slave_error_pct | pin_shift_pct | pin_shift_error_pct |
-  |---|---|---|---|---|
-  | tt | 100.96 (100.57 / 101.36) | 1.40 | 102.42 | 2.91 |
-  | ss | 100.69 (100.48 / 100.90) | 0.91 | 101.52 | 1.91 |
-  | ff | 100.22 (99.71 / 100.74) | 0.81 | 101.64 | 2.17 |
-  | ss, 1.71 V, -40 C | 101.47 (101.04 / 101.90) | 1.93 | 99.73 | 0.95 |
-  | ff, 1.71 V, 105 C | 100.43 (100.10 / 100.77) | 0.80 | 102.69 | 3.13 |
-  | ff, 1.89 V, 105 C | 100.64 (100.26 / 101.04) | 1.06 | 102.48 | 3.01 |
-
-  Over 20 fixed-seed mismatch samples at tt on the extraction (signoff sim signoff/extracted.toml
-  slave --samples 20, on the same circuits) the cells read 99.3 to 102.2 % (σ 0.82 %), where 20
-  samples on the drawing of commit 06bec98 read 103.3 to 108.1 % (the fault's report; not rerun).
+  The slave bench on the mended drawing reads the cells 0.80 to 1.93 % and the pin shift 0.95 to
+  3.13 % off T/4 at tt, ss, ff and three crossings, and 20 mismatch samples at tt σ 0.82 %
+  (README, The drawn block, which names the runs).
 
   The schematic's wire loads are each net's total in the new extraction, so its ring stage nets
   carry 58 to 65 fF where they carried 37 to 58, band 3's top at tt falls from 1333 to 1216 MHz,
-  and the search takes band 3 at tt again, where the power reads 11.34 mW (same CI). With VBP's
+  and the search takes band 3 at tt again, where the power reads 11.34 mW (clean-clone CI of commit dc5803d). With VBP's
   load at 188 fF in place of 143 and VCTRL's at 62 in place of 34, all on VSS, the ring's k at
   1.71 V in the searched band rose at ss, 105 C from 0.185 to 0.252 and at ff, -40 C from 0.199
   to 0.251, over the 0.25 of ring_ksupply_low, and fell at tt, 105 C from 0.264 to 0.162 (ksupply
