@@ -70,7 +70,7 @@ the extraction. Figures marked model come from the model bench.
 | LOCK's rise in the settling run, from reset (loop.settle_lock_us, not a row) | | 2.63 µs | 3.27 µs | 3.27 µs | |
 | model_agreement (loop.step_error_pct) | ≤ 20 % | 15.4 | 4.3 | 15.6 | met |
 | window hand-over (loop.handover_ppm, not a row) | void beyond ±100 ppm | 47.8 | −58.9 | 12.9 | |
-| bandwidth (model.bandwidth_mhz) | 3 to 5 MHz | 4.06 | 3.87 | 3.84 | met |
+| bandwidth (model.bandwidth_mhz) | 3 to 5 MHz | 4.06 | 3.87 | 3.84 | met on the schematic; on the drawn block the search can take pump code 00 at ff, which puts the bandwidth under 3 MHz |
 | phase margin (model.phase_margin_deg, not a row) | | 50.6° | 46.9° | 55.2° | |
 | lock_time (model.lock_time_us, RTL against the model) | ≤ 20 µs | 9.06 | 9.70 | 9.70 | met |
 | random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | 8.02 | 7.16 | 7.65 | met |

@@ -104,8 +104,10 @@ d goes as Kvco dVpre / N, where dVpre is the step between the presets, and the l
 as Icp R Kvco / N, so units x d follows the bandwidth over R dVpre whatever N is. The code whose
 units x d lies nearest 33 in log terms is taken, unless pump code override is set. The rule comes
 out as code 11 for d up to 9, 10 up to 13, 01 up to 23 and 00 above. At N = 8 the search reads d =
-18, 16 and 18 at tt, ss and ff and takes code 01, which gives 3.75, 3.79 and 3.51 MHz in the model's
-open loop (model/transfer.py). At ss_cold it reads 24 and takes code 00, 3.06 MHz, because code 01
+18, 16 and 18 at tt, ss and ff and takes code 01, which gives 3.75, 3.82 and 3.47 MHz in the model's
+open loop (model/transfer.py; logic bench at commit 965e1ca). On the drawn block d at ff lies at the
+threshold between codes 01 and 00 (23 and 24), so the search can take code 00 there, which puts the
+bandwidth under 3 MHz. At ss_cold it reads 24 and takes code 00, 3.06 MHz, because code 01
 would give 5.28 MHz. The ladder of 1 to 4 units has no code near 4 MHz there (design review of the
 logic, L3).
 
@@ -201,7 +203,7 @@ Results at commit aea9afb (logic bench, tt), 16 s and 0.23 CPU-minutes alone on 
 | search_ss_cold_n4 | N = 4 at ss_cold: the nearest-mid band (2) | fail: band 1, the known miss above |
 | search_ff_n8, search_ff_n4 | bands 1 and 0 at ff | pass |
 | search_dead_band | a stopped and a folded band rejected, in both orders of the two working ones; code 01 | pass |
-| pump_code_corners | N = 8: the chosen code's bandwidth in the model's open loop within 3 to 5 MHz | pass (3.75, 3.79, 3.51, 3.06 MHz) |
+| pump_code_corners | N = 8: the chosen code's bandwidth in the model's open loop within 3 to 5 MHz | pass (3.75, 3.82, 3.47, 3.06 MHz at commit 965e1ca) |
 | calibration_impossible | tt tables scaled by 1/2: err, CAUSE[1], HALT, lock never | pass |
 | cold_start_tt, _ss, _ff, _ss_cold | lock in the nearest-mid band within 20 us, holds, th_en up and sb = b | pass (9.7, 9.7, 9.06, 9.7 us) |
 | lock_under_wander | lock rises and holds under +-60 ps of 20 MHz wander on FB | pass |
