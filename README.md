@@ -168,7 +168,9 @@ touched, took 8.7 CPU-minutes here and 7.3 in the clean-clone CI of commit d9a58
 and loads in every run. The same circuits and benches took 47 min 1 s and 327.5 CPU-minutes in the
 clean-clone CI of commit 6fc6cf9 and 58 min 36 s and 410.5 CPU-minutes in that of commit fe785aa two
 hours later on the same machine, with the same figures, so a time step here moved by about a quarter
-within hours (`signoff/pending`, ci_run_time). The aim of 45 minutes with vcocore extracted in every
+within hours. The same circuits took 128 min 9 s and 868.0 CPU-minutes in the clean-clone CI of
+commit f6033fd on another machine, with the same figures: 2.1 times the CPU time, past CI's 120
+minutes (`signoff/pending`, ci_run_time). The aim of 45 minutes with vcocore extracted in every
 bench is not met: the benches of signoff/kintrak.toml still simulate the schematic
 (`signoff/pending`, vcocore_benches).
 
