@@ -333,11 +333,11 @@ figure, and "pending" means that the item stands on ``signoff/pending`` until it
      - signoff/extracted.toml, two rows.
      - covered
    * - R32
-     - On the drawn block at ff, d lies at the threshold between pump codes 01 and 00; the
-       search can take 00, under 3 MHz.
+     - On the drawn block at ff, d lies at the threshold between codes 01 and 00; the search
+       can take 00, under 3 MHz.
      - high
      - Not made; a finer ladder (L3).
-     - No bench; the model bench reads the schematic.
+     - Not run: the benches use the schematic's parameters.
      - pending (logic_pump_ladder)
    * - S1
      - DQS90 could be shifted by far more than a quarter period without the slave row seeing it.
