@@ -38,15 +38,17 @@ import ringsim
 F_TARGET = 800e6          # the master ring's trim target
 F_REF = 100e6             # th's REF
 F_DQS = 800e6             # the slave's DQS pair, at the CK rate
-TMAX = 20e-12             # 62 time steps a CK cycle, in the trim runs too: at 24 ps they read the ring
-                          # 3e-4 slower than the measurement run does
-LEVEL_NS = 13             # a band run holds each of its two control voltages this long
-LEVEL_READ_NS = 9         # and reads each over its last 9 ns: at tt the ring and its bias settle
-                          # within 4 ns of the start and of the step
-SEARCH_LEVEL_NS = 18      # a trim search run holds its one control voltage this long, read over the
-                          # last LEVEL_READ_NS: the first measurement run then read the master within
-                          # 2.5e-4 of 800 MHz, where a two-level search put it 3.9 to 4.8e-4 off or
-                          # past TRIM_TOL (tt, samples 1 to 6, commits 5b1ce16 and 20ffe21)
+TMAX = 20e-12             # 62 time steps a CK cycle in the search and measurement runs: at 24 ps
+                          # they read the ring 3e-4 slower
+BAND_TMAX = 40e-12        # band runs, read roughly (see trim_run)
+LEVEL_NS = 12             # a band run holds each of its two control voltages this long
+LEVEL_READ_NS = 8         # and reads each over its last 8 ns, four periods at 500 MHz: at tt the
+                          # ring and its bias settle within 4 ns of the start and of the step, and at
+                          # ss the second level's two halves agreed within 0.25 %, as with 13 ns levels
+                          # (vcocore extracted, band 3)
+SEARCH_LEVEL_NS = 16      # a trim search run holds its one control voltage this long
+SEARCH_READ_NS = 9        # and reads it over its last 9 ns, seven periods at 800 MHz: tt sample 1's
+                          # search run read 799.864 MHz there against 799.868 over 9 to 18 ns
 SLOW_LEVEL_NS = 40        # levels where the ring has not settled by then (ss: the bias takes 30-40 ns)
 TRIM_STEP = 0.015         # V from a band run's first control voltage to its second (about 2.4 % of f)
 TRIM_TOL = 5e-4           # |f / 800 MHz - 1| of the measurement run
@@ -63,8 +65,11 @@ IDLE_NS = 1.3             # measurement run: DQS low from the operating point, t
                           # preamble (low too) before its first rising edge
 FIRST_EDGES = 4           # the burst's edges that dqs_first_edge_pct reads
 EN_NS = 5                 # measurement run: th tracks from here on
-SETTLE_NS = 20            # measurement run: edges, holds and power are taken after this
-FINAL_NS = 70             # measurement run: 50 ns (40 CK cycles, 4 holds) after SETTLE_NS
+SETTLE_NS = 10            # measurement run: edges, holds and power are taken after this. On the
+                          # extraction at ss the pin shift of the edges from 6 to 10 ns read up to
+                          # 0.5 % of T/4 above the later ones, and from 10 ns on within 0.03 %
+FINAL_NS = 44             # measurement run: 34 ns (27 CK cycles) after SETTLE_NS and three holds,
+                          # the third closing at 43.8 ns
 SLOW = {"en_ns": 25, "settle_ns": 100, "final_ns": 150}   # measurement run after slow levels
 NEVER_NS = 1000           # EN of a trim run, which ends first
 C_PIN = "50f"             # CK, DQS90 and DQSREF: wire to their next stage, a kit clkbuf_4 or buf_4
@@ -128,7 +133,7 @@ def circuit():
 
 
 def run(tag, band, vc, tstop_ns, vc2=None, tstep_ns=None, dqs_on=1, vh0=None, en_ns=EN_NS, f_dqs=F_DQS,
-        dqs_start_ns=DQS_START_NS, vectors=("v(tapp)", "v(tapn)", "v(vbp)")):
+        dqs_start_ns=DQS_START_NS, vectors=("v(tapp)", "v(tapn)", "v(vbp)"), tmax=TMAX):
     """One transient at an operating point (vc, stepped to vc2 at tstep_ns when given); returns the
     raw dict."""
     _count[0] += 1
@@ -139,7 +144,7 @@ def run(tag, band, vc, tstop_ns, vc2=None, tstep_ns=None, dqs_on=1, vh0=None, en
              f"alterparam dqs_on = {dqs_on}", f"alterparam dqs_start = {dqs_start_ns * 1e-9:.6e}",
              f"alterparam dqs_half = {0.5 / f_dqs:.6e}",
              f"alterparam vh0 = {vc if vh0 is None else vh0:.6f}", f"alterparam en = {en_ns * 1e-9:.4e}", "reset",
-             f"tran {TMAX / 4:.3e} {tstop_ns * 1e-9:.4e} 0 {TMAX:.3e}"]
+             f"tran {tmax / 4:.3e} {tstop_ns * 1e-9:.4e} 0 {tmax:.3e}"]
     _, data = kt.run(name, circuit(), control="\n".join(alter), raw_vectors=["time", *vectors])
     (kt.workdir() / f"{name}.raw").unlink(missing_ok=True)
     return data
@@ -162,11 +167,11 @@ def whole_period_mean(t, v, edges):
     return float(np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0]))
 
 
-def read_level(data, v, stop_ns, rough=False):
-    """One point (vc, f, VBP) of a trim run, read over the LEVEL_READ_NS up to stop_ns; f is NaN where
+def read_level(data, v, stop_ns, rough=False, read_ns=LEVEL_READ_NS):
+    """One point (vc, f, VBP) of a trim run, read over the read_ns up to stop_ns; f is NaN where
     the ring has stopped or not settled."""
     t = data["time"]
-    start = (stop_ns - LEVEL_READ_NS) * 1e-9
+    start = (stop_ns - read_ns) * 1e-9
     stop = stop_ns * 1e-9
     f = level_frequency(t, data["v(tapp)"], data["v(tapn)"], start, stop, rough)
     edges = measure.diff_crossings(t, data["v(tapp)"], data["v(tapn)"], True)
@@ -189,10 +194,16 @@ def trim_run(band, v1, step=TRIM_STEP, rough=False, slow=False):
     """One band run: v1 for LEVEL_NS, then v1 + step, DQS toggling and th holding (EN low). Where a
     level has not settled it runs again with SLOW_LEVEL_NS, as every later run of the bench does then.
     Returns read_levels()'s points and drift, and whether the levels were slow."""
+    # A run read roughly takes BAND_TMAX, which reads the ring 1.4e-3 slow at 617 MHz and 2.7e-3 at
+    # 890 MHz (tt, sample 1). That moves the search run's start by about 2 mV, and the line that places
+    # the measurement run far less, since it passes through the search run's own point, read at TMAX.
+    # The slow far point still tilts that line in proportion to the search point's distance from
+    # 800 MHz: on the extraction at tt the search run landed 0.9 % off and the measurement run read
+    # 799.67 MHz, against 799.89 MHz with band runs at TMAX.
     v2 = v1 + step
     for level_ns in ([SLOW_LEVEL_NS] if slow else [LEVEL_NS, SLOW_LEVEL_NS]):
         data = run(f"trim{band}_", band, v1, 2 * level_ns, vc2=v2, tstep_ns=level_ns, en_ns=NEVER_NS,
-                   vectors=("v(tapp)", "v(tapn)", "v(vbp)", "v(vhold)"))
+                   vectors=("v(tapp)", "v(tapn)", "v(vbp)", "v(vhold)"), tmax=BAND_TMAX if rough else TMAX)
         points, drift = read_levels(data, v1, v2, v1, rough, level_ns)
         if all(math.isfinite(p[1]) for p in points):
             break
@@ -207,7 +218,7 @@ def search_run(band, vc, slow=False):
     # would read the ring off the frequency that the measurement run sees.
     for level_ns in ([SLOW_LEVEL_NS] if slow else [SEARCH_LEVEL_NS, SLOW_LEVEL_NS]):
         data = run(f"search{band}_", band, vc, level_ns, en_ns=NEVER_NS, vectors=("v(tapp)", "v(tapn)", "v(vbp)"))
-        point = read_level(data, vc, level_ns)
+        point = read_level(data, vc, level_ns, read_ns=SEARCH_READ_NS)
         if math.isfinite(point[1]):
             break
     return point

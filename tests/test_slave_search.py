@@ -150,10 +150,11 @@ def test_trim_gives_up_after_its_runs(monkeypatch):
     assert len(calls) == ss.TRIM_RUNS
 
 
-def trim_waveform(f1, f2, vbp1, vbp2, vh0, drift, step=20e-12, level_ns=ss.LEVEL_NS):
-    """A trim run's vectors: a differential sine at f1 then f2 (phase continuous at level_ns), VBP
-    at two levels, VHOLD stepping by drift when DQS starts."""
-    t = np.arange(0, 2 * level_ns * 1e-9 + step / 2, step)
+def trim_waveform(f1, f2, vbp1, vbp2, vh0, drift, step=20e-12, level_ns=ss.LEVEL_NS, stop_ns=None):
+    """A trim run's vectors up to stop_ns (two levels by default): a differential sine at f1 then f2
+    (phase continuous at level_ns), VBP at two levels, VHOLD stepping by drift when DQS starts."""
+    stop_ns = 2 * level_ns if stop_ns is None else stop_ns
+    t = np.arange(0, stop_ns * 1e-9 + step / 2, step)
     switch = level_ns * 1e-9
     phase = 2 * np.pi * np.where(t < switch, f1 * t, f1 * switch + f2 * (t - switch))
     vbp = np.where(t < switch, vbp1, vbp2)
@@ -164,7 +165,7 @@ def trim_waveform(f1, f2, vbp1, vbp2, vh0, drift, step=20e-12, level_ns=ss.LEVEL
 
 def test_read_levels_of_a_known_run():
     data = trim_waveform(812e6, 794e6, 0.81, 0.825, 0.8, -0.004)
-    points, drift = ss.read_levels(data, 0.8, 0.815, 0.8)
+    points, drift = ss.read_levels(data, 0.8, 0.815, 0.8, rough=True)
     assert [p[0] for p in points] == [0.8, 0.815]
     assert points[0][1] == pytest.approx(812e6, rel=2e-5)
     assert points[1][1] == pytest.approx(794e6, rel=2e-5)
@@ -174,7 +175,7 @@ def test_read_levels_of_a_known_run():
 
 def test_read_levels_of_a_stopped_ring():
     data = trim_waveform(812e6, 0.0, 0.81, 0.825, 0.8, -0.004)
-    points, _ = ss.read_levels(data, 0.8, 0.815, 0.8)
+    points, _ = ss.read_levels(data, 0.8, 0.815, 0.8, rough=True)
     assert points[0][1] == pytest.approx(812e6, rel=2e-5)
     assert math.isnan(points[1][1])
 
@@ -199,46 +200,48 @@ def test_read_levels_of_a_slow_band_needs_rough():
 def test_trim_run_again_with_slow_levels(monkeypatch):
     runs = []
 
-    def run(tag, band, vc, tstop_ns, tstep_ns=None, **_):
+    def run(tag, band, vc, tstop_ns, tstep_ns=None, tmax=ss.TMAX, **_):
         runs.append(tstep_ns)
+        assert tmax == ss.BAND_TMAX
         if tstep_ns == ss.LEVEL_NS:
             # the ring still moving at the first level's end reads as unsettled
             return trim_waveform(812e6, 0.0, 0.81, 0.825, vc, -0.004)
         return trim_waveform(812e6, 794e6, 0.81, 0.825, vc, -0.004, level_ns=tstep_ns)
 
     monkeypatch.setattr(ss, "run", run)
-    points, drift, slow = ss.trim_run(2, 0.8)
+    points, drift, slow = ss.trim_run(2, 0.8, rough=True)
     assert runs == [ss.LEVEL_NS, ss.SLOW_LEVEL_NS] and slow
     assert points[1][1] == pytest.approx(794e6, rel=2e-5) and drift == pytest.approx(-0.004)
     runs.clear()
-    _, _, slow = ss.trim_run(2, 0.8, slow=True)
+    _, _, slow = ss.trim_run(2, 0.8, rough=True, slow=True)
     assert runs == [ss.SLOW_LEVEL_NS] and slow
 
 
 def test_trim_run_settled_at_once_stays_fast(monkeypatch):
     runs = []
 
-    def run(tag, band, vc, tstop_ns, tstep_ns=None, **_):
-        runs.append(tstep_ns)
+    def run(tag, band, vc, tstop_ns, tstep_ns=None, tmax=ss.TMAX, **_):
+        runs.append((tstep_ns, tmax))
         return trim_waveform(812e6, 794e6, 0.81, 0.825, vc, -0.004, level_ns=tstep_ns)
 
     monkeypatch.setattr(ss, "run", run)
-    points, _, slow = ss.trim_run(2, 0.8)
-    assert runs == [ss.LEVEL_NS] and not slow
+    points, _, slow = ss.trim_run(2, 0.8, rough=True)
+    assert runs == [(ss.LEVEL_NS, ss.BAND_TMAX)] and not slow
     assert [p[1] for p in points] == pytest.approx([812e6, 794e6], rel=2e-5)
 
 
 def test_search_run_reads_its_one_level_at_the_end(monkeypatch):
     runs = []
 
-    def run(tag, band, vc, tstop_ns, **_):
-        runs.append(tstop_ns)
-        # 805 MHz and VBP 0.81 V over the first half, 800 MHz and 0.812 V over the read part
-        return trim_waveform(805e6, 800e6, 0.81, 0.812, vc, 0.0, level_ns=tstop_ns / 2)
+    def run(tag, band, vc, tstop_ns, tmax=ss.TMAX, **_):
+        runs.append((tstop_ns, tmax))
+        # 805 MHz and VBP 0.81 V up to 1 ns before the read part, 800 MHz and 0.812 V from there
+        return trim_waveform(805e6, 800e6, 0.81, 0.812, vc, 0.0, level_ns=tstop_ns - ss.SEARCH_READ_NS - 1,
+                             stop_ns=tstop_ns)
 
     monkeypatch.setattr(ss, "run", run)
     v, f, vbp = ss.search_run(2, 0.69)
-    assert runs == [ss.SEARCH_LEVEL_NS] and v == 0.69
+    assert runs == [(ss.SEARCH_LEVEL_NS, ss.TMAX)] and v == 0.69
     assert f == pytest.approx(800e6, rel=2e-5) and vbp == pytest.approx(0.812)
 
 
