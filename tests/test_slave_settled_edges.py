@@ -1,4 +1,4 @@
-"""The slave bench's settled edges and pin shift, on stand-in waveforms with known delays."""
+"""The slave bench's settled edges, holds and pin shift, on stand-in waveforms with known delays."""
 
 import numpy as np
 import pytest
@@ -105,3 +105,20 @@ def test_a_stopped_pin_gives_no_shifts():
     t, ref, _ = shifted(QUARTER, QUARTER)
     shifts = ss.pin_shift(t, np.zeros_like(t), ref, 0.9, 2e-9)
     assert len(shifts) == 0
+
+
+def test_measurement_run_holds_three_settled_holds():
+    # th's switch as the measurement run shows it at tt: open from each REF fall (6.1 ns, then every
+    # 10 ns), closed again 2.77 ns after the next REF rise
+    t = np.arange(0, ss.FINAL_NS * 1e-9, 5e-12)
+    edges = [5.16e-9, 6.1e-9]
+    while edges[-1] + 7.67e-9 < t[-1]:
+        edges += [edges[-1] + 7.67e-9, edges[-1] + 10e-9]
+    trk = cmos(t, edges)
+    vbp = np.full_like(t, 0.8)
+    holds = ss.hold_error(t, vbp - 1e-4, vbp, trk, 0.9, ss.SETTLE_NS * 1e-9)
+    assert len(holds) == 3 and holds == pytest.approx(-1e-4)
+
+    # a run that ended before the third hold closed would have two
+    early = t < 43.7e-9
+    assert len(ss.hold_error(t[early], vbp[early] - 1e-4, vbp[early], trk[early], 0.9, ss.SETTLE_NS * 1e-9)) == 2
