@@ -45,10 +45,11 @@ LEVEL_NS = 12             # a band run holds each of its two control voltages th
 LEVEL_READ_NS = 8         # and reads each over its last 8 ns, four periods at 500 MHz: at tt the
                           # ring and its bias settle within 4 ns of the start and of the step, and at
                           # ss the second level's two halves agreed within 0.25 %, as with 13 ns levels
-                          # (vcocore extracted, band 3)
+                          # (band 3 on vcocore's extraction, its deck from the clean-clone CI of
+                          # commit f6033fd run again both ways)
 SEARCH_LEVEL_NS = 16      # a trim search run holds its one control voltage this long
 SEARCH_READ_NS = 9        # and reads it over its last 9 ns, seven periods at 800 MHz: tt sample 1's
-                          # search run read 799.864 MHz there against 799.868 over 9 to 18 ns
+                          # search run of that CI read 799.864 MHz there against 799.868 over 9 to 18 ns
 SLOW_LEVEL_NS = 40        # levels where the ring has not settled by then (ss: the bias takes 30-40 ns)
 TRIM_STEP = 0.015         # V from a band run's first control voltage to its second (about 2.4 % of f)
 TRIM_TOL = 5e-4           # |f / 800 MHz - 1| of the measurement run
@@ -67,7 +68,8 @@ FIRST_EDGES = 4           # the burst's edges that dqs_first_edge_pct reads
 EN_NS = 5                 # measurement run: th tracks from here on
 SETTLE_NS = 10            # measurement run: edges, holds and power are taken after this. On the
                           # extraction at ss the pin shift of the edges from 6 to 10 ns read up to
-                          # 0.5 % of T/4 above the later ones, and from 10 ns on within 0.03 %
+                          # 0.5 % of T/4 above the later ones, and from 10 ns on within 0.03 % (the
+                          # measurement deck of that CI run again)
 FINAL_NS = 44             # measurement run: 34 ns (27 CK cycles) after SETTLE_NS and three holds,
                           # the third closing at 43.8 ns
 SLOW = {"en_ns": 25, "settle_ns": 100, "final_ns": 150}   # measurement run after slow levels
@@ -194,12 +196,12 @@ def trim_run(band, v1, step=TRIM_STEP, rough=False, slow=False):
     """One band run: v1 for LEVEL_NS, then v1 + step, DQS toggling and th holding (EN low). Where a
     level has not settled it runs again with SLOW_LEVEL_NS, as every later run of the bench does then.
     Returns read_levels()'s points and drift, and whether the levels were slow."""
-    # A run read roughly takes BAND_TMAX, which reads the ring 1.4e-3 slow at 617 MHz and 2.7e-3 at
-    # 890 MHz (tt, sample 1). That moves the search run's start by about 2 mV, and the line that places
-    # the measurement run far less, since it passes through the search run's own point, read at TMAX.
-    # The slow far point still tilts that line in proportion to the search point's distance from
-    # 800 MHz: on the extraction at tt the search run landed 0.9 % off and the measurement run read
-    # 799.67 MHz, against 799.89 MHz with band runs at TMAX.
+    # A run read roughly takes BAND_TMAX. It reads the ring 1.4e-3 slow at 617 MHz and 2.7e-3 at 890
+    # MHz (tt sample 1's band runs from the clean-clone CI of commit f6033fd), and as the far point
+    # of the line that places the measurement run it tilts that line in proportion to the search
+    # point's distance from 800 MHz. On the extraction at tt the search run landed 0.9 % off and the
+    # measurement run read 799.67 MHz (signoff sim of signoff/extracted.toml's slave at tt on branch
+    # cut-slave, base commit 06e710e), against 799.89 MHz with band runs at TMAX in that CI.
     v2 = v1 + step
     for level_ns in ([SLOW_LEVEL_NS] if slow else [LEVEL_NS, SLOW_LEVEL_NS]):
         data = run(f"trim{band}_", band, v1, 2 * level_ns, vc2=v2, tstep_ns=level_ns, en_ns=NEVER_NS,
