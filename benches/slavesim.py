@@ -196,8 +196,8 @@ def trim_run(band, v1, step=TRIM_STEP, rough=False, slow=False):
     """One band run: v1 for LEVEL_NS, then v1 + step, DQS toggling and th holding (EN low). Where a
     level has not settled it runs again with SLOW_LEVEL_NS, as every later run of the bench does then.
     Returns read_levels()'s points and drift, and whether the levels were slow."""
-    # A run read roughly takes BAND_TMAX. It reads the ring 1.4e-3 slow at 617 MHz and 2.7e-3 at 890
-    # MHz (tt sample 1's band runs from the clean-clone CI of commit f6033fd), and as the far point
+    # A run read roughly takes BAND_TMAX. It reads the ring 1.4e-3 slow at 617 MHz and 2.7e-3 at
+    # 890 MHz (tt sample 1's band runs from the clean-clone CI of commit f6033fd), and as the far point
     # of the line that places the measurement run it tilts that line in proportion to the search
     # point's distance from 800 MHz. On the extraction at tt the search run landed 0.9 % off and the
     # measurement run read 799.67 MHz (signoff sim of signoff/extracted.toml's slave at tt on branch
