@@ -751,6 +751,20 @@ def transistor_runs(blocks, settling, inner_nodes):
 
 MODEL_POINTS = 5                 # the window's ends, quarter points and middle, as the ring bench's tables
 MODEL_FINE = 0.01                # V either side of the 800 MHz point, for the ring's own Kvco
+# The tables' runs take 50 steps a cycle of their bracket's top, where the ring bench takes 60, and
+# wait as the ring bench's do (ringsim.SHORT_SETTLE). Trapezoidal integration then reads each point
+# 0.1 to 0.5 MHz (0.05 % or less) lower, and the open loop's bandwidth moved by 0.1 % or less at
+# tt, ss and ff (signoff sim of model on branch cut-model against the clean-clone CI of commit
+# f6033fd).
+MODEL_TABLE_STEPS = 50
+# k only sets the cold start's FB wander, so the model's ripple run takes half the loop bench's
+# steps. It read k within 0.2 % at tt, ss and ff in the same runs.
+MODEL_RIPPLE_STEPS = 50
+# The reset delay is read on the second cycle's UP and DN pulse pair, over within 1 ns of its REF edge.
+RESET_STOP = pump.T0 + (pump.CHARGE_CYCLES - 1) * T_REF + 2e-9
+# PHERR's threshold runs end 20 ps after their last read, before REF's next edge. The pump bench's
+# go on for half a REF cycle more, which no read sees, so the flags are the same.
+THRESHOLD_STOP = pump.T0 + max(pump.THRESHOLD_READS) * T_REF - 0.08e-9
 PHERR_UNREAD = T_REF / 4         # the step comparison's model never reads PHERR
 PARAMS_FILE = "loop_params.toml"
 
@@ -761,9 +775,9 @@ def model_figure(name, value, run, digits=6):
             f"({run})")
 
 
-def reset_delay(vlock):
+def reset_delay(vlock, stop=pump.T0 + (pump.CHARGE_CYCLES - 0.5) * T_REF + 0.5e-9):
     """The detector's reset delay, ps, from a zero-error run of detector and pump at vlock."""
-    runs = pump.charge_runs(vlock, [0], pump.CHARGE_TMAX, pump.T0 + (pump.CHARGE_CYCLES - 0.5) * T_REF + 0.5e-9)
+    runs = pump.charge_runs(vlock, [0], pump.CHARGE_TMAX, stop)
     delay = pump.overlap_ps(runs[0])
     if not math.isfinite(delay):
         raise kt.SimError("the zero-error detector run shows no UP and DN pulse pair to read the reset delay from")
@@ -815,7 +829,49 @@ def step_agreement(blocks, vctrl, restart, difference, step_start, reference_sta
 def pump_blocks(vlock):
     """Every pump code's up and down current at the lock point, the detector's reset delay and the
     least phase errors that PHERR flags, FB late and early."""
-    return pump.code_currents(vlock), reset_delay(vlock), pump.pherr_threshold(vlock)
+    return pump.code_currents(vlock), reset_delay(vlock, RESET_STOP), pherr_threshold(vlock)
+
+
+def pherr_threshold(vlock):
+    """pump.pherr_threshold with its runs ended at THRESHOLD_STOP: the same bisection of
+    THRESHOLD_RANGE, FB late and early side by side in each step's run, read at THRESHOLD_READS.
+    Returns {sign: (greatest clear, least flagged)} in ps, None for a bound that no run read."""
+    signs = (1, -1)
+    tried = {sign: [] for sign in signs}
+
+    def flagged(errors):
+        signed = [sign * error for sign, error in zip(signs, errors)]
+        runs = pump.charge_runs(vlock, signed, pump.PHERR_TMAX, THRESHOLD_STOP, name="pump_threshold")
+        flags = [any(pump.pherr_reads(runs[error], pump.THRESHOLD_READS)) for error in signed]
+        for sign, error, flag in zip(signs, errors, flags):
+            tried[sign].append((error, flag))
+        return flags
+
+    found = measure.bisect_flags(flagged, *pump.THRESHOLD_RANGE, pump.THRESHOLD_RUNS, len(signs))
+    return {sign: (bound[0] if (bound[0], False) in tried[sign] else None,
+                   bound[1] if (bound[1], True) in tried[sign] else None)
+            for sign, bound in zip(signs, found)}
+
+
+def band_table(band, vctrls):
+    """One band's frequencies in Hz at vctrls, each point's guess from the points before it."""
+    points = [(band, float(v)) for v in vctrls]
+    runs = ringsim.sweep(points, name="tuning", settle=ringsim.SHORT_SETTLE, steps=MODEL_TABLE_STEPS)
+    return np.array([f for f, _ in runs])
+
+
+def lock_pair(pool, band, vguess):
+    """The band's 800 MHz point by a secant step through runs MODEL_FINE either side of vguess, and
+    Kvco from the same two runs."""
+    vctrls = [vguess - MODEL_FINE, vguess + MODEL_FINE]
+    runs = [pool.submit(ringsim.point, band, v, f_guess=F_CK, name="tuning", settle=ringsim.SHORT_SETTLE,
+                        steps=MODEL_TABLE_STEPS) for v in vctrls]
+    f = [run.result()[0] for run in runs]
+    if not (np.all(np.isfinite(f)) and f[0] != f[1]):
+        raise kt.SimError(f"band {band}: the ring read {f[0] / 1e6:.1f} and {f[1] / 1e6:.1f} MHz at "
+                          f"{vctrls[0]:.4f} and {vctrls[1]:.4f} V, no slope for its 800 MHz point")
+    kvco = (f[1] - f[0]) / (2 * MODEL_FINE)
+    return vctrls[0] + (F_CK - f[0]) / kvco, kvco
 
 
 def filter_values(vbias):
@@ -837,8 +893,8 @@ def model_blocks():
         filter_run = pool.submit(filter_values, 0.5 * (lo + hi))
         divider_run = pool.submit(lambda: divider.timing_and_power(
             divider.simulate("delay_power", T_CK, 8 * 10 + 4, N_DIV - 4, steps=STEPS_STEP)))
-        tunings = [pool.submit(ringsim.tuning, [band], vctrls) for band in ringsim.BANDS]
-        curves = np.array([run.result()[0] for run in tunings])
+        tunings = [pool.submit(band_table, band, vctrls) for band in ringsim.BANDS]
+        curves = np.array([run.result() for run in tunings])
         for band, curve in enumerate(curves):
             kt.note(f"band {band}: " + " ".join(f"{x / 1e6:.1f}" for x in curve) + " MHz at "
                     + " ".join(f"{x:.4f}" for x in vctrls) + " V")
@@ -847,13 +903,11 @@ def model_blocks():
         band, vguess = measure.pick_band(curves, vctrls, F_CK, lo, hi)
         if band is None:
             raise kt.SimError(f"no band reaches {F_CK / 1e6:.0f} MHz inside the control window")
-        vlock = ringsim.refine(band, vguess, F_CK)
-        fine = ring_points(pool, band, [vlock - MODEL_FINE, vlock + MODEL_FINE])
-        kvco = (fine[1] - fine[0]) / (2 * MODEL_FINE)
+        vlock, kvco = lock_pair(pool, band, vguess)
         pump_run = pool.submit(pump_blocks, vlock)
         # k only, for the ripple's wander in the cold start: the idle slave is left out, as in the
         # loop bench's ripple point (k within 0.6 %)
-        ripple_run = pool.submit(ring.ripple_point, band, vlock, F_CK, RIPPLE_POINT_STEPS, False)
+        ripple_run = pool.submit(ring.ripple_point, band, vlock, F_CK, MODEL_RIPPLE_STEPS, False)
         presets = presets_run.result()
         r, c1, c2 = filter_run.result()
         delay = divider_run.result()[0]
@@ -869,7 +923,7 @@ def model_blocks():
     ksupply[band] = ripple["ksupply"] if abs(ripple["drift"]) <= ringsim.SETTLED else math.nan
     for index, k in enumerate(ksupply):
         kt.figure(f"ksupply_b{index}", k)
-    kt.note(f"supply sensitivity: band {band} only, at {vlock:.4f} V and {RIPPLE_POINT_STEPS} steps a cycle "
+    kt.note(f"supply sensitivity: band {band} only, at {vlock:.4f} V and {MODEL_RIPPLE_STEPS} steps a cycle "
             f"(period sine {ripple['phase']:+.0f} deg from VDD's, drift {ripple['drift'] * 100:+.3f} %)")
     for code, (up, down) in codes.items():
         kt.note(f"code {code:02b}: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA")

@@ -28,7 +28,11 @@ STAGES = 4
 # Impulse sensitivity
 FREE_RUN = 24e-9                 # the ring has started and its bias has settled
 FREE_RUN_TRIES = 3
-KICKS = 32
+# Sixteen kicks, as many as the stage's bias points, read the ring's white ISF part 2.7 to 3.5 %
+# under 32 kicks' and random jitter 0.5 to 1.0 % lower at tt, ss and ff, in about 15,740 time steps
+# against 25,800 (signoff sim of model on branch cut-model against the clean-clone CI of commit
+# f6033fd).
+KICKS = 16
 KICK_SPACING = 3                 # CK cycles from one kick to the next
 SKIP = 1.0                       # cycles after a kick whose edges are not read
 KICK_CHARGE = 2e-15              # shifts CK by up to 4 to 5 ps, within 6 % of linear (tt, ss, ff)
@@ -46,7 +50,9 @@ FIT_NOTE = 0.25
 PUMP_FIT_TOP = 1e6               # the pump's density peaks near 6 MHz (ss), above its white floor
 CHOKE = "1e9"                    # H: holds a node's DC level and leaves it free from 1 Hz up
 SENSITIVITY_STEP = 5e-3          # V on the ring's VBN and VBP
-SENSITIVITY_STEPS = 60           # time steps a cycle; the frequency difference cancels trap's error
+# Time steps a cycle. The frequency difference cancels trap's error: 50 read df/dVBN and df/dVBP
+# within 0.3 % of 60 at tt, ss and ff (the same runs).
+SENSITIVITY_STEPS = 50
 
 # Nodes of the ring test (ringsim.circuit): stage 4 drives TAPP/TAPN from O3P/O3N, and stage 1 takes
 # TAPN/TAPP crossed.
