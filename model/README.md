@@ -129,8 +129,8 @@ the time steps of each transient, the ISF and the stage's noise at its bias poin
 
 The ring runs free at `vlock` in the ring test of benches/ringsim.py (bias, the two d2s loads,
 VCTRL from a source) for 24 ns, which gives its period and the node voltages of one cycle. A
-second transient of the same deck carries 32 charge kicks of 2 fC into TAPP, one every three cycles
-and each 1/32 of a cycle later in the cycle than the one before, then two kicks of 4 fC at phases
+second transient of the same deck carries 16 charge kicks of 2 fC into TAPP, one every three cycles
+and each 1/16 of a cycle later in the cycle than the one before, then two kicks of 4 fC at phases
 0 and 0.5 that check linearity. The kicks are 12 ps trapezoids, short against the 156 ps stage
 delay. Both runs use trap and 200 time steps a CK cycle. The differential crossings between two
 kicks are fitted to one straight line each, with the period shared by all, and the step between
@@ -213,12 +213,13 @@ independent windows of 20 cycles.
 | run | time steps a corner |
 |---|---|
 | free run, 24 ns at 200 steps a cycle | 3,940 |
-| kicks, 34 kicks at 200 steps a cycle | 25,795 to 25,798 |
-| sensitivity to VBN and VBP, four runs at 60 steps a cycle | 6,936 to 7,185 |
+| kicks, 18 kicks at 200 steps a cycle | 15,735 to 15,741 |
+| sensitivity to VBN and VBP, four runs at 50 steps a cycle | 5,796 to 6,218 |
 | .noise, 34 sweeps of 51 points | 1,734 points |
 
-That is 1.9 to 2.1 CPU-minutes a corner (commit c58fc88, on the shared machine), with the kicks'
-transient beside the other runs.
+The counts are those of the model bench at tt, ss and ff (signoff sim on the code of commit
+ebe81c4). Those 16 kicks read the white part of the ISF 2.7 to 3.5 % under the 32 kicks of the
+clean-clone CI of commit f6033fd, and random jitter 0.5 to 1.0 % lower.
 
 Suggested line for the project README's table of folders:
 | model/ | the sampled loop model, its open-loop gain, CK's phase noise and random jitter, and the generator of its parameter files (tests/cases/loop_*.toml) |
