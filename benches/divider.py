@@ -35,9 +35,11 @@ LEVELS = ["divider.spice"]
 # Time steps a CK period of every run but the delay run. Their figures count FB periods within 5 %
 # of N input periods. At 25 steps every period read within 0.01 T of its reading at 50, with the
 # same counts and top rate at tt, ss and ff (signoff sim of divider at commit 20ffe21 and with 25
-# steps). The PWL clock's four corners a period each force a step, so 25 steps a period come to
-# about 40.
-STEPS = 25
+# steps). At 8 steps the tt decks of N = 4 at 800 MHz, N = 8 at 3 GHz, start-up state 3 and the
+# 8 <-> 5 midcount run read every FB period within 0.002 T of their 25-step reading, with about a
+# quarter fewer time steps: the PWL clock's four corners a period each force a step, and the edges
+# set most of the rest.
+STEPS = 8
 
 
 def clock_pwl(period, cycles):

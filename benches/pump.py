@@ -34,8 +34,8 @@ Figures (specification, "The check: rows, benches and figures"):
                         windows (REF cycles 16 to 80 of each level); the unloaded levels are operating
                         points of the bias alone
   time_steps            points of every run of the bench, the filter's 51 .ac points included
-The lock point is ringsim.lock_search's: the band search's rule from each band's quarter points, then
-a secant search.
+The lock point is found as ringsim.lock_search finds it (the band search's rule from the bands' quarter
+points, then a secant search), on the quarter points of only the bands that the rule needs.
 Every figure comes from an ngspice run made here, at this corner; a failed run exits non-zero.
 """
 
@@ -59,6 +59,11 @@ F_CK = 800e6
 WORKERS = 4                      # ngspice runs at once, one thread each
 EDGE = 30e-12                    # REF and FB rise and fall time
 T0 = 5e-9                        # first REF rising edge; EN rises at 1 ns and clears the flops first
+# This bench's gain runs and the edge pump bench's offset run start REF at 2 ns, so FB's earliest edge
+# (100 ps early) still comes 0.9 ns after EN. At tt the five gain runs' cycle charges read the same
+# within 2e-8 fC as from 5 ns, with 14 % fewer time steps. The PHERR and threshold runs, whose FB
+# leads by up to 3 ns, and the loop bench keep T0.
+START = 2e-9
 CODE = (0, 1)                    # ICP1, ICP0: 1x, 20 uA (the loop's code)
 # Charge runs: phase errors in ps (FB later than REF is positive) for the gain; 3 ns and 20 ps for PHERR.
 GAIN_ERRORS = (-100, -5, 0, 5, 100)
@@ -67,20 +72,31 @@ CHARGE_CYCLES = 2                # gain runs: the second pulse is integrated
 PHERR_READS = (4, 5, 6)          # PHERR runs: read before the REF edges of these cycles
 CHARGE_TMAX = 5e-12              # a step for each 5 ps of phase error
 PHERR_TMAX = 50e-12              # the threshold brackets read the same with 10 ps steps (tt)
+# This bench's own PHERR and threshold runs take 200 ps steps. PHERR is a logic level read before an
+# edge, and the truncation error control still resolves the edges: at tt the four errors next to the
+# bisection's bounds (+332, +347, -317 and -332 ps) read the same flags with 50, 200 and 500 ps steps.
+# The loop bench keeps PHERR_TMAX.
+READ_TMAX = 200e-12
 THRESHOLD_RANGE = (50.0, 1000.0)  # PHERR threshold bisection, ps
 THRESHOLD_RUNS = 6                # 15 ps resolution
 THRESHOLD_READS = (2, 3)          # PHERR is set from the first cycle of a steady error on
 RAMP_START = 1e-6                # window ramps: 1 us at mid-window, then 0.31 V in 1 ms (quasi-static)
 RAMP_TIME = 1e-3
-RAMP_STEP = 0.5e-6
-SPUR_CYCLES = 16                 # the last SPUR_USED are analysed
-SPUR_USED = 8
-SPUR_TMAX = 20e-12
+# One point each 2 us, 0.6 mV of Vctrl. The tt ramps of 0.5 us points read the same window error
+# within 1e-5 % when thinned to 2 or 5 us.
+RAMP_STEP = 2e-6
+# The locked run: the last SPUR_USED cycles are analysed. At tt, 10 cycles with 50 ps steps in place of
+# 16 with 20 ps moved the ripple by 0.6 % (0.05 dB) and the power by 0.04 %.
+SPUR_CYCLES = 10
+SPUR_USED = 6
+SPUR_TMAX = 50e-12
 FILTER_SWEEP = "dec 10 10k 1g"   # the filter's zero is near 0.5 MHz and its pole near 8 MHz
 PRESET_LEVELS = (0, 1, 0)        # PSEL of each step of the search's preset run
 PRESET_CYCLES = 80               # REF cycles a level: 16 to settle, then a 64-cycle count
 PRESET_WAIT = 16
-PRESET_TMAX = 1e-9               # nothing switches inside a level
+# Nothing switches inside a level. At tt the preset run read a worst error of 0.4559 mV with 4 ns
+# steps against 0.4522 mV with 1 ns, in a quarter of the time steps.
+PRESET_TMAX = 4e-9
 PSEL_EDGE = 100e-12
 
 
@@ -97,6 +113,14 @@ def window_currents(lo, hi):
     """Up and down currents against Vctrl from lo - 0.06 V to hi + 0.06 V (the clamps show outside
     the window), code 01; then every code at mid-window (DC operating point). Returns (v, i_up, i_dn, codes),
     currents in A, positive."""
+    v, i_up, i_dn, _ = window_ramps(lo, hi)
+    return v, i_up, i_dn, code_currents(0.5 * (lo + hi))
+
+
+def window_ramps(lo, hi):
+    """The window ramps of code 01. Returns (v, i_up, i_dn, (up, down) at mid-window), currents in A,
+    positive; the mid-window pair is the ramps' first point, their operating point with Vctrl at
+    mid-window."""
     mid = 0.5 * (lo + hi)
     common = ["VDD vdd 0 {vdd}", f"VC vc 0 {mid:.6f}", f"VPRE vpre 0 {mid:.6f}", "VHI hi 0 {vdd}", "VLO lo 0 0"]
 
@@ -128,7 +152,7 @@ def window_currents(lo, hi):
     i_dn = -np.concatenate([data["i(vmdb)"][keep][::-1], data["i(vmda)"][keep]])
     order = np.argsort(v, kind="stable")
     v, i_up, i_dn = v[order], i_up[order], i_dn[order]
-    return v, i_up, i_dn, code_currents(mid)
+    return v, i_up, i_dn, (float(data["i(vmua)"][0]), float(-data["i(vmda)"][0]))
 
 
 def code_currents(vctrl):
@@ -166,18 +190,18 @@ def window_error(v, i, lo, hi):
 
 
 # ---------------------------------------------------------------- detector and pump, cycle charge
-def fb_source(delay):
+def fb_source(delay, start=T0):
     half = T_REF / 2
-    return f"VFB fb 0 pulse(0 {{vdd}} {T0 + delay:.6e} {EDGE} {EDGE} {half - EDGE:.6e} {T_REF:.6e})"
+    return f"VFB fb 0 pulse(0 {{vdd}} {start + delay:.6e} {EDGE} {EDGE} {half - EDGE:.6e} {T_REF:.6e})"
 
 
-def pfd_cp_body(vctrl_line, delay, extra=""):
+def pfd_cp_body(vctrl_line, delay, extra="", start=T0):
     half = T_REF / 2
     return "\n".join([
         "VDD vdd 0 {vdd}",
         "VDDD vddd 0 {vdd}",
-        f"VREF ref 0 pulse(0 {{vdd}} {T0:.6e} {EDGE} {EDGE} {half - EDGE:.6e} {T_REF:.6e})",
-        fb_source(delay),
+        f"VREF ref 0 pulse(0 {{vdd}} {start:.6e} {EDGE} {EDGE} {half - EDGE:.6e} {T_REF:.6e})",
+        fb_source(delay, start),
         "VEN en 0 pulse(0 {vdd} 1n 20p 20p 1 2)",
         "VLO lo 0 0",
         f"VI1 icp1 0 {level(CODE[0])}",
@@ -190,9 +214,10 @@ def pfd_cp_body(vctrl_line, delay, extra=""):
     ])
 
 
-def charge_runs(vlock, errors, tmax, tstop, name="pump_charge"):
+def charge_runs(vlock, errors, tmax, tstop, name="pump_charge", start=T0, nodeset=""):
     """One ngspice run: a transient to tstop for each phase error in ps (the FB source's delay
-    altered between runs). Returns {error_ps: raw dict}."""
+    altered between runs), REF's first rising edge at start; nodeset, a .nodeset line for its
+    operating points (detector_nodeset). Returns {error_ps: raw dict}."""
     folder = kt.workdir()
     vectors = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "v(pherr)", "i(vc)"]
     control = ["set filetype=binary", f"save {' '.join(vectors)}"]
@@ -203,12 +228,12 @@ def charge_runs(vlock, errors, tmax, tstop, name="pump_charge"):
         raw.unlink(missing_ok=True)
         raws[err] = raw
         control += [
-            f"alter @vfb[pulse] = [ 0 {kt.vdd():.4f} {T0 + err * 1e-12:.6e} {EDGE} {EDGE} {half - EDGE:.6e} {T_REF:.6e} ]",
+            f"alter @vfb[pulse] = [ 0 {kt.vdd():.4f} {start + err * 1e-12:.6e} {EDGE} {EDGE} {half - EDGE:.6e} {T_REF:.6e} ]",
             f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}",
             f"write {raw} {' '.join(vectors)}",
             "destroy all",
         ]
-    body = pfd_cp_body(f"VC vctrl 0 {vlock:.6f}\nVPRE vpre 0 {vlock:.6f}", 0.0)
+    body = pfd_cp_body(f"VC vctrl 0 {vlock:.6f}\nVPRE vpre 0 {vlock:.6f}", 0.0, nodeset, start)
     kt.run(name, body, control="\n".join(control))
     out = {}
     for err, raw in raws.items():
@@ -219,14 +244,36 @@ def charge_runs(vlock, errors, tmax, tstop, name="pump_charge"):
     return out
 
 
-def pherr_flagged(vlock, errors_ps):
+def detector_nodeset(vlock):
+    """A .nodeset line of every node of detector and pump at the operating point that all the detector
+    runs at vlock start from (REF, FB and EN low). Without it each of their 21 transients finds that
+    point by gmin stepping, about 2 s of its run; from it, in one Newton step. At tt the gain runs read
+    the same cycle charges within 1e-9 fC with it and without."""
+    body = pfd_cp_body(f"VC vctrl 0 {vlock:.6f}\nVPRE vpre 0 {vlock:.6f}", 0.0)
+    text, _ = kt.run("pump_nodeset", body, control="op\nprint all")
+    nodes = []
+    for line in text.splitlines():
+        parts = line.split(" = ")
+        if len(parts) != 2 or "#" in parts[0] or not re.fullmatch(r"[\w.]+", parts[0].strip()):
+            continue
+        try:
+            value = float(parts[1])
+        except ValueError:
+            continue
+        nodes.append(f"v({parts[0].strip()})={value:.7g}")
+    if not any(node.startswith("v(vctrl)=") for node in nodes):
+        raise kt.SimError("the detector's operating point printed no v(vctrl)")
+    return ".nodeset " + " ".join(nodes)
+
+
+def pherr_flagged(vlock, errors_ps, tmax=PHERR_TMAX, nodeset=""):
     """For each phase error in ps (negative: FB early), True when PHERR reads high at any of its reads.
     The errors are transients of one ngspice run."""
-    runs = charge_runs(vlock, errors_ps, PHERR_TMAX, read_stop(THRESHOLD_READS), name="pump_threshold")
+    runs = charge_runs(vlock, errors_ps, tmax, read_stop(THRESHOLD_READS), name="pump_threshold", nodeset=nodeset)
     return [any(pherr_reads(runs[err], THRESHOLD_READS)) for err in errors_ps]
 
 
-def pherr_threshold(vlock):
+def pherr_threshold(vlock, tmax=PHERR_TMAX, nodeset=""):
     """The least |FB - REF| that PHERR flags, for each sign: a bisection of THRESHOLD_RANGE in
     THRESHOLD_RUNS steps, FB late and FB early side by side in each step's run.
     Returns {sign: (greatest clear, least flagged)} in ps, None for a bound that no run read: the
@@ -236,7 +283,7 @@ def pherr_threshold(vlock):
     tried = {sign: [] for sign in signs}
 
     def flagged(errors):
-        flags = pherr_flagged(vlock, [s * e for s, e in zip(signs, errors)])
+        flags = pherr_flagged(vlock, [s * e for s, e in zip(signs, errors)], tmax, nodeset)
         for sign, error, flag in zip(signs, errors, flags):
             tried[sign].append((error, bool(flag)))
         return flags
@@ -265,24 +312,24 @@ def threshold_figure(threshold):
     kt.figure("pherr_threshold_ps", math.nan if None in flagged else min(flagged))
 
 
-def cycle_charge(data, cycles=1):
+def cycle_charge(data, cycles=1, start=T0):
     """Mean charge a reference cycle into VCTRL over the last `cycles` cycles (C; positive raises
     VCTRL). The source VC's current i(vc) flows from VCTRL into the source, so the charge pushed
     into the node by the pump is the integral of i(vc)."""
     t = data["time"]
     i = data["i(vc)"]
-    t1 = T0 + CHARGE_CYCLES * T_REF - 0.5 * T_REF     # windows centred between edges
+    t1 = start + CHARGE_CYCLES * T_REF - 0.5 * T_REF  # windows centred between edges
     t0 = t1 - cycles * T_REF
     sel = (t >= t0) & (t <= t1)
     q = np.trapezoid(i[sel], t[sel])
     return float(q / cycles)
 
 
-def overlap_ps(data):
+def overlap_ps(data, start=T0):
     """UP/DN overlap (both high, at VDD/2) in the last cycle of the zero-error run."""
     t = data["time"]
     half = kt.vdd() / 2
-    t_from = T0 + (CHARGE_CYCLES - 1) * T_REF - 1e-9
+    t_from = start + (CHARGE_CYCLES - 1) * T_REF - 1e-9
     up_r = [x for x in measure.crossings(t, data["v(up)"], half, True) if x > t_from]
     up_f = [x for x in measure.crossings(t, data["v(up)"], half, False) if x > t_from]
     dn_r = [x for x in measure.crossings(t, data["v(dn)"], half, True) if x > t_from]
@@ -296,6 +343,11 @@ def read_stop(cycles):
     """End of a PHERR run: half a cycle past its last read. A run that ends on a source's edge can
     stop ngspice with a time step too small."""
     return T0 + (max(cycles) + 0.5) * T_REF
+
+
+def charge_stop(start=T0):
+    """End of a gain run: half a nanosecond past its integrated cycle."""
+    return start + (CHARGE_CYCLES - 0.5) * T_REF + 0.5e-9
 
 
 def pherr_reads(data, cycles):
@@ -450,6 +502,83 @@ def preset_error(lo, hi, band):
     return max(abs(worst) for _, worst in errors) * 1e3
 
 
+# ---------------------------------------------------------------- the ring's lock point
+# ringsim.lock_search's rule on the quarter points of only the bands that it needs. A band's line
+# through its quarter points reaches 800 MHz at a control voltage that rises with the band, so the
+# bands run from band 2 outward until two of them straddle mid-window, and the nearest is among them.
+# The first run's guess is band 2's fast quarter point as the four-band sweep guessed it at each corner
+# (1.45 times band 1's, clean-clone CI of commit f6033fd); at another corner it is ringsim's own.
+FIRST_BAND = 2
+FIRST_GUESS_MHZ = {"ss": 568.1, "tt": 724.1, "ff": 939.4}
+BAND_RATIO = 1.45                 # adjacent bands' frequency ratio, as ringsim.sweep takes it
+LOCK_TOL = 0.5e-3                 # ringsim.lock_search's defaults
+LOCK_RUNS = 4
+KVCO_DV = 0.01
+
+
+def quarter_points(band, quarter, curves, settle):
+    """The band's frequencies in Hz at the two quarter points, each run guessed from the bands run
+    before it (ringsim.sweep's rules)."""
+    below, above = curves.get(band - 1), curves.get(band + 1)
+    if below and math.isfinite(below[0]):
+        guess = BAND_RATIO * below[0]
+    elif above and math.isfinite(above[0]):
+        guess = above[0] / BAND_RATIO
+    else:
+        guess = FIRST_GUESS_MHZ.get(kt.corner(), 600 * BAND_RATIO ** (band - 1)) * 1e6
+    fast = ringsim.point(band, quarter[0], f_guess=guess, name="tuning", settle=settle)[0]
+    if not math.isfinite(fast):
+        slow_guess = guess
+    elif below and all(math.isfinite(f) for f in below):
+        slow_guess = fast * below[1] / below[0]
+    else:
+        slow_guess = fast * max(0.3, 1 - 1.2 * abs(quarter[1] - quarter[0]))
+    slow = ringsim.point(band, quarter[1], f_guess=max(slow_guess, 80e6), name="tuning", settle=settle)[0]
+    return fast, slow
+
+
+def lock_point(f_hz=F_CK, settle=ringsim.SHORT_SETTLE):
+    """(band, vctrl, kvco_hz_per_v) as ringsim.lock_search finds them: the band by the search's rule,
+    a secant search to within LOCK_TOL and the slope from runs at vctrl +- KVCO_DV."""
+    lo, hi = ringsim.window()
+    width = hi - lo
+    mid = 0.5 * (lo + hi)
+    quarter = (lo + 0.25 * width, hi - 0.25 * width)
+    curves = {}
+
+    def estimate_of(band):
+        curves[band] = quarter_points(band, quarter, curves, settle)
+        return measure.line_crossing(quarter[0], curves[band][0], quarter[1], curves[band][1], f_hz)
+
+    estimate = measure.straddle(estimate_of, ringsim.BANDS, FIRST_BAND, mid)
+    kt.note("quarter points " + ", ".join(f"band {band} {f0 / 1e6:.1f} and {f1 / 1e6:.1f} MHz"
+                                          for band, (f0, f1) in sorted(curves.items())))
+    inside = sorted((b for b, v in estimate.items() if math.isfinite(v) and lo - 0.1 * width <= v <= hi + 0.1 * width),
+                    key=lambda b: abs(estimate[b] - mid))
+    if not inside:
+        raise kt.SimError(f"no band reaches {f_hz / 1e6:.0f} MHz near the control window: {estimate}")
+    candidates = [b for b in inside if abs(estimate[b] - mid) - abs(estimate[inside[0]] - mid) < 0.1 * width]
+    found = {}
+    for band in candidates[:2]:
+        def at(v, band=band):
+            return ringsim.point(band, v, f_guess=f_hz, settle=settle)[0]
+        try:
+            v, f, calls = measure.secant(at, (quarter[0], curves[band][0]), (quarter[1], curves[band][1]),
+                                         f_hz, LOCK_TOL, LOCK_RUNS)
+        except measure.MeasureError as error:
+            raise kt.SimError(f"band {band}: {error}") from error
+        if abs(f / f_hz - 1) > 0.002:
+            raise kt.SimError(f"band {band}: the secant search ended at {f / 1e6:.2f} MHz after {calls} runs")
+        if lo <= v <= hi:
+            found[band] = v
+    if not found:
+        raise kt.SimError(f"no band reaches {f_hz / 1e6:.0f} MHz inside the control window: {estimate}")
+    band = min(found, key=lambda b: abs(found[b] - mid))
+    vlock = found[band]
+    pair = [ringsim.point(band, vlock + sign * KVCO_DV, f_guess=f_hz, settle=settle)[0] for sign in (-1, 1)]
+    return band, float(vlock), float((pair[1] - pair[0]) / (2 * KVCO_DV))
+
+
 # ---------------------------------------------------------------- main
 def main():
     failed = []
@@ -459,7 +588,7 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         filter_run = pool.submit(filter_impedance, 0.5 * (lo + hi))
         window_run = pool.submit(window_currents, lo, hi)
-        lock_run = pool.submit(ringsim.lock_search, f_hz=F_CK, settle=ringsim.SHORT_SETTLE)
+        lock_run = pool.submit(lock_point)
 
         freqs, impedance = filter_run.result()
         try:
@@ -497,11 +626,13 @@ def main():
 
         # Every detector run needs the lock point and nothing else, so they go side by side, each gain
         # error in its own ngspice run.
-        gain_runs = [pool.submit(charge_runs, vlock, [err], CHARGE_TMAX, T0 + (CHARGE_CYCLES - 0.5) * T_REF + 0.5e-9,
-                                 name=f"pump_charge_{'m' if err < 0 else 'p'}{abs(err)}") for err in GAIN_ERRORS]
-        pherr_run = pool.submit(charge_runs, vlock, PHERR_ERRORS.values(), PHERR_TMAX, read_stop(PHERR_READS),
-                                name="pump_pherr")
-        threshold_run = pool.submit(pherr_threshold, vlock)
+        nodeset = detector_nodeset(vlock)
+        gain_runs = [pool.submit(charge_runs, vlock, [err], CHARGE_TMAX, charge_stop(START),
+                                 name=f"pump_charge_{'m' if err < 0 else 'p'}{abs(err)}", start=START, nodeset=nodeset)
+                     for err in GAIN_ERRORS]
+        pherr_run = pool.submit(charge_runs, vlock, PHERR_ERRORS.values(), READ_TMAX, read_stop(PHERR_READS),
+                                name="pump_pherr", nodeset=nodeset)
+        threshold_run = pool.submit(pherr_threshold, vlock, READ_TMAX, nodeset)
         if band is None:
             kt.note("preset run in band 0, for want of a lock band")
         preset_run = pool.submit(preset_error, lo, hi, band or 0)
@@ -509,7 +640,7 @@ def main():
         for run in gain_runs:
             runs.update(run.result())
 
-        q = {err: cycle_charge(runs[err]) for err in GAIN_ERRORS}
+        q = {err: cycle_charge(runs[err], start=START) for err in GAIN_ERRORS}
         g5 = (q[5] - q[-5]) / 10e-12
         g100 = (q[100] - q[-100]) / 200e-12
         for err in GAIN_ERRORS:
@@ -523,7 +654,7 @@ def main():
             kt.figure("small_gain_error_pct", math.nan)
         kt.note(f"gain {g5 * 1e-12 * 1e15:.4f} fC/ps at +-5 ps, {g100 * 1e-12 * 1e15:.4f} fC/ps at +-100 ps "
                 f"(Icp {abs(g100) * 1e6:.2f} uA)")
-        overlap = overlap_ps(runs[0])
+        overlap = overlap_ps(runs[0], START)
         if not math.isfinite(overlap):
             kt.note("no UP/DN overlap at zero phase error: UP or DN did not cross VDD/2 in the last cycle")
         kt.figure("reset_delay_ps", overlap)

@@ -229,7 +229,7 @@ def fake_detector(monkeypatch, late, early):
     (None: never); returns the errors that each run tried."""
     runs = []
 
-    def flagged(vlock, errors_ps):
+    def flagged(vlock, errors_ps, tmax=pump.PHERR_TMAX, nodeset=""):
         runs.append(list(errors_ps))
         return [(late is not None and e >= late) if e > 0 else (early is not None and -e >= early) for e in errors_ps]
 
