@@ -267,3 +267,33 @@ def test_pherr_threshold_flagged_at_every_run_keeps_its_figure(monkeypatch, caps
     out = capsys.readouterr().out
     assert "# PHERR threshold, FB late: flagged at " in out and "none clear" in out
     assert f"pherr_threshold_ps = {threshold[1][1]:.6g}" in out
+
+
+# the detector runs' shared operating point
+
+OP_PRINT = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+dn = 2.355120e-07
+up = 1.179292e-06
+vctrl = 8.649530e-01
+xcp.xh = 7.793270e-01
+xpfd.x1.a_27_47# = 1.800000e+00
+vc#branch = 7.206180e-12
+"""
+
+
+def test_nodeset_holds_the_nodes_and_leaves_out_branches(monkeypatch, supply):
+    monkeypatch.setattr(pump.kt, "run", lambda *args, **kwargs: (OP_PRINT, None))
+    line = pump.detector_nodeset(0.864953)
+    assert line == ".nodeset v(dn)=2.35512e-07 v(up)=1.179292e-06 v(vctrl)=0.864953 v(xcp.xh)=0.779327"
+
+
+def test_nodeset_without_vctrl_fails(monkeypatch, supply):
+    monkeypatch.setattr(pump.kt, "run", lambda *args, **kwargs: ("dn = 2.355120e-07\n", None))
+    with pytest.raises(kt.SimError):
+        pump.detector_nodeset(0.864953)
+
+
+def test_gain_runs_stop_half_a_nanosecond_past_the_integrated_cycle():
+    assert pump.charge_stop() == pytest.approx(T0 + 1.5 * T_REF + 0.5 * NS)
+    assert pump.charge_stop(pump.START) == pytest.approx(pump.START + 1.5 * T_REF + 0.5 * NS)
