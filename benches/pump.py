@@ -85,11 +85,12 @@ RAMP_TIME = 1e-3
 # One point each 2 us, 0.6 mV of Vctrl. The tt ramps of 0.5 us points read the same window error
 # within 1e-5 % when thinned to 2 or 5 us.
 RAMP_STEP = 2e-6
-# The locked run: the last SPUR_USED cycles are analysed. At tt, 10 cycles with 50 ps steps in place of
-# 16 with 20 ps moved the ripple by 0.6 % (0.05 dB) and the power by 0.04 %.
+# The locked run: the last SPUR_USED cycles are analysed. Ten cycles, the last six analysed, read the
+# ripple 0.1 % and 0.3 % below sixteen with the last eight at tt and ff (0.01 and 0.03 dB). Its steps
+# stay at 20 ps, since 50 ps read the ripple 8 % low at ff.
 SPUR_CYCLES = 10
 SPUR_USED = 6
-SPUR_TMAX = 50e-12
+SPUR_TMAX = 20e-12
 FILTER_SWEEP = "dec 10 10k 1g"   # the filter's zero is near 0.5 MHz and its pole near 8 MHz
 PRESET_LEVELS = (0, 1, 0)        # PSEL of each step of the search's preset run
 PRESET_CYCLES = 80               # REF cycles a level: 16 to settle, then a 64-cycle count
