@@ -74,8 +74,8 @@ CHARGE_TMAX = 5e-12              # a step for each 5 ps of phase error
 PHERR_TMAX = 50e-12              # the threshold brackets read the same with 10 ps steps (tt)
 # This bench's own PHERR and threshold runs take 200 ps steps. PHERR is a logic level read before an
 # edge, and the truncation error control still resolves the edges: at tt the four errors next to the
-# bisection's bounds (+332, +347, -317 and -332 ps) read the same flags with 50, 200 and 500 ps steps.
-# The loop bench keeps PHERR_TMAX.
+# bisection's bounds (+332, +347, -317 and -332 ps) read the same flags with 50, 200 and 500 ps steps,
+# and the bench read the same brackets and PHERR reads at tt and ff. The loop bench keeps PHERR_TMAX.
 READ_TMAX = 200e-12
 THRESHOLD_RANGE = (50.0, 1000.0)  # PHERR threshold bisection, ps
 THRESHOLD_RUNS = 6                # 15 ps resolution
@@ -248,8 +248,8 @@ def charge_runs(vlock, errors, tmax, tstop, name="pump_charge", start=T0, nodese
 def detector_nodeset(vlock):
     """A .nodeset line of every node of detector and pump at the operating point that all the detector
     runs at vlock start from (REF, FB and EN low). Without it each of their 21 transients finds that
-    point by gmin stepping, about 2 s of its run; from it, in one Newton step. At tt the gain runs read
-    the same cycle charges within 1e-9 fC with it and without."""
+    point by gmin stepping: the gain deck's operating point took 3.4 s of CPU without it and 1.6 s
+    with it at tt, and the gain runs read the same cycle charges within 1e-10 fC."""
     body = pfd_cp_body(f"VC vctrl 0 {vlock:.6f}\nVPRE vpre 0 {vlock:.6f}", 0.0)
     text, _ = kt.run("pump_nodeset", body, control="op\nprint all")
     nodes = []
