@@ -20,6 +20,10 @@ T_FIT_FROM = 130e-9
 FAST_QUARTER_MHZ = (320, 480, 720, 1080)
 SLOW_RATIO = 0.66
 FIRST_BAND = 2
+# Once a band has run, the next band's guesses come from it. Adjacent bands read 1.42 to 1.48 times
+# apart at the fast quarter point and their slow-to-fast ratios agree within 0.01 at all six extremes
+# (clean-clone CI of commit f6033fd), where the fixed guesses cost ss at -40 C and ff one or two reruns.
+BAND_RATIO = 1.45
 
 
 def supply_fit(edges, t_from, t_to, vdd):
@@ -61,12 +65,18 @@ def ripple_run(band, vctrl, f0, steps=ring.STEPS_RIPPLE):
     return out
 
 
-def quarter_points(band, quarters):
-    """The band's frequencies in Hz at the window's two quarter points (NaN: no oscillation)."""
+def quarter_points(band, quarters, known=None):
+    """The band's frequencies in Hz at the window's two quarter points (NaN: no oscillation). known,
+    (band, its two frequencies) of a band already run at this extreme, sets the guesses."""
     guess = FAST_QUARTER_MHZ[band] * 1e6
-    fast = ringsim.point(band, float(quarters[0]), f_guess=guess, name="tuning")[0]
-    slow_guess = SLOW_RATIO * (fast if math.isfinite(fast) else guess)
-    slow = ringsim.point(band, float(quarters[1]), f_guess=slow_guess, name="tuning")[0]
+    ratio = SLOW_RATIO
+    if known is not None:
+        other, (fast_other, slow_other) = known
+        guess = fast_other * BAND_RATIO ** (band - other)
+        ratio = slow_other / fast_other
+    fast = ringsim.point(band, float(quarters[0]), f_guess=guess, name="tuning", steps=ring.STEPS_TUNING)[0]
+    slow_guess = ratio * (fast if math.isfinite(fast) else guess)
+    slow = ringsim.point(band, float(quarters[1]), f_guess=slow_guess, name="tuning", steps=ring.STEPS_TUNING)[0]
     return fast, slow
 
 
@@ -79,7 +89,9 @@ def pick_band(quarters, lo, hi, first=FIRST_BAND):
     run = {}
 
     def estimate_of(band):
-        run[band] = quarter_points(band, quarters)
+        ringing = [(b, f) for b, f in run.items() if all(math.isfinite(x) for x in f)]
+        known = min(ringing, key=lambda item: abs(item[0] - band)) if ringing else None
+        run[band] = quarter_points(band, quarters, known)
         return measure.line_crossing(quarters[0], run[band][0], quarters[1], run[band][1], F_LOCK)
 
     measure.straddle(estimate_of, ringsim.BANDS, first, 0.5 * (lo + hi))

@@ -12,6 +12,8 @@ import ringsim
 F_LOCK = 800e6
 N_POINTS = 5                 # odd, so mid-window is a point
 SETTLE = ringsim.SHORT_SETTLE
+# Time steps a cycle of each tuning run's bracket top, as the band-edge bench takes them (bands.STEPS)
+STEPS_TUNING = 50
 STAGE = "xvco.xring.x2"      # the stage whose levels and tail are read (loaded like every stage)
 SLICE_ON = {0: [0], 1: [0, 1], 2: [0, 1, 2], 3: [0, 1, 2, 3]}
 
@@ -44,7 +46,7 @@ def drift_margin(lo, hi, curves, v):
         scale = 1.0
         for band, slope in enumerate(slopes):
             guess = scale * curves[band][len(v) // 2]
-            f = (ringsim.tuning([band], [mid], temp=run_temp, guess=guess, settle=SETTLE)[0][0]
+            f = (tuning([band], [mid], temp=run_temp, guess=guess)[0][0]
                  if math.isfinite(slope) else math.nan)
             at_mid[temp, band] = f
             if math.isfinite(f):
@@ -62,9 +64,8 @@ def drift_margin(lo, hi, curves, v):
         guess = estimates[second][band]
         # the search starts from the run at mid-window and one at the estimate
         known = (mid, at_mid[second, band]) if math.isfinite(guess) else None
-        vsecond = ringsim.crossing(band, F_LOCK, lo, hi, temp=None if second == kt_temp() else second,
-                                   guess=min(max(guess, lo), hi) if math.isfinite(guess) else None, known=known,
-                                   settle=SETTLE)
+        vsecond = crossing(band, F_LOCK, lo, hi, temp=None if second == kt_temp() else second,
+                           guess=min(max(guess, lo), hi) if math.isfinite(guess) else None, known=known)
         kt.note(f"drift: band {band} chosen at {first} C (near {estimates[first][band]:.3f} V); at {second} C {vsecond:.3f} V")
         if not math.isfinite(vsecond):
             return math.nan
@@ -76,15 +77,61 @@ def kt_temp():
     return float(kt.env("SIGNOFF_TEMP"))
 
 
+def tuning(bands, vctrls, temp=None, guess=None):
+    """ringsim.tuning with this bench's settling and STEPS_TUNING."""
+    points = [(band, float(x)) for band in bands for x in vctrls]
+    guesses = None if guess is None else [guess] * len(points)
+    runs = ringsim.sweep(points, temp=temp, name="tuning", guesses=guesses, settle=SETTLE, steps=STEPS_TUNING)
+    return np.array([f for f, _ in runs]).reshape(len(bands), len(vctrls))
+
+
+def refine(band, vguess, f_hz, dv=0.02):
+    """ringsim.refine on this bench's tuning runs."""
+    f = tuning([band], [vguess - dv, vguess + dv], guess=f_hz)[0]
+    if not np.all(np.isfinite(f)) or f[0] == f[1]:
+        return vguess
+    return (vguess - dv) + (f_hz - f[0]) * (2 * dv) / (f[1] - f[0])
+
+
+def crossing(band, f_hz, lo, hi, temp=None, tol=0.002, guess=None, known=None):
+    """ringsim.crossing on this bench's tuning runs."""
+    width = hi - lo
+    if known is not None and guess is not None:
+        v0, f0 = known
+        v1 = guess
+        f1 = tuning([band], [v1], temp=temp, guess=f_hz)[0][0]
+    else:
+        if guess is None:
+            v0, v1 = lo + 0.25 * width, hi - 0.25 * width
+        else:
+            v0, v1 = guess - 0.03, guess + 0.03
+        f0, f1 = tuning([band], [v0, v1], temp=temp)[0]
+    for _ in range(3):
+        if not (math.isfinite(f0) and math.isfinite(f1)) or f0 == f1:
+            return math.nan
+        v2 = v1 + (f_hz - f1) * (v1 - v0) / (f1 - f0)
+        if not lo - 0.2 * width <= v2 <= hi + 0.2 * width:
+            return math.nan
+        if abs(v2 - v1) < tol:
+            return v2
+        f2 = tuning([band], [v2], temp=temp, guess=f_hz)[0][0]
+        v0, f0, v1, f1 = v1, f1, v2, f2
+    return v1 if math.isfinite(f1) and abs(f1 / f_hz - 1) < 0.005 else math.nan
+
+
 RIPPLE = 0.018                # V amplitude: 36 mV pk-pk
 F_RIPPLE = 20e6
 T_RIPPLE_FROM = 30e-9         # the ring has started and the bias loop recovered
 N_RIPPLE = 2                  # ripple periods fitted
 # Time steps a ring cycle. The 20 MHz frequency swing is a modulation of the period, which 100 steps
 # resolve as 200 do: band 3 at tt read k 0.16900 at 100 steps (model bench's ripple point) and 0.16910
-# at 200 (this bench), in signoff sim at tt at commit 5a43b30; 200 cost 2.9 to 3.2 CPU-minutes a run
-# in bands 2 and 3 there.
-STEPS_RIPPLE = 100
+# at 200 (this bench), in signoff sim at tt at commit 5a43b30. k moves as the square of the step, and
+# 50 steps read it within 0.4 % of 100 at half the cost: at tt 0.18591 and 0.25723 against 0.18587 and
+# 0.25827 in bands 3 and 2 (0.25786 in band 2 at 70), and on the supply bench's runs to 230 ns at
+# 1.71 V 0.24705 against 0.24690 at tt, -40 C, 0.35863 against 0.35740 at ss, -40 C and 0.25159
+# against 0.25204 at ss, 105 C (scratch runs of the same decks on branch cut-ring against the
+# clean-clone CI of commit f6033fd). The loop bench passes its own 100.
+STEPS_RIPPLE = 50
 WORKERS = 4                   # ripple runs at once, one thread each
 
 
@@ -217,7 +264,7 @@ def main():
             if k:
                 vectors.append(f"v({STAGE}.ss{k})")
     points = [(band, float(x)) for band in ringsim.BANDS for x in v]
-    runs = ringsim.sweep(points, name="tuning", vectors=vectors, settle=SETTLE)
+    runs = ringsim.sweep(points, name="tuning", vectors=vectors, settle=SETTLE, steps=STEPS_TUNING)
     curves = np.array([f for f, _ in runs]).reshape(len(ringsim.BANDS), N_POINTS)
     for band, curve in enumerate(curves):
         kt.note(f"band {band}: " + " ".join(f"{x / 1e6:.1f}" for x in curve) + " MHz at "
@@ -242,12 +289,12 @@ def main():
     if band is None:
         kt.note("no band reaches 800 MHz inside the control window")
     else:
-        vlock = ringsim.refine(band, vguess, F_LOCK, settle=SETTLE)
+        vlock = refine(band, vguess, F_LOCK)
         dv = 0.01
         nets = sorted({net for stage in ringsim.RING_STAGES for net in stage})
         pair = ringsim.sweep([(band, vlock - dv), (band, vlock + dv)], name="lock",
                              vectors=("i(vav)", *(f"v({net})" for net in nets)), guesses=[F_LOCK, F_LOCK],
-                             settle=SETTLE)
+                             settle=SETTLE, steps=STEPS_TUNING)
         kvco = (pair[1][0] - pair[0][0]) / (2 * dv)
         kt.figure("band_800", band)
         kt.figure("vctrl_800", vlock)

@@ -66,7 +66,7 @@ def stand_in_quarters(monkeypatch, crossing):
     1.25 GHz/V, and records the bands it runs."""
     calls = []
 
-    def quarter_points(band, quarters):
+    def quarter_points(band, quarters, known=None):
         calls.append(band)
         return tuple(800e6 - 1.25e9 * (v - crossing[band]) for v in quarters)
 
@@ -94,7 +94,7 @@ def test_pick_runs_only_the_bands_up_to_the_straddle(monkeypatch, crossing, band
 def test_pick_runs_every_band_when_the_first_stops(monkeypatch):
     calls = []
 
-    def quarter_points(band, quarters):
+    def quarter_points(band, quarters, known=None):
         calls.append(band)
         if band == 2:
             return math.nan, math.nan
