@@ -17,8 +17,9 @@ STEPS = 50
 # First guesses of band 0's fast end in MHz and of its slow end as a share of it, by corner and
 # temperature, from the clean-clone CI of commit f6033fd (fast ends 256 to 300, 356 to 390 and 465 to
 # 487 MHz, shares 0.20 to 0.60). Each falls inside the first bracket at both supplies, where
-# ringsim's own guesses left one or two of band 0's runs outside it at half the extremes. The bands
-# above follow band 0's ratio, and a corner not listed takes ringsim's guesses.
+# ringsim's own guesses left one or two of band 0's runs outside it at eight of the twelve extremes.
+# Band 0's slow end at ss, 1.71 V, -40 C (51 MHz) still lies below the 80 MHz floor of ringsim's
+# guesses. The bands above follow band 0's ratio, and a corner not listed takes ringsim's guesses.
 FAST_END_MHZ = {"ss": 280, "tt": 380, "ff": 470}
 SLOW_SHARE = {("ss", -40): 0.22, ("tt", -40): 0.32, ("ff", -40): 0.41,
               ("ss", 105): 0.45, ("tt", 105): 0.53, ("ff", 105): 0.60}

@@ -12,7 +12,10 @@ import ringsim
 F_LOCK = 800e6
 N_POINTS = 5                 # odd, so mid-window is a point
 SETTLE = ringsim.SHORT_SETTLE
-# Time steps a cycle of each tuning run's bracket top, as the band-edge bench takes them (bands.STEPS)
+# Time steps a cycle of each tuning run's bracket top, as the band-edge bench takes them (bands.STEPS).
+# Against ringsim's 60 every figure of the tuning, lock and drift runs at tt and ff moved by 0.22 % at
+# most (drift_margin_pct), the band ends by 0.06 % (signoff sim of ring at tt and ff on branch
+# cut-ring against the clean-clone CI of commit f6033fd).
 STEPS_TUNING = 50
 STAGE = "xvco.xring.x2"      # the stage whose levels and tail are read (loaded like every stage)
 SLICE_ON = {0: [0], 1: [0, 1], 2: [0, 1, 2], 3: [0, 1, 2, 3]}
@@ -94,17 +97,15 @@ def refine(band, vguess, f_hz, dv=0.02):
 
 
 def crossing(band, f_hz, lo, hi, temp=None, tol=0.002, guess=None, known=None):
-    """ringsim.crossing on this bench's tuning runs."""
+    """ringsim.crossing on this bench's tuning runs, from known and a run at guess, or from the
+    window's quarter points without them."""
     width = hi - lo
     if known is not None and guess is not None:
         v0, f0 = known
         v1 = guess
         f1 = tuning([band], [v1], temp=temp, guess=f_hz)[0][0]
     else:
-        if guess is None:
-            v0, v1 = lo + 0.25 * width, hi - 0.25 * width
-        else:
-            v0, v1 = guess - 0.03, guess + 0.03
+        v0, v1 = lo + 0.25 * width, hi - 0.25 * width
         f0, f1 = tuning([band], [v0, v1], temp=temp)[0]
     for _ in range(3):
         if not (math.isfinite(f0) and math.isfinite(f1)) or f0 == f1:
@@ -125,13 +126,18 @@ T_RIPPLE_FROM = 30e-9         # the ring has started and the bias loop recovered
 N_RIPPLE = 2                  # ripple periods fitted
 # Time steps a ring cycle. The 20 MHz frequency swing is a modulation of the period, which 100 steps
 # resolve as 200 do: band 3 at tt read k 0.16900 at 100 steps (model bench's ripple point) and 0.16910
-# at 200 (this bench), in signoff sim at tt at commit 5a43b30. k moves as the square of the step, and
-# 50 steps read it within 0.4 % of 100 at half the cost: at tt 0.18591 and 0.25723 against 0.18587 and
-# 0.25827 in bands 3 and 2 (0.25786 in band 2 at 70), and on the supply bench's runs to 230 ns at
-# 1.71 V 0.24705 against 0.24690 at tt, -40 C, 0.35863 against 0.35740 at ss, -40 C and 0.25159
-# against 0.25204 at ss, 105 C (scratch runs of the same decks on branch cut-ring against the
-# clean-clone CI of commit f6033fd). The loop bench passes its own 100.
+# at 200 (this bench), in signoff sim at tt at commit 5a43b30. The runs at 800 MHz take 50. k moves as
+# the square of the step, and there 50 read it within 0.8 % of 100: at tt 0.18591 and 0.25723 against
+# 0.18587 and 0.25827 in bands 3 and 2 (0.25786 in band 2 at 70), and on the supply bench's runs to
+# 230 ns at 1.71 V 0.24705 against 0.24690 at tt, -40 C, 0.35863 against 0.35740 at ss, -40 C,
+# 0.25159 against 0.25204 at ss, 105 C and 0.25283 against 0.25100 at ff, -40 C (scratch runs of the
+# same decks on branch cut-ring against the clean-clone CI of commit f6033fd). The loop bench passes
+# its own 100.
 STEPS_RIPPLE = 50
+# The mid-window runs of bands that do not reach 800 MHz keep 100. At 50 steps of their slower cycle
+# the taps' k moved by 1.2 % at most, but CK's own fit read 0.147 and 0.162 against 0.203 and 0.218 in
+# band 0 at tt and ff (signoff sim of ring at tt and ff on branch cut-ring with 50 in every run).
+STEPS_RIPPLE_MID = 100
 WORKERS = 4                   # ripple runs at once, one thread each
 
 
@@ -318,16 +324,18 @@ def main():
     points = []
     for b in ringsim.BANDS:
         vb = measure.crossing_voltage(v, curves[b], F_LOCK)
+        steps = STEPS_RIPPLE
         if not (math.isfinite(vb) and lo <= vb <= hi):
-            vb = v[mid]
+            vb, steps = v[mid], STEPS_RIPPLE_MID
         f0 = np.interp(vb, v, curves[b]) if np.all(np.isfinite(curves[b])) else math.nan
-        points.append((b, vb, f0))
+        points.append((b, vb, f0, steps))
     with ThreadPoolExecutor(WORKERS + 1) as pool:
         drift = pool.submit(drift_margin, lo, hi, curves, v)
-        runs = [pool.submit(ripple_point, b, vb, f0) if math.isfinite(f0) else None for b, vb, f0 in points]
+        runs = [pool.submit(ripple_point, b, vb, f0, steps) if math.isfinite(f0) else None
+                for b, vb, f0, steps in points]
         results = [run.result() if run is not None else None for run in runs]
         drift_pct = drift.result()
-    for (b, vb, f0), r in zip(points, results):
+    for (b, vb, f0, _), r in zip(points, results):
         if r is None:
             kt.note(f"band {b}: no tuning curve, so no supply run")
             ks.append(math.nan)

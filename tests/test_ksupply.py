@@ -91,6 +91,19 @@ def test_pick_runs_only_the_bands_up_to_the_straddle(monkeypatch, crossing, band
     assert measure.pick_band_by_line(curves, QUARTERS, ksupply.F_LOCK, LO, HI) == pytest.approx((band, vctrl))
 
 
+def test_pick_guesses_each_band_from_the_nearest_band_run(monkeypatch):
+    known = {}
+
+    def quarter_points(band, quarters, known_band=None):
+        known[band] = known_band
+        return tuple(800e6 - 1.25e9 * (v - (0.55, 0.75, 0.95, 1.15)[band]) for v in quarters)
+
+    monkeypatch.setattr(ksupply, "quarter_points", quarter_points)
+    ksupply.pick_band(QUARTERS, LO, HI)
+    assert list(known) == [2, 1, 0] and known[2] is None
+    assert known[1][0] == 2 and known[0][0] == 1
+
+
 def test_pick_runs_every_band_when_the_first_stops(monkeypatch):
     calls = []
 
@@ -110,3 +123,17 @@ def test_pick_finds_no_band_far_outside_the_window(monkeypatch):
     stand_in_quarters(monkeypatch, (1.4, 1.6, 1.8, 2.0))
     picked, vctrl, _ = ksupply.pick_band(QUARTERS, LO, HI)
     assert picked is None and math.isnan(vctrl)
+
+
+def test_quarter_points_take_their_guesses_from_a_known_band(monkeypatch):
+    guesses = []
+
+    def point(band, vctrl, f_guess, **_):
+        guesses.append(f_guess)
+        return f_guess, None
+
+    monkeypatch.setattr(ksupply.ringsim, "point", point)
+    ksupply.quarter_points(3, QUARTERS, (2, (700e6, 420e6)))
+    assert guesses == pytest.approx([700e6 * ksupply.BAND_RATIO, 0.6 * 700e6 * ksupply.BAND_RATIO])
+    ksupply.quarter_points(2, QUARTERS)
+    assert guesses[2:] == pytest.approx([720e6, ksupply.SLOW_RATIO * 720e6])
