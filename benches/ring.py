@@ -127,12 +127,14 @@ N_RIPPLE = 2                  # ripple periods fitted
 # Time steps a ring cycle. The 20 MHz frequency swing is a modulation of the period, which 100 steps
 # resolve as 200 do: band 3 at tt read k 0.16900 at 100 steps (model bench's ripple point) and 0.16910
 # at 200 (this bench), in signoff sim at tt at commit 5a43b30. The runs at 800 MHz take 50. k moves as
-# the square of the step, and there 50 read it within 0.8 % of 100: at tt 0.18591 and 0.25723 against
+# the square of the step, and there 50 read it within 1 % of 100: at tt 0.18591 and 0.25723 against
 # 0.18587 and 0.25827 in bands 3 and 2 (0.25786 in band 2 at 70), and on the supply bench's runs to
 # 230 ns at 1.71 V 0.24705 against 0.24690 at tt, -40 C, 0.35863 against 0.35740 at ss, -40 C,
 # 0.25159 against 0.25204 at ss, 105 C and 0.25283 against 0.25100 at ff, -40 C (scratch runs of the
-# same decks on branch cut-ring against the clean-clone CI of commit f6033fd). The loop bench passes
-# its own 100.
+# same decks on branch cut-ring against the clean-clone CI of commit f6033fd). The supply bench itself,
+# whose pick now lands up to 0.5 mV lower, read 0.24615, 0.16140, 0.25354 and 0.16334 against 0.24690,
+# 0.16199, 0.25100 and 0.16381 at tt and ff, -40 and 105 C (signoff sim of ksupply on branch cut-ring).
+# The loop bench passes its own 100.
 STEPS_RIPPLE = 50
 # The mid-window runs of bands that do not reach 800 MHz keep 100. At 50 steps of their slower cycle
 # the taps' k moved by 1.2 % at most, but CK's own fit read 0.147 and 0.162 against 0.203 and 0.218 in
