@@ -132,7 +132,7 @@ N_RIPPLE = 2                  # ripple periods fitted
 # 230 ns at 1.71 V 0.24705 against 0.24690 at tt, -40 C, 0.35863 against 0.35740 at ss, -40 C,
 # 0.25159 against 0.25204 at ss, 105 C and 0.25283 against 0.25100 at ff, -40 C (scratch runs of the
 # same decks on branch cut-ring against the clean-clone CI of commit f6033fd). The supply bench itself,
-# whose pick now lands up to 0.5 mV lower, read 0.24615, 0.16140, 0.25354 and 0.16334 against 0.24690,
+# whose pick now lands up to 0.5 mV lower, read 0.24615, 0.16141, 0.25354 and 0.16334 against 0.24690,
 # 0.16199, 0.25100 and 0.16381 at tt and ff, -40 and 105 C (signoff sim of ksupply on branch cut-ring).
 # The loop bench passes its own 100.
 STEPS_RIPPLE = 50
