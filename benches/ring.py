@@ -12,6 +12,11 @@ import ringsim
 F_LOCK = 800e6
 N_POINTS = 5                 # odd, so mid-window is a point
 SETTLE = ringsim.SHORT_SETTLE
+# Time steps a cycle of each tuning run's bracket top, as the band-edge bench takes them (bands.STEPS).
+# Against ringsim's 60 every figure of the tuning, lock and drift runs at tt and ff moved by 0.22 % at
+# most (drift_margin_pct), the band ends by 0.06 % (signoff sim of ring at tt and ff on branch
+# cut-ring against the clean-clone CI of commit f6033fd).
+STEPS_TUNING = 50
 STAGE = "xvco.xring.x2"      # the stage whose levels and tail are read (loaded like every stage)
 SLICE_ON = {0: [0], 1: [0, 1], 2: [0, 1, 2], 3: [0, 1, 2, 3]}
 
@@ -44,7 +49,7 @@ def drift_margin(lo, hi, curves, v):
         scale = 1.0
         for band, slope in enumerate(slopes):
             guess = scale * curves[band][len(v) // 2]
-            f = (ringsim.tuning([band], [mid], temp=run_temp, guess=guess, settle=SETTLE)[0][0]
+            f = (tuning([band], [mid], temp=run_temp, guess=guess)[0][0]
                  if math.isfinite(slope) else math.nan)
             at_mid[temp, band] = f
             if math.isfinite(f):
@@ -62,9 +67,8 @@ def drift_margin(lo, hi, curves, v):
         guess = estimates[second][band]
         # the search starts from the run at mid-window and one at the estimate
         known = (mid, at_mid[second, band]) if math.isfinite(guess) else None
-        vsecond = ringsim.crossing(band, F_LOCK, lo, hi, temp=None if second == kt_temp() else second,
-                                   guess=min(max(guess, lo), hi) if math.isfinite(guess) else None, known=known,
-                                   settle=SETTLE)
+        vsecond = crossing(band, F_LOCK, lo, hi, temp=None if second == kt_temp() else second,
+                           guess=min(max(guess, lo), hi) if math.isfinite(guess) else None, known=known)
         kt.note(f"drift: band {band} chosen at {first} C (near {estimates[first][band]:.3f} V); at {second} C {vsecond:.3f} V")
         if not math.isfinite(vsecond):
             return math.nan
@@ -76,15 +80,66 @@ def kt_temp():
     return float(kt.env("SIGNOFF_TEMP"))
 
 
+def tuning(bands, vctrls, temp=None, guess=None):
+    """ringsim.tuning with this bench's settling and STEPS_TUNING."""
+    points = [(band, float(x)) for band in bands for x in vctrls]
+    guesses = None if guess is None else [guess] * len(points)
+    runs = ringsim.sweep(points, temp=temp, name="tuning", guesses=guesses, settle=SETTLE, steps=STEPS_TUNING)
+    return np.array([f for f, _ in runs]).reshape(len(bands), len(vctrls))
+
+
+def refine(band, vguess, f_hz, dv=0.02):
+    """ringsim.refine on this bench's tuning runs."""
+    f = tuning([band], [vguess - dv, vguess + dv], guess=f_hz)[0]
+    if not np.all(np.isfinite(f)) or f[0] == f[1]:
+        return vguess
+    return (vguess - dv) + (f_hz - f[0]) * (2 * dv) / (f[1] - f[0])
+
+
+def crossing(band, f_hz, lo, hi, temp=None, tol=0.002, guess=None, known=None):
+    """ringsim.crossing on this bench's tuning runs, from known and a run at guess, or from the
+    window's quarter points without them."""
+    width = hi - lo
+    if known is not None and guess is not None:
+        v0, f0 = known
+        v1 = guess
+        f1 = tuning([band], [v1], temp=temp, guess=f_hz)[0][0]
+    else:
+        v0, v1 = lo + 0.25 * width, hi - 0.25 * width
+        f0, f1 = tuning([band], [v0, v1], temp=temp)[0]
+    for _ in range(3):
+        if not (math.isfinite(f0) and math.isfinite(f1)) or f0 == f1:
+            return math.nan
+        v2 = v1 + (f_hz - f1) * (v1 - v0) / (f1 - f0)
+        if not lo - 0.2 * width <= v2 <= hi + 0.2 * width:
+            return math.nan
+        if abs(v2 - v1) < tol:
+            return v2
+        f2 = tuning([band], [v2], temp=temp, guess=f_hz)[0][0]
+        v0, f0, v1, f1 = v1, f1, v2, f2
+    return v1 if math.isfinite(f1) and abs(f1 / f_hz - 1) < 0.005 else math.nan
+
+
 RIPPLE = 0.018                # V amplitude: 36 mV pk-pk
 F_RIPPLE = 20e6
 T_RIPPLE_FROM = 30e-9         # the ring has started and the bias loop recovered
 N_RIPPLE = 2                  # ripple periods fitted
 # Time steps a ring cycle. The 20 MHz frequency swing is a modulation of the period, which 100 steps
 # resolve as 200 do: band 3 at tt read k 0.16900 at 100 steps (model bench's ripple point) and 0.16910
-# at 200 (this bench), in signoff sim at tt at commit 5a43b30; 200 cost 2.9 to 3.2 CPU-minutes a run
-# in bands 2 and 3 there.
-STEPS_RIPPLE = 100
+# at 200 (this bench), in signoff sim at tt at commit 5a43b30. The runs at 800 MHz take 50. k moves as
+# the square of the step, and there 50 read it within 1 % of 100: at tt 0.18591 and 0.25723 against
+# 0.18587 and 0.25827 in bands 3 and 2 (0.25786 in band 2 at 70), and on the supply bench's runs to
+# 230 ns at 1.71 V 0.24705 against 0.24690 at tt, -40 C, 0.35863 against 0.35740 at ss, -40 C,
+# 0.25159 against 0.25204 at ss, 105 C and 0.25283 against 0.25100 at ff, -40 C (scratch runs of the
+# same decks on branch cut-ring against the clean-clone CI of commit f6033fd). The supply bench itself,
+# whose pick now lands up to 0.5 mV lower, read 0.24615, 0.16141, 0.25354 and 0.16334 against 0.24690,
+# 0.16199, 0.25100 and 0.16381 at tt and ff, -40 and 105 C (signoff sim of ksupply on branch cut-ring).
+# The loop bench passes its own 100.
+STEPS_RIPPLE = 50
+# The mid-window runs of bands that do not reach 800 MHz keep 100. At 50 steps of their slower cycle
+# the taps' k moved by 1.2 % at most, but CK's own fit read 0.147 and 0.162 against 0.203 and 0.218 in
+# band 0 at tt and ff (signoff sim of ring at tt and ff on branch cut-ring with 50 in every run).
+STEPS_RIPPLE_MID = 100
 WORKERS = 4                   # ripple runs at once, one thread each
 
 
@@ -217,7 +272,7 @@ def main():
             if k:
                 vectors.append(f"v({STAGE}.ss{k})")
     points = [(band, float(x)) for band in ringsim.BANDS for x in v]
-    runs = ringsim.sweep(points, name="tuning", vectors=vectors, settle=SETTLE)
+    runs = ringsim.sweep(points, name="tuning", vectors=vectors, settle=SETTLE, steps=STEPS_TUNING)
     curves = np.array([f for f, _ in runs]).reshape(len(ringsim.BANDS), N_POINTS)
     for band, curve in enumerate(curves):
         kt.note(f"band {band}: " + " ".join(f"{x / 1e6:.1f}" for x in curve) + " MHz at "
@@ -242,12 +297,12 @@ def main():
     if band is None:
         kt.note("no band reaches 800 MHz inside the control window")
     else:
-        vlock = ringsim.refine(band, vguess, F_LOCK, settle=SETTLE)
+        vlock = refine(band, vguess, F_LOCK)
         dv = 0.01
         nets = sorted({net for stage in ringsim.RING_STAGES for net in stage})
         pair = ringsim.sweep([(band, vlock - dv), (band, vlock + dv)], name="lock",
                              vectors=("i(vav)", *(f"v({net})" for net in nets)), guesses=[F_LOCK, F_LOCK],
-                             settle=SETTLE)
+                             settle=SETTLE, steps=STEPS_TUNING)
         kvco = (pair[1][0] - pair[0][0]) / (2 * dv)
         kt.figure("band_800", band)
         kt.figure("vctrl_800", vlock)
@@ -271,16 +326,18 @@ def main():
     points = []
     for b in ringsim.BANDS:
         vb = measure.crossing_voltage(v, curves[b], F_LOCK)
+        steps = STEPS_RIPPLE
         if not (math.isfinite(vb) and lo <= vb <= hi):
-            vb = v[mid]
+            vb, steps = v[mid], STEPS_RIPPLE_MID
         f0 = np.interp(vb, v, curves[b]) if np.all(np.isfinite(curves[b])) else math.nan
-        points.append((b, vb, f0))
+        points.append((b, vb, f0, steps))
     with ThreadPoolExecutor(WORKERS + 1) as pool:
         drift = pool.submit(drift_margin, lo, hi, curves, v)
-        runs = [pool.submit(ripple_point, b, vb, f0) if math.isfinite(f0) else None for b, vb, f0 in points]
+        runs = [pool.submit(ripple_point, b, vb, f0, steps) if math.isfinite(f0) else None
+                for b, vb, f0, steps in points]
         results = [run.result() if run is not None else None for run in runs]
         drift_pct = drift.result()
-    for (b, vb, f0), r in zip(points, results):
+    for (b, vb, f0, _), r in zip(points, results):
         if r is None:
             kt.note(f"band {b}: no tuning curve, so no supply run")
             ks.append(math.nan)
