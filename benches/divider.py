@@ -36,7 +36,7 @@ LEVELS = ["divider.spice"]
 # of N input periods. At 25 steps every period read within 0.01 T of its reading at 50, with the
 # same counts and top rate at tt, ss and ff (signoff sim of divider at commit 20ffe21 and with 25
 # steps). At 8 steps every FB period of the bench at tt read within 0.004 T of its 25-step reading,
-# with the same counts and top rate (signoff sim of divider at tt on branch cut-pump), and the
+# with the same counts and top rate (signoff sim of divider at tt at commit 97edc42), and the
 # 3 GHz decks of ss and ff from the clean-clone CI of commit f6033fd, run again with 8 steps, still
 # divided by 8. That saved about a fifth of the time steps only, since the PWL clock's four corners
 # a period each force a step and the edges set most of the rest.

@@ -754,7 +754,7 @@ MODEL_FINE = 0.01                # V either side of the 800 MHz point, for the r
 # The tables' runs take 50 steps a cycle of their bracket's top, where the ring bench takes 60, and
 # wait as the ring bench's do (ringsim.SHORT_SETTLE). Trapezoidal integration then reads each point
 # 0.1 to 0.5 MHz (0.05 % or less) lower, and the open loop's bandwidth moved by 0.1 % or less at
-# tt, ss and ff (signoff sim of model on branch cut-model against the clean-clone CI of commit
+# tt, ss and ff (signoff sim of model at commit ebe81c4 against the clean-clone CI of commit
 # f6033fd).
 MODEL_TABLE_STEPS = 50
 # k only sets the cold start's FB wander, so the model's ripple run takes half the loop bench's

@@ -30,7 +30,7 @@ FREE_RUN = 24e-9                 # the ring has started and its bias has settled
 FREE_RUN_TRIES = 3
 # Sixteen kicks, as many as the stage's bias points, read the ring's white ISF part 2.7 to 3.5 %
 # under 32 kicks' and random jitter 0.5 to 1.0 % lower at tt, ss and ff, in about 15,740 time steps
-# against 25,800 (signoff sim of model on branch cut-model against the clean-clone CI of commit
+# against 25,800 (signoff sim of model at commit ebe81c4 against the clean-clone CI of commit
 # f6033fd).
 KICKS = 16
 KICK_SPACING = 3                 # CK cycles from one kick to the next

@@ -14,8 +14,8 @@ N_POINTS = 5                 # odd, so mid-window is a point
 SETTLE = ringsim.SHORT_SETTLE
 # Time steps a cycle of each tuning run's bracket top, as the band-edge bench takes them (bands.STEPS).
 # Against ringsim's 60 every figure of the tuning, lock and drift runs at tt and ff moved by 0.22 % at
-# most (drift_margin_pct), the band ends by 0.06 % (signoff sim of ring at tt and ff on branch
-# cut-ring against the clean-clone CI of commit f6033fd).
+# most (drift_margin_pct), the band ends by 0.06 % (signoff sim of ring at tt and ff at commit
+# 3751a9f against the clean-clone CI of commit f6033fd).
 STEPS_TUNING = 50
 STAGE = "xvco.xring.x2"      # the stage whose levels and tail are read (loaded like every stage)
 SLICE_ON = {0: [0], 1: [0, 1], 2: [0, 1, 2], 3: [0, 1, 2, 3]}
@@ -131,14 +131,14 @@ N_RIPPLE = 2                  # ripple periods fitted
 # 0.18587 and 0.25827 in bands 3 and 2 (0.25786 in band 2 at 70), and on the supply bench's runs to
 # 230 ns at 1.71 V 0.24705 against 0.24690 at tt, -40 C, 0.35863 against 0.35740 at ss, -40 C,
 # 0.25159 against 0.25204 at ss, 105 C and 0.25283 against 0.25100 at ff, -40 C (scratch runs of the
-# same decks on branch cut-ring against the clean-clone CI of commit f6033fd). The supply bench itself,
+# same decks at commit 3751a9f against the clean-clone CI of commit f6033fd). The supply bench itself,
 # whose pick now lands up to 0.5 mV lower, read 0.24615, 0.16141, 0.25354 and 0.16334 against 0.24690,
-# 0.16199, 0.25100 and 0.16381 at tt and ff, -40 and 105 C (signoff sim of ksupply on branch cut-ring).
+# 0.16199, 0.25100 and 0.16381 at tt and ff, -40 and 105 C (signoff sim of ksupply at commit 3751a9f).
 # The loop bench passes its own 100.
 STEPS_RIPPLE = 50
 # The mid-window runs of bands that do not reach 800 MHz keep 100. At 50 steps of their slower cycle
 # the taps' k moved by 1.2 % at most, but CK's own fit read 0.147 and 0.162 against 0.203 and 0.218 in
-# band 0 at tt and ff (signoff sim of ring at tt and ff on branch cut-ring with 50 in every run).
+# band 0 at tt and ff (signoff sim of ring at tt and ff at commit 3751a9f with 50 in every run).
 STEPS_RIPPLE_MID = 100
 WORKERS = 4                   # ripple runs at once, one thread each
 

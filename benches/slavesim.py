@@ -200,8 +200,8 @@ def trim_run(band, v1, step=TRIM_STEP, rough=False, slow=False):
     # 890 MHz (tt sample 1's band runs from the clean-clone CI of commit f6033fd), and as the far point
     # of the line that places the measurement run it tilts that line in proportion to the search
     # point's distance from 800 MHz. On the extraction at tt the search run landed 0.9 % off and the
-    # measurement run read 799.67 MHz (signoff sim of signoff/extracted.toml's slave at tt on branch
-    # cut-slave, base commit 06e710e), against 799.89 MHz with band runs at TMAX in that CI.
+    # measurement run read 799.67 MHz (signoff sim of signoff/extracted.toml's slave at tt at commit
+    # c9d800c), against 799.89 MHz with band runs at TMAX in that CI.
     v2 = v1 + step
     for level_ns in ([SLOW_LEVEL_NS] if slow else [LEVEL_NS, SLOW_LEVEL_NS]):
         data = run(f"trim{band}_", band, v1, 2 * level_ns, vc2=v2, tstep_ns=level_ns, en_ns=NEVER_NS,

@@ -164,7 +164,9 @@ that made them.
   are now repeated instances. The 5 µs settling deck of commit b0cb50f read 28.14 ps and 0.54 ppm
   with the instances repeated against 28.18 ps and 0.35 ppm with m=, within the figures' own spread
   over windows moved by whole ripple periods (28.0 to 28.1 ps, −0.9 to +1.0 ppm, tt). The repeated
-  loads cost 20 to 40 % more CPU time a settling step.
+  loads cost 20 to 40 % more CPU time a settling step, and an m= on the project cell's X line now
+  fails outright on the kit's devices (undefined parameter m), so each group is one instance of a
+  copy of its cell whose every device carries four or six times its m and mult (Bench run time).
 - **The whole transistor loop at ss lost lock after LOCK rose.** `make loop CORNER=ss` at commit
   5a07fd1 (2026-12-23, 106 minutes, 275,115 time steps at 20.9 ms a step beside other runs) took its
   register writes, held the preset and raised LOCK 2.63 µs after reset, with the phase error within
