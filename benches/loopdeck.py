@@ -2,9 +2,6 @@
 level of the transistor runs."""
 
 import math
-import os
-import re
-from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -174,47 +171,12 @@ def grid_points(first_ref):
 
 # Bias load
 
-LOAD_CELLS = 4
-LOAD_SLICES = 6
-
-
-def bias_load(netlist=None):
+def bias_load():
     """The ring's four cells and their six d2s input slices on VBP and VBN, each cell held at its
-    balanced point by its own outputs, in band B1:B0 = b1:b0. The bias oscillates without its load.
-
-    The copies of a cell share every node, so each group is one instance of a copy of its cell
-    whose every device has its m (and mult) times the group's size. An m= on the project cell's own
-    X line fails on the kit's devices, and repeated instances cost 1.6 times the CPU time a settling
-    step with the same waveforms (its first microsecond at tt: 237.6 s against 147.1 s, VCTRL and
-    VBP equal to seven digits)."""
-    return [scaled_cell(netlist, "dcell", LOAD_CELLS), scaled_cell(netlist, "ring_d2s_dummy", LOAD_SLICES),
-            f"Xload op on b0 b1 vbn vbp op on vdd 0 dcell_x{LOAD_CELLS}",
-            f"Xslice op on vbn vdd 0 ring_d2s_dummy_x{LOAD_SLICES}",
+    balanced point by its own outputs, in band B1:B0 = b1:b0. The bias oscillates without its load."""
+    return [*(f"Xload{index} op on b0 b1 vbn vbp op on vdd 0 dcell" for index in range(1, 5)),
+            *(f"Xslice{index} op on vbn vdd 0 ring_d2s_dummy" for index in range(1, 7)),
             "Cwp op 0 120f", "Cwn on 0 120f"]
-
-
-def scaled_cell(netlist, cell, copies):
-    """Subcircuit CELL_xCOPIES: cell from the run's netlist (default $SIGNOFF_NETLIST) with every
-    device's mult and m times copies. Raises where the cell or a device's multiplier is missing."""
-    path = Path(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
-    if not path.is_file():
-        raise measure.MeasureError(f"no netlist {str(path)!r} to copy {cell} from")
-    text = re.sub(r"\n\+\s*", " ", path.read_text())
-    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)
-    if found is None:
-        raise measure.MeasureError(f"no subcircuit {cell} in {path}")
-    lines = found.group(0).splitlines()
-    out = [re.sub(rf"^(\.subckt\s+){cell}\b", rf"\g<1>{cell}_x{copies}", lines[0], flags=re.I)]
-    for line in lines[1:]:
-        if line[:1] in "xXmM":
-            if len(re.findall(r"\b(?:mult|m)=\d+\b", line)) != 2:
-                raise measure.MeasureError(f"{cell}: a device without an integer mult and m: {line[:60]}")
-            line = re.sub(r"\b(mult|m)=(\d+)\b", lambda hit: f"{hit.group(1)}={int(hit.group(2)) * copies}", line)
-        elif line.strip() and line[:1] not in "*.":
-            # a resistor or capacitor would need its value scaled, not its m
-            raise measure.MeasureError(f"{cell}: a line that is not a transistor: {line[:60]}")
-        out.append(line)
-    return "\n".join(out)
 
 
 # Settling run

@@ -462,74 +462,21 @@ def test_table_crossing_finds_the_curve_point():
 
 # the settling deck
 
-LOAD_NETLIST = """\
-.subckt dcell INP INN B0 B1 VBN VBP OUTP OUTN VDD VSS
-XM1 OUTP INP T VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
-+ sa=0 sb=0 sd=0 mult=5 m=5
-XM2 T VBN VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 sa=0 sb=0 sd=0 mult=2 m=2
-.ends
-.subckt ring_d2s_dummy INP INN VBN VDD VSS
-XM1 VDD INP SA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 sa=0 sb=0 sd=0 mult=1 m=1
-.ends
-"""
-
-
-@pytest.fixture
-def load_netlist(tmp_path, monkeypatch):
-    """A netlist with the bias load's two cells, as $SIGNOFF_NETLIST."""
-    path = tmp_path / "cells.spice"
-    path.write_text(LOAD_NETLIST)
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
-    return path
-
-
 def settling_deck(writes=((0, 4), (1, 0xd6))):
     segments = loopdeck.tuning_segments(np.linspace(0.55, 1.05, 5), curve(np.linspace(0.55, 1.05, 5)))
     return loopdeck.settling_body(segments, (1, 0.2, 0.0, 4.0), 0.4, 1.2, 5 * NS, list(writes), 0.73, 0.73,
                                   ["xlf.nc1"], "/lib/kintrak_cosim.so")
 
 
-def test_settling_deck_loads_the_bias_with_scaled_copies_of_its_cells(load_netlist):
-    lines = settling_deck().splitlines()
-    assert [line for line in lines if line.startswith(("Xload", "Xslice"))] == [
-        "Xload op on b0 b1 vbn vbp op on vdd 0 dcell_x4", "Xslice op on vbn vdd 0 ring_d2s_dummy_x6"]
-    # no m= on an instance of the project's own cells, where ngspice fails on the kit's devices
-    assert not any(line.startswith(("Xload", "Xslice", "Xbias", "Xpfd", "Xcp")) and " m=" in line for line in lines)
-    load = lines.index(".subckt dcell_x4 INP INN B0 B1 VBN VBP OUTP OUTN VDD VSS")
-    assert lines[load + 1].endswith("sa=0 sb=0 sd=0 mult=20 m=20")
-    assert lines[load + 2].endswith("mult=8 m=8") and lines[load + 3] == ".ends"
-    slices = lines.index(".subckt ring_d2s_dummy_x6 INP INN VBN VDD VSS")
-    assert lines[slices + 1].endswith("mult=6 m=6")
+def test_settling_deck_repeats_its_loads_without_m():
+    body = settling_deck()
+    lines = body.splitlines()
+    assert sum(line.startswith("Xload") and line.endswith(" dcell") for line in lines) == 4
+    assert sum(line.startswith("Xslice") and line.endswith(" ring_d2s_dummy") for line in lines) == 6
+    assert not any(line.startswith("X") and " m=" in line for line in lines)
 
 
-def test_scaled_cell_reads_a_given_netlist_and_keeps_the_sizes(tmp_path):
-    path = tmp_path / "other.spice"
-    path.write_text(LOAD_NETLIST.replace("mult=5 m=5", "mult=3 m=3"))
-    text = loopdeck.scaled_cell(path, "dcell", 2)
-    assert "l=0.15 w=1 nf=1 sa=0 sb=0 sd=0 mult=6 m=6" in text
-    assert "l=1 w=2 nf=1 sa=0 sb=0 sd=0 mult=4 m=4" in text
-
-
-@pytest.mark.parametrize("netlist", [
-    LOAD_NETLIST.replace("dcell", "dcell2"),                                  # no such cell
-    LOAD_NETLIST.replace("mult=2 m=2", "mult=2"),                             # a device without m
-    LOAD_NETLIST.replace("mult=2 m=2", "mult=2 m={count}"),                   # m not a number
-    LOAD_NETLIST.replace(".ends\n.subckt ring", "C1 OUTP VSS 1f\n.ends\n.subckt ring", 1),  # a capacitor
-])
-def test_scaled_cell_rejects_what_it_cannot_scale(tmp_path, netlist):
-    path = tmp_path / "bad.spice"
-    path.write_text(netlist)
-    with pytest.raises(MeasureError):
-        loopdeck.scaled_cell(path, "dcell", 4)
-
-
-def test_bias_load_fails_without_a_netlist(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
-    with pytest.raises(MeasureError):
-        loopdeck.bias_load()
-
-
-def test_settling_deck_drives_the_logic_outputs_only_through_bridges(load_netlist):
+def test_settling_deck_drives_the_logic_outputs_only_through_bridges():
     lines = settling_deck().splitlines()
     sources = {line.split()[1] for line in lines if line[0] in "VB"}
     assert not sources & set(loopdeck.LOGIC_OUTPUTS)

@@ -165,8 +165,8 @@ that made them.
   with the instances repeated against 28.18 ps and 0.35 ppm with m=, within the figures' own spread
   over windows moved by whole ripple periods (28.0 to 28.1 ps, −0.9 to +1.0 ppm, tt). The repeated
   loads cost 20 to 40 % more CPU time a settling step, and an m= on the project cell's X line now
-  fails outright on the kit's devices (undefined parameter m), so each group is one instance of a
-  copy of its cell whose every device carries four or six times its m and mult (Bench run time).
+  fails outright on the kit's devices (undefined parameter m). Scaled copies of the cells failed at
+  ff (Bench run time).
 - **The whole transistor loop at ss lost lock after LOCK rose.** `make loop CORNER=ss` at commit
   5a07fd1 (2026-12-23, 106 minutes, 275,115 time steps at 20.9 ms a step beside other runs) took its
   register writes, held the preset and raised LOCK 2.63 µs after reset, with the phase error within
@@ -917,6 +917,17 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   CPU-minutes, the slave's samples 72.3 against 55.6), so the machine's time step moved that much
   within the hour. Commit 2703798 reverts it. Not mended: most of the CI's time is the loop and
   slave benches (signoff/pending, ci_run_time).
+
+- **Scaled copies of the bias load broke the settling run at ff.** The four load cells and six
+  slices were made one instance each of a copy of dcell and of the slice with every device's m and
+  mult four and six times (commit 353ae93). The settling deck's first microsecond at tt took 147 s
+  against 238 s with VCTRL and VBP equal to seven digits, and the loop bench at tt read the same
+  figures (hand-over 52.1 against 47.8 ppm, signoff sim at that commit). In the clean-clone CI of
+  commit 9a51271 the settling deck at ff, which differed from that of commit f6033fd only in those
+  lines, read the same phase errors up to 1.25 µs into acquisition, then slipped a REF cycle the
+  other way, never raised LOCK within 8 µs, and the logic set err at 6.03 µs, so the loop bench
+  failed at ff. The change is reverted. Not mended: whether the settling run acquires at ff turns
+  on numerical noise (signoff/pending, settle_ff_acquisition).
 
 ## Crossings (benches/crossings.toml)
 
