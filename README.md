@@ -47,8 +47,8 @@ pump, so that the counts at the two preset levels read the ring's gain (design r
 
 ## Results
 
-The figures below come from the clean-clone CI of commit dc5803d (`.ci/run` on 2026-12-25 on this
-machine with an empty HOME: 44 min 19 s and 309.9 CPU-minutes, every bench sharing the 8 cores).
+The figures below come from the clean-clone CI of commit e3d5a5a (`.ci/run` on 2026-12-26 with an
+empty HOME, every bench sharing the machine's 8 cores; its time is under Run time).
 signoff/vcocore.toml and signoff/extracted.toml ended SIGNOFF PASS and signoff/kintrak.toml SIGNOFF
 OPEN, with every miss on `signoff/pending`. Its circuits are the mended ones: the delay cell's band
 slices switched in their tails' source leg, the bias with a replica of 16 fingers, a VBP bypass and
@@ -72,35 +72,35 @@ the extraction. Figures marked model come from the model bench.
 | window hand-over (loop.handover_ppm, not a row) | void beyond ±100 ppm | 47.8 | −58.9 | 12.9 | |
 | bandwidth (model.bandwidth_mhz) | 3 to 5 MHz | 4.06 | 3.87 | 3.84 | met on the schematic; on the drawn block the search can take pump code 00 at ff, which puts the bandwidth under 3 MHz |
 | phase margin (model.phase_margin_deg, not a row) | | 50.6° | 46.9° | 55.2° | |
-| lock_time (model.lock_time_us, RTL against the model) | ≤ 20 µs | 9.06 | 9.70 | 9.70 | met |
-| random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | 8.02 | 7.16 | 7.65 | met |
+| lock_time (model.lock_time_us, RTL against the model) | ≤ 20 µs | 9.06 | 9.70 | 9.06 | met |
+| random_jitter (model.rj_ps, 10 kHz to 50 MHz) | ≤ 12 ps at ss | 7.98 | 7.13 | 7.57 | met |
 | period_jitter (window run) | ≤ 12 ps | 8.46 | 9.44 | 7.99 | met (stretch 8 ps missed at tt and ss) |
 | in-loop k and VDD − VCTRL ripple (loop.inloop_k, loop.vctrl_ripple_mv, not rows) | | 0.32, 2.07 mV | 0.35, 1.98 mV | 0.32, 2.22 mV | |
 | slave_delay (window run) | ≤ 5 % | 1.39 | 1.75 | 2.40 | met |
 | dqs_shift (project, window run) | ≤ 5 % | 2.83 | 1.21 | 1.33 | met |
-| slave_delay_extracted (project, slave bench, vcocore extracted) | ≤ 5 % | 1.40 | 0.91 | 0.81 | met |
-| dqs_shift_extracted (project, the same runs) | ≤ 5 % | 2.91 | 1.91 | 2.17 | met |
+| slave_delay_extracted (project, slave bench, vcocore extracted) | ≤ 5 % | 1.42 | 0.91 | 0.84 | met |
+| dqs_shift_extracted (project, the same runs) | ≤ 5 % | 2.94 | 1.92 | 2.22 | met |
 | ck_duty_low, ck_duty_high (stretch, window run) | ≥ 47 %, ≤ 53 % | 45.6, 46.3 | 46.0, 46.7 | 45.2, 45.7 | unmet (stretch) |
 | th_pedestal (project, window run) | ≤ 3 mV | 0.12 | 0.02 | 0.03 | met |
 | power (loop.power_mw, window run) | ≤ 12 mW, tt | 11.34 | 12.31 | 13.55 | met |
 | band_low / band_high (ring) | ≤ 400 / ≥ 800 MHz | 153 / 1216 | 127 / 926 | 194 / 1594 | met |
 | band_high_extraction (project, ring, ss) | ≥ 1130 MHz | | 926 | | unmet |
 | band_overlap (ring) | ≥ 10 % | 58.0 | 53.2 | 59.1 | met |
-| bands_overlap / high / low (project, bands bench, all 12 supply and temperature extremes) | ≥ 10 %, ≥ 800, ≤ 400 MHz | ≥ 36.8 %, ≥ 1164, ≤ 199 | ≥ 53.2 %, ≥ 900, ≤ 130 | ≥ 18.2 %, ≥ 1404, ≤ 283 | met |
+| bands_overlap / high / low (project, bands bench, all 12 supply and temperature extremes) | ≥ 10 %, ≥ 800, ≤ 400 MHz | ≥ 36.8 %, ≥ 1164, ≤ 199 | ≥ 53.2 %, ≥ 900, ≤ 130 | ≥ 18.3 %, ≥ 1404, ≤ 283 | met |
 | ring's k at 20 MHz, bands 0 to 3 (budget ≤ 0.25, not a row) | | 0.20, 0.20, 0.26, 0.19 | 0.17, 0.18, 0.18, 0.25 | 0.21, 0.21, 0.20, 0.25 | unmet in tt band 2 (the search takes band 3) and ss band 3 (0.252) |
-| ring_ksupply_low (project, ksupply, 1.71 V at −40 and 105 °C) | ≤ 0.25 | 0.247, 0.162 | 0.357, 0.252 | 0.251, 0.164 | unmet (3 of 6) |
+| ring_ksupply_low (project, ksupply, 1.71 V at −40 and 105 °C) | ≤ 0.25 | 0.246, 0.161 | 0.358, 0.252 | 0.254, 0.163 | unmet (3 of 6) |
 | pump_window (pump) | ≤ 10 % | 1.67 | 1.69 | 1.80 | met |
 | pfd_linearity (pump.small_gain_error_pct) | ≤ 20 % | 5.0 | 2.5 | 7.3 | met |
 | pherr_threshold (project, pump) | ≥ 200 ps | 332 | 377 | 258 | met |
 | preset_error (project, pump) | ≤ 5 mV | 0.45 | 0.78 | 0.33 | met |
 | pumpedge_window / pumpedge_offset (project, 12 extremes) | ≤ 10 %, ≤ 25 ps | ≤ 2.02 %, 17.2 to 29.5 ps over all 12 | | | offset unmet at 1.89 V, −40 °C (tt and ff) |
 | slave delay over the 30 samples (slave.delay_pct, tt) | | 97.3–100.4 % of T/4, σ 0.74 % | | | met (slave_mismatch ≤ 2.5 %) |
-| dqs_first_edge (stretch, slave bench, 30 samples, tt) | ≤ 5 % | 2.71–6.26 | | | unmet in 5 of 30 (stretch) |
+| dqs_first_edge (stretch, slave bench, 30 samples, tt) | ≤ 5 % | 2.73–6.28 | | | unmet in 5 of 30 (stretch) |
 
 The divider's rows (every N, mid-count load, 3 GHz top toggle rate, start-up), the behavioural loop,
 the PHERR rows and the logic's rows (reset, re-lock; the stretch row logic.failures reads 1) are met
 as before; the rows that fail stand on `signoff/pending` with these figures. The random jitter at
-ss reads 7.16 ps: the bias 5.23, the ring's white noise 4.19, the pump 1.82, the filter resistor
+ss reads 7.13 ps: the bias 5.23, the ring's white noise 4.13, the pump 1.82, the filter resistor
 1.71, the ring's flicker 0.35 and the reference 0.22. The bias is still over its 4 ps budget line.
 Before these changes it read 18.4 ps: the bias 13.9, the ring's white noise 11.0, the pump 4.2, the
 filter resistor 2.5. The phase noise by source at ss is drawn in doc/plots/phase_noise_ss.png
@@ -123,8 +123,8 @@ the power at tt read 12.54 mW (clean-clone CI of commit d9a581e). The schematic'
 follow the current drawing, whose ring stage nets carry 58 to 65 fF where 37 to 58 fF were set, so
 band 3's top at tt falls from 1333 to 1216 MHz, the search takes band 3 at tt again (0.865 V), and
 the power at tt reads 11.34 mW, the strobe's drivers included. At the low supply the ring's supply
-sensitivity is not mended where the search lands at ss (0.357 at −40 °C, 0.252 at 105 °C) and at ff
-and −40 °C (0.251).
+sensitivity is not mended where the search lands at ss (0.358 at −40 °C, 0.252 at 105 °C) and at ff
+and −40 °C (0.254).
 
 The drawing of vcocore follows the delay cell's new leg switches and the mended bias, and
 signoff/vcocore.toml ends SIGNOFF PASS (DRC, LVS, its extraction, its row and its layout fault). `make loop CORNER=ss` was run once, at commit
@@ -136,43 +136,35 @@ in doc/design_review.rst.
 ### Run time
 
 `.ci/run` prints its wall time and the CPU time of everything it ran, and every bench run prints its
-own CPU time (`cpu_minutes`). The table is of the clean-clone CI of commit dc5803d (44 min 19 s,
-309.9 CPU-minutes in all), with all the benches sharing the 8 cores:
+own CPU time (`cpu_minutes`). The table is of the clean-clone CI of commit e3d5a5a (80 min 10 s,
+548.4 CPU-minutes in all, on the machine of 2026-12-26), with all the benches sharing the 8 cores:
 
 | bench | runs | time steps a run | CPU-minutes | ms a step | longest run (min) | bound (min) |
 |---|---|---|---|---|---|---|
-| ring | 3 corners | 88,006 / 80,615 / 100,338 | 28.1 | 6.3 | | 160 |
-| bands | 12 extremes | 10,714 to 17,152 (157,398 in all) | 12.5 | 4.8 | | 40 |
-| ksupply | 6 extremes | 27,343 to 34,224 (181,019 in all) | 20.2 | 6.7 | | 250 |
-| pump | 3 corners | 81,892 / 80,182 / 85,611 | 15.3 | 3.7 | | 60 |
-| pumpedge | 12 extremes | 14,429 | 8.0 | 2.8 | | 8 |
-| divider | 3 corners | 80,351 / 80,834 / 81,647 | 8.7 | 2.1 | | 25 |
-| slave | 30 samples | 8,480 to 8,546 (255,066 in all) | 51.4 | 12.1 | | 40 |
-| loop | 3 corners | 96,790 / 116,063 / 123,750 | 102.5 | 18.3 | 24.0 | 220 |
-| model | 3 corners | 119,440 / 117,125 / 135,334 | 24.1 | 3.9 | 6.5 | 100 |
-| logic | 1 | (Icarus, no ngspice) | 0.3 | | | 5 |
-| slave on the extraction (signoff/extracted.toml) | 3 corners | 8,483 / 8,479 / 9,030 | 8.4 | 19.5 | | 40 |
-| all benches | | | 279.5 | | | |
+| ring | 3 corners | 67,973 / 66,202 / 80,567 | 51.0 | 14.2 | 35 | 190 |
+| bands | 12 extremes | 9,792 to 13,125 (138,287 in all) | 25.0 | 10.8 | 4 | 60 |
+| ksupply | 6 extremes | 16,255 to 19,870 (106,609 in all) | 34.6 | 19.5 | 8 | 250 |
+| pump | 3 corners | 58,079 / 56,379 / 60,234 | 21.4 | 7.4 | 36 | 110 |
+| pumpedge | 12 extremes | 11,129 | 15.5 | 7.0 | 2 | 25 |
+| divider | 3 corners | 66,053 / 66,127 / 67,951 | 14.7 | 4.4 | 8 | 100 |
+| slave | 30 samples | 5,511 to 5,575 (166,238 in all) | 74.0 | 26.7 | 4 | 95 |
+| loop | 3 corners | 96,790 / 116,063 / 123,750 | 197.1 | 35.1 | 43 | 220 |
+| model | 3 corners | 86,532 / 85,260 / 98,950 | 43.5 | 9.6 | 13 | 160 |
+| logic | 1 | (Icarus, no ngspice) | 0.4 | | 1 | 5 |
+| slave on the extraction (signoff/extracted.toml) | 3 corners | 5,527 / 5,430 / 6,019 | 11.4 | 40.1 | 23 | 80 |
+| all benches | | | 488.7 | | | |
 
 The corners are tt, ss and ff in that order. The steps count every transient point of a bench's
-runs, and the loop's count includes its co-simulated settling run. The loop and model benches print
-their own wall time, which includes waiting for one of the machine's eight ngspice slots; the loop
-bench's runs wait ahead of the others'. signoff/kintrak.toml's spec check took 35.7 minutes, with
-signoff/extracted.toml's beside it (13.5 minutes for its 8.4 CPU-minutes), and the three planted
-faults after it (the pump bench at three corners, the model bench at tt in a clean copy and a
-planted one, and the logic bench) 7.2 minutes; the rest of the 309.9 CPU-minutes went to the faults'
-reruns, the tests and the builds. The divider bench, whose circuit and decks no change since has
-touched, took 8.7 CPU-minutes here and 7.3 in the clean-clone CI of commit d9a581e (40 min 25 s,
-269.2 CPU-minutes), so a time step of this run cost about a fifth more. The slave's samples cost
-12.1 ms a step against 8.7 there, with the strobe's drivers and the kit cells of the bench's sources
-and loads in every run. The same circuits and benches took 47 min 1 s and 327.5 CPU-minutes in the
-clean-clone CI of commit 6fc6cf9 and 58 min 36 s and 410.5 CPU-minutes in that of commit fe785aa two
-hours later on the same machine, with the same figures, so a time step here moved by about a quarter
-within hours. The same circuits took 128 min 9 s and 868.0 CPU-minutes in the clean-clone CI of
-commit f6033fd on another machine, with the same figures: 2.1 times the CPU time, past CI's 120
-minutes (`signoff/pending`, ci_run_time). The aim of 45 minutes with vcocore extracted in every
-bench is not met: the benches of signoff/kintrak.toml still simulate the schematic
-(`signoff/pending`, vcocore_benches).
+runs, and the loop's count includes its co-simulated settling run. A run's wall time includes its
+waits for one of the machine's eight ngspice slots, and the loop bench's runs wait ahead of the
+others'. signoff/kintrak.toml's spec check took 63.1 minutes, with signoff/extracted.toml's beside
+it, and the three planted faults after it took 14.7 minutes. The same circuits took 128 min 9 s
+and 868.0 CPU-minutes in the clean-clone CI of commit f6033fd on this machine, past CI's 120
+minutes: every bench but the loop now takes fewer time steps for nearly the same figures (each bench's
+comment in signoff/kintrak.toml gives both). A time step here costs about twice what it cost on the
+machine of 2026-12-25, where the clean-clone CI of commit dc5803d took 44 min 19 s and 309.9
+CPU-minutes. The aim of 45 minutes is not met here, and the benches of signoff/kintrak.toml still
+simulate vcocore's schematic (`signoff/pending`, ci_run_time and vcocore_benches).
 
 ### Crossings
 

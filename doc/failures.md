@@ -918,6 +918,22 @@ each band's 800 MHz control voltage or mid-window. Before them it read k = 0.297
   within the hour. Commit 2703798 reverts it. Not mended: most of the CI's time is the loop and
   slave benches (signoff/pending, ci_run_time).
 
+- **The CI ran past its 120 minutes on a slower machine.** The clean-clone CI of commit f6033fd took
+  128 min 9 s and 868.0 CPU-minutes on the machine of 2026-12-26, where the divider bench alone at
+  tt took 6.05 CPU-minutes against 2.9 a corner in the clean-clone CI of commit dc5803d on the
+  machine of 2026-12-25, and the CI that would have landed it did not finish within 120 minutes.
+  Every bench but the loop now takes fewer time steps for nearly the same figures. The slave's band runs
+  take a 40 ps step, and its measurement run ends with its third settled hold at 44 ns. The model
+  bench's tables take 50 steps a cycle, one pair of runs gives the 800 MHz point, and the ISF takes
+  16 kicks in place of 32. The ring, band-edge and supply benches run their tuning and 800 MHz
+  ripple runs at 50 steps a cycle and take their first guesses from the bands already run. The pump
+  bench reads its lock point from two bands, starts its detector runs from one shared operating
+  point and runs its threshold search at 200 ps steps, and the divider's counting runs take 8 steps
+  a CK period. Each bench's comment in signoff/kintrak.toml gives its figures before and after. The
+  clean-clone CI of commit e3d5a5a took 80 min 10 s and 548.4 CPU-minutes on the same machine, with
+  every row's verdict as in that of commit f6033fd (README, Results and Run time). Not mended: the
+  aim of 45 minutes (signoff/pending, ci_run_time).
+
 - **Scaled copies of the bias load broke the settling run at ff.** The four load cells and six
   slices were made one instance each of a copy of dcell and of the slice with every device's m and
   mult four and six times (commit 353ae93). The settling deck's first microsecond at tt took 147 s
